@@ -1,0 +1,181 @@
+"""Deck assembly and ngspice runs for the NAPEC command benches."""
+
+import os
+import re
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+CIRCUITS = ROOT / "circuits"
+OSDI = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
+
+# 15 mV sigma threshold offset, drawn for every transistor instance
+VT_SIGMA = 0.015
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    cscale: float
+    rscale: float
+    wscale: float
+    folder: Path
+    header: Path
+    netlist: Path
+    conditions: dict = field(default_factory=dict)
+
+    def condition(self, key, default=None):
+        value = self.conditions.get(key)
+        if value in (None, ""):
+            if default is None:
+                raise SimulationError(f"condition {key} is not set for this run")
+            return default
+        return float(value)
+
+
+def corner_from_env():
+    """The corner, folder, header and netlist that signoff hands a command bench."""
+    env = os.environ
+    needed = ["SIGNOFF_CORNER", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
+    missing = [key for key in needed if not env.get(key)]
+    if missing:
+        raise SimulationError("not run by signoff: " + ", ".join(missing) + " unset")
+    known = {"SIGNOFF_" + key for key in ["CORNER", "PROCESS", "VDD", "TEMP", "DIR", "HEADER", "NETLIST",
+                                          "CSCALE", "RSCALE", "WSCALE", "SEED", "HBT", "CAP", "RES"]}
+    conditions = {key[len("SIGNOFF_"):].lower(): value for key, value in env.items()
+                  if key.startswith("SIGNOFF_") and key not in known}
+    return Corner(
+        name=env["SIGNOFF_CORNER"],
+        process=env.get("SIGNOFF_PROCESS", env["SIGNOFF_CORNER"]),
+        vdd=float(env["SIGNOFF_VDD"]),
+        temp=float(env["SIGNOFF_TEMP"]),
+        cscale=float(env.get("SIGNOFF_CSCALE") or 1.0),
+        rscale=float(env.get("SIGNOFF_RSCALE") or 1.0),
+        wscale=float(env.get("SIGNOFF_WSCALE") or 1.0),
+        folder=Path(env["SIGNOFF_DIR"]),
+        header=Path(env["SIGNOFF_HEADER"]),
+        netlist=Path(env["SIGNOFF_NETLIST"]),
+        conditions=conditions,
+    )
+
+
+def header_text(corner, seed=None):
+    """The corner's header, with the run's own seed in place of signoff's."""
+    lines = [line for line in corner.header.read_text().splitlines()
+             if not line.lower().startswith(".option seed")]
+    lines.append(f".option seed={int(seed) if seed is not None else 1}")
+    return "\n".join(lines) + "\n"
+
+
+def _expand(path, seen):
+    out = []
+    for line in Path(path).read_text().splitlines():
+        match = re.match(r'\s*\.include\s+"?([^"\s]+)"?', line, re.IGNORECASE)
+        if match:
+            target = Path(match.group(1))
+            if not target.is_absolute():
+                target = Path(path).parent / target
+            if target in seen:
+                continue
+            seen.add(target)
+            out.extend(_expand(target, seen))
+        else:
+            out.append(line)
+    return out
+
+
+def add_mismatch(lines, sigma=VT_SIGMA):
+    """Append a threshold draw to every transistor line, continuations included."""
+    out = []
+    pending = False
+    for line in lines + [""]:
+        if pending and not line.lstrip().startswith("+"):
+            out[-1] += f" delvtrand={{agauss(0,{sigma},1)}}"
+            pending = False
+        out.append(line)
+        if re.match(r"\s*N\w*\s", line, re.IGNORECASE):
+            if "delvtrand" in line.lower():
+                raise SimulationError("a transistor already sets delvtrand: " + line.strip())
+            pending = True
+    return out[:-1]
+
+
+def netlist_text(corner, mismatch=False, extra=()):
+    """The cells signoff configured plus the parents, flattened into one text."""
+    seen = set()
+    lines = _expand(corner.netlist, seen)
+    for parent in extra:
+        target = CIRCUITS / parent
+        if target not in seen:
+            seen.add(target)
+            lines.extend(_expand(target, seen))
+    if mismatch:
+        lines = add_mismatch(lines)
+    return "\n".join(lines) + "\n"
+
+
+def write_spiceinit(folder):
+    if not OSDI.exists():
+        raise SimulationError(f"the kit's BSIM-CMG model is missing: {OSDI}")
+    (Path(folder) / ".spiceinit").write_text(f"set num_threads=1\nosdi {OSDI}\n")
+
+
+def run(folder, name, deck, stop_time, timeout_s=7200):
+    """Run one deck in its own folder and return the log; a short or failed run raises."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    deck_path = folder / f"{name}.sp"
+    deck_path.write_text(deck)
+    log_path = folder / f"{name}.log"
+    try:
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True,
+                                text=True, timeout=timeout_s)
+    except subprocess.TimeoutExpired as exc:
+        raise SimulationError(f"{name}: ngspice did not finish") from exc
+    log = result.stdout + result.stderr
+    log_path.write_text(log)
+    if result.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exit {result.returncode}, see {log_path}")
+    for pattern in ("simulation interrupted", "timestep too small", "doAnalyses: TRAN", "aborted",
+                    "fatal error", "Error on line", "could not find a valid modelname", "unknown subckt"):
+        if pattern.lower() in log.lower():
+            raise SimulationError(f"{name}: '{pattern}' in {log_path}")
+    return log
+
+
+def read_wrdata(path, names):
+    """Read a wrdata file written with 'set wr_singlescale' into a dict of arrays."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"no waveform file {path}")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != len(names) + 1:
+        raise SimulationError(f"{path}: {data.shape[1]} columns for {len(names)} vectors")
+    waves = {"time": data[:, 0]}
+    for index, name in enumerate(names):
+        waves[name] = data[:, index + 1]
+    return waves
+
+
+def require_end(waves, stop_time, name):
+    """ASAP7 runs can stop early with exit code 0, so check the last time point."""
+    reached = waves["time"][-1]
+    if reached < stop_time * (1 - 1e-6):
+        raise SimulationError(f"{name}: stopped at {reached:.4g} s of {stop_time:.4g} s")
+
+
+def figure(name, value):
+    if value is None or not np.isfinite(value):
+        raise SimulationError(f"figure {name} has no value")
+    print(f"{name} = {value:.6g}", flush=True)
