@@ -95,19 +95,19 @@ def _expand(path, seen):
 
 
 def add_mismatch(lines, sigma=VT_SIGMA):
-    """Append a threshold draw to every transistor line, continuations included."""
+    """Give every transistor line its own threshold draw, ahead of any trailing comment."""
     out = []
-    pending = False
-    for line in lines + [""]:
-        if pending and not line.lstrip().startswith("+"):
-            out[-1] += f" delvtrand={{agauss(0,{sigma},1)}}"
-            pending = False
-        out.append(line)
+    for line in lines:
         if re.match(r"\s*N\w*\s", line, re.IGNORECASE):
             if "delvtrand" in line.lower():
                 raise SimulationError("a transistor already sets delvtrand: " + line.strip())
-            pending = True
-    return out[:-1]
+            match = re.search(r"\s(\$|;)", line)
+            body, comment = (line[:match.start()], line[match.start():]) if match else (line, "")
+            line = f"{body.rstrip()} delvtrand={{agauss(0,{sigma},1)}}{comment}"
+        elif line.lstrip().startswith("+") and out and re.match(r"\s*N\w*\s", out[-1], re.IGNORECASE):
+            raise SimulationError("a transistor line is continued: " + out[-1].strip())
+        out.append(line)
+    return out
 
 
 def netlist_text(corner, mismatch=False, extra=()):
