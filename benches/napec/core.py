@@ -1,0 +1,164 @@
+"""Decks around napec_core: sources, lane loads, free-running and closed-loop runs."""
+
+import math
+
+import numpy as np
+
+from napec import spice, waves
+
+TRIM_BITS = 10
+BAND_BITS = 7
+TRIM_MID = 512
+EDGE = 25e-12
+REF_OHMS = 100
+BAND_RATIO = 1.18
+
+PORTS = (["ref_in", "ibias", "ph0", "ph1", "ph2", "ph3"]
+         + [f"band{i}" for i in range(BAND_BITS)]
+         + [f"trim{i}" for i in range(TRIM_BITS)]
+         + ["inj_en", "oe0", "oe1", "oe2", "oe3", "clk4", "ref4", "bb", "vdd", "vss"])
+
+
+def band_levels(band):
+    """Thermometer code of a band, band0 first."""
+    if not 0 <= band <= BAND_BITS:
+        raise ValueError(f"band {band} out of range")
+    return [1 if i < band else 0 for i in range(BAND_BITS)]
+
+
+def trim_levels(code):
+    """Binary trim code, trim0 (the LSB) first."""
+    if not 0 <= code < 2 ** TRIM_BITS:
+        raise ValueError(f"trim {code} out of range")
+    return [(code >> i) & 1 for i in range(TRIM_BITS)]
+
+
+def reference_edges(fref, stop, step_time=None, step=0.0):
+    """Rising and falling edge start times of the reference, delayed by step after step_time."""
+    period = 1.0 / fref
+    rises, falls = [], []
+    n = 0
+    while True:
+        rise = n * period + period / 4
+        if step_time is not None and rise >= step_time:
+            rise += step
+        fall = rise + period / 2
+        if rise > stop:
+            break
+        rises.append(rise)
+        falls.append(fall)
+        n += 1
+    return rises, falls
+
+
+def reference_source(fref, vdd, stop, step_time=None, step=0.0):
+    """A PWL reference with 25 ps edges behind 100 ohm into ref_in."""
+    rises, falls = reference_edges(fref, stop, step_time, step)
+    points = [(0.0, 0.0)]
+    for rise, fall in zip(rises, falls):
+        points += [(rise, 0.0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
+    text = " ".join(f"{t:.6e} {v:.4f}" for t, v in points if t <= stop + 1e-9)
+    return [f"Vref ref_src 0 PWL({text})", f"Rref ref_src ref_in {REF_OHMS}"]
+
+
+def lane_loads():
+    lines = []
+    for k in range(4):
+        lines.append(f"Rlane{k} ph{k} lane{k} {{200*rscale}}")
+        lines.append(f"Clane{k} lane{k} 0 {{30f*cscale}}")
+    return lines
+
+
+def core_instance():
+    return "Xcore " + " ".join(PORTS) + " napec_core"
+
+
+def supplies(vdd):
+    return [f"Vvdd vdd 0 {vdd}", "Vvss vss 0 0", "Ibias ibias 0 10u"]
+
+
+def constant_codes(band, trim, inj_en, oe, vdd):
+    """Bench sources holding the logic's outputs, for runs without the logic."""
+    lines = []
+    for i, level in enumerate(band_levels(band)):
+        lines.append(f"Vband{i} band{i} 0 {level * vdd}")
+    for i, level in enumerate(trim_levels(trim)):
+        lines.append(f"Vtrim{i} trim{i} 0 {level * vdd}")
+    lines.append(f"Vinj inj_en 0 {inj_en * vdd}")
+    for k in range(4):
+        lines.append(f"Voe{k} oe{k} 0 {oe * vdd}")
+    return lines
+
+
+def free_running_deck(corner, band, trim, fref, cycles=24):
+    """Injection off, outputs off, the ring kicked from its operating point."""
+    period = 1.0 / fref
+    stop = cycles * period
+    lines = [f"free-running ring in napec_core, band {band} trim {trim}", spice.header_text(corner),
+             spice.netlist_text(corner, extra=["ring.sp", "napec_core.sp"])]
+    lines += supplies(corner.vdd)
+    lines += reference_source(fref, corner.vdd, stop)
+    lines += constant_codes(band, trim, 0, 0, corner.vdd)
+    lines += lane_loads()
+    lines.append(core_instance())
+    lines.append(f".ic v(xcore.t0)={0.2 * corner.vdd} v(xcore.t8)={0.8 * corner.vdd}")
+    lines.append(".options method=trap")
+    lines.append(f".tran {period / 50:.4e} {stop:.4e}")
+    lines.append(".control")
+    lines.append("set wr_singlescale")
+    lines.append("run")
+    lines.append("wrdata free.txt v(xcore.t0) v(xcore.t8) v(xcore.vring)")
+    lines.append(".endc")
+    lines.append(".end")
+    return "\n".join(lines) + "\n", stop
+
+
+def free_running_frequency(corner, band, trim, fref, folder):
+    """Ring frequency with injection off; None when the ring does not oscillate."""
+    deck, stop = free_running_deck(corner, band, trim, fref)
+    name = f"free_b{band}_t{trim}"
+    run_folder = folder / name
+    spice.run(run_folder, "free", deck, stop)
+    data = spice.read_wrdata(run_folder / "free.txt", ["t0", "t8", "vring"])
+    spice.require_end(data, stop, name)
+    edges = waves.diff_crossings(data["time"], data["t0"], data["t8"], "fall")
+    edges = edges[edges > stop / 3]
+    if edges.size < 6:
+        return None, float(np.mean(data["vring"]))
+    return waves.frequency(edges, edges.size - 1), float(np.mean(data["vring"][data["time"] > stop / 3]))
+
+
+def preset_codes(corner, fref, folder, log):
+    """Band and trim that put the free-running ring on fref, by a short search."""
+    band = 3
+    tried = {}
+    for _ in range(6):
+        f, _ = free_running_frequency(corner, band, TRIM_MID, fref, folder)
+        if f is None:
+            raise spice.SimulationError(f"ring does not oscillate in band {band}")
+        tried[band] = f
+        log(f"band {band} trim {TRIM_MID}: {f / 1e9:.4f} GHz")
+        move = round(math.log(f / fref) / math.log(BAND_RATIO))
+        target = min(BAND_BITS, max(0, band + move))
+        if target == band or target in tried:
+            break
+        band = target
+    best = min(tried, key=lambda b: abs(math.log(tried[b] / fref)))
+    band = best
+
+    low, _ = free_running_frequency(corner, band, 0, fref, folder)
+    high, _ = free_running_frequency(corner, band, 2 ** TRIM_BITS - 1, fref, folder)
+    if low is None or high is None or high <= low:
+        raise spice.SimulationError(f"trim does not tune band {band}")
+    log(f"band {band}: trim 0 {low / 1e9:.4f} GHz, trim 1023 {high / 1e9:.4f} GHz")
+    if not low <= fref <= high:
+        log(f"fref {fref / 1e9:.3f} GHz lies outside band {band}; trim clamps")
+    code = int(round((fref - low) / (high - low) * (2 ** TRIM_BITS - 1)))
+    code = min(2 ** TRIM_BITS - 1, max(0, code))
+    f_code, _ = free_running_frequency(corner, band, code, fref, folder)
+    if f_code is not None:
+        gain = (high - low) / (2 ** TRIM_BITS - 1)
+        code = int(round(code + (fref - f_code) / gain))
+        code = min(2 ** TRIM_BITS - 1, max(0, code))
+        log(f"band {band} trim {code}: from {f_code / 1e9:.4f} GHz, {gain / 1e6:.3f} MHz a code")
+    return band, code

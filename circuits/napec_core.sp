@@ -1,0 +1,80 @@
+.subckt napec_core ref_in ibias ph0 ph1 ph2 ph3 band0 band1 band2 band3 band4 band5 band6 trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 inj_en oe0 oe1 oe2 oe3 clk4 ref4 bb vdd vss
+
+* reference path
+Xrefbuf ref_in refp refn vdd vss refbuf
+Xdivref refp ref4 vdd vss tspc_div4
+
+* ring supply and bias
+Xbias ibias vbp vbn vdd vss bias
+Xtrimdac trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 vbp vring vdd trimdac
+
+* ring with its band capacitors
+Xring t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vring band0 band1 band2 band3 band4 band5 band6 vss ring
+
+* injection on the tap 0 pair, dummies on the other seven
+Xinj0 refp refn inj_en t0 t8 vss inj
+Xinj1 vss vss vss t1 t9 vss inj
+Xinj2 vss vss vss t2 t10 vss inj
+Xinj3 vss vss vss t3 t11 vss inj
+Xinj4 vss vss vss t4 t12 vss inj
+Xinj5 vss vss vss t5 t13 vss inj
+Xinj6 vss vss vss t6 t14 vss inj
+Xinj7 vss vss vss t7 t15 vss inj
+
+* detector on the tap 0 pair itself, dummies with the clock off
+Xbbpd0 t0 t8 refp bbq vdd vss bbpd
+Xbbpd1 t1 t9 vss bbq_dummy1 vdd vss bbpd
+Xbbpd2 t2 t10 vss bbq_dummy2 vdd vss bbpd
+Xbbpd3 t3 t11 vss bbq_dummy3 vdd vss bbpd
+Xbbpd4 t4 t12 vss bbq_dummy4 vdd vss bbpd
+Xbbpd5 t5 t13 vss bbq_dummy5 vdd vss bbpd
+Xbbpd6 t6 t14 vss bbq_dummy6 vdd vss bbpd
+Xbbpd7 t7 t15 vss bbq_dummy7 vdd vss bbpd
+
+* tap buffers
+Xtapbuf0 t0 b0 vdd vss tapbuf
+Xtapbuf1 t1 b1 vdd vss tapbuf
+Xtapbuf2 t2 b2 vdd vss tapbuf
+Xtapbuf3 t3 b3 vdd vss tapbuf
+Xtapbuf4 t4 b4 vdd vss tapbuf
+Xtapbuf5 t5 b5 vdd vss tapbuf
+Xtapbuf6 t6 b6 vdd vss tapbuf
+Xtapbuf7 t7 b7 vdd vss tapbuf
+Xtapbuf8 t8 b8 vdd vss tapbuf
+Xtapbuf9 t9 b9 vdd vss tapbuf
+Xtapbuf10 t10 b10 vdd vss tapbuf
+Xtapbuf11 t11 b11 vdd vss tapbuf
+Xtapbuf12 t12 b12 vdd vss tapbuf
+Xtapbuf13 t13 b13 vdd vss tapbuf
+Xtapbuf14 t14 b14 vdd vss tapbuf
+Xtapbuf15 t15 b15 vdd vss tapbuf
+
+* edge combiners
+Xcombiner0 b0 b4 b8 b12 b10 b14 b2 b6 y0 vdd vss combiner
+Xcombiner1 b1 b5 b9 b13 b11 b15 b3 b7 y1 vdd vss combiner
+Xcombiner2 b2 b6 b10 b14 b12 b0 b4 b8 y2 vdd vss combiner
+Xcombiner3 b3 b7 b11 b15 b13 b1 b5 b9 y3 vdd vss combiner
+Cy0 y0 vss {1f*cscale*wscale}
+Cy1 y1 vss {1f*cscale*wscale}
+Cy2 y2 vss {1f*cscale*wscale}
+Cy3 y3 vss {1f*cscale*wscale}
+
+* output drivers
+Xdriver0 y0 oe0 ph0 vdd vss driver
+Xdriver1 y1 oe1 ph1 vdd vss driver
+Xdriver2 y2 oe2 ph2 vdd vss driver
+Xdriver3 y3 oe3 ph3 vdd vss driver
+
+* logic clock from buffered tap 0, decisions retimed on its falling edge
+Xdivring b0 clk4 vdd vss tspc_div4
+Xretime bbq clk4 bb vdd vss retime
+
+* local wire loads
+Crefp refp vss {0.15f*cscale*wscale}
+Crefn refn vss {0.15f*cscale*wscale}
+Cbbq bbq vss {0.15f*cscale*wscale}
+Cvbp vbp vss {0.15f*cscale*wscale}
+Cvbn vbn vss {0.15f*cscale*wscale}
+Cclk4 clk4 vss {0.15f*cscale*wscale}
+Cref4 ref4 vss {0.15f*cscale*wscale}
+.ends napec_core
