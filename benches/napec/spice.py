@@ -71,23 +71,31 @@ def corner_from_env():
 
 def header_text(corner, seed=None):
     """The corner's header, with the run's own seed in place of signoff's."""
-    lines = [line for line in corner.header.read_text().splitlines()
-             if not line.lower().startswith(".option seed")]
-    lines.append(f".option seed={int(seed) if seed is not None else 1}")
+    value = f"seed={int(seed) if seed is not None else 1}"
+    lines = []
+    for line in corner.header.read_text().splitlines():
+        # signoff puts its spice options on the seed line, so keep them
+        if line.lower().startswith(".option seed"):
+            line = re.sub(r"seed\s*=\s*\S+", value, line, count=1, flags=re.IGNORECASE)
+        lines.append(line)
+    if not any(line.lower().startswith(".option seed") for line in lines):
+        lines.append(f".option {value}")
     return "\n".join(lines) + "\n"
 
 
 def _expand(path, seen):
+    path = Path(path).resolve()
+    seen.add(path)
     out = []
-    for line in Path(path).read_text().splitlines():
+    for line in path.read_text().splitlines():
         match = re.match(r'\s*\.include\s+"?([^"\s]+)"?', line, re.IGNORECASE)
         if match:
             target = Path(match.group(1))
             if not target.is_absolute():
-                target = Path(path).parent / target
+                target = path.parent / target
+            target = target.resolve()
             if target in seen:
                 continue
-            seen.add(target)
             out.extend(_expand(target, seen))
         else:
             out.append(line)
@@ -115,9 +123,8 @@ def netlist_text(corner, mismatch=False, extra=()):
     seen = set()
     lines = _expand(corner.netlist, seen)
     for parent in extra:
-        target = CIRCUITS / parent
+        target = (CIRCUITS / parent).resolve()
         if target not in seen:
-            seen.add(target)
             lines.extend(_expand(target, seen))
     if mismatch:
         lines = add_mismatch(lines)
@@ -159,7 +166,12 @@ def read_wrdata(path, names):
     path = Path(path)
     if not path.exists():
         raise SimulationError(f"no waveform file {path}")
-    data = np.loadtxt(path, ndmin=2)
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as exc:
+        raise SimulationError(f"{path}: {exc}") from exc
+    if data.shape[0] == 0:
+        raise SimulationError(f"{path}: no samples")
     if data.shape[1] != len(names) + 1:
         raise SimulationError(f"{path}: {data.shape[1]} columns for {len(names)} vectors")
     waves = {"time": data[:, 0]}
@@ -170,8 +182,10 @@ def read_wrdata(path, names):
 
 def require_end(waves, stop_time, name):
     """ASAP7 runs can stop early with exit code 0, so check the last time point."""
+    if len(waves["time"]) == 0:
+        raise SimulationError(f"{name}: no time points")
     reached = waves["time"][-1]
-    if reached < stop_time * (1 - 1e-6):
+    if not reached >= stop_time * (1 - 1e-6):
         raise SimulationError(f"{name}: stopped at {reached:.4g} s of {stop_time:.4g} s")
 
 

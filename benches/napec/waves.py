@@ -21,10 +21,19 @@ def _check(t, v):
     return t, v
 
 
+def _edges(edges):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        raise MeasurementError("edge times are not a finite list")
+    return edges
+
+
 def crossings(t, v, level, edge):
     """Interpolated times at which v crosses level, rising or falling."""
     if edge not in ("rise", "fall"):
         raise MeasurementError(f"edge must be rise or fall, not {edge!r}")
+    if not np.isfinite(level):
+        raise MeasurementError("crossing level is not finite")
     t, v = _check(t, v)
     above = v > level
     if edge == "rise":
@@ -45,20 +54,19 @@ def diff_crossings(t, a, b, edge):
 
 def frequency(edges, count):
     """Mean frequency over the last count periods of a list of edge times."""
-    edges = np.asarray(edges, dtype=float)
+    edges = _edges(edges)
     if count < 1 or edges.size < count + 1:
         raise MeasurementError(f"{edges.size} edges for {count} periods")
-    span = edges[-1] - edges[-1 - count]
-    if span <= 0:
+    if np.any(np.diff(edges) <= 0):
         raise MeasurementError("edges are not increasing")
-    return count / span
+    return count / (edges[-1] - edges[-1 - count])
 
 
 def delays(reference, target, period):
     """For each reference edge, the signed time to the nearest target edge, within half a period."""
-    reference = np.asarray(reference, dtype=float)
-    target = np.asarray(target, dtype=float)
-    if period <= 0:
+    reference = _edges(reference)
+    target = _edges(target)
+    if not period > 0:
         raise MeasurementError("period must be positive")
     if target.size == 0 or reference.size == 0:
         raise MeasurementError("no edges")
@@ -88,10 +96,10 @@ def settling_time(times, error, band):
 
     Returns None when the last sample is still outside the band.
     """
-    times = np.asarray(times, dtype=float)
-    error = np.abs(np.asarray(error, dtype=float))
-    if times.size == 0 or times.shape != error.shape:
-        raise MeasurementError("settling needs matching, non-empty series")
+    if not band > 0:
+        raise MeasurementError("settling band must be positive")
+    times, error = _check(times, error)
+    error = np.abs(error)
     outside = np.nonzero(error > band)[0]
     if outside.size == 0:
         return float(times[0])
