@@ -1,0 +1,4 @@
+.subckt bad a b vdd vss
+Nn a b vss vss nmos_rvt l=20n
++ nfin=2
+.ends

@@ -1,0 +1,3 @@
+.subckt bad a b vdd vss
+Agate [a] [b] buffer
+.ends

@@ -1,0 +1,3 @@
+.subckt bad a b vdd vss
+Dclamp a b dmod
+.ends

@@ -1,0 +1,3 @@
+.subckt bad a b vdd vss
+Jfet a b vss jmod
+.ends

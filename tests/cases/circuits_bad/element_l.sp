@@ -1,0 +1,3 @@
+.subckt bad a b vdd vss
+Lchoke a b 1n
+.ends

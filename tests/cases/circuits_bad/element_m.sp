@@ -1,0 +1,3 @@
+.subckt bad a b vdd vss
+M1 a b vss vss nmos_rvt l=20n nfin=2
+.ends

@@ -1,0 +1,3 @@
+.subckt bad a b vdd vss
+Qbjt a b vss qmod
+.ends

@@ -1,0 +1,3 @@
+.subckt bad a b vdd vss
+Sswitch a b vdd 0 swmod
+.ends

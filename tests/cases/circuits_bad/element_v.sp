@@ -1,0 +1,3 @@
+.subckt bad a b vdd vss
+Vdd vdd 0 0.7
+.ends

@@ -1,0 +1,3 @@
+.subckt bad a b vdd vss
+Wswitch a b Vsense swmod
+.ends

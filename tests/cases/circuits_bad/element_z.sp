@@ -1,0 +1,3 @@
+.subckt bad a b vdd vss
+Zmes a b vss zmod
+.ends

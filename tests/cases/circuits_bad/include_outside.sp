@@ -1,0 +1,3 @@
+.subckt bad a b vdd vss
+.include "../circuits_good/inv.sp"
+.ends

@@ -1,0 +1,3 @@
+.subckt bad a b vdd vss
+R1 a b {100*cscale}
+.ends

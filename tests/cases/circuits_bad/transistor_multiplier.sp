@@ -1,0 +1,3 @@
+.subckt bad a b vdd vss
+Nn a b vss vss nmos_rvt l=20n nfin=2 m=2
+.ends

@@ -1,0 +1,2 @@
+.option seed=1
+.temp 105
