@@ -1,6 +1,9 @@
 module napec_ctrl (
     input  logic       clk4,
+    // ref4 has no load until the reference counter is added
+    /* verilator lint_off UNUSEDSIGNAL */
     input  logic       ref4,
+    /* verilator lint_on UNUSEDSIGNAL */
     input  logic       bb,
     input  logic       rst_n,
     input  logic       warm,
@@ -12,12 +15,6 @@ module napec_ctrl (
     output logic       inj_en,
     output logic [3:0] oe
 );
-
-    // ref4 will clock the reference cycle counter of the sequencer and has no load yet.
-    /* verilator lint_off UNUSEDSIGNAL */
-    logic reference_clock;
-    assign reference_clock = ref4;
-    /* verilator lint_on UNUSEDSIGNAL */
 
     // reset synchroniser
     logic [1:0] reset_sync;

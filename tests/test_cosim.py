@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from napec.cosim import BUILD, INPUTS, OUTPUTS, CosimError, decode_outputs, logic_lines
+from napec.cosim import BUILD, INPUTS, OUTPUTS, CosimError, check_log, decode_outputs, logic_lines
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -56,8 +56,8 @@ def run_deck(folder, deck, stop):
     (folder / "logic.log").write_text(log)
     if result.returncode != 0:
         raise CosimError(f"ngspice exit {result.returncode}\n{log[-2000:]}")
-    # vvp's $fatal ends the Verilog side only, and ngspice still exits 0
-    for pattern in ("FATAL", "Error", "error:", "aborted", "timestep too small"):
+    check_log(log)
+    for pattern in ("Error", "error:", "aborted", "timestep too small"):
         if pattern in log:
             raise CosimError(f"'{pattern}' in the ngspice log\n{log[-2000:]}")
     data = np.loadtxt(folder / "outputs.txt", ndmin=2)
@@ -230,5 +230,11 @@ def test_missing_preset_stops_the_run(tmp_path):
     sources = [pwl("vrst", "rst_n", levels([(11e-9, 1)], 0)), pwl("vbb", "bb", levels([], 1))]
     logic = logic_lines(VDD, band=2, trim=37, force_oe=9)
     logic[3] = logic[3].replace(' "+trim=37"', "")
-    with pytest.raises(CosimError, match="FATAL"):
+    with pytest.raises(CosimError, match="FATAL.*trim is not set"):
         run_deck(tmp_path, deck_text(logic, sources, stop), stop)
+
+
+def test_check_log():
+    check_log("napec_logic_cosim: warm=1 band=3 trim=512 force_oe=15\nNo. of Data Rows : 12\n")
+    with pytest.raises(CosimError, match="shim"):
+        check_log("Icarus shim failed to load VVP library\n")

@@ -68,6 +68,16 @@ def logic_lines(vdd, band, trim, force_oe, warm=True, nodes=None, name="logic", 
     ]
 
 
+def check_log(log):
+    """Raise on a Verilog error in an ngspice log.
+
+    vvp's $fatal ends only the Verilog side, and ngspice runs on to its stop time and exits 0.
+    """
+    for line in log.splitlines():
+        if line.startswith(("FATAL", "ERROR", "VVP error")) or "Icarus shim" in line:
+            raise CosimError("the logic failed in d_cosim: " + line.strip())
+
+
 def decode_outputs(samples, vdd):
     """Integer codes from sampled output nodes; a level between the rails is an error."""
     missing = [signal for signal in OUTPUTS if signal not in samples]
