@@ -3,7 +3,7 @@ TOP := napec_ctrl
 
 export TMPDIR := /tmp
 
-.PHONY: all rtl cosim
+.PHONY: all rtl cosim test
 
 all: rtl cosim
 
@@ -16,3 +16,6 @@ cosim: build/cosim/napec_logic
 build/cosim/napec_logic: benches/cosim/napec_logic_cosim.sv $(RTL)
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
+
+test: cosim
+	python3 -m pytest -q tests

@@ -31,7 +31,7 @@ def loop_deck(corner, fref, band, trim):
     lines += core.supplies(corner.vdd)
     lines += core.reference_source(fref, corner.vdd, stop, step_time, period / 16)
     lines.append(f"Vrst rst_n 0 PWL(0 0 1n 0 {1e-9 + core.EDGE:.4e} {corner.vdd})")
-    lines += cosim.instance_lines(vdd=corner.vdd, band=band, trim=trim, warm=1, force_oe=0b1111)
+    lines += cosim.logic_lines(corner.vdd, band, trim, force_oe=0b1111, warm=True)
     lines += core.lane_loads()
     lines.append(core.core_instance())
     lines.append(f".ic v(xcore.t0)={0.2 * corner.vdd} v(xcore.t8)={0.8 * corner.vdd}")
@@ -118,7 +118,7 @@ def main():
     log(f"preset: band {band}, trim {trim}")
 
     deck, stop, step_time, names = loop_deck(corner, fref, band, trim)
-    spice.run(folder / "loop", "loop", deck, stop)
+    cosim.check_log(spice.run(folder / "loop", "loop", deck, stop))
     data = spice.read_wrdata(folder / "loop" / "loop.txt", names)
     spice.require_end(data, stop, "loop")
     result = analyse(data, corner, fref, step_time, stop, trim)
@@ -138,6 +138,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, waves.MeasurementError) as error:
+    except (spice.SimulationError, waves.MeasurementError, cosim.CosimError) as error:
         log(f"loop: {error}")
         sys.exit(1)
