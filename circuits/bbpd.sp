@@ -1,18 +1,18 @@
 .subckt bbpd tp tn clk q vdd vss
 
 * tail
-Nt1 tail clk vss vss nmos_rvt l=20n nfin=6 $ keeps the tail drop small so the input pair has headroom
-Nt2 tail clk vss vss nmos_rvt l=20n nfin=6 $ second half of the tail
+Nt1 tail clk vss vss nmos_rvt l=20n nfin=12 $ wide so the integration ends a few ps after the clock edge
+Nt2 tail clk vss vss nmos_rvt l=20n nfin=12 $ second half of the tail
 
 * input pair, split four ways a side so the 15 mV draws average
-Nip1 xp tp tail vss nmos_slvt l=20n nfin=2 $ slvt because the taps cross near vring/2, about 0.31 V at ss
-Nip2 xp tp tail vss nmos_slvt l=20n nfin=2 $ one of four
-Nip3 xp tp tail vss nmos_slvt l=20n nfin=2 $ one of four
-Nip4 xp tp tail vss nmos_slvt l=20n nfin=2 $ one of four
-Nin1 xn tn tail vss nmos_slvt l=20n nfin=2 $ matches nip1
-Nin2 xn tn tail vss nmos_slvt l=20n nfin=2 $ one of four
-Nin3 xn tn tail vss nmos_slvt l=20n nfin=2 $ one of four
-Nin4 xn tn tail vss nmos_slvt l=20n nfin=2 $ one of four
+Nip1 xp tp tail vss nmos_slvt l=20n nfin=4 $ slvt because the taps cross near vring/2, about 0.31 V at ss
+Nip2 xp tp tail vss nmos_slvt l=20n nfin=4 $ one of four
+Nip3 xp tp tail vss nmos_slvt l=20n nfin=4 $ one of four
+Nip4 xp tp tail vss nmos_slvt l=20n nfin=4 $ one of four
+Nin1 xn tn tail vss nmos_slvt l=20n nfin=4 $ matches nip1
+Nin2 xn tn tail vss nmos_slvt l=20n nfin=4 $ one of four
+Nin3 xn tn tail vss nmos_slvt l=20n nfin=4 $ one of four
+Nin4 xn tn tail vss nmos_slvt l=20n nfin=4 $ one of four
 
 * regenerative pair, sb falls when tp wins
 Nlp1 sb rb xp vss nmos_lvt l=20n nfin=2 $ lvt for fast regeneration at ss
@@ -25,20 +25,20 @@ Nun1 rb sb vdd vdd pmos_lvt l=20n nfin=1 $ matches nup1
 Nun2 rb sb vdd vdd pmos_lvt l=20n nfin=1 $ split in two to average
 
 * reset while clk is low
-Nrs sb clk vdd vdd pmos_rvt l=20n nfin=2 $ precharges the output within half a cycle
-Nrr rb clk vdd vdd pmos_rvt l=20n nfin=2 $ matches nrs
-Nrp xp clk vdd vdd pmos_rvt l=20n nfin=1 $ clears the memory of the last decision
-Nrn xn clk vdd vdd pmos_rvt l=20n nfin=1 $ matches nrp
+* xp and xn are left to charge to a threshold below vdd through the regenerative pair. A full
+* precharge made the pair integrate the input ramp for longer and put the sampling instant 6 ps late.
+Nrs sb clk vdd vdd pmos_rvt l=20n nfin=1 $ precharges the output within half a cycle
+Nrr rb clk vdd vdd pmos_rvt l=20n nfin=1 $ matches nrs
 
 * sr latch holds q while the comparator resets
-Nqa q sb vdd vdd pmos_rvt l=20n nfin=2 $ drives the retime input
-Nqb q qb vdd vdd pmos_rvt l=20n nfin=2 $ drives the retime input
-Nqc q sb sq vss nmos_rvt l=20n nfin=2 $ stacked pull-down
-Nqd sq qb vss vss nmos_rvt l=20n nfin=2 $ stacked pull-down
-Nba qb rb vdd vdd pmos_rvt l=20n nfin=2 $ mirrors the q gate so sb and rb see equal loads
-Nbb qb q vdd vdd pmos_rvt l=20n nfin=2 $ mirrors the q gate
-Nbc qb rb sqb vss nmos_rvt l=20n nfin=2 $ mirrors the q gate
-Nbd sqb q vss vss nmos_rvt l=20n nfin=2 $ mirrors the q gate
+Nqa q sb vdd vdd pmos_rvt l=20n nfin=1 $ light load on sb and rb, drives only the retime input
+Nqb q qb vdd vdd pmos_rvt l=20n nfin=1 $ light load on sb and rb, drives only the retime input
+Nqc q sb sq vss nmos_rvt l=20n nfin=1 $ stacked pull-down
+Nqd sq qb vss vss nmos_rvt l=20n nfin=1 $ stacked pull-down
+Nba qb rb vdd vdd pmos_rvt l=20n nfin=1 $ mirrors the q gate so sb and rb see equal loads
+Nbb qb q vdd vdd pmos_rvt l=20n nfin=1 $ mirrors the q gate
+Nbc qb rb sqb vss nmos_rvt l=20n nfin=1 $ mirrors the q gate
+Nbd sqb q vss vss nmos_rvt l=20n nfin=1 $ mirrors the q gate
 
 Ctail tail vss {0.15f*cscale*wscale}
 Cxp xp vss {0.15f*cscale*wscale}

@@ -9,7 +9,7 @@ Np1a p1 a vdd vdd pmos_rvt l=20n nfin=3 $ same as the input stage
 Np1b p1 a vss vss nmos_rvt l=20n nfin=3 $ same as the input stage
 Np2a p2 p1 vdd vdd pmos_rvt l=20n nfin=6 $ fanout of about two
 Np2b p2 p1 vss vss nmos_rvt l=20n nfin=6 $ fanout of about two
-Np3a refp p2 vdd vdd pmos_rvt l=20n nfin=15 $ a quarter stronger than the nmos so the rising refp meets the falling refn at ss
+Np3a refp p2 vdd vdd pmos_rvt l=20n nfin=13 $ a sixth stronger than the nmos so the rising refp meets the falling refn at ss
 Np3b refp p2 vss vss nmos_rvt l=20n nfin=12 $ drives the injection, detector and divider clocks
 
 * complement path, the pass gate stands in for one inversion
@@ -17,7 +17,7 @@ Ntga n1 vss a vdd pmos_rvt l=20n nfin=3 $ delay close to that of np1
 Ntgb n1 vdd a vss nmos_rvt l=20n nfin=3 $ delay close to that of np1
 Nn2a n2 n1 vdd vdd pmos_rvt l=20n nfin=6 $ matches np2
 Nn2b n2 n1 vss vss nmos_rvt l=20n nfin=6 $ matches np2
-Nn3a refn n2 vdd vdd pmos_rvt l=20n nfin=15 $ matches np3a
+Nn3a refn n2 vdd vdd pmos_rvt l=20n nfin=13 $ matches np3a
 Nn3b refn n2 vss vss nmos_rvt l=20n nfin=12 $ matches np3b
 
 * cross-coupled pairs pull the two paths into line
@@ -31,8 +31,8 @@ Nx4a refp refn vdd vdd pmos_rvt l=20n nfin=4 $ a third of the driver
 Nx4b refp refn vss vss nmos_rvt l=20n nfin=4 $ a third of the driver
 
 * dummy inverter on refn stands in for the detector and divider clocks on refp
-Nda dummy refn vdd vdd pmos_rvt l=20n nfin=8 $ bbpd reset and tspc_div4 clock pmos gates
-Ndb dummy refn vss vss nmos_rvt l=20n nfin=14 $ bbpd tail and tspc_div4 clock nmos gates
+Nda dummy refn vdd vdd pmos_rvt l=20n nfin=4 $ bbpd reset and tspc_div4 clock pmos gates
+Ndb dummy refn vss vss nmos_rvt l=20n nfin=26 $ bbpd tail and tspc_div4 clock nmos gates
 
 Ca a vss {0.15f*cscale*wscale}
 Cp1 p1 vss {0.15f*cscale*wscale}
