@@ -158,8 +158,10 @@ def detector_deck(corner, seed, shifts, fref):
               "Cwq q vss {0.5f*cscale*wscale}", "Cw4 ref4 vss {1f*cscale*wscale}",
               "Cwb bb vss {1f*cscale*wscale}"]
 
-    # a 1.25 ps step let trap ring on the 100 ohm reference input at ff and stop the run
-    lines += [".options method=trap", f".tran 1p {stop:.6e} uic", ".control", "set wr_singlescale",
+    # without rshunt the run can stop with a timestep too small while the detector resets, where
+    # the tail and xp float together and the input devices sit near zero drain voltage. The 10 Gohm
+    # shunts draw 70 pA a node, well under the devices' leakage.
+    lines += [".options method=trap rshunt=1e10", f".tran 1p {stop:.6e} uic", ".control", "set wr_singlescale",
               "run", "wrdata detector.txt v(refp) v(refn) v(tp) v(tn) v(q)", ".endc", ".end"]
     return "\n".join(lines) + "\n", stop, shifts
 
