@@ -1,17 +1,22 @@
 .subckt driver y oe ph vdd vss
 
 * input inverter
-Ndn1 d1 y vss vss nmos_rvt l=20n nfin=2 $ light load on the combiner output
-Ndn2 d1 y vss vss nmos_rvt l=20n nfin=2 $ second instance, averages with the first
-Ndp1 d1 y vdd vdd pmos_rvt l=20n nfin=3 $ five pmos fins against four nmos centre the pulse width
-Ndp2 d1 y vdd vdd pmos_rvt l=20n nfin=2 $ second instance, one fin less for the width
+Ndn1 d1 y vss vss nmos_rvt l=20n nfin=1 $ light load on the combiner output
+Ndn2 d1 y vss vss nmos_rvt l=20n nfin=1 $ one fin a line so the offsets average
+Ndn3 d1 y vss vss nmos_rvt l=20n nfin=1 $ one fin a line so the offsets average
+Ndn4 d1 y vss vss nmos_rvt l=20n nfin=1 $ one fin a line so the offsets average
+Ndp1 d1 y vdd vdd pmos_rvt l=20n nfin=1 $ five pmos fins against four nmos centre the pulse width
+Ndp2 d1 y vdd vdd pmos_rvt l=20n nfin=1 $ one fin a line so the offsets average
+Ndp3 d1 y vdd vdd pmos_rvt l=20n nfin=1 $ one fin a line so the offsets average
+Ndp4 d1 y vdd vdd pmos_rvt l=20n nfin=1 $ one fin a line so the offsets average
+Ndp5 d1 y vdd vdd pmos_rvt l=20n nfin=1 $ one fin a line so the offsets average
 
 * late clock for the enable master
 Nen2 d2 d1 vss vss nmos_rvt l=20n nfin=1 $ only drives one gate
 Nep2 d2 d1 vdd vdd pmos_rvt l=20n nfin=1 $ only drives one gate
 
 * enable master, transparent while y is low
-* Its pmos side opens on d2, two gates after y falls, so the slave has closed before new
+* its pmos side opens on d2, two gates after y falls, so the slave has closed before new
 * data can reach it and the enable never moves inside a pulse.
 Nmp1 ms1 oe vdd vdd pmos_rvt l=20n nfin=1 $ enable path, speed not needed
 Nmp2 ma d2 ms1 vdd pmos_rvt l=20n nfin=1 $ opens late, see above
@@ -25,7 +30,7 @@ Nmkn1 ma y mk2 vss nmos_rvt l=20n nfin=1 $ on while y is high
 Nmkn2 mk2 xa vss vss nmos_rvt l=20n nfin=1 $ holds ma while y is high
 
 * enable slave, transparent while y is high and ph is low
-* Gating it with ph as well keeps it shut until the pulse has ended at the output.
+* gating it with ph as well keeps it shut until the pulse has ended at the output.
 Nsp1 ss1 ma vdd vdd pmos_rvt l=20n nfin=1 $ enable path, speed not needed
 Nsp2 ss2 ph ss1 vdd pmos_rvt l=20n nfin=1 $ shut while ph is high
 Nsp3 mb d1 ss2 vdd pmos_rvt l=20n nfin=1 $ shut while y is low
@@ -42,13 +47,21 @@ Nskn2 mb ph sk2 vss nmos_rvt l=20n nfin=1 $ on while ph is high
 Nskn3 sk2 xb vss vss nmos_rvt l=20n nfin=1 $ holds mb while the slave is shut
 
 * gate, pre low while the pulse runs and mb is high
-Ngn1 pre d1 gs vss nmos_rvt l=20n nfin=4 $ stacked, so twice the pmos
-Ngn2 pre d1 gs vss nmos_rvt l=20n nfin=4 $ second instance, averages with the first
-Ngn3 gs mb vss vss nmos_rvt l=20n nfin=4 $ on whenever the phase runs
-Ngn4 gs mb vss vss nmos_rvt l=20n nfin=4 $ second instance, averages with the first
-Ngp1 pre d1 vdd vdd pmos_rvt l=20n nfin=2 $ fanout of two into p2
-Ngp2 pre d1 vdd vdd pmos_rvt l=20n nfin=2 $ second instance, averages with the first
-Ngp3 pre mb vdd vdd pmos_rvt l=20n nfin=1 $ holds pre high while disabled
+Ngd1 pre d1 gs vss nmos_rvt l=20n nfin=1 $ stacked, so twice the pmos
+Ngd2 pre d1 gs vss nmos_rvt l=20n nfin=1 $ one fin a line so the offsets average
+Ngd3 pre d1 gs vss nmos_rvt l=20n nfin=1 $ one fin a line so the offsets average
+Ngd4 pre d1 gs vss nmos_rvt l=20n nfin=1 $ one fin a line so the offsets average
+Ngd5 pre d1 gs vss nmos_rvt l=20n nfin=1 $ one fin a line so the offsets average
+Ngd6 pre d1 gs vss nmos_rvt l=20n nfin=1 $ one fin a line so the offsets average
+Ngd7 pre d1 gs vss nmos_rvt l=20n nfin=1 $ one fin a line so the offsets average
+Ngd8 pre d1 gs vss nmos_rvt l=20n nfin=1 $ one fin a line so the offsets average
+Ngm1 gs mb vss vss nmos_rvt l=20n nfin=4 $ on whenever the phase runs
+Ngm2 gs mb vss vss nmos_rvt l=20n nfin=4 $ second instance, averages with the first
+Ngp1 pre d1 vdd vdd pmos_rvt l=20n nfin=1 $ fanout of two into p2
+Ngp2 pre d1 vdd vdd pmos_rvt l=20n nfin=1 $ one fin a line so the offsets average
+Ngp3 pre d1 vdd vdd pmos_rvt l=20n nfin=1 $ one fin a line so the offsets average
+Ngp4 pre d1 vdd vdd pmos_rvt l=20n nfin=1 $ one fin a line so the offsets average
+Ngh pre mb vdd vdd pmos_rvt l=20n nfin=1 $ holds pre high while disabled
 
 * taper into the output stage
 Np2n1 p2 pre vss vss nmos_rvt l=20n nfin=4 $ fanout of two

@@ -1,9 +1,10 @@
 .subckt tapbuf in out vdd vss
 
 * input inverter
-* Every device is split into separate instances so their threshold offsets average. The
-* tap swings only to vring, so the nmos side is made twice as strong to put the switching
-* point near vring/2 and keep rising and falling tap edges equally delayed.
+* every device is split into separate instances so that their threshold offsets average.
+* the nmos side is twice the pmos to put the switching point near vring/2. the rising and
+* falling tap edges are sensed at this one fixed level, so duty at the lane load moves by
+* about 0.07% for every mV that vring moves (tt, 65 ps tap edges).
 Nin1 mid in vss vss nmos_rvt l=20n nfin=2 $ 2:1 against the pmos centres the threshold on the tap swing
 Nin2 mid in vss vss nmos_rvt l=20n nfin=2 $ averaging instance
 Nin3 mid in vss vss nmos_rvt l=20n nfin=2 $ averaging instance
