@@ -303,3 +303,14 @@ def test_frequency_step_rise_and_sign(sign):
         loop.judge_frequency_step(edges, np.full(edges.size, 640), step_at, 3000 * period, period)
     with pytest.raises(loop.LoopError):
         loop.judge_frequency_step(edges, codes[:-1], step_at, 3000 * period, period)
+
+
+# closed loop
+
+def test_closed_loop_relocks_after_a_phase_step(tmp_path):
+    result = loop.run_loop(1e9, "phase", tmp_path, offset=2, step_at=0.45e-6)
+    # the preset sits below the centre, so the trim must have risen by the step
+    assert result["trim_at_step"] > result["trim_preset"]
+    assert result["locked"] == 1
+    assert 8 < result["settle_ns"] < 15
+    assert abs(result["phase_after_ps"]) < 3

@@ -225,12 +225,14 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def run_loop(fref, mode, folder, vdd=0.7, offset=3, ring=None, settle_time=1.2e-6):
-    """One closed-loop run, phase step (mode 'phase') or frequency step (mode 'frequency')."""
+def run_loop(fref, mode, folder, vdd=0.7, offset=3, ring=None, step_at=1.2e-6):
+    """One closed-loop run, phase step (mode 'phase') or frequency step (mode 'frequency').
+
+    The step comes once the trim has had time to walk the preset offset to the centre.
+    """
     ring = ring or Ring(flock=0.03 * fref)
     period = 1 / fref
     band, trim, off = ring.codes(fref, offset)
-    step_at = settle_time
     if mode == "phase":
         step = period / 16
         stop = step_at + 200 * period
@@ -260,6 +262,9 @@ def run_loop(fref, mode, folder, vdd=0.7, offset=3, ring=None, settle_time=1.2e-
     result = {"fref_ghz": fref / 1e9, "band": band, "trim_preset": trim, "offset_steps": off,
               "cpu_s": cpu, "simulated_us": stop * 1e6, "cpu_s_per_us": cpu / (stop * 1e6),
               "edges": references, "phase": phase, "trim": codes}
+    table = np.column_stack([references * 1e6, phase * 1e12, codes])
+    np.savetxt(Path(folder) / "cycles.csv", table, fmt=["%.6f", "%.3f", "%d"], delimiter=",",
+               header="reference_edge_us,tap_phase_ps,trim", comments="")
     if mode == "phase":
         result.update(judge_step(references, phase, codes, step_at, step, stop, period))
     else:
@@ -305,6 +310,7 @@ def main():
                       f"slope {result['slope_per_us']:.2f} steps/us "
                       f"(tracking gain {result['expected_slope_per_us']:.2f})")
             print("  trim: " + " ".join(f"{time:.1f}:{code}" for time, code in trim_history(result)))
+            print(f"  phase and trim each reference cycle in {folder / 'cycles.csv'}")
 
 
 if __name__ == "__main__":
