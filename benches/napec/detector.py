@@ -6,6 +6,7 @@ A positive offset therefore means that the loop settles with tap 0 falling early
 """
 
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -28,6 +29,7 @@ TAP_EDGE_RANGE = (50e-12, 90e-12)
 COARSE = np.arange(-60, 60.1, 6) * 1e-12
 FINE = np.arange(-3, 3.01, 0.25) * 1e-12
 SLACK = 2
+STEPS = (1e-12, 0.8e-12, 0.6e-12)
 
 
 def flip_time(deltas, decisions, tolerance=SLACK):
@@ -114,10 +116,10 @@ def detector_netlist(corner):
 
 
 def _pwl(points):
-    return " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
+    return " ".join(f"{t:.9e} {v:.4f}" for t, v in points)
 
 
-def detector_deck(corner, seed, shifts, fref):
+def detector_deck(corner, seed, shifts, fref, step=1e-12):
     """One reference cycle for each shift of the tap crossing, after a short warm-up."""
     period = 1.0 / fref
     vdd = corner.vdd
@@ -158,18 +160,27 @@ def detector_deck(corner, seed, shifts, fref):
               "Cwq q vss {0.5f*cscale*wscale}", "Cw4 ref4 vss {1f*cscale*wscale}",
               "Cwb bb vss {1f*cscale*wscale}"]
 
-    # without rshunt the run can stop with a timestep too small while the detector resets, where
-    # the tail and xp float together and the input devices sit near zero drain voltage. The 10 Gohm
-    # shunts draw 70 pA a node, well under the devices' leakage.
-    lines += [".options method=trap rshunt=1e10", f".tran 1p {stop:.6e} uic", ".control", "set wr_singlescale",
+    lines += [".options method=trap", f".tran {step:.3e} {stop:.6e} uic", ".control", "set wr_singlescale",
               "run", "wrdata detector.txt v(refp) v(refn) v(tp) v(tn) v(q)", ".endc", ".end"]
     return "\n".join(lines) + "\n", stop, shifts
 
 
 def measure_decisions(corner, seed, folder, shifts, fref, name):
     """Crossing time against the clock edge and the decision, for each measured cycle."""
-    deck, stop, all_shifts = detector_deck(corner, seed, shifts, fref)
-    spice.run(folder, name, deck, stop)
+    # ngspice now and then stops at a source corner with a timestep too small in these decks,
+    # at any corner and seed, and a different step gets past it, so the run is repeated at
+    # the next step and the retry is logged
+    for step in STEPS:
+        deck, stop, all_shifts = detector_deck(corner, seed, shifts, fref, step)
+        try:
+            spice.run(folder, name, deck, stop)
+            break
+        except spice.SimulationError:
+            log = Path(folder) / f"{name}.log"
+            if not log.exists() or "timestep too small" not in log.read_text().lower() or step == STEPS[-1]:
+                raise
+            print(f"detector: {name} pass of seed {seed} stopped early at a {step * 1e12:.2g} ps step, "
+                  "rerun at a shorter one", file=sys.stderr, flush=True)
     data = spice.read_wrdata(folder / "detector.txt", ["refp", "refn", "tp", "tn", "q"])
     spice.require_end(data, stop, name)
     t = data["time"]
