@@ -299,8 +299,11 @@ def test_frequency_step_rise_and_sign(sign):
     assert result["change"] == pytest.approx(4 * sign)
     assert result["rise_us"] == pytest.approx(0.75, abs=2e-3)
     assert result["bandwidth_mhz"] == pytest.approx(0.35 / 0.75, rel=0.01)
+    assert result["slope_per_us"] == pytest.approx(4 * sign, rel=1e-3)
     with pytest.raises(loop.LoopError):
         loop.judge_frequency_step(edges, np.full(edges.size, 640), step_at, 3000 * period, period)
+    with pytest.raises(loop.LoopError):
+        loop.judge_frequency_step(edges, 640 + sign * (edges > step_at), step_at, 3000 * period, period)
     with pytest.raises(loop.LoopError):
         loop.judge_frequency_step(edges, codes[:-1], step_at, 3000 * period, period)
 

@@ -210,12 +210,21 @@ def judge_frequency_step(edges, codes, step_at, stop, period):
             raise LoopError("the trim never moves after the frequency step")
         times.append(edges[reached[0]])
     rise = times[1] - times[0]
+
+    # slew from the first arrival at each code clear of the dither at both ends
+    direction = np.sign(change)
+    levels = [level for level in range(math.floor(min(start, end)), math.ceil(max(start, end)) + 1)
+              if (level - start) * direction > 1 and (end - level) * direction > 0]
+    if len(levels) < 2:
+        raise LoopError("the trim moves by too few codes to time its slew")
+    arrivals = [edges[np.nonzero(after & ((codes - level) * direction >= 0))[0][0]] for level in levels]
+    slope = (levels[-1] - levels[0]) / (arrivals[-1] - arrivals[0]) / 1e6
     return {
         "trim_before": start,
         "trim_after": end,
         "change": change,
         "rise_us": rise * 1e6,
-        "slope_per_us": 0.8 * change / rise / 1e6,
+        "slope_per_us": float(slope),
         "bandwidth_mhz": 0.35 / rise / 1e6,
     }
 
