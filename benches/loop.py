@@ -36,7 +36,7 @@ def loop_deck(corner, fref, band, trim):
     lines.append(core.core_instance())
     lines.append(f".ic v(xcore.t0)={0.2 * corner.vdd} v(xcore.t8)={0.8 * corner.vdd}")
     lines.append(".options method=trap")
-    lines.append(f".tran {STEP:.4e} {stop:.4e} 0 {STEP:.4e}")
+    lines.append(f".tran {STEP:.4e} {stop:.4e} 0 {STEP:.4e} uic")
     probes = ["v(xcore.refp)", "v(xcore.refn)", "v(xcore.t0)", "v(xcore.t8)", "v(ref_in)",
               "v(lane0)", "v(lane1)", "v(lane2)", "v(lane3)", "i(vvdd)"]
     probes += [f"v(trim{i})" for i in range(core.TRIM_BITS)]

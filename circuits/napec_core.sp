@@ -6,7 +6,7 @@ Xdivref refp ref4 vdd vss tspc_div4
 
 * ring supply and bias
 Xbias ibias vbp vbn vdd vss bias
-Xtrimdac trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 vbp vring vdd trimdac
+Xtrimdac trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 vring vdd vss trimdac
 
 * ring with its band capacitors
 Xring t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vring band0 band1 band2 band3 band4 band5 band6 vss ring
@@ -21,15 +21,24 @@ Xinj5 vss vss vss t5 t13 vss inj
 Xinj6 vss vss vss t6 t14 vss inj
 Xinj7 vss vss vss t7 t15 vss inj
 
-* detector on the tap 0 pair itself, dummies with the clock off
-Xbbpd0 t0 t8 refp bbq vdd vss bbpd
-Xbbpd1 t1 t9 vss bbq_dummy1 vdd vss bbpd
-Xbbpd2 t2 t10 vss bbq_dummy2 vdd vss bbpd
-Xbbpd3 t3 t11 vss bbq_dummy3 vdd vss bbpd
-Xbbpd4 t4 t12 vss bbq_dummy4 vdd vss bbpd
-Xbbpd5 t5 t13 vss bbq_dummy5 vdd vss bbpd
-Xbbpd6 t6 t14 vss bbq_dummy6 vdd vss bbpd
-Xbbpd7 t7 t15 vss bbq_dummy7 vdd vss bbpd
+* detector on the tap 0 pair itself
+Xbbpd t0 t8 refp bbq vdd vss bbpd
+
+* detector dummies, the input pair as the precharged sense amplifier shows it
+Nbbdp1 vdd t1 vdd vss nmos_slvt l=20n nfin=16 $ the four nfin=4 inputs of bbpd
+Nbbdn1 vdd t9 vdd vss nmos_slvt l=20n nfin=16 $ the four nfin=4 inputs of bbpd
+Nbbdp2 vdd t2 vdd vss nmos_slvt l=20n nfin=16 $ the four nfin=4 inputs of bbpd
+Nbbdn2 vdd t10 vdd vss nmos_slvt l=20n nfin=16 $ the four nfin=4 inputs of bbpd
+Nbbdp3 vdd t3 vdd vss nmos_slvt l=20n nfin=16 $ the four nfin=4 inputs of bbpd
+Nbbdn3 vdd t11 vdd vss nmos_slvt l=20n nfin=16 $ the four nfin=4 inputs of bbpd
+Nbbdp4 vdd t4 vdd vss nmos_slvt l=20n nfin=16 $ the four nfin=4 inputs of bbpd
+Nbbdn4 vdd t12 vdd vss nmos_slvt l=20n nfin=16 $ the four nfin=4 inputs of bbpd
+Nbbdp5 vdd t5 vdd vss nmos_slvt l=20n nfin=16 $ the four nfin=4 inputs of bbpd
+Nbbdn5 vdd t13 vdd vss nmos_slvt l=20n nfin=16 $ the four nfin=4 inputs of bbpd
+Nbbdp6 vdd t6 vdd vss nmos_slvt l=20n nfin=16 $ the four nfin=4 inputs of bbpd
+Nbbdn6 vdd t14 vdd vss nmos_slvt l=20n nfin=16 $ the four nfin=4 inputs of bbpd
+Nbbdp7 vdd t7 vdd vss nmos_slvt l=20n nfin=16 $ the four nfin=4 inputs of bbpd
+Nbbdn7 vdd t15 vdd vss nmos_slvt l=20n nfin=16 $ the four nfin=4 inputs of bbpd
 
 * tap buffers
 Xtapbuf0 t0 b0 vdd vss tapbuf
@@ -48,6 +57,56 @@ Xtapbuf12 t12 b12 vdd vss tapbuf
 Xtapbuf13 t13 b13 vdd vss tapbuf
 Xtapbuf14 t14 b14 vdd vss tapbuf
 Xtapbuf15 t15 b15 vdd vss tapbuf
+
+* ring divider input on b0, its clock inverter as dummy on the other fifteen
+Nddp1 dd1 b1 vdd vdd pmos_rvt l=20n nfin=2 $ as the divider's clock inverter
+Nddn1 dd1 b1 vss vss nmos_rvt l=20n nfin=2 $ as the divider's clock inverter
+Nddp2 dd2 b2 vdd vdd pmos_rvt l=20n nfin=2 $ as the divider's clock inverter
+Nddn2 dd2 b2 vss vss nmos_rvt l=20n nfin=2 $ as the divider's clock inverter
+Nddp3 dd3 b3 vdd vdd pmos_rvt l=20n nfin=2 $ as the divider's clock inverter
+Nddn3 dd3 b3 vss vss nmos_rvt l=20n nfin=2 $ as the divider's clock inverter
+Nddp4 dd4 b4 vdd vdd pmos_rvt l=20n nfin=2 $ as the divider's clock inverter
+Nddn4 dd4 b4 vss vss nmos_rvt l=20n nfin=2 $ as the divider's clock inverter
+Nddp5 dd5 b5 vdd vdd pmos_rvt l=20n nfin=2 $ as the divider's clock inverter
+Nddn5 dd5 b5 vss vss nmos_rvt l=20n nfin=2 $ as the divider's clock inverter
+Nddp6 dd6 b6 vdd vdd pmos_rvt l=20n nfin=2 $ as the divider's clock inverter
+Nddn6 dd6 b6 vss vss nmos_rvt l=20n nfin=2 $ as the divider's clock inverter
+Nddp7 dd7 b7 vdd vdd pmos_rvt l=20n nfin=2 $ as the divider's clock inverter
+Nddn7 dd7 b7 vss vss nmos_rvt l=20n nfin=2 $ as the divider's clock inverter
+Nddp8 dd8 b8 vdd vdd pmos_rvt l=20n nfin=2 $ as the divider's clock inverter
+Nddn8 dd8 b8 vss vss nmos_rvt l=20n nfin=2 $ as the divider's clock inverter
+Nddp9 dd9 b9 vdd vdd pmos_rvt l=20n nfin=2 $ as the divider's clock inverter
+Nddn9 dd9 b9 vss vss nmos_rvt l=20n nfin=2 $ as the divider's clock inverter
+Nddp10 dd10 b10 vdd vdd pmos_rvt l=20n nfin=2 $ as the divider's clock inverter
+Nddn10 dd10 b10 vss vss nmos_rvt l=20n nfin=2 $ as the divider's clock inverter
+Nddp11 dd11 b11 vdd vdd pmos_rvt l=20n nfin=2 $ as the divider's clock inverter
+Nddn11 dd11 b11 vss vss nmos_rvt l=20n nfin=2 $ as the divider's clock inverter
+Nddp12 dd12 b12 vdd vdd pmos_rvt l=20n nfin=2 $ as the divider's clock inverter
+Nddn12 dd12 b12 vss vss nmos_rvt l=20n nfin=2 $ as the divider's clock inverter
+Nddp13 dd13 b13 vdd vdd pmos_rvt l=20n nfin=2 $ as the divider's clock inverter
+Nddn13 dd13 b13 vss vss nmos_rvt l=20n nfin=2 $ as the divider's clock inverter
+Nddp14 dd14 b14 vdd vdd pmos_rvt l=20n nfin=2 $ as the divider's clock inverter
+Nddn14 dd14 b14 vss vss nmos_rvt l=20n nfin=2 $ as the divider's clock inverter
+Nddp15 dd15 b15 vdd vdd pmos_rvt l=20n nfin=2 $ as the divider's clock inverter
+Nddn15 dd15 b15 vss vss nmos_rvt l=20n nfin=2 $ as the divider's clock inverter
+
+* buffered tap wire loads
+Cb0 b0 vss {0.5f*cscale*wscale}
+Cb1 b1 vss {0.5f*cscale*wscale}
+Cb2 b2 vss {0.5f*cscale*wscale}
+Cb3 b3 vss {0.5f*cscale*wscale}
+Cb4 b4 vss {0.5f*cscale*wscale}
+Cb5 b5 vss {0.5f*cscale*wscale}
+Cb6 b6 vss {0.5f*cscale*wscale}
+Cb7 b7 vss {0.5f*cscale*wscale}
+Cb8 b8 vss {0.5f*cscale*wscale}
+Cb9 b9 vss {0.5f*cscale*wscale}
+Cb10 b10 vss {0.5f*cscale*wscale}
+Cb11 b11 vss {0.5f*cscale*wscale}
+Cb12 b12 vss {0.5f*cscale*wscale}
+Cb13 b13 vss {0.5f*cscale*wscale}
+Cb14 b14 vss {0.5f*cscale*wscale}
+Cb15 b15 vss {0.5f*cscale*wscale}
 
 * edge combiners
 Xcombiner0 b0 b4 b8 b12 b10 b14 b2 b6 y0 vdd vss combiner

@@ -12,6 +12,8 @@ TRIM_MID = 512
 EDGE = 25e-12
 REF_OHMS = 100
 BAND_RATIO = 1.18
+# the combiners and dividers stall ngspice at 20 ps steps, so free-running runs cap the step
+FREE_MAX_STEP = 5e-12
 
 PORTS = (["ref_in", "ibias", "ph0", "ph1", "ph2", "ph3"]
          + [f"band{i}" for i in range(BAND_BITS)]
@@ -40,6 +42,9 @@ def reference_edges(fref, stop, step_time=None, step=0.0):
     n = 0
     while True:
         rise = n * period + period / 4
+        n += 1
+        if rise < 2 * RAMP:
+            continue
         if step_time is not None and rise >= step_time:
             rise += step
         fall = rise + period / 2
@@ -47,7 +52,6 @@ def reference_edges(fref, stop, step_time=None, step=0.0):
             break
         rises.append(rise)
         falls.append(fall)
-        n += 1
     return rises, falls
 
 
@@ -73,8 +77,12 @@ def core_instance():
     return "Xcore " + " ".join(PORTS) + " napec_core"
 
 
+RAMP = 0.5e-9
+
+
 def supplies(vdd):
-    return [f"Vvdd vdd 0 {vdd}", "Vvss vss 0 0", "Ibias ibias 0 10u"]
+    """Supply ramped from zero, because the dynamic dividers leave the core with no usable operating point."""
+    return [f"Vvdd vdd 0 PWL(0 0 {RAMP:.3e} {vdd})", "Vvss vss 0 0", f"Ibias ibias 0 PWL(0 0 {RAMP:.3e} 10u)"]
 
 
 def constant_codes(band, trim, inj_en, oe, vdd):
@@ -97,13 +105,13 @@ def free_running_deck(corner, band, trim, fref, cycles=24):
     lines = [f"free-running ring in napec_core, band {band} trim {trim}", spice.header_text(corner),
              spice.netlist_text(corner, extra=["ring.sp", "napec_core.sp"])]
     lines += supplies(corner.vdd)
-    lines += reference_source(fref, corner.vdd, stop)
+    # reference held low: its 25 ps edges against a 50-step ring cycle stall ngspice's breakpoints
+    lines += [f"Vref ref_src 0 0", f"Rref ref_src ref_in {REF_OHMS}"]
     lines += constant_codes(band, trim, 0, 0, corner.vdd)
     lines += lane_loads()
     lines.append(core_instance())
-    lines.append(f".ic v(xcore.t0)={0.2 * corner.vdd} v(xcore.t8)={0.8 * corner.vdd}")
     lines.append(".options method=trap")
-    lines.append(f".tran {period / 50:.4e} {stop:.4e}")
+    lines.append(f".tran {period / 50:.4e} {stop:.4e} 0 {FREE_MAX_STEP:.4e} uic")
     lines.append(".control")
     lines.append("set wr_singlescale")
     lines.append("run")
