@@ -90,6 +90,22 @@ Nddn14 dd14 b14 vss vss nmos_rvt l=20n nfin=2 $ as the divider's clock inverter
 Nddp15 dd15 b15 vdd vdd pmos_rvt l=20n nfin=2 $ as the divider's clock inverter
 Nddn15 dd15 b15 vss vss nmos_rvt l=20n nfin=2 $ as the divider's clock inverter
 
+Cdd1 dd1 vss {0.15f*cscale*wscale}
+Cdd2 dd2 vss {0.15f*cscale*wscale}
+Cdd3 dd3 vss {0.15f*cscale*wscale}
+Cdd4 dd4 vss {0.15f*cscale*wscale}
+Cdd5 dd5 vss {0.15f*cscale*wscale}
+Cdd6 dd6 vss {0.15f*cscale*wscale}
+Cdd7 dd7 vss {0.15f*cscale*wscale}
+Cdd8 dd8 vss {0.15f*cscale*wscale}
+Cdd9 dd9 vss {0.15f*cscale*wscale}
+Cdd10 dd10 vss {0.15f*cscale*wscale}
+Cdd11 dd11 vss {0.15f*cscale*wscale}
+Cdd12 dd12 vss {0.15f*cscale*wscale}
+Cdd13 dd13 vss {0.15f*cscale*wscale}
+Cdd14 dd14 vss {0.15f*cscale*wscale}
+Cdd15 dd15 vss {0.15f*cscale*wscale}
+
 * buffered tap wire loads
 Cb0 b0 vss {0.5f*cscale*wscale}
 Cb1 b1 vss {0.5f*cscale*wscale}

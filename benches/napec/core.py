@@ -98,18 +98,43 @@ def constant_codes(band, trim, inj_en, oe, vdd):
     return lines
 
 
-def free_running_deck(corner, band, trim, fref, cycles=24):
-    """Injection off, outputs off, the ring kicked from its operating point."""
+def ring_only_core():
+    """napec_core less the reference buffer and the output path, for quick frequency runs.
+
+    The tap loads stay exactly those of the core, so only the combiner gates on the buffered taps
+    are missing; a full-core run corrects the last code.
+    """
+    text = (spice.CIRCUITS / "napec_core.sp").read_text()
+    out = []
+    for line in text.splitlines():
+        word = line.split()[0] if line.split() else ""
+        if word.lower() == ".subckt":
+            line = line.replace("napec_core", "napec_ring_only", 1)
+        elif word.lower().startswith(".ends"):
+            line = ".ends napec_ring_only"
+        elif word == "Xrefbuf":
+            line = "Rrefp refp vss 1\nRrefn refn vss 1"
+        elif word.startswith(("Xcombiner", "Xdriver", "Cy")):
+            continue
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def free_running_deck(corner, band, trim, fref, full, cycles=24):
+    """Injection off, outputs off, reference held low, started from a ramped supply."""
     period = 1.0 / fref
     stop = cycles * period
-    lines = [f"free-running ring in napec_core, band {band} trim {trim}", spice.header_text(corner),
+    cell = "napec_core" if full else "napec_ring_only"
+    lines = [f"free-running ring in {cell}, band {band} trim {trim}", spice.header_text(corner),
              spice.netlist_text(corner, extra=["ring.sp", "napec_core.sp"])]
+    if not full:
+        lines.append(ring_only_core())
     lines += supplies(corner.vdd)
     # reference held low: its 25 ps edges against a 50-step ring cycle stall ngspice's breakpoints
-    lines += [f"Vref ref_src 0 0", f"Rref ref_src ref_in {REF_OHMS}"]
+    lines += ["Vref ref_src 0 0", f"Rref ref_src ref_in {REF_OHMS}"]
     lines += constant_codes(band, trim, 0, 0, corner.vdd)
     lines += lane_loads()
-    lines.append(core_instance())
+    lines.append(core_instance().replace("napec_core", cell))
     lines.append(".options method=trap")
     lines.append(f".tran {period / 50:.4e} {stop:.4e} 0 {FREE_MAX_STEP:.4e} uic")
     lines.append(".control")
@@ -121,10 +146,10 @@ def free_running_deck(corner, band, trim, fref, cycles=24):
     return "\n".join(lines) + "\n", stop
 
 
-def free_running_frequency(corner, band, trim, fref, folder):
+def free_running_frequency(corner, band, trim, fref, folder, full=False):
     """Ring frequency with injection off; None when the ring does not oscillate."""
-    deck, stop = free_running_deck(corner, band, trim, fref)
-    name = f"free_b{band}_t{trim}"
+    deck, stop = free_running_deck(corner, band, trim, fref, full)
+    name = f"free_{'core' if full else 'ring'}_b{band}_t{trim}"
     run_folder = folder / name
     spice.run(run_folder, "free", deck, stop)
     data = spice.read_wrdata(run_folder / "free.txt", ["t0", "t8", "vring"])
@@ -132,8 +157,8 @@ def free_running_frequency(corner, band, trim, fref, folder):
     edges = waves.diff_crossings(data["time"], data["t0"], data["t8"], "fall")
     edges = edges[edges > stop / 3]
     if edges.size < 6:
-        return None, float(np.mean(data["vring"]))
-    return waves.frequency(edges, edges.size - 1), float(np.mean(data["vring"][data["time"] > stop / 3]))
+        return None
+    return waves.frequency(edges, edges.size - 1)
 
 
 def preset_codes(corner, fref, folder, log):
@@ -141,7 +166,7 @@ def preset_codes(corner, fref, folder, log):
     band = 3
     tried = {}
     for _ in range(6):
-        f, _ = free_running_frequency(corner, band, TRIM_MID, fref, folder)
+        f = free_running_frequency(corner, band, TRIM_MID, fref, folder)
         if f is None:
             raise spice.SimulationError(f"ring does not oscillate in band {band}")
         tried[band] = f
@@ -154,8 +179,8 @@ def preset_codes(corner, fref, folder, log):
     best = min(tried, key=lambda b: abs(math.log(tried[b] / fref)))
     band = best
 
-    low, _ = free_running_frequency(corner, band, 0, fref, folder)
-    high, _ = free_running_frequency(corner, band, 2 ** TRIM_BITS - 1, fref, folder)
+    low = free_running_frequency(corner, band, 0, fref, folder)
+    high = free_running_frequency(corner, band, 2 ** TRIM_BITS - 1, fref, folder)
     if low is None or high is None or high <= low:
         raise spice.SimulationError(f"trim does not tune band {band}")
     log(f"band {band}: trim 0 {low / 1e9:.4f} GHz, trim 1023 {high / 1e9:.4f} GHz")
@@ -163,10 +188,13 @@ def preset_codes(corner, fref, folder, log):
         log(f"fref {fref / 1e9:.3f} GHz lies outside band {band}; trim clamps")
     code = int(round((fref - low) / (high - low) * (2 ** TRIM_BITS - 1)))
     code = min(2 ** TRIM_BITS - 1, max(0, code))
-    f_code, _ = free_running_frequency(corner, band, code, fref, folder)
-    if f_code is not None:
-        gain = (high - low) / (2 ** TRIM_BITS - 1)
-        code = int(round(code + (fref - f_code) / gain))
-        code = min(2 ** TRIM_BITS - 1, max(0, code))
-        log(f"band {band} trim {code}: from {f_code / 1e9:.4f} GHz, {gain / 1e6:.3f} MHz a code")
+    gain = (high - low) / (2 ** TRIM_BITS - 1)
+    for full in (False, True):
+        measured = free_running_frequency(corner, band, code, fref, folder, full)
+        if measured is None:
+            raise spice.SimulationError(f"ring stopped at band {band} trim {code}")
+        moved = min(2 ** TRIM_BITS - 1, max(0, int(round(code + (fref - measured) / gain))))
+        log(f"band {band} trim {code} ({'core' if full else 'ring only'}): {measured / 1e9:.5f} GHz, "
+            f"{gain / 1e6:.3f} MHz a code, next {moved}")
+        code = moved
     return band, code
