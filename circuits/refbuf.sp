@@ -9,7 +9,7 @@ Np1a p1 a vdd vdd pmos_rvt l=20n nfin=3 $ same as the input stage
 Np1b p1 a vss vss nmos_rvt l=20n nfin=3 $ same as the input stage
 Np2a p2 p1 vdd vdd pmos_rvt l=20n nfin=6 $ fanout of about two
 Np2b p2 p1 vss vss nmos_rvt l=20n nfin=6 $ fanout of about two
-Np3a refp p2 vdd vdd pmos_rvt l=20n nfin=13 $ a sixth stronger than the nmos so the rising refp meets the falling refn at ss
+Np3a refp p2 vdd vdd pmos_rvt l=20n nfin=13 $ one fin over the nmos so the rising refp meets the falling refn
 Np3b refp p2 vss vss nmos_rvt l=20n nfin=12 $ drives the injection, detector and divider clocks
 
 * complement path, the pass gate stands in for one inversion

@@ -9,7 +9,7 @@ Nkd ck ckb vss vss nmos_rvt l=20n nfin=4 $ drives eight clock gates
 * flop a samples b and holds its complement
 Na1 a1 b vdd vdd pmos_rvt l=20n nfin=2 $ stacked pull-up of the input stage
 Na2 ax ck a1 vdd pmos_rvt l=20n nfin=2 $ stacked pull-up of the input stage
-Na3 ax b vss vss nmos_rvt l=20n nfin=1 $ half the stacked pull-up
+Na3 ax b vss vss nmos_rvt l=20n nfin=1 $ single device against the two stacked pmos
 Na4 ay ck vdd vdd pmos_rvt l=20n nfin=1 $ precharge
 Na5 ay ax a2 vss nmos_rvt l=20n nfin=2 $ stacked evaluate
 Na6 a2 ck vss vss nmos_rvt l=20n nfin=2 $ stacked evaluate

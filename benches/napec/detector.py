@@ -26,7 +26,7 @@ TAP_FARADS = 20e-15
 TAP_DROOP = 0.05
 TAP_EDGE_RANGE = (50e-12, 90e-12)
 
-COARSE = np.arange(-60, 60.1, 6) * 1e-12
+COARSE = np.arange(-40, 40.1, 4) * 1e-12
 FINE = np.arange(-3, 3.01, 0.25) * 1e-12
 SLACK = 2
 STEPS = (1e-12, 0.8e-12, 0.6e-12)
@@ -152,8 +152,9 @@ def detector_deck(corner, seed, shifts, fref, step=1e-12):
               f"Ctp tp vss {TAP_FARADS}", f"Ctn tn vss {TAP_FARADS}",
               "Cwtp tp vss {0.5f*cscale*wscale}", "Cwtn tn vss {0.5f*cscale*wscale}"]
 
-    # the injection pair is held off so that it loads refp and refn without pulling the taps
-    lines += ["Xinj refp refn vss tp tn vss inj",
+    # the injection pair loads refp and refn with its drains on a bench node, so that it leaves the
+    # taps alone. Held off, its series nodes floated and ngspice stopped with a timestep too small.
+    lines += [f"Vsink sink 0 {high / 2:.4f}", "Xinj refp refn vdd sink sink vss inj",
               "Xbbpd tp tn refp q vdd vss bbpd",
               "Xdiv refp ref4 vdd vss tspc_div4",
               "Xretime q ref4 bb vdd vss retime",
@@ -177,16 +178,20 @@ def measure_decisions(corner, seed, folder, shifts, fref, name):
             break
         except spice.SimulationError:
             log = Path(folder) / f"{name}.log"
-            if not log.exists() or "timestep too small" not in log.read_text().lower() or step == STEPS[-1]:
+            stopped = re.search(r"timestep too small; time = (\S+)", log.read_text(), re.IGNORECASE) \
+                if log.exists() else None
+            if stopped is None or step == STEPS[-1]:
                 raise
-            print(f"detector: {name} pass of seed {seed} stopped early at a {step * 1e12:.2g} ps step, "
-                  "rerun at a shorter one", file=sys.stderr, flush=True)
+            print(f"detector: {name} pass of seed {seed} stopped at {stopped.group(1).rstrip(',')} s "
+                  f"with a {step * 1e12:.2g} ps step, rerun at a shorter one", file=sys.stderr, flush=True)
     data = spice.read_wrdata(folder / "detector.txt", ["refp", "refn", "tp", "tn", "q"])
     spice.require_end(data, stop, name)
     t = data["time"]
     period = 1.0 / fref
 
     clock = waves.diff_crossings(t, data["refp"], data["refn"], "rise")
+    # refp and refn can cross once while the supply ramps, ahead of the first reference edge
+    clock = clock[clock > period / 4]
     tap = waves.diff_crossings(t, data["tp"], data["tn"], "fall")
     if clock.size != all_shifts.size:
         raise waves.MeasurementError(f"{name}: {clock.size} clock edges for {all_shifts.size} cycles")
