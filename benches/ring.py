@@ -30,8 +30,8 @@ SWING_FRACTION = 0.1
 STABILITY = 0.005
 
 # first guess of band 0 at tt and of the band step, refined by a rerun when it misses
-GUESS_BAND0_HZ = 1.8e9
-GUESS_STEP = 1.18
+GUESS_BAND0_HZ = 2.2e9
+GUESS_STEP = 1.2
 
 KICK = "pulse(0 5u 50p 2p 2p 3p 1)"
 
@@ -182,7 +182,7 @@ def attempt(corner, netlist, name, band, code, step, stop):
         except SimulationError:
             if tries:
                 raise
-            step /= 2
+            step = float(f"{step / 2:.4g}")
 
 
 def simulate(corner, netlist, band, code):
@@ -190,8 +190,9 @@ def simulate(corner, netlist, band, code):
     name = f"b{band}_t{code}"
     low, high = guess(corner, band)
     for tries in range(3):
-        stop = (CYCLES + 25) / low
-        data, step = attempt(corner, netlist, name, band, code, 1 / (STEPS_PER_CYCLE * high), stop)
+        # rounded as the deck prints them, so the end check compares like with like
+        stop = float(f"{(CYCLES + 25) / low:.4g}")
+        data, step = attempt(corner, netlist, name, band, code, float(f"{1 / (STEPS_PER_CYCLE * high):.4g}"), stop)
         rail = float(np.median(data["vring"][data["time"] > stop / 2]))
         result = oscillation(data["time"], data["t0"], data["t8"], rail)
         if result is None:
@@ -238,7 +239,7 @@ def main():
     fmin = table[(BANDS - 1, 0)]["frequency"]
     fmax = table[(0, 1023)]["frequency"]
     spans = [(table[(band, 0)]["frequency"], table[(band, 1023)]["frequency"]) for band in range(BANDS)]
-    overlap = band_overlap(spans) if all(np.isfinite(spans)) else float("nan")
+    overlap = band_overlap(spans) if np.all(np.isfinite(spans)) else float("nan")
 
     # a run that never started leaves its figures missing, which fails the bench after start_ok prints
     missing = []

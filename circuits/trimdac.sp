@@ -4,6 +4,8 @@
 * Their gates are switched to vss rather than held at vbp, because full gate drive tracks the
 * ring's own devices over process and temperature and keeps vring inside 100 mV of vdd at every
 * corner, and because a 15 mV draw moves a device at 0.45 V overdrive by only 3%.
+* The drop goes as one over the total conductance, so the gain falls with the code. At tt in
+* band 6 it is 0.36 MHz a code below code 512 and 0.05 MHz a code above it.
 
 * fixed path, sets the drop at code 0
 Nfix vring vss vdd vdd pmos_rvt nfin=17 l=20n asej=2.07e-14 adej=2.07e-14 psej=1.01e-06 pdej=1.01e-06 $ about 80 mV drop at code 0, tt
