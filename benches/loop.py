@@ -10,10 +10,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from napec import core, cosim, detector, spice, waves  # noqa: E402
 
-PRE_CYCLES = 40
-POST_CYCLES = 72
+PRE_CYCLES = 24
+POST_CYCLES = 48
 HOLD_CYCLES = 32
-STEP = 1.25e-12
+# the loop measures slow tap edges and the lane loads, so it runs at 100 steps of the 4 GHz cycle
+STEP = 2.5e-12
 SEEDS = range(1, 9)
 
 

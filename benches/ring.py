@@ -2,7 +2,6 @@
 """Free-running ring bench: every band at the trim's two ends and middle, started from the operating point."""
 
 import os
-import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -12,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from napec import spice, waves  # noqa: E402
+from napec import core, spice, waves  # noqa: E402
 from napec.spice import SimulationError  # noqa: E402
 from napec.waves import MeasurementError  # noqa: E402
 
@@ -21,7 +20,7 @@ CODES = (0, 512, 1023)
 TAPS = 16
 
 STEPS_PER_CYCLE = 50
-CYCLES = 20
+CYCLES = 12
 
 # a full-swing cycle reaches within 10% of both rails of the tap
 SWING_FRACTION = 0.1
@@ -30,15 +29,9 @@ SWING_FRACTION = 0.1
 STABILITY = 0.005
 
 # first guess of band 0 at tt and of the band step, refined by a rerun when it misses
-GUESS_BAND0_HZ = 2.2e9
+GUESS_BAND0_HZ = 2.6e9
 GUESS_STEP = 1.2
 
-KICK = "pulse(0 5u 50p 2p 2p 3p 1)"
-
-TAP_BLOCKS = ("tapbuf", "inj", "bbpd")
-
-# tapbuf input, injection drain and detector input of one tap, first estimate
-STAND_IN = "1.5f"
 
 
 # measurement
@@ -106,59 +99,26 @@ def band_overlap(spans):
 
 # deck
 
-def bits(count, value, high="hi", low="vss"):
-    return " ".join(high if (value >> index) & 1 else low for index in range(count))
-
-
-def thermometer(band):
-    return " ".join("hi" if index < band else "vss" for index in range(BANDS - 1))
-
-
-def defines(netlist, name):
-    return re.search(rf"^\s*\.subckt\s+{name}\s", netlist, re.IGNORECASE | re.MULTILINE) is not None
-
-
-def tap_loads(netlist):
-    """Every tap's tapbuf, injection drain and detector input, or a stand-in capacitor per tap where
-    the configured cells do not hold those blocks."""
-    real = all(defines(netlist, name) for name in TAP_BLOCKS)
-    lines = ["* tap loads"]
-    for tap in range(TAPS):
-        if real:
-            lines.append(f"Xtapbuf{tap} t{tap} b{tap} vdd vss tapbuf")
-            lines.append(f"Cbuf{tap} b{tap} vss {{1f*cscale}}")
-        else:
-            lines.append(f"Cstand{tap} t{tap} vss {STAND_IN}")
-    if real:
-        for pair in range(TAPS // 2):
-            lines.append(f"Xinj{pair} vss vss vss t{pair} t{pair + 8} vss inj")
-            lines.append(f"Xbbpd{pair} t{pair} t{pair + 8} vss q{pair} vdd vss bbpd")
-    return real, lines
-
-
 def deck(corner, netlist, band, code, step, stop):
-    taps = " ".join(f"t{tap}" for tap in range(TAPS))
-    lines = [f"ring band {band} trim {code}", spice.header_text(corner), netlist,
-             "* supplies and codes",
-             "Vdd vdd 0 {vdd}",
-             "Vss vss 0 0",
-             "Vsupply vdd vdac 0",
-             "Vhi hi 0 {vdd}",
-             "Ibias ibias vss 10u",
-             "Xbias ibias vbp vbn vdd vss bias",
-             f"Xdac {bits(10, code)} vring vdac vss trimdac",
-             f"Xring {taps} vring {thermometer(band)} vss ring",
-             *tap_loads(netlist)[1],
-             "* start-up kick",
-             f"Ikick vss t0 {KICK}",
-             ".option method=trap",
-             f".tran {step:.4g} {stop:.4g} 0 {step:.4g}",
-             ".control",
-             "run",
-             "set wr_singlescale",
-             "wrdata ring.txt v(t0) v(t8) v(vring) i(vsupply)",
-             ".endc",
-             ".end"]
+    """The ring in its tap loads, started quiet from a supply ramped from zero.
+
+    The tap loads leave ngspice with no operating point, so the run starts under uic with every
+    node at zero and no kick, and the ring must start from the supply ramp alone.
+    """
+    lines = [f"ring band {band} trim {code}", spice.header_text(corner), netlist, core.ring_only_core()]
+    lines += core.supplies(corner.vdd)
+    lines += ["Vref ref_src 0 0", f"Rref ref_src ref_in {core.REF_OHMS}"]
+    lines += core.constant_codes(band, code, 0, 0, corner.vdd)
+    lines += core.lane_loads()
+    lines.append(core.core_instance().replace("napec_core", "napec_ring_only"))
+    lines += [".option method=trap",
+              f".tran {step:.4g} {stop:.4g} 0 {step:.4g} uic",
+              ".control",
+              "run",
+              "set wr_singlescale",
+              "wrdata ring.txt v(xcore.t0) v(xcore.t8) v(xcore.vring) i(vvdd)",
+              ".endc",
+              ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -191,8 +151,9 @@ def simulate(corner, netlist, band, code):
     low, high = guess(corner, band)
     for tries in range(3):
         # rounded as the deck prints them, so the end check compares like with like
-        stop = float(f"{(CYCLES + 25) / low:.4g}")
-        data, step = attempt(corner, netlist, name, band, code, float(f"{1 / (STEPS_PER_CYCLE * high):.4g}"), stop)
+        stop = float(f"{(CYCLES + 8) / low:.4g}")
+        step = float(f"{min(1 / (STEPS_PER_CYCLE * high), core.FREE_MAX_STEP):.4g}")
+        data, step = attempt(corner, netlist, name, band, code, step, stop)
         rail = float(np.median(data["vring"][data["time"] > stop / 2]))
         result = oscillation(data["time"], data["t0"], data["t8"], rail)
         if result is None:
@@ -200,7 +161,7 @@ def simulate(corner, netlist, band, code):
         frequency = result["frequency"]
         steps = 1 / (frequency * step)
         cycles_after = (stop - result["start"]) * frequency
-        if steps >= STEPS_PER_CYCLE and cycles_after >= CYCLES + 1:
+        if (steps >= STEPS_PER_CYCLE or step >= core.FREE_MAX_STEP * 0.999) and cycles_after >= CYCLES + 1:
             break
         low, high = frequency / 1.1, frequency * 1.05
     else:
@@ -208,16 +169,16 @@ def simulate(corner, netlist, band, code):
     start, stop = result["window"]
     return {"band": band, "code": code, "ok": True, "frequency": frequency, "start": result["start"],
             "vring": waves.average(data["time"], data["vring"], start, stop),
-            "current": waves.average(data["time"], data["supply"], start, stop),
+            "current": -waves.average(data["time"], data["supply"], start, stop),
             "steps": steps}
 
 
 def main():
     began = time.time()
     corner = spice.corner_from_env()
-    netlist = spice.netlist_text(corner, extra=["ring.sp"])
+    netlist = spice.netlist_text(corner, extra=["ring.sp", "napec_core.sp"])
     runs = [(band, code) for band in range(BANDS) for code in CODES]
-    workers = max(1, int(os.environ.get("RING_WORKERS", "4")))
+    workers = max(1, int(os.environ.get("RING_WORKERS", "2")))
     with ThreadPoolExecutor(max_workers=workers) as pool:
         results = list(pool.map(lambda run: simulate(corner, netlist, *run), runs))
     table = {(row["band"], row["code"]): row for row in results}
@@ -230,8 +191,6 @@ def main():
         else:
             rows.append(f"{row['band']} {row['code']} no-oscillation")
     rows.append(f"wall {time.time() - began:.0f} s")
-    if not tap_loads(netlist)[0]:
-        rows.append("tap loads: stand-in capacitors, the cells hold no " + ", ".join(TAP_BLOCKS))
     (corner.folder / "ring_table.txt").write_text("\n".join(rows) + "\n")
     print("\n".join(rows), file=sys.stderr)
 

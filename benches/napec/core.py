@@ -99,10 +99,11 @@ def constant_codes(band, trim, inj_en, oe, vdd):
 
 
 def ring_only_core():
-    """napec_core less the reference buffer and the output path, for quick frequency runs.
+    """napec_core less the reference buffer, the dividers, the retime flop and the output path.
 
-    The tap loads stay exactly those of the core, so only the combiner gates on the buffered taps
-    are missing; a full-core run corrects the last code.
+    The tap loads stay those of the core, with the ring divider's clock inverter as one more dummy,
+    so only the combiner gates on the buffered taps are missing. It has no dynamic node, so it has
+    an operating point.
     """
     text = (spice.CIRCUITS / "napec_core.sp").read_text()
     out = []
@@ -114,7 +115,10 @@ def ring_only_core():
             line = ".ends napec_ring_only"
         elif word == "Xrefbuf":
             line = "Rrefp refp vss 1\nRrefn refn vss 1"
-        elif word.startswith(("Xcombiner", "Xdriver", "Cy")):
+        elif word == "Xdivring":
+            line = ("Nddp0 dd0 b0 vdd vdd pmos_rvt l=20n nfin=2\nNddn0 dd0 b0 vss vss nmos_rvt l=20n nfin=2\n"
+                    "Cdd0 dd0 vss {0.15f*cscale*wscale}")
+        elif word.startswith(("Xcombiner", "Xdriver", "Cy", "Xdivref", "Xretime")):
             continue
         out.append(line)
     return "\n".join(out) + "\n"
