@@ -30,21 +30,30 @@ Nun2 rb sb vdd vdd pmos_lvt l=20n nfin=1 $ split in two to average
 Nrs sb clk vdd vdd pmos_rvt l=20n nfin=1 $ precharges the output within half a cycle
 Nrr rb clk vdd vdd pmos_rvt l=20n nfin=1 $ matches nrs
 
-* sr latch holds q while the comparator resets
-Nqa q sb vdd vdd pmos_rvt l=20n nfin=1 $ light load on sb and rb, drives only the retime input
-Nqb q qb vdd vdd pmos_rvt l=20n nfin=1 $ light load on sb and rb, drives only the retime input
-Nqc q sb sq vss nmos_rvt l=20n nfin=1 $ stacked pull-down
-Nqd sq qb vss vss nmos_rvt l=20n nfin=1 $ stacked pull-down
-Nba qb rb vdd vdd pmos_rvt l=20n nfin=1 $ mirrors the q gate so sb and rb see equal loads
-Nbb qb q vdd vdd pmos_rvt l=20n nfin=1 $ mirrors the q gate
-Nbc qb rb sqb vss nmos_rvt l=20n nfin=1 $ mirrors the q gate
-Nbd sqb q vss vss nmos_rvt l=20n nfin=1 $ mirrors the q gate
+* output inverters keep the latch off sb and rb. With a nand latch there, the gate whose output
+* was about to flip fed its edge back onto its own input and held the last decision against 5 mV.
+Nsa s sb vdd vdd pmos_rvt l=20n nfin=1 $ minimum, a light and equal load on sb
+Nsb s sb vss vss nmos_rvt l=20n nfin=1 $ minimum, a light and equal load on sb
+Nra r rb vdd vdd pmos_rvt l=20n nfin=1 $ matches nsa
+Nrb r rb vss vss nmos_rvt l=20n nfin=1 $ matches nsb
+
+* nor latch holds q while the comparator resets
+Nqa sq r vdd vdd pmos_rvt l=20n nfin=2 $ stacked pull-up, two fins for the retime input
+Nqb q qb sq vdd pmos_rvt l=20n nfin=2 $ stacked pull-up, two fins for the retime input
+Nqc q r vss vss nmos_rvt l=20n nfin=1 $ resets q
+Nqd q qb vss vss nmos_rvt l=20n nfin=1 $ holds q low
+Nba sqb s vdd vdd pmos_rvt l=20n nfin=2 $ mirrors the q gate
+Nbb qb q sqb vdd pmos_rvt l=20n nfin=2 $ mirrors the q gate
+Nbc qb s vss vss nmos_rvt l=20n nfin=1 $ mirrors the q gate
+Nbd qb q vss vss nmos_rvt l=20n nfin=1 $ mirrors the q gate
 
 Ctail tail vss {0.15f*cscale*wscale}
 Cxp xp vss {0.15f*cscale*wscale}
 Cxn xn vss {0.15f*cscale*wscale}
 Csb sb vss {0.15f*cscale*wscale}
 Crb rb vss {0.15f*cscale*wscale}
+Cs s vss {0.15f*cscale*wscale}
+Cr r vss {0.15f*cscale*wscale}
 Cqb qb vss {0.15f*cscale*wscale}
 Csq sq vss {0.15f*cscale*wscale}
 Csqb sqb vss {0.15f*cscale*wscale}
