@@ -3,7 +3,7 @@ TOP := napec_ctrl
 
 export TMPDIR := /tmp
 
-.PHONY: all rtl cosim test
+.PHONY: all rtl cosim test signoff
 
 all: rtl cosim
 
@@ -17,5 +17,16 @@ build/cosim/napec_logic: benches/cosim/napec_logic_cosim.sv $(RTL)
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 
-test: cosim
-	python3 -m pytest -q tests
+VENV := build/venv
+RUN := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
+
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+test: cosim $(VENV)/.done
+	$(RUN) python3 -m pytest -q tests
+
+signoff: all $(VENV)/.done
+	$(RUN) signoff run signoff/napec.toml

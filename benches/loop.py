@@ -2,6 +2,7 @@
 
 import resource
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -22,7 +23,7 @@ def log(text):
     print(text, file=sys.stderr, flush=True)
 
 
-def loop_deck(corner, fref, band, trim):
+def loop_deck(corner, fref, band, trim, step=STEP):
     period = 1.0 / fref
     step_time = PRE_CYCLES * period
     stop = (PRE_CYCLES + POST_CYCLES) * period
@@ -36,8 +37,9 @@ def loop_deck(corner, fref, band, trim):
     lines += core.lane_loads()
     lines.append(core.core_instance())
     lines.append(f".ic v(xcore.t0)={0.2 * corner.vdd} v(xcore.t8)={0.8 * corner.vdd}")
-    lines.append(".options method=trap")
-    lines.append(f".tran {STEP:.4e} {stop:.4e} 0 {STEP:.4e} uic")
+    # trap stalls ngspice with a timestep too small as the sense amplifier fires, and gear does not
+    lines.append(".options method=gear")
+    lines.append(f".tran {step:.4e} {stop:.4e} 0 {step:.4e} uic")
     probes = ["v(xcore.refp)", "v(xcore.refn)", "v(xcore.t0)", "v(xcore.t8)", "v(ref_in)",
               "v(lane0)", "v(lane1)", "v(lane2)", "v(lane3)", "i(vvdd)"]
     probes += [f"v(trim{i})" for i in range(core.TRIM_BITS)]
@@ -111,6 +113,7 @@ def analyse(data, corner, fref, step_time, stop, preset_trim):
 
 
 def main():
+    began = time.time()
     corner = spice.corner_from_env()
     fref = corner.condition("fref_ghz") * 1e9
     folder = corner.folder
@@ -133,7 +136,7 @@ def main():
     spice.figure("power_mw", result["power_mw"])
     spice.figure("ref_to_p0_ps", result["ref_to_p0_ps"])
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log(f"ngspice cpu {children.ru_utime + children.ru_stime:.1f} s")
+    log(f"bench time: wall {time.time() - began:.0f} s, ngspice cpu {children.ru_utime + children.ru_stime:.0f} s")
 
 
 if __name__ == "__main__":

@@ -2,6 +2,7 @@
 """Free-running ring bench: every band at the trim's two ends and middle, started from the operating point."""
 
 import os
+import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -190,7 +191,8 @@ def main():
                         f"{row['vring']:.4f} {row['current'] * 1e6:.1f}")
         else:
             rows.append(f"{row['band']} {row['code']} no-oscillation")
-    rows.append(f"wall {time.time() - began:.0f} s")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    rows.append(f"bench time: wall {time.time() - began:.0f} s, ngspice cpu {children.ru_utime + children.ru_stime:.0f} s")
     (corner.folder / "ring_table.txt").write_text("\n".join(rows) + "\n")
     print("\n".join(rows), file=sys.stderr)
 

@@ -57,3 +57,50 @@ The plan was reviewed before design work by reading and calculation, against the
      - serious
      - The absolute mean of differential crossings (refp against refn, tap 0 against tap 8), plus the worst absolute detector offset over the seeds.
      - ``loop`` bench row static_phase at every corner and both reference ends, with the detector offset from eight mismatch seeds.
+
+Review of the revised plan
+--------------------------
+
+The first closed loop changed the plan in six places: the trim DAC became a switched-conductance DAC with no bias input, the injection pair gained a series enable device, the detector dummies became the detector's input devices alone, divider dummies were added on the buffered taps, frequency runs cap their step at 5 ps while the loop's closed-loop run steps at 2.5 ps, and whole-core decks start under ``uic`` from a ramped supply. The revised plan was reviewed again in the same way, by reading and calculation against the specification alone. Six faults were shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 24 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - With a lock range of 10 to 16 MHz the injection settles with a time constant of 8 to 12.7 reference cycles, so 24 cycles from power-up leave up to 77% of the step's size unsettled before the step, and a 32-cycle window that opens 16 cycles after the step carries 2.6 to 8.1 ps of the step's tail into the static phase.
+     - blocker
+     - Run until the codes are applied and the phase has settled before the step, and size the run from the measured lock range. Where the run then passes 30 minutes, the two-run form applies.
+     - The ``loop`` bench prints the phase before and after the step and the settling time of every run in its log. Sizing the run from the measured lock range is not done yet.
+   * - C2
+     - The accumulator ignores bb for 200 ns, longer than the run, so the trim never moves and the static phase is the Adler phase of the preset's frequency error. Holding it under 3 ps needs the preset within 0.02 to 0.03% of fref, which a search by free-running frequency at a 5 ps step cannot give.
+     - blocker
+     - Find the preset on the injected ring, at two codes either side of the estimate, by the locked phase, and check 2.5 ps against 1.25 ps once.
+     - None yet. Row static_phase stands in ``signoff/pending``.
+   * - C3
+     - A conductance DAC's drop goes as one over its conductance, so one LSB at the low end moves vring by 0.66 mV against a mean of 0.088 mV, 18 to 29 ps of injected phase. At ff a 100 mV drop gives a span of only 1.14 to 1.20, short of the 1.234 a band needs.
+     - serious
+     - A binary PMOS current DAC mirrored from vbp in parallel with the fixed PMOS, with the bands sized from frequency against vring at ss and ff.
+     - None yet. Rows ring_fmin and band_overlap stand in ``signoff/pending``.
+   * - C4
+     - The specification asks for a current-DAC fine trim and for bias from a mirror off one input current. A conductance DAC with rail-switched gates is neither, and a bias block that feeds nothing leaves ibias a dead port.
+     - serious
+     - As C3.
+     - None yet. The open item ``trim-current-dac`` stands in ``signoff/pending``.
+   * - C5
+     - One nfin=16 instance a detector input gives 21 mV sigma for the pair, 1.8 ps on an 80 ps tap edge, and a worst of eight seeds near 3.1 to 4.4 ps against the 3 ps allocation.
+     - serious
+     - Eight or more parallel instances a detector input, dummies alike.
+     - The real detector already splits each input into four instances. The ``loop`` bench measures the detector offset over eight seeds on every run.
+   * - C6
+     - With en on the lower device, refp still switches the upper device of the injection pair, and its floating middle node shares charge into tap 0 every cycle, about 0.3 ps, which pulls a ring that lies within 0.03% of fref during an injection-off frequency run.
+     - minor
+     - Put en on the device at the tap, and tie the dummies' en gates so their loads match tap 0.
+     - None yet. The open item ``inj-enable-order`` stands in ``signoff/pending``.
+
+The review found that linear interpolation of a crossing at 2.5 ps errs by under 0.01 ps, that the detector dummies leave taps 0 and 8 about 0.4 ps apart from the others, inside the 0.5 ps systematic allowance, that the divider dummies equalise the buffered taps, and that the dividers and enable latches settle on their first clocks after a ``uic`` start. It also noted that a quiet start from an exact operating point grows only from solver residue, so the ring bench starts from a supply ramp, and that power must be the core's supply power, which is what the ``loop`` bench measures.
