@@ -25,10 +25,12 @@ Nun1 rb sb vdd vdd pmos_lvt l=20n nfin=1 $ matches nup1
 Nun2 rb sb vdd vdd pmos_lvt l=20n nfin=1 $ split in two to average
 
 * reset while clk is low
-* xp and xn are left to charge to a threshold below vdd through the regenerative pair. A full
-* precharge made the pair integrate the input ramp for longer and put the sampling instant 6 ps late.
+* xp and xn are precharged too. Left to float below vdd, they stopped every closed-loop run with
+* a timestep too small as the clock rose, at the cost of a sampling instant about 6 ps later.
 Nrs sb clk vdd vdd pmos_rvt l=20n nfin=1 $ precharges the output within half a cycle
 Nrr rb clk vdd vdd pmos_rvt l=20n nfin=1 $ matches nrs
+Nrp xp clk vdd vdd pmos_rvt l=20n nfin=1 $ minimum, the integration node needs only a level
+Nrn xn clk vdd vdd pmos_rvt l=20n nfin=1 $ matches nrp
 
 * output inverters keep the latch off sb and rb. With a nand latch there, the gate whose output
 * was about to flip fed its edge back onto its own input and held the last decision against 5 mV.
