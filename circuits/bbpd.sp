@@ -49,11 +49,12 @@ Nbb qb q sqb vdd pmos_rvt l=20n nfin=2 $ mirrors the q gate
 Nbc qb s vss vss nmos_rvt l=20n nfin=1 $ mirrors the q gate
 Nbd qb q vss vss nmos_rvt l=20n nfin=1 $ mirrors the q gate
 
-Ctail tail vss {0.15f*cscale*wscale}
-Cxp xp vss {0.15f*cscale*wscale}
-Cxn xn vss {0.15f*cscale*wscale}
-Csb sb vss {0.15f*cscale*wscale}
-Crb rb vss {0.15f*cscale*wscale}
+* 1 fF on each sense node, because at 0.15 fF the regeneration stalled ngspice with a timestep too small
+Ctail tail vss {1f*cscale*wscale}
+Cxp xp vss {1f*cscale*wscale}
+Cxn xn vss {1f*cscale*wscale}
+Csb sb vss {1f*cscale*wscale}
+Crb rb vss {1f*cscale*wscale}
 Cs s vss {0.15f*cscale*wscale}
 Cr r vss {0.15f*cscale*wscale}
 Cqb qb vss {0.15f*cscale*wscale}

@@ -11,7 +11,10 @@ BAND_BITS = 7
 TRIM_MID = 512
 EDGE = 25e-12
 REF_OHMS = 100
-BAND_RATIO = 1.18
+BAND_RATIO = 1.17
+# band 3 at mid trim in the core's tap loads at tt, and the corners' speed against tt
+BAND3_HZ = 1.73e9
+SPEED = {"ss": 0.69, "ff": 1.4}
 # the combiners and dividers stall ngspice at 20 ps steps, so free-running runs cap the step
 FREE_MAX_STEP = 5e-12
 
@@ -124,7 +127,7 @@ def ring_only_core():
     return "\n".join(out) + "\n"
 
 
-def free_running_deck(corner, band, trim, fref, full, cycles=24):
+def free_running_deck(corner, band, trim, fref, full, cycles=16):
     """Injection off, outputs off, reference held low, started from a ramped supply."""
     period = 1.0 / fref
     stop = cycles * period
@@ -159,7 +162,7 @@ def free_running_frequency(corner, band, trim, fref, folder, full=False):
     data = spice.read_wrdata(run_folder / "free.txt", ["t0", "t8", "vring"])
     spice.require_end(data, stop, name)
     edges = waves.diff_crossings(data["time"], data["t0"], data["t8"], "fall")
-    edges = edges[edges > stop / 3]
+    edges = edges[edges > stop / 4]
     if edges.size < 6:
         return None
     return waves.frequency(edges, edges.size - 1)
@@ -167,7 +170,8 @@ def free_running_frequency(corner, band, trim, fref, folder, full=False):
 
 def preset_codes(corner, fref, folder, log):
     """Band and trim that put the free-running ring on fref, by a short search."""
-    band = 3
+    guess = BAND3_HZ * SPEED.get(corner.process, 1.0)
+    band = min(BAND_BITS, max(0, round(3 + math.log(guess / fref) / math.log(BAND_RATIO))))
     tried = {}
     for _ in range(6):
         f = free_running_frequency(corner, band, TRIM_MID, fref, folder)
@@ -193,7 +197,7 @@ def preset_codes(corner, fref, folder, log):
     code = int(round((fref - low) / (high - low) * (2 ** TRIM_BITS - 1)))
     code = min(2 ** TRIM_BITS - 1, max(0, code))
     gain = (high - low) / (2 ** TRIM_BITS - 1)
-    for full in (False, True):
+    for full in (True,):
         measured = free_running_frequency(corner, band, code, fref, folder, full)
         if measured is None:
             raise spice.SimulationError(f"ring stopped at band {band} trim {code}")
