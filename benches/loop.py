@@ -122,7 +122,9 @@ def main():
     log(f"preset: band {band}, trim {trim}")
 
     deck, stop, step_time, names = loop_deck(corner, fref, band, trim)
-    cosim.check_log(spice.run(folder / "loop", "loop", deck, stop))
+    log_text, _ = core.run_stepped(folder / "loop", "loop", lambda step: loop_deck(corner, fref, band, trim, step)[:2],
+                                   [STEP, 0.9 * STEP, 0.8 * STEP], log)
+    cosim.check_log(log_text)
     data = spice.read_wrdata(folder / "loop" / "loop.txt", names)
     spice.require_end(data, stop, "loop")
     result = analyse(data, corner, fref, step_time, stop, trim)

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Free-running ring bench: every band at the trim's two ends and middle, started from the operating point."""
+"""Free-running ring bench: every band at the trim's two ends and middle, started quiet from a ramped supply."""
 
 import os
 import resource
@@ -179,7 +179,7 @@ def main():
     corner = spice.corner_from_env()
     netlist = spice.netlist_text(corner, extra=["ring.sp", "napec_core.sp"])
     runs = [(band, code) for band in range(BANDS) for code in CODES]
-    workers = max(1, int(os.environ.get("RING_WORKERS", "1")))
+    workers = max(1, int(os.environ.get("RING_WORKERS", "2")))
     with ThreadPoolExecutor(max_workers=workers) as pool:
         results = list(pool.map(lambda run: simulate(corner, netlist, *run), runs))
     table = {(row["band"], row["code"]): row for row in results}

@@ -101,6 +101,24 @@ def constant_codes(band, trim, inj_en, oe, vdd):
     return lines
 
 
+def run_stepped(folder, name, make_deck, steps, log=None):
+    """Run a deck at its first step, and again at the next one when ngspice stops short.
+
+    ngspice stops now and then with a timestep too small on these decks, at a point that moves
+    with the step, so a retry at a slightly smaller step gets past it. Returns the log and stop time.
+    """
+    for index, step in enumerate(steps):
+        deck, stop = make_deck(step)
+        try:
+            return spice.run(folder, name, deck, stop), stop
+        except spice.SimulationError as error:
+            if "timestep too small" not in str(error) or index == len(steps) - 1:
+                raise
+            if log:
+                log(f"{name}: timestep too small at a {step * 1e12:.3g} ps step, repeated at {steps[index + 1] * 1e12:.3g} ps")
+    raise spice.SimulationError(f"{name}: no step given")
+
+
 def ring_only_core():
     """napec_core less the reference buffer, the dividers, the retime flop and the output path.
 
@@ -127,7 +145,7 @@ def ring_only_core():
     return "\n".join(out) + "\n"
 
 
-def free_running_deck(corner, band, trim, fref, full, cycles=16):
+def free_running_deck(corner, band, trim, fref, full, cycles=16, max_step=None):
     """Injection off, outputs off, reference held low, started from a ramped supply."""
     period = 1.0 / fref
     stop = cycles * period
@@ -143,7 +161,8 @@ def free_running_deck(corner, band, trim, fref, full, cycles=16):
     lines += lane_loads()
     lines.append(core_instance().replace("napec_core", cell))
     lines.append(".options method=trap")
-    lines.append(f".tran {period / 50:.4e} {stop:.4e} 0 {FREE_MAX_STEP:.4e} uic")
+    max_step = FREE_MAX_STEP if max_step is None else max_step
+    lines.append(f".tran {min(period / 50, max_step):.4e} {stop:.4e} 0 {max_step:.4e} uic")
     lines.append(".control")
     lines.append("set wr_singlescale")
     lines.append("run")
@@ -155,10 +174,11 @@ def free_running_deck(corner, band, trim, fref, full, cycles=16):
 
 def free_running_frequency(corner, band, trim, fref, folder, full=False):
     """Ring frequency with injection off; None when the ring does not oscillate."""
-    deck, stop = free_running_deck(corner, band, trim, fref, full)
     name = f"free_{'core' if full else 'ring'}_b{band}_t{trim}"
     run_folder = folder / name
-    spice.run(run_folder, "free", deck, stop)
+    _, stop = run_stepped(run_folder, "free",
+                          lambda step: free_running_deck(corner, band, trim, fref, full, max_step=step),
+                          [FREE_MAX_STEP, 0.9 * FREE_MAX_STEP, 0.8 * FREE_MAX_STEP])
     data = spice.read_wrdata(run_folder / "free.txt", ["t0", "t8", "vring"])
     spice.require_end(data, stop, name)
     edges = waves.diff_crossings(data["time"], data["t0"], data["t8"], "fall")
@@ -187,22 +207,28 @@ def preset_codes(corner, fref, folder, log):
     best = min(tried, key=lambda b: abs(math.log(tried[b] / fref)))
     band = best
 
+    top = 2 ** TRIM_BITS - 1
     low = free_running_frequency(corner, band, 0, fref, folder)
-    high = free_running_frequency(corner, band, 2 ** TRIM_BITS - 1, fref, folder)
-    if low is None or high is None or high <= low:
-        raise spice.SimulationError(f"trim does not tune band {band}")
-    log(f"band {band}: trim 0 {low / 1e9:.4f} GHz, trim 1023 {high / 1e9:.4f} GHz")
-    if not low <= fref <= high:
+    high = free_running_frequency(corner, band, top, fref, folder)
+    middle = tried[band]
+    if low is None or high is None or not low < middle < high:
+        raise spice.SimulationError(f"trim does not tune band {band} monotonically")
+    codes = [0, TRIM_MID, top]
+    ring_only = [low, middle, high]
+    log(f"band {band}: trim 0 {low / 1e9:.4f}, {TRIM_MID} {middle / 1e9:.4f}, {top} {high / 1e9:.4f} GHz")
+
+    # the trim's gain falls with the code, so interpolate between the three points
+    code = int(round(float(np.interp(fref, ring_only, codes))))
+    measured = free_running_frequency(corner, band, code, fref, folder, full=True)
+    if measured is None:
+        raise spice.SimulationError(f"ring stopped at band {band} trim {code}")
+    expected = float(np.interp(code, codes, ring_only))
+    scale = measured / expected
+    target = fref / scale
+    if not ring_only[0] <= target <= ring_only[-1]:
         log(f"fref {fref / 1e9:.3f} GHz lies outside band {band}; trim clamps")
-    code = int(round((fref - low) / (high - low) * (2 ** TRIM_BITS - 1)))
-    code = min(2 ** TRIM_BITS - 1, max(0, code))
-    gain = (high - low) / (2 ** TRIM_BITS - 1)
-    for full in (True,):
-        measured = free_running_frequency(corner, band, code, fref, folder, full)
-        if measured is None:
-            raise spice.SimulationError(f"ring stopped at band {band} trim {code}")
-        moved = min(2 ** TRIM_BITS - 1, max(0, int(round(code + (fref - measured) / gain))))
-        log(f"band {band} trim {code} ({'core' if full else 'ring only'}): {measured / 1e9:.5f} GHz, "
-            f"{gain / 1e6:.3f} MHz a code, next {moved}")
-        code = moved
+    final = int(round(float(np.interp(target, ring_only, codes))))
+    log(f"band {band} trim {code}: core {measured / 1e9:.5f} GHz, {100 * (scale - 1):+.2f}% from the "
+        f"ring-only deck, preset trim {final}")
+    code = final
     return band, code

@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry gives what failed, its cause and the fix. Entries are in the order they were met.
+Each entry gives what failed, its cause and the fix.
 
 ## Closing the loop
 
@@ -27,3 +27,51 @@ Swapping the transistor detector and retime flop into the behavioural loop stopp
 
 ### Integration method of the closed loop
 Before the precharge, the 1.0 GHz closed loop stopped at 6.3 ns under trap and ran on to 10.8 ns under gear before it stopped too, so the method was not the cause. The precharged detector was tried under gear only, and the closed-loop run keeps gear at its 2.5 ps step. Frequency runs keep trap.
+
+## Blocks
+
+### Output path edges too slow
+The first driver, with a 12-fin output stage, and the first combiner gave 50/40 ps edges at the lane load and 30 to 40 ps on the combiner node, because an ASAP7 RVT fin is about 10 kOhm. The driver became a five-inversion taper to a 36-fin output and the combiner stacks 3 and 4 fins, which gives 21/17.5 ps at tt.
+
+### Duty off centre
+Duty was 52.5% at tt because the 3-fin PMOS pull-up of the combiner rose in 30 ps against a 21 ps fall. Four PMOS fins overshot to 49.4% at tt and 48.9% at ss, because the driver's odd chain leaves one PMOS-limited stage on the rising edge. Five PMOS fins against four NMOS in the driver's first stage gives 50.1 to 50.45% at every corner, nominal.
+
+### Duty follows vring (open)
+The tapbuf senses both tap edges at one fixed threshold, so duty moves about 0.07% a millivolt of vring and reaches 46.6% at a 100 mV drop. A tapbuf that switches at the crossing of tap j and tap j+8, or one with both polarities, would remove it. Both change ports and are not built.
+
+### Mismatch spacing (open)
+With 15 mV drawn for every instance whatever its fins, single multi-fin devices in the combiner and the driver's first stages dominated the spacing error (6.1 of 9.0 ps on one seed at ss and 0.8 GHz). Splitting them into one-fin instances brought that seed to 6.6 ps. The tapbuf input still needs 20 or more instances and the driver's later stages the same split.
+
+### Ring too fast and trim span too short
+Band 0 tops out near 2.6 GHz at tt where about 1.7 GHz would do, and the 100 mV limit on vring caps the trim span at about 1.22:1. Steps that keep 20% overlap then reach only about 3.6:1 in all, against the 4:1 needed, so overlap is short at ss and the slowest band is too fast at ff. The bank was refitted twice at tt (band 0 to 1 overlap 11%, then 19.5%, then 26%). A slower ring with a wider trim span is needed.
+
+### Trim gain falls with the code
+The trim DAC's drop goes as one over its total conductance, so the gain at tt in band 6 is 0.36 MHz a code below code 512 and 0.05 MHz above it. A current DAC mirrored from vbp would give equal steps.
+
+## Logic and co-simulation
+
+### Outputs of the logic 1 ns late
+The d_cosim model has its own delay parameter, which defaults to 1 ns like the bridges' delays, so every output lagged its clock edge by 1 ns. The model now sets 2 ps.
+
+### Icarus rejected an enum assignment
+`state <= warm ? TRACK : IDLE;` needs an explicit cast in Icarus, and was written as if and else.
+
+### A reserved word as a name
+A testbench variable named `before`, a SystemVerilog keyword, gave a syntax error in Icarus. It was renamed.
+
+### vvp crashed on a dynamic array
+Icarus 13's vvp ended with a segmentation fault on an automatic task holding a dynamic array and a queue. Fixed-size arrays replace them.
+
+### A fatal error in the logic did not stop ngspice
+`$fatal` in d_cosim ends only the Verilog side, and ngspice ran on to its stop time and exited 0. Every run's log is now searched for the logic's error lines, and a find fails the run.
+
+## Behavioural loop
+
+### Oscillator phase charged at the operating point
+The phase integrator's input evaluated as 0.5 at time zero, so the operating point charged the phase node to 5e11 through its leak, and steps fell to 0.1 ps. The integrator is gated off at time zero.
+
+### Sampled phase frozen mid-step
+Trap stepped across the reference edge in 5 to 11 ps steps and froze the sample mid-step, a 1.3 ps lock offset. A smooth sampling window and breakpoints at each quarter of the reference edge bring it to 0.12 ps.
+
+### Detector master and slave overlapped
+Both stages tracked at once at the clock's falling edge and corrupted the held decision. Each stage now tracks only while its clock is fully at its level.
