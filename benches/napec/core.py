@@ -111,8 +111,10 @@ def run_stepped(folder, name, make_deck, steps, log=None):
         deck, stop = make_deck(step)
         try:
             return spice.run(folder, name, deck, stop), stop
-        except spice.SimulationError as error:
-            if "timestep too small" not in str(error) or index == len(steps) - 1:
+        except spice.SimulationError:
+            log_path = folder / f"{name}.log"
+            stalled = log_path.exists() and "timestep too small" in log_path.read_text().lower()
+            if not stalled or index == len(steps) - 1:
                 raise
             if log:
                 log(f"{name}: timestep too small at a {step * 1e12:.3g} ps step, repeated at {steps[index + 1] * 1e12:.3g} ps")

@@ -75,3 +75,23 @@ Trap stepped across the reference edge in 5 to 11 ps steps and froze the sample 
 
 ### Detector master and slave overlapped
 Both stages tracked at once at the clock's falling edge and corrupted the held decision. Each stage now tracks only while its clock is fully at its level.
+
+## Reference path and detector
+
+### Reference-path operating point returned NaN
+The operating point of the reference-path deck returned NaN on every node once more devices were added, and `noopiter` fixed tt alone. The benches start from a ramped supply under `uic`.
+
+### refp and refn skewed by 1.5 ps
+The detector and divider clocks loaded refp alone, and the rising edges come from the weaker PMOS. A dummy inverter on refn, 13 PMOS to 12 NMOS fins in the drivers and a stronger output cross-coupled pair bring the skew under 0.5 ps at every corner.
+
+### Decision hysteresis of the NAND latch
+A NAND SR latch on sb and rb held its last decision against 5 mV, because the gate about to flip fed its edge back onto its own input. Minimum output inverters and a NOR latch resolve 1 mV at every corner.
+
+### Detector samples late (open)
+The precharge of xp and xn and the 1 fF sense-node loads that keep the closed loop running make the input pair integrate the tap ramp for longer. Over seeds 1 to 8 the offset is -7.7 to -9.5 ps at tt and -12.4 to -14.2 ps at ss, against a 3 ps allowance, where the first design without them measured -0.1 to -2.0 ps at tt. A comparator that ngspice can step without the extra load, or a compensated sampling instant, is needed.
+
+### Detector bench stopped at source corners
+The detector deck stopped with a timestep too small at a 1.25 ps step at ff, and with the injection pair held off its series nodes floated and stopped it too. The pair is enabled into a bench sink node, the step is 1 ps, and a pass that still stops is repeated at 0.8 and then 0.6 ps.
+
+### Fine sweep missed the flip
+With a 6 ps coarse step and a 3 ps fine window the fine sweep missed the flip at tt seed 4. The coarse step is 4 ps.
