@@ -15,6 +15,8 @@ BAND_RATIO = 1.17
 # band 3 at mid trim in the core's tap loads at tt, and the corners' speed against tt
 BAND3_HZ = 1.73e9
 SPEED = {"ss": 0.69, "ff": 1.4}
+# how far past a band's trim ends injection may still pull the ring
+REACH = 0.02
 # the combiners and dividers stall ngspice at 20 ps steps, so free-running runs cap the step
 FREE_MAX_STEP = 5e-12
 
@@ -218,6 +220,9 @@ def preset_codes(corner, fref, folder, log):
     codes = [0, TRIM_MID, top]
     ring_only = [low, middle, high]
     log(f"band {band}: trim 0 {low / 1e9:.4f}, {TRIM_MID} {middle / 1e9:.4f}, {top} {high / 1e9:.4f} GHz")
+    if not (1 - REACH) * low <= fref <= (1 + REACH) * high:
+        raise spice.SimulationError(f"{fref / 1e9:.3f} GHz lies outside band {band} at this corner "
+                                    f"({low / 1e9:.4f} to {high / 1e9:.4f} GHz), so the ring cannot lock")
 
     # the trim's gain falls with the code, so interpolate between the three points
     code = int(round(float(np.interp(fref, ring_only, codes))))
