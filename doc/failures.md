@@ -28,6 +28,9 @@ Swapping the transistor detector and retime flop into the behavioural loop stopp
 ### Integration method of the closed loop
 Before the precharge, the 1.0 GHz closed loop stopped at 6.3 ns under trap and ran on to 10.8 ns under gear before it stopped too, so the method was not the cause. The precharged detector was tried under gear only, and the closed-loop run keeps gear at its 2.5 ps step. Frequency runs keep trap.
 
+### Ring-only frequency runs read low
+The quick frequency runs on the core less its reference buffer and output path read 3.6 to 6.4% below the whole core at the same codes (loop bench, every tt and ss run of the first sign-off), so a trim taken from them alone left the ring outside the lock range. The cause is not found yet. The preset search now scales its three ring-only points by one whole-core run at the interpolated code and interpolates again.
+
 ## Blocks
 
 ### Output path edges too slow
