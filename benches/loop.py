@@ -80,10 +80,13 @@ def analyse(data, corner, fref, step_time, stop, preset_trim):
         f"after {final * 1e12:.2f} ps, settled "
         + (f"{(settle - step_time) * 1e9:.2f} ns after the step" if settle is not None else "never"))
 
-    codes = trim_code(data, corner.vdd, ref_edges)
-    moved = int(np.max(np.abs(codes - preset_trim)))
-    log(f"trim from {preset_trim}: {int(codes.min())} to {int(codes.max())}")
+    # the logic drives its reset code until warm start loads the preset, so movement counts from the step
+    codes = trim_code(data, corner.vdd, ref_edges[after])
+    moved = int(np.max(np.abs(codes - codes[0])))
+    log(f"trim from the step: {int(codes[0])}, range {int(codes.min())} to {int(codes.max())}, preset {preset_trim}")
 
+    # the last sample can fall a rounding short of the stop time
+    stop = min(stop, float(t[-1]))
     start = stop - HOLD_CYCLES * period
     toggles = []
     for k in range(4):
