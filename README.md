@@ -24,7 +24,7 @@ The figures below come from the schematic, in the ring bench of `.ci/run` on a c
 | Least overlap of adjacent bands | at least 20% | 23.3% | schematic, ring bench |
 | Ring starts in every band, from a quiet supply ramp | 1 | 1 | schematic, ring bench |
 
-The closed loop at tt and 1.0 GHz in the same run, read again by the loop bench's analysis of that run's waveforms after its trim and power-window fixes, locked: the tap-to-reference phase settled 1.86 ns after the T/16 step, the trim held at its preset, all four lane loads toggled, the phase error was 3.13 ps before the detector offset, the core drew 0.53 mW and phase 0 followed the reference input by 122.6 ps (schematic). At ss and 1.0 GHz the same analysis gave 2.34 ps, 0.48 mW and 164.5 ps, and the loop locked too.
+The closed loop at tt and 1.0 GHz in the same run, read again by the loop bench's analysis of that run's waveforms after its trim and power-window fixes, locked: the tap-to-reference phase settled 1.86 ns after the T/16 step, the trim held at its preset, all four lane loads toggled, the phase error was 3.13 ps before the detector offset, the core drew 0.53 mW and phase 0 followed the reference input by 122.6 ps (schematic). At ss the loop locked at both ends (2.34 ps, 0.48 mW and 164.5 ps at 1.0 GHz, 7.66 ps, 0.40 mW and 175.4 ps at 0.8 GHz). At tt and 0.8 GHz it did not lock: band 7 at trim 0 runs above the reference by more than the lock range, so the ring beats and the bench stops without figures. At ff no band reaches the reference range. The loop rows therefore stay pending.
 
 The whole sign-off table, `spec/table.md`, is written by every `signoff run` and `signoff sim`.
 

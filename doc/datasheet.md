@@ -54,7 +54,7 @@ Every tap net carries one tapbuf, one injection pair (real on the tap 0 pair) an
 
 ## Results
 
-The ring bench at tt, in `.ci/run` on commit d3dc30b (schematic), gave 0.759 to 2.808 GHz over the eight bands and the trim's ends, a least band overlap of 23.3% and start-up in all 24 runs. At tt the 0.8 to 1.0 GHz range falls in bands 6 and 7. The closed-loop figures of that run had not been printed when this revision was committed.
+The ring bench at tt, in `.ci/run` on commit d3dc30b (schematic), gave 0.759 to 2.808 GHz over the eight bands and the trim's ends, a least band overlap of 23.3% and start-up in all 24 runs. At tt the 0.8 to 1.0 GHz range falls in bands 6 and 7. In the same run the closed loop, read again by the loop bench's corrected analysis of the run's waveforms, locked at tt and 1.0 GHz (phase error 3.13 ps before the detector offset, 0.53 mW, phase 0 at 122.6 ps after the reference input) and at ss at both ends, and did not lock at tt and 0.8 GHz, where the slowest band at the bottom of its trim runs too fast. The detector offset over eight seeds was not part of that run; the detector bench measured -7.7 to -9.5 ps at tt and -12.4 to -14.2 ps at ss.
 
 ## Simulation cost
 

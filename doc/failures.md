@@ -31,6 +31,12 @@ Before the precharge, the 1.0 GHz closed loop stopped at 6.3 ns under trap and r
 ### Ring-only frequency runs read low
 The quick frequency runs on the core less its reference buffer and output path read 3.6 to 6.4% below the whole core at the same codes (loop bench, every tt and ss run of the first sign-off), so a trim taken from them alone left the ring outside the lock range. The cause is not found yet. The preset search now scales its three ring-only points by one whole-core run at the interpolated code and interpolates again.
 
+### Loop does not lock at tt and 0.8 GHz
+In the first sign-off run the preset search put band 7 at trim 0 for 0.8 GHz at tt, the bottom of the slowest band, and the whole core ran there above the reference by more than the lock range, so the ring beat and no tap edge stayed near the reference edge. The ring must be slowed so that 0.8 GHz falls inside a band at tt, as at ff.
+
+### Loop analysis voided its own run
+The first analysis counted trim movement from the preset while the logic still drove its reset code, and it closed the power window a rounding past the last sample, so a locked run at ss and 1.0 GHz stopped with an error. Movement now counts from the step, and the window ends at the last sample.
+
 ## Blocks
 
 ### Output path edges too slow
