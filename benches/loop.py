@@ -37,7 +37,7 @@ def loop_deck(corner, fref, band, trim, step=STEP):
     lines += core.lane_loads()
     lines.append(core.core_instance())
     lines.append(f".ic v(xcore.t0)={0.2 * corner.vdd} v(xcore.t8)={0.8 * corner.vdd}")
-    # trap stalls ngspice with a timestep too small as the sense amplifier fires, and gear does not
+    # gear, because the precharged detector was tried under gear alone; stalls are retried at a smaller step
     lines.append(".options method=gear")
     lines.append(f".tran {step:.4e} {stop:.4e} 0 {step:.4e} uic")
     probes = ["v(xcore.refp)", "v(xcore.refn)", "v(xcore.t0)", "v(xcore.t8)", "v(ref_in)",

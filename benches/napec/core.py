@@ -17,7 +17,7 @@ BAND3_HZ = 1.73e9
 SPEED = {"ss": 0.69, "ff": 1.4}
 # how far past a band's trim ends injection may still pull the ring
 REACH = 0.02
-# the combiners and dividers stall ngspice at 20 ps steps, so free-running runs cap the step
+# the full-swing buffered taps stall ngspice at 20 ps steps, so free-running runs cap the step
 FREE_MAX_STEP = 5e-12
 
 PORTS = (["ref_in", "ibias", "ph0", "ph1", "ph2", "ph3"]
@@ -127,8 +127,8 @@ def ring_only_core():
     """napec_core less the reference buffer, the dividers, the retime flop and the output path.
 
     The tap loads stay those of the core, with the ring divider's clock inverter as one more dummy,
-    so only the combiner gates on the buffered taps are missing. It has no dynamic node, so it has
-    an operating point.
+    so only the combiner gates on the buffered taps are missing. ngspice finds no operating point
+    for it either, because every tapbuf sits at its switching point, so it too starts from a ramp.
     """
     text = (spice.CIRCUITS / "napec_core.sp").read_text()
     out = []
