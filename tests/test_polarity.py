@@ -1,0 +1,133 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import polarity  # noqa: E402
+from napec import core  # noqa: E402
+from napec.waves import MeasurementError  # noqa: E402
+
+PS = 1e-12
+PERIOD = 1e-9
+
+
+def swept_tap(delays):
+    """Reference edges one period apart and a 50% duty tap falling at the given delays."""
+    reference = np.arange(len(delays)) * PERIOD + 5 * PERIOD
+    falls = reference + np.asarray(delays)
+    rises = falls + PERIOD / 2
+    return reference, falls, rises
+
+
+# expected signs
+
+def test_sign_follows_the_tap_crossing():
+    delays = np.array([-300, -40, -11, -5, 5, 11, 40, 300]) * PS
+    reference, falls, rises = swept_tap(delays)
+    measured, expected = polarity.expected_signs(reference, falls, rises, PERIOD)
+    assert measured == pytest.approx(delays, abs=1e-18)
+    assert list(expected) == [0, 0, 0, -1, -1, 1, 1, 1]
+
+
+def test_rising_crossing_near_the_edge_or_between_is_not_judged():
+    # rising 5 ps ahead of the edge, then rising between the edge and a falling crossing 300 ps later
+    reference = np.array([5, 6]) * PERIOD
+    falls = np.array([5 * PERIOD + 495 * PS, 6 * PERIOD - 700 * PS, 6 * PERIOD + 300 * PS])
+    rises = np.array([5 * PERIOD - 5 * PS, 6 * PERIOD + 100 * PS])
+    _, expected = polarity.expected_signs(reference, falls, rises, PERIOD)
+    assert list(expected) == [-1, -1]
+    # a rising crossing 20 ps ahead of the edge leaves the tap high, so the late call stands
+    rises = np.array([5 * PERIOD - 20 * PS, 6 * PERIOD + 500 * PS])
+    _, expected = polarity.expected_signs(reference, falls[[0, 2]], rises, PERIOD)
+    assert list(expected) == [1, 1]
+
+
+def test_missing_crossings_raise():
+    reference, falls, rises = swept_tap(np.array([50, -50]) * PS)
+    with pytest.raises(MeasurementError):
+        polarity.expected_signs(reference, falls, [], PERIOD)
+    with pytest.raises(MeasurementError):
+        polarity.expected_signs(reference, [], rises, PERIOD)
+    with pytest.raises(MeasurementError):
+        polarity.expected_signs(reference, falls + PERIOD, rises, PERIOD / 4)
+
+
+# agreement
+
+def test_right_decisions_agree_and_swapped_ones_do_not():
+    expected = np.array([1] * 8 + [0] * 8 + [-1] * 3)
+    right = np.where(expected < 0, 1, expected)
+    agree, counts = polarity.agreement(right, expected)
+    assert agree == 1
+    assert counts == {"judged": 16, "wrong": 0, "late": 8, "early": 8, "skipped": 3}
+    agree, counts = polarity.agreement(1 - right, expected)
+    assert agree == 0 and counts["wrong"] == 16
+
+
+def test_one_wrong_decision_fails_wherever_it_is():
+    expected = np.array([1] * 8 + [0] * 8)
+    for index in (0, 15):
+        decisions = expected.copy()
+        decisions[index] = 1 - decisions[index]
+        agree, counts = polarity.agreement(decisions, expected)
+        assert agree == 0 and counts["wrong"] == 1
+
+
+def test_too_few_of_one_sign_fails():
+    expected = np.array([1] * 14 + [0] * 3)
+    agree, _ = polarity.agreement(expected.copy(), expected)
+    assert agree == 0
+    expected = np.array([0] * 14 + [1] * 3)
+    agree, _ = polarity.agreement(expected.copy(), expected)
+    assert agree == 0
+
+
+@pytest.mark.parametrize("decisions, expected", [
+    ([1, 0, 2], [1, 0, 1]),
+    ([1, 0], [1, 0, 1]),
+    ([1, 0, 1], [1, 0, 3]),
+])
+def test_garbled_decisions_raise(decisions, expected):
+    with pytest.raises(MeasurementError):
+        polarity.agreement(decisions, expected)
+
+
+# code search
+
+def test_a_fitting_code_ends_the_search():
+    assert polarity.next_code({(3, core.TRIM_MID): 1.03e9}, 1e9) is None
+    assert polarity.next_code({(3, core.TRIM_MID): 0.97e9}, 1e9) is None
+
+
+def test_band_moves_towards_the_reference_both_ways():
+    # 1.17 a band: 1.6 GHz needs three bands slower, 0.6 GHz three faster
+    assert polarity.next_code({(3, core.TRIM_MID): 1.6e9}, 1e9) == (6, core.TRIM_MID)
+    assert polarity.next_code({(4, core.TRIM_MID): 0.6e9}, 1e9) == (1, core.TRIM_MID)
+
+
+def test_band_step_is_measured_once_two_bands_are_known():
+    # 1.5 a band measured: 1.5 GHz in band 3, 1.0 GHz plus 1.5x in band 4 is too slow by then
+    tried = {(3, core.TRIM_MID): 2.25e9, (4, core.TRIM_MID): 1.5e9}
+    assert polarity.next_code(tried, 1e9) == (5, core.TRIM_MID)
+
+
+def test_trim_is_interpolated_within_the_band():
+    tried = {(5, core.TRIM_MID): 1.1e9, (5, 1023): 1.0e9}
+    band, trim = polarity.next_code(tried, 1e9)
+    assert band == 5
+    # goal 1.035 GHz lies 65% of the way from 1.1 to 1.0 GHz
+    assert trim == round(core.TRIM_MID + 0.65 * (1023 - core.TRIM_MID))
+
+
+def test_first_trim_move_goes_to_the_end_that_helps():
+    # a higher code speeds the ring up
+    assert polarity.next_code({(5, core.TRIM_MID): 1.1e9}, 1e9) == (5, 0)
+    assert polarity.next_code({(5, core.TRIM_MID): 0.9e9}, 1e9) == (5, 1023)
+
+
+def test_search_without_data_raises():
+    with pytest.raises(MeasurementError):
+        polarity.next_code({}, 1e9)
