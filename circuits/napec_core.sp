@@ -22,7 +22,10 @@ Xinj6 vss vss vss t6 t14 vss inj
 Xinj7 vss vss vss t7 t15 vss inj
 
 * detector on the tap 0 pair itself
-Xbbpd t0 t8 refp bbq vdd vss bbpd
+* its clock runs two inversions ahead of refp, so that the comparator decides at the refp and
+* refn crossing rather than one integration time after it
+Xbbclk ref_in bbclk vdd vss bbclk
+Xbbpd t0 t8 bbclk bbq vdd vss bbpd
 
 * detector dummies, the input pair as the precharged sense amplifier shows it
 Nbbdp1 vdd t1 vdd vss nmos_slvt l=20n nfin=16 $ the four nfin=4 inputs of bbpd
@@ -148,6 +151,7 @@ Xretime bbq clk4 bb vdd vss retime
 Crefp refp vss {0.15f*cscale*wscale}
 Crefn refn vss {0.15f*cscale*wscale}
 Cbbq bbq vss {0.15f*cscale*wscale}
+Cbbclk bbclk vss {0.15f*cscale*wscale}
 Cvbp vbp vss {0.15f*cscale*wscale}
 Cvbn vbn vss {0.15f*cscale*wscale}
 Cclk4 clk4 vss {0.15f*cscale*wscale}

@@ -10,7 +10,7 @@ Np1b p1 a vss vss nmos_rvt l=20n nfin=3 $ same as the input stage
 Np2a p2 p1 vdd vdd pmos_rvt l=20n nfin=6 $ fanout of about two
 Np2b p2 p1 vss vss nmos_rvt l=20n nfin=6 $ fanout of about two
 Np3a refp p2 vdd vdd pmos_rvt l=20n nfin=13 $ one fin over the nmos so the rising refp meets the falling refn
-Np3b refp p2 vss vss nmos_rvt l=20n nfin=12 $ drives the injection, detector and divider clocks
+Np3b refp p2 vss vss nmos_rvt l=20n nfin=12 $ drives the injection pair and the divider clock
 
 * complement path, the pass gate stands in for one inversion
 Ntga n1 vss a vdd pmos_rvt l=20n nfin=3 $ delay close to that of np1
@@ -30,9 +30,13 @@ Nx3b refn refp vss vss nmos_rvt l=20n nfin=4 $ a third of the driver
 Nx4a refp refn vdd vdd pmos_rvt l=20n nfin=4 $ a third of the driver
 Nx4b refp refn vss vss nmos_rvt l=20n nfin=4 $ a third of the driver
 
-* dummy inverter on refn stands in for the detector and divider clocks on refp
-Nda dummy refn vdd vdd pmos_rvt l=20n nfin=4 $ bbpd reset and tspc_div4 clock pmos gates
-Ndb dummy refn vss vss nmos_rvt l=20n nfin=26 $ bbpd tail and tspc_div4 clock nmos gates
+* dummy of the ring divider's clock buffer on refn, matching tspc_div4 on refp
+* keep it balanced. A 26-fin nmos against a 4-fin pmos here stopped ngspice with a timestep
+* too small at falling refn edges.
+Nda dummy refn vdd vdd pmos_rvt l=20n nfin=2 $ as the divider's first clock inverter
+Ndb dummy refn vss vss nmos_rvt l=20n nfin=2 $ as the divider's first clock inverter
+Ndc dummyb dummy vdd vdd pmos_rvt l=20n nfin=4 $ as the divider's second clock inverter
+Ndd dummyb dummy vss vss nmos_rvt l=20n nfin=4 $ as the divider's second clock inverter
 
 Ca a vss {0.15f*cscale*wscale}
 Cp1 p1 vss {0.15f*cscale*wscale}
@@ -40,4 +44,5 @@ Cp2 p2 vss {0.15f*cscale*wscale}
 Cn1 n1 vss {0.15f*cscale*wscale}
 Cn2 n2 vss {0.15f*cscale*wscale}
 Cdummy dummy vss {0.15f*cscale*wscale}
+Cdummyb dummyb vss {0.15f*cscale*wscale}
 .ends

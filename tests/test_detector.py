@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -101,3 +103,120 @@ def test_read_decisions_rejects_unresolved_and_outside():
 
 def test_interleave_alternates_ends():
     assert list(detector._interleave([1, 2, 3, 4, 5])) == [1, 5, 2, 4, 3]
+
+
+# one deck for the nominal detector and its drawn copies
+
+BBPD = """.subckt bbpd tp tn clk q vdd vss
+Nt1 tail clk vss vss nmos_rvt l=20n nfin=12 $ wide tail
+Ctail tail vss {1f*cscale*wscale}
+.ends"""
+
+
+def test_drawn_copy_is_renamed_and_drawn():
+    block = detector.mismatched_copy(BBPD, "bbpd")
+    lines = block.splitlines()
+    assert lines[0] == ".subckt bbpd_mc tp tn clk q vdd vss"
+    assert lines[1].startswith("Nt1 tail clk vss vss nmos_rvt l=20n nfin=12 delvtrand={agauss(0,0.015,1)}")
+    assert lines[1].endswith("$ wide tail")
+    assert lines[2] == BBPD.splitlines()[2]
+    assert lines[3] == ".ends"
+
+
+def test_netlist_holds_nominal_and_drawn_cells(tmp_path):
+    from napec.spice import Corner
+    (tmp_path / "netlist.sp").write_text("* no cells\n")
+    (tmp_path / "header.sp").write_text("* tt\n.option seed=1\n")
+    corner = Corner(name="tt", process="tt", vdd=0.7, temp=25.0, cscale=1.0, rscale=1.0, wscale=1.0,
+                    folder=tmp_path, header=tmp_path / "header.sp", netlist=tmp_path / "netlist.sp")
+    text = detector.detector_netlist(corner)
+    for cell in detector.CELLS:
+        assert len(re.findall(rf"^\.subckt {cell}\s", text, re.MULTILINE)) == 1
+    for cell in detector.MISMATCHED:
+        assert len(re.findall(rf"^\.subckt {cell}_mc\s", text, re.MULTILINE)) == 1
+    nominal = detector._subckt(text, "bbpd")
+    assert "delvtrand" not in nominal
+    drawn = detector._subckt(text, "bbpd_mc")
+    transistors = [line for line in drawn.splitlines() if line.startswith("N")]
+    assert transistors and all("delvtrand" in line for line in transistors)
+
+
+def test_missing_cell_raises():
+    with pytest.raises(detector.spice.SimulationError):
+        detector._subckt(BBPD, "refbuf")
+
+
+def test_warm_up_goes_ahead_of_every_copy():
+    shifts = np.array([[1.0, 2.0], [3.0, 4.0]]) * PS
+    out = detector.with_warm_up(shifts)
+    assert out.shape == (2, detector.WARM_UP + 2)
+    assert np.all(out[:, detector.WARM_UP:] == shifts)
+    assert np.all(out[0, :detector.WARM_UP] == out[1, :detector.WARM_UP])
+    assert np.all(np.abs(out[:, :detector.WARM_UP]) >= 20 * PS)
+
+
+def test_copies_get_their_own_taps_and_only_drawn_ones_the_suffix():
+    nominal = detector.copy_lines(0, np.zeros(3), 1e9, 0.7)
+    drawn = detector.copy_lines(4, np.zeros(3), 1e9, 0.7)
+    assert any(line.startswith("Xbbpd0 tp0 tn0 clk0 q0 vdd vss bbpd") and not line.endswith("_mc")
+               for line in nominal)
+    assert "Xbbpd4 tp4 tn4 clk4 q4 vdd vss bbpd_mc" in drawn
+    assert "Xbuf4 ref_in4 refp4 refn4 vdd vss refbuf_mc" in drawn
+    assert "Rref4 ref_src ref_in4 100" in drawn
+    assert not any("_mc" in line for line in nominal)
+
+
+def tap_corners(lines, name):
+    source = next(line for line in lines if line.startswith(name))
+    values = [float(v) for v in source[source.index("(") + 1:source.index(")")].split()]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+def test_tap_shift_moves_only_its_own_cycle():
+    fref = 1e9
+    base = detector.copy_lines(1, np.zeros(3), fref, 0.7)
+    moved = detector.copy_lines(1, np.array([0.0, 5 * PS, 0.0]), fref, 0.7)
+    t0, v0 = tap_corners(base, "Vtp1")
+    t1, v1 = tap_corners(moved, "Vtp1")
+    assert np.all(v0 == v1)
+    assert np.count_nonzero(np.abs(t1 - t0) > 1e-15) == 4
+    assert np.allclose((t1 - t0)[np.abs(t1 - t0) > 1e-15], 5 * PS, atol=1e-16)
+    # tn mirrors tp
+    tn_t, tn_v = tap_corners(moved, "Vtn1")
+    assert np.allclose(tn_t, t1) and np.allclose(tn_v + v1, 0.7 - detector.TAP_DROOP)
+
+
+def test_time_points_cover_both_edges_of_every_cycle():
+    lines = detector.time_points(2, 1e9, 1 * PS)
+    times, _ = tap_corners(lines, "Vtime")
+    for edge in np.array([0.25, 0.75, 1.25, 1.75]) * 1e-9 + detector.RAMP:
+        inside = times[(times >= edge + detector.WINDOW[0] - 1e-15) & (times <= edge + detector.WINDOW[1] + 1e-15)]
+        assert np.max(np.diff(inside)) <= 1 * PS + 1e-16
+        assert inside.size >= (detector.WINDOW[1] - detector.WINDOW[0]) / PS
+    assert np.all(np.diff(times) > 0)
+
+
+def test_deck_needs_one_row_a_copy(tmp_path):
+    from napec.spice import Corner
+    (tmp_path / "netlist.sp").write_text("* no cells\n")
+    (tmp_path / "header.sp").write_text("* tt\n.option seed=1\n")
+    corner = Corner(name="tt", process="tt", vdd=0.7, temp=25.0, cscale=1.0, rscale=1.0, wscale=1.0,
+                    folder=tmp_path, header=tmp_path / "header.sp", netlist=tmp_path / "netlist.sp")
+    deck, stop, shifts = detector.detector_deck(corner, np.zeros((detector.SEEDS + 1, 4)), 1e9)
+    assert shifts.shape == (detector.SEEDS + 1, detector.WARM_UP + 4)
+    assert stop == pytest.approx(detector.RAMP + (detector.WARM_UP + 5) * 1e-9)
+    assert deck.count("Xbbpd") == detector.SEEDS + 1
+    with pytest.raises(detector.spice.SimulationError):
+        detector.detector_deck(corner, np.zeros((3, 4)), 1e9)
+
+
+def test_fine_centre_from_the_coarse_flip():
+    shifts = np.arange(-12, 12.1, 3) * PS
+    lag = -21 * PS
+    deltas = shifts + lag
+    decisions = (deltas > -19.4 * PS).astype(int)
+    # flip at -19.5 ps of crossing time, which is 1.5 ps of shift
+    assert detector.fine_centres(deltas, decisions, shifts) == pytest.approx(1.5 * PS, abs=1e-16)
+    wobbly = deltas + np.where(np.arange(shifts.size) % 2, 1.5 * PS, 0.0)
+    with pytest.raises(MeasurementError):
+        detector.fine_centres(wobbly, decisions, shifts)

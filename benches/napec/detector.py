@@ -1,8 +1,8 @@
-"""Input-referred timing offset of the bang-bang detector under threshold mismatch.
+"""Input-referred timing offset of the bang-bang detector, nominal and under threshold mismatch.
 
-The offset is the time by which the tap 0 / tap 8 crossing may lead the reference edge
-(the rising crossing of refp and refn) and still be called late (q = 1, tp above tn).
-A positive offset therefore means that the loop settles with tap 0 falling early.
+The offset is the time by which the tap 0 / tap 8 crossing may lead the rising crossing of refp
+and refn at the injection gates and still be called late (q = 1, tp above tn). A positive offset
+therefore means that the loop settles with tap 0 falling early.
 """
 
 import re
@@ -14,10 +14,16 @@ import numpy as np
 from napec import spice, waves
 from napec.spice import CIRCUITS
 
-CELLS = ("refbuf", "inj", "bbpd", "retime", "tspc_div4")
+CELLS = ("refbuf", "bbclk", "inj", "bbpd", "retime", "tspc_div4")
+# the detector's clock path sets its sampling instant against refp, so it draws mismatch too
+MISMATCHED = ("refbuf", "bbclk", "bbpd")
+SUFFIX = "_mc"
+SEEDS = 8
 REF_EDGE = 25e-12
 REF_OHMS = 100
 WARM_UP = 2
+# supply ramp ahead of the first reference edge
+RAMP = 0.5e-9
 
 # tap-like pair: a ramped source behind a resistance into the tap capacitance
 TAP_RAMP = 60e-12
@@ -25,11 +31,19 @@ TAP_OHMS = 2000
 TAP_FARADS = 20e-15
 TAP_DROOP = 0.05
 TAP_EDGE_RANGE = (50e-12, 90e-12)
+# where the tap crossing starts, after the mid-point of the reference source edge
+BUFFER_GUESS = 20e-12
 
-COARSE = np.arange(-40, 40.1, 4) * 1e-12
-FINE = np.arange(-3, 3.01, 0.25) * 1e-12
+COARSE = np.arange(-24, 24.1, 3) * 1e-12
+FINE = np.arange(-2.25, 2.26, 0.25) * 1e-12
 SLACK = 2
+
+# fine steps are forced around both reference edges, and the rest of the cycle runs at the
+# coarse step, since the nine copies make every time point costly. A coarse step across the
+# falling edge stopped ngspice with a timestep too small as the comparators reset.
+WINDOW = (-10e-12, 90e-12)
 STEPS = (1e-12, 0.8e-12, 0.6e-12)
+COARSE_STEP = 10e-12
 
 
 def flip_time(deltas, decisions, tolerance=SLACK):
@@ -101,78 +115,134 @@ def read_decisions(t, q, times, vdd):
     return (levels >= 0.8).astype(int)
 
 
+def _subckt(text, cell):
+    match = re.search(rf"^[ \t]*\.subckt\s+{cell}\s.*?^[ \t]*\.ends\b.*?$", text,
+                      re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if match is None:
+        raise spice.SimulationError(f"no {cell} subcircuit in the netlist")
+    return match.group(0)
+
+
+def mismatched_copy(block, cell):
+    """A subcircuit renamed with the suffix and a threshold draw on every transistor."""
+    block = re.sub(rf"^([ \t]*\.subckt\s+){cell}\b", rf"\g<1>{cell}{SUFFIX}", block, count=1,
+                   flags=re.IGNORECASE | re.MULTILINE)
+    block = re.sub(r"^([ \t]*\.ends)\b.*$", r"\1", block, flags=re.IGNORECASE | re.MULTILINE)
+    if not re.search(rf"^[ \t]*\.subckt\s+{cell}{SUFFIX}\s", block, re.IGNORECASE | re.MULTILINE):
+        raise spice.SimulationError(f"{cell} was not renamed")
+    return "\n".join(spice.add_mismatch(block.splitlines()))
+
+
 def detector_netlist(corner):
-    """The corner's cells with the threshold draws on the detector alone."""
+    """The corner's cells as they are, plus drawn copies of the detector and its clock path."""
     text = spice.netlist_text(corner)
     for cell in CELLS:
         if not re.search(rf"^\s*\.subckt\s+{cell}\s", text, re.IGNORECASE | re.MULTILINE):
             text += (CIRCUITS / f"{cell}.sp").read_text() + "\n"
-    match = re.search(r"^\s*\.subckt\s+bbpd\s.*?^\s*\.ends\b.*?$", text,
-                      re.IGNORECASE | re.MULTILINE | re.DOTALL)
-    if match is None:
-        raise spice.SimulationError("no bbpd subcircuit in the netlist")
-    block = "\n".join(spice.add_mismatch(match.group(0).splitlines()))
-    return text[:match.start()] + block + text[match.end():]
+    for cell in MISMATCHED:
+        text += mismatched_copy(_subckt(text, cell), cell) + "\n"
+    return text
 
 
 def _pwl(points):
     return " ".join(f"{t:.9e} {v:.4f}" for t, v in points)
 
 
-def detector_deck(corner, seed, shifts, fref, step=1e-12):
-    """One reference cycle for each shift of the tap crossing, after a short warm-up."""
-    period = 1.0 / fref
-    vdd = corner.vdd
-    high = vdd - TAP_DROOP
-    shifts = np.concatenate((np.array([-3, 3] * (WARM_UP // 2 + 1))[:WARM_UP] * 20e-12, shifts))
-    stop = (shifts.size + 1) * period
+def with_warm_up(shifts):
+    """Each copy's shifts behind the warm-up cycles, which swing far to both sides."""
+    shifts = np.atleast_2d(np.asarray(shifts, dtype=float))
+    warm = np.array([-3, 3] * (WARM_UP // 2 + 1))[:WARM_UP] * 20e-12
+    return np.hstack((np.tile(warm, (shifts.shape[0], 1)), shifts))
 
-    reference = [(0.0, 0.0)]
+
+def copy_lines(index, shifts, fref, vdd):
+    """One copy: its own reference buffer, detector clock, loads and tap pair."""
+    period = 1.0 / fref
+    high = vdd - TAP_DROOP
     tp = [(0.0, high)]
     for k, shift in enumerate(shifts):
-        rise = (k + 0.25) * period
-        fall = rise + period / 2
-        reference += [(rise, 0.0), (rise + REF_EDGE, vdd), (fall, vdd), (fall + REF_EDGE, 0.0)]
-        down = rise + REF_EDGE / 2 + shift - TAP_RAMP / 2
+        down = RAMP + (k + 0.25) * period + REF_EDGE / 2 + BUFFER_GUESS + shift - TAP_RAMP / 2
         tp += [(down, high), (down + TAP_RAMP, 0.0),
                (down + period / 2, 0.0), (down + period / 2 + TAP_RAMP, high)]
     tn = [(t, high - v) for t, v in tp]
+    suffix = SUFFIX if index else ""
+    k = index
+    return [
+        f"Rref{k} ref_src ref_in{k} {REF_OHMS}",
+        f"Xbuf{k} ref_in{k} refp{k} refn{k} vdd vss refbuf{suffix}",
+        f"Xclk{k} ref_in{k} clk{k} vdd vss bbclk{suffix}",
+        f"Cwp{k} refp{k} vss {{0.15f*cscale*wscale}}", f"Cwn{k} refn{k} vss {{0.15f*cscale*wscale}}",
+        f"Cwc{k} clk{k} vss {{0.15f*cscale*wscale}}",
+        # the injection pair loads refp and refn with its drains on the bench sink, clear of the taps
+        f"Xinj{k} refp{k} refn{k} vdd sink sink vss inj",
+        f"Xdiv{k} refp{k} ref4_{k} vdd vss tspc_div4", f"Cw4{k} ref4_{k} vss {{0.15f*cscale*wscale}}",
+        f"Vtp{k} tp_src{k} 0 PWL({_pwl(tp)})", f"Vtn{k} tn_src{k} 0 PWL({_pwl(tn)})",
+        f"Rtp{k} tp_src{k} tp{k} {TAP_OHMS}", f"Rtn{k} tn_src{k} tn{k} {TAP_OHMS}",
+        f"Ctp{k} tp{k} vss {TAP_FARADS}", f"Ctn{k} tn{k} vss {TAP_FARADS}",
+        f"Cwtp{k} tp{k} vss {{0.5f*cscale*wscale}}", f"Cwtn{k} tn{k} vss {{0.5f*cscale*wscale}}",
+        f"Xbbpd{k} tp{k} tn{k} clk{k} q{k} vdd vss bbpd{suffix}",
+        f"Cwq{k} q{k} vss {{0.15f*cscale*wscale}}",
+        f"Xretime{k} q{k} ref4_{k} bb{k} vdd vss retime", f"Cwb{k} bb{k} vss {{0.15f*cscale*wscale}}",
+    ]
 
-    lines = [f"detector offset, seed {seed}", spice.header_text(corner, seed), detector_netlist(corner)]
+
+def time_points(cycles, fref, step):
+    """A dummy source whose corners force the fine step around every reference edge."""
+    period = 1.0 / fref
+    points = [(0.0, 0.0)]
+    for k in range(cycles):
+        for edge in (RAMP + (k + 0.25) * period, RAMP + (k + 0.75) * period):
+            for t in np.arange(edge + WINDOW[0], edge + WINDOW[1] + step / 2, step):
+                points.append((t, 0.0))
+    return [f"Vtime time 0 PWL({_pwl(points)})", "Rtime time 0 1k"]
+
+
+def detector_deck(corner, shifts, fref, step=STEPS[0]):
+    """One reference cycle for each column of shifts, a copy for each row, row 0 nominal."""
+    shifts = with_warm_up(shifts)
+    if shifts.shape[0] != SEEDS + 1:
+        raise spice.SimulationError(f"{shifts.shape[0]} rows of shifts for {SEEDS + 1} copies")
+    period = 1.0 / fref
+    vdd = corner.vdd
+    cycles = shifts.shape[1]
+    stop = RAMP + (cycles + 1) * period
+
+    reference = [(0.0, 0.0)]
+    for k in range(cycles):
+        rise = RAMP + (k + 0.25) * period
+        fall = rise + period / 2
+        reference += [(rise, 0.0), (rise + REF_EDGE, vdd), (fall, vdd), (fall + REF_EDGE, 0.0)]
+
+    lines = [f"detector offset, nominal and {SEEDS} drawn copies", spice.header_text(corner, 1),
+             detector_netlist(corner)]
     # the kit's BSIM-CMG can return nan in ngspice's first operating-point iteration, so the
-    # supply ramps from zero under uic and the warm-up cycles absorb the start
-    lines += [f"Vvdd vdd 0 PWL(0 0 100p {vdd})", "Vvss vss 0 0"]
-    lines += [f"Vref ref_src 0 PWL({_pwl(reference)})", f"Rref ref_src ref_in {REF_OHMS}",
-              "Xbuf ref_in refp refn vdd vss refbuf",
-              "Cwp refp vss {1f*cscale*wscale}", "Cwn refn vss {1f*cscale*wscale}"]
+    # supply ramps from zero under uic and the warm-up cycles absorb the start. A 100 ps ramp
+    # stopped the drawn copies with a timestep too small.
+    lines += [f"Vvdd vdd 0 PWL(0 0 {RAMP:.3e} {vdd})", "Vvss vss 0 0",
+              f"Vref ref_src 0 PWL({_pwl(reference)})", f"Vsink sink 0 {(vdd - TAP_DROOP) / 2:.4f}"]
+    for index in range(SEEDS + 1):
+        lines += copy_lines(index, shifts[index], fref, vdd)
+    lines += time_points(cycles, fref, step)
 
-    # taps and their loads
-    lines += [f"Vtp tp_src 0 PWL({_pwl(tp)})", f"Vtn tn_src 0 PWL({_pwl(tn)})",
-              f"Rtp tp_src tp {TAP_OHMS}", f"Rtn tn_src tn {TAP_OHMS}",
-              f"Ctp tp vss {TAP_FARADS}", f"Ctn tn vss {TAP_FARADS}",
-              "Cwtp tp vss {0.5f*cscale*wscale}", "Cwtn tn vss {0.5f*cscale*wscale}"]
-
-    # the injection pair loads refp and refn with its drains on a bench node, so that it leaves the
-    # taps alone. Held off, its series nodes floated and ngspice stopped with a timestep too small.
-    lines += [f"Vsink sink 0 {high / 2:.4f}", "Xinj refp refn vdd sink sink vss inj",
-              "Xbbpd tp tn refp q vdd vss bbpd",
-              "Xdiv refp ref4 vdd vss tspc_div4",
-              "Xretime q ref4 bb vdd vss retime",
-              "Cwq q vss {0.5f*cscale*wscale}", "Cw4 ref4 vss {1f*cscale*wscale}",
-              "Cwb bb vss {1f*cscale*wscale}"]
-
-    lines += [".options method=trap", f".tran {step:.3e} {stop:.6e} uic", ".control", "set wr_singlescale",
-              "run", "wrdata detector.txt v(refp) v(refn) v(tp) v(tn) v(q)", ".endc", ".end"]
+    probes = []
+    for index in range(SEEDS + 1):
+        probes += [f"v(refp{index})", f"v(refn{index})", f"v(tp{index})", f"v(tn{index})", f"v(q{index})"]
+    lines += [".options method=trap", f".tran {step:.3e} {stop:.6e} 0 {COARSE_STEP:.3e} uic", ".control",
+              "set wr_singlescale", "run", "wrdata detector.txt " + " ".join(probes), ".endc", ".end"]
     return "\n".join(lines) + "\n", stop, shifts
 
 
-def measure_decisions(corner, seed, folder, shifts, fref, name):
-    """Crossing time against the clock edge and the decision, for each measured cycle."""
-    # ngspice now and then stops at a source corner with a timestep too small in these decks,
-    # at any corner and seed, and a different step gets past it, so the run is repeated at
-    # the next step and the retry is logged
+def probe_names():
+    names = []
+    for index in range(SEEDS + 1):
+        names += [f"{name}{index}" for name in ("refp", "refn", "tp", "tn", "q")]
+    return names
+
+
+def run_pass(corner, folder, name, shifts, fref):
+    """Run one pass, repeated at a shorter step when ngspice stops with a timestep too small."""
     for step in STEPS:
-        deck, stop, all_shifts = detector_deck(corner, seed, shifts, fref, step)
+        deck, stop, all_shifts = detector_deck(corner, shifts, fref, step)
         try:
             spice.run(folder, name, deck, stop)
             break
@@ -182,33 +252,40 @@ def measure_decisions(corner, seed, folder, shifts, fref, name):
                 if log.exists() else None
             if stopped is None or step == STEPS[-1]:
                 raise
-            print(f"detector: {name} pass of seed {seed} stopped at {stopped.group(1).rstrip(',')} s "
-                  f"with a {step * 1e12:.2g} ps step, rerun at a shorter one", file=sys.stderr, flush=True)
-    data = spice.read_wrdata(folder / "detector.txt", ["refp", "refn", "tp", "tn", "q"])
+            print(f"detector: {name} pass stopped at {stopped.group(1).rstrip(',')} s with a "
+                  f"{step * 1e12:.2g} ps step, rerun at a shorter one", file=sys.stderr, flush=True)
+    data = spice.read_wrdata(Path(folder) / "detector.txt", probe_names())
     spice.require_end(data, stop, name)
+    return data, all_shifts
+
+
+def copy_decisions(data, index, shifts, corner, fref, name):
+    """Crossing time against the reference at the injection gates, and the decision, each cycle."""
     t = data["time"]
     period = 1.0 / fref
+    refp, refn, tp, tn, q = (data[f"{key}{index}"] for key in ("refp", "refn", "tp", "tn", "q"))
+    label = f"{name} copy {index}"
 
-    clock = waves.diff_crossings(t, data["refp"], data["refn"], "rise")
+    clock = waves.diff_crossings(t, refp, refn, "rise")
     # refp and refn can cross once while the supply ramps, ahead of the first reference edge
-    clock = clock[clock > period / 4]
-    tap = waves.diff_crossings(t, data["tp"], data["tn"], "fall")
-    if clock.size != all_shifts.size:
-        raise waves.MeasurementError(f"{name}: {clock.size} clock edges for {all_shifts.size} cycles")
+    clock = clock[clock > RAMP + period / 4]
+    tap = waves.diff_crossings(t, tp, tn, "fall")
+    if clock.size != shifts.size:
+        raise waves.MeasurementError(f"{label}: {clock.size} clock edges for {shifts.size} cycles")
     clock = clock[WARM_UP:]
     deltas = waves.delays(clock, tap, period)
 
     high = corner.vdd - TAP_DROOP
-    lower = waves.crossings(t, data["tp"], 0.8 * high, "fall")
-    upper = waves.crossings(t, data["tp"], 0.2 * high, "fall")
+    lower = waves.crossings(t, tp, 0.8 * high, "fall")
+    upper = waves.crossings(t, tp, 0.2 * high, "fall")
     if lower.size != upper.size or lower.size == 0:
-        raise waves.MeasurementError(f"{name}: tap edges do not pair up")
+        raise waves.MeasurementError(f"{label}: tap edges do not pair up")
     edge = float(np.median(upper - lower))
     if not TAP_EDGE_RANGE[0] <= edge <= TAP_EDGE_RANGE[1]:
-        raise waves.MeasurementError(f"{name}: tap edge of {edge * 1e12:.1f} ps is not tap-like")
+        raise waves.MeasurementError(f"{label}: tap edge of {edge * 1e12:.1f} ps is not tap-like")
 
-    decisions = read_decisions(t, data["q"], clock + 0.4 * period, corner.vdd)
-    return deltas, decisions, all_shifts[WARM_UP:]
+    decisions = read_decisions(t, q, clock + 0.4 * period, corner.vdd)
+    return deltas, decisions, shifts[WARM_UP:]
 
 
 def _interleave(values):
@@ -222,22 +299,36 @@ def _interleave(values):
     return np.array(out)
 
 
-def detector_offset_ps(corner, seed, folder):
-    """Signed input-referred offset in ps of the detector for one mismatch seed at a corner.
-
-    A coarse sweep of the tap crossing finds the flip, and a fine sweep around it places it.
-    """
-    fref = corner.condition("fref_ghz", 1.0) * 1e9
-    folder = Path(folder)
-
-    deltas, decisions, shifts = measure_decisions(corner, seed, folder / "coarse", _interleave(COARSE),
-                                                  fref, "coarse")
+def fine_centres(deltas, decisions, shifts):
+    """Tap shift at the coarse flip, from the lag of the crossing behind its shift."""
     flip = flip_time(deltas, decisions)
     lag = deltas - shifts
     if np.ptp(lag) > 1e-12:
         raise waves.MeasurementError(f"tap crossing lag spreads by {np.ptp(lag) * 1e12:.2f} ps")
-    centre = flip - float(np.mean(lag))
+    return flip - float(np.mean(lag))
 
-    deltas, decisions, _ = measure_decisions(corner, seed, folder / "fine", _interleave(centre + FINE),
-                                             fref, "fine")
-    return offset_from_decisions(deltas, decisions) * 1e12
+
+def offsets(corner, folder):
+    """Signed offsets in ps of the nominal detector and of its drawn copies at one corner.
+
+    A coarse sweep of the tap crossing, shared by all copies, finds each flip, and a fine
+    sweep around each copy's own flip places it. Both passes are one deck each.
+    """
+    fref = corner.condition("fref_ghz", 1.0) * 1e9
+    folder = Path(folder)
+    copies = SEEDS + 1
+
+    coarse = np.tile(_interleave(COARSE), (copies, 1))
+    data, shifts = run_pass(corner, folder / "coarse", "coarse", coarse, fref)
+    centres = []
+    for index in range(copies):
+        deltas, decisions, used = copy_decisions(data, index, shifts[index], corner, fref, "coarse")
+        centres.append(fine_centres(deltas, decisions, used))
+
+    fine = np.array([_interleave(centre + FINE) for centre in centres])
+    data, shifts = run_pass(corner, folder / "fine", "fine", fine, fref)
+    values = []
+    for index in range(copies):
+        deltas, decisions, _ = copy_decisions(data, index, shifts[index], corner, fref, "fine")
+        values.append(offset_from_decisions(deltas, decisions) * 1e12)
+    return {"nominal_ps": values[0], "seeds_ps": values[1:]}
