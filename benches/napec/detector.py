@@ -31,19 +31,13 @@ TAP_OHMS = 2000
 TAP_FARADS = 20e-15
 TAP_DROOP = 0.05
 TAP_EDGE_RANGE = (50e-12, 90e-12)
-# where the tap crossing starts, after the mid-point of the reference source edge
-BUFFER_GUESS = 20e-12
 
-COARSE = np.arange(-24, 24.1, 3) * 1e-12
-FINE = np.arange(-2.25, 2.26, 0.25) * 1e-12
+COARSE = np.arange(-30, 30.1, 5) * 1e-12
+FINE = np.arange(-3.5, 3.51, 0.5) * 1e-12
 SLACK = 2
 
-# fine steps are forced around both reference edges, and the rest of the cycle runs at the
-# coarse step, since the nine copies make every time point costly. A coarse step across the
-# falling edge stopped ngspice with a timestep too small as the comparators reset.
-WINDOW = (-10e-12, 90e-12)
-STEPS = (1e-12, 0.8e-12, 0.6e-12)
-COARSE_STEP = 10e-12
+# at a 5 ps step the comparators stopped ngspice with a timestep too small as they reset
+STEPS = (2.5e-12, 2e-12, 1.6e-12)
 
 
 def flip_time(deltas, decisions, tolerance=SLACK):
@@ -161,7 +155,7 @@ def copy_lines(index, shifts, fref, vdd):
     high = vdd - TAP_DROOP
     tp = [(0.0, high)]
     for k, shift in enumerate(shifts):
-        down = RAMP + (k + 0.25) * period + REF_EDGE / 2 + BUFFER_GUESS + shift - TAP_RAMP / 2
+        down = RAMP + (k + 0.25) * period + REF_EDGE / 2 + shift - TAP_RAMP / 2
         tp += [(down, high), (down + TAP_RAMP, 0.0),
                (down + period / 2, 0.0), (down + period / 2 + TAP_RAMP, high)]
     tn = [(t, high - v) for t, v in tp]
@@ -184,17 +178,6 @@ def copy_lines(index, shifts, fref, vdd):
         f"Cwq{k} q{k} vss {{0.15f*cscale*wscale}}",
         f"Xretime{k} q{k} ref4_{k} bb{k} vdd vss retime", f"Cwb{k} bb{k} vss {{0.15f*cscale*wscale}}",
     ]
-
-
-def time_points(cycles, fref, step):
-    """A dummy source whose corners force the fine step around every reference edge."""
-    period = 1.0 / fref
-    points = [(0.0, 0.0)]
-    for k in range(cycles):
-        for edge in (RAMP + (k + 0.25) * period, RAMP + (k + 0.75) * period):
-            for t in np.arange(edge + WINDOW[0], edge + WINDOW[1] + step / 2, step):
-                points.append((t, 0.0))
-    return [f"Vtime time 0 PWL({_pwl(points)})", "Rtime time 0 1k"]
 
 
 def detector_deck(corner, shifts, fref, step=STEPS[0]):
@@ -222,12 +205,11 @@ def detector_deck(corner, shifts, fref, step=STEPS[0]):
               f"Vref ref_src 0 PWL({_pwl(reference)})", f"Vsink sink 0 {(vdd - TAP_DROOP) / 2:.4f}"]
     for index in range(SEEDS + 1):
         lines += copy_lines(index, shifts[index], fref, vdd)
-    lines += time_points(cycles, fref, step)
 
     probes = []
     for index in range(SEEDS + 1):
         probes += [f"v(refp{index})", f"v(refn{index})", f"v(tp{index})", f"v(tn{index})", f"v(q{index})"]
-    lines += [".options method=trap", f".tran {step:.3e} {stop:.6e} 0 {COARSE_STEP:.3e} uic", ".control",
+    lines += [".options method=trap", f".tran {step:.3e} {stop:.6e} 0 {step:.3e} uic", ".control",
               "set wr_singlescale", "run", "wrdata detector.txt " + " ".join(probes), ".endc", ".end"]
     return "\n".join(lines) + "\n", stop, shifts
 
