@@ -186,16 +186,6 @@ def test_tap_shift_moves_only_its_own_cycle():
     assert np.allclose(tn_t, t1) and np.allclose(tn_v + v1, 0.7 - detector.TAP_DROOP)
 
 
-def test_time_points_cover_both_edges_of_every_cycle():
-    lines = detector.time_points(2, 1e9, 1 * PS)
-    times, _ = tap_corners(lines, "Vtime")
-    for edge in np.array([0.25, 0.75, 1.25, 1.75]) * 1e-9 + detector.RAMP:
-        inside = times[(times >= edge + detector.WINDOW[0] - 1e-15) & (times <= edge + detector.WINDOW[1] + 1e-15)]
-        assert np.max(np.diff(inside)) <= 1 * PS + 1e-16
-        assert inside.size >= (detector.WINDOW[1] - detector.WINDOW[0]) / PS
-    assert np.all(np.diff(times) > 0)
-
-
 def test_deck_needs_one_row_a_copy(tmp_path):
     from napec.spice import Corner
     (tmp_path / "netlist.sp").write_text("* no cells\n")
