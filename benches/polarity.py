@@ -17,8 +17,8 @@ from napec import core, spice, waves  # noqa: E402
 DETUNE = (0.015, 0.06)
 TARGET = 0.035
 SEARCH_RUNS = 7
-SEARCH_CYCLES = 5
-SWEEP_CYCLES = 24
+SEARCH_CYCLES = 4
+SWEEP_CYCLES = 20
 START_BAND = 3
 # band step used until two bands have been measured
 BAND_RATIO = 1.17
@@ -28,8 +28,10 @@ CLEAR = 10e-12
 MIN_EACH_SIGN = 4
 MIN_DECISIONS = 12
 
-MAX_STEP = 5e-12
-STEPS = (MAX_STEP, 0.9 * MAX_STEP, 0.8 * MAX_STEP)
+# frequency alone is read at 5 ps. The sweep clocks the detector, which stopped ngspice with a
+# timestep too small at 5 ps as it reset, so it runs at 2.5 ps.
+SEARCH_STEPS = (5e-12, 4e-12, 3e-12)
+SWEEP_STEPS = (2.5e-12, 2.25e-12, 2e-12)
 PROBES = ["refp", "refn", "t0", "t8", "bbq"]
 
 
@@ -159,11 +161,11 @@ def polarity_deck(corner, band, trim, fref, cycles, step):
     return "\n".join(lines) + "\n", stop
 
 
-def simulate(corner, band, trim, fref, cycles, folder):
+def simulate(corner, band, trim, fref, cycles, folder, steps):
     name = f"b{band}_t{trim}_c{cycles}"
     run_folder = folder / name
     _, stop = core.run_stepped(run_folder, "polarity",
-                               lambda step: polarity_deck(corner, band, trim, fref, cycles, step), STEPS, log)
+                               lambda step: polarity_deck(corner, band, trim, fref, cycles, step), steps, log)
     data = spice.read_wrdata(run_folder / "polarity.txt", PROBES)
     spice.require_end(data, stop, name)
     return data, stop
@@ -182,8 +184,8 @@ def find_code(corner, fref, folder):
     tried = {}
     band, trim = START_BAND, core.TRIM_MID
     for _ in range(SEARCH_RUNS):
-        data, stop = simulate(corner, band, trim, fref, SEARCH_CYCLES, folder)
-        f = ring_frequency(data, stop / 2)
+        data, stop = simulate(corner, band, trim, fref, SEARCH_CYCLES, folder, SEARCH_STEPS)
+        f = ring_frequency(data, 2 * core.RAMP + 1 / fref)
         tried[(band, trim)] = f
         log(f"band {band} trim {trim}: {f / 1e9:.4f} GHz, {100 * (f / fref - 1):+.2f}% from the reference")
         if DETUNE[0] <= abs(f / fref - 1) <= DETUNE[1]:
@@ -201,7 +203,7 @@ def main():
     folder = corner.folder
 
     band, trim, searched = find_code(corner, fref, folder)
-    data, stop = simulate(corner, band, trim, fref, SWEEP_CYCLES, folder)
+    data, stop = simulate(corner, band, trim, fref, SWEEP_CYCLES, folder, SWEEP_STEPS)
     t = data["time"]
 
     reference = waves.diff_crossings(t, data["refp"], data["refn"], "rise")
