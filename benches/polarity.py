@@ -13,9 +13,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from napec import core, spice, waves  # noqa: E402
 
-# the swept phase must turn by at least a third of a cycle and stay slow enough to read
-DETUNE = (0.015, 0.06)
-TARGET = 0.035
+# the swept phase must turn by a whole cycle, so that both signs are judged from any start
+DETUNE = (0.05, 0.11)
+TARGET = 0.08
 SEARCH_RUNS = 7
 SEARCH_CYCLES = 4
 SWEEP_CYCLES = 20

@@ -98,34 +98,33 @@ def test_garbled_decisions_raise(decisions, expected):
 # code search
 
 def test_a_fitting_code_ends_the_search():
-    assert polarity.next_code({(3, core.TRIM_MID): 1.03e9}, 1e9) is None
-    assert polarity.next_code({(3, core.TRIM_MID): 0.97e9}, 1e9) is None
+    assert polarity.next_code({(3, core.TRIM_MID): 1.07e9}, 1e9) is None
+    assert polarity.next_code({(3, core.TRIM_MID): 0.93e9}, 1e9) is None
+    assert polarity.next_code({(3, core.TRIM_MID): 1.03e9}, 1e9) is not None
 
 
 def test_band_moves_towards_the_reference_both_ways():
-    # 1.17 a band: 1.6 GHz needs three bands slower, 0.6 GHz three faster
-    assert polarity.next_code({(3, core.TRIM_MID): 1.6e9}, 1e9) == (6, core.TRIM_MID)
-    assert polarity.next_code({(4, core.TRIM_MID): 0.6e9}, 1e9) == (1, core.TRIM_MID)
+    # 1.17 a band: 1.7 GHz needs three bands slower for 1.08 GHz, 0.55 GHz three faster for 0.92
+    assert polarity.next_code({(3, core.TRIM_MID): 1.7e9}, 1e9) == (6, core.TRIM_MID)
+    assert polarity.next_code({(4, core.TRIM_MID): 0.55e9}, 1e9) == (1, core.TRIM_MID)
 
 
 def test_band_step_is_measured_once_two_bands_are_known():
-    # 1.5 a band measured: 1.5 GHz in band 3, 1.0 GHz plus 1.5x in band 4 is too slow by then
+    # 1.5 a band measured between bands 3 and 4, so 1.5 GHz in band 4 needs one band more
     tried = {(3, core.TRIM_MID): 2.25e9, (4, core.TRIM_MID): 1.5e9}
     assert polarity.next_code(tried, 1e9) == (5, core.TRIM_MID)
 
 
 def test_trim_is_interpolated_within_the_band():
-    tried = {(5, core.TRIM_MID): 1.1e9, (5, 1023): 1.0e9}
-    band, trim = polarity.next_code(tried, 1e9)
-    assert band == 5
-    # goal 1.035 GHz lies 65% of the way from 1.1 to 1.0 GHz
-    assert trim == round(core.TRIM_MID + 0.65 * (1023 - core.TRIM_MID))
+    tried = {(5, core.TRIM_MID): 1.12e9, (5, 0): 1.0e9}
+    # goal 1.08 GHz lies a third of the way from 1.12 down to 1.0 GHz
+    assert polarity.next_code(tried, 1e9) == (5, round(core.TRIM_MID * 2 / 3))
 
 
 def test_first_trim_move_goes_to_the_end_that_helps():
     # a higher code speeds the ring up
-    assert polarity.next_code({(5, core.TRIM_MID): 1.1e9}, 1e9) == (5, 0)
-    assert polarity.next_code({(5, core.TRIM_MID): 0.9e9}, 1e9) == (5, 1023)
+    assert polarity.next_code({(5, core.TRIM_MID): 1.12e9}, 1e9) == (5, 0)
+    assert polarity.next_code({(5, core.TRIM_MID): 0.88e9}, 1e9) == (5, 1023)
 
 
 def test_search_without_data_raises():
