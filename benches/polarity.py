@@ -19,6 +19,8 @@ TARGET = 0.08
 SEARCH_RUNS = 7
 SEARCH_CYCLES = 4
 SWEEP_CYCLES = 20
+# reference edges skipped while the kicked ring settles
+SETTLE = 2
 START_BAND = 3
 # band step used until two bands have been measured
 BAND_RATIO = 1.17
@@ -195,42 +197,47 @@ def find_code(corner, fref, folder):
                                 f"{100 * DETUNE[0]:.1f} to {100 * DETUNE[1]:.0f}% off the reference")
 
 
-def main():
-    began = time.time()
-    corner = spice.corner_from_env()
-    fref = corner.condition("fref_ghz", 1.0) * 1e9
+def analyse(data, corner, fref, stop):
+    """Decisions against the expected signs, over reference edges after the ring has started."""
     period = 1.0 / fref
-    folder = corner.folder
-
-    band, trim, searched = find_code(corner, fref, folder)
-    data, stop = simulate(corner, band, trim, fref, SWEEP_CYCLES, folder, SWEEP_STEPS)
     t = data["time"]
-
     reference = waves.diff_crossings(t, data["refp"], data["refn"], "rise")
-    reference = reference[(reference > 2 * core.RAMP) & (reference < stop - period / 2)]
+    reference = reference[(reference > 2 * core.RAMP + SETTLE * period) & (reference < stop - period / 2)]
     falls = waves.diff_crossings(t, data["t0"], data["t8"], "fall")
     rises = waves.diff_crossings(t, data["t0"], data["t8"], "rise")
     delays, expected = expected_signs(reference, falls, rises, period)
 
     # bbq resolves within a few tens of ps and holds until the next reference edge
-    decisions = np.array([1 if level > 0.8 * corner.vdd else 0 if level < 0.2 * corner.vdd else -1
-                          for level in np.interp(reference + 0.4 * period, t, data["bbq"])])
-    if np.any(decisions < 0):
-        raise waves.MeasurementError(f"{np.count_nonzero(decisions < 0)} decisions unresolved")
+    levels = np.interp(reference + 0.4 * period, t, data["bbq"]) / corner.vdd
+    if np.any((levels > 0.2) & (levels < 0.8)):
+        raise waves.MeasurementError(f"{np.count_nonzero((levels > 0.2) & (levels < 0.8))} decisions unresolved")
+    decisions = (levels >= 0.8).astype(int)
     agree, counts = agreement(decisions, expected)
-    sweep = ring_frequency(data, 2 * core.RAMP)
-    turned = abs(sweep / fref - 1) * reference.size
+    sweep = ring_frequency(data, reference[0])
 
     for edge, delay, decision, want in zip(reference, delays, decisions, expected):
         mark = "skip" if want < 0 else ("ok" if decision == want else "WRONG")
         log(f"{edge * 1e9:8.3f} ns  tap {delay * 1e12:+7.1f} ps  decision {decision}  {mark}")
-    log(f"band {band} trim {trim}: {sweep / 1e9:.4f} GHz in the sweep ({searched / 1e9:.4f} in the search), "
-        f"phase turned {turned:.2f} cycles over {reference.size} reference edges")
+    log(f"{sweep / 1e9:.4f} GHz in the sweep, phase turned "
+        f"{abs(sweep / fref - 1) * reference.size:.2f} cycles over {reference.size} reference edges")
+    return agree, counts, 100 * (sweep / fref - 1)
+
+
+def main():
+    began = time.time()
+    corner = spice.corner_from_env()
+    fref = corner.condition("fref_ghz", 1.0) * 1e9
+    folder = corner.folder
+
+    band, trim, searched = find_code(corner, fref, folder)
+    data, stop = simulate(corner, band, trim, fref, SWEEP_CYCLES, folder, SWEEP_STEPS)
+    agree, counts, detune = analyse(data, corner, fref, stop)
+    log(f"band {band} trim {trim}, {searched / 1e9:.4f} GHz in the search")
 
     spice.figure("agree", agree)
     for key in ("judged", "wrong", "late", "early", "skipped"):
         spice.figure(key, counts[key])
-    spice.figure("detune_pct", 100 * (sweep / fref - 1))
+    spice.figure("detune_pct", detune)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     log(f"bench time: wall {time.time() - began:.0f} s, ngspice cpu {children.ru_utime + children.ru_stime:.0f} s")
 
