@@ -130,3 +130,54 @@ def test_first_trim_move_goes_to_the_end_that_helps():
 def test_search_without_data_raises():
     with pytest.raises(MeasurementError):
         polarity.next_code({}, 1e9)
+
+
+# whole analysis on synthetic waveforms
+
+class Corner:
+    vdd = 0.7
+
+
+def synthetic_run(fref=1e9, fring=1.08e9, cycles=22, invert=False, stuck=False):
+    """Reference and tap pairs as sine-like ramps, with bbq set from the true tap state."""
+    t = np.arange(0, 2 * core.RAMP + cycles / fref, 1e-12)
+    refp = 0.35 + 0.35 * np.tanh(np.sin(2 * np.pi * fref * t - np.pi / 2 + 0.2) * 20)
+    refn = 0.7 - refp
+    t0 = 0.3 + 0.3 * np.sin(2 * np.pi * fring * t)
+    t8 = 0.6 - t0
+    reference = polarity.waves.diff_crossings(t, refp, refn, "rise")
+    bbq = np.zeros_like(t)
+    for edge in reference:
+        state = np.interp(edge, t, t0 - t8) > 0
+        if invert:
+            state = not state
+        bbq[t >= edge + 20e-12] = 0.7 if state else 0.0
+    if stuck:
+        bbq[:] = 0.35
+    return {"time": t, "refp": refp, "refn": refn, "t0": t0, "t8": t8, "bbq": bbq}, t[-1]
+
+
+def test_analysis_agrees_on_a_right_detector():
+    data, stop = synthetic_run()
+    agree, counts, detune = polarity.analyse(data, Corner, 1e9, stop)
+    assert agree == 1 and counts["wrong"] == 0
+    assert counts["late"] >= polarity.MIN_EACH_SIGN and counts["early"] >= polarity.MIN_EACH_SIGN
+    assert detune == pytest.approx(8.0, abs=0.2)
+
+
+def test_analysis_catches_a_swapped_detector():
+    data, stop = synthetic_run(invert=True)
+    agree, counts, _ = polarity.analyse(data, Corner, 1e9, stop)
+    assert agree == 0 and counts["wrong"] == counts["judged"] > 0
+
+
+def test_analysis_rejects_an_unresolved_output():
+    data, stop = synthetic_run(stuck=True)
+    with pytest.raises(MeasurementError):
+        polarity.analyse(data, Corner, 1e9, stop)
+
+
+def test_analysis_of_a_locked_ring_has_too_few_of_one_sign():
+    data, stop = synthetic_run(fring=1e9)
+    agree, counts, _ = polarity.analyse(data, Corner, 1e9, stop)
+    assert agree == 0 and counts["wrong"] == 0
