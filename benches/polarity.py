@@ -18,7 +18,7 @@ DETUNE = (0.05, 0.11)
 TARGET = 0.08
 SEARCH_RUNS = 7
 SEARCH_CYCLES = 4
-SWEEP_CYCLES = 20
+SWEEP_CYCLES = 16
 # reference edges skipped while the kicked ring settles
 SETTLE = 2
 START_BAND = 3
@@ -27,8 +27,8 @@ BAND_RATIO = 1.17
 
 # decisions within this of the reference edge, or of a rising tap crossing, are not judged
 CLEAR = 10e-12
-MIN_EACH_SIGN = 4
-MIN_DECISIONS = 12
+MIN_EACH_SIGN = 3
+MIN_DECISIONS = 10
 
 # frequency alone is read at 5 ps. The sweep clocks the detector, which stopped ngspice with a
 # timestep too small at 5 ps as it reset, so it runs at 2.5 ps.

@@ -57,6 +57,12 @@ def test_missing_crossings_raise():
 
 # agreement
 
+def test_too_few_judged_fails():
+    expected = np.array([1] * 5 + [0] * 4 + [-1] * 8)
+    agree, counts = polarity.agreement(np.where(expected < 0, 0, expected), expected)
+    assert agree == 0 and counts["judged"] == 9
+
+
 def test_right_decisions_agree_and_swapped_ones_do_not():
     expected = np.array([1] * 8 + [0] * 8 + [-1] * 3)
     right = np.where(expected < 0, 1, expected)
@@ -77,10 +83,10 @@ def test_one_wrong_decision_fails_wherever_it_is():
 
 
 def test_too_few_of_one_sign_fails():
-    expected = np.array([1] * 14 + [0] * 3)
+    expected = np.array([1] * 14 + [0] * 2)
     agree, _ = polarity.agreement(expected.copy(), expected)
     assert agree == 0
-    expected = np.array([0] * 14 + [1] * 3)
+    expected = np.array([0] * 14 + [1] * 2)
     agree, _ = polarity.agreement(expected.copy(), expected)
     assert agree == 0
 
