@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Free-running ring bench: every band at the trim's two ends and middle, started quiet from a ramped supply."""
+"""Ring bench: band range, start-up, lock range and trim DAC steps at one corner."""
 
+import math
 import os
 import resource
 import sys
@@ -12,16 +13,19 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from napec import core, spice, waves  # noqa: E402
+from napec import core, ringdeck, spice, waves  # noqa: E402
 from napec.spice import SimulationError  # noqa: E402
 from napec.waves import MeasurementError  # noqa: E402
 
 BANDS = 8
-CODES = (0, 512, 1023)
-TAPS = 16
+TOP = ringdeck.TOP
+ENDS = (0, TOP)
+SEEDS = range(1, 9)
+REFERENCE_RANGE = (0.8e9, 1.0e9)
 
-STEPS_PER_CYCLE = 50
 CYCLES = 12
+# ngspice stops now and then with a timestep too small at ff on 5 ps, so a stalled run is repeated at 2.5 ps
+STEPS = (core.FREE_MAX_STEP, core.FREE_MAX_STEP / 2)
 
 # a full-swing cycle reaches within 10% of both rails of the tap
 SWING_FRACTION = 0.1
@@ -29,10 +33,21 @@ SWING_FRACTION = 0.1
 # the two halves of the measured window must agree this closely
 STABILITY = 0.005
 
-# first guess of band 0 at tt and of the band step, refined by a rerun when it misses
-GUESS_BAND0_HZ = 2.6e9
-GUESS_STEP = 1.2
+# A millivolt of vring moves the ring by about 0.5% at ss, the agreement that the fits to the
+# whole core need, so a run whose vring moves more over its window is repeated from where it ended.
+VRING_DRIFT = 1e-3
+DRIFT_RETRIES = 1
 
+# first guesses of band 0 at trim 0, of the band step, and of vring at the trim ends
+GUESS_BAND0_HZ = {"ss": 0.98e9, "tt": 1.1e9, "ff": 1.2e9}
+GUESS_STEP = 1.11
+GUESS_VRING = {"ss": (0.40, 0.45), "tt": (0.38, 0.42), "ff": (0.37, 0.41)}
+
+# injection at this detuning either side of the free-running frequency, phase read over the last cycles
+DETUNING = 0.003
+LOCK_CYCLES = 36
+LOCK_WINDOW = 8
+LOCK_BAND_HZ = 0.9e9
 
 
 # measurement
@@ -72,7 +87,18 @@ def oscillation(t, a, b, rail, cycles=CYCLES):
     if abs(late - early) > STABILITY * late:
         return None
     return {"start": float(settled[0]), "frequency": float(waves.frequency(window, cycles)),
-            "window": (float(window[0]), float(window[-1]))}
+            "window": (float(window[0]), float(window[-1])), "edges": window}
+
+
+def drift(t, v, edges):
+    """Change of v between the first and the last half of a window, each averaged over whole cycles."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 3:
+        raise MeasurementError("a drift needs at least two cycles")
+    half = (edges.size - 1) // 2
+    early = waves.average(t, v, edges[0], edges[half])
+    late = waves.average(t, v, edges[-1 - half], edges[-1])
+    return float(late - early)
 
 
 def band_overlap(spans):
@@ -98,113 +124,198 @@ def band_overlap(spans):
     return least
 
 
-# deck
+def code_currents(basis):
+    """Current of every code from the basis currents, by superposition.
 
-def deck(corner, netlist, band, code, step, stop):
-    """The ring in its tap loads, started quiet from a supply ramped from zero.
-
-    The tap loads leave ngspice with no operating point, so the run starts under uic with every
-    node at zero and no kick, and the ring must start from the supply ramp alone.
+    basis holds the current at code 0, at each binary bit alone (ringdeck.BINARY_BITS of them), and at
+    the thermometer codes 64, 128 and so on up to the top cell. In dc every element of the DAC carries
+    its own current whatever the others do, because vring and vbp are held.
     """
-    lines = [f"ring band {band} trim {code}", spice.header_text(corner), netlist, core.ring_only_core()]
-    lines += core.supplies(corner.vdd)
-    lines += ["Vref ref_src 0 0", f"Rref ref_src ref_in {core.REF_OHMS}"]
-    lines += core.constant_codes(band, code, 0, 0, corner.vdd)
-    lines += core.lane_loads()
-    lines.append(core.core_instance().replace("napec_core", "napec_ring_only"))
-    lines += [".option method=trap",
-              f".tran {step:.4g} {stop:.4g} 0 {step:.4g} uic",
-              ".control",
-              "run",
-              "set wr_singlescale",
-              "wrdata ring.txt v(xcore.t0) v(xcore.t8) v(xcore.vring) i(vvdd)",
-              ".endc",
-              ".end"]
-    return "\n".join(lines) + "\n"
+    basis = np.asarray(basis, dtype=float)
+    bits, cells = ringdeck.BINARY_BITS, ringdeck.CELLS
+    if basis.shape != (1 + bits + cells,) or not np.all(np.isfinite(basis)):
+        raise MeasurementError(f"{basis.size} basis currents for {1 + bits + cells}")
+    fixed = basis[0]
+    bit = basis[1:1 + bits] - fixed
+    thermometer = np.concatenate(([fixed], basis[1 + bits:]))
+    codes = np.arange(2 ** core.TRIM_BITS)
+    low = codes % ringdeck.CELL_CODES
+    binary = np.zeros(codes.size)
+    for k in range(bits):
+        binary += ((low >> k) & 1) * bit[k]
+    return thermometer[codes // ringdeck.CELL_CODES] + binary
 
+
+def worst_step(currents):
+    """Largest step between adjacent codes in units of the mean step, with the code it leaves."""
+    currents = np.asarray(currents, dtype=float)
+    if currents.ndim != 1 or currents.size < 3 or not np.all(np.isfinite(currents)):
+        raise MeasurementError("the code currents are not a finite list")
+    mean = (currents[-1] - currents[0]) / (currents.size - 1)
+    if not mean > 0:
+        raise MeasurementError("the DAC current does not rise with the code")
+    steps = np.diff(currents) / mean
+    index = int(np.argmax(np.abs(steps)))
+    return float(steps[index]), index
+
+
+def lock_range(detuning, phase_above, phase_below):
+    """One-sided lock range, as a share of the frequency, from the static phases at +-detuning.
+
+    The injected phase settles at asin(detuning / lock range) from its centre, so half the
+    difference of the two phases removes the centre, whatever offset it has.
+    """
+    if not detuning > 0:
+        raise MeasurementError("detuning must be positive")
+    swing = abs(phase_above - phase_below) / 2
+    if not np.isfinite(swing) or not 0 < swing < math.pi / 2:
+        raise MeasurementError(f"phase difference {2 * swing:.3g} rad is not that of a locked ring")
+    return detuning / math.sin(swing)
+
+
+def phase_step_ps(step_hz, lock_hz, frequency):
+    """Injected phase moved by a free-running frequency step, at the centre of the lock range."""
+    if not (lock_hz > 0 and frequency > 0):
+        raise MeasurementError("lock range and frequency must be positive")
+    return 1e12 * abs(step_hz) / lock_hz / (2 * math.pi * frequency)
+
+
+def trim_gain(frequency, band_ends, current_ends):
+    """Frequency step a unit of DAC current gives at frequency, in a band with these trim ends.
+
+    The band is taken as f = k * I**alpha between its two ends, alpha fitted to them.
+    """
+    (f0, f1), (i0, i1) = band_ends, current_ends
+    if not (0 < f0 < f1 and 0 < i0 < i1):
+        raise MeasurementError("band ends must rise with the current")
+    alpha = math.log(f1 / f0) / math.log(i1 / i0)
+    current = i0 * (frequency / f0) ** (1 / alpha)
+    return alpha * frequency / current
+
+
+# runs
 
 def guess(corner, band):
-    """Expected frequency range of a band, wide enough for the trim and the corner spread."""
-    scale = {"ss": 0.7, "ff": 1.4}.get(corner.process, 1.0)
-    centre = scale * GUESS_BAND0_HZ / GUESS_STEP ** band
-    return centre / 1.6, centre * 1.3
+    """Expected frequency range of a band over its trim."""
+    low = GUESS_BAND0_HZ.get(corner.process, GUESS_BAND0_HZ["tt"]) / GUESS_STEP ** band
+    return low / 1.15, low * 1.4
 
 
-def attempt(corner, netlist, name, band, code, step, stop):
-    """One run; a run that stops short is repeated once at half the step, since the kit's model
-    can stall on a step that the frequency alone would allow."""
+def settle_time(corner):
+    # vring starts from its guess and settles with Cdec against the ring's own resistance
+    return {"ss": 5e-9, "tt": 4e-9, "ff": 4e-9}.get(corner.process, 5e-9)
+
+
+def free_run(corner, netlist, vbp, band, code, start, log):
+    """One band and code free-running, repeated longer when the guess missed or vring had not settled."""
+    name = f"b{band}_t{code}_{start}"
     folder = corner.folder / name
-    for tries in range(2):
-        try:
-            spice.run(folder, name, deck(corner, netlist, band, code, step, stop), stop)
-            data = spice.read_wrdata(folder / "ring.txt", ["t0", "t8", "vring", "supply"])
-            spice.require_end(data, stop, name)
-            return data, step
-        except SimulationError:
-            if tries:
-                raise
-            step = float(f"{step / 2:.4g}")
-
-
-def simulate(corner, netlist, band, code):
-    """One run, repeated with step and length from the measured frequency when the guess missed."""
-    name = f"b{band}_t{code}"
-    low, high = guess(corner, band)
-    for tries in range(3):
-        # rounded as the deck prints them, so the end check compares like with like
-        stop = float(f"{(CYCLES + 8) / low:.4g}")
-        step = float(f"{min(1 / (STEPS_PER_CYCLE * high), core.FREE_MAX_STEP):.4g}")
-        data, step = attempt(corner, netlist, name, band, code, step, stop)
+    low, _ = guess(corner, band)
+    vring = GUESS_VRING.get(corner.process, GUESS_VRING["tt"])[0 if code == 0 else 1]
+    retries = 0
+    for attempt in range(3):
+        stop = float(f"{settle_time(corner) + (CYCLES + 2) / low:.4g}")
+        probes = ["v(xcore.t0)", "v(xcore.t8)", "v(xcore.vring)", "i(vvdd)"]
+        core.run_stepped(folder, "ring", lambda step: (ringdeck.ring_deck(
+            corner, netlist, f"ring {name}", band, code, start, vbp, vring, step, stop, probes), stop), STEPS, log)
+        data = spice.read_wrdata(folder / "ring.txt", ["t0", "t8", "vring", "supply"])
+        spice.require_end(data, stop, name)
         rail = float(np.median(data["vring"][data["time"] > stop / 2]))
         result = oscillation(data["time"], data["t0"], data["t8"], rail)
         if result is None:
-            return {"band": band, "code": code, "ok": False, "frequency": float("nan")}
-        frequency = result["frequency"]
-        steps = 1 / (frequency * step)
-        cycles_after = (stop - result["start"]) * frequency
-        if (steps >= STEPS_PER_CYCLE or step >= core.FREE_MAX_STEP * 0.999) and cycles_after >= CYCLES + 1:
-            break
-        low, high = frequency / 1.1, frequency * 1.05
-    else:
-        raise SimulationError(f"{name}: no run met {STEPS_PER_CYCLE} steps and {CYCLES} cycles")
-    start, stop = result["window"]
-    return {"band": band, "code": code, "ok": True, "frequency": frequency, "start": result["start"],
-            "vring": waves.average(data["time"], data["vring"], start, stop),
-            "current": -waves.average(data["time"], data["supply"], start, stop),
-            "steps": steps}
+            return {"band": band, "code": code, "start": start, "ok": False, "frequency": float("nan")}
+        moved = drift(data["time"], data["vring"], result["edges"])
+        if (stop - result["start"]) * result["frequency"] < CYCLES + 1:
+            low = result["frequency"] / 1.1
+            continue
+        if abs(moved) > VRING_DRIFT and retries < DRIFT_RETRIES:
+            retries += 1
+            vring = float(data["vring"][-1])
+            log(f"{name}: vring moved {moved * 1e3:.2f} mV over the window, repeated from {vring:.4f} V")
+            continue
+        begin, end = result["window"]
+        return {"band": band, "code": code, "start": start, "ok": True, "frequency": result["frequency"],
+                "startup": result["start"], "drift": moved,
+                "vring": waves.average(data["time"], data["vring"], begin, end),
+                "supply": -waves.average(data["time"], data["supply"], begin, end)}
+    raise SimulationError(f"{name}: no run of {CYCLES} settled cycles within vring's drift limit")
+
+
+def dac_run(corner, netlist, vring, seed):
+    folder = corner.folder / f"dac_seed{seed}"
+    codes = ringdeck.basis_codes()
+    log = spice.run(folder, "dac", ringdeck.dac_deck(corner, netlist, codes, vring, seed), 0)
+    basis, vbp = ringdeck.read_dac_log(log, codes)
+    return code_currents(basis), vbp
+
+
+def lock_run(corner, netlist, vbp, vring, band, code, fref, name, log):
+    """Injected ring at fref, and the mean phase of the falling tap 0 crossing after the reference."""
+    folder = corner.folder / name
+    stop = float(f"{2 * core.RAMP + LOCK_CYCLES / fref:.4g}")
+    probes = ["v(xcore.t0)", "v(xcore.t8)", "v(xcore.refp)", "v(xcore.refn)", "v(xcore.vring)"]
+    core.run_stepped(folder, "ring", lambda step: (ringdeck.ring_deck(
+        corner, netlist, f"ring {name}", band, code, "latched", vbp, vring, step, stop, probes, reference=fref),
+        stop), STEPS, log)
+    data = spice.read_wrdata(folder / "ring.txt", ["t0", "t8", "refp", "refn", "vring"])
+    spice.require_end(data, stop, name)
+    reference = waves.diff_crossings(data["time"], data["refp"], data["refn"], "rise")
+    tap = waves.diff_crossings(data["time"], data["t0"], data["t8"], "fall")
+    reference = reference[reference > stop - LOCK_WINDOW / fref - 0.5 / fref]
+    reference = reference[reference < stop - 0.5 / fref]
+    if reference.size < LOCK_WINDOW - 1 or tap.size < LOCK_WINDOW:
+        raise SimulationError(f"{name}: too few edges in the last {LOCK_WINDOW} cycles")
+    late = tap[tap > reference[0] - 0.5 / fref]
+    ring_frequency = waves.frequency(late, late.size - 1)
+    if abs(ring_frequency / fref - 1) > 1e-3:
+        raise SimulationError(f"{name}: ring at {ring_frequency / 1e9:.5f} GHz against {fref / 1e9:.5f}, not locked")
+    delay = waves.delays(reference, tap, 1 / fref)
+    return 2 * math.pi * fref * float(np.mean(delay)), float(np.ptp(delay))
 
 
 def main():
     began = time.time()
     corner = spice.corner_from_env()
     netlist = spice.netlist_text(corner, extra=["ring.sp", "napec_core.sp"])
-    runs = [(band, code) for band in range(BANDS) for code in CODES]
+    dac_netlist = spice.netlist_text(corner, mismatch=True)
     workers = max(1, int(os.environ.get("RING_WORKERS", "2")))
+    notes = []
+    log = lambda text: (notes.append(text), print(text, file=sys.stderr, flush=True))
+
+    # settled vbp from the bias and dac without mismatch
+    guess_dc = float(np.mean(GUESS_VRING.get(corner.process, GUESS_VRING["tt"])))
+    nominal_log = spice.run(corner.folder / "dac_nominal", "dac",
+                            ringdeck.dac_deck(corner, netlist, ringdeck.basis_codes(), guess_dc, 1), 0)
+    _, vbp = ringdeck.read_dac_log(nominal_log, ringdeck.basis_codes())
+
+    # every band at both trim ends, trim 0 from the alternating state and the top from a ramp
+    runs = [(band, code, "latched" if code == 0 else "ramp") for band in range(BANDS) for code in ENDS]
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        results = list(pool.map(lambda run: simulate(corner, netlist, *run), runs))
+        results = list(pool.map(lambda run: free_run(corner, netlist, vbp, *run, log), runs))
     table = {(row["band"], row["code"]): row for row in results}
 
-    rows = ["band trim f_ghz start_ns vring_v supply_ua"]
+    rows = ["band trim start f_ghz startup_ns vring_v drift_mv supply_ua"]
     for row in results:
         if row["ok"]:
-            rows.append(f"{row['band']} {row['code']} {row['frequency'] / 1e9:.4f} {row['start'] * 1e9:.2f} "
-                        f"{row['vring']:.4f} {row['current'] * 1e6:.1f}")
+            rows.append(f"{row['band']} {row['code']} {row['start']} {row['frequency'] / 1e9:.4f} "
+                        f"{row['startup'] * 1e9:.2f} {row['vring']:.4f} {row['drift'] * 1e3:.2f} "
+                        f"{row['supply'] * 1e6:.1f}")
         else:
-            rows.append(f"{row['band']} {row['code']} no-oscillation")
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    rows.append(f"bench time: wall {time.time() - began:.0f} s, ngspice cpu {children.ru_utime + children.ru_stime:.0f} s")
+            rows.append(f"{row['band']} {row['code']} {row['start']} no-oscillation")
     (corner.folder / "ring_table.txt").write_text("\n".join(rows) + "\n")
-    print("\n".join(rows), file=sys.stderr)
 
     start_ok = all(row["ok"] for row in results)
     fmin = table[(BANDS - 1, 0)]["frequency"]
-    fmax = table[(0, 1023)]["frequency"]
-    spans = [(table[(band, 0)]["frequency"], table[(band, 1023)]["frequency"]) for band in range(BANDS)]
+    fmax = table[(0, TOP)]["frequency"]
+    spans = [(table[(band, 0)]["frequency"], table[(band, TOP)]["frequency"]) for band in range(BANDS)]
     overlap = band_overlap(spans) if np.all(np.isfinite(spans)) else float("nan")
+    worst_drift = max(abs(row["drift"]) for row in results if row["ok"]) if start_ok else float("nan")
+    print("\n".join(rows), file=sys.stderr, flush=True)
 
-    # a run that never started leaves its figures missing, which fails the bench after start_ok prints
+    # a run that never started leaves its figures missing, which fails the bench after the others print
     missing = []
-    for name, value in (("fmin_ghz", fmin / 1e9), ("fmax_ghz", fmax / 1e9), ("overlap_pct", overlap)):
+    for name, value in (("fmin_ghz", fmin / 1e9), ("fmax_ghz", fmax / 1e9), ("overlap_pct", overlap),
+                        ("vring_drift_mv", 1e3 * worst_drift)):
         if np.isfinite(value):
             spice.figure(name, value)
         else:
@@ -212,6 +323,54 @@ def main():
     spice.figure("start_ok", 1.0 if start_ok else 0.0)
     if missing:
         raise SimulationError("no value for " + ", ".join(missing))
+    rows = []
+
+    # dac alone over the seeds, at the ring's mean vring
+    vring_dc = float(np.mean([row["vring"] for row in results]))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        seeded = list(pool.map(lambda seed: dac_run(corner, dac_netlist, vring_dc, seed), SEEDS))
+    nominal = np.mean([currents for currents, _ in seeded], axis=0)
+
+    # lock range at the band nearest the middle of the reference range, trim 0
+    band = min(range(BANDS), key=lambda b: abs(math.log(table[(b, 0)]["frequency"] / LOCK_BAND_HZ)))
+    free = table[(band, 0)]["frequency"]
+    vring = table[(band, 0)]["vring"]
+    pairs = [(free * (1 + DETUNING), "lock_above"), (free * (1 - DETUNING), "lock_below")]
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        phases = list(pool.map(lambda pair: lock_run(corner, netlist, vbp, vring, band, 0, *pair, log), pairs))
+    lock = lock_range(DETUNING, phases[0][0], phases[1][0])
+    rows.append(f"lock band {band} trim 0: free {free / 1e9:.4f} GHz, phase {phases[0][0]:.4f} and "
+                f"{phases[1][0]:.4f} rad at +-{100 * DETUNING:.2g}%, lock range {100 * lock:.3f}%")
+
+    # dac steps over the seeds, in injected phase at both ends of the reference range
+    steps = [worst_step(currents) for currents, _ in seeded]
+    worst_seed = int(np.argmax([abs(step) for step, _ in steps]))
+    step_lsb, step_code = steps[worst_seed]
+    mean_lsb = (nominal[-1] - nominal[0]) / TOP
+    rows.append(f"dac at vring {vring_dc:.3f} V: code 0 {nominal[0] * 1e6:.3f} uA, code {TOP} "
+                f"{nominal[-1] * 1e6:.3f} uA, worst step {step_lsb:.2f} LSB at {step_code} to "
+                f"{step_code + 1}, seed {SEEDS[worst_seed]}")
+    worst = 0.0
+    for fref in REFERENCE_RANGE:
+        for band in range(BANDS):
+            low, high = spans[band]
+            if low <= fref <= high:
+                gain = trim_gain(fref, spans[band], (nominal[0], nominal[-1]))
+                ps = phase_step_ps(step_lsb * mean_lsb * gain, lock * fref, fref)
+                rows.append(f"step at {fref / 1e9:.1f} GHz in band {band}: {gain * mean_lsb / 1e3:.1f} kHz "
+                            f"an LSB, {ps:.2f} ps")
+                worst = max(worst, ps)
+    step_ps = worst if worst > 0 else float("nan")
+
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    rows.append(f"bench time: wall {time.time() - began:.0f} s, ngspice cpu "
+                f"{children.ru_utime + children.ru_stime:.0f} s")
+    with open(corner.folder / "ring_table.txt", "a") as table_file:
+        table_file.write("\n".join(rows + notes) + "\n")
+    print("\n".join(rows), file=sys.stderr)
+    spice.figure("lock_range_pct", 100 * lock)
+    spice.figure("trim_step_ps", step_ps)
+
 
 if __name__ == "__main__":
     try:

@@ -6,7 +6,7 @@ Xdivref refp ref4 vdd vss tspc_div4
 
 * ring supply and bias
 Xbias ibias vbp vbn vdd vss bias
-Xtrimdac trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 vring vdd vss trimdac
+Xtrimdac trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 vbp vring vdd vss trimdac
 
 * ring with its band capacitors
 Xring t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vring band0 band1 band2 band3 band4 band5 band6 vss ring

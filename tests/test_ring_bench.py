@@ -1,8 +1,11 @@
+import math
+
 import numpy as np
 import pytest
 
 from napec.waves import MeasurementError
-from ring import band_overlap, oscillation
+from ring import (band_overlap, code_currents, drift, lock_range, oscillation, phase_step_ps, trim_gain,
+                  worst_step)
 
 RAIL = 0.65
 
@@ -118,3 +121,122 @@ def test_gap_is_negative():
 def test_bad_spans_fail(spans):
     with pytest.raises(MeasurementError):
         band_overlap(spans)
+
+
+# vring drift
+
+def test_drift_reads_a_known_ramp():
+    t = np.linspace(0, 10e-9, 5001)
+    v = 0.4 + 1e6 * t
+    edges = np.linspace(0, 10e-9, 11)
+    # first half averages 2.5 ns, last half 7.5 ns, so 5 mV apart
+    assert drift(t, v, edges) == pytest.approx(5e-3, rel=1e-3)
+    assert drift(t, v[::-1], edges) == pytest.approx(-5e-3, rel=1e-3)
+
+
+def test_drift_ignores_ripple_over_whole_cycles():
+    t = np.linspace(0, 10e-9, 20001)
+    v = 0.4 + 0.02 * np.sin(2 * np.pi * 1e9 * t)
+    assert abs(drift(t, v, np.linspace(0, 10e-9, 11))) < 1e-5
+
+
+def test_drift_needs_cycles():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(MeasurementError):
+        drift(t, t, [0.0, 1e-9])
+
+
+# trim dac
+
+def basis(fixed=40e-6, unit=0.15e-6, error=None):
+    """Basis currents of an ideal DAC, 1/8 unit an LSB, with an optional error on one element."""
+    bits = [unit / 8 * 2 ** k for k in range(6)]
+    cells = [8 * unit] * 15
+    elements = bits + cells
+    if error:
+        index, amount = error
+        elements[index] += amount
+    values = [fixed] + [fixed + b for b in elements[:6]]
+    total = fixed
+    for cell in elements[6:]:
+        total += cell
+        values.append(total)
+    return values
+
+
+def test_ideal_dac_has_unit_steps():
+    currents = code_currents(basis())
+    assert currents.size == 1024
+    assert currents[1] - currents[0] == pytest.approx(0.15e-6 / 8)
+    step, _ = worst_step(currents)
+    assert step == pytest.approx(1.0, rel=1e-6)
+
+
+def test_a_short_cell_gives_its_step():
+    # the first cell three LSB short: code 63 to 64 steps by -2 LSB
+    currents = code_currents(basis(error=(6, -3 * 0.15e-6 / 8)))
+    step, code = worst_step(currents)
+    assert code == 63
+    # the mean step shrinks with the full scale, by 3 LSB in 1023
+    assert step == pytest.approx(-2.0 / (1 - 3 / 1023), rel=1e-6)
+
+
+@pytest.mark.parametrize("index, code", [(11, 383), (20, 959)])
+def test_worst_step_found_in_either_half(index, code):
+    currents = code_currents(basis(error=(index, 5 * 0.15e-6 / 8)))
+    step, where = worst_step(currents)
+    assert where == code
+    assert step == pytest.approx(6.0 / (1 + 5 / 1023), rel=1e-6)
+
+
+def test_bad_basis_fails():
+    with pytest.raises(MeasurementError):
+        code_currents(basis()[:-1])
+    broken = basis()
+    broken[3] = float("nan")
+    with pytest.raises(MeasurementError):
+        code_currents(broken)
+    with pytest.raises(MeasurementError):
+        worst_step(np.linspace(1e-6, 0, 100))
+
+
+# lock range and injected phase
+
+def test_lock_range_from_known_phases():
+    # a 1% lock range puts 0.3% of detuning at asin(0.3) either side of any centre
+    centre = 0.7
+    above, below = centre + math.asin(0.3), centre - math.asin(0.3)
+    assert lock_range(0.003, above, below) == pytest.approx(0.01, rel=1e-9)
+    assert lock_range(0.003, below, above) == pytest.approx(0.01, rel=1e-9)
+
+
+def test_unlocked_phases_fail():
+    with pytest.raises(MeasurementError):
+        lock_range(0.003, 0.5, 0.5)
+    with pytest.raises(MeasurementError):
+        lock_range(0.003, 2.0, -2.0)
+    with pytest.raises(MeasurementError):
+        lock_range(0.0, 0.6, 0.4)
+
+
+def test_phase_step_at_one_gigahertz():
+    # 0.25 MHz against a 10 MHz lock range at 1 GHz is 4 ps
+    assert phase_step_ps(0.25e6, 10e6, 1e9) == pytest.approx(3.979, rel=1e-3)
+    assert phase_step_ps(-0.25e6, 10e6, 1e9) == pytest.approx(3.979, rel=1e-3)
+    assert phase_step_ps(0.25e6, 10e6, 0.8e9) == pytest.approx(3.979 / 0.8, rel=1e-3)
+    with pytest.raises(MeasurementError):
+        phase_step_ps(0.25e6, 0.0, 1e9)
+
+
+def test_trim_gain_of_a_linear_band():
+    # f proportional to I: 1 GHz at 50 uA gives 20 MHz a uA everywhere
+    gain = trim_gain(1.1e9, (1.0e9, 1.2e9), (50e-6, 60e-6))
+    assert gain == pytest.approx(20e6 / 1e-6, rel=1e-9)
+
+
+def test_trim_gain_of_a_square_root_band():
+    # f = k sqrt(I): df/dI = f / (2 I)
+    gain = trim_gain(1.0e9, (1.0e9, 1.2e9), (40e-6, 40e-6 * 1.44))
+    assert gain == pytest.approx(1.0e9 / 80e-6, rel=1e-6)
+    with pytest.raises(MeasurementError):
+        trim_gain(1.0e9, (1.2e9, 1.0e9), (40e-6, 60e-6))

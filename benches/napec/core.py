@@ -124,11 +124,12 @@ def run_stepped(folder, name, make_deck, steps, log=None):
 
 
 def ring_only_core():
-    """napec_core less the reference buffer, the dividers, the retime flop and the output path.
+    """napec_core less the dividers, the retime flop and the output path.
 
     The tap loads stay those of the core, with the ring divider's clock inverter as one more dummy,
-    so only the combiner gates on the buffered taps are missing. ngspice finds no operating point
-    for it either, because every tapbuf sits at its switching point, so it too starts from a ramp.
+    so only the combiner gates on the buffered taps are missing. The reference buffer stays in,
+    because a held reference leaves refn at vdd, which turns on the injection device on tap 8 and
+    hangs its series node on that tap. Without it the ring read 0.95% fast against the whole core.
     """
     text = (spice.CIRCUITS / "napec_core.sp").read_text()
     out = []
@@ -138,8 +139,6 @@ def ring_only_core():
             line = line.replace("napec_core", "napec_ring_only", 1)
         elif word.lower().startswith(".ends"):
             line = ".ends napec_ring_only"
-        elif word == "Xrefbuf":
-            line = "Rrefp refp vss 1\nRrefn refn vss 1"
         elif word == "Xdivring":
             line = ("Nddp0 dd0 b0 vdd vdd pmos_rvt l=20n nfin=2\nNddn0 dd0 b0 vss vss nmos_rvt l=20n nfin=2\n"
                     "Cdd0 dd0 vss {0.15f*cscale*wscale}")

@@ -1,0 +1,122 @@
+"""Decks of the ring in the core's tap loads, fed by the trim DAC, and of the trim DAC alone."""
+
+import re
+
+import numpy as np
+
+from napec import core, spice
+
+TAPS = 16
+UNUSED_PINS = ("ph0", "ph1", "ph2", "ph3", "clk4", "ref4", "bb")
+TOP = 2 ** core.TRIM_BITS - 1
+
+
+def tie_unused():
+    """The ring-only cell leaves its output pins without devices, so an operating point needs a dc path on them."""
+    return [f"Rtie_{pin} {pin} 0 1meg" for pin in UNUSED_PINS]
+
+
+def alternating_state(vring):
+    """Both taps of each pair equal, successive pairs alternating high and low."""
+    values = []
+    for stage in range(TAPS // 2):
+        level = vring if stage % 2 == 0 else 0.0
+        values += [f"v(xcore.t{stage})={level:.4f}", f"v(xcore.t{stage + 8})={level:.4f}"]
+    return values
+
+
+def supplies(corner, start):
+    if start == "ramp":
+        return core.supplies(corner.vdd)
+    return [f"Vvdd vdd 0 {corner.vdd}", "Vvss vss 0 0", "Ibias ibias 0 10u"]
+
+
+def initial_state(corner, start, vbp, vring):
+    """vbp and vring at their settled values, the taps quiet or in the alternating state.
+
+    Under uic the supply starts at zero and Cf holds vbp against vdd, so vbp starts at its settled
+    value less vdd and reaches it when the ramp ends.
+    """
+    if start == "ramp":
+        return [f".ic v(xcore.vbp)={vbp - corner.vdd:.4f} v(xcore.vring)={vring:.4f}"]
+    if start == "latched":
+        return [f".ic v(xcore.vbp)={vbp:.4f} v(xcore.vring)={vring:.4f} " + " ".join(alternating_state(vring))]
+    raise ValueError(f"unknown start {start!r}")
+
+
+def ring_deck(corner, netlist, title, band, code, start, vbp, vring, step, stop, probes, reference=None):
+    """The ring-only core at one band and code, free-running or injected by a reference (fref, vdd)."""
+    lines = [title, spice.header_text(corner), netlist, core.ring_only_core()]
+    lines += supplies(corner, start)
+    if reference is None:
+        lines += ["Vref ref_src 0 0", f"Rref ref_src ref_in {core.REF_OHMS}"]
+        inj_en = 0
+    else:
+        lines += core.reference_source(reference, corner.vdd, stop)
+        inj_en = 1
+    lines += core.constant_codes(band, code, inj_en, 0, corner.vdd)
+    lines += tie_unused()
+    lines.append(core.core_instance().replace("napec_core", "napec_ring_only"))
+    lines += initial_state(corner, start, vbp, vring)
+    lines += [".option method=trap",
+              f".tran {step:.4g} {stop:.4g} 0 {step:.4g}" + (" uic" if start == "ramp" else ""),
+              ".control",
+              "run",
+              "set wr_singlescale",
+              "wrdata ring.txt " + " ".join(probes),
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# trim DAC alone
+
+BINARY_BITS = 6
+CELLS = 15
+CELL_CODES = 2 ** BINARY_BITS
+
+
+def basis_codes():
+    """Code 0, each binary bit alone, and the thermometer codes with one more cell each."""
+    return [0] + [1 << bit for bit in range(BINARY_BITS)] + [cell * CELL_CODES for cell in range(1, CELLS + 1)]
+
+
+def dac_deck(corner, netlist, codes, vring, seed):
+    """bias and trimdac with the seed's draws, into vring held by a source, one operating point a code.
+
+    The codes are stepped by alter between operating points, so the draws stay those of the seed.
+    """
+    lines = [f"trim dac currents, seed {seed}", spice.header_text(corner, seed=seed), netlist,
+             f"Vvdd vdd 0 {corner.vdd}", "Ibias ibias 0 10u", "Xbias ibias vbp vbn vdd 0 bias",
+             "Xtrimdac " + " ".join(f"trim{bit}" for bit in range(core.TRIM_BITS)) + " vbp vring vdd 0 trimdac",
+             f"Vring vring 0 {vring:.4f}"]
+    lines += [f"Vtrim{bit} trim{bit} 0 {level * corner.vdd}" for bit, level in enumerate(core.trim_levels(codes[0]))]
+    lines.append(".control")
+    previous = None
+    for code in codes:
+        levels = core.trim_levels(code)
+        for bit, level in enumerate(levels):
+            if previous is not None and previous[bit] != level:
+                lines.append(f"alter vtrim{bit} dc={level * corner.vdd}")
+        previous = levels
+        lines += ["op", f"echo dac code {code}", "print i(vring) v(vbp)"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_dac_log(log, codes):
+    """Current into vring at each code, and vbp at the first, from the deck's printed lines."""
+    current, vbp, code = {}, {}, None
+    for line in log.splitlines():
+        text = line.strip()
+        match = re.match(r"dac code (\d+)$", text)
+        if match:
+            code = int(match.group(1))
+            continue
+        match = re.match(r"(i\(vring\)|v\(vbp\))\s*=\s*(\S+)$", text)
+        if match and code is not None:
+            (current if match.group(1).startswith("i") else vbp)[code] = float(match.group(2))
+    missing = [code for code in codes if code not in current or code not in vbp]
+    if missing:
+        raise spice.SimulationError(f"dac log has no current for codes {missing}")
+    return np.array([current[code] for code in codes]), vbp[codes[0]]
