@@ -3,7 +3,7 @@ TOP := napec_ctrl
 
 export TMPDIR := /tmp
 
-.PHONY: all rtl cosim test signoff
+.PHONY: all rtl cosim test signoff drift
 
 all: rtl cosim
 
@@ -30,3 +30,10 @@ test: cosim $(VENV)/.done
 
 signoff: all $(VENV)/.done
 	$(RUN) signoff run signoff/napec.toml
+
+# a locked ring's drift over supply and temperature, too long for every landing
+DRIFT_BAND ?= 3
+DRIFT_CODE ?= 512
+
+drift: $(VENV)/.done
+	$(RUN) python3 benches/ring.py --drift build/drift $(DRIFT_BAND) $(DRIFT_CODE)

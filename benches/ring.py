@@ -23,9 +23,10 @@ ENDS = (0, TOP)
 SEEDS = range(1, 9)
 REFERENCE_RANGE = (0.8e9, 1.0e9)
 
-CYCLES = 12
-# ngspice stops now and then with a timestep too small at ff on 5 ps, so a stalled run is repeated at 2.5 ps
-STEPS = (core.FREE_MAX_STEP, core.FREE_MAX_STEP / 2)
+CYCLES = 10
+# A stalled run is repeated at the next smaller step, because ngspice stops now and then with a
+# timestep too small on this deck, most often at ff, at a point that moves with the step.
+STEPS = (10e-12, 5e-12, 2.5e-12)
 
 # a full-swing cycle reaches within 10% of both rails of the tap
 SWING_FRACTION = 0.1
@@ -45,7 +46,7 @@ GUESS_VRING = {"ss": (0.40, 0.45), "tt": (0.38, 0.42), "ff": (0.37, 0.41)}
 
 # injection at this detuning either side of the free-running frequency, phase read over the last cycles
 DETUNING = 0.003
-LOCK_CYCLES = 36
+LOCK_CYCLES = 30
 LOCK_WINDOW = 8
 LOCK_BAND_HZ = 0.9e9
 
@@ -198,12 +199,12 @@ def trim_gain(frequency, band_ends, current_ends):
 def guess(corner, band):
     """Expected frequency range of a band over its trim."""
     low = GUESS_BAND0_HZ.get(corner.process, GUESS_BAND0_HZ["tt"]) / GUESS_STEP ** band
-    return low / 1.15, low * 1.4
+    return low / 1.1, low * 1.4
 
 
 def settle_time(corner):
-    # vring starts from its guess and settles with Cdec against the ring's own resistance
-    return {"ss": 5e-9, "tt": 4e-9, "ff": 4e-9}.get(corner.process, 5e-9)
+    # vring starts from its guess and settles in about 1.5 ns, Cdec against the ring's own resistance
+    return 3e-9
 
 
 def free_run(corner, netlist, vbp, band, code, start, log):
@@ -340,7 +341,8 @@ def main():
         phases = list(pool.map(lambda pair: lock_run(corner, netlist, vbp, vring, band, 0, *pair, log), pairs))
     lock = lock_range(DETUNING, phases[0][0], phases[1][0])
     rows.append(f"lock band {band} trim 0: free {free / 1e9:.4f} GHz, phase {phases[0][0]:.4f} and "
-                f"{phases[1][0]:.4f} rad at +-{100 * DETUNING:.2g}%, lock range {100 * lock:.3f}%")
+                f"{phases[1][0]:.4f} rad at +-{100 * DETUNING:.2g}%, lock range {100 * lock:.3f}%, delay spread "
+                f"{1e12 * phases[0][1]:.2f} and {1e12 * phases[1][1]:.2f} ps over the last {LOCK_WINDOW} cycles")
 
     # dac steps over the seeds, in injected phase at both ends of the reference range
     steps = [worst_step(currents) for currents, _ in seeded]
@@ -372,9 +374,65 @@ def main():
     spice.figure("trim_step_ps", step_ps)
 
 
+# drift of a locked ring against the trim left after band choice
+
+DRIFT_CONDITIONS = (("nominal", 0.7, 25), ("vdd 0.665 V", 0.665, 25), ("vdd 0.735 V", 0.735, 25),
+                    ("-20 C", 0.7, -20), ("105 C", 0.7, 105))
+DRIFT_CELLS = ("refbuf", "ring_stage", "capbank", "trimdac", "bias", "tapbuf", "inj", "bbpd")
+
+
+def drift_corner(folder, name, vdd, temp):
+    """A tt corner at its own supply and temperature, with header and cell list written into folder."""
+    folder.mkdir(parents=True, exist_ok=True)
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/ngspice/7nm_TT.pm"
+    header = folder / "header.spice"
+    header.write_text(f"* tt {name}\n.include {models}\n.option seed=1\n.temp {temp}\n.param vdd={vdd}\n"
+                      ".param cscale=1.0\n.param rscale=1.0\n.param wscale=1.0\n")
+    cells = folder / "cells.spice"
+    cells.write_text("".join(f'.include "{spice.CIRCUITS / cell}.sp"\n' for cell in DRIFT_CELLS))
+    return spice.Corner(name, "tt", vdd, temp, 1.0, 1.0, 1.0, folder, header, cells)
+
+
+def drift_main(folder, band, code):
+    """Free-running frequency at band and code under each condition, as a share of the trim left."""
+    folder = Path(folder)
+    runs = [(label, vdd, temp, band, code) for label, vdd, temp in DRIFT_CONDITIONS]
+    runs += [("nominal", 0.7, 25, band, end) for end in ENDS]
+    log = lambda text: print(text, file=sys.stderr, flush=True)
+
+    def one(run):
+        label, vdd, temp, run_band, run_code = run
+        corner = drift_corner(folder / f"{label.replace(' ', '_')}_t{run_code}", label, vdd, temp)
+        netlist = spice.netlist_text(corner, extra=["ring.sp", "napec_core.sp"])
+        dac = spice.run(corner.folder / "dac_nominal", "dac",
+                        ringdeck.dac_deck(corner, netlist, ringdeck.basis_codes(), GUESS_VRING["tt"][0], 1), 0)
+        _, vbp = ringdeck.read_dac_log(dac, ringdeck.basis_codes())
+        return free_run(corner, netlist, vbp, run_band, run_code, "latched", log)
+
+    workers = max(1, int(os.environ.get("RING_WORKERS", "2")))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        results = list(pool.map(one, runs))
+    if not all(row["ok"] for row in results):
+        raise SimulationError("a drift run did not oscillate")
+    nominal = results[0]["frequency"]
+    low, high = results[-2]["frequency"], results[-1]["frequency"]
+    rows = [f"band {band} trim {code} at tt: trim ends {low / 1e9:.4f} and {high / 1e9:.4f} GHz",
+            "condition f_ghz change_pct share_of_trim_left_pct"]
+    for (label, _, _, _, _), row in zip(runs, results[:len(DRIFT_CONDITIONS)]):
+        change = row["frequency"] - nominal
+        left = (nominal - low) if change > 0 else (high - nominal)
+        share = 100 * abs(change) / left if left > 0 else float("inf")
+        rows.append(f"{label} {row['frequency'] / 1e9:.4f} {100 * change / nominal:+.2f} {share:.1f}")
+    (folder / "drift_table.txt").write_text("\n".join(rows) + "\n")
+    print("\n".join(rows))
+
+
 if __name__ == "__main__":
     try:
-        main()
+        if len(sys.argv) > 1 and sys.argv[1] == "--drift":
+            drift_main(sys.argv[2], int(sys.argv[3]), int(sys.argv[4]))
+        else:
+            main()
     except (SimulationError, MeasurementError) as exc:
         print(f"ring: {exc}", file=sys.stderr)
         sys.exit(1)

@@ -47,6 +47,8 @@ Nb5u3 b5d vbp vdd vdd pmos_rvt nfin=1 l=800n asej=1.22e-15 adej=1.22e-15 psej=1.
 Nsw5 vring nb5 b5d vdd pmos_rvt nfin=1 l=20n asej=1.22e-15 adej=1.22e-15 psej=1.44e-07 pdej=1.44e-07
 
 * thermometer of trim6 to trim8
+* Each node between two devices of a stack is tied to the gate output through 1 GOhm. Left
+* bare it has no dc path when both are off, and the operating point failed on some draws.
 Nu1p0 u1_p0 trim8 vdd vdd pmos_rvt nfin=1 l=20n asej=1.22e-15 adej=1.22e-15 psej=1.44e-07 pdej=1.44e-07
 Ru1p0 u1_p0 ny1 {1g*rscale}
 Nu1p1 u1_p1 trim7 u1_p0 vdd pmos_rvt nfin=1 l=20n asej=1.22e-15 adej=1.22e-15 psej=1.44e-07 pdej=1.44e-07

@@ -61,9 +61,11 @@ def test_dying_oscillation_fails():
 
 
 def test_too_few_cycles_after_start():
+    # full swing from about 23 ns leaves 12 cycles by 35 ns, one short of 12 periods and a start edge
     growth = lambda t: np.minimum(1.0, 1e-5 * np.exp(t / 2e-9))
     t, a, b = pair(1e9, 35e-9, growth)
-    assert oscillation(t, a, b, RAIL) is None
+    assert oscillation(t, a, b, RAIL, cycles=12) is None
+    assert oscillation(t, a, b, RAIL, cycles=8) is not None
 
 
 def test_drifting_frequency_is_not_stable():
