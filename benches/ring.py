@@ -289,8 +289,8 @@ def main():
                             ringdeck.dac_deck(corner, netlist, ringdeck.basis_codes(), guess_dc, 1), 0)
     _, vbp = ringdeck.read_dac_log(nominal_log, ringdeck.basis_codes())
 
-    # every band at both trim ends, trim 0 from the alternating state and the top from a ramp
-    runs = [(band, code, "latched" if code == 0 else "ramp") for band in range(BANDS) for code in ENDS]
+    # every band at both trim ends, trim 0 from the alternating state and the top from quiet taps
+    runs = [(band, code, "latched" if code == 0 else "quiet") for band in range(BANDS) for code in ENDS]
     with ThreadPoolExecutor(max_workers=workers) as pool:
         results = list(pool.map(lambda run: free_run(corner, netlist, vbp, *run, log), runs))
     table = {(row["band"], row["code"]): row for row in results}

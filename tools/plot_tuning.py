@@ -54,12 +54,16 @@ def main():
     for corner in CORNERS:
         path = find_table(corner, args.folders)
         if path is None:
-            print(f"plot_tuning: no ring table for {corner}", file=sys.stderr)
-            return 1
+            print(f"plot_tuning: no ring table for {corner}, left out of the plot", file=sys.stderr)
+            continue
         tables[corner] = read_table(path)
+    if not tables:
+        print("plot_tuning: no ring table found", file=sys.stderr)
+        return 1
 
-    figure, axes = plt.subplots(1, len(CORNERS), figsize=(9, 3.2), sharey=True)
-    for axis, corner in zip(axes, CORNERS):
+    figure, axes = plt.subplots(1, len(tables), figsize=(3 * len(tables), 3.2), sharey=True, squeeze=False)
+    axes = axes[0]
+    for axis, corner in zip(axes, tables):
         for band, points in sorted(tables[corner].items()):
             codes, frequencies = zip(*points)
             axis.plot(codes, frequencies, marker="o", markersize=3, linewidth=1, label=f"band {band}")

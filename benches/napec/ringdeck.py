@@ -25,29 +25,27 @@ def alternating_state(vring):
     return values
 
 
-def supplies(corner, start):
-    if start == "ramp":
-        return core.supplies(corner.vdd)
-    return [f"Vvdd vdd 0 {corner.vdd}", "Vvss vss 0 0", "Ibias ibias 0 10u"]
+def quiet_state():
+    return [f"v(xcore.t{tap})=0" for tap in range(TAPS)]
 
 
-def initial_state(corner, start, vbp, vring):
-    """vbp and vring at their settled values, the taps quiet or in the alternating state.
+def initial_state(start, vbp, vring):
+    """vbp and vring at their settled values, every tap at zero or in the alternating state.
 
-    Under uic the supply starts at zero and Cf holds vbp against vdd, so vbp starts at its settled
-    value less vdd and reaches it when the ramp ends.
+    The operating point holds these nodes and the run releases them. A start under a supply ramp
+    was dropped because vbp left its settled value on the ramp and relaxed through the bias filter,
+    which moved vring by 0.3 to 0.6 mV a nanosecond through the whole window.
     """
-    if start == "ramp":
-        return [f".ic v(xcore.vbp)={vbp - corner.vdd:.4f} v(xcore.vring)={vring:.4f}"]
-    if start == "latched":
-        return [f".ic v(xcore.vbp)={vbp:.4f} v(xcore.vring)={vring:.4f} " + " ".join(alternating_state(vring))]
-    raise ValueError(f"unknown start {start!r}")
+    taps = {"quiet": quiet_state, "latched": lambda: alternating_state(vring)}
+    if start not in taps:
+        raise ValueError(f"unknown start {start!r}")
+    return [f".ic v(xcore.vbp)={vbp:.4f} v(xcore.vring)={vring:.4f} " + " ".join(taps[start]())]
 
 
 def ring_deck(corner, netlist, title, band, code, start, vbp, vring, step, stop, probes, reference=None):
     """The ring-only core at one band and code, free-running or injected by a reference (fref, vdd)."""
     lines = [title, spice.header_text(corner), netlist, core.ring_only_core()]
-    lines += supplies(corner, start)
+    lines += [f"Vvdd vdd 0 {corner.vdd}", "Vvss vss 0 0", "Ibias ibias 0 10u"]
     if reference is None:
         lines += ["Vref ref_src 0 0", f"Rref ref_src ref_in {core.REF_OHMS}"]
         inj_en = 0
@@ -57,9 +55,9 @@ def ring_deck(corner, netlist, title, band, code, start, vbp, vring, step, stop,
     lines += core.constant_codes(band, code, inj_en, 0, corner.vdd)
     lines += tie_unused()
     lines.append(core.core_instance().replace("napec_core", "napec_ring_only"))
-    lines += initial_state(corner, start, vbp, vring)
+    lines += initial_state(start, vbp, vring)
     lines += [".option method=trap",
-              f".tran {step:.4g} {stop:.4g} 0 {step:.4g}" + (" uic" if start == "ramp" else ""),
+              f".tran {step:.4g} {stop:.4g} 0 {step:.4g}",
               ".control",
               "run",
               "set wr_singlescale",
