@@ -66,14 +66,15 @@ def main():
     for axis, corner in zip(axes, tables):
         for band, points in sorted(tables[corner].items()):
             codes, frequencies = zip(*points)
-            axis.plot(codes, frequencies, marker="o", markersize=3, linewidth=1, label=f"band {band}")
+            axis.plot(codes, frequencies, marker="o", markersize=3, linewidth=1, color=f"C{band}",
+                      label=f"band {band}")
         for level in REFERENCE:
             axis.axhline(level, color="black", linewidth=0.8, linestyle="--")
         axis.set_title(corner)
         axis.set_xlabel("trim code")
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("free-running frequency (GHz)")
-    axes[-1].legend(fontsize=6, loc="upper right")
+    axes[0].legend(fontsize=6, loc="upper left", ncol=2)
     figure.tight_layout()
     figure.savefig(args.out, dpi=90)
     return 0
