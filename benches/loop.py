@@ -1,118 +1,481 @@
-"""Closed loop on transistors with the real logic: warm start, a T/16 reference phase step, lock."""
+"""Closed loop in the two-run form: block fits, ten transistor cycles from two presets, the behavioural
+settling run, the phase-step run at the tracked codes, and the detector offsets."""
 
+import math
+import re
 import resource
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from napec import core, cosim, detector, spice, waves  # noqa: E402
+from behavioural import loop_behavioural as behavioural  # noqa: E402
+from napec import closed_loop, core, cosim, detector, spice, waves  # noqa: E402
+from napec.closed_loop import LoopError  # noqa: E402
 
-PRE_CYCLES = 24
-POST_CYCLES = 48
-HOLD_CYCLES = 32
-# the loop measures slow tap edges and the lane loads, so it runs at 100 steps of the 4 GHz cycle
+# edge timing at 100 steps of the 4 GHz cycle
 STEP = 2.5e-12
-SEEDS = range(1, 9)
+PARALLEL = 2
+
+# free-running fits
+FIT_CYCLES = 10
+BAND_GUESS_RATIO = 1.17
+TRIM_GUESS_SPAN = 1.3
+BAND_TRIES = 3
+PRESET_ROUNDS = 2
+
+# preset detuning as a share of fref, inside a quarter of the lock range
+PRESET_DETUNING = 0.003
+
+# the first reference edge meets the first free-running tap edge after this time
+FIRST_EDGE = 2.4e-9
+
+# ten-cycle runs
+PULL_IN_CYCLES = 10
+JUDGED_CYCLES = 10
+
+# phase-step run
+LEAD_CYCLES = 6
+SETTLED_CYCLES = 32
+AFTER_STEP_CYCLES = 30
+
+# behavioural settling run
+HELD_SHARE = 0.3
+HELD_CODES = 1
+
+# vring may move this far over a measuring window
+DRIFT_LIMIT = 3e-3
+
+BIAS_SINK = 10e-6
 
 
 def log(text):
     print(text, file=sys.stderr, flush=True)
 
 
-def loop_deck(corner, fref, band, trim, step=STEP):
-    period = 1.0 / fref
-    step_time = PRE_CYCLES * period
-    stop = (PRE_CYCLES + POST_CYCLES) * period
-    lines = [f"napec closed loop, band {band} trim {trim}, T/16 step at {step_time * 1e9:.2f} ns",
-             spice.header_text(corner),
-             spice.netlist_text(corner, extra=["ring.sp", "napec_core.sp"])]
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def timed_run(folder, name, deck, stop, costs):
+    """Run a deck and note its cost. Two runs share the children's CPU clock, so each run's own
+    analysis time and time points come from ngspice's rusage lines in its log."""
+    began = time.time()
+    text = spice.run(folder, name, deck, stop)
+    analysis = re.search(r"Total analysis time \(seconds\)\s*=\s*([\d.eE+-]+)", text)
+    points = re.search(r"Transient timepoints\s*=\s*(\d+)", text)
+    costs.append({"run": Path(folder).name, "cpu": float(analysis.group(1)) if analysis else None,
+                  "wall": time.time() - began, "points": int(points.group(1)) if points else None})
+    return text
+
+
+RUSAGE = "rusage time tranpoints"
+
+
+def deck_head(corner, title):
+    return [title, spice.header_text(corner), spice.netlist_text(corner, extra=["ring.sp", "napec_core.sp"])]
+
+
+def settled_ic(vdd, bias, vring):
+    """.ic of the slow nodes. vbp hangs on its filter capacitor from vdd, so it starts that far below
+    a supply that is still at zero and rides up with the ramp."""
+    return (f".ic v(xcore.vbp)={bias['vbp'] - vdd:.5f} v(ibias)={bias['vbp'] - vdd:.5f} "
+            f"v(xcore.vbn)={bias['vbn']:.5f} v(xcore.vring)={vring:.5f} "
+            f"v(xcore.t0)={0.2 * vdd:.4f} v(xcore.t8)={0.8 * vdd:.4f}")
+
+
+# bias and reference buffer
+
+def bias_point(corner, folder, costs):
+    """Settled vbp and vbn of the bias block alone at the 10 uA input current."""
+    lines = [f"bias block operating point", spice.header_text(corner), spice.netlist_text(corner),
+             f"Vvdd vdd 0 {corner.vdd}", f"Ibias ibias 0 {BIAS_SINK}", "Xbias ibias vbp vbn vdd 0 bias",
+             ".control", "op", "print v(vbp) v(vbn)", RUSAGE, ".endc", ".end"]
+    text = timed_run(folder / "bias", "bias", "\n".join(lines) + "\n", 0, costs)
+    values = {}
+    for name in ("vbp", "vbn"):
+        match = re.search(rf"^v\({name}\)\s*=\s*(\S+)", text, re.MULTILINE)
+        if match is None:
+            raise LoopError(f"bias operating point: no {name} in the log")
+        values[name] = float(match.group(1))
+    if not 0 < values["vbp"] < corner.vdd or not 0 < values["vbn"] < corner.vdd:
+        raise LoopError(f"bias operating point out of the rails: {values}")
+    return values
+
+
+def buffer_delay(corner, fref, folder, costs):
+    """Delay from the reference pin's vdd/2 crossing to the refp over refn crossing, on its core loads."""
+    period = 1 / fref
+    stop = 6 * period
+    rises = [(k + 0.25) * period for k in range(1, 6)]
+    lines = [f"reference buffer delay", spice.header_text(corner), spice.netlist_text(corner),
+             f"Vvdd vdd 0 PWL(0 0 {core.RAMP:.3e} {corner.vdd})", "Vvss vss 0 0"]
+    lines += reference_pwl(rises, period, corner.vdd, stop)
+    lines += ["Xrefbuf ref_in refp refn vdd vss refbuf", "Xdiv refp ref4 vdd vss tspc_div4",
+              f"Vtap tap 0 {corner.vdd / 2:.4f}", "Xinj refp refn vdd tap tap vss inj",
+              "Xbbpd tap tap refp q vdd vss bbpd",
+              "Crefp refp vss {0.15f*cscale*wscale}", "Crefn refn vss {0.15f*cscale*wscale}",
+              "Cq q vss {0.15f*cscale*wscale}", "Cref4 ref4 vss {0.15f*cscale*wscale}",
+              ".options method=trap", f".tran 1e-12 {stop:.4e} 0 1e-12 uic",
+              ".control", "set wr_singlescale", "run", "wrdata buffer.txt v(ref_in) v(refp) v(refn)",
+              RUSAGE, ".endc", ".end"]
+    timed_run(folder / "buffer", "buffer", "\n".join(lines) + "\n", stop, costs)
+    data = spice.read_wrdata(folder / "buffer" / "buffer.txt", ["ref_in", "refp", "refn"])
+    spice.require_end(data, stop, "buffer")
+    pins = waves.crossings(data["time"], data["ref_in"], corner.vdd / 2, "rise")
+    crossings = waves.diff_crossings(data["time"], data["refp"], data["refn"], "rise")
+    pins = pins[pins > 2 * period]
+    delays = waves.delays(pins, crossings, period)
+    if np.ptp(delays) > 1e-12 or not 0 < np.mean(delays) < period / 4:
+        raise LoopError("reference buffer delay is not steady: "
+                        + ", ".join(f"{value * 1e12:.2f}" for value in delays) + " ps")
+    return float(np.mean(delays))
+
+
+def reference_pwl(rises, period, vdd, stop):
+    """The reference through 100 ohm, each rise and fall centred on its vdd/2 crossing."""
+    edge = core.EDGE
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        fall = rise + period / 2
+        points += [(rise - edge / 2, 0.0), (rise + edge / 2, vdd), (fall - edge / 2, vdd), (fall + edge / 2, 0.0)]
+    text = " ".join(f"{t:.6e} {v:.4f}" for t, v in points if t <= stop + period)
+    return [f"Vref ref_src 0 PWL({text})", f"Rref ref_src ref_in {core.REF_OHMS}"]
+
+
+# free-running fits
+
+def free_deck(corner, band, trim, period, bias, vring):
+    stop = FIT_CYCLES * period + FIRST_EDGE
+    lines = deck_head(corner, f"free-running napec_core, band {band} trim {trim}")
     lines += core.supplies(corner.vdd)
-    lines += core.reference_source(fref, corner.vdd, stop, step_time, period / 16)
-    lines.append(f"Vrst rst_n 0 PWL(0 0 1n 0 {1e-9 + core.EDGE:.4e} {corner.vdd})")
-    lines += cosim.logic_lines(corner.vdd, band, trim, force_oe=0b1111, warm=True)
+    lines += ["Vref ref_src 0 0", f"Rref ref_src ref_in {core.REF_OHMS}"]
+    lines += core.constant_codes(band, trim, 0, 0, corner.vdd)
     lines += core.lane_loads()
     lines.append(core.core_instance())
-    lines.append(f".ic v(xcore.t0)={0.2 * corner.vdd} v(xcore.t8)={0.8 * corner.vdd}")
-    # gear, because the precharged detector was tried under gear alone; stalls are retried at a smaller step
-    lines.append(".options method=gear")
+    lines.append(settled_ic(corner.vdd, bias, vring))
+    lines.append(".options method=trap")
+    step = min(period / 50, core.FREE_MAX_STEP)
     lines.append(f".tran {step:.4e} {stop:.4e} 0 {step:.4e} uic")
-    probes = ["v(xcore.refp)", "v(xcore.refn)", "v(xcore.t0)", "v(xcore.t8)", "v(ref_in)",
-              "v(lane0)", "v(lane1)", "v(lane2)", "v(lane3)", "i(vvdd)"]
-    probes += [f"v(trim{i})" for i in range(core.TRIM_BITS)]
-    lines.append(".control")
-    lines.append("set wr_singlescale")
-    lines.append("run")
-    lines.append("wrdata loop.txt " + " ".join(probes))
-    lines.append(".endc")
-    lines.append(".end")
-    names = ["refp", "refn", "t0", "t8", "ref_in", "lane0", "lane1", "lane2", "lane3", "ivdd"]
-    names += [f"trim{i}" for i in range(core.TRIM_BITS)]
-    return "\n".join(lines) + "\n", stop, step_time, names
+    lines += [".control", "set wr_singlescale", "run", "wrdata free.txt v(xcore.t0) v(xcore.t8) v(xcore.vring)",
+              RUSAGE, ".endc", ".end"]
+    return "\n".join(lines) + "\n", stop
 
 
-def trim_code(data, vdd, times):
-    bits = [np.interp(times, data["time"], data[f"trim{i}"]) > vdd / 2 for i in range(core.TRIM_BITS)]
-    return sum(bit.astype(int) << i for i, bit in enumerate(bits))
-
-
-def analyse(data, corner, fref, step_time, stop, preset_trim):
-    period = 1.0 / fref
-    step = period / 16
+def free_run(corner, band, trim, period, bias, vring, folder, costs):
+    """Frequency, tap 0 falling crossings and vring of the whole core with injection off."""
+    name = f"free_b{band}_t{trim}"
+    deck, stop = free_deck(corner, band, trim, period, bias, vring)
+    timed_run(folder / name, "free", deck, stop, costs)
+    data = spice.read_wrdata(folder / name / "free.txt", ["t0", "t8", "vring"])
+    spice.require_end(data, stop, name)
     t = data["time"]
-    ref_edges = waves.diff_crossings(t, data["refp"], data["refn"], "rise")
-    tap_edges = waves.diff_crossings(t, data["t0"], data["t8"], "fall")
-    ref_edges = ref_edges[(ref_edges > 4 * period) & (ref_edges < stop - period / 2)]
-    phase = waves.delays(ref_edges, tap_edges, period)
+    falls = waves.diff_crossings(t, data["t0"], data["t8"], "fall")
+    falls = falls[falls > 2 * core.RAMP]
+    measured = falls[falls > FIRST_EDGE]
+    if measured.size < FIT_CYCLES // 2:
+        raise LoopError(f"{name}: the ring does not oscillate ({measured.size} tap edges)")
+    frequency = waves.frequency(measured, measured.size - 1)
+    start, end = float(measured[0]), float(measured[-1])
+    ring_period = 1 / frequency
+    change = closed_loop.drift(t, data["vring"], start, end, ring_period)
+    level = waves.average(t, data["vring"], end - ring_period, end)
+    log(f"fit, band {band} trim {trim}: {frequency / 1e9:.5f} GHz over {measured.size - 1} cycles, "
+        f"vring {level:.4f} V, drift {change * 1e3:+.2f} mV")
+    if abs(change) > DRIFT_LIMIT:
+        raise LoopError(f"{name}: vring drifts {change * 1e3:.2f} mV over the window, over {DRIFT_LIMIT * 1e3:.0f} mV")
+    return {"band": band, "trim": trim, "frequency": frequency, "falls": falls, "vring": level}
 
-    hold = ref_edges > stop - HOLD_CYCLES * period
-    if np.count_nonzero(hold) < HOLD_CYCLES - 1:
-        raise spice.SimulationError("too few reference edges in the hold window")
-    final = float(np.mean(phase[hold]))
 
-    after = ref_edges > step_time
-    settle = waves.settling_time(ref_edges[after], phase[after] - final, 0.1 * step)
-    settled = settle is not None and settle < stop - HOLD_CYCLES * period
-    log(f"phase before step {np.mean(phase[(ref_edges > step_time - 8 * period) & ~after]) * 1e12:.2f} ps, "
-        f"after {final * 1e12:.2f} ps, settled "
-        + (f"{(settle - step_time) * 1e9:.2f} ns after the step" if settle is not None else "never"))
+def block_fits(corner, fref, folder, bias, costs, pool):
+    """Band and trim table of the whole core at the corner, and free runs at the two presets."""
+    period = 1 / fref
+    vring = corner.vdd - 0.1
+    tried = {}
 
-    # the logic drives its reset code until warm start loads the preset, so movement counts from the step
-    codes = trim_code(data, corner.vdd, ref_edges[after])
-    moved = int(np.max(np.abs(codes - codes[0])))
-    log(f"trim from the step: {int(codes[0])}, range {int(codes.min())} to {int(codes.max())}, preset {preset_trim}")
+    # band at mid trim
+    band = 4
+    for _ in range(BAND_TRIES):
+        run = pool.submit(free_run, corner, band, core.TRIM_MID, period, bias, vring, folder, costs).result()
+        tried[band] = run
+        vring = run["vring"]
+        ratio = BAND_GUESS_RATIO
+        if len(tried) > 1:
+            known = sorted(tried)
+            ratio = (tried[known[0]]["frequency"] / tried[known[-1]]["frequency"]) ** (1 / (known[-1] - known[0]))
+        move = round(math.log(run["frequency"] / fref) / math.log(ratio))
+        target = min(core.BAND_BITS, max(0, band + move))
+        if target == band or target in tried:
+            break
+        band = target
+    band = min(tried, key=lambda b: abs(math.log(tried[b]["frequency"] / fref)))
+    middle = tried[band]
 
-    # the last sample can fall a rounding short of the stop time
-    stop = min(stop, float(t[-1]))
-    start = stop - HOLD_CYCLES * period
-    toggles = []
-    for k in range(4):
-        rises = waves.crossings(t, data[f"lane{k}"], corner.vdd / 2, "rise")
-        toggles.append(int(np.count_nonzero(rises > start)))
-    log(f"lane rising edges in the hold window: {toggles}")
-    all_toggle = min(toggles) >= 4 * HOLD_CYCLES - 2
+    # presets either side of a first guess, then again from their own secant
+    gain = middle["frequency"] * (TRIM_GUESS_SPAN - 1) / 2 ** core.TRIM_BITS
+    guess = core.TRIM_MID + (fref - middle["frequency"]) / gain
+    points = {core.TRIM_MID: middle}
+    for _ in range(PRESET_ROUNDS):
+        distance = max(2, math.ceil(PRESET_DETUNING * fref / gain))
+        low = int(round(guess)) - distance
+        high = int(round(guess)) + distance
+        if low < 0 or high >= 2 ** core.TRIM_BITS:
+            raise LoopError(f"{fref / 1e9:.3f} GHz needs trim {guess:.0f} in band {band}, too near a rail")
+        jobs = [pool.submit(free_run, corner, band, code, period, bias, middle["vring"], folder, costs)
+                for code in (low, high) if code not in points]
+        for job in jobs:
+            run = job.result()
+            points[run["trim"]] = run
+        lower, upper = points[low], points[high]
+        gain = (upper["frequency"] - lower["frequency"]) / (high - low)
+        if gain <= 0:
+            raise LoopError(f"the ring does not speed up from trim {low} to {high}")
+        guess = low + (fref - lower["frequency"]) / gain
+        if lower["frequency"] < fref < upper["frequency"]:
+            break
+    else:
+        raise LoopError(f"presets {low} and {high} of band {band} do not bracket {fref / 1e9:.4f} GHz")
 
-    locked = int(settled and moved <= 2 and all_toggle)
-    power = -waves.average(t, data["ivdd"], start, stop) * corner.vdd
+    codes = sorted(points)
+    tracked, gain = closed_loop.trim_fit(codes, [points[c]["frequency"] for c in codes], fref)
+    log(f"fit, band {band}: trim gain {gain / 1e6:.4f} MHz a code, fref at trim {tracked:.2f}, "
+        f"presets {low} ({(lower['frequency'] - fref) / 1e6:+.2f} MHz) and "
+        f"{high} ({(upper['frequency'] - fref) / 1e6:+.2f} MHz)")
+    return {"band": band, "tracked": tracked, "gain": gain, "low": lower, "high": upper,
+            "vring": (lower["vring"] + upper["vring"]) / 2, "band_ratio": BAND_GUESS_RATIO if len(tried) < 2 else ratio}
 
-    pin_edges = waves.crossings(t, data["ref_in"], corner.vdd / 2, "rise")
+
+# closed-loop transistor decks
+
+def aligned_rises(fall, fref, buffer, stop, step_at=None, step=0.0):
+    """Reference pin crossings whose first refp crossing meets the free-running tap 0 edge at fall,
+    and every later one a reference period on, delayed by step from step_at."""
+    period = 1 / fref
+    rises = []
+    n = 0
+    while True:
+        rise = fall - buffer + n * period
+        if step_at is not None and rise + buffer >= step_at:
+            rise += step
+        if rise > stop:
+            return rises
+        rises.append(rise)
+        n += 1
+
+
+def first_fall(run):
+    """Index and time of the first free-running tap 0 edge after the deck's start-up."""
+    index = int(np.searchsorted(run["falls"], FIRST_EDGE))
+    if index >= run["falls"].size:
+        raise LoopError(f"trim {run['trim']}: no tap edge after {FIRST_EDGE * 1e9:.2f} ns")
+    return index, float(run["falls"][index])
+
+
+def loop_deck(corner, fref, band, trim, rises, stop, bias, vring, unblank, title):
+    """The whole core with the logic preset in lock. Injection comes on half a period ahead of the
+    first rising reference edge, where refn would have risen in a running reference."""
+    period = 1 / fref
+    release = rises[0] - period / 2
+    if release < 2 * core.RAMP:
+        raise LoopError(f"first reference edge at {rises[0] * 1e9:.3f} ns is inside the supply ramp")
+    lines = deck_head(corner, title)
+    lines += core.supplies(corner.vdd)
+    lines += reference_pwl(rises, period, corner.vdd, stop)
+    lines.append(f"Vrst rst_n 0 {corner.vdd}")
+    lines += cosim.logic_lines(corner.vdd, band, trim, force_oe=0b1111, warm=True, release=release,
+                               unblank=unblank)
+    lines += core.lane_loads()
+    lines.append(core.core_instance())
+    lines.append(settled_ic(corner.vdd, bias, vring))
+    lines.append(".options method=gear")
+    lines.append(f".tran {STEP:.4e} {stop:.4e} 0 {STEP:.4e} uic")
+    probes = ["v(xcore.refp)", "v(xcore.refn)", "v(xcore.t0)", "v(xcore.t8)", "v(ref_in)",
+              "v(lane0)", "v(lane1)", "v(lane2)", "v(lane3)", "i(vvdd)", "v(xcore.vring)"]
+    lines += [".control", "set wr_singlescale", "run", "wrdata loop.txt " + " ".join(probes), RUSAGE, ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+NAMES = ["refp", "refn", "t0", "t8", "ref_in", "lane0", "lane1", "lane2", "lane3", "ivdd", "vring"]
+
+
+def transistor_run(corner, name, deck, stop, folder, costs):
+    text = timed_run(folder / name, "loop", deck, stop, costs)
+    cosim.check_log(text)
+    data = spice.read_wrdata(folder / name / "loop.txt", NAMES)
+    spice.require_end(data, stop, name)
+    return data, cosim.decisions(text)
+
+
+def window_drift(data, start, stop, period, name):
+    change = closed_loop.drift(data["time"], data["vring"], start, stop, period)
+    log(f"{name}: vring drift {change * 1e3:+.2f} mV over the measuring window")
+    if abs(change) > DRIFT_LIMIT:
+        raise LoopError(f"{name}: vring drifts {change * 1e3:.2f} mV, over {DRIFT_LIMIT * 1e3:.0f} mV")
+
+
+def ten_cycle_run(corner, fref, fits, side, buffer, bias, folder, costs):
+    """Pull-in with blanking on, then ten judged cycles with blanking expired."""
+    period = 1 / fref
+    run = fits[side]
+    _, first = first_fall(run)
+    unblank = first + (PULL_IN_CYCLES - 0.5) * period
+    judged_stop = unblank + JUDGED_CYCLES * period
+    stop = judged_stop + period / 2
+    rises = aligned_rises(first, fref, buffer, stop)
+    name = f"ten_{side}"
+    title = f"napec ten cycles, band {fits['band']} trim {run['trim']}, blanking expired at {unblank * 1e9:.3f} ns"
+    deck = loop_deck(corner, fref, fits["band"], run["trim"], rises, stop, bias, run["vring"], unblank, title)
+    data, decisions = transistor_run(corner, name, deck, stop, folder, costs)
+
+    t = data["time"]
+    edges, phase = closed_loop.tap_phase(t, data["refp"], data["refn"], data["t0"], data["t8"], period,
+                                         first - period / 4, stop)
+    judged = edges >= unblank
+    towards = 1 if run["trim"] < fits["tracked"] else -1
+    faults = closed_loop.slips(phase[judged], period)
+    faults += closed_loop.decision_faults(decisions, period, unblank, judged_stop, towards)
+    faults += closed_loop.toggle_faults(t, [data[f"lane{k}"] for k in range(4)], corner.vdd / 2, unblank,
+                                        judged_stop, period)
+    window_drift(data, unblank, judged_stop, period, name)
+    inside = [row for row in decisions if unblank <= row[0] < judged_stop]
+    log(f"ten-cycle run {side} (trim {run['trim']}): phase "
+        + " ".join(f"{value * 1e12:.1f}" for value in phase) + " ps")
+    log(f"ten-cycle run {side}: decisions " + "; ".join(
+        f"{row[0] * 1e9:.2f} ns bb={row[1]} {row[2]:.4f} to {row[3]:.4f}" for row in inside))
+    for fault in faults:
+        log(f"ten-cycle run {side}: {fault}")
+    return {"side": side, "phase": float(np.mean(phase[judged])), "detuning": run["frequency"] - fref,
+            "faults": faults, "decisions": len(inside)}
+
+
+def step_run(corner, fref, fits, buffer, bias, folder, costs):
+    """At the tracked code, 32 settled cycles and then a T/16 reference step, in one run."""
+    period = 1 / fref
+    step = period / 16
+    code = int(round(fits["tracked"]))
+    low, high = fits["low"], fits["high"]
+    share = (code - low["trim"]) / (high["trim"] - low["trim"])
+    index, low_fall = first_fall(low)
+    if index >= high["falls"].size or abs(high["falls"][index] - low_fall) > period / 4:
+        raise LoopError("the two preset fits do not start their rings alike")
+    first = low_fall + share * (high["falls"][index] - low_fall)
+    vring = low["vring"] + share * (high["vring"] - low["vring"])
+
+    settled_start = first + (LEAD_CYCLES - 0.5) * period
+    step_at = settled_start + SETTLED_CYCLES * period
+    stop = step_at + AFTER_STEP_CYCLES * period
+    rises = aligned_rises(first, fref, buffer, stop, step_at, step)
+    title = f"napec phase step, band {fits['band']} trim {code}, T/16 at {step_at * 1e9:.3f} ns"
+    # blanking stays on through the run, so the codes hold the tracked preset
+    deck = loop_deck(corner, fref, fits["band"], code, rises, stop, bias, vring, None, title)
+    data, _ = transistor_run(corner, "step", deck, stop, folder, costs)
+
+    t = data["time"]
+    edges, phase = closed_loop.tap_phase(t, data["refp"], data["refn"], data["t0"], data["t8"], period,
+                                         first - period / 4, stop)
+    before = (edges >= settled_start) & (edges < step_at)
+    if np.count_nonzero(before) < SETTLED_CYCLES - 1:
+        raise LoopError(f"phase-step run: {np.count_nonzero(before)} reference edges before the step")
+    settled = float(np.mean(phase[before]))
+    faults = closed_loop.slips(phase[edges >= settled_start], period)
+    spread = float(np.ptp(phase[before]))
+    if spread > closed_loop.SETTLE_SHARE * step:
+        faults.append(f"phase spreads {spread * 1e12:.2f} ps over the settled cycles")
+    settle = closed_loop.settling(edges, phase, step_at, step, settled)
+    if settle is None:
+        faults.append("phase has not settled within 10% of the step with eight cycles to spare")
+    faults += closed_loop.toggle_faults(t, [data[f"lane{k}"] for k in range(4)], corner.vdd / 2, settled_start,
+                                        stop, period)
+    window_drift(data, settled_start, step_at, period, "phase-step run")
+
+    start, end = settled_start, step_at
+    power = -waves.average(t, data["ivdd"], start, end) * corner.vdd
+    pins = waves.crossings(t, data["ref_in"], corner.vdd / 2, "rise")
     lane0 = waves.crossings(t, data["lane0"], corner.vdd / 2, "rise")
-    pin_edges = pin_edges[(pin_edges > start) & (pin_edges < stop - period)]
-    delay = []
-    for edge in pin_edges:
-        later = lane0[lane0 > edge]
+    delays = []
+    for pin in pins[(pins > start) & (pins < end - period)]:
+        later = lane0[lane0 > pin]
         if later.size == 0:
-            raise spice.SimulationError("phase 0 has no edge after a reference edge")
-        delay.append(later[0] - edge)
-    return {
-        "locked": locked,
-        "phase_ps": abs(final) * 1e12,
-        "power_mw": power * 1e3,
-        "ref_to_p0_ps": float(np.mean(delay)) * 1e12,
-    }
+            raise LoopError("phase 0 has no edge after a reference edge")
+        delays.append(later[0] - pin)
+    if not delays:
+        raise LoopError("phase-step run: no reference pin edge in the settled window")
+    log("phase-step run: phase " + " ".join(f"{value * 1e12:.1f}" for value in phase) + " ps")
+    log(f"phase-step run: settled phase {settled * 1e12:.2f} ps, spread {spread * 1e12:.2f} ps, "
+        + (f"settled {settle * 1e9:.2f} ns after the step" if settle is not None else "not settled"))
+    for fault in faults:
+        log(f"phase-step run: {fault}")
+    return {"phase": settled, "settle": settle, "faults": faults, "power": power,
+            "delay": float(np.mean(delays)), "code": code}
+
+
+# behavioural settling run
+
+def fitted_ring(fits, fref, flock):
+    """Behavioural oscillator whose chosen band has the measured trim line through the tracked code."""
+    band, tracked, gain = fits["band"], fits["tracked"], fits["gain"]
+    middle = fref + gain * (core.TRIM_MID - tracked)
+    ratio = fits["band_ratio"]
+    return behavioural.Ring(fc=middle * ratio ** band, ratio=ratio,
+                            gain=gain * 2 ** core.TRIM_BITS / middle, flock=flock)
+
+
+def settling_run(corner, fref, fits, flock, preset, folder, costs):
+    """The real logic around the fitted behavioural blocks, from a preset until the trim has held."""
+    period = 1 / fref
+    ring = fitted_ring(fits, fref, flock)
+    distance = abs(preset - fits["tracked"])
+    decisions = distance / behavioural.TRACK_GAIN
+    walk = 1.5 * decisions * behavioural.DECISION_CYCLES * period
+    stop = 1e-9 + 50 * behavioural.DECISION_CYCLES * period + walk
+    stop = stop / (1 - HELD_SHARE)
+    edges = behavioural.reference_edges(fref, stop)
+    title = f"napec behavioural settling run, band {fits['band']} trim {preset}"
+    deck = behavioural.loop_deck(ring, fref, corner.vdd, fits["band"], preset, stop, edges, title)
+    name = f"settle_{preset}"
+    text = timed_run(folder / name, "loop", deck, stop, costs)
+    cosim.check_log(text)
+    data = spice.read_wrdata(folder / name / "loop.txt", behavioural.PROBES)
+    spice.require_end(data, stop, name)
+    references, phase = behavioural.tap_phase(data, period)
+    injecting = waves.crossings(data["time"], data["inj_en"], corner.vdd / 2, "rise")
+    if injecting.size == 0:
+        raise LoopError(f"{name}: injection is never enabled")
+    keep = references > injecting[0] + 20 * period
+    references, phase = references[keep], phase[keep]
+    codes = behavioural.trim_codes(data, corner.vdd, references)
+
+    faults = closed_loop.slips(phase, period)
+    held = references > stop * (1 - HELD_SHARE)
+    final = int(np.median(codes[held]))
+    if np.max(np.abs(codes[held] - final)) > HELD_CODES:
+        faults.append(f"trim moves from {codes[held].min()} to {codes[held].max()} while held")
+    if abs(final - fits["tracked"]) > HELD_CODES + 0.5:
+        faults.append(f"trim holds {final}, not the tracked {fits['tracked']:.2f}")
+    arrived = np.nonzero(np.abs(codes - final) <= HELD_CODES)[0]
+    reached = references[arrived[0]] if arrived.size else None
+    log(f"settling run from trim {preset}: holds {final} (tracked {fits['tracked']:.2f}), "
+        + (f"within {HELD_CODES} code from {reached * 1e6:.3f} us" if reached is not None else "never arrives")
+        + f", run {stop * 1e6:.2f} us")
+    for fault in faults:
+        log(f"settling run from trim {preset}: {fault}")
+    return {"final": final, "faults": faults}
+
+
+# bench
+
+def report_costs(costs, began):
+    for cost in costs:
+        cpu = f"{cost['cpu']:.1f} s analysis" if cost["cpu"] is not None else "analysis time not logged"
+        points = f", {cost['points']} time points" if cost["points"] is not None else ""
+        log(f"cost, {cost['run']}: {cpu}, {cost['wall']:.0f} s wall{points}")
+    log(f"bench time: wall {time.time() - began:.0f} s, ngspice cpu {cpu_seconds():.0f} s")
 
 
 def main():
@@ -120,33 +483,61 @@ def main():
     corner = spice.corner_from_env()
     fref = corner.condition("fref_ghz") * 1e9
     folder = corner.folder
+    costs = []
 
-    band, trim = core.preset_codes(corner, fref, folder, log)
-    log(f"preset: band {band}, trim {trim}")
+    offsets_bench = getattr(detector, "offsets", None)
+    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        offsets_job = pool.submit(offsets_bench, corner, folder / "detector") if offsets_bench else None
+        bias = bias_point(corner, folder, costs)
+        buffer = buffer_delay(corner, fref, folder, costs)
+        log(f"bias: vbp {bias['vbp']:.4f} V, vbn {bias['vbn']:.4f} V; reference buffer delay {buffer * 1e12:.2f} ps")
+        fits = block_fits(corner, fref, folder, bias, costs, pool)
 
-    deck, stop, step_time, names = loop_deck(corner, fref, band, trim)
-    log_text, _ = core.run_stepped(folder / "loop", "loop", lambda step: loop_deck(corner, fref, band, trim, step)[:2],
-                                   [STEP, 0.9 * STEP, 0.8 * STEP], log)
-    cosim.check_log(log_text)
-    data = spice.read_wrdata(folder / "loop" / "loop.txt", names)
-    spice.require_end(data, stop, "loop")
-    result = analyse(data, corner, fref, step_time, stop, trim)
+        ten = {side: pool.submit(ten_cycle_run, corner, fref, fits, side, buffer, bias, folder, costs)
+               for side in ("high", "low")}
+        stepped = pool.submit(step_run, corner, fref, fits, buffer, bias, folder, costs)
+        runs = {side: job.result() for side, job in ten.items()}
 
-    offsets = [detector.detector_offset_ps(corner, seed, folder / f"detector_{seed}") for seed in SEEDS]
-    log("detector offsets (ps): " + " ".join(f"{value:.2f}" for value in offsets))
-    worst = max(abs(value) for value in offsets)
+        flock, centre = closed_loop.lock_range([runs["high"]["detuning"], runs["low"]["detuning"]],
+                                               [runs["high"]["phase"], runs["low"]["phase"]], 1 / fref)
+        log(f"ten-cycle runs: lock range {flock / 1e6:.2f} MHz ({100 * flock / fref:.2f}% of fref), "
+            f"phase at zero detuning {centre * 1e12:.2f} ps")
+        for side, run in runs.items():
+            share = abs(run["detuning"]) / flock
+            log(f"ten-cycle run {side}: detuning {run['detuning'] / 1e6:+.2f} MHz, {share:.2f} of the lock range")
+            if share > 0.25:
+                run["faults"].append(f"detuning {share:.2f} of the lock range, over a quarter")
 
-    spice.figure("locked", result["locked"])
-    spice.figure("static_err_ps", result["phase_ps"] + worst)
-    spice.figure("power_mw", result["power_mw"])
-    spice.figure("ref_to_p0_ps", result["ref_to_p0_ps"])
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log(f"bench time: wall {time.time() - began:.0f} s, ngspice cpu {children.ru_utime + children.ru_stime:.0f} s")
+        settles = [pool.submit(settling_run, corner, fref, fits, flock, fits[side]["trim"], folder, costs)
+                   for side in ("high", "low")]
+        settles = [job.result() for job in settles]
+        stepped = stepped.result()
+        offsets = offsets_job.result() if offsets_job else None
+
+    faults = [fault for run in runs.values() for fault in run["faults"]]
+    faults += [fault for run in settles for fault in run["faults"]] + stepped["faults"]
+    locked = int(not faults)
+    log(f"locked {locked}: settling runs, ten-cycle runs and phase-step run "
+        + ("hold" if locked else f"show {len(faults)} faults"))
+    spice.figure("locked", locked)
+    spice.figure("power_mw", stepped["power"] * 1e3)
+    spice.figure("ref_to_p0_ps", stepped["delay"] * 1e12)
+    log("power_mw and ref_to_p0_ps: phase-step run, over its settled cycles")
+    report_costs(costs, began)
+
+    if offsets is None:
+        raise LoopError("the detector offset bench (detector.offsets) is missing, so static_err_ps has no offset")
+    log("detector offsets: nominal {:.2f} ps, seeds {}".format(
+        offsets["nominal_ps"], " ".join(f"{value:.2f}" for value in offsets["seeds_ps"])))
+    spice.figure("static_err_ps", closed_loop.static_error(stepped["phase"] * 1e12, offsets, "free"))
+    log(f"static_err_ps: phase-step run, {abs(stepped['phase']) * 1e12:.2f} ps at the free-running preset, "
+        "plus the worst detector seed")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, waves.MeasurementError, cosim.CosimError) as error:
+    except (LoopError, spice.SimulationError, waves.MeasurementError, cosim.CosimError,
+            behavioural.LoopError) as error:
         log(f"loop: {error}")
         sys.exit(1)

@@ -1,47 +1,8 @@
 import numpy as np
 import pytest
 
-from napec import core, spice
-
-
-def fake_runs(monkeypatch, outcomes):
-    """spice.run stand-in: each outcome is 'ok', 'stall' (timestep too small) or 'error'."""
-    decks = []
-
-    def run(folder, name, deck, stop):
-        decks.append(deck)
-        folder.mkdir(parents=True, exist_ok=True)
-        outcome = outcomes[len(decks) - 1]
-        if outcome == "stall":
-            (folder / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 4.1e-09\n")
-            raise spice.SimulationError(f"{name}: ngspice exit 1")
-        if outcome == "error":
-            (folder / f"{name}.log").write_text("Error on line 3\n")
-            raise spice.SimulationError(f"{name}: ngspice exit 1")
-        return "log"
-
-    monkeypatch.setattr(spice, "run", run)
-    return decks
-
-
-def test_stall_is_repeated_at_the_next_step(tmp_path, monkeypatch):
-    decks = fake_runs(monkeypatch, ["stall", "ok"])
-    log, stop = core.run_stepped(tmp_path, "loop", lambda step: (f"step {step}", 2e-9), [2.5e-12, 2.25e-12])
-    assert (log, stop) == ("log", 2e-9)
-    assert decks == ["step 2.5e-12", "step 2.25e-12"]
-
-
-def test_other_errors_are_not_repeated(tmp_path, monkeypatch):
-    decks = fake_runs(monkeypatch, ["error", "ok"])
-    with pytest.raises(spice.SimulationError):
-        core.run_stepped(tmp_path, "loop", lambda step: (f"step {step}", 2e-9), [2.5e-12, 2.25e-12])
-    assert len(decks) == 1
-
-
-def test_last_step_stall_fails(tmp_path, monkeypatch):
-    fake_runs(monkeypatch, ["stall", "stall"])
-    with pytest.raises(spice.SimulationError):
-        core.run_stepped(tmp_path, "loop", lambda step: (f"step {step}", 2e-9), [2.5e-12, 2.25e-12])
+import loop
+from napec import core
 
 
 def test_band_and_trim_levels():
@@ -53,12 +14,31 @@ def test_band_and_trim_levels():
         core.trim_levels(1024)
 
 
-def test_reference_step_delays_later_edges_only():
-    rises, falls = core.reference_edges(1e9, 20e-9, step_time=10e-9, step=62.5e-12)
-    rises = np.array(rises)
-    assert rises[0] >= 2 * core.RAMP
-    early = rises[rises < 10e-9]
-    late = rises[rises >= 10e-9]
-    assert np.allclose(np.diff(early), 1e-9)
-    assert np.allclose((late - 0.25e-9) % 1e-9, 62.5e-12, atol=1e-15)
-    assert np.allclose(np.array(falls) - rises, 0.5e-9)
+def test_aligned_rises_meet_the_tap_edge_and_step_once():
+    period = 1.25e-9
+    buffer = 30e-12
+    rises = np.array(loop.aligned_rises(3.1e-9, 1 / period, buffer, 60e-9, step_at=40e-9, step=period / 16))
+    assert rises[0] + buffer == pytest.approx(3.1e-9)
+    crossings = rises + buffer
+    early, late = crossings[crossings < 40e-9], crossings[crossings >= 40e-9]
+    assert np.allclose(np.diff(early), period) and np.allclose(np.diff(late), period)
+    assert late[0] - early[-1] == pytest.approx(period + period / 16)
+    assert rises[-1] <= 60e-9 < rises[-1] + period
+
+
+def test_reference_pwl_centres_each_edge():
+    period = 1e-9
+    lines = loop.reference_pwl([2e-9, 3e-9], period, 0.7, 5e-9)
+    values = [float(x) for x in lines[0][lines[0].index("(") + 1:-1].split()]
+    points = list(zip(values[::2], values[1::2]))
+    assert points[1] == pytest.approx((2e-9 - core.EDGE / 2, 0.0))
+    assert points[2] == pytest.approx((2e-9 + core.EDGE / 2, 0.7))
+    assert points[3] == pytest.approx((2.5e-9 - core.EDGE / 2, 0.7))
+    assert lines[1] == f"Rref ref_src ref_in {core.REF_OHMS}"
+
+
+def test_first_fall_and_missing_edges():
+    run = {"trim": 300, "falls": np.array([1.1e-9, 2.3e-9, 3.5e-9])}
+    assert loop.first_fall(run) == (2, 3.5e-9)
+    with pytest.raises(loop.LoopError):
+        loop.first_fall({"trim": 300, "falls": np.array([1.1e-9])})

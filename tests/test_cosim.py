@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from napec.cosim import BUILD, INPUTS, OUTPUTS, CosimError, check_log, decode_outputs, logic_lines
+from napec.cosim import BUILD, INPUTS, OUTPUTS, CosimError, check_log, decisions, decode_outputs, logic_lines
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -238,3 +238,49 @@ def test_check_log():
     check_log("napec_logic_cosim: warm=1 band=3 trim=512 force_oe=15\nNo. of Data Rows : 12\n")
     with pytest.raises(CosimError, match="shim"):
         check_log("Icarus shim failed to load VVP library\n")
+
+
+def test_lock_preset_holds_the_codes_from_the_start(tmp_path):
+    band, trim = 5, 300
+    unblank = 30.3e-9
+    down = falling_edge(9)
+    stop = 60e-9
+    sources = [f"vrst rst_n 0 {VDD}", pwl("vbb", "bb", levels([(down, 1)], 0))]
+    logic = logic_lines(VDD, band=band, trim=trim, force_oe=15, warm=True, release=3.5e-9, unblank=unblank)
+    time, codes, _ = run_deck(tmp_path, deck_text(logic, sources, stop), stop)
+    started = time >= 0.05e-9
+    assert np.all(codes["band"][started] == band) and np.all(codes["trim"][started] == trim)
+    assert np.all(codes["oe"][started] == 15)
+    assert np.count_nonzero(started & (time < 3.5e-9)) == 3
+    assert np.all(codes["inj_en"][started & (time < 3.5e-9)] == 0)
+    assert np.all(codes["inj_en"][time > 3.5e-9] == 1)
+
+    rows = decisions((tmp_path / "logic.log").read_text())
+    first = FIRST_RISE + 8 * PERIOD
+    assert [round((row[0] - first) / PERIOD, 2) for row in rows] == [0, 1, 2, 3, 4, 5, 6]
+    assert [row[1] for row in rows] == [0, 0, 1, 1, 1, 1, 1]
+    assert rows[0][2] == trim + 0.5
+    for _, bb, before, after in rows:
+        assert after - before == pytest.approx((5 if bb else -5) / 256)
+
+
+def test_unblank_needs_release():
+    with pytest.raises(ValueError):
+        logic_lines(VDD, band=3, trim=512, force_oe=15, unblank=10e-9)
+    with pytest.raises(ValueError):
+        logic_lines(VDD, band=3, trim=512, force_oe=15, release=-1e-9)
+
+
+def test_decisions_parsed_from_a_log():
+    log = ("napec_logic_cosim: warm=1 band=3 trim=512 force_oe=15 release=1000 unblank=5000\n"
+           " Reference value :  2.5e-09\n"
+           "napec_decision time_ps=6516 bb=1 before=131200 after=131205\n"
+           "napec_decision time_ps=10516 bb=0 before=131205 after=131200\n")
+    rows = decisions(log)
+    assert rows[0] == pytest.approx((6.516e-9, 1, 512.5, 512.5 + 5 / 256))
+    assert rows[1] == pytest.approx((10.516e-9, 0, 512.5 + 5 / 256, 512.5))
+    assert decisions("no decisions here\n") == []
+    with pytest.raises(CosimError, match="garbled"):
+        decisions("napec_decision time_ps=6516 bb=x before=131200 after=131205\n")
+    with pytest.raises(CosimError, match="garbled"):
+        decisions("napec_decision time_ps=6516 bb=1 before=131200\n")

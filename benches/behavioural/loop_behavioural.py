@@ -136,6 +136,7 @@ def loop_deck(ring, fref, vdd, band, trim, stop, edges, title):
         "set wr_singlescale",
         "run",
         "wrdata loop.txt " + " ".join(f"v({name})" for name in PROBES),
+        "rusage time tranpoints",
         ".endc",
         ".end",
     ]

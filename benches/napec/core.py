@@ -1,22 +1,12 @@
-"""Decks around napec_core: sources, lane loads, free-running and closed-loop runs."""
+"""Decks around napec_core: supplies, code sources, lane loads and the ring-only cut."""
 
-import math
-
-import numpy as np
-
-from napec import spice, waves
+from napec import spice
 
 TRIM_BITS = 10
 BAND_BITS = 7
 TRIM_MID = 512
 EDGE = 25e-12
 REF_OHMS = 100
-BAND_RATIO = 1.17
-# band 3 at mid trim in the core's tap loads at tt, and the corners' speed against tt
-BAND3_HZ = 1.73e9
-SPEED = {"ss": 0.69, "ff": 1.4}
-# how far past a band's trim ends injection may still pull the ring
-REACH = 0.02
 # the full-swing buffered taps stall ngspice at 20 ps steps, so free-running runs cap the step
 FREE_MAX_STEP = 5e-12
 
@@ -38,36 +28,6 @@ def trim_levels(code):
     if not 0 <= code < 2 ** TRIM_BITS:
         raise ValueError(f"trim {code} out of range")
     return [(code >> i) & 1 for i in range(TRIM_BITS)]
-
-
-def reference_edges(fref, stop, step_time=None, step=0.0):
-    """Rising and falling edge start times of the reference, delayed by step after step_time."""
-    period = 1.0 / fref
-    rises, falls = [], []
-    n = 0
-    while True:
-        rise = n * period + period / 4
-        n += 1
-        if rise < 2 * RAMP:
-            continue
-        if step_time is not None and rise >= step_time:
-            rise += step
-        fall = rise + period / 2
-        if rise > stop:
-            break
-        rises.append(rise)
-        falls.append(fall)
-    return rises, falls
-
-
-def reference_source(fref, vdd, stop, step_time=None, step=0.0):
-    """A PWL reference with 25 ps edges behind 100 ohm into ref_in."""
-    rises, falls = reference_edges(fref, stop, step_time, step)
-    points = [(0.0, 0.0)]
-    for rise, fall in zip(rises, falls):
-        points += [(rise, 0.0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
-    text = " ".join(f"{t:.6e} {v:.4f}" for t, v in points if t <= stop + 1e-9)
-    return [f"Vref ref_src 0 PWL({text})", f"Rref ref_src ref_in {REF_OHMS}"]
 
 
 def lane_loads():
@@ -103,26 +63,6 @@ def constant_codes(band, trim, inj_en, oe, vdd):
     return lines
 
 
-def run_stepped(folder, name, make_deck, steps, log=None):
-    """Run a deck at its first step, and again at the next one when ngspice stops short.
-
-    ngspice stops now and then with a timestep too small on these decks, at a point that moves
-    with the step, so a retry at a slightly smaller step gets past it. Returns the log and stop time.
-    """
-    for index, step in enumerate(steps):
-        deck, stop = make_deck(step)
-        try:
-            return spice.run(folder, name, deck, stop), stop
-        except spice.SimulationError:
-            log_path = folder / f"{name}.log"
-            stalled = log_path.exists() and "timestep too small" in log_path.read_text().lower()
-            if not stalled or index == len(steps) - 1:
-                raise
-            if log:
-                log(f"{name}: timestep too small at a {step * 1e12:.3g} ps step, repeated at {steps[index + 1] * 1e12:.3g} ps")
-    raise spice.SimulationError(f"{name}: no step given")
-
-
 def ring_only_core():
     """napec_core less the reference buffer, the dividers, the retime flop and the output path.
 
@@ -147,95 +87,3 @@ def ring_only_core():
             continue
         out.append(line)
     return "\n".join(out) + "\n"
-
-
-def free_running_deck(corner, band, trim, fref, full, cycles=16, max_step=None):
-    """Injection off, outputs off, reference held low, started from a ramped supply."""
-    period = 1.0 / fref
-    stop = cycles * period
-    cell = "napec_core" if full else "napec_ring_only"
-    lines = [f"free-running ring in {cell}, band {band} trim {trim}", spice.header_text(corner),
-             spice.netlist_text(corner, extra=["ring.sp", "napec_core.sp"])]
-    if not full:
-        lines.append(ring_only_core())
-    lines += supplies(corner.vdd)
-    # reference held low: its 25 ps edges against a 50-step ring cycle stall ngspice's breakpoints
-    lines += ["Vref ref_src 0 0", f"Rref ref_src ref_in {REF_OHMS}"]
-    lines += constant_codes(band, trim, 0, 0, corner.vdd)
-    lines += lane_loads()
-    lines.append(core_instance().replace("napec_core", cell))
-    lines.append(".options method=trap")
-    max_step = FREE_MAX_STEP if max_step is None else max_step
-    lines.append(f".tran {min(period / 50, max_step):.4e} {stop:.4e} 0 {max_step:.4e} uic")
-    lines.append(".control")
-    lines.append("set wr_singlescale")
-    lines.append("run")
-    lines.append("wrdata free.txt v(xcore.t0) v(xcore.t8) v(xcore.vring)")
-    lines.append(".endc")
-    lines.append(".end")
-    return "\n".join(lines) + "\n", stop
-
-
-def free_running_frequency(corner, band, trim, fref, folder, full=False):
-    """Ring frequency with injection off; None when the ring does not oscillate."""
-    name = f"free_{'core' if full else 'ring'}_b{band}_t{trim}"
-    run_folder = folder / name
-    _, stop = run_stepped(run_folder, "free",
-                          lambda step: free_running_deck(corner, band, trim, fref, full, max_step=step),
-                          [FREE_MAX_STEP, 0.9 * FREE_MAX_STEP, 0.8 * FREE_MAX_STEP])
-    data = spice.read_wrdata(run_folder / "free.txt", ["t0", "t8", "vring"])
-    spice.require_end(data, stop, name)
-    edges = waves.diff_crossings(data["time"], data["t0"], data["t8"], "fall")
-    edges = edges[edges > stop / 4]
-    if edges.size < 6:
-        return None
-    return waves.frequency(edges, edges.size - 1)
-
-
-def preset_codes(corner, fref, folder, log):
-    """Band and trim that put the free-running ring on fref, by a short search."""
-    guess = BAND3_HZ * SPEED.get(corner.process, 1.0)
-    band = min(BAND_BITS, max(0, round(3 + math.log(guess / fref) / math.log(BAND_RATIO))))
-    tried = {}
-    for _ in range(6):
-        f = free_running_frequency(corner, band, TRIM_MID, fref, folder)
-        if f is None:
-            raise spice.SimulationError(f"ring does not oscillate in band {band}")
-        tried[band] = f
-        log(f"band {band} trim {TRIM_MID}: {f / 1e9:.4f} GHz")
-        move = round(math.log(f / fref) / math.log(BAND_RATIO))
-        target = min(BAND_BITS, max(0, band + move))
-        if target == band or target in tried:
-            break
-        band = target
-    best = min(tried, key=lambda b: abs(math.log(tried[b] / fref)))
-    band = best
-
-    top = 2 ** TRIM_BITS - 1
-    low = free_running_frequency(corner, band, 0, fref, folder)
-    high = free_running_frequency(corner, band, top, fref, folder)
-    middle = tried[band]
-    if low is None or high is None or not low < middle < high:
-        raise spice.SimulationError(f"trim does not tune band {band} monotonically")
-    codes = [0, TRIM_MID, top]
-    ring_only = [low, middle, high]
-    log(f"band {band}: trim 0 {low / 1e9:.4f}, {TRIM_MID} {middle / 1e9:.4f}, {top} {high / 1e9:.4f} GHz")
-    if not (1 - REACH) * low <= fref <= (1 + REACH) * high:
-        raise spice.SimulationError(f"{fref / 1e9:.3f} GHz lies outside band {band} at this corner "
-                                    f"({low / 1e9:.4f} to {high / 1e9:.4f} GHz), so the ring cannot lock")
-
-    # the trim's gain falls with the code, so interpolate between the three points
-    code = int(round(float(np.interp(fref, ring_only, codes))))
-    measured = free_running_frequency(corner, band, code, fref, folder, full=True)
-    if measured is None:
-        raise spice.SimulationError(f"ring stopped at band {band} trim {code}")
-    expected = float(np.interp(code, codes, ring_only))
-    scale = measured / expected
-    target = fref / scale
-    if not ring_only[0] <= target <= ring_only[-1]:
-        log(f"fref {fref / 1e9:.3f} GHz lies outside band {band}; trim clamps")
-    final = int(round(float(np.interp(target, ring_only, codes))))
-    log(f"band {band} trim {code}: core {measured / 1e9:.5f} GHz, {100 * (scale - 1):+.2f}% from the "
-        f"ring-only deck, preset trim {final}")
-    code = final
-    return band, code

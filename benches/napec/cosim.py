@@ -1,5 +1,6 @@
 """The logic as an ngspice d_cosim instance running the Icarus build, with its bridges."""
 
+import re
 from pathlib import Path
 
 import numpy as np
@@ -17,6 +18,10 @@ DELAY = 2e-12
 EDGE = 5e-12
 LOAD = 1e-15
 
+# accumulator fraction bits of napec_track
+FRACTION = 256
+DECISION = re.compile(r"napec_decision time_ps=(\d+) bb=([01]) before=(\d+) after=(\d+)\s*$")
+
 
 class CosimError(RuntimeError):
     pass
@@ -28,10 +33,14 @@ def _check_range(name, value, top):
     return int(value)
 
 
-def logic_lines(vdd, band, trim, force_oe, warm=True, nodes=None, name="logic", build=BUILD):
+def logic_lines(vdd, band, trim, force_oe, warm=True, nodes=None, name="logic", build=BUILD,
+                release=None, unblank=None):
     """SPICE lines for the logic between analog nodes, with presets passed as plusargs.
 
     nodes maps a signal of INPUTS or OUTPUTS to its analog node and defaults to the signal's own name.
+    With release set (in seconds) the wrapper starts the logic in its tracking state at the presets,
+    with injection off and the reset synchroniser held until release, and with unblank set it expires
+    the blanking at that time.
     """
     if not vdd > 0:
         raise ValueError(f"vdd must be positive, not {vdd!r}")
@@ -55,6 +64,13 @@ def logic_lines(vdd, band, trim, force_oe, warm=True, nodes=None, name="logic", 
 
     threshold = vdd / 2
     args = [str(build), f"+warm={int(bool(warm))}", f"+band={band}", f"+trim={trim}", f"+force_oe={force_oe}"]
+    if unblank is not None and release is None:
+        raise ValueError("unblank needs release")
+    for key, value in (("release", release), ("unblank", unblank)):
+        if value is not None:
+            if not 0 <= value < 2e-6:
+                raise ValueError(f"{key} must lie from 0 to 2 us, not {value!r}")
+            args.append(f"+{key}={round(value * 1e12)}")
     quoted = " ".join(f'"{arg}"' for arg in args)
     return [
         f"a{name}_in [{' '.join(analog_in)}] [{' '.join(digital_in)}] {name}_adc",
@@ -102,3 +118,17 @@ def decode_outputs(samples, vdd):
         "inj_en": bits["inj_en"],
         "oe": sum(bits[f"oe{i}"] << i for i in range(4)),
     }
+
+
+def decisions(log):
+    """Time in seconds, bb, and the accumulator before and after, in trim codes, of every decision."""
+    rows = []
+    for line in log.splitlines():
+        if "napec_decision" not in line:
+            continue
+        match = DECISION.search(line)
+        if match is None:
+            raise CosimError("garbled decision line: " + line.strip())
+        time, bb, before, after = (int(value) for value in match.groups())
+        rows.append((time * 1e-12, bb, before / FRACTION, after / FRACTION))
+    return rows

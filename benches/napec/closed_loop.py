@@ -1,0 +1,179 @@
+"""Measurements of the closed-loop runs: tap phase, lock range, decisions, settling and the offset rule."""
+
+import math
+
+import numpy as np
+
+from napec import waves
+
+# the phase-step run steps the reference by T/16 and judges settling to 10% of it
+SETTLE_SHARE = 0.1
+SETTLED_AFTER = 8
+
+
+class LoopError(RuntimeError):
+    pass
+
+
+def tap_phase(t, refp, refn, t0, t8, period, start, stop):
+    """Rising crossings of refp over refn from start to stop, and the signed time from each to the
+    nearest falling crossing of tap 0 over tap 8 (negative when the tap falls first)."""
+    references = waves.diff_crossings(t, refp, refn, "rise")
+    taps = waves.diff_crossings(t, t0, t8, "fall")
+    references = references[(references >= start) & (references <= stop)]
+    if references.size < 2:
+        raise LoopError(f"{references.size} reference edges from {start:.4g} to {stop:.4g} s")
+    if taps.size < 2:
+        raise LoopError("tap 0 has fewer than two falling crossings")
+    return references, waves.delays(references, taps, period)
+
+
+def slips(phase, period):
+    """Reasons why a per-cycle phase series is not one locked cycle: empty when it holds."""
+    phase = np.asarray(phase, dtype=float)
+    if phase.ndim != 1 or phase.size < 2 or not np.all(np.isfinite(phase)):
+        raise LoopError("phase series is empty or not finite")
+    reasons = []
+    jump = float(np.max(np.abs(np.diff(phase))))
+    if jump > period / 8:
+        reasons.append(f"phase jumps by {jump * 1e12:.1f} ps in one cycle")
+    worst = float(np.max(np.abs(phase)))
+    if worst > period / 4:
+        reasons.append(f"phase reaches {worst * 1e12:.1f} ps, past a quarter period")
+    return reasons
+
+
+def lock_range(detunings, phases, period):
+    """Adler lock range and the phase at zero detuning from two settled runs.
+
+    Each run obeys sin(2 pi (phase0 - phase) / T) = detuning / lock range, so a fast ring settles with
+    its tap early. The detunings must have opposite signs.
+    """
+    (d1, d2), (p1, p2) = (tuple(float(x) for x in values) for values in (detunings, phases))
+    if not all(math.isfinite(x) for x in (d1, d2, p1, p2)):
+        raise LoopError("lock range from values that are not finite")
+    if d1 * d2 >= 0:
+        raise LoopError("lock range needs detunings of opposite sign")
+    a1, a2 = 2 * math.pi * p1 / period, 2 * math.pi * p2 / period
+    centre = math.atan2(d1 * math.sin(a2) - d2 * math.sin(a1), d1 * math.cos(a2) - d2 * math.cos(a1))
+    # of the two roots half a turn apart, the stable one lies between the settled phases
+    if abs(math.remainder(centre - (a1 + a2) / 2, 2 * math.pi)) > math.pi / 2:
+        centre += math.pi
+    centre = math.remainder(centre, 2 * math.pi)
+    s1, s2 = math.sin(centre - a1), math.sin(centre - a2)
+    if s1 * d1 <= 0 or s2 * d2 <= 0:
+        raise LoopError("the settled phases move the wrong way for their detunings")
+    flock = d1 / s1
+    return flock, centre * period / (2 * math.pi)
+
+
+def decision_faults(decisions, period, start, stop, towards):
+    """Reasons why the decisions from start to stop fail: empty when they hold.
+
+    The logic must decide once every fourth reference edge, and every decision must move the
+    accumulator in the direction of towards (+1 up, -1 down).
+    """
+    if towards not in (1, -1):
+        raise LoopError(f"towards must be +1 or -1, not {towards!r}")
+    inside = [row for row in decisions if start <= row[0] < stop]
+    cycles = (stop - start) / period
+    reasons = []
+    least = math.floor(cycles / 4)
+    if least < 1:
+        raise LoopError(f"a window of {cycles:.1f} reference cycles holds no decision")
+    if not least <= len(inside) <= math.ceil(cycles / 4):
+        reasons.append(f"{len(inside)} decisions in {cycles:.1f} reference cycles")
+    times = np.array([row[0] for row in inside])
+    if times.size > 1:
+        spacing = np.diff(times) / period
+        if np.any(np.abs(spacing - 4) > 0.25):
+            reasons.append("decisions spaced " + ", ".join(f"{value:.2f}" for value in spacing)
+                           + " reference cycles apart")
+    for time, bb, before, after in inside:
+        if (after - before) * towards <= 0:
+            reasons.append(f"decision bb={bb} at {time * 1e9:.2f} ns moves the accumulator "
+                           f"from {before:.4f} to {after:.4f}")
+    return reasons
+
+
+def settling(edges, phase, step_time, step, settled_phase):
+    """Time from the step until the phase stays within 10% of the step of its settled value.
+
+    Returns None when it has not settled with at least eight cycles to spare, and raises when the
+    step never shows in the phase, since a missing step would pass as settled.
+    """
+    edges, phase = np.asarray(edges, dtype=float), np.asarray(phase, dtype=float)
+    if edges.shape != phase.shape or edges.size == 0:
+        raise LoopError("edge and phase series differ in length or are empty")
+    after = edges > step_time
+    if np.count_nonzero(after) <= SETTLED_AFTER:
+        raise LoopError("too few reference edges after the step")
+    error = phase[after] - settled_phase
+    if np.max(np.abs(error)) < 0.5 * abs(step):
+        raise LoopError(f"the phase never moves by half the {step * 1e12:.1f} ps step")
+    settle = waves.settling_time(edges[after], error, SETTLE_SHARE * abs(step))
+    if settle is None or np.count_nonzero(edges[after] > settle) < SETTLED_AFTER:
+        return None
+    return settle - step_time
+
+
+def toggle_faults(t, lanes, level, start, stop, period):
+    """Reasons why a lane load fails to run at four times the reference from start to stop."""
+    reasons = []
+    least = 4 * (stop - start) / period - 2
+    for k, lane in enumerate(lanes):
+        rises = waves.crossings(t, lane, level, "rise")
+        count = int(np.count_nonzero((rises > start) & (rises <= stop)))
+        if count < least:
+            reasons.append(f"lane {k} rises {count} times in {(stop - start) / period:.1f} reference cycles")
+    return reasons
+
+
+def static_error(mean_phase, offsets, preset):
+    """Static phase error in ps by the offset rule.
+
+    A preset taken from the free-running frequency adds the worst absolute offset of the seeds, the
+    aperture included. A preset taken from tracking with the nominal detector already holds the
+    aperture, so each seed's offset less the nominal one is added.
+    """
+    if not math.isfinite(mean_phase):
+        raise LoopError("mean phase is not finite")
+    nominal = offsets["nominal_ps"]
+    seeds = np.asarray(offsets["seeds_ps"], dtype=float)
+    if seeds.ndim != 1 or seeds.size != 8 or not np.all(np.isfinite(seeds)) or not math.isfinite(nominal):
+        raise LoopError("detector offsets need a nominal value and eight seeds")
+    if preset == "free":
+        added = float(np.max(np.abs(seeds)))
+    elif preset == "tracking":
+        added = float(np.max(np.abs(seeds - nominal)))
+    else:
+        raise LoopError(f"preset must be free or tracking, not {preset!r}")
+    return abs(mean_phase) + added
+
+
+def drift(t, v, start, stop, period):
+    """Change of a node's mean over one period, from the first period of a window to its last."""
+    if stop - start < 2 * period:
+        raise LoopError("drift window shorter than two periods")
+    first = waves.average(t, v, start, start + period)
+    last = waves.average(t, v, stop - period, stop)
+    return last - first
+
+
+def trim_fit(codes, frequencies, fref):
+    """Code at which the free-running frequency meets fref, and the trim gain there, from the two
+    measured codes nearest it; None for the code when fref lies outside the measured span."""
+    codes = np.asarray(codes, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if codes.ndim != 1 or codes.shape != frequencies.shape or codes.size < 2:
+        raise LoopError("a trim fit needs two or more codes with their frequencies")
+    order = np.argsort(codes)
+    codes, frequencies = codes[order], frequencies[order]
+    if np.any(np.diff(codes) <= 0) or np.any(np.diff(frequencies) <= 0):
+        raise LoopError("the free-running frequency does not rise with the trim code")
+    index = int(np.clip(np.searchsorted(frequencies, fref), 1, codes.size - 1))
+    gain = (frequencies[index] - frequencies[index - 1]) / (codes[index] - codes[index - 1])
+    code = codes[index - 1] + (fref - frequencies[index - 1]) / gain
+    if not frequencies[0] <= fref <= frequencies[-1]:
+        return None, float(gain)
+    return float(code), float(gain)

@@ -1,0 +1,238 @@
+import math
+
+import numpy as np
+import pytest
+
+from napec import closed_loop, waves
+from napec.closed_loop import LoopError
+
+PERIOD = 1.25e-9
+
+
+def offsets(nominal, seeds):
+    return {"nominal_ps": nominal, "seeds_ps": seeds}
+
+
+# tap phase
+
+def pair(t, crossings, rising, swing=0.6):
+    """A differential pair whose difference crosses zero at each of crossings, in the given sense."""
+    difference = np.full(t.shape, -swing / 2 if rising else swing / 2)
+    sign = 1.0 if rising else -1.0
+    for k, time in enumerate(crossings):
+        ramp = np.clip((t - time) / 20e-12, -1, 1) * swing / 2
+        if k % 2 == 0:
+            difference = np.where(t > time - 20e-12, sign * ramp, difference)
+        else:
+            difference = np.where(t > time - 20e-12, -sign * ramp, difference)
+    return swing / 2 + difference / 2, swing / 2 - difference / 2
+
+
+def test_tap_phase_known_answer():
+    t = np.arange(0, 12e-9, 1e-12)
+    # rising refp crossings every period, with falls half a period later
+    reference = np.sort(np.concatenate((np.arange(10) * PERIOD + 0.5e-9, np.arange(10) * PERIOD + 0.5e-9 + PERIOD / 2)))
+    tap = reference - 7e-12
+    refp, refn = pair(t, reference, rising=True)
+    t0, t8 = pair(t, tap, rising=False)
+    edges, phase = closed_loop.tap_phase(t, refp, refn, t0, t8, PERIOD, 1e-9, 11e-9)
+    assert edges.size == 8
+    assert np.allclose(edges, np.arange(1, 9) * PERIOD + 0.5e-9, atol=0.2e-12)
+    assert np.allclose(phase, -7e-12, atol=0.2e-12)
+
+    # swapping the tap pair moves the measured edge by half a period
+    _, swapped = closed_loop.tap_phase(t, refp, refn, t8, t0, PERIOD, 1e-9, 11e-9)
+    assert np.all(np.abs(np.abs(swapped) - PERIOD / 2) < 20e-12)
+
+
+def test_tap_phase_without_edges_fails():
+    t = np.arange(0, 5e-9, 1e-12)
+    flat = np.zeros_like(t)
+    with pytest.raises((LoopError, waves.MeasurementError)):
+        closed_loop.tap_phase(t, flat, flat, flat, flat, PERIOD, 0, 5e-9)
+
+
+# cycle slips
+
+def test_slips_accepts_a_locked_series():
+    phase = -5e-12 + 1e-12 * np.sin(np.arange(20))
+    assert closed_loop.slips(phase, PERIOD) == []
+
+
+def test_slips_finds_a_jump_and_a_wander():
+    # a beat seen through the nearest tap edge wraps from half a period to minus half
+    phase = np.linspace(0.3, 0.7, 20) * PERIOD
+    phase = np.where(phase > PERIOD / 2, phase - PERIOD, phase)
+    reasons = closed_loop.slips(phase, PERIOD)
+    assert len(reasons) == 2 and "jumps" in reasons[0]
+    drifting = np.linspace(0, 0.3 * PERIOD, 40)
+    reasons = closed_loop.slips(drifting, PERIOD)
+    assert len(reasons) == 1 and "quarter" in reasons[0]
+
+
+def test_slips_garbled():
+    with pytest.raises(LoopError):
+        closed_loop.slips([1e-12], PERIOD)
+    with pytest.raises(LoopError):
+        closed_loop.slips([1e-12, float("nan")], PERIOD)
+
+
+# lock range
+
+def settled(detuning, flock, centre):
+    return centre - PERIOD / (2 * math.pi) * math.asin(detuning / flock)
+
+
+def test_lock_range_known_answer_both_orders():
+    flock, centre = 16e6, 3e-12
+    detunings = (4e6, -2.5e6)
+    phases = [settled(d, flock, centre) for d in detunings]
+    assert phases[0] < centre < phases[1]
+    for order in ((0, 1), (1, 0)):
+        found, middle = closed_loop.lock_range([detunings[i] for i in order], [phases[i] for i in order], PERIOD)
+        assert found == pytest.approx(flock, rel=1e-9)
+        assert middle == pytest.approx(centre, abs=1e-16)
+
+
+def test_lock_range_rejects_a_wrong_way_pair_and_same_signs():
+    flock, centre = 16e6, 0.0
+    phases = [settled(d, flock, centre) for d in (4e6, -4e6)]
+    with pytest.raises(LoopError, match="wrong way"):
+        closed_loop.lock_range([-4e6, 4e6], phases, PERIOD)
+    with pytest.raises(LoopError, match="opposite"):
+        closed_loop.lock_range([4e6, 2e6], phases, PERIOD)
+    with pytest.raises(LoopError):
+        closed_loop.lock_range([4e6, float("nan")], phases, PERIOD)
+
+
+# decisions
+
+def decisions(first, count, bb, start=100.5):
+    rows = []
+    position = start
+    for k in range(count):
+        after = position + (5 / 256 if bb else -5 / 256)
+        rows.append((first + 4 * k * PERIOD, bb, position, after))
+        position = after
+    return rows
+
+
+def test_decisions_every_fourth_edge_towards_the_code():
+    rows = decisions(20e-9, 3, bb=0)
+    assert closed_loop.decision_faults(rows, PERIOD, 19.9e-9, 19.9e-9 + 10 * PERIOD, towards=-1) == []
+    assert closed_loop.decision_faults(rows, PERIOD, 19.9e-9, 19.9e-9 + 10 * PERIOD, towards=1) != []
+
+
+def test_decisions_wrong_count_or_spacing():
+    rows = decisions(20e-9, 3, bb=1)
+    assert closed_loop.decision_faults(rows[:1], PERIOD, 19.9e-9, 19.9e-9 + 10 * PERIOD, towards=1)
+    doubled = sorted(rows + [(row[0] + 2 * PERIOD, *row[1:]) for row in rows])
+    assert closed_loop.decision_faults(doubled, PERIOD, 19.9e-9, 19.9e-9 + 10 * PERIOD, towards=1)
+    spread = [rows[0], (rows[0][0] + 5 * PERIOD, *rows[1][1:])]
+    reasons = closed_loop.decision_faults(spread, PERIOD, 19.9e-9, 19.9e-9 + 10 * PERIOD, towards=1)
+    assert any("spaced" in reason for reason in reasons)
+
+
+def test_decisions_bad_window_or_direction():
+    with pytest.raises(LoopError):
+        closed_loop.decision_faults([], PERIOD, 0, 3 * PERIOD, towards=1)
+    with pytest.raises(LoopError):
+        closed_loop.decision_faults([], PERIOD, 0, 10 * PERIOD, towards=0)
+
+
+# settling
+
+def step_response(step, tau, settled_phase=-4e-12, cycles=80, step_cycle=32):
+    edges = np.arange(cycles) * PERIOD
+    error = np.where(np.arange(cycles) >= step_cycle, step * np.exp(-(edges - step_cycle * PERIOD) / tau), 0)
+    return edges, settled_phase + error, (step_cycle - 0.5) * PERIOD
+
+
+def test_settling_known_answer():
+    step = PERIOD / 16
+    tau = 5 * PERIOD
+    edges, phase, step_time = step_response(step, tau)
+    found = closed_loop.settling(edges, phase, step_time, step, -4e-12)
+    expected = 0.5 * PERIOD + tau * math.log(10)
+    assert found == pytest.approx(expected, abs=0.1 * PERIOD)
+    twice = closed_loop.settling(*step_response(step, 2 * tau)[:3], step, -4e-12)
+    assert twice > 1.8 * found
+
+
+def test_settling_not_reached_or_no_step():
+    step = PERIOD / 16
+    edges, phase, step_time = step_response(step, 20 * PERIOD)
+    assert closed_loop.settling(edges, phase, step_time, step, -4e-12) is None
+    flat = np.full(edges.shape, -4e-12)
+    with pytest.raises(LoopError, match="never moves"):
+        closed_loop.settling(edges, flat, step_time, step, -4e-12)
+    with pytest.raises(LoopError):
+        closed_loop.settling(edges[:5], phase[:5], step_time, step, -4e-12)
+
+
+# toggling
+
+def test_toggle_faults():
+    t = np.arange(0, 10e-9, 1e-12)
+    running = 0.35 + 0.35 * np.sign(np.sin(2 * math.pi * 4 / PERIOD * t + 0.1))
+    stopped = np.zeros_like(t)
+    assert closed_loop.toggle_faults(t, [running] * 4, 0.35, 1e-9, 9e-9, PERIOD) == []
+    reasons = closed_loop.toggle_faults(t, [running, running, stopped, running], 0.35, 1e-9, 9e-9, PERIOD)
+    assert len(reasons) == 1 and reasons[0].startswith("lane 2")
+    half = 0.35 + 0.35 * np.sign(np.sin(2 * math.pi * 2 / PERIOD * t + 0.1))
+    assert closed_loop.toggle_faults(t, [half] * 4, 0.35, 1e-9, 9e-9, PERIOD)
+
+
+# offset rule
+
+def test_static_error_free_running_preset_adds_the_worst_seed():
+    seeds = [1.0, -2.0, 3.5, -6.0, 0.5, 2.0, -1.0, 4.0]
+    assert closed_loop.static_error(-2e-12 * 1e12, offsets(-3.0, seeds), "free") == pytest.approx(8.0)
+    assert closed_loop.static_error(2.0, offsets(-3.0, seeds[::-1]), "free") == pytest.approx(8.0)
+
+
+def test_static_error_tracking_preset_adds_seed_less_nominal():
+    seeds = [1.0, -2.0, 3.5, -6.0, 0.5, 2.0, -1.0, 4.0]
+    # the worst seed less nominal is 4 + 3 = 7, where the worst seed alone is 6
+    assert closed_loop.static_error(-2.0, offsets(-3.0, seeds), "tracking") == pytest.approx(9.0)
+    assert closed_loop.static_error(-2.0, offsets(-3.0, seeds[::-1]), "tracking") == pytest.approx(9.0)
+
+
+def test_static_error_garbled():
+    with pytest.raises(LoopError):
+        closed_loop.static_error(1.0, offsets(0.0, [1.0] * 7), "free")
+    with pytest.raises(LoopError):
+        closed_loop.static_error(1.0, offsets(float("nan"), [1.0] * 8), "free")
+    with pytest.raises(KeyError):
+        closed_loop.static_error(1.0, {"seeds_ps": [1.0] * 8}, "free")
+    with pytest.raises(LoopError):
+        closed_loop.static_error(1.0, offsets(0.0, [1.0] * 8), "fit")
+
+
+# drift and trim fit
+
+def test_drift_known_answer():
+    t = np.arange(0, 10e-9, 1e-12)
+    v = 0.6 - 2e-3 * t / 10e-9 + 0.05 * np.sin(2 * math.pi * t / PERIOD)
+    change = closed_loop.drift(t, v, 1e-9, 1e-9 + 6 * PERIOD, PERIOD)
+    assert change == pytest.approx(-2e-3 * 5 * PERIOD / 10e-9, rel=0.02)
+    with pytest.raises(LoopError):
+        closed_loop.drift(t, v, 1e-9, 1e-9 + PERIOD, PERIOD)
+
+
+def test_trim_fit_known_answer_both_orders():
+    codes = [0, 512, 700, 1023]
+    frequencies = [0.78e9, 0.80e9, 0.805e9, 0.81e9]
+    code, gain = closed_loop.trim_fit(codes, frequencies, 0.802e9)
+    assert gain == pytest.approx(5e6 / 188)
+    assert code == pytest.approx(512 + 2e6 / gain)
+    assert closed_loop.trim_fit(codes[::-1], frequencies[::-1], 0.802e9) == (code, gain)
+    outside, _ = closed_loop.trim_fit(codes, frequencies, 0.82e9)
+    assert outside is None
+
+
+def test_trim_fit_garbled():
+    with pytest.raises(LoopError):
+        closed_loop.trim_fit([0, 512], [0.81e9, 0.80e9], 0.805e9)
+    with pytest.raises(LoopError):
+        closed_loop.trim_fit([0], [0.8e9], 0.8e9)
