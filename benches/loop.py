@@ -26,7 +26,7 @@ FIT_CYCLES = 10
 BAND_GUESS_RATIO = 1.17
 TRIM_GUESS_SPAN = 1.3
 BAND_TRIES = 3
-PRESET_ROUNDS = 2
+PRESET_ROUNDS = 3
 
 # preset detuning as a share of fref, inside a quarter of the lock range
 PRESET_DETUNING = 0.003
@@ -43,12 +43,13 @@ LEAD_CYCLES = 6
 SETTLED_CYCLES = 32
 AFTER_STEP_CYCLES = 30
 
-# behavioural settling run
+# behavioural settling run, napec_track blanking 50 clk4 cycles after injection is enabled
+BLANK_CYCLES = 50
 HELD_SHARE = 0.3
 HELD_CODES = 1
 
 # vring may move this far over a measuring window
-DRIFT_LIMIT = 3e-3
+DRIFT_LIMIT = 0.5e-3
 
 BIAS_SINK = 10e-6
 
@@ -81,12 +82,91 @@ def deck_head(corner, title):
     return [title, spice.header_text(corner), spice.netlist_text(corner, extra=["ring.sp", "napec_core.sp"])]
 
 
-def settled_ic(vdd, bias, vring):
-    """.ic of the slow nodes. vbp hangs on its filter capacitor from vdd, so it starts that far below
-    a supply that is still at zero and rides up with the ramp."""
-    return (f".ic v(xcore.vbp)={bias['vbp'] - vdd:.5f} v(ibias)={bias['vbp'] - vdd:.5f} "
-            f"v(xcore.vbn)={bias['vbn']:.5f} v(xcore.vring)={vring:.5f} "
-            f"v(xcore.t0)={0.2 * vdd:.4f} v(xcore.t8)={0.8 * vdd:.4f}")
+def cold_start(vdd, bias, vring):
+    """Ramped supply with the slow nodes at their settled values. vbp hangs on its filter capacitor
+    from vdd, so it starts that far below a supply that is still at zero and rides up with the ramp."""
+    return core.supplies(vdd) + [
+        f".ic v(xcore.vbp)={bias['vbp'] - vdd:.5f} v(ibias)={bias['vbp'] - vdd:.5f} "
+        f"v(xcore.vbn)={bias['vbn']:.5f} v(xcore.vring)={vring:.5f} "
+        f"v(xcore.t0)={0.2 * vdd:.4f} v(xcore.t8)={0.8 * vdd:.4f}"]
+
+
+# nodes that the bench or the logic drives
+DRIVEN = re.compile(r"(vdd|vss|ref_src|rst_n|inj_en|band\d|trim\d|oe\d)$")
+
+
+def warm_start(vdd, state):
+    """Supply at vdd from time zero and every node at its value in an earlier run's last point.
+
+    A cold ring pulls vring down by tens of mV as its taps charge, and vring then recovers with a time
+    constant of about 2 ns, so a run started cold reads its ring slow for a dozen cycles.
+    """
+    lines = [f"Vvdd vdd 0 {vdd}", "Vvss vss 0 0", f"Ibias ibias 0 {BIAS_SINK}"]
+    values = [f"v({node})={value:.6f}" for node, value in sorted(state.items()) if not DRIVEN.match(node)]
+    for k in range(0, len(values), 8):
+        lines.append(".ic " + " ".join(values[k:k + 8]))
+    return lines
+
+
+def final_state(path):
+    """Node voltages at the last point of an ngspice binary raw file, and that time."""
+    raw = Path(path).read_bytes()
+    head, found, body = raw.partition(b"Binary:\n")
+    if not found:
+        raise LoopError(f"{path}: not a binary raw file")
+    text = head.decode(errors="replace")
+    count = re.search(r"No\. Variables:\s*(\d+)", text)
+    points = re.search(r"No\. Points:\s*(\d+)", text)
+    if count is None or points is None or "Variables:" not in text:
+        raise LoopError(f"{path}: raw header has no variable or point count")
+    count, points = int(count.group(1)), int(points.group(1))
+    names = re.findall(r"^\s*\d+\s+(\S+)\s+\S+\s*$", text.split("\nVariables:")[-1], re.MULTILINE)
+    if len(names) != count or names[0] != "time" or points < 1 or len(body) < 8 * count * points:
+        raise LoopError(f"{path}: raw file is short or garbled")
+    last = np.frombuffer(body, dtype="<f8", count=count, offset=8 * count * (points - 1))
+    state = {}
+    for name, value in zip(names[1:], last[1:]):
+        match = re.fullmatch(r"v\(([^#()]+)\)", name)
+        if match:
+            state[match.group(1).lower()] = float(value)
+    if not state or not np.all(np.isfinite(list(state.values()))):
+        raise LoopError(f"{path}: no finite node voltages")
+    return state, float(last[0])
+
+
+def transistor_count(text, top="napec_core"):
+    """Transistor instances under one subcircuit of a flattened netlist text."""
+    cells, name = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            name = words[1].lower()
+            cells[name] = []
+        elif head.startswith(".ends"):
+            name = None
+        elif name is not None and head[0] in "nx":
+            cells[name].append(words)
+    if top not in cells:
+        raise LoopError(f"no subcircuit {top} in the netlist")
+
+    def count(cell, depth=0):
+        if depth > 20:
+            raise LoopError(f"subcircuit {cell} nests too deep")
+        total = 0
+        for words in cells[cell]:
+            if words[0][0] in "nN":
+                total += 1
+                continue
+            calls = [word.lower() for word in words[1:] if "=" not in word and word.lower() in cells]
+            if not calls:
+                raise LoopError(f"{words[0]} in {cell} calls no known subcircuit")
+            total += count(calls[-1], depth + 1)
+        return total
+
+    return count(top.lower())
 
 
 # bias and reference buffer
@@ -150,61 +230,74 @@ def reference_pwl(rises, period, vdd, stop):
 
 # free-running fits
 
-def free_deck(corner, band, trim, period, bias, vring):
-    stop = FIT_CYCLES * period + FIRST_EDGE
+def free_deck(corner, band, trim, period, start, stop):
     lines = deck_head(corner, f"free-running napec_core, band {band} trim {trim}")
-    lines += core.supplies(corner.vdd)
+    lines += start
     lines += ["Vref ref_src 0 0", f"Rref ref_src ref_in {core.REF_OHMS}"]
     lines += core.constant_codes(band, trim, 0, 0, corner.vdd)
     lines += core.lane_loads()
     lines.append(core.core_instance())
-    lines.append(settled_ic(corner.vdd, bias, vring))
     lines.append(".options method=trap")
     step = min(period / 50, core.FREE_MAX_STEP)
     lines.append(f".tran {step:.4e} {stop:.4e} 0 {step:.4e} uic")
     lines += [".control", "set wr_singlescale", "run", "wrdata free.txt v(xcore.t0) v(xcore.t8) v(xcore.vring)",
-              RUSAGE, ".endc", ".end"]
-    return "\n".join(lines) + "\n", stop
+              "write state.raw", RUSAGE, ".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
 
-def free_run(corner, band, trim, period, bias, vring, folder, costs):
-    """Frequency, tap 0 falling crossings and vring of the whole core with injection off."""
-    name = f"free_b{band}_t{trim}"
-    deck, stop = free_deck(corner, band, trim, period, bias, vring)
+def free_run(corner, band, trim, period, bias, folder, costs, origin=None, judged=True):
+    """Frequency, tap 0 falling crossings, vring and last state of the whole core with injection off.
+
+    A run with no origin starts cold and measures after FIRST_EDGE. A run from the last state of an
+    origin run measures from its second cycle. Only a judged run fails on vring drift.
+    """
+    name = f"free_b{band}_t{trim}" + ("" if origin is None else f"_from{origin['trim']}")
+    if origin is None:
+        start, begin = cold_start(corner.vdd, bias, corner.vdd - 0.1), FIRST_EDGE
+    else:
+        start, begin = warm_start(corner.vdd, origin["state"]), 1.5 * period
+    stop = begin + FIT_CYCLES * period
+    deck = free_deck(corner, band, trim, period, start, stop)
     timed_run(folder / name, "free", deck, stop, costs)
     data = spice.read_wrdata(folder / name / "free.txt", ["t0", "t8", "vring"])
     spice.require_end(data, stop, name)
+    state, end_time = final_state(folder / name / "state.raw")
+    (folder / name / "state.raw").unlink()
+
     t = data["time"]
     falls = waves.diff_crossings(t, data["t0"], data["t8"], "fall")
-    falls = falls[falls > 2 * core.RAMP]
-    measured = falls[falls > FIRST_EDGE]
+    measured = falls[falls > begin]
     if measured.size < FIT_CYCLES // 2:
         raise LoopError(f"{name}: the ring does not oscillate ({measured.size} tap edges)")
     frequency = waves.frequency(measured, measured.size - 1)
-    start, end = float(measured[0]), float(measured[-1])
+    start_time, end = float(measured[0]), float(measured[-1])
     ring_period = 1 / frequency
-    change = closed_loop.drift(t, data["vring"], start, end, ring_period)
+    change = closed_loop.drift(t, data["vring"], start_time, end, ring_period)
     level = waves.average(t, data["vring"], end - ring_period, end)
-    log(f"fit, band {band} trim {trim}: {frequency / 1e9:.5f} GHz over {measured.size - 1} cycles, "
-        f"vring {level:.4f} V, drift {change * 1e3:+.2f} mV")
-    if abs(change) > DRIFT_LIMIT:
-        raise LoopError(f"{name}: vring drifts {change * 1e3:.2f} mV over the window, over {DRIFT_LIMIT * 1e3:.0f} mV")
-    return {"band": band, "trim": trim, "frequency": frequency, "falls": falls, "vring": level}
+    log(f"fit, band {band} trim {trim}" + ("" if origin is None else f" from trim {origin['trim']}")
+        + f": {frequency / 1e9:.5f} GHz over {measured.size - 1} cycles, vring {level:.4f} V, "
+        f"drift {change * 1e3:+.2f} mV")
+    if judged and abs(change) > DRIFT_LIMIT:
+        raise LoopError(f"{name}: vring drifts {change * 1e3:.2f} mV over the window, over {DRIFT_LIMIT * 1e3:.1f} mV")
+    return {"band": band, "trim": trim, "frequency": frequency, "vring": level, "state": state,
+            "last_fall": float(measured[-1]) - end_time, "drift": change}
 
 
 def block_fits(corner, fref, folder, bias, costs, pool):
-    """Band and trim table of the whole core at the corner, and free runs at the two presets."""
+    """Band and trim table of the whole core at the corner, with free runs at two presets.
+
+    The band is chosen from cold runs at mid trim. The presets then start from the last state of the
+    nearest earlier run, and only runs started from a preset's own neighbourhood are judged.
+    """
     period = 1 / fref
-    vring = corner.vdd - 0.1
     tried = {}
 
     # band at mid trim
     band = 4
+    ratio = BAND_GUESS_RATIO
     for _ in range(BAND_TRIES):
-        run = pool.submit(free_run, corner, band, core.TRIM_MID, period, bias, vring, folder, costs).result()
+        run = pool.submit(free_run, corner, band, core.TRIM_MID, period, bias, folder, costs, None, False).result()
         tried[band] = run
-        vring = run["vring"]
-        ratio = BAND_GUESS_RATIO
         if len(tried) > 1:
             known = sorted(tried)
             ratio = (tried[known[0]]["frequency"] / tried[known[-1]]["frequency"]) ** (1 / (known[-1] - known[0]))
@@ -216,38 +309,34 @@ def block_fits(corner, fref, folder, bias, costs, pool):
     band = min(tried, key=lambda b: abs(math.log(tried[b]["frequency"] / fref)))
     middle = tried[band]
 
-    # presets either side of a first guess, then again from their own secant
+    # presets either side of the code that meets fref, refined from their own secant
     gain = middle["frequency"] * (TRIM_GUESS_SPAN - 1) / 2 ** core.TRIM_BITS
     guess = core.TRIM_MID + (fref - middle["frequency"]) / gain
-    points = {core.TRIM_MID: middle}
-    for _ in range(PRESET_ROUNDS):
+    earlier = [middle]
+    for attempt in range(PRESET_ROUNDS):
         distance = max(2, math.ceil(PRESET_DETUNING * fref / gain))
-        low = int(round(guess)) - distance
-        high = int(round(guess)) + distance
+        low, high = int(round(guess)) - distance, int(round(guess)) + distance
         if low < 0 or high >= 2 ** core.TRIM_BITS:
             raise LoopError(f"{fref / 1e9:.3f} GHz needs trim {guess:.0f} in band {band}, too near a rail")
-        jobs = [pool.submit(free_run, corner, band, code, period, bias, middle["vring"], folder, costs)
-                for code in (low, high) if code not in points]
-        for job in jobs:
-            run = job.result()
-            points[run["trim"]] = run
-        lower, upper = points[low], points[high]
+        jobs = [pool.submit(free_run, corner, band, code, period, bias, folder, costs,
+                            min(earlier, key=lambda run: abs(run["trim"] - code)), attempt > 0)
+                for code in (low, high)]
+        lower, upper = (job.result() for job in jobs)
         gain = (upper["frequency"] - lower["frequency"]) / (high - low)
         if gain <= 0:
             raise LoopError(f"the ring does not speed up from trim {low} to {high}")
         guess = low + (fref - lower["frequency"]) / gain
-        if lower["frequency"] < fref < upper["frequency"]:
+        earlier = [lower, upper]
+        if attempt > 0 and lower["frequency"] < fref < upper["frequency"]:
             break
     else:
         raise LoopError(f"presets {low} and {high} of band {band} do not bracket {fref / 1e9:.4f} GHz")
 
-    codes = sorted(points)
-    tracked, gain = closed_loop.trim_fit(codes, [points[c]["frequency"] for c in codes], fref)
+    tracked, gain = closed_loop.trim_fit([low, high], [lower["frequency"], upper["frequency"]], fref)
     log(f"fit, band {band}: trim gain {gain / 1e6:.4f} MHz a code, fref at trim {tracked:.2f}, "
         f"presets {low} ({(lower['frequency'] - fref) / 1e6:+.2f} MHz) and "
         f"{high} ({(upper['frequency'] - fref) / 1e6:+.2f} MHz)")
-    return {"band": band, "tracked": tracked, "gain": gain, "low": lower, "high": upper,
-            "vring": (lower["vring"] + upper["vring"]) / 2, "band_ratio": BAND_GUESS_RATIO if len(tried) < 2 else ratio}
+    return {"band": band, "tracked": tracked, "gain": gain, "low": lower, "high": upper, "band_ratio": ratio}
 
 
 # closed-loop transistor decks
@@ -268,30 +357,28 @@ def aligned_rises(fall, fref, buffer, stop, step_at=None, step=0.0):
         n += 1
 
 
-def first_fall(run):
-    """Index and time of the first free-running tap 0 edge after the deck's start-up."""
-    index = int(np.searchsorted(run["falls"], FIRST_EDGE))
-    if index >= run["falls"].size:
-        raise LoopError(f"trim {run['trim']}: no tap edge after {FIRST_EDGE * 1e9:.2f} ns")
-    return index, float(run["falls"][index])
+def first_fall(run, period):
+    """The first tap 0 edge, at least a reference period in, of a ring continuing a run's last state."""
+    ring_period = 1 / run["frequency"]
+    cycles = math.ceil((period - run["last_fall"]) / ring_period)
+    return run["last_fall"] + cycles * ring_period
 
 
-def loop_deck(corner, fref, band, trim, rises, stop, bias, vring, unblank, title):
+def loop_deck(corner, fref, band, trim, rises, stop, state, unblank, title):
     """The whole core with the logic preset in lock. Injection comes on half a period ahead of the
     first rising reference edge, where refn would have risen in a running reference."""
     period = 1 / fref
     release = rises[0] - period / 2
-    if release < 2 * core.RAMP:
-        raise LoopError(f"first reference edge at {rises[0] * 1e9:.3f} ns is inside the supply ramp")
+    if release <= 0:
+        raise LoopError(f"first reference edge at {rises[0] * 1e9:.3f} ns is too early")
     lines = deck_head(corner, title)
-    lines += core.supplies(corner.vdd)
+    lines += warm_start(corner.vdd, state)
     lines += reference_pwl(rises, period, corner.vdd, stop)
     lines.append(f"Vrst rst_n 0 {corner.vdd}")
     lines += cosim.logic_lines(corner.vdd, band, trim, force_oe=0b1111, warm=True, release=release,
                                unblank=unblank)
     lines += core.lane_loads()
     lines.append(core.core_instance())
-    lines.append(settled_ic(corner.vdd, bias, vring))
     lines.append(".options method=gear")
     lines.append(f".tran {STEP:.4e} {stop:.4e} 0 {STEP:.4e} uic")
     probes = ["v(xcore.refp)", "v(xcore.refn)", "v(xcore.t0)", "v(xcore.t8)", "v(ref_in)",
@@ -319,18 +406,18 @@ def window_drift(data, start, stop, period, name):
         raise LoopError(f"{name}: vring drifts {change * 1e3:.2f} mV, over {DRIFT_LIMIT * 1e3:.0f} mV")
 
 
-def ten_cycle_run(corner, fref, fits, side, buffer, bias, folder, costs):
+def ten_cycle_run(corner, fref, fits, side, buffer, folder, costs):
     """Pull-in with blanking on, then ten judged cycles with blanking expired."""
     period = 1 / fref
     run = fits[side]
-    _, first = first_fall(run)
+    first = first_fall(run, period)
     unblank = first + (PULL_IN_CYCLES - 0.5) * period
     judged_stop = unblank + JUDGED_CYCLES * period
     stop = judged_stop + period / 2
     rises = aligned_rises(first, fref, buffer, stop)
     name = f"ten_{side}"
     title = f"napec ten cycles, band {fits['band']} trim {run['trim']}, blanking expired at {unblank * 1e9:.3f} ns"
-    deck = loop_deck(corner, fref, fits["band"], run["trim"], rises, stop, bias, run["vring"], unblank, title)
+    deck = loop_deck(corner, fref, fits["band"], run["trim"], rises, stop, run["state"], unblank, title)
     data, decisions = transistor_run(corner, name, deck, stop, folder, costs)
 
     t = data["time"]
@@ -355,17 +442,16 @@ def ten_cycle_run(corner, fref, fits, side, buffer, bias, folder, costs):
 
 
 def step_run(corner, fref, fits, buffer, bias, folder, costs):
-    """At the tracked code, 32 settled cycles and then a T/16 reference step, in one run."""
+    """At the tracked code, a free run from the nearer preset's state, then from its own last state
+    32 settled cycles and a T/16 reference step, in one run."""
     period = 1 / fref
     step = period / 16
     code = int(round(fits["tracked"]))
-    low, high = fits["low"], fits["high"]
-    share = (code - low["trim"]) / (high["trim"] - low["trim"])
-    index, low_fall = first_fall(low)
-    if index >= high["falls"].size or abs(high["falls"][index] - low_fall) > period / 4:
-        raise LoopError("the two preset fits do not start their rings alike")
-    first = low_fall + share * (high["falls"][index] - low_fall)
-    vring = low["vring"] + share * (high["vring"] - low["vring"])
+    origin = min((fits["low"], fits["high"]), key=lambda run: abs(run["trim"] - code))
+    tracked = free_run(corner, fits["band"], code, period, bias, folder, costs, origin)
+    log(f"fit, tracked trim {code}: {(tracked['frequency'] - fref) / 1e6:+.3f} MHz from fref, "
+        f"{(tracked['frequency'] - fref) / fits['gain']:+.2f} codes")
+    first = first_fall(tracked, period)
 
     settled_start = first + (LEAD_CYCLES - 0.5) * period
     step_at = settled_start + SETTLED_CYCLES * period
@@ -373,7 +459,7 @@ def step_run(corner, fref, fits, buffer, bias, folder, costs):
     rises = aligned_rises(first, fref, buffer, stop, step_at, step)
     title = f"napec phase step, band {fits['band']} trim {code}, T/16 at {step_at * 1e9:.3f} ns"
     # blanking stays on through the run, so the codes hold the tracked preset
-    deck = loop_deck(corner, fref, fits["band"], code, rises, stop, bias, vring, None, title)
+    deck = loop_deck(corner, fref, fits["band"], code, rises, stop, tracked["state"], None, title)
     data, _ = transistor_run(corner, "step", deck, stop, folder, costs)
 
     t = data["time"]
@@ -433,7 +519,7 @@ def settling_run(corner, fref, fits, flock, preset, folder, costs):
     distance = abs(preset - fits["tracked"])
     decisions = distance / behavioural.TRACK_GAIN
     walk = 1.5 * decisions * behavioural.DECISION_CYCLES * period
-    stop = 1e-9 + 50 * behavioural.DECISION_CYCLES * period + walk
+    stop = 1e-9 + BLANK_CYCLES * behavioural.DECISION_CYCLES * period + walk
     stop = stop / (1 - HELD_SHARE)
     edges = behavioural.reference_edges(fref, stop)
     title = f"napec behavioural settling run, band {fits['band']} trim {preset}"
@@ -447,7 +533,8 @@ def settling_run(corner, fref, fits, flock, preset, folder, costs):
     injecting = waves.crossings(data["time"], data["inj_en"], corner.vdd / 2, "rise")
     if injecting.size == 0:
         raise LoopError(f"{name}: injection is never enabled")
-    keep = references > injecting[0] + 20 * period
+    # the behavioural ring starts at an arbitrary phase, so slips count from the end of blanking
+    keep = references > injecting[0] + BLANK_CYCLES * behavioural.DECISION_CYCLES * period
     references, phase = references[keep], phase[keep]
     codes = behavioural.trim_codes(data, corner.vdd, references)
 
@@ -485,6 +572,8 @@ def main():
     folder = corner.folder
     costs = []
 
+    log(f"napec_core: {transistor_count(spice.netlist_text(corner, extra=['ring.sp', 'napec_core.sp']))} "
+        "transistor instances")
     offsets_bench = getattr(detector, "offsets", None)
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
         offsets_job = pool.submit(offsets_bench, corner, folder / "detector") if offsets_bench else None
@@ -493,9 +582,9 @@ def main():
         log(f"bias: vbp {bias['vbp']:.4f} V, vbn {bias['vbn']:.4f} V; reference buffer delay {buffer * 1e12:.2f} ps")
         fits = block_fits(corner, fref, folder, bias, costs, pool)
 
-        ten = {side: pool.submit(ten_cycle_run, corner, fref, fits, side, buffer, bias, folder, costs)
-               for side in ("high", "low")}
         stepped = pool.submit(step_run, corner, fref, fits, buffer, bias, folder, costs)
+        ten = {side: pool.submit(ten_cycle_run, corner, fref, fits, side, buffer, folder, costs)
+               for side in ("high", "low")}
         runs = {side: job.result() for side, job in ten.items()}
 
         flock, centre = closed_loop.lock_range([runs["high"]["detuning"], runs["low"]["detuning"]],

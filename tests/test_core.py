@@ -37,8 +37,69 @@ def test_reference_pwl_centres_each_edge():
     assert lines[1] == f"Rref ref_src ref_in {core.REF_OHMS}"
 
 
-def test_first_fall_and_missing_edges():
-    run = {"trim": 300, "falls": np.array([1.1e-9, 2.3e-9, 3.5e-9])}
-    assert loop.first_fall(run) == (2, 3.5e-9)
+def test_first_fall_continues_the_ring():
+    run = {"frequency": 1e9, "last_fall": -0.3e-9}
+    assert loop.first_fall(run, 1.25e-9) == pytest.approx(1.7e-9)
+    assert loop.first_fall(run, 0.7e-9) == pytest.approx(0.7e-9)
+
+
+def raw_file(path, names, rows, points=None):
+    header = ["Title: test", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {len(rows) if points is None else points}", "Variables:"]
+    header += [f"\t{k}\t{name}\t{'time' if k == 0 else 'voltage'}" for k, name in enumerate(names)]
+    body = np.asarray(rows, dtype="<f8").tobytes()
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + body)
+    return path
+
+
+def test_final_state_reads_the_last_point(tmp_path):
+    names = ["time", "v(xcore.t0)", "v(xcore.vring)", "i(vvdd)", "v(xcore.xring.n#int)"]
+    path = raw_file(tmp_path / "state.raw", names, [[0, 0.1, 0.6, 1e-3, 0.2], [1e-9, 0.35, 0.65, 2e-3, 0.3]])
+    state, time = loop.final_state(path)
+    assert time == 1e-9
+    assert state == {"xcore.t0": 0.35, "xcore.vring": 0.65}
+
+
+def test_final_state_garbled(tmp_path):
+    names = ["time", "v(a)"]
+    with pytest.raises(loop.LoopError, match="short"):
+        loop.final_state(raw_file(tmp_path / "short.raw", names, [[0, 0.1]], points=3))
+    (tmp_path / "text.raw").write_text("Title: test\nValues:\n 0 0.0\n")
+    with pytest.raises(loop.LoopError, match="binary"):
+        loop.final_state(tmp_path / "text.raw")
+
+
+def test_warm_start_leaves_driven_nodes_alone():
+    state = {"xcore.t0": 0.35, "vdd": 0.7, "trim3": 0.7, "band0": 0.0, "inj_en": 0.0, "xcore.vring": 0.65,
+             "oe2": 0.7, "ref_src": 0.0, "ref_in": 0.01}
+    lines = loop.warm_start(0.7, state)
+    assert lines[0] == "Vvdd vdd 0 0.7"
+    text = " ".join(line for line in lines if line.startswith(".ic"))
+    assert "v(xcore.t0)=0.350000" in text and "v(xcore.vring)=0.650000" in text and "v(ref_in)" in text
+    for node in ("vdd", "trim3", "band0", "inj_en", "oe2", "ref_src"):
+        assert f"v({node})=" not in text
+
+
+NETLIST = """.subckt inv a y vdd vss
+Np y a vdd vdd pmos_rvt nfin=1
+Nn y a vss vss nmos_rvt nfin=1
+.ends
+.subckt buf a y vdd vss
+X1 a m vdd vss inv
+X2 m y vdd vss inv
+C1 m vss 1f
+.ends
+.subckt top a y vdd vss
+Xb a y vdd vss buf
+Nx y a vss vss nmos_rvt nfin=2
+.ends top
+"""
+
+
+def test_transistor_count():
+    assert loop.transistor_count(NETLIST, "top") == 5
+    assert loop.transistor_count(NETLIST, "buf") == 4
     with pytest.raises(loop.LoopError):
-        loop.first_fall({"trim": 300, "falls": np.array([1.1e-9])})
+        loop.transistor_count(NETLIST, "napec_core")
+    with pytest.raises(loop.LoopError, match="calls no known"):
+        loop.transistor_count(NETLIST.replace("vss buf", "vss bufx"), "top")
