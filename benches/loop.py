@@ -21,12 +21,13 @@ from napec.closed_loop import LoopError  # noqa: E402
 STEP = 2.5e-12
 PARALLEL = 2
 
-# free-running fits
+# free-running fits, short and cold for the band, longer from a neighbour's state for the trim
+BAND_CYCLES = 6
 FIT_CYCLES = 10
 BAND_GUESS_RATIO = 1.17
 TRIM_GUESS_SPAN = 1.3
 BAND_TRIES = 3
-PRESET_ROUNDS = 3
+PRESET_ROUNDS = 4
 
 # preset detuning as a share of fref, inside a quarter of the lock range
 PRESET_DETUNING = 0.003
@@ -245,7 +246,7 @@ def free_deck(corner, band, trim, period, start, stop):
     return "\n".join(lines) + "\n"
 
 
-def free_run(corner, band, trim, period, bias, folder, costs, origin=None, judged=True):
+def free_run(corner, band, trim, period, bias, folder, costs, origin=None, judged=True, cycles=FIT_CYCLES):
     """Frequency, tap 0 falling crossings, vring and last state of the whole core with injection off.
 
     A run with no origin starts cold and measures after FIRST_EDGE. A run from the last state of an
@@ -256,7 +257,7 @@ def free_run(corner, band, trim, period, bias, folder, costs, origin=None, judge
         start, begin = cold_start(corner.vdd, bias, corner.vdd - 0.1), FIRST_EDGE
     else:
         start, begin = warm_start(corner.vdd, origin["state"]), 1.5 * period
-    stop = begin + FIT_CYCLES * period
+    stop = begin + cycles * period
     deck = free_deck(corner, band, trim, period, start, stop)
     timed_run(folder / name, "free", deck, stop, costs)
     data = spice.read_wrdata(folder / name / "free.txt", ["t0", "t8", "vring"])
@@ -267,8 +268,10 @@ def free_run(corner, band, trim, period, bias, folder, costs, origin=None, judge
     t = data["time"]
     falls = waves.diff_crossings(t, data["t0"], data["t8"], "fall")
     measured = falls[falls > begin]
-    if measured.size < FIT_CYCLES // 2:
+    if measured.size < cycles // 2:
         raise LoopError(f"{name}: the ring does not oscillate ({measured.size} tap edges)")
+    last_fall = float(measured[-1]) - end_time
+    measured = measured[measured.size // 3:]
     frequency = waves.frequency(measured, measured.size - 1)
     start_time, end = float(measured[0]), float(measured[-1])
     ring_period = 1 / frequency
@@ -280,7 +283,7 @@ def free_run(corner, band, trim, period, bias, folder, costs, origin=None, judge
     if judged and abs(change) > DRIFT_LIMIT:
         raise LoopError(f"{name}: vring drifts {change * 1e3:.2f} mV over the window, over {DRIFT_LIMIT * 1e3:.1f} mV")
     return {"band": band, "trim": trim, "frequency": frequency, "vring": level, "state": state,
-            "last_fall": float(measured[-1]) - end_time, "drift": change}
+            "last_fall": last_fall, "drift": change}
 
 
 def block_fits(corner, fref, folder, bias, costs, pool):
@@ -296,7 +299,8 @@ def block_fits(corner, fref, folder, bias, costs, pool):
     band = 4
     ratio = BAND_GUESS_RATIO
     for _ in range(BAND_TRIES):
-        run = pool.submit(free_run, corner, band, core.TRIM_MID, period, bias, folder, costs, None, False).result()
+        run = pool.submit(free_run, corner, band, core.TRIM_MID, period, bias, folder, costs, None, False,
+                          BAND_CYCLES).result()
         tried[band] = run
         if len(tried) > 1:
             known = sorted(tried)
@@ -309,7 +313,8 @@ def block_fits(corner, fref, folder, bias, costs, pool):
     band = min(tried, key=lambda b: abs(math.log(tried[b]["frequency"] / fref)))
     middle = tried[band]
 
-    # presets either side of the code that meets fref, refined from their own secant
+    # presets either side of the code that meets fref, refined from their own secant until a round
+    # starts close enough to its origin that vring holds over the window
     gain = middle["frequency"] * (TRIM_GUESS_SPAN - 1) / 2 ** core.TRIM_BITS
     guess = core.TRIM_MID + (fref - middle["frequency"]) / gain
     earlier = [middle]
@@ -319,18 +324,20 @@ def block_fits(corner, fref, folder, bias, costs, pool):
         if low < 0 or high >= 2 ** core.TRIM_BITS:
             raise LoopError(f"{fref / 1e9:.3f} GHz needs trim {guess:.0f} in band {band}, too near a rail")
         jobs = [pool.submit(free_run, corner, band, code, period, bias, folder, costs,
-                            min(earlier, key=lambda run: abs(run["trim"] - code)), attempt > 0)
+                            min(earlier, key=lambda run: abs(run["trim"] - code)), False)
                 for code in (low, high)]
         lower, upper = (job.result() for job in jobs)
         gain = (upper["frequency"] - lower["frequency"]) / (high - low)
         if gain <= 0:
             raise LoopError(f"the ring does not speed up from trim {low} to {high}")
         guess = low + (fref - lower["frequency"]) / gain
+        steady = max(abs(lower["drift"]), abs(upper["drift"])) <= DRIFT_LIMIT
         earlier = [lower, upper]
-        if attempt > 0 and lower["frequency"] < fref < upper["frequency"]:
+        if steady and lower["frequency"] < fref < upper["frequency"]:
             break
     else:
-        raise LoopError(f"presets {low} and {high} of band {band} do not bracket {fref / 1e9:.4f} GHz")
+        raise LoopError(f"no presets of band {band} bracket {fref / 1e9:.4f} GHz with vring steady "
+                        f"after {PRESET_ROUNDS} rounds")
 
     tracked, gain = closed_loop.trim_fit([low, high], [lower["frequency"], upper["frequency"]], fref)
     log(f"fit, band {band}: trim gain {gain / 1e6:.4f} MHz a code, fref at trim {tracked:.2f}, "
@@ -441,17 +448,14 @@ def ten_cycle_run(corner, fref, fits, side, buffer, folder, costs):
             "faults": faults, "decisions": len(inside)}
 
 
-def step_run(corner, fref, fits, buffer, bias, folder, costs):
-    """At the tracked code, a free run from the nearer preset's state, then from its own last state
-    32 settled cycles and a T/16 reference step, in one run."""
+def step_run(corner, fref, fits, buffer, folder, costs):
+    """At the tracked code, from the nearer preset's last state, 32 settled cycles and then a T/16
+    reference step, in one run."""
     period = 1 / fref
     step = period / 16
     code = int(round(fits["tracked"]))
     origin = min((fits["low"], fits["high"]), key=lambda run: abs(run["trim"] - code))
-    tracked = free_run(corner, fits["band"], code, period, bias, folder, costs, origin)
-    log(f"fit, tracked trim {code}: {(tracked['frequency'] - fref) / 1e6:+.3f} MHz from fref, "
-        f"{(tracked['frequency'] - fref) / fits['gain']:+.2f} codes")
-    first = first_fall(tracked, period)
+    first = first_fall(origin, period)
 
     settled_start = first + (LEAD_CYCLES - 0.5) * period
     step_at = settled_start + SETTLED_CYCLES * period
@@ -459,7 +463,7 @@ def step_run(corner, fref, fits, buffer, bias, folder, costs):
     rises = aligned_rises(first, fref, buffer, stop, step_at, step)
     title = f"napec phase step, band {fits['band']} trim {code}, T/16 at {step_at * 1e9:.3f} ns"
     # blanking stays on through the run, so the codes hold the tracked preset
-    deck = loop_deck(corner, fref, fits["band"], code, rises, stop, tracked["state"], None, title)
+    deck = loop_deck(corner, fref, fits["band"], code, rises, stop, origin["state"], None, title)
     data, _ = transistor_run(corner, "step", deck, stop, folder, costs)
 
     t = data["time"]
@@ -582,7 +586,7 @@ def main():
         log(f"bias: vbp {bias['vbp']:.4f} V, vbn {bias['vbn']:.4f} V; reference buffer delay {buffer * 1e12:.2f} ps")
         fits = block_fits(corner, fref, folder, bias, costs, pool)
 
-        stepped = pool.submit(step_run, corner, fref, fits, buffer, bias, folder, costs)
+        stepped = pool.submit(step_run, corner, fref, fits, buffer, folder, costs)
         ten = {side: pool.submit(ten_cycle_run, corner, fref, fits, side, buffer, folder, costs)
                for side in ("high", "low")}
         runs = {side: job.result() for side, job in ten.items()}
