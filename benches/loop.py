@@ -26,6 +26,7 @@ BAND_CYCLES = 6
 FIT_CYCLES = 10
 BAND_GUESS_RATIO = 1.17
 TRIM_GUESS_SPAN = 1.3
+WIDE_FIRST = 6
 BAND_TRIES = 3
 PRESET_ROUNDS = 4
 
@@ -318,23 +319,25 @@ def block_fits(corner, fref, folder, bias, costs, pool):
     gain = middle["frequency"] * (TRIM_GUESS_SPAN - 1) / 2 ** core.TRIM_BITS
     guess = core.TRIM_MID + (fref - middle["frequency"]) / gain
     earlier = [middle]
+    points = {middle["trim"]: middle["frequency"]}
     for attempt in range(PRESET_ROUNDS):
         distance = max(2, math.ceil(PRESET_DETUNING * fref / gain))
-        low, high = int(round(guess)) - distance, int(round(guess)) + distance
-        if low < 0 or high >= 2 ** core.TRIM_BITS:
-            raise LoopError(f"{fref / 1e9:.3f} GHz needs trim {guess:.0f} in band {band}, too near a rail")
+        # the first pair spans wide so that the later guesses interpolate
+        spread = distance * (WIDE_FIRST if attempt == 0 else 1)
+        low, high = int(round(guess)) - spread, int(round(guess)) + spread
+        low, high = max(0, low), min(2 ** core.TRIM_BITS - 1, high)
         jobs = [pool.submit(free_run, corner, band, code, period, bias, folder, costs,
                             min(earlier, key=lambda run: abs(run["trim"] - code)), False)
                 for code in (low, high)]
         lower, upper = (job.result() for job in jobs)
-        gain = (upper["frequency"] - lower["frequency"]) / (high - low)
-        if gain <= 0:
-            raise LoopError(f"the ring does not speed up from trim {low} to {high}")
-        guess = low + (fref - lower["frequency"]) / gain
+        points.update({low: lower["frequency"], high: upper["frequency"]})
         steady = max(abs(lower["drift"]), abs(upper["drift"])) <= DRIFT_LIMIT
         earlier = [lower, upper]
-        if steady and lower["frequency"] < fref < upper["frequency"]:
+        if attempt > 0 and steady and lower["frequency"] < fref < upper["frequency"]:
             break
+        guess, gain = closed_loop.trim_fit(sorted(points), [points[c] for c in sorted(points)], fref, True)
+        if not (0 <= guess - distance and guess + distance < 2 ** core.TRIM_BITS):
+            raise LoopError(f"{fref / 1e9:.3f} GHz needs trim {guess:.0f} in band {band}, too near a rail")
     else:
         raise LoopError(f"no presets of band {band} bracket {fref / 1e9:.4f} GHz with vring steady "
                         f"after {PRESET_ROUNDS} rounds")

@@ -229,6 +229,8 @@ def test_trim_fit_known_answer_both_orders():
     assert closed_loop.trim_fit(codes[::-1], frequencies[::-1], 0.802e9) == (code, gain)
     outside, _ = closed_loop.trim_fit(codes, frequencies, 0.82e9)
     assert outside is None
+    beyond, gain = closed_loop.trim_fit(codes, frequencies, 0.82e9, extrapolate=True)
+    assert beyond == pytest.approx(700 + 15e6 / gain) and gain == pytest.approx(5e6 / 323)
 
 
 def test_trim_fit_garbled():

@@ -160,9 +160,9 @@ def drift(t, v, start, stop, period):
     return last - first
 
 
-def trim_fit(codes, frequencies, fref):
+def trim_fit(codes, frequencies, fref, extrapolate=False):
     """Code at which the free-running frequency meets fref, and the trim gain there, from the two
-    measured codes nearest it; None for the code when fref lies outside the measured span."""
+    measured codes nearest it. Outside the measured span the code is None unless extrapolate is set."""
     codes = np.asarray(codes, dtype=float)
     frequencies = np.asarray(frequencies, dtype=float)
     if codes.ndim != 1 or codes.shape != frequencies.shape or codes.size < 2:
@@ -174,6 +174,6 @@ def trim_fit(codes, frequencies, fref):
     index = int(np.clip(np.searchsorted(frequencies, fref), 1, codes.size - 1))
     gain = (frequencies[index] - frequencies[index - 1]) / (codes[index] - codes[index - 1])
     code = codes[index - 1] + (fref - frequencies[index - 1]) / gain
-    if not frequencies[0] <= fref <= frequencies[-1]:
+    if not extrapolate and not frequencies[0] <= fref <= frequencies[-1]:
         return None, float(gain)
     return float(code), float(gain)
