@@ -1,5 +1,4 @@
-"""Closed loop in the two-run form: block fits, ten transistor cycles from two presets, the behavioural
-settling run, the phase-step run at the tracked codes, and the detector offsets."""
+"""Closed loop of napec_core in the two-run form of the check."""
 
 import math
 import re
@@ -50,7 +49,8 @@ BLANK_CYCLES = 50
 HELD_SHARE = 0.3
 HELD_CODES = 1
 
-# vring may move this far over a measuring window
+# The ring moves about 0.3% a mV of vring at tt, so half a mV of drift over a window already
+# costs a tenth of a 2% lock range.
 DRIFT_LIMIT = 0.5e-3
 
 BIAS_SINK = 10e-6
@@ -97,17 +97,30 @@ def cold_start(vdd, bias, vring):
 DRIVEN = re.compile(r"(vdd|vss|ref_src|rst_n|inj_en|band\d|trim\d|oe\d)$")
 
 
-def warm_start(vdd, state):
+def warm_start(vdd, state, levels):
     """Supply at vdd from time zero and every node at its value in an earlier run's last point.
 
     A cold ring pulls vring down by tens of mV as its taps charge, and vring then recovers with a time
-    constant of about 2 ns, so a run started cold reads its ring slow for a dozen cycles.
+    constant of about 2 ns, so a run started cold reads its ring slow for a dozen cycles. Under uic
+    ngspice starts every node without an .ic at zero, the supply and code nodes included, and the
+    supply's first step then kicks vbp through its filter capacitor far above vdd. levels gives the
+    code nodes' starting values for that reason.
     """
     lines = [f"Vvdd vdd 0 {vdd}", "Vvss vss 0 0", f"Ibias ibias 0 {BIAS_SINK}"]
     values = [f"v({node})={value:.6f}" for node, value in sorted(state.items()) if not DRIVEN.match(node)]
+    values += [f"v(vdd)={vdd:.6f}"] + [f"v({node})={value:.6f}" for node, value in sorted(levels.items())]
     for k in range(0, len(values), 8):
         lines.append(".ic " + " ".join(values[k:k + 8]))
     return lines
+
+
+def code_levels(vdd, band, trim, inj_en, oe):
+    """Starting levels of the nodes that carry the logic's outputs."""
+    levels = {f"band{i}": level * vdd for i, level in enumerate(core.band_levels(band))}
+    levels.update({f"trim{i}": level * vdd for i, level in enumerate(core.trim_levels(trim))})
+    levels["inj_en"] = inj_en * vdd
+    levels.update({f"oe{k}": oe * vdd for k in range(4)})
+    return levels
 
 
 def final_state(path):
@@ -257,7 +270,8 @@ def free_run(corner, band, trim, period, bias, folder, costs, origin=None, judge
     if origin is None:
         start, begin = cold_start(corner.vdd, bias, corner.vdd - 0.1), FIRST_EDGE
     else:
-        start, begin = warm_start(corner.vdd, origin["state"]), 1.5 * period
+        start = warm_start(corner.vdd, origin["state"], code_levels(corner.vdd, band, trim, 0, 0))
+        begin = 1.5 * period
     stop = begin + cycles * period
     deck = free_deck(corner, band, trim, period, start, stop)
     timed_run(folder / name, "free", deck, stop, costs)
@@ -382,7 +396,7 @@ def loop_deck(corner, fref, band, trim, rises, stop, state, unblank, title):
     if release <= 0:
         raise LoopError(f"first reference edge at {rises[0] * 1e9:.3f} ns is too early")
     lines = deck_head(corner, title)
-    lines += warm_start(corner.vdd, state)
+    lines += warm_start(corner.vdd, state, code_levels(corner.vdd, band, trim, 0, 1))
     lines += reference_pwl(rises, period, corner.vdd, stop)
     lines.append(f"Vrst rst_n 0 {corner.vdd}")
     lines += cosim.logic_lines(corner.vdd, band, trim, force_oe=0b1111, warm=True, release=release,

@@ -72,12 +72,15 @@ def test_final_state_garbled(tmp_path):
 def test_warm_start_leaves_driven_nodes_alone():
     state = {"xcore.t0": 0.35, "vdd": 0.7, "trim3": 0.7, "band0": 0.0, "inj_en": 0.0, "xcore.vring": 0.65,
              "oe2": 0.7, "ref_src": 0.0, "ref_in": 0.01}
-    lines = loop.warm_start(0.7, state)
+    lines = loop.warm_start(0.7, state, loop.code_levels(0.7, 2, 5, 0, 1))
     assert lines[0] == "Vvdd vdd 0 0.7"
     text = " ".join(line for line in lines if line.startswith(".ic"))
     assert "v(xcore.t0)=0.350000" in text and "v(xcore.vring)=0.650000" in text and "v(ref_in)" in text
-    for node in ("vdd", "trim3", "band0", "inj_en", "oe2", "ref_src"):
-        assert f"v({node})=" not in text
+    assert "v(ref_src)=" not in text
+    # the supply and the code nodes start at the deck's own levels, not the earlier run's
+    for node, value in (("vdd", 0.7), ("trim0", 0.7), ("trim1", 0.0), ("trim2", 0.7), ("trim3", 0.0),
+                        ("band1", 0.7), ("band2", 0.0), ("inj_en", 0.0), ("oe2", 0.7)):
+        assert text.count(f"v({node})=") == 1 and f"v({node})={value:.6f}" in text
 
 
 NETLIST = """.subckt inv a y vdd vss
