@@ -25,24 +25,25 @@ BAND_CYCLES = 6
 FIT_CYCLES = 10
 BAND_GUESS_RATIO = 1.17
 TRIM_GUESS_SPAN = 1.3
-WIDE_FIRST = 6
+WIDE_FIRST = 2
 BAND_TRIES = 3
 PRESET_ROUNDS = 4
 
-# preset detuning as a share of fref, inside a quarter of the lock range
-PRESET_DETUNING = 0.003
+# Injection pulls hard here (a lock range near 9% of fref at tt), so the presets sit 1.2% of fref
+# off, where their settled phases part by enough to clear the detector's offset.
+PRESET_DETUNING = 0.012
 
 # the first reference edge meets the first free-running tap edge after this time
 FIRST_EDGE = 2.4e-9
 
 # ten-cycle runs
-PULL_IN_CYCLES = 10
+PULL_IN_CYCLES = 8
 JUDGED_CYCLES = 10
 
 # phase-step run
 LEAD_CYCLES = 6
 SETTLED_CYCLES = 32
-AFTER_STEP_CYCLES = 30
+AFTER_STEP_CYCLES = 20
 
 # behavioural settling run, napec_track blanking 50 clk4 cycles after injection is enabled
 BLANK_CYCLES = 50
@@ -424,10 +425,12 @@ def transistor_run(corner, name, deck, stop, folder, costs):
 
 
 def window_drift(data, start, stop, period, name):
+    """Faults, if any, of vring's drift over a measuring window."""
     change = closed_loop.drift(data["time"], data["vring"], start, stop, period)
     log(f"{name}: vring drift {change * 1e3:+.2f} mV over the measuring window")
     if abs(change) > DRIFT_LIMIT:
-        raise LoopError(f"{name}: vring drifts {change * 1e3:.2f} mV, over {DRIFT_LIMIT * 1e3:.0f} mV")
+        return [f"vring drifts {change * 1e3:.2f} mV, over {DRIFT_LIMIT * 1e3:.1f} mV"]
+    return []
 
 
 def ten_cycle_run(corner, fref, fits, side, buffer, folder, costs):
@@ -453,7 +456,7 @@ def ten_cycle_run(corner, fref, fits, side, buffer, folder, costs):
     faults += closed_loop.decision_faults(decisions, period, unblank, judged_stop, towards)
     faults += closed_loop.toggle_faults(t, [data[f"lane{k}"] for k in range(4)], corner.vdd / 2, unblank,
                                         judged_stop, period)
-    window_drift(data, unblank, judged_stop, period, name)
+    faults += window_drift(data, unblank, judged_stop, period, f"ten-cycle run {side}")
     inside = [row for row in decisions if unblank <= row[0] < judged_stop]
     log(f"ten-cycle run {side} (trim {run['trim']}): phase "
         + " ".join(f"{value * 1e12:.1f}" for value in phase) + " ps")
@@ -499,7 +502,7 @@ def step_run(corner, fref, fits, buffer, folder, costs):
         faults.append("phase has not settled within 10% of the step with eight cycles to spare")
     faults += closed_loop.toggle_faults(t, [data[f"lane{k}"] for k in range(4)], corner.vdd / 2, settled_start,
                                         stop, period)
-    window_drift(data, settled_start, step_at, period, "phase-step run")
+    faults += window_drift(data, settled_start, step_at, period, "phase-step run")
 
     start, end = settled_start, step_at
     power = -waves.average(t, data["ivdd"], start, end) * corner.vdd
