@@ -27,7 +27,7 @@ BAND_GUESS_RATIO = 1.17
 TRIM_GUESS_SPAN = 1.3
 WIDE_FIRST = 2
 BAND_TRIES = 3
-PRESET_ROUNDS = 4
+PRESET_ROUNDS = 5
 
 # Injection pulls hard here (a lock range near 9% of fref at tt), so the presets sit 1.2% of fref
 # off, where their settled phases part by enough to clear the detector's offset.
@@ -41,9 +41,9 @@ PULL_IN_CYCLES = 8
 JUDGED_CYCLES = 10
 
 # phase-step run
-LEAD_CYCLES = 6
+LEAD_CYCLES = 3
 SETTLED_CYCLES = 32
-AFTER_STEP_CYCLES = 20
+AFTER_STEP_CYCLES = 14
 
 # behavioural settling run, napec_track blanking 50 clk4 cycles after injection is enabled
 BLANK_CYCLES = 50
@@ -335,8 +335,9 @@ def block_fits(corner, fref, folder, bias, costs, pool):
     guess = core.TRIM_MID + (fref - middle["frequency"]) / gain
     earlier = [middle]
     points = {middle["trim"]: middle["frequency"]}
+    target = PRESET_DETUNING * fref
     for attempt in range(PRESET_ROUNDS):
-        distance = max(2, math.ceil(PRESET_DETUNING * fref / gain))
+        distance = max(2, math.ceil(target / gain))
         # the first pair spans wide so that the later guesses interpolate
         spread = distance * (WIDE_FIRST if attempt == 0 else 1)
         low, high = int(round(guess)) - spread, int(round(guess)) + spread
@@ -347,21 +348,24 @@ def block_fits(corner, fref, folder, bias, costs, pool):
         lower, upper = (job.result() for job in jobs)
         points.update({low: lower["frequency"], high: upper["frequency"]})
         steady = max(abs(lower["drift"]), abs(upper["drift"])) <= DRIFT_LIMIT
-        earlier = [lower, upper]
-        if attempt > 0 and steady and lower["frequency"] < fref < upper["frequency"]:
+        earlier += [lower, upper]
+        shares = [(fref - lower["frequency"]) / target, (upper["frequency"] - fref) / target]
+        if attempt > 0 and steady and all(0.5 <= share <= 2 for share in shares):
             break
         guess, gain = closed_loop.trim_fit(sorted(points), [points[c] for c in sorted(points)], fref, True)
         if not (0 <= guess - distance and guess + distance < 2 ** core.TRIM_BITS):
             raise LoopError(f"{fref / 1e9:.3f} GHz needs trim {guess:.0f} in band {band}, too near a rail")
     else:
-        raise LoopError(f"no presets of band {band} bracket {fref / 1e9:.4f} GHz with vring steady "
-                        f"after {PRESET_ROUNDS} rounds")
+        raise LoopError(f"no presets of band {band} sit {target / 1e6:.1f} MHz either side of "
+                        f"{fref / 1e9:.4f} GHz with vring steady after {PRESET_ROUNDS} rounds")
 
-    tracked, gain = closed_loop.trim_fit([low, high], [lower["frequency"], upper["frequency"]], fref)
+    codes = sorted(points)
+    tracked, gain = closed_loop.trim_fit(codes, [points[code] for code in codes], fref)
     log(f"fit, band {band}: trim gain {gain / 1e6:.4f} MHz a code, fref at trim {tracked:.2f}, "
         f"presets {low} ({(lower['frequency'] - fref) / 1e6:+.2f} MHz) and "
         f"{high} ({(upper['frequency'] - fref) / 1e6:+.2f} MHz)")
-    return {"band": band, "tracked": tracked, "gain": gain, "low": lower, "high": upper, "band_ratio": ratio}
+    return {"band": band, "tracked": tracked, "gain": gain, "low": lower, "high": upper, "band_ratio": ratio,
+            "runs": earlier}
 
 
 # closed-loop transistor decks
@@ -469,12 +473,12 @@ def ten_cycle_run(corner, fref, fits, side, buffer, folder, costs):
 
 
 def step_run(corner, fref, fits, buffer, folder, costs):
-    """At the tracked code, from the nearer preset's last state, 32 settled cycles and then a T/16
-    reference step, in one run."""
+    """At the tracked code, from the last state of the fit nearest it, 32 settled cycles and then a
+    T/16 reference step, in one run."""
     period = 1 / fref
     step = period / 16
     code = int(round(fits["tracked"]))
-    origin = min((fits["low"], fits["high"]), key=lambda run: abs(run["trim"] - code))
+    origin = min(fits["runs"], key=lambda run: abs(run["trim"] - code))
     first = first_fall(origin, period)
 
     settled_start = first + (LEAD_CYCLES - 0.5) * period
