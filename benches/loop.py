@@ -333,8 +333,9 @@ def block_fits(corner, fref, folder, bias, costs, pool):
     # starts close enough to its origin that vring holds over the window
     gain = middle["frequency"] * (TRIM_GUESS_SPAN - 1) / 2 ** core.TRIM_BITS
     guess = core.TRIM_MID + (fref - middle["frequency"]) / gain
+    # the cold band runs read slow, so only runs from a neighbour's state enter the trim table
     earlier = [middle]
-    points = {middle["trim"]: middle["frequency"]}
+    points = {}
     target = PRESET_DETUNING * fref
     for attempt in range(PRESET_ROUNDS):
         distance = max(2, math.ceil(target / gain))
