@@ -1,4 +1,4 @@
-"""Decks around napec_core: supplies, code sources, lane loads and the ring-only cut."""
+"""Decks around napec_core: supplies, sources, lane loads and the ring-only cut."""
 
 from napec import spice
 
@@ -28,6 +28,36 @@ def trim_levels(code):
     if not 0 <= code < 2 ** TRIM_BITS:
         raise ValueError(f"trim {code} out of range")
     return [(code >> i) & 1 for i in range(TRIM_BITS)]
+
+
+def reference_edges(fref, stop, step_time=None, step=0.0):
+    """Rising and falling edge start times of the reference, delayed by step after step_time."""
+    period = 1.0 / fref
+    rises, falls = [], []
+    n = 0
+    while True:
+        rise = n * period + period / 4
+        n += 1
+        if rise < 2 * RAMP:
+            continue
+        if step_time is not None and rise >= step_time:
+            rise += step
+        fall = rise + period / 2
+        if rise > stop:
+            break
+        rises.append(rise)
+        falls.append(fall)
+    return rises, falls
+
+
+def reference_source(fref, vdd, stop, step_time=None, step=0.0):
+    """A PWL reference with 25 ps edges behind 100 ohm into ref_in."""
+    rises, falls = reference_edges(fref, stop, step_time, step)
+    points = [(0.0, 0.0)]
+    for rise, fall in zip(rises, falls):
+        points += [(rise, 0.0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
+    text = " ".join(f"{t:.6e} {v:.4f}" for t, v in points if t <= stop + 1e-9)
+    return [f"Vref ref_src 0 PWL({text})", f"Rref ref_src ref_in {REF_OHMS}"]
 
 
 def lane_loads():
@@ -61,6 +91,26 @@ def constant_codes(band, trim, inj_en, oe, vdd):
     for k in range(4):
         lines.append(f"Voe{k} oe{k} 0 {oe * vdd}")
     return lines
+
+
+def run_stepped(folder, name, make_deck, steps, log=None):
+    """Run a deck at its first step, and again at the next one when ngspice stops short.
+
+    ngspice stops now and then with a timestep too small on these decks, at a point that moves
+    with the step, so a retry at a slightly smaller step gets past it. Returns the log and stop time.
+    """
+    for index, step in enumerate(steps):
+        deck, stop = make_deck(step)
+        try:
+            return spice.run(folder, name, deck, stop), stop
+        except spice.SimulationError:
+            log_path = folder / f"{name}.log"
+            stalled = log_path.exists() and "timestep too small" in log_path.read_text().lower()
+            if not stalled or index == len(steps) - 1:
+                raise
+            if log:
+                log(f"{name}: timestep too small at a {step * 1e12:.3g} ps step, repeated at {steps[index + 1] * 1e12:.3g} ps")
+    raise spice.SimulationError(f"{name}: no step given")
 
 
 def ring_only_core():
