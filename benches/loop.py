@@ -214,8 +214,9 @@ def buffer_delay(corner, fref, folder, costs):
     lines += reference_pwl(rises, period, corner.vdd, stop)
     lines += ["Xrefbuf ref_in refp refn vdd vss refbuf", "Xdiv refp ref4 vdd vss tspc_div4",
               f"Vtap tap 0 {corner.vdd / 2:.4f}", "Xinj refp refn vdd tap tap vss inj",
-              "Xbbpd tap tap refp q vdd vss bbpd",
+              "Xbbclk ref_in bbclk vdd vss bbclk", "Xbbpd tap tap bbclk q vdd vss bbpd",
               "Crefp refp vss {0.15f*cscale*wscale}", "Crefn refn vss {0.15f*cscale*wscale}",
+              "Cbbclk bbclk vss {0.15f*cscale*wscale}",
               "Cq q vss {0.15f*cscale*wscale}", "Cref4 ref4 vss {0.15f*cscale*wscale}",
               ".options method=trap", f".tran 1e-12 {stop:.4e} 0 1e-12 uic",
               ".control", "set wr_singlescale", "run", "wrdata buffer.txt v(ref_in) v(refp) v(refn)",
@@ -409,7 +410,9 @@ def loop_deck(corner, fref, band, trim, rises, stop, state, unblank, title):
                                unblank=unblank)
     lines += core.lane_loads()
     lines.append(core.core_instance())
-    lines.append(".options method=gear")
+    # trap, because gear stopped with a timestep too small where refn rose at the injection gates
+    # (ten-cycle run from below at tt and 1.0 GHz, 3.39 ns) and trap ran on at a third less cost
+    lines.append(".options method=trap")
     lines.append(f".tran {STEP:.4e} {stop:.4e} 0 {STEP:.4e} uic")
     probes = ["v(xcore.refp)", "v(xcore.refn)", "v(xcore.t0)", "v(xcore.t8)", "v(ref_in)",
               "v(lane0)", "v(lane1)", "v(lane2)", "v(lane3)", "i(vvdd)", "v(xcore.vring)"]
@@ -605,7 +608,6 @@ def main():
         "transistor instances")
     offsets_bench = getattr(detector, "offsets", None)
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
-        offsets_job = pool.submit(offsets_bench, corner, folder / "detector") if offsets_bench else None
         bias = bias_point(corner, folder, costs)
         buffer = buffer_delay(corner, fref, folder, costs)
         log(f"bias: vbp {bias['vbp']:.4f} V, vbn {bias['vbn']:.4f} V; reference buffer delay {buffer * 1e12:.2f} ps")
@@ -614,23 +616,45 @@ def main():
         stepped = pool.submit(step_run, corner, fref, fits, buffer, folder, costs)
         ten = {side: pool.submit(ten_cycle_run, corner, fref, fits, side, buffer, folder, costs)
                for side in ("high", "low")}
-        runs = {side: job.result() for side, job in ten.items()}
+        offsets_job = pool.submit(offsets_bench, corner, folder / "detector") if offsets_bench else None
+        failures = []
+        runs = {}
+        for side, job in ten.items():
+            try:
+                runs[side] = job.result()
+            except (LoopError, spice.SimulationError, waves.MeasurementError, cosim.CosimError) as error:
+                failures.append(f"ten-cycle run {side}: {error}")
 
-        flock, centre = closed_loop.lock_range([runs["high"]["detuning"], runs["low"]["detuning"]],
-                                               [runs["high"]["phase"], runs["low"]["phase"]], 1 / fref)
-        log(f"ten-cycle runs: lock range {flock / 1e6:.2f} MHz ({100 * flock / fref:.2f}% of fref), "
-            f"phase at zero detuning {centre * 1e12:.2f} ps")
-        for side, run in runs.items():
-            share = abs(run["detuning"]) / flock
-            log(f"ten-cycle run {side}: detuning {run['detuning'] / 1e6:+.2f} MHz, {share:.2f} of the lock range")
-            if share > 0.25:
-                run["faults"].append(f"detuning {share:.2f} of the lock range, over a quarter")
-
-        settles = [pool.submit(settling_run, corner, fref, fits, flock, fits[side]["trim"], folder, costs)
-                   for side in ("high", "low")]
+        settles = []
+        if not failures:
+            flock, centre = closed_loop.lock_range([runs["high"]["detuning"], runs["low"]["detuning"]],
+                                                   [runs["high"]["phase"], runs["low"]["phase"]], 1 / fref)
+            log(f"ten-cycle runs: lock range {flock / 1e6:.2f} MHz ({100 * flock / fref:.2f}% of fref), "
+                f"phase at zero detuning {centre * 1e12:.2f} ps")
+            for side, run in runs.items():
+                share = abs(run["detuning"]) / flock
+                log(f"ten-cycle run {side}: detuning {run['detuning'] / 1e6:+.2f} MHz, "
+                    f"{share:.2f} of the lock range")
+                if share > 0.25:
+                    run["faults"].append(f"detuning {share:.2f} of the lock range, over a quarter")
+            settles = [pool.submit(settling_run, corner, fref, fits, flock, fits[side]["trim"], folder, costs)
+                       for side in ("high", "low")]
+        try:
+            stepped = stepped.result()
+        except (LoopError, spice.SimulationError, waves.MeasurementError, cosim.CosimError) as error:
+            failures.append(f"phase-step run: {error}")
+            stepped = None
         settles = [job.result() for job in settles]
-        stepped = stepped.result()
         offsets = offsets_job.result() if offsets_job else None
+
+    # a run that stopped short fails the bench, after the figures of the runs that finished
+    if stepped is not None:
+        spice.figure("power_mw", stepped["power"] * 1e3)
+        spice.figure("ref_to_p0_ps", stepped["delay"] * 1e12)
+        log("power_mw and ref_to_p0_ps: phase-step run, over its settled cycles")
+    if failures:
+        report_costs(costs, began)
+        raise LoopError("; ".join(failures))
 
     faults = [fault for run in runs.values() for fault in run["faults"]]
     faults += [fault for run in settles for fault in run["faults"]] + stepped["faults"]
@@ -638,9 +662,6 @@ def main():
     log(f"locked {locked}: settling runs, ten-cycle runs and phase-step run "
         + ("hold" if locked else f"show {len(faults)} faults"))
     spice.figure("locked", locked)
-    spice.figure("power_mw", stepped["power"] * 1e3)
-    spice.figure("ref_to_p0_ps", stepped["delay"] * 1e12)
-    log("power_mw and ref_to_p0_ps: phase-step run, over its settled cycles")
     report_costs(costs, began)
 
     if offsets is None:
