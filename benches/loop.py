@@ -493,7 +493,15 @@ def step_run(corner, fref, fits, buffer, folder, costs):
     # blanking stays on through the run, so the codes hold the tracked preset
     deck = loop_deck(corner, fref, fits["band"], code, rises, stop, origin["state"], None, title)
     data, _ = transistor_run(corner, "step", deck, stop, folder, costs)
+    result = analyse_step(corner, fref, data, first, settled_start, step_at, stop)
+    result["code"] = code
+    return result
 
+
+def analyse_step(corner, fref, data, first, settled_start, step_at, stop):
+    """Settled phase, settling, toggling, drift, power and delay of a phase-step run."""
+    period = 1 / fref
+    step = period / 16
     t = data["time"]
     edges, phase = closed_loop.tap_phase(t, data["refp"], data["refn"], data["t0"], data["t8"], period,
                                          first - period / 4, stop)
@@ -530,7 +538,7 @@ def step_run(corner, fref, fits, buffer, folder, costs):
     for fault in faults:
         log(f"phase-step run: {fault}")
     return {"phase": settled, "settle": settle, "faults": faults, "power": power,
-            "delay": float(np.mean(delays)), "code": code}
+            "delay": float(np.mean(delays))}
 
 
 # behavioural settling run
