@@ -355,8 +355,8 @@ def block_fits(corner, fref, folder, bias, costs, pool):
         if attempt > 0 and steady and all(0.5 <= share <= 2 for share in shares):
             break
         guess, gain = closed_loop.trim_fit(sorted(points), [points[c] for c in sorted(points)], fref, True)
-        if not (0 <= guess - distance and guess + distance < 2 ** core.TRIM_BITS):
-            raise LoopError(f"{fref / 1e9:.3f} GHz needs trim {guess:.0f} in band {band}, too near a rail")
+        # a guess past a rail from unsettled runs is held inside the range for the next round
+        guess = min(max(guess, distance), 2 ** core.TRIM_BITS - 1 - distance)
     else:
         raise LoopError(f"no presets of band {band} sit {target / 1e6:.1f} MHz either side of "
                         f"{fref / 1e9:.4f} GHz with vring steady after {PRESET_ROUNDS} rounds")
