@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+import loop
 from napec import core, spice
 
 
@@ -51,6 +52,100 @@ def test_band_and_trim_levels():
         core.band_levels(8)
     with pytest.raises(ValueError):
         core.trim_levels(1024)
+
+
+def test_aligned_rises_meet_the_tap_edge_and_step_once():
+    period = 1.25e-9
+    buffer = 30e-12
+    rises = np.array(loop.aligned_rises(3.1e-9, 1 / period, buffer, 60e-9, step_at=40e-9, step=period / 16))
+    assert rises[0] + buffer == pytest.approx(3.1e-9)
+    crossings = rises + buffer
+    early, late = crossings[crossings < 40e-9], crossings[crossings >= 40e-9]
+    assert np.allclose(np.diff(early), period) and np.allclose(np.diff(late), period)
+    assert late[0] - early[-1] == pytest.approx(period + period / 16)
+    assert rises[-1] <= 60e-9 < rises[-1] + period
+
+
+def test_reference_pwl_centres_each_edge():
+    period = 1e-9
+    lines = loop.reference_pwl([2e-9, 3e-9], period, 0.7, 5e-9)
+    values = [float(x) for x in lines[0][lines[0].index("(") + 1:-1].split()]
+    points = list(zip(values[::2], values[1::2]))
+    assert points[1] == pytest.approx((2e-9 - core.EDGE / 2, 0.0))
+    assert points[2] == pytest.approx((2e-9 + core.EDGE / 2, 0.7))
+    assert points[3] == pytest.approx((2.5e-9 - core.EDGE / 2, 0.7))
+    assert lines[1] == f"Rref ref_src ref_in {core.REF_OHMS}"
+
+
+def test_first_fall_continues_the_ring():
+    run = {"frequency": 1e9, "last_fall": -0.3e-9}
+    assert loop.first_fall(run, 1.25e-9) == pytest.approx(1.7e-9)
+    assert loop.first_fall(run, 0.7e-9) == pytest.approx(0.7e-9)
+
+
+def raw_file(path, names, rows, points=None):
+    header = ["Title: test", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {len(rows) if points is None else points}", "Variables:"]
+    header += [f"\t{k}\t{name}\t{'time' if k == 0 else 'voltage'}" for k, name in enumerate(names)]
+    body = np.asarray(rows, dtype="<f8").tobytes()
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + body)
+    return path
+
+
+def test_final_state_reads_the_last_point(tmp_path):
+    names = ["time", "v(xcore.t0)", "v(xcore.vring)", "i(vvdd)", "v(xcore.xring.n#int)"]
+    path = raw_file(tmp_path / "state.raw", names, [[0, 0.1, 0.6, 1e-3, 0.2], [1e-9, 0.35, 0.65, 2e-3, 0.3]])
+    state, time = loop.final_state(path)
+    assert time == 1e-9
+    assert state == {"xcore.t0": 0.35, "xcore.vring": 0.65}
+
+
+def test_final_state_garbled(tmp_path):
+    names = ["time", "v(a)"]
+    with pytest.raises(loop.LoopError, match="short"):
+        loop.final_state(raw_file(tmp_path / "short.raw", names, [[0, 0.1]], points=3))
+    (tmp_path / "text.raw").write_text("Title: test\nValues:\n 0 0.0\n")
+    with pytest.raises(loop.LoopError, match="binary"):
+        loop.final_state(tmp_path / "text.raw")
+
+
+def test_warm_start_leaves_driven_nodes_alone():
+    state = {"xcore.t0": 0.35, "vdd": 0.7, "trim3": 0.7, "band0": 0.0, "inj_en": 0.0, "xcore.vring": 0.65,
+             "oe2": 0.7, "ref_src": 0.0, "ref_in": 0.01}
+    lines = loop.warm_start(0.7, state, loop.code_levels(0.7, 2, 5, 0, 1))
+    assert lines[0] == "Vvdd vdd 0 0.7"
+    text = " ".join(line for line in lines if line.startswith(".ic"))
+    assert "v(xcore.t0)=0.350000" in text and "v(xcore.vring)=0.650000" in text and "v(ref_in)" in text
+    assert "v(ref_src)=" not in text
+    # the supply and the code nodes start at the deck's own levels, not the earlier run's
+    for node, value in (("vdd", 0.7), ("trim0", 0.7), ("trim1", 0.0), ("trim2", 0.7), ("trim3", 0.0),
+                        ("band1", 0.7), ("band2", 0.0), ("inj_en", 0.0), ("oe2", 0.7)):
+        assert text.count(f"v({node})=") == 1 and f"v({node})={value:.6f}" in text
+
+
+NETLIST = """.subckt inv a y vdd vss
+Np y a vdd vdd pmos_rvt nfin=1
+Nn y a vss vss nmos_rvt nfin=1
+.ends
+.subckt buf a y vdd vss
+X1 a m vdd vss inv
+X2 m y vdd vss inv
+C1 m vss 1f
+.ends
+.subckt top a y vdd vss
+Xb a y vdd vss buf
+Nx y a vss vss nmos_rvt nfin=2
+.ends top
+"""
+
+
+def test_transistor_count():
+    assert loop.transistor_count(NETLIST, "top") == 5
+    assert loop.transistor_count(NETLIST, "buf") == 4
+    with pytest.raises(loop.LoopError):
+        loop.transistor_count(NETLIST, "napec_core")
+    with pytest.raises(loop.LoopError, match="calls no known"):
+        loop.transistor_count(NETLIST.replace("vss buf", "vss bufx"), "top")
 
 
 def test_reference_step_delays_later_edges_only():
