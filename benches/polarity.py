@@ -31,8 +31,10 @@ MIN_EACH_SIGN = 3
 MIN_DECISIONS = 10
 
 # frequency alone is read at 5 ps. The sweep clocks the detector, which stopped ngspice with a
-# timestep too small at 5 ps as it reset, so it runs at 2.5 ps.
-SEARCH_STEPS = (5e-12, 4e-12, 3e-12)
+# timestep too small at 5 ps as it reset, so it runs at 2.5 ps. At ff the kit's gate-tunnelling
+# model fails Newton at 4 ps and more on every full-swing edge, so the search runs at 2.5 ps there.
+SEARCH_STEPS = {"ff": (2.5e-12,)}
+DEFAULT_SEARCH_STEPS = (5e-12,)
 SWEEP_STEPS = (2.5e-12, 2.25e-12, 2e-12)
 PROBES = ["refp", "refn", "t0", "t8", "bbq"]
 
@@ -186,7 +188,8 @@ def find_code(corner, fref, folder):
     tried = {}
     band, trim = START_BAND, core.TRIM_MID
     for _ in range(SEARCH_RUNS):
-        data, stop = simulate(corner, band, trim, fref, SEARCH_CYCLES, folder, SEARCH_STEPS)
+        data, stop = simulate(corner, band, trim, fref, SEARCH_CYCLES, folder,
+                                SEARCH_STEPS.get(corner.process, DEFAULT_SEARCH_STEPS))
         f = ring_frequency(data, 2 * core.RAMP + 1 / fref)
         tried[(band, trim)] = f
         log(f"band {band} trim {trim}: {f / 1e9:.4f} GHz, {100 * (f / fref - 1):+.2f}% from the reference")

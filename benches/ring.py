@@ -23,10 +23,12 @@ ENDS = (0, TOP)
 SEEDS = range(1, 9)
 REFERENCE_RANGE = (0.8e9, 1.0e9)
 
-CYCLES = 10
-# A stalled run is repeated at the next smaller step, because ngspice stops now and then with a
-# timestep too small on this deck, most often at ff, at a point that moves with the step.
-STEPS = (10e-12, 5e-12, 2.5e-12)
+CYCLES = 6
+# At ff the kit's gate-tunnelling model (igcmod) fails ngspice's Newton step at 4 ps and more
+# wherever a full-swing edge drives a gate, the buffered taps first, so ff runs at 2.5 ps.
+# At tt and ss the same decks run clean at 5 ps and stopped only at 6 ps and more.
+STEP = {"ff": 2.5e-12}
+DEFAULT_STEP = 5e-12
 
 # a full-swing cycle reaches within 10% of both rails of the tap
 SWING_FRACTION = 0.1
@@ -46,7 +48,7 @@ GUESS_VRING = {"ss": (0.40, 0.45), "tt": (0.38, 0.42), "ff": (0.37, 0.41)}
 
 # injection at this detuning either side of the free-running frequency, phase read over the last cycles
 DETUNING = 0.003
-LOCK_CYCLES = 30
+LOCK_CYCLES = 16
 LOCK_WINDOW = 8
 LOCK_BAND_HZ = 0.9e9
 
@@ -202,6 +204,10 @@ def guess(corner, band):
     return low / 1.1, low * 1.4
 
 
+def steps(corner):
+    return (STEP.get(corner.process, DEFAULT_STEP),)
+
+
 def settle_time(corner):
     # vring starts from its guess and settles in about 1.5 ns, Cdec against the ring's own resistance
     return 3e-9
@@ -218,7 +224,7 @@ def free_run(corner, netlist, vbp, band, code, start, log):
         stop = float(f"{settle_time(corner) + (CYCLES + 2) / low:.4g}")
         probes = ["v(xcore.t0)", "v(xcore.t8)", "v(xcore.vring)", "i(vvdd)"]
         core.run_stepped(folder, "ring", lambda step: (ringdeck.ring_deck(
-            corner, netlist, f"ring {name}", band, code, start, vbp, vring, step, stop, probes), stop), STEPS, log)
+            corner, netlist, f"ring {name}", band, code, start, vbp, vring, step, stop, probes), stop), steps(corner), log)
         data = spice.read_wrdata(folder / "ring.txt", ["t0", "t8", "vring", "supply"])
         spice.require_end(data, stop, name)
         rail = float(np.median(data["vring"][data["time"] > stop / 2]))
@@ -257,7 +263,7 @@ def lock_run(corner, netlist, vbp, vring, band, code, fref, name, log):
     probes = ["v(xcore.t0)", "v(xcore.t8)", "v(xcore.refp)", "v(xcore.refn)", "v(xcore.vring)"]
     core.run_stepped(folder, "ring", lambda step: (ringdeck.ring_deck(
         corner, netlist, f"ring {name}", band, code, "latched", vbp, vring, step, stop, probes, reference=fref),
-        stop), STEPS, log)
+        stop), steps(corner), log)
     data = spice.read_wrdata(folder / "ring.txt", ["t0", "t8", "refp", "refn", "vring"])
     spice.require_end(data, stop, name)
     reference = waves.diff_crossings(data["time"], data["refp"], data["refn"], "rise")

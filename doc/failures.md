@@ -17,7 +17,7 @@ Free-running decks at 50 steps a ring cycle (20 ps) stopped with a timestep too 
 The divider dummies on the fifteen buffered taps other than tap 0 were placed with their output nets bare. The nets had almost no capacitance, and ngspice stopped with a timestep too small at 2.4 ns. Each such net now carries its 0.15 fF local wire load, as every local net must.
 
 ### Ring bench lost its operating point on the real tap loads
-With the sixteen tapbufs on the tap nets, ngspice found no operating point for the free-running ring, with or without gmin stepping, source stepping, nodesets or more iterations. Each tapbuf sits at its switching point on the ring's symmetric solution, so the Jacobian is near singular. The ring bench now starts quiet, from a supply ramped from zero under `uic` with no kick, and still reports start-up in every band. A start from the operating point is not shown, and the open item stays listed.
+With the sixteen tapbufs on the tap nets, ngspice found no operating point for the free-running ring, with or without gmin stepping, source stepping, nodesets or more iterations. Each tapbuf sits at its switching point on the ring's symmetric solution, so the Jacobian is near singular. The ring bench now starts from an operating point with vbp, vring and all sixteen taps held by .ic, either all at zero (the quiet start) or in the alternating latched state, and the ring must start from there. The whole napec_core still finds no operating point this way, so its decks start under `uic`.
 
 ### Closed loop stalled as the detector fired
 The first closed-loop runs stopped with a timestep too small exactly where the sense amplifier fired on a reference edge (4.106 ns at 0.8 GHz, 6.294 ns at 1.0 GHz), under trap and gear alike and with more iterations or a larger gmin. The integration nodes xp and xn floated below vdd during reset. Precharging them to vdd with two minimum PMOS devices on the clock removed the stall, at the cost of a sampling instant about 6 ps later, which the detector offset bench measures.
@@ -29,13 +29,31 @@ Swapping the transistor detector and retime flop into the behavioural loop stopp
 Before the precharge, the 1.0 GHz closed loop stopped at 6.3 ns under trap and ran on to 10.8 ns under gear before it stopped too, so the method was not the cause. The precharged detector was tried under gear only, and the closed-loop run keeps gear at its 2.5 ps step. Frequency runs keep trap.
 
 ### Ring-only frequency runs read low
-The quick frequency runs on the core less its reference buffer and output path read 3.6 to 6.4% below the whole core at the same codes (loop bench, every tt and ss run of the first sign-off), so a trim taken from them alone left the ring outside the lock range. The cause is not found yet. The preset search now scales its three ring-only points by one whole-core run at the interpolated code and interpolates again.
+The quick frequency runs on the core less its reference buffer and output path read 3.6 to 6.4% below the whole core at the same codes in the first sign-off, so a trim taken from them alone left the ring outside the lock range. Most of it came from the preset search, which interpolated linearly along the concave curve of the conductance DAC (at trim 256 it read 1.5447 GHz against 1.6592 GHz measured). The decks themselves differed by 0.95%, because without the reference buffer refn sat at vss, the injection device on tap 8 was off and the ring-only deck read fast. The ring-only deck keeps the reference buffer, and at tt in band 3 at trim 512 it then read 1.68453 GHz against 1.68451 GHz for the whole core (first-cut ring).
 
 ### Loop does not lock at tt and 0.8 GHz
-In the first sign-off run the preset search put band 7 at trim 0 for 0.8 GHz at tt, the bottom of the slowest band, and the whole core ran there above the reference by more than the lock range, so the ring beat and no tap edge stayed near the reference edge. The ring must be slowed so that 0.8 GHz falls inside a band at tt, as at ff.
+In the first sign-off run the preset search put band 7 at trim 0 for 0.8 GHz at tt, the bottom of the slowest band, and the whole core ran there above the reference by more than the lock range, so the ring beat and no tap edge stayed near the reference edge. The ring is now fed by the trim current and its bands were refitted from ring runs at ss and ff (see the ring's entries below).
 
 ### Loop analysis voided its own run
 The first analysis counted trim movement from the preset while the logic still drove its reset code, and it closed the power window a rounding past the last sample, so a locked run at ss and 1.0 GHz stopped with an error. Movement now counts from the step, and the window ends at the last sample.
+
+### Cold starts read the ring slow
+Started cold, vring sagged tens of mV while the taps charged and recovered with a time constant of about 2 ns, and the ring moves about 0.3% a millivolt of vring, so band 4 read 1.14 GHz early in a run and 1.468 GHz by its end. The fits measure over the last two thirds of each run and fail above 0.5 mV of vring drift over the window.
+
+### Warm start kicked vbp to 2.1 V
+Under uic every node without an .ic starts at 0 V, the supply included, and the supply's first step kicked vbp through its filter capacitor to 2.1 V (and ibias to 1.49 V). The supply and the code nodes carry their own .ic values.
+
+### Starts from another run's state
+Starting a fit from the saved last state of a run at another code kicked vbp and the current DAC's decoder nodes, and with the 20 ns bias filter those runs read 0.67 to 0.85 GHz at trims 207 to 1023 against 1.071 GHz for a cold run at trim 512. The fits now use the ring bench's deck, started from an operating point with vbp, vring and the taps held.
+
+### Ten-cycle run stopped under gear
+The ten-cycle run from below stopped with a timestep too small at 3.39 ns under gear, at the first falling reference edge after injection came on. The same deck ran to its end under trap, at about 24 CPU s a simulated ns against 28 to 33 under gear, so the closed-loop decks use trap and have no retry at a smaller step. The first sign-off's stop at 2.24 ns came from a deck that started from reset codes with trim 0, so vring charged through the fixed device alone and the ring first ran, and clk4 first toggled, at 2.0 to 2.3 ns. The decks now preset the codes from time zero.
+
+### Tracked code taken from the free-running frequency
+With injection this strong the tap sits about 15 ps after the reference crossing at zero detuning (tt, 1.0 GHz, lock range 266 MHz from the two presets' settled phases), so a run at the code where the free-running ring meets fref read 14.85 ps of static phase before any detector offset. Tracking centres the tap on the detector's sampling instant instead, and the tracked code is now the code at which the settled phase equals the detector's nominal offset.
+
+### Presets too close
+Presets 0.3% of fref either side of the tracked code gave only a few ps of phase difference, because injection pulls the ring in within about 1.5 cycles. They sit 1.2% of fref away.
 
 ## Blocks
 
@@ -52,10 +70,30 @@ The tapbuf senses both tap edges at one fixed threshold, so duty moves about 0.0
 With 15 mV drawn for every instance whatever its fins, single multi-fin devices in the combiner and the driver's first stages dominated the spacing error (6.1 of 9.0 ps on one seed at ss and 0.8 GHz). Splitting them into one-fin instances brought that seed to 6.6 ps. The tapbuf input still needs 20 or more instances and the driver's later stages the same split.
 
 ### Ring too fast and trim span too short
-Band 0 tops out near 2.6 GHz at tt where about 1.7 GHz would do, and the 100 mV limit on vring caps the trim span at about 1.22:1. Steps that keep 20% overlap then reach only about 3.6:1 in all, against the 4:1 needed, so overlap is short at ss and the slowest band is too fast at ff. The bank was refitted twice at tt (band 0 to 1 overlap 11%, then 19.5%, then 26%). A slower ring with a wider trim span is needed.
+Band 0 topped out near 2.6 GHz at tt where about 1.7 GHz would do, and the 100 mV limit on vring capped the trim span at about 1.22:1, so overlap was short at ss and the slowest band too fast at ff. The bank was refitted twice at tt before the cause was clear. The ring is now starved by the trim current, which leaves the ideal capacitors' spread and vring as the main corner spread, and the bank was refitted from ring runs at ss and ff.
 
 ### Trim gain falls with the code
-The trim DAC's drop goes as one over its total conductance, so the gain at tt in band 6 is 0.36 MHz a code below code 512 and 0.05 MHz above it. A current DAC mirrored from vbp would give equal steps.
+The conductance DAC's drop goes as one over its total conductance, so the gain at tt in band 6 was 0.36 MHz a code below code 512 and 0.05 MHz above it. The trim is now a current DAC mirrored from vbp, with equal steps.
+
+## Ring and trim
+
+### rvt ring out of headroom at ss
+Fed by the trim current, the rvt ring reached only 1.03 GHz in band 0 at ss, with vring at 0.50 V, above the 0.48 V at which the current source stays saturated at 0.665 V. The ring stages are lvt, which gives 1.33 GHz at a vring of 0.44 V.
+
+### Ring held still with vring rising from low
+Driven by a forced vring rising from 0.3 V, the rvt ring did not start below 0.5 V in band 0 at ss, nor at 0.55 V in band 7 at ff. With lvt stages the ring left the alternating latched state in every run at ss and ff. The cross-coupled pair stays at one fin against two.
+
+### DAC operating point failed on some draws
+Stacked fractional units and the decoder's series nodes have no DC path while they are off, and ngspice returned NaN at the operating point for some mismatch draws. Bits 0 to 2 are single long devices, and the decoder's stack nodes are tied to their gate's output through 1 GOhm.
+
+### DAC operating point per code is slow
+Each code's operating point goes through gmin stepping, about 1.5 s a code, and stepping the code inside one transient did not settle within 100 ps because of switch charge and kicks on vbp. The DAC deck solves 22 basis codes, and every code's current follows by superposition.
+
+### Supply-ramp start left vbp unsettled
+From a supply ramp vbp was still settling through the measuring window, vring drifted 0.3 to 0.6 mV/ns, and bands 3 and 4 at trim 1023 failed the stability check at ss. The ring decks start from an operating point with vbp, vring and the taps held by .ic, and every run fails above 1 mV of vring drift over its window.
+
+### Timestep too small at ff
+At ff every transistor whose gate is driven by a fast full-swing edge (the buffered taps, then the combiner, dummy and divider inputs) made ngspice's Newton step fail at steps of 4 ps and more, and the whole core and the ring-only deck stopped with a timestep too small. Gear, xmu, itl4, abstol, chgtol, a larger mid-node load and junction areas did not help, and a plain inverter chain stopped the same way. A copy of the model card with the gate-tunnelling current switched off (igcmod=0) ran clean, as a diagnostic only. The kit's model is used as it is, and frequency runs at ff step at 2.5 ps, where 60 of 60 cases of the shortest deck ran clean. At tt and ss stops were seen only at 6 ps and more, and those runs step at 5 ps.
 
 ## Logic and co-simulation
 
@@ -96,11 +134,27 @@ The detector and divider clocks loaded refp alone, and the rising edges come fro
 ### Decision hysteresis of the NAND latch
 A NAND SR latch on sb and rb held its last decision against 5 mV, because the gate about to flip fed its edge back onto its own input. Minimum output inverters and a NOR latch resolve 1 mV at every corner.
 
-### Detector samples late (open)
-The precharge of xp and xn and the 1 fF sense-node loads that keep the closed loop running make the input pair integrate the tap ramp for longer. Over seeds 1 to 8 the offset is -7.7 to -9.5 ps at tt and -12.4 to -14.2 ps at ss, against a 3 ps allowance, where the first design without them measured -0.1 to -2.0 ps at tt. A comparator that ngspice can step without the extra load, or a compensated sampling instant, is needed.
 
 ### Detector bench stopped at source corners
 The detector deck stopped with a timestep too small at a 1.25 ps step at ff, and with the injection pair held off its series nodes floated and stopped it too. The pair is enabled into a bench sink node, the step is 1 ps, and a pass that still stops is repeated at 0.8 and then 0.6 ps.
 
 ### Fine sweep missed the flip
 With a 6 ps coarse step and a 3 ps fine window the fine sweep missed the flip at tt seed 4. The coarse step is 4 ps.
+
+### Detector samples late
+The first cut, clocked by refp, sampled 7.7 to 9.5 ps late at tt and 12.4 to 14.2 ps late at ss over its seeds, because the precharged integration nodes and their 1 fF loads delay the decision by the integration time. The detector now takes its own clock, bbclk, two inversions off ref_in, which leads refp by about the integration time. The nominal offset is +0.58 ps at tt, -2.73 ps at ss and +3.50 ps at ff (detector offset bench, schematic). The lead is made of gate delays, which scale about 1 : 1.47 : 0.75 over tt, ss and ff, while the integration of the cscale'd sense nodes scales harder, so about 3 ps remains at ss and ff against the 2 ps aim. Sense nodes at 0.15 fF, four inversions, a 4-fin or 8-fin clock driver and loads on the buffer's first node were tried and gave +5.6 to +37 ps at one corner or another, or stalled. A replica of the comparator's integration in front of the injection, so that the lead follows the aperture over corners, is the remaining option.
+
+### Reference buffer stalled at falling refn edges
+With the reference running, a deck of the reference buffer alone stopped with a timestep too small at 0.7975 ns, just after a falling reference edge, with the step collapsing to about 1e-23 s. The cause was the dummy inverter on refn, a 26-fin NMOS against a 4-fin PMOS on a 0.15 fF node, which stood in for the detector clock on refp. A 1 fF load on it did not help. With the detector clocked from bbclk the dummy is now a balanced copy of the divider's clock buffer (2/2 then 4/4 fins), and the stop is gone.
+
+### Comparator reset stalled at large steps
+An 8-fin detector clock driver stalled even at a 1 ps step, and a 5 ps step stalled at the comparator's reset. The driver has 2 fins, and the offset and polarity benches step at 2.5 ps.
+
+### Nine-copy offset deck stalled in its supply ramp
+The offset deck with the nominal detector and eight drawn copies stopped during a 100 ps supply ramp. It ramps over 0.5 ns.
+
+### Forced time points slowed the offset bench
+A dummy PWL source that forced fine steps near the tap edges cost more than it saved, because ngspice cuts its step to a tenth of the gap between breakpoints. It was removed.
+
+### Polarity search reads the ring fast
+The 5 ns search runs of the polarity bench, at a 5 ps step, read band 6 at trim 512 2.2% fast, while the 2.5 ps sweep read the same code 7.1% fast. The bench reports the sweep's frequency and accepts a detuning of 5 to 11%, so that the sweep turns a whole cycle.
