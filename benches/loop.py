@@ -13,23 +13,36 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from behavioural import loop_behavioural as behavioural  # noqa: E402
-from napec import closed_loop, core, cosim, detector, spice, waves  # noqa: E402
+from napec import closed_loop, core, cosim, detector, ringdeck, spice, waves  # noqa: E402
 from napec.closed_loop import LoopError  # noqa: E402
 
 # edge timing at 100 steps of the 4 GHz cycle
 STEP = 2.5e-12
 PARALLEL = 2
 
-# free-running fits, short and cold for the band, longer from a neighbour's state for the trim
-BAND_CYCLES = 6
+# ring-only fits from an operating point
 FIT_CYCLES = 10
-BAND_GUESS_RATIO = 1.17
-TRIM_GUESS_SPAN = 1.3
-WIDE_FIRST = 2
+FIT_SETTLE = 3e-9
+FIT_STEPS = (10e-12, 5e-12, 2.5e-12)
+FIT_RETRIES = 1
+# a fit's window is sized for a ring this much slower than fref
+FIT_SLOW = 1.2
+SPAN_CODES = (256, 768)
 BAND_TRIES = 3
-PRESET_ROUNDS = 5
+BAND_GUESS = 4
+BAND_GUESS_HZ = {"ss": 0.95e9, "tt": 1.07e9, "ff": 1.17e9}
+BAND_GUESS_RATIO = 1.17
+VRING_GUESS = {"ss": (0.42, 0.47), "tt": (0.40, 0.445), "ff": (0.39, 0.435)}
 
-# Injection pulls hard here (a lock range near 9% of fref at tt), so the presets sit 1.2% of fref
+# the whole core must run within this share of the ring-only fit at the same code
+FIT_AGREEMENT = 0.005
+FREE_CYCLES = 12
+
+# Adler planning values at tt and 1.0 GHz, used only to place the presets around the tracked code
+LOCK_GUESS = 0.266
+CENTRE_GUESS = 14.9e-12
+
+# Injection pulls hard here (a lock range near a quarter of fref at tt), so the presets sit 1.2% of fref
 # off, where their settled phases part by enough to clear the detector's offset.
 PRESET_DETUNING = 0.012
 
@@ -47,7 +60,9 @@ AFTER_STEP_CYCLES = 14
 
 # behavioural settling run, napec_track blanking 50 clk4 cycles after injection is enabled
 BLANK_CYCLES = 50
-HELD_SHARE = 0.3
+SETTLE_FROM = 4
+WALK_MARGIN = 1.2
+HELD_DECISIONS = 64
 HELD_CODES = 1
 
 # The ring moves about 0.3% a mV of vring at tt, so half a mV of drift over a window already
@@ -71,14 +86,18 @@ def timed_run(folder, name, deck, stop, costs):
     analysis time and time points come from ngspice's rusage lines in its log."""
     began = time.time()
     text = spice.run(folder, name, deck, stop)
-    analysis = re.search(r"Total analysis time \(seconds\)\s*=\s*([\d.eE+-]+)", text)
-    points = re.search(r"Transient timepoints\s*=\s*(\d+)", text)
-    costs.append({"run": Path(folder).name, "cpu": float(analysis.group(1)) if analysis else None,
-                  "wall": time.time() - began, "points": int(points.group(1)) if points else None})
+    note_cost(costs, Path(folder).name, text, began)
     return text
 
 
 RUSAGE = "rusage time tranpoints"
+
+
+def note_cost(costs, name, text, began):
+    analysis = re.search(r"Total analysis time \(seconds\)\s*=\s*([\d.eE+-]+)", text)
+    points = re.search(r"Transient timepoints\s*=\s*(\d+)", text)
+    costs.append({"run": name, "cpu": float(analysis.group(1)) if analysis else None,
+                  "wall": time.time() - began, "points": int(points.group(1)) if points else None})
 
 
 def deck_head(corner, title):
@@ -245,7 +264,120 @@ def reference_pwl(rises, period, vdd, stop):
     return [f"Vref ref_src 0 PWL({text})", f"Rref ref_src ref_in {core.REF_OHMS}"]
 
 
-# free-running fits
+# ring-only fits
+
+def vring_guess(corner, code):
+    low, high = VRING_GUESS.get(corner.process, VRING_GUESS["tt"])
+    return low + (high - low) * code / ringdeck.TOP
+
+
+def band_guess(corner, fref):
+    middle = BAND_GUESS_HZ.get(corner.process, BAND_GUESS_HZ["tt"])
+    band = BAND_GUESS + round(math.log(middle / fref) / math.log(BAND_GUESS_RATIO))
+    return min(core.BAND_BITS, max(0, band))
+
+
+def fit_run(corner, fref, netlist, band, code, vbp, folder, costs):
+    """Free-running frequency and vring of the ring-only core at one band and code, from an operating
+    point with vbp, vring and the taps held. A run whose vring still moves over its window is repeated
+    once from where vring ended."""
+    name = f"fit_b{band}_t{code}"
+    vring = vring_guess(corner, code)
+    stop = float(f"{FIT_SETTLE + (FIT_CYCLES + 2) * FIT_SLOW / fref:.4g}")
+    probes = ["v(xcore.t0)", "v(xcore.t8)", "v(xcore.vring)"]
+    for attempt in range(FIT_RETRIES + 1):
+        began = time.time()
+
+        def make(step):
+            deck = ringdeck.ring_deck(corner, netlist, f"ring-only napec_core, band {band} trim {code}", band,
+                                      code, "latched", vbp, vring, step, stop, probes)
+            return deck.replace(".endc", RUSAGE + "\n.endc"), stop
+
+        text, _ = core.run_stepped(folder / name, "ring", make, FIT_STEPS, log)
+        note_cost(costs, name, text, began)
+        data = spice.read_wrdata(folder / name / "ring.txt", ["t0", "t8", "vring"])
+        spice.require_end(data, stop, name)
+        t = data["time"]
+        falls = waves.diff_crossings(t, data["t0"], data["t8"], "fall")
+        measured = falls[falls > FIT_SETTLE]
+        if measured.size < FIT_CYCLES // 2 + 1:
+            raise LoopError(f"{name}: {measured.size} tap edges after {FIT_SETTLE * 1e9:.1f} ns, "
+                            "the ring does not oscillate near fref")
+        frequency = waves.frequency(measured, measured.size - 1)
+        start, end = float(measured[0]), float(measured[-1])
+        change = closed_loop.drift(t, data["vring"], start, end, 1 / frequency)
+        level = waves.average(t, data["vring"], start, end)
+        log(f"fit, band {band} trim {code}: {frequency / 1e9:.5f} GHz over {measured.size - 1} cycles, "
+            f"vring {level:.4f} V, drift {change * 1e3:+.2f} mV")
+        if abs(change) <= DRIFT_LIMIT:
+            return {"band": band, "trim": code, "frequency": frequency, "vring": level, "drift": change}
+        vring = float(data["vring"][-1])
+    raise LoopError(f"{name}: vring drifts {change * 1e3:.2f} mV over the window after {FIT_RETRIES + 1} runs, "
+                    f"over {DRIFT_LIMIT * 1e3:.1f} mV")
+
+
+def block_fits(corner, fref, folder, bias, offset, costs, pool):
+    """Band and trim line of the ring-only core, and two presets either side of the estimated tracked code.
+
+    The first pair of each band spans the trim range, and the second pair is placed at the presets.
+    The current DAC has equal steps, so a pair of codes gives the band's trim line.
+    """
+    netlist = spice.netlist_text(corner, extra=["ring.sp", "napec_core.sp"])
+    band = band_guess(corner, fref)
+    seen = {}
+    nominal = None
+    target = PRESET_DETUNING * fref
+    for _ in range(BAND_TRIES):
+        pair = [pool.submit(fit_run, corner, fref, netlist, band, code, bias["vbp"], folder, costs)
+                for code in SPAN_CODES]
+        lower, upper = (job.result() for job in pair)
+        _, gain = closed_loop.trim_fit([lower["trim"], upper["trim"]], [lower["frequency"], upper["frequency"]],
+                                       fref, True)
+        centre = lower["frequency"] + gain * (core.TRIM_MID - lower["trim"])
+        seen[band] = centre
+        if nominal is None:
+            nominal = offset()
+        estimate = tracked_estimate(lower, gain, fref, nominal)
+        distance = max(2, math.ceil(target / gain))
+        log(f"fit, band {band}: {gain / 1e6:.4f} MHz a code, {centre / 1e9:.5f} GHz at mid trim, "
+            f"tracked code estimated at {estimate:.1f}")
+        if distance <= estimate <= ringdeck.TOP - distance:
+            break
+        move = round(math.log(centre / fref) / math.log(ratio_of(seen))) or (1 if estimate > ringdeck.TOP else -1)
+        following = min(core.BAND_BITS, max(0, band + move))
+        if following == band or following in seen:
+            raise LoopError(f"no band holds the tracked code of {fref / 1e9:.4f} GHz inside its trim range")
+        band = following
+    else:
+        raise LoopError(f"no band found for {fref / 1e9:.4f} GHz in {BAND_TRIES} pairs of fits")
+
+    codes = (int(round(estimate)) - distance, int(round(estimate)) + distance)
+    pair = [pool.submit(fit_run, corner, fref, netlist, band, code, bias["vbp"], folder, costs) for code in codes]
+    low, high = (job.result() for job in pair)
+    free, gain = closed_loop.trim_fit(codes, [low["frequency"], high["frequency"]], fref, True)
+    log(f"fit, band {band}: presets {codes[0]} ({(low['frequency'] - fref) / 1e6:+.2f} MHz) and {codes[1]} "
+        f"({(high['frequency'] - fref) / 1e6:+.2f} MHz), {gain / 1e6:.4f} MHz a code, fref free-running at "
+        f"trim {free:.2f}")
+    return {"band": band, "gain": gain, "free": free, "low": low, "high": high,
+            "band_ratio": ratio_of(seen)}
+
+
+def ratio_of(seen):
+    if len(seen) < 2:
+        return BAND_GUESS_RATIO
+    known = sorted(seen)
+    return (seen[known[0]] / seen[known[-1]]) ** (1 / (known[-1] - known[0]))
+
+
+def tracked_estimate(run, gain, fref, offset):
+    """Code whose detuning settles the tap at the detector's offset, by Adler's relation with the
+    planning values of lock range and phase at zero detuning."""
+    period = 1 / fref
+    detuning = LOCK_GUESS * fref * math.sin(2 * math.pi * (CENTRE_GUESS - offset) / period)
+    return run["trim"] + (fref + detuning - run["frequency"]) / gain
+
+
+# whole-core free runs
 
 def free_deck(corner, band, trim, period, start, stop):
     lines = deck_head(corner, f"free-running napec_core, band {band} trim {trim}")
@@ -262,20 +394,13 @@ def free_deck(corner, band, trim, period, start, stop):
     return "\n".join(lines) + "\n"
 
 
-def free_run(corner, band, trim, period, bias, folder, costs, origin=None, judged=True, cycles=FIT_CYCLES):
-    """Frequency, tap 0 falling crossings, vring and last state of the whole core with injection off.
-
-    A run with no origin starts cold and measures after FIRST_EDGE. A run from the last state of an
-    origin run measures from its second cycle. Only a judged run fails on vring drift.
-    """
-    name = f"free_b{band}_t{trim}" + ("" if origin is None else f"_from{origin['trim']}")
-    if origin is None:
-        start, begin = cold_start(corner.vdd, bias, corner.vdd - 0.1), FIRST_EDGE
-    else:
-        start = warm_start(corner.vdd, origin["state"], code_levels(corner.vdd, band, trim, 0, 0))
-        begin = 1.5 * period
-    stop = begin + cycles * period
-    deck = free_deck(corner, band, trim, period, start, stop)
+def free_run(corner, fit, period, bias, folder, costs):
+    """The whole core free-running at a fitted band and code, its frequency against the fit and its
+    last state for the closed-loop run at that code."""
+    band, trim = fit["band"], fit["trim"]
+    name = f"free_b{band}_t{trim}"
+    stop = FIRST_EDGE + FREE_CYCLES * period * FIT_SLOW
+    deck = free_deck(corner, band, trim, period, cold_start(corner.vdd, bias, fit["vring"]), stop)
     timed_run(folder / name, "free", deck, stop, costs)
     data = spice.read_wrdata(folder / name / "free.txt", ["t0", "t8", "vring"])
     spice.require_end(data, stop, name)
@@ -284,90 +409,27 @@ def free_run(corner, band, trim, period, bias, folder, costs, origin=None, judge
 
     t = data["time"]
     falls = waves.diff_crossings(t, data["t0"], data["t8"], "fall")
-    measured = falls[falls > begin]
-    if measured.size < cycles // 2:
+    measured = falls[falls > FIRST_EDGE]
+    if measured.size < FREE_CYCLES // 2:
         raise LoopError(f"{name}: the ring does not oscillate ({measured.size} tap edges)")
     last_fall = float(measured[-1]) - end_time
     measured = measured[measured.size // 3:]
     frequency = waves.frequency(measured, measured.size - 1)
-    start_time, end = float(measured[0]), float(measured[-1])
     ring_period = 1 / frequency
-    change = closed_loop.drift(t, data["vring"], start_time, end, ring_period)
-    level = waves.average(t, data["vring"], end - ring_period, end)
-    log(f"fit, band {band} trim {trim}" + ("" if origin is None else f" from trim {origin['trim']}")
-        + f": {frequency / 1e9:.5f} GHz over {measured.size - 1} cycles, vring {level:.4f} V, "
-        f"drift {change * 1e3:+.2f} mV")
-    if judged and abs(change) > DRIFT_LIMIT:
-        raise LoopError(f"{name}: vring drifts {change * 1e3:.2f} mV over the window, over {DRIFT_LIMIT * 1e3:.1f} mV")
+    change = closed_loop.drift(t, data["vring"], float(measured[0]), float(measured[-1]), ring_period)
+    level = waves.average(t, data["vring"], float(measured[-1]) - ring_period, float(measured[-1]))
+    error = closed_loop.fit_error(frequency, fit["frequency"])
+    log(f"whole core, band {band} trim {trim}: {frequency / 1e9:.5f} GHz over {measured.size - 1} cycles "
+        f"({100 * error:+.3f}% against the ring-only fit), vring {level:.4f} V, drift {change * 1e3:+.2f} mV")
+    faults = []
+    if abs(error) > FIT_AGREEMENT:
+        faults.append(f"whole core {100 * error:+.3f}% against the ring-only fit, over {100 * FIT_AGREEMENT:.1f}%")
+    if abs(change) > DRIFT_LIMIT:
+        faults.append(f"vring drifts {change * 1e3:.2f} mV over the window, over {DRIFT_LIMIT * 1e3:.1f} mV")
+    if faults:
+        raise LoopError(f"{name}: " + "; ".join(faults))
     return {"band": band, "trim": trim, "frequency": frequency, "vring": level, "state": state,
-            "last_fall": last_fall, "drift": change}
-
-
-def block_fits(corner, fref, folder, bias, costs, pool):
-    """Band and trim table of the whole core at the corner, with free runs at two presets.
-
-    The band is chosen from cold runs at mid trim. The presets then start from the last state of the
-    nearest earlier run, and only runs started from a preset's own neighbourhood are judged.
-    """
-    period = 1 / fref
-    tried = {}
-
-    # band at mid trim
-    band = 4
-    ratio = BAND_GUESS_RATIO
-    for _ in range(BAND_TRIES):
-        run = pool.submit(free_run, corner, band, core.TRIM_MID, period, bias, folder, costs, None, False,
-                          BAND_CYCLES).result()
-        tried[band] = run
-        if len(tried) > 1:
-            known = sorted(tried)
-            ratio = (tried[known[0]]["frequency"] / tried[known[-1]]["frequency"]) ** (1 / (known[-1] - known[0]))
-        move = round(math.log(run["frequency"] / fref) / math.log(ratio))
-        target = min(core.BAND_BITS, max(0, band + move))
-        if target == band or target in tried:
-            break
-        band = target
-    band = min(tried, key=lambda b: abs(math.log(tried[b]["frequency"] / fref)))
-    middle = tried[band]
-
-    # presets either side of the code that meets fref, refined from their own secant until a round
-    # starts close enough to its origin that vring holds over the window
-    gain = middle["frequency"] * (TRIM_GUESS_SPAN - 1) / 2 ** core.TRIM_BITS
-    guess = core.TRIM_MID + (fref - middle["frequency"]) / gain
-    # the cold band runs read slow, so only runs from a neighbour's state enter the trim table
-    earlier = [middle]
-    points = {}
-    target = PRESET_DETUNING * fref
-    for attempt in range(PRESET_ROUNDS):
-        distance = max(2, math.ceil(target / gain))
-        # the first pair spans wide so that the later guesses interpolate
-        spread = distance * (WIDE_FIRST if attempt == 0 else 1)
-        low, high = int(round(guess)) - spread, int(round(guess)) + spread
-        low, high = max(0, low), min(2 ** core.TRIM_BITS - 1, high)
-        jobs = [pool.submit(free_run, corner, band, code, period, bias, folder, costs,
-                            min(earlier, key=lambda run: abs(run["trim"] - code)), False)
-                for code in (low, high)]
-        lower, upper = (job.result() for job in jobs)
-        points.update({low: lower["frequency"], high: upper["frequency"]})
-        steady = max(abs(lower["drift"]), abs(upper["drift"])) <= DRIFT_LIMIT
-        earlier += [lower, upper]
-        shares = [(fref - lower["frequency"]) / target, (upper["frequency"] - fref) / target]
-        if attempt > 0 and steady and all(0.5 <= share <= 2 for share in shares):
-            break
-        guess, gain = closed_loop.trim_fit(sorted(points), [points[c] for c in sorted(points)], fref, True)
-        # a guess past a rail from unsettled runs is held inside the range for the next round
-        guess = min(max(guess, distance), 2 ** core.TRIM_BITS - 1 - distance)
-    else:
-        raise LoopError(f"no presets of band {band} sit {target / 1e6:.1f} MHz either side of "
-                        f"{fref / 1e9:.4f} GHz with vring steady after {PRESET_ROUNDS} rounds")
-
-    codes = sorted(points)
-    tracked, gain = closed_loop.trim_fit(codes, [points[code] for code in codes], fref)
-    log(f"fit, band {band}: trim gain {gain / 1e6:.4f} MHz a code, fref at trim {tracked:.2f}, "
-        f"presets {low} ({(lower['frequency'] - fref) / 1e6:+.2f} MHz) and "
-        f"{high} ({(upper['frequency'] - fref) / 1e6:+.2f} MHz)")
-    return {"band": band, "tracked": tracked, "gain": gain, "low": lower, "high": upper, "band_ratio": ratio,
-            "runs": earlier}
+            "last_fall": last_fall, "drift": change, "error": error}
 
 
 # closed-loop transistor decks
@@ -459,9 +521,7 @@ def ten_cycle_run(corner, fref, fits, side, buffer, folder, costs):
     edges, phase = closed_loop.tap_phase(t, data["refp"], data["refn"], data["t0"], data["t8"], period,
                                          first - period / 4, stop)
     judged = edges >= unblank
-    towards = 1 if run["trim"] < fits["tracked"] else -1
     faults = closed_loop.slips(phase[judged], period)
-    faults += closed_loop.decision_faults(decisions, period, unblank, judged_stop, towards)
     faults += closed_loop.toggle_faults(t, [data[f"lane{k}"] for k in range(4)], corner.vdd / 2, unblank,
                                         judged_stop, period)
     faults += window_drift(data, unblank, judged_stop, period, f"ten-cycle run {side}")
@@ -470,19 +530,26 @@ def ten_cycle_run(corner, fref, fits, side, buffer, folder, costs):
         + " ".join(f"{value * 1e12:.1f}" for value in phase) + " ps")
     log(f"ten-cycle run {side}: decisions " + "; ".join(
         f"{row[0] * 1e9:.2f} ns bb={row[1]} {row[2]:.4f} to {row[3]:.4f}" for row in inside))
+    return {"side": side, "trim": run["trim"], "phase": float(np.mean(phase[judged])),
+            "detuning": run["frequency"] - fref, "faults": faults, "decisions": decisions, "window": (unblank, judged_stop)}
+
+
+def judge_corrections(run, tracked, period):
+    """Decision faults of a ten-cycle run, every correction moving the accumulator towards the tracked code."""
+    towards = 1 if run["trim"] < tracked else -1
+    faults = run["faults"] + closed_loop.decision_faults(run["decisions"], period, *run["window"], towards)
     for fault in faults:
-        log(f"ten-cycle run {side}: {fault}")
-    return {"side": side, "phase": float(np.mean(phase[judged])), "detuning": run["frequency"] - fref,
-            "faults": faults, "decisions": len(inside)}
+        log(f"ten-cycle run {run['side']}: {fault}")
+    return faults
 
 
 def step_run(corner, fref, fits, buffer, folder, costs):
-    """At the tracked code, from the last state of the fit nearest it, 32 settled cycles and then a
-    T/16 reference step, in one run."""
+    """At the tracked code, from the last whole-core state of the preset nearest it, 32 settled cycles
+    and then a T/16 reference step, in one run."""
     period = 1 / fref
     step = period / 16
     code = int(round(fits["tracked"]))
-    origin = min(fits["runs"], key=lambda run: abs(run["trim"] - code))
+    origin = min((fits["low"], fits["high"]), key=lambda run: abs(run["trim"] - code))
     first = first_fall(origin, period)
 
     settled_start = first + (LEAD_CYCLES - 0.5) * period
@@ -544,7 +611,12 @@ def analyse_step(corner, fref, data, first, settled_start, step_at, stop):
 # behavioural settling run
 
 def fitted_ring(fits, fref, flock):
-    """Behavioural oscillator whose chosen band has the measured trim line through the tracked code."""
+    """Behavioural oscillator whose chosen band has the measured trim line through the tracked code.
+
+    The model locks with its tap on the reference at zero detuning, so the line is moved to meet fref at
+    the tracked code, which stands for the transistor ring's phase at zero detuning and the detector's
+    nominal offset together. The settling run is judged on the trim alone.
+    """
     band, tracked, gain = fits["band"], fits["tracked"], fits["gain"]
     middle = fref + gain * (core.TRIM_MID - tracked)
     ratio = fits["band_ratio"]
@@ -552,15 +624,17 @@ def fitted_ring(fits, fref, flock):
                             gain=gain * 2 ** core.TRIM_BITS / middle, flock=flock)
 
 
-def settling_run(corner, fref, fits, flock, preset, folder, costs):
-    """The real logic around the fitted behavioural blocks, from a preset until the trim has held."""
+def settling_run(corner, fref, fits, flock, folder, costs):
+    """The real logic around the fitted behavioural blocks, from a few codes below the tracked code
+    until the trim has held it for HELD_DECISIONS decisions."""
     period = 1 / fref
     ring = fitted_ring(fits, fref, flock)
+    preset = int(round(fits["tracked"])) - SETTLE_FROM
     distance = abs(preset - fits["tracked"])
     decisions = distance / behavioural.TRACK_GAIN
-    walk = 1.5 * decisions * behavioural.DECISION_CYCLES * period
-    stop = 1e-9 + BLANK_CYCLES * behavioural.DECISION_CYCLES * period + walk
-    stop = stop / (1 - HELD_SHARE)
+    walk = WALK_MARGIN * decisions * behavioural.DECISION_CYCLES * period
+    held_time = HELD_DECISIONS * behavioural.DECISION_CYCLES * period
+    stop = 1e-9 + BLANK_CYCLES * behavioural.DECISION_CYCLES * period + walk + held_time
     edges = behavioural.reference_edges(fref, stop)
     title = f"napec behavioural settling run, band {fits['band']} trim {preset}"
     deck = behavioural.loop_deck(ring, fref, corner.vdd, fits["band"], preset, stop, edges, title)
@@ -579,7 +653,7 @@ def settling_run(corner, fref, fits, flock, preset, folder, costs):
     codes = behavioural.trim_codes(data, corner.vdd, references)
 
     faults = closed_loop.slips(phase, period)
-    held = references > stop * (1 - HELD_SHARE)
+    held = references > stop - held_time
     final = int(np.median(codes[held]))
     if np.max(np.abs(codes[held] - final)) > HELD_CODES:
         faults.append(f"trim moves from {codes[held].min()} to {codes[held].max()} while held")
@@ -609,51 +683,77 @@ def main():
     began = time.time()
     corner = spice.corner_from_env()
     fref = corner.condition("fref_ghz") * 1e9
+    period = 1 / fref
     folder = corner.folder
     costs = []
+    errors = (LoopError, spice.SimulationError, waves.MeasurementError, cosim.CosimError)
 
     log(f"napec_core: {transistor_count(spice.netlist_text(corner, extra=['ring.sp', 'napec_core.sp']))} "
         "transistor instances")
-    offsets_bench = getattr(detector, "offsets", None)
-    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+    with ThreadPoolExecutor(max_workers=PARALLEL) as pool, ThreadPoolExecutor(max_workers=1) as side_pool:
+        offsets_job = side_pool.submit(detector.offsets, corner, folder / "detector")
         bias = bias_point(corner, folder, costs)
         buffer = buffer_delay(corner, fref, folder, costs)
         log(f"bias: vbp {bias['vbp']:.4f} V, vbn {bias['vbn']:.4f} V; reference buffer delay {buffer * 1e12:.2f} ps")
-        fits = block_fits(corner, fref, folder, bias, costs, pool)
 
-        stepped = pool.submit(step_run, corner, fref, fits, buffer, folder, costs)
+        def nominal_offset():
+            offsets = offsets_job.result()
+            log("detector offsets: nominal {:.2f} ps, seeds {}".format(
+                offsets["nominal_ps"], " ".join(f"{value:.2f}" for value in offsets["seeds_ps"])))
+            return offsets["nominal_ps"] * 1e-12
+
+        fits = block_fits(corner, fref, folder, bias, nominal_offset, costs, pool)
+        offsets = offsets_job.result()
+        offset = offsets["nominal_ps"] * 1e-12
+
+        # whole core at both presets, each the agreement check and the start of its ten-cycle run
+        free = {side: pool.submit(free_run, corner, fits[side], period, bias, folder, costs) for side in ("low", "high")}
+        for side, job in free.items():
+            fits[side] = job.result()
+
         ten = {side: pool.submit(ten_cycle_run, corner, fref, fits, side, buffer, folder, costs)
                for side in ("high", "low")}
-        offsets_job = pool.submit(offsets_bench, corner, folder / "detector") if offsets_bench else None
         failures = []
         runs = {}
         for side, job in ten.items():
             try:
                 runs[side] = job.result()
-            except (LoopError, spice.SimulationError, waves.MeasurementError, cosim.CosimError) as error:
+            except errors as error:
                 failures.append(f"ten-cycle run {side}: {error}")
+        if failures:
+            report_costs(costs, began)
+            raise LoopError("; ".join(failures))
+        for side, run in runs.items():
+            log(f"ten-cycle run {side} (trim {run['trim']}): settled phase {run['phase'] * 1e12:.2f} ps, "
+                f"detuning {run['detuning'] / 1e6:+.2f} MHz")
 
-        settles = []
-        if not failures:
-            flock, centre = closed_loop.lock_range([runs["high"]["detuning"], runs["low"]["detuning"]],
-                                                   [runs["high"]["phase"], runs["low"]["phase"]], 1 / fref)
-            log(f"ten-cycle runs: lock range {flock / 1e6:.2f} MHz ({100 * flock / fref:.2f}% of fref), "
-                f"phase at zero detuning {centre * 1e12:.2f} ps")
-            for side, run in runs.items():
-                share = abs(run["detuning"]) / flock
-                log(f"ten-cycle run {side}: detuning {run['detuning'] / 1e6:+.2f} MHz, "
-                    f"{share:.2f} of the lock range")
-                if share > 0.25:
-                    run["faults"].append(f"detuning {share:.2f} of the lock range, over a quarter")
-            settles = [pool.submit(settling_run, corner, fref, fits, flock, fits[side]["trim"], folder, costs)
-                       for side in ("high", "low")]
+        low, high = runs["low"], runs["high"]
+        fits["tracked"] = closed_loop.tracked_code([low["trim"], high["trim"]], [low["phase"], high["phase"]], offset)
+        log(f"tracked code {fits['tracked']:.2f}: settled phase at the nominal detector offset "
+            f"{offset * 1e12:.2f} ps, free-running code {fits['free']:.2f}")
+        flock, centre = closed_loop.lock_range([high["detuning"], low["detuning"]], [high["phase"], low["phase"]],
+                                               period)
+        log(f"ten-cycle runs: lock range {flock / 1e6:.2f} MHz ({100 * flock / fref:.2f}% of fref), "
+            f"phase at zero detuning {centre * 1e12:.2f} ps")
+        faults = []
+        for side, run in runs.items():
+            faults += judge_corrections(run, fits["tracked"], period)
+            share = abs(run["detuning"]) / flock
+            if share > 0.25:
+                faults.append(f"ten-cycle run {side}: detuning {share:.2f} of the lock range, over a quarter")
+
+        stepped = pool.submit(step_run, corner, fref, fits, buffer, folder, costs)
+        settle = pool.submit(settling_run, corner, fref, fits, flock, folder, costs)
         try:
             stepped = stepped.result()
-        except (LoopError, spice.SimulationError, waves.MeasurementError, cosim.CosimError) as error:
+        except errors as error:
             failures.append(f"phase-step run: {error}")
             stepped = None
-        settles = [job.result() for job in settles]
-        offsets = offsets_job.result() if offsets_job else None
+        try:
+            settle = settle.result()
+        except errors + (behavioural.LoopError,) as error:
+            failures.append(f"settling run: {error}")
+            settle = None
 
     # a run that stopped short fails the bench, after the figures of the runs that finished
     if stepped is not None:
@@ -664,21 +764,16 @@ def main():
         report_costs(costs, began)
         raise LoopError("; ".join(failures))
 
-    faults = [fault for run in runs.values() for fault in run["faults"]]
-    faults += [fault for run in settles for fault in run["faults"]] + stepped["faults"]
+    faults += settle["faults"] + stepped["faults"]
     locked = int(not faults)
-    log(f"locked {locked}: settling runs, ten-cycle runs and phase-step run "
+    log(f"locked {locked}: settling run, ten-cycle runs and phase-step run "
         + ("hold" if locked else f"show {len(faults)} faults"))
     spice.figure("locked", locked)
     report_costs(costs, began)
 
-    if offsets is None:
-        raise LoopError("the detector offset bench (detector.offsets) is missing, so static_err_ps has no offset")
-    log("detector offsets: nominal {:.2f} ps, seeds {}".format(
-        offsets["nominal_ps"], " ".join(f"{value:.2f}" for value in offsets["seeds_ps"])))
-    spice.figure("static_err_ps", closed_loop.static_error(stepped["phase"] * 1e12, offsets, "free"))
-    log(f"static_err_ps: phase-step run, {abs(stepped['phase']) * 1e12:.2f} ps at the free-running preset, "
-        "plus the worst detector seed")
+    spice.figure("static_err_ps", closed_loop.static_error(stepped["phase"] * 1e12, offsets, "tracking"))
+    log(f"static_err_ps: phase-step run, {abs(stepped['phase']) * 1e12:.2f} ps at the tracked code, "
+        "plus the worst seed's offset less the nominal one")
 
 
 if __name__ == "__main__":

@@ -94,13 +94,24 @@ def test_lock_range_known_answer_both_orders():
         assert middle == pytest.approx(centre, abs=1e-16)
 
 
-def test_lock_range_rejects_a_wrong_way_pair_and_same_signs():
+def test_lock_range_from_detunings_of_one_sign_both_orders():
+    flock, centre = 266e6, 14.9e-12
+    detunings = (8e6, 32e6)
+    phases = [settled(d, flock, centre) for d in detunings]
+    assert phases[1] < phases[0] < centre
+    for order in ((0, 1), (1, 0)):
+        found, middle = closed_loop.lock_range([detunings[i] for i in order], [phases[i] for i in order], PERIOD)
+        assert found == pytest.approx(flock, rel=1e-9)
+        assert middle == pytest.approx(centre, abs=1e-16)
+
+
+def test_lock_range_rejects_a_wrong_way_pair_and_equal_detunings():
     flock, centre = 16e6, 0.0
     phases = [settled(d, flock, centre) for d in (4e6, -4e6)]
     with pytest.raises(LoopError, match="wrong way"):
         closed_loop.lock_range([-4e6, 4e6], phases, PERIOD)
-    with pytest.raises(LoopError, match="opposite"):
-        closed_loop.lock_range([4e6, 2e6], phases, PERIOD)
+    with pytest.raises(LoopError, match="different"):
+        closed_loop.lock_range([4e6, 4e6], phases, PERIOD)
     with pytest.raises(LoopError):
         closed_loop.lock_range([4e6, float("nan")], phases, PERIOD)
 
@@ -238,3 +249,32 @@ def test_trim_fit_garbled():
         closed_loop.trim_fit([0, 512], [0.81e9, 0.80e9], 0.805e9)
     with pytest.raises(LoopError):
         closed_loop.trim_fit([0], [0.8e9], 0.8e9)
+
+
+# tracked code
+
+def test_tracked_code_known_answer_both_orders():
+    codes, phases = (500, 550), (20e-12, 5e-12)
+    for order in ((0, 1), (1, 0)):
+        found = closed_loop.tracked_code([codes[i] for i in order], [phases[i] for i in order], 8e-12)
+        assert found == pytest.approx(540.0, rel=1e-12)
+
+
+def test_tracked_code_outside_the_pair_or_garbled_fails():
+    with pytest.raises(LoopError, match="either side"):
+        closed_loop.tracked_code([500, 550], [20e-12, 5e-12], -3e-12)
+    with pytest.raises(LoopError, match="does not fall"):
+        closed_loop.tracked_code([500, 550], [5e-12, 20e-12], 10e-12)
+    with pytest.raises(LoopError):
+        closed_loop.tracked_code([500, 500], [20e-12, 5e-12], 10e-12)
+    with pytest.raises(LoopError):
+        closed_loop.tracked_code([500, 550], [20e-12, float("nan")], 10e-12)
+
+
+def test_fit_error_sign_and_garbled():
+    assert closed_loop.fit_error(1.005e9, 1.0e9) == pytest.approx(0.005)
+    assert closed_loop.fit_error(0.995e9, 1.0e9) == pytest.approx(-0.005)
+    with pytest.raises(LoopError):
+        closed_loop.fit_error(0.0, 1.0e9)
+    with pytest.raises(LoopError):
+        closed_loop.fit_error(float("nan"), 1.0e9)

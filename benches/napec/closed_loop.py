@@ -47,23 +47,25 @@ def lock_range(detunings, phases, period):
     """Adler lock range and the phase at zero detuning from two settled runs.
 
     Each run obeys sin(2 pi (phase0 - phase) / T) = detuning / lock range, so a fast ring settles with
-    its tap early. The detunings must have opposite signs.
+    its tap early. The detunings must differ, and they need not have opposite signs.
     """
     (d1, d2), (p1, p2) = (tuple(float(x) for x in values) for values in (detunings, phases))
     if not all(math.isfinite(x) for x in (d1, d2, p1, p2)):
         raise LoopError("lock range from values that are not finite")
-    if d1 * d2 >= 0:
-        raise LoopError("lock range needs detunings of opposite sign")
+    if d1 == d2:
+        raise LoopError("lock range needs two different detunings")
+    if (p2 - p1) * (d2 - d1) >= 0:
+        raise LoopError("the settled phases move the wrong way for their detunings")
     a1, a2 = 2 * math.pi * p1 / period, 2 * math.pi * p2 / period
     centre = math.atan2(d1 * math.sin(a2) - d2 * math.sin(a1), d1 * math.cos(a2) - d2 * math.cos(a1))
-    # of the two roots half a turn apart, the stable one lies between the settled phases
-    if abs(math.remainder(centre - (a1 + a2) / 2, 2 * math.pi)) > math.pi / 2:
+    # of the two roots half a turn apart, the one with a positive lock range holds
+    if (d1 - d2) * (math.sin(centre - a1) - math.sin(centre - a2)) < 0:
         centre += math.pi
     centre = math.remainder(centre, 2 * math.pi)
     s1, s2 = math.sin(centre - a1), math.sin(centre - a2)
-    if s1 * d1 <= 0 or s2 * d2 <= 0:
-        raise LoopError("the settled phases move the wrong way for their detunings")
-    flock = d1 / s1
+    flock = (d1 - d2) / (s1 - s2)
+    if flock <= 0 or abs(s1) >= 1 or abs(s2) >= 1:
+        raise LoopError("the settled phases fit no lock range")
     return flock, centre * period / (2 * math.pi)
 
 
@@ -177,3 +179,29 @@ def trim_fit(codes, frequencies, fref, extrapolate=False):
     if not extrapolate and not frequencies[0] <= fref <= frequencies[-1]:
         return None, float(gain)
     return float(code), float(gain)
+
+
+def tracked_code(codes, phases, offset):
+    """Code at which the settled phase equals the detector's offset, by a line through two runs.
+
+    The phase falls as the code rises (a faster ring settles with its tap earlier), and the two runs
+    must lie either side of the offset.
+    """
+    (c1, c2), (p1, p2) = (tuple(float(x) for x in values) for values in (codes, phases))
+    if not all(math.isfinite(x) for x in (c1, c2, p1, p2, offset)):
+        raise LoopError("tracked code from values that are not finite")
+    if c1 == c2:
+        raise LoopError("tracked code needs two different codes")
+    if (p2 - p1) * (c2 - c1) >= 0:
+        raise LoopError("the settled phase does not fall as the code rises")
+    if (p1 - offset) * (p2 - offset) > 0:
+        raise LoopError(f"settled phases {p1 * 1e12:.2f} and {p2 * 1e12:.2f} ps do not lie either side "
+                        f"of the detector offset {offset * 1e12:.2f} ps")
+    return c1 + (offset - p1) * (c2 - c1) / (p2 - p1)
+
+
+def fit_error(measured, fitted):
+    """Relative error of a whole-core frequency against the ring-only fit at the same code."""
+    if not (math.isfinite(measured) and math.isfinite(fitted)) or measured <= 0 or fitted <= 0:
+        raise LoopError("fit agreement from a frequency that is not positive")
+    return measured / fitted - 1
