@@ -157,3 +157,24 @@ def test_reference_step_delays_later_edges_only():
     assert np.allclose(np.diff(early), 1e-9)
     assert np.allclose((late - 0.25e-9) % 1e-9, 62.5e-12, atol=1e-15)
     assert np.allclose(np.array(falls) - rises, 0.5e-9)
+
+
+def test_tracked_estimate_lies_above_the_free_running_code():
+    run = {"trim": 500, "frequency": 1.0e9}
+    gain = 0.5e6
+    fref = 1.0e9
+    # a tap late at zero detuning needs a fast ring to settle at a small offset
+    detuning = loop.LOCK_GUESS * fref * np.sin(2 * np.pi * (loop.CENTRE_GUESS - 2e-12) * fref)
+    assert loop.tracked_estimate(run, gain, fref, 2e-12) == pytest.approx(500 + detuning / gain)
+    assert loop.tracked_estimate(run, gain, fref, 2e-12) > 500
+    assert loop.tracked_estimate(run, gain, fref, loop.CENTRE_GUESS) == pytest.approx(500)
+
+
+def test_band_guess_moves_to_slower_bands_for_a_lower_reference():
+    class Corner:
+        process = "tt"
+
+    assert loop.band_guess(Corner, 1.07e9) == loop.BAND_GUESS
+    assert loop.band_guess(Corner, 0.8e9) > loop.BAND_GUESS
+    assert loop.band_guess(Corner, 1e12) == 0
+    assert loop.band_guess(Corner, 1e6) == core.BAND_BITS
