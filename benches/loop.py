@@ -22,9 +22,11 @@ PARALLEL = 2
 
 # ring-only fits from an operating point
 FIT_CYCLES = 10
-FIT_SETTLE = 3e-9
-FIT_STEPS = (10e-12, 5e-12, 2.5e-12)
-FIT_RETRIES = 1
+# The taps charging at the start pull vring down by about 85 mV, and vring recovers with a time
+# constant near 1.3 ns whatever its own starting value, so windows open 8 ns in.
+FIT_SETTLE = 8e-9
+# the ring-only deck stalls at a 10 ps step at its start, so fits begin at 5 ps
+FIT_STEPS = (5e-12, 2.5e-12)
 # a fit's window is sized for a ring this much slower than fref
 FIT_SLOW = 1.2
 SPAN_CODES = (256, 768)
@@ -277,43 +279,41 @@ def band_guess(corner, fref):
     return min(core.BAND_BITS, max(0, band))
 
 
-def fit_run(corner, fref, netlist, band, code, vbp, folder, costs):
+def fit_run(corner, fref, netlist, band, code, vbp, folder, costs, vring=None, judged=True):
     """Free-running frequency and vring of the ring-only core at one band and code, from an operating
-    point with vbp, vring and the taps held. A run whose vring still moves over its window is repeated
-    once from where vring ended."""
+    point with vbp, vring and the taps held. A judged run fails when vring moves over its window."""
     name = f"fit_b{band}_t{code}"
-    vring = vring_guess(corner, code)
+    if vring is None:
+        vring = vring_guess(corner, code)
     stop = float(f"{FIT_SETTLE + (FIT_CYCLES + 2) * FIT_SLOW / fref:.4g}")
     probes = ["v(xcore.t0)", "v(xcore.t8)", "v(xcore.vring)"]
-    for attempt in range(FIT_RETRIES + 1):
-        began = time.time()
+    began = time.time()
 
-        def make(step):
-            deck = ringdeck.ring_deck(corner, netlist, f"ring-only napec_core, band {band} trim {code}", band,
-                                      code, "latched", vbp, vring, step, stop, probes)
-            return deck.replace(".endc", RUSAGE + "\n.endc"), stop
+    def make(step):
+        deck = ringdeck.ring_deck(corner, netlist, f"ring-only napec_core, band {band} trim {code}", band, code,
+                                  "latched", vbp, vring, step, stop, probes)
+        return deck.replace(".endc", RUSAGE + "\n.endc"), stop
 
-        text, _ = core.run_stepped(folder / name, "ring", make, FIT_STEPS, log)
-        note_cost(costs, name, text, began)
-        data = spice.read_wrdata(folder / name / "ring.txt", ["t0", "t8", "vring"])
-        spice.require_end(data, stop, name)
-        t = data["time"]
-        falls = waves.diff_crossings(t, data["t0"], data["t8"], "fall")
-        measured = falls[falls > FIT_SETTLE]
-        if measured.size < FIT_CYCLES // 2 + 1:
-            raise LoopError(f"{name}: {measured.size} tap edges after {FIT_SETTLE * 1e9:.1f} ns, "
-                            "the ring does not oscillate near fref")
-        frequency = waves.frequency(measured, measured.size - 1)
-        start, end = float(measured[0]), float(measured[-1])
-        change = closed_loop.drift(t, data["vring"], start, end, 1 / frequency)
-        level = waves.average(t, data["vring"], start, end)
-        log(f"fit, band {band} trim {code}: {frequency / 1e9:.5f} GHz over {measured.size - 1} cycles, "
-            f"vring {level:.4f} V, drift {change * 1e3:+.2f} mV")
-        if abs(change) <= DRIFT_LIMIT:
-            return {"band": band, "trim": code, "frequency": frequency, "vring": level, "drift": change}
-        vring = float(data["vring"][-1])
-    raise LoopError(f"{name}: vring drifts {change * 1e3:.2f} mV over the window after {FIT_RETRIES + 1} runs, "
-                    f"over {DRIFT_LIMIT * 1e3:.1f} mV")
+    text, _ = core.run_stepped(folder / name, "ring", make, FIT_STEPS, log)
+    note_cost(costs, name, text, began)
+    data = spice.read_wrdata(folder / name / "ring.txt", ["t0", "t8", "vring"])
+    spice.require_end(data, stop, name)
+    t = data["time"]
+    falls = waves.diff_crossings(t, data["t0"], data["t8"], "fall")
+    measured = falls[falls > FIT_SETTLE]
+    if measured.size < FIT_CYCLES // 2 + 1:
+        raise LoopError(f"{name}: {measured.size} tap edges after {FIT_SETTLE * 1e9:.1f} ns, "
+                        "the ring does not oscillate near fref")
+    frequency = waves.frequency(measured, measured.size - 1)
+    start, end = float(measured[0]), float(measured[-1])
+    change = closed_loop.drift(t, data["vring"], start, end, 1 / frequency)
+    level = waves.average(t, data["vring"], start, end)
+    log(f"fit, band {band} trim {code}: {frequency / 1e9:.5f} GHz over {measured.size - 1} cycles, "
+        f"vring {level:.4f} V, drift {change * 1e3:+.2f} mV")
+    if judged and abs(change) > DRIFT_LIMIT:
+        raise LoopError(f"{name}: vring drifts {change * 1e3:.2f} mV over the window, over {DRIFT_LIMIT * 1e3:.1f} mV")
+    return {"band": band, "trim": code, "frequency": frequency, "vring": level, "drift": change,
+            "end": float(data["vring"][-1])}
 
 
 def block_fits(corner, fref, folder, bias, offset, costs, pool):
@@ -328,7 +328,8 @@ def block_fits(corner, fref, folder, bias, offset, costs, pool):
     nominal = None
     target = PRESET_DETUNING * fref
     for _ in range(BAND_TRIES):
-        pair = [pool.submit(fit_run, corner, fref, netlist, band, code, bias["vbp"], folder, costs)
+        # the span pair only places the band and the presets, so its drift is not judged
+        pair = [pool.submit(fit_run, corner, fref, netlist, band, code, bias["vbp"], folder, costs, None, False)
                 for code in SPAN_CODES]
         lower, upper = (job.result() for job in pair)
         _, gain = closed_loop.trim_fit([lower["trim"], upper["trim"]], [lower["frequency"], upper["frequency"]],
@@ -352,7 +353,10 @@ def block_fits(corner, fref, folder, bias, offset, costs, pool):
         raise LoopError(f"no band found for {fref / 1e9:.4f} GHz in {BAND_TRIES} pairs of fits")
 
     codes = (int(round(estimate)) - distance, int(round(estimate)) + distance)
-    pair = [pool.submit(fit_run, corner, fref, netlist, band, code, bias["vbp"], folder, costs) for code in codes]
+    # the presets start from vring interpolated between the ends of the last pair
+    slope = (upper["end"] - lower["end"]) / (upper["trim"] - lower["trim"])
+    pair = [pool.submit(fit_run, corner, fref, netlist, band, code, bias["vbp"], folder, costs,
+                        lower["end"] + slope * (code - lower["trim"])) for code in codes]
     low, high = (job.result() for job in pair)
     free, gain = closed_loop.trim_fit(codes, [low["frequency"], high["frequency"]], fref, True)
     log(f"fit, band {band}: presets {codes[0]} ({(low['frequency'] - fref) / 1e6:+.2f} MHz) and {codes[1]} "
@@ -399,7 +403,7 @@ def free_run(corner, fit, period, bias, folder, costs):
     last state for the closed-loop run at that code."""
     band, trim = fit["band"], fit["trim"]
     name = f"free_b{band}_t{trim}"
-    stop = FIRST_EDGE + FREE_CYCLES * period * FIT_SLOW
+    stop = FIT_SETTLE + FREE_CYCLES * period * FIT_SLOW
     deck = free_deck(corner, band, trim, period, cold_start(corner.vdd, bias, fit["vring"]), stop)
     timed_run(folder / name, "free", deck, stop, costs)
     data = spice.read_wrdata(folder / name / "free.txt", ["t0", "t8", "vring"])
@@ -409,11 +413,10 @@ def free_run(corner, fit, period, bias, folder, costs):
 
     t = data["time"]
     falls = waves.diff_crossings(t, data["t0"], data["t8"], "fall")
-    measured = falls[falls > FIRST_EDGE]
+    measured = falls[falls > FIT_SETTLE]
     if measured.size < FREE_CYCLES // 2:
         raise LoopError(f"{name}: the ring does not oscillate ({measured.size} tap edges)")
     last_fall = float(measured[-1]) - end_time
-    measured = measured[measured.size // 3:]
     frequency = waves.frequency(measured, measured.size - 1)
     ring_period = 1 / frequency
     change = closed_loop.drift(t, data["vring"], float(measured[0]), float(measured[-1]), ring_period)
