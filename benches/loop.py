@@ -48,9 +48,6 @@ CENTRE_GUESS = 14.9e-12
 # off, where their settled phases part by enough to clear the detector's offset.
 PRESET_DETUNING = 0.012
 
-# the first reference edge meets the first free-running tap edge after this time
-FIRST_EDGE = 2.4e-9
-
 # ten-cycle runs
 PULL_IN_CYCLES = 8
 JUDGED_CYCLES = 10
