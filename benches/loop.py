@@ -40,9 +40,11 @@ VRING_GUESS = {"ss": (0.42, 0.47), "tt": (0.40, 0.445), "ff": (0.39, 0.435)}
 FIT_AGREEMENT = 0.005
 FREE_CYCLES = 12
 
-# Adler planning values at tt and 1.0 GHz, used only to place the presets around the tracked code
+# Planning values of the lock range and phase at zero detuning (tt, 1.0 GHz) and of the detector's
+# offset place the presets around the tracked code, so that the fits need not wait for the detector.
 LOCK_GUESS = 0.266
 CENTRE_GUESS = 14.9e-12
+OFFSET_GUESS = 0.0
 
 # Injection pulls hard here (a lock range near a quarter of fref at tt), so the presets sit 1.2% of fref
 # off, where their settled phases part by enough to clear the detector's offset.
@@ -322,7 +324,6 @@ def block_fits(corner, fref, folder, bias, offset, costs, pool):
     netlist = spice.netlist_text(corner, extra=["ring.sp", "napec_core.sp"])
     band = band_guess(corner, fref)
     seen = {}
-    nominal = None
     target = PRESET_DETUNING * fref
     for _ in range(BAND_TRIES):
         # the span pair only places the band and the presets, so its drift is not judged
@@ -333,9 +334,7 @@ def block_fits(corner, fref, folder, bias, offset, costs, pool):
                                        fref, True)
         centre = lower["frequency"] + gain * (core.TRIM_MID - lower["trim"])
         seen[band] = centre
-        if nominal is None:
-            nominal = offset()
-        estimate = tracked_estimate(lower, gain, fref, nominal)
+        estimate = tracked_estimate(lower, gain, fref, offset)
         distance = max(2, math.ceil(target / gain))
         log(f"fit, band {band}: {gain / 1e6:.4f} MHz a code, {centre / 1e9:.5f} GHz at mid trim, "
             f"tracked code estimated at {estimate:.1f}")
@@ -696,15 +695,7 @@ def main():
         buffer = buffer_delay(corner, fref, folder, costs)
         log(f"bias: vbp {bias['vbp']:.4f} V, vbn {bias['vbn']:.4f} V; reference buffer delay {buffer * 1e12:.2f} ps")
 
-        def nominal_offset():
-            offsets = offsets_job.result()
-            log("detector offsets: nominal {:.2f} ps, seeds {}".format(
-                offsets["nominal_ps"], " ".join(f"{value:.2f}" for value in offsets["seeds_ps"])))
-            return offsets["nominal_ps"] * 1e-12
-
-        fits = block_fits(corner, fref, folder, bias, nominal_offset, costs, pool)
-        offsets = offsets_job.result()
-        offset = offsets["nominal_ps"] * 1e-12
+        fits = block_fits(corner, fref, folder, bias, OFFSET_GUESS, costs, pool)
 
         # whole core at both presets, each the agreement check and the start of its ten-cycle run
         free = {side: pool.submit(free_run, corner, fits[side], period, bias, folder, costs) for side in ("low", "high")}
@@ -727,6 +718,10 @@ def main():
             log(f"ten-cycle run {side} (trim {run['trim']}): settled phase {run['phase'] * 1e12:.2f} ps, "
                 f"detuning {run['detuning'] / 1e6:+.2f} MHz")
 
+        offsets = offsets_job.result()
+        log("detector offsets: nominal {:.2f} ps, seeds {}".format(
+            offsets["nominal_ps"], " ".join(f"{value:.2f}" for value in offsets["seeds_ps"])))
+        offset = offsets["nominal_ps"] * 1e-12
         low, high = runs["low"], runs["high"]
         fits["tracked"] = closed_loop.tracked_code([low["trim"], high["trim"]], [low["phase"], high["phase"]], offset)
         log(f"tracked code {fits['tracked']:.2f}: settled phase at the nominal detector offset "
