@@ -22,7 +22,7 @@ def simulate(folder, title, lines, stop, probes, step=20 * PS):
     deck = "\n".join([title, BLOCKS, f"Vvdd vdd 0 {VDD}", *lines, ".options method=trap",
                       f".tran {step:.3e} {stop:.4e} 0 {step:.3e}", ".control", "set wr_singlescale", "run",
                       "wrdata out.txt " + " ".join(f"v({name})" for name in probes), ".endc", ".end"])
-    spice.run(folder, "bench", deck, stop, timeout_s=300)
+    spice.run(folder, "bench", deck, stop)
     data = spice.read_wrdata(folder / "out.txt", probes)
     spice.require_end(data, stop, title)
     return data

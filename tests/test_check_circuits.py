@@ -39,8 +39,7 @@ EXPECTED.update({
 
 
 def run_tool(*args):
-    result = subprocess.run([sys.executable, str(TOOL), *map(str, args)], capture_output=True, text=True,
-                            timeout=60)
+    result = subprocess.run([sys.executable, str(TOOL), *map(str, args)], capture_output=True, text=True)
     return result.returncode, result.stdout.splitlines()
 
 

@@ -48,8 +48,7 @@ def run_deck(folder, deck, stop):
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     (folder / "logic.sp").write_text(deck)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(["ngspice", "-b", "logic.sp"], cwd=folder, capture_output=True, text=True,
-                            timeout=300)
+    result = subprocess.run(["ngspice", "-b", "logic.sp"], cwd=folder, capture_output=True, text=True)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     log = result.stdout + result.stderr

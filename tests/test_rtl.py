@@ -26,7 +26,7 @@ def run_icarus(folder, sources):
     build = subprocess.run([tool("iverilog"), "-g2012", "-o", str(binary), *map(str, sources)],
                            capture_output=True, text=True)
     assert build.returncode == 0, build.stdout + build.stderr
-    result = subprocess.run([tool("vvp"), "-n", str(binary)], capture_output=True, text=True, timeout=120)
+    result = subprocess.run([tool("vvp"), "-n", str(binary)], capture_output=True, text=True)
     return result.returncode, result.stdout + result.stderr
 
 

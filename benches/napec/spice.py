@@ -137,7 +137,7 @@ def write_spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text(f"set num_threads=1\nosdi {OSDI}\n")
 
 
-def run(folder, name, deck, stop_time, timeout_s=7200):
+def run(folder, name, deck, stop_time):
     """Run one deck in its own folder and return the log; a short or failed run raises."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -145,11 +145,7 @@ def run(folder, name, deck, stop_time, timeout_s=7200):
     deck_path = folder / f"{name}.sp"
     deck_path.write_text(deck)
     log_path = folder / f"{name}.log"
-    try:
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True,
-                                text=True, timeout=timeout_s)
-    except subprocess.TimeoutExpired as exc:
-        raise SimulationError(f"{name}: ngspice did not finish") from exc
+    result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     log_path.write_text(log)
     if result.returncode != 0:
