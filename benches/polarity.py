@@ -33,8 +33,8 @@ MIN_DECISIONS = 10
 # frequency alone is read at 5 ps. The sweep clocks the detector, which stopped ngspice with a
 # timestep too small at 5 ps as it reset, so it runs at 2.5 ps. At ff the kit's gate-tunnelling
 # model fails Newton at 4 ps and more on every full-swing edge, so the search runs at 2.5 ps there.
-SEARCH_STEPS = {"ff": (2.5e-12,)}
-DEFAULT_SEARCH_STEPS = (5e-12,)
+SEARCH_STEPS = {"ff": (2.5e-12, 2e-12)}
+DEFAULT_SEARCH_STEPS = (5e-12, 2.5e-12)
 SWEEP_STEPS = (2.5e-12, 2.25e-12, 2e-12)
 PROBES = ["refp", "refn", "t0", "t8", "bbq"]
 

@@ -25,10 +25,11 @@ REFERENCE_RANGE = (0.8e9, 1.0e9)
 
 CYCLES = 6
 # At ff the kit's gate-tunnelling model (igcmod) fails ngspice's Newton step at 4 ps and more
-# wherever a full-swing edge drives a gate, the buffered taps first, so ff runs at 2.5 ps.
-# At tt and ss the same decks run clean at 5 ps and stopped only at 6 ps and more.
-STEP = {"ff": 2.5e-12}
-DEFAULT_STEP = 5e-12
+# wherever a full-swing edge drives a gate, the buffered taps first, so ff runs at 2.5 ps. At tt
+# and ss the same decks stop now and then at 5 ps too, so a stopped run is repeated once at the
+# smaller step, and a second stop fails the bench.
+STEPS = {"ff": (2.5e-12, 2e-12)}
+DEFAULT_STEPS = (5e-12, 2.5e-12)
 
 # a full-swing cycle reaches within 10% of both rails of the tap
 SWING_FRACTION = 0.1
@@ -205,7 +206,7 @@ def guess(corner, band):
 
 
 def steps(corner):
-    return (STEP.get(corner.process, DEFAULT_STEP),)
+    return STEPS.get(corner.process, DEFAULT_STEPS)
 
 
 def settle_time(corner):
@@ -257,7 +258,8 @@ def dac_run(corner, netlist, vring, seed):
 
 
 def lock_run(corner, netlist, vbp, vring, band, code, fref, name, log):
-    """Injected ring at fref, and the mean phase of the falling tap 0 crossing after the reference."""
+    """Injected ring at fref, and the mean phase of the falling tap 0 crossing after the reference, or
+    None when the ring does not lock."""
     folder = corner.folder / name
     stop = float(f"{2 * core.RAMP + LOCK_CYCLES / fref:.4g}")
     probes = ["v(xcore.t0)", "v(xcore.t8)", "v(xcore.refp)", "v(xcore.refn)", "v(xcore.vring)"]
@@ -275,7 +277,8 @@ def lock_run(corner, netlist, vbp, vring, band, code, fref, name, log):
     late = tap[tap > reference[0] - 0.5 / fref]
     ring_frequency = waves.frequency(late, late.size - 1)
     if abs(ring_frequency / fref - 1) > 1e-3:
-        raise SimulationError(f"{name}: ring at {ring_frequency / 1e9:.5f} GHz against {fref / 1e9:.5f}, not locked")
+        log(f"{name}: ring at {ring_frequency / 1e9:.5f} GHz against {fref / 1e9:.5f}, not locked")
+        return None
     delay = waves.delays(reference, tap, 1 / fref)
     return 2 * math.pi * fref * float(np.mean(delay)), float(np.ptp(delay))
 
@@ -345,10 +348,16 @@ def main():
     pairs = [(free * (1 + DETUNING), "lock_above"), (free * (1 - DETUNING), "lock_below")]
     with ThreadPoolExecutor(max_workers=workers) as pool:
         phases = list(pool.map(lambda pair: lock_run(corner, netlist, vbp, vring, band, 0, *pair, log), pairs))
-    lock = lock_range(DETUNING, phases[0][0], phases[1][0])
-    rows.append(f"lock band {band} trim 0: free {free / 1e9:.4f} GHz, phase {phases[0][0]:.4f} and "
-                f"{phases[1][0]:.4f} rad at +-{100 * DETUNING:.2g}%, lock range {100 * lock:.3f}%, delay spread "
-                f"{1e12 * phases[0][1]:.2f} and {1e12 * phases[1][1]:.2f} ps over the last {LOCK_WINDOW} cycles")
+    # a ring that does not lock leaves the lock range and the trim step without a figure, so their rows fail
+    if None in phases:
+        lock = float("nan")
+        rows.append(f"lock band {band} trim 0: free {free / 1e9:.4f} GHz, not locked at +-{100 * DETUNING:.2g}%, "
+                    "so the lock range and the trim step have no value")
+    else:
+        lock = lock_range(DETUNING, phases[0][0], phases[1][0])
+        rows.append(f"lock band {band} trim 0: free {free / 1e9:.4f} GHz, phase {phases[0][0]:.4f} and "
+                    f"{phases[1][0]:.4f} rad at +-{100 * DETUNING:.2g}%, lock range {100 * lock:.3f}%, delay spread "
+                    f"{1e12 * phases[0][1]:.2f} and {1e12 * phases[1][1]:.2f} ps over the last {LOCK_WINDOW} cycles")
 
     # dac steps over the seeds, in injected phase at both ends of the reference range
     steps = [worst_step(currents) for currents, _ in seeded]
@@ -364,6 +373,8 @@ def main():
             low, high = spans[band]
             if low <= fref <= high:
                 gain = trim_gain(fref, spans[band], (nominal[0], nominal[-1]))
+                if not np.isfinite(lock):
+                    continue
                 ps = phase_step_ps(step_lsb * mean_lsb * gain, lock * fref, fref)
                 rows.append(f"step at {fref / 1e9:.1f} GHz in band {band}: {gain * mean_lsb / 1e3:.1f} kHz "
                             f"an LSB, {ps:.2f} ps")
@@ -376,8 +387,9 @@ def main():
     with open(corner.folder / "ring_table.txt", "a") as table_file:
         table_file.write("\n".join(rows + notes) + "\n")
     print("\n".join(rows), file=sys.stderr)
-    spice.figure("lock_range_pct", 100 * lock)
-    spice.figure("trim_step_ps", step_ps)
+    if np.isfinite(lock):
+        spice.figure("lock_range_pct", 100 * lock)
+        spice.figure("trim_step_ps", step_ps)
 
 
 # drift of a locked ring against the trim left after band choice
