@@ -1,13 +1,13 @@
 .subckt bbclk in clk vdd vss
 
 * input inverter, a second light load on ref_in beside the reference buffer
-Nia a in vdd vdd pmos_rvt l=20n nfin=2 $ one fin under the reference buffer's input, to set the lead on refp
+Nia a in vdd vdd pmos_rvt l=20n nfin=2 $ one fin under the reference buffer's input, to set how far it leads refp
 Nib a in vss vss nmos_rvt l=20n nfin=2 $ matches nia
 
 * clock driver
-* the lead over refp is two gate delays less the detector's integration time, and sets the
+* its lead over refp is two gate delays less the detector's integration time, and sets the
 * sampling instant. Larger drivers move it early, 4 fins by about 3 ps at tt.
-Nca clk a vdd vdd pmos_rvt l=20n nfin=2 $ sets the lead on refp, see above
+Nca clk a vdd vdd pmos_rvt l=20n nfin=2 $ sets how far it leads refp, see above
 Ncb clk a vss vss nmos_rvt l=20n nfin=2 $ matches nca
 
 Ca a vss {0.15f*cscale*wscale}

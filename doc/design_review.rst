@@ -21,7 +21,7 @@ The plan was reviewed before design work by reading and calculation, against the
      - ref4 synchronised and sampled by clk4 never changes in lock, because both run at fref/4 with a fixed phase, so loss of reference fires and the loop restarts. With injection off the count measured the beat and could not tell fast from slow.
      - blocker
      - A Gray-coded reference counter in the ref4 domain, synchronised into clk4. Windows and loss of reference come from its advances.
-     - None yet. The first ``napec_ctrl`` keeps ref4 in its own domain and never samples it as data. The logic bench cases (equal frequency at several phases, ±5%, ref4 stopped) come with ``napec_count`` and ``napec_lock``.
+     - None yet. ``napec_ctrl`` keeps ref4 in its own domain and never samples it as data. The logic bench cases (equal frequency at several phases, ±5%, ref4 stopped) come with ``napec_count`` and ``napec_lock``.
    * - R3
      - With 1 ps sigma a tap edge the worst of 160 spacings is 4.0 ps before any systematic part. At ss and 0.8 GHz one device's 15 mV moves a 78 ps tap edge by 2 ps, giving a worst spacing near 6.4 ps and a worst spur near -29 dBc.
      - blocker
@@ -81,17 +81,17 @@ The first closed loop changed the plan in six places: the trim DAC became a swit
      - The accumulator ignores bb for 200 ns, longer than the run, so the trim never moves and the static phase is the Adler phase of the preset's frequency error. Holding it under 3 ps needs the preset within 0.02 to 0.03% of fref, which a search by free-running frequency at a 5 ps step cannot give.
      - blocker
      - Find the preset on the injected ring, at two codes either side of the estimate, by the locked phase, and check 2.5 ps against 1.25 ps once.
-     - None yet. Row static_phase stands in ``signoff/pending``.
+     - The ``loop`` bench's tracked code now comes from the settled phases of two injected transistor runs at the detector's nominal offset (R18, T6). Row static_phase stands in ``signoff/pending``.
    * - C3
      - A conductance DAC's drop goes as one over its conductance, so one LSB at the low end moves vring by 0.66 mV against a mean of 0.088 mV, 18 to 29 ps of injected phase. At ff a 100 mV drop gives a span of only 1.14 to 1.20, short of the 1.234 a band needs.
      - serious
      - A binary PMOS current DAC mirrored from vbp in parallel with the fixed PMOS, with the bands sized from frequency against vring at ss and ff.
-     - None yet. Rows ring_fmin and band_overlap stand in ``signoff/pending``.
+     - Replaced by the current DAC of R11. ``ring`` rows ring_fmin and band_overlap.
    * - C4
      - The specification asks for a current-DAC fine trim and for bias from a mirror off one input current. A conductance DAC with rail-switched gates is neither, and a bias block that feeds nothing leaves ibias a dead port.
      - serious
      - As C3.
-     - None yet. The open item ``trim-current-dac`` stands in ``signoff/pending``.
+     - The current DAC of R11, mirrored from vbp, which the bias block makes from ibias.
    * - C5
      - One nfin=16 instance a detector input gives 21 mV sigma for the pair, 1.8 ps on an 80 ps tap edge, and a worst of eight seeds near 3.1 to 4.4 ps against the 3 ps allocation.
      - serious
@@ -101,6 +101,196 @@ The first closed loop changed the plan in six places: the trim DAC became a swit
      - With en on the lower device, refp still switches the upper device of the injection pair, and its floating middle node shares charge into tap 0 every cycle, about 0.3 ps, which pulls a ring that lies within 0.03% of fref during an injection-off frequency run.
      - minor
      - Put en on the device at the tap, and tie the dummies' en gates so their loads match tap 0.
-     - None yet. The open item ``inj-enable-order`` stands in ``signoff/pending``.
+     - The enable device sits at the tap in every pair. The dummies keep every gate on vss, so while injecting taps 0 and 8 carry the enabled device's channel and the other taps do not. Whether the dummies' enables must be tied on is left to the spur bench, which is not built yet.
 
 The review found that linear interpolation of a crossing at 2.5 ps errs by under 0.01 ps, that the detector dummies leave taps 0 and 8 about 0.4 ps apart from the others, inside the 0.5 ps systematic allowance, that the divider dummies equalise the buffered taps, and that the dividers and enable latches settle on their first clocks after a ``uic`` start. It also noted that a quiet start from an exact operating point grows only from solver residue, so the ring bench starts from a supply ramp, and that power must be the core's supply power, which is what the ``loop`` bench measures.
+
+Review of the first closed loop
+-------------------------------
+
+The landed first loop was read as a designer reads it at review: the netlists, the ring and loop benches, the logic, the open items, the failure notes and the logs of the first sign-off run, against the specification. The findings below are faults of the design as it stood then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 24 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - The bands were fitted at tt. Band 7 at trim 0 ran 0.759 GHz at tt and band 0 topped out at 2.8 GHz, so at ff no band came down to 1.0 GHz and at tt 0.8 GHz lay below the slowest band's trim range.
+     - blocker
+     - The ring is starved by the trim current through lvt stages, so the ideal capacitors' spread and vring set most of the corner spread, and the bank (0.5 to 0.9 fF, about 10% a band step) was refitted from ring runs at ss and ff.
+     - ``ring`` bench rows ring_fmin, ring_fmax, band_overlap and ring_start at tt, ss and ff, and ``loop`` rows loop_lock_tt and loop_lock at both reference ends.
+   * - R11
+     - The trim was a PMOS conductance DAC with its gates on vss, not a current DAC, and it took no bias. Its gain fell 7:1 over the code (0.36 against 0.05 MHz a code at tt), and vring followed vdd.
+     - serious
+     - A PMOS current DAC mirrored from vbp: a fixed current, bits 0 to 2 as single long devices, bits 3 to 5 as groups of unit instances, and bits 6 to 9 as fifteen thermometer cells of eight units each behind a 4-to-15 decoder in transistors.
+     - ``ring`` bench: tuning at both trim ends of every band, the DAC current over eight mismatch draws at every code from 22 basis codes, and the project row trim_step. The supply and temperature drift runs are the make target ``drift``, which was not run for this revision.
+   * - R12
+     - The detector sampled 7.7 to 9.5 ps late at tt and 12.4 to 14.2 ps late at ss, mostly systematic, because the precharged integration nodes and their 1 fF loads delayed the aperture. Tracking centres the tap on the sampling instant, so static phase error passed 10 ps from the detector alone.
+     - blocker
+     - The detector takes its own clock, bbclk, two inversions off ref_in, which leads refp by about the comparator's integration time.
+     - The detector offset run of the ``loop`` bench, nominal and eight drawn copies in one deck, at every corner, and row static_phase.
+   * - R13
+     - The closed-loop run lasted 72 to 90 ns while napec_track ignores bb for 200 ns after inj_en rises, so the logic never acted and an inverted detector passed. One such run also cost 25 to 35 CPU minutes.
+     - blocker
+     - The two-run form: ten transistor reference cycles from presets above and below the tracked code with the logic preset in lock from its d_cosim wrapper and the blanking expired, a behavioural settling run fitted at the corner, and a phase-step run at the tracked code.
+     - ``loop`` rows loop_lock_tt and loop_lock, and the detector-swap fault on row detector_polarity.
+   * - R14
+     - The ring bench cost about 80 CPU minutes a corner and a closed-loop run 30, so the spur bench, the model and the logic would take a landing past the 120 minutes of a CI run.
+     - serious
+     - Frequency runs at the trim's two ends only, windows of six settled cycles, steps set by the corner (5 ps at tt and ss, 2.5 ps at ff), the lock range from two short injected runs, and the DAC in DC from basis codes.
+     - ``.ci/run`` prints the wall time of every part and every bench run's CPU time, and the datasheet's cost table comes from that run.
+   * - R15
+     - The tapbuf senses both tap edges at one fixed threshold, so duty moves 0.07% a millivolt of vring and reached 46.6% at a 100 mV drop.
+     - serious
+     - Sense the crossing of tap j and tap j+8, or track vring in the buffer.
+     - None yet. The tapbuf is redesigned with the output path, and rows duty_min and duty_max stand in ``signoff/pending``.
+
+Review of the revised plan against the landed netlists
+------------------------------------------------------
+
+A fresh reading of the revised plan against the specification and the landed netlists, by reading and hand calculation, looked for faults between the revised parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 24 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - A trim mirrored from vbp inherits the bias filter (20 kOhm and 1 pF, 20 ns at tt, 29 ns at ss). Decks started from a 0.5 ns supply ramp, so vbp would still be settling through every run, and frequencies, fits and ten-cycle corrections would inherit the drift.
+     - serious
+     - Ring decks start from an operating point with vbp, vring and the taps held by .ic, and every run fails above 1 mV of vring drift over its window (0.5 mV in the loop bench's fits).
+     - ``ring`` and ``loop`` benches: the drift of every run is printed in the run's log and bounded.
+   * - R17
+     - The behavioural oscillator and the model were to be fitted to ring-only decks, which read 3.6 to 6.4% slow against the whole core, so a code that puts the behavioural ring on fref puts the transistor core 2 to 6 lock ranges off.
+     - blocker
+     - The cause was found: without the reference buffer refn sat at vss and the tap 8 injection device was off, 0.95% fast, and the first loop's preset search interpolated along the concave curve of the conductance DAC, up to 6.9% off. The ring-only deck keeps the reference buffer, and the loop bench's fits are checked against one whole-core run.
+     - ``loop`` bench: its fits fail above 0.5% against the whole core. At tt on the first-cut ring the two decks read 1.68453 and 1.68451 GHz.
+   * - R18
+     - static_phase had no run to come from in the revised loop bench, and it could count the detector's aperture twice: a 3 ps aperture with a true error of 9 ps read 12 ps.
+     - serious
+     - A phase-step run at the tracked code holds 32 settled cycles for static phase and then the T/16 step. The tracked code comes from tracking with the nominal detector, so each seed's offset less the nominal one is added.
+     - ``loop`` row static_phase at every corner and both reference ends.
+   * - R19
+     - The cost table left out device averaging, the detector's eight seeds in every loop run, the ring bench at its measured cost and the repeated block runs. The estimate passed 1,000 CPU minutes.
+     - blocker
+     - The detector's nominal copy and eight drawn copies run in one deck, frequency runs are cut as in R14, and the cost table is measured.
+     - The datasheet's cost table, from the CI run named there.
+   * - R20
+     - Under one 15 mV draw a device whatever its fins, a binary current DAC of single multi-fin devices has a 511 to 512 step with a sigma of 90 to 180 LSB, several lock ranges.
+     - serious
+     - Unit instances: the upper four bits drive thermometer cells of eight unit instances each, and the lower bits are groups of units or single long devices.
+     - ``ring`` bench: the worst DAC step over eight mismatch draws, through the measured trim gain and lock range, is the project row trim_step (at most 4 ps of injected phase).
+
+Cases of the second reading of the plan
+---------------------------------------
+
+Five cases were found by reading the plan and the specification, without simulation. Each was checked against the design as it now stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 24 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - In hold the trim freezes, so a 0.1% drift of the free-running ring moves the tap by about 16 ps at 1 GHz and every decision takes one sign. A lock flag that needs balanced decisions falls, and the outputs stop although the ring is still locked.
+     - serious
+     - In hold the lock flag needs only the cycle-slip check and the reference.
+     - Not built yet. napec_lock comes with the logic, and the case is listed in ``signoff/pending``.
+   * - S2
+     - Locked at 0.665 V in a band overlap, a supply step to 0.735 V moves a vdd-following ring far past the 2.8% of trim left, the trim reaches its rail and the outputs stop, with no restart while the reference is present.
+     - serious
+     - Circuit half: the ring follows the trim current, not vdd. Logic half: the sequencer restarts band search after a lost lock window with the reference present.
+     - The make target ``drift`` runs one band and code at 0.665 and 0.735 V and at -20 and 105 C; it was not run for this revision. The restart comes with napec_seq, which is not built, and the case is listed in ``signoff/pending``.
+   * - S3
+     - The even ring has a latched state with both taps of each pair equal and successive pairs alternating. A weak cross-coupled pair makes it stable, and a quiet start never visits it.
+     - serious
+     - The ring bench starts every band at trim 0 from the alternating latched state (both taps of each pair equal, successive pairs alternating), set by .ic.
+     - ``ring`` row ring_start at tt, ss and ff: start_ok is 1 only when every band oscillates with full swing from the latched state and from the quiet start. No reset-driven device was needed.
+   * - S4
+     - The closed-loop run ended before the blanking expired, so an inverted detector still passed lock and static phase error.
+     - blocker
+     - The two-run form of R13: the ten-cycle runs expire the blanking from the wrapper and must show a correction towards the tracked code, and a short polarity bench compares every detector decision in the core with the measured sign.
+     - ``loop`` rows loop_lock_tt and loop_lock, the project row detector_polarity at every corner, and the detector-swap fault, which swaps the detector's inputs in napec_core and must fail detector_polarity.
+   * - S5
+     - The spur bench left out the clocked detector and the ring divider, which disturb tap 0 alone, and a 0.5 ps shift from them can take spacing past 4 ps unseen.
+     - serious
+     - Include the clocked detector and the ring divider in every spur run, with matching divider loads on the other fifteen tapbufs.
+     - Not built yet. The spur bench comes with the output path. The core already carries a divider clock-inverter dummy on each other tapbuf output, and the open item ``tap-load-balance`` stays listed.
+
+Review of this revision's changes
+---------------------------------
+
+The changes of this revision (the polarity bench and its fault, the ten-cycle runs with the blanking expired from the wrapper, the order of the loop bench and the trim DAC's structure) were read once more against the specification alone, by reading and hand calculation, before the closed-loop runs were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 24 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Started from a supply ramp, the injected phase starts anywhere, and with a lock range of 1% pull-in to 1 ps takes 5.8 to 7.1 time constants, about 100 ns, so each ten-cycle run costs 32 to 38 CPU minutes and a landing passes 120 minutes.
+     - blocker
+     - The reference is aligned to the ring's predicted edge and injection comes on half a period before the first edge. The measured lock range is far wider than 1% (266 MHz at tt on the first-cut ring), and pull-in took about 1.5 cycles.
+     - The cost of every run is printed in the ``loop`` bench's log and summed in the datasheet's cost table.
+   * - T2
+     - A span of a band over 1,023 codes is 0.244 MHz a code, 3.9 ps at a 1% lock range, and the worst of eight draws at a segmented DAC's boundaries is about 5 LSB, 21 ps.
+     - serious
+     - The rule is judged through the measured lock range, not an assumed one, by the project row trim_step. A coarse DAC held during tracking with a fine thermometer DAC is the fix if the row is missed.
+     - ``ring`` row trim_step at every corner.
+   * - T3
+     - A DAC of one-LSB unit instances needs about 1,023 current sources and doubles the core's instance count and cost.
+     - serious
+     - The lower bits are single long devices and groups of units, and the upper bits are fifteen cells of eight units, 281 instances in all.
+     - The datasheet's cost table.
+   * - T4
+     - A time taken to the next falling crossing always lies between 0 and T, so a correct detector disagrees on half the edges, and a margin taken from the detector's offset needs a figure that another bench measures.
+     - serious
+     - The time is taken to the nearest falling crossing within half a period, edges within 10 ps of zero or near a rising crossing are not judged, at least three of each sign and ten in all are needed, and the ring is detuned 5 to 11% so that the sweep turns a whole cycle.
+     - ``tests/test_polarity.py`` and the project row detector_polarity.
+   * - T5
+     - Neither the injection pair nor the reference buffer has an enable, so injection cannot be switched off while the reference runs.
+     - serious
+     - None needed. The injection pair has an enable device, now at the tap, driven by inj_en. The case holds only for the plan's port list.
+     - ``ring`` and ``polarity`` benches run with inj_en low and the reference running.
+   * - T6
+     - A tracked code taken where the free-running ring meets fref leaves the tap at the injection's own phase, so a preset a few steps below can read early and move the accumulator away.
+     - serious
+     - The tracked code is the code at which the settled phase equals the detector's nominal offset, from the settled phases of the two presets.
+     - ``loop`` rows loop_lock_tt and loop_lock.
+   * - T7
+     - Forcing the blanking counter expired restarts the tracker at its acquisition gain, so the second decision can step past the tracked code.
+     - serious
+     - None needed. In warm start napec_track loads the tracking gain, 5/256 of a code a decision, so ten cycles move the accumulator by under a tenth of a code.
+     - ``loop`` bench log: every decision with the accumulator before and after.
+   * - T8
+     - One detuning cannot separate the lock range from the phase at zero detuning, so the lock range reads 13% low or 19% high.
+     - serious
+     - The ring bench injects at two detunings, and the loop bench solves for both the lock range and the phase at zero detuning from its two presets.
+     - ``ring`` and ``loop`` bench logs.
+   * - T9
+     - The phase-step run has no preset, so its 32 settled cycles need the pull-in of T1 first.
+     - serious
+     - The phase-step run starts as in T1.
+     - ``loop`` bench log: the phase before the step.
+   * - T10
+     - The order leaves no slot for the detector deck, and the model's lock range needs its own injected run.
+     - minor
+     - The detector deck runs beside the transistor runs. The model is not built yet, and its cost comes with it.
+     - None yet for the model.

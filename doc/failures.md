@@ -142,7 +142,7 @@ The detector deck stopped with a timestep too small at a 1.25 ps step at ff, and
 With a 6 ps coarse step and a 3 ps fine window the fine sweep missed the flip at tt seed 4. The coarse step is 4 ps.
 
 ### Detector samples late
-The first cut, clocked by refp, sampled 7.7 to 9.5 ps late at tt and 12.4 to 14.2 ps late at ss over its seeds, because the precharged integration nodes and their 1 fF loads delay the decision by the integration time. The detector now takes its own clock, bbclk, two inversions off ref_in, which leads refp by about the integration time. The nominal offset is +0.58 ps at tt, -2.73 ps at ss and +3.50 ps at ff (detector offset bench, schematic). The lead is made of gate delays, which scale about 1 : 1.47 : 0.75 over tt, ss and ff, while the integration of the cscale'd sense nodes scales harder, so about 3 ps remains at ss and ff against the 2 ps aim. Sense nodes at 0.15 fF, four inversions, a 4-fin or 8-fin clock driver and loads on the buffer's first node were tried and gave +5.6 to +37 ps at one corner or another, or stalled. A replica of the comparator's integration in front of the injection, so that the lead follows the aperture over corners, is the remaining option.
+The first cut, clocked by refp, sampled 7.7 to 9.5 ps late at tt and 12.4 to 14.2 ps late at ss over its seeds, because the precharged integration nodes and their 1 fF loads delay the decision by the integration time. The detector now takes its own clock, bbclk, two inversions off ref_in, which leads refp by about the integration time. The nominal offset is +0.58 ps at tt, -2.73 ps at ss and +3.50 ps at ff (detector offset bench, schematic). Its lead is made of gate delays, which scale about 1 : 1.47 : 0.75 over tt, ss and ff, while the integration of the cscale'd sense nodes scales harder, so about 3 ps remains at ss and ff against the 2 ps aim. Sense nodes at 0.15 fF, four inversions, a 4-fin or 8-fin clock driver and loads on the buffer's first node were tried and gave +5.6 to +37 ps at one corner or another, or stalled. A replica of the comparator's integration in front of the injection, so that its lead follows the aperture over corners, is the remaining option.
 
 ### Reference buffer stalled at falling refn edges
 With the reference running, a deck of the reference buffer alone stopped with a timestep too small at 0.7975 ns, just after a falling reference edge, with the step collapsing to about 1e-23 s. The cause was the dummy inverter on refn, a 26-fin NMOS against a 4-fin PMOS on a 0.15 fF node, which stood in for the detector clock on refp. A 1 fF load on it did not help. With the detector clocked from bbclk the dummy is now a balanced copy of the divider's clock buffer (2/2 then 4/4 fins), and the stop is gone.
