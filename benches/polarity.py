@@ -11,6 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import loop  # noqa: E402
 from napec import core, spice, waves  # noqa: E402
 
 # the swept phase must turn by a whole cycle, so that both signs are judged from any start
@@ -145,19 +146,23 @@ def next_code(tried, fref, ratio=BAND_RATIO, target=TARGET):
 
 # decks
 
-def polarity_deck(corner, band, trim, fref, cycles, step):
+# vring's start, near its settled value at every corner, so the trim current does not first charge it
+VRING_START = 0.40
+
+
+def polarity_deck(corner, band, trim, fref, cycles, step, bias):
     """The whole core, injection and outputs off, the reference running behind 100 ohm."""
     period = 1.0 / fref
     stop = 2 * core.RAMP + cycles * period
     lines = [f"detector polarity, band {band} trim {trim}, injection off", spice.header_text(corner),
              spice.netlist_text(corner, extra=["ring.sp", "napec_core.sp"])]
-    lines += core.supplies(corner.vdd)
+    # vbp starts settled, because from a bare ramp it rides up with vdd on its filter capacitor and
+    # holds the trim current off for tens of ns
+    lines += loop.cold_start(corner.vdd, bias, VRING_START)
     lines += core.reference_source(fref, corner.vdd, stop)
     lines += core.constant_codes(band, trim, 0, 0, corner.vdd)
     lines += core.lane_loads()
     lines.append(core.core_instance())
-    # the kick starts the ring within a cycle instead of from the quiet symmetric state
-    lines.append(f".ic v(xcore.t0)={0.2 * corner.vdd} v(xcore.t8)={0.8 * corner.vdd}")
     lines.append(".options method=gear")
     lines.append(f".tran {step:.4e} {stop:.4e} 0 {step:.4e} uic")
     lines += [".control", "set wr_singlescale", "run",
@@ -165,11 +170,11 @@ def polarity_deck(corner, band, trim, fref, cycles, step):
     return "\n".join(lines) + "\n", stop
 
 
-def simulate(corner, band, trim, fref, cycles, folder, steps):
+def simulate(corner, band, trim, fref, cycles, folder, steps, bias):
     name = f"b{band}_t{trim}_c{cycles}"
     run_folder = folder / name
     _, stop = core.run_stepped(run_folder, "polarity",
-                               lambda step: polarity_deck(corner, band, trim, fref, cycles, step), steps, log)
+                               lambda step: polarity_deck(corner, band, trim, fref, cycles, step, bias), steps, log)
     data = spice.read_wrdata(run_folder / "polarity.txt", PROBES)
     spice.require_end(data, stop, name)
     return data, stop
@@ -184,12 +189,12 @@ def ring_frequency(data, start):
     return waves.frequency(falls, falls.size - 1)
 
 
-def find_code(corner, fref, folder):
+def find_code(corner, fref, folder, bias):
     tried = {}
     band, trim = START_BAND, core.TRIM_MID
     for _ in range(SEARCH_RUNS):
         data, stop = simulate(corner, band, trim, fref, SEARCH_CYCLES, folder,
-                                SEARCH_STEPS.get(corner.process, DEFAULT_SEARCH_STEPS))
+                                SEARCH_STEPS.get(corner.process, DEFAULT_SEARCH_STEPS), bias)
         f = ring_frequency(data, 2 * core.RAMP + 1 / fref)
         tried[(band, trim)] = f
         log(f"band {band} trim {trim}: {f / 1e9:.4f} GHz, {100 * (f / fref - 1):+.2f}% from the reference")
@@ -232,8 +237,9 @@ def main():
     fref = corner.condition("fref_ghz", 1.0) * 1e9
     folder = corner.folder
 
-    band, trim, searched = find_code(corner, fref, folder)
-    data, stop = simulate(corner, band, trim, fref, SWEEP_CYCLES, folder, SWEEP_STEPS)
+    bias = loop.bias_point(corner, folder, [])
+    band, trim, searched = find_code(corner, fref, folder, bias)
+    data, stop = simulate(corner, band, trim, fref, SWEEP_CYCLES, folder, SWEEP_STEPS, bias)
     agree, counts, detune = analyse(data, corner, fref, stop)
     log(f"band {band} trim {trim}, {searched / 1e9:.4f} GHz in the search")
 
@@ -248,6 +254,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, waves.MeasurementError) as error:
+    except (spice.SimulationError, waves.MeasurementError, loop.LoopError) as error:
         log(f"polarity: {error}")
         sys.exit(1)

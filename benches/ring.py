@@ -23,7 +23,7 @@ ENDS = (0, TOP)
 SEEDS = range(1, 9)
 REFERENCE_RANGE = (0.8e9, 1.0e9)
 
-CYCLES = 6
+CYCLES = 10
 # At ff the kit's gate-tunnelling model (igcmod) fails ngspice's Newton step at 4 ps and more
 # wherever a full-swing edge drives a gate, the buffered taps first, so ff runs at 2.5 ps. At tt
 # and ss the same decks stop now and then at 5 ps too, so a stopped run is repeated once at the
