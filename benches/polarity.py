@@ -213,7 +213,12 @@ def analyse(data, corner, fref, stop):
     reference = reference[(reference > 2 * core.RAMP + SETTLE * period) & (reference < stop - period / 2)]
     falls = waves.diff_crossings(t, data["t0"], data["t8"], "fall")
     rises = waves.diff_crossings(t, data["t0"], data["t8"], "rise")
-    delays, expected = expected_signs(reference, falls, rises, period)
+    if falls.size < 2:
+        raise waves.MeasurementError(f"the ring made {falls.size} falling crossings in the sweep")
+    # a ring slower than the reference leaves some edges more than half a reference period from
+    # the nearest falling crossing, so the window is half the longer of the two periods
+    window = max(period, float(np.median(np.diff(falls))))
+    delays, expected = expected_signs(reference, falls, rises, window)
 
     # bbq resolves within a few tens of ps and holds until the next reference edge
     levels = np.interp(reference + 0.4 * period, t, data["bbq"]) / corner.vdd

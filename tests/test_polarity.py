@@ -171,6 +171,20 @@ def test_analysis_agrees_on_a_right_detector():
     assert detune == pytest.approx(8.0, abs=0.2)
 
 
+def test_analysis_agrees_on_a_right_detector_with_a_slow_ring():
+    data, stop = synthetic_run(fring=0.92e9)
+    agree, counts, detune = polarity.analyse(data, Corner, 1e9, stop)
+    assert agree == 1 and counts["wrong"] == 0
+    assert counts["late"] >= polarity.MIN_EACH_SIGN and counts["early"] >= polarity.MIN_EACH_SIGN
+    assert detune == pytest.approx(-8.0, abs=0.2)
+
+
+def test_analysis_catches_a_swapped_detector_with_a_slow_ring():
+    data, stop = synthetic_run(fring=0.92e9, invert=True)
+    agree, counts, _ = polarity.analyse(data, Corner, 1e9, stop)
+    assert agree == 0 and counts["wrong"] == counts["judged"] > 0
+
+
 def test_analysis_catches_a_swapped_detector():
     data, stop = synthetic_run(invert=True)
     agree, counts, _ = polarity.analyse(data, Corner, 1e9, stop)
