@@ -13,7 +13,27 @@ ref_in ─┬─► refbuf ─┬─► inj ─────► ring (8 stages, c
 ibias ─► bias ─► vbp (trimdac), vbn
 ```
 
-@RESULTS@
+## Results
+
+This revision refits the ring for tt, ss and ff, trims it with a current DAC mirrored from the one input current, clocks the detector from its own path off ref_in and builds the closed loop's two-run form. The figures below are schematic simulations of commit 4fe46cb, each from `signoff sim signoff/napec.toml BENCH --corner CORNER` run here on 2026-12-19. The ff ring run had not finished bands 6 and 7 when this revision was committed. A whole `.ci/run` on a clean clone of the earlier commit ec0152e was stopped after 50 minutes, once its ring and polarity runs had shown the two bench faults that 4fe46cb mends (a six-cycle ring window too short for the latched start, and a polarity deck whose bias started unsettled), so this revision has no complete CI run of its own. The rows that are not met, and every part not yet built, are listed in `signoff/pending`, which CI prints.
+
+| Row | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| Free-running ring, lowest frequency of the slowest band | at most 0.8 GHz | 0.626 GHz | 0.532 GHz | still running | ring bench |
+| Free-running ring, highest frequency of the fastest band | at least 1.0 GHz | 1.471 GHz | 1.340 GHz | 1.545 GHz | ring bench |
+| Least overlap of adjacent bands | at least 20% | 62.8% | not printed | still running | ring bench |
+| Ring starts in every band, from the quiet and the alternating latched state | 1 | 1 | 0 (bands 0 to 2 from the latched state) | bands 0 to 5 started | ring bench |
+| Trim step in injected phase, worst of eight draws | at most 4 ps | no value | no value | no value | ring bench, lock-range runs did not lock at tt |
+| Detector decisions in the core against the measured sign | 1 | 1 | 0 | 1 | polarity bench |
+| Closed loop, static phase error, power | | not reached | not reached | not reached | loop bench, stops at its fit check |
+
+The ring bench's lock-range runs inject at ±0.3% of the free-running frequency of one band at trim 0. In its run at tt on commit 8844d03 (same circuits) the injected ring did not lock, and ran at 0.594 GHz against a 0.894 GHz reference. The lock-range runs of 4fe46cb had not finished at tt when this revision was committed, and ss stopped before them. The cause is not shown yet. The 6-fin injection pair is strong against the ring, which now draws about 50 uA from its current source, so the lock range and the trim step have no value.
+
+The loop bench stops at its check that the ring-only fits agree with the whole core within 0.5%. At tt the whole core read 11.4% (1.0 GHz) and 10.5% (0.8 GHz) above the fit at the same code, with vring drifting 5.4 mV over the window, because the whole-core deck starts from a supply ramp that kicks vbp through its 20 ns filter. At ss the fits themselves drifted 0.57 to 0.85 mV against a 0.5 mV limit, and at ff the whole-core run stopped with a timestep too small at 5 ps (same CI run, commit ec0152e). The ten-cycle, phase-step and settling runs were therefore not reached at any corner.
+
+The detector's nominal offset, from its offset bench (nominal copy and eight drawn copies in one deck, commit 7c383ad), is +0.58 ps at tt, -2.73 ps at ss and +3.50 ps at ff, with a worst drawn copy of 2.29, 3.67 and 4.48 ps. The first cut sampled 7.7 to 14.2 ps late.
+
+The whole sign-off table, `spec/table.md`, is written by every `signoff run` and `signoff sim`.
 
 ## Repository
 
