@@ -218,7 +218,7 @@ Five cases were found by reading the plan and the specification, without simulat
      - The even ring has a latched state with both taps of each pair equal and successive pairs alternating. A weak cross-coupled pair makes it stable, and a quiet start never visits it.
      - serious
      - The ring bench starts every band at trim 0 from the alternating latched state (both taps of each pair equal, successive pairs alternating), set by .ic.
-     - ``ring`` row ring_start at tt, ss and ff: start_ok is 1 only when every band oscillates with full swing from the latched state and from the quiet start. No reset-driven device was needed.
+     - ``ring`` row ring_start at tt, ss and ff: start_ok is 1 only when every band oscillates with full swing from the latched state and from the quiet start. It is met at tt. At ss bands 0 to 2 gave no ten settled full-swing cycles from the latched state within their runs, the cause is not found, and the row stands in ``signoff/pending``. No reset-driven device has been added.
    * - S4
      - The closed-loop run ended before the blanking expired, so an inverted detector still passed lock and static phase error.
      - blocker
