@@ -15,7 +15,7 @@ ibias ─► bias ─► vbp (trimdac), vbn
 
 ## Results
 
-This revision refits the ring for tt, ss and ff, trims it with a current DAC mirrored from the one input current, clocks the detector from its own path off ref_in and builds the closed loop's two-run form. The figures below are schematic simulations of commit 4fe46cb, each from `signoff sim signoff/napec.toml BENCH --corner CORNER` run here on 2026-12-19. The ff ring run had not finished bands 6 and 7 when this revision was committed. A whole `.ci/run` on a clean clone of the earlier commit ec0152e was stopped after 50 minutes, once its ring and polarity runs had shown the two bench faults that 4fe46cb mends (a six-cycle ring window too short for the latched start, and a polarity deck whose bias started unsettled), so this revision has no complete CI run of its own. The rows that are not met, and every part not yet built, are listed in `signoff/pending`, which CI prints.
+This revision refits the ring for tt, ss and ff, trims it with a current DAC mirrored from the one input current, clocks the detector from its own path off ref_in and builds the closed loop's two-run form. The figures below are schematic simulations of commit 6e90e28, and of 4fe46cb for the polarity run at ss (4fe46cb changes only the polarity analysis of a ring slower than the reference, which only that run met), each from `signoff sim signoff/napec.toml BENCH --corner CORNER` run here on 2026-12-19. The ff ring run had not finished bands 6 and 7 when this revision was committed. A whole `.ci/run` on a clean clone of the earlier commit ec0152e was stopped after 50 minutes, once its ring and polarity runs had shown the two bench faults that 6e90e28 mends (a six-cycle ring window too short for the latched start, and a polarity deck whose bias started unsettled), so this revision has no complete CI run of its own. The rows that are not met, and every part not yet built, are listed in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|

@@ -55,7 +55,7 @@ Every tap net carries one tapbuf, one injection pair (real on the tap 0 pair) an
 
 ## Results
 
-Every figure in this section is a schematic simulation in ngspice 45 of commit 4fe46cb, from `signoff sim signoff/napec.toml BENCH --corner CORNER`, unless its sentence names another run.
+Every figure in this section is a schematic simulation in ngspice 45 of commit 6e90e28 (4fe46cb for the polarity run at ss, whose analysis it changes), from `signoff sim signoff/napec.toml BENCH --corner CORNER`, unless its sentence names another run.
 
 ### Ring
 
