@@ -27,7 +27,7 @@ This revision refits the ring for tt, ss and ff, trims it with a current DAC mir
 | Detector decisions in the core against the measured sign | 1 | 1 | 0 | 1 | polarity bench |
 | Closed loop, static phase error, power | | not reached | not reached | not reached | loop bench, stops at its fit check |
 
-The ring bench's lock-range runs inject at ±0.3% of the free-running frequency of one band at trim 0. In its run at tt on commit 8844d03 (same circuits) the injected ring did not lock, and ran at 0.594 GHz against a 0.894 GHz reference. The lock-range runs of 4fe46cb had not finished at tt when this revision was committed, and ss stopped before them. The cause is not shown yet. The 6-fin injection pair is strong against the ring, which now draws about 50 uA from its current source, so the lock range and the trim step have no value.
+The ring bench's lock-range runs inject at ±0.3% of the free-running frequency of one band at trim 0. In its run at tt on commit 8844d03 (same circuits) the injected ring did not lock, and ran at 0.594 GHz against a 0.894 GHz reference. The lock-range runs of 6e90e28 had not finished at tt when this revision was committed, and ss stopped before them. The cause is not shown yet. The 6-fin injection pair is strong against the ring, which now draws about 50 uA from its current source, so the lock range and the trim step have no value.
 
 The loop bench stops at its check that the ring-only fits agree with the whole core within 0.5%. At tt the whole core read 11.4% (1.0 GHz) and 10.5% (0.8 GHz) above the fit at the same code, with vring drifting 5.4 mV over the window, because the whole-core deck starts from a supply ramp that kicks vbp through its 20 ns filter. At ss the fits themselves drifted 0.57 to 0.85 mV against a 0.5 mV limit, and at ff the whole-core run stopped with a timestep too small at 5 ps (same CI run, commit ec0152e). The ten-cycle, phase-step and settling runs were therefore not reached at any corner.
 

@@ -84,7 +84,7 @@ The tuning curves at tt are drawn in `doc/tuning.png` by `tools/plot_tuning.py` 
 
 The trim DAC's DC run over eight draws did not finish in the runs of this revision. On two draws at tt, with vring held at 0.45 V, a run during its design gave a fixed current of 42.85 and 46.35 uA, a full scale of 61.44 and 65.58 uA, and a worst step of 7.75 and 7.94 LSB (codes 959 to 960 and 895 to 896).
 
-The ring bench's lock-range runs inject at ±0.3% of the free-running frequency of the band nearest 0.9 GHz at trim 0. In the bench's run at tt on commit 8844d03, with the same circuits, the injected ring did not lock (0.594 GHz against a 0.894 GHz reference), so the lock range and the trim step in picoseconds of injected phase have no value in this revision. The lock-range runs of 4fe46cb had not finished at tt when this revision was committed. The cause is not shown yet. The injection pair is 6 fins a side against a ring that now draws about 50 uA from its current source.
+The ring bench's lock-range runs inject at ±0.3% of the free-running frequency of the band nearest 0.9 GHz at trim 0. In the bench's run at tt on commit 8844d03, with the same circuits, the injected ring did not lock (0.594 GHz against a 0.894 GHz reference), so the lock range and the trim step in picoseconds of injected phase have no value in this revision. The lock-range runs of 6e90e28 had not finished at tt when this revision was committed. The cause is not shown yet. The injection pair is 6 fins a side against a ring that now draws about 50 uA from its current source.
 
 The drift of one band and code over the supply's ±5% and the temperature range is the make target `make drift`. It was not run for this revision, so the share of the trim span that drift takes is not shown.
 
