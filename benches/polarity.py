@@ -2,6 +2,7 @@
 """Detector polarity in napec_core: each latched decision against the sign of the measured tap-to-reference time."""
 
 import math
+import re
 import resource
 import sys
 import time
@@ -12,32 +13,43 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import loop  # noqa: E402
-from napec import core, spice, waves  # noqa: E402
+from napec import core, ringdeck, spice, waves  # noqa: E402
 
-# the swept phase must turn by a whole cycle, so that both signs are judged from any start
-DETUNE = (0.05, 0.11)
-TARGET = 0.08
-SEARCH_RUNS = 7
-SEARCH_CYCLES = 4
-SWEEP_CYCLES = 16
-# reference edges skipped while the kicked ring settles
-SETTLE = 2
-START_BAND = 3
-# band step used until two bands have been measured
-BAND_RATIO = 1.17
+# The swept phase must turn by a whole cycle over the sweep, so that both signs are judged from
+# any start, and the sweep holds only the edges that the judged counts need.
+DETUNE = (0.10, 0.16)
+TARGET = 0.13
+SWEEP_EDGES = 13
+MIN_TURN = 1.0
+SEARCH_RUNS = 4
+
+# first code per corner, about 13% slow from the ring bench's trim ends, with the trim gain and
+# band step near that code
+FIRST_CODE = {"ss": (3, 370), "tt": (4, 215), "ff": (5, 105)}
+GAIN_GUESS = 0.25e6
+BAND_RATIO = 1.09
 
 # decisions within this of the reference edge, or of a rising tap crossing, are not judged
 CLEAR = 10e-12
 MIN_EACH_SIGN = 3
 MIN_DECISIONS = 10
 
-# frequency alone is read at 5 ps. The sweep clocks the detector, which stopped ngspice with a
-# timestep too small at 5 ps as it reset, so it runs at 2.5 ps. At ff the kit's gate-tunnelling
-# model fails Newton at 4 ps and more on every full-swing edge, so the search runs at 2.5 ps there.
+# search on the ring-only core from its operating point, frequency over the last cycles
+SEARCH_SETTLE = 3e-9
+SEARCH_CYCLES = 3
+SEARCH_SLOW = 1.2
+VRING_ENDS = {"ss": (0.397, 0.438), "tt": (0.388, 0.4225), "ff": (0.376, 0.404)}
+
+# At ff the kit's gate-tunnelling model fails Newton at 4 ps and more on every full-swing edge,
+# so both decks run at 2.5 ps there.
 SEARCH_STEPS = {"ff": (2.5e-12, 2e-12)}
 DEFAULT_SEARCH_STEPS = (5e-12, 2.5e-12)
-SWEEP_STEPS = (2.5e-12, 2.25e-12, 2e-12)
+SWEEP_STEPS = {"ff": (2.5e-12, 2e-12)}
+DEFAULT_SWEEP_STEPS = (5e-12, 2.5e-12)
 PROBES = ["refp", "refn", "t0", "t8", "bbq"]
+# the ring-only cut's dummy for the ring divider's clock inverter, absent from the whole core
+RING_ONLY_NODES = re.compile(r"xcore\.dd0$")
+RUSAGE = "rusage time tranpoints"
 
 
 def log(text):
@@ -90,92 +102,228 @@ def agreement(decisions, expected, min_each=MIN_EACH_SIGN, min_total=MIN_DECISIO
     return int(enough and counts["wrong"] == 0), counts
 
 
-def next_code(tried, fref, ratio=BAND_RATIO, target=TARGET):
+def next_code(tried, fref, gain=GAIN_GUESS, ratio=BAND_RATIO, target=TARGET):
     """Band and trim to try next, from the frequencies measured so far, or None when one fits.
 
-    tried maps (band, trim) to a frequency. Bands are placed first at mid trim, by the band
-    step measured between two bands or else the first guess; the trim is then interpolated
-    between two measured codes of the chosen band.
+    tried maps (band, trim) to a frequency, in the order measured. The trim moves within the last
+    band along its line, measured from its two codes nearest the goal or else the guessed gain, and
+    the band moves by one where the trim would leave its range.
     """
     if not tried:
         raise waves.MeasurementError("no frequency measured yet")
-    for (band, trim), f in tried.items():
+    if not gain > 0 or not ratio > 1:
+        raise waves.MeasurementError("the trim gain and band step must be positive")
+    for f in tried.values():
         if DETUNE[0] <= abs(f / fref - 1) <= DETUNE[1]:
             return None
-    mid = {band: f for (band, trim), f in tried.items() if trim == core.TRIM_MID}
-    if len(mid) >= 2:
-        bands = sorted(mid)
-        low, high = bands[0], bands[-1]
-        if mid[low] != mid[high]:
-            ratio = (mid[low] / mid[high]) ** (1 / (high - low))
-    if not ratio > 1:
-        raise waves.MeasurementError("the ring does not slow down with the band")
-
-    # nearest band to either side of the reference at mid trim
-    best = min(mid, key=lambda band: abs(math.log(mid[band] / fref))) if mid else None
-    if best is not None:
-        f = mid[best]
-        goal = fref * (1 + target) if f > fref else fref * (1 - target)
-        move = round(math.log(f / goal) / math.log(ratio))
-        band = min(core.BAND_BITS, max(0, best + move))
-        if (band, core.TRIM_MID) not in tried:
-            return band, core.TRIM_MID
-    else:
-        band = next(iter(tried))[0]
-
-    # trim within the band, from the two measured codes nearest the goal
-    codes = {trim: f for (b, trim), f in tried.items() if b == band}
-    f = codes.get(core.TRIM_MID, next(iter(codes.values())))
+    band, last = list(tried)[-1]
+    f = tried[(band, last)]
     goal = fref * (1 + target) if f > fref else fref * (1 - target)
+    codes = {trim: value for (b, trim), value in tried.items() if b == band}
+    if len(codes) >= 2:
+        (c0, f0), (c1, f1) = sorted(codes.items(), key=lambda item: abs(item[1] - goal))[:2]
+        if not (f1 - f0) / (c1 - c0) > 0:
+            raise waves.MeasurementError(f"trim does not speed up band {band}")
+        gain = (f1 - f0) / (c1 - c0)
+        last, f = c0, f0
+    trim = last + (goal - f) / gain
     top = 2 ** core.TRIM_BITS - 1
-    if len(codes) == 1:
-        trim = top if goal > f else 0
-        if (band, trim) in tried:
-            raise waves.MeasurementError(f"band {band} cannot reach {goal / 1e9:.4f} GHz")
-        return band, trim
-    points = sorted(codes.items(), key=lambda item: abs(item[1] - goal))[:2]
-    (c0, f0), (c1, f1) = points
-    if f0 == f1:
-        raise waves.MeasurementError(f"trim does not tune band {band}")
-    trim = int(round(c0 + (goal - f0) * (c1 - c0) / (f1 - f0)))
-    trim = min(top, max(0, trim))
+    if trim > top or trim < 0:
+        # a higher band is slower
+        move = -1 if trim > top else 1
+        following = band + move
+        if not 0 <= following <= core.BAND_BITS:
+            raise waves.MeasurementError(f"no band reaches {goal / 1e9:.4f} GHz")
+        trim = last + (goal - f * ratio ** -move) / gain
+        band = following
+    trim = int(round(min(top, max(0, trim))))
     if (band, trim) in tried:
         raise waves.MeasurementError(f"band {band} cannot reach {goal / 1e9:.4f} GHz")
     return band, trim
 
 
-# decks
+def turned(detune_fraction, edges):
+    """Cycles by which the tap phase turns against the reference over a number of reference edges."""
+    if edges < 2:
+        raise waves.MeasurementError(f"{edges} reference edges cannot show a turn")
+    return abs(detune_fraction) * (edges - 1)
 
-# vring's start, near its settled value at every corner, so the trim current does not first charge it
-VRING_START = 0.40
+
+# search on the ring-only core
+
+def vring_start(corner, trim):
+    low, high = VRING_ENDS.get(corner.process, VRING_ENDS["tt"])
+    return low + (high - low) * trim / ringdeck.TOP
 
 
-def polarity_deck(corner, band, trim, fref, cycles, step, bias):
-    """The whole core, injection and outputs off, the reference running behind 100 ohm."""
-    period = 1.0 / fref
-    stop = 2 * core.RAMP + cycles * period
-    lines = [f"detector polarity, band {band} trim {trim}, injection off", spice.header_text(corner),
-             spice.netlist_text(corner, extra=["ring.sp", "napec_core.sp"])]
-    # vbp starts settled, because from a bare ramp it rides up with vdd on its filter capacitor and
-    # holds the trim current off for tens of ns
-    lines += loop.cold_start(corner.vdd, bias, VRING_START)
-    lines += core.reference_source(fref, corner.vdd, stop)
+def run_cost(name, text, began):
+    analysis = re.search(r"Total analysis time \(seconds\)\s*=\s*([\d.eE+-]+)", text)
+    points = re.search(r"Transient timepoints\s*=\s*(\d+)", text)
+    if analysis is None or points is None:
+        raise spice.SimulationError(f"{name}: no analysis time or time points in the log")
+    return {"run": name, "cpu": float(analysis.group(1)), "wall": time.time() - began, "points": int(points.group(1))}
+
+
+def search_run(corner, fref, netlist, bias, band, trim, folder, costs):
+    """Free-running frequency of the ring-only core over its last cycles, and its last state."""
+    name = f"search_b{band}_t{trim}"
+    stop = float(f"{SEARCH_SETTLE + (SEARCH_CYCLES + 1) * SEARCH_SLOW / fref:.4g}")
+    probes = ["v(xcore.t0)", "v(xcore.t8)", "v(xcore.vring)"]
+    began = time.time()
+
+    def make(step):
+        deck = ringdeck.ring_deck(corner, netlist, f"ring-only napec_core, band {band} trim {trim}", band, trim,
+                                  "quiet", bias["vbp"], vring_start(corner, trim), step, stop, probes)
+        return deck.replace(".endc", f"write state.raw\n{RUSAGE}\n.endc"), stop
+
+    text, _ = core.run_stepped(folder / name, "ring", make, SEARCH_STEPS.get(corner.process, DEFAULT_SEARCH_STEPS), log)
+    costs.append(run_cost(name, text, began))
+    data = spice.read_wrdata(folder / name / "ring.txt", ["t0", "t8", "vring"])
+    spice.require_end(data, stop, name)
+    state, end = loop.final_state(folder / name / "state.raw")
+    (folder / name / "state.raw").unlink()
+    if not end >= stop * (1 - 1e-6):
+        raise spice.SimulationError(f"{name}: last state at {end:.4g} s of {stop:.4g} s")
+
+    t = data["time"]
+    falls = waves.diff_crossings(t, data["t0"], data["t8"], "fall")
+    falls = falls[falls > SEARCH_SETTLE]
+    if falls.size < SEARCH_CYCLES + 1:
+        raise waves.MeasurementError(f"{name}: {falls.size} falling crossings after {SEARCH_SETTLE * 1e9:.1f} ns")
+    frequency = waves.frequency(falls, SEARCH_CYCLES)
+    window = (float(falls[-1 - SEARCH_CYCLES]), float(falls[-1]))
+    moved = (np.interp(window[1], t, data["vring"]) - np.interp(window[0], t, data["vring"]))
+    log(f"band {band} trim {trim}: {frequency / 1e9:.4f} GHz, {100 * (frequency / fref - 1):+.2f}% from the "
+        f"reference, vring {data['vring'][-1]:.4f} V, moved {moved * 1e3:+.2f} mV over the last {SEARCH_CYCLES} cycles")
+    state = {node: value for node, value in state.items() if not RING_ONLY_NODES.match(node)}
+    return frequency, state
+
+
+def find_code(corner, fref, netlist, bias, folder, costs):
+    tried = {}
+    band, trim = FIRST_CODE.get(corner.process, FIRST_CODE["tt"])
+    for _ in range(SEARCH_RUNS):
+        frequency, state = search_run(corner, fref, netlist, bias, band, trim, folder, costs)
+        tried[(band, trim)] = frequency
+        if DETUNE[0] <= abs(frequency / fref - 1) <= DETUNE[1]:
+            return band, trim, frequency, state
+        band, trim = next_code(tried, fref)
+    raise spice.SimulationError(f"no code within {SEARCH_RUNS} runs puts the ring "
+                                f"{100 * DETUNE[0]:.0f} to {100 * DETUNE[1]:.0f}% off the reference")
+
+
+# whole-core sweep
+
+def subcircuits(text):
+    """Ports and element lines of every subcircuit in a flattened netlist text."""
+    cells, name = {}, None
+    for line in text.splitlines():
+        words = line.split("$")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            name = words[1].lower()
+            cells[name] = ([word.lower() for word in words[2:] if "=" not in word], [])
+        elif head.startswith(".ends"):
+            name = None
+        elif name is not None and head[0] in "ncrx":
+            cells[name][1].append([word.lower() for word in words])
+    return cells
+
+
+def core_nodes(text, top="napec_core", prefix="xcore"):
+    """Every node inside one instance of a subcircuit, by its flattened name."""
+    cells = subcircuits(text)
+    if top not in cells:
+        raise spice.SimulationError(f"no subcircuit {top} in the netlist")
+    found = set()
+
+    def walk(cell, path, ports, depth):
+        if depth > 20:
+            raise spice.SimulationError(f"subcircuit {cell} nests too deep")
+        names, elements = cells[cell]
+        binding = dict(zip(names, ports))
+
+        def full(node):
+            if node == "0":
+                return node
+            return binding.get(node, f"{path}.{node}")
+
+        for words in elements:
+            kind = words[0][0]
+            if kind == "n":
+                nodes = words[1:5]
+            elif kind in "cr":
+                nodes = words[1:3]
+            else:
+                pins = [word for word in words[1:] if "=" not in word]
+                if not pins or pins[-1] not in cells:
+                    raise spice.SimulationError(f"{words[0]} in {cell} calls no known subcircuit")
+                nodes = pins[:-1]
+                walk(pins[-1], f"{path}.{words[0]}", [full(node) for node in nodes], depth + 1)
+            found.update(full(node) for node in nodes)
+
+    walk(top, prefix, cells[top][0], 0)
+    return {node for node in found if node.startswith(prefix + ".")}
+
+
+def held_state(state, nodes):
+    """The search's last state on every node of the whole core, with the nodes that the ring-only
+    cut lacks (dividers, retime flop, combiners and drivers) at zero."""
+    held = {node: value for node, value in state.items() if node in nodes or "." not in node}
+    held.update({node: 0.0 for node in nodes if node not in state})
+    return held
+
+
+def sweep_edges(fref):
+    """Reference rises, the first and last half a slow ring period clear of the run's ends, and the stop."""
+    period = 1 / fref
+    lead = 0.5 * period / (1 - DETUNE[1])
+    rises = [lead + k * period for k in range(SWEEP_EDGES)]
+    return rises, float(f"{rises[-1] + lead + core.EDGE:.4e}")
+
+
+def reference_lines(rises, period, vdd):
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        fall = rise + period / 2
+        points += [(rise - core.EDGE / 2, 0.0), (rise + core.EDGE / 2, vdd),
+                   (fall - core.EDGE / 2, vdd), (fall + core.EDGE / 2, 0.0)]
+    text = " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
+    return [f"Vref ref_src 0 PWL({text})", f"Rref ref_src ref_in {core.REF_OHMS}"]
+
+
+def sweep_deck(corner, fref, netlist, band, trim, state, step):
+    """The whole core from the search's last state, injection and outputs off, the reference running.
+
+    Every node starts from an operating point that holds it at the state, and not under uic,
+    because under uic the kit's devices start with their charges at zero bias and the first step
+    shares that charge onto every node: vbp rose 35 mV and the ring ran 20% slow at ss.
+    """
+    rises, stop = sweep_edges(fref)
+    lines = [f"detector polarity, band {band} trim {trim}, injection off", spice.header_text(corner), netlist]
+    lines += loop.warm_start(corner.vdd, held_state(state, core_nodes(netlist)),
+                             loop.code_levels(corner.vdd, band, trim, 0, 0))
+    lines += reference_lines(rises, 1 / fref, corner.vdd)
     lines += core.constant_codes(band, trim, 0, 0, corner.vdd)
     lines += core.lane_loads()
     lines.append(core.core_instance())
-    lines.append(".options method=gear")
-    lines.append(f".tran {step:.4e} {stop:.4e} 0 {step:.4e} uic")
+    lines.append(".options method=trap")
+    lines.append(f".tran {step:.4e} {stop:.4e} 0 {step:.4e}")
     lines += [".control", "set wr_singlescale", "run",
-              "wrdata polarity.txt " + " ".join(f"v(xcore.{name})" for name in PROBES), ".endc", ".end"]
+              "wrdata polarity.txt " + " ".join(f"v(xcore.{name})" for name in PROBES), RUSAGE, ".endc", ".end"]
     return "\n".join(lines) + "\n", stop
 
 
-def simulate(corner, band, trim, fref, cycles, folder, steps, bias):
-    name = f"b{band}_t{trim}_c{cycles}"
-    run_folder = folder / name
-    _, stop = core.run_stepped(run_folder, "polarity",
-                               lambda step: polarity_deck(corner, band, trim, fref, cycles, step, bias), steps, log)
-    data = spice.read_wrdata(run_folder / "polarity.txt", PROBES)
+def sweep_run(corner, fref, netlist, band, trim, state, folder, costs):
+    name = f"sweep_b{band}_t{trim}"
+    began = time.time()
+    text, stop = core.run_stepped(folder / name, "polarity",
+                                  lambda step: sweep_deck(corner, fref, netlist, band, trim, state, step),
+                                  SWEEP_STEPS.get(corner.process, DEFAULT_SWEEP_STEPS), log)
+    costs.append(run_cost(name, text, began))
+    data = spice.read_wrdata(folder / name / "polarity.txt", PROBES)
     spice.require_end(data, stop, name)
     return data, stop
 
@@ -189,28 +337,10 @@ def ring_frequency(data, start):
     return waves.frequency(falls, falls.size - 1)
 
 
-def find_code(corner, fref, folder, bias):
-    tried = {}
-    band, trim = START_BAND, core.TRIM_MID
-    for _ in range(SEARCH_RUNS):
-        data, stop = simulate(corner, band, trim, fref, SEARCH_CYCLES, folder,
-                                SEARCH_STEPS.get(corner.process, DEFAULT_SEARCH_STEPS), bias)
-        f = ring_frequency(data, 2 * core.RAMP + 1 / fref)
-        tried[(band, trim)] = f
-        log(f"band {band} trim {trim}: {f / 1e9:.4f} GHz, {100 * (f / fref - 1):+.2f}% from the reference")
-        if DETUNE[0] <= abs(f / fref - 1) <= DETUNE[1]:
-            return band, trim, f
-        band, trim = next_code(tried, fref)
-    raise spice.SimulationError(f"no code within {SEARCH_RUNS} runs puts the ring "
-                                f"{100 * DETUNE[0]:.1f} to {100 * DETUNE[1]:.0f}% off the reference")
-
-
-def analyse(data, corner, fref, stop):
-    """Decisions against the expected signs, over reference edges after the ring has started."""
+def analyse(data, corner, fref, stop, start=0.0):
+    """Decisions against the expected signs, over reference edges half a ring period clear of the run's ends."""
     period = 1.0 / fref
     t = data["time"]
-    reference = waves.diff_crossings(t, data["refp"], data["refn"], "rise")
-    reference = reference[(reference > 2 * core.RAMP + SETTLE * period) & (reference < stop - period / 2)]
     falls = waves.diff_crossings(t, data["t0"], data["t8"], "fall")
     rises = waves.diff_crossings(t, data["t0"], data["t8"], "rise")
     if falls.size < 2:
@@ -218,6 +348,10 @@ def analyse(data, corner, fref, stop):
     # a ring slower than the reference leaves some edges more than half a reference period from
     # the nearest falling crossing, so the window is half the longer of the two periods
     window = max(period, float(np.median(np.diff(falls))))
+    reference = waves.diff_crossings(t, data["refp"], data["refn"], "rise")
+    reference = reference[(reference > max(start, t[0]) + window / 2) & (reference < stop - window / 2)]
+    if reference.size < 2:
+        raise waves.MeasurementError(f"{reference.size} reference edges in the sweep")
     delays, expected = expected_signs(reference, falls, rises, window)
 
     # bbq resolves within a few tens of ps and holds until the next reference edge
@@ -226,14 +360,20 @@ def analyse(data, corner, fref, stop):
         raise waves.MeasurementError(f"{np.count_nonzero((levels > 0.2) & (levels < 0.8))} decisions unresolved")
     decisions = (levels >= 0.8).astype(int)
     agree, counts = agreement(decisions, expected)
-    sweep = ring_frequency(data, reference[0])
+    sweep = ring_frequency(data, reference[0] - window / 2)
+    turn = turned(sweep / fref - 1, reference.size)
 
     for edge, delay, decision, want in zip(reference, delays, decisions, expected):
         mark = "skip" if want < 0 else ("ok" if decision == want else "WRONG")
         log(f"{edge * 1e9:8.3f} ns  tap {delay * 1e12:+7.1f} ps  decision {decision}  {mark}")
-    log(f"{sweep / 1e9:.4f} GHz in the sweep, phase turned "
-        f"{abs(sweep / fref - 1) * reference.size:.2f} cycles over {reference.size} reference edges")
-    return agree, counts, 100 * (sweep / fref - 1)
+    log(f"{sweep / 1e9:.4f} GHz in the sweep, phase turned {turn:.2f} cycles over {reference.size} reference edges")
+    counts["turned"] = turn
+    return int(agree and turn >= MIN_TURN), counts, 100 * (sweep / fref - 1)
+
+
+def report_costs(costs):
+    for cost in costs:
+        log(f"cost {cost['run']}: {cost['cpu']:.0f} s cpu, {cost['wall']:.0f} s wall, {cost['points']} time points")
 
 
 def main():
@@ -241,17 +381,23 @@ def main():
     corner = spice.corner_from_env()
     fref = corner.condition("fref_ghz", 1.0) * 1e9
     folder = corner.folder
+    netlist = spice.netlist_text(corner, extra=["ring.sp", "napec_core.sp"])
+    costs = []
 
     bias = loop.bias_point(corner, folder, [])
-    band, trim, searched = find_code(corner, fref, folder, bias)
-    data, stop = simulate(corner, band, trim, fref, SWEEP_CYCLES, folder, SWEEP_STEPS, bias)
+    band, trim, searched, state = find_code(corner, fref, netlist, bias, folder, costs)
+    data, stop = sweep_run(corner, fref, netlist, band, trim, state, folder, costs)
     agree, counts, detune = analyse(data, corner, fref, stop)
-    log(f"band {band} trim {trim}, {searched / 1e9:.4f} GHz in the search")
+    log(f"band {band} trim {trim}, {searched / 1e9:.4f} GHz in the search, "
+        f"{100 * (searched / fref - 1):+.2f}% from the reference")
 
     spice.figure("agree", agree)
     for key in ("judged", "wrong", "late", "early", "skipped"):
         spice.figure(key, counts[key])
+    spice.figure("turned", counts["turned"])
     spice.figure("detune_pct", detune)
+    spice.figure("search_detune_pct", 100 * (searched / fref - 1))
+    report_costs(costs)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     log(f"bench time: wall {time.time() - began:.0f} s, ngspice cpu {children.ru_utime + children.ru_stime:.0f} s")
 

@@ -104,38 +104,99 @@ def test_garbled_decisions_raise(decisions, expected):
 # code search
 
 def test_a_fitting_code_ends_the_search():
-    assert polarity.next_code({(3, core.TRIM_MID): 1.07e9}, 1e9) is None
-    assert polarity.next_code({(3, core.TRIM_MID): 0.93e9}, 1e9) is None
-    assert polarity.next_code({(3, core.TRIM_MID): 1.03e9}, 1e9) is not None
+    assert polarity.next_code({(3, 400): 1.13e9}, 1e9) is None
+    assert polarity.next_code({(3, 400): 0.87e9}, 1e9) is None
+    assert polarity.next_code({(3, 400): 1.05e9}, 1e9) is not None
+    assert polarity.next_code({(3, 400): 0.80e9}, 1e9) is not None
 
 
-def test_band_moves_towards_the_reference_both_ways():
-    # 1.17 a band: 1.7 GHz needs three bands slower for 1.08 GHz, 0.55 GHz three faster for 0.92
-    assert polarity.next_code({(3, core.TRIM_MID): 1.7e9}, 1e9) == (6, core.TRIM_MID)
-    assert polarity.next_code({(4, core.TRIM_MID): 0.55e9}, 1e9) == (1, core.TRIM_MID)
+def test_trim_moves_by_the_guessed_gain_both_ways():
+    # 0.25 MHz a code: 0.91 GHz is 40 MHz over 0.87 GHz, 1.09 GHz 40 MHz under 1.13 GHz
+    assert polarity.next_code({(4, 400): 0.91e9}, 1e9) == (4, 240)
+    assert polarity.next_code({(4, 400): 1.09e9}, 1e9) == (4, 560)
 
 
-def test_band_step_is_measured_once_two_bands_are_known():
-    # 1.5 a band measured between bands 3 and 4, so 1.5 GHz in band 4 needs one band more
-    tried = {(3, core.TRIM_MID): 2.25e9, (4, core.TRIM_MID): 1.5e9}
-    assert polarity.next_code(tried, 1e9) == (5, core.TRIM_MID)
+def test_trim_follows_the_measured_line_once_two_codes_are_known():
+    # 0.5 MHz a code measured between codes 300 and 500. The side of the reference comes from the
+    # last run: 0.87 GHz sits 100 codes under 300, and 1.13 GHz 220 codes over 500.
+    tried = {(4, 500): 1.02e9, (4, 300): 0.92e9}
+    assert polarity.next_code(tried, 1e9) == (4, 200)
+    tried = {(4, 300): 0.92e9, (4, 500): 1.02e9}
+    assert polarity.next_code(tried, 1e9) == (4, 720)
 
 
-def test_trim_is_interpolated_within_the_band():
-    tried = {(5, core.TRIM_MID): 1.12e9, (5, 0): 1.0e9}
-    # goal 1.08 GHz lies a third of the way from 1.12 down to 1.0 GHz
-    assert polarity.next_code(tried, 1e9) == (5, round(core.TRIM_MID * 2 / 3))
+def test_band_moves_where_the_trim_runs_out():
+    # 0.95 GHz at code 100 would need code -220, so one band slower: 0.95 / 1.09 GHz at code 100
+    band, trim = polarity.next_code({(4, 100): 0.95e9}, 1e9)
+    assert band == 5 and trim == round(100 + (0.87e9 - 0.95e9 / 1.09) / 0.25e6)
+    # 1.05 GHz at code 900 would need code 1220, so one band faster
+    band, trim = polarity.next_code({(4, 900): 1.05e9}, 1e9)
+    assert band == 3 and trim == round(900 + (1.13e9 - 1.05e9 * 1.09) / 0.25e6)
 
 
-def test_first_trim_move_goes_to_the_end_that_helps():
-    # a higher code speeds the ring up
-    assert polarity.next_code({(5, core.TRIM_MID): 1.12e9}, 1e9) == (5, 0)
-    assert polarity.next_code({(5, core.TRIM_MID): 0.88e9}, 1e9) == (5, 1023)
-
-
-def test_search_without_data_raises():
+def test_search_without_data_or_with_a_flat_trim_raises():
     with pytest.raises(MeasurementError):
         polarity.next_code({}, 1e9)
+    with pytest.raises(MeasurementError):
+        polarity.next_code({(4, 300): 0.95e9, (4, 500): 0.95e9}, 1e9)
+    with pytest.raises(MeasurementError):
+        polarity.next_code({(4, 300): 0.95e9, (4, 500): 0.90e9}, 1e9)
+    with pytest.raises(MeasurementError):
+        polarity.next_code({(0, 900): 0.70e9}, 1e9, ratio=1.0)
+
+
+def test_turn_counts_the_intervals_between_edges():
+    assert polarity.turned(0.1, 11) == pytest.approx(1.0)
+    assert polarity.turned(-0.1, 11) == pytest.approx(1.0)
+    assert polarity.turned(0.05, 11) == pytest.approx(0.5)
+    with pytest.raises(MeasurementError):
+        polarity.turned(0.1, 1)
+
+
+def test_sweep_turns_a_whole_cycle_at_the_smallest_detuning():
+    rises, stop = polarity.sweep_edges(1e9)
+    assert len(rises) == polarity.SWEEP_EDGES
+    assert polarity.turned(polarity.DETUNE[0], len(rises)) >= polarity.MIN_TURN
+    # half a period of the slowest ring clear of both ends
+    assert rises[0] >= 0.5e-9 / (1 - polarity.DETUNE[1]) - 1e-15
+    assert stop - rises[-1] >= 0.5e-9 / (1 - polarity.DETUNE[1])
+
+
+# whole-core state
+
+NETLIST = """
+.subckt inv a y vdd vss
+Np y a vdd vdd pmos_rvt nfin=1
+Nn y a vss vss nmos_rvt nfin=1
+Cy y vss {0.15f*cscale*wscale}
+.ends
+.subckt pair in out vdd vss
+X1 in mid vdd vss inv
+X2 mid out vdd vss inv $ second stage
+.ends
+.subckt napec_core in out vdd vss
+Xpair in out vdd vss pair
+Cload out 0 1f
+.ends
+"""
+
+
+def test_core_nodes_are_the_flattened_internal_nets():
+    nodes = polarity.core_nodes(NETLIST)
+    assert nodes == {"xcore.xpair.mid"}
+
+
+def test_core_nodes_fail_on_an_unknown_cell():
+    with pytest.raises(polarity.spice.SimulationError):
+        polarity.core_nodes(NETLIST.replace("vss pair", "vss nothing"))
+    with pytest.raises(polarity.spice.SimulationError):
+        polarity.core_nodes(NETLIST, top="ring")
+
+
+def test_held_state_fills_the_missing_core_nodes_and_drops_foreign_ones():
+    state = {"xcore.t0": 0.3, "xcore.dd0": 0.6, "ph0": 0.0, "xcore.vring": 0.41}
+    held = polarity.held_state(state, {"xcore.t0", "xcore.vring", "xcore.y0"})
+    assert held == {"xcore.t0": 0.3, "xcore.vring": 0.41, "ph0": 0.0, "xcore.y0": 0.0}
 
 
 # whole analysis on synthetic waveforms
