@@ -19,7 +19,7 @@ from napec import core, ringdeck, spice, waves  # noqa: E402
 # any start, and the sweep holds only the edges that the judged counts need.
 DETUNE = (0.10, 0.16)
 TARGET = 0.13
-SWEEP_EDGES = 13
+SWEEP_EDGES = 12
 MIN_TURN = 1.0
 SEARCH_RUNS = 4
 
@@ -37,14 +37,14 @@ MIN_DECISIONS = 10
 # search on the ring-only core from its operating point, frequency over the last cycles
 SEARCH_SETTLE = 3e-9
 SEARCH_CYCLES = 3
-SEARCH_SLOW = 1.2
 VRING_ENDS = {"ss": (0.397, 0.438), "tt": (0.388, 0.4225), "ff": (0.376, 0.404)}
 
 # At ff the kit's gate-tunnelling model fails Newton at 4 ps and more on every full-swing edge,
-# so both decks run at 2.5 ps there.
+# so both decks run at 2.5 ps there. At tt the sweep stopped with a timestep too small at 5 ps on
+# the first reference edge and ran at 4 ps.
 SEARCH_STEPS = {"ff": (2.5e-12, 2e-12)}
 DEFAULT_SEARCH_STEPS = (5e-12, 2.5e-12)
-SWEEP_STEPS = {"ff": (2.5e-12, 2e-12)}
+SWEEP_STEPS = {"tt": (4e-12, 2.5e-12), "ff": (2.5e-12, 2e-12)}
 DEFAULT_SWEEP_STEPS = (5e-12, 2.5e-12)
 PROBES = ["refp", "refn", "t0", "t8", "bbq"]
 # the ring-only cut's dummy for the ring divider's clock inverter, absent from the whole core
@@ -167,7 +167,7 @@ def run_cost(name, text, began):
 def search_run(corner, fref, netlist, bias, band, trim, folder, costs):
     """Free-running frequency of the ring-only core over its last cycles, and its last state."""
     name = f"search_b{band}_t{trim}"
-    stop = float(f"{SEARCH_SETTLE + (SEARCH_CYCLES + 1) * SEARCH_SLOW / fref:.4g}")
+    stop = float(f"{SEARCH_SETTLE + (SEARCH_CYCLES + 0.5) / (fref * (1 - DETUNE[1])):.4g}")
     probes = ["v(xcore.t0)", "v(xcore.t8)", "v(xcore.vring)"]
     began = time.time()
 
@@ -188,13 +188,15 @@ def search_run(corner, fref, netlist, bias, band, trim, folder, costs):
     t = data["time"]
     falls = waves.diff_crossings(t, data["t0"], data["t8"], "fall")
     falls = falls[falls > SEARCH_SETTLE]
-    if falls.size < SEARCH_CYCLES + 1:
+    # a ring far slower than the goal makes fewer cycles, which still place the next code
+    cycles = min(SEARCH_CYCLES, falls.size - 1)
+    if cycles < 2:
         raise waves.MeasurementError(f"{name}: {falls.size} falling crossings after {SEARCH_SETTLE * 1e9:.1f} ns")
-    frequency = waves.frequency(falls, SEARCH_CYCLES)
-    window = (float(falls[-1 - SEARCH_CYCLES]), float(falls[-1]))
+    frequency = waves.frequency(falls, cycles)
+    window = (float(falls[-1 - cycles]), float(falls[-1]))
     moved = (np.interp(window[1], t, data["vring"]) - np.interp(window[0], t, data["vring"]))
     log(f"band {band} trim {trim}: {frequency / 1e9:.4f} GHz, {100 * (frequency / fref - 1):+.2f}% from the "
-        f"reference, vring {data['vring'][-1]:.4f} V, moved {moved * 1e3:+.2f} mV over the last {SEARCH_CYCLES} cycles")
+        f"reference, vring {data['vring'][-1]:.4f} V, moved {moved * 1e3:+.2f} mV over the last {cycles} cycles")
     state = {node: value for node, value in state.items() if not RING_ONLY_NODES.match(node)}
     return frequency, state
 

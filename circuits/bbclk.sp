@@ -10,5 +10,6 @@ Nib a in vss vss nmos_rvt l=20n nfin=2 $ matches nia
 Nca clk a vdd vdd pmos_rvt l=20n nfin=2 $ sets how far it leads refp, see above
 Ncb clk a vss vss nmos_rvt l=20n nfin=2 $ matches nca
 
+Nla vss a vss vss nmos_rvt l=20n nfin=3 $ gate load that trims the lead, each fin moves the sampling instant about 0.5 ps later
 Ca a vss {0.15f*cscale*wscale}
 .ends

@@ -49,12 +49,20 @@ Nbb qb q sqb vdd pmos_rvt l=20n nfin=2 $ mirrors the q gate
 Nbc qb s vss vss nmos_rvt l=20n nfin=1 $ mirrors the q gate
 Nbd qb q vss vss nmos_rvt l=20n nfin=1 $ mirrors the q gate
 
-* 1 fF on each sense node, because at 0.15 fF the regeneration stalled ngspice with a timestep too small
-Ctail tail vss {1f*cscale*wscale}
-Cxp xp vss {1f*cscale*wscale}
-Cxn xn vss {1f*cscale*wscale}
-Csb sb vss {1f*cscale*wscale}
-Crb rb vss {1f*cscale*wscale}
+* sense node capacitance
+* Gate capacitors, not ideal ones, hold each sense node near 1 fF. An ideal capacitor moves 20% with
+* the corner while the clock path's delay does not, which spread the sampling instant by 6 ps
+* between ss and ff. At 0.15 fF alone the regeneration stalled ngspice with a timestep too small.
+Nctail vss tail vss vss nmos_rvt l=20n nfin=14 $ about 0.85 fF in inversion at tt, as on the other sense nodes
+Ncxp vss xp vss vss nmos_rvt l=20n nfin=14 $ about 0.85 fF in inversion at tt, with the wire load near 1 fF
+Ncxn vss xn vss vss nmos_rvt l=20n nfin=14 $ matches ncxp
+Ncsb vss sb vss vss nmos_rvt l=20n nfin=14 $ as ncxp, keeps the regeneration within the step
+Ncrb vss rb vss vss nmos_rvt l=20n nfin=14 $ matches ncsb
+Ctail tail vss {0.15f*cscale*wscale}
+Cxp xp vss {0.15f*cscale*wscale}
+Cxn xn vss {0.15f*cscale*wscale}
+Csb sb vss {0.15f*cscale*wscale}
+Crb rb vss {0.15f*cscale*wscale}
 Cs s vss {0.15f*cscale*wscale}
 Cr r vss {0.15f*cscale*wscale}
 Cqb qb vss {0.15f*cscale*wscale}

@@ -262,3 +262,12 @@ def test_analysis_of_a_locked_ring_has_too_few_of_one_sign():
     data, stop = synthetic_run(fring=1e9)
     agree, counts, _ = polarity.analyse(data, Corner, 1e9, stop)
     assert agree == 0 and counts["wrong"] == 0
+
+
+def test_analysis_fails_a_sweep_that_turns_less_than_a_cycle():
+    # both signs are judged often enough and all are right, but the phase turns 0.98 of a cycle
+    data, stop = synthetic_run(fring=0.93e9, cycles=15)
+    agree, counts, _ = polarity.analyse(data, Corner, 1e9, stop)
+    assert counts["wrong"] == 0 and counts["judged"] >= polarity.MIN_DECISIONS
+    assert min(counts["late"], counts["early"]) >= polarity.MIN_EACH_SIGN
+    assert counts["turned"] < polarity.MIN_TURN and agree == 0
