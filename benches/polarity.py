@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Detector polarity in napec_core: each latched decision against the sign of the measured tap-to-reference time."""
 
-import math
 import re
 import resource
 import sys
