@@ -53,35 +53,11 @@ Nbd qb q vss vss nmos_rvt l=20n nfin=1 $ mirrors the q gate
 * Gate capacitors, not ideal ones, hold each sense node near 1 fF. An ideal capacitor moves 20% with
 * the corner while the clock path's delay does not, which spread the sampling instant by 6 ps
 * between ss and ff. At 0.15 fF alone the regeneration stalled ngspice with a timestep too small.
-Nctail vss tail vss vss nmos_rvt l=20n nfin=14 $ about 0.85 fF in inversion at tt, one device since the tail is common to both sides
-Ncxp1 vss xp vss vss nmos_rvt l=20n nfin=2 $ about 0.12 fF each at tt, seven together with the wire load near 1 fF
-Ncxp2 vss xp vss vss nmos_rvt l=20n nfin=2 $ one of seven, split so the draws average
-Ncxp3 vss xp vss vss nmos_rvt l=20n nfin=2 $ one of seven, split so the draws average
-Ncxp4 vss xp vss vss nmos_rvt l=20n nfin=2 $ one of seven, split so the draws average
-Ncxp5 vss xp vss vss nmos_rvt l=20n nfin=2 $ one of seven, split so the draws average
-Ncxp6 vss xp vss vss nmos_rvt l=20n nfin=2 $ one of seven, split so the draws average
-Ncxp7 vss xp vss vss nmos_rvt l=20n nfin=2 $ one of seven, split so the draws average
-Ncxn1 vss xn vss vss nmos_rvt l=20n nfin=2 $ matches ncxp1
-Ncxn2 vss xn vss vss nmos_rvt l=20n nfin=2 $ one of seven
-Ncxn3 vss xn vss vss nmos_rvt l=20n nfin=2 $ one of seven
-Ncxn4 vss xn vss vss nmos_rvt l=20n nfin=2 $ one of seven
-Ncxn5 vss xn vss vss nmos_rvt l=20n nfin=2 $ one of seven
-Ncxn6 vss xn vss vss nmos_rvt l=20n nfin=2 $ one of seven
-Ncxn7 vss xn vss vss nmos_rvt l=20n nfin=2 $ one of seven
-Ncsb1 vss sb vss vss nmos_rvt l=20n nfin=2 $ as ncxp1, keeps the regeneration within the step
-Ncsb2 vss sb vss vss nmos_rvt l=20n nfin=2 $ one of seven
-Ncsb3 vss sb vss vss nmos_rvt l=20n nfin=2 $ one of seven
-Ncsb4 vss sb vss vss nmos_rvt l=20n nfin=2 $ one of seven
-Ncsb5 vss sb vss vss nmos_rvt l=20n nfin=2 $ one of seven
-Ncsb6 vss sb vss vss nmos_rvt l=20n nfin=2 $ one of seven
-Ncsb7 vss sb vss vss nmos_rvt l=20n nfin=2 $ one of seven
-Ncrb1 vss rb vss vss nmos_rvt l=20n nfin=2 $ matches ncsb1
-Ncrb2 vss rb vss vss nmos_rvt l=20n nfin=2 $ one of seven
-Ncrb3 vss rb vss vss nmos_rvt l=20n nfin=2 $ one of seven
-Ncrb4 vss rb vss vss nmos_rvt l=20n nfin=2 $ one of seven
-Ncrb5 vss rb vss vss nmos_rvt l=20n nfin=2 $ one of seven
-Ncrb6 vss rb vss vss nmos_rvt l=20n nfin=2 $ one of seven
-Ncrb7 vss rb vss vss nmos_rvt l=20n nfin=2 $ one of seven
+Nctail vss tail vss vss nmos_rvt l=20n nfin=14 $ about 0.85 fF in inversion at tt, as on the other sense nodes
+Ncxp vss xp vss vss nmos_rvt l=20n nfin=14 $ about 0.85 fF in inversion at tt, with the wire load near 1 fF
+Ncxn vss xn vss vss nmos_rvt l=20n nfin=14 $ matches ncxp
+Ncsb vss sb vss vss nmos_rvt l=20n nfin=14 $ as ncxp, keeps the regeneration within the step
+Ncrb vss rb vss vss nmos_rvt l=20n nfin=14 $ matches ncsb
 Ctail tail vss {0.15f*cscale*wscale}
 Cxp xp vss {0.15f*cscale*wscale}
 Cxn xn vss {0.15f*cscale*wscale}
