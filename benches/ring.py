@@ -23,7 +23,7 @@ ENDS = (0, TOP)
 SEEDS = range(1, 9)
 REFERENCE_RANGE = (0.8e9, 1.0e9)
 
-CYCLES = 10
+CYCLES = 6
 # At ff the kit's gate-tunnelling model (igcmod) fails ngspice's Newton step at 4 ps and more
 # wherever a full-swing edge drives a gate, the buffered taps first, so ff runs at 2.5 ps. At tt
 # and ss the same decks stop now and then at 5 ps too, so a stopped run is repeated once at the
@@ -34,64 +34,84 @@ DEFAULT_STEPS = (5e-12, 2.5e-12)
 # a full-swing cycle reaches within 10% of both rails of the tap
 SWING_FRACTION = 0.1
 
-# the two halves of the measured window must agree this closely
-STABILITY = 0.005
+# The two halves of the window must agree this closely. After a latched start the swing and the
+# frequency settle over about 10 ns at ss, and a 0.2% rule on six cycles leaves the window within
+# about 0.1% of the settled frequency.
+STABILITY = 0.002
 
 # A millivolt of vring moves the ring by about 0.5% at ss, the agreement that the fits to the
 # whole core need, so a run whose vring moves more over its window is repeated from where it ended.
 VRING_DRIFT = 1e-3
-DRIFT_RETRIES = 1
+
+# A continued run starts from the last one's end state, so the ring needs only a cycle or two of
+# margin before its window.
+CONTINUATIONS = 3
+CONTINUED_SETTLE = 1e-9
 
 # first guesses of band 0 at trim 0, of the band step, and of vring at the trim ends
 GUESS_BAND0_HZ = {"ss": 0.98e9, "tt": 1.1e9, "ff": 1.2e9}
 GUESS_STEP = 1.11
-GUESS_VRING = {"ss": (0.40, 0.45), "tt": (0.38, 0.42), "ff": (0.37, 0.41)}
+GUESS_VRING = {"ss": (0.397, 0.437), "tt": (0.388, 0.4225), "ff": (0.37, 0.41)}
 
-# injection at this detuning either side of the free-running frequency, phase read over the last cycles
-DETUNING = 0.003
-LOCK_CYCLES = 16
-LOCK_WINDOW = 8
+# Injection below the free-running frequency at two detunings, phase read over the last cycles. A
+# ring slower than the reference does not hold lock, because the injection pair fights the ring's
+# pull-ups, the fight draws vring down and the ring slows further (tt, band 3, trim 0: lost at +1%
+# and +5%, held at -5%).
+DETUNINGS = (-0.01, -0.04)
+LOCK_CYCLES = 14
+LOCK_WINDOW = 6
 LOCK_BAND_HZ = 0.9e9
+# The reference starts 1 ns in, and injection waits for it. A held reference leaves refn high,
+# which pulls tap 8 low, stops the ring and drags vring down before the first edge.
+LOCK_ENABLE = 2e-9
+# a locked ring runs at fref within this share, with its delay spread under this share of a period
+LOCK_TOLERANCE = 1e-3
+LOCK_SPREAD = 0.005
 
 
 # measurement
 
 def oscillation(t, a, b, rail, cycles=CYCLES):
-    """Start time and frequency of a tap pair, or None when the run did not oscillate with full swing.
+    """Reading of a tap pair: latched, started but not yet settled, or settled with its frequency.
 
     A cycle runs between two rising crossings of a over b. It counts as full when tap a comes within
-    SWING_FRACTION of vss and of rail inside it. Start-up ends at the first full cycle that every later
-    cycle follows, and at least cycles full cycles must come after it.
+    SWING_FRACTION of vss and of rail inside it. The ring has started when its last cycle is full and
+    ends less than two periods before the run does, and start-up ends at the first full cycle that
+    every later cycle follows. The ring has settled when at least cycles full cycles follow that and
+    the two halves of the last cycles agree within STABILITY.
     """
     if not rail > 0:
         raise MeasurementError("the tap rail must be positive")
     t = np.asarray(t, dtype=float)
     a = np.asarray(a, dtype=float)
     edges = waves.diff_crossings(t, a, b, "rise")
-    if edges.size < cycles + 2:
-        return None
+    if edges.size < 3:
+        return {"state": "latched"}
     full = []
     for start, stop in zip(edges[:-1], edges[1:]):
         inside = (t >= start) & (t <= stop)
         low, high = a[inside].min(), a[inside].max()
         full.append(low <= SWING_FRACTION * rail and high >= (1 - SWING_FRACTION) * rail)
     full = np.array(full)
-    if not full[-1]:
-        return None
+    if not full[-1] or t[-1] - edges[-1] > 2 * (edges[-1] - edges[-2]):
+        return {"state": "latched"}
     first = len(full) - 1
     while first > 0 and full[first - 1]:
         first -= 1
     settled = edges[first:]
+    reading = {"state": "unsettled", "start": float(settled[0]),
+               "frequency": float(waves.frequency(settled, min(cycles, settled.size - 1)))}
     if settled.size < cycles + 1:
-        return None
+        return reading
     window = settled[-(cycles + 1):]
     half = cycles // 2
     early = waves.frequency(window[:half + 1], half)
     late = waves.frequency(window[half:], cycles - half)
     if abs(late - early) > STABILITY * late:
-        return None
-    return {"start": float(settled[0]), "frequency": float(waves.frequency(window, cycles)),
-            "window": (float(window[0]), float(window[-1])), "edges": window}
+        return reading
+    reading.update(state="settled", frequency=float(waves.frequency(window, cycles)),
+                   window=(float(window[0]), float(window[-1])), edges=window)
+    return reading
 
 
 def drift(t, v, edges):
@@ -163,18 +183,21 @@ def worst_step(currents):
     return float(steps[index]), index
 
 
-def lock_range(detuning, phase_above, phase_below):
-    """One-sided lock range, as a share of the frequency, from the static phases at +-detuning.
+def lock_range(detuning_a, phase_a, detuning_b, phase_b):
+    """One-sided lock range, as a share of the frequency, from the injected phases at two detunings.
 
-    The injected phase settles at asin(detuning / lock range) from its centre, so half the
-    difference of the two phases removes the centre, whatever offset it has.
+    The injected phase sits at asin(detuning / lock range) from its centre, so the chord between
+    two locked points gives the range whatever the centre's own offset. At detunings of +-d it is
+    exactly d / sin of half the phase difference, and for two points on one side within a fifth of
+    the range it reads under 1% low.
     """
-    if not detuning > 0:
-        raise MeasurementError("detuning must be positive")
-    swing = abs(phase_above - phase_below) / 2
+    apart = abs(detuning_a - detuning_b)
+    swing = abs(phase_a - phase_b) / 2
+    if not apart > 0:
+        raise MeasurementError("the two detunings must differ")
     if not np.isfinite(swing) or not 0 < swing < math.pi / 2:
         raise MeasurementError(f"phase difference {2 * swing:.3g} rad is not that of a locked ring")
-    return detuning / math.sin(swing)
+    return apart / 2 / math.sin(swing)
 
 
 def phase_step_ps(step_hz, lock_hz, frequency):
@@ -210,43 +233,53 @@ def steps(corner):
 
 
 def settle_time(corner):
-    # vring starts from its guess and settles in about 1.5 ns, Cdec against the ring's own resistance
-    return 3e-9
+    # vring dips as the ring starts and recovers in about 1.5 ns, Cdec against the ring's own resistance
+    return 2e-9
 
 
 def free_run(corner, netlist, vbp, band, code, start, log):
-    """One band and code free-running, repeated longer when the guess missed or vring had not settled."""
+    """One band and code free-running, continued from its end state until it has settled.
+
+    A run that ends without a full-swing oscillation is latched and fails the start. A run that has
+    started but not yet settled, or whose vring moved more than VRING_DRIFT over its window, goes on
+    from its end state for at most CONTINUATIONS more runs.
+    """
     name = f"b{band}_t{code}_{start}"
-    folder = corner.folder / name
     low, _ = guess(corner, band)
     vring = GUESS_VRING.get(corner.process, GUESS_VRING["tt"])[0 if code == 0 else 1]
-    retries = 0
-    for attempt in range(3):
-        stop = float(f"{settle_time(corner) + (CYCLES + 2) / low:.4g}")
-        probes = ["v(xcore.t0)", "v(xcore.t8)", "v(xcore.vring)", "i(vvdd)"]
-        core.run_stepped(folder, "ring", lambda step: (ringdeck.ring_deck(
-            corner, netlist, f"ring {name}", band, code, start, vbp, vring, step, stop, probes), stop), steps(corner), log)
+    stop = float(f"{settle_time(corner) + (CYCLES + 2) / low:.4g}")
+    state, startup, cost = None, None, 0.0
+    probes = ["v(xcore.t0)", "v(xcore.t8)", "v(xcore.vring)", "i(vvdd)"]
+    for run in range(1 + CONTINUATIONS):
+        folder = corner.folder / (name if run == 0 else f"{name}_more{run}")
+        began = time.time()
+        text, _ = core.run_stepped(folder, "ring", lambda step: (ringdeck.ring_deck(
+            corner, netlist, f"ring {name}", band, code, start, vbp, vring, step, stop, probes,
+            state=state, print_state=True), stop), steps(corner), log)
+        cost += time.time() - began
         data = spice.read_wrdata(folder / "ring.txt", ["t0", "t8", "vring", "supply"])
         spice.require_end(data, stop, name)
         rail = float(np.median(data["vring"][data["time"] > stop / 2]))
-        result = oscillation(data["time"], data["t0"], data["t8"], rail)
-        if result is None:
+        reading = oscillation(data["time"], data["t0"], data["t8"], rail)
+        if reading["state"] == "latched":
+            log(f"{name}: no full-swing oscillation at the end of run {run + 1}")
             return {"band": band, "code": code, "start": start, "ok": False, "frequency": float("nan")}
-        moved = drift(data["time"], data["vring"], result["edges"])
-        if (stop - result["start"]) * result["frequency"] < CYCLES + 1:
-            low = result["frequency"] / 1.1
-            continue
-        if abs(moved) > VRING_DRIFT and retries < DRIFT_RETRIES:
-            retries += 1
-            vring = float(data["vring"][-1])
-            log(f"{name}: vring moved {moved * 1e3:.2f} mV over the window, repeated from {vring:.4f} V")
-            continue
-        begin, end = result["window"]
-        return {"band": band, "code": code, "start": start, "ok": True, "frequency": result["frequency"],
-                "startup": result["start"], "drift": moved,
-                "vring": waves.average(data["time"], data["vring"], begin, end),
-                "supply": -waves.average(data["time"], data["supply"], begin, end)}
-    raise SimulationError(f"{name}: no run of {CYCLES} settled cycles within vring's drift limit")
+        if startup is None:
+            startup = reading["start"]
+        state = ringdeck.read_state(text)
+        if reading["state"] == "settled":
+            moved = drift(data["time"], data["vring"], reading["edges"])
+            if abs(moved) <= VRING_DRIFT:
+                begin, end = reading["window"]
+                return {"band": band, "code": code, "start": start, "ok": True, "frequency": reading["frequency"],
+                        "startup": startup, "drift": moved, "runs": run + 1, "wall": cost, "state": state,
+                        "vring": waves.average(data["time"], data["vring"], begin, end),
+                        "supply": -waves.average(data["time"], data["supply"], begin, end)}
+            log(f"{name}: vring moved {moved * 1e3:.2f} mV over the window of run {run + 1}, continued")
+        else:
+            log(f"{name}: started at {reading['start'] * 1e9:.2f} ns of run {run + 1} but not settled, continued")
+        stop = float(f"{CONTINUED_SETTLE + (CYCLES + 1) / reading['frequency']:.4g}")
+    raise SimulationError(f"{name}: not settled within vring's drift limit after {CONTINUATIONS} continued runs")
 
 
 def dac_run(corner, netlist, vring, seed):
@@ -257,30 +290,41 @@ def dac_run(corner, netlist, vring, seed):
     return code_currents(basis), vbp
 
 
-def lock_run(corner, netlist, vbp, vring, band, code, fref, name, log):
-    """Injected ring at fref, and the mean phase of the falling tap 0 crossing after the reference, or
-    None when the ring does not lock."""
-    folder = corner.folder / name
-    stop = float(f"{2 * core.RAMP + LOCK_CYCLES / fref:.4g}")
-    probes = ["v(xcore.t0)", "v(xcore.t8)", "v(xcore.refp)", "v(xcore.refn)", "v(xcore.vring)"]
-    core.run_stepped(folder, "ring", lambda step: (ringdeck.ring_deck(
-        corner, netlist, f"ring {name}", band, code, "latched", vbp, vring, step, stop, probes, reference=fref),
-        stop), steps(corner), log)
-    data = spice.read_wrdata(folder / "ring.txt", ["t0", "t8", "refp", "refn", "vring"])
-    spice.require_end(data, stop, name)
-    reference = waves.diff_crossings(data["time"], data["refp"], data["refn"], "rise")
-    tap = waves.diff_crossings(data["time"], data["t0"], data["t8"], "fall")
-    reference = reference[reference > stop - LOCK_WINDOW / fref - 0.5 / fref]
-    reference = reference[reference < stop - 0.5 / fref]
-    if reference.size < LOCK_WINDOW - 1 or tap.size < LOCK_WINDOW:
-        raise SimulationError(f"{name}: too few edges in the last {LOCK_WINDOW} cycles")
-    late = tap[tap > reference[0] - 0.5 / fref]
-    ring_frequency = waves.frequency(late, late.size - 1)
-    if abs(ring_frequency / fref - 1) > 1e-3:
-        log(f"{name}: ring at {ring_frequency / 1e9:.5f} GHz against {fref / 1e9:.5f}, not locked")
+def injected_phase(t, t0, t8, refp, refn, fref, window=LOCK_WINDOW):
+    """Mean phase from the rising reference to the falling tap 0 crossing over the last window
+    reference cycles, and the spread of the delay, or None when the ring does not run at fref."""
+    if not fref > 0:
+        raise MeasurementError("the reference frequency must be positive")
+    stop = float(np.asarray(t, dtype=float)[-1])
+    reference = waves.diff_crossings(t, refp, refn, "rise")
+    tap = waves.diff_crossings(t, t0, t8, "fall")
+    reference = reference[(reference > stop - (window + 0.5) / fref) & (reference < stop - 0.5 / fref)]
+    late = tap[tap > stop - (window + 1) / fref]
+    if reference.size < window - 1:
+        raise MeasurementError(f"{reference.size} reference edges in the last {window} cycles")
+    if late.size < 2 or abs(waves.frequency(late, late.size - 1) / fref - 1) > LOCK_TOLERANCE:
         return None
     delay = waves.delays(reference, tap, 1 / fref)
+    if np.ptp(delay) * fref > LOCK_SPREAD:
+        return None
     return 2 * math.pi * fref * float(np.mean(delay)), float(np.ptp(delay))
+
+
+def lock_run(corner, netlist, band, code, state, fref, name, log):
+    """Injected ring at fref from a free-running end state, with injection enabled once the
+    reference runs, and its injected phase, or None when the ring does not lock."""
+    folder = corner.folder / name
+    stop = float(f"{LOCK_ENABLE + LOCK_CYCLES / fref:.4g}")
+    probes = ["v(xcore.t0)", "v(xcore.t8)", "v(xcore.refp)", "v(xcore.refn)", "v(xcore.vring)"]
+    core.run_stepped(folder, "ring", lambda step: (ringdeck.ring_deck(
+        corner, netlist, f"ring {name}", band, code, "quiet", 0.0, 0.0, step, stop, probes, reference=fref,
+        state=state, enable_at=LOCK_ENABLE), stop), steps(corner), log)
+    data = spice.read_wrdata(folder / "ring.txt", ["t0", "t8", "refp", "refn", "vring"])
+    spice.require_end(data, stop, name)
+    phase = injected_phase(data["time"], data["t0"], data["t8"], data["refp"], data["refn"], fref)
+    if phase is None:
+        log(f"{name}: not locked to {fref / 1e9:.5f} GHz over the last {LOCK_WINDOW} cycles")
+    return phase
 
 
 def main():
@@ -288,28 +332,31 @@ def main():
     corner = spice.corner_from_env()
     netlist = spice.netlist_text(corner, extra=["ring.sp", "napec_core.sp"])
     dac_netlist = spice.netlist_text(corner, mismatch=True)
-    workers = max(1, int(os.environ.get("RING_WORKERS", "2")))
+    workers = max(1, int(os.environ.get("RING_WORKERS", "3")))
     notes = []
     log = lambda text: (notes.append(text), print(text, file=sys.stderr, flush=True))
 
-    # settled vbp from the bias and dac without mismatch
-    guess_dc = float(np.mean(GUESS_VRING.get(corner.process, GUESS_VRING["tt"])))
-    nominal_log = spice.run(corner.folder / "dac_nominal", "dac",
-                            ringdeck.dac_deck(corner, netlist, ringdeck.basis_codes(), guess_dc, 1), 0)
-    _, vbp = ringdeck.read_dac_log(nominal_log, ringdeck.basis_codes())
+    # settled vbp at each trim end from the bias and dac without mismatch
+    vbp = {}
+    for index, code in enumerate(ENDS):
+        guess_dc = GUESS_VRING.get(corner.process, GUESS_VRING["tt"])[index]
+        nominal_log = spice.run(corner.folder / f"dac_nominal_t{code}", "dac",
+                                ringdeck.dac_deck(corner, netlist, [code], guess_dc, 1), 0)
+        vbp[code] = ringdeck.read_dac_log(nominal_log, [code])[1]
 
     # every band at both trim ends, trim 0 from the alternating state and the top from quiet taps
-    runs = [(band, code, "latched" if code == 0 else "quiet") for band in range(BANDS) for code in ENDS]
+    # the latched starts run longest, so they go first
+    runs = [(band, 0, "latched") for band in range(BANDS)] + [(band, TOP, "quiet") for band in range(BANDS)]
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        results = list(pool.map(lambda run: free_run(corner, netlist, vbp, *run, log), runs))
+        results = list(pool.map(lambda run: free_run(corner, netlist, vbp[run[1]], *run, log), runs))
     table = {(row["band"], row["code"]): row for row in results}
 
-    rows = ["band trim start f_ghz startup_ns vring_v drift_mv supply_ua"]
+    rows = ["band trim start f_ghz startup_ns vring_v drift_mv supply_ua runs wall_s"]
     for row in results:
         if row["ok"]:
             rows.append(f"{row['band']} {row['code']} {row['start']} {row['frequency'] / 1e9:.4f} "
                         f"{row['startup'] * 1e9:.2f} {row['vring']:.4f} {row['drift'] * 1e3:.2f} "
-                        f"{row['supply'] * 1e6:.1f}")
+                        f"{row['supply'] * 1e6:.1f} {row['runs']} {row['wall']:.0f}")
         else:
             rows.append(f"{row['band']} {row['code']} {row['start']} no-oscillation")
     (corner.folder / "ring_table.txt").write_text("\n".join(rows) + "\n")
@@ -335,34 +382,35 @@ def main():
         raise SimulationError("no value for " + ", ".join(missing))
     rows = []
 
-    # dac alone over the seeds, at the ring's mean vring
-    vring_dc = float(np.mean([row["vring"] for row in results]))
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        seeded = list(pool.map(lambda seed: dac_run(corner, dac_netlist, vring_dc, seed), SEEDS))
-    nominal = np.mean([currents for currents, _ in seeded], axis=0)
-
-    # lock range at the band nearest the middle of the reference range, trim 0
+    # lock range at the band nearest the middle of the reference range, trim 0, from that run's end
+    # state, and the dac alone over the seeds at the ring's mean vring, side by side
     band = min(range(BANDS), key=lambda b: abs(math.log(table[(b, 0)]["frequency"] / LOCK_BAND_HZ)))
     free = table[(band, 0)]["frequency"]
-    vring = table[(band, 0)]["vring"]
-    pairs = [(free * (1 + DETUNING), "lock_above"), (free * (1 - DETUNING), "lock_below")]
+    state = table[(band, 0)]["state"]
+    pairs = [(free * (1 + detuning), f"lock_{100 * detuning:+.0f}pct") for detuning in DETUNINGS]
+    vring_dc = float(np.mean([row["vring"] for row in results]))
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        phases = list(pool.map(lambda pair: lock_run(corner, netlist, vbp, vring, band, 0, *pair, log), pairs))
+        locks = [pool.submit(lock_run, corner, netlist, band, 0, state, *pair, log) for pair in pairs]
+        dacs = [pool.submit(dac_run, corner, dac_netlist, vring_dc, seed) for seed in SEEDS]
+        phases = [job.result() for job in locks]
+        seeded = [job.result() for job in dacs]
+    nominal = np.mean([currents for currents, _ in seeded], axis=0)
     # a ring that does not lock leaves the lock range and the trim step without a figure, so their rows fail
+    detunings = " and ".join(f"{100 * detuning:+.1f}%" for detuning in DETUNINGS)
     if None in phases:
         lock = float("nan")
-        rows.append(f"lock band {band} trim 0: free {free / 1e9:.4f} GHz, not locked at +-{100 * DETUNING:.2g}%, "
+        rows.append(f"lock band {band} trim 0: free {free / 1e9:.4f} GHz, not locked at {detunings}, "
                     "so the lock range and the trim step have no value")
     else:
-        lock = lock_range(DETUNING, phases[0][0], phases[1][0])
+        lock = lock_range(DETUNINGS[0], phases[0][0], DETUNINGS[1], phases[1][0])
         rows.append(f"lock band {band} trim 0: free {free / 1e9:.4f} GHz, phase {phases[0][0]:.4f} and "
-                    f"{phases[1][0]:.4f} rad at +-{100 * DETUNING:.2g}%, lock range {100 * lock:.3f}%, delay spread "
+                    f"{phases[1][0]:.4f} rad at {detunings}, lock range {100 * lock:.3f}%, delay spread "
                     f"{1e12 * phases[0][1]:.2f} and {1e12 * phases[1][1]:.2f} ps over the last {LOCK_WINDOW} cycles")
 
     # dac steps over the seeds, in injected phase at both ends of the reference range
-    steps = [worst_step(currents) for currents, _ in seeded]
-    worst_seed = int(np.argmax([abs(step) for step, _ in steps]))
-    step_lsb, step_code = steps[worst_seed]
+    dac_steps = [worst_step(currents) for currents, _ in seeded]
+    worst_seed = int(np.argmax([abs(step) for step, _ in dac_steps]))
+    step_lsb, step_code = dac_steps[worst_seed]
     mean_lsb = (nominal[-1] - nominal[0]) / TOP
     rows.append(f"dac at vring {vring_dc:.3f} V: code 0 {nominal[0] * 1e6:.3f} uA, code {TOP} "
                 f"{nominal[-1] * 1e6:.3f} uA, worst step {step_lsb:.2f} LSB at {step_code} to "

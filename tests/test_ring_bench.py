@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 
 from napec.waves import MeasurementError
-from ring import (band_overlap, code_currents, drift, lock_range, oscillation, phase_step_ps, trim_gain,
-                  worst_step)
+from ring import (LOCK_WINDOW, band_overlap, code_currents, drift, injected_phase, lock_range, oscillation,
+                  phase_step_ps, trim_gain, worst_step)
 
 RAIL = 0.65
 
@@ -26,6 +26,7 @@ def pair(frequency, stop, amplitude=None, steps=50):
 def test_known_frequency(frequency):
     t, a, b = pair(frequency, 40 / frequency)
     result = oscillation(t, a, b, RAIL)
+    assert result["state"] == "settled"
     assert result["frequency"] == pytest.approx(frequency, rel=1e-4)
 
 
@@ -41,38 +42,62 @@ def test_start_follows_the_growth():
     growth = lambda t: np.minimum(1.0, 1e-5 * np.exp(t / 2e-9))
     t, a, b = pair(1e9, 60e-9, growth)
     result = oscillation(t, a, b, RAIL)
+    assert result["state"] == "settled"
     assert 20e-9 < result["start"] < 25e-9
     assert result["frequency"] == pytest.approx(1e9, rel=1e-4)
 
 
 def test_latched_ring_has_no_oscillation():
     t = np.linspace(0, 40e-9, 2000)
-    assert oscillation(t, np.full_like(t, RAIL), np.zeros_like(t), RAIL) is None
+    assert oscillation(t, np.full_like(t, RAIL), np.zeros_like(t), RAIL)["state"] == "latched"
 
 
 def test_small_swing_is_not_full():
     t, a, b = pair(1e9, 40e-9, lambda t: np.full_like(t, 0.6))
-    assert oscillation(t, a, b, RAIL) is None
+    assert oscillation(t, a, b, RAIL)["state"] == "latched"
 
 
 def test_dying_oscillation_fails():
     t, a, b = pair(1e9, 40e-9, lambda t: np.where(t < 35e-9, 1.0, 0.3))
-    assert oscillation(t, a, b, RAIL) is None
+    assert oscillation(t, a, b, RAIL)["state"] == "latched"
+
+
+def test_stopped_oscillation_fails():
+    # full swing until 30 ns, then both taps held, so the last cycle is full but long past
+    t, a, b = pair(1e9, 40e-9)
+    held = t > 30.2e-9
+    a[held], b[held] = RAIL, 0.0
+    assert oscillation(t, a, b, RAIL)["state"] == "latched"
 
 
 def test_too_few_cycles_after_start():
     # full swing from about 23 ns leaves 12 cycles by 35 ns, one short of 12 periods and a start edge
     growth = lambda t: np.minimum(1.0, 1e-5 * np.exp(t / 2e-9))
     t, a, b = pair(1e9, 35e-9, growth)
-    assert oscillation(t, a, b, RAIL, cycles=12) is None
-    assert oscillation(t, a, b, RAIL, cycles=8) is not None
+    short = oscillation(t, a, b, RAIL, cycles=12)
+    assert short["state"] == "unsettled"
+    assert 20e-9 < short["start"] < 25e-9
+    assert short["frequency"] == pytest.approx(1e9, rel=1e-3)
+    assert oscillation(t, a, b, RAIL, cycles=8)["state"] == "settled"
+
+
+def test_late_start_is_not_latched():
+    # full swing only from about 33 ns of 36, three cycles, so started but not settled
+    growth = lambda t: np.minimum(1.0, 1e-7 * np.exp(t / 2e-9))
+    t, a, b = pair(1e9, 36e-9, growth)
+    result = oscillation(t, a, b, RAIL)
+    assert result["state"] == "unsettled"
+    assert 31e-9 < result["start"] < 35e-9
 
 
 def test_drifting_frequency_is_not_stable():
     t = np.arange(0, 40e-9, 2e-11)
     phase = 2 * np.pi * 1e9 * (t + 0.5 * t ** 2 / 40e-9)
     shape = np.tanh(4 * np.sin(phase)) / np.tanh(4)
-    assert oscillation(t, RAIL / 2 * (1 + shape), RAIL / 2 * (1 - shape), RAIL) is None
+    result = oscillation(t, RAIL / 2 * (1 + shape), RAIL / 2 * (1 - shape), RAIL)
+    assert result["state"] == "unsettled"
+    # the last cycles run near 2 GHz
+    assert 1.7e9 < result["frequency"] < 2.1e9
 
 
 def test_garbled_waveform_fails():
@@ -208,17 +233,24 @@ def test_lock_range_from_known_phases():
     # a 1% lock range puts 0.3% of detuning at asin(0.3) either side of any centre
     centre = 0.7
     above, below = centre + math.asin(0.3), centre - math.asin(0.3)
-    assert lock_range(0.003, above, below) == pytest.approx(0.01, rel=1e-9)
-    assert lock_range(0.003, below, above) == pytest.approx(0.01, rel=1e-9)
+    assert lock_range(0.003, above, -0.003, below) == pytest.approx(0.01, rel=1e-9)
+    assert lock_range(-0.003, below, 0.003, above) == pytest.approx(0.01, rel=1e-9)
+
+
+def test_lock_range_from_one_side():
+    # a 20% range, phases at -1% and -4%, read by their chord, which bends 0.8% under asin
+    phase = lambda detuning: 0.3 + math.asin(detuning / 0.2)
+    assert lock_range(-0.01, phase(-0.01), -0.04, phase(-0.04)) == pytest.approx(0.2, rel=1e-2)
+    assert lock_range(-0.04, phase(-0.04), -0.01, phase(-0.01)) == pytest.approx(0.2, rel=1e-2)
 
 
 def test_unlocked_phases_fail():
     with pytest.raises(MeasurementError):
-        lock_range(0.003, 0.5, 0.5)
+        lock_range(0.003, 0.5, -0.003, 0.5)
     with pytest.raises(MeasurementError):
-        lock_range(0.003, 2.0, -2.0)
+        lock_range(0.003, 2.0, -0.003, -2.0)
     with pytest.raises(MeasurementError):
-        lock_range(0.0, 0.6, 0.4)
+        lock_range(-0.01, 0.6, -0.01, 0.4)
 
 
 def test_phase_step_at_one_gigahertz():
@@ -242,3 +274,34 @@ def test_trim_gain_of_a_square_root_band():
     assert gain == pytest.approx(1.0e9 / 80e-6, rel=1e-6)
     with pytest.raises(MeasurementError):
         trim_gain(1.0e9, (1.2e9, 1.0e9), (40e-6, 60e-6))
+
+
+# injected phase
+
+def injected(fref, ring, delay, stop=20e-9, steps=400):
+    """Reference pair at fref and a tap pair at ring whose falling crossing trails each reference
+    rise by delay while the two run together."""
+    t = np.arange(0, stop, 1 / (steps * fref))
+    reference = np.sin(2 * np.pi * fref * t)
+    tap = -np.sin(2 * np.pi * ring * (t - delay))
+    return t, RAIL / 2 * (1 + tap), RAIL / 2 * (1 - tap), 0.35 * (1 + reference), 0.35 * (1 - reference)
+
+
+@pytest.mark.parametrize("delay", [40e-12, -25e-12])
+def test_locked_phase_reads_its_delay(delay):
+    fref = 0.9e9
+    phase, spread = injected_phase(*injected(fref, fref, delay), fref)
+    assert phase == pytest.approx(2 * math.pi * fref * delay, abs=2e-3)
+    assert spread < 0.2e-12
+
+
+def test_ring_off_the_reference_is_not_locked():
+    assert injected_phase(*injected(0.9e9, 0.9e9 * 1.01, 10e-12), 0.9e9) is None
+    assert injected_phase(*injected(0.9e9, 0.6e9, 10e-12), 0.9e9) is None
+
+
+def test_too_short_a_run_for_the_window_fails():
+    with pytest.raises(MeasurementError):
+        injected_phase(*injected(0.9e9, 0.9e9, 10e-12, stop=(LOCK_WINDOW - 3) / 0.9e9), 0.9e9)
+    with pytest.raises(MeasurementError):
+        injected_phase(*injected(0.9e9, 0.9e9, 10e-12), 0.0)

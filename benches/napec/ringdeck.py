@@ -42,8 +42,55 @@ def initial_state(start, vbp, vring):
     return [f".ic v(xcore.vbp)={vbp:.4f} v(xcore.vring)={vring:.4f} " + " ".join(taps[start]())]
 
 
-def ring_deck(corner, netlist, title, band, code, start, vbp, vring, step, stop, probes, reference=None):
-    """The ring-only core at one band and code, free-running or injected by a reference (fref, vdd)."""
+def state_nodes():
+    """Nodes that carry a free-running ring from one run into the next.
+
+    The series nodes of the band capacitors settle over about ten nanoseconds after a latched
+    start, so they are carried with the taps. Every other node follows the taps within a few
+    picoseconds and is left to the operating point.
+    """
+    nodes = [f"xcore.t{tap}" for tap in range(TAPS)] + ["xcore.vring", "xcore.vbp", "xcore.vbn"]
+    nodes += [f"xcore.xring.xbank{tap}.x{cap}" for tap in range(TAPS) for cap in range(core.BAND_BITS)]
+    return nodes
+
+
+def state_print():
+    """Control lines that print every state node at the last time point as state_N = value."""
+    lines = ["let state_last = length(time) - 1"]
+    for index, node in enumerate(state_nodes()):
+        lines += [f"let state_{index} = v({node})[state_last]", f"print state_{index}"]
+    return lines
+
+
+def read_state(log):
+    """Node voltages from the printed state lines of a run's log."""
+    values = {}
+    for line in log.splitlines():
+        match = re.match(r"\s*state_(\d+)\s*=\s*(\S+)\s*$", line)
+        if match:
+            values[int(match.group(1))] = float(match.group(2))
+    nodes = state_nodes()
+    missing = [node for index, node in enumerate(nodes) if index not in values]
+    if missing:
+        raise spice.SimulationError(f"the run printed no end state for {len(missing)} nodes, {missing[0]} first")
+    state = {node: values[index] for index, node in enumerate(nodes)}
+    if not all(np.isfinite(list(state.values()))):
+        raise spice.SimulationError("the run's end state is not finite")
+    return state
+
+
+def continued_state(state):
+    """An .ic line that starts a run from another run's end state."""
+    return [".ic " + " ".join(f"v({node})={value:.6f}" for node, value in state.items())]
+
+
+def ring_deck(corner, netlist, title, band, code, start, vbp, vring, step, stop, probes, reference=None,
+              state=None, print_state=False, enable_at=None):
+    """The ring-only core at one band and code, free-running or injected by a reference (fref, vdd).
+
+    With state the run continues from another run's end state, and print_state prints its own.
+    enable_at holds injection off until that time, as the sequencer does while the reference runs.
+    """
     lines = [title, spice.header_text(corner), netlist, core.ring_only_core()]
     lines += [f"Vvdd vdd 0 {corner.vdd}", "Vvss vss 0 0", "Ibias ibias 0 10u"]
     if reference is None:
@@ -52,17 +99,25 @@ def ring_deck(corner, netlist, title, band, code, start, vbp, vring, step, stop,
     else:
         lines += core.reference_source(reference, corner.vdd, stop)
         inj_en = 1
-    lines += core.constant_codes(band, code, inj_en, 0, corner.vdd)
+    codes = core.constant_codes(band, code, inj_en, 0, corner.vdd)
+    if enable_at is not None:
+        if reference is None:
+            raise ValueError("injection is enabled only with a reference")
+        codes = [line for line in codes if not line.startswith("Vinj ")]
+        codes.append(f"Vinj inj_en 0 PWL(0 0 {enable_at:.4e} 0 {enable_at + core.EDGE:.4e} {corner.vdd})")
+    lines += codes
     lines += tie_unused()
     lines.append(core.core_instance().replace("napec_core", "napec_ring_only"))
-    lines += initial_state(start, vbp, vring)
+    lines += continued_state(state) if state is not None else initial_state(start, vbp, vring)
     lines += [".option method=trap",
               f".tran {step:.4g} {stop:.4g} 0 {step:.4g}",
               ".control",
               "run",
               "set wr_singlescale",
-              "wrdata ring.txt " + " ".join(probes),
-              ".endc",
+              "wrdata ring.txt " + " ".join(probes)]
+    if print_state:
+        lines += state_print()
+    lines += [".endc",
               ".end"]
     return "\n".join(lines) + "\n"
 
