@@ -23,7 +23,7 @@ ENDS = (0, TOP)
 SEEDS = range(1, 9)
 REFERENCE_RANGE = (0.8e9, 1.0e9)
 
-CYCLES = 6
+CYCLES = 4
 # At ff the kit's gate-tunnelling model (igcmod) fails ngspice's Newton step at 4 ps and more
 # wherever a full-swing edge drives a gate, the buffered taps first, so ff runs at 2.5 ps. At tt
 # and ss the same decks stop now and then at 5 ps too, so a stopped run is repeated once at the
@@ -35,22 +35,25 @@ DEFAULT_STEPS = (5e-12, 2.5e-12)
 SWING_FRACTION = 0.1
 
 # The two halves of the window must agree this closely. After a latched start the swing and the
-# frequency settle over about 10 ns at ss, and a 0.2% rule on six cycles leaves the window within
-# about 0.1% of the settled frequency.
+# frequency settle over about 10 ns at ss, halving the period error every cycle, so a 0.2% rule
+# leaves the window within about 0.2% of the settled frequency.
 STABILITY = 0.002
 
 # A millivolt of vring moves the ring by about 0.5% at ss, the agreement that the fits to the
-# whole core need, so a run whose vring moves more over its window is repeated from where it ended.
-VRING_DRIFT = 1e-3
+# whole core need. The limit was set on ten-cycle windows, so the four-cycle window takes half of
+# it, and a run whose vring moves more goes on from where it ended.
+VRING_DRIFT = 0.5e-3
 
 # A continued run starts from the last one's end state, so the ring needs only a cycle or two of
 # margin before its window.
 CONTINUATIONS = 3
 CONTINUED_SETTLE = 1e-9
 
-# first guesses of band 0 at trim 0, of the band step, and of vring at the trim ends
-GUESS_BAND0_HZ = {"ss": 0.98e9, "tt": 1.1e9, "ff": 1.2e9}
-GUESS_STEP = 1.11
+# first guesses of band 0 at trim 0, of the band step, of the trim span and of vring at the trim
+# ends, from the bench's own runs
+GUESS_BAND0_HZ = {"ss": 1.07e9, "tt": 1.16e9, "ff": 1.24e9}
+GUESS_STEP = 1.10
+GUESS_TRIM_SPAN = 1.2
 GUESS_VRING = {"ss": (0.397, 0.437), "tt": (0.388, 0.4225), "ff": (0.37, 0.41)}
 
 # Injection below the free-running frequency at two detunings, phase read over the last cycles. A
@@ -246,6 +249,7 @@ def free_run(corner, netlist, vbp, band, code, start, log):
     """
     name = f"b{band}_t{code}_{start}"
     low, _ = guess(corner, band)
+    low *= 1 if code == 0 else GUESS_TRIM_SPAN
     vring = GUESS_VRING.get(corner.process, GUESS_VRING["tt"])[0 if code == 0 else 1]
     stop = float(f"{settle_time(corner) + (CYCLES + 2) / low:.4g}")
     state, startup, cost = None, None, 0.0

@@ -70,6 +70,7 @@ def test_state_reads_back_by_node():
     state = ringdeck.read_state(state_log(values))
     assert state["xcore.t0"] == pytest.approx(0.001)
     assert state["xcore.vring"] == pytest.approx(0.017)
+    assert state["xcore.vbp"] == pytest.approx(0.018)
     assert state[nodes[-1]] == pytest.approx(0.001 * len(nodes))
     # printed in reverse, each value stays with its node
     text = "\n".join(reversed(state_log(values).splitlines())) + "\n"
@@ -78,7 +79,7 @@ def test_state_reads_back_by_node():
 
 def test_state_carries_taps_supply_and_band_nodes():
     nodes = ringdeck.state_nodes()
-    assert len(nodes) == len(set(nodes)) == 16 + 3 + 16 * 7
+    assert len(nodes) == len(set(nodes)) == 16 + 2 + 16 * 7
     assert "xcore.t15" in nodes and "xcore.vbp" in nodes
     assert "xcore.xring.xbank15.x6" in nodes
 

@@ -45,11 +45,12 @@ def initial_state(start, vbp, vring):
 def state_nodes():
     """Nodes that carry a free-running ring from one run into the next.
 
-    The series nodes of the band capacitors settle over about ten nanoseconds after a latched
-    start, so they are carried with the taps. Every other node follows the taps within a few
-    picoseconds and is left to the operating point.
+    The series nodes of the band capacitors hold charge from cycle to cycle, so they are carried
+    with the taps. Every other node follows the taps within a few picoseconds and is left to the
+    operating point. vbn drives nothing in the ring, and holding it made the operating point
+    fail from some end states.
     """
-    nodes = [f"xcore.t{tap}" for tap in range(TAPS)] + ["xcore.vring", "xcore.vbp", "xcore.vbn"]
+    nodes = [f"xcore.t{tap}" for tap in range(TAPS)] + ["xcore.vring", "xcore.vbp"]
     nodes += [f"xcore.xring.xbank{tap}.x{cap}" for tap in range(TAPS) for cap in range(core.BAND_BITS)]
     return nodes
 
