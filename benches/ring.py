@@ -58,11 +58,14 @@ GUESS_VRING = {"ss": (0.397, 0.437), "tt": (0.388, 0.4225), "ff": (0.37, 0.41)}
 
 # Injection below the free-running frequency at two detunings, phase read over the last cycles. A
 # ring slower than the reference does not hold lock, because the injection pair fights the ring's
-# pull-ups, the fight draws vring down and the ring slows further (tt, band 3, trim 0: lost at +1%
-# and +5%, held at -5%).
-DETUNINGS = (-0.01, -0.04)
+# pull-ups, the fight draws vring down and the ring slows further. Enabling injection at a random
+# phase sags vring by about 14 mV during pull-in, so the ring did not lock at -1% either (tt, band
+# 3, trim 0: lost at +5%, +1% and -1%, held at -4% and -5%).
+DETUNINGS = (-0.04, -0.07)
 LOCK_CYCLES = 14
 LOCK_WINDOW = 6
+# the reference's full-swing edges stop injected runs at 5 ps at tt
+LOCK_STEPS = (2.5e-12, 2e-12)
 LOCK_BAND_HZ = 0.9e9
 # The reference starts 1 ns in, and injection waits for it. A held reference leaves refn high,
 # which pulls tap 8 low, stops the ring and drags vring down before the first edge.
@@ -322,7 +325,7 @@ def lock_run(corner, netlist, band, code, state, fref, name, log):
     probes = ["v(xcore.t0)", "v(xcore.t8)", "v(xcore.refp)", "v(xcore.refn)", "v(xcore.vring)"]
     core.run_stepped(folder, "ring", lambda step: (ringdeck.ring_deck(
         corner, netlist, f"ring {name}", band, code, "quiet", 0.0, 0.0, step, stop, probes, reference=fref,
-        state=state, enable_at=LOCK_ENABLE), stop), steps(corner), log)
+        state=state, enable_at=LOCK_ENABLE), stop), LOCK_STEPS, log)
     data = spice.read_wrdata(folder / "ring.txt", ["t0", "t8", "refp", "refn", "vring"])
     spice.require_end(data, stop, name)
     phase = injected_phase(data["time"], data["t0"], data["t8"], data["refp"], data["refn"], fref)
