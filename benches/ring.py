@@ -451,7 +451,7 @@ def main():
 
 DRIFT_CONDITIONS = (("nominal", 0.7, 25), ("vdd 0.665 V", 0.665, 25), ("vdd 0.735 V", 0.735, 25),
                     ("-20 C", 0.7, -20), ("105 C", 0.7, 105))
-DRIFT_CELLS = ("refbuf", "ring_stage", "capbank", "trimdac", "bias", "tapbuf", "inj", "bbpd")
+DRIFT_CELLS = ("refbuf", "bbclk", "ring_stage", "capbank", "trimdac", "bias", "tapbuf", "inj", "bbpd")
 
 
 def drift_corner(folder, name, vdd, temp):
@@ -478,11 +478,11 @@ def drift_main(folder, band, code):
         corner = drift_corner(folder / f"{label.replace(' ', '_')}_t{run_code}", label, vdd, temp)
         netlist = spice.netlist_text(corner, extra=["ring.sp", "napec_core.sp"])
         dac = spice.run(corner.folder / "dac_nominal", "dac",
-                        ringdeck.dac_deck(corner, netlist, ringdeck.basis_codes(), GUESS_VRING["tt"][0], 1), 0)
-        _, vbp = ringdeck.read_dac_log(dac, ringdeck.basis_codes())
+                        ringdeck.dac_deck(corner, netlist, [run_code], GUESS_VRING["tt"][0], 1), 0)
+        _, vbp = ringdeck.read_dac_log(dac, [run_code])
         return free_run(corner, netlist, vbp, run_band, run_code, "latched", log)
 
-    workers = max(1, int(os.environ.get("RING_WORKERS", "2")))
+    workers = max(1, int(os.environ.get("RING_WORKERS", "3")))
     with ThreadPoolExecutor(max_workers=workers) as pool:
         results = list(pool.map(one, runs))
     if not all(row["ok"] for row in results):
