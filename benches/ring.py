@@ -243,27 +243,61 @@ def settle_time(corner):
     return 2e-9
 
 
+def no_operating_point(folder):
+    """True when a run in folder stopped at its operating point, before its first time step."""
+    log_path = Path(folder) / "ring.log"
+    text = log_path.read_text().lower() if log_path.exists() else ""
+    return "initial timepoint" in text or "operating point could not be simulated" in text
+
+
+def continued(folder, make_deck, state, step_list, log):
+    """run_stepped for a deck, or None when a deck continued from an end state finds no operating point.
+
+    Some end states give no operating point at any step, so a continued deck tries its first step
+    alone before the smaller ones.
+    """
+    if state is None:
+        return core.run_stepped(folder, "ring", make_deck, step_list, log)[0]
+    try:
+        return core.run_stepped(folder, "ring", make_deck, step_list[:1], log)[0]
+    except SimulationError:
+        if no_operating_point(folder):
+            return None
+        if len(step_list) < 2:
+            raise
+    return core.run_stepped(folder, "ring", make_deck, step_list[1:], log)[0]
+
+
 def free_run(corner, netlist, vbp, band, code, start, log):
     """One band and code free-running, continued from its end state until it has settled.
 
     A run that ends without a full-swing oscillation is latched and fails the start. A run that has
     started but not yet settled, or whose vring moved more than VRING_DRIFT over its window, goes on
-    from its end state for at most CONTINUATIONS more runs.
+    from its end state for at most CONTINUATIONS more runs. Where the end state gives no operating
+    point, the run is repeated from the start to the same end time instead.
     """
     name = f"b{band}_t{code}_{start}"
     low, _ = guess(corner, band)
     low *= 1 if code == 0 else GUESS_TRIM_SPAN
     vring = GUESS_VRING.get(corner.process, GUESS_VRING["tt"])[0 if code == 0 else 1]
     stop = float(f"{settle_time(corner) + (CYCLES + 2) / low:.4g}")
-    state, startup, cost = None, None, 0.0
+    state, startup, cost, elapsed = None, None, 0.0, 0.0
     probes = ["v(xcore.t0)", "v(xcore.t8)", "v(xcore.vring)", "i(vvdd)"]
     for run in range(1 + CONTINUATIONS):
         folder = corner.folder / (name if run == 0 else f"{name}_more{run}")
         began = time.time()
-        text, _ = core.run_stepped(folder, "ring", lambda step: (ringdeck.ring_deck(
-            corner, netlist, f"ring {name}", band, code, start, vbp, vring, step, stop, probes,
-            state=state, print_state=True), stop), steps(corner), log)
+        make = lambda step: (ringdeck.ring_deck(corner, netlist, f"ring {name}", band, code, start, vbp, vring,
+                                                step, stop, probes, state=state, print_state=True), stop)
+        text = continued(folder, make, state, steps(corner), log)
+        if text is None:
+            stop = float(f"{elapsed + stop:.4g}")
+            log(f"{name}: no operating point from the end state of run {run}, repeated from the start to "
+                f"{stop * 1e9:.3g} ns")
+            state, startup, elapsed = None, None, 0.0
+            folder = corner.folder / f"{name}_again{run}"
+            text = continued(folder, make, None, steps(corner), log)
         cost += time.time() - began
+        elapsed += stop
         data = spice.read_wrdata(folder / "ring.txt", ["t0", "t8", "vring", "supply"])
         spice.require_end(data, stop, name)
         rail = float(np.median(data["vring"][data["time"] > stop / 2]))
@@ -280,7 +314,7 @@ def free_run(corner, netlist, vbp, band, code, start, log):
                 begin, end = reading["window"]
                 return {"band": band, "code": code, "start": start, "ok": True, "frequency": reading["frequency"],
                         "startup": startup, "drift": moved, "runs": run + 1, "wall": cost, "state": state,
-                        "vring": waves.average(data["time"], data["vring"], begin, end),
+                        "vbp": vbp, "vring": waves.average(data["time"], data["vring"], begin, end),
                         "supply": -waves.average(data["time"], data["supply"], begin, end)}
             log(f"{name}: vring moved {moved * 1e3:.2f} mV over the window of run {run + 1}, continued")
         else:
@@ -317,15 +351,22 @@ def injected_phase(t, t0, t8, refp, refn, fref, window=LOCK_WINDOW):
     return 2 * math.pi * fref * float(np.mean(delay)), float(np.ptp(delay))
 
 
-def lock_run(corner, netlist, band, code, state, fref, name, log):
-    """Injected ring at fref from a free-running end state, with injection enabled once the
-    reference runs, and its injected phase, or None when the ring does not lock."""
+def lock_run(corner, netlist, band, code, free, fref, name, log):
+    """Injected ring at fref from the free-running run's end state, with injection enabled once the
+    reference runs, and its injected phase, or None when the ring does not lock. Where that end state
+    gives no operating point, the ring starts from quiet taps at the free run's vbp and vring."""
     folder = corner.folder / name
     stop = float(f"{LOCK_ENABLE + LOCK_CYCLES / fref:.4g}")
     probes = ["v(xcore.t0)", "v(xcore.t8)", "v(xcore.refp)", "v(xcore.refn)", "v(xcore.vring)"]
-    core.run_stepped(folder, "ring", lambda step: (ringdeck.ring_deck(
-        corner, netlist, f"ring {name}", band, code, "quiet", 0.0, 0.0, step, stop, probes, reference=fref,
-        state=state, enable_at=LOCK_ENABLE), stop), LOCK_STEPS, log)
+
+    def make(state):
+        return lambda step: (ringdeck.ring_deck(
+            corner, netlist, f"ring {name}", band, code, "quiet", free["vbp"], free["vring"], step, stop, probes,
+            reference=fref, state=state, enable_at=LOCK_ENABLE), stop)
+
+    if continued(folder, make(free["state"]), free["state"], LOCK_STEPS, log) is None:
+        log(f"{name}: no operating point from the free run's end state, started from quiet taps")
+        continued(folder, make(None), None, LOCK_STEPS, log)
     data = spice.read_wrdata(folder / "ring.txt", ["t0", "t8", "refp", "refn", "vring"])
     spice.require_end(data, stop, name)
     phase = injected_phase(data["time"], data["t0"], data["t8"], data["refp"], data["refn"], fref)
@@ -393,11 +434,10 @@ def main():
     # state, and the dac alone over the seeds at the ring's mean vring, side by side
     band = min(range(BANDS), key=lambda b: abs(math.log(table[(b, 0)]["frequency"] / LOCK_BAND_HZ)))
     free = table[(band, 0)]["frequency"]
-    state = table[(band, 0)]["state"]
     pairs = [(free * (1 + detuning), f"lock_{100 * detuning:+.0f}pct") for detuning in DETUNINGS]
     vring_dc = float(np.mean([row["vring"] for row in results]))
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        locks = [pool.submit(lock_run, corner, netlist, band, 0, state, *pair, log) for pair in pairs]
+        locks = [pool.submit(lock_run, corner, netlist, band, 0, table[(band, 0)], *pair, log) for pair in pairs]
         dacs = [pool.submit(dac_run, corner, dac_netlist, vring_dc, seed) for seed in SEEDS]
         phases = [job.result() for job in locks]
         seeded = [job.result() for job in dacs]

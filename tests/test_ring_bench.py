@@ -305,3 +305,43 @@ def test_too_short_a_run_for_the_window_fails():
         injected_phase(*injected(0.9e9, 0.9e9, 10e-12, stop=(LOCK_WINDOW - 3) / 0.9e9), 0.9e9)
     with pytest.raises(MeasurementError):
         injected_phase(*injected(0.9e9, 0.9e9, 10e-12), 0.0)
+
+
+# continued runs
+
+def test_operating_point_failure_is_told_from_a_stall(tmp_path):
+    import ring
+    (tmp_path / "ring.log").write_text("doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node \"ibias\"\n")
+    assert ring.no_operating_point(tmp_path)
+    (tmp_path / "ring.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 7.028e-10, timestep = 1.25e-23\n")
+    assert not ring.no_operating_point(tmp_path)
+    assert not ring.no_operating_point(tmp_path / "missing")
+
+
+def test_continued_run_without_operating_point_gives_none(tmp_path, monkeypatch):
+    import ring
+    from napec.spice import SimulationError
+    tried = []
+
+    def stepped(folder, name, make_deck, steps, log=None):
+        tried.append(tuple(steps))
+        (tmp_path / "ring.log").write_text(outcome[0])
+        if outcome[0]:
+            raise SimulationError("stopped")
+        return "log", 1e-9
+
+    monkeypatch.setattr(ring.core, "run_stepped", stepped)
+    outcome = ["Timestep too small; initial timepoint\n"]
+    assert ring.continued(tmp_path, None, {"xcore.t0": 0.1}, (5e-12, 2.5e-12), print) is None
+    assert tried == [(5e-12,)]
+
+    # a stall inside the run goes on to the smaller step, and a run from the start takes both
+    tried.clear()
+    outcome[0] = "Timestep too small; time = 1e-9\n"
+    with pytest.raises(SimulationError):
+        ring.continued(tmp_path, None, {"xcore.t0": 0.1}, (5e-12, 2.5e-12), print)
+    assert tried == [(5e-12,), (2.5e-12,)]
+    tried.clear()
+    outcome[0] = ""
+    assert ring.continued(tmp_path, None, None, (5e-12, 2.5e-12), print) == "log"
+    assert tried == [(5e-12, 2.5e-12)]
