@@ -51,10 +51,10 @@ CONTINUED_SETTLE = 1e-9
 
 # first guesses of band 0 at trim 0, of the band step, of the trim span and of vring at the trim
 # ends, from the bench's own runs
-GUESS_BAND0_HZ = {"ss": 1.07e9, "tt": 1.16e9, "ff": 1.24e9}
-GUESS_STEP = 1.10
+GUESS_BAND0_HZ = {"ss": 1.07e9, "tt": 1.16e9, "ff": 1.18e9}
+GUESS_STEP = {"ss": 1.105, "tt": 1.093, "ff": 1.072}
 GUESS_TRIM_SPAN = 1.2
-GUESS_VRING = {"ss": (0.397, 0.437), "tt": (0.388, 0.4225), "ff": (0.37, 0.41)}
+GUESS_VRING = {"ss": (0.397, 0.437), "tt": (0.388, 0.4225), "ff": (0.3756, 0.408)}
 
 # Injection below the free-running frequency at two detunings, phase read over the last cycles. A
 # ring slower than the reference does not hold lock, because the injection pair fights the ring's
@@ -230,7 +230,8 @@ def trim_gain(frequency, band_ends, current_ends):
 
 def guess(corner, band):
     """Expected frequency range of a band over its trim."""
-    low = GUESS_BAND0_HZ.get(corner.process, GUESS_BAND0_HZ["tt"]) / GUESS_STEP ** band
+    process = corner.process if corner.process in GUESS_BAND0_HZ else "tt"
+    low = GUESS_BAND0_HZ[process] / GUESS_STEP[process] ** band
     return low / 1.1, low * 1.4
 
 
