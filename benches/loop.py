@@ -25,8 +25,8 @@ FIT_CYCLES = 10
 # The taps charging at the start pull vring down by about 85 mV, and vring recovers with a time
 # constant near 1.3 ns whatever its own starting value, so windows open 8 ns in.
 FIT_SETTLE = 8e-9
-# the ring-only deck stalls at a 10 ps step at its start, so fits begin at 5 ps
-FIT_STEPS = (5e-12, 2.5e-12)
+# the ring-only deck stalls at a 10 ps step at its start, so fits begin at 5 ps, and at 2.5 ps at ff
+FIT_STEPS = {"ss": (5e-12, 2.5e-12), "tt": (5e-12, 2.5e-12), "ff": (2.5e-12,)}
 # a fit's window is sized for a ring this much slower than fref
 FIT_SLOW = 1.2
 SPAN_CODES = (256, 768)
@@ -34,11 +34,15 @@ BAND_TRIES = 3
 BAND_GUESS = 4
 BAND_GUESS_HZ = {"ss": 0.95e9, "tt": 1.07e9, "ff": 1.17e9}
 BAND_GUESS_RATIO = 1.17
+# band and presets measured at a corner and reference (GHz), tried before any span pair
+PRESET_GUESS = {("tt", 1.0): (4, 792, 894)}
 VRING_GUESS = {"ss": (0.42, 0.47), "tt": (0.40, 0.445), "ff": (0.39, 0.435)}
 
 # the whole core must run within this share of the ring-only fit at the same code
 FIT_AGREEMENT = 0.005
-FREE_CYCLES = 12
+# The nodes that the ring-only cut lacks start at zero and settle within a few hundred ps on vdd.
+FREE_SETTLE_CYCLES = 2
+FREE_CYCLES = 10
 
 # Planning values of the lock range and phase at zero detuning (tt, 1.0 GHz) and of the detector's
 # offset place the presets around the tracked code, so that the fits need not wait for the detector.
@@ -118,17 +122,22 @@ def cold_start(vdd, bias, vring):
 DRIVEN = re.compile(r"(vdd|vss|ref_src|rst_n|inj_en|band\d|trim\d|oe\d)$")
 
 
-def warm_start(vdd, state, levels):
+def warm_start(vdd, state, levels, nodes=()):
     """Supply at vdd from time zero and every node at its value in an earlier run's last point.
 
     A cold ring pulls vring down by tens of mV as its taps charge, and vring then recovers with a time
-    constant of about 2 ns, so a run started cold reads its ring slow for a dozen cycles. Under uic
-    ngspice starts every node without an .ic at zero, the supply and code nodes included, and the
-    supply's first step then kicks vbp through its filter capacitor far above vdd. levels gives the
-    code nodes' starting values for that reason.
+    constant of about 2 ns, so a run started cold reads its ring slow for a dozen cycles. levels gives
+    the code nodes' starting values, and every node of nodes that the state lacks starts at zero.
+
+    The deck must take its operating point with these nodes held, not start under uic. The kit's
+    BSIM-CMG has internal drain and thermal nodes that the raw file names with a '#', which .ic
+    cannot set, so under uic they start at zero and their first step kicks vbp up by 35 mV and vring
+    down by 18 mV (ring-only core, tt, band 4 trim 796). With every node held the operating point is
+    trivial, and the internal nodes follow.
     """
     lines = [f"Vvdd vdd 0 {vdd}", "Vvss vss 0 0", f"Ibias ibias 0 {BIAS_SINK}"]
     values = [f"v({node})={value:.6f}" for node, value in sorted(state.items()) if not DRIVEN.match(node)]
+    values += [f"v({node})=0" for node in sorted(set(nodes) - set(state)) if not DRIVEN.match(node)]
     values += [f"v(vdd)={vdd:.6f}"] + [f"v({node})={value:.6f}" for node, value in sorted(levels.items())]
     for k in range(0, len(values), 8):
         lines.append(".ic " + " ".join(values[k:k + 8]))
@@ -168,6 +177,20 @@ def final_state(path):
     if not state or not np.all(np.isfinite(list(state.values()))):
         raise LoopError(f"{path}: no finite node voltages")
     return state, float(last[0])
+
+
+STATE_FILE = "state.raw"
+
+
+def take_state(folder):
+    """A run's last state, with its raw file removed, since raw files are not kept."""
+    path = Path(folder) / STATE_FILE
+    if not path.exists():
+        raise LoopError(f"{path}: the run wrote no state")
+    try:
+        return final_state(path)
+    finally:
+        path.unlink()
 
 
 def transistor_count(text, top="napec_core"):
@@ -291,12 +314,13 @@ def fit_run(corner, fref, netlist, band, code, vbp, folder, costs, vring=None, j
     def make(step):
         deck = ringdeck.ring_deck(corner, netlist, f"ring-only napec_core, band {band} trim {code}", band, code,
                                   "latched", vbp, vring, step, stop, probes)
-        return deck.replace(".endc", RUSAGE + "\n.endc"), stop
+        return deck.replace(".endc", f"write {STATE_FILE}\n{RUSAGE}\n.endc"), stop
 
-    text, _ = core.run_stepped(folder / name, "ring", make, FIT_STEPS, log)
+    text, _ = core.run_stepped(folder / name, "ring", make, FIT_STEPS[corner.process], log)
     note_cost(costs, name, text, began)
     data = spice.read_wrdata(folder / name / "ring.txt", ["t0", "t8", "vring"])
     spice.require_end(data, stop, name)
+    state, end_time = take_state(folder / name)
     t = data["time"]
     falls = waves.diff_crossings(t, data["t0"], data["t8"], "fall")
     measured = falls[falls > FIT_SETTLE]
@@ -312,24 +336,51 @@ def fit_run(corner, fref, netlist, band, code, vbp, folder, costs, vring=None, j
     if judged and abs(change) > DRIFT_LIMIT:
         raise LoopError(f"{name}: vring drifts {change * 1e3:.2f} mV over the window, over {DRIFT_LIMIT * 1e3:.1f} mV")
     return {"band": band, "trim": code, "frequency": frequency, "vring": level, "drift": change,
-            "end": float(data["vring"][-1])}
+            "end": float(data["vring"][-1]), "state": state, "last_fall": end - end_time}
 
 
 def block_fits(corner, fref, folder, bias, offset, costs, pool):
     """Band and trim line of the ring-only core, and two presets either side of the estimated tracked code.
 
-    The first pair of each band spans the trim range, and the second pair is placed at the presets.
-    The current DAC has equal steps, so a pair of codes gives the band's trim line.
+    Where a corner's presets were measured before, the first pair is placed there and kept when the
+    tracked code estimated from it lies between them. Otherwise each band's first pair spans the trim
+    range and the second is placed at the presets. The current DAC has equal steps, so a pair of codes
+    gives the band's trim line.
     """
     netlist = spice.netlist_text(corner, extra=["ring.sp", "napec_core.sp"])
-    band = band_guess(corner, fref)
-    seen = {}
     target = PRESET_DETUNING * fref
-    for _ in range(BAND_TRIES):
+
+    def pair_at(band, codes, vrings, judged):
+        jobs = [pool.submit(fit_run, corner, fref, netlist, band, code, bias["vbp"], folder, costs, vring, judged)
+                for code, vring in zip(codes, vrings)]
+        return [job.result() for job in jobs]
+
+    guess = PRESET_GUESS.get((corner.process, round(fref / 1e9, 3)))
+    seen = {}
+    codes = low = high = None
+    if guess is not None:
+        band, low_code, high_code = guess
+        lower, upper = pair_at(band, (low_code, high_code), (None, None), False)
+        _, gain = closed_loop.trim_fit([low_code, high_code], [lower["frequency"], upper["frequency"]], fref, True)
+        estimate = tracked_estimate(lower, gain, fref, offset)
+        distance = max(2, math.ceil(target / gain))
+        log(f"fit, band {band}: guessed presets {low_code} and {high_code}, {gain / 1e6:.4f} MHz a code, "
+            f"tracked code estimated at {estimate:.1f}")
+        if low_code + distance / 2 <= estimate <= high_code - distance / 2:
+            for run in (lower, upper):
+                if abs(run["drift"]) > DRIFT_LIMIT:
+                    raise LoopError(f"fit_b{band}_t{run['trim']}: vring drifts {run['drift'] * 1e3:.2f} mV "
+                                    f"over the window, over {DRIFT_LIMIT * 1e3:.1f} mV")
+            low, high = lower, upper
+            codes = (low_code, high_code)
+        elif distance <= estimate <= ringdeck.TOP - distance:
+            codes = (int(round(estimate)) - distance, int(round(estimate)) + distance)
+    else:
+        band = band_guess(corner, fref)
+
+    for _ in range(BAND_TRIES if codes is None else 0):
         # the span pair only places the band and the presets, so its drift is not judged
-        pair = [pool.submit(fit_run, corner, fref, netlist, band, code, bias["vbp"], folder, costs, None, False)
-                for code in SPAN_CODES]
-        lower, upper = (job.result() for job in pair)
+        lower, upper = pair_at(band, SPAN_CODES, (None, None), False)
         _, gain = closed_loop.trim_fit([lower["trim"], upper["trim"]], [lower["frequency"], upper["frequency"]],
                                        fref, True)
         centre = lower["frequency"] + gain * (core.TRIM_MID - lower["trim"])
@@ -339,21 +390,20 @@ def block_fits(corner, fref, folder, bias, offset, costs, pool):
         log(f"fit, band {band}: {gain / 1e6:.4f} MHz a code, {centre / 1e9:.5f} GHz at mid trim, "
             f"tracked code estimated at {estimate:.1f}")
         if distance <= estimate <= ringdeck.TOP - distance:
+            codes = (int(round(estimate)) - distance, int(round(estimate)) + distance)
             break
         move = round(math.log(centre / fref) / math.log(ratio_of(seen))) or (1 if estimate > ringdeck.TOP else -1)
         following = min(core.BAND_BITS, max(0, band + move))
         if following == band or following in seen:
             raise LoopError(f"no band holds the tracked code of {fref / 1e9:.4f} GHz inside its trim range")
         band = following
-    else:
+    if codes is None:
         raise LoopError(f"no band found for {fref / 1e9:.4f} GHz in {BAND_TRIES} pairs of fits")
 
-    codes = (int(round(estimate)) - distance, int(round(estimate)) + distance)
-    # the presets start from vring interpolated between the ends of the last pair
-    slope = (upper["end"] - lower["end"]) / (upper["trim"] - lower["trim"])
-    pair = [pool.submit(fit_run, corner, fref, netlist, band, code, bias["vbp"], folder, costs,
-                        lower["end"] + slope * (code - lower["trim"])) for code in codes]
-    low, high = (job.result() for job in pair)
+    if low is None:
+        # the presets start from vring interpolated between the ends of the last pair
+        slope = (upper["end"] - lower["end"]) / (upper["trim"] - lower["trim"])
+        low, high = pair_at(band, codes, [lower["end"] + slope * (code - lower["trim"]) for code in codes], True)
     free, gain = closed_loop.trim_fit(codes, [low["frequency"], high["frequency"]], fref, True)
     log(f"fit, band {band}: presets {codes[0]} ({(low['frequency'] - fref) / 1e6:+.2f} MHz) and {codes[1]} "
         f"({(high['frequency'] - fref) / 1e6:+.2f} MHz), {gain / 1e6:.4f} MHz a code, fref free-running at "
@@ -379,7 +429,7 @@ def tracked_estimate(run, gain, fref, offset):
 
 # whole-core free runs
 
-def free_deck(corner, band, trim, period, start, stop):
+def free_deck(corner, band, trim, step, start, stop):
     lines = deck_head(corner, f"free-running napec_core, band {band} trim {trim}")
     lines += start
     lines += ["Vref ref_src 0 0", f"Rref ref_src ref_in {core.REF_OHMS}"]
@@ -387,39 +437,39 @@ def free_deck(corner, band, trim, period, start, stop):
     lines += core.lane_loads()
     lines.append(core.core_instance())
     lines.append(".options method=trap")
-    step = min(period / 50, core.FREE_MAX_STEP)
-    lines.append(f".tran {step:.4e} {stop:.4e} 0 {step:.4e} uic")
+    lines.append(f".tran {step:.4e} {stop:.4e} 0 {step:.4e}")
     lines += [".control", "set wr_singlescale", "run", "wrdata free.txt v(xcore.t0) v(xcore.t8) v(xcore.vring)",
-              "write state.raw", RUSAGE, ".endc", ".end"]
+              RUSAGE, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def free_run(corner, fit, period, bias, folder, costs):
-    """The whole core free-running at a fitted band and code, its frequency against the fit and its
-    last state for the closed-loop run at that code."""
+def free_run(corner, fit, period, folder, costs, nodes):
+    """The whole core free-running at a fitted band and code, continuing the fit's last state, against
+    the fit's frequency."""
     band, trim = fit["band"], fit["trim"]
     name = f"free_b{band}_t{trim}"
-    stop = FIT_SETTLE + FREE_CYCLES * period * FIT_SLOW
-    deck = free_deck(corner, band, trim, period, cold_start(corner.vdd, bias, fit["vring"]), stop)
+    ring_period = 1 / fit["frequency"]
+    settle = FREE_SETTLE_CYCLES * ring_period
+    stop = float(f"{settle + (FREE_CYCLES + 1.5) * ring_period:.4g}")
+    start = warm_start(corner.vdd, fit["state"], code_levels(corner.vdd, band, trim, 0, 0), nodes)
+    deck = free_deck(corner, band, trim, core.free_step(corner.process, period), start, stop)
     timed_run(folder / name, "free", deck, stop, costs)
     data = spice.read_wrdata(folder / name / "free.txt", ["t0", "t8", "vring"])
     spice.require_end(data, stop, name)
-    state, end_time = final_state(folder / name / "state.raw")
-    (folder / name / "state.raw").unlink()
 
     t = data["time"]
     falls = waves.diff_crossings(t, data["t0"], data["t8"], "fall")
-    measured = falls[falls > FIT_SETTLE]
-    if measured.size < FREE_CYCLES // 2:
-        raise LoopError(f"{name}: the ring does not oscillate ({measured.size} tap edges)")
-    last_fall = float(measured[-1]) - end_time
+    measured = falls[falls > settle]
+    if measured.size < FREE_CYCLES:
+        raise LoopError(f"{name}: {measured.size} tap edges after {settle * 1e9:.2f} ns, "
+                        f"{FREE_CYCLES} needed")
     frequency = waves.frequency(measured, measured.size - 1)
-    ring_period = 1 / frequency
-    change = closed_loop.drift(t, data["vring"], float(measured[0]), float(measured[-1]), ring_period)
-    level = waves.average(t, data["vring"], float(measured[-1]) - ring_period, float(measured[-1]))
+    change = closed_loop.drift(t, data["vring"], float(measured[0]), float(measured[-1]), 1 / frequency)
+    level = waves.average(t, data["vring"], float(measured[0]), float(measured[-1]))
     error = closed_loop.fit_error(frequency, fit["frequency"])
     log(f"whole core, band {band} trim {trim}: {frequency / 1e9:.5f} GHz over {measured.size - 1} cycles "
-        f"({100 * error:+.3f}% against the ring-only fit), vring {level:.4f} V, drift {change * 1e3:+.2f} mV")
+        f"({100 * error:+.3f}% against the ring-only fit), vring {level:.4f} V "
+        f"({1e3 * (level - fit['vring']):+.2f} mV), drift {change * 1e3:+.2f} mV")
     faults = []
     if abs(error) > FIT_AGREEMENT:
         faults.append(f"whole core {100 * error:+.3f}% against the ring-only fit, over {100 * FIT_AGREEMENT:.1f}%")
@@ -427,8 +477,21 @@ def free_run(corner, fit, period, bias, folder, costs):
         faults.append(f"vring drifts {change * 1e3:.2f} mV over the window, over {DRIFT_LIMIT * 1e3:.1f} mV")
     if faults:
         raise LoopError(f"{name}: " + "; ".join(faults))
-    return {"band": band, "trim": trim, "frequency": frequency, "vring": level, "state": state,
-            "last_fall": last_fall, "drift": change, "error": error}
+    return {"band": band, "trim": trim, "frequency": frequency, "vring": level, "drift": change, "error": error}
+
+
+def core_nodes(corner, folder, costs):
+    """Every node of the whole core's decks, from one time step under uic, so that a start from a
+    ring-only state can hold the nodes that the ring-only cut lacks."""
+    lines = deck_head(corner, "napec_core node list") + core.supplies(corner.vdd)
+    lines += ["Vref ref_src 0 0", f"Rref ref_src ref_in {core.REF_OHMS}"]
+    lines += core.constant_codes(0, 0, 0, 0, corner.vdd) + core.lane_loads() + [core.core_instance()]
+    lines += [".tran 1e-13 1e-13 0 1e-13 uic", ".control", "run", f"write {STATE_FILE}", RUSAGE, ".endc", ".end"]
+    timed_run(folder / "nodes", "nodes", "\n".join(lines) + "\n", 1e-13, costs)
+    state, _ = take_state(folder / "nodes")
+    if not any(node.startswith("xcore.xdivring.") for node in state):
+        raise LoopError("the node list has no ring divider nodes")
+    return sorted(state)
 
 
 # closed-loop transistor decks
@@ -456,7 +519,7 @@ def first_fall(run, period):
     return run["last_fall"] + cycles * ring_period
 
 
-def loop_deck(corner, fref, band, trim, rises, stop, state, unblank, title):
+def loop_deck(corner, fref, band, trim, rises, stop, state, unblank, title, nodes=()):
     """The whole core with the logic preset in lock. Injection comes on half a period ahead of the
     first rising reference edge, where refn would have risen in a running reference."""
     period = 1 / fref
@@ -464,7 +527,7 @@ def loop_deck(corner, fref, band, trim, rises, stop, state, unblank, title):
     if release <= 0:
         raise LoopError(f"first reference edge at {rises[0] * 1e9:.3f} ns is too early")
     lines = deck_head(corner, title)
-    lines += warm_start(corner.vdd, state, code_levels(corner.vdd, band, trim, 0, 1))
+    lines += warm_start(corner.vdd, state, code_levels(corner.vdd, band, trim, 0, 1), nodes)
     lines += reference_pwl(rises, period, corner.vdd, stop)
     lines.append(f"Vrst rst_n 0 {corner.vdd}")
     lines += cosim.logic_lines(corner.vdd, band, trim, force_oe=0b1111, warm=True, release=release,
@@ -474,7 +537,7 @@ def loop_deck(corner, fref, band, trim, rises, stop, state, unblank, title):
     # trap, because gear stopped with a timestep too small where refn rose at the injection gates
     # (ten-cycle run from below at tt and 1.0 GHz, 3.39 ns) and trap ran on at a third less cost
     lines.append(".options method=trap")
-    lines.append(f".tran {STEP:.4e} {stop:.4e} 0 {STEP:.4e} uic")
+    lines.append(f".tran {STEP:.4e} {stop:.4e} 0 {STEP:.4e}")
     probes = ["v(xcore.refp)", "v(xcore.refn)", "v(xcore.t0)", "v(xcore.t8)", "v(ref_in)",
               "v(lane0)", "v(lane1)", "v(lane2)", "v(lane3)", "i(vvdd)", "v(xcore.vring)"]
     lines += [".control", "set wr_singlescale", "run", "wrdata loop.txt " + " ".join(probes), RUSAGE, ".endc",
@@ -513,7 +576,8 @@ def ten_cycle_run(corner, fref, fits, side, buffer, folder, costs):
     rises = aligned_rises(first, fref, buffer, stop)
     name = f"ten_{side}"
     title = f"napec ten cycles, band {fits['band']} trim {run['trim']}, blanking expired at {unblank * 1e9:.3f} ns"
-    deck = loop_deck(corner, fref, fits["band"], run["trim"], rises, stop, run["state"], unblank, title)
+    deck = loop_deck(corner, fref, fits["band"], run["trim"], rises, stop, run["state"], unblank, title,
+                     fits["nodes"])
     data, decisions = transistor_run(corner, name, deck, stop, folder, costs)
 
     t = data["time"]
@@ -557,7 +621,7 @@ def step_run(corner, fref, fits, buffer, folder, costs):
     rises = aligned_rises(first, fref, buffer, stop, step_at, step)
     title = f"napec phase step, band {fits['band']} trim {code}, T/16 at {step_at * 1e9:.3f} ns"
     # blanking stays on through the run, so the codes hold the tracked preset
-    deck = loop_deck(corner, fref, fits["band"], code, rises, stop, origin["state"], None, title)
+    deck = loop_deck(corner, fref, fits["band"], code, rises, stop, origin["state"], None, title, fits["nodes"])
     data, _ = transistor_run(corner, "step", deck, stop, folder, costs)
     result = analyse_step(corner, fref, data, first, settled_start, step_at, stop)
     result["code"] = code
@@ -695,16 +759,20 @@ def main():
         buffer = buffer_delay(corner, fref, folder, costs)
         log(f"bias: vbp {bias['vbp']:.4f} V, vbn {bias['vbn']:.4f} V; reference buffer delay {buffer * 1e12:.2f} ps")
 
+        nodes = pool.submit(core_nodes, corner, folder, costs)
         fits = block_fits(corner, fref, folder, bias, OFFSET_GUESS, costs, pool)
+        fits["nodes"] = nodes.result()
 
-        # whole core at both presets, each the agreement check and the start of its ten-cycle run
-        free = {side: pool.submit(free_run, corner, fits[side], period, bias, folder, costs) for side in ("low", "high")}
-        for side, job in free.items():
-            fits[side] = job.result()
-
+        # The whole core at one preset checks the ring-only fits, and the ten-cycle runs continue the
+        # fits' own last states, so they run beside the check rather than after it.
+        agreement = pool.submit(free_run, corner, fits["low"], period, folder, costs, fits["nodes"])
         ten = {side: pool.submit(ten_cycle_run, corner, fref, fits, side, buffer, folder, costs)
                for side in ("high", "low")}
         failures = []
+        try:
+            agreement.result()
+        except errors as error:
+            failures.append(f"agreement check: {error}")
         runs = {}
         for side, job in ten.items():
             try:

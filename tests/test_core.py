@@ -1,3 +1,5 @@
+import math
+
 import numpy as np
 import pytest
 
@@ -109,6 +111,28 @@ def test_final_state_garbled(tmp_path):
         loop.final_state(tmp_path / "text.raw")
 
 
+def test_take_state_reads_and_removes_the_raw_file(tmp_path):
+    raw_file(tmp_path / loop.STATE_FILE, ["time", "v(xcore.vbp)"], [[0, 0.3], [2e-9, 0.31]])
+    state, time = loop.take_state(tmp_path)
+    assert state == {"xcore.vbp": 0.31} and time == 2e-9
+    assert not (tmp_path / loop.STATE_FILE).exists()
+    with pytest.raises(loop.LoopError, match="no state"):
+        loop.take_state(tmp_path)
+    (tmp_path / loop.STATE_FILE).write_text("Title: test\n")
+    with pytest.raises(loop.LoopError):
+        loop.take_state(tmp_path)
+    assert not (tmp_path / loop.STATE_FILE).exists()
+
+
+def test_free_step_caps_by_corner():
+    assert core.free_step("tt", 1e-9) == pytest.approx(5e-12)
+    assert core.free_step("ss", 1.25e-9) == pytest.approx(5e-12)
+    assert core.free_step("ff", 1e-9) == pytest.approx(2.5e-12)
+    assert core.free_step("tt", 0.2e-9) == pytest.approx(4e-12)
+    with pytest.raises(ValueError):
+        core.free_step("nokit", 1e-9)
+
+
 def test_warm_start_leaves_driven_nodes_alone():
     state = {"xcore.t0": 0.35, "vdd": 0.7, "trim3": 0.7, "band0": 0.0, "inj_en": 0.0, "xcore.vring": 0.65,
              "oe2": 0.7, "ref_src": 0.0, "ref_in": 0.01}
@@ -178,3 +202,71 @@ def test_band_guess_moves_to_slower_bands_for_a_lower_reference():
     assert loop.band_guess(Corner, 0.8e9) > loop.BAND_GUESS
     assert loop.band_guess(Corner, 1e12) == 0
     assert loop.band_guess(Corner, 1e6) == core.BAND_BITS
+
+
+class FakeFits:
+    """fit_run stand-in: a ring line of gain Hz a code through fref at code free, with a set drift."""
+
+    def __init__(self, free, gain=0.24e6, fref=1e9, drift=0.0):
+        self.free, self.gain, self.fref, self.drift = free, gain, fref, drift
+        self.runs = []
+
+    def __call__(self, corner, fref, netlist, band, code, vbp, folder, costs, vring=None, judged=True):
+        self.runs.append((band, code, judged))
+        return {"band": band, "trim": code, "frequency": self.fref + self.gain * (code - self.free),
+                "vring": 0.42, "drift": self.drift, "end": 0.42 + 1e-5 * code, "state": {}, "last_fall": -1e-10}
+
+
+def fits_with(monkeypatch, fake, process="tt", fref=1e9):
+    from concurrent.futures import ThreadPoolExecutor
+
+    class Corner:
+        pass
+
+    Corner.process = process
+    monkeypatch.setattr(loop, "fit_run", fake)
+    monkeypatch.setattr(spice, "netlist_text", lambda *args, **kwargs: "")
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        return loop.block_fits(Corner, fref, None, {"vbp": 0.3}, 0.0, [], pool)
+
+
+def estimated(free, gain=0.24e6, fref=1e9):
+    return loop.tracked_estimate({"trim": free, "frequency": fref}, gain, fref, 0.0)
+
+
+def test_guessed_presets_are_kept_when_they_hold_the_estimate(monkeypatch):
+    band, low, high = loop.PRESET_GUESS[("tt", 1.0)]
+    free = (low + high) / 2 - (estimated(0) - 0)
+    fake = FakeFits(free)
+    fits = fits_with(monkeypatch, fake)
+    assert [run[:2] for run in fake.runs] == [(band, low), (band, high)]
+    assert (fits["low"]["trim"], fits["high"]["trim"], fits["band"]) == (low, high, band)
+    assert fits["free"] == pytest.approx(free)
+
+
+def test_guessed_presets_are_replaced_when_the_estimate_lies_outside(monkeypatch):
+    band, low, high = loop.PRESET_GUESS[("tt", 1.0)]
+    # estimate 60 codes above the guessed pair
+    free = high + 60 - estimated(0)
+    fake = FakeFits(free)
+    fits = fits_with(monkeypatch, fake)
+    assert len(fake.runs) == 4 and all(run[0] == band for run in fake.runs)
+    assert fake.runs[2][2] and fake.runs[3][2]
+    assert fits["low"]["trim"] < high + 60 < fits["high"]["trim"]
+    distance = math.ceil(loop.PRESET_DETUNING * 1e9 / 0.24e6)
+    assert fits["high"]["trim"] - fits["low"]["trim"] == 2 * distance
+
+
+def test_kept_guess_with_drift_fails(monkeypatch):
+    band, low, high = loop.PRESET_GUESS[("tt", 1.0)]
+    fake = FakeFits((low + high) / 2 - estimated(0), drift=2 * loop.DRIFT_LIMIT)
+    with pytest.raises(loop.LoopError, match="drifts"):
+        fits_with(monkeypatch, fake)
+
+
+def test_unguessed_corner_starts_from_the_span_pair(monkeypatch):
+    fake = FakeFits(400 - estimated(0))
+    fits = fits_with(monkeypatch, fake, process="nokit")
+    assert [run[1] for run in fake.runs[:2]] == list(loop.SPAN_CODES)
+    assert not fake.runs[0][2] and fake.runs[2][2]
+    assert fits["low"]["trim"] < 400 < fits["high"]["trim"]
