@@ -25,6 +25,9 @@ FIT_CYCLES = 10
 # The taps charging at the start pull vring down by about 85 mV, and vring recovers with a time
 # constant near 1.3 ns whatever its own starting value, so windows open 8 ns in.
 FIT_SETTLE = 8e-9
+# A fit continuing an earlier fit's state in the same band only sees vring move to the new code's level,
+# a few mV at most, so its window opens 3 ns in.
+FIT_WARM_SETTLE = 3e-9
 # the ring-only deck stalls at a 10 ps step at its start, so fits begin at 5 ps, and at 2.5 ps at ff
 FIT_STEPS = {"ss": (5e-12, 2.5e-12), "tt": (5e-12, 2.5e-12), "ff": (2.5e-12,)}
 # a fit's window is sized for a ring this much slower than fref
@@ -40,9 +43,10 @@ VRING_GUESS = {"ss": (0.42, 0.47), "tt": (0.40, 0.445), "ff": (0.39, 0.435)}
 
 # the whole core must run within this share of the ring-only fit at the same code
 FIT_AGREEMENT = 0.005
-# The nodes that the ring-only cut lacks start at zero and settle within a few hundred ps on vdd.
-FREE_SETTLE_CYCLES = 2
-FREE_CYCLES = 10
+# The nodes that the ring-only cut lacks are held at zero at the operating point and settle within a few
+# hundred ps of its release, on vdd and away from vring.
+FREE_SETTLE_CYCLES = 1
+FREE_CYCLES = 6
 
 # Planning values of the lock range and phase at zero detuning (tt, 1.0 GHz) and of the detector's
 # offset place the presets around the tracked code, so that the fits need not wait for the detector.
@@ -301,19 +305,31 @@ def band_guess(corner, fref):
     return min(core.BAND_BITS, max(0, band))
 
 
-def fit_run(corner, fref, netlist, band, code, vbp, folder, costs, vring=None, judged=True):
+def fit_run(corner, fref, netlist, band, code, vbp, folder, costs, vring=None, judged=True, origin=None):
     """Free-running frequency and vring of the ring-only core at one band and code, from an operating
-    point with vbp, vring and the taps held. A judged run fails when vring moves over its window."""
+    point with vbp, vring and the taps held, or with every node held at the last state of an earlier fit
+    in the same band (origin). A judged run fails when vring moves over its window."""
     name = f"fit_b{band}_t{code}"
     if vring is None:
         vring = vring_guess(corner, code)
-    stop = float(f"{FIT_SETTLE + (FIT_CYCLES + 2) * FIT_SLOW / fref:.4g}")
+    settle = FIT_SETTLE if origin is None else FIT_WARM_SETTLE
+    stop = float(f"{settle + (FIT_CYCLES + 2) * FIT_SLOW / fref:.4g}")
     probes = ["v(xcore.t0)", "v(xcore.t8)", "v(xcore.vring)"]
     began = time.time()
 
     def make(step):
         deck = ringdeck.ring_deck(corner, netlist, f"ring-only napec_core, band {band} trim {code}", band, code,
                                   "latched", vbp, vring, step, stop, probes)
+        if origin is not None:
+            if origin["band"] != band:
+                raise LoopError(f"{name}: a start from band {origin['band']} is not a fit in band {band}")
+            held = [line for line in warm_start(corner.vdd, origin["state"], code_levels(corner.vdd, band, code, 0, 0))
+                    if line.startswith(".ic")]
+            lines = deck.splitlines()
+            cold = [k for k, line in enumerate(lines) if line.startswith(".ic")]
+            if len(cold) != 1:
+                raise LoopError(f"{name}: the ring-only deck has {len(cold)} .ic lines, not one")
+            deck = "\n".join(lines[:cold[0]] + held + lines[cold[0] + 1:]) + "\n"
         return deck.replace(".endc", f"write {STATE_FILE}\n{RUSAGE}\n.endc"), stop
 
     text, _ = core.run_stepped(folder / name, "ring", make, FIT_STEPS[corner.process], log)
@@ -323,9 +339,9 @@ def fit_run(corner, fref, netlist, band, code, vbp, folder, costs, vring=None, j
     state, end_time = take_state(folder / name)
     t = data["time"]
     falls = waves.diff_crossings(t, data["t0"], data["t8"], "fall")
-    measured = falls[falls > FIT_SETTLE]
+    measured = falls[falls > settle]
     if measured.size < FIT_CYCLES // 2 + 1:
-        raise LoopError(f"{name}: {measured.size} tap edges after {FIT_SETTLE * 1e9:.1f} ns, "
+        raise LoopError(f"{name}: {measured.size} tap edges after {settle * 1e9:.1f} ns, "
                         "the ring does not oscillate near fref")
     frequency = waves.frequency(measured, measured.size - 1)
     start, end = float(measured[0]), float(measured[-1])
@@ -350,9 +366,9 @@ def block_fits(corner, fref, folder, bias, offset, costs, pool):
     netlist = spice.netlist_text(corner, extra=["ring.sp", "napec_core.sp"])
     target = PRESET_DETUNING * fref
 
-    def pair_at(band, codes, vrings, judged):
-        jobs = [pool.submit(fit_run, corner, fref, netlist, band, code, bias["vbp"], folder, costs, vring, judged)
-                for code, vring in zip(codes, vrings)]
+    def pair_at(band, codes, vrings, judged, origins=(None, None)):
+        jobs = [pool.submit(fit_run, corner, fref, netlist, band, code, bias["vbp"], folder, costs, vring, judged,
+                            origin) for code, vring, origin in zip(codes, vrings, origins)]
         return [job.result() for job in jobs]
 
     guess = PRESET_GUESS.get((corner.process, round(fref / 1e9, 3)))
@@ -401,9 +417,9 @@ def block_fits(corner, fref, folder, bias, offset, costs, pool):
         raise LoopError(f"no band found for {fref / 1e9:.4f} GHz in {BAND_TRIES} pairs of fits")
 
     if low is None:
-        # the presets start from vring interpolated between the ends of the last pair
-        slope = (upper["end"] - lower["end"]) / (upper["trim"] - lower["trim"])
-        low, high = pair_at(band, codes, [lower["end"] + slope * (code - lower["trim"]) for code in codes], True)
+        # each preset continues the last state of the nearer fit of the last pair
+        nearer = [min((lower, upper), key=lambda run: abs(run["trim"] - code)) for code in codes]
+        low, high = pair_at(band, codes, [run["end"] for run in nearer], True, nearer)
     free, gain = closed_loop.trim_fit(codes, [low["frequency"], high["frequency"]], fref, True)
     log(f"fit, band {band}: presets {codes[0]} ({(low['frequency'] - fref) / 1e6:+.2f} MHz) and {codes[1]} "
         f"({(high['frequency'] - fref) / 1e6:+.2f} MHz), {gain / 1e6:.4f} MHz a code, fref free-running at "

@@ -147,6 +147,16 @@ def test_warm_start_leaves_driven_nodes_alone():
         assert text.count(f"v({node})=") == 1 and f"v({node})={value:.6f}" in text
 
 
+def test_warm_start_holds_the_nodes_that_the_state_lacks_at_zero():
+    state = {"xcore.t0": 0.35, "xcore.vbp": 0.28}
+    nodes = ["xcore.t0", "xcore.xdivring.a", "lane0", "trim4", "vdd", "ref_src"]
+    text = " ".join(loop.warm_start(0.7, state, {"trim4": 0.7}, nodes))
+    assert "v(xcore.t0)=0.350000" in text and "v(xcore.vbp)=0.280000" in text
+    assert "v(xcore.xdivring.a)=0 " in text + " " and "v(lane0)=0 " in text + " "
+    assert text.count("v(xcore.t0)=") == 1 and text.count("v(trim4)=") == 1 and "v(trim4)=0.700000" in text
+    assert text.count("v(vdd)=") == 1 and "v(ref_src)" not in text
+
+
 NETLIST = """.subckt inv a y vdd vss
 Np y a vdd vdd pmos_rvt nfin=1
 Nn y a vss vss nmos_rvt nfin=1
@@ -211,8 +221,8 @@ class FakeFits:
         self.free, self.gain, self.fref, self.drift = free, gain, fref, drift
         self.runs = []
 
-    def __call__(self, corner, fref, netlist, band, code, vbp, folder, costs, vring=None, judged=True):
-        self.runs.append((band, code, judged))
+    def __call__(self, corner, fref, netlist, band, code, vbp, folder, costs, vring=None, judged=True, origin=None):
+        self.runs.append((band, code, judged, None if origin is None else origin["trim"]))
         return {"band": band, "trim": code, "frequency": self.fref + self.gain * (code - self.free),
                 "vring": 0.42, "drift": self.drift, "end": 0.42 + 1e-5 * code, "state": {}, "last_fall": -1e-10}
 
@@ -269,4 +279,6 @@ def test_unguessed_corner_starts_from_the_span_pair(monkeypatch):
     fits = fits_with(monkeypatch, fake, process="nokit")
     assert [run[1] for run in fake.runs[:2]] == list(loop.SPAN_CODES)
     assert not fake.runs[0][2] and fake.runs[2][2]
+    # each preset continues the nearer span fit
+    assert fake.runs[0][3] is None and fake.runs[2][3] == loop.SPAN_CODES[0] and fake.runs[3][3] == loop.SPAN_CODES[0]
     assert fits["low"]["trim"] < 400 < fits["high"]["trim"]
