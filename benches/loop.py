@@ -18,7 +18,8 @@ from napec.closed_loop import LoopError  # noqa: E402
 
 # edge timing at 100 steps of the 4 GHz cycle
 STEP = 2.5e-12
-PARALLEL = 2
+# ngspice runs at once, the detector's deck included
+PARALLEL = 3
 
 # ring-only fits from an operating point
 FIT_CYCLES = 10
@@ -38,7 +39,7 @@ BAND_GUESS = 4
 BAND_GUESS_HZ = {"ss": 0.95e9, "tt": 1.07e9, "ff": 1.17e9}
 BAND_GUESS_RATIO = 1.17
 # band and presets measured at a corner and reference (GHz), tried before any span pair
-PRESET_GUESS = {("tt", 1.0): (4, 792, 894)}
+PRESET_GUESS = {("tt", 1.0): (3, 346, 432)}
 VRING_GUESS = {"ss": (0.42, 0.47), "tt": (0.40, 0.445), "ff": (0.39, 0.435)}
 
 # the whole core must run within this share of the ring-only fit at the same code
@@ -48,18 +49,19 @@ FIT_AGREEMENT = 0.005
 FREE_SETTLE_CYCLES = 1
 FREE_CYCLES = 6
 
-# Planning values of the lock range and phase at zero detuning (tt, 1.0 GHz) and of the detector's
-# offset place the presets around the tracked code, so that the fits need not wait for the detector.
-LOCK_GUESS = 0.266
-CENTRE_GUESS = 14.9e-12
-OFFSET_GUESS = 0.0
+# Planning values of the lock range and phase at zero detuning and of the detector's offset, from the
+# ten-cycle runs and the detector at tt and 1.0 GHz, place the presets around the tracked code, so that
+# the fits need not wait for the detector.
+LOCK_GUESS = 0.561
+CENTRE_GUESS = 20.9e-12
+OFFSET_GUESS = 0.58e-12
 
 # Injection pulls hard here (a lock range near a quarter of fref at tt), so the presets sit 1.2% of fref
 # off, where their settled phases part by enough to clear the detector's offset.
 PRESET_DETUNING = 0.012
 
 # ten-cycle runs
-PULL_IN_CYCLES = 8
+PULL_IN_CYCLES = 5
 JUDGED_CYCLES = 10
 
 # phase-step run
@@ -750,6 +752,15 @@ def settling_run(corner, fref, fits, flock, folder, costs):
 
 # bench
 
+def timed_offsets(corner, folder, costs):
+    """Detector offsets, whose decks log no rusage, so only their wall time is noted."""
+    began = time.time()
+    try:
+        return detector.offsets(corner, folder / "detector")
+    finally:
+        costs.append({"run": "detector", "cpu": None, "wall": time.time() - began, "points": None})
+
+
 def report_costs(costs, began):
     for cost in costs:
         cpu = f"{cost['cpu']:.1f} s analysis" if cost["cpu"] is not None else "analysis time not logged"
@@ -760,17 +771,25 @@ def report_costs(costs, began):
 
 def main():
     began = time.time()
+    costs = []
+    try:
+        bench(costs)
+    finally:
+        # a failed run reports the cost of what it ran, too
+        report_costs(costs, began)
+
+
+def bench(costs):
     corner = spice.corner_from_env()
     fref = corner.condition("fref_ghz") * 1e9
     period = 1 / fref
     folder = corner.folder
-    costs = []
     errors = (LoopError, spice.SimulationError, waves.MeasurementError, cosim.CosimError)
 
     log(f"napec_core: {transistor_count(spice.netlist_text(corner, extra=['ring.sp', 'napec_core.sp']))} "
         "transistor instances")
-    with ThreadPoolExecutor(max_workers=PARALLEL) as pool, ThreadPoolExecutor(max_workers=1) as side_pool:
-        offsets_job = side_pool.submit(detector.offsets, corner, folder / "detector")
+    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        offsets_job = pool.submit(timed_offsets, corner, folder, costs)
         bias = bias_point(corner, folder, costs)
         buffer = buffer_delay(corner, fref, folder, costs)
         log(f"bias: vbp {bias['vbp']:.4f} V, vbn {bias['vbn']:.4f} V; reference buffer delay {buffer * 1e12:.2f} ps")
@@ -796,7 +815,6 @@ def main():
             except errors as error:
                 failures.append(f"ten-cycle run {side}: {error}")
         if failures:
-            report_costs(costs, began)
             raise LoopError("; ".join(failures))
         for side, run in runs.items():
             log(f"ten-cycle run {side} (trim {run['trim']}): settled phase {run['phase'] * 1e12:.2f} ps, "
@@ -840,7 +858,6 @@ def main():
         spice.figure("ref_to_p0_ps", stepped["delay"] * 1e12)
         log("power_mw and ref_to_p0_ps: phase-step run, over its settled cycles")
     if failures:
-        report_costs(costs, began)
         raise LoopError("; ".join(failures))
 
     faults += settle["faults"] + stepped["faults"]
@@ -848,7 +865,6 @@ def main():
     log(f"locked {locked}: settling run, ten-cycle runs and phase-step run "
         + ("hold" if locked else f"show {len(faults)} faults"))
     spice.figure("locked", locked)
-    report_costs(costs, began)
 
     spice.figure("static_err_ps", closed_loop.static_error(stepped["phase"] * 1e12, offsets, "tracking"))
     log(f"static_err_ps: phase-step run, {abs(stepped['phase']) * 1e12:.2f} ps at the tracked code, "
