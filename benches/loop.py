@@ -26,9 +26,10 @@ FIT_CYCLES = 10
 # The taps charging at the start pull vring down by about 85 mV, and vring recovers with a time
 # constant near 1.3 ns whatever its own starting value, so windows open 8 ns in.
 FIT_SETTLE = 8e-9
-# A fit continuing an earlier fit's state in the same band only sees vring move to the new code's level,
-# a few mV at most, so its window opens 3 ns in.
-FIT_WARM_SETTLE = 3e-9
+# A fit continuing an earlier fit's state in the same band only sees vring move to the new code's level.
+# From 432 to 621 and 713 in band 3 at tt that move is 8 to 11 mV, and with the window opened 3 ns in
+# vring still drifted 0.37 and 0.45 mV, so it opens 5 ns in.
+FIT_WARM_SETTLE = 5e-9
 # the ring-only deck stalls at a 10 ps step at its start, so fits begin at 5 ps, and at 2.5 ps at ff
 FIT_STEPS = {"ss": (5e-12, 2.5e-12), "tt": (5e-12, 2.5e-12), "ff": (2.5e-12,)}
 # a fit's window is sized for a ring this much slower than fref
@@ -39,7 +40,7 @@ BAND_GUESS = 4
 BAND_GUESS_HZ = {"ss": 0.95e9, "tt": 1.07e9, "ff": 1.17e9}
 BAND_GUESS_RATIO = 1.17
 # band and presets measured at a corner and reference (GHz), tried before any span pair
-PRESET_GUESS = {("tt", 1.0): (3, 346, 432)}
+PRESET_GUESS = {("tt", 1.0): (3, 686, 772)}
 VRING_GUESS = {"ss": (0.42, 0.47), "tt": (0.40, 0.445), "ff": (0.39, 0.435)}
 
 # the whole core must run within this share of the ring-only fit at the same code
@@ -50,10 +51,10 @@ FREE_SETTLE_CYCLES = 1
 FREE_CYCLES = 6
 
 # Planning values of the lock range and phase at zero detuning and of the detector's offset, from the
-# ten-cycle runs and the detector at tt and 1.0 GHz, place the presets around the tracked code, so that
-# the fits need not wait for the detector.
-LOCK_GUESS = 0.561
-CENTRE_GUESS = 20.9e-12
+# ten-cycle runs in band 3 and the detector at tt and 1.0 GHz, place the presets around the tracked code,
+# so that the fits need not wait for the detector. Band 4 read a lock range of 0.561 of fref and 20.9 ps.
+LOCK_GUESS = 0.922
+CENTRE_GUESS = 17.6e-12
 OFFSET_GUESS = 0.58e-12
 
 # Injection pulls hard here (a lock range near a quarter of fref at tt), so the presets sit 1.2% of fref
