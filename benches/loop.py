@@ -26,10 +26,6 @@ FIT_CYCLES = 10
 # The taps charging at the start pull vring down by about 85 mV, and vring recovers with a time
 # constant near 1.3 ns whatever its own starting value, so windows open 8 ns in.
 FIT_SETTLE = 8e-9
-# A fit continuing an earlier fit's state in the same band only sees vring move to the new code's level.
-# From 432 to 621 and 713 in band 3 at tt that move is 8 to 11 mV, and with the window opened 3 ns in
-# vring still drifted 0.37 and 0.45 mV, so it opens 5 ns in.
-FIT_WARM_SETTLE = 5e-9
 # the ring-only deck stalls at a 10 ps step at its start, so fits begin at 5 ps, and at 2.5 ps at ff
 FIT_STEPS = {"ss": (5e-12, 2.5e-12), "tt": (5e-12, 2.5e-12), "ff": (2.5e-12,)}
 # a fit's window is sized for a ring this much slower than fref
@@ -37,8 +33,10 @@ FIT_SLOW = 1.2
 SPAN_CODES = (256, 768)
 BAND_TRIES = 3
 BAND_GUESS = 4
-BAND_GUESS_HZ = {"ss": 0.95e9, "tt": 1.07e9, "ff": 1.17e9}
-BAND_GUESS_RATIO = 1.17
+# Band 4 at mid trim measured 0.945 GHz at tt, and at ss trim 256 read 0.873 of tt. The ff value is a
+# planning guess. Bands 3 and 4 at tt part by 1.09.
+BAND_GUESS_HZ = {"ss": 0.825e9, "tt": 0.945e9, "ff": 1.05e9}
+BAND_GUESS_RATIO = 1.09
 # band and presets measured at a corner and reference (GHz), tried before any span pair
 PRESET_GUESS = {("tt", 1.0): (3, 686, 772)}
 VRING_GUESS = {"ss": (0.42, 0.47), "tt": (0.40, 0.445), "ff": (0.39, 0.435)}
@@ -53,8 +51,8 @@ FREE_CYCLES = 6
 # Planning values of the lock range and phase at zero detuning and of the detector's offset, from the
 # ten-cycle runs in band 3 and the detector at tt and 1.0 GHz, place the presets around the tracked code,
 # so that the fits need not wait for the detector. Band 4 read a lock range of 0.561 of fref and 20.9 ps.
-LOCK_GUESS = 0.922
-CENTRE_GUESS = 17.6e-12
+LOCK_GUESS = 0.806
+CENTRE_GUESS = 17.5e-12
 OFFSET_GUESS = 0.58e-12
 
 # Injection pulls hard here (a lock range near a quarter of fref at tt), so the presets sit 1.2% of fref
@@ -129,12 +127,13 @@ def cold_start(vdd, bias, vring):
 DRIVEN = re.compile(r"(vdd|vss|ref_src|rst_n|inj_en|band\d|trim\d|oe\d)$")
 
 
-def warm_start(vdd, state, levels, nodes=()):
+def warm_start(vdd, state, levels, nodes=(), solved=()):
     """Supply at vdd from time zero and every node at its value in an earlier run's last point.
 
     A cold ring pulls vring down by tens of mV as its taps charge, and vring then recovers with a time
     constant of about 2 ns, so a run started cold reads its ring slow for a dozen cycles. levels gives
-    the code nodes' starting values, and every node of nodes that the state lacks starts at zero.
+    the code nodes' starting values, and every node of nodes that the state lacks starts at zero. Nodes
+    under the instance prefixes of solved are left to the operating point.
 
     The deck must take its operating point with these nodes held, not start under uic. The kit's
     BSIM-CMG has internal drain and thermal nodes that the raw file names with a '#', which .ic
@@ -143,8 +142,11 @@ def warm_start(vdd, state, levels, nodes=()):
     trivial, and the internal nodes follow.
     """
     lines = [f"Vvdd vdd 0 {vdd}", "Vvss vss 0 0", f"Ibias ibias 0 {BIAS_SINK}"]
-    values = [f"v({node})={value:.6f}" for node, value in sorted(state.items()) if not DRIVEN.match(node)]
-    values += [f"v({node})=0" for node in sorted(set(nodes) - set(state)) if not DRIVEN.match(node)]
+    def held(node):
+        return not DRIVEN.match(node) and not node.startswith(tuple(solved))
+
+    values = [f"v({node})={value:.6f}" for node, value in sorted(state.items()) if held(node)]
+    values += [f"v({node})=0" for node in sorted(set(nodes) - set(state)) if held(node)]
     values += [f"v(vdd)={vdd:.6f}"] + [f"v({node})={value:.6f}" for node, value in sorted(levels.items())]
     for k in range(0, len(values), 8):
         lines.append(".ic " + " ".join(values[k:k + 8]))
@@ -302,20 +304,20 @@ def vring_guess(corner, code):
     return low + (high - low) * code / ringdeck.TOP
 
 
-def band_guess(corner, fref):
+def band_guess(corner, fref, offset=OFFSET_GUESS):
+    """Band whose mid trim runs nearest the free-running frequency that tracking will hold."""
     middle = BAND_GUESS_HZ.get(corner.process, BAND_GUESS_HZ["tt"])
-    band = BAND_GUESS + round(math.log(middle / fref) / math.log(BAND_GUESS_RATIO))
+    band = BAND_GUESS + round(math.log(middle / (fref + tracked_detuning(fref, offset))) / math.log(BAND_GUESS_RATIO))
     return min(core.BAND_BITS, max(0, band))
 
 
-def fit_run(corner, fref, netlist, band, code, vbp, folder, costs, vring=None, judged=True, origin=None):
+def fit_run(corner, fref, netlist, band, code, vbp, folder, costs, vring=None, judged=True):
     """Free-running frequency and vring of the ring-only core at one band and code, from an operating
-    point with vbp, vring and the taps held, or with every node held at the last state of an earlier fit
-    in the same band (origin). A judged run fails when vring moves over its window."""
+    point with vbp, vring and the taps held. A judged run fails when vring moves over its window."""
     name = f"fit_b{band}_t{code}"
     if vring is None:
         vring = vring_guess(corner, code)
-    settle = FIT_SETTLE if origin is None else FIT_WARM_SETTLE
+    settle = FIT_SETTLE
     stop = float(f"{settle + (FIT_CYCLES + 2) * FIT_SLOW / fref:.4g}")
     probes = ["v(xcore.t0)", "v(xcore.t8)", "v(xcore.vring)"]
     began = time.time()
@@ -323,16 +325,6 @@ def fit_run(corner, fref, netlist, band, code, vbp, folder, costs, vring=None, j
     def make(step):
         deck = ringdeck.ring_deck(corner, netlist, f"ring-only napec_core, band {band} trim {code}", band, code,
                                   "latched", vbp, vring, step, stop, probes)
-        if origin is not None:
-            if origin["band"] != band:
-                raise LoopError(f"{name}: a start from band {origin['band']} is not a fit in band {band}")
-            held = [line for line in warm_start(corner.vdd, origin["state"], code_levels(corner.vdd, band, code, 0, 0))
-                    if line.startswith(".ic")]
-            lines = deck.splitlines()
-            cold = [k for k, line in enumerate(lines) if line.startswith(".ic")]
-            if len(cold) != 1:
-                raise LoopError(f"{name}: the ring-only deck has {len(cold)} .ic lines, not one")
-            deck = "\n".join(lines[:cold[0]] + held + lines[cold[0] + 1:]) + "\n"
         return deck.replace(".endc", f"write {STATE_FILE}\n{RUSAGE}\n.endc"), stop
 
     text, _ = core.run_stepped(folder / name, "ring", make, FIT_STEPS[corner.process], log)
@@ -369,9 +361,9 @@ def block_fits(corner, fref, folder, bias, offset, costs, pool):
     netlist = spice.netlist_text(corner, extra=["ring.sp", "napec_core.sp"])
     target = PRESET_DETUNING * fref
 
-    def pair_at(band, codes, vrings, judged, origins=(None, None)):
-        jobs = [pool.submit(fit_run, corner, fref, netlist, band, code, bias["vbp"], folder, costs, vring, judged,
-                            origin) for code, vring, origin in zip(codes, vrings, origins)]
+    def pair_at(band, codes, vrings, judged):
+        jobs = [pool.submit(fit_run, corner, fref, netlist, band, code, bias["vbp"], folder, costs, vring, judged)
+                for code, vring in zip(codes, vrings)]
         return [job.result() for job in jobs]
 
     guess = PRESET_GUESS.get((corner.process, round(fref / 1e9, 3)))
@@ -411,7 +403,8 @@ def block_fits(corner, fref, folder, bias, offset, costs, pool):
         if distance <= estimate <= ringdeck.TOP - distance:
             codes = (int(round(estimate)) - distance, int(round(estimate)) + distance)
             break
-        move = round(math.log(centre / fref) / math.log(ratio_of(seen))) or (1 if estimate > ringdeck.TOP else -1)
+        held = fref + tracked_detuning(fref, offset)
+        move = round(math.log(centre / held) / math.log(ratio_of(seen))) or (1 if estimate > ringdeck.TOP else -1)
         following = min(core.BAND_BITS, max(0, band + move))
         if following == band or following in seen:
             raise LoopError(f"no band holds the tracked code of {fref / 1e9:.4f} GHz inside its trim range")
@@ -420,9 +413,11 @@ def block_fits(corner, fref, folder, bias, offset, costs, pool):
         raise LoopError(f"no band found for {fref / 1e9:.4f} GHz in {BAND_TRIES} pairs of fits")
 
     if low is None:
-        # each preset continues the last state of the nearer fit of the last pair
-        nearer = [min((lower, upper), key=lambda run: abs(run["trim"] - code)) for code in codes]
-        low, high = pair_at(band, codes, [run["end"] for run in nearer], True, nearer)
+        # The presets start from the operating point, with vring interpolated between the ends of the last
+        # pair. Presets that continued the nearer fit's last state read 0.85% fast after a move of 189 codes
+        # in band 3 at tt, because the code change kicks vbp, which recovers through the 20 ns bias filter.
+        slope = (upper["end"] - lower["end"]) / (upper["trim"] - lower["trim"])
+        low, high = pair_at(band, codes, [lower["end"] + slope * (code - lower["trim"]) for code in codes], True)
     free, gain = closed_loop.trim_fit(codes, [low["frequency"], high["frequency"]], fref, True)
     log(f"fit, band {band}: presets {codes[0]} ({(low['frequency'] - fref) / 1e6:+.2f} MHz) and {codes[1]} "
         f"({(high['frequency'] - fref) / 1e6:+.2f} MHz), {gain / 1e6:.4f} MHz a code, fref free-running at "
@@ -441,9 +436,12 @@ def ratio_of(seen):
 def tracked_estimate(run, gain, fref, offset):
     """Code whose detuning settles the tap at the detector's offset, by Adler's relation with the
     planning values of lock range and phase at zero detuning."""
-    period = 1 / fref
-    detuning = LOCK_GUESS * fref * math.sin(2 * math.pi * (CENTRE_GUESS - offset) / period)
-    return run["trim"] + (fref + detuning - run["frequency"]) / gain
+    return run["trim"] + (fref + tracked_detuning(fref, offset) - run["frequency"]) / gain
+
+
+def tracked_detuning(fref, offset):
+    """Detuning at which the planning values settle the tap at the detector's offset."""
+    return LOCK_GUESS * fref * math.sin(2 * math.pi * (CENTRE_GUESS - offset) * fref)
 
 
 # whole-core free runs
@@ -538,7 +536,7 @@ def first_fall(run, period):
     return run["last_fall"] + cycles * ring_period
 
 
-def loop_deck(corner, fref, band, trim, rises, stop, state, unblank, title, nodes=()):
+def loop_deck(corner, fref, band, trim, rises, stop, state, unblank, title, nodes=(), solved=()):
     """The whole core with the logic preset in lock. Injection comes on half a period ahead of the
     first rising reference edge, where refn would have risen in a running reference."""
     period = 1 / fref
@@ -546,7 +544,7 @@ def loop_deck(corner, fref, band, trim, rises, stop, state, unblank, title, node
     if release <= 0:
         raise LoopError(f"first reference edge at {rises[0] * 1e9:.3f} ns is too early")
     lines = deck_head(corner, title)
-    lines += warm_start(corner.vdd, state, code_levels(corner.vdd, band, trim, 0, 1), nodes)
+    lines += warm_start(corner.vdd, state, code_levels(corner.vdd, band, trim, 0, 1), nodes, solved)
     lines += reference_pwl(rises, period, corner.vdd, stop)
     lines.append(f"Vrst rst_n 0 {corner.vdd}")
     lines += cosim.logic_lines(corner.vdd, band, trim, force_oe=0b1111, warm=True, release=release,
@@ -640,7 +638,10 @@ def step_run(corner, fref, fits, buffer, folder, costs):
     rises = aligned_rises(first, fref, buffer, stop, step_at, step)
     title = f"napec phase step, band {fits['band']} trim {code}, T/16 at {step_at * 1e9:.3f} ns"
     # blanking stays on through the run, so the codes hold the tracked preset
-    deck = loop_deck(corner, fref, fits["band"], code, rises, stop, origin["state"], None, title, fits["nodes"])
+    # The DAC's own nodes are solved at the new code, because held at the preset's values they would kick
+    # vbp at the start, and vbp recovers only through the 20 ns bias filter.
+    deck = loop_deck(corner, fref, fits["band"], code, rises, stop, origin["state"], None, title, fits["nodes"],
+                     ("xcore.xtrimdac.",))
     data, _ = transistor_run(corner, "step", deck, stop, folder, costs)
     result = analyse_step(corner, fref, data, first, settled_start, step_at, stop)
     result["code"] = code

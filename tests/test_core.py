@@ -156,6 +156,10 @@ def test_warm_start_holds_the_nodes_that_the_state_lacks_at_zero():
     assert text.count("v(xcore.t0)=") == 1 and text.count("v(trim4)=") == 1 and "v(trim4)=0.700000" in text
     assert text.count("v(vdd)=") == 1 and "v(ref_src)" not in text
 
+    state["xcore.xtrimdac.nb0"] = 0.7
+    text = " ".join(loop.warm_start(0.7, state, {}, nodes + ["xcore.xtrimdac.nb1"], ("xcore.xtrimdac.",)))
+    assert "xtrimdac" not in text and "v(xcore.vbp)=0.280000" in text and "v(xcore.xdivring.a)=0" in text
+
 
 NETLIST = """.subckt inv a y vdd vss
 Np y a vdd vdd pmos_rvt nfin=1
@@ -208,7 +212,13 @@ def test_band_guess_moves_to_slower_bands_for_a_lower_reference():
     class Corner:
         process = "tt"
 
-    assert loop.band_guess(Corner, 1.07e9) == loop.BAND_GUESS
+    held = loop.BAND_GUESS_HZ["tt"]
+    fref = held
+    for _ in range(50):
+        fref = held - loop.tracked_detuning(fref, 0.0)
+    assert fref + loop.tracked_detuning(fref, 0.0) == pytest.approx(held)
+    assert loop.band_guess(Corner, fref, 0.0) == loop.BAND_GUESS
+    assert loop.band_guess(Corner, fref * loop.BAND_GUESS_RATIO, 0.0) == loop.BAND_GUESS - 1
     assert loop.band_guess(Corner, 0.8e9) > loop.BAND_GUESS
     assert loop.band_guess(Corner, 1e12) == 0
     assert loop.band_guess(Corner, 1e6) == core.BAND_BITS
@@ -221,8 +231,8 @@ class FakeFits:
         self.free, self.gain, self.fref, self.drift = free, gain, fref, drift
         self.runs = []
 
-    def __call__(self, corner, fref, netlist, band, code, vbp, folder, costs, vring=None, judged=True, origin=None):
-        self.runs.append((band, code, judged, None if origin is None else origin["trim"]))
+    def __call__(self, corner, fref, netlist, band, code, vbp, folder, costs, vring=None, judged=True):
+        self.runs.append((band, code, judged))
         return {"band": band, "trim": code, "frequency": self.fref + self.gain * (code - self.free),
                 "vring": 0.42, "drift": self.drift, "end": 0.42 + 1e-5 * code, "state": {}, "last_fall": -1e-10}
 
@@ -279,6 +289,4 @@ def test_unguessed_corner_starts_from_the_span_pair(monkeypatch):
     fits = fits_with(monkeypatch, fake, process="nokit")
     assert [run[1] for run in fake.runs[:2]] == list(loop.SPAN_CODES)
     assert not fake.runs[0][2] and fake.runs[2][2]
-    # each preset continues the nearer span fit
-    assert fake.runs[0][3] is None and fake.runs[2][3] == loop.SPAN_CODES[0] and fake.runs[3][3] == loop.SPAN_CODES[0]
     assert fits["low"]["trim"] < 400 < fits["high"]["trim"]
