@@ -554,7 +554,8 @@ def loop_deck(corner, fref, band, trim, rises, stop, state, unblank, title, node
     # trap, because gear stopped with a timestep too small where refn rose at the injection gates
     # (ten-cycle run from below at tt and 1.0 GHz, 3.39 ns) and trap ran on at a third less cost
     lines.append(".options method=trap")
-    lines.append(f".tran {STEP:.4e} {stop:.4e} 0 {STEP:.4e}")
+    # the stop time keeps its digits, since a stop rounded down reads as a run that stopped short
+    lines.append(f".tran {STEP:.4e} {stop:.9e} 0 {STEP:.4e}")
     probes = ["v(xcore.refp)", "v(xcore.refn)", "v(xcore.t0)", "v(xcore.t8)", "v(ref_in)",
               "v(lane0)", "v(lane1)", "v(lane2)", "v(lane3)", "i(vvdd)", "v(xcore.vring)"]
     lines += [".control", "set wr_singlescale", "run", "wrdata loop.txt " + " ".join(probes), RUSAGE, ".endc",
