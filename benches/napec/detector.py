@@ -29,10 +29,13 @@ RAMP = 0.5e-9
 TAP_RAMP = 60e-12
 TAP_OHMS = 2000
 TAP_FARADS = 20e-15
-TAP_DROOP = 0.05
 TAP_EDGE_RANGE = (50e-12, 90e-12)
 
-COARSE = np.arange(-30, 30.1, 5) * 1e-12
+# The ring's taps swing from vss to vring, so the pair does too, at the vring halfway between
+# the ring bench's trim ends. The ring bench has no ff figure yet, so the ff level is an estimate.
+TAP_LEVEL = {"tt": 0.405, "ss": 0.418, "ff": 0.400}
+
+COARSE = np.arange(-30, 40.1, 5) * 1e-12
 FINE = np.arange(-3.5, 3.51, 0.5) * 1e-12
 SLACK = 2
 
@@ -138,6 +141,16 @@ def detector_netlist(corner):
     return text
 
 
+def tap_level(corner):
+    """The ring's vring at mid trim, the top of the tap swing, at the corner's process."""
+    level = TAP_LEVEL.get(corner.process)
+    if level is None:
+        raise spice.SimulationError(f"no tap level for process {corner.process}")
+    if not 0 < level < corner.vdd:
+        raise spice.SimulationError(f"tap level {level} V is outside the supply")
+    return level
+
+
 def _pwl(points):
     return " ".join(f"{t:.9e} {v:.4f}" for t, v in points)
 
@@ -149,10 +162,9 @@ def with_warm_up(shifts):
     return np.hstack((np.tile(warm, (shifts.shape[0], 1)), shifts))
 
 
-def copy_lines(index, shifts, fref, vdd):
-    """One copy: its own reference buffer, detector clock, loads and tap pair."""
+def copy_lines(index, shifts, fref, high):
+    """One copy: its own reference buffer, detector clock, loads and a tap pair from 0 to high."""
     period = 1.0 / fref
-    high = vdd - TAP_DROOP
     tp = [(0.0, high)]
     for k, shift in enumerate(shifts):
         down = RAMP + (k + 0.25) * period + REF_EDGE / 2 + shift - TAP_RAMP / 2
@@ -187,6 +199,7 @@ def detector_deck(corner, shifts, fref, step=STEPS[0]):
         raise spice.SimulationError(f"{shifts.shape[0]} rows of shifts for {SEEDS + 1} copies")
     period = 1.0 / fref
     vdd = corner.vdd
+    high = tap_level(corner)
     cycles = shifts.shape[1]
     stop = RAMP + (cycles + 1) * period
 
@@ -202,9 +215,9 @@ def detector_deck(corner, shifts, fref, step=STEPS[0]):
     # supply ramps from zero under uic and the warm-up cycles absorb the start. A 100 ps ramp
     # stopped the drawn copies with a timestep too small.
     lines += [f"Vvdd vdd 0 PWL(0 0 {RAMP:.3e} {vdd})", "Vvss vss 0 0",
-              f"Vref ref_src 0 PWL({_pwl(reference)})", f"Vsink sink 0 {(vdd - TAP_DROOP) / 2:.4f}"]
+              f"Vref ref_src 0 PWL({_pwl(reference)})", f"Vsink sink 0 {high / 2:.4f}"]
     for index in range(SEEDS + 1):
-        lines += copy_lines(index, shifts[index], fref, vdd)
+        lines += copy_lines(index, shifts[index], fref, high)
 
     probes = []
     for index in range(SEEDS + 1):
@@ -257,7 +270,7 @@ def copy_decisions(data, index, shifts, corner, fref, name):
     clock = clock[WARM_UP:]
     deltas = waves.delays(clock, tap, period)
 
-    high = corner.vdd - TAP_DROOP
+    high = tap_level(corner)
     lower = waves.crossings(t, tp, 0.8 * high, "fall")
     upper = waves.crossings(t, tp, 0.2 * high, "fall")
     if lower.size != upper.size or lower.size == 0:
