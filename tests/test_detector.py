@@ -174,8 +174,8 @@ def tap_corners(lines, name):
 
 def test_tap_shift_moves_only_its_own_cycle():
     fref = 1e9
-    base = detector.copy_lines(1, np.zeros(3), fref, 0.7)
-    moved = detector.copy_lines(1, np.array([0.0, 5 * PS, 0.0]), fref, 0.7)
+    base = detector.copy_lines(1, np.zeros(3), fref, 0.405)
+    moved = detector.copy_lines(1, np.array([0.0, 5 * PS, 0.0]), fref, 0.405)
     t0, v0 = tap_corners(base, "Vtp1")
     t1, v1 = tap_corners(moved, "Vtp1")
     assert np.all(v0 == v1)
@@ -183,15 +183,41 @@ def test_tap_shift_moves_only_its_own_cycle():
     assert np.allclose((t1 - t0)[np.abs(t1 - t0) > 1e-15], 5 * PS, atol=1e-16)
     # tn mirrors tp
     tn_t, tn_v = tap_corners(moved, "Vtn1")
-    assert np.allclose(tn_t, t1) and np.allclose(tn_v + v1, 0.7 - detector.TAP_DROOP)
+    assert np.allclose(tn_t, t1) and np.allclose(tn_v + v1, 0.405)
+    assert v1.min() == 0.0 and v1.max() == 0.405
+
+
+def make_corner(folder, process="tt", vdd=0.7):
+    from napec.spice import Corner
+    (folder / "netlist.sp").write_text("* no cells\n")
+    (folder / "header.sp").write_text(f"* {process}\n.option seed=1\n")
+    return Corner(name=process, process=process, vdd=vdd, temp=25.0, cscale=1.0, rscale=1.0, wscale=1.0,
+                  folder=folder, header=folder / "header.sp", netlist=folder / "netlist.sp")
+
+
+def test_tap_level_follows_the_process(tmp_path):
+    assert detector.tap_level(make_corner(tmp_path, "tt")) == 0.405
+    assert detector.tap_level(make_corner(tmp_path, "ss", 0.665)) == 0.418
+    assert detector.tap_level(make_corner(tmp_path, "ff", 0.735)) == 0.400
+    with pytest.raises(detector.spice.SimulationError):
+        detector.tap_level(make_corner(tmp_path, "nokit"))
+    with pytest.raises(detector.spice.SimulationError):
+        detector.tap_level(make_corner(tmp_path, "tt", 0.3))
+
+
+def test_deck_taps_swing_to_vring(tmp_path):
+    corner = make_corner(tmp_path, "ss", 0.665)
+    deck, _, _ = detector.detector_deck(corner, np.zeros((detector.SEEDS + 1, 2)), 1e9)
+    lines = deck.splitlines()
+    assert "Vsink sink 0 0.2090" in lines
+    for index in (0, detector.SEEDS):
+        _, levels = tap_corners(lines, f"Vtp{index} ")
+        assert set(levels) == {0.0, 0.418}
+    assert "Vvdd vdd 0 PWL(0 0 5.000e-10 0.665)" in lines
 
 
 def test_deck_needs_one_row_a_copy(tmp_path):
-    from napec.spice import Corner
-    (tmp_path / "netlist.sp").write_text("* no cells\n")
-    (tmp_path / "header.sp").write_text("* tt\n.option seed=1\n")
-    corner = Corner(name="tt", process="tt", vdd=0.7, temp=25.0, cscale=1.0, rscale=1.0, wscale=1.0,
-                    folder=tmp_path, header=tmp_path / "header.sp", netlist=tmp_path / "netlist.sp")
+    corner = make_corner(tmp_path)
     deck, stop, shifts = detector.detector_deck(corner, np.zeros((detector.SEEDS + 1, 4)), 1e9)
     assert shifts.shape == (detector.SEEDS + 1, detector.WARM_UP + 4)
     assert stop == pytest.approx(detector.RAMP + (detector.WARM_UP + 5) * 1e-9)
@@ -210,3 +236,61 @@ def test_fine_centre_from_the_coarse_flip():
     wobbly = deltas + np.where(np.arange(shifts.size) % 2, 1.5 * PS, 0.0)
     with pytest.raises(MeasurementError):
         detector.fine_centres(wobbly, decisions, shifts)
+
+
+# decisions read from waves with known crossings
+
+def copy_waves(corner, shifts, decided, level, ramp, fref=1e9, drop=None):
+    period = 1 / fref
+    vdd = corner.vdd
+    clock = [detector.RAMP + (k + 0.25) * period + detector.REF_EDGE / 2 for k in range(len(shifts))]
+    stop = detector.RAMP + (len(shifts) + 1) * period
+    t = np.arange(0, stop, 0.25 * PS)
+    ref = [(0.0, 0.0)]
+    for k, middle in enumerate(clock):
+        if k == drop:
+            continue
+        rise = middle - detector.REF_EDGE / 2
+        ref += [(rise, 0.0), (rise + detector.REF_EDGE, vdd), (rise + period / 2, vdd),
+                (rise + period / 2 + detector.REF_EDGE, 0.0)]
+    tap = [(0.0, level)]
+    for middle, shift in zip(clock, shifts):
+        down = middle + shift - ramp / 2
+        tap += [(down, level), (down + ramp, 0.0), (down + period / 2, 0.0), (down + period / 2 + ramp, level)]
+    refp = np.interp(t, *zip(*ref))
+    tp = np.interp(t, *zip(*tap))
+    q = np.zeros_like(t)
+    for middle, value in zip(clock, decided):
+        q[(t > middle + 0.2 * period) & (t < middle + 0.6 * period)] = value * vdd
+    index = 3
+    data = {"time": t, f"refp{index}": refp, f"refn{index}": vdd - refp, f"tp{index}": tp,
+            f"tn{index}": level - tp, f"q{index}": q}
+    return data, index
+
+
+SHIFTS = np.array([-60, 60, -7.5, 4.0, 11.0, -2.0]) * PS
+DECIDED = [0, 1, 0, 1, 1, 0]
+
+
+def test_copy_decisions_known_crossings(tmp_path):
+    corner = make_corner(tmp_path, "ss", 0.665)
+    data, index = copy_waves(corner, SHIFTS, DECIDED, 0.418, 100 * PS)
+    deltas, decisions, used = detector.copy_decisions(data, index, SHIFTS, corner, 1e9, "test")
+    assert np.allclose(deltas, SHIFTS[detector.WARM_UP:], atol=0.05 * PS)
+    assert list(decisions) == DECIDED[detector.WARM_UP:]
+    assert np.all(used == SHIFTS[detector.WARM_UP:])
+
+
+def test_copy_decisions_rejects_a_full_swing_tap(tmp_path):
+    # a tap swinging to vdd - 50 mV has a fast edge against the vring thresholds
+    corner = make_corner(tmp_path, "ss", 0.665)
+    data, index = copy_waves(corner, SHIFTS, DECIDED, 0.615, 100 * PS)
+    with pytest.raises(MeasurementError, match="tap-like"):
+        detector.copy_decisions(data, index, SHIFTS, corner, 1e9, "test")
+
+
+def test_copy_decisions_rejects_a_missing_clock_edge(tmp_path):
+    corner = make_corner(tmp_path, "tt")
+    data, index = copy_waves(corner, SHIFTS, DECIDED, 0.405, 100 * PS, drop=4)
+    with pytest.raises(MeasurementError):
+        detector.copy_decisions(data, index, SHIFTS, corner, 1e9, "test")
