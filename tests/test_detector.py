@@ -180,11 +180,17 @@ def test_tap_shift_moves_only_its_own_cycle():
     t1, v1 = tap_corners(moved, "Vtp1")
     assert np.all(v0 == v1)
     assert np.count_nonzero(np.abs(t1 - t0) > 1e-15) == 4
-    assert np.allclose((t1 - t0)[np.abs(t1 - t0) > 1e-15], 5 * PS, atol=1e-16)
-    # tn mirrors tp
-    tn_t, tn_v = tap_corners(moved, "Vtn1")
-    assert np.allclose(tn_t, t1) and np.allclose(tn_v + v1, 0.405)
+    assert np.allclose((t1 - t0)[np.abs(t1 - t0) > 1e-15], 5 * PS, rtol=0, atol=1e-16)
     assert v1.min() == 0.0 and v1.max() == 0.405
+
+    # tp falls faster than tn rises, and the pair crosses at half the swing on the shifted instant
+    tn_t, tn_v = tap_corners(moved, "Vtn1")
+    centre = detector.RAMP + 1.25e-9 + detector.REF_EDGE / 2 + 5 * PS
+    assert np.interp(centre, t1, v1) == pytest.approx(0.2025, abs=1e-6)
+    assert np.interp(centre, tn_t, tn_v) == pytest.approx(0.2025, abs=1e-6)
+    slope_tp = abs(np.interp(centre + PS, t1, v1) - np.interp(centre - PS, t1, v1))
+    slope_tn = abs(np.interp(centre + PS, tn_t, tn_v) - np.interp(centre - PS, tn_t, tn_v))
+    assert slope_tp / slope_tn == pytest.approx(detector.TAP_RISE_RAMP / detector.TAP_FALL_RAMP, rel=1e-6)
 
 
 def make_corner(folder, process="tt", vdd=0.7):
@@ -240,7 +246,17 @@ def test_fine_centre_from_the_coarse_flip():
 
 # decisions read from waves with known crossings
 
-def copy_waves(corner, shifts, decided, level, ramp, fref=1e9, drop=None):
+def filtered(t, points, tau):
+    source = np.interp(t, *zip(*points))
+    out = np.empty_like(source)
+    out[0] = source[0]
+    share = 1 - np.exp(-(t[1] - t[0]) / tau)
+    for k in range(1, t.size):
+        out[k] = out[k - 1] + (source[k - 1] - out[k - 1]) * share
+    return out
+
+
+def copy_waves(corner, shifts, decided, level, fref=1e9, drop=None, tau=22 * PS):
     period = 1 / fref
     vdd = corner.vdd
     clock = [detector.RAMP + (k + 0.25) * period + detector.REF_EDGE / 2 for k in range(len(shifts))]
@@ -253,18 +269,15 @@ def copy_waves(corner, shifts, decided, level, ramp, fref=1e9, drop=None):
         rise = middle - detector.REF_EDGE / 2
         ref += [(rise, 0.0), (rise + detector.REF_EDGE, vdd), (rise + period / 2, vdd),
                 (rise + period / 2 + detector.REF_EDGE, 0.0)]
-    tap = [(0.0, level)]
-    for middle, shift in zip(clock, shifts):
-        down = middle + shift - ramp / 2
-        tap += [(down, level), (down + ramp, 0.0), (down + period / 2, 0.0), (down + period / 2 + ramp, level)]
+    tp_points, tn_points = detector.tap_sources(shifts, fref, level)
     refp = np.interp(t, *zip(*ref))
-    tp = np.interp(t, *zip(*tap))
+    tp, tn = filtered(t, tp_points, tau), filtered(t, tn_points, tau)
     q = np.zeros_like(t)
     for middle, value in zip(clock, decided):
         q[(t > middle + 0.2 * period) & (t < middle + 0.6 * period)] = value * vdd
     index = 3
     data = {"time": t, f"refp{index}": refp, f"refn{index}": vdd - refp, f"tp{index}": tp,
-            f"tn{index}": level - tp, f"q{index}": q}
+            f"tn{index}": tn, f"q{index}": q}
     return data, index
 
 
@@ -274,9 +287,12 @@ DECIDED = [0, 1, 0, 1, 1, 0]
 
 def test_copy_decisions_known_crossings(tmp_path):
     corner = make_corner(tmp_path, "ss", 0.665)
-    data, index = copy_waves(corner, SHIFTS, DECIDED, 0.418, 100 * PS)
+    data, index = copy_waves(corner, SHIFTS, DECIDED, 0.418)
     deltas, decisions, used = detector.copy_decisions(data, index, SHIFTS, corner, 1e9, "test")
-    assert np.allclose(deltas, SHIFTS[detector.WARM_UP:], atol=0.05 * PS)
+    # the filtered pair crosses 19 ps behind its shift, under the 22 ps time constant because
+    # the ramps last only about two of it
+    lag = deltas - SHIFTS[detector.WARM_UP:]
+    assert np.ptp(lag) < 0.05 * PS and lag[0] == pytest.approx(19 * PS, abs=1 * PS)
     assert list(decisions) == DECIDED[detector.WARM_UP:]
     assert np.all(used == SHIFTS[detector.WARM_UP:])
 
@@ -284,13 +300,20 @@ def test_copy_decisions_known_crossings(tmp_path):
 def test_copy_decisions_rejects_a_full_swing_tap(tmp_path):
     # a tap swinging to vdd - 50 mV has a fast edge against the vring thresholds
     corner = make_corner(tmp_path, "ss", 0.665)
-    data, index = copy_waves(corner, SHIFTS, DECIDED, 0.615, 100 * PS)
+    data, index = copy_waves(corner, SHIFTS, DECIDED, 0.615)
     with pytest.raises(MeasurementError, match="tap-like"):
         detector.copy_decisions(data, index, SHIFTS, corner, 1e9, "test")
 
 
 def test_copy_decisions_rejects_a_missing_clock_edge(tmp_path):
     corner = make_corner(tmp_path, "tt")
-    data, index = copy_waves(corner, SHIFTS, DECIDED, 0.405, 100 * PS, drop=4)
+    data, index = copy_waves(corner, SHIFTS, DECIDED, 0.405, drop=4)
+    with pytest.raises(MeasurementError):
+        detector.copy_decisions(data, index, SHIFTS, corner, 1e9, "test")
+
+
+def test_copy_decisions_rejects_a_slow_tap(tmp_path):
+    corner = make_corner(tmp_path, "tt")
+    data, index = copy_waves(corner, SHIFTS, DECIDED, 0.405, tau=44 * PS)
     with pytest.raises(MeasurementError):
         detector.copy_decisions(data, index, SHIFTS, corner, 1e9, "test")

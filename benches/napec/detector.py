@@ -26,10 +26,18 @@ WARM_UP = 2
 RAMP = 0.5e-9
 
 # tap-like pair: a ramped source behind a resistance into the tap capacitance
-TAP_RAMP = 60e-12
-TAP_OHMS = 2000
+TAP_OHMS = 1000
 TAP_FARADS = 20e-15
-TAP_EDGE_RANGE = (50e-12, 90e-12)
+
+# In the ring bench at tt, 0.82 to 1.16 GHz, tap 0 fell in 0.056 and tap 8 rose in 0.075 of a
+# period from 10 to 90%, and in 0.037 and 0.048 from 20 to 80%. These source ramps give those
+# edges behind the tap's resistance and capacitance. The check uses 20 to 80%, clear of the
+# detector's kickback near the rails.
+TAP_FALL_RAMP = 0.040
+TAP_RISE_RAMP = 0.072
+TAP_FALL = 0.037
+TAP_RISE = 0.048
+TAP_EDGE_SPREAD = 0.25
 
 # The ring's taps swing from vss to vring, so the pair does too, at the vring halfway between
 # the ring bench's trim ends. The ring bench has no ff figure yet, so the ff level is an estimate.
@@ -162,15 +170,22 @@ def with_warm_up(shifts):
     return np.hstack((np.tile(warm, (shifts.shape[0], 1)), shifts))
 
 
+def tap_sources(shifts, fref, high):
+    """Tap 0 falling and tap 8 rising, each centred on the shifted crossing, and back half a period later."""
+    period = 1.0 / fref
+    fall, rise = TAP_FALL_RAMP * period, TAP_RISE_RAMP * period
+    tp, tn = [(0.0, high)], [(0.0, 0.0)]
+    for k, shift in enumerate(shifts):
+        cross = RAMP + (k + 0.25) * period + REF_EDGE / 2 + shift
+        back = cross + period / 2
+        tp += [(cross - fall / 2, high), (cross + fall / 2, 0.0), (back - rise / 2, 0.0), (back + rise / 2, high)]
+        tn += [(cross - rise / 2, 0.0), (cross + rise / 2, high), (back - fall / 2, high), (back + fall / 2, 0.0)]
+    return tp, tn
+
+
 def copy_lines(index, shifts, fref, high):
     """One copy: its own reference buffer, detector clock, loads and a tap pair from 0 to high."""
-    period = 1.0 / fref
-    tp = [(0.0, high)]
-    for k, shift in enumerate(shifts):
-        down = RAMP + (k + 0.25) * period + REF_EDGE / 2 + shift - TAP_RAMP / 2
-        tp += [(down, high), (down + TAP_RAMP, 0.0),
-               (down + period / 2, 0.0), (down + period / 2 + TAP_RAMP, high)]
-    tn = [(t, high - v) for t, v in tp]
+    tp, tn = tap_sources(shifts, fref, high)
     suffix = SUFFIX if index else ""
     k = index
     return [
@@ -271,16 +286,28 @@ def copy_decisions(data, index, shifts, corner, fref, name):
     deltas = waves.delays(clock, tap, period)
 
     high = tap_level(corner)
-    lower = waves.crossings(t, tp, 0.8 * high, "fall")
-    upper = waves.crossings(t, tp, 0.2 * high, "fall")
-    if lower.size != upper.size or lower.size == 0:
-        raise waves.MeasurementError(f"{label}: tap edges do not pair up")
-    edge = float(np.median(upper - lower))
-    if not TAP_EDGE_RANGE[0] <= edge <= TAP_EDGE_RANGE[1]:
-        raise waves.MeasurementError(f"{label}: tap edge of {edge * 1e12:.1f} ps is not tap-like")
+    for wave, edge, share in ((tp, "fall", TAP_FALL), (tn, "rise", TAP_RISE)):
+        time = edge_time(t, wave, high, edge, label)
+        if abs(time / (share * period) - 1) > TAP_EDGE_SPREAD:
+            raise waves.MeasurementError(f"{label}: tap {edge} of {time * 1e12:.1f} ps is not tap-like, "
+                                         f"the ring's is {share * period * 1e12:.1f} ps")
 
     decisions = read_decisions(t, q, clock + 0.4 * period, corner.vdd)
     return deltas, decisions, shifts[WARM_UP:]
+
+
+def edge_time(t, wave, high, edge, label):
+    """Median 20 to 80% time of a tap's falling or rising edges, for a swing from 0 to high."""
+    first, last = (0.8, 0.2) if edge == "fall" else (0.2, 0.8)
+    start = waves.crossings(t, wave, first * high, edge)
+    end = waves.crossings(t, wave, last * high, edge)
+    if start.size == 0 or end.size == 0:
+        raise waves.MeasurementError(f"{label}: no tap {edge}")
+    if end[0] < start[0]:
+        end = end[1:]
+    if start.size != end.size or np.any(end <= start) or np.any(end[:-1] >= start[1:]):
+        raise waves.MeasurementError(f"{label}: tap {edge} edges do not pair up")
+    return float(np.median(end - start))
 
 
 def _interleave(values):
