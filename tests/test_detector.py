@@ -317,3 +317,12 @@ def test_copy_decisions_rejects_a_slow_tap(tmp_path):
     data, index = copy_waves(corner, SHIFTS, DECIDED, 0.405, tau=44 * PS)
     with pytest.raises(MeasurementError):
         detector.copy_decisions(data, index, SHIFTS, corner, 1e9, "test")
+
+
+def test_edge_time_of_known_ramps():
+    t = np.arange(0, 2e-9, 0.5 * PS)
+    fall = np.interp(t, [0, 0.5e-9, 0.6e-9, 1.2e-9, 1.25e-9], [0.4, 0.4, 0.0, 0.0, 0.4])
+    assert detector.edge_time(t, fall, 0.4, "fall", "test") == pytest.approx(60 * PS, abs=0.01 * PS)
+    assert detector.edge_time(t, fall, 0.4, "rise", "test") == pytest.approx(30 * PS, abs=0.01 * PS)
+    with pytest.raises(MeasurementError):
+        detector.edge_time(t, np.zeros_like(t), 0.4, "fall", "test")
