@@ -174,24 +174,56 @@ def tap_corners(lines, name):
 
 def test_tap_shift_moves_only_its_own_cycle():
     fref = 1e9
-    base = detector.copy_lines(1, np.zeros(3), fref, 0.7)
-    moved = detector.copy_lines(1, np.array([0.0, 5 * PS, 0.0]), fref, 0.7)
+    base = detector.copy_lines(1, np.zeros(3), fref, 0.405)
+    moved = detector.copy_lines(1, np.array([0.0, 5 * PS, 0.0]), fref, 0.405)
     t0, v0 = tap_corners(base, "Vtp1")
     t1, v1 = tap_corners(moved, "Vtp1")
     assert np.all(v0 == v1)
     assert np.count_nonzero(np.abs(t1 - t0) > 1e-15) == 4
-    assert np.allclose((t1 - t0)[np.abs(t1 - t0) > 1e-15], 5 * PS, atol=1e-16)
-    # tn mirrors tp
+    assert np.allclose((t1 - t0)[np.abs(t1 - t0) > 1e-15], 5 * PS, rtol=0, atol=1e-16)
+    assert v1.min() == 0.0 and v1.max() == 0.405
+
+    # tp falls faster than tn rises, and the pair crosses at half the swing on the shifted instant
     tn_t, tn_v = tap_corners(moved, "Vtn1")
-    assert np.allclose(tn_t, t1) and np.allclose(tn_v + v1, 0.7 - detector.TAP_DROOP)
+    centre = detector.RAMP + 1.25e-9 + detector.REF_EDGE / 2 + 5 * PS
+    assert np.interp(centre, t1, v1) == pytest.approx(0.2025, abs=1e-6)
+    assert np.interp(centre, tn_t, tn_v) == pytest.approx(0.2025, abs=1e-6)
+    slope_tp = abs(np.interp(centre + PS, t1, v1) - np.interp(centre - PS, t1, v1))
+    slope_tn = abs(np.interp(centre + PS, tn_t, tn_v) - np.interp(centre - PS, tn_t, tn_v))
+    assert slope_tp / slope_tn == pytest.approx(detector.TAP_RISE_RAMP / detector.TAP_FALL_RAMP, rel=1e-6)
+
+
+def make_corner(folder, process="tt", vdd=0.7):
+    from napec.spice import Corner
+    (folder / "netlist.sp").write_text("* no cells\n")
+    (folder / "header.sp").write_text(f"* {process}\n.option seed=1\n")
+    return Corner(name=process, process=process, vdd=vdd, temp=25.0, cscale=1.0, rscale=1.0, wscale=1.0,
+                  folder=folder, header=folder / "header.sp", netlist=folder / "netlist.sp")
+
+
+def test_tap_level_follows_the_process(tmp_path):
+    assert detector.tap_level(make_corner(tmp_path, "tt")) == 0.405
+    assert detector.tap_level(make_corner(tmp_path, "ss", 0.665)) == 0.418
+    assert detector.tap_level(make_corner(tmp_path, "ff", 0.735)) == 0.400
+    with pytest.raises(detector.spice.SimulationError):
+        detector.tap_level(make_corner(tmp_path, "nokit"))
+    with pytest.raises(detector.spice.SimulationError):
+        detector.tap_level(make_corner(tmp_path, "tt", 0.3))
+
+
+def test_deck_taps_swing_to_vring(tmp_path):
+    corner = make_corner(tmp_path, "ss", 0.665)
+    deck, _, _ = detector.detector_deck(corner, np.zeros((detector.SEEDS + 1, 2)), 1e9)
+    lines = deck.splitlines()
+    assert "Vsink sink 0 0.2090" in lines
+    for index in (0, detector.SEEDS):
+        _, levels = tap_corners(lines, f"Vtp{index} ")
+        assert set(levels) == {0.0, 0.418}
+    assert "Vvdd vdd 0 PWL(0 0 5.000e-10 0.665)" in lines
 
 
 def test_deck_needs_one_row_a_copy(tmp_path):
-    from napec.spice import Corner
-    (tmp_path / "netlist.sp").write_text("* no cells\n")
-    (tmp_path / "header.sp").write_text("* tt\n.option seed=1\n")
-    corner = Corner(name="tt", process="tt", vdd=0.7, temp=25.0, cscale=1.0, rscale=1.0, wscale=1.0,
-                    folder=tmp_path, header=tmp_path / "header.sp", netlist=tmp_path / "netlist.sp")
+    corner = make_corner(tmp_path)
     deck, stop, shifts = detector.detector_deck(corner, np.zeros((detector.SEEDS + 1, 4)), 1e9)
     assert shifts.shape == (detector.SEEDS + 1, detector.WARM_UP + 4)
     assert stop == pytest.approx(detector.RAMP + (detector.WARM_UP + 5) * 1e-9)
@@ -210,3 +242,87 @@ def test_fine_centre_from_the_coarse_flip():
     wobbly = deltas + np.where(np.arange(shifts.size) % 2, 1.5 * PS, 0.0)
     with pytest.raises(MeasurementError):
         detector.fine_centres(wobbly, decisions, shifts)
+
+
+# decisions read from waves with known crossings
+
+def filtered(t, points, tau):
+    source = np.interp(t, *zip(*points))
+    out = np.empty_like(source)
+    out[0] = source[0]
+    share = 1 - np.exp(-(t[1] - t[0]) / tau)
+    for k in range(1, t.size):
+        out[k] = out[k - 1] + (source[k - 1] - out[k - 1]) * share
+    return out
+
+
+def copy_waves(corner, shifts, decided, level, fref=1e9, drop=None, tau=22 * PS):
+    period = 1 / fref
+    vdd = corner.vdd
+    clock = [detector.RAMP + (k + 0.25) * period + detector.REF_EDGE / 2 for k in range(len(shifts))]
+    stop = detector.RAMP + (len(shifts) + 1) * period
+    t = np.arange(0, stop, 0.25 * PS)
+    ref = [(0.0, 0.0)]
+    for k, middle in enumerate(clock):
+        if k == drop:
+            continue
+        rise = middle - detector.REF_EDGE / 2
+        ref += [(rise, 0.0), (rise + detector.REF_EDGE, vdd), (rise + period / 2, vdd),
+                (rise + period / 2 + detector.REF_EDGE, 0.0)]
+    tp_points, tn_points = detector.tap_sources(shifts, fref, level)
+    refp = np.interp(t, *zip(*ref))
+    tp, tn = filtered(t, tp_points, tau), filtered(t, tn_points, tau)
+    q = np.zeros_like(t)
+    for middle, value in zip(clock, decided):
+        q[(t > middle + 0.2 * period) & (t < middle + 0.6 * period)] = value * vdd
+    index = 3
+    data = {"time": t, f"refp{index}": refp, f"refn{index}": vdd - refp, f"tp{index}": tp,
+            f"tn{index}": tn, f"q{index}": q}
+    return data, index
+
+
+SHIFTS = np.array([-60, 60, -7.5, 4.0, 11.0, -2.0]) * PS
+DECIDED = [0, 1, 0, 1, 1, 0]
+
+
+def test_copy_decisions_known_crossings(tmp_path):
+    corner = make_corner(tmp_path, "ss", 0.665)
+    data, index = copy_waves(corner, SHIFTS, DECIDED, 0.418)
+    deltas, decisions, used = detector.copy_decisions(data, index, SHIFTS, corner, 1e9, "test")
+    # the filtered pair crosses 19 ps behind its shift, under the 22 ps time constant because
+    # the ramps last only about two of it
+    lag = deltas - SHIFTS[detector.WARM_UP:]
+    assert np.ptp(lag) < 0.05 * PS and lag[0] == pytest.approx(19 * PS, abs=1 * PS)
+    assert list(decisions) == DECIDED[detector.WARM_UP:]
+    assert np.all(used == SHIFTS[detector.WARM_UP:])
+
+
+def test_copy_decisions_rejects_a_full_swing_tap(tmp_path):
+    # a tap swinging to vdd - 50 mV has a fast edge against the vring thresholds
+    corner = make_corner(tmp_path, "ss", 0.665)
+    data, index = copy_waves(corner, SHIFTS, DECIDED, 0.615)
+    with pytest.raises(MeasurementError, match="tap-like"):
+        detector.copy_decisions(data, index, SHIFTS, corner, 1e9, "test")
+
+
+def test_copy_decisions_rejects_a_missing_clock_edge(tmp_path):
+    corner = make_corner(tmp_path, "tt")
+    data, index = copy_waves(corner, SHIFTS, DECIDED, 0.405, drop=4)
+    with pytest.raises(MeasurementError):
+        detector.copy_decisions(data, index, SHIFTS, corner, 1e9, "test")
+
+
+def test_copy_decisions_rejects_a_slow_tap(tmp_path):
+    corner = make_corner(tmp_path, "tt")
+    data, index = copy_waves(corner, SHIFTS, DECIDED, 0.405, tau=44 * PS)
+    with pytest.raises(MeasurementError):
+        detector.copy_decisions(data, index, SHIFTS, corner, 1e9, "test")
+
+
+def test_edge_time_of_known_ramps():
+    t = np.arange(0, 2e-9, 0.5 * PS)
+    fall = np.interp(t, [0, 0.5e-9, 0.6e-9, 1.2e-9, 1.25e-9], [0.4, 0.4, 0.0, 0.0, 0.4])
+    assert detector.edge_time(t, fall, 0.4, "fall", "test") == pytest.approx(60 * PS, abs=0.01 * PS)
+    assert detector.edge_time(t, fall, 0.4, "rise", "test") == pytest.approx(30 * PS, abs=0.01 * PS)
+    with pytest.raises(MeasurementError):
+        detector.edge_time(t, np.zeros_like(t), 0.4, "fall", "test")
