@@ -62,6 +62,8 @@ GUESS_VRING = {"ss": (0.397, 0.437), "tt": (0.388, 0.4225), "ff": (0.3756, 0.408
 # phase sags vring by about 14 mV during pull-in, so the ring did not lock at -1% either (tt, band
 # 3, trim 0: lost at +5%, +1% and -1%, held at -4% and -5%).
 DETUNINGS = (-0.04, -0.07)
+# at ff the ring held -4% for about five cycles, then vring fell by 25 mV and lock was lost
+CORNER_DETUNINGS = {"ff": (-0.07, -0.10)}
 LOCK_CYCLES = 14
 LOCK_WINDOW = 6
 # the reference's full-swing edges stop injected runs at 5 ps at tt
@@ -435,7 +437,8 @@ def main():
     # state, and the dac alone over the seeds at the ring's mean vring, side by side
     band = min(range(BANDS), key=lambda b: abs(math.log(table[(b, 0)]["frequency"] / LOCK_BAND_HZ)))
     free = table[(band, 0)]["frequency"]
-    pairs = [(free * (1 + detuning), f"lock_{100 * detuning:+.0f}pct") for detuning in DETUNINGS]
+    detunings = CORNER_DETUNINGS.get(corner.process, DETUNINGS)
+    pairs = [(free * (1 + detuning), f"lock_{100 * detuning:+.0f}pct") for detuning in detunings]
     vring_dc = float(np.mean([row["vring"] for row in results]))
     with ThreadPoolExecutor(max_workers=workers) as pool:
         locks = [pool.submit(lock_run, corner, netlist, band, 0, table[(band, 0)], *pair, log) for pair in pairs]
@@ -444,15 +447,15 @@ def main():
         seeded = [job.result() for job in dacs]
     nominal = np.mean([currents for currents, _ in seeded], axis=0)
     # a ring that does not lock leaves the lock range and the trim step without a figure, so their rows fail
-    detunings = " and ".join(f"{100 * detuning:+.1f}%" for detuning in DETUNINGS)
+    named = " and ".join(f"{100 * detuning:+.1f}%" for detuning in detunings)
     if None in phases:
         lock = float("nan")
-        rows.append(f"lock band {band} trim 0: free {free / 1e9:.4f} GHz, not locked at {detunings}, "
+        rows.append(f"lock band {band} trim 0: free {free / 1e9:.4f} GHz, not locked at {named}, "
                     "so the lock range and the trim step have no value")
     else:
-        lock = lock_range(DETUNINGS[0], phases[0][0], DETUNINGS[1], phases[1][0])
+        lock = lock_range(detunings[0], phases[0][0], detunings[1], phases[1][0])
         rows.append(f"lock band {band} trim 0: free {free / 1e9:.4f} GHz, phase {phases[0][0]:.4f} and "
-                    f"{phases[1][0]:.4f} rad at {detunings}, lock range {100 * lock:.3f}%, delay spread "
+                    f"{phases[1][0]:.4f} rad at {named}, lock range {100 * lock:.3f}%, delay spread "
                     f"{1e12 * phases[0][1]:.2f} and {1e12 * phases[1][1]:.2f} ps over the last {LOCK_WINDOW} cycles")
 
     # dac steps over the seeds, in injected phase at both ends of the reference range

@@ -158,3 +158,42 @@ A dummy PWL source that forced fine steps near the tap edges cost more than it s
 
 ### Polarity search reads the ring fast
 The 5 ns search runs of the polarity bench, at a 5 ps step, read band 6 at trim 512 2.2% fast, while the 2.5 ps sweep read the same code 7.1% fast. The bench reports the sweep's frequency and accepts a detuning of 5 to 11%, so that the sweep turns a whole cycle.
+
+### Latched start at ss read as no oscillation
+At ss, bands 0 to 2 at trim 0 from the alternating latched state were reported as not oscillating. The ring had started by 2.84 ns, but after a latched start its swing grows from 0.34 to 0.40 V and its period settles from 1150 to 936 ps over about 10 ns, so the two halves of a 16.5 ns window disagreed by more than 0.5% and the bench called the run latched. The ring bench now reads a run as latched (no full-swing last cycle, or no edge in the last two periods), unsettled or settled, and continues an unsettled run from its end state at most three times. Holding the band capacitors' series nodes at their running level did not shorten the tail, which is the ring's own amplitude settling.
+
+### Lock run at two thirds of the reference
+The ring bench's lock runs at ±0.3% read the injected ring at 0.594 GHz against a 0.894 GHz reference. The deck held the reference low for its first nanosecond with injection on, so refn pulled tap 8 low, stopped the ring and sagged vring from 0.388 to about 0.35 V. The injection pair also fights the current-fed ring, and the fight draws vring down, so the ring does not hold lock at or just below its free-running frequency (tt, band 3, trim 0: lost at +5%, +1% and -1%, held at -4%, -5% and -7%; ff, band 4: -4% held for about five cycles and was then lost as vring fell from 0.365 to 0.34 V). Lock runs now continue the free run's end state and enable injection once the reference runs, at -4% and -7% of the free-running frequency, and at -7% and -10% at ff.
+
+### No operating point from some end states
+Continuing a ring run from its end state failed the operating point at tt band 3 while vbn was held, and at ff band 3 with every node at NaN through gmin and source stepping. vbn is no longer held, and a run whose end state gives no operating point is repeated from its start to the same end time.
+
+### Larger steps stall the ring decks
+At ss, band 0, trim 1023, steps of 10 and 20 ps stopped at 0.16 to 0.70 ns with a timestep too small at node ibias. Gear, itl4 = 100, rshunt = 1e10 and 10 fF on ibias changed nothing, so ring decks step at 5 ps (tt, ss) and 2.5 ps (ff). Lock runs stopped at 5 ps at tt on the reference's full-swing edges and step at 2.5 ps.
+
+### A warm start under uic kicks vbp and vring
+The kit's BSIM-CMG has internal drain and thermal nodes that `.ic` cannot set (ngspice warns of an IC on a non-existent node), and under uic they start at zero, so the first step shares charge onto every node. In the ring-only core at band 4, trim 796, vbp rose 35 mV and vring fell 18 mV at the first step, and the whole core then ran at 0.71 GHz. At ss the polarity sweep read -30.7% against -12.9% in its search. Whole-core runs now continue a ring-only run's last state from an operating point with every node of the core held by `.ic`, the nodes that the ring-only cut lacks at zero, and no uic. The whole core then agreed with the ring-only fit within 0.02% at tt, 1.0 GHz, and the polarity sweep with its search within 0.2 to 1.5%.
+
+### Whole core kicked by its supply ramp
+The loop bench's whole-core decks started from a supply ramped from zero under uic with vbp set against vdd, and read 11.3% and 11.7% above the ring-only fits at tt, 1.0 GHz, with vring 14 mV high and drifting 5.4 mV over the window. The held operating point above replaced that start.
+
+### Holding only part of the core slowed the operating point
+With only the ring-only nodes held, both gmin-stepping methods failed, source stepping converged, and the operating point cost 496 CPU seconds. Every core node is now held.
+
+### Runs to their end read as stopped short
+Two benches wrote the `.tran` stop time to four digits, just below the time that they then required, so complete runs failed. The stop time is rounded before it is used and written with nine digits.
+
+### Presets continued from another code read fast
+Preset fits that continued the state of a code 189 steps away read 0.85% fast, because the code change kicks vbp, which recovers through the 20 ns bias filter. Preset fits start from the operating point again.
+
+### Detector sampling instant spread over the corners
+The five 1 fF ideal sense-node capacitors of the detector scale by ±20% with the corner while its clock lead does not, which spread the nominal sampling instant from -2.73 ps (ss) to +3.50 ps (ff). The sense nodes now carry 14-fin gate capacitors beside their wire loads, and a 3-fin gate load (Nla) on the detector clock's inner node trims the lead. The offset bench's tap-like pair then gave +0.11, -0.70 and +0.90 ps nominal. The gate capacitors doubled the random part (rms of the drawn copies less the nominal 1.95 ps against 0.95 ps at tt), and splitting each into seven instances did not narrow it, so the worst drawn copy is 3.20, 3.48 and 3.45 ps.
+
+### Detector decides late in the core
+In the loop bench's ten-cycle runs at tt, 1.0 GHz, the detector in napec_core called the tap early (bb = 0) at settled phases of -1.0, +1.37, +4.17 and +5.91 ps in band 3, and 11.07 ps in band 4, and late at 17.64 ps, so its switching point in the core lies between 11 and 17.6 ps after the refp and refn crossing, against +0.58 ps from the offset bench. The offset bench drove a tap-like pair from 0 to vdd - 50 mV, while the ring's taps swing only to vring (about 0.41 V) and cross near 0.2 V, where the detector's slvt input pair integrates more slowly. The tracked code taken from that offset then has the low preset correcting away from it.
+
+### Behavioural oscillator unstable at the measured lock range
+The behavioural oscillator moves its phase once a reference cycle by flock T sin(error), which is stable only below flock = fref/pi. The ring's lock range measures 0.56 to 0.92 of fref with this injection pair, so the settling run slipped (a 516 ps phase jump in one cycle) and its trim held the preset. The model needs the exact discrete Adler step.
+
+### Polarity sweep stopped at 5 ps at tt
+The polarity sweep stopped with a timestep too small at the first reference edge (0.625 ns, node ibias) at a 5 ps step at tt, from either start. It steps at 4 ps at tt.
