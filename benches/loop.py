@@ -433,15 +433,24 @@ def ratio_of(seen):
     return (seen[known[0]] / seen[known[-1]]) ** (1 / (known[-1] - known[0]))
 
 
+def settling_phase(offset):
+    """Tap phase at which the detector's decisions split.
+
+    The offset is the lead by which a tap crossing is still called late, so a positive offset
+    settles the tap that much before the reference and a negative one that much after it.
+    """
+    return -offset
+
+
 def tracked_estimate(run, gain, fref, offset):
-    """Code whose detuning settles the tap at the detector's offset, by Adler's relation with the
-    planning values of lock range and phase at zero detuning."""
+    """Code whose detuning settles the tap where the detector's decisions split, by Adler's relation
+    with the planning values of lock range and phase at zero detuning."""
     return run["trim"] + (fref + tracked_detuning(fref, offset) - run["frequency"]) / gain
 
 
 def tracked_detuning(fref, offset):
-    """Detuning at which the planning values settle the tap at the detector's offset."""
-    return LOCK_GUESS * fref * math.sin(2 * math.pi * (CENTRE_GUESS - offset) * fref)
+    """Detuning at which the planning values settle the tap where the detector's decisions split."""
+    return LOCK_GUESS * fref * math.sin(2 * math.pi * (CENTRE_GUESS - settling_phase(offset)) * fref)
 
 
 # whole-core free runs
@@ -828,9 +837,10 @@ def bench(costs):
             offsets["nominal_ps"], " ".join(f"{value:.2f}" for value in offsets["seeds_ps"])))
         offset = offsets["nominal_ps"] * 1e-12
         low, high = runs["low"], runs["high"]
-        fits["tracked"] = closed_loop.tracked_code([low["trim"], high["trim"]], [low["phase"], high["phase"]], offset)
-        log(f"tracked code {fits['tracked']:.2f}: settled phase at the nominal detector offset "
-            f"{offset * 1e12:.2f} ps, free-running code {fits['free']:.2f}")
+        target = settling_phase(offset)
+        fits["tracked"] = closed_loop.tracked_code([low["trim"], high["trim"]], [low["phase"], high["phase"]], target)
+        log(f"tracked code {fits['tracked']:.2f}: settled phase {target * 1e12:.2f} ps, where the nominal "
+            f"detector's decisions split, free-running code {fits['free']:.2f}")
         flock, centre = closed_loop.lock_range([high["detuning"], low["detuning"]], [high["phase"], low["phase"]],
                                                period)
         log(f"ten-cycle runs: lock range {flock / 1e6:.2f} MHz ({100 * flock / fref:.2f}% of fref), "

@@ -201,11 +201,18 @@ def test_tracked_estimate_lies_above_the_free_running_code():
     run = {"trim": 500, "frequency": 1.0e9}
     gain = 0.5e6
     fref = 1.0e9
-    # a tap late at zero detuning needs a fast ring to settle at a small offset
-    detuning = loop.LOCK_GUESS * fref * np.sin(2 * np.pi * (loop.CENTRE_GUESS - 2e-12) * fref)
+    # a tap late at zero detuning needs a fast ring to settle 2 ps early, where a detector with a
+    # +2 ps offset splits its decisions
+    detuning = loop.LOCK_GUESS * fref * np.sin(2 * np.pi * (loop.CENTRE_GUESS + 2e-12) * fref)
     assert loop.tracked_estimate(run, gain, fref, 2e-12) == pytest.approx(500 + detuning / gain)
     assert loop.tracked_estimate(run, gain, fref, 2e-12) > 500
-    assert loop.tracked_estimate(run, gain, fref, loop.CENTRE_GUESS) == pytest.approx(500)
+    assert loop.tracked_estimate(run, gain, fref, -loop.CENTRE_GUESS) == pytest.approx(500)
+
+
+def test_settling_phase_has_the_opposite_sign_of_the_offset():
+    # a detector that still calls a crossing 3 ps early late settles the tap 3 ps early
+    assert loop.settling_phase(3e-12) == pytest.approx(-3e-12)
+    assert loop.settling_phase(-10.41e-12) == pytest.approx(10.41e-12)
 
 
 def test_band_guess_moves_to_slower_bands_for_a_lower_reference():

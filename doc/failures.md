@@ -197,3 +197,6 @@ The behavioural oscillator moves its phase once a reference cycle by flock T sin
 
 ### Polarity sweep stopped at 5 ps at tt
 The polarity sweep stopped with a timestep too small at the first reference edge (0.625 ns, node ibias) at a 5 ps step at tt, from either start. It steps at 4 ps at tt.
+
+### Tracked code at the wrong sign of the detector offset
+The loop bench took the tracked code where the settled tap phase equals the detector's offset. The offset is the lead by which a crossing is still called late, so the detector splits its decisions where the phase equals minus the offset. With an offset of +0.58 ps the two differed by only 1.2 ps and the ten-cycle decisions hid it, but with the offset bench's ring-like taps (-10.41 ps at tt) they differ by 21 ps, and every decision of both ten-cycle runs at tt, 1.0 GHz called the tap early, as a split at +10.41 ps requires. The bench now targets minus the offset.
