@@ -128,22 +128,22 @@ The landed first loop was read as a designer reads it at review: the netlists, t
      - The trim was a PMOS conductance DAC with its gates on vss, not a current DAC, and it took no bias. Its gain fell 7:1 over the code (0.36 against 0.05 MHz a code at tt), and vring followed vdd.
      - serious
      - A PMOS current DAC mirrored from vbp: a fixed current, bits 0 to 2 as single long devices, bits 3 to 5 as groups of unit instances, and bits 6 to 9 as fifteen thermometer cells of eight units each behind a 4-to-15 decoder in transistors.
-     - ``ring`` bench: tuning at both trim ends of every band, the DAC current over eight mismatch draws at every code from 22 basis codes, and the project row trim_step. The supply and temperature drift runs are the make target ``drift``, which was not run for this revision.
+     - ``ring`` bench: tuning at both trim ends of every band, the DAC current over eight mismatch draws at every code from 22 basis codes, and the project row trim_step. The supply and temperature drift runs are the make target ``drift``, whose one run moved the ring by at most 0.55% (4.5% of the trim left, at 105 C). trim_step is met at tt and ss, and has no value at ff, where the lock runs did not lock.
    * - R12
      - The detector sampled 7.7 to 9.5 ps late at tt and 12.4 to 14.2 ps late at ss, mostly systematic, because the precharged integration nodes and their 1 fF loads delayed the aperture. Tracking centres the tap on the sampling instant, so static phase error passed 10 ps from the detector alone.
      - blocker
-     - The detector takes its own clock, bbclk, two inversions off ref_in, which leads refp by about the comparator's integration time.
-     - The detector offset run of the ``loop`` bench, nominal and eight drawn copies in one deck, at every corner, and row static_phase.
+     - The detector takes its own clock, bbclk, two inversions off ref_in, which leads refp by about the comparator's integration time, and its sense nodes carry gate capacitors, which do not follow cscale. The offset bench now drives a tap pair that swings from vss to vring with the ring's own edges, as in the core, and with it the nominal instant lies 8.9 to 11.4 ps late at the three corners, consistent with the decisions of the ``loop`` bench's ten-cycle runs. Still open, with a clock path of about 10 ps more lead, a matched copy of it in front of the injection, or a PMOS-input comparator as the options.
+     - The detector offset run of the ``loop`` bench, nominal and eight drawn copies in one deck, at every corner, and row static_phase, which stands in ``signoff/pending``.
    * - R13
      - The closed-loop run lasted 72 to 90 ns while napec_track ignores bb for 200 ns after inj_en rises, so the logic never acted and an inverted detector passed. One such run also cost 25 to 35 CPU minutes.
      - blocker
      - The two-run form: ten transistor reference cycles from presets above and below the tracked code with the logic preset in lock from its d_cosim wrapper and the blanking expired, a behavioural settling run fitted at the corner, and a phase-step run at the tracked code.
-     - ``loop`` rows loop_lock_tt and loop_lock, and the detector-swap fault on row detector_polarity.
+     - ``loop`` rows loop_lock_tt and loop_lock, and the detector-swap fault on row detector_polarity. The form is built. At tt and 1.0 GHz its fit check is met and the ten-cycle runs run, but the corrections follow the late sampling instant of R12 and the behavioural oscillator's once-a-cycle Adler step is unstable at the measured lock range, so both rows stand in ``signoff/pending``.
    * - R14
      - The ring bench cost about 80 CPU minutes a corner and a closed-loop run 30, so the spur bench, the model and the logic would take a landing past the 120 minutes of a CI run.
      - serious
      - Frequency runs at the trim's two ends only, windows of six settled cycles, steps set by the corner (5 ps at tt and ss, 2.5 ps at ff), the lock range from two short injected runs, and the DAC in DC from basis codes.
-     - ``.ci/run`` prints the wall time of every part and every bench run's CPU time, and the datasheet's cost table comes from that run.
+     - ``.ci/run`` prints the wall time of every part and every bench run's CPU time, and the datasheet's cost table comes from that run. The ring bench still costs 55 to 80 CPU minutes a corner, because the latched starts settle over about 10 ns and larger steps stall (see the failure notes), so the 80-minute aim of a CI run is not met yet.
    * - R15
      - The tapbuf senses both tap edges at one fixed threshold, so duty moves 0.07% a millivolt of vring and reached 46.6% at a 100 mV drop.
      - serious
@@ -167,13 +167,13 @@ A fresh reading of the revised plan against the specification and the landed net
    * - R16
      - A trim mirrored from vbp inherits the bias filter (20 kOhm and 1 pF, 20 ns at tt, 29 ns at ss). Decks started from a 0.5 ns supply ramp, so vbp would still be settling through every run, and frequencies, fits and ten-cycle corrections would inherit the drift.
      - serious
-     - Ring decks start from an operating point with vbp, vring and the taps held by .ic, and every run fails above 1 mV of vring drift over its window (0.5 mV in the loop bench's fits).
+     - Ring decks start from an operating point with vbp, vring and the taps held by .ic, and every run fails above 0.5 mV of vring drift over its window. Whole-core decks continue a ring-only run's last state from an operating point with every node of the core held, since a start under uic kicks vbp through the kit's internal device nodes.
      - ``ring`` and ``loop`` benches: the drift of every run is printed in the run's log and bounded.
    * - R17
      - The behavioural oscillator and the model were to be fitted to ring-only decks, which read 3.6 to 6.4% slow against the whole core, so a code that puts the behavioural ring on fref puts the transistor core 2 to 6 lock ranges off.
      - blocker
      - The cause was found: without the reference buffer refn sat at vss and the tap 8 injection device was off, 0.95% fast, and the first loop's preset search interpolated along the concave curve of the conductance DAC, up to 6.9% off. The ring-only deck keeps the reference buffer, and the loop bench's fits are checked against one whole-core run.
-     - ``loop`` bench: its fits fail above 0.5% against the whole core. At tt on the first-cut ring the two decks read 1.68453 and 1.68451 GHz.
+     - ``loop`` bench: its fits fail above 0.5% against the whole core. At tt and 1.0 GHz, band 3, trim 686, the whole core read -0.018% against the ring-only fit, with 0.01 mV of vring drift.
    * - R18
      - static_phase had no run to come from in the revised loop bench, and it could count the detector's aperture twice: a 3 ps aperture with a true error of 9 ps read 12 ps.
      - serious
@@ -213,12 +213,12 @@ Five cases were found by reading the plan and the specification, without simulat
      - Locked at 0.665 V in a band overlap, a supply step to 0.735 V moves a vdd-following ring far past the 2.8% of trim left, the trim reaches its rail and the outputs stop, with no restart while the reference is present.
      - serious
      - Circuit half: the ring follows the trim current, not vdd. Logic half: the sequencer restarts band search after a lost lock window with the reference present.
-     - The make target ``drift`` runs one band and code at 0.665 and 0.735 V and at -20 and 105 C; it was not run for this revision. The restart comes with napec_seq, which is not built, and the case is listed in ``signoff/pending``.
+     - The make target ``drift`` runs one band and code at 0.665 and 0.735 V and at -20 and 105 C. At band 3, trim 512, the worst condition (105 C) moved the ring 0.55%, 4.5% of the trim left after band choice (datasheet, Ring). The restart comes with napec_seq, which is not built, and the case is listed in ``signoff/pending``.
    * - S3
      - The even ring has a latched state with both taps of each pair equal and successive pairs alternating. A weak cross-coupled pair makes it stable, and a quiet start never visits it.
      - serious
      - The ring bench starts every band at trim 0 from the alternating latched state (both taps of each pair equal, successive pairs alternating), set by .ic.
-     - ``ring`` row ring_start at tt, ss and ff: start_ok is 1 only when every band oscillates with full swing from the latched state and from the quiet start. It is met at tt. At ss bands 0 to 2 gave no ten settled full-swing cycles from the latched state within their runs, the cause is not found, and the row stands in ``signoff/pending``. No reset-driven device has been added.
+     - ``ring`` row ring_start at tt, ss and ff: start_ok is 1 only when every band oscillates with full swing from the latched state and from the quiet start. It is met at tt, ss and ff. At ss the latched ring starts within 3 ns but takes about 10 ns to settle its swing and period, which the bench first read as latched. No reset-driven device was needed.
    * - S4
      - The closed-loop run ended before the blanking expired, so an inverted detector still passed lock and static phase error.
      - blocker

@@ -15,25 +15,21 @@ ibias ─► bias ─► vbp (trimdac), vbn
 
 ## Results
 
-This revision refits the ring for tt, ss and ff, trims it with a current DAC mirrored from the one input current, clocks the detector from its own path off ref_in and builds the closed loop's two-run form. The figures below are schematic simulations of commit 6e90e28, and of 4fe46cb for the polarity run at ss (4fe46cb changes only the polarity analysis of a ring slower than the reference, which only that run met), each from `signoff sim signoff/napec.toml BENCH --corner CORNER` run here on 2026-12-19. The ff ring run had not finished bands 6 and 7 when this revision was committed. A whole `.ci/run` on a clean clone of the earlier commit ec0152e was stopped after 50 minutes, once its ring and polarity runs had shown the two bench faults that 6e90e28 mends (a six-cycle ring window too short for the latched start, and a polarity deck whose bias started unsettled), so this revision has no complete CI run of its own. The rows that are not met, and every part not yet built, are listed in `signoff/pending`, which CI prints.
+This revision makes the ring, its trim and the detector hold at tt, ss and ff, and builds the closed loop's two-run form, which does not pass yet. The figures below are schematic simulations in ngspice 45 from one `.ci/run` on a clean clone of commit af2be20, with nothing beside it, an empty HOME and CI set, run here on 2026-12-19 (the CI run). Later commits change the docs, the pending list, the loop bench's target phase and the sign-off's job count, and no circuit or other bench. Rows that are not met, and every part not yet built, are listed in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Free-running ring, lowest frequency of the slowest band | at most 0.8 GHz | 0.626 GHz | 0.532 GHz | still running | ring bench |
-| Free-running ring, highest frequency of the fastest band | at least 1.0 GHz | 1.471 GHz | 1.340 GHz | 1.545 GHz | ring bench |
-| Least overlap of adjacent bands | at least 20% | 62.8% | not printed | still running | ring bench |
-| Ring starts in every band, from the quiet and the alternating latched state | 1 | 1 | 0 (bands 0 to 2 from the latched state) | bands 0 to 5 started | ring bench |
-| Trim step in injected phase, worst of eight draws | at most 4 ps | no value | no value | no value | ring bench, lock-range runs did not lock at tt |
-| Detector decisions in the core against the measured sign | 1 | 1 | 0 | 1 | polarity bench |
-| Closed loop, static phase error, power | | not reached | not reached | not reached | loop bench, stops at its fit check |
+| Free-running ring, lowest frequency of the slowest band | at most 0.8 GHz | 0.626 GHz | 0.532 GHz | 0.724 GHz | ring bench |
+| Free-running ring, highest frequency of the fastest band | at least 1.0 GHz | 1.471 GHz | 1.338 GHz | 1.546 GHz | ring bench |
+| Least overlap of adjacent bands | at least 20% | 62.8% | 54.0% | 69.8% | ring bench |
+| Ring starts in every band, from the quiet and the alternating latched state | 1 | 1 | 1 | 1 | ring bench |
+| Trim step in injected phase, worst of eight draws (project row) | at most 4 ps | 1.20 ps | 0.92 ps | no value, the lock runs did not lock | ring bench |
+| Detector decisions in the core against the measured sign (project row) | 1 | 1 | 1 | 1 | polarity bench |
+| Closed loop locked, static phase error, power | | not reached | not reached | not reached | loop bench, see below |
 
-The ring bench's lock-range runs inject at ±0.3% of the free-running frequency of one band at trim 0. In its run at tt on commit 8844d03 (same circuits) the injected ring did not lock, and ran at 0.594 GHz against a 0.894 GHz reference. The lock-range runs of 6e90e28 had not finished at tt when this revision was committed, and ss stopped before them. The cause is not shown yet. The 6-fin injection pair is strong against the ring, which now draws about 50 uA from its current source, so the lock range and the trim step have no value.
+The injection pair is strong against the current-fed ring. The ring bench's lock runs read a one-sided lock range of 98.2% (tt) and 85.2% (ss) of the free-running frequency, at ff they did not lock, and the ring does not hold lock with the reference at, above or just below its free-running frequency, so tracking holds the ring's free-running frequency 5 to 10% above the reference.
 
-The loop bench stops at its check that the ring-only fits agree with the whole core within 0.5%. At tt the whole core read 11.4% (1.0 GHz) and 10.5% (0.8 GHz) above the fit at the same code, with vring drifting 5.4 mV over the window, because the whole-core deck starts from a supply ramp that kicks vbp through its 20 ns filter. At ss the fits themselves drifted 0.57 to 0.85 mV against a 0.5 mV limit, and at ff the whole-core run stopped with a timestep too small at 5 ps (same CI run, commit ec0152e). The ten-cycle, phase-step and settling runs were therefore not reached at any corner.
-
-The detector's nominal offset, from its offset bench (nominal copy and eight drawn copies in one deck, commit 7c383ad), is +0.58 ps at tt, -2.73 ps at ss and +3.50 ps at ff, with a worst drawn copy of 2.29, 3.67 and 4.48 ps. The first cut sampled 7.7 to 14.2 ps late.
-
-The whole sign-off table, `spec/table.md`, is written by every `signoff run` and `signoff sim`.
+The detector offset bench now drives taps that swing from vss to vring with the ring's own edges, as in the core. With them the nominal detector decides 10.41 ps after the refp and refn crossing at tt (CI run, loop bench), and 8.91 ps at ss and 11.43 ps at ff (the same bench functions run from a script on commit 646e82a), against the 2 ps aim, and the decisions of the loop bench's ten-cycle runs agree with that. The loop bench continues each ring-only fit's last state in the whole core from a held operating point, and the whole core then agrees with the ring-only fit within 0.02% at tt and at ff, 0.8 GHz. It stops before its phase-step and settling runs at every corner: at tt because the two presets' settled phases (+4.18 and -1.06 ps at 1.0 GHz, +8.10 and +3.42 ps at 0.8 GHz) do not bracket the phase at which the detector's decisions split, and at ss because the fits' vring drifts 0.83 mV (1.0 GHz) and 1.20 mV (0.8 GHz) over their windows, against 0.5 mV. The ff runs had not finished when this revision was committed. The loop bench also took the tracked code at the wrong sign of the detector offset, which this revision corrects without a run yet.
 
 ## Repository
 

@@ -2,7 +2,7 @@
 
 NAPEC generates four 3.2 to 4.0 GHz clock phases, 90 degrees apart, from a 0.8 to 1.0 GHz reference. The buffered reference injects into tap 0 of an eight-stage pseudo-differential ring, so the ring runs at the reference frequency and its sixteen taps sit T/16 apart. Four edge-combiners each AND tap k+4m with the inverse of tap k+4m+2 (m = 0 to 3) into one node, which gives four pulses of T/8 a ring period and so an output at four times the ring with 50% duty. Output k starts at tap k. A bang-bang detector samples the tap 0 pair on each rising reference edge, a retime flop passes every fourth decision to the logic, and the logic steps a 10-bit current DAC that feeds the ring's supply node until injection sits centred. A 7-bit thermometer code selects one of eight bands of a geometric capacitor bank on every tap.
 
-This revision refits the ring and its bands for tt, ss and ff, replaces the trim with a current DAC mirrored from the one input current, gives the detector its own clock path, and adds the closed loop's two-run form to the loop bench. The logic still runs warm start only. Every figure below is a schematic simulation in ngspice 45 unless its row says otherwise, and names the run that made it.
+In this revision the ring, its bands and its current-DAC trim meet their rows at tt, ss and ff, the detector's polarity in the core holds at every corner, and the closed loop's two-run form runs as far as its ten-cycle runs, where the detector's late sampling instant stops it. The logic still runs warm start only. Every figure below is a schematic simulation in ngspice 45 unless its row says otherwise, and names the run that made it.
 
 ## Ports of napec_core
 
@@ -25,13 +25,13 @@ This revision refits the ring and its bands for tt, ss and ff, replaces the trim
 | Block | Design |
 |---|---|
 | refbuf | input inverter, a three-inverter true path and a pass-gate complement path, aligned by cross-coupled pairs on each level; a balanced copy of the divider's clock buffer loads refn |
-| bbclk | detector clock, two 2-fin inversions off ref_in, so the comparator decides at the refp and refn crossing rather than one integration time after it |
+| bbclk | detector clock, two 2-fin inversions off ref_in with a 3-fin gate load on the inner node, so that the comparator decides near the refp and refn crossing rather than one integration time after it |
 | inj | two series NMOS a side, 6 fins each, the enable device at the tap and the reference device below; seven dummies with every gate on vss |
 | ring_stage | two lvt inverters and a cross-coupled pair at half their drive, L = 40 nm, every device four parallel instances |
 | capbank | seven switched capacitors from 0.5 to 0.9 fF, each about 10% of the tap load below it, one-fin switches |
 | trimdac | PMOS current DAC from vdd into vring, mirrored from vbp: a fixed current of eight 35-fin devices, bits 0 to 2 as single long devices (1/8 to 1/2 of a unit), bits 3 to 5 as one, two and four unit instances, and bits 6 to 9 as fifteen thermometer cells of eight units behind a 4-to-15 decoder; unit nfin = 1, L = 800 nm, 0.5 pF on vring |
 | bias | four 16-fin diode PMOS at L = 800 nm on ibias, the trim DAC's own device, RC filter to vbp (20 kOhm, 1 pF), mirror into an NMOS diode for vbn |
-| bbpd | StrongARM sense amplifier (four-way split slvt input pair), output inverters and a NOR latch, clocked by bbclk |
+| bbpd | StrongARM sense amplifier (four-way split slvt input pair), its five sense nodes on 14-fin gate capacitors, output inverters and a NOR latch, clocked by bbclk |
 | retime | transistor flop capturing on the falling edge of clk4 |
 | tspc_div4 | two TSPC flops as a divide-by-four with an input clock inverter, self-starting |
 | tapbuf | inverter pair on vdd, input inverter four parallel instances a device |
@@ -55,93 +55,111 @@ Every tap net carries one tapbuf, one injection pair (real on the tap 0 pair) an
 
 ## Results
 
-Every figure in this section is a schematic simulation in ngspice 45 of commit 6e90e28 (4fe46cb for the polarity run at ss, whose analysis it changes), from `signoff sim signoff/napec.toml BENCH --corner CORNER`, unless its sentence names another run.
+Every figure in this section is a schematic simulation in ngspice 45 from one `.ci/run` on a clean clone of commit af2be20 (the CI run), unless its sentence names another run. Later commits change no circuit and no bench except the loop bench's target phase.
 
 ### Ring
 
-The ring bench runs every band at the trim's two ends, trim 0 from the alternating latched state and trim 1023 from the quiet start. At ss the latched runs of bands 0 to 2 gave no ten settled full-swing cycles within their runs, so the bench printed start_ok = 0 and stopped before the overlap. The same ss runs oscillated in an earlier run of the bench (commit 79c007b, at larger steps with retries), and the cause is not found yet. The ff run had not finished bands 6 and 7 when this revision was committed, so its figures for bands 0 to 5 come from the finished runs' waveforms, read by the bench's own oscillation measure.
+The ring bench runs every band at the trim's two ends, trim 0 from the alternating latched state and trim 1023 from the quiet start. Every run oscillated with full swing. A latched start leaves its state within 1.5 to 5.7 ns, and its swing and period then settle over about 10 ns, so most runs continued once from their end state. Frequencies are in GHz.
 
 | Band | tt trim 0 | tt trim 1023 | ss trim 0 | ss trim 1023 | ff trim 0 | ff trim 1023 |
 |---|---|---|---|---|---|---|
-| 0 | 1.137 | 1.471 | no-oscillation | 1.340 | 1.177 | 1.545 |
-| 1 | 1.051 | 1.361 | no-oscillation | 1.219 | 1.108 | 1.456 |
-| 2 | 0.970 | 1.256 | no-oscillation | 1.107 | 1.040 | 1.368 |
-| 3 | 0.892 | 1.157 | 0.794 | 1.004 | 0.972 | 1.281 |
+| 0 | 1.139 | 1.471 | 1.067 | 1.338 | 1.177 | 1.546 |
+| 1 | 1.053 | 1.361 | 0.969 | 1.217 | 1.108 | 1.457 |
+| 2 | 0.971 | 1.257 | 0.879 | 1.106 | 1.040 | 1.369 |
+| 3 | 0.892 | 1.157 | 0.796 | 1.003 | 0.972 | 1.281 |
 | 4 | 0.819 | 1.063 | 0.720 | 0.909 | 0.907 | 1.196 |
-| 5 | 0.750 | 0.974 | 0.651 | 0.823 | 0.843 | 1.113 |
-| 6 | 0.685 | 0.891 | 0.588 | 0.745 | still running | still running |
-| 7 | 0.626 | 0.815 | 0.532 | 0.673 | still running | still running |
+| 5 | 0.750 | 0.975 | 0.652 | 0.823 | 0.843 | 1.114 |
+| 6 | 0.685 | 0.892 | 0.589 | 0.744 | 0.782 | 1.034 |
+| 7 | 0.626 | 0.815 | 0.532 | 0.673 | 0.724 | 0.958 |
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| lowest frequency, band 7 at trim 0 (GHz) | 0.626 | 0.532 | still running |
-| highest frequency, band 0 at trim 1023 (GHz) | 1.471 | 1.340 | 1.545 |
-| least overlap of adjacent bands (%) | 62.8 | not printed | still running |
-| start from both states in every band | 1 | 0 | bands 0 to 5 started |
-| largest vring drift over a window (mV) | 0.52 | not printed | still running |
+| lowest frequency, band 7 at trim 0 (GHz) | 0.626 | 0.532 | 0.724 |
+| highest frequency, band 0 at trim 1023 (GHz) | 1.471 | 1.338 | 1.546 |
+| least overlap of adjacent bands (%) | 62.8 | 54.0 | 69.8 |
+| start from both states in every band | 1 | 1 | 1 |
+| largest vring drift over a window (mV) | 0.08 | 0.25 | 0.14 |
+| one-sided lock range, from injected runs below the free-running frequency (%) | 98.2 | 85.2 | not locked |
+| worst trim step over eight draws, in injected phase (ps) | 1.20 | 0.92 | no value |
 
-The tuning curves at tt are drawn in `doc/tuning.png` by `tools/plot_tuning.py` from the same run. The script refuses a table with a band that did not start, so ss is left out, and ff had not finished. Each band spans 26 to 31% over the trim, and a band step is 6 to 10%, so the 0.8 to 1.0 GHz range falls inside two or more bands at tt and ss, and at ff from the bands measured so far.
+The tuning curves at the three corners are drawn in `doc/tuning.png` by `tools/plot_tuning.py` from the CI run's ring tables. Each band spans 26 to 32% over the trim, and a band step is 6 to 10%, so the 0.8 to 1.0 GHz range falls inside two or more bands at every corner.
 
-The trim DAC's DC run over eight draws did not finish in the runs of this revision. On two draws at tt, with vring held at 0.45 V, a run during its design gave a fixed current of 42.85 and 46.35 uA, a full scale of 61.44 and 65.58 uA, and a worst step of 7.75 and 7.94 LSB (codes 959 to 960 and 895 to 896).
+The trim DAC's current is solved in DC for eight mismatch draws, with vring held at the mean of the ring runs. At tt it gave 44.18 uA at code 0 and 64.29 uA at code 1023, and the worst step over the draws was 20.84 LSB (codes 575 to 576, draw 5), at a boundary of the thermometer cells.
 
-The ring bench's lock-range runs inject at ±0.3% of the free-running frequency of the band nearest 0.9 GHz at trim 0. In the bench's run at tt on commit 8844d03, with the same circuits, the injected ring did not lock (0.594 GHz against a 0.894 GHz reference), so the lock range and the trim step in picoseconds of injected phase have no value in this revision. The lock-range runs of 6e90e28 had not finished at tt when this revision was committed. The cause is not shown yet. The injection pair is 6 fins a side against a ring that now draws about 50 uA from its current source.
+The lock range comes from two injected runs of the band nearest 0.9 GHz at trim 0, continued from its free run, with injection enabled once the reference runs, at -4% and -7% of the free-running frequency (-7% and -10% at ff). The injection pair fights the current-fed ring and draws vring down, so the ring does not hold lock with the reference at, above or just below its free-running frequency, and the range is one-sided and very wide. That is why one trim step moves the injected phase by only about 1 ps, although the DAC's worst step is 15 to 27 LSB.
 
-The drift of one band and code over the supply's ±5% and the temperature range is the make target `make drift`. It was not run for this revision, so the share of the trim span that drift takes is not shown.
+The drift of one band and code over the supply's ±5% and the temperature range is the make target `make drift`, run once at band 3, trim 512, at tt on commit 8583fb0 (the ring, bank and trim of this revision, with the detector before its sense-node gate capacitors). The trim ends of that band read 0.8922 and 1.1553 GHz. The share is the drift against the trim left between the code and the end towards which tracking must move it to correct that drift.
+
+| Condition | Frequency (GHz) | Change | Share of the trim left |
+|---|---|---|---|
+| 0.7 V, 25 C | 1.0298 | | |
+| 0.665 V, 25 C | 1.0258 | -0.39% | 3.2% |
+| 0.735 V, 25 C | 1.0330 | +0.31% | 2.3% |
+| 0.7 V, -20 C | 1.0350 | +0.51% | 3.8% |
+| 0.7 V, 105 C | 1.0241 | -0.55% | 4.5% |
+
+The ring follows the trim current rather than vdd, so a locked ring drifts by well under a band's overlap and a few percent of its trim.
 
 ### Detector
 
-The detector offset bench runs the nominal detector and eight drawn copies in one deck, each with its own 100 ohm source, reference buffer, detector clock, injection load, divider, retime flop and tap pair. The figures come from that bench's functions run from a script at each corner on the circuits of commit 7c383ad, which are those of this revision. A positive offset means that the tap settles early.
+The detector offset bench runs the nominal detector and eight drawn copies in one deck, each with its own 100 ohm source, reference buffer, detector clock, injection load, divider and retime flop, and a tap pair that swings from vss to the corner's vring (0.405, 0.418 and 0.400 V at tt, ss and ff) with the ring's own edges. A positive offset means that the tap settles early, so a negative one is the time by which the detector decides after the refp and refn crossing. The tt figures come from the CI run's loop bench. The ss and ff figures come from the same bench's functions, run from a script at each corner on commit 646e82a, whose detector and bench are those of this revision, because the CI run's loop bench stopped before it printed them there.
 
 | Offset (ps) | tt | ss | ff |
 |---|---|---|---|
-| nominal | +0.58 | -2.73 | +3.50 |
-| drawn copies 1 to 8 | 1.13 0.68 0.04 1.56 -0.08 2.29 -0.67 -0.20 | -1.83 -2.37 -3.26 -1.71 -3.08 0.02 -3.67 -3.63 | 3.82 3.00 2.96 4.20 2.45 4.48 2.00 2.42 |
-| largest copy less the nominal | 1.71 | 2.75 | 1.50 |
+| nominal | -10.41 | -8.91 | -11.43 |
+| drawn copies 1 to 8 | -9.04 -8.27 -10.74 -13.06 -7.68 -10.68 -13.17 -7.47 | -7.01 -6.10 -9.86 -12.13 -6.21 -9.13 -12.02 -4.85 | -10.06 -9.05 -11.34 -14.04 -8.64 -11.63 -13.68 -8.64 |
+| largest copy less the nominal | 2.76 | 4.06 | 2.61 |
 
-The detector's polarity in the core is shown by the polarity bench, which sweeps the free-running ring past the running reference with injection off and compares every latched decision with the measured sign of the tap 0 to reference time.
+The detector's clock leads refp by two gate delays, which was enough for taps that cross near vdd/2, but the ring's taps cross near 0.2 V, where the slvt input pair integrates more slowly. The decisions in the loop bench's ten-cycle runs agree with these offsets: the detector calls the tap early at settled phases from -1.06 to +5.91 ps (tt, 1.0 GHz). The sampling instant is therefore about 10 ps late at every corner, against the 2 ps aim, and the static phase error that tracking would hold is over the 10 ps limit.
+
+The detector's polarity in the core is shown by the polarity bench, which finds a code 10 to 16% off the reference on the ring-only deck, continues its state in the whole core with injection off and the reference running, and compares every latched decision with the measured sign of the tap 0 to reference time over twelve reference edges.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| agree | 1 | 0 | 1 |
-| decisions judged, wrong | 14, 0 | 13, 0 | 14, 0 |
-| late, early | 5, 9 | 11, 2 | 8, 6 |
-| detuning in the sweep | +8.97% | -3.47% | +5.92% |
+| agree | 1 | 1 | 1 |
+| decisions judged, wrong | 11, 0 | 12, 0 | 11, 0 |
+| late, early | 4, 7 | 5, 7 | 7, 4 |
+| phase turned in the sweep (cycles) | 1.43 | 1.39 | 1.45 |
+| detuning in the sweep | -12.99% | -12.68% | -13.21% |
 
-At ss every judged decision had the right sign, but the sweep ran at -3.5% where the search had read -7.3%, so the phase turned only half a cycle and two early decisions were judged against the three needed. With the detector's inputs swapped in napec_core (the fault patch, applied to a copy), every judged decision was wrong at all three corners.
+With the detector's inputs swapped in napec_core (the fault patch, applied to a copy of commit 78a10d2 and run through the polarity bench at tt), 11 of the 12 judged decisions were wrong, so agree was 0.
 
 ### Closed loop
 
-The loop bench stops at its check that the ring-only fits agree with the whole core within 0.5%, at every corner, so the ten-cycle, phase-step and settling runs were not reached and locked, static_err_ps, power_mw and ref_to_p0_ps have no value. These figures come from the loop runs of the stopped `.ci/run` on a clean clone of commit ec0152e, whose loop bench is that of this revision.
+The loop bench runs the check's two-run form. It fits the ring-only core at two presets either side of the estimated tracked code, continues one fit's last state in the whole core with injection off as the agreement check (at most 0.5%), and runs ten reference cycles of the whole core with the real logic from each preset, continued from its fit's state, before the phase-step run at the tracked code and the behavioural settling run. In the CI run it stopped before the phase-step and settling runs at every corner, so locked, static_err_ps, power_mw and ref_to_p0_ps have no value.
 
 | Corner, fref | Where it stopped |
 |---|---|
-| tt, 1.0 GHz | band 4, trim 796: whole core 1.12681 GHz, +11.37% against the fit, vring drifting 5.38 mV over the window |
-| tt, 0.8 GHz | band 6, trim 581: whole core +10.49% against the fit, vring drifting 5.46 mV |
-| ss, 1.0 GHz | fit at band 2, trim 575: vring drifted 0.57 mV over the window against 0.5 mV |
-| ss, 0.8 GHz | fit at band 5, trim 895: vring drifted 0.85 mV |
-| ff, 0.8 GHz | whole core at band 6, trim 83: timestep too small at 0.48 ns at a 5 ps step |
-| ff, 1.0 GHz | not finished when the run was stopped |
+| tt, 1.0 GHz | band 3, presets 686 and 772 (+74.7 and +96.1 MHz free-running): whole core -0.018% against the fit, ten-cycle runs settled at +4.18 and -1.06 ps with every decision calling the tap early, which does not bracket the phase at which the detector's decisions split |
+| tt, 0.8 GHz | band 5, presets 416 and 504 (+45.8 and +65.2 MHz): whole core -0.010% against the fit, ten-cycle runs settled at +8.10 and +3.42 ps with every decision calling the tap early, against a detector offset of -11.67 ps |
+| ss, 1.0 GHz | band 1, trim 400: the fit's vring drifted 0.83 mV over its window, against 0.5 mV |
+| ss, 0.8 GHz | band 4, trim 649: the fit's vring drifted 1.20 mV |
+| ff, 1.0 GHz | band 4, presets 576 and 662 (+73.8 and +97.6 MHz): not finished when this revision was committed |
+| ff, 0.8 GHz | band 6, presets 242 and 322 (+44.6 and +64.7 MHz): whole core +0.007% against the fit, ten-cycle runs not finished when this revision was committed |
 
-The whole-core deck starts from a supply ramp, which kicks vbp through its 20 ns filter, so vring and the trim current are still moving through the run. On the first-cut ring, before the current DAC, the same bench's parts all ran at tt and 1.0 GHz: ten-cycle runs from presets above and below with three decisions each towards the tracked code, a phase-step run that settled 1.89 ns after the T/16 step, 0.536 mW and 136.2 ps from the reference pin to phase 0.
+The loop bench took the tracked code where the settled phase equals the detector's offset, while the detector splits its decisions where the phase equals minus its offset. With the offset bench's earlier +0.58 ps at tt the two differed by 1.2 ps, and with -10.41 ps they differ by 21 ps. The bench now targets minus the offset, and this change has not been run yet. The behavioural oscillator moves its phase once a reference cycle by flock T sin(error), which is stable only below a lock range of fref/pi, while the ring's is 0.56 to 0.98 of fref, so the settling run slips there (tt, 1.0 GHz, in a run of the loop bench during its design) and needs the exact discrete Adler step.
 
 ### Simulation cost
 
-The ring and polarity figures below are each bench's own `bench time` line from the `signoff sim` runs of this revision, which ran three to seven at a time on 8 cores, so wall times are longer than on an idle machine. The loop figures come from the bench's per-run cost lines at tt and 1.0 GHz on commit 5335402, whose fits are those of this revision.
+The CI run ran on 8 cores with at most eight bench runs at a time, which left the ff loop runs and the polarity runs waiting for a slot. Its wall times are those of every bench run side by side, and each bench's CPU time is ngspice's own, which grows by about three under that load. `.ci/run` now starts every bench run at once.
 
-| Run | Transistor instances | CPU time | Wall time |
+| Bench run | What ran | Wall time | ngspice CPU time printed by the bench |
 |---|---|---|---|
-| ring bench, 16 free runs two at a time | 963 a run | about 200 to 260 s a free run at ss at 5 ps, 5 to 10 minutes at ff at 2.5 ps | 38 minutes for the free runs at tt and ss, three ring benches side by side |
-| polarity bench, three search runs and a 16-cycle sweep | 1,549 (whole core) | 810 s (tt), 610 s (ss), 978 s (ff) | 1,049 s, 770 s, 1,246 s |
-| loop bench, four ring-only fits | 963 a run | 201 to 236 s a run | two at a time |
-| loop bench, whole-core free-running run | 1,549 | 405 to 413 s a run | two at a time |
-| loop bench, detector offsets, nominal and eight copies in two decks | 1,044 | 491 s (tt), 534 s (ss), 839 s (ff) | 9 minutes at tt |
+| ring, tt | 16 free runs (24 with continuations), two lock runs, eight DAC draws, three at a time | 3,261 s | 3,403 s |
+| ring, ss | as tt | 3,789 s | 4,080 s |
+| ring, ff | as tt, at a 2.5 ps step | 4,087 s | 4,944 s |
+| polarity, tt, ss, ff | one ring-only search run and a 12-edge whole-core sweep | 796, 644 and 819 s | search 189, 170 and 274 s, sweep 603, 472 and 540 s (each run's own cost line) |
+| loop, tt, 1.0 GHz | two fits, the agreement run, two ten-cycle runs, detector offsets, then stopped | 2,972 s | 2,786 s |
+| loop, tt, 0.8 GHz | four fits, the agreement run, two ten-cycle runs, detector offsets, then stopped | 3,861 s | 3,835 s |
+| loop, ss, 1.0 and 0.8 GHz | four fits and the detector offsets, then stopped at the fit drift | 2,410 and 2,723 s | 1,852 and 2,091 s |
+| loop, ff, 1.0 and 0.8 GHz | not finished when this revision was committed | | |
 
-A loop bench run reached its fit check after about 22 wall minutes at tt. The complete two-run form was projected, from the first-cut ring's runs, at about 90 CPU minutes a run, against about 40, so the cost of the closed-loop rows is still open. The stopped `.ci/run` on commit ec0152e spent 24 s installing, 39 s in the 341 tests and was stopped 52 minutes into its sign-off run, with six loop, three ring and two polarity runs on 8 cores.
-
-
+The ring bench costs 55 to 80 CPU minutes a corner against the 25 of the architecture's cost table, because every latched start continues once while its swing settles and larger steps stall. A loop run that reaches its phase-step run was projected at about 65 CPU minutes against 40. The whole `.ci/run` therefore takes longer than the 80 minutes aimed at. The CI run installed in 36 s, built in 1 s and ran the 377 tests in 73 s, and its sign-off run had run for 70 minutes when this revision was committed.
 
 ## Simulation method
 
-Ring decks (the ring bench, and the loop bench's fits) hold the core less its dividers, retime flop and output path, with the reference buffer kept, because a held reference leaves refn at vdd and turns on the tap 8 injection device as in the whole core. They start from an operating point with vbp, vring and the sixteen taps held by `.ic`, either all at zero (the quiet start) or in the alternating latched state, in which both taps of each pair are equal and successive pairs alternate. Every run fails above 1 mV of vring drift over its measuring window, which is about 0.5% of frequency at ss. Frequency runs step at 5 ps at tt and ss and at 2.5 ps at ff, where the kit's gate-tunnelling model fails ngspice's Newton step at 4 ps and more on full-swing edges. A run that stops is repeated once at the next smaller step. The whole core has no operating point, because its dividers and enable latches hold dynamic or bistable nodes, so its decks start under `uic`, closed-loop decks under trap at a 2.5 ps step. The trim DAC's current is solved in DC at 22 basis codes for each of eight mismatch draws, and every code's current follows by superposition. Mismatch is a 15 mV sigma threshold draw on every transistor instance.
+Ring decks (the ring bench, the loop bench's fits and the polarity bench's search) hold the core less its dividers, retime flop and output path, with the reference buffer kept, because a held reference leaves refn at vdd and turns on the tap 8 injection device as in the whole core. They start from an operating point with vbp, vring and the sixteen taps held by `.ic`, either all at zero (the quiet start) or in the alternating latched state, in which both taps of each pair are equal and successive pairs alternate. A ring run is read as latched when its last cycle has no full swing, and as unsettled when it has started but its window's two halves differ by more than 0.2%, in which case it continues from its end state at most three times. Every run fails above 0.5 mV of vring drift over its measuring window. Frequency runs step at 5 ps at tt and ss and at 2.5 ps at ff, where the kit's gate-tunnelling model fails ngspice's Newton step at 4 ps and more on full-swing edges, and injected runs at 2.5 ps.
+
+The whole core has no operating point of its own, because its dividers and enable latches hold dynamic or bistable nodes, and a start under `uic` kicks vbp and vring through the kit's internal device nodes. Whole-core decks therefore continue a ring-only run's last state at the same band and code from an operating point in which every node of the core is held by `.ic`, the nodes that the ring-only cut lacks at zero. Closed-loop decks run under trap at a 2.5 ps step. The trim DAC's current is solved in DC at 22 basis codes for each of eight mismatch draws, and every code's current follows by superposition. The detector offset bench drives each copy's tap pair from vss to the corner's vring with the ring's own edges (a 0.056-period fall and a 0.075-period rise, 10 to 90%). Mismatch is a 15 mV sigma threshold draw on every transistor instance.
 
 The logic's timing at 105 C and -20 C rests on the supply margin of the kit's Liberty corners (SS 0.63 V 100 C and FF 0.77 V 0 C), which stop short of the IP's temperature range. The flow is not run in this revision.
