@@ -126,7 +126,7 @@ With the detector's inputs swapped in napec_core (the fault patch, applied to a 
 
 ### Closed loop
 
-The loop bench runs the check's two-run form. It fits the ring-only core at two presets either side of the estimated tracked code, continues one fit's last state in the whole core with injection off as the agreement check (at most 0.5%), and runs ten reference cycles of the whole core with the real logic from each preset, continued from its fit's state, before the phase-step run at the tracked code and the behavioural settling run. In every run of the CI run that finished, it stopped before the phase-step and settling runs, so locked, static_err_ps, power_mw and ref_to_p0_ps have no value.
+The loop bench runs the check's two-run form. It fits the ring-only core at two presets either side of the estimated tracked code, continues one fit's last state in the whole core with injection off as the agreement check (at most 0.5%), and runs ten reference cycles of the whole core with the real logic from each preset, continued from its fit's state, before the phase-step run at the tracked code and the behavioural settling run. In every loop run of the CI run the bench stopped before the phase-step and settling runs, so locked, static_err_ps, power_mw and ref_to_p0_ps have no value.
 
 | Corner, fref | Where it stopped |
 |---|---|
@@ -134,14 +134,14 @@ The loop bench runs the check's two-run form. It fits the ring-only core at two 
 | tt, 0.8 GHz | band 5, presets 416 and 504 (+45.8 and +65.2 MHz): whole core -0.010% against the fit, ten-cycle runs settled at +8.10 and +3.42 ps with every decision calling the tap early, against a detector offset of -11.67 ps |
 | ss, 1.0 GHz | band 1, trim 400: the fit's vring drifted 0.83 mV over its window, against 0.5 mV |
 | ss, 0.8 GHz | band 4, trim 649: the fit's vring drifted 1.20 mV |
-| ff, 1.0 GHz | band 4, presets 576 and 662 (+73.8 and +97.6 MHz): not finished when this revision was committed |
+| ff, 1.0 GHz | band 4, presets 576 and 662 (+73.8 and +97.6 MHz): ten-cycle runs settled at +5.79 and +2.23 ps with every decision calling the tap early, against a detector offset of -11.43 ps |
 | ff, 0.8 GHz | band 6, presets 242 and 322 (+44.6 and +64.7 MHz): whole core +0.007% against the fit, ten-cycle runs settled at +9.91 and +5.61 ps with every decision calling the tap early, against a detector offset of -12.67 ps |
 
 The loop bench took the tracked code where the settled phase equals the detector's offset, while the detector splits its decisions where the phase equals minus its offset. With the offset bench's earlier +0.58 ps at tt the two differed by 1.2 ps, and with -10.41 ps they differ by 21 ps. The bench now targets minus the offset, and this change has not been run yet. The behavioural oscillator moves its phase once a reference cycle by flock T sin(error), which is stable only below a lock range of fref/pi, while the ring's is 0.56 to 0.98 of fref, so the settling run slips there (tt, 1.0 GHz, in a run of the loop bench during its design) and needs the exact discrete Adler step.
 
 ### Simulation cost
 
-The CI run ran on 8 cores with at most eight bench runs at a time, which left the ff loop runs and the polarity runs waiting for a slot. Its wall times are those of every bench run side by side, and each bench's CPU time is ngspice's own, which grows by about three under that load. `.ci/run` now starts every bench run at once.
+The CI run ran on 8 cores with at most eight bench runs at a time, which left the ff loop run at 1.0 GHz and the polarity runs waiting for a slot. Its wall times are those of every bench run side by side, and each bench's CPU time is ngspice's own, which grows by about three under that load. `.ci/run` now starts every bench run at once.
 
 | Bench run | What ran | Wall time | ngspice CPU time printed by the bench |
 |---|---|---|---|
@@ -153,7 +153,7 @@ The CI run ran on 8 cores with at most eight bench runs at a time, which left th
 | loop, tt, 0.8 GHz | four fits, the agreement run, two ten-cycle runs, detector offsets, then stopped | 3,861 s | 3,835 s |
 | loop, ss, 1.0 and 0.8 GHz | four fits and the detector offsets, then stopped at the fit drift | 2,410 and 2,723 s | 1,852 and 2,091 s |
 | loop, ff, 0.8 GHz | four fits, the agreement run, two ten-cycle runs at a 2.5 ps step, detector offsets, then stopped | 4,198 s | 5,006 s |
-| loop, ff, 1.0 GHz | not finished when this revision was committed | | |
+| loop, ff, 1.0 GHz | as ff, 0.8 GHz | 2,472 s | 4,390 s |
 
 The ring bench costs 55 to 80 CPU minutes a corner against the 25 of the architecture's cost table, because every latched start continues once while its swing settles and larger steps stall. A loop run that reaches its phase-step run was projected at about 65 CPU minutes against 40. The whole `.ci/run` therefore takes longer than the 80 minutes aimed at. The CI run installed in 36 s, built in 1 s and ran the 377 tests in 73 s, and its sign-off run had run for 70 minutes when this revision was committed.
 
