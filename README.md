@@ -15,7 +15,7 @@ ibias ─► bias ─► vbp (trimdac), vbn
 
 ## Results
 
-This revision makes the ring, its trim and the detector hold at tt, ss and ff, and builds the closed loop's two-run form, which does not pass yet. The figures below are schematic simulations in ngspice 45 from one `.ci/run` on a clean clone of commit af2be20, with nothing beside it, an empty HOME and CI set, run here on 2026-12-19 (the CI run). Later commits change the docs, the pending list, the loop bench's target phase and the sign-off's job count, and no circuit or other bench. Rows that are not met, and every part not yet built, are listed in `signoff/pending`, which CI prints.
+This revision makes the ring, its trim and the detector hold at tt, ss and ff, and builds the closed loop's two-run form, which does not pass yet. The figures below are schematic simulations in ngspice 45 from one `.ci/run` on a clean clone of commit af2be20, with nothing beside it, an empty HOME and CI set, run here on 2026-12-19 (the CI run). The run ended SIGNOFF OPEN after 93 minutes, with the detector-swap fault caught. Later commits change the docs, the pending list and the loop bench's target phase, and no circuit or other bench. Rows that are not met, and every part not yet built, are listed in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|

@@ -141,7 +141,7 @@ The loop bench took the tracked code where the settled phase equals the detector
 
 ### Simulation cost
 
-The CI run ran on 8 cores with at most eight bench runs at a time, which left the ff loop run at 1.0 GHz and the polarity runs waiting for a slot. Its wall times are those of every bench run side by side, and each bench's CPU time is ngspice's own, which grows by about three under that load. `.ci/run` now starts every bench run at once.
+The CI run ran on 8 cores with at most eight bench runs at a time, which left the ff loop run at 1.0 GHz and the polarity runs waiting for a slot. Its wall times are those of every bench run side by side, and each bench's CPU time is ngspice's own, which grows by about three under that load.
 
 | Bench run | What ran | Wall time | ngspice CPU time printed by the bench |
 |---|---|---|---|
@@ -155,7 +155,7 @@ The CI run ran on 8 cores with at most eight bench runs at a time, which left th
 | loop, ff, 0.8 GHz | four fits, the agreement run, two ten-cycle runs at a 2.5 ps step, detector offsets, then stopped | 4,198 s | 5,006 s |
 | loop, ff, 1.0 GHz | as ff, 0.8 GHz | 2,472 s | 4,390 s |
 
-The ring bench costs 55 to 80 CPU minutes a corner against the 25 of the architecture's cost table, because every latched start continues once while its swing settles and larger steps stall. A loop run that reaches its phase-step run was projected at about 65 CPU minutes against 40. The whole `.ci/run` therefore takes longer than the 80 minutes aimed at. The CI run installed in 36 s, built in 1 s and ran the 377 tests in 73 s, and its sign-off run had run for 70 minutes when this revision was committed.
+The ring bench costs 55 to 80 CPU minutes a corner against the 25 of the architecture's cost table, because every latched start continues once while its swing settles and larger steps stall. A loop run that reaches its phase-step run was projected at about 65 CPU minutes against 40. The whole `.ci/run` therefore takes longer than the 80 minutes aimed at. The CI run installed in 36 s, built in 1 s, ran the 377 tests in 73 s and ended SIGNOFF OPEN after 5,582 s (93 minutes) in all, of which the sign-off run took 5,472 s, its spec check 4,883 s and its fault check (the detector-swap patch rerun through the polarity bench at the three corners, caught) 578 s. That is over the 80 minutes aimed at and within the 120 minutes of a CI run.
 
 ## Simulation method
 
