@@ -29,7 +29,7 @@ This revision makes the ring, its trim and the detector hold at tt, ss and ff, a
 
 The injection pair is strong against the current-fed ring. The ring bench's lock runs read a one-sided lock range of 98.2% (tt) and 85.2% (ss) of the free-running frequency, at ff they did not lock, and the ring does not hold lock with the reference at, above or just below its free-running frequency, so the loop bench's presets, which bracket tracking, sit 5 to 10% above the reference in free-running frequency.
 
-The detector offset bench now drives taps that swing from vss to vring with the ring's own edges, as in the core. With them the nominal detector decides 10.41 ps after the refp and refn crossing at tt (CI run, loop bench), and 8.91 ps at ss and 11.43 ps at ff (the same bench functions run from a script on commit 646e82a), against the 2 ps aim, and the decisions of the loop bench's ten-cycle runs agree with that. The loop bench continues each ring-only fit's last state in the whole core from a held operating point, and the whole core then agrees with the ring-only fit within 0.02% at tt and at ff, 0.8 GHz. In every loop run it stopped before its phase-step and settling runs: at tt because the two presets' settled phases (+4.18 and -1.06 ps at 1.0 GHz, +8.10 and +3.42 ps at 0.8 GHz) do not bracket the phase at which the detector's decisions split, as at ff (+5.79 and +2.23 ps at 1.0 GHz, +9.91 and +5.61 ps at 0.8 GHz), and at ss because the fits' vring drifts 0.83 mV (1.0 GHz) and 1.20 mV (0.8 GHz) over their windows, against 0.5 mV. The loop bench also took the tracked code at the wrong sign of the detector offset, which this revision corrects without a run yet.
+The detector offset bench now drives taps that swing from vss to vring with the ring's own edges, as in the core. With them the nominal detector decides 10.41 ps after the refp and refn crossing at tt (CI run, loop bench), and 8.91 ps at ss and 11.43 ps at ff (the same bench functions run from a script on commit 646e82a), against the 2 ps aim, and the decisions of the loop bench's ten-cycle runs agree with that. The loop bench continues each ring-only fit's last state in the whole core from a held operating point, and the whole core then agrees with the ring-only fit within 0.02% at tt and at ff, 0.8 GHz. In every loop run it stopped before its phase-step and settling runs: at tt because the two presets' settled phases (+4.18 and -1.06 ps at 1.0 GHz, +8.10 and +3.42 ps at 0.8 GHz) do not bracket the phase at which the detector's decisions split, as at ff (+5.79 and +2.23 ps at 1.0 GHz, +9.91 and +5.61 ps at 0.8 GHz), and at ss because the fits' vring drifts 0.83 mV (1.0 GHz) and 1.20 mV (0.8 GHz) over their windows, against 0.5 mV. The loop bench also took the tracked code at the wrong sign of the detector offset. This revision corrects it, and one loop run at tt and 1.0 GHz on commit 0748f37 stopped at the same check, its presets settling at +3.49 and -4.93 ps against the +10.41 ps target.
 
 ## Repository
 

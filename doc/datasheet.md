@@ -137,7 +137,7 @@ The loop bench runs the check's two-run form. It fits the ring-only core at two 
 | ff, 1.0 GHz | band 4, presets 576 and 662 (+73.8 and +97.6 MHz): ten-cycle runs settled at +5.79 and +2.23 ps with every decision calling the tap early, against a detector offset of -11.43 ps |
 | ff, 0.8 GHz | band 6, presets 242 and 322 (+44.6 and +64.7 MHz): whole core +0.007% against the fit, ten-cycle runs settled at +9.91 and +5.61 ps with every decision calling the tap early, against a detector offset of -12.67 ps |
 
-The loop bench took the tracked code where the settled phase equals the detector's offset, while the detector splits its decisions where the phase equals minus its offset. With the offset bench's earlier +0.58 ps at tt the two differed by 1.2 ps, and with -10.41 ps they differ by 21 ps. The bench now targets minus the offset, and this change has not been run yet. The behavioural oscillator moves its phase once a reference cycle by flock T sin(error), which is stable only below a lock range of fref/pi, while the ring's is 0.56 to 0.98 of fref, so the settling run slips there (tt, 1.0 GHz, in a run of the loop bench during its design) and needs the exact discrete Adler step.
+The loop bench took the tracked code where the settled phase equals the detector's offset, while the detector splits its decisions where the phase equals minus its offset. With the offset bench's earlier +0.58 ps at tt the two differed by 1.2 ps, and with -10.41 ps they differ by 21 ps. The bench now targets minus the offset. That was run once since, at tt and 1.0 GHz on commit 0748f37 (`signoff sim`), where the presets 704 and 802 settled at +3.49 and -4.93 ps, short of the +10.41 ps target, so the bench stops there as before, because the planning offset that places the presets still holds the earlier +0.58 ps. The behavioural oscillator moves its phase once a reference cycle by flock T sin(error), which is stable only below a lock range of fref/pi, while the ring's is 0.56 to 0.98 of fref, so the settling run slips there (tt, 1.0 GHz, in a run of the loop bench during its design) and needs the exact discrete Adler step.
 
 ### Simulation cost
 
