@@ -436,7 +436,7 @@ def ratio_of(seen):
 def settling_phase(offset):
     """Tap phase at which the detector's decisions split.
 
-    The offset is the lead by which a tap crossing is still called late, so a positive offset
+    The offset is the time by which a tap crossing may come early and still be called late, so a positive offset
     settles the tap that much before the reference and a negative one that much after it.
     """
     return -offset

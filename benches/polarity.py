@@ -280,9 +280,9 @@ def held_state(state, nodes):
 def sweep_edges(fref):
     """Reference rises, the first and last half a slow ring period clear of the run's ends, and the stop."""
     period = 1 / fref
-    lead = 0.5 * period / (1 - DETUNE[1])
-    rises = [lead + k * period for k in range(SWEEP_EDGES)]
-    return rises, float(f"{rises[-1] + lead + core.EDGE:.4e}")
+    margin = 0.5 * period / (1 - DETUNE[1])
+    rises = [margin + k * period for k in range(SWEEP_EDGES)]
+    return rises, float(f"{rises[-1] + margin + core.EDGE:.4e}")
 
 
 def reference_lines(rises, period, vdd):

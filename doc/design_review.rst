@@ -132,7 +132,7 @@ The landed first loop was read as a designer reads it at review: the netlists, t
    * - R12
      - The detector sampled 7.7 to 9.5 ps late at tt and 12.4 to 14.2 ps late at ss, mostly systematic, because the precharged integration nodes and their 1 fF loads delayed the aperture. Tracking centres the tap on the sampling instant, so static phase error passed 10 ps from the detector alone.
      - blocker
-     - The detector takes its own clock, bbclk, two inversions off ref_in, which leads refp by about the comparator's integration time, and its sense nodes carry gate capacitors, which do not follow cscale. The offset bench now drives a tap pair that swings from vss to vring with the ring's own edges, as in the core, and with it the nominal instant lies 8.9 to 11.4 ps late at the three corners, consistent with the decisions of the ``loop`` bench's ten-cycle runs. Still open, with a clock path of about 10 ps more lead, a matched copy of it in front of the injection, or a PMOS-input comparator as the options.
+     - The detector takes its own clock, bbclk, two inversions off ref_in, which runs ahead of refp by about the comparator's integration time, and its sense nodes carry gate capacitors, which do not follow cscale. The offset bench now drives a tap pair that swings from vss to vring with the ring's own edges, as in the core, and with it the nominal instant lies 8.9 to 11.4 ps late at the three corners, consistent with the decisions of the ``loop`` bench's ten-cycle runs. Still open, with a clock path of about 10 ps more advance, a matched copy of it in front of the injection, or a PMOS-input comparator as the options.
      - The detector offset run of the ``loop`` bench, nominal and eight drawn copies in one deck, at every corner, and row static_phase, which stands in ``signoff/pending``.
    * - R13
      - The closed-loop run lasted 72 to 90 ns while napec_track ignores bb for 200 ns after inj_en rises, so the logic never acted and an inverted detector passed. One such run also cost 25 to 35 CPU minutes.

@@ -37,10 +37,14 @@ def test_swapped_pair_reads_the_same_frequency():
 
 # start-up
 
+def growth(start):
+    """Swing envelope growing from start with a 2 ns time constant, capped at full swing."""
+    return lambda t: np.minimum(1.0, start * np.exp(t / 2e-9))
+
+
 def test_start_follows_the_growth():
-    # swing grows from nothing with a 2 ns time constant and is full after about 10 ns
-    growth = lambda t: np.minimum(1.0, 1e-5 * np.exp(t / 2e-9))
-    t, a, b = pair(1e9, 60e-9, growth)
+    # swing grows from nothing and is full after about 23 ns
+    t, a, b = pair(1e9, 60e-9, growth(1e-5))
     result = oscillation(t, a, b, RAIL)
     assert result["state"] == "settled"
     assert 20e-9 < result["start"] < 25e-9
@@ -72,8 +76,7 @@ def test_stopped_oscillation_fails():
 
 def test_too_few_cycles_after_start():
     # full swing from about 23 ns leaves 12 cycles by 35 ns, one short of 12 periods and a start edge
-    growth = lambda t: np.minimum(1.0, 1e-5 * np.exp(t / 2e-9))
-    t, a, b = pair(1e9, 35e-9, growth)
+    t, a, b = pair(1e9, 35e-9, growth(1e-5))
     short = oscillation(t, a, b, RAIL, cycles=12)
     assert short["state"] == "unsettled"
     assert 20e-9 < short["start"] < 25e-9
@@ -83,8 +86,7 @@ def test_too_few_cycles_after_start():
 
 def test_late_start_is_not_latched():
     # full swing only from about 33 ns of 36, three cycles, so started but not settled
-    growth = lambda t: np.minimum(1.0, 1e-7 * np.exp(t / 2e-9))
-    t, a, b = pair(1e9, 36e-9, growth)
+    t, a, b = pair(1e9, 36e-9, growth(1e-7))
     result = oscillation(t, a, b, RAIL)
     assert result["state"] == "unsettled"
     assert 31e-9 < result["start"] < 35e-9

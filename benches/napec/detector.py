@@ -1,6 +1,6 @@
 """Input-referred timing offset of the bang-bang detector, nominal and under threshold mismatch.
 
-The offset is the time by which the tap 0 / tap 8 crossing may lead the rising crossing of refp
+The offset is the time by which the tap 0 / tap 8 crossing may come before the rising crossing of refp
 and refn at the injection gates and still be called late (q = 1, tp above tn). A positive offset
 therefore means that the loop settles with tap 0 falling early.
 """

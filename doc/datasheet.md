@@ -110,7 +110,7 @@ The detector offset bench runs the nominal detector and eight drawn copies in on
 | drawn copies 1 to 8 | -9.04 -8.27 -10.74 -13.06 -7.68 -10.68 -13.17 -7.47 | -7.01 -6.10 -9.86 -12.13 -6.21 -9.13 -12.02 -4.85 | -10.06 -9.05 -11.34 -14.04 -8.64 -11.63 -13.68 -8.64 |
 | largest copy less the nominal | 2.76 | 4.06 | 2.61 |
 
-The detector's clock leads refp by two gate delays, which was enough for taps that cross near vdd/2, but the ring's taps cross near 0.2 V, where the slvt input pair integrates more slowly. The decisions in the loop bench's ten-cycle runs agree with these offsets: the detector calls the tap early at settled phases from -1.06 to +5.91 ps (tt, 1.0 GHz). The sampling instant is therefore about 10 ps late at every corner, against the 2 ps aim, and the static phase error that tracking would hold is over the 10 ps limit.
+The detector's clock runs two gate delays ahead of refp, which was enough for taps that cross near vdd/2, but the ring's taps cross near 0.2 V, where the slvt input pair integrates more slowly. The decisions in the loop bench's ten-cycle runs agree with these offsets: the detector calls the tap early at settled phases from -1.06 to +5.91 ps (tt, 1.0 GHz). The sampling instant is therefore about 10 ps late at every corner, against the 2 ps aim, and the static phase error that tracking would hold is over the 10 ps limit.
 
 The detector's polarity in the core is shown by the polarity bench, which finds a code 10 to 16% off the reference on the ring-only deck, continues its state in the whole core with injection off and the reference running, and compares every latched decision with the measured sign of the tap 0 to reference time over twelve reference edges.
 

@@ -142,7 +142,7 @@ The detector deck stopped with a timestep too small at a 1.25 ps step at ff, and
 With a 6 ps coarse step and a 3 ps fine window the fine sweep missed the flip at tt seed 4. The coarse step is 4 ps.
 
 ### Detector samples late
-The first cut, clocked by refp, sampled 7.7 to 9.5 ps late at tt and 12.4 to 14.2 ps late at ss over its seeds, because the precharged integration nodes and their 1 fF loads delay the decision by the integration time. The detector now takes its own clock, bbclk, two inversions off ref_in, which leads refp by about the integration time. The nominal offset is +0.58 ps at tt, -2.73 ps at ss and +3.50 ps at ff (detector offset bench, schematic). Its lead is made of gate delays, which scale about 1 : 1.47 : 0.75 over tt, ss and ff, while the integration of the cscale'd sense nodes scales harder, so about 3 ps remains at ss and ff against the 2 ps aim. Sense nodes at 0.15 fF, four inversions, a 4-fin or 8-fin clock driver and loads on the buffer's first node were tried and gave +5.6 to +37 ps at one corner or another, or stalled. A replica of the comparator's integration in front of the injection, so that its lead follows the aperture over corners, is the remaining option.
+The first cut, clocked by refp, sampled 7.7 to 9.5 ps late at tt and 12.4 to 14.2 ps late at ss over its seeds, because the precharged integration nodes and their 1 fF loads delay the decision by the integration time. The detector now takes its own clock, bbclk, two inversions off ref_in, which runs ahead of refp by about the integration time. The nominal offset is +0.58 ps at tt, -2.73 ps at ss and +3.50 ps at ff (detector offset bench, schematic). Its advance is made of gate delays, which scale about 1 : 1.47 : 0.75 over tt, ss and ff, while the integration of the cscale'd sense nodes scales harder, so about 3 ps remains at ss and ff against the 2 ps aim. Sense nodes at 0.15 fF, four inversions, a 4-fin or 8-fin clock driver and loads on the buffer's first node were tried and gave +5.6 to +37 ps at one corner or another, or stalled. A replica of the comparator's integration in front of the injection, so that its advance follows the aperture over corners, is the remaining option.
 
 ### Reference buffer stalled at falling refn edges
 With the reference running, a deck of the reference buffer alone stopped with a timestep too small at 0.7975 ns, just after a falling reference edge, with the step collapsing to about 1e-23 s. The cause was the dummy inverter on refn, a 26-fin NMOS against a 4-fin PMOS on a 0.15 fF node, which stood in for the detector clock on refp. A 1 fF load on it did not help. With the detector clocked from bbclk the dummy is now a balanced copy of the divider's clock buffer (2/2 then 4/4 fins), and the stop is gone.
@@ -187,7 +187,7 @@ Two benches wrote the `.tran` stop time to four digits, just below the time that
 Preset fits that continued the state of a code 189 steps away read 0.85% fast, because the code change kicks vbp, which recovers through the 20 ns bias filter. Preset fits start from the operating point again.
 
 ### Detector sampling instant spread over the corners
-The five 1 fF ideal sense-node capacitors of the detector scale by ±20% with the corner while its clock lead does not, which spread the nominal sampling instant from -2.73 ps (ss) to +3.50 ps (ff). The sense nodes now carry 14-fin gate capacitors beside their wire loads, and a 3-fin gate load (Nla) on the detector clock's inner node trims the lead. The offset bench's tap-like pair then gave +0.11, -0.70 and +0.90 ps nominal. The gate capacitors doubled the random part (rms of the drawn copies less the nominal 1.95 ps against 0.95 ps at tt), and splitting each into seven instances did not narrow it, so the worst drawn copy is 3.20, 3.48 and 3.45 ps.
+The five 1 fF ideal sense-node capacitors of the detector scale by ±20% with the corner while its clock advance does not, which spread the nominal sampling instant from -2.73 ps (ss) to +3.50 ps (ff). The sense nodes now carry 14-fin gate capacitors beside their wire loads, and a 3-fin gate load (Nla) on the detector clock's inner node trims the advance. The offset bench's tap-like pair then gave +0.11, -0.70 and +0.90 ps nominal. The gate capacitors doubled the random part (rms of the drawn copies less the nominal 1.95 ps against 0.95 ps at tt), and splitting each into seven instances did not narrow it, so the worst drawn copy is 3.20, 3.48 and 3.45 ps.
 
 ### Detector decides late in the core
 In the loop bench's ten-cycle runs at tt, 1.0 GHz, the detector in napec_core called the tap early (bb = 0) at settled phases of -1.0, +1.37, +4.17 and +5.91 ps in band 3, and 11.07 ps in band 4, and late at 17.64 ps, so its switching point in the core lies between 11 and 17.6 ps after the refp and refn crossing, against +0.58 ps from the offset bench. The offset bench drove a tap-like pair from 0 to vdd - 50 mV, while the ring's taps swing only to vring (about 0.41 V) and cross near 0.2 V, where the detector's slvt input pair integrates more slowly. The tracked code taken from that offset then has the low preset correcting away from it.
@@ -199,4 +199,4 @@ The behavioural oscillator moves its phase once a reference cycle by flock T sin
 The polarity sweep stopped with a timestep too small at the first reference edge (0.625 ns, node ibias) at a 5 ps step at tt, from either start. It steps at 4 ps at tt.
 
 ### Tracked code at the wrong sign of the detector offset
-The loop bench took the tracked code where the settled tap phase equals the detector's offset. The offset is the lead by which a crossing is still called late, so the detector splits its decisions where the phase equals minus the offset. With an offset of +0.58 ps the two differed by only 1.2 ps and the ten-cycle decisions hid it, but with the offset bench's ring-like taps (-10.41 ps at tt) they differ by 21 ps, and every decision of both ten-cycle runs at tt, 1.0 GHz called the tap early, as a split at +10.41 ps requires. The bench now targets minus the offset.
+The loop bench took the tracked code where the settled tap phase equals the detector's offset. The offset is the time by which a crossing may come early and still be called late, so the detector splits its decisions where the phase equals minus the offset. With an offset of +0.58 ps the two differed by only 1.2 ps and the ten-cycle decisions hid it, but with the offset bench's ring-like taps (-10.41 ps at tt) they differ by 21 ps, and every decision of both ten-cycle runs at tt, 1.0 GHz called the tap early, as a split at +10.41 ps requires. The bench now targets minus the offset.
