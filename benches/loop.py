@@ -114,15 +114,6 @@ def deck_head(corner, title):
     return [title, spice.header_text(corner), spice.netlist_text(corner, extra=["ring.sp", "napec_core.sp"])]
 
 
-def cold_start(vdd, bias, vring):
-    """Ramped supply with the slow nodes at their settled values. vbp hangs on its filter capacitor
-    from vdd, so it starts that far below a supply that is still at zero and rides up with the ramp."""
-    return core.supplies(vdd) + [
-        f".ic v(xcore.vbp)={bias['vbp'] - vdd:.5f} v(ibias)={bias['vbp'] - vdd:.5f} "
-        f"v(xcore.vbn)={bias['vbn']:.5f} v(xcore.vring)={vring:.5f} "
-        f"v(xcore.t0)={0.2 * vdd:.4f} v(xcore.t8)={0.8 * vdd:.4f}"]
-
-
 # nodes that the bench or the logic drives
 DRIVEN = re.compile(r"(vdd|vss|ref_src|rst_n|inj_en|band\d|trim\d|oe\d)$")
 
@@ -317,8 +308,7 @@ def fit_run(corner, fref, netlist, band, code, vbp, folder, costs, vring=None, j
     name = f"fit_b{band}_t{code}"
     if vring is None:
         vring = vring_guess(corner, code)
-    settle = FIT_SETTLE
-    stop = float(f"{settle + (FIT_CYCLES + 2) * FIT_SLOW / fref:.4g}")
+    stop = float(f"{FIT_SETTLE + (FIT_CYCLES + 2) * FIT_SLOW / fref:.4g}")
     probes = ["v(xcore.t0)", "v(xcore.t8)", "v(xcore.vring)"]
     began = time.time()
 
@@ -334,9 +324,9 @@ def fit_run(corner, fref, netlist, band, code, vbp, folder, costs, vring=None, j
     state, end_time = take_state(folder / name)
     t = data["time"]
     falls = waves.diff_crossings(t, data["t0"], data["t8"], "fall")
-    measured = falls[falls > settle]
+    measured = falls[falls > FIT_SETTLE]
     if measured.size < FIT_CYCLES // 2 + 1:
-        raise LoopError(f"{name}: {measured.size} tap edges after {settle * 1e9:.1f} ns, "
+        raise LoopError(f"{name}: {measured.size} tap edges after {FIT_SETTLE * 1e9:.1f} ns, "
                         "the ring does not oscillate near fref")
     frequency = waves.frequency(measured, measured.size - 1)
     start, end = float(measured[0]), float(measured[-1])
