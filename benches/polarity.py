@@ -48,7 +48,6 @@ DEFAULT_SWEEP_STEPS = (5e-12, 2.5e-12)
 PROBES = ["refp", "refn", "t0", "t8", "bbq"]
 # the ring-only cut's dummy for the ring divider's clock inverter, absent from the whole core
 RING_ONLY_NODES = re.compile(r"xcore\.dd0$")
-RUSAGE = "rusage time tranpoints"
 
 
 def log(text):
@@ -173,14 +172,13 @@ def search_run(corner, fref, netlist, bias, band, trim, folder, costs):
     def make(step):
         deck = ringdeck.ring_deck(corner, netlist, f"ring-only napec_core, band {band} trim {trim}", band, trim,
                                   "quiet", bias["vbp"], vring_start(corner, trim), step, stop, probes)
-        return deck.replace(".endc", f"write state.raw\n{RUSAGE}\n.endc"), stop
+        return deck.replace(".endc", f"write {loop.STATE_FILE}\n{loop.RUSAGE}\n.endc"), stop
 
     text, _ = core.run_stepped(folder / name, "ring", make, SEARCH_STEPS.get(corner.process, DEFAULT_SEARCH_STEPS), log)
     costs.append(run_cost(name, text, began))
     data = spice.read_wrdata(folder / name / "ring.txt", ["t0", "t8", "vring"])
     spice.require_end(data, stop, name)
-    state, end = loop.final_state(folder / name / "state.raw")
-    (folder / name / "state.raw").unlink()
+    state, end = loop.take_state(folder / name)
     if not end >= stop * (1 - 1e-6):
         raise spice.SimulationError(f"{name}: last state at {end:.4g} s of {stop:.4g} s")
 
@@ -285,16 +283,6 @@ def sweep_edges(fref):
     return rises, float(f"{rises[-1] + margin + core.EDGE:.4e}")
 
 
-def reference_lines(rises, period, vdd):
-    points = [(0.0, 0.0)]
-    for rise in rises:
-        fall = rise + period / 2
-        points += [(rise - core.EDGE / 2, 0.0), (rise + core.EDGE / 2, vdd),
-                   (fall - core.EDGE / 2, vdd), (fall + core.EDGE / 2, 0.0)]
-    text = " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
-    return [f"Vref ref_src 0 PWL({text})", f"Rref ref_src ref_in {core.REF_OHMS}"]
-
-
 def sweep_deck(corner, fref, netlist, band, trim, state, step):
     """The whole core from the search's last state, injection and outputs off, the reference running.
 
@@ -306,14 +294,14 @@ def sweep_deck(corner, fref, netlist, band, trim, state, step):
     lines = [f"detector polarity, band {band} trim {trim}, injection off", spice.header_text(corner), netlist]
     lines += loop.warm_start(corner.vdd, held_state(state, core_nodes(netlist)),
                              loop.code_levels(corner.vdd, band, trim, 0, 0))
-    lines += reference_lines(rises, 1 / fref, corner.vdd)
+    lines += loop.reference_pwl(rises, 1 / fref, corner.vdd, stop)
     lines += core.constant_codes(band, trim, 0, 0, corner.vdd)
     lines += core.lane_loads()
     lines.append(core.core_instance())
     lines.append(".options method=trap")
     lines.append(f".tran {step:.4e} {stop:.4e} 0 {step:.4e}")
     lines += [".control", "set wr_singlescale", "run",
-              "wrdata polarity.txt " + " ".join(f"v(xcore.{name})" for name in PROBES), RUSAGE, ".endc", ".end"]
+              "wrdata polarity.txt " + " ".join(f"v(xcore.{name})" for name in PROBES), loop.RUSAGE, ".endc", ".end"]
     return "\n".join(lines) + "\n", stop
 
 
