@@ -37,9 +37,18 @@ BAND_GUESS = 4
 # planning guess. Bands 3 and 4 at tt part by 1.09.
 BAND_GUESS_HZ = {"ss": 0.825e9, "tt": 0.945e9, "ff": 1.05e9}
 BAND_GUESS_RATIO = 1.09
-# band and presets measured at a corner and reference (GHz), tried before any span pair
-PRESET_GUESS = {("tt", 1.0): (3, 686, 772)}
-VRING_GUESS = {"ss": (0.42, 0.47), "tt": (0.40, 0.445), "ff": (0.39, 0.435)}
+# Band and presets at a corner and reference (GHz), run before any span pair. Each pair is placed
+# either side of the code found by a line through the settled phases of the CI run of af2be20 to
+# the phase at which its detector split its decisions, about 50 codes each way, since the phase
+# moved 0.15 to 0.35 ps a MHz between runs.
+PRESET_GUESS = {("tt", 1.0): (3, 530, 640), ("tt", 0.8): (5, 300, 400),
+                ("ss", 1.0): (1, 255, 375), ("ss", 0.8): (4, 555, 665),
+                ("ff", 1.0): (4, 395, 495), ("ff", 0.8): (6, 150, 235)}
+VRING_GUESS = {"ss": (0.397, 0.438), "tt": (0.40, 0.445), "ff": (0.39, 0.435)}
+# a judged fit whose vring still drifts continues from its end state, at most this many times
+FIT_CONTINUATIONS = 2
+# ten-cycle pairs, the first at the presets and the next placed from its settled phases
+PRESET_ROUNDS = 2
 
 # the whole core must run within this share of the ring-only fit at the same code
 FIT_AGREEMENT = 0.005
@@ -53,7 +62,7 @@ FREE_CYCLES = 6
 # so that the fits need not wait for the detector. Band 4 read a lock range of 0.561 of fref and 20.9 ps.
 LOCK_GUESS = 0.806
 CENTRE_GUESS = 17.5e-12
-OFFSET_GUESS = 0.58e-12
+OFFSET_GUESS = -10.41e-12
 
 # Injection pulls hard here (a lock range near a quarter of fref at tt), so the presets sit 1.2% of fref
 # off, where their settled phases part by enough to clear the detector's offset.
@@ -304,49 +313,62 @@ def band_guess(corner, fref, offset=OFFSET_GUESS):
 
 def fit_run(corner, fref, netlist, band, code, vbp, folder, costs, vring=None, judged=True):
     """Free-running frequency and vring of the ring-only core at one band and code, from an operating
-    point with vbp, vring and the taps held. A judged run fails when vring moves over its window."""
-    name = f"fit_b{band}_t{code}"
+    point with vbp, vring and the taps held. A judged run whose vring moves over its window continues
+    from its end state, and fails when it still moves after FIT_CONTINUATIONS more runs."""
     if vring is None:
         vring = vring_guess(corner, code)
-    stop = float(f"{FIT_SETTLE + (FIT_CYCLES + 2) * FIT_SLOW / fref:.4g}")
+    state = None
+    for attempt in range(FIT_CONTINUATIONS + 1):
+        run = fit_window(corner, fref, netlist, band, code, vbp, vring, state, attempt, folder, costs)
+        if not judged or abs(run["drift"]) <= DRIFT_LIMIT:
+            return run
+        state = run["state"]
+    raise LoopError(f"fit_b{band}_t{code}: vring drifts {run['drift'] * 1e3:.2f} mV over the window after "
+                    f"{FIT_CONTINUATIONS} continuations, over {DRIFT_LIMIT * 1e3:.1f} mV")
+
+
+def fit_window(corner, fref, netlist, band, code, vbp, vring, state, attempt, folder, costs):
+    """One ring-only run, from the operating point or continuing a state, read over its window."""
+    name = f"fit_b{band}_t{code}" + (f"_c{attempt}" if attempt else "")
+    settle = FIT_SETTLE if state is None else FIT_SETTLE / 4
+    stop = float(f"{settle + (FIT_CYCLES + 2) * FIT_SLOW / fref:.4g}")
     probes = ["v(xcore.t0)", "v(xcore.t8)", "v(xcore.vring)"]
     began = time.time()
+    held = None if state is None else {node: value for node, value in state.items() if not DRIVEN.match(node)}
 
     def make(step):
         deck = ringdeck.ring_deck(corner, netlist, f"ring-only napec_core, band {band} trim {code}", band, code,
-                                  "latched", vbp, vring, step, stop, probes)
+                                  "latched", vbp, vring, step, stop, probes, state=held)
         return deck.replace(".endc", f"write {STATE_FILE}\n{RUSAGE}\n.endc"), stop
 
     text, _ = core.run_stepped(folder / name, "ring", make, FIT_STEPS[corner.process], log)
     note_cost(costs, name, text, began)
     data = spice.read_wrdata(folder / name / "ring.txt", ["t0", "t8", "vring"])
     spice.require_end(data, stop, name)
-    state, end_time = take_state(folder / name)
+    end_state, end_time = take_state(folder / name)
     t = data["time"]
     falls = waves.diff_crossings(t, data["t0"], data["t8"], "fall")
-    measured = falls[falls > FIT_SETTLE]
+    measured = falls[falls > settle]
     if measured.size < FIT_CYCLES // 2 + 1:
-        raise LoopError(f"{name}: {measured.size} tap edges after {FIT_SETTLE * 1e9:.1f} ns, "
+        raise LoopError(f"{name}: {measured.size} tap edges after {settle * 1e9:.1f} ns, "
                         "the ring does not oscillate near fref")
     frequency = waves.frequency(measured, measured.size - 1)
     start, end = float(measured[0]), float(measured[-1])
     change = closed_loop.drift(t, data["vring"], start, end, 1 / frequency)
     level = waves.average(t, data["vring"], start, end)
-    log(f"fit, band {band} trim {code}: {frequency / 1e9:.5f} GHz over {measured.size - 1} cycles, "
-        f"vring {level:.4f} V, drift {change * 1e3:+.2f} mV")
-    if judged and abs(change) > DRIFT_LIMIT:
-        raise LoopError(f"{name}: vring drifts {change * 1e3:.2f} mV over the window, over {DRIFT_LIMIT * 1e3:.1f} mV")
+    log(f"fit, band {band} trim {code}" + (f", continuation {attempt}" if attempt else "")
+        + f": {frequency / 1e9:.5f} GHz over {measured.size - 1} cycles, vring {level:.4f} V, "
+        f"drift {change * 1e3:+.2f} mV")
     return {"band": band, "trim": code, "frequency": frequency, "vring": level, "drift": change,
-            "end": float(data["vring"][-1]), "state": state, "last_fall": end - end_time}
+            "end": float(data["vring"][-1]), "state": end_state, "last_fall": end - end_time}
 
 
-def block_fits(corner, fref, folder, bias, offset, costs, pool):
+def block_fits(corner, fref, folder, bias, offset, costs, pool, placed=None):
     """Band and trim line of the ring-only core, and two presets either side of the estimated tracked code.
 
-    Where a corner's presets were measured before, the first pair is placed there and kept when the
-    tracked code estimated from it lies between them. Otherwise each band's first pair spans the trim
-    range and the second is placed at the presets. The current DAC has equal steps, so a pair of codes
-    gives the band's trim line.
+    placed gives the band, the two codes and their starting vring. Otherwise a corner's measured presets
+    are run where they are known, and elsewhere each band's first pair spans the trim range and the second
+    is placed at the presets. The current DAC has equal steps, so a pair of codes gives the band's trim line.
     """
     netlist = spice.netlist_text(corner, extra=["ring.sp", "napec_core.sp"])
     target = PRESET_DETUNING * fref
@@ -359,23 +381,12 @@ def block_fits(corner, fref, folder, bias, offset, costs, pool):
     guess = PRESET_GUESS.get((corner.process, round(fref / 1e9, 3)))
     seen = {}
     codes = low = high = None
-    if guess is not None:
-        band, low_code, high_code = guess
-        lower, upper = pair_at(band, (low_code, high_code), (None, None), False)
-        _, gain = closed_loop.trim_fit([low_code, high_code], [lower["frequency"], upper["frequency"]], fref, True)
-        estimate = tracked_estimate(lower, gain, fref, offset)
-        distance = max(2, math.ceil(target / gain))
-        log(f"fit, band {band}: guessed presets {low_code} and {high_code}, {gain / 1e6:.4f} MHz a code, "
-            f"tracked code estimated at {estimate:.1f}")
-        if low_code + distance / 2 <= estimate <= high_code - distance / 2:
-            for run in (lower, upper):
-                if abs(run["drift"]) > DRIFT_LIMIT:
-                    raise LoopError(f"fit_b{band}_t{run['trim']}: vring drifts {run['drift'] * 1e3:.2f} mV "
-                                    f"over the window, over {DRIFT_LIMIT * 1e3:.1f} mV")
-            low, high = lower, upper
-            codes = (low_code, high_code)
-        elif distance <= estimate <= ringdeck.TOP - distance:
-            codes = (int(round(estimate)) - distance, int(round(estimate)) + distance)
+    if placed is not None:
+        band, codes, vrings = placed
+        low, high = pair_at(band, codes, vrings, True)
+    elif guess is not None:
+        band, *codes = guess
+        low, high = pair_at(band, codes, (None, None), True)
     else:
         band = band_guess(corner, fref)
 
@@ -414,6 +425,22 @@ def block_fits(corner, fref, folder, bias, offset, costs, pool):
         f"trim {free:.2f}")
     return {"band": band, "gain": gain, "free": free, "low": low, "high": high,
             "band_ratio": ratio_of(seen)}
+
+
+def placed_codes(fits, runs, target, fref):
+    """Presets either side of the code at which a line through two ten-cycle runs meets the target
+    phase, and their starting vring from the fits' ends."""
+    low, high = runs["low"], runs["high"]
+    if (high["phase"] - low["phase"]) * (high["trim"] - low["trim"]) >= 0:
+        raise LoopError("the settled phase does not fall as the code rises")
+    code = low["trim"] + (target - low["phase"]) * (high["trim"] - low["trim"]) / (high["phase"] - low["phase"])
+    distance = max(2, math.ceil(PRESET_DETUNING * fref / fits["gain"]))
+    codes = (int(round(code)) - distance, int(round(code)) + distance)
+    if codes[0] < 0 or codes[1] > ringdeck.TOP:
+        raise LoopError(f"the tracked code, about {code:.0f}, lies too near the end of band {fits['band']}")
+    ends = fits["low"], fits["high"]
+    slope = (ends[1]["end"] - ends[0]["end"]) / (ends[1]["trim"] - ends[0]["trim"])
+    return fits["band"], codes, [ends[0]["end"] + slope * (value - ends[0]["trim"]) for value in codes]
 
 
 def ratio_of(seen):
@@ -614,6 +641,27 @@ def ten_cycle_run(corner, fref, fits, side, buffer, folder, costs):
             "detuning": run["frequency"] - fref, "faults": faults, "decisions": decisions, "window": (unblank, judged_stop)}
 
 
+def ten_cycle_pair(corner, fref, fits, buffer, folder, costs, pool):
+    return {side: pool.submit(ten_cycle_run, corner, fref, fits, side, buffer, folder, costs)
+            for side in ("high", "low")}
+
+
+def collect(jobs, failures, errors):
+    """Results of the ten-cycle runs, raising with every failure so far when any run failed."""
+    runs = {}
+    for side, job in jobs.items():
+        try:
+            runs[side] = job.result()
+        except errors as error:
+            failures.append(f"ten-cycle run {side}: {error}")
+    if failures:
+        raise LoopError("; ".join(failures))
+    for side, run in runs.items():
+        log(f"ten-cycle run {side} (trim {run['trim']}): settled phase {run['phase'] * 1e12:.2f} ps, "
+            f"detuning {run['detuning'] / 1e6:+.2f} MHz")
+    return runs
+
+
 def judge_corrections(run, tracked, period):
     """Decision faults of a ten-cycle run, every correction moving the accumulator towards the tracked code."""
     towards = 1 if run["trim"] < tracked else -1
@@ -637,10 +685,16 @@ def step_run(corner, fref, fits, buffer, folder, costs):
     stop = step_at + AFTER_STEP_CYCLES * period
     rises = aligned_rises(first, fref, buffer, stop, step_at, step)
     title = f"napec phase step, band {fits['band']} trim {code}, T/16 at {step_at * 1e9:.3f} ns"
+    # vring starts at the level that the fits give the tracked code, since it settles over about 1.3 ns
+    # and would drift through the settled cycles from the preset's level
+    low, high = fits["low"], fits["high"]
+    level = low["vring"] + (high["vring"] - low["vring"]) * (code - low["trim"]) / (high["trim"] - low["trim"])
+    state = dict(origin["state"])
+    state["xcore.vring"] += level - origin["vring"]
     # blanking stays on through the run, so the codes hold the tracked preset
     # The DAC's own nodes are solved at the new code, because held at the preset's values they would kick
     # vbp at the start, and vbp recovers only through the 20 ns bias filter.
-    deck = loop_deck(corner, fref, fits["band"], code, rises, stop, origin["state"], None, title, fits["nodes"],
+    deck = loop_deck(corner, fref, fits["band"], code, rises, stop, state, None, title, fits["nodes"],
                      ("xcore.xtrimdac.",))
     data, _ = transistor_run(corner, "step", deck, stop, folder, costs)
     result = analyse_step(corner, fref, data, first, settled_start, step_at, stop)
@@ -803,31 +857,28 @@ def bench(costs):
         # The whole core at one preset checks the ring-only fits, and the ten-cycle runs continue the
         # fits' own last states, so they run beside the check rather than after it.
         agreement = pool.submit(free_run, corner, fits["low"], period, folder, costs, fits["nodes"])
-        ten = {side: pool.submit(ten_cycle_run, corner, fref, fits, side, buffer, folder, costs)
-               for side in ("high", "low")}
+        ten = ten_cycle_pair(corner, fref, fits, buffer, folder, costs, pool)
         failures = []
         try:
             agreement.result()
         except errors as error:
             failures.append(f"agreement check: {error}")
-        runs = {}
-        for side, job in ten.items():
-            try:
-                runs[side] = job.result()
-            except errors as error:
-                failures.append(f"ten-cycle run {side}: {error}")
-        if failures:
-            raise LoopError("; ".join(failures))
-        for side, run in runs.items():
-            log(f"ten-cycle run {side} (trim {run['trim']}): settled phase {run['phase'] * 1e12:.2f} ps, "
-                f"detuning {run['detuning'] / 1e6:+.2f} MHz")
+        runs = collect(ten, failures, errors)
 
         offsets = offsets_job.result()
         log("detector offsets: nominal {:.2f} ps, seeds {}".format(
             offsets["nominal_ps"], " ".join(f"{value:.2f}" for value in offsets["seeds_ps"])))
         offset = offsets["nominal_ps"] * 1e-12
-        low, high = runs["low"], runs["high"]
         target = settling_phase(offset)
+        for _ in range(PRESET_ROUNDS - 1):
+            if (runs["low"]["phase"] - target) * (runs["high"]["phase"] - target) <= 0:
+                break
+            placed = placed_codes(fits, runs, target, fref)
+            log(f"ten-cycle runs at {runs['low']['trim']} and {runs['high']['trim']} do not bracket "
+                f"{target * 1e12:.2f} ps, presets placed at {placed[1][0]} and {placed[1][1]}")
+            fits = dict(block_fits(corner, fref, folder, bias, OFFSET_GUESS, costs, pool, placed), nodes=fits["nodes"])
+            runs = collect(ten_cycle_pair(corner, fref, fits, buffer, folder, costs, pool), failures, errors)
+        low, high = runs["low"], runs["high"]
         fits["tracked"] = closed_loop.tracked_code([low["trim"], high["trim"]], [low["phase"], high["phase"]], target)
         log(f"tracked code {fits['tracked']:.2f}: settled phase {target * 1e12:.2f} ps, where the nominal "
             f"detector's decisions split, free-running code {fits['free']:.2f}")

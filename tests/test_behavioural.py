@@ -28,15 +28,16 @@ def simulate(folder, title, lines, stop, probes, step=20 * PS):
     return data
 
 
-def oscillator(ring):
+def oscillator(ring, fref=1e9):
     return ("Xosc refp refn inj_en " + " ".join(f"band{i}" for i in range(7)) + " "
-            + " ".join(f"trim{i}" for i in range(10)) + " t0 t8 b0 vdd 0 osc_behav " + ring.parameters())
+            + " ".join(f"trim{i}" for i in range(10)) + " t0 t8 b0 vdd 0 osc_behav " + ring.parameters()
+            + f" fref={fref:.6g}")
 
 
 def injected(folder, ring, band, trim, fref, stop=150e-9):
     edges = loop.reference_edges(fref, stop)
     lines = loop.reference_source(*edges, VDD) + ["Xbuf ref_in refp refn vdd 0 refbuf_behav"]
-    lines += codes_lines(band, trim, 1) + [oscillator(ring)]
+    lines += codes_lines(band, trim, 1) + [oscillator(ring, fref)]
     return simulate(folder, "injected oscillator", lines, stop, ["refp", "refn", "t0", "t8"])
 
 
@@ -69,6 +70,21 @@ def test_phase_keeps_its_precision_over_a_microsecond(tmp_path):
     assert np.max(np.abs(data["xosc.phase"] - expected)) < 1e-6
 
 
+def settled_error(detuning, kappa, cycles=4000):
+    """Phase error in cycles at refp's crossing where Adler's pull over a period, without detuning,
+    balances the free-running drift of detuning cycles a period."""
+    error = 0.0
+    for _ in range(cycles):
+        error += detuning - (error - math.atan(math.exp(-2 * math.pi * kappa) * math.tan(math.pi * error)) / math.pi)
+    return error
+
+
+def settled_lag(free, fref, flock):
+    # the tap runs at 2 fref - f0 while refp is high and at f0 while it is low
+    error = settled_error(free / fref - 1, flock / fref)
+    return -error / (2 * fref - free) if error < 0 else -error / free
+
+
 @pytest.mark.parametrize("detune", [0.5, -0.5])
 def test_locks_inside_range(tmp_path, detune):
     ring = loop.Ring()
@@ -76,12 +92,32 @@ def test_locks_inside_range(tmp_path, detune):
     free = ring.frequency(band, trim)
     fref = free + detune * ring.flock
     _, phase = injected_phase(tmp_path, ring, band, trim, fref)
+    assert np.ptp(phase[-20:]) < 0.1 * PS
+    assert np.mean(phase[-20:]) == pytest.approx(settled_lag(free, fref, ring.flock), abs=1 * PS)
 
-    # sampled Adler: the tap runs at 2 fref - f0 while refp is high and at f0 while it is low
-    lag = math.asin(detune) / (2 * math.pi)
-    expected = lag / (2 * fref - free) if detune > 0 else lag / free
+
+@pytest.mark.parametrize("detune", [0.3, -0.3])
+def test_locks_with_a_lock_range_near_the_reference(tmp_path, detune):
+    # a once-a-cycle pull of flock T sin(error) would ring and slip at this lock range
+    band, trim = 3, 642
+    free = loop.Ring().frequency(band, trim)
+    ring = loop.Ring(flock=0.8 * free)
+    fref = free / (1 - detune * 0.8)
+    _, phase = injected_phase(tmp_path, ring, band, trim, fref)
+    expected = settled_lag(free, fref, ring.flock)
+    assert abs(expected) > 20 * PS
     assert np.ptp(phase[-20:]) < 0.1 * PS
     assert np.mean(phase[-20:]) == pytest.approx(expected, abs=1 * PS)
+
+
+def test_settled_error_law():
+    # a small error is corrected by 1 - exp(-2 pi kappa) of itself a period
+    assert settled_error(1e-4, 0.03) == pytest.approx(1e-4 / (1 - math.exp(-2 * math.pi * 0.03)), rel=1e-3)
+    assert settled_error(1e-4, 0.8) == pytest.approx(1e-4 / (1 - math.exp(-2 * math.pi * 0.8)), rel=1e-3)
+    # weak injection stays near Adler's sine
+    assert settled_error(0.01, 0.03) == pytest.approx(math.asin(1 / 3) / (2 * math.pi), rel=0.12)
+    assert settled_error(-0.01, 0.03) == pytest.approx(-settled_error(0.01, 0.03), rel=1e-9)
+    assert settled_error(0.2, 0.8) > settled_error(0.1, 0.8) > 0
 
 
 def test_does_not_lock_outside_range(tmp_path):

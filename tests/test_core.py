@@ -261,34 +261,58 @@ def estimated(free, gain=0.24e6, fref=1e9):
     return loop.tracked_estimate({"trim": free, "frequency": fref}, gain, fref, 0.0)
 
 
-def test_guessed_presets_are_kept_when_they_hold_the_estimate(monkeypatch):
-    band, low, high = loop.PRESET_GUESS[("tt", 1.0)]
-    free = (low + high) / 2 - (estimated(0) - 0)
-    fake = FakeFits(free)
-    fits = fits_with(monkeypatch, fake)
-    assert [run[:2] for run in fake.runs] == [(band, low), (band, high)]
-    assert (fits["low"]["trim"], fits["high"]["trim"], fits["band"]) == (low, high, band)
-    assert fits["free"] == pytest.approx(free)
+def test_guessed_presets_are_run_as_given_and_judged(monkeypatch):
+    for key, (band, low, high) in loop.PRESET_GUESS.items():
+        fake = FakeFits(300, fref=key[1] * 1e9)
+        fits = fits_with(monkeypatch, fake, process=key[0], fref=key[1] * 1e9)
+        assert fake.runs == [(band, low, True), (band, high, True)]
+        assert (fits["low"]["trim"], fits["high"]["trim"], fits["band"]) == (low, high, band)
+        assert fits["free"] == pytest.approx(300)
 
 
-def test_guessed_presets_are_replaced_when_the_estimate_lies_outside(monkeypatch):
-    band, low, high = loop.PRESET_GUESS[("tt", 1.0)]
-    # estimate 60 codes above the guessed pair
-    free = high + 60 - estimated(0)
-    fake = FakeFits(free)
-    fits = fits_with(monkeypatch, fake)
-    assert len(fake.runs) == 4 and all(run[0] == band for run in fake.runs)
-    assert fake.runs[2][2] and fake.runs[3][2]
-    assert fits["low"]["trim"] < high + 60 < fits["high"]["trim"]
-    distance = math.ceil(loop.PRESET_DETUNING * 1e9 / 0.24e6)
-    assert fits["high"]["trim"] - fits["low"]["trim"] == 2 * distance
+def test_placed_presets_override_the_guess(monkeypatch):
+    from concurrent.futures import ThreadPoolExecutor
+
+    class Corner:
+        process = "tt"
+
+    fake = FakeFits(300)
+    monkeypatch.setattr(loop, "fit_run", fake)
+    monkeypatch.setattr(spice, "netlist_text", lambda *args, **kwargs: "")
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        fits = loop.block_fits(Corner, 1e9, None, {"vbp": 0.3}, 0.0, [], pool, (2, (100, 200), (0.41, 0.42)))
+    assert fake.runs == [(2, 100, True), (2, 200, True)]
+    assert fits["band"] == 2
 
 
-def test_kept_guess_with_drift_fails(monkeypatch):
-    band, low, high = loop.PRESET_GUESS[("tt", 1.0)]
-    fake = FakeFits((low + high) / 2 - estimated(0), drift=2 * loop.DRIFT_LIMIT)
-    with pytest.raises(loop.LoopError, match="drifts"):
-        fits_with(monkeypatch, fake)
+def ten_cycle(trim, phase_ps):
+    return {"trim": trim, "phase": phase_ps * 1e-12}
+
+
+def placed_fits(gain=0.25e6):
+    return {"band": 3, "gain": gain, "low": {"trim": 686, "end": 0.410}, "high": {"trim": 772, "end": 0.420}}
+
+
+def test_placed_codes_extrapolate_to_the_target():
+    # the runs of the CI run at tt and 1.0 GHz: +4.18 ps at 686 and -1.06 ps at 772, target +10.41 ps
+    runs = {"low": ten_cycle(686, 4.18), "high": ten_cycle(772, -1.06)}
+    band, codes, vrings = loop.placed_codes(placed_fits(), runs, 10.41e-12, 1e9)
+    code = 686 + (10.41 - 4.18) * 86 / (-1.06 - 4.18)
+    distance = math.ceil(loop.PRESET_DETUNING * 1e9 / 0.25e6)
+    assert band == 3
+    assert codes == (round(code) - distance, round(code) + distance)
+    assert codes[0] < code < codes[1] < 686
+    assert vrings[0] == pytest.approx(0.410 + (codes[0] - 686) * 0.01 / 86)
+    # a target below both runs places the pair above them
+    _, above, _ = loop.placed_codes(placed_fits(), runs, -8e-12, 1e9)
+    assert above[0] > 772
+
+
+def test_placed_codes_refuse_a_rising_phase_and_the_trim_ends():
+    with pytest.raises(loop.LoopError, match="does not fall"):
+        loop.placed_codes(placed_fits(), {"low": ten_cycle(686, -1.0), "high": ten_cycle(772, 4.0)}, 0.0, 1e9)
+    with pytest.raises(loop.LoopError, match="too near the end"):
+        loop.placed_codes(placed_fits(), {"low": ten_cycle(686, 4.18), "high": ten_cycle(772, -1.06)}, 80e-12, 1e9)
 
 
 def test_unguessed_corner_starts_from_the_span_pair(monkeypatch):

@@ -121,7 +121,7 @@ def loop_deck(ring, fref, vdd, band, trim, stop, edges, title):
     lines += [
         "Xbuf ref_in refp refn vdd 0 refbuf_behav",
         "Xosc refp refn inj_en " + " ".join(f"band{i}" for i in range(7)) + " "
-        + " ".join(f"trim{i}" for i in range(TRIM_BITS)) + " t0 t8 b0 vdd 0 osc_behav " + ring.parameters(),
+        + " ".join(f"trim{i}" for i in range(TRIM_BITS)) + " t0 t8 b0 vdd 0 osc_behav " + ring.parameters() + f" fref={fref:.6g}",
         "Xringdiv b0 clk4 vdd 0 div4_behav",
         "Xrefdiv refp ref4 vdd 0 div4_behav",
         "Xbbpd t0 t8 refp decision vdd 0 bbpd_behav",

@@ -2,7 +2,7 @@
 
 .subckt osc_behav refp refn inj_en band0 band1 band2 band3 band4 band5 band6
 + trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 t0 t8 b0 vdd vss
-+ params: fc=1.6g ratio=1.182 gain=0.25 flock=30meg tbuf=10p phase0=0
++ params: fc=1.6g ratio=1.182 gain=0.25 flock=30meg fref=1g tbuf=10p phase0=0
 
 * codes, a bit is high above vdd/2
 Bmid mid vss V=0.5*v(vdd,vss)
@@ -36,9 +36,14 @@ Bfree free vss V={fc/1g}*pwr({ratio},-v(band,vss))*(1+{gain}*(v(trim,vss)-512)/1
 Bramp ramp vss V=min(1,max(0,0.5-0.6*v(refp,refn)/v(vdd,vss)))
 Blow low vss V=v(ramp,vss)*v(ramp,vss)*(3-2*v(ramp,vss))
 
-* phase in cycles, advanced at free plus the sampled Adler pull while refp is high
-* Twice flock for half a cycle moves the phase by flock*T*sin(error) a reference cycle.
-Bfreq freq vss V=v(free,vss)-v(enable,vss)*(1-v(low,vss))*{2*flock/1g}*v(held,vss)
+* phase in cycles, advanced at free less the sampled pull while refp is high
+* The pull is the exact solution of Adler's equation without detuning over one reference period,
+* from the error e sampled at refp's crossing: tan(pi*x) = tan(pi*e)*exp(-2*pi*flock/fref), pull = e - x.
+* A pull of flock*T*sin(2*pi*e) a cycle is stable only below flock = fref/pi, while this map stays
+* monotonic at any lock range. tan(pi*e) is written as sin/(1+cos) of the sampled angle.
+Bfreq freq vss V=v(free,vss)-v(enable,vss)*(1-v(low,vss))*{2*fref/1g}*v(pull,vss)
+Bpull pull vss V=(atan(v(held,vss)/max(1+v(heldc,vss),1e-9))
++ -atan({exp(-2*pi*flock/fref)}*v(held,vss)/max(1+v(heldc,vss),1e-9)))/pi
 
 * The phase is not wrapped. Trap integrates the piecewise constant current exactly, so it stays
 * within 1e-6 cycles of the law over a microsecond. The current is off in the operating point,
@@ -48,19 +53,27 @@ Bphase vss phase I=time>0 ? v(freq,vss) : 0
 Bstart start vss V={phase0}
 Rphase phase start 1e12
 
-* sine of the phase sampled on refp's rising crossing, master and slave
-* The master integrates the sine's own slope weighted by low, so it holds the value at the middle of
-* refp's edge. Its pull towards the sine acts only while refp is fully low, because a pull during the
+* sine and cosine of the phase sampled on refp's rising crossing, master and slave
+* Each master integrates its own slope weighted by low, so it holds the value at the middle of
+* refp's edge. Its pull towards the input acts only while refp is fully low, because a pull during the
 * edge would drag the sample late.
 Bsine sine vss V=sin(2*pi*v(phase,vss))
+Bcosine cosine vss V=cos(2*pi*v(phase,vss))
 Cmaster master vss 1n
-Bmaster vss master I=v(low,vss)*2*pi*cos(2*pi*v(phase,vss))*v(freq,vss)
+Bmaster vss master I=v(low,vss)*2*pi*v(cosine,vss)*v(freq,vss)
 + +(v(ramp,vss)>=1 ? 200 : 0)*(v(sine,vss)-v(master,vss))
 Rmaster master vss 1e12
+Cmasterc masterc vss 1n
+Bmasterc vss masterc I=-v(low,vss)*2*pi*v(sine,vss)*v(freq,vss)
++ +(v(ramp,vss)>=1 ? 200 : 0)*(v(cosine,vss)-v(masterc,vss))
+Rmasterc masterc vss 1e12
+* the slaves follow only while refp is fully high, so the masters' next track cannot reach them
 Cheld held vss 1n
-* the slave follows only while refp is fully high, so the master's next track cannot reach it
 Bheld vss held I=(v(ramp,vss)<=0 ? 200 : 0)*(v(master,vss)-v(held,vss))
 Rheld held vss 1e12
+Cheldc heldc vss 1n
+Bheldc vss heldc I=(v(ramp,vss)<=0 ? 200 : 0)*(v(masterc,vss)-v(heldc,vss))
+Rheldc heldc vss 1e12
 
 * tap pair falls at whole cycles of phase, buffer tbuf behind
 Bt0 t0 vss V=v(vdd,vss)*(0.5-0.5*tanh(2*v(sine,vss))/tanh(2))

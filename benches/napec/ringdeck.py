@@ -81,8 +81,9 @@ def read_state(log):
 
 
 def continued_state(state):
-    """An .ic line that starts a run from another run's end state."""
-    return [".ic " + " ".join(f"v({node})={value:.6f}" for node, value in state.items())]
+    """.ic lines that start a run from another run's end state."""
+    values = [f"v({node})={value:.6f}" for node, value in state.items()]
+    return [".ic " + " ".join(values[k:k + 8]) for k in range(0, len(values), 8)]
 
 
 def ring_deck(corner, netlist, title, band, code, start, vbp, vring, step, stop, probes, reference=None,
