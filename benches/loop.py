@@ -761,12 +761,12 @@ def fitted_ring(fits, fref, flock):
                             gain=gain * 2 ** core.TRIM_BITS / middle, flock=flock)
 
 
-def settling_run(corner, fref, fits, flock, folder, costs):
-    """The real logic around the fitted behavioural blocks, from a few codes below the tracked code
-    until the trim has held it for HELD_DECISIONS decisions."""
+def settling_run(corner, fref, fits, flock, folder, costs, side):
+    """The real logic around the fitted behavioural blocks, from a few codes below or above the tracked
+    code (side -1 or +1) until the trim has held it for HELD_DECISIONS decisions."""
     period = 1 / fref
     ring = fitted_ring(fits, fref, flock)
-    preset = int(round(fits["tracked"])) - SETTLE_FROM
+    preset = int(round(fits["tracked"])) + side * SETTLE_FROM
     distance = abs(preset - fits["tracked"])
     decisions = distance / behavioural.TRACK_GAIN
     walk = WALK_MARGIN * decisions * behavioural.DECISION_CYCLES * period
@@ -894,17 +894,17 @@ def bench(costs):
                 faults.append(f"ten-cycle run {side}: detuning {share:.2f} of the lock range, over a quarter")
 
         stepped = pool.submit(step_run, corner, fref, fits, buffer, folder, costs)
-        settle = pool.submit(settling_run, corner, fref, fits, flock, folder, costs)
+        settles = [pool.submit(settling_run, corner, fref, fits, flock, folder, costs, side) for side in (-1, 1)]
         try:
             stepped = stepped.result()
         except errors as error:
             failures.append(f"phase-step run: {error}")
             stepped = None
-        try:
-            settle = settle.result()
-        except errors + (behavioural.LoopError,) as error:
-            failures.append(f"settling run: {error}")
-            settle = None
+        for job in settles:
+            try:
+                faults += job.result()["faults"]
+            except errors + (behavioural.LoopError,) as error:
+                failures.append(f"settling run: {error}")
 
     # a run that stopped short fails the bench, after the figures of the runs that finished
     if stepped is not None:
@@ -914,9 +914,9 @@ def bench(costs):
     if failures:
         raise LoopError("; ".join(failures))
 
-    faults += settle["faults"] + stepped["faults"]
+    faults += stepped["faults"]
     locked = int(not faults)
-    log(f"locked {locked}: settling run, ten-cycle runs and phase-step run "
+    log(f"locked {locked}: settling runs, ten-cycle runs and phase-step run "
         + ("hold" if locked else f"show {len(faults)} faults"))
     spice.figure("locked", locked)
 

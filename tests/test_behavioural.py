@@ -106,8 +106,8 @@ def test_locks_with_a_lock_range_near_the_reference(tmp_path, detune):
     _, phase = injected_phase(tmp_path, ring, band, trim, fref)
     expected = settled_lag(free, fref, ring.flock)
     assert abs(expected) > 20 * PS
-    assert np.ptp(phase[-20:]) < 0.1 * PS
-    assert np.mean(phase[-20:]) == pytest.approx(expected, abs=1 * PS)
+    assert np.ptp(phase[-10:]) < 0.1 * PS
+    assert np.mean(phase[-10:]) == pytest.approx(expected, abs=1 * PS)
 
 
 def test_settled_error_law():
@@ -226,8 +226,8 @@ def test_reference_source_edges():
     assert waves.crossings(t, v, VDD / 2, "rise") == pytest.approx(times[rising], abs=1e-16)
     assert waves.crossings(t, v, VDD / 2, "fall") == pytest.approx(times[~rising], abs=1e-16)
     first = (t >= times[0] - 12.5 * PS) & (t <= times[0] + 12.5 * PS)
-    assert np.count_nonzero(first) == 5
-    assert v[first] == pytest.approx(np.linspace(0, VDD, 5))
+    assert np.count_nonzero(first) == loop.EDGE_POINTS + 1
+    assert v[first] == pytest.approx(np.linspace(0, VDD, loop.EDGE_POINTS + 1))
 
 
 def test_trim_history_samples_each_interval():

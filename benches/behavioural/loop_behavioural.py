@@ -16,6 +16,7 @@ from napec import cosim, spice, waves  # noqa: E402
 
 BLOCKS = ["refbuf.sp", "osc.sp", "div4.sp", "bbpd.sp"]
 EDGE = 25e-12
+EDGE_POINTS = 16
 REF_OHMS = 100
 TRIM_MID = 512
 TRIM_CODES = 1024
@@ -96,16 +97,18 @@ def reference_edges(fref, stop, phase_step_at=None, phase_step=0.0, frequency_st
 def reference_source(times, rising, vdd):
     """PWL through 100 ohm with 25 ps edges.
 
-    Every quarter of a rising edge is a PWL point, and so a breakpoint, because the behavioural samplers
-    hold their input at the middle of the edge only as well as the time steps resolve it.
+    Every sixteenth of a rising edge is a PWL point, and so a breakpoint, because the behavioural samplers
+    hold their input at the middle of the edge only as well as the time steps resolve it. With a point
+    every quarter, the detector split 0.7 ps from the tap crossing at a 20 ps step.
     """
     points = [(0.0, 0.0)]
     for time, up in zip(times, rising):
         if up:
-            points += [(time + k * EDGE / 4, vdd * (k + 2) / 4) for k in range(-2, 3)]
+            points += [(time + k * EDGE / EDGE_POINTS, vdd * (k + EDGE_POINTS / 2) / EDGE_POINTS)
+                       for k in range(-EDGE_POINTS // 2, EDGE_POINTS // 2 + 1)]
         else:
             points += [(time - EDGE / 2, vdd), (time + EDGE / 2, 0.0)]
-    text = " ".join(f"{t:.9e} {v:.4g}" for t, v in points)
+    text = " ".join(f"{t:.9e} {v:.6g}" for t, v in points)
     return [f"Vref ref_src 0 PWL({text})", f"Rref ref_src ref_in {REF_OHMS}"]
 
 

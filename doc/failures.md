@@ -193,7 +193,10 @@ The five 1 fF ideal sense-node capacitors of the detector scale by ±20% with th
 In the loop bench's ten-cycle runs at tt, 1.0 GHz, the detector in napec_core called the tap early (bb = 0) at settled phases of -1.0, +1.37, +4.17 and +5.91 ps in band 3, and 11.07 ps in band 4, and late at 17.64 ps, so its switching point in the core lies between 11 and 17.6 ps after the refp and refn crossing, against +0.58 ps from the offset bench. The offset bench drove a tap-like pair from 0 to vdd - 50 mV, while the ring's taps swing only to vring (about 0.41 V) and cross near 0.2 V, where the detector's slvt input pair integrates more slowly. The tracked code taken from that offset then has the low preset correcting away from it.
 
 ### Behavioural oscillator unstable at the measured lock range
-The behavioural oscillator moves its phase once a reference cycle by flock T sin(error), which is stable only below flock = fref/pi. The ring's lock range measures 0.56 to 0.92 of fref with this injection pair, so the settling run slipped (a 516 ps phase jump in one cycle) and its trim held the preset. The model needs the exact discrete Adler step.
+The behavioural oscillator moves its phase once a reference cycle by flock T sin(error), which is stable only below flock = fref/pi. The ring's lock range measures 0.56 to 0.92 of fref with this injection pair, so the settling run slipped (a 516 ps phase jump in one cycle) and its trim held the preset. The oscillator now samples the sine and cosine of its phase error at refp's crossing and pulls the phase by the exact solution of Adler's equation without detuning over one reference period, tan(pi x) = tan(pi e) exp(-2 pi flock / fref). That map corrects a small error by 1 - exp(-2 pi flock / fref) of itself each period, so it is stable and free of ringing at any lock range, and it keeps Adler's sine for weak injection. Its tests lock it at 0.8 of fref.
+
+### Behavioural detector split off the tap crossing
+With the fitted oscillator's phase moving 0.25 ps a code, the settling run at tt and 1.0 GHz held trim 547 against a tracked code of 550.45, because the behavioural detector split its decisions with the tap 0.7 ps late. Its master integrates the tap's slope over the clock's edge, which the 20 ps step resolved with only the five PWL points of each reference edge. A 5 ps step moved the split to 0.45 ps. The reference edge now has a PWL point every sixteenth of its 25 ps, and at the 20 ps step the split lies within 0.3 ps of the crossing and the run held 551 at about the same cost.
 
 ### Polarity sweep stopped at 5 ps at tt
 The polarity sweep stopped with a timestep too small at the first reference edge (0.625 ns, node ibias) at a 5 ps step at tt, from either start. It steps at 4 ps at tt.
