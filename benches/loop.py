@@ -37,13 +37,19 @@ BAND_GUESS = 4
 # planning guess. Bands 3 and 4 at tt part by 1.09.
 BAND_GUESS_HZ = {"ss": 0.825e9, "tt": 0.945e9, "ff": 1.05e9}
 BAND_GUESS_RATIO = 1.09
-# Band and presets at a corner and reference (GHz), run before any span pair. Each pair is placed
-# either side of the code found by a line through the settled phases of the CI run of af2be20 to
-# the phase at which its detector split its decisions, about 50 codes each way, since the phase
-# moved 0.15 to 0.35 ps a MHz between runs.
-PRESET_GUESS = {("tt", 1.0): (3, 530, 640), ("tt", 0.8): (5, 300, 400),
-                ("ss", 1.0): (1, 255, 375), ("ss", 0.8): (4, 555, 665),
-                ("ff", 1.0): (4, 395, 495), ("ff", 0.8): (6, 150, 235)}
+# The detector in the core splits its decisions later than the offset bench's nominal: at tt and
+# 1.0 GHz a ten-cycle run settled 0.98 ps past it still called the tap early and one 4.78 ps past it
+# called it late, and at ss one 2.20 ps past it called it early. The presets therefore sit where the
+# settled phase lies PRESET_LATE past the target phase and PRESET_EARLY short of it.
+PRESET_LATE = 4.5e-12
+PRESET_EARLY = 3e-12
+# Band and presets at a corner and reference (GHz), run before any span pair, placed by that rule
+# from the settled phases of earlier ten-cycle runs (tt and ss at 1.0 GHz on c841d8a, the others in
+# the CI run of af2be20, ss at 0.8 GHz by scaling ss at 1.0 GHz). The phase rises faster than a
+# line towards the lower code, so the lower preset sits a little above the line's code.
+PRESET_GUESS = {("tt", 1.0): (3, 475, 615), ("tt", 0.8): (5, 285, 405),
+                ("ss", 1.0): (1, 210, 355), ("ss", 0.8): (4, 585, 710),
+                ("ff", 1.0): (4, 360, 510), ("ff", 0.8): (6, 130, 250)}
 VRING_GUESS = {"ss": (0.397, 0.438), "tt": (0.40, 0.445), "ff": (0.39, 0.435)}
 # a judged fit whose vring still drifts continues from its end state, at most this many times
 FIT_CONTINUATIONS = 2
@@ -68,14 +74,15 @@ OFFSET_GUESS = -10.41e-12
 # off, where their settled phases part by enough to clear the detector's offset.
 PRESET_DETUNING = 0.012
 
-# ten-cycle runs
-PULL_IN_CYCLES = 5
+# ten-cycle runs, whose tap phase settled within 0.2 ps of its end by the third cycle at tt and ss
+PULL_IN_CYCLES = 3
 JUDGED_CYCLES = 10
 
 # phase-step run
-LEAD_CYCLES = 3
+# the phase settled about 1.5 cycles after the step at tt and ss, and settling needs eight to spare
+LEAD_CYCLES = 2
 SETTLED_CYCLES = 32
-AFTER_STEP_CYCLES = 14
+AFTER_STEP_CYCLES = 12
 
 # behavioural settling run, napec_track blanking 50 clk4 cycles after injection is enabled
 BLANK_CYCLES = 50
@@ -428,14 +435,15 @@ def block_fits(corner, fref, folder, bias, offset, costs, pool, placed=None):
 
 
 def placed_codes(fits, runs, target, fref):
-    """Presets either side of the code at which a line through two ten-cycle runs meets the target
-    phase, and their starting vring from the fits' ends."""
+    """Presets where a line through two ten-cycle runs gives a settled phase PRESET_LATE past the target
+    and PRESET_EARLY short of it, and their starting vring from the fits' ends."""
     low, high = runs["low"], runs["high"]
     if (high["phase"] - low["phase"]) * (high["trim"] - low["trim"]) >= 0:
         raise LoopError("the settled phase does not fall as the code rises")
-    code = low["trim"] + (target - low["phase"]) * (high["trim"] - low["trim"]) / (high["phase"] - low["phase"])
-    distance = max(2, math.ceil(PRESET_DETUNING * fref / fits["gain"]))
-    codes = (int(round(code)) - distance, int(round(code)) + distance)
+    slope = (high["trim"] - low["trim"]) / (high["phase"] - low["phase"])
+    code = low["trim"] + (target - low["phase"]) * slope
+    codes = (int(round(code + PRESET_LATE * slope)), int(round(code - PRESET_EARLY * slope)))
+    codes = (min(codes[0], codes[1] - 2), max(codes[1], codes[0] + 2))
     if codes[0] < 0 or codes[1] > ringdeck.TOP:
         raise LoopError(f"the tracked code, about {code:.0f}, lies too near the end of band {fits['band']}")
     ends = fits["low"], fits["high"]
@@ -691,11 +699,12 @@ def step_run(corner, fref, fits, buffer, folder, costs):
     level = low["vring"] + (high["vring"] - low["vring"]) * (code - low["trim"]) / (high["trim"] - low["trim"])
     state = dict(origin["state"])
     state["xcore.vring"] += level - origin["vring"]
-    # blanking stays on through the run, so the codes hold the tracked preset
-    # The DAC's own nodes are solved at the new code, because held at the preset's values they would kick
-    # vbp at the start, and vbp recovers only through the 20 ns bias filter.
+    # Blanking stays on through the run, so the codes hold the tracked preset. The DAC's nodes and the
+    # bias nodes are solved at the new code, because the DAC's gate current moves with the code and vbp
+    # would otherwise settle to it through the 20 ns bias filter, which drifted vring by 1.8 mV over
+    # the settled cycles at tt and 1.0 GHz after a move of 20 codes.
     deck = loop_deck(corner, fref, fits["band"], code, rises, stop, state, None, title, fits["nodes"],
-                     ("xcore.xtrimdac.",))
+                     ("xcore.xtrimdac.", "xcore.vbp", "xcore.vbn", "ibias"))
     data, _ = transistor_run(corner, "step", deck, stop, folder, costs)
     result = analyse_step(corner, fref, data, first, settled_start, step_at, stop)
     result["code"] = code

@@ -297,11 +297,14 @@ def test_placed_codes_extrapolate_to_the_target():
     # the runs of the CI run at tt and 1.0 GHz: +4.18 ps at 686 and -1.06 ps at 772, target +10.41 ps
     runs = {"low": ten_cycle(686, 4.18), "high": ten_cycle(772, -1.06)}
     band, codes, vrings = loop.placed_codes(placed_fits(), runs, 10.41e-12, 1e9)
-    code = 686 + (10.41 - 4.18) * 86 / (-1.06 - 4.18)
-    distance = math.ceil(loop.PRESET_DETUNING * 1e9 / 0.25e6)
+    slope = 86 / (-1.06 - 4.18)
+    code = 686 + (10.41 - 4.18) * slope
+    late, early = loop.PRESET_LATE * 1e12, loop.PRESET_EARLY * 1e12
     assert band == 3
-    assert codes == (round(code) - distance, round(code) + distance)
+    assert codes == (round(code + late * slope), round(code - early * slope))
+    # the lower code settles later than the target, by the larger margin
     assert codes[0] < code < codes[1] < 686
+    assert code - codes[0] > codes[1] - code
     assert vrings[0] == pytest.approx(0.410 + (codes[0] - 686) * 0.01 / 86)
     # a target below both runs places the pair above them
     _, above, _ = loop.placed_codes(placed_fits(), runs, -8e-12, 1e9)

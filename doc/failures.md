@@ -198,6 +198,12 @@ The behavioural oscillator moves its phase once a reference cycle by flock T sin
 ### Behavioural detector split off the tap crossing
 With the fitted oscillator's phase moving 0.25 ps a code, the settling run at tt and 1.0 GHz held trim 547 against a tracked code of 550.45, because the behavioural detector split its decisions with the tap 0.7 ps late. Its master integrates the tap's slope over the clock's edge, which the 20 ps step resolved with only the five PWL points of each reference edge. A 5 ps step moved the split to 0.45 ps. The reference edge now has a PWL point every sixteenth of its 25 ps, and at the 20 ps step the split lies within 0.3 ps of the crossing and the run held 551 at about the same cost.
 
+### Fits at ss drifted past the limit
+At ss the loop bench's ring-only fits drifted 0.81 to 1.20 mV over their windows against 0.5 mV, with vring started within 2 mV of its settled level. The fits hold vbp at the bias block's own operating point, and at 105 C the trim DAC's gate current moves vbp through the 20 kOhm bias filter over about 24 ns. A judged fit now continues from its end state, at most twice by count, and at ss and 1.0 GHz one continuation read -0.02 mV.
+
+### Phase-step run drifted from the preset's state
+The phase-step run at the tracked code started from the nearer preset's state with only the DAC's nodes solved, and at tt and 1.0 GHz its vring drifted 1.82 mV and its tap phase 3.9 ps over the 32 settled cycles, 20 codes from the preset (0.87 mV at ss). vring now starts at the level that the fits give the tracked code, and vbp, vbn and ibias are solved with the DAC's nodes, so that vbp starts where the new code's gate current holds it.
+
 ### Polarity sweep stopped at 5 ps at tt
 The polarity sweep stopped with a timestep too small at the first reference edge (0.625 ns, node ibias) at a 5 ps step at tt, from either start. It steps at 4 ps at tt.
 
