@@ -38,18 +38,19 @@ BAND_GUESS = 4
 BAND_GUESS_HZ = {"ss": 0.825e9, "tt": 0.945e9, "ff": 1.05e9}
 BAND_GUESS_RATIO = 1.09
 # The detector in the core splits its decisions later than the offset bench's nominal: at tt and
-# 1.0 GHz a ten-cycle run settled 0.98 ps past it still called the tap early and one 4.78 ps past it
-# called it late, and at ss one 2.20 ps past it called it early. The presets therefore sit where the
+# 1.0 GHz a ten-cycle run settled 0.98 ps past it still called the tap early and one 4.35 ps past it
+# called it late, at ss one 2.20 ps past it called it early, and at ff and 0.8 GHz the split lay
+# about 5 ps past it. The presets therefore sit where the
 # settled phase lies PRESET_LATE past the target phase and PRESET_EARLY short of it.
-PRESET_LATE = 4.5e-12
+PRESET_LATE = 5.5e-12
 PRESET_EARLY = 3e-12
 # Band and presets at a corner and reference (GHz), run before any span pair, placed by that rule
-# from the settled phases of earlier ten-cycle runs (tt and ss at 1.0 GHz on c841d8a, the others in
-# the CI run of af2be20, ss at 0.8 GHz by scaling ss at 1.0 GHz). The phase rises faster than a
+# from the settled phases of earlier ten-cycle runs (tt at 1.0 GHz and ff at 0.8 GHz on 22cc571, ss
+# at 1.0 GHz on c841d8a, the others in the CI run of af2be20, ss at 0.8 GHz by scaling ss at 1.0 GHz). The phase rises faster than a
 # line towards the lower code, so the lower preset sits a little above the line's code.
-PRESET_GUESS = {("tt", 1.0): (3, 475, 615), ("tt", 0.8): (5, 285, 405),
-                ("ss", 1.0): (1, 210, 355), ("ss", 0.8): (4, 585, 710),
-                ("ff", 1.0): (4, 360, 510), ("ff", 0.8): (6, 130, 250)}
+PRESET_GUESS = {("tt", 1.0): (3, 462, 610), ("tt", 0.8): (5, 268, 405),
+                ("ss", 1.0): (1, 200, 355), ("ss", 0.8): (4, 565, 710),
+                ("ff", 1.0): (4, 345, 510), ("ff", 0.8): (6, 125, 246)}
 VRING_GUESS = {"ss": (0.397, 0.438), "tt": (0.40, 0.445), "ff": (0.39, 0.435)}
 # a judged fit whose vring still drifts continues from its end state, at most this many times
 FIT_CONTINUATIONS = 2
@@ -74,13 +75,14 @@ OFFSET_GUESS = -10.41e-12
 # off, where their settled phases part by enough to clear the detector's offset.
 PRESET_DETUNING = 0.012
 
-# ten-cycle runs, whose tap phase settled within 0.2 ps of its end by the third cycle at tt and ss
-PULL_IN_CYCLES = 3
+# ten-cycle runs, whose tap phase settled within 0.2 ps of its end by the fifth cycle at tt and ff
+PULL_IN_CYCLES = 5
 JUDGED_CYCLES = 10
 
 # phase-step run
-# the phase settled about 1.5 cycles after the step at tt and ss, and settling needs eight to spare
-LEAD_CYCLES = 2
+# Injection sags vring by about 4 mV over the first 6 ns, and the phase settled about 1.5 cycles
+# after the step at tt and ss, where settling needs eight cycles to spare.
+LEAD_CYCLES = 6
 SETTLED_CYCLES = 32
 AFTER_STEP_CYCLES = 12
 
@@ -679,13 +681,21 @@ def judge_corrections(run, tracked, period):
     return faults
 
 
-def step_run(corner, fref, fits, buffer, folder, costs):
-    """At the tracked code, from the last whole-core state of the preset nearest it, 32 settled cycles
-    and then a T/16 reference step, in one run."""
+def step_run(corner, fref, fits, buffer, folder, costs, netlist, vbp):
+    """At the tracked code, from a ring-only fit there, 32 settled cycles and then a T/16 reference step,
+    in one run.
+
+    A run that continued a preset's state at the tracked code crept: at tt and 1.0 GHz its vring fell
+    0.07 mV a nanosecond and its tap phase rose 3.7 ps over the settled cycles, with the bias nodes held
+    or solved alike, while the ten-cycle runs from their own fits settle flat within 6 ns of the first
+    injected edge. So the tracked code gets its own fit, and the settled cycles begin LEAD_CYCLES in.
+    """
     period = 1 / fref
     step = period / 16
     code = int(round(fits["tracked"]))
-    origin = min((fits["low"], fits["high"]), key=lambda run: abs(run["trim"] - code))
+    low, high = fits["low"], fits["high"]
+    level = low["vring"] + (high["vring"] - low["vring"]) * (code - low["trim"]) / (high["trim"] - low["trim"])
+    origin = fit_run(corner, fref, netlist, fits["band"], code, vbp, folder, costs, level)
     first = first_fall(origin, period)
 
     settled_start = first + (LEAD_CYCLES - 0.5) * period
@@ -693,18 +703,8 @@ def step_run(corner, fref, fits, buffer, folder, costs):
     stop = step_at + AFTER_STEP_CYCLES * period
     rises = aligned_rises(first, fref, buffer, stop, step_at, step)
     title = f"napec phase step, band {fits['band']} trim {code}, T/16 at {step_at * 1e9:.3f} ns"
-    # vring starts at the level that the fits give the tracked code, since it settles over about 1.3 ns
-    # and would drift through the settled cycles from the preset's level
-    low, high = fits["low"], fits["high"]
-    level = low["vring"] + (high["vring"] - low["vring"]) * (code - low["trim"]) / (high["trim"] - low["trim"])
-    state = dict(origin["state"])
-    state["xcore.vring"] += level - origin["vring"]
-    # Blanking stays on through the run, so the codes hold the tracked preset. The DAC's nodes and the
-    # bias nodes are solved at the new code, because the DAC's gate current moves with the code and vbp
-    # would otherwise settle to it through the 20 ns bias filter, which drifted vring by 1.8 mV over
-    # the settled cycles at tt and 1.0 GHz after a move of 20 codes.
-    deck = loop_deck(corner, fref, fits["band"], code, rises, stop, state, None, title, fits["nodes"],
-                     ("xcore.xtrimdac.", "xcore.vbp", "xcore.vbn", "ibias"))
+    # blanking stays on through the run, so the codes hold the tracked preset
+    deck = loop_deck(corner, fref, fits["band"], code, rises, stop, origin["state"], None, title, fits["nodes"])
     data, _ = transistor_run(corner, "step", deck, stop, folder, costs)
     result = analyse_step(corner, fref, data, first, settled_start, step_at, stop)
     result["code"] = code
@@ -902,7 +902,8 @@ def bench(costs):
             if share > 0.25:
                 faults.append(f"ten-cycle run {side}: detuning {share:.2f} of the lock range, over a quarter")
 
-        stepped = pool.submit(step_run, corner, fref, fits, buffer, folder, costs)
+        stepped = pool.submit(step_run, corner, fref, fits, buffer, folder, costs,
+                              spice.netlist_text(corner, extra=["ring.sp", "napec_core.sp"]), bias["vbp"])
         settles = [pool.submit(settling_run, corner, fref, fits, flock, folder, costs, side) for side in (-1, 1)]
         try:
             stepped = stepped.result()

@@ -202,7 +202,7 @@ With the fitted oscillator's phase moving 0.25 ps a code, the settling run at tt
 At ss the loop bench's ring-only fits drifted 0.81 to 1.20 mV over their windows against 0.5 mV, with vring started within 2 mV of its settled level. The fits hold vbp at the bias block's own operating point, and at 105 C the trim DAC's gate current moves vbp through the 20 kOhm bias filter over about 24 ns. A judged fit now continues from its end state, at most twice by count, and at ss and 1.0 GHz one continuation read -0.02 mV.
 
 ### Phase-step run drifted from the preset's state
-The phase-step run at the tracked code started from the nearer preset's state with only the DAC's nodes solved, and at tt and 1.0 GHz its vring drifted 1.82 mV and its tap phase 3.9 ps over the 32 settled cycles, 20 codes from the preset (0.87 mV at ss). vring now starts at the level that the fits give the tracked code, and vbp, vbn and ibias are solved with the DAC's nodes, so that vbp starts where the new code's gate current holds it.
+The phase-step run at the tracked code started from the nearer preset's fit state with the DAC's nodes solved, and at tt and 1.0 GHz its vring fell 0.07 mV a nanosecond through the 32 settled cycles (1.82 mV in all, 0.87 mV at ss) while its tap phase rose 3.7 ps, 20 codes from the preset. Solving vbp, vbn and ibias at the new code as well, and starting vring at the level that the fits give the tracked code, left the same 1.81 mV from a preset 61 codes away, so the creep follows the code change and not the bias filter. The ten-cycle runs, which continue their own fits at the same code, sag by about 4 mV over the first 6 ns of injection and are flat to 0.01 mV after. The phase-step run therefore starts from a ring-only fit at the tracked code and opens its settled window six cycles in.
 
 ### Polarity sweep stopped at 5 ps at tt
 The polarity sweep stopped with a timestep too small at the first reference edge (0.625 ns, node ibias) at a 5 ps step at tt, from either start. It steps at 4 ps at tt.
