@@ -302,9 +302,10 @@ def test_placed_codes_extrapolate_to_the_target():
     late, early = loop.PRESET_LATE * 1e12, loop.PRESET_EARLY * 1e12
     assert band == 3
     assert codes == (round(code + late * slope), round(code - early * slope))
-    # the lower code settles later than the target, by the larger margin
+    # the lower code settles later than the target
     assert codes[0] < code < codes[1] < 686
-    assert code - codes[0] > codes[1] - code
+    assert code - codes[0] == pytest.approx(-late * slope, abs=0.5)
+    assert codes[1] - code == pytest.approx(-early * slope, abs=0.5)
     assert vrings[0] == pytest.approx(0.410 + (codes[0] - 686) * 0.01 / 86)
     # a target below both runs places the pair above them
     _, above, _ = loop.placed_codes(placed_fits(), runs, -8e-12, 1e9)
