@@ -132,18 +132,18 @@ The landed first loop was read as a designer reads it at review: the netlists, t
    * - R12
      - The detector sampled 7.7 to 9.5 ps late at tt and 12.4 to 14.2 ps late at ss, mostly systematic, because the precharged integration nodes and their 1 fF loads delayed the aperture. Tracking centres the tap on the sampling instant, so static phase error passed 10 ps from the detector alone.
      - blocker
-     - The detector takes its own clock, bbclk, two inversions off ref_in, which runs ahead of refp by about the comparator's integration time, and its sense nodes carry gate capacitors, which do not follow cscale. The offset bench now drives a tap pair that swings from vss to vring with the ring's own edges, as in the core, and with it the nominal instant lies 8.9 to 11.4 ps late at the three corners, consistent with the decisions of the ``loop`` bench's ten-cycle runs. Still open, with a clock path of about 10 ps more advance, a matched copy of it in front of the injection, or a PMOS-input comparator as the options.
-     - The detector offset run of the ``loop`` bench, nominal and eight drawn copies in one deck, at every corner, and row static_phase, which stands in ``signoff/pending``.
+     - The detector takes its own clock, bbclk, two inversions off ref_in, which runs ahead of refp by about the comparator's integration time, and its sense nodes carry gate capacitors, which do not follow cscale. The ten-cycle runs of the ``loop`` bench then showed the core's split 1 to 5 ps later than the offset bench's, which is 8.9 to 12.7 ps late. The waveforms of those runs show the tap pair crossing near 0.1 V under the injection pair, where the NMOS input pair has almost no overdrive, while the offset bench crossed its taps at half of vring. Still open: a PMOS-input detector clocked by three inversions, on an offset bench with the injection on its taps and the core's tap skew, reads within 1.5 ps of the crossing at every corner and reference end, and lands once its heavier tap loads are retuned into the ring and the loop's presets.
+     - The detector offset run of the ``loop`` bench, nominal and eight drawn copies in one deck, at every corner and both reference ends, and the ten-cycle runs' decisions. Row static_phase and the project row detector-aperture stand in ``signoff/pending``.
    * - R13
      - The closed-loop run lasted 72 to 90 ns while napec_track ignores bb for 200 ns after inj_en rises, so the logic never acted and an inverted detector passed. One such run also cost 25 to 35 CPU minutes.
      - blocker
      - The two-run form: ten transistor reference cycles from presets above and below the tracked code with the logic preset in lock from its d_cosim wrapper and the blanking expired, a behavioural settling run fitted at the corner, and a phase-step run at the tracked code.
-     - ``loop`` rows loop_lock_tt and loop_lock, and the detector-swap fault on row detector_polarity. The form is built. At tt and 1.0 GHz its fit check is met and the ten-cycle runs run, but the corrections follow the late sampling instant of R12 and the behavioural oscillator's once-a-cycle Adler step is unstable at the measured lock range, so both rows stand in ``signoff/pending``.
+     - ``loop`` rows loop_lock_tt and loop_lock, and the detector-swap fault on row detector_polarity. The settling runs start four codes either side of the tracked code, and the behavioural oscillator pulls its phase by the exact solution of Adler's equation over a reference period, which stays stable at the measured lock range of 0.6 to 0.9 of fref. The phase-step run starts from its own ring-only fit at the tracked code. In the CI run of 3edc867 the loop locked at tt at both reference ends, at ss and 1.0 GHz and at ff and 0.8 GHz, so loop_lock_tt is met. At ss and 0.8 GHz both presets called the tap early and the detector offset bench stopped on an unresolved decision, and at ff and 1.0 GHz the low preset, 0.9% above the reference, lost lock, so loop_lock stands in ``signoff/pending``. The presets sit 5.5 ps past and 3 ps short of the offset bench's target, because the core's split lies later than the bench's (R12).
    * - R14
      - The ring bench cost about 80 CPU minutes a corner and a closed-loop run 30, so the spur bench, the model and the logic would take a landing past the 120 minutes of a CI run.
      - serious
      - Frequency runs at the trim's two ends only, windows of six settled cycles, steps set by the corner (5 ps at tt and ss, 2.5 ps at ff), the lock range from two short injected runs, and the DAC in DC from basis codes.
-     - ``.ci/run`` prints the wall time of every part and every bench run's CPU time, and the datasheet's cost table comes from that run. The ring bench still costs 55 to 80 CPU minutes a corner, because the latched starts settle over about 10 ns and larger steps stall (see the failure notes), so the 80-minute aim of a CI run is not met yet.
+     - ``.ci/run`` prints the wall time of every part and every bench run's CPU time, and the datasheet's cost table comes from that run. In the CI run of 3edc867 the ring bench cost 42 to 61 CPU minutes a corner and each loop run that reached its phase-step run 64 to 88, against 25 and 40 in the plan, so the whole ``.ci/run`` took longer than the 80 minutes aimed at (see the datasheet's cost table).
    * - R15
      - The tapbuf senses both tap edges at one fixed threshold, so duty moves 0.07% a millivolt of vring and reached 46.6% at a 100 mV drop.
      - serious
@@ -168,7 +168,7 @@ A fresh reading of the revised plan against the specification and the landed net
      - A trim mirrored from vbp inherits the bias filter (20 kOhm and 1 pF, 20 ns at tt, 29 ns at ss). Decks started from a 0.5 ns supply ramp, so vbp would still be settling through every run, and frequencies, fits and ten-cycle corrections would inherit the drift.
      - serious
      - Ring decks start from an operating point with vbp, vring and the taps held by .ic, and every run fails above 0.5 mV of vring drift over its window. Whole-core decks continue a ring-only run's last state from an operating point with every node of the core held, since a start under uic kicks vbp through the kit's internal device nodes.
-     - ``ring`` and ``loop`` benches: the drift of every run is printed in the run's log and bounded.
+     - ``ring`` and ``loop`` benches: the drift of every run is printed in the run's log and bounded. A loop fit that drifts continues from its end state, at most twice, which cleared the 0.8 mV drift of the ss fits, and the phase-step run starts from a fit at the tracked code, since a run continued from a preset's state 20 to 61 codes away crept by 1.8 mV over its settled cycles.
    * - R17
      - The behavioural oscillator and the model were to be fitted to ring-only decks, which read 3.6 to 6.4% slow against the whole core, so a code that puts the behavioural ring on fref puts the transistor core 2 to 6 lock ranges off.
      - blocker
@@ -178,7 +178,7 @@ A fresh reading of the revised plan against the specification and the landed net
      - static_phase had no run to come from in the revised loop bench, and it could count the detector's aperture twice: a 3 ps aperture with a true error of 9 ps read 12 ps.
      - serious
      - A phase-step run at the tracked code holds 32 settled cycles for static phase and then the T/16 step. The tracked code comes from tracking with the nominal detector, so each seed's offset less the nominal one is added.
-     - ``loop`` row static_phase at every corner and both reference ends.
+     - ``loop`` row static_phase at every corner and both reference ends. At tt the phase-step run holds the tap 10.21 ps (1.0 GHz) and 11.30 ps (0.8 GHz) after the crossing, and static_err_ps reads 13.14 and 14.58 ps, so the row stands in ``signoff/pending`` with the detector (R12).
    * - R19
      - The cost table left out device averaging, the detector's eight seeds in every loop run, the ring bench at its measured cost and the repeated block runs. The estimate passed 1,000 CPU minutes.
      - blocker
@@ -223,7 +223,7 @@ Five cases were found by reading the plan and the specification, without simulat
      - The closed-loop run ended before the blanking expired, so an inverted detector still passed lock and static phase error.
      - blocker
      - The two-run form of R13: the ten-cycle runs expire the blanking from the wrapper and must show a correction towards the tracked code, and a short polarity bench compares every detector decision in the core with the measured sign.
-     - ``loop`` rows loop_lock_tt and loop_lock, the project row detector_polarity at every corner, and the detector-swap fault, which swaps the detector's inputs in napec_core and must fail detector_polarity.
+     - ``loop`` rows loop_lock_tt and loop_lock, the project row detector_polarity at every corner, and the detector-swap fault, which swaps the detector's inputs in napec_core and must fail detector_polarity. In the CI run of 3edc867 the ten-cycle runs that locked decided towards the tracked code from both presets, and the fault was caught.
    * - S5
      - The spur bench left out the clocked detector and the ring divider, which disturb tap 0 alone, and a 0.5 ps shift from them can take spacing past 4 ps unseen.
      - serious

@@ -15,7 +15,7 @@ ibias ─► bias ─► vbp (trimdac), vbn
 
 ## Results
 
-This revision makes the ring, its trim and the detector hold at tt, ss and ff, and builds the closed loop's two-run form, which does not pass yet. The figures below are schematic simulations in ngspice 45 from one `.ci/run` on a clean clone of commit af2be20, with nothing beside it, an empty HOME and CI set, run here on 2026-12-19 (the CI run). The run ended SIGNOFF OPEN after 93 minutes, with the detector-swap fault caught. Later commits change the docs, the pending list and the loop bench's target phase, and no circuit or other bench. Rows that are not met, and every part not yet built, are listed in `signoff/pending`, which CI prints.
+This revision makes the ring, its trim and the detector's polarity hold at tt, ss and ff, and the closed loop's two-run form lock at tt at both ends of the reference range and at ss and ff at one end each. The figures below are schematic simulations in ngspice 45 from one `.ci/run` on a clean clone of commit 3edc867, with nothing beside it, an empty HOME and CI set, run here on 2026-12-19 and 2026-12-20 (the CI run). The run ended SIGNOFF OPEN after 96 minutes, with the detector-swap fault caught. Later commits change the docs and the pending list only. Rows that are not met, and every part not yet built, are listed in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -25,11 +25,13 @@ This revision makes the ring, its trim and the detector hold at tt, ss and ff, a
 | Ring starts in every band, from the quiet and the alternating latched state | 1 | 1 | 1 | 1 | ring bench |
 | Trim step in injected phase, worst of eight draws (project row) | at most 4 ps | 1.20 ps | 0.92 ps | no value, the lock runs did not lock | ring bench |
 | Detector decisions in the core against the measured sign (project row) | 1 | 1 | 1 | 1 | polarity bench |
-| Closed loop locked, static phase error, power | | not reached | not reached | not reached | loop bench, see below |
+| Closed loop locked, 1.0 and 0.8 GHz | 1 | 1 and 1 | 1 and no value | no value and 1 | loop bench, two-run form |
+| Power in lock, all four outputs loaded, 1.0 and 0.8 GHz | at most 10 mW (tt) | 0.447 and 0.372 mW | 0.426 mW and no value | no value and 0.402 mW | loop bench, phase-step run |
+| Static phase error, tracking plus the worst seed, 1.0 and 0.8 GHz | at most 10 ps | 13.14 and 14.58 ps | 12.54 ps and no value | no value and 15.15 ps | loop bench, phase-step run and detector offsets |
 
-The injection pair is strong against the current-fed ring. The ring bench's lock runs read a one-sided lock range of 98.2% (tt) and 85.2% (ss) of the free-running frequency, at ff they did not lock, and the ring does not hold lock with the reference at, above or just below its free-running frequency, so the loop bench's presets, which bracket tracking, sit 5 to 10% above the reference in free-running frequency.
+The loop bench runs the two-run form at every corner and both reference ends. At tt (both ends), at ss and 1.0 GHz and at ff and 0.8 GHz the ten-cycle runs from both presets decide towards the tracked code, the two behavioural settling runs hold it within a code and a half, and the phase-step run at the tracked code settles 1.4 to 1.8 ns after the T/16 step with a settled spread under 0.1 ps, so locked is 1 there. At ss and 0.8 GHz the detector offset bench stopped on an unresolved decision of one copy (q between the rails at 10.11 ns), after both ten-cycle runs had called the tap early. At ff and 1.0 GHz the low preset, 0.9% above the reference in free-running frequency, lost lock in its ten-cycle run.
 
-The detector offset bench now drives taps that swing from vss to vring with the ring's own edges, as in the core. With them the nominal detector decides 10.41 ps after the refp and refn crossing at tt (CI run, loop bench), and 8.91 ps at ss and 11.43 ps at ff (the same bench functions run from a script on commit 646e82a), against the 2 ps aim, and the decisions of the loop bench's ten-cycle runs agree with that. The loop bench continues each ring-only fit's last state in the whole core from a held operating point, and the whole core then agrees with the ring-only fit within 0.02% at tt and at ff, 0.8 GHz. In every loop run it stopped before its phase-step and settling runs: at tt because the two presets' settled phases (+4.18 and -1.06 ps at 1.0 GHz, +8.10 and +3.42 ps at 0.8 GHz) do not bracket the phase at which the detector's decisions split, as at ff (+5.79 and +2.23 ps at 1.0 GHz, +9.91 and +5.61 ps at 0.8 GHz), and at ss because the fits' vring drifts 0.83 mV (1.0 GHz) and 1.20 mV (0.8 GHz) over their windows, against 0.5 mV. The loop bench also took the tracked code at the wrong sign of the detector offset. This revision corrects it, and one loop run at tt and 1.0 GHz on commit 0748f37 stopped at the same check, its presets settling at +3.49 and -4.93 ps against the +10.41 ps target.
+The detector decides late. Its offset bench reads 8.9 to 12.7 ps after the refp and refn crossing, and the ten-cycle decisions place the split in the core 1 to 5 ps later still, because the tap pair crosses near 0.1 V under the injection pair, where the NMOS input pair has almost no overdrive and where the bench does not cross its taps. Tracking therefore holds the tap 8.5 to 12.2 ps after the reference, and static_phase stays open. The whole core agrees with the ring-only fits within 0.02% at every corner and reference end that ran its agreement check.
 
 ## Repository
 

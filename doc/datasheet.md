@@ -2,7 +2,7 @@
 
 NAPEC generates four 3.2 to 4.0 GHz clock phases, 90 degrees apart, from a 0.8 to 1.0 GHz reference. The buffered reference injects into tap 0 of an eight-stage pseudo-differential ring, so the ring runs at the reference frequency and its sixteen taps sit T/16 apart. Four edge-combiners each AND tap k+4m with the inverse of tap k+4m+2 (m = 0 to 3) into one node, which gives four pulses of T/8 a ring period and so an output at four times the ring with 50% duty. Output k starts at tap k. A bang-bang detector samples the tap 0 pair on each rising reference edge, a retime flop passes every fourth decision to the logic, and the logic steps a 10-bit current DAC that feeds the ring's supply node until injection sits centred. A 7-bit thermometer code selects one of eight bands of a geometric capacitor bank on every tap.
 
-In this revision the ring, its bands and its current-DAC trim meet their rows at tt, ss and ff, the detector's polarity in the core holds at every corner, and the closed loop's two-run form runs as far as its ten-cycle runs, where the detector's late sampling instant stops it. The logic still runs warm start only. Every figure below is a schematic simulation in ngspice 45 unless its row says otherwise, and names the run that made it.
+In this revision the ring, its bands and its current-DAC trim meet their rows at tt, ss and ff, the detector's polarity in the core holds at every corner, and the closed loop's two-run form locks at tt at both ends of the reference range. At ss and ff it is not yet shown locked at both ends, and the detector still decides about 10 ps after the reference crossing. The logic still runs warm start only. Every figure below is a schematic simulation in ngspice 45 unless its row says otherwise, and names the run that made it.
 
 ## Ports of napec_core
 
@@ -55,7 +55,7 @@ Every tap net carries one tapbuf, one injection pair (real on the tap 0 pair) an
 
 ## Results
 
-Every figure in this section is a schematic simulation in ngspice 45 from one `.ci/run` on a clean clone of commit af2be20 (the CI run), unless its sentence names another run. Later commits change no circuit and no bench except the loop bench's target phase.
+Every figure in this section is a schematic simulation in ngspice 45 from one `.ci/run` on a clean clone of commit 3edc867 (the CI run), unless its sentence names another run. Later commits change the docs and the pending list only.
 
 ### Ring
 
@@ -102,15 +102,18 @@ The ring follows the trim current rather than vdd, so a locked ring drifts by we
 
 ### Detector
 
-The detector offset bench runs the nominal detector and eight drawn copies in one deck, each with its own 100 ohm source, reference buffer, detector clock, injection load, divider and retime flop, and a tap pair that swings from vss to the corner's vring (0.405, 0.418 and 0.400 V at tt, ss and ff) with the ring's own edges. A positive offset means that the tap settles early, so a negative one is the time by which the detector decides after the refp and refn crossing. The tt figures come from the CI run's loop bench. The ss and ff figures come from the same bench's functions, run from a script at each corner on commit 646e82a, whose detector and bench are those of this revision, because the CI run's loop bench stopped before it printed them there.
+The detector offset bench runs the nominal detector and eight drawn copies in one deck, each with its own 100 ohm source, reference buffer, detector clock, injection load, divider and retime flop, and a tap pair that swings from vss to the corner's vring (0.405, 0.418 and 0.400 V at tt, ss and ff) with the ring's own edges. A positive offset means that the tap settles early, so a negative one is the time by which the detector decides after the refp and refn crossing. Every loop run of the CI run that reached the bench's detector step printed these.
 
-| Offset (ps) | tt | ss | ff |
+| Corner, fref | Nominal (ps) | Drawn copies 1 to 8 (ps) | Largest copy less the nominal (ps) |
 |---|---|---|---|
-| nominal | -10.41 | -8.91 | -11.43 |
-| drawn copies 1 to 8 | -9.04 -8.27 -10.74 -13.06 -7.68 -10.68 -13.17 -7.47 | -7.01 -6.10 -9.86 -12.13 -6.21 -9.13 -12.02 -4.85 | -10.06 -9.05 -11.34 -14.04 -8.64 -11.63 -13.68 -8.64 |
-| largest copy less the nominal | 2.76 | 4.06 | 2.61 |
+| tt, 1.0 GHz | -10.41 | -9.04 -8.27 -10.74 -13.06 -7.68 -10.68 -13.17 -7.47 | 2.94 |
+| tt, 0.8 GHz | -11.67 | -10.27 -9.49 -11.96 -14.78 -8.39 -11.89 -14.40 -8.65 | 3.28 |
+| ss, 1.0 GHz | -8.91 | -7.01 -6.10 -9.86 -12.13 -6.21 -9.13 -12.02 -4.85 | 4.06 |
+| ss, 0.8 GHz | no value | | |
+| ff, 1.0 GHz | no value | | |
+| ff, 0.8 GHz | -12.67 | -11.31 -10.16 -12.48 -15.28 -9.91 -12.86 -15.45 -9.75 | 2.92 |
 
-The detector's clock runs two gate delays ahead of refp, which was enough for taps that cross near vdd/2, but the ring's taps cross near 0.2 V, where the slvt input pair integrates more slowly. The decisions in the loop bench's ten-cycle runs agree with these offsets: the detector calls the tap early at settled phases from -1.06 to +5.91 ps (tt, 1.0 GHz). The sampling instant is therefore about 10 ps late at every corner, against the 2 ps aim, and the static phase error that tracking would hold is over the 10 ps limit.
+In the core the detector decides later still. The ten-cycle runs call the tap early at a settled phase of 11.39 ps and late at 14.76 ps (tt, 1.0 GHz, runs of the loop bench on c841d8a and 22cc571), early 2.2 ps past the bench's split at ss and 1.0 GHz, and they place the split about 5 ps past the bench's at ff and 0.8 GHz. The waveforms of those runs show the tap pair crossing at 0.09 to 0.11 V, because refn's injection device holds tap 8 near 55 mV until the reference edge and refp's then pulls tap 0 down, while the bench crosses its taps at half of vring. At 0.1 V the NMOS input pair has almost no overdrive, which is why the detector decides late. The loop bench's presets therefore sit 5.5 ps past and 3 ps short of the bench's target phase. A detector with a PMOS input pair, clocked by three inversions and driven on the bench through the injection pair with the core's tap skew, read within 1.5 ps of the crossing at every corner and reference end in offset bench runs during design, but its heavier tap loads slowed the ring by about 8.5%, so it is not in this revision.
 
 The detector's polarity in the core is shown by the polarity bench, which finds a code 10 to 16% off the reference on the ring-only deck, continues its state in the whole core with injection off and the reference running, and compares every latched decision with the measured sign of the tap 0 to reference time over twelve reference edges.
 
@@ -126,36 +129,39 @@ With the detector's inputs swapped in napec_core (the fault patch, applied to a 
 
 ### Closed loop
 
-The loop bench runs the check's two-run form. It fits the ring-only core at two presets either side of the estimated tracked code, continues one fit's last state in the whole core with injection off as the agreement check (at most 0.5%), and runs ten reference cycles of the whole core with the real logic from each preset, continued from its fit's state, before the phase-step run at the tracked code and the behavioural settling run. In every loop run of the CI run the bench stopped before the phase-step and settling runs, so locked, static_err_ps, power_mw and ref_to_p0_ps have no value.
+The loop bench runs the check's two-run form. Its presets come from a table of earlier runs, placed where the settled phase lies 5.5 ps past and 3 ps short of the target phase (minus the offset bench's nominal), and a pair that does not bracket the target is placed once more from its own phases. The bench fits the ring-only core at both presets (a fit whose vring drifts past 0.5 mV continues from its end state, at most twice), checks one fit against the whole core with injection off (at most 0.5%), and runs ten reference cycles of the whole core with the real logic from each preset, continued from its fit's state, after five cycles of pull-in with blanking. The tracked code is where a line through the two settled phases meets the target. Two behavioural settling runs start four codes below and above it, and the phase-step run starts from its own ring-only fit at the tracked code, with 32 settled cycles from the sixth reference edge and then a T/16 step. locked is 1 when both settling runs hold the tracked code within a code and a half, every ten-cycle decision moves the accumulator towards the tracked code, no run slips, and the phase-step run settles within 10% of the step with eight cycles to spare, all four lanes toggling and vring within 0.5 mV over its settled cycles.
 
-| Corner, fref | Where it stopped |
-|---|---|
-| tt, 1.0 GHz | band 3, presets 686 and 772 (+74.7 and +96.1 MHz free-running): whole core -0.018% against the fit, ten-cycle runs settled at +4.18 and -1.06 ps with every decision calling the tap early, which does not bracket the phase at which the detector's decisions split |
-| tt, 0.8 GHz | band 5, presets 416 and 504 (+45.8 and +65.2 MHz): whole core -0.010% against the fit, ten-cycle runs settled at +8.10 and +3.42 ps with every decision calling the tap early, against a detector offset of -11.67 ps |
-| ss, 1.0 GHz | band 1, trim 400: the fit's vring drifted 0.83 mV over its window, against 0.5 mV |
-| ss, 0.8 GHz | band 4, trim 649: the fit's vring drifted 1.20 mV |
-| ff, 1.0 GHz | band 4, presets 576 and 662 (+73.8 and +97.6 MHz): ten-cycle runs settled at +5.79 and +2.23 ps with every decision calling the tap early, against a detector offset of -11.43 ps |
-| ff, 0.8 GHz | band 6, presets 242 and 322 (+44.6 and +64.7 MHz): whole core +0.007% against the fit, ten-cycle runs settled at +9.91 and +5.61 ps with every decision calling the tap early, against a detector offset of -12.67 ps |
+| Corner, fref | Band, presets (free-running detuning) | Ten-cycle settled phase and decisions, low then high preset | Tracked code, lock range | Settling runs | Phase-step run | locked | power_mw | static_err_ps | Stopped |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 1.0 GHz | band 3, 462 (+17.57 MHz) and 610 (+55.52 MHz) | 15.79 ps, bb 1,1,1; 7.33 ps, bb 0,0 | 556.15, 71.52% of fref | 552 to 557, 560 to 557 | 10.21 ps, spread 0.02 ps, settled 1.41 ns, drift -0.05 mV | 1 | 0.447 | 13.14 | |
+| tt, 0.8 GHz | band 5, 268 (+12.87 MHz) and 405 (+43.78 MHz) | 18.72 ps, bb 1,1; 8.66 ps, bb 0,0,0 | 364.08, 76.49% of fref | 360 to 364, 368 to 364 | 11.30 ps, spread 0.06 ps, settled 1.77 ns, drift -0.04 mV | 1 | 0.372 | 14.58 | |
+| ss, 1.0 GHz | band 1, 200 (+23.61 MHz) and 355 (+62.97 MHz) | 14.78 ps, bb 1,1; 5.86 ps, bb 0,0,0 | 301.97, 70.42% of fref | 298 to 301, 306 to 303 | 8.47 ps, spread 0.07 ps, settled 1.43 ns, drift -0.07 mV | 1 | 0.426 | 12.54 | |
+| ss, 0.8 GHz | band 4, 565 (+30.10 MHz) and 710 (+55.77 MHz) | 11.17 ps, bb 0,0,0; 2.65 ps, bb 0,0,0 | - | - | - | - | - | - | in the detector offset bench, one copy's q still between the rails at 10.11 ns |
+| ff, 1.0 GHz | band 4, 345 (+9.23 MHz) and 510 (+56.24 MHz) | - | - | - | - | - | - | - | in the low preset's ten-cycle run, which lost lock, with no tap edge within half a period of the reference edge at 14.8 ns |
+| ff, 0.8 GHz | band 6, 125 (+14.98 MHz) and 246 (+46.01 MHz) | 18.40 ps, bb 1,1; 9.65 ps, bb 0,0,0 | 204.20, 88.33% of fref | 200 to 204, 208 to 204 | 12.23 ps, spread 0.01 ps, settled 1.75 ns, drift +0.00 mV | 1 | 0.402 | 15.15 | |
 
-The loop bench took the tracked code where the settled phase equals the detector's offset, while the detector splits its decisions where the phase equals minus its offset. With the offset bench's earlier +0.58 ps at tt the two differed by 1.2 ps, and with -10.41 ps they differ by 21 ps. The bench now targets minus the offset. That was run once since, at tt and 1.0 GHz on commit 0748f37 (`signoff sim`), where the presets 704 and 802 settled at +3.49 and -4.93 ps, short of the +10.41 ps target, so the bench stops there as before, because the planning offset that places the presets still holds the earlier +0.58 ps. The behavioural oscillator moves its phase once a reference cycle by flock T sin(error), which is stable only below a lock range of fref/pi, while the ring's is 0.56 to 0.98 of fref, so the settling run slips there (tt, 1.0 GHz, in a run of the loop bench during its design) and needs the exact discrete Adler step.
+At tt at both reference ends, at ss and 1.0 GHz and at ff and 0.8 GHz, locked is 1. There the low preset's decisions call the tap late and the high preset's early, so both move the accumulator towards the tracked code, both settling runs hold it within a code and a half, and the phase-step run settles 1.41 to 1.77 ns after the step with its settled phase spread under 0.1 ps and vring within 0.07 mV. The whole core agreed with the ring-only fit within 0.017% in every agreement check. At ss and 0.8 GHz both presets called the tap early, so the core's split lay past the low preset's 11.17 ps, and the run then stopped in the detector offset bench, where one copy's decision was still between the rails at 10.11 ns. At ff and 1.0 GHz the low preset, 9.2 MHz (0.9%) above the reference in free-running frequency, lost lock in its ten-cycle run, so no tap edge followed the reference at 14.8 ns. Both stopped runs leave loop_lock and static_phase open. Power is 0.37 to 0.45 mW with all four outputs loaded, well inside the 10 mW limit. The static phase error is the settled phase at the tracked code, 8.47 to 12.23 ps, plus each seed's offset less the nominal one, 2.9 to 4.1 ps, which gives 12.5 to 15.2 ps against 10 ps, because the detector decides late (see Detector).
+
+The behavioural oscillator pulls its phase once a reference cycle by the exact solution of Adler's equation without detuning over that period, from the error sampled at refp's crossing, so it corrects a small error by 1 - exp(-2 pi flock / fref) of itself each period and stays stable at the measured lock ranges of 0.6 to 0.9 of fref, where a pull of flock T sin(error) rang and slipped. The behavioural detector samples the tap pair at the middle of the reference edge, which has a PWL point every sixteenth of its 25 ps, so that at the settling run's 20 ps step the split lies within 0.3 ps of the crossing (0.25 ps a code at tt).
 
 ### Simulation cost
 
-The CI run ran on 8 cores with at most eight bench runs at a time, which left the ff loop run at 1.0 GHz and the polarity runs waiting for a slot. Its wall times are those of every bench run side by side, and each bench's CPU time is ngspice's own, which grows by about three under that load.
+The CI run ran on 8 cores with at most eight bench runs at a time, so the ff loop run at 1.0 GHz and the polarity runs waited for a slot. Its wall times are those of every bench run side by side, which tripled each ngspice run's own analysis time while 24 ran at once. The CPU time is the bench's own count of its ngspice children.
 
-| Bench run | What ran | Wall time | ngspice CPU time printed by the bench |
+| Bench run | What ran | Wall time | ngspice CPU time |
 |---|---|---|---|
-| ring, tt | 16 free runs (24 with continuations), two lock runs, eight DAC draws, three at a time | 3,261 s | 3,403 s |
-| ring, ss | as tt | 3,789 s | 4,080 s |
-| ring, ff | as tt, at a 2.5 ps step | 4,087 s | 4,944 s |
-| polarity, tt, ss, ff | one ring-only search run and a 12-edge whole-core sweep | 796, 644 and 819 s | search 189, 170 and 274 s, sweep 603, 472 and 540 s (each run's own cost line) |
-| loop, tt, 1.0 GHz | two fits, the agreement run, two ten-cycle runs, detector offsets, then stopped | 2,972 s | 2,786 s |
-| loop, tt, 0.8 GHz | four fits, the agreement run, two ten-cycle runs, detector offsets, then stopped | 3,861 s | 3,835 s |
-| loop, ss, 1.0 and 0.8 GHz | four fits and the detector offsets, then stopped at the fit drift | 2,410 and 2,723 s | 1,852 and 2,091 s |
-| loop, ff, 0.8 GHz | four fits, the agreement run, two ten-cycle runs at a 2.5 ps step, detector offsets, then stopped | 4,198 s | 5,006 s |
-| loop, ff, 1.0 GHz | as ff, 0.8 GHz | 2,472 s | 4,390 s |
+| ring, tt | 16 free runs (24 with continuations), two lock runs, eight DAC draws, three at a time | 2,518 s | 2,524 s |
+| ring, ss | as tt | 2,890 s | 3,030 s |
+| ring, ff | as tt, at a 2.5 ps step | 3,216 s | 3,651 s |
+| polarity, tt, ss, ff | one ring-only search run and a 12-edge whole-core sweep | 403, 325 and 482 s | 266, 220 and 454 s |
+| loop, tt, 1.0 GHz | two fits, the agreement run, two ten-cycle runs, detector offsets, two settling runs, a fit at the tracked code and the phase-step run | 4,271 s | 3,824 s |
+| loop, tt, 0.8 GHz | as tt, 1.0 GHz | 4,656 s | 4,444 s |
+| loop, ss, 1.0 GHz | as tt, 1.0 GHz, with one continuation of each fit | 4,275 s | 3,962 s |
+| loop, ss, 0.8 GHz | fits with continuations, the agreement run, two ten-cycle runs, detector offsets, then stopped | 2,745 s | 2,620 s |
+| loop, ff, 1.0 GHz | two fits at 2.5 ps, the agreement run, then stopped in the ten-cycle runs | 1,363 s | 2,697 s |
+| loop, ff, 0.8 GHz | as tt, 1.0 GHz, fits at 2.5 ps | 5,282 s | 5,266 s |
 
-The ring bench costs 55 to 80 CPU minutes a corner against the 25 of the architecture's cost table, because every latched start continues once while its swing settles and larger steps stall. A loop run that reaches its phase-step run was projected at about 65 CPU minutes against 40. The whole `.ci/run` therefore takes longer than the 80 minutes aimed at. The CI run installed in 36 s, built in 1 s, ran the 377 tests in 73 s and ended SIGNOFF OPEN after 5,582 s (93 minutes) in all, of which the sign-off run took 5,472 s, its spec check 4,883 s and its fault check (the detector-swap patch rerun through the polarity bench at the three corners, caught) 578 s. That is over the 80 minutes aimed at and within the 120 minutes of a CI run.
+The ring bench costs 42 to 61 CPU minutes a corner against the 25 of the architecture's cost table, and a loop run that reaches its phase-step run 64 to 88 CPU minutes against 40, of which the phase-step run is 23 to 29 when it runs alone. The whole `.ci/run` therefore takes longer than the 80 minutes aimed at. The CI run installed in 20 s, built in 1 s, ran the 382 tests in 66 s and ended SIGNOFF OPEN after 5,739 s (96 minutes) in all, of which the sign-off run took 5,652 s, its spec check 5,282 s, set by the ff loop run at 0.8 GHz, and its fault check (the detector-swap patch rerun through the polarity bench at the three corners, caught) 369 s. That is over the 80 minutes aimed at and within the 120 minutes of a CI run.
 
 ## Simulation method
 

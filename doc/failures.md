@@ -204,6 +204,9 @@ At ss the loop bench's ring-only fits drifted 0.81 to 1.20 mV over their windows
 ### Phase-step run drifted from the preset's state
 The phase-step run at the tracked code started from the nearer preset's fit state with the DAC's nodes solved, and at tt and 1.0 GHz its vring fell 0.07 mV a nanosecond through the 32 settled cycles (1.82 mV in all, 0.87 mV at ss) while its tap phase rose 3.7 ps, 20 codes from the preset. Solving vbp, vbn and ibias at the new code as well, and starting vring at the level that the fits give the tracked code, left the same 1.81 mV from a preset 61 codes away, so the creep follows the code change and not the bias filter. The ten-cycle runs, which continue their own fits at the same code, sag by about 4 mV over the first 6 ns of injection and are flat to 0.01 mV after. The phase-step run therefore starts from a ring-only fit at the tracked code and opens its settled window six cycles in.
 
+### Offset bench crossed its taps at the wrong level
+The loop bench's ten-cycle runs at tt and 1.0 GHz called the tap early at a settled phase of 11.39 ps and late at 14.76 ps, against a nominal offset of -10.41 ps from the offset bench, at ss one 2.20 ps past the bench's split still called it early, and at ff and 0.8 GHz the split lay about 5 ps past the bench's -12.67 ps. The waveforms of those runs show why. In the locked core the tap pair crosses at 0.09 to 0.11 V, not at half of vring, because refn's injection device holds tap 8 near 55 mV until the reference edge and refp's then pulls tap 0 down, so tap 0 passes 0.2 V 7 to 13 ps before the crossing and tap 8 13 to 15 ps after it. The bench crossed its ramps at half the swing with the injection drains on a fixed sink. Putting the injection drains on the taps moved the nominal only to -10.51 ps, and adding a tap 0 lead and tap 8 lag of 0.022 of a period moved it to -17.17 ps, so the crossing level is the cause. At that level the NMOS input pair has almost no overdrive, which is also why the detector decides late. The loop bench's presets sit 5.5 ps past and 3 ps short of the bench's target until the detector and its bench are redesigned together.
+
 ### Polarity sweep stopped at 5 ps at tt
 The polarity sweep stopped with a timestep too small at the first reference edge (0.625 ns, node ibias) at a 5 ps step at tt, from either start. It steps at 4 ps at tt.
 
