@@ -40,14 +40,15 @@ BAND_GUESS_RATIO = 1.09
 # The detector in the core splits its decisions later than the offset bench's nominal: at tt and
 # 1.0 GHz a ten-cycle run settled 0.98 ps past it still called the tap early and one 4.35 ps past it
 # called it late, at ss one 2.20 ps past it called it early, and at ff and 0.8 GHz the split lay
-# about 5 ps past it. The presets therefore sit where the
-# settled phase lies PRESET_LATE past the target phase and PRESET_EARLY short of it.
+# about 5 ps past it. The presets therefore sit where the settled phase lies PRESET_LATE past the
+# target phase and PRESET_EARLY short of it.
 PRESET_LATE = 5.5e-12
 PRESET_EARLY = 3e-12
 # Band and presets at a corner and reference (GHz), run before any span pair, placed by that rule
-# from the settled phases of earlier ten-cycle runs (tt at 1.0 GHz and ff at 0.8 GHz on 22cc571, ss
-# at 1.0 GHz on c841d8a, the others in the CI run of af2be20, ss at 0.8 GHz by scaling ss at 1.0 GHz). The phase rises faster than a
-# line towards the lower code, so the lower preset sits a little above the line's code.
+# from the settled phases of earlier ten-cycle runs (tt at 1.0 GHz and ff at 0.8 GHz on 22cc571,
+# ss at 1.0 GHz on c841d8a, the others in the CI run of af2be20, ss at 0.8 GHz by scaling ss at
+# 1.0 GHz). The phase rises faster than a line towards the lower code, so the lower preset sits a
+# little above the line's code.
 PRESET_GUESS = {("tt", 1.0): (3, 462, 610), ("tt", 0.8): (5, 268, 405),
                 ("ss", 1.0): (1, 200, 355), ("ss", 0.8): (4, 565, 710),
                 ("ff", 1.0): (4, 345, 510), ("ff", 0.8): (6, 125, 246)}
@@ -436,7 +437,7 @@ def block_fits(corner, fref, folder, bias, offset, costs, pool, placed=None):
             "band_ratio": ratio_of(seen)}
 
 
-def placed_codes(fits, runs, target, fref):
+def placed_codes(fits, runs, target):
     """Presets where a line through two ten-cycle runs gives a settled phase PRESET_LATE past the target
     and PRESET_EARLY short of it, and their starting vring from the fits' ends."""
     low, high = runs["low"], runs["high"]
@@ -882,7 +883,7 @@ def bench(costs):
         for _ in range(PRESET_ROUNDS - 1):
             if (runs["low"]["phase"] - target) * (runs["high"]["phase"] - target) <= 0:
                 break
-            placed = placed_codes(fits, runs, target, fref)
+            placed = placed_codes(fits, runs, target)
             log(f"ten-cycle runs at {runs['low']['trim']} and {runs['high']['trim']} do not bracket "
                 f"{target * 1e12:.2f} ps, presets placed at {placed[1][0]} and {placed[1][1]}")
             fits = dict(block_fits(corner, fref, folder, bias, OFFSET_GUESS, costs, pool, placed), nodes=fits["nodes"])

@@ -296,7 +296,7 @@ def placed_fits(gain=0.25e6):
 def test_placed_codes_extrapolate_to_the_target():
     # the runs of the CI run at tt and 1.0 GHz: +4.18 ps at 686 and -1.06 ps at 772, target +10.41 ps
     runs = {"low": ten_cycle(686, 4.18), "high": ten_cycle(772, -1.06)}
-    band, codes, vrings = loop.placed_codes(placed_fits(), runs, 10.41e-12, 1e9)
+    band, codes, vrings = loop.placed_codes(placed_fits(), runs, 10.41e-12)
     slope = 86 / (-1.06 - 4.18)
     code = 686 + (10.41 - 4.18) * slope
     late, early = loop.PRESET_LATE * 1e12, loop.PRESET_EARLY * 1e12
@@ -308,15 +308,15 @@ def test_placed_codes_extrapolate_to_the_target():
     assert codes[1] - code == pytest.approx(-early * slope, abs=0.5)
     assert vrings[0] == pytest.approx(0.410 + (codes[0] - 686) * 0.01 / 86)
     # a target below both runs places the pair above them
-    _, above, _ = loop.placed_codes(placed_fits(), runs, -8e-12, 1e9)
+    _, above, _ = loop.placed_codes(placed_fits(), runs, -8e-12)
     assert above[0] > 772
 
 
 def test_placed_codes_refuse_a_rising_phase_and_the_trim_ends():
     with pytest.raises(loop.LoopError, match="does not fall"):
-        loop.placed_codes(placed_fits(), {"low": ten_cycle(686, -1.0), "high": ten_cycle(772, 4.0)}, 0.0, 1e9)
+        loop.placed_codes(placed_fits(), {"low": ten_cycle(686, -1.0), "high": ten_cycle(772, 4.0)}, 0.0)
     with pytest.raises(loop.LoopError, match="too near the end"):
-        loop.placed_codes(placed_fits(), {"low": ten_cycle(686, 4.18), "high": ten_cycle(772, -1.06)}, 80e-12, 1e9)
+        loop.placed_codes(placed_fits(), {"low": ten_cycle(686, 4.18), "high": ten_cycle(772, -1.06)}, 80e-12)
 
 
 def test_unguessed_corner_starts_from_the_span_pair(monkeypatch):
