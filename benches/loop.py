@@ -21,11 +21,15 @@ STEP = 2.5e-12
 # ngspice runs at once, the detector's deck included
 PARALLEL = 3
 
-# ring-only fits from an operating point
-FIT_CYCLES = 10
+# ring-only fits from an operating point; six cycles read the frequency within 0.01%, and the
+# drift limit holds over the shorter window as it did over ten
+FIT_CYCLES = 6
 # The taps charging at the start pull vring down by about 85 mV, and vring recovers with a time
-# constant near 1.3 ns whatever its own starting value, so windows open 8 ns in.
+# constant near 1.3 ns whatever its own starting value, so windows open 8 ns in. At ss it recovers
+# more slowly: at 0.8 GHz vring still rose 1.7 mV from 8 to 12 ns and 0.2 mV after, so every fit
+# opened at 8 ns drifted about 1.2 mV and ran a continuation; there windows open 11 ns in.
 FIT_SETTLE = 8e-9
+FIT_SETTLE_AT = {"ss": 11e-9}
 # the ring-only deck stalls at a 10 ps step at its start, so fits begin at 5 ps, and at 2.5 ps at ff
 FIT_STEPS = {"ss": (5e-12, 2.5e-12), "tt": (5e-12, 2.5e-12), "ff": (2.5e-12,)}
 # a fit's window is sized for a ring this much slower than fref
@@ -46,12 +50,14 @@ PRESET_LATE = 5.5e-12
 PRESET_EARLY = 3e-12
 # Band and presets at a corner and reference (GHz), run before any span pair, placed by that rule
 # from the settled phases of earlier ten-cycle runs (tt at 1.0 GHz and ff at 0.8 GHz on 22cc571,
-# ss at 1.0 GHz on c841d8a, the others in the CI run of af2be20, ss at 0.8 GHz by scaling ss at
-# 1.0 GHz). The phase rises faster than a line towards the lower code, so the lower preset sits a
-# little above the line's code.
+# ss at 1.0 GHz on c841d8a, tt at 0.8 GHz in the CI run of af2be20, ss at 0.8 GHz and ff at 1.0 GHz
+# in the CI run of 3edc867). The phase rises faster than a line towards the lower code, so the lower
+# preset sits a little above the line's code. At ff and 1.0 GHz a ring 0.9% faster than fref lost
+# lock, because the injection pair's fight sagged vring and the ring slowed further, so the lower
+# preset there holds 1.8% and lies about 4 ps past the target, not 5.5.
 PRESET_GUESS = {("tt", 1.0): (3, 462, 610), ("tt", 0.8): (5, 268, 405),
-                ("ss", 1.0): (1, 200, 355), ("ss", 0.8): (4, 565, 710),
-                ("ff", 1.0): (4, 345, 510), ("ff", 0.8): (6, 125, 246)}
+                ("ss", 1.0): (1, 200, 355), ("ss", 0.8): (4, 489, 633),
+                ("ff", 1.0): (4, 375, 510), ("ff", 0.8): (6, 125, 246)}
 VRING_GUESS = {"ss": (0.397, 0.438), "tt": (0.40, 0.445), "ff": (0.39, 0.435)}
 # a judged fit whose vring still drifts continues from its end state, at most this many times
 FIT_CONTINUATIONS = 2
@@ -63,7 +69,7 @@ FIT_AGREEMENT = 0.005
 # The nodes that the ring-only cut lacks are held at zero at the operating point and settle within a few
 # hundred ps of its release, on vdd and away from vring.
 FREE_SETTLE_CYCLES = 1
-FREE_CYCLES = 6
+FREE_CYCLES = 4
 
 # Planning values of the lock range and phase at zero detuning and of the detector's offset, from the
 # ten-cycle runs in band 3 and the detector at tt and 1.0 GHz, place the presets around the tracked code,
@@ -340,7 +346,8 @@ def fit_run(corner, fref, netlist, band, code, vbp, folder, costs, vring=None, j
 def fit_window(corner, fref, netlist, band, code, vbp, vring, state, attempt, folder, costs):
     """One ring-only run, from the operating point or continuing a state, read over its window."""
     name = f"fit_b{band}_t{code}" + (f"_c{attempt}" if attempt else "")
-    settle = FIT_SETTLE if state is None else FIT_SETTLE / 4
+    first = FIT_SETTLE_AT.get(corner.process, FIT_SETTLE)
+    settle = first if state is None else first / 4
     stop = float(f"{settle + (FIT_CYCLES + 2) * FIT_SLOW / fref:.4g}")
     probes = ["v(xcore.t0)", "v(xcore.t8)", "v(xcore.vring)"]
     began = time.time()

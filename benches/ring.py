@@ -62,8 +62,9 @@ GUESS_VRING = {"ss": (0.397, 0.437), "tt": (0.388, 0.4225), "ff": (0.3756, 0.408
 # phase sags vring by about 14 mV during pull-in, so the ring did not lock at -1% either (tt, band
 # 3, trim 0: lost at +5%, +1% and -1%, held at -4% and -5%).
 DETUNINGS = (-0.04, -0.07)
-# at ff the ring held -4% for about five cycles, then vring fell by 25 mV and lock was lost
-CORNER_DETUNINGS = {"ff": (-0.07, -0.10)}
+# At ff the ring held -4% for about five cycles, then vring fell by 25 mV and lock was lost, and
+# started from quiet taps it did not lock at -7% (CI run of 3edc867) but held -10%, -13% and -16%.
+CORNER_DETUNINGS = {"ff": (-0.10, -0.13)}
 LOCK_CYCLES = 14
 LOCK_WINDOW = 6
 # the reference's full-swing edges stop injected runs at 5 ps at tt
@@ -380,6 +381,8 @@ def lock_run(corner, netlist, band, code, free, fref, name, log):
 
 def main():
     began = time.time()
+    # no serial tail of its own, so it fills the cores that the loop runs leave
+    spice.NICE = 10
     corner = spice.corner_from_env()
     netlist = spice.netlist_text(corner, extra=["ring.sp", "napec_core.sp"])
     dac_netlist = spice.netlist_text(corner, mismatch=True)

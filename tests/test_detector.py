@@ -273,8 +273,9 @@ def copy_waves(corner, shifts, decided, level, fref=1e9, drop=None, tau=22 * PS)
     refp = np.interp(t, *zip(*ref))
     tp, tn = filtered(t, tp_points, tau), filtered(t, tn_points, tau)
     q = np.zeros_like(t)
+    # the latch sets q 0.15 of a period after its clock edge and holds it until the next decision
     for middle, value in zip(clock, decided):
-        q[(t > middle + 0.2 * period) & (t < middle + 0.6 * period)] = value * vdd
+        q[(t > middle + 0.15 * period) & (t < middle + 1.15 * period)] = value * vdd
     index = 3
     data = {"time": t, f"refp{index}": refp, f"refn{index}": vdd - refp, f"tp{index}": tp,
             f"tn{index}": tn, f"q{index}": q}
@@ -326,3 +327,17 @@ def test_edge_time_of_known_ramps():
     assert detector.edge_time(t, fall, 0.4, "rise", "test") == pytest.approx(30 * PS, abs=0.01 * PS)
     with pytest.raises(MeasurementError):
         detector.edge_time(t, np.zeros_like(t), 0.4, "fall", "test")
+
+
+def test_copy_decisions_read_the_final_value_of_a_late_reversal(tmp_path):
+    corner = make_corner(tmp_path, "ss", 0.665)
+    data, index = copy_waves(corner, SHIFTS, DECIDED, 0.418)
+    # near its split the latch set q at 0.15 of a period and reset it at 0.4 (ss, 0.8 GHz)
+    period = 1e-9
+    middle = detector.RAMP + (3 + 0.25) * period + detector.REF_EDGE / 2
+    t = data["time"]
+    q = data[f"q{index}"]
+    q[(t > middle + 0.15 * period) & (t < middle + 0.4 * period)] = corner.vdd
+    q[(t >= middle + 0.4 * period) & (t < middle + 1.15 * period)] = 0.0
+    _, decisions, _ = detector.copy_decisions(data, index, SHIFTS, corner, 1e9, "test")
+    assert decisions[3 - detector.WARM_UP] == 0

@@ -43,12 +43,21 @@ TAP_EDGE_SPREAD = 0.25
 # the ring bench's trim ends. The ring bench has no ff figure yet, so the ff level is an estimate.
 TAP_LEVEL = {"tt": 0.405, "ss": 0.418, "ff": 0.400}
 
-COARSE = np.arange(-30, 40.1, 5) * 1e-12
+# Every copy's coarse flip lay between tap shifts of +15 and +30 ps at tt, ss and ff and both
+# reference ends (CI run of 3edc867), and points below -5 ps never decided late.
+COARSE = np.arange(-5, 40.1, 5) * 1e-12
 FINE = np.arange(-3.5, 3.51, 0.5) * 1e-12
 SLACK = 2
 
-# at a 5 ps step the comparators stopped ngspice with a timestep too small as they reset
+# The retime flop's master takes q at the next rising reference edge, so a decision is read just
+# before it. Read at 0.4 of a period, one copy at ss and 0.8 GHz was caught between the rails: close
+# to its split its NAND latch was set at 0.15 of a period and reset at 0.4.
+DECIDE_AT = 0.9
+
+# at a 5 ps step the comparators stopped ngspice with a timestep too small as they reset, and at ff
+# both passes stopped at 2.5 ps at 3.79 ns in every run, so ff starts at 2 ps
 STEPS = (2.5e-12, 2e-12, 1.6e-12)
+STEPS_AT = {"ff": (2e-12, 1.6e-12)}
 
 
 def flip_time(deltas, decisions, tolerance=SLACK):
@@ -251,7 +260,8 @@ def probe_names():
 
 def run_pass(corner, folder, name, shifts, fref):
     """Run one pass, repeated at a shorter step when ngspice stops with a timestep too small."""
-    for step in STEPS:
+    steps = STEPS_AT.get(corner.process, STEPS)
+    for step in steps:
         deck, stop, all_shifts = detector_deck(corner, shifts, fref, step)
         try:
             spice.run(folder, name, deck, stop)
@@ -260,7 +270,7 @@ def run_pass(corner, folder, name, shifts, fref):
             log = Path(folder) / f"{name}.log"
             stopped = re.search(r"timestep too small; time = (\S+)", log.read_text(), re.IGNORECASE) \
                 if log.exists() else None
-            if stopped is None or step == STEPS[-1]:
+            if stopped is None or step == steps[-1]:
                 raise
             print(f"detector: {name} pass stopped at {stopped.group(1).rstrip(',')} s with a "
                   f"{step * 1e12:.2g} ps step, rerun at a shorter one", file=sys.stderr, flush=True)
@@ -292,7 +302,7 @@ def copy_decisions(data, index, shifts, corner, fref, name):
             raise waves.MeasurementError(f"{label}: tap {edge} of {time * 1e12:.1f} ps is not tap-like, "
                                          f"the ring's is {share * period * 1e12:.1f} ps")
 
-    decisions = read_decisions(t, q, clock + 0.4 * period, corner.vdd)
+    decisions = read_decisions(t, q, clock + DECIDE_AT * period, corner.vdd)
     return deltas, decisions, shifts[WARM_UP:]
 
 

@@ -137,6 +137,12 @@ def write_spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text(f"set num_threads=1\nosdi {OSDI}\n")
 
 
+# Niceness of a bench's ngspice runs. The sign-off runs every bench at once on 8 cores, and the loop
+# runs end in a long serial phase-step run, so the ring bench, which has none and runs longest of
+# the others, sets a higher niceness and fills the cores that the loop runs leave.
+NICE = 0
+
+
 def run(folder, name, deck, stop_time):
     """Run one deck in its own folder and return the log; a short or failed run raises."""
     folder = Path(folder)
@@ -145,7 +151,10 @@ def run(folder, name, deck, stop_time):
     deck_path = folder / f"{name}.sp"
     deck_path.write_text(deck)
     log_path = folder / f"{name}.log"
-    result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True, text=True)
+    command = ["ngspice", "-b", deck_path.name]
+    if NICE:
+        command = ["nice", "-n", str(int(NICE))] + command
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     log_path.write_text(log)
     if result.returncode != 0:

@@ -86,7 +86,7 @@ The tuning curves at the three corners are drawn in `doc/tuning.png` by `tools/p
 
 The trim DAC's current is solved in DC for eight mismatch draws, with vring held at the mean of the ring runs. At tt it gave 44.18 uA at code 0 and 64.29 uA at code 1023, and the worst step over the draws was 20.84 LSB (codes 575 to 576, draw 5), at a boundary of the thermometer cells.
 
-The lock range comes from two injected runs of the band nearest 0.9 GHz at trim 0, continued from its free run, with injection enabled once the reference runs, at -4% and -7% of the free-running frequency (-7% and -10% at ff). The injection pair fights the current-fed ring and draws vring down, so the ring does not hold lock with the reference at, above or just below its free-running frequency, and the range is one-sided and very wide. That is why one trim step moves the injected phase by only about 1 ps, although the DAC's worst step is 15 to 27 LSB.
+The lock range comes from two injected runs of the band nearest 0.9 GHz at trim 0, continued from its free run, with injection enabled once the reference runs, at -4% and -7% of the free-running frequency (-10% and -13% at ff, where -7% from quiet taps did not lock). The injection pair fights the current-fed ring and draws vring down, so the ring does not hold lock with the reference at, above or just below its free-running frequency, and the range is one-sided and very wide. That is why one trim step moves the injected phase by only about 1 ps, although the DAC's worst step is 15 to 27 LSB.
 
 The drift of one band and code over the supply's ±5% and the temperature range is the make target `make drift`, run once at band 3, trim 512, at tt on commit 8583fb0 (the ring, bank and trim of this revision, with the detector before its sense-node gate capacitors). The trim ends of that band read 0.8922 and 1.1553 GHz. The share is the drift against the trim left between the code and the end towards which tracking must move it to correct that drift.
 
@@ -129,7 +129,7 @@ With the detector's inputs swapped in napec_core (the fault patch, applied to a 
 
 ### Closed loop
 
-The loop bench runs the check's two-run form. Its presets come from a table of earlier runs, placed where the settled phase lies 5.5 ps past and 3 ps short of the target phase (minus the offset bench's nominal), and a pair that does not bracket the target is placed once more from its own phases. The bench fits the ring-only core at both presets (a fit whose vring drifts past 0.5 mV continues from its end state, at most twice), checks one fit against the whole core with injection off (at most 0.5%), and runs ten reference cycles of the whole core with the real logic from each preset, continued from its fit's state, after five cycles of pull-in with blanking. The tracked code is where a line through the two settled phases meets the target. Two behavioural settling runs start four codes below and above it, and the phase-step run starts from its own ring-only fit at the tracked code, with 32 settled cycles from the sixth reference edge and then a T/16 step. locked is 1 when both settling runs hold the tracked code within a code and a half, every ten-cycle decision moves the accumulator towards the tracked code, no run slips, and the phase-step run settles within 10% of the step with eight cycles to spare, all four lanes toggling and vring within 0.5 mV over its settled cycles.
+The loop bench runs the check's two-run form. Its presets come from a table of earlier runs, placed where the settled phase lies 5.5 ps past and 3 ps short of the target phase (minus the offset bench's nominal), and a pair that does not bracket the target is placed once more from its own phases. The bench fits the ring-only core at both presets over six cycles from 8 ns in (11 ns at ss; a fit whose vring drifts past 0.5 mV continues from its end state, at most twice), checks one fit against the whole core with injection off over four cycles (at most 0.5%), and runs ten reference cycles of the whole core with the real logic from each preset, continued from its fit's state, after five cycles of pull-in with blanking. The tracked code is where a line through the two settled phases meets the target. Two behavioural settling runs start four codes below and above it, and the phase-step run starts from its own ring-only fit at the tracked code, with 32 settled cycles from the sixth reference edge and then a T/16 step. locked is 1 when both settling runs hold the tracked code within a code and a half, every ten-cycle decision moves the accumulator towards the tracked code, no run slips, and the phase-step run settles within 10% of the step with eight cycles to spare, all four lanes toggling and vring within 0.5 mV over its settled cycles.
 
 | Corner, fref | Band, presets (free-running detuning) | Ten-cycle settled phase and decisions, low then high preset | Tracked code, lock range | Settling runs | Phase-step run | locked | power_mw | static_err_ps | Stopped |
 |---|---|---|---|---|---|---|---|---|---|
@@ -167,6 +167,6 @@ The ring bench costs 42 to 61 CPU minutes a corner against the 25 of the archite
 
 Ring decks (the ring bench, the loop bench's fits and the polarity bench's search) hold the core less its dividers, retime flop and output path, with the reference buffer kept, because a held reference leaves refn at vdd and turns on the tap 8 injection device as in the whole core. They start from an operating point with vbp, vring and the sixteen taps held by `.ic`, either all at zero (the quiet start) or in the alternating latched state, in which both taps of each pair are equal and successive pairs alternate. A ring run is read as latched when its last cycle has no full swing, and as unsettled when it has started but its window's two halves differ by more than 0.2%, in which case it continues from its end state at most three times. Every run fails above 0.5 mV of vring drift over its measuring window. Frequency runs step at 5 ps at tt and ss and at 2.5 ps at ff, where the kit's gate-tunnelling model fails ngspice's Newton step at 4 ps and more on full-swing edges, and injected runs at 2.5 ps.
 
-The whole core has no operating point of its own, because its dividers and enable latches hold dynamic or bistable nodes, and a start under `uic` kicks vbp and vring through the kit's internal device nodes. Whole-core decks therefore continue a ring-only run's last state at the same band and code from an operating point in which every node of the core is held by `.ic`, the nodes that the ring-only cut lacks at zero. Closed-loop decks run under trap at a 2.5 ps step. The trim DAC's current is solved in DC at 22 basis codes for each of eight mismatch draws, and every code's current follows by superposition. The detector offset bench drives each copy's tap pair from vss to the corner's vring with the ring's own edges (a 0.056-period fall and a 0.075-period rise, 10 to 90%). Mismatch is a 15 mV sigma threshold draw on every transistor instance.
+The whole core has no operating point of its own, because its dividers and enable latches hold dynamic or bistable nodes, and a start under `uic` kicks vbp and vring through the kit's internal device nodes. Whole-core decks therefore continue a ring-only run's last state at the same band and code from an operating point in which every node of the core is held by `.ic`, the nodes that the ring-only cut lacks at zero. Closed-loop decks run under trap at a 2.5 ps step. The trim DAC's current is solved in DC at 22 basis codes for each of eight mismatch draws, and every code's current follows by superposition. The detector offset bench drives each copy's tap pair from vss to the corner's vring with the ring's own edges (a 0.056-period fall and a 0.075-period rise, 10 to 90%), sweeps the crossing from -5 to +40 ps in 5 ps steps and then by 0.5 ps around each copy's flip, and reads each decision at 0.9 of a period, just before the retime flop takes it at the next reference edge. Mismatch is a 15 mV sigma threshold draw on every transistor instance.
 
 The logic's timing at 105 C and -20 C rests on the supply margin of the kit's Liberty corners (SS 0.63 V 100 C and FF 0.77 V 0 C), which stop short of the IP's temperature range. The flow is not run in this revision.

@@ -199,7 +199,7 @@ The behavioural oscillator moves its phase once a reference cycle by flock T sin
 With the fitted oscillator's phase moving 0.25 ps a code, the settling run at tt and 1.0 GHz held trim 547 against a tracked code of 550.45, because the behavioural detector split its decisions with the tap 0.7 ps late. Its master integrates the tap's slope over the clock's edge, which the 20 ps step resolved with only the five PWL points of each reference edge. A 5 ps step moved the split to 0.45 ps. The reference edge now has a PWL point every sixteenth of its 25 ps, and at the 20 ps step the split lies within 0.3 ps of the crossing and the run held 551 at about the same cost.
 
 ### Fits at ss drifted past the limit
-At ss the loop bench's ring-only fits drifted 0.81 to 1.20 mV over their windows against 0.5 mV, with vring started within 2 mV of its settled level. The fits hold vbp at the bias block's own operating point, and at 105 C the trim DAC's gate current moves vbp through the 20 kOhm bias filter over about 24 ns. A judged fit now continues from its end state, at most twice by count, and at ss and 1.0 GHz one continuation read -0.02 mV.
+At ss the loop bench's ring-only fits drifted 0.81 to 1.20 mV over their windows against 0.5 mV, with vring started within 2 mV of its settled level. A judged fit now continues from its end state, at most twice by count, and at ss and 1.0 GHz one continuation read -0.02 mV. The cause first written here, the trim DAC's gate current moving vbp through the bias filter, was wrong: a fit at ss, 0.8 GHz, band 4, trim 489 with vbp and vbn probed shows vbp moving 0.5 mV in all and flat from 8 ns, while vring, pulled down 78 mV by the taps charging at the start, recovers more slowly than at tt and still rose 1.7 mV from 8 to 12 ns and 0.2 mV from 12 to 20 ns. So at ss the fits' windows now open 11 ns in rather than 8, which costs less than the continuation that every ss fit ran.
 
 ### Phase-step run drifted from the preset's state
 The phase-step run at the tracked code started from the nearer preset's fit state with the DAC's nodes solved, and at tt and 1.0 GHz its vring fell 0.07 mV a nanosecond through the 32 settled cycles (1.82 mV in all, 0.87 mV at ss) while its tap phase rose 3.7 ps, 20 codes from the preset. Solving vbp, vbn and ibias at the new code as well, and starting vring at the level that the fits give the tracked code, left the same 1.81 mV from a preset 61 codes away, so the creep follows the code change and not the bias filter. The ten-cycle runs, which continue their own fits at the same code, sag by about 4 mV over the first 6 ns of injection and are flat to 0.01 mV after. The phase-step run therefore starts from a ring-only fit at the tracked code and opens its settled window six cycles in.
@@ -212,3 +212,18 @@ The polarity sweep stopped with a timestep too small at the first reference edge
 
 ### Tracked code at the wrong sign of the detector offset
 The loop bench took the tracked code where the settled tap phase equals the detector's offset. The offset is the time by which a crossing may come early and still be called late, so the detector splits its decisions where the phase equals minus the offset. With an offset of +0.58 ps the two differed by only 1.2 ps and the ten-cycle decisions hid it, but with the offset bench's ring-like taps (-10.41 ps at tt) they differ by 21 ps, and every decision of both ten-cycle runs at tt, 1.0 GHz called the tap early, as a split at +10.41 ps requires. The bench now targets minus the offset.
+
+### Offset bench read a decision between the rails at ss
+The loop run at ss and 0.8 GHz in the CI run of 3edc867 stopped in the detector offset bench with one drawn copy's q at 20% of vdd when it was read. That copy's fine sweep had placed a point 0.2 ps from its split, and there its NAND latch was set 0.15 of a period after the clock edge and reset at 0.4, where the bench read it. The retime flop's master takes q at the next rising reference edge, so the bench now reads each decision at 0.9 of a period, the value that the loop acts on; a level between the rails there still fails.
+
+### Low preset lost lock at ff and 1.0 GHz
+In the same CI run the low preset at ff and 1.0 GHz, trim 345 in band 4, 9.23 MHz (0.9%) above the reference, lost lock in its ten-cycle run: the tap fell 6, 15, 17, 19, 20, 22, 24, 27, 33 and 43 ps after the reference on successive cycles while vring sagged from 0.386 to 0.345 V. The injection pair's fight at that phase draws current from vring, the ring slows, the phase grows and the fight with it. At ff and 0.8 GHz the low preset at 1.9% above the reference held. The low preset at ff and 1.0 GHz now sits 1.8% above it, about 4 ps past the target phase rather than 5.5.
+
+### Ninth bench run waited for a slot
+signoff runs as many bench runs at once as it is given cores, in the order of the specification's rows, so with 8 the ring runs and five loop runs started first, and the loop run at ff and 1.0 GHz started 42 minutes in, when the ring run at tt ended; a full loop run at ff takes longer than the 38 minutes left of an 80-minute CI run. The sign-off now runs with twelve, so that all twelve bench runs start at once, and the ring bench, which has no long serial run, starts its ngspice runs at a niceness of 10, so that the loop runs' chains of fits, ten-cycle runs and phase-step run keep the cores they need and the ring runs take the rest.
+
+### Offset bench stopped at every ff pass
+At ff both passes of the detector offset bench stopped at 3.79 ns at a 2.5 ps step in every run and were rerun at 2 ps, so the bench now starts at 2 ps there.
+
+### Lock runs at ff did not lock at -7%
+The ring bench's lock runs at ff, band 4, trim 0, found no operating point from the free run's end state, started from quiet taps, and the run at -7% of the free-running frequency did not lock, so the lock range and trim_step had no value at ff. Two lock runs from quiet taps at -13% and -16%, run alone with the bench's own lock_run, held with delay spreads of 0.16 and 0.01 ps over the last six cycles, and the CI run's -10% had held. At ff the lock runs now sit at -10% and -13%. Points that far out on one side read the lock range low, so the trim step they give errs large.
