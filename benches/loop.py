@@ -797,13 +797,13 @@ def settling_run(corner, fref, fits, flock, folder, costs, side):
     cosim.check_log(text)
     data = spice.read_wrdata(folder / name / "loop.txt", behavioural.PROBES)
     spice.require_end(data, stop, name)
-    references, phase = behavioural.tap_phase(data, period)
     injecting = waves.crossings(data["time"], data["inj_en"], corner.vdd / 2, "rise")
     if injecting.size == 0:
         raise LoopError(f"{name}: injection is never enabled")
-    # the behavioural ring starts at an arbitrary phase, so slips count from the end of blanking
-    keep = references > injecting[0] + BLANK_CYCLES * behavioural.DECISION_CYCLES * period
-    references, phase = references[keep], phase[keep]
+    # the behavioural ring starts at an arbitrary phase, so its phase and slips are read from the
+    # end of blanking
+    references, phase = behavioural.tap_phase(
+        data, period, after=injecting[0] + BLANK_CYCLES * behavioural.DECISION_CYCLES * period)
     codes = behavioural.trim_codes(data, corner.vdd, references)
 
     faults = closed_loop.slips(phase, period)

@@ -289,6 +289,27 @@ def test_tap_phase_sign_and_size():
         loop.tap_phase({**data, "t0": t0[:-1]}, period)
 
 
+def test_tap_phase_reads_only_after_the_time_given():
+    period = 1e-9
+    time = np.arange(0, 20e-9, 1 * PS)
+    refp = square(time, period, 0.25e-9)
+    shift = 7 * PS
+    t0 = VDD / 2 + 0.3 * np.sin(2 * np.pi * (time - 0.25e-9 - shift) / period + np.pi)
+    # tap 0 held at the rail for two cycles from 3 ns, as a ring pulled in from an arbitrary phase
+    # can leave a reference edge with no tap edge near it
+    held = (time > 3e-9) & (time < 5e-9)
+    t0 = np.where(held, VDD, t0)
+    data = {"time": time, "refp": refp, "refn": VDD - refp, "t0": t0, "t8": VDD - t0}
+    with pytest.raises(waves.MeasurementError):
+        loop.tap_phase(data, period)
+    references, phase = loop.tap_phase(data, period, after=6e-9)
+    assert references.min() > 6e-9 and references.size >= 12
+    assert phase == pytest.approx(shift, abs=0.05 * PS)
+    # a gap after the time given still fails
+    with pytest.raises(waves.MeasurementError):
+        loop.tap_phase(data, period, after=1e-9)
+
+
 def step_series(step, settle_after, moves=0, cycles=400, step_cycle=100):
     period = 1e-9
     edges = (np.arange(cycles) + 0.25) * period

@@ -157,12 +157,19 @@ def trim_codes(data, vdd, times):
     return code
 
 
-def tap_phase(data, period):
-    """Reference rising crossings and the time from each to tap 0's falling crossing."""
+def tap_phase(data, period, after=None):
+    """Reference rising crossings and the time from each to tap 0's falling crossing, for the
+    reference edges after the time given, if one is. A ring pulled in from an arbitrary phase can
+    leave a reference edge with no tap edge within half a period, so a run's judged window is read
+    on its own."""
     t = data["time"]
     references = waves.diff_crossings(t, data["refp"], data["refn"], "rise")
     taps = waves.diff_crossings(t, data["t0"], data["t8"], "fall")
+    if taps.size == 0:
+        raise LoopError("no tap edges")
     references = references[(references > taps[0]) & (references < taps[-1])]
+    if after is not None:
+        references = references[references > after]
     if references.size < 2:
         raise LoopError("too few reference edges between tap edges")
     return references, waves.delays(references, taps, period)

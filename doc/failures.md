@@ -227,3 +227,6 @@ At ff both passes of the detector offset bench stopped at 3.79 ns at a 2.5 ps st
 
 ### Lock runs at ff did not lock at -7%
 The ring bench's lock runs at ff, band 4, trim 0, found no operating point from the free run's end state, started from quiet taps, and the run at -7% of the free-running frequency did not lock, so the lock range and trim_step had no value at ff. Two lock runs from quiet taps at -13% and -16%, run alone with the bench's own lock_run, held with delay spreads of 0.16 and 0.01 ps over the last six cycles, and the CI run's -10% had held. At ff the lock runs now sit at -10% and -13%. Points that far out on one side read the lock range low, so the trim step they give errs large.
+
+### Settling run measured its pull-in
+With the fits shortened to six cycles, the tracked code at tt and 1.0 GHz moved from 556.15 to 555.05, and the behavioural settling run from 551 stopped its bench: the run's phase was read from the first reference edge, and 12 ns in, while the behavioural ring was still pulling in from its arbitrary starting phase, one reference edge had no tap edge within half a period. Only the cycles after blanking are judged, so the settling run now reads the phase from the end of blanking; read that way, the run from 551 holds 554 with no slip.
