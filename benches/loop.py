@@ -54,9 +54,11 @@ PRESET_EARLY = 3e-12
 # in the CI run of 3edc867). The phase rises faster than a line towards the lower code, so the lower
 # preset sits a little above the line's code. At ff and 1.0 GHz a ring 0.9% faster than fref lost
 # lock, because the injection pair's fight sagged vring and the ring slowed further, so the lower
-# preset there holds 1.8% and lies about 4 ps past the target, not 5.5.
+# preset there holds 1.8% and lies about 4 ps past the target, not 5.5. At ss and 1.0 GHz the core
+# split near 14.4 ps, 5.5 ps past the target, and the lower preset moved from 200 (14.77 ps, whose
+# first decision in a CI run of 792814b called the tap early during pull-in) to 170.
 PRESET_GUESS = {("tt", 1.0): (3, 462, 610), ("tt", 0.8): (5, 268, 405),
-                ("ss", 1.0): (1, 200, 355), ("ss", 0.8): (4, 489, 633),
+                ("ss", 1.0): (1, 170, 355), ("ss", 0.8): (4, 489, 633),
                 ("ff", 1.0): (4, 375, 510), ("ff", 0.8): (6, 125, 246)}
 VRING_GUESS = {"ss": (0.397, 0.438), "tt": (0.40, 0.445), "ff": (0.39, 0.435)}
 # a judged fit whose vring still drifts continues from its end state, at most this many times

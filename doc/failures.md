@@ -230,3 +230,6 @@ The ring bench's lock runs at ff, band 4, trim 0, found no operating point from 
 
 ### Settling run measured its pull-in
 With the fits shortened to six cycles, the tracked code at tt and 1.0 GHz moved from 556.15 to 555.05, and the behavioural settling run from 551 stopped its bench: the run's phase was read from the first reference edge, and 12 ns in, while the behavioural ring was still pulling in from its arbitrary starting phase, one reference edge had no tap edge within half a period. Only the cycles after blanking are judged, so the settling run now reads the phase from the end of blanking; read that way, the run from 551 holds 554 with no slip.
+
+### Low preset at ss and 1.0 GHz close to the core's split
+In a CI run of 792814b the first judged decision of the low preset's ten-cycle run at ss and 1.0 GHz (trim 200, settled at 14.77 ps) called the tap early, while its phase was still rising through 14.0 to 14.4 ps, and the two later decisions called it late. The core's split there lies near 14.4 ps, 5.5 ps past the offset bench's target of 8.90 ps, and the preset rule's 5.5 ps left no margin. The low preset at ss and 1.0 GHz moved to 170.
