@@ -128,22 +128,22 @@ The landed first loop was read as a designer reads it at review: the netlists, t
      - The trim was a PMOS conductance DAC with its gates on vss, not a current DAC, and it took no bias. Its gain fell 7:1 over the code (0.36 against 0.05 MHz a code at tt), and vring followed vdd.
      - serious
      - A PMOS current DAC mirrored from vbp: a fixed current, bits 0 to 2 as single long devices, bits 3 to 5 as groups of unit instances, and bits 6 to 9 as fifteen thermometer cells of eight units each behind a 4-to-15 decoder in transistors.
-     - ``ring`` bench: tuning at both trim ends of every band, the DAC current over eight mismatch draws at every code from 22 basis codes, and the project row trim_step. The supply and temperature drift runs are the make target ``drift``, whose one run moved the ring by at most 0.55% (4.5% of the trim left, at 105 C). trim_step is met at tt and ss, and has no value at ff, where the lock runs did not lock.
+     - ``ring`` bench: tuning at both trim ends of every band, the DAC current over eight mismatch draws at every code from 22 basis codes, and the project row trim_step. The supply and temperature drift runs are the make target ``drift``, whose one run moved the ring by at most 0.55% (4.5% of the trim left, at 105 C). trim_step is met at tt and ss and reads 5.62 ps at ff (CI run of 79f4d77), where the ring from quiet taps locks only 10% and more below its free-running frequency and two points that far out read the lock range as 30.5%, so it stands in ``signoff/pending``.
    * - R12
      - The detector sampled 7.7 to 9.5 ps late at tt and 12.4 to 14.2 ps late at ss, mostly systematic, because the precharged integration nodes and their 1 fF loads delayed the aperture. Tracking centres the tap on the sampling instant, so static phase error passed 10 ps from the detector alone.
      - blocker
-     - The detector takes its own clock, bbclk, two inversions off ref_in, which runs ahead of refp by about the comparator's integration time, and its sense nodes carry gate capacitors, which do not follow cscale. The ten-cycle runs of the ``loop`` bench then showed the core's split 1 to 5 ps later than the offset bench's, which is 8.9 to 12.7 ps late. The waveforms of those runs show the tap pair crossing near 0.1 V under the injection pair, where the NMOS input pair has almost no overdrive, while the offset bench crossed its taps at half of vring. Still open: a PMOS-input detector clocked by three inversions, on an offset bench with the injection on its taps and the core's tap skew, reads within 1.5 ps of the crossing at every corner and reference end, and lands once its heavier tap loads are retuned into the ring and the loop's presets.
+     - The detector takes its own clock, bbclk, two inversions off ref_in, which runs ahead of refp by about the comparator's integration time, and its sense nodes carry gate capacitors, which do not follow cscale. The ten-cycle runs of the ``loop`` bench then showed the core's split 1 to 5.5 ps later than the offset bench's, which is 8.9 to 12.4 ps late. The waveforms of those runs show the tap pair crossing near 0.1 V under the injection pair, where the NMOS input pair has almost no overdrive, while the offset bench crossed its taps at half of vring. Still open: a PMOS-input detector clocked by three inversions, on an offset bench with the injection on its taps and the core's tap skew, reads within 1.5 ps of the crossing at every corner and reference end, and lands once its heavier tap loads are retuned into the ring and the loop's presets.
      - The detector offset run of the ``loop`` bench, nominal and eight drawn copies in one deck, at every corner and both reference ends, and the ten-cycle runs' decisions. Row static_phase and the project row detector-aperture stand in ``signoff/pending``.
    * - R13
      - The closed-loop run lasted 72 to 90 ns while napec_track ignores bb for 200 ns after inj_en rises, so the logic never acted and an inverted detector passed. One such run also cost 25 to 35 CPU minutes.
      - blocker
      - The two-run form: ten transistor reference cycles from presets above and below the tracked code with the logic preset in lock from its d_cosim wrapper and the blanking expired, a behavioural settling run fitted at the corner, and a phase-step run at the tracked code.
-     - ``loop`` rows loop_lock_tt and loop_lock, and the detector-swap fault on row detector_polarity. The settling runs start four codes either side of the tracked code, and the behavioural oscillator pulls its phase by the exact solution of Adler's equation over a reference period, which stays stable at the measured lock range of 0.6 to 0.9 of fref. The phase-step run starts from its own ring-only fit at the tracked code. In the CI run of 3edc867 the loop locked at tt at both reference ends, at ss and 1.0 GHz and at ff and 0.8 GHz, so loop_lock_tt is met. At ss and 0.8 GHz both presets called the tap early and the detector offset bench stopped on an unresolved decision, and at ff and 1.0 GHz the low preset, 0.9% above the reference, lost lock, so loop_lock stands in ``signoff/pending``. The presets sit 5.5 ps past and 3 ps short of the offset bench's target, because the core's split lies later than the bench's (R12).
+     - ``loop`` rows loop_lock_tt and loop_lock, and the detector-swap fault on row detector_polarity. The settling runs start four codes either side of the tracked code, and the behavioural oscillator pulls its phase by the exact solution of Adler's equation over a reference period, which stays stable at the measured lock range of 0.6 to 0.9 of fref. The phase-step run starts from its own ring-only fit at the tracked code. In the CI run of 79f4d77 the loop locked at tt, ss and ff at both reference ends, so loop_lock_tt and loop_lock are met. The presets at ss and 0.8 GHz and at ff and 1.0 GHz were placed again, the low one at ff and 1.0 GHz 1.8% above the reference, because at 0.9% the injection's fight sagged vring and lock was lost, and the offset bench reads each decision at 0.9 of a period, where the retime flop takes it, after one copy's latch set and reset within the first half period at ss.
    * - R14
      - The ring bench cost about 80 CPU minutes a corner and a closed-loop run 30, so the spur bench, the model and the logic would take a landing past the 120 minutes of a CI run.
      - serious
      - Frequency runs at the trim's two ends only, windows of six settled cycles, steps set by the corner (5 ps at tt and ss, 2.5 ps at ff), the lock range from two short injected runs, and the DAC in DC from basis codes.
-     - ``.ci/run`` prints the wall time of every part and every bench run's CPU time, and the datasheet's cost table comes from that run. In the CI run of 3edc867 the ring bench cost 42 to 61 CPU minutes a corner and each loop run that reached its phase-step run 64 to 88, against 25 and 40 in the plan, so the whole ``.ci/run`` took longer than the 80 minutes aimed at (see the datasheet's cost table).
+     - ``.ci/run`` prints the wall time of every part and every bench run's CPU time, and the datasheet's cost table comes from that run. In the CI run of 79f4d77, with all twelve bench runs started at once and the ring bench's ngspice runs niced, the ring bench cost 29 to 44 CPU minutes a corner and each loop run 44 to 64, against 25 and 40 in the plan, and the whole ``.ci/run`` took 67 minutes (see the datasheet's cost table).
    * - R15
      - The tapbuf senses both tap edges at one fixed threshold, so duty moves 0.07% a millivolt of vring and reached 46.6% at a 100 mV drop.
      - serious
@@ -178,7 +178,7 @@ A fresh reading of the revised plan against the specification and the landed net
      - static_phase had no run to come from in the revised loop bench, and it could count the detector's aperture twice: a 3 ps aperture with a true error of 9 ps read 12 ps.
      - serious
      - A phase-step run at the tracked code holds 32 settled cycles for static phase and then the T/16 step. The tracked code comes from tracking with the nominal detector, so each seed's offset less the nominal one is added.
-     - ``loop`` row static_phase at every corner and both reference ends. At tt the phase-step run holds the tap 10.21 ps (1.0 GHz) and 11.30 ps (0.8 GHz) after the crossing, and static_err_ps reads 13.14 and 14.58 ps, so the row stands in ``signoff/pending`` with the detector (R12).
+     - ``loop`` row static_phase at every corner and both reference ends. In the CI run of 79f4d77 the phase-step run holds the tap 8.36 to 11.96 ps after the crossing over the three corners and both reference ends, and static_err_ps reads 12.41 to 14.97 ps, so the row stands in ``signoff/pending`` with the detector (R12).
    * - R19
      - The cost table left out device averaging, the detector's eight seeds in every loop run, the ring bench at its measured cost and the repeated block runs. The estimate passed 1,000 CPU minutes.
      - blocker

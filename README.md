@@ -15,7 +15,7 @@ ibias ─► bias ─► vbp (trimdac), vbn
 
 ## Results
 
-This revision makes the ring, its trim and the detector's polarity hold at tt, ss and ff, and the closed loop's two-run form lock at tt at both ends of the reference range and at ss and ff at one end each. The figures below are schematic simulations in ngspice 45 from one `.ci/run` on a clean clone of commit 3edc867, with nothing beside it, an empty HOME and CI set, run here on 2026-12-19 and 2026-12-20 (the CI run). The run ended SIGNOFF OPEN after 96 minutes, with the detector-swap fault caught. Later commits change the docs and the pending list only. Rows that are not met, and every part not yet built, are listed in `signoff/pending`, which CI prints.
+This revision makes the ring, its trim and the detector's polarity hold at tt, ss and ff, and the closed loop's two-run form lock at tt, ss and ff at both ends of the reference range. The figures below are schematic simulations in ngspice 45 from one `.ci/run` on a clean clone of commit 79f4d77, with nothing beside it, an empty HOME and CI set, run here on 2026-12-20 (the CI run). The run ended SIGNOFF OPEN after 67 minutes, with the detector-swap fault caught. Later commits change the docs and the wording of two reasons in `signoff/pending` only. Rows that are not met, and every part not yet built, are listed in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -23,15 +23,15 @@ This revision makes the ring, its trim and the detector's polarity hold at tt, s
 | Free-running ring, highest frequency of the fastest band | at least 1.0 GHz | 1.471 GHz | 1.338 GHz | 1.546 GHz | ring bench |
 | Least overlap of adjacent bands | at least 20% | 62.8% | 54.0% | 69.8% | ring bench |
 | Ring starts in every band, from the quiet and the alternating latched state | 1 | 1 | 1 | 1 | ring bench |
-| Trim step in injected phase, worst of eight draws (project row) | at most 4 ps | 1.20 ps | 0.92 ps | no value, the lock runs did not lock | ring bench |
+| Trim step in injected phase, worst of eight draws (project row) | at most 4 ps | 1.20 ps | 0.92 ps | 5.62 ps | ring bench |
 | Detector decisions in the core against the measured sign (project row) | 1 | 1 | 1 | 1 | polarity bench |
-| Closed loop locked, 1.0 and 0.8 GHz | 1 | 1 and 1 | 1 and no value | no value and 1 | loop bench, two-run form |
-| Power in lock, all four outputs loaded, 1.0 and 0.8 GHz | at most 10 mW (tt) | 0.447 and 0.372 mW | 0.426 mW and no value | no value and 0.402 mW | loop bench, phase-step run |
-| Static phase error, tracking plus the worst seed, 1.0 and 0.8 GHz | at most 10 ps | 13.14 and 14.58 ps | 12.54 ps and no value | no value and 15.15 ps | loop bench, phase-step run and detector offsets |
+| Closed loop locked, 1.0 and 0.8 GHz | 1 | 1 and 1 | 1 and 1 | 1 and 1 | loop bench, two-run form |
+| Power in lock, all four outputs loaded, 1.0 and 0.8 GHz | at most 10 mW (tt) | 0.447 and 0.372 mW | 0.426 and 0.363 mW | 0.477 and 0.402 mW | loop bench, phase-step run |
+| Static phase error, tracking plus the worst seed, 1.0 and 0.8 GHz | at most 10 ps | 13.28 and 14.58 ps | 12.41 and 13.00 ps | 13.54 and 14.97 ps | loop bench, phase-step run and detector offsets |
 
-The loop bench runs the two-run form at every corner and both reference ends. At tt (both ends), at ss and 1.0 GHz and at ff and 0.8 GHz the ten-cycle runs from both presets decide towards the tracked code, the two behavioural settling runs hold it within a code and a half, and the phase-step run at the tracked code settles 1.4 to 1.8 ns after the T/16 step with a settled spread under 0.1 ps, so locked is 1 there. At ss and 0.8 GHz the detector offset bench stopped on an unresolved decision of one copy (q between the rails at 10.11 ns), after both ten-cycle runs had called the tap early. At ff and 1.0 GHz the low preset, 0.9% above the reference in free-running frequency, lost lock in its ten-cycle run.
+The loop bench runs the two-run form at every corner and both reference ends. At each, the ten-cycle runs from both presets decide towards the tracked code, the two behavioural settling runs hold it within a code and a half, and the phase-step run at the tracked code settles 1.4 to 1.8 ns after the T/16 step with a settled spread under 0.1 ps, so locked is 1 at all six. At ff the one-sided lock range that the ring bench reads from quiet taps, 10% and 13% below the free-running frequency, is only 30.5%, so the DAC's worst step of 26.8 LSB reads 5.62 ps, over the 4 ps of the trim step row.
 
-The detector decides late. Its offset bench reads 8.9 to 12.7 ps after the refp and refn crossing, and the ten-cycle decisions place the split in the core 1 to 5 ps later still, because the tap pair crosses near 0.1 V under the injection pair, where the NMOS input pair has almost no overdrive and where the bench does not cross its taps. Tracking therefore holds the tap 8.5 to 12.2 ps after the reference, and static_phase stays open. The whole core agrees with the ring-only fits within 0.02% at every corner and reference end that ran its agreement check.
+The detector decides late. Its offset bench reads 8.9 to 12.4 ps after the refp and refn crossing, and the ten-cycle decisions place the split in the core 1 to 5.5 ps later still, because the tap pair crosses near 0.1 V under the injection pair, where the NMOS input pair has almost no overdrive and where the bench does not cross its taps. Tracking therefore holds the tap 8.4 to 12.0 ps after the reference, and static_phase stays open. The whole core agrees with the ring-only fits within 0.02% at every corner and reference end that ran its agreement check.
 
 ## Repository
 

@@ -2,7 +2,7 @@
 
 NAPEC generates four 3.2 to 4.0 GHz clock phases, 90 degrees apart, from a 0.8 to 1.0 GHz reference. The buffered reference injects into tap 0 of an eight-stage pseudo-differential ring, so the ring runs at the reference frequency and its sixteen taps sit T/16 apart. Four edge-combiners each AND tap k+4m with the inverse of tap k+4m+2 (m = 0 to 3) into one node, which gives four pulses of T/8 a ring period and so an output at four times the ring with 50% duty. Output k starts at tap k. A bang-bang detector samples the tap 0 pair on each rising reference edge, a retime flop passes every fourth decision to the logic, and the logic steps a 10-bit current DAC that feeds the ring's supply node until injection sits centred. A 7-bit thermometer code selects one of eight bands of a geometric capacitor bank on every tap.
 
-In this revision the ring, its bands and its current-DAC trim meet their rows at tt, ss and ff, the detector's polarity in the core holds at every corner, and the closed loop's two-run form locks at tt at both ends of the reference range. At ss and ff it is not yet shown locked at both ends, and the detector still decides about 10 ps after the reference crossing. The logic still runs warm start only. Every figure below is a schematic simulation in ngspice 45 unless its row says otherwise, and names the run that made it.
+In this revision the ring, its bands and its current-DAC trim meet their rows at tt, ss and ff, the detector's polarity in the core holds at every corner, and the closed loop's two-run form locks at tt, ss and ff at both ends of the reference range. The detector still decides 9 to 12 ps after the reference crossing, so the static phase error misses its limit, and at ff one trim step can move the injected phase by more than 4 ps. The logic still runs warm start only. Every figure below is a schematic simulation in ngspice 45 unless its row says otherwise, and names the run that made it.
 
 ## Ports of napec_core
 
@@ -55,7 +55,7 @@ Every tap net carries one tapbuf, one injection pair (real on the tap 0 pair) an
 
 ## Results
 
-Every figure in this section is a schematic simulation in ngspice 45 from one `.ci/run` on a clean clone of commit 3edc867 (the CI run), unless its sentence names another run. Later commits change the docs and the pending list only.
+Every figure in this section is a schematic simulation in ngspice 45 from one `.ci/run` on a clean clone of commit 79f4d77 (the CI run), unless its sentence names another run. Later commits change the docs and the wording of two reasons in `signoff/pending` only.
 
 ### Ring
 
@@ -79,14 +79,14 @@ The ring bench runs every band at the trim's two ends, trim 0 from the alternati
 | least overlap of adjacent bands (%) | 62.8 | 54.0 | 69.8 |
 | start from both states in every band | 1 | 1 | 1 |
 | largest vring drift over a window (mV) | 0.08 | 0.25 | 0.14 |
-| one-sided lock range, from injected runs below the free-running frequency (%) | 98.2 | 85.2 | not locked |
-| worst trim step over eight draws, in injected phase (ps) | 1.20 | 0.92 | no value |
+| one-sided lock range, from injected runs below the free-running frequency (%) | 98.2 | 85.2 | 30.5 |
+| worst trim step over eight draws, in injected phase (ps) | 1.20 | 0.92 | 5.62 |
 
 The tuning curves at the three corners are drawn in `doc/tuning.png` by `tools/plot_tuning.py` from the CI run's ring tables. Each band spans 26 to 32% over the trim, and a band step is 6 to 10%, so the 0.8 to 1.0 GHz range falls inside two or more bands at every corner.
 
 The trim DAC's current is solved in DC for eight mismatch draws, with vring held at the mean of the ring runs. At tt it gave 44.18 uA at code 0 and 64.29 uA at code 1023, and the worst step over the draws was 20.84 LSB (codes 575 to 576, draw 5), at a boundary of the thermometer cells.
 
-The lock range comes from two injected runs of the band nearest 0.9 GHz at trim 0, continued from its free run, with injection enabled once the reference runs, at -4% and -7% of the free-running frequency (-10% and -13% at ff, where -7% from quiet taps did not lock). The injection pair fights the current-fed ring and draws vring down, so the ring does not hold lock with the reference at, above or just below its free-running frequency, and the range is one-sided and very wide. That is why one trim step moves the injected phase by only about 1 ps, although the DAC's worst step is 15 to 27 LSB.
+The lock range comes from two injected runs of the band nearest 0.9 GHz at trim 0, continued from its free run, with injection enabled once the reference runs, at -4% and -7% of the free-running frequency (-10% and -13% at ff, where -7% from quiet taps did not lock). The injection pair fights the current-fed ring and draws vring down, so the ring does not hold lock with the reference at, above or just below its free-running frequency, and the range is one-sided and very wide. That is why one trim step moves the injected phase by only about 1 ps at tt and ss, although the DAC's worst step is 14.5 to 20.8 LSB there. At ff the ring from quiet taps locks only 10% and more below its free-running frequency, two points that far out read the one-sided lock range as 30.5%, and the DAC's worst step of 26.82 LSB (codes 511 to 512, draw 6) reads 5.62 ps at 0.8 GHz in band 6, over the 4 ps of the project's trim step row.
 
 The drift of one band and code over the supply's ±5% and the temperature range is the make target `make drift`, run once at band 3, trim 512, at tt on commit 8583fb0 (the ring, bank and trim of this revision, with the detector before its sense-node gate capacitors). The trim ends of that band read 0.8922 and 1.1553 GHz. The share is the drift against the trim left between the code and the end towards which tracking must move it to correct that drift.
 
@@ -102,18 +102,18 @@ The ring follows the trim current rather than vdd, so a locked ring drifts by we
 
 ### Detector
 
-The detector offset bench runs the nominal detector and eight drawn copies in one deck, each with its own 100 ohm source, reference buffer, detector clock, injection load, divider and retime flop, and a tap pair that swings from vss to the corner's vring (0.405, 0.418 and 0.400 V at tt, ss and ff) with the ring's own edges. A positive offset means that the tap settles early, so a negative one is the time by which the detector decides after the refp and refn crossing. Every loop run of the CI run that reached the bench's detector step printed these.
+The detector offset bench runs the nominal detector and eight drawn copies in one deck, each with its own 100 ohm source, reference buffer, detector clock, injection load, divider and retime flop, and a tap pair that swings from vss to the corner's vring (0.405, 0.418 and 0.400 V at tt, ss and ff) with the ring's own edges. A positive offset means that the tap settles early, so a negative one is the time by which the detector decides after the refp and refn crossing. Every loop run of the CI run printed these. Each decision is read at 0.9 of a period after its clock edge, just before the retime flop takes it, because close to its split a latch can set and then reset within the first half period.
 
 | Corner, fref | Nominal (ps) | Drawn copies 1 to 8 (ps) | Largest copy less the nominal (ps) |
 |---|---|---|---|
-| tt, 1.0 GHz | -10.41 | -9.04 -8.27 -10.74 -13.06 -7.68 -10.68 -13.17 -7.47 | 2.94 |
-| tt, 0.8 GHz | -11.67 | -10.27 -9.49 -11.96 -14.78 -8.39 -11.89 -14.40 -8.65 | 3.28 |
-| ss, 1.0 GHz | -8.91 | -7.01 -6.10 -9.86 -12.13 -6.21 -9.13 -12.02 -4.85 | 4.06 |
-| ss, 0.8 GHz | no value | | |
-| ff, 1.0 GHz | no value | | |
-| ff, 0.8 GHz | -12.67 | -11.31 -10.16 -12.48 -15.28 -9.91 -12.86 -15.45 -9.75 | 2.92 |
+| tt, 1.0 GHz | -10.45 | -9.07 -8.28 -10.74 -13.07 -7.71 -10.69 -13.20 -7.43 | 3.02 |
+| tt, 0.8 GHz | -11.69 | -10.28 -9.00 -11.98 -14.79 -8.41 -11.90 -14.41 -8.66 | 3.28 |
+| ss, 1.0 GHz | -8.90 | -7.49 -6.13 -9.87 -12.14 -6.22 -9.17 -12.02 -4.85 | 4.05 |
+| ss, 0.8 GHz | -9.56 | -8.28 -6.84 -10.64 -13.42 -6.40 -10.45 -13.28 -6.12 | 3.86 |
+| ff, 1.0 GHz | -11.10 | -10.08 -9.18 -11.63 -14.03 -8.74 -11.66 -13.75 -8.85 | 2.93 |
+| ff, 0.8 GHz | -12.42 | -11.19 -10.42 -12.82 -15.18 -9.54 -12.40 -15.43 -10.07 | 3.01 |
 
-In the core the detector decides later still. The ten-cycle runs call the tap early at a settled phase of 11.39 ps and late at 14.76 ps (tt, 1.0 GHz, runs of the loop bench on c841d8a and 22cc571), early 2.2 ps past the bench's split at ss and 1.0 GHz, and they place the split about 5 ps past the bench's at ff and 0.8 GHz. The waveforms of those runs show the tap pair crossing at 0.09 to 0.11 V, because refn's injection device holds tap 8 near 55 mV until the reference edge and refp's then pulls tap 0 down, while the bench crosses its taps at half of vring. At 0.1 V the NMOS input pair has almost no overdrive, which is why the detector decides late. The loop bench's presets therefore sit 5.5 ps past and 3 ps short of the bench's target phase. A detector with a PMOS input pair, clocked by three inversions and driven on the bench through the injection pair with the core's tap skew, read within 1.5 ps of the crossing at every corner and reference end in offset bench runs during design, but its heavier tap loads slowed the ring by about 8.5%, so it is not in this revision.
+In the core the detector decides later still. The ten-cycle runs call the tap early at a settled phase of 11.39 ps and late at 14.76 ps (tt, 1.0 GHz, runs of the loop bench on c841d8a and 22cc571), early 2.2 ps past the bench's split at ss and 1.0 GHz and during pull-in 5.5 ps past it (a CI run of 792814b), and they place the split about 5 ps past the bench's at ff and 0.8 GHz. The waveforms of those runs show the tap pair crossing at 0.09 to 0.11 V, because refn's injection device holds tap 8 near 55 mV until the reference edge and refp's then pulls tap 0 down, while the bench crosses its taps at half of vring. At 0.1 V the NMOS input pair has almost no overdrive, which is why the detector decides late. The loop bench's presets therefore sit 5.5 ps past and 3 ps short of the bench's target phase. A detector with a PMOS input pair, clocked by three inversions and driven on the bench through the injection pair with the core's tap skew, read within 1.5 ps of the crossing at every corner and reference end in offset bench runs during design, but its heavier tap loads slowed the ring by about 8.5%, so it is not in this revision.
 
 The detector's polarity in the core is shown by the polarity bench, which finds a code 10 to 16% off the reference on the ring-only deck, continues its state in the whole core with injection off and the reference running, and compares every latched decision with the measured sign of the tap 0 to reference time over twelve reference edges.
 
@@ -131,37 +131,37 @@ With the detector's inputs swapped in napec_core (the fault patch, applied to a 
 
 The loop bench runs the check's two-run form. Its presets come from a table of earlier runs, placed where the settled phase lies 5.5 ps past and 3 ps short of the target phase (minus the offset bench's nominal), and a pair that does not bracket the target is placed once more from its own phases. The bench fits the ring-only core at both presets over six cycles from 8 ns in (11 ns at ss; a fit whose vring drifts past 0.5 mV continues from its end state, at most twice), checks one fit against the whole core with injection off over four cycles (at most 0.5%), and runs ten reference cycles of the whole core with the real logic from each preset, continued from its fit's state, after five cycles of pull-in with blanking. The tracked code is where a line through the two settled phases meets the target. Two behavioural settling runs start four codes below and above it, and the phase-step run starts from its own ring-only fit at the tracked code, with 32 settled cycles from the sixth reference edge and then a T/16 step. locked is 1 when both settling runs hold the tracked code within a code and a half, every ten-cycle decision moves the accumulator towards the tracked code, no run slips, and the phase-step run settles within 10% of the step with eight cycles to spare, all four lanes toggling and vring within 0.5 mV over its settled cycles.
 
-| Corner, fref | Band, presets (free-running detuning) | Ten-cycle settled phase and decisions, low then high preset | Tracked code, lock range | Settling runs | Phase-step run | locked | power_mw | static_err_ps | Stopped |
-|---|---|---|---|---|---|---|---|---|---|
-| tt, 1.0 GHz | band 3, 462 (+17.57 MHz) and 610 (+55.52 MHz) | 15.79 ps, bb 1,1,1; 7.33 ps, bb 0,0 | 556.15, 71.52% of fref | 552 to 557, 560 to 557 | 10.21 ps, spread 0.02 ps, settled 1.41 ns, drift -0.05 mV | 1 | 0.447 | 13.14 | |
-| tt, 0.8 GHz | band 5, 268 (+12.87 MHz) and 405 (+43.78 MHz) | 18.72 ps, bb 1,1; 8.66 ps, bb 0,0,0 | 364.08, 76.49% of fref | 360 to 364, 368 to 364 | 11.30 ps, spread 0.06 ps, settled 1.77 ns, drift -0.04 mV | 1 | 0.372 | 14.58 | |
-| ss, 1.0 GHz | band 1, 200 (+23.61 MHz) and 355 (+62.97 MHz) | 14.78 ps, bb 1,1; 5.86 ps, bb 0,0,0 | 301.97, 70.42% of fref | 298 to 301, 306 to 303 | 8.47 ps, spread 0.07 ps, settled 1.43 ns, drift -0.07 mV | 1 | 0.426 | 12.54 | |
-| ss, 0.8 GHz | band 4, 565 (+30.10 MHz) and 710 (+55.77 MHz) | 11.17 ps, bb 0,0,0; 2.65 ps, bb 0,0,0 | - | - | - | - | - | - | in the detector offset bench, one copy's q still between the rails at 10.11 ns |
-| ff, 1.0 GHz | band 4, 345 (+9.23 MHz) and 510 (+56.24 MHz) | - | - | - | - | - | - | - | in the low preset's ten-cycle run, which lost lock, with no tap edge within half a period of the reference edge at 14.8 ns |
-| ff, 0.8 GHz | band 6, 125 (+14.98 MHz) and 246 (+46.01 MHz) | 18.40 ps, bb 1,1; 9.65 ps, bb 0,0,0 | 204.20, 88.33% of fref | 200 to 204, 208 to 204 | 12.23 ps, spread 0.01 ps, settled 1.75 ns, drift +0.00 mV | 1 | 0.402 | 15.15 | |
+| Corner, fref | Band, presets (free-running detuning) | Ten-cycle settled phase and decisions, low then high preset | Tracked code, lock range | Settling runs | Phase-step run | locked | power_mw | static_err_ps |
+|---|---|---|---|---|---|---|---|---|
+| tt, 1.0 GHz | band 3, 462 (+17.58 MHz) and 610 (+55.52 MHz) | 15.77 ps, bb 1,1,1; 7.32 ps, bb 0,0 | 555.05, 71.57% of fref | 551 to 554, 559 to 556 | 10.26 ps, spread 0.05 ps, settled 1.41 ns, drift -0.04 mV | 1 | 0.447 | 13.28 |
+| tt, 0.8 GHz | band 5, 268 (+12.85 MHz) and 405 (+43.80 MHz) | 18.70 ps, bb 1,1; 8.65 ps, bb 0,0,0 | 363.52, 76.67% of fref | 360 to 364, 368 to 364 | 11.29 ps, spread 0.06 ps, settled 1.77 ns, drift -0.04 mV | 1 | 0.372 | 14.58 |
+| ss, 1.0 GHz | band 1, 170 (+15.74 MHz) and 355 (+62.78 MHz) | 16.97 ps, bb 1,1; 5.86 ps, bb 0,0 | 304.33, 67.50% of fref | 300 to 305, 308 to 305 | 8.36 ps, spread 0.06 ps, settled 1.43 ns, drift -0.08 mV | 1 | 0.426 | 12.41 |
+| ss, 0.8 GHz | band 4, 489 (+16.23 MHz) and 633 (+42.29 MHz) | 17.02 ps, bb 1,1; 6.85 ps, bb 0,0,0 | 594.63, 63.83% of fref | 591 to 595, 599 to 595 | 9.14 ps, spread 0.09 ps, settled 1.79 ns, drift -0.07 mV | 1 | 0.363 | 13.00 |
+| ff, 1.0 GHz | band 4, 375 (+17.90 MHz) and 510 (+56.27 MHz) | 16.26 ps, bb 1,1,1; 8.35 ps, bb 0,0 | 463.11, 77.32% of fref | 459 to 464, 467 to 464 | 10.61 ps, spread 0.07 ps, settled 1.40 ns, drift -0.00 mV | 1 | 0.477 | 13.54 |
+| ff, 0.8 GHz | band 6, 125 (+14.99 MHz) and 246 (+46.03 MHz) | 18.39 ps, bb 1,1; 9.65 ps, bb 0,0,0 | 207.61, 88.34% of fref | 204 to 207, 212 to 208 | 11.96 ps, spread 0.02 ps, settled 1.75 ns, drift +0.00 mV | 1 | 0.402 | 14.97 |
 
-At tt at both reference ends, at ss and 1.0 GHz and at ff and 0.8 GHz, locked is 1. There the low preset's decisions call the tap late and the high preset's early, so both move the accumulator towards the tracked code, both settling runs hold it within a code and a half, and the phase-step run settles 1.41 to 1.77 ns after the step with its settled phase spread under 0.1 ps and vring within 0.07 mV. The whole core agreed with the ring-only fit within 0.017% in every agreement check. At ss and 0.8 GHz both presets called the tap early, so the core's split lay past the low preset's 11.17 ps, and the run then stopped in the detector offset bench, where one copy's decision was still between the rails at 10.11 ns. At ff and 1.0 GHz the low preset, 9.2 MHz (0.9%) above the reference in free-running frequency, lost lock in its ten-cycle run, so no tap edge followed the reference at 14.8 ns. Both stopped runs leave loop_lock and static_phase open. Power is 0.37 to 0.45 mW with all four outputs loaded, well inside the 10 mW limit. The static phase error is the settled phase at the tracked code, 8.47 to 12.23 ps, plus each seed's offset less the nominal one, 2.9 to 4.1 ps, which gives 12.5 to 15.2 ps against 10 ps, because the detector decides late (see Detector).
+locked is 1 at every corner and both reference ends. The low preset's decisions call the tap late and the high preset's early, so both move the accumulator towards the tracked code, both settling runs hold it within a code and a half, and the phase-step run settles 1.40 to 1.79 ns after the step with its settled phase spread under 0.1 ps and vring within 0.08 mV. The whole core agreed with the ring-only fit within 0.02% in every agreement check. At ff and 1.0 GHz the low preset sits 1.8% above the reference, because one 0.9% above it lost lock in the CI run of 3edc867 as the injection's fight sagged vring, and at ss and 1.0 GHz it moved from 200 to 170 after a run of 792814b whose first judged decision, taken during pull-in at 14.0 to 14.4 ps, called the tap early. Power is 0.36 to 0.48 mW with all four outputs loaded, well inside the 10 mW limit. The static phase error is the settled phase at the tracked code, 8.36 to 11.96 ps, plus each seed's offset less the nominal one, 2.9 to 4.1 ps, which gives 12.4 to 15.0 ps against 10 ps, because the detector decides late (see Detector).
 
 The behavioural oscillator pulls its phase once a reference cycle by the exact solution of Adler's equation without detuning over that period, from the error sampled at refp's crossing, so it corrects a small error by 1 - exp(-2 pi flock / fref) of itself each period and stays stable at the measured lock ranges of 0.6 to 0.9 of fref, where a pull of flock T sin(error) rang and slipped. The behavioural detector samples the tap pair at the middle of the reference edge, which has a PWL point every sixteenth of its 25 ps, so that at the settling run's 20 ps step the split lies within 0.3 ps of the crossing (0.25 ps a code at tt).
 
 ### Simulation cost
 
-The CI run ran on 8 cores with at most eight bench runs at a time, so the ff loop run at 1.0 GHz and the polarity runs waited for a slot. Its wall times are those of every bench run side by side, which tripled each ngspice run's own analysis time while 24 ran at once. The CPU time is the bench's own count of its ngspice children.
+The CI run started all twelve bench runs at once on 8 cores (`signoff run -j 12`), with the ring bench's ngspice runs at a niceness of 10, so the loop runs' serial chains kept the cores and the ring runs took the rest. In the CI run of 3edc867, with eight at a time, the loop run at ff and 1.0 GHz waited 42 minutes for a slot. Wall times are those of every bench run side by side. The CPU time is the bench's own count of its ngspice children.
 
 | Bench run | What ran | Wall time | ngspice CPU time |
 |---|---|---|---|
-| ring, tt | 16 free runs (24 with continuations), two lock runs, eight DAC draws, three at a time | 2,518 s | 2,524 s |
-| ring, ss | as tt | 2,890 s | 3,030 s |
-| ring, ff | as tt, at a 2.5 ps step | 3,216 s | 3,651 s |
-| polarity, tt, ss, ff | one ring-only search run and a 12-edge whole-core sweep | 403, 325 and 482 s | 266, 220 and 454 s |
-| loop, tt, 1.0 GHz | two fits, the agreement run, two ten-cycle runs, detector offsets, two settling runs, a fit at the tracked code and the phase-step run | 4,271 s | 3,824 s |
-| loop, tt, 0.8 GHz | as tt, 1.0 GHz | 4,656 s | 4,444 s |
-| loop, ss, 1.0 GHz | as tt, 1.0 GHz, with one continuation of each fit | 4,275 s | 3,962 s |
-| loop, ss, 0.8 GHz | fits with continuations, the agreement run, two ten-cycle runs, detector offsets, then stopped | 2,745 s | 2,620 s |
-| loop, ff, 1.0 GHz | two fits at 2.5 ps, the agreement run, then stopped in the ten-cycle runs | 1,363 s | 2,697 s |
-| loop, ff, 0.8 GHz | as tt, 1.0 GHz, fits at 2.5 ps | 5,282 s | 5,266 s |
+| ring, tt | 16 free runs (24 with continuations), two lock runs, eight DAC draws, three at a time | 3,287 s | 1,763 s |
+| ring, ss | as tt | 3,470 s | 2,162 s |
+| ring, ff | as tt, at a 2.5 ps step | 3,633 s | 2,655 s |
+| polarity, tt, ss, ff | one ring-only search run and a 12-edge whole-core sweep | 608, 527 and 893 s | 211, 179 and 302 s |
+| loop, tt, 1.0 GHz | two fits, the agreement run, two ten-cycle runs, detector offsets, two settling runs, a fit at the tracked code and the phase-step run | 2,778 s | 2,747 s |
+| loop, tt, 0.8 GHz | as tt, 1.0 GHz | 3,098 s | 3,157 s |
+| loop, ss, 1.0 GHz | as tt, 1.0 GHz | 2,681 s | 2,622 s |
+| loop, ss, 0.8 GHz | as tt, 1.0 GHz | 3,036 s | 3,090 s |
+| loop, ff, 1.0 GHz | as tt, 1.0 GHz, fits and detector offsets at 2.5 and 2 ps | 3,138 s | 3,294 s |
+| loop, ff, 0.8 GHz | as ff, 1.0 GHz | 3,540 s | 3,819 s |
 
-The ring bench costs 42 to 61 CPU minutes a corner against the 25 of the architecture's cost table, and a loop run that reaches its phase-step run 64 to 88 CPU minutes against 40, of which the phase-step run is 23 to 29 when it runs alone. The whole `.ci/run` therefore takes longer than the 80 minutes aimed at. The CI run installed in 20 s, built in 1 s, ran the 382 tests in 66 s and ended SIGNOFF OPEN after 5,739 s (96 minutes) in all, of which the sign-off run took 5,652 s, its spec check 5,282 s, set by the ff loop run at 0.8 GHz, and its fault check (the detector-swap patch rerun through the polarity bench at the three corners, caught) 369 s. That is over the 80 minutes aimed at and within the 120 minutes of a CI run.
+The ring bench costs 29 to 44 CPU minutes a corner against the 25 of the architecture's cost table, and a loop run 44 to 64 against 40, of which the phase-step run is about 19 when it runs alone. The fits now read six cycles, from 11 ns at ss, where vring recovers from the start more slowly than at tt and every fit had needed a continuation; the agreement run reads four cycles; the detector's coarse sweep starts at -5 ps, where every copy still decided early; and at ff the offset bench starts at 2 ps, since every pass stopped at 2.5 ps. The CI run installed in 16 s, built in 1 s, ran the tests in 65 s (383 passed and the one listed miss) and ended SIGNOFF OPEN after 4,034 s (67 minutes) in all, of which the sign-off run took 3,952 s, its spec check 3,634 s, set by the ring run at ff, and its fault check (the detector-swap patch rerun through the polarity bench at the three corners, caught) 318 s.
 
 ## Simulation method
 
