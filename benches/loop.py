@@ -21,8 +21,8 @@ STEP = 2.5e-12
 # ngspice runs at once, the detector's deck included
 PARALLEL = 3
 
-# ring-only fits from an operating point; six cycles read the frequency within 0.01%, and the
-# drift limit holds over the shorter window as it did over ten
+# Ring-only fits from an operating point. The window is sized for FIT_CYCLES + 2 cycles of a ring
+# FIT_SLOW slower than fref, so a ring near fref is read over 8 or 9 cycles (13 or 14 with ten).
 FIT_CYCLES = 6
 # The taps charging at the start pull vring down by about 85 mV, and vring recovers with a time
 # constant near 1.3 ns whatever its own starting value, so windows open 8 ns in. At ss it recovers

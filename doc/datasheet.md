@@ -129,7 +129,7 @@ With the detector's inputs swapped in napec_core (the fault patch, applied to a 
 
 ### Closed loop
 
-The loop bench runs the check's two-run form. Its presets come from a table of earlier runs, placed where the settled phase lies 5.5 ps past and 3 ps short of the target phase (minus the offset bench's nominal), and a pair that does not bracket the target is placed once more from its own phases. The bench fits the ring-only core at both presets over six cycles from 8 ns in (11 ns at ss; a fit whose vring drifts past 0.5 mV continues from its end state, at most twice), checks one fit against the whole core with injection off over four cycles (at most 0.5%), and runs ten reference cycles of the whole core with the real logic from each preset, continued from its fit's state, after five cycles of pull-in with blanking. The tracked code is where a line through the two settled phases meets the target. Two behavioural settling runs start four codes below and above it, and the phase-step run starts from its own ring-only fit at the tracked code, with 32 settled cycles from the sixth reference edge and then a T/16 step. locked is 1 when both settling runs hold the tracked code within a code and a half, every ten-cycle decision moves the accumulator towards the tracked code, no run slips, and the phase-step run settles within 10% of the step with eight cycles to spare, all four lanes toggling and vring within 0.5 mV over its settled cycles.
+The loop bench runs the check's two-run form. Its presets come from a table of earlier runs, placed where the settled phase lies 5.5 ps past and 3 ps short of the target phase (minus the offset bench's nominal), and a pair that does not bracket the target is placed once more from its own phases. The bench fits the ring-only core at both presets over 8 or 9 cycles from 8 ns in (11 ns at ss; a fit whose vring drifts past 0.5 mV continues from its end state, at most twice), checks one fit against the whole core with injection off over four or five cycles (at most 0.5%), and runs ten reference cycles of the whole core with the real logic from each preset, continued from its fit's state, after five cycles of pull-in with blanking. The tracked code is where a line through the two settled phases meets the target. Two behavioural settling runs start four codes below and above it, and the phase-step run starts from its own ring-only fit at the tracked code, with 32 settled cycles from the sixth reference edge and then a T/16 step. locked is 1 when both settling runs hold the tracked code within a code and a half, every ten-cycle decision moves the accumulator towards the tracked code, no run slips, and the phase-step run settles within 10% of the step with eight cycles to spare, all four lanes toggling and vring within 0.5 mV over its settled cycles.
 
 | Corner, fref | Band, presets (free-running detuning) | Ten-cycle settled phase and decisions, low then high preset | Tracked code, lock range | Settling runs | Phase-step run | locked | power_mw | static_err_ps |
 |---|---|---|---|---|---|---|---|---|
@@ -161,7 +161,7 @@ The CI run started all twelve bench runs at once on 8 cores (`signoff run -j 12`
 | loop, ff, 1.0 GHz | as tt, 1.0 GHz, fits and detector offsets at 2.5 and 2 ps | 3,138 s | 3,294 s |
 | loop, ff, 0.8 GHz | as ff, 1.0 GHz | 3,540 s | 3,819 s |
 
-The ring bench costs 29 to 44 CPU minutes a corner against the 25 of the architecture's cost table, and a loop run 44 to 64 against 40, of which the phase-step run is about 19 when it runs alone. The fits now read six cycles, from 11 ns at ss, where vring recovers from the start more slowly than at tt and every fit had needed a continuation; the agreement run reads four cycles; the detector's coarse sweep starts at -5 ps, where every copy still decided early; and at ff the offset bench starts at 2 ps, since every pass stopped at 2.5 ps. The CI run installed in 16 s, built in 1 s, ran the tests in 65 s (383 passed and the one listed miss) and ended SIGNOFF OPEN after 4,034 s (67 minutes) in all, of which the sign-off run took 3,952 s, its spec check 3,634 s, set by the ring run at ff, and its fault check (the detector-swap patch rerun through the polarity bench at the three corners, caught) 318 s.
+The ring bench costs 29 to 44 CPU minutes a corner against the 25 of the architecture's cost table, and a loop run 44 to 64 against 40, of which the phase-step run is about 19 when it runs alone. The fits now read 8 or 9 cycles rather than 13 or 14, from 11 ns at ss, where vring recovers from the start more slowly than at tt and every fit had needed a continuation; the agreement run reads four cycles; the detector's coarse sweep starts at -5 ps, where every copy still decided early; and at ff the offset bench starts at 2 ps, since every pass stopped at 2.5 ps. The CI run installed in 16 s, built in 1 s, ran the tests in 65 s (383 passed and the one listed miss) and ended SIGNOFF OPEN after 4,034 s (67 minutes) in all, of which the sign-off run took 3,952 s, its spec check 3,634 s, set by the ring run at ff, and its fault check (the detector-swap patch rerun through the polarity bench at the three corners, caught) 318 s.
 
 ## Simulation method
 
