@@ -214,7 +214,7 @@ The polarity sweep stopped with a timestep too small at the first reference edge
 The loop bench took the tracked code where the settled tap phase equals the detector's offset. The offset is the time by which a crossing may come early and still be called late, so the detector splits its decisions where the phase equals minus the offset. With an offset of +0.58 ps the two differed by only 1.2 ps and the ten-cycle decisions hid it, but with the offset bench's ring-like taps (-10.41 ps at tt) they differ by 21 ps, and every decision of both ten-cycle runs at tt, 1.0 GHz called the tap early, as a split at +10.41 ps requires. The bench now targets minus the offset.
 
 ### Offset bench read a decision between the rails at ss
-The loop run at ss and 0.8 GHz in the CI run of 3edc867 stopped in the detector offset bench with one drawn copy's q at 20% of vdd when it was read. That copy's fine sweep had placed a point 0.2 ps from its split, and there its NAND latch was set 0.15 of a period after the clock edge and reset at 0.4, where the bench read it. The retime flop's master takes q at the next rising reference edge, so the bench now reads each decision at 0.9 of a period, the value that the loop acts on; a level between the rails there still fails.
+The loop run at ss and 0.8 GHz in the CI run of 3edc867 stopped in the detector offset bench with one drawn copy's q at 20% of vdd when it was read. That copy's split lay within the 0.5 ps between two points of its fine sweep, and at one of them its NAND latch was set 0.15 of a period after the clock edge and reset at 0.4, where the bench read it. The retime flop's master takes q at the next rising reference edge, so the bench now reads each decision at 0.9 of a period, the value that the loop acts on; a level between the rails there still fails.
 
 ### Low preset lost lock at ff and 1.0 GHz
 In the same CI run the low preset at ff and 1.0 GHz, trim 345 in band 4, 9.23 MHz (0.9%) above the reference, lost lock in its ten-cycle run: the tap fell 6, 15, 17, 19, 20, 22, 24, 27, 33 and 43 ps after the reference on successive cycles while vring sagged from 0.386 to 0.345 V. The injection pair's fight at that phase draws current from vring, the ring slows, the phase grows and the fight with it. At ff and 0.8 GHz the low preset at 1.9% above the reference held. The low preset at ff and 1.0 GHz now sits 1.8% above it, about 4 ps past the target phase rather than 5.5.
