@@ -15,7 +15,7 @@ cosim: build/cosim/napec_logic
 
 build/cosim/napec_logic: benches/cosim/napec_logic_cosim.sv $(RTL)
 	mkdir -p $(@D)
-	iverilog -g2012 -o $@ $^
+	iverilog -g2012 -s napec_logic_cosim -o $@ $^
 
 VENV := build/venv
 RUN := PATH=$(CURDIR)/$(VENV)/bin:$$PATH

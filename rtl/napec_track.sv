@@ -12,7 +12,9 @@ module napec_track #(
     input  logic       warm,
     input  logic [9:0] preset,
     input  logic       bb,
-    output logic [9:0] trim
+    output logic [9:0] trim,
+    output logic       blanking,
+    output logic       at_track_gain
 );
 
     localparam int WIDTH      = 10 + FRACTION;
@@ -29,7 +31,9 @@ module napec_track #(
     logic                  last;
     logic                  have_last;
 
-    assign trim = position[WIDTH-1:FRACTION];
+    assign trim          = position[WIDTH-1:FRACTION];
+    assign blanking      = blank != '0;
+    assign at_track_gain = gain == TRACK;
 
     // blanking after injection is enabled
     always_ff @(posedge clk4 or negedge rst_n) begin

@@ -36,40 +36,112 @@ module napec_logic_cosim (
                  warm, band_preset, trim_preset, force_oe, locked ? release_ps : -1, unblank_ps);
     end
 
-    logic [6:0] band_t;
-    logic [9:0] trim;
-    logic       inj_en;
-    logic [3:0] oe;
+    logic [6:0]  band_t;
+    logic [9:0]  trim;
+    logic        inj_en;
+    logic [3:0]  oe;
+    logic        lock;
+    logic [31:0] prdata;
+    logic        pready;
+    logic        pslverr;
+
+    // the register port is idle, released from reset 1 ps into the run
+    logic presetn = 1'b0;
 
     napec_ctrl ctrl (
-        .clk4        (ins[2]),
-        .ref4        (ins[1]),
-        .bb          (ins[0]),
-        .rst_n       (ins[3]),
-        .warm        (warm),
-        .band_preset (band_preset),
-        .trim_preset (trim_preset),
-        .force_oe    (force_oe),
-        .band_t      (band_t),
-        .trim        (trim),
-        .inj_en      (inj_en),
-        .oe          (oe)
+        .clk4    (ins[2]),
+        .ref4    (ins[1]),
+        .bb      (ins[0]),
+        .rst_n   (ins[3]),
+        .band_t  (band_t),
+        .trim    (trim),
+        .inj_en  (inj_en),
+        .oe      (oe),
+        .lock    (lock),
+        .pclk    (1'b0),
+        .presetn (presetn),
+        .psel    (1'b0),
+        .penable (1'b0),
+        .pwrite  (1'b0),
+        .paddr   (5'd0),
+        .pwdata  (32'd0),
+        .prdata  (prdata),
+        .pready  (pready),
+        .pslverr (pslverr)
     );
 
     assign outs = {band_t, trim, inj_en, oe};
+
+    // registers from the plusargs
+    // Warm start or normal mode, the presets, and the outputs forced on and enabled alike, so that oe
+    // is force_oe whether or not the lock flag rises. pclk never runs, so the values placed in the
+    // register flops stay there. The clk4 side would take them only three cycles after its reset, so
+    // they are placed there too as each reset ends, and the sequence starts on them at once.
+    task automatic place_fields();
+        ctrl.regs.mode = warm ? 2'd3 : 2'd0;
+        ctrl.regs.output_enable = force_oe;
+        ctrl.regs.output_force = force_oe;
+        ctrl.regs.band_preset = band_preset;
+        ctrl.regs.trim_preset = trim_preset;
+    endtask
+
+    initial begin
+        #1;
+        presetn = 1'b1;
+        ctrl.regs.ctrl_mode = warm ? 2'd3 : 2'd0;
+        ctrl.regs.ctrl_enable = force_oe;
+        ctrl.regs.ctrl_force = force_oe;
+        ctrl.regs.band_value = band_preset;
+        ctrl.regs.trim_value = trim_preset;
+    end
+
+    always @(posedge ctrl.reset_n) place_fields();
 
     // state in lock, with blanking still counting
     // The state is set at time zero, so the codes never pass through their reset values while the
     // supply ramps. Until +release the reset synchroniser is held against the reset that the ramping
     // rst_n bridge can give at power-up, and injection is held off so that the ring starts as it
     // does free-running. Injection is then enabled at exactly +release rather than at a clk4 edge.
+    // The register block's clk4 side, the reference counter and the lock detector start cleared,
+    // since no reset reaches them.
     initial begin
         #0;
         if (locked) begin
             force ctrl.reset_sync = 2'b11;
             force ctrl.inj_en = 1'b0;
-            ctrl.state = ctrl.TRACK;
-            ctrl.band_t = (7'b1 << band_preset) - 7'b1;
+            ctrl.ref_reset_sync = 2'b11;
+            place_fields();
+            ctrl.regs.restart = 1'b0;
+            ctrl.regs.primed = 2'd3;
+            ctrl.regs.acknowledge = 1'b0;
+            ctrl.regs.request_meta = 1'b0;
+            ctrl.regs.request_sync = 1'b0;
+            ctrl.count.reference = '0;
+            ctrl.count.gray = '0;
+            ctrl.count.gray_meta = '0;
+            ctrl.count.gray_sync = '0;
+            ctrl.count.previous = '0;
+            ctrl.count.phase = ctrl.count.IDLE;
+            ctrl.count.done = 1'b0;
+            ctrl.lock_detector.gap = '0;
+            ctrl.lock_detector.returned = '0;
+            ctrl.lock_detector.present = 1'b1;
+            ctrl.lock_detector.armed = 1'b0;
+            ctrl.lock_detector.lock = 1'b0;
+            ctrl.lock_detector.window_end = 1'b0;
+            ctrl.lock_detector.window_pass = 1'b0;
+            ctrl.lock_detector.slip = 1'b0;
+            ctrl.seq.state = ctrl.seq.PULL;
+            ctrl.seq.total = '0;
+            ctrl.seq.measuring = 1'b0;
+            ctrl.seq.count_start = 1'b0;
+            ctrl.seq.warm = 1'b1;
+            ctrl.seq.inj_en = 1'b1;
+            ctrl.seq.misses = '0;
+            ctrl.seq.retries = '0;
+            ctrl.seq.band = band_preset;
+            ctrl.seq.band_t = (7'b1 << band_preset) - 7'b1;
+            ctrl.seq.code = trim_preset;
             ctrl.oe = force_oe;
             ctrl.track.position = {trim_preset, 1'b1, 7'b0};
             ctrl.track.gain = ctrl.track.TRACK;

@@ -42,16 +42,145 @@ Every tap net carries one tapbuf, one injection pair (real on the tap 0 pair) an
 
 ## Logic
 
-`napec_ctrl` is clocked by clk4 with an asynchronous reset released through a two-flop synchroniser. In warm start it loads band and trim from their presets, asserts inj_en and forces the outputs on. `napec_track` then ignores bb for 50 clk4 cycles (200 ns at 250 MHz), and steps the trim by 5/256 of a code a decision, about 51 consistent decisions a code, from an accumulator with 8 fraction bits that saturates at both ends. The sequencer, counting, lock detection and register block are not built in this revision.
+The logic is `napec_ctrl` in `rtl/`, clocked by clk4. The chip reset rst_n is asynchronous and each clock domain releases it through its own two-flop synchroniser. ref4 clocks an 8-bit Gray-coded reference cycle counter and the clk4 watchdog, and pclk clocks the APB3 register port. ref4 is never sampled as data, because in lock it has the frequency of clk4 and a fixed phase to it. The Gray count passes into clk4 through two flops and is decoded there, and every wait of the sequence is counted in its advances, so that the sequence keeps the reference's time and not the ring's.
 
-| Port | Width | Function |
+| Module | Function |
+|---|---|
+| napec_ctrl | top, reset synchronisers and output enables |
+| napec_seq | start-up sequencer and modes |
+| napec_count | reference cycle counter and frequency count with injection off |
+| napec_lock | lock flag, cycle-slip check and loss of reference |
+| napec_track | bang-bang tracking accumulator |
+| napec_regs | APB3 registers, toggle handshake into clk4, status snapshot into pclk, clk4 watchdog |
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk4 | in | 1 | ring / 4, the logic clock |
+| ref4 | in | 1 | reference / 4, used only as a clock |
+| bb | in | 1 | retimed detector decision, 1 for a late tap |
+| rst_n | in | 1 | chip reset, active low |
+| band_t | out | 7 | thermometer code of the band |
+| trim | out | 10 | trim code |
+| inj_en | out | 1 | injection enable |
+| oe | out | 4 | output enables, changed only on a rising clk4 edge |
+| lock | out | 1 | lock flag |
+| pclk, presetn | in | 1 each | register clock (50 to 200 MHz) and its reset, active low |
+| psel, penable, pwrite | in | 1 each | APB3 transfer control |
+| paddr, pwdata | in | 5, 32 | byte address (word aligned) and write data |
+| prdata, pready, pslverr | out | 32, 1, 1 | APB3 response |
+
+### Start-up
+
+After reset the sequencer waits 128 reference-counter advances for the bias, with injection off and the band and trim taken from the BAND and TRIM registers. Band search and trim acquisition then count clk4 against the reference with injection off. A count opens on an advance and closes on the advance that completes its window of W advances, and it returns the clk4 cycles counted less the advances counted. That is the ring's relative frequency error times W, to within one count, and the advances counted are W except when clk4 runs slower than ref4 and its last cycle saw two of them. Every count starts 4 advances after the codes last changed.
+
+Band search counts over 32 advances (3.1% a count) at trim 512. It tries the bands as the bits of a binary search for the slowest band still faster than the reference (4, then 2 or 6, then an odd band), so the last fast and the last slow band tried are neighbours, and it keeps the one whose count lies nearer zero. Band 0 is counted as a fourth window only when no other band was fast.
+
+Trim acquisition starts from 512 in the chosen band, first with the count that band search took there and then with counts over 64, 128 and 256 advances. Each step moves the trim against the count by 112, 56, 28 and 14 codes a count, which corrects the whole error of a band that spans 28.6% over the trim. A band is expected to span about 25%, and the gain is set a little higher so that a steep band falls short of the reference rather than passing it. The last window resolves 0.39%. If its step asks for a code within 4 codes of either end, calibration has failed.
+
+Injection is then enabled at the acquired code. `napec_track` ignores bb for 50 clk4 cycles (200 ns at 250 MHz), then steps the trim by 80/256 of a code a decision and halves the step at each reversal of the decisions down to the tracking gain of 5/256, about 51 consistent decisions a code. Its accumulator has 8 fraction bits and saturates at both ends. The lock detector starts its windows once the tracking gain is reached, or 512 advances after injection was enabled.
+
+### Lock and loss of reference
+
+A lock window is 256 advances long. It passes when clk4 and the reference counter advanced by the same count within one, the decisions were balanced (ups less downs within ±64) and the trim stayed from 4 to 1019. The counts are compared on every cycle, and a difference of two ends the window at once as a cycle slip. The flag rises at the end of a passing window and falls at the end of a failing one. Balanced decisions alone can come from a ring beating far outside the lock range, which is why the count must agree as well. In hold the trim is frozen, so a ring drifting inside the lock range gives one-sided decisions, and the flag then needs only the count and the reference.
+
+The reference is lost when 32 clk4 cycles pass without an advance, and it is present again after 16 advances. Loss of the reference clears the lock flag at once.
+
+### States
+
+STATUS[11:8] reads the sequencer state. The state follows the lock flag by one clk4 cycle.
+
+| STATUS[11:8] | State | Codes and injection | Next |
+|---|---|---|---|
+| 0 | bias wait | band and trim from BAND and TRIM, injection off | band search after 128 advances, trim acquisition in band override, tracking start after one cycle in warm start |
+| 1 | band search | trim 512, injection off | trim acquisition |
+| 2 | trim acquisition | injection off | tracking start, or failure when the last step asks for a code within 4 of either end |
+| 3 | tracking start | injection on, blanking and gain halving | tracking at the tracking gain (after blanking alone in hold), or after 512 advances |
+| 4 | tracking | injection on, lock flag low | locked on a passing window, band search as shown under Modes |
+| 5 | locked | injection on, lock flag high | tracking on a failing window |
+| 6 | loss of reference | codes and injection held, tracking frozen | bias wait once the reference is present |
+| 7 | failure | injection off, cal_fail set, outputs low unless forced | bias wait on restart |
+
+Every state other than failure goes to loss of reference when the reference is lost, and CTRL.restart returns every state to the bias wait.
+
+### Modes
+
+| CTRL.mode | Mode | Behaviour |
 |---|---|---|
-| clk4, ref4, bb, rst_n | 1 | from the core and the chip |
-| warm | 1 | 1 selects warm start |
-| band_preset | 3 | band loaded in warm start |
-| trim_preset | 10 | trim loaded in warm start |
-| force_oe | 4 | output enables forced on |
-| band_t, trim, inj_en, oe | 7, 10, 1, 4 | to the core |
+| 0 | normal | The whole sequence runs. After two failing lock windows in a row with the reference present, for example once the trim has run to a rail under drift, band search starts again on its own. |
+| 1 | hold | Tracking is frozen and injection left on. The lock flag needs only the count and the reference, and a lost lock starts nothing. |
+| 2 | band override | The band comes from BAND and band search is skipped. Trim acquisition and tracking run as in normal mode. |
+| 3 | warm start | The band comes from BAND and the trim from TRIM, and the sequence goes straight to tracking with injection on and the tracking gain, skipping the bias wait. A cycle slip falls back to band search, after which the sequence runs as in normal mode. |
+
+Hold takes effect on the clk4 edge at which the new mode arrives. Band override and warm start choose the path of the sequence when it starts, so they are written together with CTRL.restart. Warm start assumes that the bias has settled, as it has when a chip relocks from codes it read back earlier. Three restarts from a lost lock are allowed without a passing window in between, and the next lost lock stops the sequencer in the failure state.
+
+An output runs when its enable bit is set and the lock flag is high, or when its force bit is set (oe[k] = (CTRL.oe[k] and lock) or CTRL.force[k]). The rule holds in every mode. oe is a flop on clk4, so it changes only on a clk4 edge and the driver's latch never cuts a pulse. The lock flag is low in failure and on loss of the reference, and the outputs stop there unless forced.
+
+### Registers
+
+| Offset | Register | Bits | Field | Access | Reset | Function |
+|---|---|---|---|---|---|---|
+| 0x00 | CTRL | [1:0] | mode | rw | 0 | 0 normal, 1 hold, 2 band override, 3 warm start |
+| 0x00 | CTRL | [7:4] | oe | rw | 4'hF | output enable per phase |
+| 0x00 | CTRL | [11:8] | force | rw | 0 | output forced on per phase |
+| 0x00 | CTRL | [16] | restart | w | 0 | write 1 to restart the sequence from the bias wait, reads 0 |
+| 0x04 | BAND | [2:0] | band | rw | 3 | band for band override and warm start |
+| 0x08 | TRIM | [9:0] | trim | rw | 512 | trim preset for warm start |
+| 0x0C | STATUS | [0] | lock | ro | 0 | lock flag |
+| 0x0C | STATUS | [1] | ref_lost | ro | 0 | reference lost |
+| 0x0C | STATUS | [2] | cal_fail | ro | 0 | calibration failed (failure state) |
+| 0x0C | STATUS | [3] | ring_fail | ro | 0 | clk4 watchdog in the ref4 domain, readable without clk4 |
+| 0x0C | STATUS | [4] | timeout | ro, write 1 to clear | 0 | sticky, a write whose handshake into clk4 timed out |
+| 0x0C | STATUS | [11:8] | state | ro | 0 | sequencer state |
+| 0x10 | CODES | [9:0] | trim | ro | 0 | trim in use |
+| 0x10 | CODES | [18:16] | band | ro | 0 | band in use |
+
+A write to CTRL, BAND or TRIM updates the register in pclk and toggles a request into clk4, where the fields are taken from the pclk flops, which hold still until the acknowledge returns. pready rises when the acknowledge arrives, a few cycles later, or after 64 pclk cycles with pslverr = 1 and STATUS.timeout set. A write that times out stays pending and reaches clk4 when the ring runs again, and a later write meanwhile sends no toggle of its own, because a second toggle would cancel the first. After a clk4 reset the clk4 side takes the registers again, so rst_n alone does not leave it on reset values. Writes to STATUS bit 4 and to CODES complete at once (CODES ignores them), and an unmapped or unaligned address answers pslverr = 1.
+
+Reads complete at once from a snapshot of the clk4 status. clk4 takes a new snapshot only once pclk has acknowledged the last, so every read returns fields from one clk4 cycle, at most some tens of nanoseconds old. ring_fail comes from a watchdog in the ref4 domain. A heartbeat in clk4 changes level every eighth clk4 cycle, and ring_fail is set while 64 ref4 cycles pass without a change. A toggle on every clk4 cycle would alias to a constant in ref4 whenever clk4 runs at twice ref4, as it can during band search. ring_fail passes into pclk through two flops and reads without clk4.
+
+### Parameters
+
+| Parameter | Value | At 0.8 GHz |
+|---|---|---|
+| bias wait | 128 advances | 0.64 us |
+| settling before a count | 4 advances | 20 ns |
+| band search window | 32 advances, 3.1% a count | 0.16 us |
+| trim acquisition windows | 32 (from band search), 64, 128, 256 advances | 0.32, 0.64 and 1.28 us after band search |
+| trim gain | 112, 56, 28 and 14 codes a count | |
+| blanking after injection on | 50 clk4 cycles | 0.25 us |
+| tracking start limit | 512 advances | 2.56 us |
+| lock window | 256 advances | 1.28 us |
+| balance | ups less downs within ±64 a window | |
+| trim rails | codes 0 to 3 and 1020 to 1023 | |
+| cycle slip | counts apart by 2 | |
+| loss of reference | 32 clk4 cycles without an advance | |
+| reference present again | 16 advances | |
+| restart on lost lock (normal mode) | 2 failing windows in a row, 3 restarts before failure | |
+| handshake time-out | 64 pclk cycles | |
+| clk4 watchdog | 64 ref4 cycles without a heartbeat change | 0.32 us |
+
+### Verification
+
+Self-checking Icarus testbenches in `tests/` run from `tests/test_rtl.py`, each check printing PASS or FAIL, and the test fails on any FAIL or a missing verdict. `napec_ctrl_tb` closes the whole logic around a behavioural ring whose band b runs at 1.25 GHz / 1.085^b at trim 512 and spans 27% over the trim (21% and 33% in some cases), with a lock range of 1% of fref on each side. Injected within that range the ring runs at fref and the detector decides by the sign of the detuning, random within 0.05%. Outside it the ring beats at Adler's rate and the decisions follow the beat. This ring locks at once, so pull-in on the ring's phase is not exercised here. Every case passed when `make test` ran on this revision.
+
+| Testbench | Cases |
+|---|---|
+| napec_count_tb | equal frequency at six fixed phases, ±5%, twice and 0.6 times ref4, advances against reference edges, ref4 stopped and restarted, one Gray bit a reference cycle |
+| napec_lock_tb | lock at equal frequency with balanced decisions, lock lost on one-sided decisions, beating at 5% and 1% with balanced decisions, one-sided decisions, hold with one-sided decisions, a slip in hold, trim at and inside the rails, reference lost and back |
+| napec_regs_tb | reset values, writes and read-back, restart, status and codes, snapshot coherence, time-out and watchdog with clk4 stopped, recovery, watchdog at clk4 of 2, 1, 3 and 0.53 times ref4, clk4 reset, unmapped and unaligned addresses, writes to CODES |
+| napec_ctrl_tb | outputs known in reset, the lock timer on known edges, cold starts, a sweep of cold starts, references at 1.6 and 0.5 GHz, reference lost and returned, warm start with the locked codes and one band off, band override, restart after a lost lock in normal mode, hold with drift, a detector stuck late until the restarts run out, output enables and forces, the output rule on every cycle |
+
+Reset to lock flag in `napec_ctrl_tb`, from the release of rst_n to the rising lock flag (behavioural ring, span 27%, Icarus):
+
+| Reference | Bias wait | Band search | Trim acquisition | Tracking start | Lock window | Reset to lock |
+|---|---|---|---|---|---|---|
+| 0.8 GHz | 0.66 us | 0.59 us | 2.35 us | 0.35 us | 1.29 us | 5.23 us |
+| 0.9 GHz | 0.59 us | 0.52 us | 2.08 us | 0.35 us | 1.15 us | 4.68 us |
+| 1.0 GHz | 0.53 us | 0.47 us | 1.88 us | 0.37 us | 1.03 us | 4.27 us |
+
+A sweep of 189 cold starts, from 0.80 to 1.00 GHz in 10 MHz steps with spans of 21, 27 and 33% and the bands placed 3% slow, nominal and 3% fast, locked in every run, the slowest in 5.33 us, against the specification's 10 us. The largest detuning left by trim acquisition was 0.57%. A reference at 1.6 GHz or 0.5 GHz ends in the failure state with the outputs and injection low. The reset-to-lock row of the specification is judged on the model, whose bench is not part of this revision.
+
+The transistor loop runs the same logic in ngspice d_cosim through `benches/cosim/napec_logic_cosim.sv`, in warm start with the register port idle. With +release it starts the logic in tracking at the presets with the outputs forced on, injection off and the reset synchroniser held until the release.
 
 ## Results
 
