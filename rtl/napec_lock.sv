@@ -88,6 +88,11 @@ module napec_lock #(
     assign closing     = refs_next >= BITS'(WINDOW);
     assign balanced    = imbalance <= LIMIT && imbalance >= -LIMIT;
 
+    // Once locked, a window of one-sided decisions keeps the flag, because tracking slews the trim that
+    // way after a reference or drift step while the ring stays injection-locked. The rails end it.
+    logic passed;
+    assign passed = hold || (!railed_next && (balanced || lock));
+
     always_ff @(posedge clk4 or negedge reset_n) begin
         if (!reset_n) begin
             armed       <= 1'b0;
@@ -126,9 +131,9 @@ module napec_lock #(
                 refs        <= '0;
                 ups         <= '0;
                 railed      <= 1'b0;
-                lock        <= hold || (balanced && !railed_next);
+                lock        <= passed;
                 window_end  <= 1'b1;
-                window_pass <= hold || (balanced && !railed_next);
+                window_pass <= passed;
             end else begin
                 clocks <= clocks_next;
                 refs   <= refs_next;

@@ -7,6 +7,7 @@ module napec_seq #(
     parameter int CODES_A_COUNT   = 112,
     parameter int RAIL            = 4,
     parameter int LOST_WINDOWS    = 2,
+    parameter int WARM_WINDOWS    = 8,
     parameter int RETRIES         = 3
 ) (
     input  logic                  clk4,
@@ -52,7 +53,8 @@ module napec_seq #(
     localparam logic [TOTAL_BITS-1:0] BIAS_LAST   = TOTAL_BITS'(BIAS_ADVANCES);
     localparam logic [TOTAL_BITS-1:0] SETTLE_LAST = TOTAL_BITS'(SETTLE_ADVANCES);
     localparam logic [TOTAL_BITS-1:0] PULL_LAST   = TOTAL_BITS'(PULL_ADVANCES);
-    localparam logic [1:0]            MISS_LAST   = 2'(LOST_WINDOWS - 1);
+    localparam logic [3:0]            MISS_LAST   = 4'(LOST_WINDOWS - 1);
+    localparam logic [3:0]            WARM_LAST   = 4'(WARM_WINDOWS - 1);
     localparam logic [1:0]            RETRY_LAST  = 2'(RETRIES);
 
     localparam int WIDE = 17;
@@ -95,7 +97,7 @@ module napec_seq #(
     logic signed [7:0]      slow_difference;
     logic [9:0]             code;
     logic                   warm;
-    logic [1:0]             misses;
+    logic [3:0]             misses;
     logic [1:0]             retries;
 
     // advances since the state was entered or the last count ended
@@ -188,8 +190,13 @@ module napec_seq #(
     logic give_up;
 
     assign pulled_in       = inj_en && ((!blanking && (at_track_gain || hold)) || total_next >= PULL_LAST);
-    assign restart_allowed = mode == NORMAL || (mode == WARM && !warm);
-    assign give_up         = window_end && !window_pass && misses == MISS_LAST && restart_allowed;
+    logic [3:0] miss_last;
+
+    // Stored codes may lie a few tens of codes from lock after a temperature change, so warm start
+    // walks for more windows before it falls back to band search.
+    assign miss_last       = warm ? WARM_LAST : MISS_LAST;
+    assign restart_allowed = mode == NORMAL || mode == WARM;
+    assign give_up         = window_end && !window_pass && misses == miss_last && restart_allowed;
 
     always_comb begin
         state_next = state;
@@ -300,7 +307,7 @@ module napec_seq #(
                     end
                 TRACK, LOCK:
                     if (window_end && !window_pass)
-                        misses <= misses == MISS_LAST ? '0 : misses + 1'b1;
+                        misses <= misses == miss_last ? '0 : misses + 1'b1;
                 default: ;
             endcase
 

@@ -139,11 +139,14 @@ module napec_lock_tb;
         check("locked", cycles > WINDOW - 8 && high == 4 * WINDOW,
               $sformatf("lock after %0d cycles, then high %0d of %0d", cycles, high, 4 * WINDOW));
 
-        // lock lost when the decisions go one way
+        // one-sided decisions after lock keep the flag until the trim reaches a rail
         pattern = 1;
         wait_lock(1, cycles);
         lock_cycles(2 * WINDOW + 8, high);
-        check("one_sided_drops", high < WINDOW + 8 && !lock, $sformatf("lock high %0d cycles after the decisions went one way", high));
+        check("one_sided_holds", high == 2 * WINDOW + 8, $sformatf("lock high %0d of %0d cycles after the decisions went one way", high, 2 * WINDOW + 8));
+        trim = 10'd1020;
+        lock_cycles(2 * WINDOW + 8, high);
+        check("one_sided_rail_drops", high < WINDOW + 8 && !lock, $sformatf("lock high %0d cycles after the trim reached its rail", high));
 
         // beating with balanced decisions
         restart(1.05, 2, 10'd512, 1'b0);

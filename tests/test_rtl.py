@@ -20,7 +20,7 @@ COUNT_CHECKS = [
 ]
 
 LOCK_CHECKS = [
-    "reset", "locked", "one_sided_drops", "beating_5", "beating_1", "one_sided", "hold_one_sided",
+    "reset", "locked", "one_sided_holds", "one_sided_rail_drops", "beating_5", "beating_1", "one_sided", "hold_one_sided",
     "hold_slip", "hold_beating", "low_rail", "high_rail", "rail_edges", "ref_lost", "ref_returned",
     "relock", "disabled",
 ]
