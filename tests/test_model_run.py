@@ -119,3 +119,12 @@ def test_missing_parameter_file_raises(printer, tmp_path):
 def test_unknown_simulator_raises(tmp_path):
     with pytest.raises(model.ModelError, match="unknown simulator"):
         model.build("nosim", tmp_path)
+
+
+def test_missing_parameter_is_fatal(built, tmp_path):
+    simulator, executable = built
+    params = tmp_path / "short.params"
+    params.write_text("".join(line + "\n" for line in PARAMS.read_text().splitlines()
+                              if not line.startswith("centre_s")))
+    with pytest.raises(model.ModelError, match="centre_s is missing"):
+        model.run(executable, simulator, params, "cold", tmp_path, fref_hz=1.0e9)

@@ -139,6 +139,13 @@ module napec_model_tb;
         end
     endtask
 
+    // Icarus loses a string chosen by the ternary operator, so details are chosen here.
+    function automatic string pick(bit first, string when_true, string when_false);
+        if (first)
+            return when_true;
+        return when_false;
+    endfunction
+
     task automatic result(string key, real value);
         $display("model_result %s %.9g", key, value);
     endtask
@@ -189,7 +196,6 @@ module napec_model_tb;
     real last_sample_s = -1.0;
     bit  last_locked = 1'b0;
     bit  tracing_phase = 1'b0;
-    real phase_trace_rise_s = 0.0;
 
     always @(negedge ref_in) begin
         real now;
@@ -224,7 +230,8 @@ module napec_model_tb;
             oe_off_edge++;
 
     // Output pulses. While the lock flag is high every high and low time between two edges must
-    // reach 40% of the output period at four times the reference.
+    // reach 40% of the output period at four times the reference. A phase that is not forced on
+    // must not rise while the flag is low, once the enables have had 100 ns to follow it.
     real ph_edge_s [4] = '{-1.0, -1.0, -1.0, -1.0};
     int  ph_rises [4] = '{0, 0, 0, 0};
     int  ph_rises_unlocked = 0;
@@ -249,7 +256,8 @@ module napec_model_tb;
                 edge_locked[k] = lock === 1'b1;
                 if (ph[k] === 1'b1) begin
                     ph_rises[k]++;
-                    if (first_lock_s < 0.0 && force_bits[k] == 1'b0)
+                    if (lock !== 1'b1 && force_bits[k] == 1'b0
+                        && (first_lock_s < 0.0 || now - lock_fell_s > 100.0e-9))
                         ph_rises_unlocked++;
                 end
             end
@@ -257,9 +265,7 @@ module napec_model_tb;
     end
 
     // registers
-    logic [1:0] ctrl_mode = 2'd0;
-    logic [3:0] ctrl_enable = 4'hF;
-    int         apb_errors = 0;
+    int apb_errors = 0;
 
     // APB3 transfer. The bus is driven at falling edges of pclk and pready is read 1 ps after them,
     // so nothing the testbench does shares a time step with the logic's rising edges.
@@ -315,9 +321,9 @@ module napec_model_tb;
         return {15'b0, restart, 4'b0, force_on, enable, 2'b0, mode};
     endfunction
 
+    // while the write crosses into clk4 either value of a force bit may be in use
     task automatic set_ctrl(logic [1:0] mode, logic [3:0] enable, logic [3:0] force_on, bit restart);
-        ctrl_mode = mode;
-        ctrl_enable = enable;
+        force_bits = force_bits | force_on;
         write_register(CTRL, ctrl_word(mode, enable, force_on, restart));
         force_bits = force_on;
     endtask
@@ -424,7 +430,8 @@ module napec_model_tb;
         real lock_time_s;
         cold_start(locked, lock_time_s);
         check(name, locked && lock_time_s <= 10.0e-6,
-              locked ? $sformatf("lock after %.3f us", lock_time_s * 1.0e6) : $sformatf("no lock in 15 us"));
+              pick(locked, $sformatf("lock after %.3f us", lock_time_s * 1.0e6),
+                   $sformatf("no lock in 15 us")));
     endtask
 
     // cases
@@ -436,9 +443,8 @@ module napec_model_tb;
         logic [31:0] status;
         cold_start(locked, lock_time_s);
         check("lock_within_10us", locked && lock_time_s <= 10.0e-6,
-              locked ? $sformatf("lock after %.3f us", lock_time_s * 1.0e6) : $sformatf("no lock in 15 us"));
-        check("outputs_low_before_lock", ph_rises_unlocked == 0,
-              $sformatf("%0d rises before the lock flag", ph_rises_unlocked));
+              pick(locked, $sformatf("lock after %.3f us", lock_time_s * 1.0e6),
+                   $sformatf("no lock in 15 us")));
         if (locked) begin
             wait_cycles(20);
             check_running("outputs_after_lock", 4'hF, 50);
@@ -500,8 +506,8 @@ module napec_model_tb;
         return_s = seconds_of($realtime);
         wait_lock(LOCK_CYCLES * 3 / 2, locked);
         check("relock_within_10us", locked && seconds_of($realtime) - return_s <= 10.0e-6,
-              locked ? $sformatf("relock after %.3f us", (seconds_of($realtime) - return_s) * 1.0e6)
-                     : $sformatf("no relock in 15 us"));
+              pick(locked, $sformatf("relock after %.3f us", (seconds_of($realtime) - return_s) * 1.0e6),
+                   $sformatf("no relock in 15 us")));
         read_status(status);
         check("ref_lost_cleared", status[1] == 1'b0, $sformatf("STATUS %h after relock", status));
         if (locked)
@@ -570,9 +576,9 @@ module napec_model_tb;
         wait_lock(LOCK_CYCLES * 2, locked);
         read_codes(band, code);
         check("warm_lock_within_10us", locked && seconds_of($realtime) - start_s <= 10.0e-6,
-              locked ? $sformatf("lock %.3f us after the warm start", (seconds_of($realtime) - start_s) * 1.0e6)
-                     : $sformatf("no lock 20 us after a warm start at band %0d trim %0d, now band %0d trim %0d",
-                                 preset_band, preset_trim, band, code));
+              pick(locked, $sformatf("lock %.3f us after the warm start", (seconds_of($realtime) - start_s) * 1.0e6),
+                   $sformatf("no lock 20 us after a warm start at band %0d trim %0d, now band %0d trim %0d",
+                             preset_band, preset_trim, band, code)));
         check("fell_back_to_band_search", restarts > earlier + 1,
               $sformatf("injection went off %0d times after the warm start", restarts - earlier));
         result("preset_band", preset_band);
@@ -584,23 +590,22 @@ module napec_model_tb;
     task automatic run_hold();
         bit         locked;
         logic [9:0] held;
-        int         drops;
-        int         rises [4];
+        int         rises_before;
         real        delta;
         lock_or_fail("lock_before_hold", locked);
         wait_cycles(20);
         set_ctrl(2'd1, 4'hF, 4'h0, 1'b0);
         wait_cycles(10);
         held = trim;
-        drops = lock_rises;
+        rises_before = lock_rises;
         delta = 0.001 / vdd_coeff;
         for (int i = 1; i <= 100; i++) begin
             vdd = vdd_fit + delta * i / 100.0;
             @(posedge pclk);
         end
         check_running("outputs_in_hold", 4'hF, 200);
-        check("lock_held", lock === 1'b1 && lock_rises == drops,
-              $sformatf("lock %b, %0d new rises", lock, lock_rises - drops));
+        check("lock_held", lock === 1'b1 && lock_rises == rises_before,
+              $sformatf("lock %b, the flag rose %0d more times", lock, lock_rises - rises_before));
         check("trim_frozen", trim == held, $sformatf("trim moved from %0d to %0d in hold", held, trim));
         result("ring_drift", delta * vdd_coeff);
     endtask
@@ -621,8 +626,8 @@ module napec_model_tb;
         wait_lock(LOCK_CYCLES * 3 / 2, locked);
         read_codes(band, code);
         check("override_lock_within_10us", locked && seconds_of($realtime) - start_s <= 10.0e-6,
-              locked ? $sformatf("lock %.3f us after the override", (seconds_of($realtime) - start_s) * 1.0e6)
-                     : $sformatf("no lock in 15 us"));
+              pick(locked, $sformatf("lock %.3f us after the override", (seconds_of($realtime) - start_s) * 1.0e6),
+                   $sformatf("no lock in 15 us")));
         check("override_band_used", band == chosen, $sformatf("band %0d in use, %0d written", band, chosen));
         result("band", band);
         result("trim", code);
@@ -674,9 +679,9 @@ module napec_model_tb;
         end_s = seconds_of($realtime);
         wait_lock(LOCK_CYCLES * 3 / 2, locked);
         check("lock_within_10us_after_drift", locked && seconds_of($realtime) - end_s <= 10.0e-6,
-              locked ? $sformatf("lock %.3f us after the ramps, %0d restarts", (seconds_of($realtime) - end_s) * 1.0e6,
-                                 restarts)
-                     : $sformatf("no lock 15 us after the ramps, %0d restarts", restarts));
+              pick(locked, $sformatf("lock %.3f us after the ramps, %0d restarts", (seconds_of($realtime) - end_s) * 1.0e6,
+                                 restarts),
+                   $sformatf("no lock 15 us after the ramps, %0d restarts", restarts)));
         wait_cycles(20);
         result("unlocked_s", unlocked_total());
         result("restarts", restarts);
@@ -700,8 +705,8 @@ module napec_model_tb;
         check("restarted", restarts > earlier, "injection never went off for band search");
         wait_lock(LOCK_CYCLES * 3 / 2, locked);
         check("relock_within_10us", locked && seconds_of($realtime) - restart_s <= 10.0e-6,
-              locked ? $sformatf("relock %.3f us after the restart", (seconds_of($realtime) - restart_s) * 1.0e6)
-                     : $sformatf("no relock in 15 us"));
+              pick(locked, $sformatf("relock %.3f us after the restart", (seconds_of($realtime) - restart_s) * 1.0e6),
+                   $sformatf("no relock in 15 us")));
         result("restarts", restarts - earlier);
     endtask
 
@@ -744,8 +749,9 @@ module napec_model_tb;
     int unknown = 0;
 
     task automatic sample_unknown();
-        unknown += $isunknown(band_t) + $isunknown(trim) + $isunknown(inj_en) + $isunknown(oe)
-                   + $isunknown(lock) + $isunknown(prdata) + $isunknown(pready) + $isunknown(pslverr);
+        unknown += int'($isunknown(band_t)) + int'($isunknown(trim)) + int'($isunknown(inj_en))
+                   + int'($isunknown(oe)) + int'($isunknown(lock)) + int'($isunknown(prdata))
+                   + int'($isunknown(pready)) + int'($isunknown(pslverr));
     endtask
 
     task automatic run_reset();
@@ -833,6 +839,8 @@ module napec_model_tb;
               $sformatf("%0d slips in %0d locked reference cycles", slips, slip_pairs));
         check("oe_on_clk4_edges", oe_off_edge == 0, $sformatf("%0d changes of oe away from a clk4 edge", oe_off_edge));
         check("register_access", apb_errors == 0, $sformatf("%0d failed transfers", apb_errors));
+        check("outputs_low_without_lock", ph_rises_unlocked == 0,
+              $sformatf("%0d rises of phases not forced on while the lock flag was low", ph_rises_unlocked));
         if (case_name != "output_enable")
             check("no_short_pulse", short_pulses == 0, $sformatf("%0d short pulses while locked", short_pulses));
         result("end_s", seconds_of($realtime));
