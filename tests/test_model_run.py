@@ -11,6 +11,7 @@ from model import run as model
 ROOT = Path(__file__).resolve().parents[1]
 PARAMS = ROOT / "tests" / "cases" / "model" / "tt.params"
 PRINTER = ROOT / "tests" / "cases" / "model" / "printer_tb.sv"
+CODES = ROOT / "tests" / "cases" / "model" / "codes_tb.sv"
 PI = math.pi
 TRIM_MID = 512
 
@@ -70,20 +71,50 @@ def test_phase_step_moves_the_tap_early_by_the_step(built, tmp_path):
     assert np.all(np.abs(after[3:] - np.mean(before)) < 0.1 * step)
 
 
+def compile_top(simulator, folder, files, top):
+    files = [str(path) for path in files]
+    if simulator == "icarus":
+        executable = folder / top
+        command = [shutil.which("iverilog") or "iverilog", "-g2012", "-s", top, "-o", str(executable), *files]
+    else:
+        executable = folder / "obj" / top
+        command = [shutil.which("verilator") or "verilator", "--binary", "--timing", "--no-sched-zero-delay",
+                   "-Wno-fatal", "-Wno-lint", "-Wno-style", "--Mdir", str(folder / "obj"), "--top-module", top,
+                   "-o", top, *files]
+    done = subprocess.run(command, capture_output=True, text=True, cwd=folder)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return executable
+
+
 @pytest.fixture(scope="module", params=model.SIMULATORS)
 def printer(request, tmp_path_factory):
     simulator = request.param
     folder = tmp_path_factory.mktemp(f"printer_{simulator}")
-    if simulator == "icarus":
-        executable = folder / "printer_tb"
-        command = [shutil.which("iverilog") or "iverilog", "-g2012", "-o", str(executable), str(PRINTER)]
-    else:
-        executable = folder / "obj" / "printer_tb"
-        command = [shutil.which("verilator") or "verilator", "--binary", "-Wno-fatal", "--Mdir", str(folder / "obj"),
-                   "-o", "printer_tb", str(PRINTER)]
-    done = subprocess.run(command, capture_output=True, text=True, cwd=folder)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return simulator, executable
+    return simulator, compile_top(simulator, folder, [PRINTER], "printer_tb")
+
+
+@pytest.fixture(scope="module", params=model.SIMULATORS)
+def codes(request, tmp_path_factory):
+    simulator = request.param
+    folder = tmp_path_factory.mktemp(f"codes_{simulator}")
+    blocks = sorted(ROOT.glob("model/napec_*_model.sv"))
+    return simulator, compile_top(simulator, folder, [ROOT / "model" / "napec_model_pkg.sv", *blocks, CODES],
+                                  "codes_tb")
+
+
+def test_free_running_ring_at_band_3_mid_trim(codes, tmp_path):
+    simulator, executable = codes
+    found = model.run(executable, simulator, PARAMS, "codes", tmp_path, variant=0)
+    _, bands = table()
+    assert found["results"]["ring_hz"] == pytest.approx(bands[3][0], rel=1e-9)
+    # four output rises a ring cycle over the 40 ns run, less the first half cycle
+    assert abs(found["results"]["rises"] - 4 * bands[3][0] * 40e-9) <= 4
+
+
+def test_band_code_off_the_thermometer_asserts(codes, tmp_path):
+    simulator, executable = codes
+    with pytest.raises(model.ModelError, match="assertion failed: band_t 0000101"):
+        model.run(executable, simulator, PARAMS, "codes", tmp_path, variant=1)
 
 
 def test_complete_output_parses(printer, tmp_path):
