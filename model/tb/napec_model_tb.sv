@@ -96,6 +96,7 @@ module napec_model_tb;
     real   vdd_fit;
     real   temp_fit;
     real   vdd_coeff;
+    real   temp_coeff;
     real   band_hz [BANDS];
     real   slope_hz [BANDS];
 
@@ -364,8 +365,6 @@ module napec_model_tb;
     endfunction
 
     // free-running frequency of a trim step at the codes in use, vdd and temp
-    real temp_coeff;
-
     function automatic real step_hz();
         return slope_hz[band_in_use()] * (1.0 + vdd_coeff * (vdd - vdd_fit)) * (1.0 + temp_coeff * (temp - temp_fit));
     endfunction
