@@ -12,6 +12,9 @@ sys.path.insert(0, str(ROOT))
 from model import run as model  # noqa: E402
 
 PARAMS = ROOT / "tests" / "cases" / "model" / "tt.params"
+# The injection of this core holds lock over 70% of fref, so no reference step inside the range slips
+# it. A lock range of 2% of fref, the Injection budget's, lets a step lose lock as the planned core will.
+NARROW = ROOT / "tests" / "cases" / "model" / "tt_narrow.params"
 
 # name, testbench case, plusargs
 CASES = [
@@ -32,7 +35,7 @@ CASES = [
     ("forced", "forced", {"fref_hz": 0.9e9}),
     ("drift_slow", "drift", {"fref_hz": 0.9e9, "vdd_to": 0.665, "temp_to": 105.0, "ramp_s": 10e-6}),
     ("drift_fast", "drift", {"fref_hz": 0.9e9, "vdd_to": 0.735, "temp_to": -20.0, "ramp_s": 10e-6}),
-    ("lock_lost", "lock_lost", {"fref_hz": 0.9e9}),
+    ("lock_lost", "lock_lost", {"fref_hz": 0.9e9, "params": NARROW}),
 ]
 RESET = ("reset", "reset", {"fref_hz": 0.9e9})
 
@@ -56,8 +59,10 @@ class Tally:
 
 def run_case(executable, simulator, name, case, plusargs, folder, tally):
     """One case in one simulator: its results, or None when it did not run to its end."""
+    plusargs = dict(plusargs)
+    params = plusargs.pop("params", PARAMS)
     try:
-        code, text = model.execute(executable, simulator, PARAMS, case, folder / simulator / name, **plusargs)
+        code, text = model.execute(executable, simulator, params, case, folder / simulator / name, **plusargs)
     except model.ModelError as error:
         tally.fail(f"{name} {simulator}: {error}")
         tally.crashed.append(f"{name} {simulator}")

@@ -7,7 +7,7 @@ module napec_seq #(
     parameter int CODES_A_COUNT   = 112,
     parameter int RAIL            = 4,
     parameter int LOST_WINDOWS    = 2,
-    parameter int WARM_WINDOWS    = 8,
+    parameter int WARM_WINDOWS    = 3,
     parameter int RETRIES         = 3
 ) (
     input  logic                  clk4,

@@ -193,6 +193,9 @@ module napec_model_tb;
     // gap in the reference between them is not judged.
     int  slips = 0;
     int  slip_pairs = 0;
+    // slips after a step that the case makes on purpose, judged by the case itself
+    bit  slips_expected = 1'b0;
+    int  expected_slips = 0;
     real last_phase_s = 0.0;
     real last_sample_s = -1.0;
     bit  last_locked = 1'b0;
@@ -207,7 +210,9 @@ module napec_model_tb;
             $display("model_trace phase %.12e %.6e", ref_rise_s, phase_s);
         if (lock === 1'b1 && last_locked && last_sample_s >= 0.0 && now - last_sample_s < 1.5 * period) begin
             slip_pairs++;
-            if (phase_s - last_phase_s > period / 8.0 || last_phase_s - phase_s > period / 8.0) begin
+            if (slips_expected && (phase_s - last_phase_s > period / 8.0 || last_phase_s - phase_s > period / 8.0)) begin
+                expected_slips++;
+            end else if (phase_s - last_phase_s > period / 8.0 || last_phase_s - phase_s > period / 8.0) begin
                 slips++;
                 if (slips <= 4)
                     $display("slip at %.4f us: phase %.2f ps after %.2f ps", now * 1.0e6,
@@ -695,9 +700,15 @@ module napec_model_tb;
         lock_or_fail("lock_before_step", locked);
         wait_cycles(20);
         earlier = restarts;
+        slips_expected = 1'b1;
         ref_hz = ref_hz * 1.08;
         wait_unlock(LOCK_CYCLES, unlocked);
+        slips_expected = 1'b0;
         check("lock_lost_after_step", unlocked, "the lock flag stayed high 10 us after an 8% reference step");
+        // The count check tolerates one ref4 count, four ring cycles, so the flag falls within a few
+        // slips of a lost lock, never at the first.
+        check("lock_fell_within_12_slips", expected_slips <= 12,
+              $sformatf("%0d slips while the flag was still high", expected_slips));
         for (int i = 0; i < LOCK_CYCLES && restarts == earlier; i++)
             @(posedge pclk);
         restart_s = seconds_of($realtime);
