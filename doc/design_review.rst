@@ -21,7 +21,7 @@ The plan was reviewed before design work by reading and calculation, against the
      - ref4 synchronised and sampled by clk4 never changes in lock, because both run at fref/4 with a fixed phase, so loss of reference fires and the loop restarts. With injection off the count measured the beat and could not tell fast from slow.
      - blocker
      - A Gray-coded reference counter in the ref4 domain, synchronised into clk4. Windows and loss of reference come from its advances.
-     - None yet. ``napec_ctrl`` keeps ref4 in its own domain and never samples it as data. The logic bench cases (equal frequency at several phases, ±5%, ref4 stopped) come with ``napec_count`` and ``napec_lock``.
+     - ``napec_count`` and its Icarus testbench (equal frequency at six fixed phases, ±5%, ref4 stopped, one Gray bit a cycle), and the ``logic`` bench case ref_lost around the model, in Icarus and Verilator.
    * - R3
      - With 1 ps sigma a tap edge the worst of 160 spacings is 4.0 ps before any systematic part. At ss and 0.8 GHz one device's 15 mV moves a 78 ps tap edge by 2 ps, giving a worst spacing near 6.4 ps and a worst spur near -29 dBc.
      - blocker
@@ -36,12 +36,12 @@ The plan was reviewed before design work by reading and calculation, against the
      - A warm start one band off gives 51.8% of decisions one way, within a locked loop's dither, so a flag based on balance alone rises while the outputs run at 0.82 or 1.18 of 4 fref.
      - serious
      - Lock also needs clk4 and the reference counter to advance equally within one count. Warm start falls back to band search when that fails.
-     - None yet. The loop bench reads lock from the measured phase, never from a flag. The logic bench cases of warm start with wrong codes come with ``napec_lock``.
+     - ``napec_lock`` testbench checks beating_5 and beating_1 (balanced decisions with slips never raise the flag), and the ``logic`` bench cases warm_band_off and warm_trim_off, which must fall back to band search and lock in the right band. The loop bench reads lock from the measured phase, never from the flag.
    * - R6
      - A ring that does not oscillate leaves the logic with no clock, so reset is never released and no register write is acknowledged. In band 0 at ff the ring can run near 3 GHz, so clk4 reaches 750 MHz while the logic was timed at 250 MHz.
      - serious
      - A clk4 watchdog in the ref4 domain with a ring-failure bit readable without clk4, a time-out on the register handshake, and the flow timed at a quarter of the fastest measured ring frequency plus 10%.
-     - None yet. The ring bench measures the fastest free-running frequency that the flow's clock will be set from. The watchdog, the handshake and the flow bench are not built yet.
+     - ``napec_regs`` testbench (handshake time-out and watchdog with clk4 stopped) and the ``logic`` bench cases clk4_stop and write_timeout. The ring bench measures the fastest free-running frequency that the flow's clock will be set from. The flow bench is not built yet.
    * - R7
      - With device averaging the deck holds about 2,000 BSIM-CMG instances, so one closed-loop run takes near 20 minutes and a landing came to about 150 CPU minutes over the 120 allowed.
      - serious
@@ -208,12 +208,12 @@ Five cases were found by reading the plan and the specification, without simulat
      - In hold the trim freezes, so a 0.1% drift of the free-running ring moves the tap by about 16 ps at 1 GHz and every decision takes one sign. A lock flag that needs balanced decisions falls, and the outputs stop although the ring is still locked.
      - serious
      - In hold the lock flag needs only the cycle-slip check and the reference.
-     - Not built yet. napec_lock comes with the logic, and the case is listed in ``signoff/pending``.
+     - ``napec_lock`` passes a window in hold on the count check and the reference alone, and once locked the flag holds through one-sided windows until a slip, a rail or a lost reference. Covered by the ``napec_lock`` testbench checks hold_one_sided and one_sided_holds and the ``logic`` bench case hold_drift (the ring drifts 0.1% in hold, the flag and all four outputs keep running, no slip), in Icarus and Verilator.
    * - S2
      - Locked at 0.665 V in a band overlap, a supply step to 0.735 V moves a vdd-following ring far past the 2.8% of trim left, the trim reaches its rail and the outputs stop, with no restart while the reference is present.
      - serious
      - Circuit half: the ring follows the trim current, not vdd. Logic half: the sequencer restarts band search after a lost lock window with the reference present.
-     - The make target ``drift`` runs one band and code at 0.665 and 0.735 V and at -20 and 105 C. At band 3, trim 512, the worst condition (105 C) moved the ring 0.55%, 4.5% of the trim left after band choice (datasheet, Ring). The restart comes with napec_seq, which is not built, and the case is listed in ``signoff/pending``.
+     - The make target ``drift`` runs one band and code at 0.665 and 0.735 V and at -20 and 105 C. At band 3, trim 512, the worst condition (105 C) moved the ring 0.55%, 4.5% of the trim left after band choice (datasheet, Ring). ``napec_seq`` restarts band search after two failed lock windows in normal mode with the reference present, which the ``logic`` bench case lock_lost shows (an 8% reference step on the planned 2% lock range: the flag falls within 12 slips, the sequence restarts and relocks within 10 us) and the fault restart_dropped must break. The ``logic`` bench drift cases ramp vdd by ±5% and the temperature to -20 and 105 C after lock.
    * - S3
      - The even ring has a latched state with both taps of each pair equal and successive pairs alternating. A weak cross-coupled pair makes it stable, and a quiet start never visits it.
      - serious

@@ -233,3 +233,12 @@ With the fits shortened to six cycles, the tracked code at tt and 1.0 GHz moved 
 
 ### Low preset at ss and 1.0 GHz close to the core's split
 In a CI run of 792814b the first judged decision of the low preset's ten-cycle run at ss and 1.0 GHz (trim 200, settled at 14.77 ps) called the tap early, while its phase was still rising through 14.0 to 14.4 ps, and the two later decisions called it late. The core's split there lies near 14.4 ps, 5.5 ps past the offset bench's target of 8.90 ps, and the preset rule's 5.5 ps left no margin. The low preset at ss and 1.0 GHz moved to 170.
+
+### A four-code reference step restarted the sequence
+In the model at tt, a reference step of four trim steps made tracking walk about 200 decisions one way, while the lock detector passed a window only with ups and downs within 64 of each other out of 256. Two windows failed, the flag fell and the sequencer restarted band search with the reference present, and a 10 us drift ramp did the same. Once locked, the flag now holds through windows of one-sided decisions and falls on a slip, a trim at a rail or a lost reference. Balanced decisions are still needed to raise it.
+
+### Warm start with wrong codes never fell back
+With the measured lock range of 0.72 of fref, a warm start one band off stays injection-locked without a slip, so the fall-back on the cycle-slip check never came and the trim walked about 4.4 codes a microsecond towards lock. Warm start now also falls back to band search after three failed lock windows, which allows about 15 codes of walk first.
+
+### The lock-lost case could not lose lock
+The logic bench's lock-lost case steps the reference by 8%, which the measured lock range of 0.72 of fref holds without a slip, so the flag stayed high. The case now runs on the Injection budget's planned lock range of 2% of fref. There the ring slips within a few cycles, and the count check, which tolerates one ref4 count, lets the flag stay high for a few slips before it falls, so the case counts those slips itself and bounds them at 12.
