@@ -13,8 +13,12 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from behavioural import loop_behavioural as behavioural  # noqa: E402
-from napec import closed_loop, core, cosim, detector, ringdeck, spice, waves  # noqa: E402
+from napec import closed_loop, core, cosim, detector, modelbench, ringdeck, spice, waves  # noqa: E402
 from napec.closed_loop import LoopError  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from model import run as model_run  # noqa: E402
 
 # edge timing at 100 steps of the 4 GHz cycle
 STEP = 2.5e-12
@@ -825,6 +829,86 @@ def settling_run(corner, fref, fits, flock, folder, costs, side):
     return {"final": final, "faults": faults}
 
 
+# model against transistors
+
+MODEL_SIMULATOR = "icarus"
+# the offset bench's fine step, below which it resolves no split
+MODEL_APERTURE = 0.25e-12
+# delays after the ring move no tap phase, and this bench does not measure them
+UNMEASURED_DELAYS = {"clk4_delay_s": 40e-12, "ref4_delay_s": 40e-12, "phase_delay_s": 60e-12}
+
+
+def model_parameters(corner, fits, flock, centre, target, buffer):
+    """The model's parameter file from this run's own fits, lock range, detector split and buffer delay."""
+    codes = [fits["low"]["trim"], fits["high"]["trim"]]
+    middle, slope = modelbench.trim_line(codes, [fits["low"]["frequency"], fits["high"]["frequency"]])
+    table = modelbench.band_table(fits["band"], middle, slope, fits["band_ratio"])
+    values = {"vdd": corner.vdd, "temp": corner.temp, "vdd_coeff": 0.0, "temp_coeff": 0.0,
+              "lock_range_hz": flock, "centre_s": centre, "detector_split_s": target,
+              "detector_aperture_s": MODEL_APERTURE, "refbuf_delay_s": buffer, **UNMEASURED_DELAYS}
+    notes = {"vdd_coeff": "not measured here; the step case holds vdd",
+             "temp_coeff": "not measured here; the step case holds temp",
+             "lock_range_hz": "lock_range() of the ten-cycle runs",
+             "centre_s": "phase at zero detuning, the same fit",
+             "detector_split_s": "minus the offset bench's nominal",
+             "detector_aperture_s": "the offset bench's fine step, not resolved",
+             "refbuf_delay_s": "reference buffer run"}
+    notes.update({key: "not measured here; moves no tap phase" for key in UNMEASURED_DELAYS})
+    notes.update({f"band {band}": (f"fits at codes {codes[0]} and {codes[1]}" if band == fits["band"] else
+                                   f"carried from band {fits['band']} by a ratio of {fits['band_ratio']:.4f}")
+                  for band in range(modelbench.BANDS)})
+    return modelbench.parameter_text(corner.name, values, table, notes)
+
+
+def model_settling(corner, fref, fits, flock, centre, target, buffer, folder):
+    """Settling of the real-number model after the same T/16 reference step as the phase-step run.
+
+    The transistor run steps the reference half a period before a reference edge and times settling from
+    there, so the model's step instant is put at the same place before its first stepped edge.
+    """
+    step = 1 / fref / 16
+    folder = Path(folder) / "model"
+    folder.mkdir(parents=True, exist_ok=True)
+    params = folder / "loop.params"
+    params.write_text(model_parameters(corner, fits, flock, centre, target, buffer))
+    try:
+        executable = model_run.build(MODEL_SIMULATOR, folder)
+        run = model_run.run(executable, MODEL_SIMULATOR, params, "phase_step", folder, fref_hz=fref, step_s=step)
+    except model_run.ModelError as error:
+        raise LoopError(f"model phase step: {error}") from error
+    failed = [f"{name} {detail}" for name, passed, detail in run["checks"] if not passed]
+    if failed:
+        raise LoopError("model phase step: " + "; ".join(failed))
+    edges, phase = run["traces"]["phase"]
+    settled, settle = step_settling(edges, phase, run["results"]["step_at_s"], fref)
+    log(f"model phase step: settled phase {settled * 1e12:.2f} ps, "
+        + (f"settled {settle * 1e9:.2f} ns after the step" if settle is not None else "not settled"))
+    return settle
+
+
+def step_settling(edges, phase, first, fref):
+    """Settled phase before a T/16 step whose first stepped reference edge is at first, and the settling
+    time from an instant half a period and the step before that edge, as the phase-step run has it."""
+    period = 1 / fref
+    step = period / 16
+    edges, phase = np.asarray(edges, dtype=float), np.asarray(phase, dtype=float)
+    before = edges < first - period / 4
+    if np.count_nonzero(before) < SETTLED_CYCLES // 2:
+        raise LoopError(f"model phase step: {np.count_nonzero(before)} reference edges before the step")
+    settled = float(np.mean(phase[before][-(SETTLED_CYCLES // 2):]))
+    return settled, closed_loop.settling(edges, phase, first - step - period / 2, step, settled)
+
+
+def settle_error(model, transistor):
+    """Settling time of the model against the transistors' in per cent of the transistors'."""
+    if model is None or transistor is None:
+        raise LoopError("settle_err_pct: " + ("the model" if model is None else "the phase-step run")
+                        + " did not settle")
+    if not transistor > 0 or not model > 0:
+        raise LoopError(f"settle_err_pct: settling times must be positive, not {model!r} and {transistor!r}")
+    return 100 * abs(model - transistor) / transistor
+
+
 # bench
 
 def timed_offsets(corner, folder, costs):
@@ -914,6 +998,7 @@ def bench(costs):
 
         stepped = pool.submit(step_run, corner, fref, fits, buffer, folder, costs,
                               spice.netlist_text(corner, extra=["ring.sp", "napec_core.sp"]), bias["vbp"])
+        modelled = pool.submit(model_settling, corner, fref, fits, flock, centre, target, buffer, folder)
         settles = [pool.submit(settling_run, corner, fref, fits, flock, folder, costs, side) for side in (-1, 1)]
         try:
             stepped = stepped.result()
@@ -931,6 +1016,16 @@ def bench(costs):
         spice.figure("power_mw", stepped["power"] * 1e3)
         spice.figure("ref_to_p0_ps", stepped["delay"] * 1e12)
         log("power_mw and ref_to_p0_ps: phase-step run, over its settled cycles")
+        if stepped["settle"] is None:
+            log("settle_err_pct: not printed, because the phase-step run did not settle")
+        else:
+            try:
+                model_settle = modelled.result()
+                spice.figure("settle_err_pct", settle_error(model_settle, stepped["settle"]))
+                log(f"settle_err_pct: the model's settling {model_settle * 1e9:.3f} ns against the phase-step "
+                    f"run's {stepped['settle'] * 1e9:.3f} ns")
+            except LoopError as error:
+                failures.append(str(error))
     if failures:
         raise LoopError("; ".join(failures))
 
