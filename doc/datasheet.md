@@ -2,7 +2,7 @@
 
 NAPEC generates four 3.2 to 4.0 GHz clock phases, 90 degrees apart, from a 0.8 to 1.0 GHz reference. The buffered reference injects into tap 0 of an eight-stage pseudo-differential ring, so the ring runs at the reference frequency and its sixteen taps sit T/16 apart. Four edge-combiners each AND tap k+4m with the inverse of tap k+4m+2 (m = 0 to 3) into one node, which gives four pulses of T/8 a ring period and so an output at four times the ring with 50% duty. Output k starts at tap k. A bang-bang detector samples the tap 0 pair on each rising reference edge, a retime flop passes every fourth decision to the logic, and the logic steps a 10-bit current DAC that feeds the ring's supply node until injection sits centred. A 7-bit thermometer code selects one of eight bands of a geometric capacitor bank on every tap.
 
-In this revision the ring, its bands and its current-DAC trim meet their rows at tt, ss and ff, the detector's polarity in the core holds at every corner, and the closed loop's two-run form locks at tt, ss and ff at both ends of the reference range. The detector still decides 9 to 12 ps after the reference crossing, so the static phase error misses its limit, and at ff one trim step can move the injected phase by more than 4 ps. The logic still runs warm start only. Every figure below is a schematic simulation in ngspice 45 unless its row says otherwise, and names the run that made it.
+In this revision the ring, its bands and its current-DAC trim meet their rows at tt, ss and ff, the detector's polarity in the core holds at every corner, and the closed loop's two-run form locks at tt, ss and ff at both ends of the reference range. The detector still decides 9 to 12 ps after the reference crossing, so the static phase error misses its limit, and at ff one trim step can move the injected phase by more than 4 ps. Every figure below is a schematic simulation in ngspice 45 unless its row says otherwise, and names the run that made it.
 
 ## Ports of napec_core
 
@@ -81,7 +81,7 @@ Injection is then enabled at the acquired code. `napec_track` ignores bb for 50 
 
 ### Lock and loss of reference
 
-A lock window is 256 advances long. It passes when clk4 and the reference counter advanced by the same count within one, the decisions were balanced (ups less downs within ±64) and the trim stayed from 4 to 1019. The counts are compared on every cycle, and a difference of two ends the window at once as a cycle slip. The flag rises at the end of a passing window and falls at the end of a failing one. Balanced decisions alone can come from a ring beating far outside the lock range, which is why the count must agree as well. In hold the trim is frozen, so a ring drifting inside the lock range gives one-sided decisions, and the flag then needs only the count and the reference.
+A lock window is 256 advances long. It passes when clk4 and the reference counter advanced by the same count within one, the decisions were balanced (ups less downs within ±64) and the trim stayed from 4 to 1019. The counts are compared on every cycle, and a difference of two ends the window at once as a cycle slip. The flag rises at the end of a passing window. Once it is high, a window of one-sided decisions still passes, because tracking slews the trim one way after a reference or drift step while the ring stays injection-locked, so the flag falls only on a slip, a trim at a rail or a lost reference. Balanced decisions alone can come from a ring beating far outside the lock range, which is why the count must agree as well. In hold the trim is frozen, so a ring drifting inside the lock range gives one-sided decisions, and the flag then needs only the count and the reference.
 
 The reference is lost when 32 clk4 cycles pass without an advance, and it is present again after 16 advances. Loss of the reference clears the lock flag at once.
 
@@ -109,7 +109,7 @@ Every state other than failure goes to loss of reference when the reference is l
 | 0 | normal | The whole sequence runs. After two failing lock windows in a row with the reference present, for example once the trim has run to a rail under drift, band search starts again on its own. |
 | 1 | hold | Tracking is frozen and injection left on. The lock flag needs only the count and the reference, and a lost lock starts nothing. |
 | 2 | band override | The band comes from BAND and band search is skipped. Trim acquisition and tracking run as in normal mode. |
-| 3 | warm start | The band comes from BAND and the trim from TRIM, and the sequence goes straight to tracking with injection on and the tracking gain, skipping the bias wait. A cycle slip falls back to band search, after which the sequence runs as in normal mode. |
+| 3 | warm start | The band comes from BAND and the trim from TRIM, and the sequence goes straight to tracking with injection on and the tracking gain, skipping the bias wait. A cycle slip, or three failing lock windows in a row (about 15 codes of walk at the tracking gain), falls back to band search, after which the sequence runs as in normal mode. |
 
 Hold takes effect on the clk4 edge at which the new mode arrives. Band override and warm start choose the path of the sequence when it starts, so they are written together with CTRL.restart. Warm start assumes that the bias has settled, as it has when a chip relocks from codes it read back earlier. Three restarts from a lost lock are allowed without a passing window in between, and the next lost lock stops the sequencer in the failure state.
 
@@ -156,6 +156,7 @@ Reads complete at once from a snapshot of the clk4 status. clk4 takes a new snap
 | loss of reference | 32 clk4 cycles without an advance | |
 | reference present again | 16 advances | |
 | restart on lost lock (normal mode) | 2 failing windows in a row, 3 restarts before failure | |
+| warm start fall-back | a slip, or 3 failing windows in a row | |
 | handshake time-out | 64 pclk cycles | |
 | clk4 watchdog | 64 ref4 cycles without a heartbeat change | 0.32 us |
 
@@ -166,7 +167,7 @@ Self-checking Icarus testbenches in `tests/` run from `tests/test_rtl.py`, each 
 | Testbench | Cases |
 |---|---|
 | napec_count_tb | equal frequency at six fixed phases, ±5%, twice and 0.6 times ref4, advances against reference edges, ref4 stopped and restarted, one Gray bit a reference cycle |
-| napec_lock_tb | lock at equal frequency with balanced decisions, lock lost on one-sided decisions, beating at 5% and 1% with balanced decisions, one-sided decisions, hold with one-sided decisions, a slip in hold, trim at and inside the rails, reference lost and back |
+| napec_lock_tb | lock at equal frequency with balanced decisions, one-sided decisions after lock holding the flag until the trim reaches a rail, beating at 5% and 1% with balanced decisions, one-sided decisions, hold with one-sided decisions, a slip in hold, trim at and inside the rails, reference lost and back |
 | napec_regs_tb | reset values, writes and read-back, restart, status and codes, snapshot coherence, time-out and watchdog with clk4 stopped, recovery, watchdog at clk4 of 2, 1, 3 and 0.53 times ref4, clk4 reset, unmapped and unaligned addresses, writes to CODES |
 | napec_ctrl_tb | outputs known in reset, the lock timer on known edges, cold starts, a sweep of cold starts, references at 1.6 and 0.5 GHz, reference lost and returned, warm start with the locked codes and one band off, band override, restart after a lost lock in normal mode, hold with drift, a detector stuck late until the restarts run out, output enables and forces, the output rule on every cycle |
 
