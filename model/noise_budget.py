@@ -25,11 +25,14 @@ TAPS = ringdeck.TAPS
 PARALLEL = 3
 
 # Kicks into tap 0, at least GAP periods apart, each read from the tap crossings outside the
-# READ_AFTER periods that follow every kick. The main kicks carry about 2% of the tap's swing
-# charge, which moves the crossings by under 0.5 ps. LINEAR_KICKS repeat main positions at twice
-# the charge, and VRING_KICKS put charge straight into vring.
-KICKS = 16
-UNIFORM_KICKS = 4
+# READ_AFTER periods that follow every kick. A main kick carries 2% of the tap's swing charge (2.45
+# fC at tt). DENSE kicks sit across each crossing of tap 0, where its sensitivity changes fastest,
+# and PLATEAU kicks between them, so that one period holds two of each. LINEAR_KICKS repeat the
+# main positions nearest the crossings at twice the charge, and VRING_KICKS put charge straight
+# into vring, whose relaxation drags the phase for a few ns after every kick.
+DENSE = 4
+PLATEAU = 4
+KICKS = 2 * (DENSE + PLATEAU)
 LINEAR_KICKS = 2
 VRING_KICKS = 2
 KICK_CHARGE = 50e-18
@@ -37,17 +40,17 @@ VRING_CHARGE = 200e-18
 KICK_WIDTH = 2e-12
 LINEAR_SCALE = 2.0
 LINEAR_LIMIT = 0.1
-GAP = 0.5
-READ_AFTER = 0.3
-READ_GUARD = 0.05
+# At tt the steps read from 0.1 periods on agreed within 0.02 ps with those read from 0.3 on.
+GAP = 0.27
+READ_AFTER = 0.1
+READ_GUARD = 0.02
 LEAD_PERIODS = 1
-# the slow parts are read over the tail, a vring time constant at tt
-TAIL = 1e-9
-# the fit must leave under this share of the largest step
+TAIL_PERIODS = 1
 RESIDUAL_LIMIT = 0.05
-# The ring-only fits' settling time at tt, at every corner. At ss vring still moves about a mV from
-# 8 to 11 ns, which a fit cannot take but the kicked and plain runs share.
-SETTLE = loop.FIT_SETTLE
+# The settling run starts with its taps as a running ring shows them. At tt its period came within
+# 0.1% of the settled one in 3 ns, where the latched start takes 8 ns.
+SETTLE = 4e-9
+RUNNING_EDGE = 0.04
 ISF_STEPS = loop.FIT_STEPS
 
 # device noise
@@ -55,7 +58,7 @@ BIAS_POINTS = 32
 SWEEP = (1e5, 1e11, 10)
 FLICKER_TOP = 1e7
 # The injection pair is taken to conduct from the falling crossing of tap 0 for half a period,
-# since tracking holds the tap within about 15 ps of the reference.
+# since tracking holds that crossing 8 to 12 ps after the reference, about 1% of a period.
 LOCK_POSITION = 0.0
 
 # edges of the output path
@@ -64,9 +67,9 @@ LOCK_POSITION = 0.0
 CHOKE = 1e3
 SHORT = 1e-15
 EDGE_SWEEP = (1e6, 1e11, 10)
-# the drivers enable within a fifth of a period, so every edge is read from 0.3 periods on
-CORE_PERIODS = 1.5
-CORE_WINDOW = (0.3, 1.45)
+# the drivers enable within a fifth of a period, so every edge is read over a period from 0.2 on
+CORE_PERIODS = 1.3
+CORE_WINDOW = (0.2, 1.27)
 
 
 class BudgetError(RuntimeError):
@@ -165,8 +168,8 @@ def fit_noise(freq, psd, ring_hz):
 
     White noise reaches the phase through the harmonics of the ring, so its level is the density's
     geometric mean from ring_hz to ten times that. The flicker coefficient is fitted to what exceeds
-    it from the bottom of the sweep to FLICKER_TOP. An off device's density, which rises with
-    frequency through its capacitances, so gives its level among the harmonics and no flicker.
+    it from the bottom of the sweep to FLICKER_TOP. An off device, whose density rises with frequency
+    through its capacitances, gets its level among the harmonics and no flicker.
     """
     freq, psd = _spectrum(freq, psd)
     if np.any(psd <= 0):
@@ -201,14 +204,14 @@ def pair_crossings(t, taps):
 def crossing_shifts(plain, kicked, period):
     """Time of each plain crossing and how much later the kicked run crosses there.
 
-    Every plain crossing at least half a period inside the plain run's first and last crossing
+    Every plain crossing at least a quarter period inside the plain run's first and last crossing
     pairs with the kicked crossing of its label nearest to it, which must lie within a quarter
     period, so that crossings which a shift moves across the ends of the run are left out.
     """
     (plain_times, plain_labels), (kicked_times, kicked_labels) = plain, kicked
     if plain_times.size == 0 or kicked_times.size == 0:
         raise BudgetError("a run has no crossings")
-    first, last = plain_times.min() + period / 2, plain_times.max() - period / 2
+    first, last = plain_times.min() + period / 4, plain_times.max() - period / 4
     times, shifts = [], []
     for label in np.unique(plain_labels):
         own = plain_times[(plain_labels == label) & (plain_times > first) & (plain_times < last)]
@@ -396,26 +399,51 @@ def schedule(positions, first_fall, period, start):
 def kick_plan(period, last_fall, rise_position, edge):
     """Positions, charges, kinds and centre times of the main, linearity and vring kicks.
 
-    The main kicks are dense across both crossings of tap 0, where its sensitivity changes fastest,
-    and spread evenly elsewhere. The vring kicks come last, because their slow part is the largest.
+    Each linearity kick follows its twin, the main kick at the same position, one period later, so
+    that the ring's drift does not move one against the other where the sensitivity is steep.
     """
-    dense = (KICKS - UNIFORM_KICKS) // 2
-    offsets = edge * np.linspace(-1.25, 1.25, dense) / period
-    main = np.concatenate(((np.arange(UNIFORM_KICKS) + 0.25) / UNIFORM_KICKS, offsets % 1.0,
-                           (rise_position + offsets) % 1.0))
-    near = np.argsort(np.abs(offsets))[:LINEAR_KICKS // 2]
-    linear = np.concatenate((offsets[near] % 1.0, (rise_position + offsets[near]) % 1.0))
-    tap_positions = np.concatenate((main, linear))
-    tap_kinds = np.array(["tap"] * main.size + ["linear"] * linear.size)
-    tap_charges = np.concatenate((np.full(main.size, KICK_CHARGE), np.full(linear.size, LINEAR_SCALE * KICK_CHARGE)))
+    width = edge / period
+    dense = width * np.linspace(-1, 1, DENSE)
+    low = np.linspace(width, rise_position - width, PLATEAU + 2)[1:-1]
+    high = np.linspace(rise_position + width, 1 - width, PLATEAU + 2)[1:-1]
+    main = np.concatenate((dense % 1.0, (rise_position + dense) % 1.0, low, high))
+    near = np.argsort(np.abs(dense))[:LINEAR_KICKS // 2]
+    twins = np.concatenate((near, DENSE + near))
     first_fall = last_fall + math.ceil(-last_fall / period) * period
-    times, order = schedule(tap_positions, first_fall, period, first_fall + LEAD_PERIODS * period)
-    vring_positions = (np.arange(VRING_KICKS) + 0.5) / VRING_KICKS
-    vring_times, vring_order = schedule(vring_positions, first_fall, period, times[-1] + GAP * period)
-    return {"times": np.concatenate((times, vring_times)),
-            "positions": np.concatenate((tap_positions[order], vring_positions[vring_order])),
-            "charges": np.concatenate((tap_charges[order], np.full(VRING_KICKS, VRING_CHARGE))),
-            "kinds": np.concatenate((tap_kinds[order], np.full(VRING_KICKS, "vring")))}
+    start = first_fall + LEAD_PERIODS * period
+    twin_times = np.sort(first_fall + period * (math.ceil((start - first_fall) / period - main[twins].min())
+                                                + main[twins]))
+    twin_order = [int(twins[np.argmin(np.abs(((time - first_fall) / period) % 1.0 - main[twins]))])
+                  for time in twin_times]
+    if len(set(twin_order)) != len(twin_order) or np.any(np.diff(twin_times) < GAP * period):
+        raise BudgetError("the kicks that the linearity check repeats lie too close together")
+    first = {"times": twin_times, "positions": main[twin_order], "charges": np.full(twins.size, KICK_CHARGE),
+             "kinds": np.full(twins.size, "tap", dtype=object)}
+    again = {"times": twin_times + period, "positions": main[twin_order],
+             "charges": np.full(twins.size, LINEAR_SCALE * KICK_CHARGE),
+             "kinds": np.full(twins.size, "linear", dtype=object)}
+    rest = np.array([index for index in range(main.size) if index not in twin_order])
+    times, order = schedule(main[rest], first_fall, period, again["times"][-1] + GAP * period)
+    later = {"times": times, "positions": main[rest][order], "charges": np.full(rest.size, KICK_CHARGE),
+             "kinds": np.full(rest.size, "tap", dtype=object)}
+    # a vring kick acts the same anywhere in the cycle, so it takes the widest gap left
+    all_times = np.sort(np.concatenate((twin_times, again["times"], times)))
+    vring_times = []
+    for _ in range(VRING_KICKS):
+        gaps = np.diff(all_times)
+        widest = int(np.argmax(gaps))
+        if gaps[widest] >= 2 * GAP * period:
+            centre = all_times[widest] + gaps[widest] / 2
+        else:
+            centre = all_times[-1] + GAP * period
+        vring_times.append(centre)
+        all_times = np.sort(np.append(all_times, centre))
+    vring_times = np.array(vring_times)
+    extra = {"times": vring_times, "positions": ((vring_times - first_fall) / period) % 1.0,
+             "charges": np.full(VRING_KICKS, VRING_CHARGE), "kinds": np.full(VRING_KICKS, "vring", dtype=object)}
+    plan = {key: np.concatenate([part[key] for part in (first, again, later, extra)]) for key in first}
+    order = np.argsort(plan["times"], kind="stable")
+    return {key: (values[order].astype(str) if key == "kinds" else values[order]) for key, values in plan.items()}
 
 
 # ring-only runs
@@ -449,16 +477,40 @@ def ring_netlist(corner):
     return spice.netlist_text(corner, extra=["ring.sp", "napec_core.sp"])
 
 
+def running_state(vbp, vring):
+    """.ic line of vbp, vring and the taps a quarter period after tap 0 falls, tap k lagging tap 0 by
+    k sixteenths of a period, each on a trapezoid with edges RUNNING_EDGE of a period wide."""
+    edge = RUNNING_EDGE
+    values = []
+    for tap in range(TAPS):
+        position = (0.25 - tap / TAPS) % 1.0
+        share = np.interp(position, [0, edge, 0.5 - edge, 0.5 + edge, 1 - edge, 1], [0.5, 0, 0, 1, 1, 0.5])
+        values.append(f"v(xcore.t{tap})={vring * share:.4f}")
+    return f".ic v(xcore.vbp)={vbp:.4f} v(xcore.vring)={vring:.4f} " + " ".join(values)
+
+
+def running_start(deck, vbp, vring):
+    """The ring-only deck with its latched start replaced by a running one."""
+    lines = deck.splitlines()
+    starts = [index for index, line in enumerate(lines) if line.startswith(".ic v(xcore.vbp)=")]
+    if len(starts) != 1:
+        raise BudgetError("the ring-only deck has no single starting state to replace")
+    lines[starts[0]] = running_state(vbp, vring)
+    return "\n".join(lines) + "\n"
+
+
 def settle_run(corner, folder, band, code, vbp, costs):
-    """The ring-only core from its latched start until vring has recovered, with its last state and
+    """The ring-only core from a running start until vring has recovered, with its last state and
     the shape of tap 0 over its last cycle."""
     stop = SETTLE
     probes = ["v(xcore.t0)", "v(xcore.t8)", "v(xcore.vring)"]
     netlist = ring_netlist(corner)
+    vring = loop.vring_guess(corner, code)
 
     def make(step):
         deck = ringdeck.ring_deck(corner, netlist, f"ring-only napec_core settling, band {band} trim {code}",
-                                  band, code, "latched", vbp, loop.vring_guess(corner, code), step, stop, probes)
+                                  band, code, "latched", vbp, vring, step, stop, probes)
+        deck = running_start(deck, vbp, vring)
         return deck.replace(".endc", f"write {loop.STATE_FILE}\n{loop.RUSAGE}\n.endc"), stop
 
     began = time.time()
@@ -469,10 +521,11 @@ def settle_run(corner, folder, band, code, vbp, costs):
     state, end = loop.take_state(folder / "settle")
     t = data["time"]
     falls = waves.diff_crossings(t, data["t0"], data["t8"], "fall")
-    falls = falls[falls > stop / 2]
+    falls = falls[falls > stop / 4]
     if falls.size < 3:
-        raise BudgetError(f"settling run: {falls.size} tap 0 edges in its second half, the ring does not run")
-    period = float(np.mean(np.diff(falls[-3:])))
+        raise BudgetError(f"settling run: {falls.size} tap 0 edges after {stop / 4e-9:.2f} ns, the ring does not run")
+    # the last period, since the ring is still closing on its settled period
+    period = float(falls[-1] - falls[-2])
     rises = waves.diff_crossings(t, data["t0"], data["t8"], "rise")
     rises = rises[(rises > falls[-2]) & (rises < falls[-1])]
     if rises.size != 1:
@@ -491,8 +544,9 @@ def settle_run(corner, folder, band, code, vbp, costs):
             "vring": float(np.mean(data["vring"][last]))}
 
 
-def kick_run(corner, folder, name, band, code, vbp, settled, plan, scale, stop, costs):
-    """A ring-only run continuing the settled state, with the kicks of plan times scale."""
+def kick_run(corner, folder, name, band, code, vbp, settled, plan, scale, stop, costs, steps=None):
+    """A ring-only run continuing the settled state, with the kicks of plan times scale, and the
+    time step that it took."""
     netlist = ring_netlist(corner)
     tap = plan["kinds"] != "vring"
     lines = kick_source(plan["times"][tap], scale * plan["charges"][tap])
@@ -504,13 +558,19 @@ def kick_run(corner, folder, name, band, code, vbp, settled, plan, scale, stop, 
                                   state=settled["state"])
         return with_lines(deck, lines).replace(".endc", f"{loop.RUSAGE}\n.endc"), stop
 
+    steps = ISF_STEPS[corner.process] if steps is None else steps
+    taken = {}
+
+    def made(step):
+        taken["step"] = step
+        return make(step)
+
     began = time.time()
-    # both runs take the same step, so that their time points agree up to the first kick
-    text = spice.run(folder / name, "ring", make(ISF_STEPS[corner.process][0])[0], stop)
+    text, _ = core.run_stepped(folder / name, "ring", made, steps, log)
     loop.note_cost(costs, name, text, began)
     data = spice.read_wrdata(folder / name / "ring.txt", ISF_NAMES)
     spice.require_end(data, stop, name)
-    return data
+    return data, taken["step"]
 
 
 def kick_response(plain, kicked, kicks, period):
@@ -543,8 +603,7 @@ def read_isf(plain, kicked, plan, period):
     step_unit = sensitivity(steps, plan["charges"], period)
     slow_unit = sensitivity(slow, plan["charges"], period)
 
-    # the charge that each tap kick delivered, and the step it left on tap 0 at its end
-    ends = plan["times"] + KICK_WIDTH / 2
+    # the charge that each tap kick delivered, and the step it left on tap 0 against the slope before it
     tap = plan["kinds"] == "tap"
     delivered = []
     for centre in plan["times"][tap]:
@@ -553,18 +612,21 @@ def read_isf(plain, kicked, plan, period):
     charge_error = np.max(np.abs(np.array(delivered) / plan["charges"][tap] - 1))
     if charge_error > 0.05:
         raise BudgetError(f"the kick current delivers charges {100 * charge_error:.1f}% off their values")
-    jump = np.interp(ends[tap], kicked["time"], kicked["t0"]) - np.interp(ends[tap], t, plain["t0"])
+    start = plan["times"][tap] - KICK_WIDTH / 2
+    level = [np.interp(start + offset * KICK_WIDTH, kicked["time"], kicked["t0"]) for offset in (-1, 0, 1)]
+    jump = level[2] - 2 * level[1] + level[0]
     capacitance = float(np.median(plan["charges"][tap] / jump))
     last = (t >= falls[-2]) & (t <= falls[-1])
     swing = float(np.ptp(plain["t0"][last]))
 
-    # twice the charge must leave twice the shift
-    linear = plan["kinds"] == "linear"
+    # twice the charge must leave twice the shift, against the twin a period before
+    linear = np.nonzero(plan["kinds"] == "linear")[0]
+    twins = [int(np.nonzero(tap & np.isclose(plan["times"], plan["times"][index] - period, atol=1e-15))[0][0])
+             for index in linear]
     vring_unit = vring_steps / plan["charges"]
     nonlinearity = 0.0
     for values in (step_unit, vring_unit):
-        reference = periodic(positions[tap], values[tap], positions[linear])
-        nonlinearity = max(nonlinearity, np.max(np.abs(values[linear] - reference)) / np.max(np.abs(values[tap])))
+        nonlinearity = max(nonlinearity, np.max(np.abs(values[linear] - values[twins])) / np.max(np.abs(values[tap])))
     vring = plan["kinds"] == "vring"
     return {"positions": positions[tap], "steps": step_unit[tap], "slow": slow_unit[tap], "tau": tau,
             "vring_step": float(np.mean(step_unit[vring])), "vring_slow": float(np.mean(slow_unit[vring])),
@@ -629,7 +691,7 @@ def bias_instants(plain, period):
     return falls[-2] + positions * (falls[-1] - falls[-2]), positions
 
 
-def stage_noise(corner, folder, plain, period, vdd_ring, costs):
+def stage_noise(corner, folder, plain, period, vring, costs):
     """Drain current noise that stage 7 pushes into tap 0 at the bias points, from its pmos devices
     (vring to tap) and its nmos devices (tap to vss) apart, and that of the injection pair.
 
@@ -640,7 +702,7 @@ def stage_noise(corner, folder, plain, period, vdd_ring, costs):
     if ports != ["inp", "inn", "outp", "outn", "vring", "vss"]:
         raise BudgetError(f"ring_stage ports are {ports}")
     nodes = {"inp": "t7", "inn": "t15", "outp": "t8", "outn": "t0", "vring": "vring", "vss": "0"}
-    lines = [f"ring stage and injection pair noise into tap 0, band point deck", spice.header_text(corner),
+    lines = ["ring stage and injection pair noise into tap 0 at points of the cycle", spice.header_text(corner),
              spice.netlist_text(corner)]
     groups = {"pmos": 0, "nmos": 0}
     for line in body:
@@ -657,13 +719,12 @@ def stage_noise(corner, folder, plain, period, vdd_ring, costs):
         lines.append(" ".join([f"{words[0]}_noise"] + mapped + words[5:]))
     if not all(groups.values()):
         raise BudgetError("ring_stage drives its outn from one type of device only")
-    lines += ["Vt0 t0 0 dc 0 ac 1", "Vt7 t7 0 0", "Vt15 t15 0 0", "Vt8 t8 0 0", f"Vvring vring 0 {vdd_ring:.6f}",
+    lines += ["Vt0 t0 0 dc 0 ac 1", "Vt7 t7 0 0", "Vt15 t15 0 0", "Vt8 t8 0 0", f"Vvring vring 0 {vring:.6f}",
               "Vsp t0 t0p 0", "Hsp sp 0 Vsp 1", "Vsn t0 t0n 0", "Hsn sn 0 Vsn 1",
-              f"Vrefp refp 0 0", f"Vrefn refn 0 0", f"Ven en 0 {corner.vdd}",
+              "Vrefp refp 0 0", "Vrefn refn 0 0", f"Ven en 0 {corner.vdd}",
               "Xinj refp refn en t0i t8 0 inj", "Vsi t0 t0i 0", "Hsi si 0 Vsi 1",
               ".control"]
     instants, positions = bias_instants(plain, period)
-    sweep = SWEEP
     for index, (instant, position) in enumerate(zip(instants, positions)):
         for node in ("t0", "t7", "t15", "t8"):
             lines.append(f"alter v{node} dc={np.interp(instant, plain['time'], plain[node]):.6f}")
@@ -671,7 +732,7 @@ def stage_noise(corner, folder, plain, period, vdd_ring, costs):
         on = (position - LOCK_POSITION) % 1.0 < 0.5
         lines += [f"alter vrefp dc={corner.vdd if on else 0}", f"alter vrefn dc={0 if on else corner.vdd}"]
         for group, sense in (("pmos", "vsp"), ("nmos", "vsn"), ("pair", "vsi")):
-            lines += noise_commands(sense[1:], sense, "vt0", sweep, f"{group}_{index}")
+            lines += noise_commands(sense[1:], sense, "vt0", SWEEP, f"{group}_{index}")
     lines += [loop.RUSAGE, ".endc", ".end"]
     folder = Path(folder) / "stage"
     text = loop.timed_run(folder, "stage", "\n".join(lines) + "\n", 0, costs)
@@ -742,10 +803,11 @@ def block_layout(corner, block):
 
     names = {node: deck_name(node) for node in local if node != GROUND}
     loads = []
+    inverse = {net: port for port, net in nets.items()}
+    signals = set(nets.values()) - {"vdd", "vss"}
     for line in core_body:
         words = line.split()
-        if words[0].upper().startswith("C") and {word.lower() for word in words[1:3]} & (set(nets.values()) - {"vdd", "vss"}):
-            inverse = {net: port for port, net in nets.items()}
+        if words[0].upper().startswith("C") and {word.lower() for word in words[1:3]} & signals:
             mapped = [inverse.get(word.lower()) for word in words[1:3]]
             if None not in mapped:
                 loads.append((words[0], mapped, words[3]))
@@ -857,7 +919,7 @@ def density_on(freq, spectrum_freq, density):
     return np.exp(np.interp(np.log(freq), np.log(freq_in), np.log(np.maximum(density_in, 1e-300))))
 
 
-def ring_sources(freq, isf, stage, supply, fref, lock_range_hz):
+def ring_sources(freq, isf, stage, supply, lock_range_hz):
     """Phase densities (rad^2/Hz, after the injection's high-pass) of the ring's own sources."""
     tap = tap_sensitivity(freq, isf["positions"], isf["steps"], isf["slow"], isf["tau"])
     supply_unit = (isf["vring_step"] + isf["vring_slow"] * vring_filter(freq, isf["tau"]))[None, :]
@@ -884,51 +946,11 @@ def timing_rms(freq, phase_density, fref):
     return math.sqrt(integrate(freq, phase_density, BAND_LOW, fref / 2)) / (2 * math.pi * fref)
 
 
-def budget(corner, folder, band, code, fref, lock_range_hz, bias, costs=None):
-    """Random jitter estimate at one corner, written to folder/noise_budget.json."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    costs = [] if costs is None else costs
-    first = len(costs)
-    began = time.time()
-    if not (fref > 0 and lock_range_hz > 0):
-        raise BudgetError("fref and the lock range must be positive")
-
-    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
-        nodes_job = pool.submit(loop.core_nodes, corner, folder, costs)
-        settled = settle_run(corner, folder, band, code, bias["vbp"], costs)
-        period = settled["period"]
-        plan = kick_plan(period, settled["last_fall"], settled["rise_position"], settled["edge"])
-        # ring_deck prints the stop time to four digits, so it is rounded to them here
-        stop = float(f"{plan['times'][-1] + TAIL:.4g}")
-        log(f"{len(plan['times'])} kicks over {stop * 1e9:.2f} ns: {np.count_nonzero(plan['kinds'] == 'tap')} of "
-            f"{KICK_CHARGE * 1e18:.0f} aC on tap 0, {LINEAR_KICKS} of twice that, {VRING_KICKS} of "
-            f"{VRING_CHARGE * 1e18:.0f} aC on vring")
-        jobs = {name: pool.submit(kick_run, corner, folder, name, band, code, bias["vbp"], settled, plan, scale, stop,
-                                  costs) for name, scale in (("plain", 0.0), ("kicked", 1.0))}
-        core_job = pool.submit(core_run, corner, folder, band, code, fref, settled, nodes_job.result(), costs)
-        plain, kicked = jobs["plain"].result(), jobs["kicked"].result()
-        isf = read_isf(plain, kicked, plan, period)
-        stage = stage_noise(corner, folder, plain, period, settled["vring"], costs)
-        supply = supply_noise(corner, folder, code, settled["vring"], costs)
-        data, layouts, core_period = core_job.result()
-
-    if isf["nonlinearity"] > LINEAR_LIMIT:
-        raise BudgetError(f"twice the charge moves the phase {100 * isf['nonlinearity']:.1f}% off twice the shift, "
-                          f"over {100 * LINEAR_LIMIT:.0f}%")
-    gamma = (isf["steps"] + isf["slow"]) * isf["qmax"]
-    gamma_rms, gamma_dc = gamma_figures(isf["positions"], gamma)
-    fast_rms, fast_dc = gamma_figures(isf["positions"], isf["steps"] * isf["qmax"])
-
-    freq = offsets(fref)
-    sources, spectra = {}, {}
-    for name, part in ring_sources(freq, isf, stage, supply, fref, lock_range_hz).items():
-        total = part["white"] + part["flicker"]
-        sources[name] = timing_rms(freq, total, fref)
-        spectra[name] = total
-
+def edge_sources(corner, folder, data, layouts, core_period, fref, freq, costs):
+    """Rms jitter (s) and phase density on freq of every block of the reference buffer and the output
+    path, from its nodes' edges in the whole-core run, with each node's figures."""
     window = (CORE_WINDOW[0] * core_period, CORE_WINDOW[1] * core_period)
-    edges = {}
+    sources, spectra, edges = {}, {}, {}
     for block, spec in BLOCKS.items():
         layout = layouts[block]
         events = edge_events(data, layout, spec["chains"], window)
@@ -943,9 +965,68 @@ def budget(corner, folder, band, code, fref, lock_range_hz, bias, costs=None):
         sources[block] = math.sqrt(total)
         spectra[block] = (2 * math.pi * fref) ** 2 * sum(
             folded[node][max(variance[node], key=variance[node].get)] for node in chain)
-        edges[block] = {"chain": chain, "nodes_ps": {node: {edge: math.sqrt(value) * 1e12 for edge, value in edge_values.items()}
-                                                     for node, edge_values in variance.items()},
-                        "slews_v_per_ps": {f"{event['node']} {event['edge']}": event["slew"] * 1e-12 for event in events}}
+        edges[block] = {"chain": chain,
+                        "nodes_ps": {node: {edge: math.sqrt(value) * 1e12 for edge, value in values.items()}
+                                     for node, values in variance.items()},
+                        "slews_v_per_ps": {f"{event['node']} {event['edge']}": event["slew"] * 1e-12
+                                           for event in events}}
+    return sources, spectra, edges
+
+
+def budget(corner, folder, band, code, fref, lock_range_hz, bias, costs=None):
+    """Random jitter estimate at one corner, written to folder/noise_budget.json."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    costs = [] if costs is None else costs
+    first = len(costs)
+    began, cpu = time.time(), loop.cpu_seconds()
+    if not (fref > 0 and lock_range_hz > 0):
+        raise BudgetError("fref and the lock range must be positive")
+
+    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        nodes_job = pool.submit(loop.core_nodes, corner, folder, costs)
+        settled = settle_run(corner, folder, band, code, bias["vbp"], costs)
+        period = settled["period"]
+        plan = kick_plan(period, settled["last_fall"], settled["rise_position"], settled["edge"])
+        # ring_deck prints the stop time to four digits, so it is rounded to them here
+        stop = float(f"{plan['times'][-1] + TAIL_PERIODS * period:.4g}")
+        log(f"{len(plan['times'])} kicks over {stop * 1e9:.2f} ns: {np.count_nonzero(plan['kinds'] == 'tap')} of "
+            f"{KICK_CHARGE * 1e18:.0f} aC on tap 0, {LINEAR_KICKS} of twice that, {VRING_KICKS} of "
+            f"{VRING_CHARGE * 1e18:.0f} aC on vring")
+        jobs = {name: pool.submit(kick_run, corner, folder, name, band, code, bias["vbp"], settled, plan, scale, stop,
+                                  costs) for name, scale in (("plain", 0.0), ("kicked", 1.0))}
+        core_job = pool.submit(core_run, corner, folder, band, code, fref, settled, nodes_job.result(), costs)
+        (plain, plain_step), (kicked, kicked_step) = jobs["plain"].result(), jobs["kicked"].result()
+        # a run that stalled went on at a smaller step, and the other one is repeated at that step,
+        # so that both share their time points up to the first kick
+        if plain_step != kicked_step:
+            step = min(plain_step, kicked_step)
+            name, scale = ("plain", 0.0) if plain_step > step else ("kicked", 1.0)
+            repeated, _ = kick_run(corner, folder, name, band, code, bias["vbp"], settled, plan, scale, stop, costs,
+                                   (step,))
+            plain, kicked = (repeated, kicked) if name == "plain" else (plain, repeated)
+        isf = read_isf(plain, kicked, plan, period)
+        stage = stage_noise(corner, folder, plain, period, settled["vring"], costs)
+        supply = supply_noise(corner, folder, code, settled["vring"], costs)
+        data, layouts, core_period = core_job.result()
+
+    if isf["nonlinearity"] > LINEAR_LIMIT:
+        raise BudgetError(f"twice the charge moves the phase {100 * isf['nonlinearity']:.1f}% off twice the shift, "
+                          f"over {100 * LINEAR_LIMIT:.0f}%")
+    gamma = (isf["steps"] + isf["slow"]) * isf["qmax"]
+    gamma_rms, gamma_dc = gamma_figures(isf["positions"], gamma)
+    fast_rms, fast_dc = gamma_figures(isf["positions"], isf["steps"] * isf["qmax"])
+
+    freq = offsets(fref)
+    sources, spectra = {}, {}
+    for name, part in ring_sources(freq, isf, stage, supply, lock_range_hz).items():
+        total = part["white"] + part["flicker"]
+        sources[name] = timing_rms(freq, total, fref)
+        spectra[name] = total
+
+    edge_rms, edge_spectra, edges = edge_sources(corner, folder, data, layouts, core_period, fref, freq, costs)
+    sources.update(edge_rms)
+    spectra.update(edge_spectra)
 
     rj = math.sqrt(sum(value ** 2 for value in sources.values()))
     run_costs = costs[first:]
@@ -962,7 +1043,8 @@ def budget(corner, folder, band, code, fref, lock_range_hz, bias, costs=None):
         "vring_tau_s": isf["tau"], "kick_fit_residual_ps": isf["residual"] * 1e12,
         "kick_nonlinearity": isf["nonlinearity"], "largest_shift_ps": isf["largest_shift"] * 1e12,
         "isf": {"position": isf["positions"].tolist(), "step_rad_per_c": isf["steps"].tolist(),
-                "slow_rad_per_c": isf["slow"].tolist(), "vring_step_rad_per_c": isf["vring_step"],
+                "slow_rad_per_c": isf["slow"].tolist(), "vring_share": isf["vring_share"].tolist(),
+                "vring_step_rad_per_c": isf["vring_step"],
                 "vring_slow_rad_per_c": isf["vring_slow"]},
         "stage_noise": {group: {key: stage[group][key].tolist() for key in ("white", "flicker", "current")}
                         for group in ("pmos", "nmos", "pair")} | {"position": stage["positions"].tolist()},
@@ -970,7 +1052,7 @@ def budget(corner, folder, band, code, fref, lock_range_hz, bias, costs=None):
         "offset_hz": freq.tolist(),
         "phase_noise_dbc_hz": {name: (10 * np.log10(np.maximum(values / 2, 1e-300))).tolist()
                                for name, values in spectra.items()},
-        "cost": {"analysis_s": analysis, "wall_s": time.time() - began,
+        "cost": {"analysis_s": analysis, "ngspice_cpu_s": loop.cpu_seconds() - cpu, "wall_s": time.time() - began,
                  "runs": [{key: cost[key] for key in ("run", "cpu", "wall", "points")} for cost in run_costs]},
     }
     (folder / "noise_budget.json").write_text(json.dumps(result, indent=1) + "\n")
@@ -978,7 +1060,8 @@ def budget(corner, folder, band, code, fref, lock_range_hz, bias, costs=None):
         + ", ".join(f"{name} {value * 1e12:.3f} ps" for name, value in sources.items()))
     log(f"Gamma_rms {gamma_rms:.3f}, Gamma_dc {gamma_dc:.3f} (tap 0, low-frequency, qmax {isf['qmax'] * 1e15:.2f} fC); "
         f"fast part alone {fast_rms:.3f} and {fast_dc:.3f}; vring time constant {isf['tau'] * 1e9:.2f} ns")
-    log(f"ngspice analysis time {analysis:.1f} s over {len(run_costs)} runs")
+    log(f"ngspice analysis time {analysis:.1f} s over {len(run_costs)} runs, "
+        f"{result['cost']['ngspice_cpu_s']:.1f} s of ngspice cpu")
     return result
 
 
@@ -1005,22 +1088,31 @@ def plot(out, folders):
 
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    from matplotlib.lines import Line2D
 
     runs = [read_result(folder) for folder in folders]
-    figure, axis = plt.subplots(figsize=(6.4, 4.0), dpi=80)
+    figure, axis = plt.subplots(figsize=(7.2, 4.0), dpi=80)
     styles = ["-", "--", ":", "-."]
     names = sorted({name for _, curves, _ in runs for name in curves})
     colours = {name: f"C{index}" for index, name in enumerate(names)}
-    for index, (freq, curves, label) in enumerate(runs):
+    colours["total"] = "black"
+    for index, (freq, curves, _) in enumerate(runs):
+        style = styles[index % len(styles)]
         for name, curve in curves.items():
-            axis.semilogx(freq, curve, styles[index % len(styles)], color=colours[name],
-                          label=f"{name}, {label}" if len(runs) > 1 else name)
+            axis.semilogx(freq, curve, style, color=colours[name], lw=1)
+        total = 10 * np.log10(sum(10 ** (curve / 10) for curve in curves.values()))
+        axis.semilogx(freq, total, style, color="black", lw=2)
+    handles = [Line2D([], [], color=colours[name], lw=2 if name == "total" else 1, label=name)
+               for name in names + ["total"]]
+    if len(runs) > 1:
+        handles += [Line2D([], [], color="grey", ls=styles[index % len(styles)], label=label)
+                    for index, (_, _, label) in enumerate(runs)]
     axis.set_xlabel("offset from the reference carrier (Hz)")
     axis.set_ylabel("phase noise (dBc/Hz)")
     title = "NAPEC phase noise by source, estimate"
-    axis.set_title(title if len(runs) > 1 else f"{title}\n{runs[0][2]}", fontsize=10)
+    axis.set_title(title if len(runs) > 1 else f"{title}, {runs[0][2]}", fontsize=10)
     axis.grid(True, which="both", alpha=0.3)
-    axis.legend(fontsize=6, loc="best")
+    axis.legend(handles=handles, fontsize=7, loc="center left", bbox_to_anchor=(1.01, 0.5))
     figure.tight_layout()
     figure.savefig(out)
     plt.close(figure)

@@ -337,7 +337,6 @@ def budget_json(folder, **changes):
 
 
 def test_plot_is_one_small_png(tmp_path):
-    pytest.importorskip("matplotlib")
     budget_json(tmp_path / "tt")
     budget_json(tmp_path / "ss", corner="ss", rj_ps=2.0)
     out = tmp_path / "noise.png"
@@ -359,3 +358,66 @@ def test_plot_of_missing_or_garbled_budget_fails(tmp_path):
     budget_json(tmp_path / "short", offset_hz=[1e6, 2e6])
     with pytest.raises(nb.BudgetError):
         nb.read_result(tmp_path / "short")
+
+
+# kick plan and edge reading
+
+def test_kick_plan_counts_and_gaps():
+    plan = nb.kick_plan(PERIOD, -0.3e-9, 0.5, 70e-12)
+    kinds = list(plan["kinds"])
+    assert kinds.count("tap") == nb.KICKS and kinds.count("linear") == nb.LINEAR_KICKS
+    assert kinds.count("vring") == nb.VRING_KICKS
+    assert 20 <= len(kinds) <= 50
+    assert np.all(np.diff(plan["times"]) >= nb.GAP * PERIOD - 1e-18)
+    for index in np.nonzero(plan["kinds"] == "linear")[0]:
+        twin = np.isclose(plan["times"], plan["times"][index] - PERIOD, rtol=0, atol=1e-15)
+        assert list(plan["kinds"][twin]) == ["tap"]
+        assert plan["positions"][twin][0] == pytest.approx(plan["positions"][index])
+    assert plan["charges"][plan["kinds"] == "linear"] == pytest.approx(2 * nb.KICK_CHARGE)
+    # DENSE main kicks lie within one edge of each crossing of tap 0
+    tap = plan["positions"][plan["kinds"] == "tap"]
+    assert np.count_nonzero(np.minimum(tap, 1 - tap) <= 70e-12 / PERIOD + 1e-9) == nb.DENSE
+    assert np.count_nonzero(np.abs(tap - 0.5) <= 70e-12 / PERIOD + 1e-9) == nb.DENSE
+
+
+def test_edge_events_read_slew_and_instant_values():
+    t = np.arange(0, 2e-9, 1e-12)
+    ramp = np.clip((np.abs(((t / 1e-9) % 1.0) - 0.5) - 0.2) * 0.7 / 0.1, 0, 0.7)
+    data = {"time": t, "node_a": ramp, "node_b": 0.3 + 0 * t}
+    layout = {"names": {"a": "node_a", "b": "node_b"}}
+    events = nb.edge_events(data, layout, [["a"]], (0.2e-9, 1.9e-9))
+    by_edge = {event["edge"]: event for event in events}
+    assert by_edge["rise"]["slew"] == pytest.approx(7e9, rel=1e-6)
+    assert by_edge["fall"]["slew"] == pytest.approx(-7e9, rel=1e-6)
+    assert by_edge["rise"]["time"] == pytest.approx(1.75e-9, abs=1e-15)
+    assert by_edge["fall"]["time"] == pytest.approx(1.25e-9, abs=1e-15)
+    assert by_edge["rise"]["values"]["b"] == pytest.approx(0.3)
+    assert by_edge["rise"]["values"]["a"] == pytest.approx(0.35)
+    with pytest.raises(nb.BudgetError):
+        nb.edge_events(data, layout, [["b"]], (0.2e-9, 1.9e-9))
+    with pytest.raises(nb.BudgetError):
+        nb.edge_events(data, layout, [["a"]], (0.2e-9, 0.3e-9))
+
+
+def test_pmos_noise_that_returns_to_vring_leaves_no_phase():
+    freq = np.array([1e6, 1e8])
+    tap = nb.tap_sensitivity(freq, np.array([0.1, 0.4, 0.7]), np.zeros(3), np.full(3, 5e13), 1e-9)
+    supply = (0.0 + 5e13 * nb.vring_filter(freq, 1e-9))[None, :]
+    white, flicker = nb.cyclo_phase_noise(freq, tap - supply, np.array([0.2, 0.5, 0.8]), np.ones(3), np.ones(3), 16)
+    assert np.all(white == 0) and np.all(flicker == 0)
+    white, _ = nb.cyclo_phase_noise(freq, tap, np.array([0.2, 0.5, 0.8]), np.ones(3), np.ones(3), 16)
+    assert white[0] == pytest.approx(16 * 25e26 / (2 * math.pi * 1e6) ** 2, rel=1e-3)
+
+
+def test_running_start_places_the_taps_round_the_cycle():
+    line = nb.running_state(0.285, 0.4)
+    values = dict(item.split("=") for item in line.split()[1:])
+    taps = [float(values[f"v(xcore.t{tap})"]) for tap in range(16)]
+    assert float(values["v(xcore.vring)"]) == pytest.approx(0.4)
+    assert taps[0] == pytest.approx(0.0) and taps[8] == pytest.approx(0.4)
+    assert taps[4] == pytest.approx(0.2) and taps[12] == pytest.approx(0.2)
+    assert all(taps[tap] + taps[tap + 8] == pytest.approx(0.4) for tap in range(8))
+    deck = "title\n.ic v(xcore.vbp)=0.3 v(xcore.vring)=0.4 v(xcore.t0)=0\n.end\n"
+    assert nb.running_start(deck, 0.285, 0.4).splitlines()[1] == line
+    with pytest.raises(nb.BudgetError):
+        nb.running_start("title\n.end\n", 0.285, 0.4)
