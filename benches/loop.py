@@ -447,7 +447,7 @@ def block_fits(corner, fref, folder, bias, offset, costs, pool, placed=None):
         f"({(high['frequency'] - fref) / 1e6:+.2f} MHz), {gain / 1e6:.4f} MHz a code, fref free-running at "
         f"trim {free:.2f}")
     return {"band": band, "gain": gain, "free": free, "low": low, "high": high,
-            "band_ratio": ratio_of(seen)}
+            "band_ratio": ratio_of(seen), "band_ratio_fitted": len(seen) >= 2}
 
 
 def placed_codes(fits, runs, target):
@@ -854,8 +854,10 @@ def model_parameters(corner, fits, flock, centre, target, buffer):
              "detector_aperture_s": "the offset bench's fine step, not resolved",
              "refbuf_delay_s": "reference buffer run"}
     notes.update({key: "not measured here; moves no tap phase" for key in UNMEASURED_DELAYS})
-    notes.update({f"band {band}": (f"fits at codes {codes[0]} and {codes[1]}" if band == fits["band"] else
-                                   f"carried from band {fits['band']} by a ratio of {fits['band_ratio']:.4f}")
+    carried = (f"carried from band {fits['band']} by the fitted ratio of {fits['band_ratio']:.4f}"
+               if fits.get("band_ratio_fitted") else
+               f"carried from band {fits['band']} by the planning ratio of {fits['band_ratio']:.4f}, no second band fitted")
+    notes.update({f"band {band}": f"fits at codes {codes[0]} and {codes[1]}" if band == fits["band"] else carried
                   for band in range(modelbench.BANDS)})
     return modelbench.parameter_text(corner.name, values, table, notes)
 
