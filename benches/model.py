@@ -1,0 +1,769 @@
+#!/usr/bin/env python3
+"""Model bench: block runs at one corner, the real-number model's parameters from them, and the
+model's cold starts, drift and frequency steps around the real logic, with the noise budget."""
+
+import dataclasses
+import math
+import re
+import resource
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+BENCHES = Path(__file__).resolve().parent
+sys.path.insert(0, str(BENCHES))
+
+import loop  # noqa: E402
+import ring as ring_bench  # noqa: E402
+from napec import closed_loop, core, detector, modelbench, ringdeck, spice, waves  # noqa: E402
+from napec.closed_loop import LoopError  # noqa: E402
+from napec.modelbench import BenchError  # noqa: E402
+
+# The repository root goes first, so that model names the model package and not this script. loop
+# and ring put benches/ first when they are imported, so it is placed after them.
+sys.path.insert(0, str(BENCHES.parent))
+
+PARALLEL = 3
+FREF = 0.9e9
+SUPPLY_RANGE = (0.665, 0.735)
+TEMPERATURE_RANGE = modelbench.TEMPERATURE_RANGE
+SUPPLY_STEP = 0.05
+
+# ring-only fits
+FIT_CODES = (400, 560)
+PROBES = ["v(xcore.t0)", "v(xcore.t8)", "v(xcore.vring)"]
+# A ring started from quiet or latched taps pulls vring down by about 85 mV as they charge and
+# needs 8 ns to recover, so the first fit starts from taps already running, at the ring bench's
+# vring for the code. Its cycles came within 0.01% of their end by the third at tt and ff.
+FIRST_SETTLE_CYCLES = 2
+WINDOW_CYCLES = 2
+# Cycles ahead of the window in fits that continue the first fit's state. At tt the cycle
+# frequencies after a new code, band or supply came within 0.025% of their end by the third cycle.
+# The temperature fit moves vring by 15 mV or more (tt to 105 C), which falls to 0.4 of itself
+# each cycle, and its cycles came within 0.015% of their end by the sixth.
+CODE_SETTLE_CYCLES = 2
+BAND_SETTLE_CYCLES = 2
+SUPPLY_SETTLE_CYCLES = 2
+TEMPERATURE_SETTLE_CYCLES = 5
+# a window is sized for a ring this much slower than its guess
+FIRST_SLOW = 1.1
+SLOW = 1.05
+# Since 0.05 mV of vring moves the ring by about 0.015%, a tenth of the change that a coefficient
+# fit measures, those fits continue until their vring drifts less.
+COEFFICIENT_DRIFT = 0.05e-3
+# At ff the kit's gate-tunnelling model fails Newton at 4 ps and more on full-swing edges, and a
+# fit ran at 3.3 ps within 0.01% of one at 2.5 ps for three quarters of the cost.
+FIT_STEPS = {"ss": (5e-12, 2.5e-12), "tt": (5e-12, 2.5e-12), "ff": (3.3e-12, 2.5e-12)}
+CONTINUATIONS = 1
+
+# Injected runs continue a fit's state with the reference's first edge on the tap's next fall, at a
+# reference this far below the first fit's frequency. One 0.9% below lost lock at ff in the loop
+# bench, because the injection's fight sagged vring, and 1.8% held.
+LOCK_DETUNING = 0.03
+# The tap phase came within 0.5 ps of its value three cycles later by the second reference edge
+# (tt, 3% and 7.3% below the free-running frequency), as vring sagged by 4 mV.
+PULL_IN_CYCLES = 2
+LOCK_WINDOW_CYCLES = 2
+LOCK_STEPS = (3.3e-12, 2.5e-12)
+# a run whose detuning exceeds this share of the lock range has failed
+LOCK_SHARE = 0.25
+
+# block delays
+DELAY_CYCLES = 5
+# the taps and the reference start once the supply ramp is over
+DELAY_START = core.RAMP + 0.1e-9
+DELAY_FROM_CYCLES = 1
+# at 5 ps the deck stopped with a timestep too small at tt, and read the delays 0.5 to 1.6 ps long
+DELAY_STEPS = (loop.STEP, 2e-12)
+EVEN_TAPS = range(0, ringdeck.TAPS, 2)
+DELAY_SPREAD = 1e-12
+PHASE_SPREAD = 2e-12
+
+# model runs
+PHASES = 8
+STEP_CODES = 4
+STEP_REFERENCES = (0.8e9, 0.9e9, 1.0e9)
+# Supply and temperature ramp over many tracking time constants (0.35 us at 0.5 MHz), so the
+# case checks the trim's span, not its rate.
+RAMP_S = 20e-6
+STEP_MOVE = (0.5, 1.5)
+CROSS_CHECK_SHARE = 0.1
+
+PARAMETER_FILE = "model.params"
+
+
+def log(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+# corners at another supply or temperature
+
+def condition_corner(corner, folder, vdd=None, temp=None):
+    """The corner at another supply or temperature, with its own header in folder."""
+    vdd = corner.vdd if vdd is None else vdd
+    temp = corner.temp if temp is None else temp
+    text = corner.header.read_text()
+    text, temps = re.subn(r"^\.temp\s+\S+", f".temp {temp:g}", text, flags=re.MULTILINE | re.IGNORECASE)
+    text, supplies = re.subn(r"^\.param\s+vdd\s*=\s*\S+", f".param vdd={vdd:g}", text,
+                             flags=re.MULTILINE | re.IGNORECASE)
+    if temps != 1 or supplies != 1:
+        raise BenchError(f"{corner.header}: {temps} .temp lines and {supplies} vdd lines, one of each needed")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(text)
+    return dataclasses.replace(corner, vdd=vdd, temp=temp, header=header, folder=folder)
+
+
+# ring-only fits
+
+def vring_start(corner, code):
+    low, high = ring_bench.GUESS_VRING.get(corner.process, ring_bench.GUESS_VRING["tt"])
+    return low + (high - low) * code / ringdeck.TOP
+
+
+# a band spans about 26% over the trim
+TRIM_SPAN_GUESS = 0.26
+
+
+def frequency_guess(corner, band, code):
+    """The loop bench's planning value of a band and code."""
+    middle = loop.BAND_GUESS_HZ.get(corner.process, loop.BAND_GUESS_HZ["tt"])
+    middle *= loop.BAND_GUESS_RATIO ** (loop.BAND_GUESS - band)
+    return middle * (1 + TRIM_SPAN_GUESS * (code - core.TRIM_MID) / ringdeck.TOP)
+
+
+def first_band(corner):
+    """Band whose first code runs nearest LOCK_DETUNING above FREF, by the ring bench's guesses."""
+    goal = FREF * (1 + LOCK_DETUNING)
+    return min(range(modelbench.BANDS), key=lambda band: abs(math.log(frequency_guess(corner, band, FIT_CODES[0]) / goal)))
+
+
+def running_state(vring, vbp):
+    """The taps of a running ring, tap j a sixteenth of a period behind tap j-1, with vring and vbp."""
+    state = {"xcore.vring": vring, "xcore.vbp": vbp}
+    for tap in range(ringdeck.TAPS):
+        level = 0.5 + 0.5 * math.tanh(3 * math.sin(-2 * math.pi * tap / ringdeck.TAPS))
+        state[f"xcore.t{tap}"] = vring * level
+    return state
+
+
+def ring_window(corner, netlist, name, band, code, state, settle_cycles, guess_hz, slow, folder, costs):
+    """One ring-only run from a state of the ring's own nodes, read over its last WINDOW_CYCLES."""
+    period = slow / guess_hz
+    settle = settle_cycles * period
+    # the deck gives its stop time four digits
+    stop = float(f"{settle + (WINDOW_CYCLES + 1.2) * period:.4g}")
+    began = time.time()
+
+    def make(step):
+        deck = ringdeck.ring_deck(corner, netlist, f"ring-only napec_core, band {band} trim {code}", band, code,
+                                  "quiet", state["xcore.vbp"], state["xcore.vring"], step, stop, PROBES,
+                                  state=state, print_state=True)
+        return deck.replace(".endc", f"{loop.RUSAGE}\n.endc"), stop
+
+    text, _ = core.run_stepped(folder / name, "ring", make, FIT_STEPS.get(corner.process, FIT_STEPS["tt"]), log)
+    loop.note_cost(costs, name, text, began)
+    data = spice.read_wrdata(folder / name / "ring.txt", ["t0", "t8", "vring"])
+    spice.require_end(data, stop, name)
+    t = data["time"]
+    falls = waves.diff_crossings(t, data["t0"], data["t8"], "fall")
+    falls = falls[falls > settle]
+    if falls.size < WINDOW_CYCLES + 1:
+        raise BenchError(f"{name}: {falls.size} tap edges after {settle * 1e9:.2f} ns, {WINDOW_CYCLES + 1} needed")
+    frequency = waves.frequency(falls, WINDOW_CYCLES)
+    start, end = float(falls[-1 - WINDOW_CYCLES]), float(falls[-1])
+    drift = closed_loop.drift(t, data["vring"], start, end, (end - start) / WINDOW_CYCLES)
+    level = waves.average(t, data["vring"], start, end)
+    log(f"{name}: band {band} trim {code}, {corner.vdd:.4g} V, {corner.temp:g} C: {frequency / 1e9:.5f} GHz over "
+        f"{WINDOW_CYCLES} cycles from {start * 1e9:.2f} ns, vring {level:.4f} V, drift {drift * 1e3:+.3f} mV")
+    return {"band": band, "trim": code, "frequency": float(frequency), "vring": level, "drift": drift,
+            "state": ringdeck.read_state(text), "last_fall": end - float(t[-1]), "vdd": corner.vdd,
+            "temp": corner.temp}
+
+
+def ring_fit(corner, netlist, name, band, code, state, settle_cycles, guess_hz, slow, folder, costs,
+             limit=loop.DRIFT_LIMIT):
+    """A ring-only window, continued from its end state when vring drifts past limit, the project's unless
+    given."""
+    for attempt in range(CONTINUATIONS + 1):
+        label = name if attempt == 0 else f"{name}_more{attempt}"
+        run = ring_window(corner, netlist, label, band, code, state, settle_cycles, guess_hz, slow, folder, costs)
+        if abs(run["drift"]) <= limit:
+            return run
+        state, settle_cycles, guess_hz, slow = run["state"], 0, run["frequency"], SLOW
+    raise BenchError(f"{name}: vring drifts {run['drift'] * 1e3:.3f} mV over the window after {CONTINUATIONS} "
+                     f"continuation, over {limit * 1e3:.2f} mV")
+
+
+def moved_state(run, vring=None, vbp=None):
+    """A fit's end state with vring or vbp set anew."""
+    state = dict(run["state"])
+    if vring is not None:
+        state["xcore.vring"] = vring
+    if vbp is not None:
+        state["xcore.vbp"] = vbp
+    return state
+
+
+# injected runs
+
+def first_fall(run, earliest):
+    """The first tap 0 fall from earliest on, of a ring continuing a fit's end state."""
+    period = 1 / run["frequency"]
+    return run["last_fall"] + math.ceil((earliest - run["last_fall"]) / period) * period
+
+
+def injected_run(corner, netlist, fit, fref, buffer, folder, costs, name):
+    """The ring-only core at a fit's band and code, continuing its end state, injected from the first tap fall
+    that leaves room for the enable, and its settled tap phase over the last LOCK_WINDOW_CYCLES reference
+    edges."""
+    period = 1 / fref
+    first = first_fall(fit, period / 2 + buffer + core.EDGE)
+    judged = first + (PULL_IN_CYCLES - 0.5) * period
+    stop = float(f"{judged + (LOCK_WINDOW_CYCLES + 0.25) * period:.4g}")
+    rises = loop.aligned_rises(first, fref, buffer, stop)
+    enable = rises[0] - period / 2
+    source = loop.reference_pwl(rises, period, corner.vdd, stop)[0]
+    probes = ["v(xcore.t0)", "v(xcore.t8)", "v(xcore.refp)", "v(xcore.refn)", "v(xcore.vring)"]
+    began = time.time()
+
+    def make(step):
+        deck = ringdeck.ring_deck(corner, netlist, f"injected ring-only napec_core, band {fit['band']} trim "
+                                  f"{fit['trim']}, reference {fref / 1e9:.5f} GHz", fit["band"], fit["trim"], "quiet",
+                                  fit["state"]["xcore.vbp"], fit["state"]["xcore.vring"], step, stop, probes,
+                                  reference=fref, state=fit["state"], enable_at=enable)
+        deck, count = re.subn(r"^Vref ref_src 0 PWL\(.*\)$", lambda _: source, deck, flags=re.MULTILINE)
+        if count != 1:
+            raise BenchError(f"{name}: the deck has {count} reference sources, not one")
+        return deck.replace(".endc", f"{loop.RUSAGE}\n.endc"), stop
+
+    text, _ = core.run_stepped(folder / name, "ring", make, LOCK_STEPS, log)
+    loop.note_cost(costs, name, text, began)
+    data = spice.read_wrdata(folder / name / "ring.txt", ["t0", "t8", "refp", "refn", "vring"])
+    spice.require_end(data, stop, name)
+    t = data["time"]
+    edges, phase = closed_loop.tap_phase(t, data["refp"], data["refn"], data["t0"], data["t8"], period,
+                                         first - period / 4, stop)
+    inside = edges >= judged
+    if np.count_nonzero(inside) < LOCK_WINDOW_CYCLES:
+        raise BenchError(f"{name}: {np.count_nonzero(inside)} reference edges in the judged window")
+    faults = closed_loop.slips(phase, period)
+    drift = closed_loop.drift(t, data["vring"], float(edges[inside][0]) - 0.6 * period,
+                              min(float(edges[inside][-1]) + 0.6 * period, stop), period)
+    spread = float(np.ptp(phase[inside]))
+    log(f"{name}: reference {fref / 1e9:.5f} GHz, {100 * (fit['frequency'] / fref - 1):+.2f}% below the "
+        f"free-running {fit['frequency'] / 1e9:.5f} GHz, phase " + " ".join(f"{value * 1e12:.2f}" for value in phase)
+        + f" ps, vring {waves.average(t, data['vring'], float(edges[inside][0]), stop):.4f} V, drift "
+        f"{drift * 1e3:+.3f} mV over the judged cycles")
+    if abs(drift) > loop.DRIFT_LIMIT:
+        faults.append(f"vring drifts {drift * 1e3:.2f} mV, over {loop.DRIFT_LIMIT * 1e3:.1f} mV")
+    if spread > closed_loop.SETTLE_SHARE * period / 16:
+        faults.append(f"phase spreads {spread * 1e12:.2f} ps over the judged cycles")
+    if faults:
+        raise BenchError(f"{name}: " + "; ".join(faults))
+    return {"phase": float(np.mean(phase[inside])), "detuning": fit["frequency"] - fref, "spread": spread}
+
+
+# block delays
+
+def tap_source(tap, period, high, start, stop):
+    """Tap tap of a running ring from a ramped source, rising at start plus tap sixteenths of a period."""
+    rise, fall = detector.TAP_RISE_RAMP * period, detector.TAP_FALL_RAMP * period
+    points = [(0.0, 0.0)]
+    edge = start + tap * period / ringdeck.TAPS
+    while edge <= stop + period:
+        back = edge + period / 2
+        points += [(edge - rise / 2, 0.0), (edge + rise / 2, high), (back - fall / 2, high), (back + fall / 2, 0.0)]
+        edge += period
+    return " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
+
+
+def delay_deck(corner, fref, high, step):
+    """Reference buffer and divider on the loads of the loop bench's buffer delay run, and the even taps from
+    ring-like sources through the tap buffers into the ring divider and combiners 0 and 2, whose drivers feed
+    the lane loads. The taps and the reference start at DELAY_START."""
+    period = 1 / fref
+    start = DELAY_START
+    stop = float(f"{start + DELAY_CYCLES * period:.6g}")
+    vdd = corner.vdd
+    lines = ["napec block delays", spice.header_text(corner), spice.netlist_text(corner),
+             f"Vvdd vdd 0 PWL(0 0 {core.RAMP:.3e} {vdd})", "Vvss vss 0 0"]
+    lines += loop.reference_pwl([start + (k + 0.25) * period for k in range(DELAY_CYCLES)], period, vdd, stop)
+    # reference path
+    lines += ["Xrefbuf ref_in refp refn vdd vss refbuf", "Xdivref refp ref4 vdd vss tspc_div4",
+              f"Vsink sink 0 {high / 2:.4f}", "Xinj refp refn vdd sink sink vss inj",
+              "Xbbclk ref_in bbclk vdd vss bbclk", "Xbbpd sink sink bbclk q vdd vss bbpd"]
+    for node in ("refp", "refn", "bbclk", "q", "ref4"):
+        lines.append(f"Cw{node} {node} vss {{0.15f*cscale*wscale}}")
+
+    # even taps, each behind the detector bench's tap resistance and capacitance
+    for tap in EVEN_TAPS:
+        lines += [f"Vt{tap} src{tap} 0 PWL({tap_source(tap, period, high, start, stop)})",
+                  f"Rt{tap} src{tap} t{tap} {detector.TAP_OHMS}", f"Ct{tap} t{tap} vss {detector.TAP_FARADS}",
+                  f"Cwt{tap} t{tap} vss {{0.5f*cscale*wscale}}", f"Xtapbuf{tap} t{tap} b{tap} vdd vss tapbuf",
+                  f"Cb{tap} b{tap} vss {{0.5f*cscale*wscale}}"]
+        if tap:
+            lines += [f"Nddp{tap} dd{tap} b{tap} vdd vdd pmos_rvt l=20n nfin=2",
+                      f"Nddn{tap} dd{tap} b{tap} vss vss nmos_rvt l=20n nfin=2",
+                      f"Cdd{tap} dd{tap} vss {{0.15f*cscale*wscale}}"]
+
+    # ring divider and retime flop, combiners 0 and 2 with their drivers and lane loads
+    lines += ["Xdivring b0 clk4 vdd vss tspc_div4", "Vbbq bbq 0 0", "Xretime bbq clk4 bb vdd vss retime",
+              "Cclk4 clk4 vss {0.15f*cscale*wscale}", "Cbb bb vss {0.15f*cscale*wscale}",
+              "Xcombiner0 b0 b4 b8 b12 b10 b14 b2 b6 y0 vdd vss combiner",
+              "Xcombiner2 b2 b6 b10 b14 b12 b0 b4 b8 y2 vdd vss combiner", f"Voe oe 0 {vdd}"]
+    for lane in (0, 2):
+        lines += [f"Cy{lane} y{lane} vss {{1f*cscale*wscale}}", f"Xdriver{lane} y{lane} oe ph{lane} vdd vss driver",
+                  f"Rlane{lane} ph{lane} lane{lane} {{200*rscale}}", f"Clane{lane} lane{lane} 0 {{30f*cscale}}"]
+    probes = ["v(ref_in)", "v(refp)", "v(refn)", "v(ref4)", "v(clk4)", "v(lane0)", "v(lane2)"]
+    probes += [f"v(t{tap})" for tap in EVEN_TAPS]
+    lines += [".options method=trap", f".tran {step:.4e} {stop:.6e} 0 {step:.4e} uic", ".control",
+              "set wr_singlescale", "run", "wrdata delays.txt " + " ".join(probes), loop.RUSAGE, ".endc", ".end"]
+    return "\n".join(lines) + "\n", stop
+
+
+def block_delays(corner, fref, high, folder, costs):
+    """Reference pin to refp, tap 0 to clk4, refp to ref4 and tap to phase at the lane load, from one deck."""
+    period = 1 / fref
+    began = time.time()
+    start = DELAY_START
+    text, stop = core.run_stepped(folder / "delays", "delays", lambda step: delay_deck(corner, fref, high, step)[:2],
+                                  DELAY_STEPS, log)
+    loop.note_cost(costs, "delays", text, began)
+    names = ["ref_in", "refp", "refn", "ref4", "clk4", "lane0", "lane2"] + [f"t{tap}" for tap in EVEN_TAPS]
+    data = spice.read_wrdata(folder / "delays" / "delays.txt", names)
+    spice.require_end(data, stop, "delays")
+    t = data["time"]
+    begin = start + DELAY_FROM_CYCLES * period
+    level = corner.vdd / 2
+
+    def rises(name):
+        edges = waves.crossings(t, data[name], level, "rise")
+        return edges[edges > begin]
+
+    # the supply ramp leaves the pairs near zero together before start, which gives stray crossings
+    def tap_rises(tap):
+        edges = waves.diff_crossings(t, data[f"t{tap}"], data[f"t{(tap + 8) % 16}"], "rise")
+        return edges[edges > start - period / 4]
+
+    reference = waves.diff_crossings(t, data["refp"], data["refn"], "rise")
+    reference = reference[reference > start]
+    buffer = modelbench.following_delays(waves.crossings(t, data["ref_in"], level, "rise"), reference[reference > begin],
+                                         period / 4)
+    ref4 = modelbench.following_delays(reference, rises("ref4"), period)
+    clk4 = modelbench.following_delays(tap_rises(0), rises("clk4"), period)
+    lanes = []
+    for lane in (0, 2):
+        taps = np.concatenate([tap_rises(lane + 4 * m) for m in range(4)])
+        lanes.append(modelbench.following_delays(taps, rises(f"lane{lane}"), period / 4))
+    phase = np.concatenate(lanes)
+    log("delays: reference buffer " + " ".join(f"{value * 1e12:.2f}" for value in buffer) + " ps, ref4 "
+        + " ".join(f"{value * 1e12:.2f}" for value in ref4) + " ps, clk4 "
+        + " ".join(f"{value * 1e12:.2f}" for value in clk4) + " ps, lane 0 "
+        + " ".join(f"{value * 1e12:.2f}" for value in lanes[0]) + " ps, lane 2 "
+        + " ".join(f"{value * 1e12:.2f}" for value in lanes[1]) + " ps")
+    return {"buffer": modelbench.steady_delay(buffer, DELAY_SPREAD), "ref4": modelbench.steady_delay(ref4, DELAY_SPREAD),
+            "clk4": modelbench.steady_delay(clk4, DELAY_SPREAD), "phase": modelbench.steady_delay(phase, PHASE_SPREAD)}
+
+
+# detector
+
+def detector_split(corner, folder):
+    """Split and aperture of the nominal detector at FREF, from the offset bench's two passes with the
+    nominal copy alone. The module sizes every deck from its SEEDS, so it is set to none here."""
+    local = dataclasses.replace(corner, conditions={**corner.conditions, "fref_ghz": str(FREF / 1e9)})
+    seeds = detector.SEEDS
+    detector.SEEDS = 0
+    try:
+        offsets = detector.offsets(local, folder / "detector")
+        data = spice.read_wrdata(folder / "detector" / "fine" / "detector.txt", detector.probe_names())
+        cycles = np.zeros(detector.WARM_UP + detector.FINE.size)
+        deltas, decisions, _ = detector.copy_decisions(data, 0, cycles, local, FREF, "fine")
+    finally:
+        detector.SEEDS = seeds
+    split = loop.settling_phase(offsets["nominal_ps"] * 1e-12)
+    spread = modelbench.aperture(deltas, decisions, float(np.min(np.diff(detector.FINE))))
+    log(f"detector: nominal offset {offsets['nominal_ps']:.2f} ps at {FREF / 1e9:.2f} GHz, so the decisions split "
+        f"with the tap {split * 1e12:.2f} ps after the reference; fine sweep "
+        + " ".join(f"{delta * 1e12:.2f}:{int(bit)}" for delta, bit in sorted(zip(deltas, decisions)))
+        + f"; aperture {spread * 1e12:.2f} ps")
+    return split, spread
+
+
+# block runs
+
+def block_runs(corner, folder, costs):
+    """Every block figure of the parameter file, from runs at this corner."""
+    netlist = spice.netlist_text(corner, extra=["ring.sp", "napec_core.sp"])
+    supply = condition_corner(corner, folder / "supply", vdd=corner.vdd * (1 + SUPPLY_STEP))
+    heat = condition_corner(corner, folder / "temperature", temp=modelbench.other_temperature(corner.temp))
+    bias = loop.bias_point(corner, folder, costs)
+    supply_bias = loop.bias_point(supply, supply.folder, costs)
+    heat_bias = loop.bias_point(heat, heat.folder, costs)
+    log(f"bias: vbp {bias['vbp']:.4f} V and vbn {bias['vbn']:.4f} V, vbp {supply_bias['vbp']:.4f} V at "
+        f"{supply.vdd:.4g} V and {heat_bias['vbp']:.4f} V at {heat.temp:g} C")
+
+    band = first_band(corner)
+    neighbour = band + 1 if band + 1 < modelbench.BANDS else band - 1
+    low, high = FIT_CODES
+    failures, done = [], {}
+    errors = (BenchError, LoopError, spice.SimulationError, waves.MeasurementError)
+
+    def collect(key, job):
+        try:
+            done[key] = job.result()
+        except errors as error:
+            failures.append(f"{key}: {error}")
+
+    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        detector_job = pool.submit(detector_split, corner, folder)
+        first = ring_fit(corner, netlist, f"fit_b{band}_t{low}", band, low,
+                         running_state(vring_start(corner, low), bias["vbp"]), FIRST_SETTLE_CYCLES,
+                         frequency_guess(corner, band, low), FIRST_SLOW, folder, costs)
+        fref = first["frequency"] / (1 + LOCK_DETUNING)
+
+        # the second code's injected run ends the longest chain, so that code goes first
+        span = frequency_guess(corner, band, high) / frequency_guess(corner, band, low)
+        vring = first["vring"] + vring_start(corner, high) - vring_start(corner, low)
+        upper = pool.submit(ring_fit, corner, netlist, f"fit_b{band}_t{high}", band, high,
+                            moved_state(first, vring=vring), CODE_SETTLE_CYCLES, first["frequency"] * span, SLOW,
+                            folder, costs)
+        delays = pool.submit(block_delays, corner, FREF, first["vring"], folder, costs)
+        jobs = {
+            "beside": pool.submit(ring_fit, corner, netlist, f"fit_b{neighbour}_t{low}", neighbour, low,
+                                  first["state"], BAND_SETTLE_CYCLES,
+                                  first["frequency"] * loop.BAND_GUESS_RATIO ** (band - neighbour), SLOW, folder,
+                                  costs),
+            "raised": pool.submit(ring_fit, supply, netlist, f"fit_b{band}_t{low}_vdd", band, low,
+                                  moved_state(first, vbp=supply_bias["vbp"]), SUPPLY_SETTLE_CYCLES,
+                                  first["frequency"], SLOW, supply.folder, costs, COEFFICIENT_DRIFT),
+            "heated": pool.submit(ring_fit, heat, netlist, f"fit_b{band}_t{low}_temp", band, low,
+                                  moved_state(first, vbp=heat_bias["vbp"]), TEMPERATURE_SETTLE_CYCLES,
+                                  first["frequency"], SLOW, heat.folder, costs, COEFFICIENT_DRIFT),
+        }
+        collect("delays", delays)
+        collect("upper", upper)
+        if "delays" in done:
+            buffer = done["delays"]["buffer"]
+            jobs["injected_low"] = pool.submit(injected_run, corner, netlist, first, fref, buffer, folder, costs,
+                                               "lock_low")
+            if "upper" in done:
+                jobs["injected_high"] = pool.submit(injected_run, corner, netlist, done["upper"], fref, buffer,
+                                                    folder, costs, "lock_high")
+        jobs["detector"] = detector_job
+        for key, job in jobs.items():
+            collect(key, job)
+    if failures:
+        raise BenchError("; ".join(failures))
+
+    upper, delays = done["upper"], done["delays"]
+    split, spread = done["detector"]
+    buffer = delays["buffer"]
+    centre, slope = modelbench.trim_line([first["trim"], upper["trim"]], [first["frequency"], upper["frequency"]])
+    ratio = modelbench.band_ratio(band, first["frequency"], neighbour, done["beside"]["frequency"])
+    table = modelbench.band_table(band, centre, slope, ratio)
+    log(f"band table: band {band} measured at trim {low} and {high} ({centre / 1e9:.5f} GHz at trim "
+        f"{modelbench.TRIM_MID}, {slope / 1e3:.2f} kHz a code), band {neighbour} measured at trim {low} for the band "
+        f"ratio {ratio:.5f}; every other band, and the slope of band {neighbour}, carried from band {band} by that ratio")
+
+    vdd_coeff = modelbench.coefficient(first["frequency"], done["raised"]["frequency"], supply.vdd - corner.vdd)
+    temp_coeff = modelbench.coefficient(first["frequency"], done["heated"]["frequency"], heat.temp - corner.temp)
+    log(f"drift coefficients: {100 * (done['raised']['frequency'] / first['frequency'] - 1):+.3f}% at {supply.vdd:.4g} V, "
+        f"{100 * (done['heated']['frequency'] / first['frequency'] - 1):+.3f}% at {heat.temp:g} C, so {vdd_coeff:.4g} a "
+        f"volt and {temp_coeff:.4g} a kelvin")
+
+    low_run, high_run = done["injected_low"], done["injected_high"]
+    flock, phase_zero = closed_loop.lock_range([low_run["detuning"], high_run["detuning"]],
+                                               [low_run["phase"], high_run["phase"]], 1 / fref)
+    log(f"injected runs at {fref / 1e9:.5f} GHz: lock range {flock / 1e6:.2f} MHz ({100 * flock / fref:.2f}% of the "
+        f"reference), phase at zero detuning {phase_zero * 1e12:.2f} ps")
+    for name, run in (("lock_low", low_run), ("lock_high", high_run)):
+        if abs(run["detuning"]) > LOCK_SHARE * flock:
+            raise BenchError(f"{name}: detuning {abs(run['detuning']) / flock:.2f} of the lock range, over {LOCK_SHARE}")
+
+    values = {"vdd": corner.vdd, "temp": corner.temp, "vdd_coeff": vdd_coeff, "temp_coeff": temp_coeff,
+              "lock_range_hz": flock, "centre_s": phase_zero, "detector_split_s": split,
+              "detector_aperture_s": spread, "refbuf_delay_s": buffer, "clk4_delay_s": delays["clk4"],
+              "ref4_delay_s": delays["ref4"], "phase_delay_s": delays["phase"]}
+    notes = {"vdd": "supply of the fits (V)", "temp": "temperature of the fits (C)",
+             "vdd_coeff": f"fit at {supply.vdd:.4g} V against {corner.vdd:.4g} V, band {band} trim {low}",
+             "temp_coeff": f"fit at {heat.temp:g} C against {corner.temp:g} C, band {band} trim {low}",
+             "lock_range_hz": f"injected runs at {fref / 1e9:.5f} GHz, trim {low} and {high}",
+             "centre_s": "phase at zero detuning, same runs",
+             "detector_split_s": f"nominal detector at {FREF / 1e9:.2f} GHz, offset bench",
+             "detector_aperture_s": "mixed decisions of the fine sweep, at least half its step",
+             "refbuf_delay_s": "pin to refp and refn crossing", "clk4_delay_s": "tap 0 rise to clk4 rise",
+             "ref4_delay_s": "refp rise to ref4 rise", "phase_delay_s": "tap k rise to lane k rise, lanes 0 and 2"}
+    for row in table:
+        notes[f"band {row[0]}"] = (f"measured at trim {low} and {high}" if row[0] == band else
+                                   f"ratio measured at trim {low}, slope carried" if row[0] == neighbour else
+                                   f"carried from band {band}")
+    return {"values": values, "table": table, "notes": notes, "bias": bias, "lock_reference": fref}
+
+
+# model runs
+
+def model_case(model_run, executable, simulator, params, case, folder, seed, **plusargs):
+    began = time.time()
+    result = model_run.run(executable, simulator, params, case, folder, seed=seed, **plusargs)
+    result["wall"] = time.time() - began
+    return result
+
+
+def cold_starts(model_run, executable, params, table, folder, pool):
+    """Reset to lock over the reference range, PHASES ring phases at each reference."""
+    references = modelbench.start_frequencies(modelbench.band_edges(table))
+    log("cold starts at " + ", ".join(f"{value / 1e9:.5f}" for value in references) + " GHz, "
+        f"{PHASES} ring phases each")
+    jobs = []
+    for index, fref in enumerate(references):
+        for k in range(PHASES):
+            name = f"cold_{index}_{k}"
+            jobs.append((name, fref, k / PHASES, pool.submit(
+                model_case, model_run, executable, "icarus", params, "cold", folder / name, index * PHASES + k + 1,
+                fref_hz=fref, ring_phase=k / PHASES)))
+    cases, failures = [], []
+    for name, fref, phase, job in jobs:
+        try:
+            results = job.result()["results"]
+        except model_run.ModelError as error:
+            failures.append(f"{name}: {error}")
+            log(f"{name}: {fref / 1e9:.5f} GHz, ring phase {phase:.3f}: {error}")
+            continue
+        case = dict(results, name=name, fref=fref, phase=phase)
+        cases.append(case)
+        log(f"{name}: {fref / 1e9:.5f} GHz, ring phase {phase:.3f}: lock "
+            + (f"{results['lock_time_s'] * 1e6:.3f} us" if "lock_time_s" in results else "time missing")
+            + f", band {results.get('band', float('nan')):.0f}, trim {results.get('trim', float('nan')):.0f}, "
+            f"cal_fail {results.get('cal_fail', float('nan')):.0f}")
+    return cases, failures
+
+
+def drift_cases(corner):
+    """Supply and temperature targets after lock, each end of the ranges that the corner is not at."""
+    cases = [(f"vdd_{vdd:.3f}", vdd, corner.temp) for vdd in SUPPLY_RANGE if abs(vdd - corner.vdd) > 1e-6]
+    cases += [(f"temp_{temp:g}", corner.vdd, temp) for temp in TEMPERATURE_RANGE if abs(temp - corner.temp) > 1e-6]
+    return cases
+
+
+def drift_runs(model_run, executable, params, corner, folder, pool):
+    jobs = [(name, vdd, temp, pool.submit(model_case, model_run, executable, "icarus", params, "drift",
+                                          folder / f"drift_{name}", 1, fref_hz=FREF, vdd_to=vdd, temp_to=temp,
+                                          ramp_s=RAMP_S))
+            for name, vdd, temp in drift_cases(corner)]
+    failures = []
+    for name, vdd, temp, job in jobs:
+        label = f"drift to {vdd:.3f} V and {temp:g} C over {RAMP_S * 1e6:.0f} us at {FREF / 1e9:.2f} GHz"
+        try:
+            results = job.result()["results"]
+        except model_run.ModelError as error:
+            failures.append(f"drift {name}: {error}")
+            log(f"{label}: {error}")
+            continue
+        unlocked, restarts, end = (results.get(key) for key in ("unlocked_s", "restarts", "lock_end"))
+        if None in (unlocked, restarts, end):
+            failures.append(f"drift {name}: results lack unlocked_s, restarts or lock_end")
+            log(f"{label}: results lack unlocked_s, restarts or lock_end")
+            continue
+        if end != 1:
+            outcome = f"lost lock and did not regain it ({restarts:.0f} restarts, unlocked {unlocked * 1e6:.3f} us)"
+            failures.append(f"drift {name}: {outcome}")
+        elif unlocked == 0 and restarts == 0:
+            outcome = "kept lock throughout"
+        else:
+            outcome = f"regained lock after {restarts:.0f} restarts, unlocked {unlocked * 1e6:.3f} us in all"
+        log(f"{label}: {outcome}")
+    return failures
+
+
+def frequency_steps(model_run, executable, params, folder, pool):
+    jobs = [(fref, pool.submit(model_case, model_run, executable, "icarus", params, "freq_step",
+                               folder / f"step_{fref / 1e9:.1f}", 1, fref_hz=fref, step_codes=STEP_CODES))
+            for fref in STEP_REFERENCES]
+    steps, failures = [], []
+    for fref, job in jobs:
+        name = f"frequency step at {fref / 1e9:.2f} GHz"
+        try:
+            result = job.result()
+            if "trim" not in result["traces"]:
+                raise BenchError("no trim trace")
+            if "step_at_s" not in result["results"]:
+                raise BenchError("no step_at_s result, the time of the step")
+            times, codes = result["traces"]["trim"]
+            start = float(result["results"]["step_at_s"])
+            initial, final = modelbench.step_levels(times, codes, start)
+            move = (final - initial) / STEP_CODES
+            if not STEP_MOVE[0] <= move <= STEP_MOVE[1]:
+                raise BenchError(f"the trim moves {final - initial:+.2f} codes for a step of {STEP_CODES}")
+            rise = modelbench.rise_time(times, codes, start)
+        except (model_run.ModelError, BenchError) as error:
+            failures.append(f"{name}: {error}")
+            log(f"{name}: {error}")
+            continue
+        bandwidth = modelbench.tracking_bandwidth(rise)
+        steps.append({"name": name, "fref": fref, "bandwidth_hz": bandwidth})
+        log(f"{name}: trim {initial:.2f} to {final:.2f}, 10 to 90% in {rise * 1e6:.3f} us, bandwidth "
+            f"{bandwidth / 1e6:.4f} MHz")
+    return steps, failures
+
+
+def cross_check(model_run, folder, params, reference_case):
+    """One cold start in Verilator against the same case in Icarus."""
+    executable = model_run.build("verilator", folder / "build_verilator")
+    results = model_case(model_run, executable, "verilator", params, "cold", folder / "cold_verilator", 1,
+                         fref_hz=reference_case["fref"], ring_phase=reference_case["phase"])["results"]
+    log(f"Verilator cold start at {reference_case['fref'] / 1e9:.5f} GHz, ring phase {reference_case['phase']:.3f}: "
+        f"lock {results.get('lock_time_s', float('nan')) * 1e6:.3f} us, band {results.get('band', float('nan')):.0f}, "
+        f"trim {results.get('trim', float('nan')):.0f}; Icarus {reference_case['lock_time_s'] * 1e6:.3f} us, band "
+        f"{reference_case['band']:.0f}, trim {reference_case['trim']:.0f}")
+    if "lock_time_s" not in results or results.get("band") != reference_case["band"]:
+        return ["Verilator cross-check: no lock time or another band than Icarus"]
+    share = abs(results["lock_time_s"] / reference_case["lock_time_s"] - 1)
+    if share > CROSS_CHECK_SHARE:
+        return [f"Verilator cross-check: lock time {100 * share:.1f}% from Icarus's"]
+    return []
+
+
+def model_runs(corner, folder, params, table, bias, lock_range, timing):
+    """Every model case, then the noise budget at the tracked point of FREF, printing each figure it has."""
+    try:
+        import model.run as model_run
+    except ImportError as error:
+        raise BenchError(f"the model runner is missing: {error}") from error
+    before = children_cpu()
+    try:
+        failures, tracked = model_cases(model_run, corner, folder, params, table)
+    finally:
+        timing["model"] = children_cpu() - before
+    if tracked is None:
+        return failures + [f"no cold start locked at {FREF / 1e9:.2f} GHz with the ring at phase 0, so the noise "
+                           "budget has no tracked point"]
+    before = children_cpu()
+    try:
+        failures += noise_budget(corner, folder, tracked, lock_range, bias)
+    finally:
+        timing["noise"] = children_cpu() - before
+    return failures
+
+
+def model_cases(model_run, corner, folder, params, table):
+    """Cold starts, drift and frequency steps in Icarus, and one cold start in Verilator; the failures, and the
+    cold start at FREF from phase 0."""
+    failures = []
+    executable = model_run.build("icarus", folder / "build_icarus")
+    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        cases, failed = cold_starts(model_run, executable, params, table, folder, pool)
+        failures += failed
+        failures += drift_runs(model_run, executable, params, corner, folder, pool)
+        steps, failed = frequency_steps(model_run, executable, params, folder, pool)
+        failures += failed
+
+    if cases and not any(name.startswith("cold_") for name in failures):
+        try:
+            worst, case = modelbench.worst_lock_time(cases)
+            spice.figure("lock_time_us", worst * 1e6)
+            log(f"lock_time_us: model, cold start {case['name']} at {case['fref'] / 1e9:.5f} GHz, ring phase "
+                f"{case['phase']:.3f}, worst of {len(cases)}")
+        except BenchError as error:
+            failures.append(f"lock time: {error}")
+    if len(steps) == len(STEP_REFERENCES):
+        worst, step = modelbench.worst_bandwidth(steps)
+        spice.figure("track_bw_mhz", worst / 1e6)
+        log(f"track_bw_mhz: model, {step['name']}, widest of {len(steps)}")
+
+    middle = [case for case in cases if abs(case["fref"] - FREF) < modelbench.MERGE_HZ and case["phase"] == 0
+              and "lock_time_s" in case and float(case.get("cal_fail", 0)) == 0]
+    if not middle:
+        return failures, None
+    try:
+        failures += cross_check(model_run, folder, params, middle[0])
+    except (model_run.ModelError, BenchError) as error:
+        failures.append(f"Verilator cross-check: {error}")
+    return failures, middle[0]
+
+
+def noise_budget(corner, folder, tracked, lock_range, bias):
+    try:
+        import model.noise_budget as noise
+    except ImportError as error:
+        return [f"the noise budget is missing: {error}"]
+    band, code = int(round(tracked["band"])), int(round(tracked["trim"]))
+    try:
+        result = noise.budget(corner, folder / "noise", band, code, FREF, lock_range, bias, costs=[])
+        rj = float(result["rj_ps"])
+    except Exception as error:  # noqa: BLE001, the budget is another module and any failure of it fails rj_ps
+        return [f"noise budget: {type(error).__name__}: {error}"]
+    spice.figure("rj_ps", rj)
+    log(f"rj_ps: an estimate from the noise budget at band {band} trim {code}, the model's tracked point at "
+        f"{FREF / 1e9:.2f} GHz, lock range {lock_range / 1e6:.1f} MHz; "
+        + ", ".join(f"{name} {value:.3f}" for name, value in sorted(result.get("sources", {}).items())) + " ps rms")
+    return []
+
+
+# bench
+
+def report_costs(costs, began, timing):
+    """Each run's cost, and the children's clock over each part of the bench. The detector decks log no
+    rusage, so their cost is the block runs' clock less what the others logged."""
+    for cost in costs:
+        cpu = f"{cost['cpu']:.1f} s cpu" if cost["cpu"] is not None else "cpu not logged"
+        points = f", {cost['points']} time points" if cost["points"] is not None else ""
+        log(f"cost, {cost['run']}: {cpu}, {cost['wall']:.0f} s wall{points}")
+    ngspice = 0.0
+    if "block" in timing:
+        logged = sum(cost["cpu"] for cost in costs if cost["cpu"] is not None)
+        ngspice += timing["block"]
+        log(f"block runs: ngspice cpu {timing['block']:.0f} s, of which {timing['block'] - logged:.0f} s not logged "
+            "by a run (the detector's two passes)")
+    if "model" in timing:
+        log(f"model runs: cpu {timing['model']:.0f} s (Icarus and Verilator, builds included)")
+    if "noise" in timing:
+        ngspice += timing["noise"]
+        log(f"noise budget: cpu {timing['noise']:.0f} s")
+    log(f"bench time: wall {time.time() - began:.0f} s, ngspice cpu {ngspice:.0f} s")
+
+
+def bench(costs, timing):
+    corner = spice.corner_from_env()
+    folder = corner.folder
+    before = children_cpu()
+    try:
+        blocks = block_runs(corner, folder, costs)
+    finally:
+        timing["block"] = children_cpu() - before
+
+    params = folder / PARAMETER_FILE
+    params.write_text(modelbench.parameter_text(corner.name, blocks["values"], blocks["table"], blocks["notes"]))
+    modelbench.read_parameters(params)
+    log(f"parameters in {params}:\n" + params.read_text().rstrip())
+
+    failures = model_runs(corner, folder, params, blocks["table"], blocks["bias"], blocks["values"]["lock_range_hz"],
+                          timing)
+    if failures:
+        raise BenchError("; ".join(failures))
+
+
+def main():
+    began = time.time()
+    costs, timing = [], {}
+    try:
+        bench(costs, timing)
+    finally:
+        report_costs(costs, began, timing)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, LoopError, spice.SimulationError, waves.MeasurementError) as error:
+        log(f"model: {error}")
+        sys.exit(1)
