@@ -30,6 +30,7 @@ PARALLEL = 3
 FREF = 0.9e9
 SUPPLY_RANGE = (0.665, 0.735)
 TEMPERATURE_RANGE = modelbench.TEMPERATURE_RANGE
+TYPICAL_TEMP = 25.0
 SUPPLY_STEP = 0.05
 
 # ring-only fits
@@ -93,6 +94,10 @@ STEP_MOVE = (0.5, 1.5)
 CROSS_CHECK_SHARE = 0.1
 
 PARAMETER_FILE = "model.params"
+
+
+class NoOperatingPoint(BenchError):
+    pass
 
 
 def log(text):
@@ -170,7 +175,10 @@ def ring_window(corner, netlist, name, band, code, state, settle_cycles, guess_h
                                   state=state, print_state=True)
         return deck.replace(".endc", f"{loop.RUSAGE}\n.endc"), stop
 
-    text, _ = core.run_stepped(folder / name, "ring", make, FIT_STEPS.get(corner.process, FIT_STEPS["tt"]), log)
+    text = ring_bench.continued(folder / name, make, state, FIT_STEPS.get(corner.process, FIT_STEPS["tt"]), log)
+    if text is None:
+        costs.append({"run": name, "cpu": None, "wall": time.time() - began, "points": None})
+        raise NoOperatingPoint(f"{name}: no operating point at {corner.vdd:.4g} V and {corner.temp:g} C")
     loop.note_cost(costs, name, text, began)
     data = spice.read_wrdata(folder / name / "ring.txt", ["t0", "t8", "vring"])
     spice.require_end(data, stop, name)
@@ -399,18 +407,39 @@ def detector_split(corner, folder):
     return split, spread
 
 
+def temperature_fit(corner, netlist, first, folder, costs):
+    """The first fit's band and code at the far end of the temperature range.
+
+    At ss the ring-only deck found no operating point at -20 C from any state tried, nor with no node
+    held, because the kit's model returns nan within the operating point there, while it found one at
+    0 C and 105 C. Where that happens the fit moves to the other end of the range, and then to 25 C, and
+    the log and the parameter file say so.
+    """
+    low, high = TEMPERATURE_RANGE
+    far = modelbench.other_temperature(corner.temp)
+    temps = [temp for temp in (far, low + high - far, TYPICAL_TEMP) if temp != corner.temp]
+    for temp in dict.fromkeys(temps):
+        heat = condition_corner(corner, folder / f"temperature_{temp:g}", temp=temp)
+        heat_bias = loop.bias_point(heat, heat.folder, costs)
+        try:
+            return ring_fit(heat, netlist, f"fit_b{first['band']}_t{first['trim']}_temp", first["band"], first["trim"],
+                            moved_state(first, vbp=heat_bias["vbp"]), TEMPERATURE_SETTLE_CYCLES, first["frequency"],
+                            SLOW, heat.folder, costs, COEFFICIENT_DRIFT)
+        except NoOperatingPoint as error:
+            log(f"{error}; the temperature fit moves on")
+    raise BenchError("no operating point for the temperature fit at any of " + ", ".join(f"{t:g}" for t in temps) + " C")
+
+
 # block runs
 
 def block_runs(corner, folder, costs):
     """Every block figure of the parameter file, from runs at this corner."""
     netlist = spice.netlist_text(corner, extra=["ring.sp", "napec_core.sp"])
     supply = condition_corner(corner, folder / "supply", vdd=corner.vdd * (1 + SUPPLY_STEP))
-    heat = condition_corner(corner, folder / "temperature", temp=modelbench.other_temperature(corner.temp))
     bias = loop.bias_point(corner, folder, costs)
     supply_bias = loop.bias_point(supply, supply.folder, costs)
-    heat_bias = loop.bias_point(heat, heat.folder, costs)
     log(f"bias: vbp {bias['vbp']:.4f} V and vbn {bias['vbn']:.4f} V, vbp {supply_bias['vbp']:.4f} V at "
-        f"{supply.vdd:.4g} V and {heat_bias['vbp']:.4f} V at {heat.temp:g} C")
+        f"{supply.vdd:.4g} V")
 
     band = first_band(corner)
     neighbour = band + 1 if band + 1 < modelbench.BANDS else band - 1
@@ -446,9 +475,7 @@ def block_runs(corner, folder, costs):
             "raised": pool.submit(ring_fit, supply, netlist, f"fit_b{band}_t{low}_vdd", band, low,
                                   moved_state(first, vbp=supply_bias["vbp"]), SUPPLY_SETTLE_CYCLES,
                                   first["frequency"], SLOW, supply.folder, costs, COEFFICIENT_DRIFT),
-            "heated": pool.submit(ring_fit, heat, netlist, f"fit_b{band}_t{low}_temp", band, low,
-                                  moved_state(first, vbp=heat_bias["vbp"]), TEMPERATURE_SETTLE_CYCLES,
-                                  first["frequency"], SLOW, heat.folder, costs, COEFFICIENT_DRIFT),
+            "heated": pool.submit(temperature_fit, corner, netlist, first, folder, costs),
         }
         collect("delays", delays)
         collect("upper", upper)
@@ -475,10 +502,11 @@ def block_runs(corner, folder, costs):
         f"{modelbench.TRIM_MID}, {slope / 1e3:.2f} kHz a code), band {neighbour} measured at trim {low} for the band "
         f"ratio {ratio:.5f}; every other band, and the slope of band {neighbour}, carried from band {band} by that ratio")
 
+    heated = done["heated"]
     vdd_coeff = modelbench.coefficient(first["frequency"], done["raised"]["frequency"], supply.vdd - corner.vdd)
-    temp_coeff = modelbench.coefficient(first["frequency"], done["heated"]["frequency"], heat.temp - corner.temp)
+    temp_coeff = modelbench.coefficient(first["frequency"], heated["frequency"], heated["temp"] - corner.temp)
     log(f"drift coefficients: {100 * (done['raised']['frequency'] / first['frequency'] - 1):+.3f}% at {supply.vdd:.4g} V, "
-        f"{100 * (done['heated']['frequency'] / first['frequency'] - 1):+.3f}% at {heat.temp:g} C, so {vdd_coeff:.4g} a "
+        f"{100 * (heated['frequency'] / first['frequency'] - 1):+.3f}% at {heated['temp']:g} C, so {vdd_coeff:.4g} a "
         f"volt and {temp_coeff:.4g} a kelvin")
 
     low_run, high_run = done["injected_low"], done["injected_high"]
@@ -496,7 +524,9 @@ def block_runs(corner, folder, costs):
               "ref4_delay_s": delays["ref4"], "phase_delay_s": delays["phase"]}
     notes = {"vdd": "supply of the fits (V)", "temp": "temperature of the fits (C)",
              "vdd_coeff": f"fit at {supply.vdd:.4g} V against {corner.vdd:.4g} V, band {band} trim {low}",
-             "temp_coeff": f"fit at {heat.temp:g} C against {corner.temp:g} C, band {band} trim {low}",
+             "temp_coeff": f"fit at {heated['temp']:g} C against {corner.temp:g} C, band {band} trim {low}"
+                           + ("" if heated["temp"] == modelbench.other_temperature(corner.temp) else
+                              f", no operating point at {modelbench.other_temperature(corner.temp):g} C"),
              "lock_range_hz": f"injected runs at {fref / 1e9:.5f} GHz, trim {low} and {high}",
              "centre_s": "phase at zero detuning, same runs",
              "detector_split_s": f"nominal detector at {FREF / 1e9:.2f} GHz, offset bench",
@@ -511,6 +541,12 @@ def block_runs(corner, folder, costs):
 
 
 # model runs
+
+def failed_checks(name, result):
+    """The testbench's own failed checks of a case, one failure each."""
+    return [f"{name}: check {check} failed: {detail}" for check, passed, detail in result.get("checks", ())
+            if not passed]
+
 
 def model_case(model_run, executable, simulator, params, case, folder, seed, **plusargs):
     began = time.time()
@@ -534,11 +570,13 @@ def cold_starts(model_run, executable, params, table, folder, pool):
     cases, failures = [], []
     for name, fref, phase, job in jobs:
         try:
-            results = job.result()["results"]
+            result = job.result()
         except model_run.ModelError as error:
             failures.append(f"{name}: {error}")
             log(f"{name}: {fref / 1e9:.5f} GHz, ring phase {phase:.3f}: {error}")
             continue
+        results = result["results"]
+        failures += failed_checks(name, result)
         case = dict(results, name=name, fref=fref, phase=phase)
         cases.append(case)
         log(f"{name}: {fref / 1e9:.5f} GHz, ring phase {phase:.3f}: lock "
@@ -564,11 +602,13 @@ def drift_runs(model_run, executable, params, corner, folder, pool):
     for name, vdd, temp, job in jobs:
         label = f"drift to {vdd:.3f} V and {temp:g} C over {RAMP_S * 1e6:.0f} us at {FREF / 1e9:.2f} GHz"
         try:
-            results = job.result()["results"]
+            result = job.result()
         except model_run.ModelError as error:
             failures.append(f"drift {name}: {error}")
             log(f"{label}: {error}")
             continue
+        results = result["results"]
+        failures += failed_checks(f"drift {name}", result)
         unlocked, restarts, end = (results.get(key) for key in ("unlocked_s", "restarts", "lock_end"))
         if None in (unlocked, restarts, end):
             failures.append(f"drift {name}: results lack unlocked_s, restarts or lock_end")
@@ -605,6 +645,7 @@ def frequency_steps(model_run, executable, params, folder, pool):
             if not STEP_MOVE[0] <= move <= STEP_MOVE[1]:
                 raise BenchError(f"the trim moves {final - initial:+.2f} codes for a step of {STEP_CODES}")
             rise = modelbench.rise_time(times, codes, start)
+            strayed = modelbench.left_track(times, codes, start)
         except (model_run.ModelError, BenchError) as error:
             failures.append(f"{name}: {error}")
             log(f"{name}: {error}")
@@ -613,6 +654,12 @@ def frequency_steps(model_run, executable, params, folder, pool):
         steps.append({"name": name, "fref": fref, "bandwidth_hz": bandwidth})
         log(f"{name}: trim {initial:.2f} to {final:.2f}, 10 to 90% in {rise * 1e6:.3f} us, bandwidth "
             f"{bandwidth / 1e6:.4f} MHz")
+        if strayed is not None:
+            at = float(np.interp(strayed, times, codes))
+            failures.append(f"{name}: the trim leaves its new code at {strayed * 1e6:.3f} us ({at:.2f}), "
+                            f"{(strayed - start) * 1e6:.3f} us after the step")
+            log(failures[-1])
+        failures += failed_checks(name, result)
     return steps, failures
 
 
