@@ -55,9 +55,9 @@ SLOW = 1.05
 # Since 0.05 mV of vring moves the ring by about 0.015%, a tenth of the change that a coefficient
 # fit measures, those fits continue until their vring drifts less.
 COEFFICIENT_DRIFT = 0.05e-3
-# At ff the kit's gate-tunnelling model fails Newton at 4 ps and more on full-swing edges, and a
-# fit ran at 3.3 ps within 0.01% of one at 2.5 ps for three quarters of the cost.
-FIT_STEPS = {"ss": (5e-12, 2.5e-12), "tt": (5e-12, 2.5e-12), "ff": (3.3e-12, 2.5e-12)}
+# At ff the kit's gate-tunnelling model fails Newton at 4 ps and more on full-swing edges, and at
+# 3.3 ps two of five fits stopped with a timestep too small, so ff runs at 2.5 ps.
+FIT_STEPS = {"ss": (5e-12, 2.5e-12), "tt": (5e-12, 2.5e-12), "ff": (2.5e-12, 2e-12)}
 CONTINUATIONS = 1
 
 # Injected runs continue a fit's state with the reference's first edge on the tap's next fall, at a
@@ -68,7 +68,8 @@ LOCK_DETUNING = 0.03
 # (tt, 3% and 7.3% below the free-running frequency), as vring sagged by 4 mV.
 PULL_IN_CYCLES = 2
 LOCK_WINDOW_CYCLES = 2
-LOCK_STEPS = (3.3e-12, 2.5e-12)
+# at 3.3 ps one of two injected runs stopped with a timestep too small at ff
+LOCK_STEPS = {"ss": (3.3e-12, 2.5e-12), "tt": (3.3e-12, 2.5e-12), "ff": (2.5e-12, 2e-12)}
 # a run whose detuning exceeds this share of the lock range has failed
 LOCK_SHARE = 0.25
 
@@ -87,7 +88,7 @@ PHASE_SPREAD = 2e-12
 PHASES = 8
 STEP_CODES = 4
 STEP_REFERENCES = (0.8e9, 0.9e9, 1.0e9)
-# Supply and temperature ramp over many tracking time constants (0.35 us at 0.5 MHz), so the
+# Supply and temperature ramp over many tracking time constants (0.32 us at 0.5 MHz), so the
 # case checks the trim's span, not its rate.
 RAMP_S = 20e-6
 STEP_MOVE = (0.5, 1.5)
@@ -199,17 +200,42 @@ def ring_window(corner, netlist, name, band, code, state, settle_cycles, guess_h
 
 
 def ring_fit(corner, netlist, name, band, code, state, settle_cycles, guess_hz, slow, folder, costs,
-             limit=loop.DRIFT_LIMIT):
+             limit=loop.DRIFT_LIMIT, turn=True):
     """A ring-only window, continued from its end state when vring drifts past limit, the project's unless
-    given."""
+    given.
+
+    At -20 C the kit's model returns nan now and then within the operating point, and which held state
+    gives one is erratic, so a run without one is repeated once from the same state half a period on
+    unless turn is off.
+    """
     for attempt in range(CONTINUATIONS + 1):
         label = name if attempt == 0 else f"{name}_more{attempt}"
-        run = ring_window(corner, netlist, label, band, code, state, settle_cycles, guess_hz, slow, folder, costs)
+        try:
+            run = ring_window(corner, netlist, label, band, code, state, settle_cycles, guess_hz, slow, folder,
+                              costs)
+        except NoOperatingPoint as error:
+            if not turn:
+                raise
+            log(f"{error}, repeated from the state half a period on")
+            run = ring_window(corner, netlist, f"{label}_turned", band, code, half_turn(state), settle_cycles,
+                              guess_hz, slow, folder, costs)
         if abs(run["drift"]) <= limit:
             return run
         state, settle_cycles, guess_hz, slow = run["state"], 0, run["frequency"], SLOW
     raise BenchError(f"{name}: vring drifts {run['drift'] * 1e3:.3f} mV over the window after {CONTINUATIONS} "
                      f"continuation, over {limit * 1e3:.2f} mV")
+
+
+def half_turn(state):
+    """A running ring's state half a period on, every tap and its band capacitors in place of their
+    complement's."""
+    turned = {}
+    for node, value in state.items():
+        match = re.fullmatch(r"xcore\.(t|xring\.xbank)(\d+)(.*)", node)
+        if match:
+            node = f"xcore.{match.group(1)}{(int(match.group(2)) + ringdeck.TAPS // 2) % ringdeck.TAPS}{match.group(3)}"
+        turned[node] = value
+    return turned
 
 
 def moved_state(run, vring=None, vbp=None):
@@ -231,6 +257,19 @@ def first_fall(run, earliest):
 
 
 def injected_run(corner, netlist, fit, fref, buffer, folder, costs, name):
+    """injected_window, repeated once from the fit's state half a period on where its state gives no
+    operating point."""
+    try:
+        return injected_window(corner, netlist, fit, fref, buffer, folder, costs, name)
+    except NoOperatingPoint as error:
+        log(f"{error}, repeated from the state half a period on")
+    ring_period = 1 / fit["frequency"]
+    last = fit["last_fall"] + ring_period / 2
+    turned = dict(fit, state=half_turn(fit["state"]), last_fall=last if last <= 0 else last - ring_period)
+    return injected_window(corner, netlist, turned, fref, buffer, folder, costs, f"{name}_turned")
+
+
+def injected_window(corner, netlist, fit, fref, buffer, folder, costs, name):
     """The ring-only core at a fit's band and code, continuing its end state, injected from the first tap fall
     that leaves room for the enable, and its settled tap phase over the last LOCK_WINDOW_CYCLES reference
     edges."""
@@ -254,7 +293,11 @@ def injected_run(corner, netlist, fit, fref, buffer, folder, costs, name):
             raise BenchError(f"{name}: the deck has {count} reference sources, not one")
         return deck.replace(".endc", f"{loop.RUSAGE}\n.endc"), stop
 
-    text, _ = core.run_stepped(folder / name, "ring", make, LOCK_STEPS, log)
+    text = ring_bench.continued(folder / name, make, fit["state"], LOCK_STEPS.get(corner.process, LOCK_STEPS["tt"]),
+                                log)
+    if text is None:
+        costs.append({"run": name, "cpu": None, "wall": time.time() - began, "points": None})
+        raise NoOperatingPoint(f"{name}: no operating point at {corner.vdd:.4g} V and {corner.temp:g} C")
     loop.note_cost(costs, name, text, began)
     data = spice.read_wrdata(folder / name / "ring.txt", ["t0", "t8", "refp", "refn", "vring"])
     spice.require_end(data, stop, name)
@@ -268,8 +311,8 @@ def injected_run(corner, netlist, fit, fref, buffer, folder, costs, name):
     drift = closed_loop.drift(t, data["vring"], float(edges[inside][0]) - 0.6 * period,
                               min(float(edges[inside][-1]) + 0.6 * period, stop), period)
     spread = float(np.ptp(phase[inside]))
-    log(f"{name}: reference {fref / 1e9:.5f} GHz, {100 * (fit['frequency'] / fref - 1):+.2f}% below the "
-        f"free-running {fit['frequency'] / 1e9:.5f} GHz, phase " + " ".join(f"{value * 1e12:.2f}" for value in phase)
+    log(f"{name}: reference {fref / 1e9:.5f} GHz, the ring free-running {fit['frequency'] / 1e9:.5f} GHz, "
+        f"{100 * (fit['frequency'] / fref - 1):.2f}% above it, phase " + " ".join(f"{value * 1e12:.2f}" for value in phase)
         + f" ps, vring {waves.average(t, data['vring'], float(edges[inside][0]), stop):.4f} V, drift "
         f"{drift * 1e3:+.3f} mV over the judged cycles")
     if abs(drift) > loop.DRIFT_LIMIT:
@@ -424,7 +467,7 @@ def temperature_fit(corner, netlist, first, folder, costs):
         try:
             return ring_fit(heat, netlist, f"fit_b{first['band']}_t{first['trim']}_temp", first["band"], first["trim"],
                             moved_state(first, vbp=heat_bias["vbp"]), TEMPERATURE_SETTLE_CYCLES, first["frequency"],
-                            SLOW, heat.folder, costs, COEFFICIENT_DRIFT)
+                            SLOW, heat.folder, costs, COEFFICIENT_DRIFT, turn=False)
         except NoOperatingPoint as error:
             log(f"{error}; the temperature fit moves on")
     raise BenchError("no operating point for the temperature fit at any of " + ", ".join(f"{t:g}" for t in temps) + " C")
