@@ -662,8 +662,11 @@ def drift_runs(model_run, executable, params, corner, folder, pool):
             failures.append(f"drift {name}: {outcome}")
         elif unlocked == 0 and restarts == 0:
             outcome = "kept lock throughout"
+        elif restarts == 0:
+            outcome = f"the lock flag fell for {unlocked * 1e6:.3f} us in all and rose again, with no restart"
         else:
-            outcome = f"regained lock after {restarts:.0f} restarts, unlocked {unlocked * 1e6:.3f} us in all"
+            outcome = (f"relocked after {restarts:.0f} restarts of the sequence, the flag low for {unlocked * 1e6:.3f} us "
+                       "in all")
         log(f"{label}: {outcome}")
     return failures
 
@@ -688,7 +691,7 @@ def frequency_steps(model_run, executable, params, folder, pool):
             if not STEP_MOVE[0] <= move <= STEP_MOVE[1]:
                 raise BenchError(f"the trim moves {final - initial:+.2f} codes for a step of {STEP_CODES}")
             rise = modelbench.rise_time(times, codes, start)
-            strayed = modelbench.left_track(times, codes, start)
+            strayed = modelbench.strays(times, codes, start)
         except (model_run.ModelError, BenchError) as error:
             failures.append(f"{name}: {error}")
             log(f"{name}: {error}")
@@ -699,8 +702,8 @@ def frequency_steps(model_run, executable, params, folder, pool):
             f"{bandwidth / 1e6:.4f} MHz")
         if strayed is not None:
             at = float(np.interp(strayed, times, codes))
-            failures.append(f"{name}: the trim leaves its new code at {strayed * 1e6:.3f} us ({at:.2f}), "
-                            f"{(strayed - start) * 1e6:.3f} us after the step")
+            failures.append(f"{name}: the trim leaves the step's span {(strayed - start) * 1e6:.3f} us after it, "
+                            f"at {at:.2f}, so the bandwidth is not that of tracking")
             log(failures[-1])
         failures += failed_checks(name, result)
     return steps, failures

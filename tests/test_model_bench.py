@@ -289,25 +289,38 @@ def test_rise_time_rejects_bad_traces(change):
         modelbench.rise_time(t, code, start)
 
 
-def test_a_settled_step_holds_its_track():
+def test_a_settled_step_stays_in_its_span():
     t, code = first_order(0.3e-6)
-    assert modelbench.left_track(t, code, 2e-6) is None
-
-
-def test_a_restart_after_the_step_leaves_the_track():
-    t, code = first_order(0.3e-6)
-    code = np.where((t > 4e-6) & (t < 5e-6), 512.5, code)
-    assert modelbench.left_track(t, code, 2e-6) == pytest.approx(t[t > 4e-6][0])
-    # a falling step that overshoots by more than half of itself
+    assert modelbench.strays(t, code, 2e-6) is None
     t, code = first_order(0.3e-6, step=-4.0)
-    code = np.where((t > 4e-6) & (t < 4.5e-6), code - 2.5, code)
-    assert modelbench.left_track(t, code, 2e-6) == pytest.approx(t[t > 4e-6][0])
+    assert modelbench.strays(t, code, 2e-6) is None
 
 
-def test_left_track_rejects_a_flat_trace():
+def test_a_restart_after_the_step_strays():
+    t, code = first_order(0.3e-6)
+    # the sequence restarts from band search, where the trim starts at 512
+    t, code = first_order(0.3e-6, initial=695.0)
+    code = np.where((t > 4e-6) & (t < 5e-6), 512.5, code)
+    assert modelbench.strays(t, code, 2e-6) == pytest.approx(t[t > 4e-6][0])
+
+
+def test_a_restart_before_the_step_is_followed_strays():
+    t, code = first_order(0.3e-6)
+    code = np.where((t > 2.1e-6) & (t < 2.6e-6), 400.0, code)
+    assert modelbench.strays(t, code, 2e-6) == pytest.approx(t[t > 2.1e-6][0])
+
+
+def test_an_overshoot_of_half_the_step_strays_in_either_direction():
+    for step in (4.0, -4.0):
+        t, code = first_order(0.3e-6, step=step)
+        code = np.where((t > 4e-6) & (t < 4.5e-6), code + 2.5 * step / 4, code)
+        assert modelbench.strays(t, code, 2e-6) == pytest.approx(t[t > 4e-6][0])
+
+
+def test_strays_rejects_a_flat_trace():
     t, _ = first_order(0.3e-6)
     with pytest.raises(BenchError):
-        modelbench.left_track(t, np.full_like(t, 512.0), 2e-6)
+        modelbench.strays(t, np.full_like(t, 512.0), 2e-6)
 
 
 def test_bandwidth_rejects_a_rise_that_is_not_positive():

@@ -270,16 +270,13 @@ def rise_time(times, values, start, settled_share=0.25):
     return float(rise)
 
 
-def left_track(times, values, start, share=0.5, settled_share=0.25):
-    """First time after the response has reached 90% at which it strays more than share of the step from
-    its final level, or None when it holds."""
+def strays(times, values, start, share=0.5, settled_share=0.25):
+    """First time after start at which a step response lies more than share of the step outside the span
+    from its initial to its final level, as a loop that loses lock and restarts does, or None."""
     times, values, before, initial, final = _response(times, values, start, settled_share)
     response = (values[~before] - initial) / (final - initial)
-    reached = np.nonzero(response >= RISE_HIGH)[0]
-    if reached.size == 0:
-        raise BenchError(f"the response never reaches {100 * RISE_HIGH:.0f}%")
-    strays = np.nonzero(np.abs(response[reached[0]:] - 1) > share)[0]
-    return None if strays.size == 0 else float(times[~before][reached[0] + strays[0]])
+    outside = np.nonzero((response < -share) | (response > 1 + share))[0]
+    return None if outside.size == 0 else float(times[~before][outside[0]])
 
 
 def tracking_bandwidth(rise):
