@@ -43,11 +43,13 @@ FIRST_SETTLE_CYCLES = 2
 WINDOW_CYCLES = 2
 # Cycles ahead of the window in fits that continue the first fit's state. At tt the cycle
 # frequencies after a new code, band or supply came within 0.025% of their end by the third cycle.
-# The temperature fit moves vring by 15 mV or more (tt to 105 C), which falls to 0.4 of itself
-# each cycle, and its cycles came within 0.015% of their end by the sixth.
+# At ss the supply fit's vring still drifted 0.1 mV two cycles in, and a continuation costs three
+# cycles and more, so the supply fit waits three. The temperature fit moves vring by 15 to 25 mV,
+# which falls to 0.4 of itself each cycle, and at tt its cycles came within 0.015% of their end by
+# the sixth.
 CODE_SETTLE_CYCLES = 2
 BAND_SETTLE_CYCLES = 2
-SUPPLY_SETTLE_CYCLES = 2
+SUPPLY_SETTLE_CYCLES = 3
 TEMPERATURE_SETTLE_CYCLES = 5
 # a window is sized for a ring this much slower than its guess
 FIRST_SLOW = 1.1
@@ -697,15 +699,16 @@ def frequency_steps(model_run, executable, params, folder, pool):
             log(f"{name}: {error}")
             continue
         bandwidth = modelbench.tracking_bandwidth(rise)
-        steps.append({"name": name, "fref": fref, "bandwidth_hz": bandwidth})
         log(f"{name}: trim {initial:.2f} to {final:.2f}, 10 to 90% in {rise * 1e6:.3f} us, bandwidth "
             f"{bandwidth / 1e6:.4f} MHz")
+        failures += failed_checks(name, result)
         if strayed is not None:
             at = float(np.interp(strayed, times, codes))
             failures.append(f"{name}: the trim leaves the step's span {(strayed - start) * 1e6:.3f} us after it, "
-                            f"at {at:.2f}, so the bandwidth is not that of tracking")
+                            f"at {at:.2f}, so its bandwidth is not that of tracking and is left out")
             log(failures[-1])
-        failures += failed_checks(name, result)
+            continue
+        steps.append({"name": name, "fref": fref, "bandwidth_hz": bandwidth})
     return steps, failures
 
 
