@@ -38,7 +38,7 @@ FIT_CODES = (400, 560)
 PROBES = ["v(xcore.t0)", "v(xcore.t8)", "v(xcore.vring)"]
 # A ring started from quiet or latched taps pulls vring down by about 85 mV as they charge and
 # needs 8 ns to recover, so the first fit starts from taps already running, at the ring bench's
-# vring for the code. Its cycles came within 0.01% of their end by the third at tt and ff.
+# vring for the code. Its third cycle came within 0.03% of the end at tt and ff, and 0.1% at ss.
 FIRST_SETTLE_CYCLES = 2
 WINDOW_CYCLES = 2
 # Cycles ahead of the window in fits that continue the first fit's state. At tt the cycle
@@ -66,8 +66,8 @@ CONTINUATIONS = 1
 # reference this far below the first fit's frequency. One 0.9% below lost lock at ff in the loop
 # bench, because the injection's fight sagged vring, and 1.8% held.
 LOCK_DETUNING = 0.03
-# The tap phase came within 0.5 ps of its value three cycles later by the second reference edge
-# (tt, 3% and 7.3% below the free-running frequency), as vring sagged by 4 mV.
+# From the aligned start the phases at the third and fourth reference edges lay within 0.55 ps of each
+# other at tt, ss and ff, 3% and 7% below the free-running frequency, as vring sagged by up to 4 mV.
 PULL_IN_CYCLES = 2
 LOCK_WINDOW_CYCLES = 2
 # at 3.3 ps one of two injected runs stopped with a timestep too small at ff
@@ -808,23 +808,18 @@ def noise_budget(corner, folder, tracked, lock_range, bias):
 # bench
 
 def report_costs(costs, began, timing):
-    """Each run's cost, and the children's clock over each part of the bench. The detector decks log no
-    rusage, so their cost is the block runs' clock less what the others logged."""
+    """Each run's own analysis time, which the detector's decks do not log, and the children's clock over
+    each part of the bench."""
     for cost in costs:
-        cpu = f"{cost['cpu']:.1f} s cpu" if cost["cpu"] is not None else "cpu not logged"
+        cpu = f"{cost['cpu']:.1f} s analysis" if cost["cpu"] is not None else "analysis time not logged"
         points = f", {cost['points']} time points" if cost["points"] is not None else ""
         log(f"cost, {cost['run']}: {cpu}, {cost['wall']:.0f} s wall{points}")
     ngspice = 0.0
-    if "block" in timing:
-        logged = sum(cost["cpu"] for cost in costs if cost["cpu"] is not None)
-        ngspice += timing["block"]
-        log(f"block runs: ngspice cpu {timing['block']:.0f} s, of which {timing['block'] - logged:.0f} s not logged "
-            "by a run (the detector's two passes)")
-    if "model" in timing:
-        log(f"model runs: cpu {timing['model']:.0f} s (Icarus and Verilator, builds included)")
-    if "noise" in timing:
-        ngspice += timing["noise"]
-        log(f"noise budget: cpu {timing['noise']:.0f} s")
+    for part, label in (("block", "block runs, ngspice"), ("model", "model runs, Icarus and Verilator with their builds"),
+                        ("noise", "noise budget, ngspice")):
+        if part in timing:
+            log(f"{label}: cpu {timing[part]:.0f} s")
+            ngspice += timing[part] if part != "model" else 0.0
     log(f"bench time: wall {time.time() - began:.0f} s, ngspice cpu {ngspice:.0f} s")
 
 

@@ -39,7 +39,7 @@ The detector decides late. Its offset bench reads 8.9 to 12.4 ps after the refp 
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit a block, and the parents `ring.sp` and `napec_core.sp` |
 | `rtl/` | the logic in SystemVerilog (`napec_ctrl`, the top, with `napec_seq`, `napec_count`, `napec_lock`, `napec_track` and `napec_regs`) |
-| `benches/` | the sign-off benches (`ring.py`, `loop.py`, `polarity.py`), their library `napec/`, the d_cosim wrapper of the logic and the behavioural blocks |
+| `benches/` | the sign-off benches (`ring.py`, `loop.py`, `polarity.py`, `model.py`), their library `napec/`, the d_cosim wrapper of the logic and the behavioural blocks |
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items |
 | `tests/` | unit tests of the measurement code, the RTL, the co-simulation and the circuit check, and the fault patches in `tests/faults/` |
 | `tools/` | `check_circuits.py`, which fails any element in `circuits/` other than a transistor, capacitor, resistor or subcircuit call, and `plot_tuning.py`, which draws the tuning curves from a sign-off run's ring tables |
