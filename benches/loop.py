@@ -1027,7 +1027,8 @@ def bench(costs):
                 log(f"settle_err_pct: the model's settling {model_settle * 1e9:.3f} ns against the phase-step "
                     f"run's {stepped['settle'] * 1e9:.3f} ns")
             except LoopError as error:
-                failures.append(str(error))
+                # the missing figure fails model_match, and the transistor rows keep theirs
+                log(f"settle_err_pct: not printed, because {error}")
     if failures:
         raise LoopError("; ".join(failures))
 

@@ -826,6 +826,8 @@ def report_costs(costs, began, timing):
 def bench(costs, timing):
     corner = spice.corner_from_env()
     folder = corner.folder
+    # the sign-off runs every bench at once, and the loop runs' serial chains set its length
+    spice.NICE = 10
     before = children_cpu()
     try:
         blocks = block_runs(corner, folder, costs)
