@@ -39,11 +39,12 @@ The detector decides late. Its offset bench reads 8.9 to 12.4 ps after the refp 
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit a block, and the parents `ring.sp` and `napec_core.sp` |
 | `rtl/` | the logic in SystemVerilog (`napec_ctrl`, the top, with `napec_seq`, `napec_count`, `napec_lock`, `napec_track` and `napec_regs`) |
-| `benches/` | the sign-off benches (`ring.py`, `loop.py`, `polarity.py`, `model.py`), their library `napec/`, the d_cosim wrapper of the logic and the behavioural blocks |
+| `model/` | the real-number SystemVerilog model of napec_core (one module a block), its testbench around the real logic, `run.py`, which builds and runs it in Icarus or Verilator, and `noise_budget.py`, the phase noise and jitter estimate |
+| `benches/` | the sign-off benches (`ring.py`, `loop.py`, `polarity.py`, `model.py`, `logic.py`), their library `napec/`, the d_cosim wrapper of the logic and the behavioural blocks |
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items |
-| `tests/` | unit tests of the measurement code, the RTL, the co-simulation and the circuit check, and the fault patches in `tests/faults/` |
+| `tests/` | unit tests of the measurement code, the RTL testbenches, the model runner, the co-simulation and the circuit check, the model's parameter files for the logic bench in `tests/cases/model/`, and the fault patches in `tests/faults/` |
 | `tools/` | `check_circuits.py`, which fails any element in `circuits/` other than a transistor, capacitor, resistor or subcircuit call, and `plot_tuning.py`, which draws the tuning curves from a sign-off run's ring tables |
-| `doc/` | datasheet, design review findings, design failures, tuning curves |
+| `doc/` | datasheet, design review findings, design failures, tuning curves, phase noise by source |
 
 ## Tools
 
