@@ -274,6 +274,69 @@ locked is 1 at every corner and both reference ends. The low preset's decisions 
 
 The behavioural oscillator pulls its phase once a reference cycle by the exact solution of Adler's equation without detuning over that period, from the error sampled at refp's crossing, so it corrects a small error by 1 - exp(-2 pi flock / fref) of itself each period and stays stable at the measured lock ranges of 0.6 to 0.9 of fref, where a pull of flock T sin(error) rang and slipped. The behavioural detector samples the tap pair at the middle of the reference edge, which has a PWL point every sixteenth of its 25 ps, so that at the settling run's 20 ps step the split lies within 0.3 ps of the crossing (0.25 ps a code at tt).
 
+### Model
+
+The real-number model in `model/` has one SystemVerilog module a block (refbuf, the injected ring, the combiners with their drivers, the detector with its retime flop, and the divide-by-four) under `napec_core_model`, which has the logic-side ports of napec_core. It reads its parameters from a plain text file named by the plusarg `+params`, and a missing file or key stops the run. The ring advances its phase at every rising reference edge by the exact solution of Adler's equation over that period, with its free-running frequency taken from the band and trim table and scaled by the supply and temperature coefficients, and injection acts only while inj_en is high. The detector decides bb = 1 when the phase lies above its split and at random (fixed seed) within its aperture, and the retime flop passes the latest decision on the falling edge of clk4. Every driver latches its enable while its phase is low. The model asserts that band and trim are legal codes, that the running phases lie 90 degrees apart and that no pulse is shorter than 40% of an output period. `model/tb/napec_model_tb.sv` closes the model around the real `napec_ctrl` with a reference generator, a 100 MHz pclk with an APB3 driver, and the supply and temperature as real signals. It checks in every case that the ring never slips while the lock flag is high, that oe changes only at a clk4 edge and that the outputs stay low without lock unless forced. `model/run.py` builds it with Icarus or Verilator and runs one case, and both simulators give the same lock times and codes.
+
+The model bench measures its parameters at each corner from block runs of its own. It fits the ring-only core at two codes of the band nearest 0.9 GHz and at one code of the next band for the band ratio, carries the other bands by that ratio, fits the same band and code at the supply 5% higher and at the other end of the temperature range, reads the lock range and the phase at zero detuning from two injected ring-only runs, the nominal detector's split from the offset bench, and the delays from tap 0 to clk4, from refp to ref4 and from a tap to its lane load from a short deck of the output path. It then runs cold starts at both ends and the middle of the reference range and at every band edge inside it, each from eight ring phases at the release of reset, drift ramps after lock, and reference frequency steps of four trim steps.
+
+In the model bench's development runs (signoff sim at each corner, schematic block runs, on the logic before its lock flag held through one-sided windows), every cold start locked, within 4.55 to 5.62 us at tt, 4.54 to 5.77 us at ss and 4.37 to 5.60 us at ff, the worst at or near 0.8 GHz, against the specification's 10 us. Verilator and Icarus agreed on the 0.9 GHz cold start within 0.01 us at every corner. Those runs measured these parameters.
+
+| Parameter | tt | ss | ff |
+|---|---|---|---|
+| measured band, frequency at trim 512, slope | band 4, 0.94570 GHz, 238.15 kHz a code | band 2, 0.99921 GHz, 222.38 kHz a code | band 5, 0.98318 GHz, 263.54 kHz a code |
+| band ratio | 1.09142 | 1.10389 | 1.07805 |
+| lock range | 808.4 MHz (90.6% of 0.9 GHz) | 715.3 MHz | 926.9 MHz |
+| phase at zero detuning | 18.99 ps | 18.88 ps | 18.63 ps |
+| detector split | 10.82 ps | 9.20 ps | 11.92 ps |
+| refbuf, clk4, ref4 and phase delays | 29.2, 95.5, 36.0, 119.5 ps | 36.9, 107.7, 51.8, 144.5 ps | 23.9, 95.4, 26.7, 111.2 ps |
+| supply coefficient | 0.097 a volt | 0.228 a volt | 0.080 a volt |
+| temperature coefficient | -2.1e-5 a kelvin (to 105 C) | -2.3e-4 a kelvin (to 25 C) | +1.2e-4 a kelvin (to 105 C) |
+
+At ss the ring-only deck has no operating point at -20 C, so the temperature fit there runs at 25 C. The drift ramps and the frequency step at 0.9 GHz of those runs restarted the sequence, which the held lock flag of this revision is meant to prevent, and the noise budget stopped inside the bench, so track_bw_mhz and rj_ps had no figure. The CI run's results of the model bench are in the pending list.
+
+The loop bench runs the same T/16 reference step in the model as in its phase-step run, with the parameters of its own run (the fitted band, the lock range and phase at zero detuning of the ten-cycle runs, the offset bench's split and the buffer delay), and prints settle_err_pct, the model's settling against the transistors' in per cent. In a signoff sim run at tt and 1.0 GHz the model settled 1.544 ns after the step against 1.407 ns on transistors, 9.8%.
+
+### Noise budget
+
+`model/noise_budget.py` estimates the random jitter from device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The ring's impulse sensitivity comes from one free-running ring-only transient with 20 charge kicks (16 of 50 aC on tap 0 across the cycle, two of twice that charge one period after their twins to check linearity within 10%, and two into vring), read against the same run without kicks. Charge put on tap 0 while it is high flows into vring, which relaxes with a time constant of about 1 ns and drags the phase, so each kick is fitted as an immediate phase step plus a vring step with one shared gain. The noise sources come from `.noise` at 32 points of the cycle, with one stage's terminals held at the transient's voltages, PMOS and NMOS drain noise read apart. The ring's phase noise follows from the two in the Hajimiri and Lee form, and is shaped by the injection's first-order high-pass with its corner at the lock range. The reference buffer, tapbuf, combiner and driver each add a jitter from their `.noise` output density over their slew at the crossing, with every other node held at that instant's voltage. Every source is integrated from 1 MHz to fref/2. The BSIM-CMG model card gives no noise parameters of its own, so the compiled defaults apply.
+
+The figures below are estimates from the budget's development runs at 1.0 GHz (band 3 trim 393 at tt, band 1 trim 108 at ss, band 4 trim 312 at ff, lock range 0.806 of fref, schematic), not from a CI run. `doc/noise_budget.png` draws their phase noise by source.
+
+| Source (ps rms, estimate) | tt | ss | ff |
+|---|---|---|---|
+| ring | 0.197 | 0.258 | 0.234 |
+| injection pair | 0.056 | 0.076 | 0.080 |
+| trim DAC and bias | 0.134 | 0.101 | 0.172 |
+| refbuf | 0.158 | 0.292 | 0.111 |
+| tapbuf | 0.475 | 0.584 | 0.501 |
+| combiner | 0.047 | 0.101 | 0.028 |
+| driver | 0.090 | 0.156 | 0.054 |
+| total | 0.567 | 0.737 | 0.598 |
+
+The held-bias edge method counts noise at the crossing bias for longer than a real transition lasts, so the tapbuf's share, the largest, is pessimistic. The capacitor bank switches, gate noise, the detector and the dividers are not counted. Inside the model bench, at the model's own tracked points (for example band 4 trim 344 at tt), the budget stopped because a kick had no tap crossing before the next one, so rj_ps has no figure from the model bench yet.
+
+### Logic bench
+
+The logic bench runs the model's testbench around the real logic in Verilator and in Icarus, 18 cases in each, and the Icarus reset test. It takes the model's parameters from `tests/cases/model/tt.params`, written from the typical corner's figures of the CI run of 79f4d77, and for the lock-lost case from `tt_narrow.params`, the same file with the Injection budget's planned lock range of 2% of fref, because the measured range of 0.72 of fref holds an 8% reference step without a slip.
+
+| Case | What must hold |
+|---|---|
+| cold starts at 0.8, 0.9 and 1.0 GHz, and at 1.0 GHz from the ring's other half phase | lock flag within 10 us, outputs only after lock |
+| references at 0.6 and 1.6 GHz | failure state, cal_fail set, outputs and injection low |
+| reference lost and returned | ref_lost set, trim frozen, relock after the return |
+| clk4 stopped | ring_fail reads without clk4 |
+| register write while clk4 is stopped | pslverr after 64 pclk cycles, timeout bit set and cleared |
+| warm start one band off, and 400 codes off | fall-back to band search and lock in the right band within 10 us |
+| hold with the ring drifting 0.1% | lock flag and all four outputs keep running, trim frozen |
+| band override | the register's band, trim acquired in it |
+| each output enable and force switched | the output rule, no cut pulse |
+| drift ramps after lock to 0.665 V and 105 C, and to 0.735 V and -20 C, over 10 us | lock kept or regained |
+| an 8% reference step on the planned lock range | flag falls within 12 slips, band search restarts, relock within 10 us |
+| reset test (Icarus) | no output unknown at the release of reset or in the first clk4 cycles |
+
+In the CI run the logic bench printed failures = 0 and unknown_outputs = 0. The fault restart_dropped, in which the sequencer restarts band search after lost lock windows in warm start only, fails the lock-lost case in both simulators.
+
 ### Simulation cost
 
 The CI run started all twelve bench runs at once on 8 cores (`signoff run -j 12`), with the ring bench's ngspice runs at a niceness of 10, so the loop runs' serial chains kept the cores and the ring runs took the rest. In the CI run of 3edc867, with eight at a time, the loop run at ff and 1.0 GHz waited 42 minutes for a slot. Wall times are those of every bench run side by side. The CPU time is the bench's own count of its ngspice children.
