@@ -31,7 +31,7 @@ The plan was reviewed before design work by reading and calculation, against the
      - Reset to lock passed 10 us at 0.8 GHz. 1 us count windows leave 0.4% error, and dropping to tracking gain at the first reversal stalls pull-in, for 10.9 to 11.9 us in all.
      - serious
      - Graded count windows, bb ignored for 200 ns after injection is enabled, gain halved at each reversal down to the tracking gain.
-     - Blanking and gain halving are in ``napec_track`` and its Icarus tests. The model row lock_time is not built yet.
+     - Blanking and gain halving are in ``napec_track`` and its Icarus tests, and the graded windows in ``napec_seq`` (32, 64, 128 and 256 advances). The ``model`` bench runs cold starts at both ends, the middle and every band edge of the range from eight ring phases each, and in its development runs every one locked within 5.8 us at tt, ss and ff. The row lock_time has no CI figure yet and stays in ``signoff/pending``.
    * - R5
      - A warm start one band off gives 51.8% of decisions one way, within a locked loop's dither, so a flag based on balance alone rises while the outputs run at 0.82 or 1.18 of 4 fref.
      - serious
