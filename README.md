@@ -15,7 +15,7 @@ ibias ─► bias ─► vbp (trimdac), vbn
 
 ## Results
 
-This revision makes the ring, its trim and the detector's polarity hold at tt, ss and ff, and the closed loop's two-run form lock at tt, ss and ff at both ends of the reference range. The figures below are schematic simulations in ngspice 45 from one `.ci/run` on a clean clone of commit 79f4d77, with nothing beside it, an empty HOME and CI set, run here on 2026-12-20 (the CI run). The run ended SIGNOFF OPEN after 67 minutes, with the detector-swap fault caught. Later commits change the docs and the wording of two reasons in `signoff/pending` only. Rows that are not met, and every part not yet built, are listed in `signoff/pending`, which CI prints.
+This revision adds the logic (sequencer, frequency count, lock detector and APB registers), the real-number model that runs around it in Icarus and Verilator, the logic bench, the noise budget and the model bench. The figures below are schematic simulations in ngspice 45, or runs of the model and the logic, from one `.ci/run` on a clean clone of commit 8d5e5bc, with nothing beside it, an empty HOME and CI set, run here on 2026-12-20 (the CI run). The ring, loop and polarity figures equal those of the previous revision's CI run, since the circuits did not change. Later commits change the docs and the wording of three reasons in `signoff/pending` only. Rows that are not met, and every part not yet built, are listed in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -28,10 +28,15 @@ This revision makes the ring, its trim and the detector's polarity hold at tt, s
 | Closed loop locked, 1.0 and 0.8 GHz | 1 | 1 and 1 | 1 and 1 | 1 and 1 | loop bench, two-run form |
 | Power in lock, all four outputs loaded, 1.0 and 0.8 GHz | at most 10 mW (tt) | 0.447 and 0.372 mW | 0.426 and 0.363 mW | 0.477 and 0.402 mW | loop bench, phase-step run |
 | Static phase error, tracking plus the worst seed, 1.0 and 0.8 GHz | at most 10 ps | 13.28 and 14.58 ps | 12.41 and 13.00 ps | 13.54 and 14.97 ps | loop bench, phase-step run and detector offsets |
+| Settling after a T/16 reference step, model against transistors, 1.0 and 0.8 GHz | at most 20% | 9.79 and 8.85% | 8.37 and 8.18% | 10.28 and 9.66% | loop bench, phase-step run and the model |
+| Failed checks of the logic bench, Icarus and Verilator | 0 | 0 | | | logic bench |
+| Outputs unknown after reset, Icarus | 0 | 0 | | | logic bench |
 
 The loop bench runs the two-run form at every corner and both reference ends. At each, the ten-cycle runs from both presets decide towards the tracked code, the two behavioural settling runs hold it within a code and a half, and the phase-step run at the tracked code settles 1.4 to 1.8 ns after the T/16 step with a settled spread under 0.1 ps, so locked is 1 at all six. At ff the one-sided lock range that the ring bench reads from quiet taps, 10% and 13% below the free-running frequency, is only 30.5%, so the DAC's worst step of 26.8 LSB reads 5.62 ps, over the 4 ps of the trim step row.
 
 The detector decides late. Its offset bench reads 8.9 to 12.4 ps after the refp and refn crossing, and the ten-cycle decisions place the split in the core 1 to 5.5 ps later still, because the tap pair crosses near 0.1 V under the injection pair, where the NMOS input pair has almost no overdrive and where the bench does not cross its taps. Tracking therefore holds the tap 8.4 to 12.0 ps after the reference, and static_phase stays open. The whole core agrees with the ring-only fits within 0.02% at every corner and reference end that ran its agreement check.
+
+The logic bench passed every case in both simulators. The model bench ran at tt, ss and ff in the CI run, but its ngspice runs, niced below the loop runs, were starved, and signoff stopped all three at the bench's 40-minute limit after its first fits, so lock_time, jitter and track_bw have no CI figure and stay in `signoff/pending`. In its development runs every cold start locked within 5.8 us at every corner, and the noise budget estimated 0.57 to 0.74 ps rms of random jitter (datasheet, Model and Noise budget).
 
 ## Repository
 

@@ -185,7 +185,7 @@ The transistor loop runs the same logic in ngspice d_cosim through `benches/cosi
 
 ## Results
 
-Every figure in this section is a schematic simulation in ngspice 45 from one `.ci/run` on a clean clone of commit 79f4d77 (the CI run), unless its sentence names another run. Later commits change the docs and the wording of two reasons in `signoff/pending` only.
+Every figure in the ring, detector and closed-loop tables is a schematic simulation in ngspice 45 from one `.ci/run` on a clean clone of commit 79f4d77, unless its sentence names another run. The CI run of 8d5e5bc, with the new logic, reran the same circuits and gave the same ring, polarity, locked, power and static phase figures. Its model and logic figures are given below with that run's name.
 
 ### Ring
 
@@ -293,9 +293,18 @@ In the model bench's development runs (signoff sim at each corner, schematic blo
 | supply coefficient | 0.097 a volt | 0.228 a volt | 0.080 a volt |
 | temperature coefficient | -2.1e-5 a kelvin (to 105 C) | -2.3e-4 a kelvin (to 25 C) | +1.2e-4 a kelvin (to 105 C) |
 
-At ss the ring-only deck has no operating point at -20 C, so the temperature fit there runs at 25 C. The drift ramps and the frequency step at 0.9 GHz of those runs restarted the sequence, which the held lock flag of this revision is meant to prevent, and the noise budget stopped inside the bench, so track_bw_mhz and rj_ps had no figure. The CI run's results of the model bench are in the pending list.
+At ss the ring-only deck has no operating point at -20 C, so the temperature fit there runs at 25 C. The drift ramps and the frequency step at 0.9 GHz of those runs restarted the sequence, which the held lock flag of this revision is meant to prevent, and the noise budget stopped inside the bench, so track_bw_mhz and rj_ps had no figure. In the CI run of 8d5e5bc the bench's ngspice runs, niced below the loop runs, were starved, and signoff stopped the bench at its 40-minute limit at every corner after its first fits, so the model rows have no CI figure.
 
-The loop bench runs the same T/16 reference step in the model as in its phase-step run, with the parameters of its own run (the fitted band, the lock range and phase at zero detuning of the ten-cycle runs, the offset bench's split and the buffer delay), and prints settle_err_pct, the model's settling against the transistors' in per cent. In a signoff sim run at tt and 1.0 GHz the model settled 1.544 ns after the step against 1.407 ns on transistors, 9.8%.
+The loop bench runs the same T/16 reference step in the model as in its phase-step run, with the parameters of its own run (the fitted band, the lock range and phase at zero detuning of the ten-cycle runs, the offset bench's split and the buffer delay), and prints settle_err_pct, the model's settling against the transistors' in per cent. In the CI run of 8d5e5bc the model settled 8.2 to 10.3% later than the transistors at the six cases, because its first stepped cycle leaves a few per cent of the step where the transistor ring leaves almost none.
+
+| Corner, fref | Model settling | Phase-step run settling | settle_err_pct |
+|---|---|---|---|
+| tt, 1.0 GHz | 1.544 ns | 1.407 ns | 9.79 |
+| tt, 0.8 GHz | 1.927 ns | 1.770 ns | 8.85 |
+| ss, 1.0 GHz | 1.552 ns | 1.432 ns | 8.37 |
+| ss, 0.8 GHz | 1.942 ns | 1.795 ns | 8.18 |
+| ff, 1.0 GHz | 1.541 ns | 1.397 ns | 10.28 |
+| ff, 0.8 GHz | 1.921 ns | 1.752 ns | 9.66 |
 
 ### Noise budget
 
