@@ -348,6 +348,8 @@ In the CI run the logic bench printed failures = 0 and unknown_outputs = 0. The 
 
 ### Simulation cost
 
+The CI run of 8d5e5bc started all sixteen bench runs at once (`signoff run -j 16`) and took 5,968 s (99 minutes) in all, over the 80 minutes aimed at: packages 27 s, build 3 s, tests 180 s, spec check 5,340 s, set by the loop run at ff and 0.8 GHz (5,226 s wall, 5,655 s of ngspice), and fault check 417 s with both faults caught. The loop runs took 3,821 to 5,655 s of ngspice and the ring runs 2,674 to 3,955 s, about 40% more than in the CI run of 79f4d77 under the heavier load. The model bench's runs, niced below the loop runs, were stopped at their 40-minute limit. The table below is from the CI run of 79f4d77.
+
 The CI run started all twelve bench runs at once on 8 cores (`signoff run -j 12`), with the ring bench's ngspice runs at a niceness of 10, so the loop runs' serial chains kept the cores and the ring runs took the rest. In the CI run of 3edc867, with eight at a time, the loop run at ff and 1.0 GHz waited 42 minutes for a slot. Wall times are those of every bench run side by side. The CPU time is the bench's own count of its ngspice children.
 
 | Bench run | What ran | Wall time | ngspice CPU time |
