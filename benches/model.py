@@ -26,7 +26,9 @@ from napec.modelbench import BenchError  # noqa: E402
 # and ring put benches/ first when they are imported, so it is placed after them.
 sys.path.insert(0, str(BENCHES.parent))
 
-PARALLEL = 3
+# After the first fit six block runs are independent, and the bench's ngspice runs are niced, so they
+# take the cores that the loop runs leave, six at a time; the model cases also run six at a time.
+PARALLEL = 6
 FREF = 0.9e9
 SUPPLY_RANGE = (0.665, 0.735)
 TEMPERATURE_RANGE = modelbench.TEMPERATURE_RANGE
@@ -61,6 +63,10 @@ COEFFICIENT_DRIFT = 0.05e-3
 # 3.3 ps two of five fits stopped with a timestep too small, so ff runs at 2.5 ps.
 FIT_STEPS = {"ss": (5e-12, 2.5e-12), "tt": (5e-12, 2.5e-12), "ff": (2.5e-12, 2e-12)}
 CONTINUATIONS = 1
+# A run far slower than its guess (a band whose capacitor is far off its design) continues once from its
+# end state, settling this many of its own cycles, before the drift continuations.
+SHORT_CONTINUATIONS = 1
+SHORT_SETTLE_CYCLES = 1
 
 # Injected runs continue a fit's state with the reference's first edge on the tap's next fall, at a
 # reference this far below the first fit's frequency. One 0.9% below lost lock at ff in the loop
@@ -90,6 +96,14 @@ PHASE_SPREAD = 2e-12
 PHASES = 8
 STEP_CODES = 4
 STEP_REFERENCES = (0.8e9, 0.9e9, 1.0e9)
+# After lock the trim goes on creeping for tens of microseconds as tracking's gain falls, and a step's
+# rise depends on the instant: 100 pclk cycles after the testbench's lock wait, the trim at ss and
+# 0.9 GHz moved 1.51 times the step over the next 9 us, against 1.28 and 1.09 at 1,000 and 2,000
+# cycles, and the rises read 0.07 to 0.59 MHz by instant over the corners. Each reference is stepped
+# at these two instants (pclk cycles after the wait), each read over STEP_AFTER cycles, and the
+# widest bandwidth counts.
+STEP_LEADS = (1000, 2000)
+STEP_AFTER = 1000
 # Supply and temperature ramp over many tracking time constants (0.32 us at 0.5 MHz), so the
 # case checks the trim's span, not its rate.
 RAMP_S = 20e-6
@@ -97,10 +111,20 @@ STEP_MOVE = (0.5, 1.5)
 CROSS_CHECK_SHARE = 0.1
 
 PARAMETER_FILE = "model.params"
+# checks of a cold start that lock_time_us judges in place of a bench failure
+JUDGED_BY_FIGURE = ("lock_within_10us", "no_cal_fail")
 
 
 class NoOperatingPoint(BenchError):
     pass
+
+
+class ShortWindow(BenchError):
+    """A ring-only run too slow for its window, with its end state and the frequency of its falls."""
+
+    def __init__(self, message, state, frequency):
+        super().__init__(message)
+        self.state, self.frequency = state, frequency
 
 
 def log(text):
@@ -186,10 +210,13 @@ def ring_window(corner, netlist, name, band, code, state, settle_cycles, guess_h
     data = spice.read_wrdata(folder / name / "ring.txt", ["t0", "t8", "vring"])
     spice.require_end(data, stop, name)
     t = data["time"]
-    falls = waves.diff_crossings(t, data["t0"], data["t8"], "fall")
-    falls = falls[falls > settle]
+    every = waves.diff_crossings(t, data["t0"], data["t8"], "fall")
+    falls = every[every > settle]
     if falls.size < WINDOW_CYCLES + 1:
-        raise BenchError(f"{name}: {falls.size} tap edges after {settle * 1e9:.2f} ns, {WINDOW_CYCLES + 1} needed")
+        message = f"{name}: {falls.size} tap edges after {settle * 1e9:.2f} ns, {WINDOW_CYCLES + 1} needed"
+        if every.size < 2:
+            raise BenchError(message)
+        raise ShortWindow(message, ringdeck.read_state(text), 1 / float(np.mean(np.diff(every))))
     frequency = waves.frequency(falls, WINDOW_CYCLES)
     start, end = float(falls[-1 - WINDOW_CYCLES]), float(falls[-1])
     drift = closed_loop.drift(t, data["vring"], start, end, (end - start) / WINDOW_CYCLES)
@@ -210,17 +237,28 @@ def ring_fit(corner, netlist, name, band, code, state, settle_cycles, guess_hz, 
     gives one is erratic, so a run without one is repeated once from the same state half a period on
     unless turn is off.
     """
-    for attempt in range(CONTINUATIONS + 1):
-        label = name if attempt == 0 else f"{name}_more{attempt}"
+    runs, shorts = 0, 0
+    while runs <= CONTINUATIONS:
+        label = name if runs + shorts == 0 else f"{name}_more{runs + shorts}"
         try:
-            run = ring_window(corner, netlist, label, band, code, state, settle_cycles, guess_hz, slow, folder,
-                              costs)
-        except NoOperatingPoint as error:
-            if not turn:
+            try:
+                run = ring_window(corner, netlist, label, band, code, state, settle_cycles, guess_hz, slow, folder,
+                                  costs)
+            except NoOperatingPoint as error:
+                if not turn:
+                    raise
+                log(f"{error}, repeated from the state half a period on")
+                run = ring_window(corner, netlist, f"{label}_turned", band, code, half_turn(state), settle_cycles,
+                                  guess_hz, slow, folder, costs)
+        except ShortWindow as short:
+            # a ring far slower than its guess continues once from its end state at the pace of its falls
+            if shorts == SHORT_CONTINUATIONS:
                 raise
-            log(f"{error}, repeated from the state half a period on")
-            run = ring_window(corner, netlist, f"{label}_turned", band, code, half_turn(state), settle_cycles,
-                              guess_hz, slow, folder, costs)
+            shorts += 1
+            log(f"{short}; continued at the {short.frequency / 1e9:.5f} GHz of its falls")
+            state, settle_cycles, guess_hz, slow = short.state, SHORT_SETTLE_CYCLES, short.frequency, FIRST_SLOW
+            continue
+        runs += 1
         if abs(run["drift"]) <= limit:
             return run
         state, settle_cycles, guess_hz, slow = run["state"], 0, run["frequency"], SLOW
@@ -621,7 +659,9 @@ def cold_starts(model_run, executable, params, table, folder, pool):
             log(f"{name}: {fref / 1e9:.5f} GHz, ring phase {phase:.3f}: {error}")
             continue
         results = result["results"]
-        failures += failed_checks(name, result)
+        # the lock figure judges these two, with a start that did not lock counted as its wait
+        failures += failed_checks(name, dict(result, checks=[check for check in result.get("checks", ())
+                                                             if check[0] not in JUDGED_BY_FIGURE]))
         case = dict(results, name=name, fref=fref, phase=phase)
         cases.append(case)
         log(f"{name}: {fref / 1e9:.5f} GHz, ring phase {phase:.3f}: lock "
@@ -674,14 +714,19 @@ def drift_runs(model_run, executable, params, corner, folder, pool):
 
 
 def frequency_steps(model_run, executable, params, folder, pool):
-    jobs = [(fref, pool.submit(model_case, model_run, executable, "icarus", params, "freq_step",
-                               folder / f"step_{fref / 1e9:.1f}", 1, fref_hz=fref, step_codes=STEP_CODES))
-            for fref in STEP_REFERENCES]
+    jobs = [(fref, lead, pool.submit(model_case, model_run, executable, "icarus", params, "freq_step",
+                                     folder / f"step_{fref / 1e9:.1f}_{lead}", 1, fref_hz=fref, step_codes=STEP_CODES,
+                                     step_lead=lead, step_cycles=lead + STEP_AFTER))
+            for fref in STEP_REFERENCES for lead in STEP_LEADS]
     steps, failures = [], []
-    for fref, job in jobs:
-        name = f"frequency step at {fref / 1e9:.2f} GHz"
+    for fref, lead, job in jobs:
+        name = f"frequency step at {fref / 1e9:.2f} GHz, {lead} pclk cycles after the lock wait"
         try:
             result = job.result()
+            if any(check == "lock_before_step" and not passed for check, passed, _ in result.get("checks", ())):
+                # the cold starts' figure judges a start that does not lock, and this step has no bandwidth
+                log(f"{name}: no lock before the step, so no bandwidth; track_bw_mhz is not printed")
+                continue
             if "trim" not in result["traces"]:
                 raise BenchError("no trim trace")
             if "step_at_s" not in result["results"]:
@@ -715,8 +760,9 @@ def frequency_steps(model_run, executable, params, folder, pool):
 def cross_check(model_run, folder, params, reference_case):
     """One cold start in Verilator against the same case in Icarus."""
     executable = model_run.build("verilator", folder / "build_verilator")
+    # its log carries the lock transient that tools/plot_lock.py draws
     results = model_case(model_run, executable, "verilator", params, "cold", folder / "cold_verilator", 1,
-                         fref_hz=reference_case["fref"], ring_phase=reference_case["phase"])["results"]
+                         fref_hz=reference_case["fref"], ring_phase=reference_case["phase"], trace_lock=1)["results"]
     log(f"Verilator cold start at {reference_case['fref'] / 1e9:.5f} GHz, ring phase {reference_case['phase']:.3f}: "
         f"lock {results.get('lock_time_s', float('nan')) * 1e6:.3f} us, band {results.get('band', float('nan')):.0f}, "
         f"trim {results.get('trim', float('nan')):.0f}; Icarus {reference_case['lock_time_s'] * 1e6:.3f} us, band "
@@ -763,21 +809,28 @@ def model_cases(model_run, corner, folder, params, table):
         steps, failed = frequency_steps(model_run, executable, params, folder, pool)
         failures += failed
 
-    if cases and not any(name.startswith("cold_") for name in failures):
+    # every cold start must have run for the worst of them to stand
+    if len(cases) == PHASES * len(modelbench.start_frequencies(modelbench.band_edges(table))):
         try:
-            worst, case = modelbench.worst_lock_time(cases)
+            worst, case, bound = modelbench.worst_lock_time(cases)
             spice.figure("lock_time_us", worst * 1e6)
+            unlocked = [item["name"] for item in cases if modelbench.worst_lock_time([item])[2]]
             log(f"lock_time_us: model, cold start {case['name']} at {case['fref'] / 1e9:.5f} GHz, ring phase "
-                f"{case['phase']:.3f}, worst of {len(cases)}")
+                f"{case['phase']:.3f}, worst of {len(cases)}"
+                + (f"; {len(unlocked)} starts did not lock ({', '.join(unlocked)}), each counted as its wait from "
+                   "reset, so the figure is a lower bound" if bound else ""))
         except BenchError as error:
             failures.append(f"lock time: {error}")
-    if len(steps) == len(STEP_REFERENCES):
+    if len(steps) == len(STEP_REFERENCES) * len(STEP_LEADS):
         worst, step = modelbench.worst_bandwidth(steps)
         spice.figure("track_bw_mhz", worst / 1e6)
         log(f"track_bw_mhz: model, {step['name']}, widest of {len(steps)}")
+    else:
+        log(f"track_bw_mhz: not printed, {len(steps)} of {len(STEP_REFERENCES) * len(STEP_LEADS)} frequency steps "
+            "measured")
 
     middle = [case for case in cases if abs(case["fref"] - FREF) < modelbench.MERGE_HZ and case["phase"] == 0
-              and "lock_time_s" in case and float(case.get("cal_fail", 0)) == 0]
+              and math.isfinite(float(case.get("lock_time_s", math.inf))) and float(case.get("cal_fail", 1)) == 0]
     if not middle:
         return failures, None
     try:

@@ -48,8 +48,13 @@ LEAD_PERIODS = 1
 TAIL_PERIODS = 1
 RESIDUAL_LIMIT = 0.05
 # The settling run starts with its taps as a running ring shows them. At tt its period came within
-# 0.1% of the settled one in 3 ns, where the latched start takes 8 ns.
+# 0.1% of the settled one in 3 ns, where the latched start takes 8 ns. It reads tap 0 from
+# SETTLE_READ on and needs three falls there, so it runs at least SETTLE_CYCLES periods of a ring
+# SETTLE_SLOW slower than fref past that: a 4 ns run gave only two falls to a ring at 0.894 GHz.
 SETTLE = 4e-9
+SETTLE_READ = 1e-9
+SETTLE_CYCLES = 4
+SETTLE_SLOW = 1.1
 RUNNING_EDGE = 0.04
 ISF_STEPS = loop.FIT_STEPS
 
@@ -499,10 +504,17 @@ def running_start(deck, vbp, vring):
     return "\n".join(lines) + "\n"
 
 
-def settle_run(corner, folder, band, code, vbp, costs):
+def settle_stop(fref):
+    """Length of the settling run for a ring near fref."""
+    if not fref > 0:
+        raise BudgetError("fref must be positive")
+    return max(SETTLE, SETTLE_READ + SETTLE_CYCLES * SETTLE_SLOW / fref)
+
+
+def settle_run(corner, folder, band, code, vbp, fref, costs):
     """The ring-only core from a running start until vring has recovered, with its last state and
     the shape of tap 0 over its last cycle."""
-    stop = SETTLE
+    stop = settle_stop(fref)
     probes = ["v(xcore.t0)", "v(xcore.t8)", "v(xcore.vring)"]
     netlist = ring_netlist(corner)
     vring = loop.vring_guess(corner, code)
@@ -521,9 +533,9 @@ def settle_run(corner, folder, band, code, vbp, costs):
     state, end = loop.take_state(folder / "settle")
     t = data["time"]
     falls = waves.diff_crossings(t, data["t0"], data["t8"], "fall")
-    falls = falls[falls > stop / 4]
+    falls = falls[falls > SETTLE_READ]
     if falls.size < 3:
-        raise BudgetError(f"settling run: {falls.size} tap 0 edges after {stop / 4e-9:.2f} ns, the ring does not run")
+        raise BudgetError(f"settling run: {falls.size} tap 0 falls after {SETTLE_READ * 1e9:.2f} ns, three needed")
     # the last period, since the ring is still closing on its settled period
     period = float(falls[-1] - falls[-2])
     rises = waves.diff_crossings(t, data["t0"], data["t8"], "rise")
@@ -985,7 +997,7 @@ def budget(corner, folder, band, code, fref, lock_range_hz, bias, costs=None):
 
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
         nodes_job = pool.submit(loop.core_nodes, corner, folder, costs)
-        settled = settle_run(corner, folder, band, code, bias["vbp"], costs)
+        settled = settle_run(corner, folder, band, code, bias["vbp"], fref, costs)
         period = settled["period"]
         plan = kick_plan(period, settled["last_fall"], settled["rise_position"], settled["edge"])
         # ring_deck prints the stop time to four digits, so it is rounded to them here

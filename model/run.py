@@ -16,7 +16,7 @@ SIMULATORS = ("icarus", "verilator")
 
 # results and traces that each case of the benches must print
 CASE_RESULTS = {
-    "cold": ("lock_time_s", "band", "trim", "cal_fail"),
+    "cold": ("lock_time_s", "waited_s", "band", "trim", "cal_fail"),
     "drift": ("unlocked_s", "restarts", "lock_end"),
     "freq_step": ("step_at_s", "step_hz"),
     "phase_step": ("step_at_s", "step_s"),

@@ -215,14 +215,37 @@ def test_worst_lock_time_in_both_orders():
     assert modelbench.worst_lock_time(cases)[0] == pytest.approx(5.1e-6)
     assert modelbench.worst_lock_time(cases)[1]["name"] == "b"
     assert modelbench.worst_lock_time(cases[::-1])[1]["name"] == "b"
+    assert modelbench.worst_lock_time(cases)[2] is False
+
+
+@pytest.mark.parametrize("unlocked", [
+    cold("x", float("inf"), waited_s=15e-6),
+    cold("x", float("inf"), cal_fail=1, waited_s=15e-6),
+    cold("x", 2e-6, cal_fail=1, waited_s=15e-6),
+])
+def test_a_start_without_lock_counts_as_its_wait_a_lower_bound(unlocked):
+    for cases in ([cold("a", 5.1e-6), unlocked], [unlocked, cold("a", 5.1e-6)]):
+        value, case, bound = modelbench.worst_lock_time(cases)
+        assert value == pytest.approx(15e-6)
+        assert case["name"] == "x" and bound is True
+
+
+def test_a_measured_time_past_a_short_wait_is_the_worst():
+    cases = [cold("a", 12e-6), cold("x", float("inf"), waited_s=9e-6)]
+    value, case, bound = modelbench.worst_lock_time(cases)
+    assert value == pytest.approx(12e-6) and case["name"] == "a" and bound is False
 
 
 @pytest.mark.parametrize("bad", [
     {"name": "x", "band": 4, "trim": 500, "cal_fail": 0},
-    cold("x", 4e-6, cal_fail=1),
+    {"name": "x", "lock_time_s": 4e-6, "band": 4, "trim": 500},
+    cold("x", 4e-6, cal_fail=0.5),
     cold("x", float("nan")),
     cold("x", -1e-6),
     cold("x", "soon"),
+    cold("x", float("inf")),
+    cold("x", float("inf"), waited_s=-1.0),
+    cold("x", float("inf"), waited_s="long"),
 ])
 def test_worst_lock_time_fails_on_a_bad_case(bad):
     with pytest.raises(BenchError):

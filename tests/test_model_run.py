@@ -54,6 +54,19 @@ def test_cold_start_tracks_to_the_split(built, tmp_path):
     assert 0 < results["lock_time_s"] <= 10e-6
     assert abs(results["trim"] - tracked_code(int(results["band"]), 1.0e9)) <= 2
     assert all(ok for name, ok, _ in found["checks"]), found["checks"]
+    # the wait ends at the first clock edge that sees the flag
+    assert results["lock_time_s"] <= results["waited_s"] <= results["lock_time_s"] + 20e-9
+
+
+def test_cold_start_traces_its_lock_transient(built, tmp_path):
+    simulator, executable = built
+    found = model.run(executable, simulator, PARAMS, "cold", tmp_path, fref_hz=1.0e9, trace_lock=1)
+    times, flag = found["traces"]["lock_flag"]
+    assert flag[0] == 0 and flag[-1] == 1
+    rise = times[np.argmax(flag > 0)] - times[0]
+    assert abs(rise - found["results"]["lock_time_s"]) <= 50e-9
+    assert found["traces"]["lock_trim"][1][-1] == found["results"]["trim"]
+    assert found["traces"]["lock_band"][1][-1] == found["results"]["band"]
 
 
 def test_phase_step_moves_the_tap_early_by_the_step(built, tmp_path):

@@ -421,3 +421,16 @@ def test_running_start_places_the_taps_round_the_cycle():
     assert nb.running_start(deck, 0.285, 0.4).splitlines()[1] == line
     with pytest.raises(nb.BudgetError):
         nb.running_start("title\n.end\n", 0.285, 0.4)
+
+
+def test_settling_run_holds_four_slow_periods_after_its_read_start():
+    assert nb.settle_stop(0.9e9) == pytest.approx(1e-9 + 4 * 1.1 / 0.9e9)
+    assert nb.settle_stop(0.8e9) > nb.settle_stop(1.0e9)
+    # a fast ring keeps the 4 ns floor
+    assert nb.settle_stop(2.0e9) == pytest.approx(4e-9)
+
+
+@pytest.mark.parametrize("fref", [0.0, -1e9, float("nan")])
+def test_settling_run_needs_a_positive_reference(fref):
+    with pytest.raises(nb.BudgetError):
+        nb.settle_stop(fref)

@@ -194,21 +194,37 @@ def aperture(deltas, decisions, resolution):
 # model runs
 
 def worst_lock_time(cases):
-    """The longest reset-to-lock time of the cold starts, with its case.
+    """The longest reset-to-lock time of the cold starts, with its case and whether it is a bound.
 
-    Every case must carry a finite positive lock_time_s and cal_fail 0.
+    A case that locked carries a finite positive lock_time_s and cal_fail 0. A case that did not lock
+    (lock_time_s infinite, or calibration failed) counts as its finite positive waited_s, the time it
+    waited from the release of reset: its lock time is at least that, so the figure is a lower bound.
     """
     if not cases:
         raise BenchError("no cold starts")
     worst = None
     for case in cases:
-        if "lock_time_s" not in case:
-            raise BenchError(f"cold start {case.get('name', '?')} gave no lock time")
-        if float(case.get("cal_fail", 0)) != 0:
-            raise BenchError(f"cold start {case.get('name', '?')} ended with calibration failed")
-        (value,) = _positive(case["lock_time_s"])
-        if worst is None or value > worst[0]:
-            worst = (value, case)
+        name = case.get("name", "?")
+        if "lock_time_s" not in case or "cal_fail" not in case:
+            raise BenchError(f"cold start {name} gave no lock time or calibration flag")
+        (failed,) = _finite(case["cal_fail"])
+        if failed not in (0.0, 1.0):
+            raise BenchError(f"cold start {name}: calibration flag {failed:g}, not 0 or 1")
+        try:
+            lock = float(case["lock_time_s"])
+        except (TypeError, ValueError) as error:
+            raise BenchError(f"cold start {name}: lock time {case['lock_time_s']!r} is not a number") from error
+        locked = lock != math.inf and failed == 0.0
+        if locked:
+            (value,) = _positive(lock)
+        else:
+            if "waited_s" not in case:
+                raise BenchError(f"cold start {name} did not lock and gave no waiting time")
+            (value,) = _positive(case["waited_s"])
+        bound = not locked
+        # a bound at least as long as a measured time is the worse of the two
+        if worst is None or value > worst[0] or (value == worst[0] and bound and not worst[2]):
+            worst = (value, case, bound)
     return worst
 
 

@@ -14,6 +14,7 @@ module napec_model_tb;
     localparam int  APB_LIMIT    = 200;
     localparam int  LOCK_CYCLES  = 1000;
     localparam int  RESET_CYCLES = 20;
+    localparam int  TRACE_LEAD   = 100;
     localparam int  RESET_SAMPLES = 16;
 
     // core and logic
@@ -91,6 +92,8 @@ module napec_model_tb;
     real   temp_to;
     real   ramp_s;
     real   step_codes;
+    int    step_cycles;
+    int    step_lead;
     real   step_s;
     bit    phase_given;
     real   vdd_fit;
@@ -424,10 +427,27 @@ module napec_model_tb;
         read_register(STATUS, value);
     endtask
 
+    // with +trace_lock, the codes and the lock flag every TRACE_CYCLES pclk cycles, for the lock transient
+    localparam int TRACE_CYCLES = 4;
+    bit tracing_lock = 1'b0;
+    int trace_count = 0;
+    always @(posedge pclk) begin
+        if (tracing_lock && rst_n === 1'b1) begin
+            if (trace_count % TRACE_CYCLES == 0) begin
+                $display("model_trace lock_trim %.12e %0d", seconds_of($realtime), trim);
+                $display("model_trace lock_band %.12e %0d", seconds_of($realtime), thermometer_band(band_t));
+                $display("model_trace lock_flag %.12e %0d", seconds_of($realtime), lock === 1'b1);
+            end
+            trace_count++;
+        end
+    end
+
     // cold start: reset released with the ring at ring_phase, lock within 10 us
+    real waited_s = -1.0;
     task automatic cold_start(output bit locked, output real lock_time_s);
         wait_lock(LOCK_CYCLES * 3 / 2, locked);
         lock_time_s = locked ? first_lock_s - release_s : -1.0;
+        waited_s = seconds_of($realtime) - release_s;
     endtask
 
     task automatic lock_or_fail(string name, output bit locked);
@@ -457,6 +477,7 @@ module napec_model_tb;
         read_status(status);
         check("no_cal_fail", status[2] == 1'b0, "cal_fail set");
         result_time("lock_time_s", lock_time_s);
+        result("waited_s", waited_s);
         result("band", band);
         result("trim", code);
         result("cal_fail", status[2]);
@@ -726,13 +747,15 @@ module napec_model_tb;
         lock_or_fail("lock_before_step", locked);
         wait_cycles(200);
         step = step_codes * step_hz();
-        for (int i = 0; i < 1000; i++) begin
-            if (i == 100) begin
+        for (int i = 0; i < step_cycles; i++) begin
+            if (i == step_lead) begin
                 ref_hz = ref_hz + step;
                 result("step_at_s", seconds_of($realtime));
             end
-            $display("model_trace trim %.12e %.6f", seconds_of($realtime),
-                     real'(ctrl.track.position) / real'(1 << ($bits(ctrl.track.position) - 10)));
+            // the level before the step is read over the last TRACE_LEAD cycles ahead of it
+            if (i >= step_lead - TRACE_LEAD)
+                $display("model_trace trim %.12e %.6f", seconds_of($realtime),
+                         real'(ctrl.track.position) / real'(1 << ($bits(ctrl.track.position) - 10)));
             @(posedge pclk);
         end
         result("step_hz", step);
@@ -782,11 +805,14 @@ module napec_model_tb;
             $fatal(1, "no case: give +case=NAME");
         fref_hz = argument("fref_hz", 1.0e9);
         phase_given = $test$plusargs("ring_phase=");
+        tracing_lock = $test$plusargs("trace_lock");
         ring_phase = argument("ring_phase", 0.0);
         vdd_to = argument("vdd_to", 0.7);
         temp_to = argument("temp_to", 25.0);
         ramp_s = argument("ramp_s", 10.0e-6);
         step_codes = argument("step_codes", 4.0);
+        step_cycles = int'(argument("step_cycles", 1000.0));
+        step_lead = int'(argument("step_lead", 100.0));
         step_s = argument("step_s", 62.5e-12);
         vdd_fit = lookup("vdd");
         temp_fit = lookup("temp");

@@ -8,6 +8,7 @@ module printer_tb;
         if (!$value$plusargs("variant=%f", variant))
             variant = 0.0;
         $display("model_result lock_time_s 4.5e-06");
+        $display("model_result waited_s 4.5e-06");
         $display("model_result band 3");
         if (variant == 1.0)
             $display("model_result trim 45x1");

@@ -71,4 +71,4 @@ make test
 
 The supply and temperature drift of one band and code, too long for every landing, is `make drift`.
 
-CI runs `.ci/run`, which installs what it needs, builds, runs `make test`, prints `signoff/pending`, runs `signoff run -j 16 signoff/napec.toml` whole (all sixteen bench runs at once on the 8 cores, the ring and model runs' ngspice at a higher niceness), prints the wall time of every part and fails on anything but `SIGNOFF PASS` or `SIGNOFF OPEN`. While designing, one bench at one corner is run with `signoff sim signoff/napec.toml BENCH --corner tt`.
+CI runs `.ci/run`, which installs what it needs, builds, starts `make test` beside the sign-off run and fails if it fails, prints `signoff/pending`, runs `signoff run -j 16 signoff/napec.toml` whole (all sixteen bench runs at once on the 8 cores, the ring and model runs' ngspice at a higher niceness), prints the wall time of every part and fails on anything but `SIGNOFF PASS` or `SIGNOFF OPEN`. While designing, one bench at one corner is run with `signoff sim signoff/napec.toml BENCH --corner tt`.

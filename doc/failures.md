@@ -242,3 +242,13 @@ With the measured lock range of 0.72 of fref, a warm start one band off stays in
 
 ### The lock-lost case could not lose lock
 The logic bench's lock-lost case steps the reference by 8%, which the measured lock range of 0.72 of fref holds without a slip, so the flag stayed high. The case now runs on the Injection budget's planned lock range of 2% of fref. There the ring slips within a few cycles, and the count check, which tolerates one ref4 count, lets the flag stay high for a few slips before it falls, so the case counts those slips itself and bounds them at 12.
+
+### Noise budget stopped at the model's tracked codes
+Inside the model bench at tt the noise budget stopped at band 4, trim 344 (the model's tracked point at 0.9 GHz): a charge kick had no tap crossing read before the next one, with 20 kicks spread over 16.84 ns where about 10 ns is usual. Its settling run lasted 4 ns and read the ring's period and the place of its rising edge from its last two tap 0 falls after 1 ns, and a ring at 0.894 GHz leaves only two or three falls there. Run alone at the same point, the budget stopped one step earlier, with two falls. The kick plan itself was not traced back to the first stop; the settling run now lasts at least 1 ns plus four periods of a ring 10% slower than the reference (5.9 ns at 0.9 GHz), and run alone at that point the budget places its 20 kicks over 9.98 ns and gives 0.577 ps rms.
+
+### Frequency step at 0.9 GHz restarted band search
+In the model bench's development runs the 0.9 GHz frequency step took the trim to mid-code 1.55 us after the step: the lock flag fell on two windows of one-sided decisions and the sequencer restarted. With the flag that holds through one-sided windows once high (above), the same step with the same parameter file settles from 695.2 to 700.0 with a 10 to 90% rise of 1.88 us, and the drift ramps at ss that had ended unlocked (0.735 V and 105 C, 4 restarts) keep lock throughout.
+
+### A frequency step at ss moved the trim one and a half times the step
+In a development run of the model bench at ss the 0.9 GHz step of four trim steps, made 100 pclk cycles after the testbench's lock wait, moved the trim by 6.04 codes over the next 9 us, past the bench's bound of 1.5 times the step, so the bench stopped. After lock the trim still creeps for tens of microseconds as tracking's gain falls, so the level before the step was not settled: at 1,000 and 2,000 cycles after the wait the same step moved it 1.09 and 0.97 times the step. The trim also dithers by about a code, a quarter of the step, so the rise read from the same parameters ranged from 0.06 to 0.78 MHz with the instant of the step. Each reference is now stepped at 1,000 and 2,000 cycles after the wait, the level before the step is read over the 100 cycles ahead of it, and the widest bandwidth counts.
+
