@@ -31,7 +31,7 @@ The plan was reviewed before design work by reading and calculation, against the
      - Reset to lock passed 10 us at 0.8 GHz. 1 us count windows leave 0.4% error, and dropping to tracking gain at the first reversal stalls pull-in, for 10.9 to 11.9 us in all.
      - serious
      - Graded count windows, bb ignored for 200 ns after injection is enabled, gain halved at each reversal down to the tracking gain.
-     - Blanking and gain halving are in ``napec_track`` and its Icarus tests, and the graded windows in ``napec_seq`` (32, 64, 128 and 256 advances). The ``model`` bench runs cold starts at both ends, the middle and every band edge of the range from eight ring phases each, and in its development runs every one locked within 5.8 us at tt, ss and ff. The row lock_time has no CI figure yet and stays in ``signoff/pending``.
+     - Blanking and gain halving are in ``napec_track`` and its Icarus tests, and the graded windows in ``napec_seq`` (32, 64, 128 and 256 advances). The ``model`` bench runs cold starts at both ends, the middle and every band edge of the range from eight ring phases each, and its row lock_time is met at tt, ss and ff: in the CI run of b69a7d9 every start locked, the worst within 5.62, 5.77 and 5.60 us.
    * - R5
      - A warm start one band off gives 51.8% of decisions one way, within a locked loop's dither, so a flag based on balance alone rises while the outputs run at 0.82 or 1.18 of 4 fref.
      - serious
@@ -213,7 +213,7 @@ Five cases were found by reading the plan and the specification, without simulat
      - Locked at 0.665 V in a band overlap, a supply step to 0.735 V moves a vdd-following ring far past the 2.8% of trim left, the trim reaches its rail and the outputs stop, with no restart while the reference is present.
      - serious
      - Circuit half: the ring follows the trim current, not vdd. Logic half: the sequencer restarts band search after a lost lock window with the reference present.
-     - The make target ``drift`` runs one band and code at 0.665 and 0.735 V and at -20 and 105 C. At band 3, trim 512, the worst condition (105 C) moved the ring 0.55%, 4.5% of the trim left after band choice (datasheet, Ring). ``napec_seq`` restarts band search after two failed lock windows in normal mode with the reference present, which the ``logic`` bench case lock_lost shows (an 8% reference step on the planned 2% lock range: the flag falls within 12 slips, the sequence restarts and relocks within 10 us) and the fault restart_dropped must break. The ``logic`` bench drift cases ramp vdd by ±5% and the temperature to -20 and 105 C after lock.
+     - The make target ``drift`` runs one band and code at 0.665 and 0.735 V and at -20 and 105 C. At band 3, trim 512, the worst condition (105 C) moved the ring 0.55%, 4.5% of the trim left after band choice (datasheet, Ring). ``napec_seq`` restarts band search after two failed lock windows in normal mode with the reference present, which the ``logic`` bench case lock_lost shows (an 8% reference step on the planned 2% lock range: the flag falls within 12 slips, the sequence restarts and relocks within 10 us) and the fault restart_dropped must break. The ``logic`` bench drift cases ramp vdd by ±5% and the temperature to -20 and 105 C after lock, and the ``model`` bench ramps the supply and temperature from its corner to the other ends of their ranges over 20 us after lock at 0.9 GHz, with the parameters it measured there: in the CI run of b69a7d9 every ramp at tt, ss and ff kept lock throughout, among them the case's supply rise at ss (locked at 0.665 V and 105 C in band 3 at trim 524, the supply rising to 0.735 V). No ramp starts from a reference at a band overlap.
    * - S3
      - The even ring has a latched state with both taps of each pair equal and successive pairs alternating. A weak cross-coupled pair makes it stable, and a quiet start never visits it.
      - serious

@@ -15,7 +15,7 @@ ibias ─► bias ─► vbp (trimdac), vbn
 
 ## Results
 
-This revision adds the logic (sequencer, frequency count, lock detector and APB registers), the real-number model that runs around it in Icarus and Verilator, the logic bench, the noise budget and the model bench. The figures below are schematic simulations in ngspice 45, or runs of the model and the logic, from one `.ci/run` on a clean clone of commit 8d5e5bc, with nothing beside it, an empty HOME and CI set, run here on 2026-12-20 (the CI run). The ring, loop and polarity figures equal those of the previous revision's CI run, since the circuits did not change. Later commits change the docs and the wording of three reasons in `signoff/pending` only. Rows that are not met, and every part not yet built, are listed in `signoff/pending`, which CI prints.
+This revision completes the model bench, which now prints lock_time, track_bw and rj_ps at every corner, and adds the lock transient. The figures below are schematic simulations in ngspice 45, or runs of the model and the logic, from one `.ci/run` on a clean clone of commit b69a7d9, with nothing beside it, an empty HOME and CI set, run here on 2026-12-20 (the CI run). The ring, loop and polarity figures equal those of the previous revision's CI run, since the circuits did not change. Later commits change the docs and the wording of one reason in `signoff/pending` only. Rows that are not met, and every part not yet built, are listed in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -31,12 +31,15 @@ This revision adds the logic (sequencer, frequency count, lock detector and APB 
 | Settling after a T/16 reference step, model against transistors, 1.0 and 0.8 GHz | at most 20% | 9.79 and 8.85% | 8.37 and 8.18% | 10.28 and 9.66% | loop bench, phase-step run and the model |
 | Failed checks of the logic bench, Icarus and Verilator | 0 | 0 | | | logic bench |
 | Outputs unknown after reset, Icarus | 0 | 0 | | | logic bench |
+| Reset to lock, worst over the reference range | at most 10 us | 5.62 us | 5.77 us | 5.60 us | model bench, model around the logic |
+| Frequency-tracking bandwidth, widest of the steps | at most 1 MHz | 0.684 MHz | 0.738 MHz | 0.782 MHz | model bench, model around the logic |
+| Random jitter from 1 MHz to fref/2, an estimate | at most 4 ps | 0.577 ps | 0.711 ps | 0.457 ps | model bench, noise budget |
 
 The loop bench runs the two-run form at every corner and both reference ends. At each, the ten-cycle runs from both presets decide towards the tracked code, the two behavioural settling runs hold it within a code and a half, and the phase-step run at the tracked code settles 1.4 to 1.8 ns after the T/16 step with a settled spread under 0.1 ps, so locked is 1 at all six. At ff the one-sided lock range that the ring bench reads from quiet taps, 10% and 13% below the free-running frequency, is only 30.5%, so the DAC's worst step of 26.8 LSB reads 5.62 ps, over the 4 ps of the trim step row.
 
 The detector decides late. Its offset bench reads 8.9 to 12.4 ps after the refp and refn crossing, and the ten-cycle decisions place the split in the core 1 to 5.5 ps later still, because the tap pair crosses near 0.1 V under the injection pair, where the NMOS input pair has almost no overdrive and where the bench does not cross its taps. Tracking therefore holds the tap 8.4 to 12.0 ps after the reference, and static_phase stays open. The whole core agrees with the ring-only fits within 0.02% at every corner and reference end that ran its agreement check.
 
-The logic bench passed every case in both simulators. The model bench ran at tt, ss and ff in the CI run, but its ngspice runs, niced below the loop runs, were starved, and signoff stopped all three at the bench's 40-minute limit after its first fits, so lock_time, jitter and track_bw have no CI figure and stay in `signoff/pending`. In its development runs every cold start locked within 5.8 us at every corner, and the noise budget estimated 0.57 to 0.74 ps rms of random jitter (datasheet, Model and Noise budget).
+The logic bench passed every case in both simulators. In the model bench every cold start locked at every corner, from eight ring phases at each of seven or eight references across the range, every supply and temperature ramp after lock kept lock, and the widest tracking bandwidth of six reference steps a corner stayed under 0.8 MHz (datasheet, Model). The noise budget's estimates at the model's tracked points are 0.46 to 0.71 ps rms. The fault band_cap_decimal (a band capacitor drawn ten times too large) is built and, run through the model bench at ff, reads lock_time_us as 15, the wait of a start that never locked and so a lower bound, against 10; it is not yet a [[fault]] of the sign-off, because the fault check would add about 15 minutes to a CI run already longer than the 80 minutes aimed at (`signoff/pending`).
 
 ## Repository
 
@@ -48,8 +51,8 @@ The logic bench passed every case in both simulators. The model bench ran at tt,
 | `benches/` | the sign-off benches (`ring.py`, `loop.py`, `polarity.py`, `model.py`, `logic.py`), their library `napec/`, the d_cosim wrapper of the logic and the behavioural blocks |
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items |
 | `tests/` | unit tests of the measurement code, the RTL testbenches, the model runner, the co-simulation and the circuit check, the model's parameter files for the logic bench in `tests/cases/model/`, and the fault patches in `tests/faults/` |
-| `tools/` | `check_circuits.py`, which fails any element in `circuits/` other than a transistor, capacitor, resistor or subcircuit call, and `plot_tuning.py`, which draws the tuning curves from a sign-off run's ring tables |
-| `doc/` | datasheet, design review findings, design failures, tuning curves, phase noise by source |
+| `tools/` | `check_circuits.py`, which fails any element in `circuits/` other than a transistor, capacitor, resistor or subcircuit call, `plot_tuning.py`, which draws the tuning curves from a sign-off run's ring tables, and `plot_lock.py`, which draws the model's lock transient from the model bench's Verilator cold starts |
+| `doc/` | datasheet, design review findings, design failures, tuning curves, phase noise by source, the lock transient |
 
 ## Tools
 

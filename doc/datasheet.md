@@ -278,22 +278,60 @@ The behavioural oscillator pulls its phase once a reference cycle by the exact s
 
 The real-number model in `model/` has one SystemVerilog module a block (refbuf, the injected ring, the combiners with their drivers, the detector with its retime flop, and the divide-by-four) under `napec_core_model`, which has the logic-side ports of napec_core. It reads its parameters from a plain text file named by the plusarg `+params`, and a missing file or key stops the run. The ring advances its phase at every rising reference edge by the exact solution of Adler's equation over that period, with its free-running frequency taken from the band and trim table and scaled by the supply and temperature coefficients, and injection acts only while inj_en is high. The detector decides bb = 1 when the phase lies above its split and at random (fixed seed) within its aperture, and the retime flop passes the latest decision on the falling edge of clk4. Every driver latches its enable while its phase is low. The model asserts that band and trim are legal codes, that the running phases lie 90 degrees apart and that no pulse is shorter than 40% of an output period. `model/tb/napec_model_tb.sv` closes the model around the real `napec_ctrl` with a reference generator, a 100 MHz pclk with an APB3 driver, and the supply and temperature as real signals. It checks in every case that the ring never slips while the lock flag is high, that oe changes only at a clk4 edge and that the outputs stay low without lock unless forced. `model/run.py` builds it with Icarus or Verilator and runs one case, and both simulators give the same lock times and codes.
 
-The model bench measures its parameters at each corner from block runs of its own. It fits the ring-only core at two codes of the band nearest 0.9 GHz and at one code of the next band for the band ratio, carries the other bands by that ratio, fits the same band and code at the supply 5% higher and at the other end of the temperature range, reads the lock range and the phase at zero detuning from two injected ring-only runs, the nominal detector's split from the offset bench, and the delays from tap 0 to clk4, from refp to ref4 and from a tap to its lane load from a short deck of the output path. It then runs cold starts at both ends and the middle of the reference range and at every band edge inside it, each from eight ring phases at the release of reset, drift ramps after lock, and reference frequency steps of four trim steps.
+The model bench measures its parameters at each corner from block runs of its own. It fits the ring-only core at two codes of the band nearest 0.9 GHz and at one code of the next band for the band ratio, carries the other bands by that ratio, fits the same band and code at the supply 5% higher and at the other end of the temperature range, reads the lock range and the phase at zero detuning from two injected ring-only runs, the nominal detector's split from the offset bench, and the delays from tap 0 to clk4, from refp to ref4 and from a tap to its lane load from a short deck of the output path. A fit whose ring runs far slower than its guess, too slow for its window to hold three falls, continues once from its end state at the pace of its falls. The bench then runs cold starts at both ends and the middle of the reference range and at every band edge inside it, each from eight ring phases at the release of reset, drift ramps of the supply and temperature over 20 us after lock at 0.9 GHz, and reference frequency steps of four trim steps at 0.8, 0.9 and 1.0 GHz, each made at 1,000 and at 2,000 pclk cycles (10 and 20 us) after the testbench's lock wait. lock_time_us is the longest reset-to-lock time of the cold starts, and a start that does not lock within the testbench's 15 us wait counts as that wait, so the figure is then a lower bound that fails the row. track_bw_mhz is the widest 10 to 90% bandwidth of the frequency steps (0.35 over the rise), and rj_ps the noise budget's estimate at the trim and band to which the 0.9 GHz cold start from ring phase 0 tracked.
 
-In the model bench's development runs (signoff sim at each corner, schematic block runs, on the logic before its lock flag held through one-sided windows), every cold start locked, within 4.55 to 5.62 us at tt, 4.54 to 5.77 us at ss and 4.37 to 5.60 us at ff, the worst at or near 0.8 GHz, against the specification's 10 us. Verilator and Icarus agreed on the 0.9 GHz cold start within 0.01 us at every corner. Those runs measured these parameters.
+In the CI run of b69a7d9 every cold start locked at every corner, the worst after 5.62 us at tt (0.824 GHz), 5.77 us at ss and 5.60 us at ff (both at 0.80 GHz), against the specification's 10 us. Verilator and Icarus agreed on the 0.9 GHz cold start within 0.01 us at every corner. Every drift ramp kept lock throughout, with no restart, at every corner: at ss, locked at 0.665 V and 105 C, the supply rising to 0.735 V and the temperature falling to -20 C. These are the parameters that the bench measured there.
 
 | Parameter | tt | ss | ff |
 |---|---|---|---|
 | measured band, frequency at trim 512, slope | band 4, 0.94570 GHz, 238.15 kHz a code | band 2, 0.99921 GHz, 222.38 kHz a code | band 5, 0.98318 GHz, 263.54 kHz a code |
 | band ratio | 1.09142 | 1.10389 | 1.07805 |
-| lock range | 808.4 MHz (90.6% of 0.9 GHz) | 715.3 MHz | 926.9 MHz |
+| lock range | 808.4 MHz (90.6% of 0.892 GHz) | 715.3 MHz (75.6% of 0.946 GHz) | 926.9 MHz (100.1% of 0.926 GHz) |
 | phase at zero detuning | 18.99 ps | 18.88 ps | 18.63 ps |
 | detector split | 10.82 ps | 9.20 ps | 11.92 ps |
-| refbuf, clk4, ref4 and phase delays | 29.2, 95.5, 36.0, 119.5 ps | 36.9, 107.7, 51.8, 144.5 ps | 23.9, 95.4, 26.7, 111.2 ps |
+| refbuf, clk4, ref4 and phase delays | 29.2, 95.5, 36.0, 119.4 ps | 36.9, 107.7, 51.8, 144.5 ps | 23.9, 95.4, 26.7, 111.2 ps |
 | supply coefficient | 0.097 a volt | 0.228 a volt | 0.080 a volt |
 | temperature coefficient | -2.1e-5 a kelvin (to 105 C) | -2.3e-4 a kelvin (to 25 C) | +1.2e-4 a kelvin (to 105 C) |
 
-At ss the ring-only deck has no operating point at -20 C, so the temperature fit there runs at 25 C. The drift ramps and the frequency step at 0.9 GHz of those runs restarted the sequence, which the held lock flag of this revision is meant to prevent, and the noise budget stopped inside the bench, so track_bw_mhz and rj_ps had no figure. In the CI run of 8d5e5bc the bench's ngspice runs, niced below the loop runs, were starved, and signoff stopped the bench at its 40-minute limit at every corner after its first fits, so the model rows have no CI figure.
+At ss the ring-only deck has no operating point at -20 C, so the temperature fit there runs at 25 C and the ramp to -20 C follows that coefficient. The trim dithers by about a code around its tracked value and goes on creeping for tens of microseconds after lock as tracking's gain falls, so a step's rise depends on when it comes: over the two instants and three references the bandwidths read 0.14 to 0.68 MHz at tt, 0.06 to 0.74 MHz at ss and 0.06 to 0.78 MHz at ff, the widest at 1.0 GHz at every corner, against the specification's 1 MHz. The figure is the widest of six steps, not a bound over every instant.
+
+| Row (model, CI run of b69a7d9) | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| lock_time_us, worst of the cold starts | at most 10 us | 5.62 | 5.77 | 5.60 |
+| track_bw_mhz, widest of the frequency steps | at most 1 MHz | 0.684 | 0.738 | 0.782 |
+| rj_ps, noise budget at the tracked point of 0.9 GHz (estimate) | at most 4 ps | 0.577 | 0.711 | 0.457 |
+
+Start-up timing from the model, reset release to the lock flag, over the eight ring phases at each reference of the cold starts (CI run of b69a7d9):
+
+| Corner | Reference (GHz) | Lock time (us) | Band | Trim |
+|---|---|---|---|---|
+| tt | 0.80000 | 5.59 to 5.62 | 6 | 568 |
+| tt | 0.82101 | 5.38 to 5.40 | 6 | 675 |
+| tt | 0.82376 | 5.37 to 5.62 | 5 or 6 | 341 or 689 |
+| tt | 0.89607 | 4.96 to 5.20 | 4 or 5 | 331 or 677 |
+| tt | 0.89908 | 4.99 to 5.03 | 4 | 344 |
+| tt | 0.97799 | 4.58 to 4.60 | 4 | 680 |
+| tt | 0.98127 | 4.57 to 4.76 | 3 or 4 | 347 or 695 |
+| tt | 1.00000 | 4.55 to 4.58 | 3 | 419 |
+| ss | 0.80000 | 5.51 to 5.77 | 4 | 436 |
+| ss | 0.80203 | 5.66 to 5.70 | 4 | 447 to 448 |
+| ss | 0.82730 | 5.28 to 5.52 | 4 | 588 |
+| ss | 0.88535 | 5.20 to 5.39 | 3 | 451 |
+| ss | 0.90000 | 5.15 to 5.17 | 3 | 524 |
+| ss | 0.91324 | 5.03 to 5.07 | 3 | 591 |
+| ss | 0.97733 | 4.75 to 4.78 | 2 | 454 to 455 |
+| ss | 1.00000 | 4.54 to 4.75 | 2 | 558 to 559 |
+| ff | 0.80000 | 5.34 to 5.60 | 7 | 328 |
+| ff | 0.84825 | 5.11 to 5.13 | 7 | 543 |
+| ff | 0.90000 | 4.99 to 5.03 | 6 | 485 |
+| ff | 0.91446 | 4.77 to 4.80 | 6 | 545 to 546 |
+| ff | 0.96185 | 4.63 to 4.67 | 5 | 454 to 455 |
+| ff | 0.98584 | 4.44 to 4.66 | 5 | 546 to 547 |
+| ff | 1.00000 | 4.37 to 4.44 | 5 | 601 to 602 |
+
+The references other than the ends and 0.9 GHz lie just inside and outside each edge of a band's trim range in the model's band table, where band search may take either neighbour, as it does at three of them at tt. The bias wait, band search, trim acquisition and lock windows count fixed numbers of reference-counter advances, so the lock time goes nearly as the reference period: 5.6 us at 0.8 GHz and 4.4 to 4.8 us at 1.0 GHz.
+
+`doc/lock_transient.png`, drawn by `tools/plot_lock.py` from the Verilator cold starts at 0.9 GHz of the same CI run, shows the trim, the band and the lock flag from the release of reset at each corner.
 
 The loop bench runs the same T/16 reference step in the model as in its phase-step run, with the parameters of its own run (the fitted band, the lock range and phase at zero detuning of the ten-cycle runs, the offset bench's split and the buffer delay), and prints settle_err_pct, the model's settling against the transistors' in per cent. In the CI run of 8d5e5bc the model settled 8.2 to 10.3% later than the transistors at the six cases, because its first stepped cycle leaves a few per cent of the step where the transistor ring leaves almost none.
 
@@ -310,7 +348,7 @@ The loop bench runs the same T/16 reference step in the model as in its phase-st
 
 `model/noise_budget.py` estimates the random jitter from device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The ring's impulse sensitivity comes from one free-running ring-only transient with 20 charge kicks (16 of 50 aC on tap 0 across the cycle, two of twice that charge one period after their twins to check linearity within 10%, and two into vring), read against the same run without kicks. Charge put on tap 0 while it is high flows into vring, which relaxes with a time constant of about 1 ns and drags the phase, so each kick is fitted as an immediate phase step plus a vring step with one shared gain. The noise sources come from `.noise` at 32 points of the cycle, with one stage's terminals held at the transient's voltages, PMOS and NMOS drain noise read apart. The ring's phase noise follows from the two in the Hajimiri and Lee form, and is shaped by the injection's first-order high-pass with its corner at the lock range. The reference buffer, tapbuf, combiner and driver each add a jitter from their `.noise` output density over their slew at the crossing, with every other node held at that instant's voltage. Every source is integrated from 1 MHz to fref/2. The BSIM-CMG model card gives no noise parameters of its own, so the compiled defaults apply.
 
-The figures below are estimates from the budget's development runs at 1.0 GHz (band 3 trim 393 at tt, band 1 trim 108 at ss, band 4 trim 312 at ff, lock range 0.806 of fref, schematic), not from a CI run. `doc/noise_budget.png` draws their phase noise by source.
+The figures below are estimates from the budget's development runs at 1.0 GHz (band 3 trim 393 at tt, band 1 trim 108 at ss, band 4 trim 312 at ff, lock range 0.806 of fref, schematic), not from a CI run. `doc/noise_budget.png` draws the phase noise by source of the model bench's budgets in the CI run of b69a7d9 (the table below), by `model/noise_budget.py plot` from their noise_budget.json.
 
 | Source (ps rms, estimate) | tt | ss | ff |
 |---|---|---|---|
@@ -323,7 +361,18 @@ The figures below are estimates from the budget's development runs at 1.0 GHz (b
 | driver | 0.090 | 0.156 | 0.054 |
 | total | 0.567 | 0.737 | 0.598 |
 
-The held-bias edge method counts noise at the crossing bias for longer than a real transition lasts, so the tapbuf's share, the largest, is pessimistic. The capacitor bank switches, gate noise, the detector and the dividers are not counted. Inside the model bench, at the model's own tracked points (for example band 4 trim 344 at tt), the budget stopped because a kick had no tap crossing before the next one, so rj_ps has no figure from the model bench yet.
+The held-bias edge method counts noise at the crossing bias for longer than a real transition lasts, so the tapbuf's share, the largest, is pessimistic. The capacitor bank switches, gate noise, the detector and the dividers are not counted. Inside the model bench the budget runs at the model's tracked point at 0.9 GHz, with the lock range that the bench measured. In the CI run of b69a7d9 it gave these estimates (schematic block runs, the model's codes):
+
+| Source (ps rms, estimate) | tt, band 4 trim 344 | ss, band 3 trim 524 | ff, band 6 trim 485 |
+|---|---|---|---|
+| ring | 0.223 | 0.253 | 0.187 |
+| injection pair | 0.071 | 0.072 | 0.066 |
+| trim DAC and bias | 0.135 | 0.109 | 0.149 |
+| refbuf | 0.158 | 0.292 | 0.111 |
+| tapbuf | 0.473 | 0.555 | 0.363 |
+| combiner | 0.047 | 0.098 | 0.028 |
+| driver | 0.095 | 0.147 | 0.054 |
+| rj_ps | 0.577 | 0.711 | 0.457 |
 
 ### Logic bench
 
@@ -348,7 +397,9 @@ In the CI run the logic bench printed failures = 0 and unknown_outputs = 0. The 
 
 ### Simulation cost
 
-The CI run of 8d5e5bc started all sixteen bench runs at once (`signoff run -j 16`) and took 5,968 s (99 minutes) in all, over the 80 minutes aimed at: packages 27 s, build 3 s, tests 180 s, spec check 5,340 s, set by the loop run at ff and 0.8 GHz (5,226 s wall, 5,655 s of ngspice), and fault check 417 s with both faults caught. The loop runs took 3,821 to 5,655 s of ngspice and the ring runs 2,674 to 3,955 s, about 40% more than in the CI run of 79f4d77 under the heavier load. The model bench's runs, niced below the loop runs, were stopped at their 40-minute limit. The table below is from the CI run of 79f4d77.
+The CI run of b69a7d9 started all sixteen bench runs at once (`signoff run -j 16`), with `make test` beside them, and took 6,598 s (110 minutes) in all, within the 120-minute limit but over the 80 minutes aimed at: packages 23 s, build 2 s, spec check 6,164 s, fault check 408 s with both faults caught, and the tests 578 s beside the spec check (570 passed and the one listed miss; 212 s when run alone). The loop runs took 3,853 to 5,855 s of ngspice (4,150 to 5,660 s wall), the ring runs 2,939 to 4,047 s and the model runs 1,073 to 1,537 s. The ring and model runs, niced below the loop runs, ended last: the ring run at ff, its lock runs and DAC draws three at a time after the loop runs had ended, set the spec check's length. Run alone with the cores to themselves, the model bench took 754, 797 and 968 s wall at tt, ss and ff (development runs, four at once). The model bench's fault band_cap_decimal is not in the fault check yet, since it would rerun the model bench at three corners, about 15 minutes more.
+
+In the CI run of 8d5e5bc, with the model runs stopped at a 40-minute limit, the whole run took 5,968 s (99 minutes). The table below is from the CI run of 79f4d77.
 
 The CI run started all twelve bench runs at once on 8 cores (`signoff run -j 12`), with the ring bench's ngspice runs at a niceness of 10, so the loop runs' serial chains kept the cores and the ring runs took the rest. In the CI run of 3edc867, with eight at a time, the loop run at ff and 1.0 GHz waited 42 minutes for a slot. Wall times are those of every bench run side by side. The CPU time is the bench's own count of its ngspice children.
 
