@@ -96,12 +96,13 @@ PHASE_SPREAD = 2e-12
 PHASES = 8
 STEP_CODES = 4
 STEP_REFERENCES = (0.8e9, 0.9e9, 1.0e9)
-# After lock the trim goes on creeping for tens of microseconds as tracking's gain falls, and a step's
-# rise depends on the instant: 100 pclk cycles after the testbench's lock wait, the trim at ss and
-# 0.9 GHz moved 1.51 times the step over the next 9 us, against 1.28 and 1.09 at 1,000 and 2,000
-# cycles, and the rises read 0.07 to 0.59 MHz by instant over the corners. Each reference is stepped
-# at these two instants (pclk cycles after the wait), each read over STEP_AFTER cycles, and the
-# widest bandwidth counts.
+# After lock the trim goes on creeping for tens of microseconds as tracking's gain falls, and it
+# dithers by about a code, so a step's rise depends on the instant: 100 pclk cycles after the
+# testbench's lock wait, the trim at ss and 0.9 GHz moved 1.51 times the step over the next 9 us,
+# against 1.09 and 0.97 at 1,000 and 2,000 cycles with the level before the step read over the 100
+# cycles ahead of it, and those two instants read 0.06 to 0.78 MHz over the references and corners
+# (CI run of b69a7d9). Each reference is stepped at these two instants (pclk cycles after the wait),
+# each read over STEP_AFTER cycles, and the widest bandwidth counts.
 STEP_LEADS = (1000, 2000)
 STEP_AFTER = 1000
 # Supply and temperature ramp over many tracking time constants (0.32 us at 0.5 MHz), so the

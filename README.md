@@ -15,7 +15,7 @@ ibias ─► bias ─► vbp (trimdac), vbn
 
 ## Results
 
-This revision completes the model bench, which now prints lock_time, track_bw and rj_ps at every corner, and adds the lock transient. The figures below are schematic simulations in ngspice 45, or runs of the model and the logic, from one `.ci/run` on a clean clone of commit b69a7d9, with nothing beside it, an empty HOME and CI set, run here on 2026-12-20 (the CI run). The ring, loop and polarity figures equal those of the previous revision's CI run, since the circuits did not change. Later commits change the docs and the wording of one reason in `signoff/pending` only. Rows that are not met, and every part not yet built, are listed in `signoff/pending`, which CI prints.
+This revision completes the model bench, which now prints lock_time, track_bw and rj_ps at every corner, and adds the lock transient. The figures below are schematic simulations in ngspice 45, or runs of the model and the logic, from one `.ci/run` on a clean clone of commit b69a7d9, with nothing beside it, an empty HOME and CI set, run here on 2026-12-20 (the CI run). The ring, loop and polarity figures equal those of the previous revision's CI run, since the circuits did not change. Later commits change the docs, the wording of one reason in `signoff/pending` and one comment in `benches/model.py` only. Rows that are not met, and every part not yet built, are listed in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
