@@ -179,13 +179,13 @@ Reset to lock flag in `napec_ctrl_tb`, from the release of rst_n to the rising l
 | 0.9 GHz | 0.59 us | 0.52 us | 2.08 us | 0.35 us | 1.15 us | 4.68 us |
 | 1.0 GHz | 0.53 us | 0.47 us | 1.88 us | 0.37 us | 1.03 us | 4.27 us |
 
-A sweep of 189 cold starts, from 0.80 to 1.00 GHz in 10 MHz steps with spans of 21, 27 and 33% and the bands placed 3% slow, nominal and 3% fast, locked in every run, the slowest in 5.33 us, against the specification's 10 us. The largest detuning left by trim acquisition was 0.57%. A reference at 1.6 GHz or 0.5 GHz ends in the failure state with the outputs and injection low. The reset-to-lock row of the specification is judged on the model, whose bench is not part of this revision.
+A sweep of 189 cold starts, from 0.80 to 1.00 GHz in 10 MHz steps with spans of 21, 27 and 33% and the bands placed 3% slow, nominal and 3% fast, locked in every run, the slowest in 5.33 us, against the specification's 10 us. The largest detuning left by trim acquisition was 0.57%. A reference at 1.6 GHz or 0.5 GHz ends in the failure state with the outputs and injection low. The reset-to-lock row of the specification is judged on the model bench's cold starts (Model, below).
 
 The transistor loop runs the same logic in ngspice d_cosim through `benches/cosim/napec_logic_cosim.sv`, in warm start with the register port idle. With +release it starts the logic in tracking at the presets with the outputs forced on, injection off and the reset synchroniser held until the release.
 
 ## Results
 
-Every figure in the ring, detector and closed-loop tables is a schematic simulation in ngspice 45 from one `.ci/run` on a clean clone of commit 79f4d77, unless its sentence names another run. The CI run of 8d5e5bc, with the new logic, reran the same circuits and gave the same ring, polarity, locked, power and static phase figures. Its model and logic figures are given below with that run's name.
+Every figure in the ring, detector and closed-loop tables is a schematic simulation in ngspice 45 from one `.ci/run` on a clean clone of commit 79f4d77, unless its sentence names another run. The CI runs of 8d5e5bc, with the new logic, and of b69a7d9, with the model bench complete, reran the same circuits and gave the same ring, polarity, locked, power and static phase figures. Their model and logic figures are given below with the run's name.
 
 ### Ring
 
