@@ -39,7 +39,7 @@ The loop bench runs the two-run form at every corner and both reference ends. At
 
 The detector decides late. Its offset bench reads 8.9 to 12.4 ps after the refp and refn crossing, and the ten-cycle decisions place the split in the core 1 to 5.5 ps later still, because the tap pair crosses near 0.1 V under the injection pair, where the NMOS input pair has almost no overdrive and where the bench does not cross its taps. Tracking therefore holds the tap 8.4 to 12.0 ps after the reference, and static_phase stays open. The whole core agrees with the ring-only fits within 0.02% at every corner and reference end that ran its agreement check.
 
-The logic bench passed every case in both simulators. In the model bench every cold start locked at every corner, from eight ring phases at each of seven or eight references across the range, every supply and temperature ramp after lock kept lock, and the widest tracking bandwidth of six reference steps a corner stayed under 0.8 MHz (datasheet, Model). The noise budget's estimates at the model's tracked points are 0.46 to 0.71 ps rms. The fault band_cap_decimal (a band capacitor drawn ten times too large) is built and, run through the model bench at ff, reads lock_time_us as 15, the wait of a start that never locked and so a lower bound, against 10; it is not yet a [[fault]] of the sign-off, because the fault check would add about 15 minutes to a CI run already longer than the 80 minutes aimed at (`signoff/pending`).
+The logic bench passed every case in both simulators. In the model bench every cold start locked at every corner, from eight ring phases at each of seven or eight references across the range, every supply and temperature ramp after lock kept lock, and the widest tracking bandwidth of six reference steps a corner stayed under 0.8 MHz (datasheet, Model). The noise budget's estimates at the model's tracked points are 0.46 to 0.71 ps rms. The fault band_cap_decimal (a band capacitor drawn ten times too large) is built and, run through the model bench at ff, reads lock_time_us as 15, the wait of a start that never locked and so a lower bound, against 10; it is not yet a [[fault]] of the sign-off, because the fault check would add about 16 minutes to a CI run already longer than the 80 minutes aimed at (`signoff/pending`).
 
 ## Repository
 

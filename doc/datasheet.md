@@ -397,7 +397,7 @@ In the CI run the logic bench printed failures = 0 and unknown_outputs = 0. The 
 
 ### Simulation cost
 
-The CI run of b69a7d9 started all sixteen bench runs at once (`signoff run -j 16`), with `make test` beside them, and took 6,598 s (110 minutes) in all, within the 120-minute limit but over the 80 minutes aimed at: packages 23 s, build 2 s, spec check 6,164 s, fault check 408 s with both faults caught, and the tests 578 s beside the spec check (570 passed and the one listed miss; 212 s when run alone). The loop runs took 3,853 to 5,855 s of ngspice (4,150 to 5,660 s wall), the ring runs 2,939 to 4,047 s and the model runs 1,073 to 1,537 s. The ring and model runs, niced below the loop runs, ended last: the ring run at ff, its lock runs and DAC draws three at a time after the loop runs had ended, set the spec check's length. Run alone with the cores to themselves, the model bench took 754, 797 and 968 s wall at tt, ss and ff (development runs, four at once). The model bench's fault band_cap_decimal is not in the fault check yet, since it would rerun the model bench at three corners, about 15 minutes more.
+The CI run of b69a7d9 started all sixteen bench runs at once (`signoff run -j 16`), with `make test` beside them, and took 6,598 s (110 minutes) in all, within the 120-minute limit but over the 80 minutes aimed at: packages 23 s, build 2 s, spec check 6,164 s, fault check 408 s with both faults caught, and the tests 578 s beside the spec check (570 passed and the one listed miss; 212 s when run alone). The loop runs took 3,853 to 5,855 s of ngspice (4,150 to 5,660 s wall), the ring runs 2,939 to 4,047 s and the model runs 1,073 to 1,537 s. The ring and model runs, niced below the loop runs, ended last: the ring run at ff, its lock runs and DAC draws three at a time after the loop runs had ended, set the spec check's length. Run alone with the cores to themselves, the model bench took 754, 797 and 968 s wall at tt, ss and ff (development runs, four at once). The model bench's fault band_cap_decimal is not in the fault check yet, since it would rerun the model bench at three corners, about 16 minutes more (968 and 1,040 s wall at ff in development runs beside other runs).
 
 In the CI run of 8d5e5bc, with the model runs stopped at a 40-minute limit, the whole run took 5,968 s (99 minutes). The table below is from the CI run of 79f4d77.
 
