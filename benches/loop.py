@@ -947,7 +947,7 @@ def bench(costs):
     folder = corner.folder
     errors = (LoopError, spice.SimulationError, waves.MeasurementError, cosim.CosimError)
 
-    log(f"napec_core: {transistor_count(spice.netlist_text(corner, extra=['ring.sp', 'napec_core.sp']))} "
+    log(f"napec_core: {transistor_count(spice.netlist_text(corner, extra=['ring.sp', 'napec_core.sp'], merged=False))} "
         "transistor instances")
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
         offsets_job = pool.submit(timed_offsets, corner, folder, costs)

@@ -6,8 +6,8 @@ import numpy as np
 import pytest
 
 from napec import spice
-from napec.spice import (Corner, SimulationError, add_mismatch, corner_from_env, header_text, netlist_text,
-                         read_wrdata, require_end)
+from napec.spice import (Corner, SimulationError, add_mismatch, corner_from_env, header_text, merge_parallel,
+                         netlist_text, read_wrdata, require_end)
 
 CASES = Path(__file__).parent / "cases" / "spice"
 DRAW = "delvtrand={agauss(0,0.015,1)}"
@@ -74,6 +74,75 @@ def test_continued_transistor():
 def test_continued_subcircuit_call_is_allowed():
     lines = ["Xinv a y vdd vss", "+ inv"]
     assert add_mismatch(lines) == lines
+
+
+# parallel transistors
+
+def test_parallel_copies_become_one_instance():
+    lines = [
+        ".subckt comb a y vdd vss",
+        "Nna y a n1 vss nmos_rvt l=20n nfin=1 $ one fin a line",
+        "Nnb y a n1 vss nmos_rvt l=20n nfin=1 $ one fin a line",
+        "Nnc Y a n1 vss nmos_rvt nfin=1 l=20n",
+        "Npa y a vdd vdd pmos_rvt l=20n nfin=1",
+        "Npb y a vdd vdd pmos_rvt l=20n nfin=1 m=2",
+        ".ends",
+    ]
+    assert merge_parallel(lines) == [
+        ".subckt comb a y vdd vss",
+        "Nna y a n1 vss nmos_rvt l=20n nfin=1 m=3",
+        "Npa y a vdd vdd pmos_rvt l=20n nfin=1 m=3",
+        ".ends",
+    ]
+
+
+def test_different_devices_stay_apart():
+    lines = [
+        ".subckt comb a b y vdd vss",
+        "Nn1 y a vss vss nmos_rvt l=20n nfin=1",
+        "Nn2 y b vss vss nmos_rvt l=20n nfin=1",
+        "Nn3 y a vss vss nmos_lvt l=20n nfin=1",
+        "Nn4 y a vss vss nmos_rvt l=20n nfin=2",
+        "Nn5 vss a y vss nmos_rvt l=20n nfin=1",
+        "Nn6 y a vss vss nmos_rvt l=40n nfin=1",
+        ".ends",
+    ]
+    assert merge_parallel(lines) == lines
+
+
+def test_copies_in_two_subcircuits_stay_in_their_own():
+    lines = [
+        ".subckt one a y vdd vss",
+        "Nn1 y a vss vss nmos_rvt l=20n nfin=1",
+        ".ends one",
+        ".subckt two a y vdd vss",
+        "Nn1 y a vss vss nmos_rvt l=20n nfin=1",
+        "Nn2 y a vss vss nmos_rvt l=20n nfin=1",
+        ".ends two",
+    ]
+    out = merge_parallel(lines)
+    assert out == lines[:3] + [lines[3], "Nn1 y a vss vss nmos_rvt l=20n nfin=1 m=2", lines[6]]
+
+
+def test_drawn_or_garbled_transistors_are_not_merged():
+    with pytest.raises(SimulationError):
+        merge_parallel(["Nn y a vss vss nmos_rvt l=20n nfin=2 delvtrand={agauss(0,0.015,1)}"])
+    with pytest.raises(SimulationError):
+        merge_parallel(["Nn y a vss vss nmos_rvt l=20n nfin"])
+    with pytest.raises(SimulationError):
+        merge_parallel(["Nn y a vss vss nmos_rvt l=20n", "+ nfin=2"])
+
+
+def test_nominal_netlist_merges_and_drawn_one_keeps_every_instance(tmp_path):
+    top = tmp_path / "top.sp"
+    top.write_text(".subckt pair a y vdd vss\nNn1 y a vss vss nmos_rvt l=20n nfin=1\n"
+                   "Nn2 y a vss vss nmos_rvt l=20n nfin=1\n.ends\n")
+    merged = [line for line in netlist_text(corner(netlist=top)).splitlines() if line.startswith("N")]
+    assert merged == ["Nn1 y a vss vss nmos_rvt l=20n nfin=1 m=2"]
+    kept = [line for line in netlist_text(corner(netlist=top), merged=False).splitlines() if line.startswith("N")]
+    assert len(kept) == 2
+    drawn = [line for line in netlist_text(corner(netlist=top), mismatch=True).splitlines() if line.startswith("N")]
+    assert len(drawn) == 2 and all("delvtrand" in line for line in drawn)
 
 
 # netlist flattening

@@ -149,7 +149,7 @@ def mismatched_copy(block, cell):
 
 def detector_netlist(corner):
     """The corner's cells as they are, plus drawn copies of the detector and its clock path."""
-    text = spice.netlist_text(corner)
+    text = spice.netlist_text(corner, merged=False)
     for cell in CELLS:
         if not re.search(rf"^\s*\.subckt\s+{cell}\s", text, re.IGNORECASE | re.MULTILINE):
             text += (CIRCUITS / f"{cell}.sp").read_text() + "\n"

@@ -118,8 +118,68 @@ def add_mismatch(lines, sigma=VT_SIGMA):
     return out
 
 
-def netlist_text(corner, mismatch=False, extra=()):
-    """The cells signoff configured plus the parents, flattened into one text."""
+def _transistor(line):
+    """Nodes, model and parameters of a transistor line, or None for any other line."""
+    match = re.search(r"\s(\$|;)", line)
+    body = line[:match.start()] if match else line
+    words = body.split()
+    if len(words) < 6 or not re.match(r"N\w*$", words[0], re.IGNORECASE):
+        return None
+    params = {}
+    for word in words[6:]:
+        key, equals, value = word.partition("=")
+        if not equals or not key or not value:
+            raise SimulationError("a transistor parameter is not key=value: " + line.strip())
+        params[key.lower()] = value.lower()
+    return words[1:5], words[5].lower(), params
+
+
+def merge_parallel(lines):
+    """Parallel transistors of one subcircuit, same nodes, model and sizes, as one instance with m.
+
+    Exact without mismatch. About a third of the devices of napec_core are such copies, drawn one
+    fin a line so that their threshold draws average.
+    """
+    out, records, scope, previous = [], [], {}, None
+    for line in lines:
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt" or head.startswith(".ends"):
+            scope, previous = {}, None
+            out.append(line)
+            continue
+        if line.lstrip().startswith("+") and previous is not None:
+            raise SimulationError("a transistor line is continued: " + previous.strip())
+        device = _transistor(line)
+        previous = line if device is not None else None
+        if device is None:
+            out.append(line)
+            continue
+        nodes, model, params = device
+        if "delvtrand" in params:
+            raise SimulationError("a transistor with its own threshold draw cannot be merged: " + line.strip())
+        count = float(params.pop("m", "1"))
+        key = (tuple(node.lower() for node in nodes), model, tuple(sorted(params.items())))
+        if key in scope:
+            scope[key]["m"] += count
+            continue
+        scope[key] = {"index": len(out), "m": count, "name": words[0], "nodes": nodes, "model": model,
+                      "params": params}
+        records.append(scope[key])
+        out.append(None)
+    for record in records:
+        settings = " ".join(f"{key}={value}" for key, value in record["params"].items())
+        multiplier = f" m={record['m']:g}" if record["m"] != 1 else ""
+        out[record["index"]] = f"{record['name']} {' '.join(record['nodes'])} {record['model']} {settings}{multiplier}"
+    return out
+
+
+def netlist_text(corner, mismatch=False, extra=(), merged=True):
+    """The cells signoff configured plus the parents, flattened into one text.
+
+    Nominal decks merge parallel transistors; a deck with threshold draws, or one that counts or
+    copies instances, keeps every instance.
+    """
     seen = set()
     lines = _expand(corner.netlist, seen)
     for parent in extra:
@@ -128,6 +188,8 @@ def netlist_text(corner, mismatch=False, extra=()):
             lines.extend(_expand(target, seen))
     if mismatch:
         lines = add_mismatch(lines)
+    elif merged:
+        lines = merge_parallel(lines)
     return "\n".join(lines) + "\n"
 
 
