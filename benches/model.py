@@ -470,21 +470,13 @@ def block_delays(corner, fref, high, folder, costs):
 # detector
 
 def detector_split(corner, folder):
-    """Split and aperture of the nominal detector at FREF, from the offset bench's two passes with the
-    nominal copy alone. The module sizes every deck from its SEEDS, so it is set to none here."""
+    """Split and aperture of the nominal detector at FREF, from the offset bench with the nominal copy alone."""
     local = dataclasses.replace(corner, conditions={**corner.conditions, "fref_ghz": str(FREF / 1e9)})
-    seeds = detector.SEEDS
-    detector.SEEDS = 0
-    try:
-        offsets = detector.offsets(local, folder / "detector")
-        data = spice.read_wrdata(folder / "detector" / "fine" / "detector.txt", detector.probe_names())
-        cycles = np.zeros(detector.WARM_UP + detector.FINE.size)
-        deltas, decisions, _ = detector.copy_decisions(data, 0, cycles, local, FREF, "fine")
-    finally:
-        detector.SEEDS = seeds
-    split = loop.settling_phase(offsets["nominal_ps"] * 1e-12)
-    spread = modelbench.aperture(deltas, decisions, float(np.min(np.diff(detector.FINE))))
-    log(f"detector: nominal offset {offsets['nominal_ps']:.2f} ps at {FREF / 1e9:.2f} GHz, so the decisions split "
+    sweep = detector.nominal_sweep(local, folder / "detector")
+    deltas, decisions = sweep["deltas"], sweep["decisions"]
+    split = loop.settling_phase(sweep["nominal_ps"] * 1e-12)
+    spread = modelbench.aperture(deltas, decisions, sweep["resolution"])
+    log(f"detector: nominal offset {sweep['nominal_ps']:.2f} ps at {FREF / 1e9:.2f} GHz, so the decisions split "
         f"with the tap {split * 1e12:.2f} ps after the reference; fine sweep "
         + " ".join(f"{delta * 1e12:.2f}:{int(bit)}" for delta, bit in sorted(zip(deltas, decisions)))
         + f"; aperture {spread * 1e12:.2f} ps")

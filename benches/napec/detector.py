@@ -364,3 +364,19 @@ def offsets(corner, folder):
         deltas, decisions, _ = copy_decisions(data, index, shifts[index], corner, fref, "fine")
         values.append(offset_from_decisions(deltas, decisions) * 1e12)
     return {"nominal_ps": values[0], "seeds_ps": values[1:]}
+
+
+def nominal_sweep(corner, folder):
+    """The nominal copy alone: its offset in ps, and the fine sweep's deltas and decisions."""
+    global SEEDS
+    seeds, SEEDS = SEEDS, 0
+    try:
+        found = offsets(corner, folder)
+        data = spice.read_wrdata(Path(folder) / "fine" / "detector.txt", probe_names())
+        cycles = np.zeros(WARM_UP + FINE.size)
+        fref = corner.condition("fref_ghz", 1.0) * 1e9
+        deltas, decisions, _ = copy_decisions(data, 0, cycles, corner, fref, "fine")
+    finally:
+        SEEDS = seeds
+    return {"nominal_ps": found["nominal_ps"], "deltas": deltas, "decisions": decisions,
+            "resolution": float(np.min(np.diff(FINE)))}
