@@ -7,6 +7,7 @@ therefore means that the loop settles with tap 0 falling early.
 
 import re
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -43,11 +44,27 @@ TAP_EDGE_SPREAD = 0.25
 # the ring bench's trim ends. The ring bench has no ff figure yet, so the ff level is an estimate.
 TAP_LEVEL = {"tt": 0.405, "ss": 0.418, "ff": 0.400}
 
-# Every copy's coarse flip lay between tap shifts of +15 and +30 ps at tt, ss and ff and both
-# reference ends (CI run of 3edc867), and points below -5 ps never decided late.
-COARSE = np.arange(-5, 40.1, 5) * 1e-12
-FINE = np.arange(-3.5, 3.51, 0.5) * 1e-12
+# One deck finds every copy's flip. Each copy's tap crossing is moved between cycles by its own
+# decisions, a successive approximation over the search range that halves its step each cycle down
+# to the fine resolution, and then a fine sweep around the result places the flip. Every copy's
+# flip lay between tap shifts of +15 and +30 ps at tt, ss and ff and both reference ends (CI run of
+# 3edc867), well inside the range.
+SEARCH = (-12e-12, 52e-12)
+SEARCH_CYCLES = 7
+FINE_STEP = 0.5e-12
+FINE = (np.arange(8) - 3.5) * FINE_STEP
 SLACK = 2
+# measured crossings may stray this far from the planned shifts
+LAG_SPREAD = 0.25e-12
+
+# The shift moves within this part of each period after the reference rises, where both taps are
+# flat for any shift in the range and q holds the cycle's decision.
+UPDATE = (0.85, 0.90)
+UPDATE_RAMP = 5e-12
+# the shift node holds 1 V per 100 ps on 1 pF
+SHIFT_VOLTS = 1e10
+SHIFT_FARADS = 1e-12
+MOVE_SIEMENS = 1e-3
 
 # The retime flop's master takes q at the next rising reference edge, so a decision is read just
 # before it. Read at 0.4 of a period, one copy at ss and 0.8 GHz was caught between the rails: close
@@ -55,7 +72,7 @@ SLACK = 2
 DECIDE_AT = 0.9
 
 # at a 5 ps step the comparators stopped ngspice with a timestep too small as they reset, and at ff
-# both passes stopped at 2.5 ps at 3.79 ns in every run, so ff starts at 2 ps
+# every pass stopped at 2.5 ps at 3.79 ns, so ff starts at 2 ps
 STEPS = (2.5e-12, 2e-12, 1.6e-12)
 STEPS_AT = {"ff": (2e-12, 1.6e-12)}
 
@@ -148,13 +165,20 @@ def mismatched_copy(block, cell):
 
 
 def detector_netlist(corner):
-    """The corner's cells as they are, plus drawn copies of the detector and its clock path."""
-    text = spice.netlist_text(corner, merged=False)
+    """The corner's cells, plus drawn copies of the detector and its clock path.
+
+    The nominal cells merge their parallel transistors, while the drawn copies keep every instance,
+    each with its own draw.
+    """
+    whole = spice.netlist_text(corner, merged=False)
+    text = spice.netlist_text(corner)
     for cell in CELLS:
-        if not re.search(rf"^\s*\.subckt\s+{cell}\s", text, re.IGNORECASE | re.MULTILINE):
-            text += (CIRCUITS / f"{cell}.sp").read_text() + "\n"
+        if not re.search(rf"^\s*\.subckt\s+{cell}\s", whole, re.IGNORECASE | re.MULTILINE):
+            block = (CIRCUITS / f"{cell}.sp").read_text()
+            whole += block + "\n"
+            text += "\n".join(spice.merge_parallel(block.splitlines())) + "\n"
     for cell in MISMATCHED:
-        text += mismatched_copy(_subckt(text, cell), cell) + "\n"
+        text += mismatched_copy(_subckt(whole, cell), cell) + "\n"
     return text
 
 
@@ -172,11 +196,80 @@ def _pwl(points):
     return " ".join(f"{t:.9e} {v:.4f}" for t, v in points)
 
 
-def with_warm_up(shifts):
-    """Each copy's shifts behind the warm-up cycles, which swing far to both sides."""
-    shifts = np.atleast_2d(np.asarray(shifts, dtype=float))
-    warm = np.array([-3, 3] * (WARM_UP // 2 + 1))[:WARM_UP] * 20e-12
-    return np.hstack((np.tile(warm, (shifts.shape[0], 1)), shifts))
+def warm_up_shifts():
+    """Shifts of the warm-up cycles, which swing far to both sides."""
+    return np.array([-3, 3] * (WARM_UP // 2 + 1))[:WARM_UP] * 20e-12
+
+
+def fine_order():
+    """The fine sweep's lower and upper halves in turn, so that every point follows one at least
+    three steps away.
+
+    A decision close to a copy's flip moves the flip of the next cycle: after one 0.5 ps from the
+    flip the split came 0.5 ps later than after one 2 ps or more away.
+    """
+    values = np.sort(FINE)
+    half = values.size // 2
+    return np.column_stack((values[:half], values[half:2 * half])).ravel()
+
+
+def cycle_count():
+    return WARM_UP + SEARCH_CYCLES + FINE.size
+
+
+def search_moves():
+    """The search's first shift and its move after each decision, halving each cycle."""
+    low, high = SEARCH
+    return (low + high) / 2, (high - low) / 2.0 ** np.arange(2, SEARCH_CYCLES + 2)
+
+
+def planned_shifts(decisions):
+    """Shift of every search and fine cycle, from the search's decisions.
+
+    A late decision (1) moves the next crossing earlier and an early one later. The last move
+    lands on the middle of the final interval, around which the fine sweep runs.
+    """
+    try:
+        decisions = np.asarray(decisions, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise waves.MeasurementError(f"search decisions are not numbers: {error}") from error
+    if decisions.shape != (SEARCH_CYCLES,):
+        raise waves.MeasurementError(f"{decisions.size} search decisions for {SEARCH_CYCLES} cycles")
+    if not np.all(np.isin(decisions, (0.0, 1.0))):
+        raise waves.MeasurementError("a search decision is neither 0 nor 1")
+    shift, moves = search_moves()
+    shifts = []
+    for decision, move in zip(decisions, moves):
+        shifts.append(shift)
+        shift += -move if decision else move
+    return np.concatenate((shifts, shift + fine_order()))
+
+
+def update_window(cycle, fref):
+    period = 1.0 / fref
+    rise = RAMP + (cycle + 0.25) * period
+    return rise + UPDATE[0] * period, rise + UPDATE[1] * period
+
+
+def schedule_sources(fref):
+    """The fixed shift of every cycle and the search's move rate, shared by every copy.
+
+    The fixed shift holds the warm-up shifts, the search's start and the fine sweep's offsets, and
+    changes within each update window. The rate carries each search move, so that the shift node
+    of a copy, charged in the direction of its decision, moves by exactly that amount.
+    """
+    start, moves = search_moves()
+    fixed = np.concatenate((warm_up_shifts(), np.full(SEARCH_CYCLES, start), start + fine_order()))
+    shift = [(0.0, fixed[0] * SHIFT_VOLTS)]
+    rate = [(0.0, 0.0)]
+    for cycle in range(fixed.size - 1):
+        begin, end = update_window(cycle, fref)
+        shift += [(begin, fixed[cycle] * SHIFT_VOLTS), (end, fixed[cycle + 1] * SHIFT_VOLTS)]
+        search = cycle - WARM_UP
+        if 0 <= search < SEARCH_CYCLES:
+            level = moves[search] * SHIFT_VOLTS * SHIFT_FARADS / (MOVE_SIEMENS * (end - begin - UPDATE_RAMP))
+            rate += [(begin, 0.0), (begin + UPDATE_RAMP, level), (end - UPDATE_RAMP, level), (end, 0.0)]
+    return shift, rate
 
 
 def tap_sources(shifts, fref, high):
@@ -192,12 +285,25 @@ def tap_sources(shifts, fref, high):
     return tp, tn
 
 
-def copy_lines(index, shifts, fref, high):
-    """One copy: its own reference buffer, detector clock, loads and a tap pair from 0 to high."""
-    tp, tn = tap_sources(shifts, fref, high)
+def shifted_source(name, node, points, shift):
+    """A behavioural source that plays the unshifted tap wave late by the shift nodes' sum."""
+    # the pwl function carries its end segments on linearly, so both ends are held flat
+    points = [(points[0][0] - 1e-9, points[0][1])] + list(points) + [(points[-1][0] + 5e-9, points[-1][1])]
+    pairs = [f"{t:.9e},{v:.4f}" for t, v in points]
+    lines = [f"{name} {node} 0 V = pwl(time - ({shift}) * {1 / SHIFT_VOLTS:.3e},"]
+    for first in range(0, len(pairs), 8):
+        tail = "," if first + 8 < len(pairs) else ")"
+        lines.append("+ " + ",".join(pairs[first:first + 8]) + tail)
+    return lines
+
+
+def copy_lines(index, fref, high, vdd, cycles):
+    """One copy: its own reference buffer, detector clock, loads, tap pair from 0 to high and shift node."""
+    tp, tn = tap_sources(np.zeros(cycles), fref, high)
     suffix = SUFFIX if index else ""
     k = index
-    return [
+    shift = f"v(sh{k}) + v(shift)"
+    lines = [
         f"Rref{k} ref_src ref_in{k} {REF_OHMS}",
         f"Xbuf{k} ref_in{k} refp{k} refn{k} vdd vss refbuf{suffix}",
         f"Xclk{k} ref_in{k} clk{k} vdd vss bbclk{suffix}",
@@ -206,7 +312,12 @@ def copy_lines(index, shifts, fref, high):
         # the injection pair loads refp and refn with its drains on the bench sink, clear of the taps
         f"Xinj{k} refp{k} refn{k} vdd sink sink vss inj",
         f"Xdiv{k} refp{k} ref4_{k} vdd vss tspc_div4", f"Cw4{k} ref4_{k} vss {{0.15f*cscale*wscale}}",
-        f"Vtp{k} tp_src{k} 0 PWL({_pwl(tp)})", f"Vtn{k} tn_src{k} 0 PWL({_pwl(tn)})",
+        f"Csh{k} sh{k} 0 {SHIFT_FARADS:.3e}", f"Rsh{k} sh{k} 0 1e12",
+        f"Bsh{k} 0 sh{k} I = {MOVE_SIEMENS:.3e} * v(rate) * (v(q{k}) > {vdd / 2:.4f} ? -1 : 1)",
+    ]
+    lines += shifted_source(f"Btp{k}", f"tp_src{k}", tp, shift)
+    lines += shifted_source(f"Btn{k}", f"tn_src{k}", tn, shift)
+    lines += [
         f"Rtp{k} tp_src{k} tp{k} {TAP_OHMS}", f"Rtn{k} tn_src{k} tn{k} {TAP_OHMS}",
         f"Ctp{k} tp{k} vss {TAP_FARADS}", f"Ctn{k} tn{k} vss {TAP_FARADS}",
         f"Cwtp{k} tp{k} vss {{0.5f*cscale*wscale}}", f"Cwtn{k} tn{k} vss {{0.5f*cscale*wscale}}",
@@ -214,73 +325,97 @@ def copy_lines(index, shifts, fref, high):
         f"Cwq{k} q{k} vss {{0.15f*cscale*wscale}}",
         f"Xretime{k} q{k} ref4_{k} bb{k} vdd vss retime", f"Cwb{k} bb{k} vss {{0.15f*cscale*wscale}}",
     ]
+    return lines
 
 
-def detector_deck(corner, shifts, fref, step=STEPS[0]):
-    """One reference cycle for each column of shifts, a copy for each row, row 0 nominal."""
-    shifts = with_warm_up(shifts)
-    if shifts.shape[0] != SEEDS + 1:
-        raise spice.SimulationError(f"{shifts.shape[0]} rows of shifts for {SEEDS + 1} copies")
+def detector_deck(corner, fref, step=STEPS[0], copies=None):
+    """Every copy in one deck, row 0 nominal, over the warm-up, search and fine cycles."""
+    copies = SEEDS + 1 if copies is None else copies
+    if copies < 1:
+        raise spice.SimulationError("no detector copy to run")
     period = 1.0 / fref
     vdd = corner.vdd
     high = tap_level(corner)
-    cycles = shifts.shape[1]
-    stop = RAMP + (cycles + 1) * period
+    cycles = cycle_count()
+    # the last decision is read 0.9 of a period after its clock edge
+    stop = RAMP + (cycles + 0.5) * period
 
     reference = [(0.0, 0.0)]
     for k in range(cycles):
         rise = RAMP + (k + 0.25) * period
         fall = rise + period / 2
         reference += [(rise, 0.0), (rise + REF_EDGE, vdd), (fall, vdd), (fall + REF_EDGE, 0.0)]
+    shift, rate = schedule_sources(fref)
 
-    lines = [f"detector offset, nominal and {SEEDS} drawn copies", spice.header_text(corner, 1),
+    lines = [f"detector offset, nominal and {copies - 1} drawn copies", spice.header_text(corner, 1),
              detector_netlist(corner)]
     # the kit's BSIM-CMG can return nan in ngspice's first operating-point iteration, so the
     # supply ramps from zero under uic and the warm-up cycles absorb the start. A 100 ps ramp
     # stopped the drawn copies with a timestep too small.
     lines += [f"Vvdd vdd 0 PWL(0 0 {RAMP:.3e} {vdd})", "Vvss vss 0 0",
-              f"Vref ref_src 0 PWL({_pwl(reference)})", f"Vsink sink 0 {high / 2:.4f}"]
-    for index in range(SEEDS + 1):
-        lines += copy_lines(index, shifts[index], fref, high)
+              f"Vref ref_src 0 PWL({_pwl(reference)})", f"Vsink sink 0 {high / 2:.4f}",
+              f"Vshift shift 0 PWL({_pwl(shift)})", f"Vrate rate 0 PWL({_pwl(rate)})"]
+    for index in range(copies):
+        lines += copy_lines(index, fref, high, vdd, cycles)
 
     probes = []
-    for index in range(SEEDS + 1):
+    for index in range(copies):
         probes += [f"v(refp{index})", f"v(refn{index})", f"v(tp{index})", f"v(tn{index})", f"v(q{index})"]
     lines += [".options method=trap", f".tran {step:.3e} {stop:.6e} 0 {step:.3e} uic", ".control",
-              "set wr_singlescale", "run", "wrdata detector.txt " + " ".join(probes), ".endc", ".end"]
-    return "\n".join(lines) + "\n", stop, shifts
+              "set wr_singlescale", "run", "wrdata detector.txt " + " ".join(probes),
+              "rusage time tranpoints", ".endc", ".end"]
+    return "\n".join(lines) + "\n", stop
 
 
-def probe_names():
+def probe_names(copies=None):
+    copies = SEEDS + 1 if copies is None else copies
     names = []
-    for index in range(SEEDS + 1):
+    for index in range(copies):
         names += [f"{name}{index}" for name in ("refp", "refn", "tp", "tn", "q")]
     return names
 
 
-def run_pass(corner, folder, name, shifts, fref):
-    """Run one pass, repeated at a shorter step when ngspice stops with a timestep too small."""
+def run_cost(text):
+    """Analysis time and time points from the deck's rusage lines."""
+    analysis = re.search(r"Total analysis time \(seconds\)\s*=\s*([\d.eE+-]+)", text)
+    points = re.search(r"Transient timepoints\s*=\s*(\d+)", text)
+    if analysis is None or points is None:
+        raise spice.SimulationError("detector: no analysis time or time points in the log")
+    return float(analysis.group(1)), int(points.group(1))
+
+
+def run_deck(corner, folder, fref, copies):
+    """Run the deck, repeated at a shorter step when ngspice stops with a timestep too small."""
+    folder = Path(folder)
     steps = STEPS_AT.get(corner.process, STEPS)
     for step in steps:
-        deck, stop, all_shifts = detector_deck(corner, shifts, fref, step)
+        deck, stop = detector_deck(corner, fref, step, copies)
+        began = time.time()
         try:
-            spice.run(folder, name, deck, stop)
+            text = spice.run(folder, "detector", deck, stop)
             break
         except spice.SimulationError:
-            log = Path(folder) / f"{name}.log"
+            log = folder / "detector.log"
             stopped = re.search(r"timestep too small; time = (\S+)", log.read_text(), re.IGNORECASE) \
                 if log.exists() else None
             if stopped is None or step == steps[-1]:
                 raise
-            print(f"detector: {name} pass stopped at {stopped.group(1).rstrip(',')} s with a "
-                  f"{step * 1e12:.2g} ps step, rerun at a shorter one", file=sys.stderr, flush=True)
-    data = spice.read_wrdata(Path(folder) / "detector.txt", probe_names())
-    spice.require_end(data, stop, name)
-    return data, all_shifts
+            _log(f"detector: stopped at {stopped.group(1).rstrip(',')} s with a {step * 1e12:.2g} ps step, "
+                 "rerun at a shorter one")
+    analysis, points = run_cost(text)
+    _log(f"detector: cost {analysis:.1f} s analysis, {time.time() - began:.0f} s wall, {points} time points, "
+         f"{copies} copies at a {step * 1e12:.2g} ps step")
+    data = spice.read_wrdata(folder / "detector.txt", probe_names(copies))
+    spice.require_end(data, stop, "detector")
+    return data
 
 
-def copy_decisions(data, index, shifts, corner, fref, name):
-    """Crossing time against the reference at the injection gates, and the decision, each cycle."""
+def _log(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def copy_decisions(data, index, corner, fref, name):
+    """Crossing time against the reference at the injection gates, and the decision, each cycle past the warm-up."""
     t = data["time"]
     period = 1.0 / fref
     refp, refn, tp, tn, q = (data[f"{key}{index}"] for key in ("refp", "refn", "tp", "tn", "q"))
@@ -290,20 +425,20 @@ def copy_decisions(data, index, shifts, corner, fref, name):
     # refp and refn can cross once while the supply ramps, ahead of the first reference edge
     clock = clock[clock > RAMP + period / 4]
     tap = waves.diff_crossings(t, tp, tn, "fall")
-    if clock.size != shifts.size:
-        raise waves.MeasurementError(f"{label}: {clock.size} clock edges for {shifts.size} cycles")
+    if clock.size != cycle_count():
+        raise waves.MeasurementError(f"{label}: {clock.size} clock edges for {cycle_count()} cycles")
     clock = clock[WARM_UP:]
     deltas = waves.delays(clock, tap, period)
 
     high = tap_level(corner)
     for wave, edge, share in ((tp, "fall", TAP_FALL), (tn, "rise", TAP_RISE)):
-        time = edge_time(t, wave, high, edge, label)
-        if abs(time / (share * period) - 1) > TAP_EDGE_SPREAD:
-            raise waves.MeasurementError(f"{label}: tap {edge} of {time * 1e12:.1f} ps is not tap-like, "
+        time_taken = edge_time(t, wave, high, edge, label)
+        if abs(time_taken / (share * period) - 1) > TAP_EDGE_SPREAD:
+            raise waves.MeasurementError(f"{label}: tap {edge} of {time_taken * 1e12:.1f} ps is not tap-like, "
                                          f"the ring's is {share * period * 1e12:.1f} ps")
 
     decisions = read_decisions(t, q, clock + DECIDE_AT * period, corner.vdd)
-    return deltas, decisions, shifts[WARM_UP:]
+    return deltas, decisions
 
 
 def edge_time(t, wave, high, edge, label):
@@ -320,63 +455,67 @@ def edge_time(t, wave, high, edge, label):
     return float(np.median(end - start))
 
 
-def _interleave(values):
-    """Both ends inwards, so that neighbouring cycles tend to decide opposite ways."""
-    values = list(values)
-    out = []
-    while values:
-        out.append(values.pop(0))
-        if values:
-            out.append(values.pop())
-    return np.array(out)
+def copy_flip(deltas, decisions, label):
+    """Offset from the fine sweep, once every crossing is checked against the search's plan.
+
+    Returns the offset, the fine sweep's crossing times and decisions, and the spread of the
+    crossings' lag behind their planned shifts.
+    """
+    deltas = np.asarray(deltas, dtype=float)
+    decisions = np.asarray(decisions)
+    cycles = SEARCH_CYCLES + FINE.size
+    if deltas.shape != (cycles,) or decisions.shape != (cycles,):
+        raise waves.MeasurementError(f"{label}: {deltas.size} crossings and {decisions.size} decisions "
+                                     f"for {cycles} cycles")
+    if not np.all(np.isfinite(deltas)):
+        raise waves.MeasurementError(f"{label}: a crossing time is not finite")
+    lag = deltas - planned_shifts(decisions[:SEARCH_CYCLES])
+    spread = float(np.ptp(lag))
+    if spread > LAG_SPREAD:
+        raise waves.MeasurementError(f"{label}: crossings stray {spread * 1e12:.2f} ps from the search's plan")
+    fine_deltas, fine_decisions = deltas[SEARCH_CYCLES:], decisions[SEARCH_CYCLES:]
+    try:
+        offset = offset_from_decisions(fine_deltas, fine_decisions)
+    except waves.MeasurementError as error:
+        raise waves.MeasurementError(f"{label}: {error}") from error
+    return offset, fine_deltas, fine_decisions, spread
 
 
-def fine_centres(deltas, decisions, shifts):
-    """Tap shift at the coarse flip, from the lag of the crossing behind its shift."""
-    flip = flip_time(deltas, decisions)
-    lag = deltas - shifts
-    if np.ptp(lag) > 1e-12:
-        raise waves.MeasurementError(f"tap crossing lag spreads by {np.ptp(lag) * 1e12:.2f} ps")
-    return flip - float(np.mean(lag))
+def evidence(deltas, decisions):
+    """The sweep's crossing times in ps with their decisions, in time order."""
+    order = np.argsort(deltas)
+    return " ".join(f"{deltas[k] * 1e12:.2f}:{int(decisions[k])}" for k in order)
+
+
+def measure(corner, folder, copies):
+    fref = corner.condition("fref_ghz", 1.0) * 1e9
+    data = run_deck(corner, folder, fref, copies)
+    found = []
+    for index in range(copies):
+        deltas, decisions = copy_decisions(data, index, corner, fref, "detector")
+        offset, fine_deltas, fine_decisions, spread = copy_flip(deltas, decisions, f"detector copy {index}")
+        search = deltas[:SEARCH_CYCLES]
+        _log(f"detector copy {index}: offset {offset * 1e12:.2f} ps; search "
+             + " ".join(f"{delta * 1e12:.2f}:{int(bit)}" for delta, bit in zip(search, decisions[:SEARCH_CYCLES]))
+             + "; fine " + evidence(fine_deltas, fine_decisions)
+             + f" (crossing less clock in ps: decision); crossings within {spread * 1e12:.3f} ps of the plan")
+        found.append({"offset": offset, "deltas": fine_deltas, "decisions": fine_decisions})
+    return found
 
 
 def offsets(corner, folder):
     """Signed offsets in ps of the nominal detector and of its drawn copies at one corner.
 
-    A coarse sweep of the tap crossing, shared by all copies, finds each flip, and a fine
-    sweep around each copy's own flip places it. Both passes are one deck each.
+    One deck runs every copy: a search that halves its step each cycle finds each copy's flip,
+    and a fine sweep around it places the flip.
     """
-    fref = corner.condition("fref_ghz", 1.0) * 1e9
-    folder = Path(folder)
-    copies = SEEDS + 1
-
-    coarse = np.tile(_interleave(COARSE), (copies, 1))
-    data, shifts = run_pass(corner, folder / "coarse", "coarse", coarse, fref)
-    centres = []
-    for index in range(copies):
-        deltas, decisions, used = copy_decisions(data, index, shifts[index], corner, fref, "coarse")
-        centres.append(fine_centres(deltas, decisions, used))
-
-    fine = np.array([_interleave(centre + FINE) for centre in centres])
-    data, shifts = run_pass(corner, folder / "fine", "fine", fine, fref)
-    values = []
-    for index in range(copies):
-        deltas, decisions, _ = copy_decisions(data, index, shifts[index], corner, fref, "fine")
-        values.append(offset_from_decisions(deltas, decisions) * 1e12)
+    found = measure(corner, folder, SEEDS + 1)
+    values = [item["offset"] * 1e12 for item in found]
     return {"nominal_ps": values[0], "seeds_ps": values[1:]}
 
 
 def nominal_sweep(corner, folder):
     """The nominal copy alone: its offset in ps, and the fine sweep's deltas and decisions."""
-    global SEEDS
-    seeds, SEEDS = SEEDS, 0
-    try:
-        found = offsets(corner, folder)
-        data = spice.read_wrdata(Path(folder) / "fine" / "detector.txt", probe_names())
-        cycles = np.zeros(WARM_UP + FINE.size)
-        fref = corner.condition("fref_ghz", 1.0) * 1e9
-        deltas, decisions, _ = copy_decisions(data, 0, cycles, corner, fref, "fine")
-    finally:
-        SEEDS = seeds
-    return {"nominal_ps": found["nominal_ps"], "deltas": deltas, "decisions": decisions,
-            "resolution": float(np.min(np.diff(FINE)))}
+    (found,) = measure(corner, folder, 1)
+    return {"nominal_ps": found["offset"] * 1e12, "deltas": found["deltas"], "decisions": found["decisions"],
+            "resolution": FINE_STEP}
