@@ -326,6 +326,23 @@ def ring_frequency(data, start):
     return waves.frequency(falls, falls.size - 1)
 
 
+def pairing_window(falls, period):
+    """Twice the farthest that a reference edge may lie from the falling crossing it is paired with.
+
+    An edge lies at most half the interval around it from its nearest falling crossing, and the
+    intervals of the swept ring differ by a few ps, so the window is the longer of the reference
+    period and the longest interval between falling crossings, not their median.
+    """
+    falls = np.asarray(falls, dtype=float)
+    if falls.ndim != 1 or falls.size < 2:
+        raise waves.MeasurementError(f"{falls.size} falling crossings cannot set the pairing window")
+    if not np.all(np.isfinite(falls)) or np.any(np.diff(falls) <= 0):
+        raise waves.MeasurementError("falling crossings are not finite and in time order")
+    if not period > 0:
+        raise waves.MeasurementError("the reference period must be positive")
+    return max(period, float(np.max(np.diff(falls))))
+
+
 def analyse(data, corner, fref, stop, start=0.0):
     """Decisions against the expected signs, over reference edges half a ring period clear of the run's ends."""
     period = 1.0 / fref
@@ -334,9 +351,7 @@ def analyse(data, corner, fref, stop, start=0.0):
     rises = waves.diff_crossings(t, data["t0"], data["t8"], "rise")
     if falls.size < 2:
         raise waves.MeasurementError(f"the ring made {falls.size} falling crossings in the sweep")
-    # a ring slower than the reference leaves some edges more than half a reference period from
-    # the nearest falling crossing, so the window is half the longer of the two periods
-    window = max(period, float(np.median(np.diff(falls))))
+    window = pairing_window(falls, period)
     reference = waves.diff_crossings(t, data["refp"], data["refn"], "rise")
     reference = reference[(reference > max(start, t[0]) + window / 2) & (reference < stop - window / 2)]
     if reference.size < 2:

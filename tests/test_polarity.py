@@ -205,12 +205,19 @@ class Corner:
     vdd = 0.7
 
 
-def synthetic_run(fref=1e9, fring=1.08e9, cycles=22, invert=False, stuck=False):
-    """Reference and tap pairs as sine-like ramps, with bbq set from the true tap state."""
+def synthetic_run(fref=1e9, fring=1.08e9, cycles=22, invert=False, stuck=False, slow=None):
+    """Reference and tap pairs as sine-like ramps, with bbq set from the true tap state.
+
+    slow is a stretch of time, from and to, in which the ring runs at half its frequency.
+    """
     t = np.arange(0, 2 * core.RAMP + cycles / fref, 1e-12)
     refp = 0.35 + 0.35 * np.tanh(np.sin(2 * np.pi * fref * t - np.pi / 2 + 0.2) * 20)
     refn = 0.7 - refp
-    t0 = 0.3 + 0.3 * np.sin(2 * np.pi * fring * t)
+    rate = np.full_like(t, fring)
+    if slow is not None:
+        rate[(t >= slow[0]) & (t < slow[1])] *= 0.5
+    phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(rate[:-1] * np.diff(t))))
+    t0 = 0.3 + 0.3 * np.sin(phase)
     t8 = 0.6 - t0
     reference = polarity.waves.diff_crossings(t, refp, refn, "rise")
     bbq = np.zeros_like(t)
@@ -271,3 +278,46 @@ def test_analysis_fails_a_sweep_that_turns_less_than_a_cycle():
     assert counts["wrong"] == 0 and counts["judged"] >= polarity.MIN_DECISIONS
     assert min(counts["late"], counts["early"]) >= polarity.MIN_EACH_SIGN
     assert counts["turned"] < polarity.MIN_TURN and agree == 0
+
+
+# pairing of reference edges with falling crossings
+
+def test_pairing_window_is_the_longest_interval_in_either_order():
+    falls = np.array([0.0, 1.1, 2.2, 3.6, 4.7]) * 1e-9
+    assert polarity.pairing_window(falls, 1e-9) == pytest.approx(1.4e-9)
+    reversed_gaps = np.concatenate(([0.0], np.cumsum(np.diff(falls)[::-1])))
+    assert polarity.pairing_window(reversed_gaps, 1e-9) == pytest.approx(1.4e-9)
+    # a ring faster than the reference pairs within half the reference period
+    assert polarity.pairing_window(np.arange(6) * 0.9e-9, 1e-9) == pytest.approx(1e-9)
+    assert polarity.pairing_window(np.arange(6) * 0.9e-9, 0.8e-9) == pytest.approx(0.9e-9)
+
+
+@pytest.mark.parametrize("falls", [[1e-9], [], [2e-9, 1e-9, 3e-9], [0.0, 1e-9, 1e-9], [0.0, np.nan, 2e-9]])
+def test_pairing_window_rejects_garbled_crossings(falls):
+    with pytest.raises(MeasurementError):
+        polarity.pairing_window(falls, 1e-9)
+    with pytest.raises(MeasurementError):
+        polarity.pairing_window([0.0, 1e-9, 2e-9], 0.0)
+
+
+def test_analysis_pairs_every_edge_of_a_ring_with_one_slow_cycle():
+    data, stop = synthetic_run(fring=0.92e9, slow=(8.0e-9, 10.2e-9))
+    t = data["time"]
+    falls = polarity.waves.diff_crossings(t, data["t0"], data["t8"], "fall")
+    reference = polarity.waves.diff_crossings(t, data["refp"], data["refn"], "rise")
+    intervals = np.diff(falls)
+    assert intervals.max() > 1.8 * np.median(intervals)
+    # within half the median interval, as paired before, one edge finds no falling crossing
+    median = max(PERIOD, float(np.median(intervals)))
+    kept = reference[(reference > t[0] + median / 2) & (reference < stop - median / 2)]
+    with pytest.raises(MeasurementError):
+        polarity.waves.delays(kept, falls, median)
+    agree, counts, _ = polarity.analyse(data, Corner, 1e9, stop)
+    assert counts["wrong"] == 0 and counts["judged"] >= polarity.MIN_DECISIONS
+    assert counts["skipped"] >= 1
+
+
+def test_analysis_catches_a_swapped_detector_with_one_slow_cycle():
+    data, stop = synthetic_run(fring=0.92e9, slow=(8.0e-9, 10.2e-9), invert=True)
+    agree, counts, _ = polarity.analyse(data, Corner, 1e9, stop)
+    assert agree == 0 and counts["wrong"] == counts["judged"] > 0
