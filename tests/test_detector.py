@@ -101,10 +101,9 @@ def test_read_decisions_rejects_unresolved_and_outside():
         detector.read_decisions(t, np.zeros_like(t), [], vdd)
 
 
-def test_fine_points_follow_ones_at_least_three_steps_away():
-    order = detector.fine_order()
-    assert np.allclose(np.sort(order), np.sort(detector.FINE))
-    assert np.all(np.abs(np.diff(order)) >= 3 * detector.FINE_STEP - 1e-18)
+def test_interleave_alternates_ends():
+    assert list(detector._interleave([1, 2, 3, 4, 5])) == [1, 5, 2, 4, 3]
+    assert np.allclose(np.sort(detector.fine_order()), np.sort(detector.FINE))
 
 
 # one deck for the nominal detector and its drawn copies
@@ -309,7 +308,7 @@ def test_planned_shifts_known_walk():
     shifts = detector.planned_shifts([1, 0, 1, 1, 0, 0, 1]) / PS
     assert np.allclose(shifts[:7], [20, 4, 12, 8, 6, 7, 7.5])
     centre = 7.25
-    assert np.allclose(shifts[7:], centre + np.array([-1.75, 0.25, -1.25, 0.75, -0.75, 1.25, -0.25, 1.75]))
+    assert np.allclose(shifts[7:], centre + np.array([-1.75, 1.75, -1.25, 1.25, -0.75, 0.75, -0.25, 0.25]))
 
 
 def test_planned_shifts_at_both_ends():

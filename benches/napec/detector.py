@@ -201,16 +201,19 @@ def warm_up_shifts():
     return np.array([-3, 3] * (WARM_UP // 2 + 1))[:WARM_UP] * 20e-12
 
 
-def fine_order():
-    """The fine sweep's lower and upper halves in turn, so that every point follows one at least
-    three steps away.
+def _interleave(values):
+    """Both ends inwards, so that neighbouring cycles tend to decide opposite ways."""
+    values = list(values)
+    out = []
+    while values:
+        out.append(values.pop(0))
+        if values:
+            out.append(values.pop())
+    return np.array(out)
 
-    A decision close to a copy's flip moves the flip of the next cycle: after one 0.5 ps from the
-    flip the split came 0.5 ps later than after one 2 ps or more away.
-    """
-    values = np.sort(FINE)
-    half = values.size // 2
-    return np.column_stack((values[:half], values[half:2 * half])).ravel()
+
+def fine_order():
+    return _interleave(FINE)
 
 
 def cycle_count():

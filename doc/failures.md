@@ -252,12 +252,8 @@ In the model bench's development runs the 0.9 GHz frequency step took the trim t
 ### A frequency step at ss moved the trim one and a half times the step
 In a development run of the model bench at ss the 0.9 GHz step of four trim steps, made 100 pclk cycles after the testbench's lock wait, moved the trim by 6.04 codes over the next 9 us, past the bench's bound of 1.5 times the step, so the bench stopped. After lock the trim still creeps for tens of microseconds as tracking's gain falls, so the level before the step was not settled: at 1,000 and 2,000 cycles after the wait the same step moved it 1.09 and 0.97 times the step. The trim also dithers by about a code, a quarter of the step, so the rise read from the same parameters ranged from 0.06 to 0.78 MHz with the instant of the step. Each reference is now stepped at 1,000 and 2,000 cycles after the wait, the level before the step is read over the 100 cycles ahead of it, and the widest bandwidth counts.
 
-
 ### Behavioural tap sources ran away after their last point
-The pwl function of an ngspice behavioural source carries its first and last segments on linearly. In the one-deck offset bench the tap sources rose past 2 V and fell below -4 V after the last cycle's edges, and the nominal copy's last decision reset 0.86 of a period after its clock edge, before it was read. Each tap wave is now held flat for 1 ns before its first point and 5 ns after its last.
-
-### Fine sweep read a later flip after a close decision
-In the first cut of the one-deck offset bench the fine sweep ran from both ends inwards around the search's result, so the points on each side of the flip followed points only 0.5 ps away, and every copy's offset came out 0.51 to 0.61 ps more negative than in the two-pass bench (tt, 1.0 GHz). A decision within about 0.5 ps of the flip resolves late, with q set and then reset about 250 ps after the clock edge, and the next point above the flip was then called early, while the same point after one 2 ps past the flip was called late. In the two-pass bench the points next to the flip followed points 1 to 5 ps away. The fine sweep now takes its lower and upper halves in turn, so that every point follows one 1.5 or 2 ps away, and the offsets agree with the two-pass bench's within 0.10 ps.
+The pwl function of an ngspice behavioural source carries its first and last segments on linearly. In the one-deck offset bench the tap sources rose past 2 V and fell below -4 V after the last cycle's edges, and the nominal copy's last decision reset 0.86 of a period after its clock edge, before it was read. In a run with the fine sweep's last point just past every copy's flip, every copy read that point early, and its offset came out 0.51 to 0.61 ps more negative than in the two-pass bench (tt, 1.0 GHz). Each tap wave is now held flat for 1 ns before its first point and 5 ns after its last, and the offsets agree with the two-pass bench's within 0.10 ps.
 
 ### Polarity sweep found no tap crossing near one reference edge
 At ff on the merged whole core (band 5, trim 105, 13.2% below the reference in the sweep) the reference edge at 4.62 ns lay 576.7 ps from its nearest falling tap crossing, just over half the median interval between crossings (576.0 ps), and the bench stopped. An edge can lie up to half the interval around it from its nearest crossing, and the intervals ranged from 1148.1 to 1155.4 ps. Each edge is now paired within half the longest interval, and the same sweep then read agree = 1 with 11 decisions judged and one skipped.
