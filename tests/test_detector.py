@@ -410,7 +410,7 @@ def window_integral(points, begin, end):
     return np.trapezoid(np.interp(grid, times, levels), grid)
 
 
-@pytest.mark.parametrize("fref", [0.8e9, 1.0e9])
+@pytest.mark.parametrize("fref", [0.8e9, 0.9e9, 1.0e9])
 def test_schedule_moves_each_search_cycle_by_its_step(fref):
     shift, rate = detector.schedule_sources(fref)
     _, moves = detector.search_moves()
@@ -431,7 +431,7 @@ def test_schedule_moves_each_search_cycle_by_its_step(fref):
         assert np.interp(middle, times, levels) / detector.SHIFT_VOLTS == pytest.approx(value, abs=1e-6 * PS)
 
 
-@pytest.mark.parametrize("fref", [0.8e9, 1.0e9])
+@pytest.mark.parametrize("fref", [0.8e9, 0.9e9, 1.0e9])
 def test_shift_moves_only_while_both_taps_are_flat(fref):
     cycles = detector.cycle_count()
     tp, tn = detector.tap_sources(np.zeros(cycles), fref, 0.405)
