@@ -186,7 +186,13 @@ def running_state(vring, vbp):
     for tap in range(ringdeck.TAPS):
         level = 0.5 + 0.5 * math.tanh(3 * math.sin(-2 * math.pi * tap / ringdeck.TAPS))
         state[f"xcore.t{tap}"] = vring * level
+    state.update(dict.fromkeys(modelbench.FLOATING_NODES, 0.0))
     return state
+
+
+def read_end_state(text):
+    """A run's printed end state, the ring's nodes and the floating nodes."""
+    return {**ringdeck.read_state(text), **modelbench.read_floating(text)}
 
 
 def ring_window(corner, netlist, name, band, code, state, settle_cycles, guess_hz, slow, folder, costs):
@@ -201,7 +207,7 @@ def ring_window(corner, netlist, name, band, code, state, settle_cycles, guess_h
         deck = ringdeck.ring_deck(corner, netlist, f"ring-only napec_core, band {band} trim {code}", band, code,
                                   "quiet", state["xcore.vbp"], state["xcore.vring"], step, stop, PROBES,
                                   state=state, print_state=True)
-        return deck.replace(".endc", f"{loop.RUSAGE}\n.endc"), stop
+        return deck.replace(".endc", "\n".join(modelbench.floating_print() + [loop.RUSAGE, ".endc"])), stop
 
     text = ring_bench.continued(folder / name, make, state, FIT_STEPS.get(corner.process, FIT_STEPS["tt"]), log)
     if text is None:
@@ -217,7 +223,7 @@ def ring_window(corner, netlist, name, band, code, state, settle_cycles, guess_h
         message = f"{name}: {falls.size} tap edges after {settle * 1e9:.2f} ns, {WINDOW_CYCLES + 1} needed"
         if every.size < 2:
             raise BenchError(message)
-        raise ShortWindow(message, ringdeck.read_state(text), 1 / float(np.mean(np.diff(every))))
+        raise ShortWindow(message, read_end_state(text), 1 / float(np.mean(np.diff(every))))
     frequency = waves.frequency(falls, WINDOW_CYCLES)
     start, end = float(falls[-1 - WINDOW_CYCLES]), float(falls[-1])
     drift = closed_loop.drift(t, data["vring"], start, end, (end - start) / WINDOW_CYCLES)
@@ -225,7 +231,7 @@ def ring_window(corner, netlist, name, band, code, state, settle_cycles, guess_h
     log(f"{name}: band {band} trim {code}, {corner.vdd:.4g} V, {corner.temp:g} C: {frequency / 1e9:.5f} GHz over "
         f"{WINDOW_CYCLES} cycles from {start * 1e9:.2f} ns, vring {level:.4f} V, drift {drift * 1e3:+.3f} mV")
     return {"band": band, "trim": code, "frequency": float(frequency), "vring": level, "drift": drift,
-            "state": ringdeck.read_state(text), "last_fall": end - float(t[-1]), "vdd": corner.vdd,
+            "state": read_end_state(text), "last_fall": end - float(t[-1]), "vdd": corner.vdd,
             "temp": corner.temp}
 
 
@@ -249,8 +255,8 @@ def ring_fit(corner, netlist, name, band, code, state, settle_cycles, guess_hz, 
                 if not turn:
                     raise
                 log(f"{error}, repeated from the state half a period on")
-                run = ring_window(corner, netlist, f"{label}_turned", band, code, half_turn(state), settle_cycles,
-                                  guess_hz, slow, folder, costs)
+                run = ring_window(corner, netlist, f"{label}_turned", band, code, modelbench.half_turn(state),
+                                  settle_cycles, guess_hz, slow, folder, costs)
         except ShortWindow as short:
             # a ring far slower than its guess continues once from its end state at the pace of its falls
             if shorts == SHORT_CONTINUATIONS:
@@ -265,18 +271,6 @@ def ring_fit(corner, netlist, name, band, code, state, settle_cycles, guess_hz, 
         state, settle_cycles, guess_hz, slow = run["state"], 0, run["frequency"], SLOW
     raise BenchError(f"{name}: vring drifts {run['drift'] * 1e3:.3f} mV over the window after {CONTINUATIONS} "
                      f"continuation, over {limit * 1e3:.2f} mV")
-
-
-def half_turn(state):
-    """A running ring's state half a period on, every tap and its band capacitors in place of their
-    complement's."""
-    turned = {}
-    for node, value in state.items():
-        match = re.fullmatch(r"xcore\.(t|xring\.xbank)(\d+)(.*)", node)
-        if match:
-            node = f"xcore.{match.group(1)}{(int(match.group(2)) + ringdeck.TAPS // 2) % ringdeck.TAPS}{match.group(3)}"
-        turned[node] = value
-    return turned
 
 
 def moved_state(run, vring=None, vbp=None):
@@ -306,7 +300,7 @@ def injected_run(corner, netlist, fit, fref, buffer, folder, costs, name):
         log(f"{error}, repeated from the state half a period on")
     ring_period = 1 / fit["frequency"]
     last = fit["last_fall"] + ring_period / 2
-    turned = dict(fit, state=half_turn(fit["state"]), last_fall=last if last <= 0 else last - ring_period)
+    turned = dict(fit, state=modelbench.half_turn(fit["state"]), last_fall=last if last <= 0 else last - ring_period)
     return injected_window(corner, netlist, turned, fref, buffer, folder, costs, f"{name}_turned")
 
 

@@ -2,6 +2,7 @@
 aperture, the model's start-up cases and the tracking bandwidth, and the model's parameter file."""
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -20,6 +21,58 @@ RISE_SHARE = 0.35
 
 class BenchError(RuntimeError):
     pass
+
+
+# ring-only states
+
+TAPS = 16
+# The series nodes of the injection pairs float while the reference is held and injection is off,
+# since both devices of each side are off. Left to the operating point they made it slow and, on the
+# band_cap_decimal copy at ff, singular, so every ring-only deck of the bench holds them, near their
+# leakage level of a few mV in the first fit and at the previous run's end values after it.
+FLOATING_NODES = tuple(f"xcore.xinj{pair}.{side}" for pair in range(TAPS // 2) for side in ("xp", "xn"))
+
+
+def floating_print():
+    """Control lines that print the floating nodes at the last time point as floating_N = value."""
+    lines = ["let floating_last = length(time) - 1"]
+    for index, node in enumerate(FLOATING_NODES):
+        lines += [f"let floating_{index} = v({node})[floating_last]", f"print floating_{index}"]
+    return lines
+
+
+def read_floating(text):
+    """The floating nodes' end values from a run's log."""
+    values = {}
+    for index, value in re.findall(r"^\s*floating_(\d+)\s*=\s*(\S+)\s*$", text, flags=re.MULTILINE):
+        try:
+            values[int(index)] = float(value)
+        except ValueError as error:
+            raise BenchError(f"floating node {index}: {error}") from error
+    missing = [node for index, node in enumerate(FLOATING_NODES) if index not in values]
+    if missing:
+        raise BenchError(f"the run printed no end value for {len(missing)} floating nodes, {missing[0]} first")
+    floating = {node: values[index] for index, node in enumerate(FLOATING_NODES)}
+    if not all(math.isfinite(value) for value in floating.values()):
+        raise BenchError("an end value of the floating nodes is not finite")
+    return floating
+
+
+def half_turn(state):
+    """A running ring's state half a period on: every tap, its band capacitors and its injection pair's
+    series node in place of their complement's."""
+    turned = {}
+    for node, value in state.items():
+        match = re.fullmatch(r"xcore\.(t|xring\.xbank)(\d+)(.*)", node)
+        if match:
+            node = f"xcore.{match.group(1)}{(int(match.group(2)) + TAPS // 2) % TAPS}{match.group(3)}"
+        match = re.fullmatch(r"xcore\.xinj(\d+)\.x([pn])", node)
+        if match:
+            node = f"xcore.xinj{match.group(1)}.x{'n' if match.group(2) == 'p' else 'p'}"
+        if node in turned:
+            raise BenchError(f"two nodes of the state turn onto {node}")
+        turned[node] = value
+    return turned
 
 
 def _finite(*values):
