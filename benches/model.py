@@ -207,7 +207,8 @@ def ring_window(corner, netlist, name, band, code, state, settle_cycles, guess_h
         deck = ringdeck.ring_deck(corner, netlist, f"ring-only napec_core, band {band} trim {code}", band, code,
                                   "quiet", state["xcore.vbp"], state["xcore.vring"], step, stop, PROBES,
                                   state=state, print_state=True)
-        return deck.replace(".endc", "\n".join(modelbench.floating_print() + [loop.RUSAGE, ".endc"])), stop
+        deck = deck.replace(".endc", "\n".join(modelbench.floating_print() + [loop.RUSAGE, ".endc"]))
+        return modelbench.with_klu(deck), stop
 
     text = ring_bench.continued(folder / name, make, state, FIT_STEPS.get(corner.process, FIT_STEPS["tt"]), log)
     if text is None:
@@ -228,10 +229,12 @@ def ring_window(corner, netlist, name, band, code, state, settle_cycles, guess_h
     start, end = float(falls[-1 - WINDOW_CYCLES]), float(falls[-1])
     drift = closed_loop.drift(t, data["vring"], start, end, (end - start) / WINDOW_CYCLES)
     level = waves.average(t, data["vring"], start, end)
+    change = modelbench.period_change(falls, WINDOW_CYCLES)
     log(f"{name}: band {band} trim {code}, {corner.vdd:.4g} V, {corner.temp:g} C: {frequency / 1e9:.5f} GHz over "
-        f"{WINDOW_CYCLES} cycles from {start * 1e9:.2f} ns, vring {level:.4f} V, drift {drift * 1e3:+.3f} mV")
-    return {"band": band, "trim": code, "frequency": float(frequency), "vring": level, "drift": drift,
-            "state": read_end_state(text), "last_fall": end - float(t[-1]), "vdd": corner.vdd,
+        f"{WINDOW_CYCLES} cycles from {start * 1e9:.2f} ns, vring {level:.4f} V, drift {drift * 1e3:+.3f} mV, last "
+        f"period {100 * change:+.4f}% against the first")
+    return {"name": name, "band": band, "trim": code, "frequency": float(frequency), "vring": level, "drift": drift,
+            "change": change, "state": read_end_state(text), "last_fall": end - float(t[-1]), "vdd": corner.vdd,
             "temp": corner.temp}
 
 
@@ -326,7 +329,7 @@ def injected_window(corner, netlist, fit, fref, buffer, folder, costs, name):
         deck, count = re.subn(r"^Vref ref_src 0 PWL\(.*\)$", lambda _: source, deck, flags=re.MULTILINE)
         if count != 1:
             raise BenchError(f"{name}: the deck has {count} reference sources, not one")
-        return deck.replace(".endc", f"{loop.RUSAGE}\n.endc"), stop
+        return modelbench.with_klu(deck.replace(".endc", f"{loop.RUSAGE}\n.endc")), stop
 
     text = ring_bench.continued(folder / name, make, fit["state"], LOCK_STEPS.get(corner.process, LOCK_STEPS["tt"]),
                                 log)
@@ -356,7 +359,8 @@ def injected_window(corner, netlist, fit, fref, buffer, folder, costs, name):
         faults.append(f"phase spreads {spread * 1e12:.2f} ps over the judged cycles")
     if faults:
         raise BenchError(f"{name}: " + "; ".join(faults))
-    return {"phase": float(np.mean(phase[inside])), "detuning": fit["frequency"] - fref, "spread": spread}
+    return {"name": name, "phase": float(np.mean(phase[inside])), "detuning": fit["frequency"] - fref,
+            "spread": spread, "drift": drift}
 
 
 # block delays
@@ -417,12 +421,17 @@ def delay_deck(corner, fref, high, step):
     return "\n".join(lines) + "\n", stop
 
 
+def delay_text(corner, fref, high, step):
+    deck, stop = delay_deck(corner, fref, high, step)
+    return modelbench.with_klu(deck), stop
+
+
 def block_delays(corner, fref, high, folder, costs):
     """Reference pin to refp, tap 0 to clk4, refp to ref4 and tap to phase at the lane load, from one deck."""
     period = 1 / fref
     began = time.time()
     start = DELAY_START
-    text, stop = core.run_stepped(folder / "delays", "delays", lambda step: delay_deck(corner, fref, high, step)[:2],
+    text, stop = core.run_stepped(folder / "delays", "delays", lambda step: delay_text(corner, fref, high, step),
                                   DELAY_STEPS, log)
     loop.note_cost(costs, "delays", text, began)
     names = ["ref_in", "refp", "refn", "ref4", "clk4", "lane0", "lane2"] + [f"t{tap}" for tap in EVEN_TAPS]
@@ -458,7 +467,8 @@ def block_delays(corner, fref, high, folder, costs):
         + " ".join(f"{value * 1e12:.2f}" for value in lanes[0]) + " ps, lane 2 "
         + " ".join(f"{value * 1e12:.2f}" for value in lanes[1]) + " ps")
     return {"buffer": modelbench.steady_delay(buffer, DELAY_SPREAD), "ref4": modelbench.steady_delay(ref4, DELAY_SPREAD),
-            "clk4": modelbench.steady_delay(clk4, DELAY_SPREAD), "phase": modelbench.steady_delay(phase, PHASE_SPREAD)}
+            "clk4": modelbench.steady_delay(clk4, DELAY_SPREAD), "phase": modelbench.steady_delay(phase, PHASE_SPREAD),
+            "spread": float(max(np.ptp(buffer), np.ptp(ref4), np.ptp(clk4))), "phase_spread": float(np.ptp(phase))}
 
 
 # detector
@@ -603,11 +613,25 @@ def block_runs(corner, folder, costs):
              "detector_aperture_s": "mixed decisions of the fine sweep, at least half its step",
              "refbuf_delay_s": "pin to refp and refn crossing", "clk4_delay_s": "tap 0 rise to clk4 rise",
              "ref4_delay_s": "refp rise to ref4 rise", "phase_delay_s": "tap k rise to lane k rise, lanes 0 and 2"}
+    fits = [first, upper, done["beside"], done["raised"], heated]
+    worst_drift = max(fits, key=lambda run: abs(run["drift"]))
+    worst_change = max(fits, key=lambda run: abs(run["change"]))
+    worst_spread = max((low_run, high_run), key=lambda run: run["spread"])
+    worst_lock_drift = max((low_run, high_run), key=lambda run: abs(run["drift"]))
+    evidence = (f"fits' largest window drift {worst_drift['drift'] * 1e3:+.3f} mV ({worst_drift['name']}), largest "
+                f"change of the last period against the first {100 * worst_change['change']:+.4f}% "
+                f"({worst_change['name']}); injected runs' largest phase spread {worst_spread['spread'] * 1e12:.2f} ps "
+                f"({worst_spread['name']}, limit {closed_loop.SETTLE_SHARE / fref / 16 * 1e12:.2f} ps) and drift "
+                f"{worst_lock_drift['drift'] * 1e3:+.3f} mV ({worst_lock_drift['name']}); delays spread "
+                f"{delays['spread'] * 1e12:.2f} ps and {delays['phase_spread'] * 1e12:.2f} ps at the lanes")
+    log(f"block runs: {evidence}")
+
     for row in table:
         notes[f"band {row[0]}"] = (f"measured at trim {low} and {high}" if row[0] == band else
                                    f"ratio measured at trim {low}, slope carried" if row[0] == neighbour else
                                    f"carried from band {band}")
-    return {"values": values, "table": table, "notes": notes, "bias": bias, "lock_reference": fref}
+    return {"values": values, "table": table, "notes": notes, "bias": bias, "lock_reference": fref,
+            "evidence": evidence}
 
 
 # model runs
@@ -625,20 +649,45 @@ def model_case(model_run, executable, simulator, params, case, folder, seed, **p
     return result
 
 
-def cold_starts(model_run, executable, params, table, folder, pool):
-    """Reset to lock over the reference range, PHASES ring phases at each reference."""
+def tracked_start(fref, phase):
+    """The cold start whose tracked point the noise budget takes."""
+    return abs(fref - FREF) < modelbench.MERGE_HZ and phase == 0
+
+
+def submit_cold_starts(model_run, executable, params, table, folder, pool):
+    """Reset to lock over the reference range, PHASES ring phases at each reference, the noise budget's own
+    start first."""
     references = modelbench.start_frequencies(modelbench.band_edges(table))
     log("cold starts at " + ", ".join(f"{value / 1e9:.5f}" for value in references) + " GHz, "
         f"{PHASES} ring phases each")
-    jobs = []
-    for index, fref in enumerate(references):
-        for k in range(PHASES):
-            name = f"cold_{index}_{k}"
-            jobs.append((name, fref, k / PHASES, pool.submit(
-                model_case, model_run, executable, "icarus", params, "cold", folder / name, index * PHASES + k + 1,
-                fref_hz=fref, ring_phase=k / PHASES)))
+    starts = [(index, fref, k) for index, fref in enumerate(references) for k in range(PHASES)]
+    starts.sort(key=lambda start: not tracked_start(start[1], start[2] / PHASES))
+    jobs = {}
+    for index, fref, k in starts:
+        name = f"cold_{index}_{k}"
+        jobs[name] = (fref, k / PHASES, pool.submit(
+            model_case, model_run, executable, "icarus", params, "cold", folder / name, index * PHASES + k + 1,
+            fref_hz=fref, ring_phase=k / PHASES))
+    return dict(sorted(jobs.items(), key=lambda item: [int(part) for part in item[0].split("_")[1:]]))
+
+
+def tracked_case(model_run, jobs):
+    """The result of the cold start at FREF from phase 0 once it has run, or None if it did not lock."""
+    for name, (fref, phase, job) in jobs.items():
+        if tracked_start(fref, phase):
+            try:
+                results = job.result()["results"]
+            except model_run.ModelError:
+                return None
+            case = dict(results, name=name, fref=fref, phase=phase)
+            locked = math.isfinite(float(case.get("lock_time_s", math.inf))) and float(case.get("cal_fail", 1)) == 0
+            return case if locked else None
+    return None
+
+
+def cold_starts(model_run, jobs):
     cases, failures = [], []
-    for name, fref, phase, job in jobs:
+    for name, (fref, phase, job) in jobs.items():
         try:
             result = job.result()
         except model_run.ModelError as error:
@@ -654,7 +703,7 @@ def cold_starts(model_run, executable, params, table, folder, pool):
         log(f"{name}: {fref / 1e9:.5f} GHz, ring phase {phase:.3f}: lock "
             + (f"{results['lock_time_s'] * 1e6:.3f} us" if "lock_time_s" in results else "time missing")
             + f", band {results.get('band', float('nan')):.0f}, trim {results.get('trim', float('nan')):.0f}, "
-            f"cal_fail {results.get('cal_fail', float('nan')):.0f}")
+            f"cal_fail {results.get('cal_fail', float('nan')):.0f}, waited {results.get('waited_s', float('nan')) * 1e6:.3f} us")
     return cases, failures
 
 
@@ -665,11 +714,14 @@ def drift_cases(corner):
     return cases
 
 
-def drift_runs(model_run, executable, params, corner, folder, pool):
-    jobs = [(name, vdd, temp, pool.submit(model_case, model_run, executable, "icarus", params, "drift",
+def submit_drift_runs(model_run, executable, params, corner, folder, pool):
+    return [(name, vdd, temp, pool.submit(model_case, model_run, executable, "icarus", params, "drift",
                                           folder / f"drift_{name}", 1, fref_hz=FREF, vdd_to=vdd, temp_to=temp,
                                           ramp_s=RAMP_S))
             for name, vdd, temp in drift_cases(corner)]
+
+
+def drift_runs(model_run, jobs):
     failures = []
     for name, vdd, temp, job in jobs:
         label = f"drift to {vdd:.3f} V and {temp:g} C over {RAMP_S * 1e6:.0f} us at {FREF / 1e9:.2f} GHz"
@@ -700,11 +752,14 @@ def drift_runs(model_run, executable, params, corner, folder, pool):
     return failures
 
 
-def frequency_steps(model_run, executable, params, folder, pool):
-    jobs = [(fref, lead, pool.submit(model_case, model_run, executable, "icarus", params, "freq_step",
+def submit_frequency_steps(model_run, executable, params, folder, pool):
+    return [(fref, lead, pool.submit(model_case, model_run, executable, "icarus", params, "freq_step",
                                      folder / f"step_{fref / 1e9:.1f}_{lead}", 1, fref_hz=fref, step_codes=STEP_CODES,
                                      step_lead=lead, step_cycles=lead + STEP_AFTER))
             for fref in STEP_REFERENCES for lead in STEP_LEADS]
+
+
+def frequency_steps(model_run, jobs):
     steps, failures = [], []
     for fref, lead, job in jobs:
         name = f"frequency step at {fref / 1e9:.2f} GHz, {lead} pclk cycles after the lock wait"
@@ -740,7 +795,7 @@ def frequency_steps(model_run, executable, params, folder, pool):
                             f"at {at:.2f}, so its bandwidth is not that of tracking and is left out")
             log(failures[-1])
             continue
-        steps.append({"name": name, "fref": fref, "bandwidth_hz": bandwidth})
+        steps.append({"name": name, "fref": fref, "bandwidth_hz": bandwidth, "rise": rise})
     return steps, failures
 
 
@@ -762,69 +817,74 @@ def cross_check(model_run, folder, params, reference_case):
     return []
 
 
-def model_runs(corner, folder, params, table, bias, lock_range, timing):
-    """Every model case, then the noise budget at the tracked point of FREF, printing each figure it has."""
+def model_runs(corner, folder, params, table, bias, lock_range, timing, evidence):
+    """Every model case, and the noise budget at the tracked point of FREF beside them, printing each figure
+    it has."""
     try:
         import model.run as model_run
     except ImportError as error:
         raise BenchError(f"the model runner is missing: {error}") from error
-    before = children_cpu()
+    # the model's children are counted apart, since the noise budget's ngspice runs beside them
+    before, model_before = children_cpu(), model_run.cpu_seconds()
     try:
-        failures, tracked = model_cases(model_run, corner, folder, params, table)
+        return model_cases(model_run, corner, folder, params, table, bias, lock_range, evidence)
     finally:
-        timing["model"] = children_cpu() - before
-    if tracked is None:
-        return failures + [f"no cold start locked at {FREF / 1e9:.2f} GHz with the ring at phase 0, so the noise "
-                           "budget has no tracked point"]
-    before = children_cpu()
-    try:
-        failures += noise_budget(corner, folder, tracked, lock_range, bias)
-    finally:
-        timing["noise"] = children_cpu() - before
-    return failures
+        timing["model"] = model_run.cpu_seconds() - model_before
+        timing["noise"] = children_cpu() - before - timing["model"]
 
 
-def model_cases(model_run, corner, folder, params, table):
-    """Cold starts, drift and frequency steps in Icarus, and one cold start in Verilator; the failures, and the
-    cold start at FREF from phase 0."""
+def model_cases(model_run, corner, folder, params, table, bias, lock_range, evidence):
+    """Cold starts, drift and frequency steps in Icarus, one cold start in Verilator, and the noise budget
+    from the cold start at FREF from phase 0 on; the failures."""
     failures = []
     executable = model_run.build("icarus", folder / "build_icarus")
-    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
-        cases, failed = cold_starts(model_run, executable, params, table, folder, pool)
+    with ThreadPoolExecutor(max_workers=PARALLEL) as pool, ThreadPoolExecutor(max_workers=1) as beside:
+        cold_jobs = submit_cold_starts(model_run, executable, params, table, folder, pool)
+        drift_jobs = submit_drift_runs(model_run, executable, params, corner, folder, pool)
+        step_jobs = submit_frequency_steps(model_run, executable, params, folder, pool)
+        tracked = tracked_case(model_run, cold_jobs)
+        budget = None
+        if tracked is not None:
+            budget = beside.submit(noise_budget, corner, folder, tracked, lock_range, bias)
+        cases, failed = cold_starts(model_run, cold_jobs)
         failures += failed
-        failures += drift_runs(model_run, executable, params, corner, folder, pool)
-        steps, failed = frequency_steps(model_run, executable, params, folder, pool)
+        failures += drift_runs(model_run, drift_jobs)
+        steps, failed = frequency_steps(model_run, step_jobs)
         failures += failed
 
-    # every cold start must have run for the worst of them to stand
-    if len(cases) == PHASES * len(modelbench.start_frequencies(modelbench.band_edges(table))):
-        try:
-            worst, case, bound = modelbench.worst_lock_time(cases)
-            spice.figure("lock_time_us", worst * 1e6)
-            unlocked = [item["name"] for item in cases if modelbench.worst_lock_time([item])[2]]
-            log(f"lock_time_us: model, cold start {case['name']} at {case['fref'] / 1e9:.5f} GHz, ring phase "
-                f"{case['phase']:.3f}, worst of {len(cases)}"
-                + (f"; {len(unlocked)} starts did not lock ({', '.join(unlocked)}), each counted as its wait from "
-                   "reset, so the figure is a lower bound" if bound else ""))
-        except BenchError as error:
-            failures.append(f"lock time: {error}")
-    if len(steps) == len(STEP_REFERENCES) * len(STEP_LEADS):
-        worst, step = modelbench.worst_bandwidth(steps)
-        spice.figure("track_bw_mhz", worst / 1e6)
-        log(f"track_bw_mhz: model, {step['name']}, widest of {len(steps)}")
-    else:
-        log(f"track_bw_mhz: not printed, {len(steps)} of {len(STEP_REFERENCES) * len(STEP_LEADS)} frequency steps "
-            "measured")
+        # every cold start must have run for the worst of them to stand
+        if len(cases) == len(cold_jobs):
+            try:
+                worst, case, bound = modelbench.worst_lock_time(cases)
+                spice.figure("lock_time_us", worst * 1e6)
+                unlocked = [item["name"] for item in cases if modelbench.worst_lock_time([item])[2]]
+                log(f"lock_time_us: model, cold start {case['name']} at {case['fref'] / 1e9:.5f} GHz, ring phase "
+                    f"{case['phase']:.3f}, worst of {len(cases)}"
+                    + (f"; {len(unlocked)} starts did not lock ({', '.join(unlocked)}), each counted as its wait from "
+                       "reset, so the figure is a lower bound" if bound else
+                       f", each locked within the testbench's wait; parameters from block runs with {evidence}"))
+            except BenchError as error:
+                failures.append(f"lock time: {error}")
+        if len(steps) == len(STEP_REFERENCES) * len(STEP_LEADS):
+            worst, step = modelbench.worst_bandwidth(steps)
+            spice.figure("track_bw_mhz", worst / 1e6)
+            log(f"track_bw_mhz: model, {step['name']}, widest of {len(steps)}, its rise {step['rise'] * 1e6:.3f} us "
+                f"within the {STEP_AFTER} pclk cycles read after the step, where the trim stayed within its span; "
+                f"parameters from block runs with {evidence}")
+        else:
+            log(f"track_bw_mhz: not printed, {len(steps)} of {len(STEP_REFERENCES) * len(STEP_LEADS)} frequency steps "
+                "measured")
 
-    middle = [case for case in cases if abs(case["fref"] - FREF) < modelbench.MERGE_HZ and case["phase"] == 0
-              and math.isfinite(float(case.get("lock_time_s", math.inf))) and float(case.get("cal_fail", 1)) == 0]
-    if not middle:
-        return failures, None
-    try:
-        failures += cross_check(model_run, folder, params, middle[0])
-    except (model_run.ModelError, BenchError) as error:
-        failures.append(f"Verilator cross-check: {error}")
-    return failures, middle[0]
+        if tracked is None:
+            failures.append(f"no cold start locked at {FREF / 1e9:.2f} GHz with the ring at phase 0, so the noise "
+                            "budget has no tracked point")
+        else:
+            try:
+                failures += cross_check(model_run, folder, params, tracked)
+            except (model_run.ModelError, BenchError) as error:
+                failures.append(f"Verilator cross-check: {error}")
+            failures += budget.result()
+    return failures
 
 
 def noise_budget(corner, folder, tracked, lock_range, bias):
@@ -841,7 +901,9 @@ def noise_budget(corner, folder, tracked, lock_range, bias):
     spice.figure("rj_ps", rj)
     log(f"rj_ps: an estimate from the noise budget at band {band} trim {code}, the model's tracked point at "
         f"{FREF / 1e9:.2f} GHz, lock range {lock_range / 1e6:.1f} MHz; "
-        + ", ".join(f"{name} {value:.3f}" for name, value in sorted(result.get("sources", {}).items())) + " ps rms")
+        + ", ".join(f"{name} {value:.3f}" for name, value in sorted(result.get("sources", {}).items())) + " ps rms; "
+        f"kick fit residual {result['kick_fit_residual_ps']:.3f} ps, twice the charge "
+        f"{100 * result['kick_nonlinearity']:.1f}% off twice the shift (limit {100 * noise.LINEAR_LIMIT:.0f}%)")
     return []
 
 
@@ -880,7 +942,7 @@ def bench(costs, timing):
     log(f"parameters in {params}:\n" + params.read_text().rstrip())
 
     failures = model_runs(corner, folder, params, blocks["table"], blocks["bias"], blocks["values"]["lock_range_hz"],
-                          timing)
+                          timing, blocks["evidence"])
     if failures:
         raise BenchError("; ".join(failures))
 

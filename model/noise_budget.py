@@ -17,7 +17,7 @@ for path in (ROOT, ROOT / "benches"):
         sys.path.insert(0, str(path))
 
 import loop  # noqa: E402
-from napec import core, ringdeck, spice, waves  # noqa: E402
+from napec import core, modelbench, ringdeck, spice, waves  # noqa: E402
 
 LABEL = "estimate"
 BAND_LOW = 1e6
@@ -484,13 +484,15 @@ def ring_netlist(corner):
 
 def running_state(vbp, vring):
     """.ic line of vbp, vring and the taps a quarter period after tap 0 falls, tap k lagging tap 0 by
-    k sixteenths of a period, each on a trapezoid with edges RUNNING_EDGE of a period wide."""
+    k sixteenths of a period, each on a trapezoid with edges RUNNING_EDGE of a period wide, and the
+    injection pairs' floating series nodes at zero, which speeds the operating point."""
     edge = RUNNING_EDGE
     values = []
     for tap in range(TAPS):
         position = (0.25 - tap / TAPS) % 1.0
         share = np.interp(position, [0, edge, 0.5 - edge, 0.5 + edge, 1 - edge, 1], [0.5, 0, 0, 1, 1, 0.5])
         values.append(f"v(xcore.t{tap})={vring * share:.4f}")
+    values += [f"v({node})=0" for node in modelbench.FLOATING_NODES]
     return f".ic v(xcore.vbp)={vbp:.4f} v(xcore.vring)={vring:.4f} " + " ".join(values)
 
 
@@ -523,7 +525,7 @@ def settle_run(corner, folder, band, code, vbp, fref, costs):
         deck = ringdeck.ring_deck(corner, netlist, f"ring-only napec_core settling, band {band} trim {code}",
                                   band, code, "latched", vbp, vring, step, stop, probes)
         deck = running_start(deck, vbp, vring)
-        return deck.replace(".endc", f"write {loop.STATE_FILE}\n{loop.RUSAGE}\n.endc"), stop
+        return modelbench.with_klu(deck.replace(".endc", f"write {loop.STATE_FILE}\n{loop.RUSAGE}\n.endc")), stop
 
     began = time.time()
     text, _ = core.run_stepped(folder / "settle", "ring", make, ISF_STEPS[corner.process], log)
@@ -568,7 +570,7 @@ def kick_run(corner, folder, name, band, code, vbp, settled, plan, scale, stop, 
         deck = ringdeck.ring_deck(corner, netlist, f"ring-only napec_core, {name}, band {band} trim {code}", band,
                                   code, "latched", vbp, settled["vring"], step, stop, ISF_PROBES,
                                   state=settled["state"])
-        return with_lines(deck, lines).replace(".endc", f"{loop.RUSAGE}\n.endc"), stop
+        return modelbench.with_klu(with_lines(deck, lines).replace(".endc", f"{loop.RUSAGE}\n.endc")), stop
 
     steps = ISF_STEPS[corner.process] if steps is None else steps
     taken = {}
@@ -846,7 +848,7 @@ def core_run(corner, folder, band, code, fref, settled, nodes, costs):
     lines += [".options method=trap", f".tran {loop.STEP:.4e} {stop:.9e} 0 {loop.STEP:.4e}", ".control",
               "set wr_singlescale", "run", "wrdata core.txt " + " ".join(f"v({name})" for name in probes),
               loop.RUSAGE, ".endc", ".end"]
-    loop.timed_run(folder / "core", "core", "\n".join(lines) + "\n", stop, costs)
+    loop.timed_run(folder / "core", "core", modelbench.with_klu("\n".join(lines) + "\n"), stop, costs)
     data = spice.read_wrdata(folder / "core" / "core.txt", probes)
     spice.require_end(data, stop, "core")
     return data, layouts, period

@@ -1,9 +1,12 @@
 """Builds and runs the real-number model of napec_core around the real logic."""
 
 import math
+import os
 import re
 import shutil
 import subprocess
+import tempfile
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -42,6 +45,37 @@ class ModelError(RuntimeError):
     pass
 
 
+_cpu_lock = threading.Lock()
+_cpu_seconds = [0.0]
+
+
+def cpu_seconds():
+    """CPU time of every build and run of this module so far, their own children's included."""
+    with _cpu_lock:
+        return _cpu_seconds[0]
+
+
+def call(command, folder):
+    """Runs a command in folder to its end and returns its exit code and what it printed.
+
+    The process is reaped by wait4, so that its CPU time is its own while other threads run other
+    children, such as a bench's ngspice runs.
+    """
+    with tempfile.TemporaryFile() as output:
+        process = subprocess.Popen(command, cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        except BaseException:
+            process.kill()
+            process.wait()
+            raise
+        process.returncode = os.waitstatus_to_exitcode(status)
+        with _cpu_lock:
+            _cpu_seconds[0] += usage.ru_utime + usage.ru_stime
+        output.seek(0)
+        return process.returncode, output.read().decode(errors="replace")
+
+
 def sources(rtl=RTL):
     """The model, the logic and the testbench, the package first so that its timescale leads."""
     blocks = sorted(path for path in MODEL.glob("napec_*_model.sv"))
@@ -74,10 +108,10 @@ def build(simulator, folder, rtl=RTL):
                    "--top-module", TOP, "-o", TOP, *files]
     else:
         raise ModelError(f"unknown simulator {simulator!r}, not one of {', '.join(SIMULATORS)}")
-    done = subprocess.run(command, capture_output=True, text=True, cwd=folder)
-    (folder / f"build_{simulator}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or not executable.is_file():
-        raise ModelError(f"{simulator} build failed:\n" + (done.stdout + done.stderr)[-4000:])
+    code, text = call(command, folder)
+    (folder / f"build_{simulator}.log").write_text(text)
+    if code != 0 or not executable.is_file():
+        raise ModelError(f"{simulator} build failed:\n" + text[-4000:])
     return executable
 
 
@@ -102,10 +136,9 @@ def execute(executable, simulator, params, case, folder, seed=1, **plusargs):
     if not Path(params).is_file():
         raise ModelError(f"no parameter file {params}")
     command = command_line(executable, simulator, params, case, seed, **plusargs)
-    done = subprocess.run(command, capture_output=True, text=True, cwd=folder)
-    text = done.stdout + done.stderr
+    code, text = call(command, folder)
     (folder / f"{case}_{simulator}.log").write_text(" ".join(command) + "\n" + text)
-    return done.returncode, text
+    return code, text
 
 
 def parse(text):

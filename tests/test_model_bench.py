@@ -461,3 +461,34 @@ def test_read_floating_rejects_a_missing_or_garbled_value(edit):
     values = [str(0.001 * index) for index in range(len(modelbench.FLOATING_NODES))]
     with pytest.raises(BenchError):
         modelbench.read_floating(floating_log(edit(values)))
+
+
+def test_period_change_known_answer_and_sign():
+    slowing = np.cumsum([0.0, 1.0e-9, 1.0e-9, 1.01e-9])
+    assert modelbench.period_change(slowing, 2) == pytest.approx(0.01e-9 / 1.005e-9)
+    assert modelbench.period_change(slowing, 3) == pytest.approx(0.01e-9 / (3.01e-9 / 3))
+    quickening = np.cumsum([0.0, 1.01e-9, 1.0e-9])
+    assert modelbench.period_change(quickening, 2) == pytest.approx(-0.01e-9 / 1.005e-9)
+    assert modelbench.period_change(np.arange(5) * 1e-9, 4) == pytest.approx(0, abs=1e-12)
+
+
+@pytest.mark.parametrize("edges, count", [([0.0, 1e-9], 2), ([0.0, 1e-9, 2e-9], 1), ([0.0, 2e-9, 1e-9], 2),
+                                          ([0.0, 1e-9, float("nan")], 2), ([[0.0, 1e-9, 2e-9]], 2)])
+def test_period_change_rejects_bad_edges(edges, count):
+    with pytest.raises(BenchError):
+        modelbench.period_change(edges, count)
+
+
+def test_with_klu_sets_the_solver_ahead_of_the_transient():
+    deck = "title\n.option method=trap\n.tran 2.5e-12 5e-09 0 2.5e-12\n.control\nrun\n.endc\n.end\n"
+    lines = modelbench.with_klu(deck).splitlines()
+    assert lines == ["title", ".option method=trap", ".options klu", ".tran 2.5e-12 5e-09 0 2.5e-12", ".control",
+                     "run", ".endc", ".end"]
+
+
+@pytest.mark.parametrize("deck", ["title\n.op\n.end\n", "title\n.tran 1p 1n\n.tran 1p 2n\n.end\n",
+                                  "title\n.tran 1p 1n\n.control\nnoise v(out) vin dec 10 1k 1g\n.endc\n.end\n",
+                                  "title\n.options klu\n.tran 1p 1n\n.end\n"])
+def test_with_klu_refuses_a_deck_without_one_transient_or_with_noise(deck):
+    with pytest.raises(BenchError):
+        modelbench.with_klu(deck)

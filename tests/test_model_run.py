@@ -1,6 +1,8 @@
 import math
 import shutil
 import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -172,3 +174,33 @@ def test_missing_parameter_is_fatal(built, tmp_path):
                               if not line.startswith("centre_s")))
     with pytest.raises(model.ModelError, match="centre_s is missing"):
         model.run(executable, simulator, params, "cold", tmp_path, fref_hz=1.0e9)
+
+
+BURN = [sys.executable, "-c", "import time\nend = time.process_time() + 0.4\nwhile time.process_time() < end: pass"]
+
+
+def test_call_counts_its_own_child_and_returns_its_output(tmp_path):
+    before = model.cpu_seconds()
+    code, text = model.call([sys.executable, "-c", "import sys; print('out'); print('err', file=sys.stderr); "
+                                               "sys.exit(3)"], tmp_path)
+    assert code == 3
+    assert sorted(text.split()) == ["err", "out"]
+    code, _ = model.call(BURN, tmp_path)
+    assert code == 0
+    assert 0.35 <= model.cpu_seconds() - before <= 1.0
+
+
+def test_call_leaves_out_other_threads_children(tmp_path):
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        other = pool.submit(subprocess.run, BURN)
+        before = model.cpu_seconds()
+        code, _ = model.call(["sleep", "0.6"], tmp_path)
+        spent = model.cpu_seconds() - before
+        other.result()
+    assert code == 0
+    assert spent < 0.1
+
+
+def test_call_fails_on_a_missing_program(tmp_path):
+    with pytest.raises(OSError):
+        model.call([str(tmp_path / "no_such_program")], tmp_path)

@@ -417,6 +417,8 @@ def test_running_start_places_the_taps_round_the_cycle():
     assert taps[0] == pytest.approx(0.0) and taps[8] == pytest.approx(0.4)
     assert taps[4] == pytest.approx(0.2) and taps[12] == pytest.approx(0.2)
     assert all(taps[tap] + taps[tap + 8] == pytest.approx(0.4) for tap in range(8))
+    assert all(float(values[f"v(xcore.xinj{pair}.{side})"]) == 0 for pair in range(8) for side in ("xp", "xn"))
+    assert len(values) == 2 + 16 + 16
     deck = "title\n.ic v(xcore.vbp)=0.3 v(xcore.vring)=0.4 v(xcore.t0)=0\n.end\n"
     assert nb.running_start(deck, 0.285, 0.4).splitlines()[1] == line
     with pytest.raises(nb.BudgetError):

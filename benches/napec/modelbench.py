@@ -58,6 +58,38 @@ def read_floating(text):
     return floating
 
 
+def with_klu(deck):
+    """A transient deck solved by KLU, which cut a ring-only fit at ff by 14% with the same time points and
+    its tap crossings within 1 fs. A deck with a noise analysis is refused, since KLU breaks .noise."""
+    lines = deck.splitlines()
+    if any(re.match(r"\s*\.?noise\b", line, re.IGNORECASE) for line in lines):
+        raise BenchError("a deck with a noise analysis must keep the default solver")
+    runs = [index for index, line in enumerate(lines) if re.match(r"\s*\.tran\s", line, re.IGNORECASE)]
+    if len(runs) != 1:
+        raise BenchError(f"the deck has {len(runs)} .tran lines, one needed")
+    if any(re.match(r"\s*\.options?\s.*\bklu\b", line, re.IGNORECASE) for line in lines):
+        raise BenchError("the deck already sets klu")
+    lines.insert(runs[0], ".options klu")
+    return "\n".join(lines) + "\n"
+
+
+def period_change(edges, count):
+    """Change of the last period against the first of the last count periods, as a share of their mean.
+
+    A ring that has settled gives about zero; one still recovering from its start gives the sign of its
+    drift, positive while it slows.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        raise BenchError("edge times are not a finite list")
+    if count < 2 or edges.size < count + 1:
+        raise BenchError(f"{edges.size} edges for {count} periods, at least two periods needed")
+    periods = np.diff(edges[-1 - count:])
+    if np.any(periods <= 0):
+        raise BenchError("edge times are not increasing")
+    return float((periods[-1] - periods[0]) / np.mean(periods))
+
+
 def half_turn(state):
     """A running ring's state half a period on: every tap, its band capacitors and its injection pair's
     series node in place of their complement's."""
