@@ -817,7 +817,7 @@ def cross_check(model_run, folder, params, reference_case):
     return []
 
 
-def model_runs(corner, folder, params, table, bias, lock_range, timing, evidence):
+def model_runs(corner, folder, params, table, bias, lock_range, timing, evidence, costs):
     """Every model case, and the noise budget at the tracked point of FREF beside them, printing each figure
     it has."""
     try:
@@ -827,13 +827,13 @@ def model_runs(corner, folder, params, table, bias, lock_range, timing, evidence
     # the model's children are counted apart, since the noise budget's ngspice runs beside them
     before, model_before = children_cpu(), model_run.cpu_seconds()
     try:
-        return model_cases(model_run, corner, folder, params, table, bias, lock_range, evidence)
+        return model_cases(model_run, corner, folder, params, table, bias, lock_range, evidence, costs)
     finally:
         timing["model"] = model_run.cpu_seconds() - model_before
         timing["noise"] = children_cpu() - before - timing["model"]
 
 
-def model_cases(model_run, corner, folder, params, table, bias, lock_range, evidence):
+def model_cases(model_run, corner, folder, params, table, bias, lock_range, evidence, costs):
     """Cold starts, drift and frequency steps in Icarus, one cold start in Verilator, and the noise budget
     from the cold start at FREF from phase 0 on; the failures."""
     failures = []
@@ -845,7 +845,7 @@ def model_cases(model_run, corner, folder, params, table, bias, lock_range, evid
         tracked = tracked_case(model_run, cold_jobs)
         budget = None
         if tracked is not None:
-            budget = beside.submit(noise_budget, corner, folder, tracked, lock_range, bias)
+            budget = beside.submit(noise_budget, corner, folder, tracked, lock_range, bias, costs)
         cases, failed = cold_starts(model_run, cold_jobs)
         failures += failed
         failures += drift_runs(model_run, drift_jobs)
@@ -887,14 +887,16 @@ def model_cases(model_run, corner, folder, params, table, bias, lock_range, evid
     return failures
 
 
-def noise_budget(corner, folder, tracked, lock_range, bias):
+def noise_budget(corner, folder, tracked, lock_range, bias, costs):
     try:
         import model.noise_budget as noise
+        import model.run as model_run
     except ImportError as error:
         return [f"the noise budget is missing: {error}"]
     band, code = int(round(tracked["band"])), int(round(tracked["trim"]))
     try:
-        result = noise.budget(corner, folder / "noise", band, code, FREF, lock_range, bias, costs=[])
+        result = noise.budget(corner, folder / "noise", band, code, FREF, lock_range, bias, costs=costs,
+                              other_cpu=model_run.cpu_seconds)
         rj = float(result["rj_ps"])
     except Exception as error:  # noqa: BLE001, the budget is another module and any failure of it fails rj_ps
         return [f"noise budget: {type(error).__name__}: {error}"]
@@ -942,7 +944,7 @@ def bench(costs, timing):
     log(f"parameters in {params}:\n" + params.read_text().rstrip())
 
     failures = model_runs(corner, folder, params, blocks["table"], blocks["bias"], blocks["values"]["lock_range_hz"],
-                          timing, blocks["evidence"])
+                          timing, blocks["evidence"], costs)
     if failures:
         raise BenchError("; ".join(failures))
 

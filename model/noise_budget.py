@@ -987,13 +987,18 @@ def edge_sources(corner, folder, data, layouts, core_period, fref, freq, costs):
     return sources, spectra, edges
 
 
-def budget(corner, folder, band, code, fref, lock_range_hz, bias, costs=None):
-    """Random jitter estimate at one corner, written to folder/noise_budget.json."""
+def budget(corner, folder, band, code, fref, lock_range_hz, bias, costs=None, other_cpu=None):
+    """Random jitter estimate at one corner, written to folder/noise_budget.json.
+
+    The children's CPU clock counts every child of the process, so a caller that runs other children
+    beside the budget gives other_cpu, their own CPU seconds so far, to be taken off.
+    """
+    other_cpu = other_cpu or (lambda: 0.0)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     costs = [] if costs is None else costs
     first = len(costs)
-    began, cpu = time.time(), loop.cpu_seconds()
+    began, cpu = time.time(), loop.cpu_seconds() - other_cpu()
     if not (fref > 0 and lock_range_hz > 0):
         raise BudgetError("fref and the lock range must be positive")
 
@@ -1066,7 +1071,7 @@ def budget(corner, folder, band, code, fref, lock_range_hz, bias, costs=None):
         "offset_hz": freq.tolist(),
         "phase_noise_dbc_hz": {name: (10 * np.log10(np.maximum(values / 2, 1e-300))).tolist()
                                for name, values in spectra.items()},
-        "cost": {"analysis_s": analysis, "ngspice_cpu_s": loop.cpu_seconds() - cpu, "wall_s": time.time() - began,
+        "cost": {"analysis_s": analysis, "ngspice_cpu_s": loop.cpu_seconds() - other_cpu() - cpu, "wall_s": time.time() - began,
                  "runs": [{key: cost[key] for key in ("run", "cpu", "wall", "points")} for cost in run_costs]},
     }
     (folder / "noise_budget.json").write_text(json.dumps(result, indent=1) + "\n")
