@@ -252,3 +252,9 @@ In the model bench's development runs the 0.9 GHz frequency step took the trim t
 ### A frequency step at ss moved the trim one and a half times the step
 In a development run of the model bench at ss the 0.9 GHz step of four trim steps, made 100 pclk cycles after the testbench's lock wait, moved the trim by 6.04 codes over the next 9 us, past the bench's bound of 1.5 times the step, so the bench stopped. After lock the trim still creeps for tens of microseconds as tracking's gain falls, so the level before the step was not settled: at 1,000 and 2,000 cycles after the wait the same step moved it 1.09 and 0.97 times the step. The trim also dithers by about a code, a quarter of the step, so the rise read from the same parameters ranged from 0.06 to 0.78 MHz with the instant of the step. Each reference is now stepped at 1,000 and 2,000 cycles after the wait, the level before the step is read over the 100 cycles ahead of it, and the widest bandwidth counts.
 
+
+### Injected runs found no operating point on the band-capacitor fault
+On the band_cap_decimal copy at ff the model bench stopped before any model run, because its injected ring-only run at band 5, trim 560 found no operating point from the fit's end state or from that state half a period on. Dynamic and true gmin stepping and source stepping all failed, and every node ended at NaN. With the reference held low and injection off, both devices on each side of every injection pair are off, so the sixteen series nodes of the eight pairs float, and with the fault's end state the Jacobian was singular. Holding those sixteen nodes by .ic let the same deck converge, and a 20 ps cut of a clean fit's deck, four runs sharing two cores, took 5.8 s of analysis against 14.5 s, its operating point then found by Newton without stepping. Every ring-only deck of the model bench now holds them, near zero in the first fit (their leakage level is 0 to 20 mV) and at the previous run's end values after it, and the noise budget's settling run holds them at zero. The first fit at ff then read 0.95271 GHz with and without the hold.
+
+### Tracking bandwidth moved with the sixth digit of the band table
+The model bench at tt read track_bw_mhz as 0.684 in the CI run of b69a7d9, 0.758 on commit d387c23 and 0.512 once the ring-only decks held the injection pairs' series nodes and ran under KLU, while every block figure agreed to five digits (fits within 1e-5, lock range 808.4 MHz, the same delays and split). The frequency steps were rerun alone from the parameter file of d387c23 with one group of its lines replaced by the new run's. The band lines alone (centre 1.5e-6 lower, slope 1.2e-5 higher) moved the two steps at 1.0 GHz from 0.062 and 0.758 MHz to 0.382 and 0.317 MHz, which are the new run's figures, while the new lock range, phase at zero detuning or drift coefficients alone left both unchanged, and halving or doubling the detector's aperture gave 0.509 and 1.001 MHz. The trim dithers by about a code, so the code sequence at the instant of a step, and the rise read from it, follows the parameters in their sixth digit. The figure is therefore the widest of six samples of the dither, as the Model section of the datasheet says, and it cannot be held within 0.2% between runs whose block figures differ in the sixth digit.
