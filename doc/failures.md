@@ -254,7 +254,7 @@ In a development run of the model bench at ss the 0.9 GHz step of four trim step
 
 
 ### Injected runs found no operating point on the band-capacitor fault
-On the band_cap_decimal copy at ff the model bench stopped before any model run, because its injected ring-only run at band 5, trim 560 found no operating point from the fit's end state or from that state half a period on. Dynamic and true gmin stepping and source stepping all failed, and every node ended at NaN. With the reference held low and injection off, both devices on each side of every injection pair are off, so the sixteen series nodes of the eight pairs float, and with the fault's end state the Jacobian was singular. Holding those sixteen nodes by .ic let the same deck converge, and a 20 ps cut of a clean fit's deck, four runs sharing two cores, took 5.8 s of analysis against 14.5 s, its operating point then found by Newton without stepping. Every ring-only deck of the model bench now holds them, near zero in the first fit (their leakage level is 0 to 20 mV) and at the previous run's end values after it, and the noise budget's settling run holds them at zero. The first fit at ff then read 0.95271 GHz with and without the hold.
+On the band_cap_decimal copy at ff the model bench stopped before any model run, because its injected ring-only run at band 5, trim 560 found no operating point from the fit's end state or from that state half a period on. Dynamic and true gmin stepping and source stepping all failed, and every node ended at NaN. With the reference held low and injection off, both devices on each side of every injection pair are off, so the sixteen series nodes of the eight pairs float, and with the fault's end state the Jacobian was singular. Holding those sixteen nodes by .ic let the same deck converge, and a 20 ps cut of a clean fit's deck, four runs sharing two cores, took 5.8 s of analysis against 14.5 s, its operating point then found by Newton without stepping. Every ring-only deck of the model bench now holds them, near zero in the first fit (their leakage level is 0 to 20 mV) and at the previous run's end values after it, and the noise budget's settling run holds them at zero. The first fit at ff then read 0.95271 GHz with and without the hold. The clean copy at ff had the same stop with the merged netlist, where the injected run at trim 560 went on from the half-turned state and read the lock range as 928.9 MHz; with the hold it runs from the fit's own state and reads 926.9 MHz, as the CI run of b69a7d9 did.
 
 ### Tracking bandwidth moved with the sixth digit of the band table
-The model bench at tt read track_bw_mhz as 0.684 in the CI run of b69a7d9, 0.758 on commit d387c23 and 0.512 once the ring-only decks held the injection pairs' series nodes and ran under KLU, while every block figure agreed to five digits (fits within 1e-5, lock range 808.4 MHz, the same delays and split). The frequency steps were rerun alone from the parameter file of d387c23 with one group of its lines replaced by the new run's. The band lines alone (centre 1.5e-6 lower, slope 1.2e-5 higher) moved the two steps at 1.0 GHz from 0.062 and 0.758 MHz to 0.382 and 0.317 MHz, which are the new run's figures, while the new lock range, phase at zero detuning or drift coefficients alone left both unchanged, and halving or doubling the detector's aperture gave 0.509 and 1.001 MHz. The trim dithers by about a code, so the code sequence at the instant of a step, and the rise read from it, follows the parameters in their sixth digit. The figure is therefore the widest of six samples of the dither, as the Model section of the datasheet says, and it cannot be held within 0.2% between runs whose block figures differ in the sixth digit.
+The model bench at tt read track_bw_mhz as 0.684 in the CI run of b69a7d9, 0.758 on commit d387c23 and 0.512 once the ring-only decks held the injection pairs' series nodes and ran under KLU, while every block figure agreed to five digits (fits within 1e-5, lock range 808.4 MHz, the same delays and split). The frequency steps were rerun alone from the parameter file of d387c23 with one group of its lines replaced by the new run's. The band lines alone (centre 1.5e-6 lower, slope 1.2e-5 higher) moved the two steps at 1.0 GHz from 0.062 and 0.758 MHz to 0.382 and 0.317 MHz, which are the new run's figures, while the new lock range, phase at zero detuning or drift coefficients alone left both unchanged, and halving or doubling the detector's aperture gave 0.509 and 1.001 MHz. At ff the same test did the same: the two runs read 0.782 and 0.423 MHz with band 5 at 0.98318 GHz and 263.54 kHz a code in both, and the new band lines alone (slope 7.6e-6 higher) gave all four steps at 0.9 and 1.0 GHz of the new run, while the new lock range, 2 MHz apart because the older run's second injected run had needed its half-turned retry, left all four as they were. The trim dithers by about a code, so the code sequence at the instant of a step, and the rise read from it, follows the parameters in their sixth digit. The figure is therefore the widest of six samples of the dither, as the Model section of the datasheet says, and it cannot be held within 0.2% between runs whose block figures differ in the sixth digit.
