@@ -27,7 +27,8 @@ from napec.modelbench import BenchError  # noqa: E402
 sys.path.insert(0, str(BENCHES.parent))
 
 # After the first fit six block runs are independent, and the bench's ngspice runs are niced, so they
-# take the cores that the loop runs leave, six at a time; the model cases also run six at a time.
+# take the cores that the loop runs leave, six at a time; the model cases also run six at a time, with
+# the noise budget's runs beside them once the tracked cold start has run.
 PARALLEL = 6
 FREF = 0.9e9
 SUPPLY_RANGE = (0.665, 0.735)
@@ -703,7 +704,8 @@ def cold_starts(model_run, jobs):
         log(f"{name}: {fref / 1e9:.5f} GHz, ring phase {phase:.3f}: lock "
             + (f"{results['lock_time_s'] * 1e6:.3f} us" if "lock_time_s" in results else "time missing")
             + f", band {results.get('band', float('nan')):.0f}, trim {results.get('trim', float('nan')):.0f}, "
-            f"cal_fail {results.get('cal_fail', float('nan')):.0f}, waited {results.get('waited_s', float('nan')) * 1e6:.3f} us")
+            f"cal_fail {results.get('cal_fail', float('nan')):.0f}, "
+            f"waited {results.get('waited_s', float('nan')) * 1e6:.3f} us")
     return cases, failures
 
 
