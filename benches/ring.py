@@ -6,7 +6,7 @@ import os
 import resource
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from pathlib import Path
 
 import numpy as np
@@ -25,19 +25,21 @@ REFERENCE_RANGE = (0.8e9, 1.0e9)
 
 CYCLES = 4
 # At ff the kit's gate-tunnelling model (igcmod) fails ngspice's Newton step at 4 ps and more
-# wherever a full-swing edge drives a gate, the buffered taps first, so ff runs at 2.5 ps. At tt
-# and ss the same decks stop now and then at 5 ps too, so a stopped run is repeated once at the
-# smaller step, and a second stop fails the bench.
-STEPS = {"ff": (2.5e-12, 2e-12)}
+# wherever a full-swing edge drives a gate, the buffered taps first, so ff runs at 3.3 ps, which
+# read a settled latched run 0.007% slower than 2.5 ps at 24% less cost. At tt and ss the same
+# decks stop now and then at 5 ps too, so a stopped run is repeated at the smaller steps, and a
+# stop at the last fails the bench.
+STEPS = {"ff": (3.3e-12, 2.5e-12, 2e-12)}
 DEFAULT_STEPS = (5e-12, 2.5e-12)
 
 # a full-swing cycle reaches within 10% of both rails of the tap
 SWING_FRACTION = 0.1
 
 # The two halves of the window must agree this closely. After a latched start the swing and the
-# frequency settle over about 10 ns at ss, halving the period error every cycle, so a 0.2% rule
-# leaves the window within about 0.2% of the settled frequency.
-STABILITY = 0.002
+# frequency settle over about 10 ns at ss, halving the period error every cycle, so a 0.1% rule
+# leaves the window within about 0.1% of the settled frequency, half the agreement that a figure
+# must keep from run to run.
+STABILITY = 0.001
 
 # A millivolt of vring moves the ring by about 0.5% at ss, the agreement that the fits to the
 # whole core need. The limit was set on ten-cycle windows, so the four-cycle window takes half of
@@ -49,12 +51,30 @@ VRING_DRIFT = 0.5e-3
 CONTINUATIONS = 3
 CONTINUED_SETTLE = 1e-9
 
-# first guesses of band 0 at trim 0, of the band step, of the trim span and of vring at the trim
-# ends, from the bench's own runs
-GUESS_BAND0_HZ = {"ss": 1.07e9, "tt": 1.16e9, "ff": 1.18e9}
-GUESS_STEP = {"ss": 1.105, "tt": 1.093, "ff": 1.072}
-GUESS_TRIM_SPAN = 1.2
+# Expected frequency of band 0 at trim 0, band step and trim span, from the bench's own runs (CI
+# run of b69a7d9). Every band and trim end lies within 1.5% of them at its corner.
+EXPECTED_BAND0_HZ = {"ss": 1.067e9, "tt": 1.139e9, "ff": 1.177e9}
+EXPECTED_STEP = {"ss": 1.1045, "tt": 1.0893, "ff": 1.0719}
+EXPECTED_TRIM_SPAN = {"ss": 1.258, "tt": 1.296, "ff": 1.318}
+# a first run is sized for a ring this much slower than expected
+SLOW_MARGIN = 0.02
+
+# Length of a first run after settle_time, as a time and a count of cycles, by corner and start.
+# A latched start leaves the alternating state about three cycles in, and its swing and vring
+# then settle over a few nanoseconds, longest at ss. A quiet start swings fully within a cycle
+# and then settles over a similar time. These cover the earliest end at which the window of
+# CYCLES read within 0.05% of the settled frequency with its halves within 0.05%, over all eight
+# bands of each corner's development runs, with half a nanosecond or more to spare. A run that
+# ends unsettled all the same goes on from its end state.
+FIRST_RUN = {"tt": {"latched": (4.6e-9, 7.5), "quiet": (5.5e-9, 2.5)},
+             "ss": {"latched": (8.5e-9, 7.5), "quiet": (8e-9, 3.5)},
+             "ff": {"latched": (1e-9, 8.5), "quiet": (5.5e-9, 2.5)}}
+
+# vring at the trim ends, from the bench's own runs, where the model bench's fits start too
 GUESS_VRING = {"ss": (0.397, 0.437), "tt": (0.388, 0.4225), "ff": (0.3756, 0.408)}
+# Free runs start vring at its settled level. At ff and trim 1023 that is 4 mV under the guess
+# above, and a quiet start from the guess was still falling 0.1 mV over its window.
+START_VRING = {**GUESS_VRING, "ff": (0.3756, 0.4041)}
 
 # Injection below the free-running frequency at two detunings, phase read over the last cycles. A
 # ring slower than the reference does not hold lock, because the injection pair fights the ring's
@@ -65,8 +85,15 @@ DETUNINGS = (-0.04, -0.07)
 # At ff the ring held -4% for about five cycles, then vring fell by 25 mV and lock was lost, and
 # started from quiet taps it did not lock at -7% (CI run of 3edc867) but held -10%, -13% and -16%.
 CORNER_DETUNINGS = {"ff": (-0.10, -0.13)}
-LOCK_CYCLES = 14
-LOCK_WINDOW = 6
+# The delay settles with vring as it recovers from the pull-in, which sags it by 1 to 30 mV with
+# the ring's phase when injection is enabled. From a 30 ps first error at tt it came within
+# 0.05 ps in eight cycles, so the window holds the last four of twelve. A window whose later half's
+# delay differs from its earlier half's by more than LOCK_DRIFT has not settled, and its run is
+# repeated once with LOCK_MORE cycles more.
+LOCK_CYCLES = 12
+LOCK_MORE = 6
+LOCK_WINDOW = 4
+LOCK_DRIFT = 0.1e-12
 # the reference's full-swing edges stop injected runs at 5 ps at tt
 LOCK_STEPS = (2.5e-12, 2e-12)
 LOCK_BAND_HZ = 0.9e9
@@ -87,7 +114,8 @@ def oscillation(t, a, b, rail, cycles=CYCLES):
     SWING_FRACTION of vss and of rail inside it. The ring has started when its last cycle is full and
     ends less than two periods before the run does, and start-up ends at the first full cycle that
     every later cycle follows. The ring has settled when at least cycles full cycles follow that and
-    the two halves of the last cycles agree within STABILITY.
+    the two halves of the last cycles agree within STABILITY. spread is the late half's frequency
+    less the early half's, as a share of the late half's.
     """
     if not rail > 0:
         raise MeasurementError("the tap rail must be positive")
@@ -116,6 +144,7 @@ def oscillation(t, a, b, rail, cycles=CYCLES):
     half = cycles // 2
     early = waves.frequency(window[:half + 1], half)
     late = waves.frequency(window[half:], cycles - half)
+    reading["spread"] = float((late - early) / late)
     if abs(late - early) > STABILITY * late:
         return reading
     reading.update(state="settled", frequency=float(waves.frequency(window, cycles)),
@@ -231,11 +260,23 @@ def trim_gain(frequency, band_ends, current_ends):
 
 # runs
 
-def guess(corner, band):
-    """Expected frequency range of a band over its trim."""
-    process = corner.process if corner.process in GUESS_BAND0_HZ else "tt"
-    low = GUESS_BAND0_HZ[process] / GUESS_STEP[process] ** band
-    return low / 1.1, low * 1.4
+def expected_frequency(corner, band, code):
+    """Free-running frequency expected at a band and trim end."""
+    process = corner.process if corner.process in EXPECTED_BAND0_HZ else "tt"
+    frequency = EXPECTED_BAND0_HZ[process] / EXPECTED_STEP[process] ** band
+    return frequency * (EXPECTED_TRIM_SPAN[process] if code == TOP else 1.0)
+
+
+def first_stop(corner, band, code, start):
+    """Stop time of a free run's first run, rounded as the deck writes it."""
+    slowest = expected_frequency(corner, band, code) * (1 - SLOW_MARGIN)
+    settling, cycles = FIRST_RUN.get(corner.process, FIRST_RUN["tt"])[start]
+    return float(f"{settle_time(corner) + settling + cycles / slowest:.4g}")
+
+
+# KLU in place of the default sparse solver cut a free run's CPU by 7% here. A latched start
+# leaves its state on rounding, so the start moves by a few ps, and the settled frequency by under 0.01%.
+DECK_OPTIONS = ("klu",)
 
 
 def steps(corner):
@@ -281,17 +322,16 @@ def free_run(corner, netlist, vbp, band, code, start, log):
     point, the run is repeated from the start to the same end time instead.
     """
     name = f"b{band}_t{code}_{start}"
-    low, _ = guess(corner, band)
-    low *= 1 if code == 0 else GUESS_TRIM_SPAN
-    vring = GUESS_VRING.get(corner.process, GUESS_VRING["tt"])[0 if code == 0 else 1]
-    stop = float(f"{settle_time(corner) + (CYCLES + 2) / low:.4g}")
+    vring = START_VRING.get(corner.process, START_VRING["tt"])[0 if code == 0 else 1]
+    stop = first_stop(corner, band, code, start)
     state, startup, cost, elapsed = None, None, 0.0, 0.0
     probes = ["v(xcore.t0)", "v(xcore.t8)", "v(xcore.vring)", "i(vvdd)"]
     for run in range(1 + CONTINUATIONS):
         folder = corner.folder / (name if run == 0 else f"{name}_more{run}")
         began = time.time()
         make = lambda step: (ringdeck.ring_deck(corner, netlist, f"ring {name}", band, code, start, vbp, vring,
-                                                step, stop, probes, state=state, print_state=True), stop)
+                                                step, stop, probes, state=state, print_state=True,
+                                                options=DECK_OPTIONS), stop)
         text = continued(folder, make, state, steps(corner), log)
         if text is None:
             stop = float(f"{elapsed + stop:.4g}")
@@ -317,7 +357,8 @@ def free_run(corner, netlist, vbp, band, code, start, log):
             if abs(moved) <= VRING_DRIFT:
                 begin, end = reading["window"]
                 return {"band": band, "code": code, "start": start, "ok": True, "frequency": reading["frequency"],
-                        "startup": startup, "drift": moved, "runs": run + 1, "wall": cost, "state": state,
+                        "startup": startup, "drift": moved, "spread": reading["spread"], "simulated": elapsed,
+                        "runs": run + 1, "wall": cost, "state": state,
                         "vbp": vbp, "vring": waves.average(data["time"], data["vring"], begin, end),
                         "supply": -waves.average(data["time"], data["supply"], begin, end)}
             log(f"{name}: vring moved {moved * 1e3:.2f} mV over the window of run {run + 1}, continued")
@@ -337,7 +378,8 @@ def dac_run(corner, netlist, vring, seed):
 
 def injected_phase(t, t0, t8, refp, refn, fref, window=LOCK_WINDOW):
     """Mean phase from the rising reference to the falling tap 0 crossing over the last window
-    reference cycles, and the spread of the delay, or None when the ring does not run at fref."""
+    reference cycles, the spread of the delay and its drift (the later half's mean less the earlier
+    half's), or None when the ring does not run at fref."""
     if not fref > 0:
         raise MeasurementError("the reference frequency must be positive")
     stop = float(np.asarray(t, dtype=float)[-1])
@@ -352,31 +394,39 @@ def injected_phase(t, t0, t8, refp, refn, fref, window=LOCK_WINDOW):
     delay = waves.delays(reference, tap, 1 / fref)
     if np.ptp(delay) * fref > LOCK_SPREAD:
         return None
-    return 2 * math.pi * fref * float(np.mean(delay)), float(np.ptp(delay))
+    half = delay.size // 2
+    moved = float(np.mean(delay[-half:]) - np.mean(delay[:half]))
+    return 2 * math.pi * fref * float(np.mean(delay)), float(np.ptp(delay)), moved
 
 
 def lock_run(corner, netlist, band, code, free, fref, name, log):
     """Injected ring at fref from the free-running run's end state, with injection enabled once the
     reference runs, and its injected phase, or None when the ring does not lock. Where that end state
     gives no operating point, the ring starts from quiet taps at the free run's vbp and vring."""
-    folder = corner.folder / name
-    stop = float(f"{LOCK_ENABLE + LOCK_CYCLES / fref:.4g}")
     probes = ["v(xcore.t0)", "v(xcore.t8)", "v(xcore.refp)", "v(xcore.refn)", "v(xcore.vring)"]
+    for cycles, suffix in ((LOCK_CYCLES, ""), (LOCK_CYCLES + LOCK_MORE, "_longer")):
+        folder = corner.folder / (name + suffix)
+        stop = float(f"{LOCK_ENABLE + cycles / fref:.4g}")
 
-    def make(state):
-        return lambda step: (ringdeck.ring_deck(
-            corner, netlist, f"ring {name}", band, code, "quiet", free["vbp"], free["vring"], step, stop, probes,
-            reference=fref, state=state, enable_at=LOCK_ENABLE), stop)
+        def make(state):
+            return lambda step: (ringdeck.ring_deck(
+                corner, netlist, f"ring {name}", band, code, "quiet", free["vbp"], free["vring"], step, stop,
+                probes, reference=fref, state=state, enable_at=LOCK_ENABLE, options=DECK_OPTIONS), stop)
 
-    if continued(folder, make(free["state"]), free["state"], LOCK_STEPS, log) is None:
-        log(f"{name}: no operating point from the free run's end state, started from quiet taps")
-        continued(folder, make(None), None, LOCK_STEPS, log)
-    data = spice.read_wrdata(folder / "ring.txt", ["t0", "t8", "refp", "refn", "vring"])
-    spice.require_end(data, stop, name)
-    phase = injected_phase(data["time"], data["t0"], data["t8"], data["refp"], data["refn"], fref)
-    if phase is None:
-        log(f"{name}: not locked to {fref / 1e9:.5f} GHz over the last {LOCK_WINDOW} cycles")
-    return phase
+        if continued(folder, make(free["state"]), free["state"], LOCK_STEPS, log) is None:
+            log(f"{name}: no operating point from the free run's end state, started from quiet taps")
+            continued(folder, make(None), None, LOCK_STEPS, log)
+        data = spice.read_wrdata(folder / "ring.txt", ["t0", "t8", "refp", "refn", "vring"])
+        spice.require_end(data, stop, name)
+        phase = injected_phase(data["time"], data["t0"], data["t8"], data["refp"], data["refn"], fref)
+        if phase is None:
+            log(f"{name}: not locked to {fref / 1e9:.5f} GHz over the last {LOCK_WINDOW} of {cycles} cycles")
+            return None
+        if abs(phase[2]) <= LOCK_DRIFT:
+            return (*phase, cycles)
+        log(f"{name}: delay drifted {phase[2] * 1e12:+.3f} ps over the last {LOCK_WINDOW} of {cycles} cycles")
+    log(f"{name}: not settled after {cycles} cycles")
+    return None
 
 
 def main():
@@ -398,19 +448,63 @@ def main():
                                 ringdeck.dac_deck(corner, netlist, [code], guess_dc, 1), 0)
         vbp[code] = ringdeck.read_dac_log(nominal_log, [code])[1]
 
-    # every band at both trim ends, trim 0 from the alternating state and the top from quiet taps
-    # the latched starts run longest, so they go first
-    runs = [(band, 0, "latched") for band in range(BANDS)] + [(band, TOP, "quiet") for band in range(BANDS)]
+    # Every band at both trim ends, trim 0 from the alternating state and the top from quiet taps.
+    # The latched starts go first, so that the lock runs, the longest of all, can start once they
+    # have given the lock band, and the dac draws, which need the mean vring, go last.
+    detunings = CORNER_DETUNINGS.get(corner.process, DETUNINGS)
+    free_keys = [(band, 0, "latched") for band in range(BANDS)] + [(band, TOP, "quiet") for band in range(BANDS)]
+    queue = [("free", key) for key in free_keys]
+    results, phases, seeded, costs = {}, {}, {}, {}
+    band = vring_dc = None
+    lock_keys = []
+
+    def job(kind, key):
+        began_job = time.time()
+        if kind == "free":
+            value = free_run(corner, netlist, vbp[key[1]], *key, log)
+        elif kind == "lock":
+            value = lock_run(corner, netlist, band, 0, results[(band, 0, "latched")], *key, log)
+        else:
+            value = dac_run(corner, dac_netlist, vring_dc, key)
+        costs[(kind, key)] = time.time() - began_job
+        return value
+
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        results = list(pool.map(lambda run: free_run(corner, netlist, vbp[run[1]], *run, log), runs))
+        running = {}
+        while queue or running:
+            while queue and len(running) < workers:
+                kind, key = queue.pop(0)
+                running[pool.submit(job, kind, key)] = (kind, key)
+            done, _ = wait(running, return_when=FIRST_COMPLETED)
+            for future in done:
+                kind, key = running.pop(future)
+                {"free": results, "lock": phases, "dac": seeded}[kind][key] = future.result()
+            latched = [results.get((b, 0, "latched")) for b in range(BANDS)]
+            if band is None and all(latched):
+                if not all(row["ok"] for row in latched):
+                    band = -1
+                else:
+                    band = min(range(BANDS), key=lambda b: abs(math.log(latched[b]["frequency"] / LOCK_BAND_HZ)))
+                    free = latched[band]["frequency"]
+                    lock_keys = [(free * (1 + detuning), f"lock_{100 * detuning:+.0f}pct") for detuning in detunings]
+                    queue[:0] = [("lock", key) for key in lock_keys]
+            if vring_dc is None and len(results) == 2 * BANDS:
+                # a run that did not oscillate fails the bench below, so the draws are not run
+                if all(row["ok"] for row in results.values()):
+                    vring_dc = float(np.mean([row["vring"] for row in results.values()]))
+                    queue += [("dac", seed) for seed in SEEDS]
+                else:
+                    vring_dc = float("nan")
+    results = [results[key] for key in free_keys]
     table = {(row["band"], row["code"]): row for row in results}
 
-    rows = ["band trim start f_ghz startup_ns vring_v drift_mv supply_ua runs wall_s"]
+    rows = ["band trim start f_ghz startup_ns vring_v drift_mv supply_ua runs wall_s spread_pct simulated_ns"]
     for row in results:
         if row["ok"]:
             rows.append(f"{row['band']} {row['code']} {row['start']} {row['frequency'] / 1e9:.4f} "
                         f"{row['startup'] * 1e9:.2f} {row['vring']:.4f} {row['drift'] * 1e3:.2f} "
-                        f"{row['supply'] * 1e6:.1f} {row['runs']} {row['wall']:.0f}")
+                        f"{row['supply'] * 1e6:.1f} {row['runs']} {row['wall']:.0f} {100 * row['spread']:+.3f} "
+                        f"{row['simulated'] * 1e9:.2f}")
         else:
             rows.append(f"{row['band']} {row['code']} {row['start']} no-oscillation")
     (corner.folder / "ring_table.txt").write_text("\n".join(rows) + "\n")
@@ -418,10 +512,25 @@ def main():
     start_ok = all(row["ok"] for row in results)
     fmin = table[(BANDS - 1, 0)]["frequency"]
     fmax = table[(0, TOP)]["frequency"]
-    spans = [(table[(band, 0)]["frequency"], table[(band, TOP)]["frequency"]) for band in range(BANDS)]
+    spans = [(table[(band_index, 0)]["frequency"], table[(band_index, TOP)]["frequency"]) for band_index in range(BANDS)]
     overlap = band_overlap(spans) if np.all(np.isfinite(spans)) else float("nan")
     worst_drift = max(abs(row["drift"]) for row in results if row["ok"]) if start_ok else float("nan")
+    worst_spread = max(abs(row["spread"]) for row in results if row["ok"]) if start_ok else float("nan")
     print("\n".join(rows), file=sys.stderr, flush=True)
+
+    # the settled spread and vring drift of the window that gave each figure
+    evidence = []
+    for name, row in (("fmin", table[(BANDS - 1, 0)]), ("fmax", table[(0, TOP)])):
+        if row["ok"]:
+            evidence.append(f"{name} {row['frequency'] / 1e9:.4f} GHz from band {row['band']} trim {row['code']} "
+                            f"({row['start']} start): window spread {100 * row['spread']:+.3f}%, vring drift "
+                            f"{row['drift'] * 1e3:+.2f} mV, {row['simulated'] * 1e9:.2f} ns in {row['runs']} run(s)")
+    if start_ok:
+        evidence.append(f"overlap and start from all {len(results)} runs: worst window spread "
+                        f"{100 * worst_spread:.3f}% (limit {100 * STABILITY:.1f}%), worst vring drift "
+                        f"{1e3 * worst_drift:.2f} mV (limit {1e3 * VRING_DRIFT:.1f} mV), "
+                        f"{sum(row['runs'] > 1 for row in results)} continued")
+    print("\n".join(evidence), file=sys.stderr, flush=True)
 
     # a run that never started leaves its figures missing, which fails the bench after the others print
     missing = []
@@ -434,32 +543,26 @@ def main():
     spice.figure("start_ok", 1.0 if start_ok else 0.0)
     if missing:
         raise SimulationError("no value for " + ", ".join(missing))
-    rows = []
+    rows = evidence
 
-    # lock range at the band nearest the middle of the reference range, trim 0, from that run's end
-    # state, and the dac alone over the seeds at the ring's mean vring, side by side
-    band = min(range(BANDS), key=lambda b: abs(math.log(table[(b, 0)]["frequency"] / LOCK_BAND_HZ)))
     free = table[(band, 0)]["frequency"]
-    detunings = CORNER_DETUNINGS.get(corner.process, DETUNINGS)
-    pairs = [(free * (1 + detuning), f"lock_{100 * detuning:+.0f}pct") for detuning in detunings]
-    vring_dc = float(np.mean([row["vring"] for row in results]))
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        locks = [pool.submit(lock_run, corner, netlist, band, 0, table[(band, 0)], *pair, log) for pair in pairs]
-        dacs = [pool.submit(dac_run, corner, dac_netlist, vring_dc, seed) for seed in SEEDS]
-        phases = [job.result() for job in locks]
-        seeded = [job.result() for job in dacs]
+    locks = [phases[key] for key in lock_keys]
+    seeded = [seeded[seed] for seed in SEEDS]
     nominal = np.mean([currents for currents, _ in seeded], axis=0)
     # a ring that does not lock leaves the lock range and the trim step without a figure, so their rows fail
     named = " and ".join(f"{100 * detuning:+.1f}%" for detuning in detunings)
-    if None in phases:
+    if None in locks:
         lock = float("nan")
         rows.append(f"lock band {band} trim 0: free {free / 1e9:.4f} GHz, not locked at {named}, "
                     "so the lock range and the trim step have no value")
     else:
-        lock = lock_range(detunings[0], phases[0][0], detunings[1], phases[1][0])
-        rows.append(f"lock band {band} trim 0: free {free / 1e9:.4f} GHz, phase {phases[0][0]:.4f} and "
-                    f"{phases[1][0]:.4f} rad at {named}, lock range {100 * lock:.3f}%, delay spread "
-                    f"{1e12 * phases[0][1]:.2f} and {1e12 * phases[1][1]:.2f} ps over the last {LOCK_WINDOW} cycles")
+        lock = lock_range(detunings[0], locks[0][0], detunings[1], locks[1][0])
+        rows.append(f"lock band {band} trim 0: free {free / 1e9:.4f} GHz, phase {locks[0][0]:.4f} and "
+                    f"{locks[1][0]:.4f} rad at {named}, lock range {100 * lock:.3f}%, over the last "
+                    f"{LOCK_WINDOW} of {locks[0][3]} and {locks[1][3]} cycles a delay spread of "
+                    f"{1e12 * locks[0][1]:.3f} and {1e12 * locks[1][1]:.3f} ps and a drift of "
+                    f"{1e12 * locks[0][2]:+.3f} and {1e12 * locks[1][2]:+.3f} ps (limit "
+                    f"{1e12 * LOCK_DRIFT:.1f} ps)")
 
     # dac steps over the seeds, in injected phase at both ends of the reference range
     dac_steps = [worst_step(currents) for currents, _ in seeded]
@@ -484,6 +587,10 @@ def main():
     step_ps = worst if worst > 0 else float("nan")
 
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    lock_wall = " and ".join(f"{costs[('lock', key)]:.0f}" for key in lock_keys)
+    dac_wall = sum(costs[("dac", seed)] for seed in SEEDS)
+    rows.append(f"run time: free runs {sum(row['wall'] for row in results):.0f} s wall in all, lock runs "
+                f"{lock_wall} s, dac draws {dac_wall:.0f} s in all")
     rows.append(f"bench time: wall {time.time() - began:.0f} s, ngspice cpu "
                 f"{children.ru_utime + children.ru_stime:.0f} s")
     with open(corner.folder / "ring_table.txt", "a") as table_file:

@@ -4,8 +4,9 @@ import numpy as np
 import pytest
 
 from napec.waves import MeasurementError
-from ring import (LOCK_WINDOW, band_overlap, code_currents, drift, injected_phase, lock_range, oscillation,
-                  phase_step_ps, trim_gain, worst_step)
+from ring import (FIRST_RUN, LOCK_DRIFT, LOCK_WINDOW, STABILITY, TOP, band_overlap, code_currents, drift, expected_frequency,
+                  first_stop, injected_phase, lock_range, oscillation, phase_step_ps, settle_time, trim_gain,
+                  worst_step)
 
 RAIL = 0.65
 
@@ -100,6 +101,30 @@ def test_drifting_frequency_is_not_stable():
     assert result["state"] == "unsettled"
     # the last cycles run near 2 GHz
     assert 1.7e9 < result["frequency"] < 2.1e9
+
+
+def stepped_pair(first, second, cycles=20, steps=200):
+    """Taps at first until a rising edge, then at second for two cycles and a half."""
+    switch = cycles / first
+    t = np.arange(0, switch + 2.5 / second, 1 / (steps * second))
+    phase = 2 * np.pi * np.where(t < switch, first * t, first * switch + second * (t - switch))
+    shape = np.tanh(4 * np.sin(phase)) / np.tanh(4)
+    return t, RAIL / 2 * (1 + shape), RAIL / 2 * (1 - shape)
+
+
+@pytest.mark.parametrize("ratio", [1.0005, 1 / 1.0005])
+def test_spread_of_the_window_halves(ratio):
+    # the window's early half runs at 1 GHz and its late half at ratio GHz
+    result = oscillation(*stepped_pair(1e9, ratio * 1e9), RAIL)
+    assert result["state"] == "settled"
+    assert result["spread"] == pytest.approx(1 - 1 / ratio, rel=2e-2)
+
+
+def test_spread_over_the_limit_is_unsettled():
+    result = oscillation(*stepped_pair(1e9, 1.01e9), RAIL)
+    assert 0.01 / 1.01 > STABILITY
+    assert result["state"] == "unsettled"
+    assert result["spread"] == pytest.approx(0.01 / 1.01, rel=2e-2)
 
 
 def test_garbled_waveform_fails():
@@ -292,9 +317,31 @@ def injected(fref, ring, delay, stop=20e-9, steps=400):
 @pytest.mark.parametrize("delay", [40e-12, -25e-12])
 def test_locked_phase_reads_its_delay(delay):
     fref = 0.9e9
-    phase, spread = injected_phase(*injected(fref, fref, delay), fref)
+    phase, spread, moved = injected_phase(*injected(fref, fref, delay), fref)
     assert phase == pytest.approx(2 * math.pi * fref * delay, abs=2e-3)
     assert spread < 0.2e-12
+    assert abs(moved) < 0.05e-12
+
+
+@pytest.mark.parametrize("offset", [2e-5, -2e-5])
+def test_creeping_phase_reads_its_drift(offset):
+    # the tap gains (1 / ring - 1 / fref) a cycle, and the window's halves sit half a window apart
+    fref = 0.9e9
+    ring = fref * (1 + offset)
+    _, spread, moved = injected_phase(*injected(fref, ring, 10e-12), fref)
+    per_cycle = 1 / ring - 1 / fref
+    assert moved == pytest.approx(LOCK_WINDOW // 2 * per_cycle, rel=0.05)
+    assert spread == pytest.approx((LOCK_WINDOW - 1) * abs(per_cycle), rel=0.05)
+
+
+@pytest.mark.parametrize("offset", [2e-4, -2e-4])
+def test_phase_creeping_past_the_drift_limit_reads_its_drift(offset):
+    # 0.22 ps a cycle moves the halves 0.44 ps apart
+    fref = 0.9e9
+    ring = fref * (1 + offset)
+    _, _, moved = injected_phase(*injected(fref, ring, 10e-12), fref)
+    assert abs(moved) > LOCK_DRIFT
+    assert moved == pytest.approx(LOCK_WINDOW // 2 * (1 / ring - 1 / fref), rel=0.05)
 
 
 def test_ring_off_the_reference_is_not_locked():
@@ -347,3 +394,28 @@ def test_continued_run_without_operating_point_gives_none(tmp_path, monkeypatch)
     outcome[0] = ""
     assert ring.continued(tmp_path, None, None, (5e-12, 2.5e-12), print) == "log"
     assert tried == [(5e-12, 2.5e-12)]
+
+
+# first run length
+
+class Corner:
+    def __init__(self, process):
+        self.process = process
+
+
+@pytest.mark.parametrize("process", ["tt", "ss", "ff", "unknown"])
+def test_first_run_holds_its_cycles(process):
+    corner = Corner(process)
+    for band in (0, 7):
+        for code, start in ((0, "latched"), (TOP, "quiet")):
+            settling, least = FIRST_RUN.get(process, FIRST_RUN["tt"])[start]
+            frequency = expected_frequency(corner, band, code)
+            cycles = (first_stop(corner, band, code, start) - settle_time(corner) - settling) * frequency
+            assert least < cycles < 1.05 * least
+
+
+def test_expected_frequency_falls_with_the_band_and_rises_with_the_trim():
+    corner = Corner("tt")
+    assert expected_frequency(corner, 0, 0) == pytest.approx(1.139e9, rel=1e-3)
+    assert expected_frequency(corner, 7, 0) < expected_frequency(corner, 6, 0) < expected_frequency(corner, 0, 0)
+    assert expected_frequency(corner, 7, TOP) > expected_frequency(corner, 7, 0)
