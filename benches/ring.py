@@ -25,11 +25,12 @@ REFERENCE_RANGE = (0.8e9, 1.0e9)
 
 CYCLES = 4
 # At ff the kit's gate-tunnelling model (igcmod) fails ngspice's Newton step at 4 ps and more
-# wherever a full-swing edge drives a gate, the buffered taps first, so ff runs at 3.3 ps, which
-# read a settled latched run 0.007% slower than 2.5 ps at 24% less cost. At tt and ss the same
-# decks stop now and then at 5 ps too, so a stopped run is repeated at the smaller steps, and a
-# stop at the last fails the bench.
-STEPS = {"ff": (3.3e-12, 2.5e-12, 2e-12)}
+# wherever a full-swing edge drives a gate, the buffered taps first, so ff runs at 2.5 ps. The
+# latched starts there run at 3.3 ps, which read a settled run 0.007% slower than 2.5 ps at 24%
+# less cost and ran all eight bands clean, while three of eight quiet starts stopped at 3.3 ps
+# about 2 ns in. At tt and ss the same decks stop now and then at 5 ps too, so a stopped run is
+# repeated at the smaller steps, and a stop at the last fails the bench.
+STEPS = {"ff": {"latched": (3.3e-12, 2.5e-12, 2e-12), "quiet": (2.5e-12, 2e-12)}}
 DEFAULT_STEPS = (5e-12, 2.5e-12)
 
 # a full-swing cycle reaches within 10% of both rails of the tap
@@ -62,13 +63,13 @@ SLOW_MARGIN = 0.02
 # Length of a first run after settle_time, as a time and a count of cycles, by corner and start.
 # A latched start leaves the alternating state about three cycles in, and its swing and vring
 # then settle over a few nanoseconds, longest at ss. A quiet start swings fully within a cycle
-# and then settles over a similar time. These cover the earliest end at which the window of
-# CYCLES read within 0.05% of the settled frequency with its halves within 0.05%, over all eight
-# bands of each corner's development runs, with half a nanosecond or more to spare. A run that
-# ends unsettled all the same goes on from its end state.
+# and then settles over a similar time at tt and ss, and within eight cycles at ff. These cover
+# the earliest end at which the window of CYCLES read within 0.05% of the settled frequency with
+# its halves within 0.05%, in every band of each corner's development runs, with 0.4 ns or more
+# to spare. A run that ends unsettled all the same goes on from its end state.
 FIRST_RUN = {"tt": {"latched": (4.6e-9, 7.5), "quiet": (5.5e-9, 2.5)},
              "ss": {"latched": (8.5e-9, 7.5), "quiet": (8e-9, 3.5)},
-             "ff": {"latched": (1e-9, 8.5), "quiet": (5.5e-9, 2.5)}}
+             "ff": {"latched": (1e-9, 8.5), "quiet": (0.0, 8.0)}}
 
 # vring at the trim ends, from the bench's own runs, where the model bench's fits start too
 GUESS_VRING = {"ss": (0.397, 0.437), "tt": (0.388, 0.4225), "ff": (0.3756, 0.408)}
@@ -85,13 +86,13 @@ DETUNINGS = (-0.04, -0.07)
 # At ff the ring held -4% for about five cycles, then vring fell by 25 mV and lock was lost, and
 # started from quiet taps it did not lock at -7% (CI run of 3edc867) but held -10%, -13% and -16%.
 CORNER_DETUNINGS = {"ff": (-0.10, -0.13)}
-# The delay settles with vring as it recovers from the pull-in, which sags it by 1 to 30 mV with
-# the ring's phase when injection is enabled. From a 30 ps first error at tt it came within
-# 0.05 ps in eight cycles, so the window holds the last four of twelve. A window whose later half's
-# delay differs from its earlier half's by more than LOCK_DRIFT has not settled, and its run is
-# repeated once with LOCK_MORE cycles more.
-LOCK_CYCLES = 12
-LOCK_MORE = 6
+# The delay settles with vring as it recovers from the pull-in, which lasts from one to nine
+# cycles and sags vring by 1 to 35 mV with the ring's phase when injection is enabled (tt, ss and
+# ff development runs), so the window holds the last four of fourteen. A run whose window is off
+# fref, spreads by more than LOCK_SPREAD or has its later half's delay more than LOCK_DRIFT from
+# its earlier half's is run again with LOCK_MORE cycles more, and then counts as not locked.
+LOCK_CYCLES = 14
+LOCK_MORE = 8
 LOCK_WINDOW = 4
 LOCK_DRIFT = 0.1e-12
 # the reference's full-swing edges stop injected runs at 5 ps at tt
@@ -279,8 +280,8 @@ def first_stop(corner, band, code, start):
 DECK_OPTIONS = ("klu",)
 
 
-def steps(corner):
-    return STEPS.get(corner.process, DEFAULT_STEPS)
+def steps(corner, start):
+    return STEPS[corner.process][start] if corner.process in STEPS else DEFAULT_STEPS
 
 
 def settle_time(corner):
@@ -332,14 +333,14 @@ def free_run(corner, netlist, vbp, band, code, start, log):
         make = lambda step: (ringdeck.ring_deck(corner, netlist, f"ring {name}", band, code, start, vbp, vring,
                                                 step, stop, probes, state=state, print_state=True,
                                                 options=DECK_OPTIONS), stop)
-        text = continued(folder, make, state, steps(corner), log)
+        text = continued(folder, make, state, steps(corner, start), log)
         if text is None:
             stop = float(f"{elapsed + stop:.4g}")
             log(f"{name}: no operating point from the end state of run {run}, repeated from the start to "
                 f"{stop * 1e9:.3g} ns")
             state, startup, elapsed = None, None, 0.0
             folder = corner.folder / f"{name}_again{run}"
-            text = continued(folder, make, None, steps(corner), log)
+            text = continued(folder, make, None, steps(corner, start), log)
         cost += time.time() - began
         elapsed += stop
         data = spice.read_wrdata(folder / "ring.txt", ["t0", "t8", "vring", "supply"])
@@ -421,11 +422,10 @@ def lock_run(corner, netlist, band, code, free, fref, name, log):
         phase = injected_phase(data["time"], data["t0"], data["t8"], data["refp"], data["refn"], fref)
         if phase is None:
             log(f"{name}: not locked to {fref / 1e9:.5f} GHz over the last {LOCK_WINDOW} of {cycles} cycles")
-            return None
-        if abs(phase[2]) <= LOCK_DRIFT:
+        elif abs(phase[2]) > LOCK_DRIFT:
+            log(f"{name}: delay drifted {phase[2] * 1e12:+.3f} ps over the last {LOCK_WINDOW} of {cycles} cycles")
+        else:
             return (*phase, cycles)
-        log(f"{name}: delay drifted {phase[2] * 1e12:+.3f} ps over the last {LOCK_WINDOW} of {cycles} cycles")
-    log(f"{name}: not settled after {cycles} cycles")
     return None
 
 
