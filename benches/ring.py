@@ -53,7 +53,7 @@ CONTINUATIONS = 3
 CONTINUED_SETTLE = 1e-9
 
 # Expected frequency of band 0 at trim 0, band step and trim span, from the bench's own runs (CI
-# run of b69a7d9). Every band and trim end lies within 1.5% of them at its corner.
+# run of 79f4d77). Every band and trim end lies within 2% of them at its corner.
 EXPECTED_BAND0_HZ = {"ss": 1.067e9, "tt": 1.139e9, "ff": 1.177e9}
 EXPECTED_STEP = {"ss": 1.1045, "tt": 1.0893, "ff": 1.0719}
 EXPECTED_TRIM_SPAN = {"ss": 1.258, "tt": 1.296, "ff": 1.318}
@@ -275,8 +275,8 @@ def first_stop(corner, band, code, start):
     return float(f"{settle_time(corner) + settling + cycles / slowest:.4g}")
 
 
-# KLU in place of the default sparse solver cut a free run's CPU by 7% here. A latched start
-# leaves its state on rounding, so the start moves by a few ps, and the settled frequency by under 0.01%.
+# KLU in place of the default sparse solver cut a free run's CPU by 7%. A latched start leaves
+# its state on rounding, so with KLU its edges moved by 5 ps and its frequency by 0.008%.
 DECK_OPTIONS = ("klu",)
 
 
@@ -512,7 +512,7 @@ def main():
     start_ok = all(row["ok"] for row in results)
     fmin = table[(BANDS - 1, 0)]["frequency"]
     fmax = table[(0, TOP)]["frequency"]
-    spans = [(table[(band_index, 0)]["frequency"], table[(band_index, TOP)]["frequency"]) for band_index in range(BANDS)]
+    spans = [(table[(index, 0)]["frequency"], table[(index, TOP)]["frequency"]) for index in range(BANDS)]
     overlap = band_overlap(spans) if np.all(np.isfinite(spans)) else float("nan")
     worst_drift = max(abs(row["drift"]) for row in results if row["ok"]) if start_ok else float("nan")
     worst_spread = max(abs(row["spread"]) for row in results if row["ok"]) if start_ok else float("nan")

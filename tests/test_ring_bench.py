@@ -4,9 +4,9 @@ import numpy as np
 import pytest
 
 from napec.waves import MeasurementError
-from ring import (FIRST_RUN, LOCK_DRIFT, LOCK_WINDOW, STABILITY, TOP, band_overlap, code_currents, drift, expected_frequency,
-                  first_stop, injected_phase, lock_range, oscillation, phase_step_ps, settle_time, trim_gain,
-                  worst_step)
+from ring import (FIRST_RUN, LOCK_DRIFT, LOCK_WINDOW, STABILITY, TOP, band_overlap, code_currents, drift,
+                  expected_frequency, first_stop, injected_phase, lock_range, oscillation, phase_step_ps,
+                  settle_time, trim_gain, worst_step)
 
 RAIL = 0.65
 
@@ -419,3 +419,43 @@ def test_expected_frequency_falls_with_the_band_and_rises_with_the_trim():
     assert expected_frequency(corner, 0, 0) == pytest.approx(1.139e9, rel=1e-3)
     assert expected_frequency(corner, 7, 0) < expected_frequency(corner, 6, 0) < expected_frequency(corner, 0, 0)
     assert expected_frequency(corner, 7, TOP) > expected_frequency(corner, 7, 0)
+
+
+# lock runs
+
+def test_unsettled_lock_run_is_repeated_longer(tmp_path, monkeypatch):
+    import ring
+    fref = 0.9e9
+    offsets = []
+
+    def fake_wrdata(path, names):
+        t, a, b, refp, refn = injected(fref, fref * (1 + offsets.pop(0)), 10e-12)
+        return {"time": t, "t0": a, "t8": b, "refp": refp, "refn": refn, "vring": np.zeros_like(t)}
+
+    tried = []
+    monkeypatch.setattr(ring, "continued", lambda folder, make, state, steps, log: tried.append(folder.name) or "log")
+    monkeypatch.setattr(ring.spice, "read_wrdata", fake_wrdata)
+    monkeypatch.setattr(ring.spice, "require_end", lambda data, stop, name: None)
+    corner = Corner("tt")
+    corner.folder = tmp_path
+    free = {"state": {}, "vbp": 0.3, "vring": 0.39}
+
+    # a creeping first run, then a settled one
+    offsets[:] = [2e-4, 0.0]
+    result = ring.lock_run(corner, "", 3, 0, free, fref, "lock", print)
+    assert tried == ["lock", "lock_longer"]
+    assert result[3] == ring.LOCK_CYCLES + ring.LOCK_MORE
+    assert abs(result[2]) < LOCK_DRIFT
+
+    # settled at once
+    tried.clear()
+    offsets[:] = [0.0]
+    assert ring.lock_run(corner, "", 3, 0, free, fref, "lock", print)[3] == ring.LOCK_CYCLES
+    assert tried == ["lock"]
+
+    # creeping twice, or off the reference twice, is not locked
+    tried.clear()
+    offsets[:] = [2e-4, -2e-4]
+    assert ring.lock_run(corner, "", 3, 0, free, fref, "lock", print) is None
+    offsets[:] = [0.01, 0.01]
+    assert ring.lock_run(corner, "", 3, 0, free, fref, "lock", print) is None
