@@ -275,11 +275,6 @@ def first_stop(corner, band, code, start):
     return float(f"{settle_time(corner) + settling + cycles / slowest:.4g}")
 
 
-# KLU in place of the default sparse solver cut a free run's CPU by 7%. A latched start leaves
-# its state on rounding, so with KLU its edges moved by 5 ps and its frequency by 0.008%.
-DECK_OPTIONS = ("klu",)
-
-
 def steps(corner, start):
     return STEPS[corner.process][start] if corner.process in STEPS else DEFAULT_STEPS
 
@@ -331,8 +326,7 @@ def free_run(corner, netlist, vbp, band, code, start, log):
         folder = corner.folder / (name if run == 0 else f"{name}_more{run}")
         began = time.time()
         make = lambda step: (ringdeck.ring_deck(corner, netlist, f"ring {name}", band, code, start, vbp, vring,
-                                                step, stop, probes, state=state, print_state=True,
-                                                options=DECK_OPTIONS), stop)
+                                                step, stop, probes, state=state, print_state=True), stop)
         text = continued(folder, make, state, steps(corner, start), log)
         if text is None:
             stop = float(f"{elapsed + stop:.4g}")
@@ -412,7 +406,7 @@ def lock_run(corner, netlist, band, code, free, fref, name, log):
         def make(state):
             return lambda step: (ringdeck.ring_deck(
                 corner, netlist, f"ring {name}", band, code, "quiet", free["vbp"], free["vring"], step, stop,
-                probes, reference=fref, state=state, enable_at=LOCK_ENABLE, options=DECK_OPTIONS), stop)
+                probes, reference=fref, state=state, enable_at=LOCK_ENABLE), stop)
 
         if continued(folder, make(free["state"]), free["state"], LOCK_STEPS, log) is None:
             log(f"{name}: no operating point from the free run's end state, started from quiet taps")

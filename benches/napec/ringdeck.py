@@ -87,12 +87,11 @@ def continued_state(state):
 
 
 def ring_deck(corner, netlist, title, band, code, start, vbp, vring, step, stop, probes, reference=None,
-              state=None, print_state=False, enable_at=None, options=()):
+              state=None, print_state=False, enable_at=None):
     """The ring-only core at one band and code, free-running or injected by a reference (fref, vdd).
 
     With state the run continues from another run's end state, and print_state prints its own.
     enable_at holds injection off until that time, as the sequencer does while the reference runs.
-    options are added to the deck's option line.
     """
     lines = [title, spice.header_text(corner), netlist, core.ring_only_core()]
     lines += [f"Vvdd vdd 0 {corner.vdd}", "Vvss vss 0 0", "Ibias ibias 0 10u"]
@@ -112,7 +111,7 @@ def ring_deck(corner, netlist, title, band, code, start, vbp, vring, step, stop,
     lines += tie_unused()
     lines.append(core.core_instance().replace("napec_core", "napec_ring_only"))
     lines += continued_state(state) if state is not None else initial_state(start, vbp, vring)
-    lines += [" ".join([".option method=trap", *options]),
+    lines += [".option method=trap",
               f".tran {step:.4g} {stop:.4g} 0 {step:.4g}",
               ".control",
               "run",

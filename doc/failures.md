@@ -104,6 +104,9 @@ In a development run of d387c23 at ff, band 0 at trim 1023 from quiet taps read 
 ### Quiet starts at ff stopped at 3.3 ps
 At ff a 3.3 ps step read a settled latched run within 0.007% of the 2.5 ps step at 24% less cost, and all eight latched starts ran clean at it, but three of the eight quiet starts stopped with a timestep too small about 2 ns in and were repeated at 2.5 ps. Only the latched starts step at 3.3 ps at ff.
 
+### KLU did not speed the ring-only deck
+The ring bench's decks were run under `.options klu`, which had saved 7% on the whole core. Run side by side with the default solver on the same latched deck at tt, KLU took 40.1 CPU seconds against 38.0, because the device evaluation takes about 90% of the time there and the matrix factor about 4%, and it moved the latched start by 5 ps. The ring bench keeps the default solver.
+
 ## Logic and co-simulation
 
 ### Outputs of the logic 1 ns late
