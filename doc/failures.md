@@ -96,7 +96,7 @@ From a supply ramp vbp was still settling through the measuring window, vring dr
 At ff every transistor whose gate is driven by a fast full-swing edge (the buffered taps, then the combiner, dummy and divider inputs) made ngspice's Newton step fail at steps of 4 ps and more, and the whole core and the ring-only deck stopped with a timestep too small. Gear, xmu, itl4, abstol, chgtol, a larger mid-node load and junction areas did not help, and a plain inverter chain stopped the same way. A copy of the model card with the gate-tunnelling current switched off (igcmod=0) ran clean, as a diagnostic only. The kit's model is used as it is, and frequency runs at ff step at 2.5 ps, where 60 of 60 cases of the shortest deck ran clean. At tt and ss stops were seen only at 6 ps and more, and those runs step at 5 ps.
 
 ### Lock runs shortened below fourteen cycles did not settle
-Cut to ten and then twelve reference cycles with a four-cycle window, the ring bench's lock runs read windows that had not settled. At tt the run at -4% continued a free run whose end state put the tap 30 ps from its locked phase when injection came on, vring sagged 10 mV, and after ten cycles the delay still fell 0.16 ps between the window's halves. At ff the run at -10% pulled in over nine cycles from 77 ps with vring 35 mV low, and its last four delays spread 9.2 ps. The length of the pull-in follows the ring's phase at the enable, which moves with every change to the free run, and from one such phase the run at ff and -10% slipped a cycle and came within 0.05 ps only 17 cycles after the enable. The lock runs keep fourteen cycles and read the last four, and a run that has not settled there is repeated with eight cycles more, which read that run 0.01 ps from the one that locked at once.
+Cut to ten and then twelve reference cycles with a four-cycle window, the ring bench's lock runs read windows that had not settled. At tt the run at -4% continued a free run whose end state put the tap 30 ps from its locked phase when injection came on, vring sagged 10 mV, and after ten cycles the delay still fell 0.16 ps between the window's halves. At ff the run at -10% pulled in over nine cycles from 77 ps with vring 35 mV low, and its last four delays spread 9.2 ps. The length of the pull-in follows the ring's phase at the enable, which moves with every change to the free run, and from one such phase the run at ff and -10% slipped a cycle and came within 0.05 ps of its locked delay only 15 cycles after the enable. The lock runs keep fourteen cycles and read the last four, and a run that has not settled there is repeated with eight cycles more, which read that run 0.04 ps from a run that had locked at once.
 
 ### Maximum frequency at ff read on a falling window
 In a development run of d387c23 at ff, band 0 at trim 1023 from quiet taps read 1.5463 GHz from a window whose late half ran 0.11% slower than its early half, inside the 0.2% rule then in use, while vring fell 0.13 mV over it. The quiet starts at ff held vring at 0.408 V, 4 mV above its settled level at trim 1023, and it was still relaxing. The free runs now start vring at its settled level and accept a window only when its halves agree within 0.1%, and the same run then read 1.5446 GHz with its halves within 0.001% (development run of 9da9a50).
