@@ -86,9 +86,10 @@ DETUNINGS = (-0.04, -0.07)
 # At ff the ring held -4% for about five cycles, then vring fell by 25 mV and lock was lost, and
 # started from quiet taps it did not lock at -7% (CI run of 3edc867) but held -10%, -13% and -16%.
 CORNER_DETUNINGS = {"ff": (-0.10, -0.13)}
-# The delay settles with vring as it recovers from the pull-in, which lasts from one to nine
-# cycles and sags vring by 1 to 35 mV with the ring's phase when injection is enabled (tt, ss and
-# ff development runs), so the window holds the last four of fourteen. A run whose window is off
+# The delay settles with vring as it recovers from the pull-in, which took from one to nine
+# cycles and sagged vring by 1 to 35 mV with the ring's phase when injection is enabled (tt, ss
+# and ff development runs), and once 15 cycles with a cycle slipped, so the window holds the last
+# four of fourteen. A run whose window is off
 # fref, spreads by more than LOCK_SPREAD or has its later half's delay more than LOCK_DRIFT from
 # its earlier half's is run again with LOCK_MORE cycles more, and then counts as not locked.
 LOCK_CYCLES = 14
