@@ -189,7 +189,7 @@ Every figure in the ring, detector and closed-loop tables is a schematic simulat
 
 ### Ring
 
-The ring bench runs every band at the trim's two ends, trim 0 from the alternating latched state and trim 1023 from the quiet start. Every run oscillated with full swing. A latched start leaves its state within 1.5 to 5.7 ns, and its swing and period then settle over about 10 ns, so most runs continued once from their end state. Frequencies are in GHz.
+The ring bench runs every band at the trim's two ends, trim 0 from the alternating latched state and trim 1023 from the quiet start. Every run oscillated with full swing. A latched start leaves its state within 1.5 to 5.7 ns, and its swing and period then settle over about 10 ns, so the first window of each start is sized to cover that settling. Frequencies are in GHz.
 
 | Band | tt trim 0 | tt trim 1023 | ss trim 0 | ss trim 1023 | ff trim 0 | ff trim 1023 |
 |---|---|---|---|---|---|---|
@@ -420,8 +420,8 @@ The ring bench costs 29 to 44 CPU minutes a corner against the 25 of the archite
 
 ## Simulation method
 
-Ring decks (the ring bench, the loop bench's fits and the polarity bench's search) hold the core less its dividers, retime flop and output path, with the reference buffer kept, because a held reference leaves refn at vdd and turns on the tap 8 injection device as in the whole core. They start from an operating point with vbp, vring and the sixteen taps held by `.ic`, either all at zero (the quiet start) or in the alternating latched state, in which both taps of each pair are equal and successive pairs alternate. A ring run is read as latched when its last cycle has no full swing, and as unsettled when it has started but its window's two halves differ by more than 0.2%, in which case it continues from its end state at most three times. Every run fails above 0.5 mV of vring drift over its measuring window. Frequency runs step at 5 ps at tt and ss and at 2.5 ps at ff, where the kit's gate-tunnelling model fails ngspice's Newton step at 4 ps and more on full-swing edges, and injected runs at 2.5 ps.
+Ring decks (the ring bench, the loop bench's fits and the polarity bench's search) hold the core less its dividers, retime flop and output path, with the reference buffer kept, because a held reference leaves refn at vdd and turns on the tap 8 injection device as in the whole core. They start from an operating point with vbp, vring and the sixteen taps held by `.ic`, either all at zero (the quiet start) or in the alternating latched state, in which both taps of each pair are equal and successive pairs alternate. A ring run is read as latched when its last cycle has no full swing, and as unsettled when it has started but its window's two halves differ by more than 0.1%, in which case it continues from its end state at most three times. The first window of every start is sized, by corner, as a settling time and a count of cycles, so that a latched start settles without a continuation. Every run fails above 0.5 mV of vring drift over its measuring window. Frequency runs step at 5 ps at tt and ss. At ff, where the kit's gate-tunnelling model fails ngspice's Newton step at 4 ps and more on full-swing edges, latched starts step at 3.3 ps and quiet starts at 2.5 ps, each repeated at a shorter step if it stops, and injected runs step at 2.5 ps. Nominal decks merge parallel transistors of one subcircuit (same nodes, model and sizes) into one instance with a multiplier, which is exact without mismatch; decks with threshold draws keep every instance.
 
-The whole core has no operating point of its own, because its dividers and enable latches hold dynamic or bistable nodes, and a start under `uic` kicks vbp and vring through the kit's internal device nodes. Whole-core decks therefore continue a ring-only run's last state at the same band and code from an operating point in which every node of the core is held by `.ic`, the nodes that the ring-only cut lacks at zero. Closed-loop decks run under trap at a 2.5 ps step. The trim DAC's current is solved in DC at 22 basis codes for each of eight mismatch draws, and every code's current follows by superposition. The detector offset bench drives each copy's tap pair from vss to the corner's vring with the ring's own edges (a 0.056-period fall and a 0.075-period rise, 10 to 90%), sweeps the crossing from -5 to +40 ps in 5 ps steps and then by 0.5 ps around each copy's flip, and reads each decision at 0.9 of a period, just before the retime flop takes it at the next reference edge. Mismatch is a 15 mV sigma threshold draw on every transistor instance.
+The whole core has no operating point of its own, because its dividers and enable latches hold dynamic or bistable nodes, and a start under `uic` kicks vbp and vring through the kit's internal device nodes. Whole-core decks therefore continue a ring-only run's last state at the same band and code from an operating point in which every node of the core is held by `.ic`, the nodes that the ring-only cut lacks at zero. Closed-loop decks run under trap at a 2.5 ps step. The trim DAC's current is solved in DC at 22 basis codes for each of eight mismatch draws, and every code's current follows by superposition. The detector offset bench drives each copy's tap pair from vss to the corner's vring with the ring's own edges (a 0.056-period fall and a 0.075-period rise, 10 to 90%), moves each copy's crossing between cycles by a successive approximation driven by that copy's own decisions, over -12 to +52 ps in seven cycles down to the 0.5 ps resolution, then sweeps eight points 0.5 ps apart around the result, all in one deck, and reads each decision at 0.9 of a period, just before the retime flop takes it at the next reference edge. Mismatch is a 15 mV sigma threshold draw on every transistor instance.
 
 The logic's timing at 105 C and -20 C rests on the supply margin of the kit's Liberty corners (SS 0.63 V 100 C and FF 0.77 V 0 C), which stop short of the IP's temperature range. The flow is not run in this revision.
