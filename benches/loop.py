@@ -22,6 +22,9 @@ from model import run as model_run  # noqa: E402
 
 # edge timing at 100 steps of the 4 GHz cycle
 STEP = 2.5e-12
+# Whole-core runs with merged devices stop now and then with a timestep too small at ff, at a point
+# that moves with the step, so such a run is repeated at the next step.
+RETRY_STEPS = (2e-12, 1.5e-12)
 # ngspice runs at once, the detector's deck included
 PARALLEL = 3
 
@@ -76,6 +79,10 @@ FIT_AGREEMENT = 0.005
 # hundred ps of its release, on vdd and away from vring.
 FREE_SETTLE_CYCLES = 1
 FREE_CYCLES = 4
+# The ten-cycle runs and the agreement's comparison run hold the core less its output path, with the
+# combiner inputs as a bench-side load. Their tap 0 and tap 8 crossings must lie this near the whole
+# core's over the agreement run's window.
+TAP_AGREEMENT = 0.1e-12
 
 # Planning values of the lock range and phase at zero detuning and of the detector's offset, from the
 # ten-cycle runs in band 3 and the detector at tt and 1.0 GHz, place the presets around the tracked code,
@@ -496,13 +503,31 @@ def tracked_detuning(fref, offset):
 
 # whole-core free runs
 
-def free_deck(corner, band, trim, step, start, stop):
-    lines = deck_head(corner, f"free-running napec_core, band {band} trim {trim}")
+def steps_from(step):
+    """A run's step and the smaller retry steps."""
+    return (step,) + tuple(value for value in RETRY_STEPS if value < step)
+
+
+def tap_only_nodes(nodes):
+    """The nodes of the whole core that the tap-only cut keeps."""
+    gone = tuple(f"xcore.{prefix.lower()}" for prefix in core.OUTPUT_PATH) + ("ph", "lane")
+    return [node for node in nodes if not node.startswith(gone)]
+
+
+def core_lines(taps_only):
+    """Core instance and its loads: the whole core on its lane loads, or the tap-only cut."""
+    if taps_only:
+        return [core.tap_only_core(), core.tap_only_instance()]
+    return core.lane_loads() + [core.core_instance()]
+
+
+def free_deck(corner, band, trim, step, start, stop, taps_only=False):
+    cut = "tap-only" if taps_only else "whole"
+    lines = deck_head(corner, f"free-running napec_core, {cut} core, band {band} trim {trim}")
     lines += start
     lines += ["Vref ref_src 0 0", f"Rref ref_src ref_in {core.REF_OHMS}"]
     lines += core.constant_codes(band, trim, 0, 0, corner.vdd)
-    lines += core.lane_loads()
-    lines.append(core.core_instance())
+    lines += core_lines(taps_only)
     lines.append(".options method=trap")
     lines.append(f".tran {step:.4e} {stop:.4e} 0 {step:.4e}")
     lines += [".control", "set wr_singlescale", "run", "wrdata free.txt v(xcore.t0) v(xcore.t8) v(xcore.vring)",
@@ -510,19 +535,49 @@ def free_deck(corner, band, trim, step, start, stop):
     return "\n".join(lines) + "\n"
 
 
+def free_wave(corner, fit, period, folder, costs, nodes, taps_only=False):
+    """Taps and vring of the core free-running at a fitted band and code, continuing the fit's last
+    state, with the settling time and stop of its window."""
+    band, trim = fit["band"], fit["trim"]
+    name = f"free_b{band}_t{trim}" + ("_taps" if taps_only else "")
+    ring_period = 1 / fit["frequency"]
+    settle = FREE_SETTLE_CYCLES * ring_period
+    stop = float(f"{settle + (FREE_CYCLES + 1.5) * ring_period:.4g}")
+    if taps_only:
+        nodes = tap_only_nodes(nodes)
+    start = warm_start(corner.vdd, fit["state"], code_levels(corner.vdd, band, trim, 0, 0), nodes)
+    began = time.time()
+
+    def make(step):
+        return free_deck(corner, band, trim, step, start, stop, taps_only), stop
+
+    text, _ = core.run_stepped(folder / name, "free", make, steps_from(core.free_step(corner.process, period)), log)
+    note_cost(costs, name, text, began)
+    data = spice.read_wrdata(folder / name / "free.txt", ["t0", "t8", "vring"])
+    spice.require_end(data, stop, name)
+    return data, settle, stop
+
+
+def tap_comparison(corner, fit, period, folder, costs, nodes, whole):
+    """The tap-only cut free-running beside the whole core's agreement run, its tap 0 and tap 8
+    crossings against the whole core's."""
+    data, settle, _ = free_wave(corner, fit, period, folder, costs, nodes, taps_only=True)
+    shift = closed_loop.tap_shift(whole["wave"], data, settle, 1 / fit["frequency"])
+    log(f"tap-only core, band {fit['band']} trim {fit['trim']}: tap 0 and tap 8 crossings within "
+        f"{shift * 1e12:.3f} ps of the whole core's over {FREE_CYCLES} cycles, limit "
+        f"{TAP_AGREEMENT * 1e12:.1f} ps")
+    if shift > TAP_AGREEMENT:
+        raise LoopError(f"tap-only core moves the tap crossings by {shift * 1e12:.3f} ps against the whole "
+                        f"core, over {TAP_AGREEMENT * 1e12:.1f} ps")
+    return shift
+
+
 def free_run(corner, fit, period, folder, costs, nodes):
     """The whole core free-running at a fitted band and code, continuing the fit's last state, against
     the fit's frequency."""
     band, trim = fit["band"], fit["trim"]
     name = f"free_b{band}_t{trim}"
-    ring_period = 1 / fit["frequency"]
-    settle = FREE_SETTLE_CYCLES * ring_period
-    stop = float(f"{settle + (FREE_CYCLES + 1.5) * ring_period:.4g}")
-    start = warm_start(corner.vdd, fit["state"], code_levels(corner.vdd, band, trim, 0, 0), nodes)
-    deck = free_deck(corner, band, trim, core.free_step(corner.process, period), start, stop)
-    timed_run(folder / name, "free", deck, stop, costs)
-    data = spice.read_wrdata(folder / name / "free.txt", ["t0", "t8", "vring"])
-    spice.require_end(data, stop, name)
+    data, settle, stop = free_wave(corner, fit, period, folder, costs, nodes)
 
     t = data["time"]
     falls = waves.diff_crossings(t, data["t0"], data["t8"], "fall")
@@ -544,7 +599,8 @@ def free_run(corner, fit, period, folder, costs, nodes):
         faults.append(f"vring drifts {change * 1e3:.2f} mV over the window, over {DRIFT_LIMIT * 1e3:.1f} mV")
     if faults:
         raise LoopError(f"{name}: " + "; ".join(faults))
-    return {"band": band, "trim": trim, "frequency": frequency, "vring": level, "drift": change, "error": error}
+    return {"band": band, "trim": trim, "frequency": frequency, "vring": level, "drift": change, "error": error,
+            "wave": data}
 
 
 def core_nodes(corner, folder, costs):
@@ -586,40 +642,53 @@ def first_fall(run, period):
     return run["last_fall"] + cycles * ring_period
 
 
-def loop_deck(corner, fref, band, trim, rises, stop, state, unblank, title, nodes=(), solved=()):
-    """The whole core with the logic preset in lock. Injection comes on half a period ahead of the
-    first rising reference edge, where refn would have risen in a running reference."""
+def loop_deck(corner, fref, band, trim, rises, stop, state, unblank, title, nodes=(), solved=(), step=STEP,
+              taps_only=False):
+    """The core with the logic preset in lock. Injection comes on half a period ahead of the first
+    rising reference edge, where refn would have risen in a running reference."""
     period = 1 / fref
     release = rises[0] - period / 2
     if release <= 0:
         raise LoopError(f"first reference edge at {rises[0] * 1e9:.3f} ns is too early")
+    if taps_only:
+        nodes = tap_only_nodes(nodes)
     lines = deck_head(corner, title)
     lines += warm_start(corner.vdd, state, code_levels(corner.vdd, band, trim, 0, 1), nodes, solved)
     lines += reference_pwl(rises, period, corner.vdd, stop)
     lines.append(f"Vrst rst_n 0 {corner.vdd}")
     lines += cosim.logic_lines(corner.vdd, band, trim, force_oe=0b1111, warm=True, release=release,
                                unblank=unblank)
-    lines += core.lane_loads()
-    lines.append(core.core_instance())
+    lines += core_lines(taps_only)
     # trap, because gear stopped with a timestep too small where refn rose at the injection gates
     # (ten-cycle run from below at tt and 1.0 GHz, 3.39 ns) and trap ran on at a third less cost
     lines.append(".options method=trap")
     # the stop time keeps its digits, since a stop rounded down reads as a run that stopped short
-    lines.append(f".tran {STEP:.4e} {stop:.9e} 0 {STEP:.4e}")
-    probes = ["v(xcore.refp)", "v(xcore.refn)", "v(xcore.t0)", "v(xcore.t8)", "v(ref_in)",
-              "v(lane0)", "v(lane1)", "v(lane2)", "v(lane3)", "i(vvdd)", "v(xcore.vring)"]
+    lines.append(f".tran {step:.4e} {stop:.9e} 0 {step:.4e}")
+    probes = [probe for name, probe in PROBES if not (taps_only and name in OUTPUT_NAMES)]
     lines += [".control", "set wr_singlescale", "run", "wrdata loop.txt " + " ".join(probes), RUSAGE, ".endc",
               ".end"]
     return "\n".join(lines) + "\n"
 
 
-NAMES = ["refp", "refn", "t0", "t8", "ref_in", "lane0", "lane1", "lane2", "lane3", "ivdd", "vring"]
+PROBES = [("refp", "v(xcore.refp)"), ("refn", "v(xcore.refn)"), ("t0", "v(xcore.t0)"), ("t8", "v(xcore.t8)"),
+          ("ref_in", "v(ref_in)"), ("lane0", "v(lane0)"), ("lane1", "v(lane1)"), ("lane2", "v(lane2)"),
+          ("lane3", "v(lane3)"), ("ivdd", "i(vvdd)"), ("vring", "v(xcore.vring)")]
+# probes of the output path and supply, which the tap-only cut does not carry
+OUTPUT_NAMES = ("lane0", "lane1", "lane2", "lane3", "ivdd")
 
 
-def transistor_run(corner, name, deck, stop, folder, costs):
-    text = timed_run(folder / name, "loop", deck, stop, costs)
+def transistor_run(corner, name, make_deck, stop, folder, costs, taps_only=False):
+    """A closed-loop run at STEP, repeated at the retry steps when it stops with a timestep too small."""
+    began = time.time()
+
+    def make(step):
+        return make_deck(step), stop
+
+    text, _ = core.run_stepped(folder / name, "loop", make, steps_from(STEP), log)
+    note_cost(costs, name, text, began)
     cosim.check_log(text)
-    data = spice.read_wrdata(folder / name / "loop.txt", NAMES)
+    names = [name for name, _ in PROBES if not (taps_only and name in OUTPUT_NAMES)]
+    data = spice.read_wrdata(folder / name / "loop.txt", names)
     spice.require_end(data, stop, name)
     return data, cosim.decisions(text)
 
@@ -644,17 +713,18 @@ def ten_cycle_run(corner, fref, fits, side, buffer, folder, costs):
     rises = aligned_rises(first, fref, buffer, stop)
     name = f"ten_{side}"
     title = f"napec ten cycles, band {fits['band']} trim {run['trim']}, blanking expired at {unblank * 1e9:.3f} ns"
-    deck = loop_deck(corner, fref, fits["band"], run["trim"], rises, stop, run["state"], unblank, title,
-                     fits["nodes"])
-    data, decisions = transistor_run(corner, name, deck, stop, folder, costs)
+    # the decisions and tap phase need no output path, so the run holds the tap-only cut
+    def make(step):
+        return loop_deck(corner, fref, fits["band"], run["trim"], rises, stop, run["state"], unblank, title,
+                         fits["nodes"], step=step, taps_only=True)
+
+    data, decisions = transistor_run(corner, name, make, stop, folder, costs, taps_only=True)
 
     t = data["time"]
     edges, phase = closed_loop.tap_phase(t, data["refp"], data["refn"], data["t0"], data["t8"], period,
                                          first - period / 4, stop)
     judged = edges >= unblank
     faults = closed_loop.slips(phase[judged], period)
-    faults += closed_loop.toggle_faults(t, [data[f"lane{k}"] for k in range(4)], corner.vdd / 2, unblank,
-                                        judged_stop, period)
     faults += window_drift(data, unblank, judged_stop, period, f"ten-cycle run {side}")
     inside = [row for row in decisions if unblank <= row[0] < judged_stop]
     log(f"ten-cycle run {side} (trim {run['trim']}): phase "
@@ -718,8 +788,11 @@ def step_run(corner, fref, fits, buffer, folder, costs, netlist, vbp):
     rises = aligned_rises(first, fref, buffer, stop, step_at, step)
     title = f"napec phase step, band {fits['band']} trim {code}, T/16 at {step_at * 1e9:.3f} ns"
     # blanking stays on through the run, so the codes hold the tracked preset
-    deck = loop_deck(corner, fref, fits["band"], code, rises, stop, origin["state"], None, title, fits["nodes"])
-    data, _ = transistor_run(corner, "step", deck, stop, folder, costs)
+    def make(step):
+        return loop_deck(corner, fref, fits["band"], code, rises, stop, origin["state"], None, title, fits["nodes"],
+                         step=step)
+
+    data, _ = transistor_run(corner, "step", make, stop, folder, costs)
     result = analyse_step(corner, fref, data, first, settled_start, step_at, stop)
     result["code"] = code
     return result
@@ -965,9 +1038,16 @@ def bench(costs):
         ten = ten_cycle_pair(corner, fref, fits, buffer, folder, costs, pool)
         failures = []
         try:
-            agreement.result()
+            whole = agreement.result()
         except errors as error:
             failures.append(f"agreement check: {error}")
+        else:
+            # the ten-cycle runs stand on the tap-only cut, so its taps are compared with the whole core's
+            compared = pool.submit(tap_comparison, corner, fits["low"], period, folder, costs, fits["nodes"], whole)
+            try:
+                compared.result()
+            except errors as error:
+                failures.append(f"tap-only comparison: {error}")
         runs = collect(ten, failures, errors)
 
         offsets = offsets_job.result()

@@ -205,3 +205,39 @@ def fit_error(measured, fitted):
     if not (math.isfinite(measured) and math.isfinite(fitted)) or measured <= 0 or fitted <= 0:
         raise LoopError("fit agreement from a frequency that is not positive")
     return measured / fitted - 1
+
+
+def tap_shift(whole, cut, start, period):
+    """Largest shift of the tap 0 and tap 8 crossings of one run (cut) against another (whole) after
+    start: the pair's crossings both ways and each tap's own at half its swing, both ways.
+
+    Both runs are dicts of time, t0 and t8 samples over the same window. Every crossing of the
+    whole run from start to half a period before its end must meet one of the cut within half a period.
+    """
+    for run in (whole, cut):
+        if not {"time", "t0", "t8"} <= set(run):
+            raise LoopError("a tap comparison needs time, t0 and t8 in both runs")
+    t = np.asarray(whole["time"], dtype=float)
+    inside = (t >= start) & (t <= t[-1])
+    if np.count_nonzero(inside) < 2:
+        raise LoopError("the tap comparison window holds no samples")
+    end = t[-1] - period / 2
+    series = {}
+    for name, run in (("whole", whole), ("cut", cut)):
+        found = {}
+        for edge in ("rise", "fall"):
+            found[f"pair {edge}"] = waves.diff_crossings(run["time"], run["t0"], run["t8"], edge)
+            for tap in ("t0", "t8"):
+                swing = np.asarray(whole[tap], dtype=float)[inside]
+                level = (swing.max() + swing.min()) / 2
+                found[f"{tap} {edge}"] = waves.crossings(run["time"], run[tap], level, edge)
+        series[name] = found
+    worst = 0.0
+    for kind, crossings in series["whole"].items():
+        crossings = crossings[(crossings >= start) & (crossings <= end)]
+        if crossings.size < 2:
+            raise LoopError(f"tap comparison: {crossings.size} {kind} crossings in the window")
+        if series["cut"][kind].size == 0:
+            raise LoopError(f"tap comparison: the cut has no {kind} crossing")
+        worst = max(worst, float(np.max(np.abs(waves.delays(crossings, series["cut"][kind], period)))))
+    return worst

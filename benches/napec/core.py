@@ -144,3 +144,82 @@ def ring_only_core():
             continue
         out.append(line)
     return "\n".join(out) + "\n"
+
+
+# output path of napec_core, which the tap-only cut leaves out
+OUTPUT_PATH = ("Xcombiner", "Xdriver", "Cy")
+TAP_PORTS = [port for port in PORTS if port not in ("ph0", "ph1", "ph2", "ph3")]
+
+
+def gate_fins(text, ports):
+    """Fins of each type under the gates of each port of a subcircuit, with the model and length,
+    as {port: {"n": (model, length, fins), "p": (...)}}."""
+    loads = {port: {} for port in ports}
+    for line in text.splitlines():
+        words = line.split("$")[0].split()
+        if not words or words[0][0] not in "nN":
+            continue
+        gate, model = words[2], words[5]
+        if gate not in loads:
+            continue
+        params = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+        kind = "p" if model.startswith("pmos") else "n"
+        fins = int(params.get("nfin", "1")) * int(params.get("m", "1"))
+        known = loads[gate].get(kind)
+        if known is not None and known[:2] != (model, params.get("l")):
+            raise ValueError(f"port {gate} drives more than one {kind} model or length")
+        loads[gate][kind] = (model, params.get("l"), fins + (known[2] if known else 0))
+    return loads
+
+
+def combiner_loads():
+    """Each combiner input as an inverter of the fins that the input drives, into a wire load.
+
+    The tap-only cut removes the combiners, whose input gates load the buffered taps. An inverter
+    carries the same fins and a switching drain, which the combiner's stacked devices present to the
+    tap buffers within a tenth of a ps at tap 0 and tap 8.
+    """
+    text = (spice.CIRCUITS / "combiner.sp").read_text()
+    head = next(line.split() for line in text.splitlines() if line.lower().startswith(".subckt"))
+    ports = head[2:-3]
+    loads = gate_fins(text, ports)
+    lines = []
+    for line in (spice.CIRCUITS / "napec_core.sp").read_text().splitlines():
+        words = line.split()
+        if not words or not words[0].startswith("Xcombiner"):
+            continue
+        index = words[0][len("Xcombiner"):]
+        for port, node in zip(ports, words[1:1 + len(ports)]):
+            if set(loads[port]) != {"n", "p"}:
+                raise ValueError(f"combiner input {port} lacks an nmos or a pmos")
+            dummy = f"cl{index}{port}"
+            (nmodel, nlength, nfins), (pmodel, plength, pfins) = loads[port]["n"], loads[port]["p"]
+            lines += [f"Ncl{index}{port}p {dummy} {node} vdd vdd {pmodel} l={plength} nfin={pfins}",
+                      f"Ncl{index}{port}n {dummy} {node} vss vss {nmodel} l={nlength} nfin={nfins}",
+                      f"Ccl{index}{port} {dummy} vss {{0.15f*cscale*wscale}}"]
+    if not lines:
+        raise ValueError("napec_core has no combiner instances")
+    return lines
+
+
+def tap_only_core():
+    """napec_core less its output path (combiners, their loads and the drivers), with the combiner
+    inputs' gate load on the buffered taps, as subcircuit napec_taps without the ph ports."""
+    text = (spice.CIRCUITS / "napec_core.sp").read_text()
+    out = []
+    for line in text.splitlines():
+        words = line.split()
+        word = words[0] if words else ""
+        if word.lower() == ".subckt":
+            line = " ".join([".subckt", "napec_taps"] + [port for port in words[2:] if port in TAP_PORTS])
+        elif word.lower().startswith(".ends"):
+            out += ["", "* combiner input load"] + combiner_loads()
+            line = ".ends napec_taps"
+        elif word.startswith(OUTPUT_PATH):
+            continue
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def tap_only_instance():
+    return "Xcore " + " ".join(TAP_PORTS) + " napec_taps"
