@@ -42,31 +42,38 @@ FIT_STEPS = {"ss": (5e-12, 2.5e-12), "tt": (5e-12, 2.5e-12), "ff": (2.5e-12,)}
 # a fit's window is sized for a ring this much slower than fref
 FIT_SLOW = 1.2
 SPAN_CODES = (256, 768)
+# A span fit only places the band and the lock fits, so it is read sooner and shorter: 5 ns in, vring
+# lies within about 2 mV of its own level, about 0.5% in frequency.
+SPAN_SETTLE = 5e-9
+SPAN_CYCLES = 3
 BAND_TRIES = 3
-BAND_GUESS = 4
-# Band 4 at mid trim measured 0.945 GHz at tt, and at ss trim 256 read 0.873 of tt. The ff value is a
-# planning guess. Bands 3 and 4 at tt part by 1.09.
-BAND_GUESS_HZ = {"ss": 0.825e9, "tt": 0.945e9, "ff": 1.05e9}
+# the band search starts mid-range and moves by the measured band ratio, by this one until a second
+# band is fitted (bands 3 and 4 at tt part by 1.09)
+START_BAND = 4
 BAND_GUESS_RATIO = 1.09
+# the model bench's planning values of band 4 at mid trim, which this bench does not use
+BAND_GUESS = 4
+BAND_GUESS_HZ = {"ss": 0.825e9, "tt": 0.945e9, "ff": 1.05e9}
 # The detector in the core splits its decisions later than the offset bench's nominal: at tt and
 # 1.0 GHz a ten-cycle run settled 0.98 ps past it still called the tap early and one 4.35 ps past it
 # called it late, at ss one 2.20 ps past it called it early, and at ff and 0.8 GHz the split lay
-# about 5 ps past it. The presets therefore sit where the settled phase lies PRESET_LATE past the
-# target phase and PRESET_EARLY short of it.
-PRESET_LATE = 5.5e-12
+# about 5 ps past it, and at ss and 1.0 GHz near 5.5 ps past it, where a preset 5.9 ps past it called
+# the tap early during pull-in. The presets therefore sit where the settled phase lies PRESET_LATE past
+# the target phase and PRESET_EARLY short of it.
+PRESET_LATE = 7e-12
 PRESET_EARLY = 3e-12
-# Band and presets at a corner and reference (GHz), run before any span pair, placed by that rule
-# from the settled phases of earlier ten-cycle runs (tt at 1.0 GHz and ff at 0.8 GHz on 22cc571,
-# ss at 1.0 GHz on c841d8a, tt at 0.8 GHz in the CI run of af2be20, ss at 0.8 GHz and ff at 1.0 GHz
-# in the CI run of 3edc867). The phase rises faster than a line towards the lower code, so the lower
-# preset sits a little above the line's code. At ff and 1.0 GHz a ring 0.9% faster than fref lost
-# lock, because the injection pair's fight sagged vring and the ring slowed further, so the lower
-# preset there holds 1.8% and lies about 4 ps past the target, not 5.5. At ss and 1.0 GHz the core
-# split near 14.4 ps, 5.5 ps past the target, and the lower preset moved from 200 (14.77 ps, whose
-# first decision in a CI run of 792814b called the tap early during pull-in) to 170.
-PRESET_GUESS = {("tt", 1.0): (3, 462, 610), ("tt", 0.8): (5, 268, 405),
-                ("ss", 1.0): (1, 170, 355), ("ss", 0.8): (4, 489, 633),
-                ("ff", 1.0): (4, 375, 510), ("ff", 0.8): (6, 125, 246)}
+# At ff and 1.0 GHz a ring 0.9% faster than fref lost lock, because the injection pair's fight sagged
+# vring and the ring slowed further, while 1.8% held. No preset runs slower than this.
+PRESET_FLOOR = 0.018
+# Fits near lock, each followed by a ring-only injected run, give the lock range and the phase at zero
+# detuning before the presets are placed. The tracked code lay 2 to 5% above fref in every earlier run.
+LOCK_DETUNINGS = (0.01, 0.06)
+# The rule's tracked code gets its ring-only fit beside the presets', and the phase-step run starts
+# from it once the line through the ten-cycle runs puts that code within this of the target phase.
+# Otherwise the phase-step run starts from a fit of its own at the ten-cycle runs' tracked code.
+RULE_PHASE = 0.25e-12
+# the ten-cycle runs' tap phase settled within 0.1 ps of its end by the sixth cycle at ff
+INJECTED_PULL_IN = 6
 VRING_GUESS = {"ss": (0.397, 0.438), "tt": (0.40, 0.445), "ff": (0.39, 0.435)}
 # a judged fit whose vring still drifts continues from its end state, at most this many times
 FIT_CONTINUATIONS = 2
@@ -83,17 +90,6 @@ FREE_CYCLES = 4
 # combiner inputs as a bench-side load. Their tap 0 and tap 8 crossings must lie this near the whole
 # core's over the agreement run's window.
 TAP_AGREEMENT = 0.1e-12
-
-# Planning values of the lock range and phase at zero detuning and of the detector's offset, from the
-# ten-cycle runs in band 3 and the detector at tt and 1.0 GHz, place the presets around the tracked code,
-# so that the fits need not wait for the detector. Band 4 read a lock range of 0.561 of fref and 20.9 ps.
-LOCK_GUESS = 0.806
-CENTRE_GUESS = 17.5e-12
-OFFSET_GUESS = -10.41e-12
-
-# Injection pulls hard here (a lock range near a quarter of fref at tt), so the presets sit 1.2% of fref
-# off, where their settled phases part by enough to clear the detector's offset.
-PRESET_DETUNING = 0.012
 
 # ten-cycle runs, whose tap phase settled within 0.2 ps of its end by the fifth cycle at tt and ff
 PULL_IN_CYCLES = 5
@@ -333,22 +329,25 @@ def vring_guess(corner, code):
     return low + (high - low) * code / ringdeck.TOP
 
 
-def band_guess(corner, fref, offset=OFFSET_GUESS):
-    """Band whose mid trim runs nearest the free-running frequency that tracking will hold."""
-    middle = BAND_GUESS_HZ.get(corner.process, BAND_GUESS_HZ["tt"])
-    band = BAND_GUESS + round(math.log(middle / (fref + tracked_detuning(fref, offset))) / math.log(BAND_GUESS_RATIO))
-    return min(core.BAND_BITS, max(0, band))
-
-
 def fit_run(corner, fref, netlist, band, code, vbp, folder, costs, vring=None, judged=True):
     """Free-running frequency and vring of the ring-only core at one band and code, from an operating
     point with vbp, vring and the taps held. A judged run whose vring moves over its window continues
     from its end state, and fails when it still moves after FIT_CONTINUATIONS more runs."""
-    if vring is None:
-        vring = vring_guess(corner, code)
+    guess = vring_guess(corner, code)
+    vring = guess if vring is None else vring
     state = None
     for attempt in range(FIT_CONTINUATIONS + 1):
-        run = fit_window(corner, fref, netlist, band, code, vbp, vring, state, attempt, folder, costs)
+        try:
+            run = fit_window(corner, fref, netlist, band, code, vbp, vring, state, attempt, folder, costs, judged)
+        except spice.SimulationError:
+            # which held vring gives an operating point is erratic, so a start from another run's vring
+            # is repeated once from the planning start
+            name = f"fit_b{band}_t{code}" + ("" if judged else "_span")
+            if state is not None or vring == guess or not no_operating_point(folder / name):
+                raise
+            log(f"fit_b{band}_t{code}: no operating point from vring {vring:.4f} V, repeated from {guess:.4f} V")
+            vring = guess
+            run = fit_window(corner, fref, netlist, band, code, vbp, vring, state, attempt, folder, costs, judged)
         if not judged or abs(run["drift"]) <= DRIFT_LIMIT:
             return run
         state = run["state"]
@@ -356,12 +355,18 @@ def fit_run(corner, fref, netlist, band, code, vbp, folder, costs, vring=None, j
                     f"{FIT_CONTINUATIONS} continuations, over {DRIFT_LIMIT * 1e3:.1f} mV")
 
 
-def fit_window(corner, fref, netlist, band, code, vbp, vring, state, attempt, folder, costs):
+def no_operating_point(folder):
+    path = Path(folder) / "ring.log"
+    return path.exists() and "operating point could not be simulated" in path.read_text()
+
+
+def fit_window(corner, fref, netlist, band, code, vbp, vring, state, attempt, folder, costs, judged=True):
     """One ring-only run, from the operating point or continuing a state, read over its window."""
-    name = f"fit_b{band}_t{code}" + (f"_c{attempt}" if attempt else "")
-    first = FIT_SETTLE_AT.get(corner.process, FIT_SETTLE)
+    name = f"fit_b{band}_t{code}" + (f"_c{attempt}" if attempt else "") + ("" if judged else "_span")
+    first = FIT_SETTLE_AT.get(corner.process, FIT_SETTLE) if judged else SPAN_SETTLE
+    cycles = FIT_CYCLES if judged else SPAN_CYCLES
     settle = first if state is None else first / 4
-    stop = float(f"{settle + (FIT_CYCLES + 2) * FIT_SLOW / fref:.4g}")
+    stop = float(f"{settle + (cycles + 2) * FIT_SLOW / fref:.4g}")
     probes = ["v(xcore.t0)", "v(xcore.t8)", "v(xcore.vring)"]
     began = time.time()
     held = None if state is None else {node: value for node, value in state.items() if not DRIVEN.match(node)}
@@ -379,7 +384,7 @@ def fit_window(corner, fref, netlist, band, code, vbp, vring, state, attempt, fo
     t = data["time"]
     falls = waves.diff_crossings(t, data["t0"], data["t8"], "fall")
     measured = falls[falls > settle]
-    if measured.size < FIT_CYCLES // 2 + 1:
+    if measured.size < cycles // 2 + 1:
         raise LoopError(f"{name}: {measured.size} tap edges after {settle * 1e9:.1f} ns, "
                         "the ring does not oscillate near fref")
     frequency = waves.frequency(measured, measured.size - 1)
@@ -393,68 +398,170 @@ def fit_window(corner, fref, netlist, band, code, vbp, vring, state, attempt, fo
             "end": float(data["vring"][-1]), "state": end_state, "last_fall": end - end_time}
 
 
-def block_fits(corner, fref, folder, bias, offset, costs, pool, placed=None):
-    """Band and trim line of the ring-only core, and two presets either side of the estimated tracked code.
+def fits_at(corner, fref, netlist, band, codes, vrings, bias, folder, costs, pool, judged=True):
+    jobs = [pool.submit(fit_run, corner, fref, netlist, band, code, bias["vbp"], folder, costs, vring, judged)
+            for code, vring in zip(codes, vrings)]
+    return [job.result() for job in jobs]
 
-    placed gives the band, the two codes and their starting vring. Otherwise a corner's measured presets
-    are run where they are known, and elsewhere each band's first pair spans the trim range and the second
-    is placed at the presets. The current DAC has equal steps, so a pair of codes gives the band's trim line.
-    """
-    netlist = spice.netlist_text(corner, extra=["ring.sp", "napec_core.sp"])
-    target = PRESET_DETUNING * fref
 
-    def pair_at(band, codes, vrings, judged):
-        jobs = [pool.submit(fit_run, corner, fref, netlist, band, code, bias["vbp"], folder, costs, vring, judged)
-                for code, vring in zip(codes, vrings)]
-        return [job.result() for job in jobs]
+def ends_line(runs, codes):
+    """vring at each code, on the line through the ends of two fits."""
+    first, second = runs
+    slope = (second["end"] - first["end"]) / (second["trim"] - first["trim"])
+    return [first["end"] + slope * (code - first["trim"]) for code in codes]
 
-    guess = PRESET_GUESS.get((corner.process, round(fref / 1e9, 3)))
-    seen = {}
-    codes = low = high = None
-    if placed is not None:
-        band, codes, vrings = placed
-        low, high = pair_at(band, codes, vrings, True)
-    elif guess is not None:
-        band, *codes = guess
-        low, high = pair_at(band, codes, (None, None), True)
-    else:
-        band = band_guess(corner, fref)
 
-    for _ in range(BAND_TRIES if codes is None else 0):
-        # the span pair only places the band and the presets, so its drift is not judged
-        lower, upper = pair_at(band, SPAN_CODES, (None, None), False)
+def band_search(corner, fref, netlist, bias, folder, costs, pool):
+    """The band whose mid trim runs nearest the lock fits, with their codes inside its trim range, from
+    span pairs, starting at START_BAND and moving by the band ratio, measured once two bands are fitted. The current DAC has equal steps, so
+    a pair of codes gives the band's trim line."""
+    held = fref * (1 + sum(LOCK_DETUNINGS) / len(LOCK_DETUNINGS))
+    band, seen = START_BAND, {}
+    for _ in range(BAND_TRIES):
+        # the span pair only places the band and the lock fits, so its drift is not judged
+        lower, upper = fits_at(corner, fref, netlist, band, SPAN_CODES, [vring_guess(corner, code) for code in SPAN_CODES],
+                               bias, folder, costs, pool, judged=False)
         _, gain = closed_loop.trim_fit([lower["trim"], upper["trim"]], [lower["frequency"], upper["frequency"]],
                                        fref, True)
         centre = lower["frequency"] + gain * (core.TRIM_MID - lower["trim"])
         seen[band] = centre
-        estimate = tracked_estimate(lower, gain, fref, offset)
-        distance = max(2, math.ceil(target / gain))
-        log(f"fit, band {band}: {gain / 1e6:.4f} MHz a code, {centre / 1e9:.5f} GHz at mid trim, "
-            f"tracked code estimated at {estimate:.1f}")
-        if distance <= estimate <= ringdeck.TOP - distance:
-            codes = (int(round(estimate)) - distance, int(round(estimate)) + distance)
-            break
-        held = fref + tracked_detuning(fref, offset)
-        move = round(math.log(centre / held) / math.log(ratio_of(seen))) or (1 if estimate > ringdeck.TOP else -1)
+        codes = [round(lower["trim"] + (fref * (1 + share) - lower["frequency"]) / gain) for share in LOCK_DETUNINGS]
+        log(f"fit, band {band}: {gain / 1e6:.4f} MHz a code, {centre / 1e9:.5f} GHz at mid trim, lock fits at "
+            + " and ".join(str(code) for code in codes))
+        # the band whose mid trim lies nearest the lock fits holds them, and a higher band is slower
+        move = round(math.log(centre / held) / math.log(ratio_of(seen)))
+        if move == 0 and 0 <= min(codes) and max(codes) <= ringdeck.TOP:
+            return band, (lower, upper), codes, ratio_of(seen), len(seen) >= 2
+        move = move or (-1 if max(codes) > ringdeck.TOP else 1)
         following = min(core.BAND_BITS, max(0, band + move))
         if following == band or following in seen:
-            raise LoopError(f"no band holds the tracked code of {fref / 1e9:.4f} GHz inside its trim range")
+            raise LoopError(f"no band holds the lock fits of {fref / 1e9:.4f} GHz inside its trim range")
         band = following
-    if codes is None:
-        raise LoopError(f"no band found for {fref / 1e9:.4f} GHz in {BAND_TRIES} pairs of fits")
+    raise LoopError(f"no band found for {fref / 1e9:.4f} GHz in {BAND_TRIES} pairs of fits")
 
-    if low is None:
-        # The presets start from the operating point, with vring interpolated between the ends of the last
-        # pair. Presets that continued the nearer fit's last state read 0.85% fast after a move of 189 codes
-        # in band 3 at tt, because the code change kicks vbp, which recovers through the 20 ns bias filter.
-        slope = (upper["end"] - lower["end"]) / (upper["trim"] - lower["trim"])
-        low, high = pair_at(band, codes, [lower["end"] + slope * (code - lower["trim"]) for code in codes], True)
-    free, gain = closed_loop.trim_fit(codes, [low["frequency"], high["frequency"]], fref, True)
-    log(f"fit, band {band}: presets {codes[0]} ({(low['frequency'] - fref) / 1e6:+.2f} MHz) and {codes[1]} "
+
+def model_bench():
+    """benches/model.py, whose injected ring-only runs this bench reuses. Its name is that of the model
+    package, so it is loaded from its path."""
+    import importlib.util
+
+    name = "model_bench"
+    if name not in sys.modules:
+        spec = importlib.util.spec_from_file_location(name, Path(__file__).resolve().with_name("model.py"))
+        module = importlib.util.module_from_spec(spec)
+        sys.modules[name] = module
+        spec.loader.exec_module(module)
+        # The model bench reads its injected runs after two cycles of pull-in, where the phase at tt
+        # still rose 0.8 ps a cycle, which misplaces Adler's fit by a few codes. This bench's own copy
+        # of the module reads them after INJECTED_PULL_IN.
+        module.PULL_IN_CYCLES = INJECTED_PULL_IN
+    return sys.modules[name]
+
+
+def injected(corner, netlist, fit, fref, buffer, folder, costs):
+    """Settled phase of the ring-only core injected at fref from a fit's end state, by the model bench's run."""
+    missing = [node for node in ringdeck.state_nodes() if node not in fit["state"]]
+    if missing:
+        raise LoopError(f"fit_b{fit['band']}_t{fit['trim']}: its end state lacks {missing[0]}")
+    state = {node: fit["state"][node] for node in ringdeck.state_nodes()}
+    bench = model_bench()
+    try:
+        return bench.injected_run(corner, netlist, dict(fit, state=state), fref, buffer, folder, costs,
+                                  f"lock_t{fit['trim']}")
+    except bench.BenchError as error:
+        raise LoopError(str(error)) from error
+
+
+def adler_code(line, flock, centre, phase, fref):
+    """Code at which the injected ring settles with its tap at phase, by Adler's relation, on a trim line
+    (free-running code at fref, gain in Hz a code)."""
+    free, gain = line
+    if abs(phase - centre) * fref >= 0.25:
+        raise LoopError(f"phase {phase * 1e12:.2f} ps lies a quarter period or more from the phase at zero "
+                        f"detuning, {centre * 1e12:.2f} ps")
+    return free + flock * math.sin(2 * math.pi * (centre - phase) * fref) / gain
+
+
+def adler_phase(line, flock, centre, code, fref):
+    """Settled phase of the injected ring at a code, by Adler's relation on a trim line."""
+    free, gain = line
+    share = gain * (code - free) / flock
+    if abs(share) >= 1:
+        raise LoopError(f"trim {code} lies outside the lock range")
+    return centre - math.asin(share) / (2 * math.pi * fref)
+
+
+def rule_codes(line, flock, centre, target, fref):
+    """The two presets and the tracked code by the rule: the presets settle PRESET_LATE past the target
+    and PRESET_EARLY short of it, and neither runs less than PRESET_FLOOR above fref. The tracked code is
+    read as the ten-cycle runs will read it, on the line through the presets' phases."""
+    free, gain = line
+    floor = free + PRESET_FLOOR * fref / gain
+    low = max(adler_code(line, flock, centre, target + PRESET_LATE, fref), floor)
+    high = max(adler_code(line, flock, centre, target - PRESET_EARLY, fref), floor)
+    codes = (int(round(low)), int(round(high)))
+    codes = (min(codes[0], codes[1] - 2), max(codes[1], codes[0] + 2))
+    if codes[0] < 0 or codes[1] > ringdeck.TOP:
+        raise LoopError(f"the presets, about {codes[0]} and {codes[1]}, lie too near the end of the band")
+    phases = [adler_phase(line, flock, centre, code, fref) for code in codes]
+    if (phases[0] - target) * (phases[1] - target) > 0:
+        # the floor lifted both presets past the target, so the tracked code is Adler's own
+        return codes, adler_code(line, flock, centre, target, fref)
+    return codes, closed_loop.tracked_code(codes, phases, target)
+
+
+def block_fits(corner, fref, folder, bias, buffer, offsets_job, costs, pool):
+    """Band, presets and the tracked code of the rule, with their ring-only fits.
+
+    Span pairs place the band, fits near lock and their injected runs give the trim line, the lock
+    range and the phase at zero detuning, and the detector's nominal offset gives the target phase.
+    The presets and the tracked code follow by Adler's relation.
+    """
+    netlist = spice.netlist_text(corner, extra=["ring.sp", "napec_core.sp"])
+    band, span, codes, ratio, fitted = band_search(corner, fref, netlist, bias, folder, costs, pool)
+    lock = fits_at(corner, fref, netlist, band, codes, ends_line(span, codes), bias, folder, costs, pool)
+    jobs = [pool.submit(injected, corner, netlist, fit, fref, buffer, folder, costs) for fit in lock]
+    phases = [job.result() for job in jobs]
+    line = closed_loop.trim_fit(codes, [fit["frequency"] for fit in lock], fref, True)
+    flock, centre = closed_loop.lock_range([run["detuning"] for run in phases], [run["phase"] for run in phases],
+                                           1 / fref)
+    log(f"ring-only injected runs at trim {codes[0]} and {codes[1]}: phases "
+        + " and ".join(f"{run['phase'] * 1e12:.2f} ps (spread {run['spread'] * 1e12:.2f})" for run in phases)
+        + f", lock range {flock / 1e6:.2f} MHz ({100 * flock / fref:.2f}% of fref), phase at zero detuning "
+        f"{centre * 1e12:.2f} ps")
+
+    offsets = offsets_job.result()
+    target = settling_phase(offsets["nominal_ps"] * 1e-12)
+    presets, tracked = rule_codes(line, flock, centre, target, fref)
+    code = int(round(tracked))
+    log(f"rule: target {target * 1e12:.2f} ps from the nominal detector offset {offsets['nominal_ps']:.2f} ps, "
+        f"presets {presets[0]} and {presets[1]}, tracked code {tracked:.2f}, free-running code {line[0]:.2f}")
+    # presets from the planning start, as before the rule, and the tracked code from the lock fits' vring
+    first, second = lock
+    level = first["vring"] + (second["vring"] - first["vring"]) * (code - first["trim"]) / (second["trim"] - first["trim"])
+    low, high, origin = fits_at(corner, fref, netlist, band, list(presets) + [code], [None, None, level], bias, folder,
+                                costs, pool)
+    fits = preset_fits(band, low, high, fref, ratio, fitted)
+    fits.update(origin=origin, rule=tracked, offsets=offsets, target=target, lock=(flock, centre))
+    return fits
+
+
+def preset_fits(band, low, high, fref, ratio, fitted):
+    free, gain = closed_loop.trim_fit([low["trim"], high["trim"]], [low["frequency"], high["frequency"]], fref, True)
+    log(f"fit, band {band}: presets {low['trim']} ({(low['frequency'] - fref) / 1e6:+.2f} MHz) and {high['trim']} "
         f"({(high['frequency'] - fref) / 1e6:+.2f} MHz), {gain / 1e6:.4f} MHz a code, fref free-running at "
         f"trim {free:.2f}")
-    return {"band": band, "gain": gain, "free": free, "low": low, "high": high,
-            "band_ratio": ratio_of(seen), "band_ratio_fitted": len(seen) >= 2}
+    return {"band": band, "gain": gain, "free": free, "low": low, "high": high, "band_ratio": ratio,
+            "band_ratio_fitted": fitted}
+
+
+def replaced_fits(corner, fref, folder, bias, costs, pool, fits, placed):
+    """Fits at presets placed anew from a ten-cycle pair."""
+    netlist = spice.netlist_text(corner, extra=["ring.sp", "napec_core.sp"])
+    band, codes, vrings = placed
+    low, high = fits_at(corner, fref, netlist, band, codes, vrings, bias, folder, costs, pool)
+    keep = {key: fits[key] for key in ("nodes", "origin", "rule", "offsets", "target", "lock")}
+    return dict(preset_fits(band, low, high, fref, fits["band_ratio"], fits["band_ratio_fitted"]), **keep)
 
 
 def placed_codes(fits, runs, target):
@@ -490,17 +597,6 @@ def settling_phase(offset):
     return -offset
 
 
-def tracked_estimate(run, gain, fref, offset):
-    """Code whose detuning settles the tap where the detector's decisions split, by Adler's relation
-    with the planning values of lock range and phase at zero detuning."""
-    return run["trim"] + (fref + tracked_detuning(fref, offset) - run["frequency"]) / gain
-
-
-def tracked_detuning(fref, offset):
-    """Detuning at which the planning values settle the tap where the detector's decisions split."""
-    return LOCK_GUESS * fref * math.sin(2 * math.pi * (CENTRE_GUESS - settling_phase(offset)) * fref)
-
-
 # whole-core free runs
 
 def steps_from(step):
@@ -510,8 +606,13 @@ def steps_from(step):
 
 def tap_only_nodes(nodes):
     """The nodes of the whole core that the tap-only cut keeps."""
-    gone = tuple(f"xcore.{prefix.lower()}" for prefix in core.OUTPUT_PATH) + ("ph", "lane")
-    return [node for node in nodes if not node.startswith(gone)]
+    gone = re.compile(r"(xcore\.(xcombiner|xdriver)\d+\..*|xcore\.y\d+|ph\d+|lane\d+)$")
+    return [node for node in nodes if not gone.match(node)]
+
+
+def tap_only_state(state):
+    kept = set(tap_only_nodes(state))
+    return {node: value for node, value in state.items() if node in kept}
 
 
 def core_lines(taps_only):
@@ -543,9 +644,10 @@ def free_wave(corner, fit, period, folder, costs, nodes, taps_only=False):
     ring_period = 1 / fit["frequency"]
     settle = FREE_SETTLE_CYCLES * ring_period
     stop = float(f"{settle + (FREE_CYCLES + 1.5) * ring_period:.4g}")
+    state = tap_only_state(fit["state"]) if taps_only else fit["state"]
     if taps_only:
         nodes = tap_only_nodes(nodes)
-    start = warm_start(corner.vdd, fit["state"], code_levels(corner.vdd, band, trim, 0, 0), nodes)
+    start = warm_start(corner.vdd, state, code_levels(corner.vdd, band, trim, 0, 0), nodes)
     began = time.time()
 
     def make(step):
@@ -651,7 +753,7 @@ def loop_deck(corner, fref, band, trim, rises, stop, state, unblank, title, node
     if release <= 0:
         raise LoopError(f"first reference edge at {rises[0] * 1e9:.3f} ns is too early")
     if taps_only:
-        nodes = tap_only_nodes(nodes)
+        nodes, state = tap_only_nodes(nodes), tap_only_state(state)
     lines = deck_head(corner, title)
     lines += warm_start(corner.vdd, state, code_levels(corner.vdd, band, trim, 0, 1), nodes, solved)
     lines += reference_pwl(rises, period, corner.vdd, stop)
@@ -765,9 +867,9 @@ def judge_corrections(run, tracked, period):
     return faults
 
 
-def step_run(corner, fref, fits, buffer, folder, costs, netlist, vbp):
-    """At the tracked code, from a ring-only fit there, 32 settled cycles and then a T/16 reference step,
-    in one run.
+def step_run(corner, fref, fits, origin, buffer, folder, costs, name="step"):
+    """From a ring-only fit at the tracked code, 32 settled cycles and then a T/16 reference step, in
+    one run.
 
     A run that continued a preset's state at the tracked code crept: at tt and 1.0 GHz its vring fell
     0.07 mV a nanosecond and its tap phase rose 3.7 ps over the settled cycles, with the bias nodes held
@@ -776,10 +878,7 @@ def step_run(corner, fref, fits, buffer, folder, costs, netlist, vbp):
     """
     period = 1 / fref
     step = period / 16
-    code = int(round(fits["tracked"]))
-    low, high = fits["low"], fits["high"]
-    level = low["vring"] + (high["vring"] - low["vring"]) * (code - low["trim"]) / (high["trim"] - low["trim"])
-    origin = fit_run(corner, fref, netlist, fits["band"], code, vbp, folder, costs, level)
+    code = origin["trim"]
     first = first_fall(origin, period)
 
     settled_start = first + (LEAD_CYCLES - 0.5) * period
@@ -792,10 +891,24 @@ def step_run(corner, fref, fits, buffer, folder, costs, netlist, vbp):
         return loop_deck(corner, fref, fits["band"], code, rises, stop, origin["state"], None, title, fits["nodes"],
                          step=step)
 
-    data, _ = transistor_run(corner, "step", make, stop, folder, costs)
+    data, _ = transistor_run(corner, name, make, stop, folder, costs)
     result = analyse_step(corner, fref, data, first, settled_start, step_at, stop)
     result["code"] = code
     return result
+
+
+def tracked_fit(corner, fref, fits, bias, folder, costs):
+    """A ring-only fit at the tracked code of the ten-cycle runs, starting vring between the presets'."""
+    code = int(round(fits["tracked"]))
+    netlist = spice.netlist_text(corner, extra=["ring.sp", "napec_core.sp"])
+    low, high = fits["low"], fits["high"]
+    level = low["vring"] + (high["vring"] - low["vring"]) * (code - low["trim"]) / (high["trim"] - low["trim"])
+    return fit_run(corner, fref, netlist, fits["band"], code, bias["vbp"], folder, costs, level)
+
+
+def tracked_step(corner, fref, fits, bias, buffer, folder, costs):
+    origin = tracked_fit(corner, fref, fits, bias, folder, costs)
+    return step_run(corner, fref, fits, origin, buffer, folder, costs)
 
 
 def analyse_step(corner, fref, data, first, settled_start, step_at, stop):
@@ -837,7 +950,8 @@ def analyse_step(corner, fref, data, first, settled_start, step_at, stop):
         + (f"settled {settle * 1e9:.2f} ns after the step" if settle is not None else "not settled"))
     for fault in faults:
         log(f"phase-step run: {fault}")
-    return {"phase": settled, "settle": settle, "faults": faults, "power": power,
+    return {"phase": settled, "settle": settle, "faults": faults, "power": power, "spread": spread,
+            "drift": closed_loop.drift(t, data["vring"], settled_start, step_at, period),
             "delay": float(np.mean(delays))}
 
 
@@ -1029,13 +1143,15 @@ def bench(costs):
         log(f"bias: vbp {bias['vbp']:.4f} V, vbn {bias['vbn']:.4f} V; reference buffer delay {buffer * 1e12:.2f} ps")
 
         nodes = pool.submit(core_nodes, corner, folder, costs)
-        fits = block_fits(corner, fref, folder, bias, OFFSET_GUESS, costs, pool)
+        fits = block_fits(corner, fref, folder, bias, buffer, offsets_job, costs, pool)
         fits["nodes"] = nodes.result()
+        offsets, target = fits["offsets"], fits["target"]
+        log("detector offsets: nominal {:.2f} ps, seeds {}".format(
+            offsets["nominal_ps"], " ".join(f"{value:.2f}" for value in offsets["seeds_ps"])))
 
-        # The whole core at one preset checks the ring-only fits, and the ten-cycle runs continue the
-        # fits' own last states, so they run beside the check rather than after it.
-        agreement = pool.submit(free_run, corner, fits["low"], period, folder, costs, fits["nodes"])
+        # the whole-core agreement run and its tap-only comparison run beside the ten-cycle runs
         ten = ten_cycle_pair(corner, fref, fits, buffer, folder, costs, pool)
+        agreement = pool.submit(free_run, corner, fits["low"], period, folder, costs, fits["nodes"])
         failures = []
         try:
             whole = agreement.result()
@@ -1050,27 +1166,32 @@ def bench(costs):
                 failures.append(f"tap-only comparison: {error}")
         runs = collect(ten, failures, errors)
 
-        offsets = offsets_job.result()
-        log("detector offsets: nominal {:.2f} ps, seeds {}".format(
-            offsets["nominal_ps"], " ".join(f"{value:.2f}" for value in offsets["seeds_ps"])))
-        offset = offsets["nominal_ps"] * 1e-12
-        target = settling_phase(offset)
         for _ in range(PRESET_ROUNDS - 1):
             if (runs["low"]["phase"] - target) * (runs["high"]["phase"] - target) <= 0:
                 break
             placed = placed_codes(fits, runs, target)
             log(f"ten-cycle runs at {runs['low']['trim']} and {runs['high']['trim']} do not bracket "
                 f"{target * 1e12:.2f} ps, presets placed at {placed[1][0]} and {placed[1][1]}")
-            fits = dict(block_fits(corner, fref, folder, bias, OFFSET_GUESS, costs, pool, placed), nodes=fits["nodes"])
+            fits = replaced_fits(corner, fref, folder, bias, costs, pool, fits, placed)
             runs = collect(ten_cycle_pair(corner, fref, fits, buffer, folder, costs, pool), failures, errors)
         low, high = runs["low"], runs["high"]
         fits["tracked"] = closed_loop.tracked_code([low["trim"], high["trim"]], [low["phase"], high["phase"]], target)
         log(f"tracked code {fits['tracked']:.2f}: settled phase {target * 1e12:.2f} ps, where the nominal "
             f"detector's decisions split, free-running code {fits['free']:.2f}")
+        code = fits["origin"]["trim"]
+        expected = low["phase"] + (code - low["trim"]) * (high["phase"] - low["phase"]) / (high["trim"] - low["trim"])
+        log(f"rule's code {code} (from {fits['rule']:.2f}): the ten-cycle runs' line settles it at {expected * 1e12:.2f} ps, "
+            f"{(expected - target) * 1e12:+.2f} ps from the target, limit {RULE_PHASE * 1e12:.2f} ps")
+        if abs(expected - target) <= RULE_PHASE:
+            stepped = pool.submit(step_run, corner, fref, fits, fits["origin"], buffer, folder, costs)
+        else:
+            log(f"phase-step run from a fit at the tracked code {int(round(fits['tracked']))}")
+            stepped = pool.submit(tracked_step, corner, fref, fits, bias, buffer, folder, costs)
         flock, centre = closed_loop.lock_range([high["detuning"], low["detuning"]], [high["phase"], low["phase"]],
                                                period)
         log(f"ten-cycle runs: lock range {flock / 1e6:.2f} MHz ({100 * flock / fref:.2f}% of fref), "
-            f"phase at zero detuning {centre * 1e12:.2f} ps")
+            f"phase at zero detuning {centre * 1e12:.2f} ps; ring-only injected runs "
+            f"{fits['lock'][0] / 1e6:.2f} MHz and {fits['lock'][1] * 1e12:.2f} ps")
         faults = []
         for side, run in runs.items():
             faults += judge_corrections(run, fits["tracked"], period)
@@ -1078,8 +1199,6 @@ def bench(costs):
             if share > 0.25:
                 faults.append(f"ten-cycle run {side}: detuning {share:.2f} of the lock range, over a quarter")
 
-        stepped = pool.submit(step_run, corner, fref, fits, buffer, folder, costs,
-                              spice.netlist_text(corner, extra=["ring.sp", "napec_core.sp"]), bias["vbp"])
         modelled = pool.submit(model_settling, corner, fref, fits, flock, centre, target, buffer, folder)
         settles = [pool.submit(settling_run, corner, fref, fits, flock, folder, costs, side) for side in (-1, 1)]
         try:
@@ -1097,7 +1216,8 @@ def bench(costs):
     if stepped is not None:
         spice.figure("power_mw", stepped["power"] * 1e3)
         spice.figure("ref_to_p0_ps", stepped["delay"] * 1e12)
-        log("power_mw and ref_to_p0_ps: phase-step run, over its settled cycles")
+        log(f"power_mw and ref_to_p0_ps: phase-step run at trim {stepped['code']}, over its {SETTLED_CYCLES} settled "
+            f"cycles, phase spread {stepped['spread'] * 1e12:.2f} ps, vring drift {stepped['drift'] * 1e3:+.2f} mV")
         if stepped["settle"] is None:
             log("settle_err_pct: not printed, because the phase-step run did not settle")
         else:
@@ -1119,8 +1239,9 @@ def bench(costs):
     spice.figure("locked", locked)
 
     spice.figure("static_err_ps", closed_loop.static_error(stepped["phase"] * 1e12, offsets, "tracking"))
-    log(f"static_err_ps: phase-step run, {abs(stepped['phase']) * 1e12:.2f} ps at the tracked code, "
-        "plus the worst seed's offset less the nominal one")
+    log(f"static_err_ps: phase-step run, {abs(stepped['phase']) * 1e12:.2f} ps at trim {stepped['code']} (tracked "
+        f"{fits['tracked']:.2f}), spread {stepped['spread'] * 1e12:.2f} ps over its settled cycles, plus the worst "
+        "seed's offset less the nominal one")
 
 
 if __name__ == "__main__":

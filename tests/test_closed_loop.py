@@ -278,3 +278,53 @@ def test_fit_error_sign_and_garbled():
         closed_loop.fit_error(0.0, 1.0e9)
     with pytest.raises(LoopError):
         closed_loop.fit_error(float("nan"), 1.0e9)
+
+
+# tap-only cut against the whole core
+
+def taps(t, shift0=0.0, shift8=0.0, period=250e-12):
+    """Complementary tap waves of a ring, each tap delayed by its own shift."""
+    return {"time": t,
+            "t0": 0.2 + 0.2 * np.sin(2 * np.pi * (t - shift0) / period),
+            "t8": 0.2 - 0.2 * np.sin(2 * np.pi * (t - shift8) / period)}
+
+
+def test_tap_shift_known_answer():
+    t = np.arange(0, 2e-9, 0.5e-12)
+    whole = taps(t)
+    assert closed_loop.tap_shift(whole, taps(t), 0.3e-9, 250e-12) < 1e-15
+    shift = closed_loop.tap_shift(whole, taps(t, 0.3e-12, 0.3e-12), 0.3e-9, 250e-12)
+    assert shift == pytest.approx(0.3e-12, abs=0.02e-12)
+
+
+def test_tap_shift_sees_one_tap_alone():
+    t = np.arange(0, 2e-9, 0.5e-12)
+    # tap 8 alone moves the pair's crossings by about half its shift, and its own by all of it
+    shift = closed_loop.tap_shift(taps(t), taps(t, 0.0, 0.4e-12), 0.3e-9, 250e-12)
+    assert shift == pytest.approx(0.4e-12, abs=0.03e-12)
+
+
+def test_tap_shift_takes_the_worst_in_both_orders():
+    t = np.arange(0, 2e-9, 0.5e-12)
+    for first, second in ((0.05e-12, 0.5e-12), (0.5e-12, 0.05e-12)):
+        shift = closed_loop.tap_shift(taps(t), taps(t, first, second), 0.3e-9, 250e-12)
+        assert shift == pytest.approx(0.5e-12, abs=0.03e-12)
+    # a cut that runs early counts as much as one that runs late
+    assert closed_loop.tap_shift(taps(t), taps(t, -0.2e-12, -0.2e-12), 0.3e-9, 250e-12) == pytest.approx(
+        0.2e-12, abs=0.02e-12)
+
+
+def test_tap_shift_fails_on_missing_or_flat_input():
+    t = np.arange(0, 2e-9, 0.5e-12)
+    cut = taps(t)
+    del cut["t8"]
+    with pytest.raises(LoopError):
+        closed_loop.tap_shift(taps(t), cut, 0.3e-9, 250e-12)
+    flat = {"time": t, "t0": np.full(t.shape, 0.2), "t8": np.full(t.shape, 0.2)}
+    with pytest.raises(LoopError):
+        closed_loop.tap_shift(taps(t), flat, 0.3e-9, 250e-12)
+    with pytest.raises(LoopError):
+        closed_loop.tap_shift(flat, taps(t), 0.3e-9, 250e-12)
+    # a cut a whole half period off meets no crossing
+    with pytest.raises(waves.MeasurementError):
+        closed_loop.tap_shift(taps(t), taps(t[t < 0.5e-9]), 0.3e-9, 250e-12)

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 import loop
-from napec import core, spice
+from napec import core, ringdeck, spice
 
 
 def fake_runs(monkeypatch, outcomes):
@@ -197,16 +197,15 @@ def test_reference_step_delays_later_edges_only():
     assert np.allclose(np.array(falls) - rises, 0.5e-9)
 
 
-def test_tracked_estimate_lies_above_the_free_running_code():
-    run = {"trim": 500, "frequency": 1.0e9}
-    gain = 0.5e6
-    fref = 1.0e9
-    # a tap late at zero detuning needs a fast ring to settle 2 ps early, where a detector with a
-    # +2 ps offset splits its decisions
-    detuning = loop.LOCK_GUESS * fref * np.sin(2 * np.pi * (loop.CENTRE_GUESS + 2e-12) * fref)
-    assert loop.tracked_estimate(run, gain, fref, 2e-12) == pytest.approx(500 + detuning / gain)
-    assert loop.tracked_estimate(run, gain, fref, 2e-12) > 500
-    assert loop.tracked_estimate(run, gain, fref, -loop.CENTRE_GUESS) == pytest.approx(500)
+def test_adler_code_known_answer():
+    line = (500.0, 0.5e6)
+    detuning = 0.8e9 * np.sin(2 * np.pi * 7.5e-12 * 1e9)
+    assert loop.adler_code(line, 0.8e9, 17.5e-12, 10e-12, 1e9) == pytest.approx(500 + detuning / 0.5e6)
+    assert loop.adler_code(line, 0.8e9, 17.5e-12, 17.5e-12, 1e9) == pytest.approx(500)
+    # a tap settling later than at zero detuning needs a slower ring
+    assert loop.adler_code(line, 0.8e9, 17.5e-12, 25e-12, 1e9) < 500
+    with pytest.raises(loop.LoopError):
+        loop.adler_code(line, 0.8e9, 17.5e-12, 17.5e-12 + 250e-12, 1e9)
 
 
 def test_settling_phase_has_the_opposite_sign_of_the_offset():
@@ -215,74 +214,126 @@ def test_settling_phase_has_the_opposite_sign_of_the_offset():
     assert loop.settling_phase(-10.41e-12) == pytest.approx(10.41e-12)
 
 
-def test_band_guess_moves_to_slower_bands_for_a_lower_reference():
-    class Corner:
-        process = "tt"
-
-    held = loop.BAND_GUESS_HZ["tt"]
-    fref = held
-    for _ in range(50):
-        fref = held - loop.tracked_detuning(fref, 0.0)
-    assert fref + loop.tracked_detuning(fref, 0.0) == pytest.approx(held)
-    assert loop.band_guess(Corner, fref, 0.0) == loop.BAND_GUESS
-    assert loop.band_guess(Corner, fref * loop.BAND_GUESS_RATIO, 0.0) == loop.BAND_GUESS - 1
-    assert loop.band_guess(Corner, 0.8e9) > loop.BAND_GUESS
-    assert loop.band_guess(Corner, 1e12) == 0
-    assert loop.band_guess(Corner, 1e6) == core.BAND_BITS
-
-
 class FakeFits:
-    """fit_run stand-in: a ring line of gain Hz a code through fref at code free, with a set drift."""
+    """fit_run stand-in: band 4 runs middle at mid trim, each band below it ratio faster, with a gain a
+    code of span of the middle over the trim range."""
 
-    def __init__(self, free, gain=0.24e6, fref=1e9, drift=0.0):
-        self.free, self.gain, self.fref, self.drift = free, gain, fref, drift
+    def __init__(self, middle=1.05e9, ratio=1.09, span=0.26):
+        self.middle, self.ratio, self.span = middle, ratio, span
         self.runs = []
+
+    def frequency(self, band, code):
+        centre = self.middle * self.ratio ** (4 - band)
+        return centre * (1 + self.span * (code - core.TRIM_MID) / 1023)
 
     def __call__(self, corner, fref, netlist, band, code, vbp, folder, costs, vring=None, judged=True):
         self.runs.append((band, code, judged))
-        return {"band": band, "trim": code, "frequency": self.fref + self.gain * (code - self.free),
-                "vring": 0.42, "drift": self.drift, "end": 0.42 + 1e-5 * code, "state": {}, "last_fall": -1e-10}
+        return {"band": band, "trim": code, "frequency": self.frequency(band, code), "vring": 0.42, "drift": 0.0,
+                "end": 0.42 + 1e-5 * code, "state": {}, "last_fall": -1e-10}
 
 
-def fits_with(monkeypatch, fake, process="tt", fref=1e9):
-    from concurrent.futures import ThreadPoolExecutor
-
-    class Corner:
-        pass
-
-    Corner.process = process
-    monkeypatch.setattr(loop, "fit_run", fake)
-    monkeypatch.setattr(spice, "netlist_text", lambda *args, **kwargs: "")
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        return loop.block_fits(Corner, fref, None, {"vbp": 0.3}, 0.0, [], pool)
-
-
-def estimated(free, gain=0.24e6, fref=1e9):
-    return loop.tracked_estimate({"trim": free, "frequency": fref}, gain, fref, 0.0)
-
-
-def test_guessed_presets_are_run_as_given_and_judged(monkeypatch):
-    for key, (band, low, high) in loop.PRESET_GUESS.items():
-        fake = FakeFits(300, fref=key[1] * 1e9)
-        fits = fits_with(monkeypatch, fake, process=key[0], fref=key[1] * 1e9)
-        assert fake.runs == [(band, low, True), (band, high, True)]
-        assert (fits["low"]["trim"], fits["high"]["trim"], fits["band"]) == (low, high, band)
-        assert fits["free"] == pytest.approx(300)
-
-
-def test_placed_presets_override_the_guess(monkeypatch):
+def search(monkeypatch, fake, fref):
     from concurrent.futures import ThreadPoolExecutor
 
     class Corner:
         process = "tt"
 
-    fake = FakeFits(300)
     monkeypatch.setattr(loop, "fit_run", fake)
-    monkeypatch.setattr(spice, "netlist_text", lambda *args, **kwargs: "")
     with ThreadPoolExecutor(max_workers=1) as pool:
-        fits = loop.block_fits(Corner, 1e9, None, {"vbp": 0.3}, 0.0, [], pool, (2, (100, 200), (0.41, 0.42)))
-    assert fake.runs == [(2, 100, True), (2, 200, True)]
-    assert fits["band"] == 2
+        return loop.band_search(Corner, fref, "", {"vbp": 0.3}, None, [], pool)
+
+
+def test_band_search_keeps_a_band_that_holds_the_lock_fits(monkeypatch):
+    fake = FakeFits()
+    band, span, codes, ratio, fitted = search(monkeypatch, fake, 1.0e9)
+    assert band == loop.START_BAND and fake.runs == [(4, 256, False), (4, 768, False)]
+    for share, code in zip(loop.LOCK_DETUNINGS, codes):
+        assert fake.frequency(4, code) == pytest.approx(1e9 * (1 + share), rel=2e-4)
+    assert (ratio, fitted) == (loop.BAND_GUESS_RATIO, False)
+
+
+def test_band_search_moves_by_the_measured_ratio(monkeypatch):
+    # a slow reference: band 4 is too fast, and the ratio of 1.2 is measured after the first move
+    fake = FakeFits(ratio=1.2)
+    fref = 1.05e9 / 1.2 ** 2 / 1.035
+    band, _, codes, ratio, fitted = search(monkeypatch, fake, fref)
+    # the planning ratio overshoots to band 7, and the ratio measured there brings it back
+    assert [run[0] for run in fake.runs] == [4, 4, 7, 7, 6, 6]
+    assert band == 6 and fitted and ratio == pytest.approx(1.2)
+    assert all(0 <= code <= 1023 for code in codes)
+    with pytest.raises(loop.LoopError):
+        search(monkeypatch, FakeFits(), 1e12)
+
+
+def test_band_search_moves_off_a_near_band_whose_trim_cannot_reach(monkeypatch):
+    # mid trim near the lock fits, but a trim span too narrow for the lower one, which would need a
+    # code below zero: the slower band is tried
+    fake = FakeFits(span=0.01)
+    with pytest.raises(loop.LoopError, match="no band holds"):
+        search(monkeypatch, fake, 1.05e9 / 1.03 / 1.035)
+    assert [run[0] for run in fake.runs] == [4, 4, 5, 5]
+
+
+def test_rule_codes_place_the_presets_about_the_target():
+    line, flock, centre, fref = (300.0, 0.28e6), 0.78e9, 19.9e-12, 1e9
+    target = 8e-12
+    (low, high), tracked = loop.rule_codes(line, flock, centre, target, fref)
+    assert low == round(loop.adler_code(line, flock, centre, target + loop.PRESET_LATE, fref))
+    assert high == round(loop.adler_code(line, flock, centre, target - loop.PRESET_EARLY, fref))
+    assert low < tracked < high
+    # the tracked code lies on the chord through the presets' phases, below Adler's own code
+    phases = [loop.adler_phase(line, flock, centre, code, fref) for code in (low, high)]
+    assert tracked == pytest.approx(low + (target - phases[0]) * (high - low) / (phases[1] - phases[0]))
+    assert tracked < loop.adler_code(line, flock, centre, target, fref)
+    # a target near zero detuning holds the lower preset at the floor
+    (low, high), _ = loop.rule_codes(line, flock, centre, centre - 1e-12, fref)
+    # neither preset then lies past the target, so the tracked code is Adler's
+    assert low == round(300 + loop.PRESET_FLOOR * fref / 0.28e6) and high >= low + 2
+    assert _ == pytest.approx(loop.adler_code(line, flock, centre, centre - 1e-12, fref))
+    with pytest.raises(loop.LoopError, match="too near the end"):
+        loop.rule_codes((900.0, 0.28e6), flock, centre, target, fref)
+
+
+def test_adler_phase_inverts_adler_code():
+    line = (300.0, 0.28e6)
+    for phase in (5e-12, 11.1e-12, 18e-12):
+        code = loop.adler_code(line, 0.78e9, 19.9e-12, phase, 1e9)
+        assert loop.adler_phase(line, 0.78e9, 19.9e-12, code, 1e9) == pytest.approx(phase, abs=1e-16)
+    with pytest.raises(loop.LoopError):
+        loop.adler_phase(line, 0.78e9, 19.9e-12, 300 + 0.8e9 / 0.28e6, 1e9)
+
+
+def test_injected_run_gets_the_ring_state_alone(monkeypatch):
+    seen = {}
+
+    class Bench:
+        class BenchError(Exception):
+            pass
+
+        @staticmethod
+        def injected_run(corner, netlist, fit, fref, buffer, folder, costs, name):
+            seen.update(fit=fit, name=name)
+            if fit["trim"] == 13:
+                raise Bench.BenchError("lost lock")
+            return {"phase": 1e-11, "detuning": 1e7, "spread": 1e-13}
+
+    monkeypatch.setattr(loop, "model_bench", lambda: Bench)
+    state = {node: 0.1 for node in ringdeck.state_nodes()}
+    state.update({"vdd": 0.7, "trim3": 0.7, "xcore.xdivref.a": 0.2})
+    fit = {"band": 3, "trim": 12, "frequency": 1e9, "last_fall": -1e-11, "state": state}
+    assert loop.injected(None, "", fit, 1e9, 2e-11, None, [])["phase"] == 1e-11
+    assert sorted(seen["fit"]["state"]) == sorted(ringdeck.state_nodes()) and seen["name"] == "lock_t12"
+    with pytest.raises(loop.LoopError, match="lost lock"):
+        loop.injected(None, "", dict(fit, trim=13), 1e9, 2e-11, None, [])
+    del state["xcore.vbp"]
+    with pytest.raises(loop.LoopError, match="lacks"):
+        loop.injected(None, "", fit, 1e9, 2e-11, None, [])
+
+
+def test_model_bench_is_the_script_not_the_package():
+    bench = loop.model_bench()
+    assert hasattr(bench, "injected_run") and bench.__file__.endswith("benches/model.py")
+    assert bench.PULL_IN_CYCLES == loop.INJECTED_PULL_IN
 
 
 def ten_cycle(trim, phase_ps):
@@ -308,7 +359,7 @@ def test_placed_codes_extrapolate_to_the_target():
     assert codes[1] - code == pytest.approx(-early * slope, abs=0.5)
     assert vrings[0] == pytest.approx(0.410 + (codes[0] - 686) * 0.01 / 86)
     # a target below both runs places the pair above them
-    _, above, _ = loop.placed_codes(placed_fits(), runs, -8e-12)
+    _, above, _ = loop.placed_codes(placed_fits(), runs, -10e-12)
     assert above[0] > 772
 
 
@@ -319,9 +370,105 @@ def test_placed_codes_refuse_a_rising_phase_and_the_trim_ends():
         loop.placed_codes(placed_fits(), {"low": ten_cycle(686, 4.18), "high": ten_cycle(772, -1.06)}, 80e-12)
 
 
-def test_unguessed_corner_starts_from_the_span_pair(monkeypatch):
-    fake = FakeFits(400 - estimated(0))
-    fits = fits_with(monkeypatch, fake, process="nokit")
-    assert [run[1] for run in fake.runs[:2]] == list(loop.SPAN_CODES)
-    assert not fake.runs[0][2] and fake.runs[2][2]
-    assert fits["low"]["trim"] < 400 < fits["high"]["trim"]
+# tap-only cut
+
+def test_tap_only_core_drops_the_output_path_and_keeps_the_dividers():
+    text = core.tap_only_core()
+    heads = [line.split()[0] for line in text.splitlines() if line.split()]
+    assert not any(head.startswith(("Xcombiner", "Xdriver", "Cy")) for head in heads)
+    assert {"Xdivring", "Xdivref", "Xretime", "Xbbpd", "Xtapbuf0", "Xinj0"} <= set(heads)
+    subckt = next(line for line in text.splitlines() if line.startswith(".subckt")).split()
+    assert subckt[1] == "napec_taps" and subckt[2:] == core.TAP_PORTS
+    assert not {"ph0", "ph1", "ph2", "ph3"} & set(subckt)
+    assert text.rstrip().endswith(".ends napec_taps")
+    assert core.tap_only_instance().split()[1:-1] == core.TAP_PORTS
+
+
+def test_combiner_load_carries_each_input_fins_on_its_buffered_tap():
+    lines = core.combiner_loads()
+    gates = {}
+    for line in lines:
+        words = line.split()
+        if words[0].startswith("N"):
+            kind = "p" if "pmos" in words[5] else "n"
+            gates.setdefault(words[2], {"n": 0, "p": 0})[kind] += int(words[-1].split("=")[1])
+    # every buffered tap feeds one a input and one c input, each of three nmos and four pmos fins
+    assert sorted(gates) == sorted(f"b{k}" for k in range(16))
+    assert all(fins == {"n": 6, "p": 8} for fins in gates.values())
+
+
+def test_gate_fins_sums_by_port_and_refuses_mixed_devices():
+    text = ("Na y a n1 vss nmos_rvt l=20n nfin=1\nNb y a n1 vss nmos_rvt l=20n nfin=2\n"
+            "Nc y a vdd vdd pmos_rvt l=20n nfin=3 m=2\nNd y c vss vss nmos_rvt l=20n nfin=1\n")
+    loads = core.gate_fins(text, ["a", "c"])
+    assert loads["a"] == {"n": ("nmos_rvt", "20n", 3), "p": ("pmos_rvt", "20n", 6)}
+    assert loads["c"] == {"n": ("nmos_rvt", "20n", 1)}
+    with pytest.raises(ValueError):
+        core.gate_fins(text + "Ne y a vss vss nmos_lvt l=20n nfin=1\n", ["a"])
+
+
+def test_tap_only_nodes_leave_the_output_path_out():
+    nodes = ["xcore.t0", "xcore.b3", "xcore.xcombiner0.ny0", "xcore.y2", "xcore.xdriver1.a", "ph0", "lane3",
+             "xcore.xdivring.a", "xcore.vring"]
+    assert loop.tap_only_nodes(nodes) == ["xcore.t0", "xcore.b3", "xcore.xdivring.a", "xcore.vring"]
+
+
+def test_retry_steps_follow_the_first_step():
+    assert loop.steps_from(2.5e-12) == (2.5e-12, 2e-12, 1.5e-12)
+    assert loop.steps_from(5e-12) == (5e-12, 2e-12, 1.5e-12)
+    assert loop.steps_from(2e-12) == (2e-12, 1.5e-12)
+
+
+def test_tap_only_loop_deck_has_no_lanes_or_supply_probe(monkeypatch):
+    monkeypatch.setattr(loop, "deck_head", lambda corner, title: [title])
+    rises = [1e-9 + k * 1e-9 for k in range(4)]
+    state = {"xcore.t0": 0.3, "xcore.vring": 0.4}
+    nodes = ["xcore.t0", "xcore.vring", "xcore.xcombiner0.ny0", "lane0"]
+    state["ph1"] = 0.0
+    whole = loop.loop_deck(spice.Corner("tt", "tt", 0.7, 25, 1, 1, 1, None, None, None), 1e9, 3, 400, rises, 4e-9, state, None, "whole", nodes)
+    cut = loop.loop_deck(spice.Corner("tt", "tt", 0.7, 25, 1, 1, 1, None, None, None), 1e9, 3, 400, rises, 4e-9, state, None, "cut", nodes, step=2e-12, taps_only=True)
+    assert "Rlane0" in whole and "i(vvdd)" in whole and "v(xcore.xcombiner0.ny0)=0" in whole
+    assert "Rlane0" not in cut and "lane0" not in cut and "i(vvdd)" not in cut and "xcombiner" not in cut
+    assert "v(ph1)" in whole and "v(ph1)" not in cut
+    assert "napec_taps" in cut and ".tran 2.0000e-12" in cut and ".tran 2.5000e-12" in whole
+
+
+def test_closed_loop_run_is_repeated_at_the_retry_steps(tmp_path, monkeypatch):
+    decks = fake_runs(monkeypatch, ["stall", "stall", "ok"])
+    monkeypatch.setattr(loop.cosim, "check_log", lambda text: None)
+    monkeypatch.setattr(loop.cosim, "decisions", lambda text: [])
+    names = [name for name, _ in loop.PROBES if name not in loop.OUTPUT_NAMES]
+    (tmp_path / "ten").mkdir()
+    rows = np.column_stack([np.linspace(0, 4e-9, 5)] + [np.zeros(5)] * len(names))
+    np.savetxt(tmp_path / "ten" / "loop.txt", rows)
+    costs = []
+    data, _ = loop.transistor_run(None, "ten", lambda step: f"step {step}", 4e-9, tmp_path, costs, taps_only=True)
+    assert decks == ["step 2.5e-12", "step 2e-12", "step 1.5e-12"]
+    assert sorted(data) == sorted(["time"] + names) and costs[0]["run"] == "ten"
+
+
+def test_fit_without_an_operating_point_is_repeated_from_the_planning_start(tmp_path, monkeypatch):
+    class Corner:
+        process = "tt"
+
+    starts = []
+
+    def window(corner, fref, netlist, band, code, vbp, vring, state, attempt, folder, costs, judged=True):
+        starts.append(vring)
+        if len(starts) == 1:
+            (folder / f"fit_b{band}_t{code}").mkdir(parents=True)
+            (folder / f"fit_b{band}_t{code}" / "ring.log").write_text(
+                "Error: The operating point could not be simulated successfully.\n")
+            raise spice.SimulationError("ring: ngspice exit 1")
+        return {"drift": 0.0, "vring": vring}
+
+    monkeypatch.setattr(loop, "fit_window", window)
+    run = loop.fit_run(Corner, 1e9, "", 3, 466, 0.3, tmp_path, [], vring=0.4046)
+    assert starts == [0.4046, pytest.approx(loop.vring_guess(Corner, 466))]
+    assert run["vring"] == starts[1]
+
+    # any other failure, or one from the planning start itself, stands
+    starts.clear()
+    with pytest.raises(spice.SimulationError):
+        loop.fit_run(Corner, 1e9, "", 3, 466, 0.3, tmp_path / "again", [])
+    assert len(starts) == 1

@@ -259,7 +259,7 @@ With the detector's inputs swapped in napec_core (the fault patch, applied to a 
 
 ### Closed loop
 
-The loop bench runs the check's two-run form. Its presets come from a table of earlier runs, placed where the settled phase lies 5.5 ps past and 3 ps short of the target phase (minus the offset bench's nominal), and a pair that does not bracket the target is placed once more from its own phases. The bench fits the ring-only core at both presets over 8 or 9 cycles from 8 ns in (11 ns at ss; a fit whose vring drifts past 0.5 mV continues from its end state, at most twice), checks one fit against the whole core with injection off over four or five cycles (at most 0.5%), and runs ten reference cycles of the whole core with the real logic from each preset, continued from its fit's state, after five cycles of pull-in with blanking. The tracked code is where a line through the two settled phases meets the target. Two behavioural settling runs start four codes below and above it, and the phase-step run starts from its own ring-only fit at the tracked code, with 32 settled cycles from the sixth reference edge and then a T/16 step. locked is 1 when both settling runs hold the tracked code within a code and a half, every ten-cycle decision moves the accumulator towards the tracked code, no run slips, and the phase-step run settles within 10% of the step with eight cycles to spare, all four lanes toggling and vring within 0.5 mV over its settled cycles.
+The loop bench runs the check's two-run form, with its band and codes placed by one rule from the run's own measurements, so that it holds at any reference in the range. Span pairs of ring-only fits at trims 256 and 768, read 5 ns in over three cycles, choose the band: the search starts at band 4 and moves by the band ratio (1.09 until a second band is fitted) to the band whose mid trim runs nearest the lock fits, where the codes that run the ring 1% and 6% above the reference lie inside the trim range. Ring-only fits at those two codes, each followed by the model bench's ring-only injected run (read here after six cycles of pull-in rather than two), give the trim line, the lock range and the phase at zero detuning. With the target phase (minus the offset bench's nominal), Adler's relation then places the two presets where the settled phase lies 7 ps past and 3 ps short of the target, neither less than 1.8% above the reference, and the rule's tracked code. A pair that does not bracket the target is placed once more from its own phases. The bench fits the ring-only core at both presets and at the rule's code over 8 or 9 cycles from 8 ns in (11 ns at ss; a fit whose vring drifts past 0.5 mV continues from its end state, at most twice), checks one preset's fit against the whole core with injection off over four or five cycles (at most 0.5%), and runs ten reference cycles with the real logic from each preset, continued from its fit's state, after five cycles of pull-in with blanking. The ten-cycle runs hold the core less its output path, with each combiner input modelled as an inverter of the same fins on its buffered tap, and the bench runs that cut beside the agreement run, from the same state, and requires its tap 0 and tap 8 crossings within 0.1 ps of the whole core's. The tracked code is where a line through the two settled phases meets the target. Two behavioural settling runs start four codes below and above it, and the phase-step run, on the whole core, starts from the ring-only fit at the rule's code when that line puts the code within 0.25 ps of the target, and otherwise from its own fit at the tracked code, with 32 settled cycles from the sixth reference edge and then a T/16 step. locked is 1 when both settling runs hold the tracked code within a code and a half, every ten-cycle decision moves the accumulator towards the tracked code, no run slips, and the phase-step run settles within 10% of the step with eight cycles to spare, all four lanes toggling and vring within 0.5 mV over its settled cycles. The lanes are checked in the phase-step run only, since the ten-cycle runs carry no output path.
 
 | Corner, fref | Band, presets (free-running detuning) | Ten-cycle settled phase and decisions, low then high preset | Tracked code, lock range | Settling runs | Phase-step run | locked | power_mw | static_err_ps |
 |---|---|---|---|---|---|---|---|---|
@@ -422,6 +422,6 @@ The ring bench costs 29 to 44 CPU minutes a corner against the 25 of the archite
 
 Ring decks (the ring bench, the loop bench's fits and the polarity bench's search) hold the core less its dividers, retime flop and output path, with the reference buffer kept, because a held reference leaves refn at vdd and turns on the tap 8 injection device as in the whole core. They start from an operating point with vbp, vring and the sixteen taps held by `.ic`, either all at zero (the quiet start) or in the alternating latched state, in which both taps of each pair are equal and successive pairs alternate. A ring run is read as latched when its last cycle has no full swing, and as unsettled when it has started but its window's two halves differ by more than 0.2%, in which case it continues from its end state at most three times. Every run fails above 0.5 mV of vring drift over its measuring window. Frequency runs step at 5 ps at tt and ss and at 2.5 ps at ff, where the kit's gate-tunnelling model fails ngspice's Newton step at 4 ps and more on full-swing edges, and injected runs at 2.5 ps.
 
-The whole core has no operating point of its own, because its dividers and enable latches hold dynamic or bistable nodes, and a start under `uic` kicks vbp and vring through the kit's internal device nodes. Whole-core decks therefore continue a ring-only run's last state at the same band and code from an operating point in which every node of the core is held by `.ic`, the nodes that the ring-only cut lacks at zero. Closed-loop decks run under trap at a 2.5 ps step. The trim DAC's current is solved in DC at 22 basis codes for each of eight mismatch draws, and every code's current follows by superposition. The detector offset bench drives each copy's tap pair from vss to the corner's vring with the ring's own edges (a 0.056-period fall and a 0.075-period rise, 10 to 90%), sweeps the crossing from -5 to +40 ps in 5 ps steps and then by 0.5 ps around each copy's flip, and reads each decision at 0.9 of a period, just before the retime flop takes it at the next reference edge. Mismatch is a 15 mV sigma threshold draw on every transistor instance.
+The whole core has no operating point of its own, because its dividers and enable latches hold dynamic or bistable nodes, and a start under `uic` kicks vbp and vring through the kit's internal device nodes. Whole-core decks therefore continue a ring-only run's last state at the same band and code from an operating point in which every node of the core is held by `.ic`, the nodes that the ring-only cut lacks at zero. Closed-loop decks run under trap at a 2.5 ps step, and a whole-core run that stops with a timestep too small is repeated at 2 ps and then 1.5 ps. The loop bench's ten-cycle runs hold the core less its combiners, their loads and the drivers, with each combiner input as an inverter of the fins it drives (three nmos and four pmos) into a 0.15 fF wire load, about three fifths of the whole core's cost a time point. The trim DAC's current is solved in DC at 22 basis codes for each of eight mismatch draws, and every code's current follows by superposition. The detector offset bench drives each copy's tap pair from vss to the corner's vring with the ring's own edges (a 0.056-period fall and a 0.075-period rise, 10 to 90%), sweeps the crossing from -5 to +40 ps in 5 ps steps and then by 0.5 ps around each copy's flip, and reads each decision at 0.9 of a period, just before the retime flop takes it at the next reference edge. Mismatch is a 15 mV sigma threshold draw on every transistor instance.
 
 The logic's timing at 105 C and -20 C rests on the supply margin of the kit's Liberty corners (SS 0.63 V 100 C and FF 0.77 V 0 C), which stop short of the IP's temperature range. The flow is not run in this revision.
