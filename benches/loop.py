@@ -4,6 +4,7 @@ import math
 import re
 import resource
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -440,22 +441,28 @@ def band_search(corner, fref, netlist, bias, folder, costs, pool):
     raise LoopError(f"no band found for {fref / 1e9:.4f} GHz in {BAND_TRIES} pairs of fits")
 
 
+MODEL_BENCH_LOCK = threading.Lock()
+
+
 def model_bench():
     """benches/model.py, whose injected ring-only runs this bench reuses. Its name is that of the model
     package, so it is loaded from its path."""
     import importlib.util
 
     name = "model_bench"
-    if name not in sys.modules:
+    with MODEL_BENCH_LOCK:
+        if name in sys.modules:
+            return sys.modules[name]
         spec = importlib.util.spec_from_file_location(name, Path(__file__).resolve().with_name("model.py"))
         module = importlib.util.module_from_spec(spec)
-        sys.modules[name] = module
         spec.loader.exec_module(module)
         # The model bench reads its injected runs after two cycles of pull-in, where the phase at tt
         # still rose 0.8 ps a cycle, which misplaces Adler's fit by a few codes. This bench's own copy
         # of the module reads them after INJECTED_PULL_IN.
         module.PULL_IN_CYCLES = INJECTED_PULL_IN
-    return sys.modules[name]
+        # registered only once whole, since the injected runs load it from two threads
+        sys.modules[name] = module
+    return module
 
 
 def injected(corner, netlist, fit, fref, buffer, folder, costs):
@@ -636,9 +643,13 @@ def free_deck(corner, band, trim, step, start, stop, taps_only=False):
     return "\n".join(lines) + "\n"
 
 
-def free_wave(corner, fit, period, folder, costs, nodes, taps_only=False):
+def free_wave(corner, fit, folder, costs, nodes, taps_only=False, steps=None):
     """Taps and vring of the core free-running at a fitted band and code, continuing the fit's last
-    state, with the settling time and stop of its window."""
+    state, with the settling time, the stop of its window and the step that ran.
+
+    These runs step at STEP, the ten-cycle runs' own step, because the tap-only comparison stands for
+    those runs, and a free-running ring at another step drifts off in phase: at tt the tap-only cut at
+    2 ps read its crossings 2.5 ps off the whole core's at 5 ps after four cycles."""
     band, trim = fit["band"], fit["trim"]
     name = f"free_b{band}_t{trim}" + ("_taps" if taps_only else "")
     ring_period = 1 / fit["frequency"]
@@ -650,20 +661,24 @@ def free_wave(corner, fit, period, folder, costs, nodes, taps_only=False):
     start = warm_start(corner.vdd, state, code_levels(corner.vdd, band, trim, 0, 0), nodes)
     began = time.time()
 
+    tried = []
+
     def make(step):
+        tried.append(step)
         return free_deck(corner, band, trim, step, start, stop, taps_only), stop
 
-    text, _ = core.run_stepped(folder / name, "free", make, steps_from(core.free_step(corner.process, period)), log)
+    text, _ = core.run_stepped(folder / name, "free", make, steps or steps_from(STEP), log)
     note_cost(costs, name, text, began)
     data = spice.read_wrdata(folder / name / "free.txt", ["t0", "t8", "vring"])
     spice.require_end(data, stop, name)
-    return data, settle, stop
+    return data, settle, stop, tried[-1]
 
 
-def tap_comparison(corner, fit, period, folder, costs, nodes, whole):
+def tap_comparison(corner, fit, folder, costs, nodes, whole):
     """The tap-only cut free-running beside the whole core's agreement run, its tap 0 and tap 8
     crossings against the whole core's."""
-    data, settle, _ = free_wave(corner, fit, period, folder, costs, nodes, taps_only=True)
+    # the cut runs at the whole core's step, and fails rather than compare runs at two steps
+    data, settle, _, step = free_wave(corner, fit, folder, costs, nodes, taps_only=True, steps=(whole["step"],))
     shift = closed_loop.tap_shift(whole["wave"], data, settle, 1 / fit["frequency"])
     log(f"tap-only core, band {fit['band']} trim {fit['trim']}: tap 0 and tap 8 crossings within "
         f"{shift * 1e12:.3f} ps of the whole core's over {FREE_CYCLES} cycles, limit "
@@ -674,12 +689,12 @@ def tap_comparison(corner, fit, period, folder, costs, nodes, whole):
     return shift
 
 
-def free_run(corner, fit, period, folder, costs, nodes):
+def free_run(corner, fit, folder, costs, nodes):
     """The whole core free-running at a fitted band and code, continuing the fit's last state, against
     the fit's frequency."""
     band, trim = fit["band"], fit["trim"]
     name = f"free_b{band}_t{trim}"
-    data, settle, stop = free_wave(corner, fit, period, folder, costs, nodes)
+    data, settle, stop, step = free_wave(corner, fit, folder, costs, nodes)
 
     t = data["time"]
     falls = waves.diff_crossings(t, data["t0"], data["t8"], "fall")
@@ -702,7 +717,7 @@ def free_run(corner, fit, period, folder, costs, nodes):
     if faults:
         raise LoopError(f"{name}: " + "; ".join(faults))
     return {"band": band, "trim": trim, "frequency": frequency, "vring": level, "drift": change, "error": error,
-            "wave": data}
+            "wave": data, "step": step}
 
 
 def core_nodes(corner, folder, costs):
@@ -1151,7 +1166,7 @@ def bench(costs):
 
         # the whole-core agreement run and its tap-only comparison run beside the ten-cycle runs
         ten = ten_cycle_pair(corner, fref, fits, buffer, folder, costs, pool)
-        agreement = pool.submit(free_run, corner, fits["low"], period, folder, costs, fits["nodes"])
+        agreement = pool.submit(free_run, corner, fits["low"], folder, costs, fits["nodes"])
         failures = []
         try:
             whole = agreement.result()
@@ -1159,7 +1174,7 @@ def bench(costs):
             failures.append(f"agreement check: {error}")
         else:
             # the ten-cycle runs stand on the tap-only cut, so its taps are compared with the whole core's
-            compared = pool.submit(tap_comparison, corner, fits["low"], period, folder, costs, fits["nodes"], whole)
+            compared = pool.submit(tap_comparison, corner, fits["low"], folder, costs, fits["nodes"], whole)
             try:
                 compared.result()
             except errors as error:

@@ -124,15 +124,6 @@ def test_take_state_reads_and_removes_the_raw_file(tmp_path):
     assert not (tmp_path / loop.STATE_FILE).exists()
 
 
-def test_free_step_caps_by_corner():
-    assert core.free_step("tt", 1e-9) == pytest.approx(5e-12)
-    assert core.free_step("ss", 1.25e-9) == pytest.approx(5e-12)
-    assert core.free_step("ff", 1e-9) == pytest.approx(2.5e-12)
-    assert core.free_step("tt", 0.2e-9) == pytest.approx(4e-12)
-    with pytest.raises(ValueError):
-        core.free_step("nokit", 1e-9)
-
-
 def test_warm_start_leaves_driven_nodes_alone():
     state = {"xcore.t0": 0.35, "vdd": 0.7, "trim3": 0.7, "band0": 0.0, "inj_en": 0.0, "xcore.vring": 0.65,
              "oe2": 0.7, "ref_src": 0.0, "ref_in": 0.01}

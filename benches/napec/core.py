@@ -1,4 +1,4 @@
-"""Decks around napec_core: supplies, sources, lane loads and the ring-only cut."""
+"""Decks around napec_core: supplies, sources, lane loads, and the ring-only and tap-only cuts."""
 
 from napec import spice
 
@@ -7,17 +7,6 @@ BAND_BITS = 7
 TRIM_MID = 512
 EDGE = 25e-12
 REF_OHMS = 100
-# The full-swing buffered taps stall ngspice at 20 ps steps, so free-running runs cap the step. At ff the
-# kit's gate-tunnelling current fails Newton on those edges from 4 ps up, so ff steps at 2.5 ps.
-FREE_MAX_STEP = {"ss": 5e-12, "tt": 5e-12, "ff": 2.5e-12}
-
-
-def free_step(process, period):
-    """Time step of a free-running whole-core run, 50 steps a cycle up to the corner's cap."""
-    if process not in FREE_MAX_STEP:
-        raise ValueError(f"no step cap for process {process!r}")
-    return min(period / 50, FREE_MAX_STEP[process])
-
 PORTS = (["ref_in", "ibias", "ph0", "ph1", "ph2", "ph3"]
          + [f"band{i}" for i in range(BAND_BITS)]
          + [f"trim{i}" for i in range(TRIM_BITS)]

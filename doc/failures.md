@@ -234,6 +234,18 @@ With the fits shortened to six cycles, the tracked code at tt and 1.0 GHz moved 
 ### Low preset at ss and 1.0 GHz close to the core's split
 In a CI run of 792814b the first judged decision of the low preset's ten-cycle run at ss and 1.0 GHz (trim 200, settled at 14.77 ps) called the tap early, while its phase was still rising through 14.0 to 14.4 ps, and the two later decisions called it late. The core's split there lies near 14.4 ps, 5.5 ps past the offset bench's target of 8.90 ps, and the preset rule's 5.5 ps left no margin. The low preset at ss and 1.0 GHz moved to 170.
 
+### Band search kept a band near the top of its trim
+The first form of the preset rule took the first band whose trim range held both lock fits, and at tt and 1.0 GHz it kept band 4, with the lock fits at trims 793 and 998 and the tracked code near the top of the range, where every earlier run had used band 3 at mid trim. The band search now also requires the band whose mid trim runs nearest the lock fits, as the planning rule before it did, and at tt and 1.0 GHz it moves to band 3, with lock fits at 449 and 643.
+
+### Injected runs read before their phase had settled
+The model bench reads its ring-only injected runs over the third and fourth reference edges. At tt and 1.0 GHz, band 3, trim 449, the phase there still rose 0.8 ps a cycle (5.92, 13.73, 15.48 and 16.26 ps) and reached 17.07 ps by the eighth edge, so a lock range and phase at zero detuning read that early misplace the rule's codes by several codes. The loop bench's own copy of the model bench module reads them after six cycles of pull-in, where the phase moved 0.06 ps in the last cycle.
+
+### A preset fit found no operating point
+At tt and 1.0 GHz the preset fit at trim 466, started with vring on the line through the lock fits' last points (0.4046 V), found no operating point at 5 ps or at 2.5 ps (gmin and source stepping failed, timestep too small at ibias). The presets now start from the planning vring of their code, as the presets of the earlier table did, and a fit from another run's vring that finds no operating point is repeated once from that start.
+
+### Tap-only comparison at two steps
+At tt and 1.0 GHz the tap-only cut stopped with a timestep too small at the agreement run's 5 ps step and ran at 2 ps, and its tap crossings then lay 2.53 ps off the whole core's at 5 ps after four free-running cycles, at ff (both at 2.5 ps) 0.045 ps. A free-running ring at another step runs at a slightly different frequency, and the phase difference grows every cycle. The agreement run and its comparison now both step at 2.5 ps, the ten-cycle runs' own step, and a comparison whose cut would need another step than the whole core's fails.
+
 ### A four-code reference step restarted the sequence
 In the model at tt, a reference step of four trim steps made tracking walk about 200 decisions one way, while the lock detector passed a window only with ups and downs within 64 of each other out of 256. Two windows failed, the flag fell and the sequencer restarted band search with the reference present, and a 10 us drift ramp did the same. Once locked, the flag now holds through windows of one-sided decisions and falls on a slip, a trim at a rail or a lost reference. Balanced decisions are still needed to raise it.
 
