@@ -67,8 +67,10 @@ PRESET_EARLY = 3e-12
 # vring and the ring slowed further, while 1.8% held. No preset runs slower than this.
 PRESET_FLOOR = 0.018
 # Fits near lock, each followed by a ring-only injected run, give the lock range and the phase at zero
-# detuning before the presets are placed. The tracked code lay 2 to 5% above fref in every earlier run.
-LOCK_DETUNINGS = (0.01, 0.06)
+# detuning before the presets are placed. The tracked code lay 2 to 5% above fref in every earlier run,
+# and at ff and 1.0 GHz an injected run 1.03% above fref was losing lock (its phase rose 1.1 ps a cycle),
+# so the lower one sits at PRESET_FLOOR.
+LOCK_DETUNINGS = (PRESET_FLOOR, 0.06)
 # The rule's tracked code gets its ring-only fit beside the presets', and the phase-step run starts
 # from it once the line through the ten-cycle runs puts that code within this of the target phase.
 # Otherwise the phase-step run starts from a fit of its own at the ten-cycle runs' tracked code.

@@ -246,6 +246,12 @@ At tt and 1.0 GHz the preset fit at trim 466, started with vring on the line thr
 ### Tap-only comparison at two steps
 At tt and 1.0 GHz the tap-only cut stopped with a timestep too small at the agreement run's 5 ps step and ran at 2 ps, and its tap crossings then lay 2.53 ps off the whole core's at 5 ps after four free-running cycles, at ff (both at 2.5 ps) 0.045 ps. A free-running ring at another step runs at a slightly different frequency, and the phase difference grows every cycle. The agreement run and its comparison now both step at 2.5 ps, the ten-cycle runs' own step, and a comparison whose cut would need another step than the whole core's fails.
 
+### Lower lock fit losing lock at ff
+At ff and 1.0 GHz the rule's lower lock fit ran 1.03% above the reference (band 4, trim 351), and its injected run was losing lock: its phase rose 18.35, 19.42, 20.46, 21.55 and 22.87 ps over the last cycles while vring sagged, as the low preset at 0.9% had done in the ten-cycle runs. Its reading gave a lock range of 55% of fref and a phase at zero detuning of 25.2 ps, against 78% and 19.9 ps from the ten-cycle runs. The lower lock fit now sits at the presets' floor of 1.8% above the reference.
+
+### Rule's tracked code short of the target at tt
+At tt and 1.0 GHz the rule placed the tracked code at 566.22, from ring-only injected runs at trims 449 and 643, and the line through the ten-cycle runs at 466 and 620 settled that code at 9.88 ps, 0.57 ps short of the 10.45 ps target, where the ten-cycle runs' own tracked code was 555.77. Adler's fit through the injected runs gives 16.09 ps at 466 and 7.43 ps at 620, against the ten-cycle runs' 15.47 and 6.87 ps, so the ring-only core settles about 0.6 ps later than the whole core at the same detuning. The ring-only cut leaves out the reference divider on refp, the ring divider and the retime flop, and which of them moves the phase was not traced. A phase-step run at the rule's code would have read its static error about 0.6 ps low, so it starts from the rule's fit only when the ten-cycle runs' line puts that code within 0.25 ps of the target, and otherwise from a fit of its own at the tracked code after the ten-cycle runs. At ss and 0.9 GHz the rule's code lay 0.02 ps off.
+
 ### A four-code reference step restarted the sequence
 In the model at tt, a reference step of four trim steps made tracking walk about 200 decisions one way, while the lock detector passed a window only with ups and downs within 64 of each other out of 256. Two windows failed, the flag fell and the sequencer restarted band search with the reference present, and a 10 us drift ramp did the same. Once locked, the flag now holds through windows of one-sided decisions and falls on a slip, a trim at a rail or a lost reference. Balanced decisions are still needed to raise it.
 
