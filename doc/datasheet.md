@@ -280,9 +280,9 @@ The table above is from the CI run of b69a7d9, whose presets came from a table o
 |---|---|---|---|---|---|---|---|---|---|
 | tt, 1.0 GHz, f02fefe | band 3, 466 (+18.61 MHz) and 620 (+58.09 MHz) | 15.47 and 6.87 ps | 566.22 (9.88 ps on the line), 555.77 | trim 556, 10.21 ps, spread 0.02 ps, settled 1.41 ns | 1 | 0.447 | 13.23 | 9.45 | 169.74 |
 | ss, 0.9 GHz, f02fefe | band 3, 563 (+16.05 MHz) and 736 (+49.62 MHz) | 16.65 and 6.03 ps | 683.74 (9.22 ps on the line), 683.73 | trim 684, 8.71 ps, spread 0.08 ps, settled 1.60 ns | 1 | 0.398 | 12.68 | 8.03 | 204.72 |
-FFROW
+| ff, 1.0 GHz, 974d9ad | band 4, 378 (+18.75 MHz) and 521 (+59.31 MHz) | 15.91 and 7.89 ps | 467.48 (10.92 ps on the line), 463.85 | trim 467, 10.39 ps, spread 0.02 ps, settled 1.40 ns | 1 | 0.476 | 13.32 | 10.25 | 158.80 |
 
-At tt and 1.0 GHz the figures lie within 0.05 ps, 0.001 mW and 0.34 points of the CI run's, with presets 4 and 10 codes above the table's and the tracked code 0.72 codes above its 555.05. The rule's code there lay 0.57 ps short of the target on the ten-cycle runs' line, because the ring-only injected runs settle about 0.6 ps later than the whole core's ten-cycle runs at the same detuning (see Design failures), so the phase-step run waited for its own fit. At ss and 0.9 GHz the rule's code lay 0.02 ps off, and the phase-step run started from its fit beside the presets'. The tap-only cut's tap 0 and tap 8 crossings lay within 0.011 ps (tt), 0.044 ps (ss) and 0.045 ps (ff, at the table's presets on 00340ae) of the whole core's.
+At tt and 1.0 GHz the figures lie within 0.05 ps, 0.001 mW and 0.34 points of the CI run's, with presets 4 and 10 codes above the table's and the tracked code 0.72 codes above its 555.05. The rule's code there lay 0.57 ps short of the target on the ten-cycle runs' line, because the ring-only injected runs settle about 0.6 ps later than the whole core's ten-cycle runs at the same detuning (see Design failures), so the phase-step run waited for its own fit. At ss and 0.9 GHz the rule's code lay 0.02 ps off, and the phase-step run started from its fit beside the presets'. At ff and 1.0 GHz it lay 0.18 ps off, so the phase-step run started from the rule's fit at 467, 3.2 codes above the tracked code, and settled at 10.39 ps against the CI run's 10.61 ps at 463, which puts static_err_ps 0.22 ps below the CI run's 13.54, with power 0.1% and settle_err_pct 0.03 points below. The tap-only cut's tap 0 and tap 8 crossings lay within 0.011 ps (tt), 0.044 ps (ss) and 0.045 ps (ff, at the table's presets on 00340ae) of the whole core's.
 
 ### Model
 
@@ -427,6 +427,17 @@ The CI run started all twelve bench runs at once on 8 cores (`signoff run -j 12`
 | loop, ff, 0.8 GHz | as ff, 1.0 GHz | 3,540 s | 3,819 s |
 
 The ring bench costs 29 to 44 CPU minutes a corner against the 25 of the architecture's cost table, and a loop run 44 to 64 against 40, of which the phase-step run is about 19 when it runs alone. The fits now read 8 or 9 cycles rather than 13 or 14, from 11 ns at ss, where vring recovers from the start more slowly than at tt and every fit had needed a continuation; the agreement run reads four cycles; the detector's coarse sweep starts at -5 ps, where every copy still decided early; and at ff the offset bench starts at 2 ps, since every pass stopped at 2.5 ps. The CI run installed in 16 s, built in 1 s, ran the tests in 65 s (383 passed and the one listed miss) and ended SIGNOFF OPEN after 4,034 s (67 minutes) in all, of which the sign-off run took 3,952 s, its spec check 3,634 s, set by the ring run at ff, and its fault check (the detector-swap patch rerun through the polarity bench at the three corners, caught) 318 s.
+
+In this revision the whole-core decks merge parallel devices, the ten-cycle runs hold the tap-only cut, and the band and codes come from the rule. The loop runs below ran outside CI with three cores each. The figures are ngspice CPU seconds from each run's own rusage lines, and the detector offsets, whose decks log none, are counted in the bench's total only.
+
+| Loop run | Wall time | ngspice CPU time | Phase-step run | Ten-cycle pair | Detector offsets (wall) |
+|---|---|---|---|---|---|
+| ff, 1.0 GHz, 00340ae (table presets), alone | 971 s | 1,522 s | 512 s | 96 and 91 s | 387 s |
+| tt, 1.0 GHz, f02fefe, beside the ss run | 1,292 s | 1,864 s | 491 s | 113 and 120 s | 502 s |
+| ss, 0.9 GHz, f02fefe, beside the tt run | 1,201 s | 1,786 s | 449 s | 117 and 132 s | 521 s |
+| ff, 1.0 GHz, 974d9ad, alone | 1,078 s | 1,849 s | 504 s | 86 and 87 s | 406 s |
+
+A loop run alone thus costs 25 to 31 CPU minutes (1,522 s at ff with the table, 1,849 s with the rule), against an aim of 12 to 15, because the phase-step run (50 reference cycles of the whole core at 2.5 ps) and the detector offsets take about 15 of them at ff, and the rule adds span pairs, lock fits and two injected runs (about 5 CPU minutes at tt) in place of the table.
 
 ## Simulation method
 
