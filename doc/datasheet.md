@@ -243,7 +243,7 @@ The detector offset bench runs the nominal detector and eight drawn copies in on
 | ff, 1.0 GHz | -11.10 | -10.08 -9.18 -11.63 -14.03 -8.74 -11.66 -13.75 -8.85 | 2.93 |
 | ff, 0.8 GHz | -12.42 | -11.19 -10.42 -12.82 -15.18 -9.54 -12.40 -15.43 -10.07 | 3.01 |
 
-In the core the detector decides later still. The ten-cycle runs call the tap early at a settled phase of 11.39 ps and late at 14.76 ps (tt, 1.0 GHz, runs of the loop bench on c841d8a and 22cc571), early 2.2 ps past the bench's split at ss and 1.0 GHz and during pull-in 5.5 ps past it (a CI run of 792814b), and they place the split about 5 ps past the bench's at ff and 0.8 GHz. The waveforms of those runs show the tap pair crossing at 0.09 to 0.11 V, because refn's injection device holds tap 8 near 55 mV until the reference edge and refp's then pulls tap 0 down, while the bench crosses its taps at half of vring. At 0.1 V the NMOS input pair has almost no overdrive, which is why the detector decides late. The loop bench's presets therefore sit 5.5 ps past and 3 ps short of the bench's target phase. A detector with a PMOS input pair, clocked by three inversions and driven on the bench through the injection pair with the core's tap skew, read within 1.5 ps of the crossing at every corner and reference end in offset bench runs during design, but its heavier tap loads slowed the ring by about 8.5%, so it is not in this revision.
+In the core the detector decides later still. The ten-cycle runs call the tap early at a settled phase of 11.39 ps and late at 14.76 ps (tt, 1.0 GHz, runs of the loop bench on c841d8a and 22cc571), early 2.2 ps past the bench's split at ss and 1.0 GHz and during pull-in 5.5 ps past it (a CI run of 792814b), and they place the split about 5 ps past the bench's at ff and 0.8 GHz. The waveforms of those runs show the tap pair crossing at 0.09 to 0.11 V, because refn's injection device holds tap 8 near 55 mV until the reference edge and refp's then pulls tap 0 down, while the bench crosses its taps at half of vring. At 0.1 V the NMOS input pair has almost no overdrive, which is why the detector decides late. The loop bench's presets therefore sit 7 ps past and 3 ps short of the bench's target phase, which leaves 1.5 ps beyond the latest split seen (5.5 ps at ss and 1.0 GHz). A detector with a PMOS input pair, clocked by three inversions and driven on the bench through the injection pair with the core's tap skew, read within 1.5 ps of the crossing at every corner and reference end in offset bench runs during design, but its heavier tap loads slowed the ring by about 8.5%, so it is not in this revision.
 
 The detector's polarity in the core is shown by the polarity bench, which finds a code 10 to 16% off the reference on the ring-only deck, continues its state in the whole core with injection off and the reference running, and compares every latched decision with the measured sign of the tap 0 to reference time over twelve reference edges.
 
