@@ -243,7 +243,7 @@ The detector offset bench runs the nominal detector and eight drawn copies in on
 | ff, 1.0 GHz | -11.10 | -10.08 -9.18 -11.63 -14.03 -8.74 -11.66 -13.75 -8.85 | 2.93 |
 | ff, 0.8 GHz | -12.42 | -11.19 -10.42 -12.82 -15.18 -9.54 -12.40 -15.43 -10.07 | 3.01 |
 
-In the core the detector decides later still. The ten-cycle runs call the tap early at a settled phase of 11.39 ps and late at 14.76 ps (tt, 1.0 GHz, runs of the loop bench on c841d8a and 22cc571), early 2.2 ps past the bench's split at ss and 1.0 GHz and during pull-in 5.5 ps past it (a CI run of 792814b), and they place the split about 5 ps past the bench's at ff and 0.8 GHz. The waveforms of those runs show the tap pair crossing at 0.09 to 0.11 V, because refn's injection device holds tap 8 near 55 mV until the reference edge and refp's then pulls tap 0 down, while the bench crosses its taps at half of vring. At 0.1 V the NMOS input pair has almost no overdrive, which is why the detector decides late. The loop bench's presets therefore sit 5.5 ps past and 3 ps short of the bench's target phase. A detector with a PMOS input pair, clocked by three inversions and driven on the bench through the injection pair with the core's tap skew, read within 1.5 ps of the crossing at every corner and reference end in offset bench runs during design, but its heavier tap loads slowed the ring by about 8.5%, so it is not in this revision.
+In the core the detector decides later still. The ten-cycle runs call the tap early at a settled phase of 11.39 ps and late at 14.76 ps (tt, 1.0 GHz, runs of the loop bench on c841d8a and 22cc571), early 2.2 ps past the bench's split at ss and 1.0 GHz and during pull-in 5.5 ps past it (a CI run of 792814b), and they place the split about 5 ps past the bench's at ff and 0.8 GHz. The waveforms of those runs show the tap pair crossing at 0.09 to 0.11 V, because refn's injection device holds tap 8 near 55 mV until the reference edge and refp's then pulls tap 0 down, while the bench crosses its taps at half of vring. At 0.1 V the NMOS input pair has almost no overdrive, which is why the detector decides late. The loop bench's presets therefore sit 7 ps past and 3 ps short of the bench's target phase, which leaves 1.5 ps beyond the latest split seen (5.5 ps at ss and 1.0 GHz). A detector with a PMOS input pair, clocked by three inversions and driven on the bench through the injection pair with the core's tap skew, read within 1.5 ps of the crossing at every corner and reference end in offset bench runs during design, but its heavier tap loads slowed the ring by about 8.5%, so it is not in this revision.
 
 The detector's polarity in the core is shown by the polarity bench, which finds a code 10 to 16% off the reference on the ring-only deck, continues its state in the whole core with injection off and the reference running, and compares every latched decision with the measured sign of the tap 0 to reference time over twelve reference edges.
 
@@ -259,7 +259,7 @@ With the detector's inputs swapped in napec_core (the fault patch, applied to a 
 
 ### Closed loop
 
-The loop bench runs the check's two-run form. Its presets come from a table of earlier runs, placed where the settled phase lies 5.5 ps past and 3 ps short of the target phase (minus the offset bench's nominal), and a pair that does not bracket the target is placed once more from its own phases. The bench fits the ring-only core at both presets over 8 or 9 cycles from 8 ns in (11 ns at ss; a fit whose vring drifts past 0.5 mV continues from its end state, at most twice), checks one fit against the whole core with injection off over four or five cycles (at most 0.5%), and runs ten reference cycles of the whole core with the real logic from each preset, continued from its fit's state, after five cycles of pull-in with blanking. The tracked code is where a line through the two settled phases meets the target. Two behavioural settling runs start four codes below and above it, and the phase-step run starts from its own ring-only fit at the tracked code, with 32 settled cycles from the sixth reference edge and then a T/16 step. locked is 1 when both settling runs hold the tracked code within a code and a half, every ten-cycle decision moves the accumulator towards the tracked code, no run slips, and the phase-step run settles within 10% of the step with eight cycles to spare, all four lanes toggling and vring within 0.5 mV over its settled cycles.
+The loop bench runs the check's two-run form, with its band and codes placed by one rule from the run's own measurements, so that it holds at any reference in the range. Span pairs of ring-only fits at trims 256 and 768, read 5 ns in over three cycles, choose the band: the search starts at band 4 and moves by the band ratio (1.09 until a second band is fitted) to the band whose mid trim runs nearest the lock fits, where the codes that run the ring 1.8% and 6% above the reference lie inside the trim range. Ring-only fits at those two codes, each followed by the model bench's ring-only injected run (read here after six cycles of pull-in rather than two), give the trim line, the lock range and the phase at zero detuning. With the target phase (minus the offset bench's nominal), Adler's relation then places the two presets where the settled phase lies 7 ps past and 3 ps short of the target, neither less than 1.8% above the reference, and the rule's tracked code. A pair that does not bracket the target is placed once more from its own phases. The bench fits the ring-only core at both presets and at the rule's code over 8 or 9 cycles from 8 ns in (11 ns at ss; a fit whose vring drifts past 0.5 mV continues from its end state, at most twice), checks one preset's fit against the whole core with injection off over four or five cycles at a 2.5 ps step (at most 0.5%), and runs ten reference cycles with the real logic from each preset, continued from its fit's state, after five cycles of pull-in with blanking. The ten-cycle runs hold the core less its output path, with each combiner input modelled as an inverter of the same fins on its buffered tap, and the bench runs that cut beside the agreement run, from the same state, and requires its tap 0 and tap 8 crossings within 0.1 ps of the whole core's. The tracked code is where a line through the two settled phases meets the target. Two behavioural settling runs start four codes below and above it, and the phase-step run, on the whole core, starts from the ring-only fit at the rule's code when that line puts the code within 0.25 ps of the target, and otherwise from its own fit at the tracked code, with 32 settled cycles from the sixth reference edge and then a T/16 step. locked is 1 when both settling runs hold the tracked code within a code and a half, every ten-cycle decision moves the accumulator towards the tracked code, no run slips, and the phase-step run settles within 10% of the step with eight cycles to spare, all four lanes toggling and vring within 0.5 mV over its settled cycles. The lanes are checked in the phase-step run only, since the ten-cycle runs carry no output path.
 
 | Corner, fref | Band, presets (free-running detuning) | Ten-cycle settled phase and decisions, low then high preset | Tracked code, lock range | Settling runs | Phase-step run | locked | power_mw | static_err_ps |
 |---|---|---|---|---|---|---|---|---|
@@ -273,6 +273,16 @@ The loop bench runs the check's two-run form. Its presets come from a table of e
 locked is 1 at every corner and both reference ends. The low preset's decisions call the tap late and the high preset's early, so both move the accumulator towards the tracked code, both settling runs hold it within a code and a half, and the phase-step run settles 1.40 to 1.79 ns after the step with its settled phase spread under 0.1 ps and vring within 0.08 mV. The whole core agreed with the ring-only fit within 0.02% in every agreement check. At ff and 1.0 GHz the low preset sits 1.8% above the reference, because one 0.9% above it lost lock in the CI run of 3edc867 as the injection's fight sagged vring, and at ss and 1.0 GHz it moved from 200 to 170 after a run of 792814b whose first judged decision, taken during pull-in at 14.0 to 14.4 ps, called the tap early. Power is 0.36 to 0.48 mW with all four outputs loaded, well inside the 10 mW limit. The static phase error is the settled phase at the tracked code, 8.36 to 11.96 ps, plus each seed's offset less the nominal one, 2.9 to 4.1 ps, which gives 12.4 to 15.0 ps against 10 ps, because the detector decides late (see Detector).
 
 The behavioural oscillator pulls its phase once a reference cycle by the exact solution of Adler's equation without detuning over that period, from the error sampled at refp's crossing, so it corrects a small error by 1 - exp(-2 pi flock / fref) of itself each period and stays stable at the measured lock ranges of 0.6 to 0.9 of fref, where a pull of flock T sin(error) rang and slipped. The behavioural detector samples the tap pair at the middle of the reference edge, which has a PWL point every sixteenth of its 25 ps, so that at the settling run's 20 ps step the split lies within 0.3 ps of the crossing (0.25 ps a code at tt).
+
+The table above is from the CI run of b69a7d9, whose presets came from a table of earlier runs. The placement by rule has been run outside CI only, at the corners below, with schematic netlists, each run given three cores (the bench's three ngspice workers). The ss run at 0.9 GHz, a reference that no CI row runs, shared its three cores with the tt run, and the ff run ran alone. The tt and ss runs placed their lower lock fit 1% above the reference, and the ff run, on the final rule, 1.8%. A row's rule code is the code that Adler's relation gives from the ring-only injected runs, and the phase-step run starts from its fit when the ten-cycle runs' line puts it within 0.25 ps of the target, and otherwise from a fit at the tracked code.
+
+| Corner, fref, commit | Band, presets (free-running detuning) | Ten-cycle settled phase, low then high preset | Rule's code, tracked code | Phase-step run | locked | power_mw | static_err_ps | settle_err_pct | ref_to_p0_ps |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 1.0 GHz, f02fefe | band 3, 466 (+18.61 MHz) and 620 (+58.09 MHz) | 15.47 and 6.87 ps | 566.22 (9.88 ps on the line), 555.77 | trim 556, 10.21 ps, spread 0.02 ps, settled 1.41 ns | 1 | 0.447 | 13.23 | 9.45 | 169.74 |
+| ss, 0.9 GHz, f02fefe | band 3, 563 (+16.05 MHz) and 736 (+49.62 MHz) | 16.65 and 6.03 ps | 683.74 (9.22 ps on the line), 683.73 | trim 684, 8.71 ps, spread 0.08 ps, settled 1.60 ns | 1 | 0.398 | 12.68 | 8.03 | 204.72 |
+| ff, 1.0 GHz, 974d9ad | band 4, 378 (+18.75 MHz) and 521 (+59.31 MHz) | 15.91 and 7.89 ps | 467.48 (10.92 ps on the line), 463.85 | trim 467, 10.39 ps, spread 0.02 ps, settled 1.40 ns | 1 | 0.476 | 13.32 | 10.25 | 158.80 |
+
+At tt and 1.0 GHz the figures lie within 0.05 ps, 0.001 mW and 0.34 points of the CI run's, with presets 4 and 10 codes above the table's and the tracked code 0.72 codes above its 555.05. The rule's code there lay 0.57 ps short of the target on the ten-cycle runs' line, because the ring-only injected runs settle about 0.6 ps later than the whole core's ten-cycle runs at the same detuning (see Design failures), so the phase-step run waited for its own fit. At ss and 0.9 GHz the rule's code lay 0.02 ps off, and the phase-step run started from its fit beside the presets'. At ff and 1.0 GHz it lay 0.18 ps off, so the phase-step run started from the rule's fit at 467, 3.2 codes above the tracked code, and settled at 10.39 ps against the CI run's 10.61 ps at 463, which puts static_err_ps 0.22 ps below the CI run's 13.54, with power 0.1% and settle_err_pct 0.03 points below. The tap-only cut's tap 0 and tap 8 crossings lay within 0.011 ps (tt), 0.044 ps (ss) and 0.045 ps (ff, at the table's presets on 00340ae) of the whole core's.
 
 ### Model
 
@@ -418,10 +428,21 @@ The CI run started all twelve bench runs at once on 8 cores (`signoff run -j 12`
 
 The ring bench costs 29 to 44 CPU minutes a corner against the 25 of the architecture's cost table, and a loop run 44 to 64 against 40, of which the phase-step run is about 19 when it runs alone. The fits now read 8 or 9 cycles rather than 13 or 14, from 11 ns at ss, where vring recovers from the start more slowly than at tt and every fit had needed a continuation; the agreement run reads four cycles; the detector's coarse sweep starts at -5 ps, where every copy still decided early; and at ff the offset bench starts at 2 ps, since every pass stopped at 2.5 ps. The CI run installed in 16 s, built in 1 s, ran the tests in 65 s (383 passed and the one listed miss) and ended SIGNOFF OPEN after 4,034 s (67 minutes) in all, of which the sign-off run took 3,952 s, its spec check 3,634 s, set by the ring run at ff, and its fault check (the detector-swap patch rerun through the polarity bench at the three corners, caught) 318 s.
 
+In this revision the whole-core decks merge parallel devices, the ten-cycle runs hold the tap-only cut, and the band and codes come from the rule. The loop runs below ran outside CI with three cores each. The figures are ngspice CPU seconds from each run's own rusage lines, and the detector offsets, whose decks log none, are counted in the bench's total only.
+
+| Loop run | Wall time | ngspice CPU time | Phase-step run | Ten-cycle pair | Detector offsets (wall) |
+|---|---|---|---|---|---|
+| ff, 1.0 GHz, 00340ae (table presets), alone | 971 s | 1,522 s | 512 s | 96 and 91 s | 387 s |
+| tt, 1.0 GHz, f02fefe, beside the ss run | 1,292 s | 1,864 s | 491 s | 113 and 120 s | 502 s |
+| ss, 0.9 GHz, f02fefe, beside the tt run | 1,201 s | 1,786 s | 449 s | 117 and 132 s | 521 s |
+| ff, 1.0 GHz, 974d9ad, alone | 1,078 s | 1,849 s | 504 s | 86 and 87 s | 406 s |
+
+A loop run alone thus costs 25 to 31 CPU minutes (1,522 s at ff with the table, 1,849 s with the rule), against an aim of 12 to 15, because the phase-step run (50 reference cycles of the whole core at 2.5 ps) and the detector offsets take about 15 of them at ff, and the rule adds span pairs, lock fits and two injected runs (about 5 CPU minutes at tt) in place of the table.
+
 ## Simulation method
 
 Ring decks (the ring bench, the loop bench's fits and the polarity bench's search) hold the core less its dividers, retime flop and output path, with the reference buffer kept, because a held reference leaves refn at vdd and turns on the tap 8 injection device as in the whole core. They start from an operating point with vbp, vring and the sixteen taps held by `.ic`, either all at zero (the quiet start) or in the alternating latched state, in which both taps of each pair are equal and successive pairs alternate. A ring run is read as latched when its last cycle has no full swing, and as unsettled when it has started but its window's two halves differ by more than 0.1%, in which case it continues from its end state at most three times. The first window of every start is sized, by corner, as a settling time and a count of cycles, so that a latched start settles without a continuation. Every run fails above 0.5 mV of vring drift over its measuring window. Frequency runs step at 5 ps at tt and ss. At ff, where the kit's gate-tunnelling model fails ngspice's Newton step at 4 ps and more on full-swing edges, latched starts step at 3.3 ps and quiet starts at 2.5 ps, each repeated at a shorter step if it stops, and injected runs step at 2.5 ps. Nominal decks merge parallel transistors of one subcircuit (same nodes, model and sizes) into one instance with a multiplier, which is exact without mismatch; decks with threshold draws keep every instance.
 
-The whole core has no operating point of its own, because its dividers and enable latches hold dynamic or bistable nodes, and a start under `uic` kicks vbp and vring through the kit's internal device nodes. Whole-core decks therefore continue a ring-only run's last state at the same band and code from an operating point in which every node of the core is held by `.ic`, the nodes that the ring-only cut lacks at zero. Closed-loop decks run under trap at a 2.5 ps step. The trim DAC's current is solved in DC at 22 basis codes for each of eight mismatch draws, and every code's current follows by superposition. The detector offset bench drives each copy's tap pair from vss to the corner's vring with the ring's own edges (a 0.056-period fall and a 0.075-period rise, 10 to 90%), moves each copy's crossing between cycles by a successive approximation driven by that copy's own decisions, over -12 to +52 ps in seven cycles down to the 0.5 ps resolution, then sweeps eight points 0.5 ps apart around the result, all in one deck, and reads each decision at 0.9 of a period, just before the retime flop takes it at the next reference edge. Mismatch is a 15 mV sigma threshold draw on every transistor instance.
+The whole core has no operating point of its own, because its dividers and enable latches hold dynamic or bistable nodes, and a start under `uic` kicks vbp and vring through the kit's internal device nodes. Whole-core decks therefore continue a ring-only run's last state at the same band and code from an operating point in which every node of the core is held by `.ic`, the nodes that the ring-only cut lacks at zero. Closed-loop decks run under trap at a 2.5 ps step, and a whole-core run that stops with a timestep too small is repeated at 2 ps and then 1.5 ps. The loop bench's ten-cycle runs hold the core less its combiners, their loads and the drivers, with each combiner input as an inverter of the fins it drives (three nmos and four pmos) into a 0.15 fF wire load, about three fifths of the whole core's cost a time point. The trim DAC's current is solved in DC at 22 basis codes for each of eight mismatch draws, and every code's current follows by superposition. The detector offset bench drives each copy's tap pair from vss to the corner's vring with the ring's own edges (a 0.056-period fall and a 0.075-period rise, 10 to 90%), moves each copy's crossing between cycles by a successive approximation driven by that copy's own decisions, over -12 to +52 ps in seven cycles down to the 0.5 ps resolution, then sweeps eight points 0.5 ps apart around the result, all in one deck, and reads each decision at 0.9 of a period, just before the retime flop takes it at the next reference edge. Mismatch is a 15 mV sigma threshold draw on every transistor instance.
 
 The logic's timing at 105 C and -20 C rests on the supply margin of the kit's Liberty corners (SS 0.63 V 100 C and FF 0.77 V 0 C), which stop short of the IP's temperature range. The flow is not run in this revision.
