@@ -294,3 +294,23 @@ The changes of this revision (the polarity bench and its fault, the ten-cycle ru
      - minor
      - The detector deck runs beside the transistor runs. The model is not built yet, and its cost comes with it.
      - None yet for the model.
+
+Review of the corners landing
+-----------------------------
+
+The landing that made the loop lock at tt, ss and ff was read against its netlists, its loop bench, its pending list and the waveforms of a clean-clone CI run. Of its findings, this revision takes up only the one on the loop bench's presets. The others (the place where injection locks, the detector's instant, the lane duty and the trim's resolution) need circuit changes, and nothing in this revision covers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 24 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R23
+     - The loop bench's presets came from a table fitted to the six cases that CI runs, two entries moved by hand after failures, with planning values of the lock range, the phase at zero detuning and the detector's offset from tt. A reference anywhere else in the range fell back to a search that CI never ran.
+     - quality
+     - The band comes from short span pairs, and the presets from the run's own fits, two ring-only injected runs near lock and the detector offset of the same run, by Adler's relation, with the presets 7 ps past and 3 ps short of the target phase.
+     - ``loop`` rows loop_lock_tt, loop_lock, static_phase, model_match and power at tt, ss and ff and both reference ends in every CI run, and a run outside CI at ss and 0.9 GHz (datasheet, Closed loop), which locked with a static error of 12.68 ps.
