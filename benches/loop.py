@@ -1016,16 +1016,12 @@ def settling_run(corner, fref, fits, flock, folder, costs, side):
         data, period, after=injecting[0] + BLANK_CYCLES * behavioural.DECISION_CYCLES * period)
     codes = behavioural.trim_codes(data, corner.vdd, references)
 
-    faults = closed_loop.slips(phase, period)
     held = references > stop - held_time
-    final = int(np.median(codes[held]))
-    if np.max(np.abs(codes[held] - final)) > HELD_CODES:
-        faults.append(f"trim moves from {codes[held].min()} to {codes[held].max()} while held")
-    if abs(final - fits["tracked"]) > HELD_CODES + 0.5:
-        faults.append(f"trim holds {final}, not the tracked {fits['tracked']:.2f}")
+    final, held_faults = closed_loop.held_trim(codes[held], fits["tracked"], HELD_CODES)
+    faults = closed_loop.slips(phase, period) + held_faults
     arrived = np.nonzero(np.abs(codes - final) <= HELD_CODES)[0]
     reached = references[arrived[0]] if arrived.size else None
-    log(f"settling run from trim {preset}: holds {final} (tracked {fits['tracked']:.2f}), "
+    log(f"settling run from trim {preset}: holds {final:.2f} (tracked {fits['tracked']:.2f}), "
         + (f"within {HELD_CODES} code from {reached * 1e6:.3f} us" if reached is not None else "never arrives")
         + f", run {stop * 1e6:.2f} us")
     for fault in faults:

@@ -328,3 +328,37 @@ def test_tap_shift_fails_on_missing_or_flat_input():
     # a cut a whole half period off meets no crossing
     with pytest.raises(waves.MeasurementError):
         closed_loop.tap_shift(taps(t), taps(t[t < 0.5e-9]), 0.3e-9, 250e-12)
+
+
+# held trim
+
+def test_held_trim_of_a_two_code_dither_is_its_middle():
+    for codes in ([305, 306] * 8, [306, 305] * 8, [305, 306] * 8 + [306]):
+        held, faults = closed_loop.held_trim(codes, 304.43, 1)
+        assert held == pytest.approx(np.mean(codes))
+        assert 305.4 < held < 305.6
+        assert faults == []
+
+
+def test_held_trim_far_from_the_tracked_code_fails_on_either_side():
+    held, faults = closed_loop.held_trim([306, 307] * 8, 304.43, 1)
+    assert held == pytest.approx(306.5)
+    assert faults == ["trim holds 306.50, not the tracked 304.43"]
+    held, faults = closed_loop.held_trim([302, 303] * 8, 304.43, 1)
+    assert held == pytest.approx(302.5)
+    assert faults == ["trim holds 302.50, not the tracked 304.43"]
+
+
+def test_held_trim_that_walks_fails():
+    _, faults = closed_loop.held_trim([300, 301, 302, 303, 304, 305, 306], 303, 1)
+    assert faults == ["trim moves from 300 to 306 while held"]
+    _, faults = closed_loop.held_trim([306, 305, 304, 303, 302, 301, 300], 303, 1)
+    assert faults == ["trim moves from 300 to 306 while held"]
+
+
+def test_held_trim_needs_codes():
+    with pytest.raises(LoopError):
+        closed_loop.held_trim([], 300, 1)
+    with pytest.raises(LoopError):
+        closed_loop.held_trim([300, float("nan")], 300, 1)
+

@@ -241,3 +241,22 @@ def tap_shift(whole, cut, start, period):
             raise LoopError(f"tap comparison: the cut has no {kind} crossing")
         worst = max(worst, float(np.max(np.abs(waves.delays(crossings, series["cut"][kind], period)))))
     return worst
+
+
+def held_trim(codes, tracked, tolerance):
+    """Code held over a window and its faults against the tracked code.
+
+    A trim held by tracking dithers between neighbouring codes, so the held code is the window's
+    mean, never a median that lands on either code of a two-code dither with the window's parity.
+    """
+    codes = np.asarray(codes, dtype=float)
+    if codes.size == 0 or not np.all(np.isfinite(codes)):
+        raise LoopError("no trim codes in the held window")
+    held = float(np.mean(codes))
+    faults = []
+    if np.max(np.abs(codes - held)) > tolerance:
+        faults.append(f"trim moves from {codes.min():.0f} to {codes.max():.0f} while held")
+    if abs(held - tracked) > tolerance + 0.5:
+        faults.append(f"trim holds {held:.2f}, not the tracked {tracked:.2f}")
+    return held, faults
+

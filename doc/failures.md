@@ -293,3 +293,6 @@ On the band_cap_decimal copy at ff the model bench stopped before any model run,
 
 ### Tracking bandwidth moved with the sixth digit of the band table
 The model bench at tt read track_bw_mhz as 0.684 in the CI run of b69a7d9, 0.758 on commit d387c23 and 0.512 once the ring-only decks held the injection pairs' series nodes and ran under KLU, while every block figure agreed to five digits (fits within 1e-5, lock range 808.4 MHz, the same delays and split). The frequency steps were rerun alone from the parameter file of d387c23 with one group of its lines replaced by the new run's. The band lines alone (centre 1.5e-6 lower, slope 1.2e-5 higher) moved the two steps at 1.0 GHz from 0.062 and 0.758 MHz to 0.382 and 0.317 MHz, which are the new run's figures, while the new lock range, phase at zero detuning or drift coefficients alone left both unchanged, and halving or doubling the detector's aperture gave 0.509 and 1.001 MHz. At ff the same test did the same: the two runs read 0.782 and 0.423 MHz with band 5 at 0.98318 GHz and 263.54 kHz a code in both, and the new band lines alone (slope 7.6e-6 higher) gave all four steps at 0.9 and 1.0 GHz of the new run, while the new lock range, 2 MHz apart because the older run's second injected run had needed its half-turned retry, left all four as they were. The trim dithers by about a code, so the code sequence at the instant of a step, and the rise read from it, follows the parameters in their sixth digit. The figure is therefore the widest of six samples of the dither, as the Model section of the datasheet says, and it cannot be held within 0.2% between runs whose block figures differ in the sixth digit.
+
+### Settling run judged on one side of a two-code dither
+In a run of the loop bench at ss and 1.0 GHz with the presets placed by rule, the behavioural settling run from trim 308 failed with the trim held at 306 against the tracked 304.43, 0.07 codes past the bound of a code and a half, so locked read 0. Its last 64 decisions dithered between 305 and 306 one decision each, as did those of the run from 300, which was read as holding 305. The held code was the window's median taken as an integer, which lands on either code of such a dither by the window's parity. The held code is now the window's mean (305.50 and 305.38 for the two runs), judged against the same bound.
