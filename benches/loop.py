@@ -1114,7 +1114,7 @@ def settle_error(model, transistor):
 # bench
 
 def timed_offsets(corner, folder, costs):
-    """Detector offsets, whose decks log no rusage, so only their wall time is noted."""
+    """Detector offsets, whose deck prints its own analysis cost, so only their wall time is noted here."""
     began = time.time()
     try:
         return detector.offsets(corner, folder / "detector")
