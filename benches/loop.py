@@ -473,6 +473,9 @@ def injected(corner, netlist, fit, fref, buffer, folder, costs):
     if missing:
         raise LoopError(f"fit_b{fit['band']}_t{fit['trim']}: its end state lacks {missing[0]}")
     state = {node: fit["state"][node] for node in ringdeck.state_nodes()}
+    # the injection pairs' series nodes float while the reference is held, and left free they made
+    # the operating point singular at ff, so they start at their leakage level near zero
+    state.update(dict.fromkeys(modelbench.FLOATING_NODES, 0.0))
     bench = model_bench()
     try:
         return bench.injected_run(corner, netlist, dict(fit, state=state), fref, buffer, folder, costs,

@@ -209,7 +209,7 @@ def ring_window(corner, netlist, name, band, code, state, settle_cycles, guess_h
                                   "quiet", state["xcore.vbp"], state["xcore.vring"], step, stop, PROBES,
                                   state=state, print_state=True)
         deck = deck.replace(".endc", "\n".join(modelbench.floating_print() + [loop.RUSAGE, ".endc"]))
-        return modelbench.with_klu(deck), stop
+        return deck, stop
 
     text = ring_bench.continued(folder / name, make, state, FIT_STEPS.get(corner.process, FIT_STEPS["tt"]), log)
     if text is None:
@@ -330,7 +330,7 @@ def injected_window(corner, netlist, fit, fref, buffer, folder, costs, name):
         deck, count = re.subn(r"^Vref ref_src 0 PWL\(.*\)$", lambda _: source, deck, flags=re.MULTILINE)
         if count != 1:
             raise BenchError(f"{name}: the deck has {count} reference sources, not one")
-        return modelbench.with_klu(deck.replace(".endc", f"{loop.RUSAGE}\n.endc")), stop
+        return deck.replace(".endc", f"{loop.RUSAGE}\n.endc"), stop
 
     text = ring_bench.continued(folder / name, make, fit["state"], LOCK_STEPS.get(corner.process, LOCK_STEPS["tt"]),
                                 log)

@@ -525,7 +525,7 @@ def settle_run(corner, folder, band, code, vbp, fref, costs):
         deck = ringdeck.ring_deck(corner, netlist, f"ring-only napec_core settling, band {band} trim {code}",
                                   band, code, "latched", vbp, vring, step, stop, probes)
         deck = running_start(deck, vbp, vring)
-        return modelbench.with_klu(deck.replace(".endc", f"write {loop.STATE_FILE}\n{loop.RUSAGE}\n.endc")), stop
+        return deck.replace(".endc", f"write {loop.STATE_FILE}\n{loop.RUSAGE}\n.endc"), stop
 
     began = time.time()
     text, _ = core.run_stepped(folder / "settle", "ring", make, ISF_STEPS[corner.process], log)
@@ -570,7 +570,7 @@ def kick_run(corner, folder, name, band, code, vbp, settled, plan, scale, stop, 
         deck = ringdeck.ring_deck(corner, netlist, f"ring-only napec_core, {name}, band {band} trim {code}", band,
                                   code, "latched", vbp, settled["vring"], step, stop, ISF_PROBES,
                                   state=settled["state"])
-        return modelbench.with_klu(with_lines(deck, lines).replace(".endc", f"{loop.RUSAGE}\n.endc")), stop
+        return with_lines(deck, lines).replace(".endc", f"{loop.RUSAGE}\n.endc"), stop
 
     steps = ISF_STEPS[corner.process] if steps is None else steps
     taken = {}

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 import loop
-from napec import core, ringdeck, spice
+from napec import core, modelbench, ringdeck, spice
 
 
 def fake_runs(monkeypatch, outcomes):
@@ -294,7 +294,7 @@ def test_adler_phase_inverts_adler_code():
         loop.adler_phase(line, 0.78e9, 19.9e-12, 300 + 0.8e9 / 0.28e6, 1e9)
 
 
-def test_injected_run_gets_the_ring_state_alone(monkeypatch):
+def test_injected_run_gets_the_ring_state_and_the_held_series_nodes(monkeypatch):
     seen = {}
 
     class Bench:
@@ -313,7 +313,9 @@ def test_injected_run_gets_the_ring_state_alone(monkeypatch):
     state.update({"vdd": 0.7, "trim3": 0.7, "xcore.xdivref.a": 0.2})
     fit = {"band": 3, "trim": 12, "frequency": 1e9, "last_fall": -1e-11, "state": state}
     assert loop.injected(None, "", fit, 1e9, 2e-11, None, [])["phase"] == 1e-11
-    assert sorted(seen["fit"]["state"]) == sorted(ringdeck.state_nodes()) and seen["name"] == "lock_t12"
+    held = seen["fit"]["state"]
+    assert sorted(held) == sorted(list(ringdeck.state_nodes()) + list(modelbench.FLOATING_NODES))
+    assert all(held[node] == 0.0 for node in modelbench.FLOATING_NODES) and seen["name"] == "lock_t12"
     with pytest.raises(loop.LoopError, match="lost lock"):
         loop.injected(None, "", dict(fit, trim=13), 1e9, 2e-11, None, [])
     del state["xcore.vbp"]

@@ -59,8 +59,9 @@ def read_floating(text):
 
 
 def with_klu(deck):
-    """A transient deck solved by KLU, which cut a ring-only fit at ff by 14% with the same time points and
-    its tap crossings within 1 fs. A deck with a noise analysis is refused, since KLU breaks .noise."""
+    """A transient deck solved by KLU. Ring-only decks keep the default solver, because under KLU a fit
+    at ss stopped with a timestep too small just after its operating point. A deck with a noise analysis
+    is refused, since KLU breaks .noise."""
     lines = deck.splitlines()
     if any(re.match(r"\s*\.?noise\b", line, re.IGNORECASE) for line in lines):
         raise BenchError("a deck with a noise analysis must keep the default solver")

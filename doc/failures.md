@@ -296,3 +296,9 @@ The model bench at tt read track_bw_mhz as 0.684 in the CI run of b69a7d9, 0.758
 
 ### Settling run judged on one side of a two-code dither
 In a run of the loop bench at ss and 1.0 GHz with the presets placed by rule, the behavioural settling run from trim 308 failed with the trim held at 306 against the tracked 304.43, 0.07 codes past the bound of a code and a half, so locked read 0. Its last 64 decisions dithered between 305 and 306 one decision each, as did those of the run from 300, which was read as holding 305. The held code was the window's median taken as an integer, which lands on either code of such a dither by the window's parity. The held code is now the window's mean (305.50 and 305.38 for the two runs), judged against the same bound.
+
+### Loop bench's injected runs found no operating point at ff
+In a clean-clone CI run of 2d8bcc7 the loop bench at ff and 1.0 GHz stopped, because both ring-only injected runs near lock (trims 380 and 529, run by the model bench's injected run from the loop's own fits) found no operating point from the fit's state, and the one at 380 none from the state half a period on either (singular matrix at the detector's internal drain nodes). The loop's fits do not carry the injection pairs' floating series nodes that the model bench's fits carry. Its deck with those sixteen nodes held at zero found its operating point in 4.2 s, and the loop bench now holds them at zero in every injected run.
+
+### Model bench's fit at ss stopped just after its operating point under KLU
+In the same CI run the model bench at ss stopped at its fit of band 2, trim 560, with a timestep too small 25 fs into the run (at tapbuf 13's output) after gmin stepping had found the operating point, at both of its steps. The same deck cut to 0.3 ns ran with the default solver, and also under KLU with the detector's tail node held, while under KLU as it was it stopped at the same instant. Ring-only decks of the model bench and the noise budget now keep the default solver, and KLU stays on the delay deck and the noise budget's whole-core run.
