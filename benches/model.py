@@ -851,8 +851,9 @@ def model_cases(model_run, corner, folder, params, table, bias, lock_range, evid
         cases, failed = cold_starts(model_run, cold_jobs)
         failures += failed
         failures += drift_runs(model_run, drift_jobs)
-        steps, failed = frequency_steps(model_run, step_jobs)
-        failures += failed
+        # a failed frequency step leaves track_bw_mhz unprinted, so that row fails, while the cold starts'
+        # and the noise budget's figures still stand for their own rows
+        steps, failed_steps = frequency_steps(model_run, step_jobs)
 
         # every cold start must have run for the worst of them to stand
         if len(cases) == len(cold_jobs):
@@ -867,7 +868,9 @@ def model_cases(model_run, corner, folder, params, table, bias, lock_range, evid
                        f", each locked within the testbench's wait; parameters from block runs with {evidence}"))
             except BenchError as error:
                 failures.append(f"lock time: {error}")
-        if len(steps) == len(STEP_REFERENCES) * len(STEP_LEADS):
+        if failed_steps:
+            log(f"track_bw_mhz: not printed, because {'; '.join(failed_steps)}")
+        elif len(steps) == len(STEP_REFERENCES) * len(STEP_LEADS):
             worst, step = modelbench.worst_bandwidth(steps)
             spice.figure("track_bw_mhz", worst / 1e6)
             log(f"track_bw_mhz: model, {step['name']}, widest of {len(steps)}, its rise {step['rise'] * 1e6:.3f} us "

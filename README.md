@@ -15,31 +15,35 @@ ibias ─► bias ─► vbp (trimdac), vbn
 
 ## Results
 
-This revision completes the model bench, which now prints lock_time, track_bw and rj_ps at every corner, and adds the lock transient. The figures below are schematic simulations in ngspice 45, or runs of the model and the logic, from one `.ci/run` on a clean clone of commit b69a7d9, with nothing beside it, an empty HOME and CI set, run here on 2026-12-20 (the CI run). The ring, loop and polarity figures equal those of the previous revision's CI run, since the circuits did not change. Later commits change the docs, the wording of one reason in `signoff/pending` and one comment in `benches/model.py` only. Rows that are not met, and every part not yet built, are listed in `signoff/pending`, which CI prints.
+This revision makes the sign-off cheaper without changing a circuit or a row. Nominal decks merge parallel transistors into one instance with a multiplier, the detector offsets come from one deck in which each copy's crossing follows its own decisions, the loop bench's ten-cycle runs leave out the combiners and drivers, the ring bench's first windows settle without continuations, and the loop bench places its band and presets by one rule from its own fits, injected runs and detector offset in place of a table of presets. The figures below are schematic simulations in ngspice 45, or runs of the model and the logic, from one `.ci/run` on a clean clone of commit 20bcea5, with nothing beside it, an empty HOME and CI set, run here on 2026-12-21 (the CI run). Later commits change the docs and `signoff/pending` only. Rows that are not met, and every part not yet built, are listed in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Free-running ring, lowest frequency of the slowest band | at most 0.8 GHz | 0.626 GHz | 0.532 GHz | 0.724 GHz | ring bench |
-| Free-running ring, highest frequency of the fastest band | at least 1.0 GHz | 1.471 GHz | 1.338 GHz | 1.546 GHz | ring bench |
-| Least overlap of adjacent bands | at least 20% | 62.8% | 54.0% | 69.8% | ring bench |
+| Free-running ring, lowest frequency of the slowest band | at most 0.8 GHz | 0.626 GHz | 0.532 GHz | 0.723 GHz | ring bench |
+| Free-running ring, highest frequency of the fastest band | at least 1.0 GHz | 1.471 GHz | 1.338 GHz | 1.545 GHz | ring bench |
+| Least overlap of adjacent bands | at least 20% | 62.9% | 53.9% | 69.7% | ring bench |
 | Ring starts in every band, from the quiet and the alternating latched state | 1 | 1 | 1 | 1 | ring bench |
-| Trim step in injected phase, worst of eight draws (project row) | at most 4 ps | 1.20 ps | 0.92 ps | 5.62 ps | ring bench |
+| Trim step in injected phase, worst of eight draws (project row) | at most 4 ps | 1.20 ps | 0.92 ps | 5.56 ps | ring bench |
 | Detector decisions in the core against the measured sign (project row) | 1 | 1 | 1 | 1 | polarity bench |
 | Closed loop locked, 1.0 and 0.8 GHz | 1 | 1 and 1 | 1 and 1 | 1 and 1 | loop bench, two-run form |
-| Power in lock, all four outputs loaded, 1.0 and 0.8 GHz | at most 10 mW (tt) | 0.447 and 0.372 mW | 0.426 and 0.363 mW | 0.477 and 0.402 mW | loop bench, phase-step run |
-| Static phase error, tracking plus the worst seed, 1.0 and 0.8 GHz | at most 10 ps | 13.28 and 14.58 ps | 12.41 and 13.00 ps | 13.54 and 14.97 ps | loop bench, phase-step run and detector offsets |
-| Settling after a T/16 reference step, model against transistors, 1.0 and 0.8 GHz | at most 20% | 9.79 and 8.85% | 8.37 and 8.18% | 10.28 and 9.66% | loop bench, phase-step run and the model |
+| Power in lock, all four outputs loaded, 1.0 and 0.8 GHz | at most 10 mW (tt) | 0.447 and 0.372 mW | 0.426 and 0.363 mW | 0.476 and 0.400 mW | loop bench, phase-step run |
+| Static phase error, tracking plus the worst seed, 1.0 and 0.8 GHz | at most 10 ps | 13.33 and 14.69 ps | 12.37 and 13.16 ps | 13.29 and 15.10 ps | loop bench, phase-step run and detector offsets |
+| Settling after a T/16 reference step, model against transistors, 1.0 and 0.8 GHz | at most 20% | 9.73 and 8.61% | 8.27 and 8.17% | 10.43 and 9.27% | loop bench, phase-step run and the model |
 | Failed checks of the logic bench, Icarus and Verilator | 0 | 0 | | | logic bench |
 | Outputs unknown after reset, Icarus | 0 | 0 | | | logic bench |
-| Reset to lock, worst over the reference range | at most 10 us | 5.62 us | 5.77 us | 5.60 us | model bench, model around the logic |
-| Frequency-tracking bandwidth, widest of the steps | at most 1 MHz | 0.684 MHz | 0.738 MHz | 0.782 MHz | model bench, model around the logic |
-| Random jitter from 1 MHz to fref/2, an estimate | at most 4 ps | 0.577 ps | 0.711 ps | 0.457 ps | model bench, noise budget |
+| Reset to lock, worst over the reference range | at most 10 us | 5.62 us | 5.75 us | 5.61 us | model bench, model around the logic |
+| Frequency-tracking bandwidth, widest of the steps | at most 1 MHz | 0.684 MHz | 0.370 MHz | 0.507 MHz | model bench, model around the logic |
+| Random jitter from 1 MHz to fref/2, an estimate | at most 4 ps | 0.593 ps | 0.713 ps | 0.468 ps | model bench, noise budget |
 
-The loop bench runs the two-run form at every corner and both reference ends. At each, the ten-cycle runs from both presets decide towards the tracked code, the two behavioural settling runs hold it within a code and a half, and the phase-step run at the tracked code settles 1.4 to 1.8 ns after the T/16 step with a settled spread under 0.1 ps, so locked is 1 at all six. At ff the one-sided lock range that the ring bench reads from quiet taps, 10% and 13% below the free-running frequency, is only 30.5%, so the DAC's worst step of 26.8 LSB reads 5.62 ps, over the 4 ps of the trim step row.
+Against the previous revision's CI run (of b69a7d9), every time lies within 0.25 ps (0.03 us for the lock time), every frequency within 0.15%, every percentage within 0.4 points and every power within 0.002 mW, except the tracking bandwidth, which samples the trim's dither at six steps and moves with the sixth digit of the band table (0.738 and 0.782 MHz there at ss and ff; see the design failures).
 
-The detector decides late. Its offset bench reads 8.9 to 12.4 ps after the refp and refn crossing, and the ten-cycle decisions place the split in the core 1 to 5.5 ps later still, because the tap pair crosses near 0.1 V under the injection pair, where the NMOS input pair has almost no overdrive and where the bench does not cross its taps. Tracking therefore holds the tap 8.4 to 12.0 ps after the reference, and static_phase stays open. The whole core agrees with the ring-only fits within 0.02% at every corner and reference end that ran its agreement check.
+The loop bench runs the two-run form at every corner and both reference ends. At each, the ten-cycle runs from both presets decide towards the tracked code, the two behavioural settling runs hold it within a code and a half, and the phase-step run at the tracked code settles after the T/16 step with a settled spread under 0.1 ps, so locked is 1 at all six. At ff the one-sided lock range that the ring bench reads from quiet taps, 10% and 13% below the free-running frequency, is only 30.8%, so the DAC's worst step reads 5.56 ps, over the 4 ps of the trim step row.
 
-The logic bench passed every case in both simulators. In the model bench every cold start locked at every corner, from eight ring phases at each of seven or eight references across the range, every supply and temperature ramp after lock kept lock, and the widest tracking bandwidth of six reference steps a corner stayed under 0.8 MHz (datasheet, Model). The noise budget's estimates at the model's tracked points are 0.46 to 0.71 ps rms. The fault band_cap_decimal (a band capacitor drawn ten times too large) is built and, run through the model bench at ff, reads lock_time_us as 15, the wait of a start that never locked and so a lower bound, against 10; it is not yet a [[fault]] of the sign-off, because the fault check would add about 16 minutes to a CI run already longer than the 80 minutes aimed at (`signoff/pending`).
+The detector decides late. Its offset bench reads 8.9 to 12.4 ps after the refp and refn crossing, and the ten-cycle decisions place the split in the core later still, because the tap pair crosses near 0.1 V under the injection pair, where the NMOS input pair has almost no overdrive and where the bench does not cross its taps. Tracking therefore holds the tap 8 to 12 ps after the reference, and static_phase stays open.
+
+The logic bench passed every case in both simulators. In the model bench every cold start locked at every corner, from eight ring phases at each of seven or eight references across the range, and every supply and temperature ramp after lock kept lock (datasheet, Model). The noise budget's estimates at the model's tracked points are 0.47 to 0.71 ps rms. The sign-off's fault check runs three faults on patched copies: detector_swap through the polarity bench, restart_dropped through the logic bench and band_cap_decimal (a band capacitor drawn ten times too large) through the model bench, where the cold starts at ff never lock and lock_time_us reads the 15 us wait.
+
+The sign-off took FAULTS_TBD in the CI run (datasheet, Simulation cost), against 100 minutes for the CI run of f5da009, with 265 ngspice CPU minutes against 664.
 
 ## Repository
 

@@ -259,22 +259,22 @@ With the detector's inputs swapped in napec_core (the fault patch, applied to a 
 
 ### Closed loop
 
-The loop bench runs the check's two-run form, with its band and codes placed by one rule from the run's own measurements, so that it holds at any reference in the range. Span pairs of ring-only fits at trims 256 and 768, read 5 ns in over three cycles, choose the band: the search starts at band 4 and moves by the band ratio (1.09 until a second band is fitted) to the band whose mid trim runs nearest the lock fits, where the codes that run the ring 1.8% and 6% above the reference lie inside the trim range. Ring-only fits at those two codes, each followed by the model bench's ring-only injected run (read here after six cycles of pull-in rather than two), give the trim line, the lock range and the phase at zero detuning. With the target phase (minus the offset bench's nominal), Adler's relation then places the two presets where the settled phase lies 7 ps past and 3 ps short of the target, neither less than 1.8% above the reference, and the rule's tracked code. A pair that does not bracket the target is placed once more from its own phases. The bench fits the ring-only core at both presets and at the rule's code over 8 or 9 cycles from 8 ns in (11 ns at ss; a fit whose vring drifts past 0.5 mV continues from its end state, at most twice), checks one preset's fit against the whole core with injection off over four or five cycles at a 2.5 ps step (at most 0.5%), and runs ten reference cycles with the real logic from each preset, continued from its fit's state, after five cycles of pull-in with blanking. The ten-cycle runs hold the core less its output path, with each combiner input modelled as an inverter of the same fins on its buffered tap, and the bench runs that cut beside the agreement run, from the same state, and requires its tap 0 and tap 8 crossings within 0.1 ps of the whole core's. The tracked code is where a line through the two settled phases meets the target. Two behavioural settling runs start four codes below and above it, and the phase-step run, on the whole core, starts from the ring-only fit at the rule's code when that line puts the code within 0.25 ps of the target, and otherwise from its own fit at the tracked code, with 32 settled cycles from the sixth reference edge and then a T/16 step. locked is 1 when both settling runs hold the tracked code within a code and a half, every ten-cycle decision moves the accumulator towards the tracked code, no run slips, and the phase-step run settles within 10% of the step with eight cycles to spare, all four lanes toggling and vring within 0.5 mV over its settled cycles. The lanes are checked in the phase-step run only, since the ten-cycle runs carry no output path.
+The loop bench runs the check's two-run form, with its band and codes placed by one rule from the run's own measurements, so that it holds at any reference in the range. Span pairs of ring-only fits at trims 256 and 768, read 5 ns in over three cycles, choose the band: the search starts at band 4 and moves by the band ratio (1.09 until a second band is fitted) to the band whose mid trim runs nearest the lock fits, where the codes that run the ring 1.8% and 6% above the reference lie inside the trim range. Ring-only fits at those two codes, each followed by the model bench's ring-only injected run (read here after six cycles of pull-in rather than two), give the trim line, the lock range and the phase at zero detuning. With the target phase (minus the offset bench's nominal), Adler's relation then places the two presets where the settled phase lies 7 ps past and 3 ps short of the target, neither less than 1.8% above the reference, and the rule's tracked code. A pair that does not bracket the target is placed once more from its own phases. The bench fits the ring-only core at both presets and at the rule's code over 8 or 9 cycles from 8 ns in (11 ns at ss; a fit whose vring drifts past 0.5 mV continues from its end state, at most twice), checks one preset's fit against the whole core with injection off over four or five cycles at a 2.5 ps step (at most 0.5%), and runs ten reference cycles with the real logic from each preset, continued from its fit's state, after five cycles of pull-in with blanking. The ten-cycle runs hold the core less its output path, with each combiner input modelled as an inverter of the same fins on its buffered tap, and the bench runs that cut beside the agreement run, from the same state, and requires its tap 0 and tap 8 crossings within 0.1 ps of the whole core's. The tracked code is where a line through the two settled phases meets the target. Two behavioural settling runs start four codes below and above it, and the phase-step run, on the whole core, starts from the ring-only fit at the rule's code when that line puts the code within 0.25 ps of the target, and otherwise from its own fit at the tracked code, with 32 settled cycles from the sixth reference edge and then a T/16 step. locked is 1 when both settling runs hold the tracked code within a code and a half (the mean code over the last 64 decisions, since a held trim dithers between two codes), every ten-cycle decision moves the accumulator towards the tracked code, no run slips, and the phase-step run settles within 10% of the step with eight cycles to spare, all four lanes toggling and vring within 0.5 mV over its settled cycles. The lanes are checked in the phase-step run only, since the ten-cycle runs carry no output path.
 
-| Corner, fref | Band, presets (free-running detuning) | Ten-cycle settled phase and decisions, low then high preset | Tracked code, lock range | Settling runs | Phase-step run | locked | power_mw | static_err_ps |
+| Corner, fref | Band, presets (free-running detuning) | Ten-cycle settled phase, low then high preset | Tracked code (rule's code), lock range | Settling runs, start to held code | Phase-step run | locked | power_mw | static_err_ps |
 |---|---|---|---|---|---|---|---|---|
-| tt, 1.0 GHz | band 3, 462 (+17.58 MHz) and 610 (+55.52 MHz) | 15.77 ps, bb 1,1,1; 7.32 ps, bb 0,0 | 555.05, 71.57% of fref | 551 to 554, 559 to 556 | 10.26 ps, spread 0.05 ps, settled 1.41 ns, drift -0.04 mV | 1 | 0.447 | 13.28 |
-| tt, 0.8 GHz | band 5, 268 (+12.85 MHz) and 405 (+43.80 MHz) | 18.70 ps, bb 1,1; 8.65 ps, bb 0,0,0 | 363.52, 76.67% of fref | 360 to 364, 368 to 364 | 11.29 ps, spread 0.06 ps, settled 1.77 ns, drift -0.04 mV | 1 | 0.372 | 14.58 |
-| ss, 1.0 GHz | band 1, 170 (+15.74 MHz) and 355 (+62.78 MHz) | 16.97 ps, bb 1,1; 5.86 ps, bb 0,0 | 304.33, 67.50% of fref | 300 to 305, 308 to 305 | 8.36 ps, spread 0.06 ps, settled 1.43 ns, drift -0.08 mV | 1 | 0.426 | 12.41 |
-| ss, 0.8 GHz | band 4, 489 (+16.23 MHz) and 633 (+42.29 MHz) | 17.02 ps, bb 1,1; 6.85 ps, bb 0,0,0 | 594.63, 63.83% of fref | 591 to 595, 599 to 595 | 9.14 ps, spread 0.09 ps, settled 1.79 ns, drift -0.07 mV | 1 | 0.363 | 13.00 |
-| ff, 1.0 GHz | band 4, 375 (+17.90 MHz) and 510 (+56.27 MHz) | 16.26 ps, bb 1,1,1; 8.35 ps, bb 0,0 | 463.11, 77.32% of fref | 459 to 464, 467 to 464 | 10.61 ps, spread 0.07 ps, settled 1.40 ns, drift -0.00 mV | 1 | 0.477 | 13.54 |
-| ff, 0.8 GHz | band 6, 125 (+14.99 MHz) and 246 (+46.03 MHz) | 18.39 ps, bb 1,1; 9.65 ps, bb 0,0,0 | 207.61, 88.34% of fref | 204 to 207, 212 to 208 | 11.96 ps, spread 0.02 ps, settled 1.75 ns, drift +0.00 mV | 1 | 0.402 | 14.97 |
+| tt, 1.0 GHz | band 3, 466 (+18.61 MHz) and 616 (+57.05 MHz) | 15.47 and 7.03 ps | 553.54 (558), 72.61% of fref | 550 to 553.52, 558 to 553.53 | trim 554, 10.30 ps, spread 0.03 ps, settled 1.41 ns, drift -0.04 mV | 1 | 0.447 | 13.33 |
+| tt, 0.8 GHz | band 5, 276 (+14.68 MHz) and 412 (+45.36 MHz) | 17.94 and 8.25 ps | 362.64 (366), 78.83% of fref | 359 to 361.53, 367 to 363.03 | trim 366, 11.16 ps, spread 0.06 ps, settled 1.77 ns, drift -0.04 mV | 1 | 0.372 | 14.69 |
+| ss, 1.0 GHz | band 1, 177 (+17.58 MHz) and 360 (+64.04 MHz) | 16.40 and 5.63 ps | 304.43 (303), 68.74% of fref | 300 to 305.38, 308 to 305.50 | trim 303, 8.41 ps, spread 0.07 ps, settled 1.43 ns, drift -0.08 mV | 1 | 0.426 | 12.37 |
+| ss, 0.8 GHz | band 4, 482 (+14.92 MHz) and 642 (+43.77 MHz) | 17.62 and 6.41 ps | 596.13 (594), 64.14% of fref | 592 to 596.50, 600 to 596.50 | trim 594, 9.20 ps, spread 0.09 ps, settled 1.79 ns, drift -0.07 mV | 1 | 0.363 | 13.16 |
+| ff, 1.0 GHz | band 4, 378 (+18.75 MHz) and 520 (+59.01 MHz) | 15.91 and 7.93 ps | 462.23 (466), 80.41% of fref | 458 to 462.62, 466 to 462.70 | trim 466, 10.44 ps, spread 0.03 ps, settled 1.39 ns, drift +0.01 mV | 1 | 0.476 | 13.29 |
+| ff, 0.8 GHz | band 7, 382 (+14.94 MHz) and 516 (+45.71 MHz) | 17.96 and 9.09 ps | 465.99 (470), 86.30% of fref | 462 to 466.39, 470 to 466.48 | trim 466, 12.02 ps, spread 0.01 ps, settled 1.76 ns, drift +0.00 mV | 1 | 0.400 | 15.10 |
 
-locked is 1 at every corner and both reference ends. The low preset's decisions call the tap late and the high preset's early, so both move the accumulator towards the tracked code, both settling runs hold it within a code and a half, and the phase-step run settles 1.40 to 1.79 ns after the step with its settled phase spread under 0.1 ps and vring within 0.08 mV. The whole core agreed with the ring-only fit within 0.02% in every agreement check. At ff and 1.0 GHz the low preset sits 1.8% above the reference, because one 0.9% above it lost lock in the CI run of 3edc867 as the injection's fight sagged vring, and at ss and 1.0 GHz it moved from 200 to 170 after a run of 792814b whose first judged decision, taken during pull-in at 14.0 to 14.4 ps, called the tap early. Power is 0.36 to 0.48 mW with all four outputs loaded, well inside the 10 mW limit. The static phase error is the settled phase at the tracked code, 8.36 to 11.96 ps, plus each seed's offset less the nominal one, 2.9 to 4.1 ps, which gives 12.4 to 15.0 ps against 10 ps, because the detector decides late (see Detector).
+The table is from the CI run of 20bcea5. locked is 1 at every corner and both reference ends. The low preset's decisions call the tap late and the high preset's early, so both move the accumulator towards the tracked code, both settling runs hold it within a code and a half, and the phase-step run settles 1.39 to 1.79 ns after the step with its settled phase spread under 0.1 ps and vring within 0.08 mV. The phase-step run started from the rule's fit at tt and 0.8 GHz, at ss and at ff and 1.0 GHz, where the ten-cycle runs' line put the rule's code 0.08 to 0.24 ps from the target, and from its own fit at the tracked code at tt and 1.0 GHz and at ff and 0.8 GHz (0.25 and 0.27 ps off). At ff and 0.8 GHz the rule chose band 7, where the presets of the previous table lay in band 6. Power is 0.36 to 0.48 mW with all four outputs loaded, well inside the 10 mW limit. The static phase error is the settled phase of the phase-step run, 8.41 to 12.02 ps, plus each seed's offset less the nominal one, 2.9 to 4.1 ps, which gives 12.4 to 15.1 ps against 10 ps, because the detector decides late (see Detector). The CI run of b69a7d9, whose presets came from a table of earlier runs, read the same rows within 0.25 ps, 0.002 mW and 0.4 points.
 
 The behavioural oscillator pulls its phase once a reference cycle by the exact solution of Adler's equation without detuning over that period, from the error sampled at refp's crossing, so it corrects a small error by 1 - exp(-2 pi flock / fref) of itself each period and stays stable at the measured lock ranges of 0.6 to 0.9 of fref, where a pull of flock T sin(error) rang and slipped. The behavioural detector samples the tap pair at the middle of the reference edge, which has a PWL point every sixteenth of its 25 ps, so that at the settling run's 20 ps step the split lies within 0.3 ps of the crossing (0.25 ps a code at tt).
 
-The table above is from the CI run of b69a7d9, whose presets came from a table of earlier runs. The placement by rule has been run outside CI only, at the corners below, with schematic netlists, each run given three cores (the bench's three ngspice workers). The ss run at 0.9 GHz, a reference that no CI row runs, shared its three cores with the tt run, and the ff run ran alone. The tt and ss runs placed their lower lock fit 1% above the reference, and the ff run, on the final rule, 1.8%. A row's rule code is the code that Adler's relation gives from the ring-only injected runs, and the phase-step run starts from its fit when the ten-cycle runs' line puts it within 0.25 ps of the target, and otherwise from a fit at the tracked code.
+Before that CI run, the placement by rule was run outside CI at the corners below, with schematic netlists, each run given three cores (the bench's three ngspice workers). The ss run at 0.9 GHz, a reference that no CI row runs, shared its three cores with the tt run, and the ff run ran alone. The tt and ss runs placed their lower lock fit 1% above the reference, and the ff run, on the final rule, 1.8%. A row's rule code is the code that Adler's relation gives from the ring-only injected runs, and the phase-step run starts from its fit when the ten-cycle runs' line puts it within 0.25 ps of the target, and otherwise from a fit at the tracked code.
 
 | Corner, fref, commit | Band, presets (free-running detuning) | Ten-cycle settled phase, low then high preset | Rule's code, tracked code | Phase-step run | locked | power_mw | static_err_ps | settle_err_pct | ref_to_p0_ps |
 |---|---|---|---|---|---|---|---|---|---|
@@ -282,7 +282,7 @@ The table above is from the CI run of b69a7d9, whose presets came from a table o
 | ss, 0.9 GHz, f02fefe | band 3, 563 (+16.05 MHz) and 736 (+49.62 MHz) | 16.65 and 6.03 ps | 683.74 (9.22 ps on the line), 683.73 | trim 684, 8.71 ps, spread 0.08 ps, settled 1.60 ns | 1 | 0.398 | 12.68 | 8.03 | 204.72 |
 | ff, 1.0 GHz, 974d9ad | band 4, 378 (+18.75 MHz) and 521 (+59.31 MHz) | 15.91 and 7.89 ps | 467.48 (10.92 ps on the line), 463.85 | trim 467, 10.39 ps, spread 0.02 ps, settled 1.40 ns | 1 | 0.476 | 13.32 | 10.25 | 158.80 |
 
-At tt and 1.0 GHz the figures lie within 0.05 ps, 0.001 mW and 0.34 points of the CI run's, with presets 4 and 10 codes above the table's and the tracked code 0.72 codes above its 555.05. The rule's code there lay 0.57 ps short of the target on the ten-cycle runs' line, because the ring-only injected runs settle about 0.6 ps later than the whole core's ten-cycle runs at the same detuning (see Design failures), so the phase-step run waited for its own fit. At ss and 0.9 GHz the rule's code lay 0.02 ps off, and the phase-step run started from its fit beside the presets'. At ff and 1.0 GHz it lay 0.18 ps off, so the phase-step run started from the rule's fit at 467, 3.2 codes above the tracked code, and settled at 10.39 ps against the CI run's 10.61 ps at 463, which puts static_err_ps 0.22 ps below the CI run's 13.54, with power 0.1% and settle_err_pct 0.03 points below. The tap-only cut's tap 0 and tap 8 crossings lay within 0.011 ps (tt), 0.044 ps (ss) and 0.045 ps (ff, at the table's presets on 00340ae) of the whole core's.
+In these runs, at tt and 1.0 GHz the figures lie within 0.05 ps, 0.001 mW and 0.34 points of the CI run of b69a7d9, with presets 4 and 10 codes above that run's and the tracked code 0.72 codes above its 555.05. The rule's code there lay 0.57 ps short of the target on the ten-cycle runs' line, because the ring-only injected runs settle about 0.6 ps later than the whole core's ten-cycle runs at the same detuning (see Design failures), so the phase-step run waited for its own fit. At ss and 0.9 GHz the rule's code lay 0.02 ps off, and the phase-step run started from its fit beside the presets'. At ff and 1.0 GHz it lay 0.18 ps off, so the phase-step run started from the rule's fit at 467, 3.2 codes above the tracked code, and settled at 10.39 ps against the CI run's 10.61 ps at 463, which puts static_err_ps 0.22 ps below that run's 13.54, with power 0.1% and settle_err_pct 0.03 points below. The tap-only cut's tap 0 and tap 8 crossings lay within 0.011 ps (tt), 0.044 ps (ss) and 0.045 ps (ff, at the earlier table's presets on 00340ae) of the whole core's.
 
 ### Model
 

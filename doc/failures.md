@@ -302,3 +302,6 @@ In a clean-clone CI run of 2d8bcc7 the loop bench at ff and 1.0 GHz stopped, bec
 
 ### Model bench's fit at ss stopped just after its operating point under KLU
 In the same CI run the model bench at ss stopped at its fit of band 2, trim 560, with a timestep too small 25 fs into the run (at tapbuf 13's output) after gmin stepping had found the operating point, at both of its steps. The same deck cut to 0.3 ns ran with the default solver, and also under KLU with the detector's tail node held, while under KLU as it was it stopped at the same instant. Ring-only decks of the model bench and the noise budget now keep the default solver, and KLU stays on the delay deck and the noise budget's whole-core run.
+
+### Band-capacitor fault not counted as caught
+In the fault check of the same CI run the band_cap_decimal copy's model bench read lock_time_us as 15 at ff, but at ss it exited with an error after its cold starts had printed 5.85 us, because one of its six frequency steps (1.0 GHz, 2,000 cycles after the lock wait) moved the trim 1.90 codes for a step of 4, under the bench's bound of half the step. With lock_time unread at ss the fault did not count as caught. A step of 4 codes moves the injected phase by about the model detector's 0.25 ps aperture at ss, so the trim's held level there is random within about two codes, and the clean copy's steps at ss moved 3.68 to 4.65 codes in the same run. A failed frequency step now leaves track_bw_mhz unprinted, which fails that row, and no longer takes the cold starts' and the noise budget's figures with it.
