@@ -15,7 +15,7 @@ ibias ─► bias ─► vbp (trimdac), vbn
 
 ## Results
 
-This revision makes the sign-off cheaper without changing a circuit or a row. Nominal decks merge parallel transistors into one instance with a multiplier, the detector offsets come from one deck in which each copy's crossing follows its own decisions, the loop bench's ten-cycle runs leave out the combiners and drivers, the ring bench's first windows settle without continuations, and the loop bench places its band and presets by one rule from its own fits, injected runs and detector offset in place of a table of presets. The figures below are schematic simulations in ngspice 45, or runs of the model and the logic, from one `.ci/run` on a clean clone of commit 20bcea5, with nothing beside it, an empty HOME and CI set, run here on 2026-12-21 (the CI run). Later commits change the docs and `signoff/pending` only. Rows that are not met, and every part not yet built, are listed in `signoff/pending`, which CI prints.
+This revision makes the sign-off cheaper without changing a circuit or a row. Nominal decks merge parallel transistors into one instance with a multiplier, the detector offsets come from one deck in which each copy's crossing follows its own decisions, the loop bench's ten-cycle runs leave out the combiners and drivers, the ring bench's first windows settle without continuations, and the loop bench places its band and presets by one rule from its own fits, injected runs and detector offset in place of a table of presets. The figures below are schematic simulations in ngspice 45, or runs of the model and the logic, from one `.ci/run` on a clean clone of commit 4eba3ac, with nothing beside it, an empty HOME and CI set, run here on 2026-12-21 (the CI run). Later commits change the docs and the figures' run in `signoff/pending` only. Rows that are not met, and every part not yet built, are listed in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -43,7 +43,7 @@ The detector decides late. Its offset bench reads 8.9 to 12.4 ps after the refp 
 
 The logic bench passed every case in both simulators. In the model bench every cold start locked at every corner, from eight ring phases at each of seven or eight references across the range, and every supply and temperature ramp after lock kept lock (datasheet, Model). The noise budget's estimates at the model's tracked points are 0.47 to 0.71 ps rms. The sign-off's fault check runs three faults on patched copies: detector_swap through the polarity bench, restart_dropped through the logic bench and band_cap_decimal (a band capacitor drawn ten times too large) through the model bench, where the cold starts at ff never lock and lock_time_us reads the 15 us wait.
 
-The sign-off took FAULTS_TBD in the CI run (datasheet, Simulation cost), against 100 minutes for the CI run of f5da009, with 265 ngspice CPU minutes against 664.
+All three faults were caught. The CI run took 2,036 s (34 minutes) in all and ended SIGNOFF OPEN, against 100 minutes for the CI run of f5da009, with 213 ngspice CPU minutes in its spec check against 664 (datasheet, Simulation cost).
 
 ## Repository
 

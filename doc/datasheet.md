@@ -270,7 +270,7 @@ The loop bench runs the check's two-run form, with its band and codes placed by 
 | ff, 1.0 GHz | band 4, 378 (+18.75 MHz) and 520 (+59.01 MHz) | 15.91 and 7.93 ps | 462.23 (466), 80.41% of fref | 458 to 462.62, 466 to 462.70 | trim 466, 10.44 ps, spread 0.03 ps, settled 1.39 ns, drift +0.01 mV | 1 | 0.476 | 13.29 |
 | ff, 0.8 GHz | band 7, 382 (+14.94 MHz) and 516 (+45.71 MHz) | 17.96 and 9.09 ps | 465.99 (470), 86.30% of fref | 462 to 466.39, 470 to 466.48 | trim 466, 12.02 ps, spread 0.01 ps, settled 1.76 ns, drift +0.00 mV | 1 | 0.400 | 15.10 |
 
-The table is from the CI run of 20bcea5. locked is 1 at every corner and both reference ends. The low preset's decisions call the tap late and the high preset's early, so both move the accumulator towards the tracked code, both settling runs hold it within a code and a half, and the phase-step run settles 1.39 to 1.79 ns after the step with its settled phase spread under 0.1 ps and vring within 0.08 mV. The phase-step run started from the rule's fit at tt and 0.8 GHz, at ss and at ff and 1.0 GHz, where the ten-cycle runs' line put the rule's code 0.08 to 0.24 ps from the target, and from its own fit at the tracked code at tt and 1.0 GHz and at ff and 0.8 GHz (0.25 and 0.27 ps off). At ff and 0.8 GHz the rule chose band 7, where the presets of the previous table lay in band 6. Power is 0.36 to 0.48 mW with all four outputs loaded, well inside the 10 mW limit. The static phase error is the settled phase of the phase-step run, 8.41 to 12.02 ps, plus each seed's offset less the nominal one, 2.9 to 4.1 ps, which gives 12.4 to 15.1 ps against 10 ps, because the detector decides late (see Detector). The CI run of b69a7d9, whose presets came from a table of earlier runs, read the same rows within 0.25 ps, 0.002 mW and 0.4 points.
+The table is from the CI run of 4eba3ac. locked is 1 at every corner and both reference ends. The low preset's decisions call the tap late and the high preset's early, so both move the accumulator towards the tracked code, both settling runs hold it within a code and a half, and the phase-step run settles 1.39 to 1.79 ns after the step with its settled phase spread under 0.1 ps and vring within 0.08 mV. The phase-step run started from the rule's fit at tt and 0.8 GHz, at ss and at ff and 1.0 GHz, where the ten-cycle runs' line put the rule's code 0.08 to 0.24 ps from the target, and from its own fit at the tracked code at tt and 1.0 GHz and at ff and 0.8 GHz (0.25 and 0.27 ps off). At ff and 0.8 GHz the rule chose band 7, where the presets of the previous table lay in band 6. Power is 0.36 to 0.48 mW with all four outputs loaded, well inside the 10 mW limit. The static phase error is the settled phase of the phase-step run, 8.41 to 12.02 ps, plus each seed's offset less the nominal one, 2.9 to 4.1 ps, which gives 12.4 to 15.1 ps against 10 ps, because the detector decides late (see Detector). The CI run of b69a7d9, whose presets came from a table of earlier runs, read the same rows within 0.25 ps, 0.002 mW and 0.4 points.
 
 The behavioural oscillator pulls its phase once a reference cycle by the exact solution of Adler's equation without detuning over that period, from the error sampled at refp's crossing, so it corrects a small error by 1 - exp(-2 pi flock / fref) of itself each period and stays stable at the measured lock ranges of 0.6 to 0.9 of fref, where a pull of flock T sin(error) rang and slipped. The behavioural detector samples the tap pair at the middle of the reference edge, which has a PWL point every sixteenth of its 25 ps, so that at the settling run's 20 ps step the split lies within 0.3 ps of the crossing (0.25 ps a code at tt).
 
@@ -310,6 +310,8 @@ At ss the ring-only deck has no operating point at -20 C, so the temperature fit
 | lock_time_us, worst of the cold starts | at most 10 us | 5.62 | 5.77 | 5.60 |
 | track_bw_mhz, widest of the frequency steps | at most 1 MHz | 0.684 | 0.738 | 0.782 |
 | rj_ps, noise budget at the tracked point of 0.9 GHz (estimate) | at most 4 ps | 0.577 | 0.711 | 0.457 |
+
+The CI run of 4eba3ac read lock_time_us as 5.62, 5.75 and 5.61 us, track_bw_mhz as 0.684, 0.370 and 0.507 MHz and rj_ps as 0.593, 0.713 and 0.468 ps at tt, ss and ff, from its own block runs. The tracking bandwidth samples the trim's dither at six steps, and moved with the sixth digit of the band table (see Design failures). The tables of this section are from the CI run of b69a7d9.
 
 Start-up timing from the model, reset release to the lock flag, over the eight ring phases at each reference of the cold starts (CI run of b69a7d9):
 
@@ -407,37 +409,24 @@ In the CI run the logic bench printed failures = 0 and unknown_outputs = 0. The 
 
 ### Simulation cost
 
-The CI run of b69a7d9 started all sixteen bench runs at once (`signoff run -j 16`), with `make test` beside them, and took 6,598 s (110 minutes) in all, within the 120-minute limit but over the 80 minutes aimed at: packages 23 s, build 2 s, spec check 6,164 s, fault check 408 s with both faults caught, and the tests 578 s beside the spec check (570 passed and the one listed miss; 212 s when run alone). The loop runs took 3,853 to 5,855 s of ngspice (4,150 to 5,660 s wall), the ring runs 2,939 to 4,047 s and the model runs 1,073 to 1,537 s. The ring and model runs, niced below the loop runs, ended last: the ring run at ff, its lock runs and DAC draws three at a time after the loop runs had ended, set the spec check's length. Run alone with the cores to themselves, the model bench took 754, 797 and 968 s wall at tt, ss and ff (development runs, four at once). The model bench's fault band_cap_decimal is not in the fault check yet, since it would rerun the model bench at three corners, about 16 minutes more (968 and 1,040 s wall at ff in development runs beside other runs).
-
-In the CI run of 8d5e5bc, with the model runs stopped at a 40-minute limit, the whole run took 5,968 s (99 minutes). The table below is from the CI run of 79f4d77.
-
-The CI run started all twelve bench runs at once on 8 cores (`signoff run -j 12`), with the ring bench's ngspice runs at a niceness of 10, so the loop runs' serial chains kept the cores and the ring runs took the rest. In the CI run of 3edc867, with eight at a time, the loop run at ff and 1.0 GHz waited 42 minutes for a slot. Wall times are those of every bench run side by side. The CPU time is the bench's own count of its ngspice children.
+The CI run of 4eba3ac started all sixteen bench runs at once (`signoff run -j 16`) on 8 cores, with `make test` beside them, and took 2,036 s (34 minutes) in all: packages 10 s, build 2 s, spec check 1,770 s, fault check 254 s with all three faults caught, and the tests 269 s beside the spec check (662 passed and the one listed miss). The spec check's length was set by the ring run at ff (1,770 s wall), with the loop run at ff and 0.8 GHz (1,732 s) close behind. The ngspice CPU of the spec check was 12,794 s (213 minutes), against 664 minutes in the CI run of f5da009, because nominal decks merge parallel transistors, the offset bench is one deck, the ten-cycle runs leave out the output path and the ring bench's starts settle in their first window. The CPU time is the bench's own count of its ngspice children, with every core busy.
 
 | Bench run | What ran | Wall time | ngspice CPU time |
 |---|---|---|---|
-| ring, tt | 16 free runs (24 with continuations), two lock runs, eight DAC draws, three at a time | 3,287 s | 1,763 s |
-| ring, ss | as tt | 3,470 s | 2,162 s |
-| ring, ff | as tt, at a 2.5 ps step | 3,633 s | 2,655 s |
-| polarity, tt, ss, ff | one ring-only search run and a 12-edge whole-core sweep | 608, 527 and 893 s | 211, 179 and 302 s |
-| loop, tt, 1.0 GHz | two fits, the agreement run, two ten-cycle runs, detector offsets, two settling runs, a fit at the tracked code and the phase-step run | 2,778 s | 2,747 s |
-| loop, tt, 0.8 GHz | as tt, 1.0 GHz | 3,098 s | 3,157 s |
-| loop, ss, 1.0 GHz | as tt, 1.0 GHz | 2,681 s | 2,622 s |
-| loop, ss, 0.8 GHz | as tt, 1.0 GHz | 3,036 s | 3,090 s |
-| loop, ff, 1.0 GHz | as tt, 1.0 GHz, fits and detector offsets at 2.5 and 2 ps | 3,138 s | 3,294 s |
-| loop, ff, 0.8 GHz | as ff, 1.0 GHz | 3,540 s | 3,819 s |
+| ring, tt | 16 free runs (no continuation), two lock runs, eight DAC draws, three at a time | 1,703 s | 765 s |
+| ring, ss | as tt | 1,722 s | 847 s |
+| ring, ff | as tt, latched starts at 3.3 ps and quiet starts at 2.5 ps | 1,770 s | 963 s |
+| polarity, tt, ss, ff | one ring-only search run and a 12-edge whole-core sweep | 230, 196 and 338 s | 76, 67 and 120 s |
+| model, tt, ss, ff | block fits, two injected runs, the delay deck, the detector split, the model cases in Icarus and Verilator and the noise budget | 1,496, 1,473 and 1,558 s | 271, 249 and 348 s |
+| logic | both simulators, 18 cases each, and the reset test | 158 s | |
+| loop, tt, 1.0 GHz | span pairs, two lock fits with injected runs, the offset deck, three fits at the presets and the rule's code, the agreement run and its tap-only cut, two ten-cycle runs, two settling runs, a fit at the tracked code and the phase-step run | 1,397 s | 1,360 s |
+| loop, tt, 0.8 GHz | as tt, 1.0 GHz | 1,495 s | 1,526 s |
+| loop, ss, 1.0 GHz | as tt, 1.0 GHz, the phase-step run from the rule's fit | 1,317 s | 1,279 s |
+| loop, ss, 0.8 GHz | as ss, 1.0 GHz | 1,463 s | 1,453 s |
+| loop, ff, 1.0 GHz | as ss, 1.0 GHz, at 2.5 ps and the offset deck at 2 ps | 1,470 s | 1,547 s |
+| loop, ff, 0.8 GHz | as tt, 1.0 GHz, at 2.5 ps and the offset deck at 2 ps | 1,732 s | 1,923 s |
 
-The ring bench costs 29 to 44 CPU minutes a corner against the 25 of the architecture's cost table, and a loop run 44 to 64 against 40, of which the phase-step run is about 19 when it runs alone. The fits now read 8 or 9 cycles rather than 13 or 14, from 11 ns at ss, where vring recovers from the start more slowly than at tt and every fit had needed a continuation; the agreement run reads four cycles; the detector's coarse sweep starts at -5 ps, where every copy still decided early; and at ff the offset bench starts at 2 ps, since every pass stopped at 2.5 ps. The CI run installed in 16 s, built in 1 s, ran the tests in 65 s (383 passed and the one listed miss) and ended SIGNOFF OPEN after 4,034 s (67 minutes) in all, of which the sign-off run took 3,952 s, its spec check 3,634 s, set by the ring run at ff, and its fault check (the detector-swap patch rerun through the polarity bench at the three corners, caught) 318 s.
-
-In this revision the whole-core decks merge parallel devices, the ten-cycle runs hold the tap-only cut, and the band and codes come from the rule. The loop runs below ran outside CI with three cores each. The figures are ngspice CPU seconds from each run's own rusage lines, and the detector offsets, whose decks log none, are counted in the bench's total only.
-
-| Loop run | Wall time | ngspice CPU time | Phase-step run | Ten-cycle pair | Detector offsets (wall) |
-|---|---|---|---|---|---|
-| ff, 1.0 GHz, 00340ae (table presets), alone | 971 s | 1,522 s | 512 s | 96 and 91 s | 387 s |
-| tt, 1.0 GHz, f02fefe, beside the ss run | 1,292 s | 1,864 s | 491 s | 113 and 120 s | 502 s |
-| ss, 0.9 GHz, f02fefe, beside the tt run | 1,201 s | 1,786 s | 449 s | 117 and 132 s | 521 s |
-| ff, 1.0 GHz, 974d9ad, alone | 1,078 s | 1,849 s | 504 s | 86 and 87 s | 406 s |
-
-A loop run alone thus costs 25 to 31 CPU minutes (1,522 s at ff with the table, 1,849 s with the rule), against an aim of 12 to 15, because the phase-step run (50 reference cycles of the whole core at 2.5 ps) and the detector offsets take about 15 of them at ff, and the rule adds span pairs, lock fits and two injected runs (about 5 CPU minutes at tt) in place of the table.
+A loop run costs 21 to 32 CPU minutes on the loaded machine, against a target of 25, which the runs at tt and 0.8 GHz and at ff miss. Its chain is serial: the band's span pairs, then the lock fits and their injected runs, then the fits at the presets, the ten-cycle pair and the phase-step run, with the offset deck beside it. The ring bench costs 13 to 16 CPU minutes a corner, the model bench 4 to 6 and the polarity bench 1 to 2. In the fault check the band_cap_decimal copy's model bench took 200 to 252 s wall at each corner and read lock_time_us as 15 at ff, detector_swap's polarity runs 55 to 113 s, and restart_dropped's logic bench 46 s.
 
 ## Simulation method
 
