@@ -420,7 +420,7 @@ The CI run of 4eba3ac started all sixteen bench runs at once (`signoff run -j 16
 | model, tt, ss, ff | block fits, two injected runs, the delay deck, the detector split, the model cases in Icarus and Verilator and the noise budget | 1,496, 1,473 and 1,558 s | 271, 249 and 348 s |
 | logic | both simulators, 18 cases each, and the reset test | 158 s | |
 | loop, tt, 1.0 GHz | span pairs, two lock fits with injected runs, the offset deck, three fits at the presets and the rule's code, the agreement run and its tap-only cut, two ten-cycle runs, two settling runs, a fit at the tracked code and the phase-step run | 1,397 s | 1,360 s |
-| loop, tt, 0.8 GHz | as tt, 1.0 GHz | 1,495 s | 1,526 s |
+| loop, tt, 0.8 GHz | as tt, 1.0 GHz, the phase-step run from the rule's fit | 1,495 s | 1,526 s |
 | loop, ss, 1.0 GHz | as tt, 1.0 GHz, the phase-step run from the rule's fit | 1,317 s | 1,279 s |
 | loop, ss, 0.8 GHz | as ss, 1.0 GHz | 1,463 s | 1,453 s |
 | loop, ff, 1.0 GHz | as ss, 1.0 GHz, at 2.5 ps and the offset deck at 2 ps | 1,470 s | 1,547 s |
