@@ -52,9 +52,6 @@ BAND_TRIES = 3
 # band is fitted (bands 3 and 4 at tt part by 1.09)
 START_BAND = 4
 BAND_GUESS_RATIO = 1.09
-# the model bench's planning values of band 4 at mid trim, which this bench does not use
-BAND_GUESS = 4
-BAND_GUESS_HZ = {"ss": 0.825e9, "tt": 0.945e9, "ff": 1.05e9}
 # The detector in the core splits its decisions later than the offset bench's nominal: at tt and
 # 1.0 GHz a ten-cycle run settled 0.98 ps past it still called the tap early and one 4.35 ps past it
 # called it late, at ss one 2.20 ps past it called it early, and at ff and 0.8 GHz the split lay

@@ -164,14 +164,18 @@ def vring_start(corner, code):
     return low + (high - low) * code / ringdeck.TOP
 
 
-# a band spans about 26% over the trim
+# A band spans about 26% over the trim. Band 4 at mid trim measured 0.945 GHz at tt, and at ss trim
+# 256 read 0.873 of tt; the ff value is a planning guess. They choose the first fit's band and size the
+# fits' windows, and the fits then measure the bands.
 TRIM_SPAN_GUESS = 0.26
+BAND_GUESS = 4
+BAND_GUESS_HZ = {"ss": 0.825e9, "tt": 0.945e9, "ff": 1.05e9}
 
 
 def frequency_guess(corner, band, code):
-    """The loop bench's planning value of a band and code."""
-    middle = loop.BAND_GUESS_HZ.get(corner.process, loop.BAND_GUESS_HZ["tt"])
-    middle *= loop.BAND_GUESS_RATIO ** (loop.BAND_GUESS - band)
+    """A planning value of a band and code."""
+    middle = BAND_GUESS_HZ.get(corner.process, BAND_GUESS_HZ["tt"])
+    middle *= loop.BAND_GUESS_RATIO ** (BAND_GUESS - band)
     return middle * (1 + TRIM_SPAN_GUESS * (code - core.TRIM_MID) / ringdeck.TOP)
 
 
