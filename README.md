@@ -15,7 +15,7 @@ ibias ─► bias ─► vbp (trimdac), vbn
 
 ## Results
 
-This revision makes the sign-off cheaper without changing a circuit or a row. Nominal decks merge parallel transistors into one instance with a multiplier, the detector offsets come from one deck in which each copy's crossing follows its own decisions, the loop bench's ten-cycle runs leave out the combiners and drivers, the ring bench's first windows settle without continuations, and the loop bench places its band and presets by one rule from its own fits, injected runs and detector offset in place of a table of presets. The figures below are schematic simulations in ngspice 45, or runs of the model and the logic, from one `.ci/run` on a clean clone of commit 4eba3ac, with nothing beside it, an empty HOME and CI set, run here on 2026-12-21 (the CI run). Later commits change the docs and the figures' run in `signoff/pending` only. Rows that are not met, and every part not yet built, are listed in `signoff/pending`, which CI prints.
+This revision makes the sign-off cheaper without changing a circuit or a row. Nominal decks merge parallel transistors into one instance with a multiplier, the detector offsets come from one deck in which each copy's crossing follows its own decisions, the loop bench's ten-cycle runs leave out the combiners and drivers, the ring bench's first windows settle without continuations, and the loop bench places its band and presets by one rule from its own fits, injected runs and detector offset in place of a table of presets. The figures below are schematic simulations in ngspice 45, or runs of the model and the logic, from one `.ci/run` on a clean clone of commit 4eba3ac, with nothing beside it, an empty HOME and CI set, run here on 2026-12-21 (the CI run). Later commits change the docs, the run named in two reasons of `signoff/pending`, and the file that holds the model bench's planning values of band 4, which keep their values. Rows that are not met, and every part not yet built, are listed in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
