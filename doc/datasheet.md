@@ -426,7 +426,7 @@ The CI run of 4eba3ac started all sixteen bench runs at once (`signoff run -j 16
 | loop, ff, 1.0 GHz | as ss, 1.0 GHz, at 2.5 ps and the offset deck at 2 ps | 1,470 s | 1,547 s |
 | loop, ff, 0.8 GHz | as tt, 1.0 GHz, at 2.5 ps and the offset deck at 2 ps | 1,732 s | 1,923 s |
 
-A CI run of 980c73a, whose benches are the same, gave the same figures to every digit in 2,769 s (46 minutes), its spec check 2,389 s and each bench run's ngspice CPU 22 to 38% higher for the same time points, so the machine's speed moved that much between the two runs. A loop run costs 21 to 32 CPU minutes on the loaded machine in the CI run of 4eba3ac, against a target of 25, which the runs at tt and 0.8 GHz and at ff miss. Its chain is serial: the band's span pairs, then the lock fits and their injected runs, then the fits at the presets, the ten-cycle pair and the phase-step run, with the offset deck beside it. The ring bench costs 13 to 16 CPU minutes a corner, the model bench 4 to 6 and the polarity bench 1 to 2. In the fault check the band_cap_decimal copy's model bench took 200 to 252 s wall at each corner and read lock_time_us as 15 at ff, detector_swap's polarity runs 55 to 113 s, and restart_dropped's logic bench 46 s.
+A CI run of 980c73a, whose benches are the same, gave the same figures to every digit in 2,769 s (46 minutes), its spec check 2,389 s and each bench run's ngspice CPU 25 to 71% higher (36 to 40% for the loop runs), with the same benches and figures. A loop run costs 21 to 32 CPU minutes on the loaded machine in the CI run of 4eba3ac, against a target of 25, which the runs at tt and 0.8 GHz and at ff miss. Its chain is serial: the band's span pairs, then the lock fits and their injected runs, then the fits at the presets, the ten-cycle pair and the phase-step run, with the offset deck beside it. The ring bench costs 13 to 16 CPU minutes a corner, the model bench 4 to 6 and the polarity bench 1 to 2. In the fault check the band_cap_decimal copy's model bench took 200 to 252 s wall at each corner and read lock_time_us as 15 at ff, detector_swap's polarity runs 55 to 113 s, and restart_dropped's logic bench 46 s.
 
 ## Simulation method
 
