@@ -29,7 +29,7 @@ test: cosim $(VENV)/.done
 	$(RUN) python3 -m pytest -q tests
 
 signoff: all $(VENV)/.done
-	$(RUN) signoff run -j 16 signoff/napec.toml
+	$(RUN) signoff run -j 17 signoff/napec.toml
 
 # a locked ring's drift over supply and temperature, too long for every landing
 DRIFT_BAND ?= 3

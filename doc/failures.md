@@ -305,3 +305,14 @@ In the same CI run the model bench at ss stopped at its fit of band 2, trim 560,
 
 ### Band-capacitor fault not counted as caught
 In the fault check of the same CI run the band_cap_decimal copy's model bench read lock_time_us as 15 at ff, but at ss it exited with an error after its cold starts had printed 5.85 us, because one of its six frequency steps (1.0 GHz, 2,000 cycles after the lock wait) moved the trim 1.90 codes for a step of 4, under the bench's bound of half the step. With lock_time unread at ss the fault did not count as caught. A step of 4 codes moves the injected phase by about the model detector's 0.25 ps aperture at ss, so the trim's held level there is random within about two codes, and the clean copy's steps at ss moved 3.68 to 4.65 codes in the same run. A failed frequency step now leaves track_bw_mhz unprinted, which fails that row, and no longer takes the cold starts' and the noise budget's figures with it.
+
+## Logic layout
+
+### Drivers without parasitics
+OpenSTA reported 67 of the routed logic's drivers without parasitics from the flow's SPEF. All were drivers with no load (19 write data bits that no register reads, unused sum and carry outputs of the adders, and the clock tree's dummy loads), which have no wire to extract. The timing session now counts only a loaded driver without parasitics, and any such driver fails the bench.
+
+### Chip reset without an input delay
+The first constraints gave rst_n a bound of one clk4 period but no input delay, and OpenSTA's check_setup listed it as an input without one. It now has a zero input delay against clk4 beside the bound, and the bench fails on any line of check_setup.
+
+### Layout picture covered by the boundary layer
+With the kit's KLayout layer properties, the picture of the routed logic showed only the hatched boundary layer over the cells. `tools/plot_layout.py` keeps KLayout's own colours.
