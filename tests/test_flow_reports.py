@@ -47,9 +47,9 @@ def test_garbled_route_count_fails():
 def test_layout_figures():
     values = flowreports.layout(case("layout.txt"))
     assert values["core_area_um2"] == pytest.approx(29.538 * 29.43)
-    assert values["logic_cells"] == 2598
+    assert values["logic_cells"] == 2988
     assert values["unrouted_nets"] == 0
-    assert values["utilisation_pct"] == pytest.approx(100 * 362.12346 / (29.538 * 29.43), rel=1e-6)
+    assert values["utilisation_pct"] == pytest.approx(100 * 379.18206 / (29.538 * 29.43), rel=1e-6)
 
 
 def test_layout_counts_unrouted_nets():

@@ -10,11 +10,14 @@ puts "layout core_width_um [expr {[$core dx] / $dbu}]"
 puts "layout core_height_um [expr {[$core dy] / $dbu}]"
 
 # cells
+# Fillers, decaps, well taps and end caps are left out. Tie cells stay, since each register's
+# unused set pin has its own.
 set logic_area 0.0
 set logic_cells 0
 foreach inst [$block getInsts] {
     set master [$inst getMaster]
-    if {[$master getType] ne "CORE"} {
+    set type [$master getType]
+    if {$type in {CORE_SPACER CORE_WELLTAP} || [string match ENDCAP* $type]} {
         continue
     }
     incr logic_cells
