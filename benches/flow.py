@@ -65,8 +65,7 @@ def measure(folder):
         shutil.rmtree(work)
 
     began, cpu = time.time(), cpu_seconds()
-    # niced like the ring and model benches' ngspice runs, so that the loop runs keep their cores
-    run(["nice", "-n", "10", str(FLOW / "run.sh"), str(work)], folder / "flow.log")
+    run([str(FLOW / "run.sh"), str(work)], folder / "flow.log")
     flow_wall, flow_cpu = time.time() - began, cpu_seconds() - cpu
     log(f"flow: wall {flow_wall:.0f} s, cpu {flow_cpu:.0f} s")
 
