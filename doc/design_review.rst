@@ -41,7 +41,7 @@ The plan was reviewed before design work by reading and calculation, against the
      - A ring that does not oscillate leaves the logic with no clock, so reset is never released and no register write is acknowledged. In band 0 at ff the ring can run near 3 GHz, so clk4 reaches 750 MHz while the logic was timed at 250 MHz.
      - serious
      - A clk4 watchdog in the ref4 domain with a ring-failure bit readable without clk4, a time-out on the register handshake, and the flow timed at a quarter of the fastest measured ring frequency plus 10%.
-     - ``napec_regs`` testbench (handshake time-out and watchdog with clk4 stopped) and the ``logic`` bench cases clk4_stop and write_timeout. The ring bench measures the fastest free-running frequency that the flow's clock will be set from. The flow bench is not built yet.
+     - ``napec_regs`` testbench (handshake time-out and watchdog with clk4 stopped) and the ``logic`` bench cases clk4_stop and write_timeout. The ring bench measures the fastest free-running frequency that the flow's clock is set from, and the ``flow`` bench times the routed logic with clk4 at 2,354 ps (a quarter of 1.545 GHz, plus 10%) at the slow and fast Liberty, in rows setup_slack and hold_slack.
    * - R7
      - With device averaging the deck holds about 2,000 BSIM-CMG instances, so one closed-loop run takes near 20 minutes and a landing came to about 150 CPU minutes over the 120 allowed.
      - serious

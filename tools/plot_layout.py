@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Picture of the routed logic from the flow's GDS ($PYTHON_EXE or klayout -zz)."""
+"""Picture of the routed logic from the flow's GDS, run with $PYTHON_EXE, which has the klayout module."""
 
 import argparse
 from pathlib import Path
@@ -7,12 +7,12 @@ from pathlib import Path
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parents[1]
-RESULTS = "orfs/results/asap7/napec_ctrl/base/6_final.gds"
+RESULTS_GDS = "orfs/results/asap7/napec_ctrl/base/6_final.gds"
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("gds", type=Path, nargs="?", default=ROOT / "build" / "flow" / RESULTS)
+    parser.add_argument("gds", type=Path, nargs="?", default=ROOT / "build" / "flow" / RESULTS_GDS)
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "logic_layout.png")
     parser.add_argument("--pixels", type=int, default=480)
     args = parser.parse_args()

@@ -31,6 +31,10 @@ This revision makes the sign-off cheaper without changing a circuit or a row. No
 | Settling after a T/16 reference step, model against transistors, 1.0 and 0.8 GHz | at most 20% | 9.73 and 8.61% | 8.27 and 8.17% | 10.43 and 9.27% | loop bench, phase-step run and the model |
 | Failed checks of the logic bench, Icarus and Verilator | 0 | 0 | | | logic bench |
 | Outputs unknown after reset, Icarus | 0 | 0 | | | logic bench |
+| Routing violations and opens of the logic after the OpenROAD flow | 0 | 0 | | | flow bench, layout, development run of dc1e294 |
+| Worst setup slack, slow and fast Liberty with a 5% derate | at least 0 ns | 0.0477 ns | | | flow bench, layout, development run of dc1e294 |
+| Worst hold slack, slow and fast Liberty with a 5% derate | at least 0 ns | 0.0234 ns | | | flow bench, layout, development run of dc1e294 |
+| Core area of the routed logic (reported) | | 869.3 um2 | | | flow bench, layout, development run of dc1e294 |
 | Reset to lock, worst over the reference range | at most 10 us | 5.62 us | 5.75 us | 5.61 us | model bench, model around the logic |
 | Frequency-tracking bandwidth, widest of the steps | at most 1 MHz | 0.684 MHz | 0.370 MHz | 0.507 MHz | model bench, model around the logic |
 | Random jitter from 1 MHz to fref/2, an estimate | at most 4 ps | 0.593 ps | 0.713 ps | 0.468 ps | model bench, noise budget |
@@ -45,22 +49,25 @@ The logic bench passed every case in both simulators. In the model bench every c
 
 All three faults were caught. The CI run took 2,036 s (34 minutes) in all and ended SIGNOFF OPEN, against 100 minutes for the CI run of f5da009, with 213 ngspice CPU minutes in its spec check against 664 (datasheet, Simulation cost).
 
+The flow bench runs the logic through the kit's stock OpenROAD flow and times the routed layout in OpenSTA at the slow and fast Liberty, one at a time (datasheet, Logic, Layout). Its figures come from a development run of dc1e294 (`signoff sim signoff/napec.toml flow --corner tt`), not from the CI run, and its fault slow_corner_fast_liberty, in which the flow's slow corner is given the fast Liberty, read setup_slack_ns as -0.3287 on a patched copy.
+
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit a block, and the parents `ring.sp` and `napec_core.sp` |
+| `flow/` | the OpenROAD flow's configuration and constraints for the logic, and `run.sh`, which runs the kit's stock flow on them |
 | `rtl/` | the logic in SystemVerilog (`napec_ctrl`, the top, with `napec_seq`, `napec_count`, `napec_lock`, `napec_track` and `napec_regs`) |
 | `model/` | the real-number SystemVerilog model of napec_core (one module a block), its testbench around the real logic, `run.py`, which builds and runs it in Icarus or Verilator, and `noise_budget.py`, the phase noise and jitter estimate |
-| `benches/` | the sign-off benches (`ring.py`, `loop.py`, `polarity.py`, `model.py`, `logic.py`), their library `napec/`, the d_cosim wrapper of the logic and the behavioural blocks |
+| `benches/` | the sign-off benches (`ring.py`, `loop.py`, `polarity.py`, `model.py`, `logic.py`, `flow.py` with its OpenROAD and OpenSTA sessions), their library `napec/`, the d_cosim wrapper of the logic and the behavioural blocks |
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items |
 | `tests/` | unit tests of the measurement code, the RTL testbenches, the model runner, the co-simulation and the circuit check, the model's parameter files for the logic bench in `tests/cases/model/`, and the fault patches in `tests/faults/` |
-| `tools/` | `check_circuits.py`, which fails any element in `circuits/` other than a transistor, capacitor, resistor or subcircuit call, `plot_tuning.py`, which draws the tuning curves from a sign-off run's ring tables, and `plot_lock.py`, which draws the model's lock transient from the model bench's Verilator cold starts |
+| `tools/` | `check_circuits.py`, which fails any element in `circuits/` other than a transistor, capacitor, resistor or subcircuit call, `plot_tuning.py`, which draws the tuning curves from a sign-off run's ring tables, `plot_lock.py`, which draws the model's lock transient from the model bench's Verilator cold starts, and `plot_layout.py`, which draws the routed logic from the flow's GDS |
 | `doc/` | datasheet, design review findings, design failures, tuning curves, phase noise by source, the lock transient |
 
 ## Tools
 
-The project needs the machine's `signoff` command, which is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, whose rows are printed by CI. The project also needs ngspice 45 with the ASAP7 BSIM-CMG OSDI model under `$PDK_ROOT/asap7`, Icarus Verilog, Verilator, Yosys with `read_slang`, GNU make and Python 3 with the packages in `requirements.txt`, which the make targets install into `build/venv`.
+The project needs the machine's `signoff` command, which is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, whose rows are printed by CI. The project also needs ngspice 45 with the ASAP7 BSIM-CMG OSDI model under `$PDK_ROOT/asap7`, Icarus Verilog, Verilator, Yosys with `read_slang`, GNU make and Python 3 with the packages in `requirements.txt`, which the make targets install into `build/venv`. The flow bench needs OpenROAD-flow-scripts at `$FLOW_HOME` with OpenROAD, OpenSTA (`sta`) and KLayout, and `$PYTHON_EXE`, a Python with yaml for the flow's scripts and the klayout module for the layout picture.
 
 ## Use
 
@@ -78,4 +85,4 @@ make test
 
 The supply and temperature drift of one band and code, too long for every landing, is `make drift`.
 
-CI runs `.ci/run`, which installs what it needs, builds, starts `make test` beside the sign-off run and fails if it fails, prints `signoff/pending`, runs `signoff run -j 16 signoff/napec.toml` whole (all sixteen bench runs at once on the 8 cores, the ring and model runs' ngspice at a higher niceness), prints the wall time of every part and fails on anything but `SIGNOFF PASS` or `SIGNOFF OPEN`. While designing, one bench at one corner is run with `signoff sim signoff/napec.toml BENCH --corner tt`.
+CI runs `.ci/run`, which installs what it needs, builds, starts `make test` beside the sign-off run and fails if it fails, prints `signoff/pending`, runs `signoff run -j 17 signoff/napec.toml` whole (all seventeen bench runs at once on the 8 cores, the ring and model runs' ngspice at a higher niceness, the flow on two threads), prints the wall time of every part and fails on anything but `SIGNOFF PASS` or `SIGNOFF OPEN`. While designing, one bench at one corner is run with `signoff sim signoff/napec.toml BENCH --corner tt`.

@@ -183,6 +183,45 @@ A sweep of 189 cold starts, from 0.80 to 1.00 GHz in 10 MHz steps with spans of 
 
 The transistor loop runs the same logic in ngspice d_cosim through `benches/cosim/napec_logic_cosim.sv`, in warm start with the register port idle. With +release it starts the logic in tracking at the presets with the outputs forced on, injection off and the reset synchroniser held until the release.
 
+### Layout
+
+The logic is placed and routed by the kit's stock OpenROAD flow (OpenROAD-flow-scripts at `$FLOW_HOME`, platform asap7). `flow/run.sh` hands `flow/config.mk` and `flow/constraint.sdc` to the flow's own Makefile and keeps the flow's logs, reports and results in the bench's run folder. Synthesis reads the SystemVerilog through slang and maps at the slow Liberty. Placement, the clock tree and routing repair timing at the slow and fast Liberty together, with a 20 ps hold margin. The flow bench then times the routed netlist with the flow's extracted parasitics in OpenSTA, one Liberty corner a session, because one session with both corners mixes a clock's latencies. The flow's `make lvs` target fails as installed and is not run, so the routed logic has the detailed router's checks and no LVS.
+
+| Clock | Period | Reason |
+|---|---|---|
+| clk4 | 2,354 ps (425 MHz) | a quarter of the fastest free-running ring that the ring bench measures at ff (1.545 GHz in the CI run of 4eba3ac), plus 10% |
+| ref4 | 3,636 ps (275 MHz) | a quarter of the highest reference (1.0 GHz), plus 10% |
+| pclk | 5,000 ps (200 MHz) | the register port's highest clock |
+
+The three clocks are asynchronous to one another. Every path between two of them passes the Gray count, a toggle handshake or a two-flop synchroniser, and is bounded by `set_max_delay -ignore_clock_latency` (OpenSTA's form of `-datapath_only`) at one period of the faster clock of the pair, with no hold check. Clock groups are not used, because they would remove the bound. rst_n, which reaches only the clear pins of the clk4 and ref4 reset synchronisers, is bounded the same way at one clk4 period. bb arrives at most 235 ps (a tenth of the period) after the falling edge of clk4, from the core's retime flop. band_t, trim and inj_en drive circuits that settle within the sequencer's waits, oe is taken by each driver while its phase is low and lock is a status flag, so these outputs need only leave the logic within the clk4 cycle (an output delay of 0). The APB inputs arrive 1,500 ps after the rising edge of pclk and the APB outputs must be valid 1,500 ps before the next. Cell delays are derated by 5%, early (0.95) and late (1.05).
+
+The figures below are from a development run of dc1e294 (`signoff sim signoff/napec.toml flow --corner tt`), a layout of the logic with parasitics extracted by the flow.
+
+| Figure | Value |
+|---|---|
+| cells, fillers, decaps and well taps aside | 2,988 (373 of them tie cells on the registers' unused set pins) |
+| registers | 371 |
+| core | 29.54 by 29.43 um, 869.3 um2 |
+| cell area and utilisation | 379.2 um2, 43.6% |
+| detailed router violations and unrouted nets | 0 and 0 |
+
+| Liberty corner | Check | Slack | Start | End |
+|---|---|---|---|---|
+| slow (SS 0.63 V 100 C) | setup | 47.7 ps | bb (input, clk4 falling edge) | lock_detector.lock |
+| slow | hold | 52.0 ps | count.gray_meta[3] | count.gray_sync[3] |
+| fast (FF 0.77 V 0 C) | setup | 525.5 ps | bb (input, clk4 falling edge) | lock_detector.lock |
+| fast | hold | 23.4 ps | count.gray_meta[3] | count.gray_sync[3] |
+
+The worst setup path is the half cycle from bb through the lock detector's count of late decisions and its balance test to the lock flag. The worst hold path is the Gray count's synchroniser, from its first flop to its second with no logic between.
+
+The kit's Liberty corners stop at 100 C and 0 C, short of the IP's 105 C and -20 C. Their supplies, 0.63 and 0.77 V, lie 35 mV beyond the IP's 0.665 and 0.735 V, so the timing at the ends of the temperature range rests on that supply margin and has not been characterised.
+
+![Routed logic](logic_layout.png)
+
+The picture is drawn by `tools/plot_layout.py` from the GDS of the same development run of dc1e294.
+
+The fault slow_corner_fast_liberty gives the flow's slow corner the fast Liberty, a copy of the line below it in `flow/config.mk`. The flow still routes the logic, with repairs against the fast corner alone, and on a patched copy of dc1e294, run with an empty HOME as CI runs, the flow bench read setup_slack_ns as -0.3287 at the slow Liberty (count.difference[11] to seq.total[2]), so the fault fails setup_slack. That bench run took 443 s wall and 709 s of CPU, with `make test` beside it.
+
 ## Results
 
 Every figure in the ring, detector and closed-loop tables is a schematic simulation in ngspice 45 from one `.ci/run` on a clean clone of commit 79f4d77, unless its sentence names another run. The CI runs of 8d5e5bc, with the new logic, and of b69a7d9, with the model bench complete, reran the same circuits and gave the same ring, polarity, locked, power and static phase figures. Their model and logic figures are given below with the run's name.
@@ -419,12 +458,15 @@ The CI run of 4eba3ac started all sixteen bench runs at once (`signoff run -j 16
 | polarity, tt, ss, ff | one ring-only search run and a 12-edge whole-core sweep | 230, 196 and 338 s | 76, 67 and 120 s |
 | model, tt, ss, ff | block fits, two injected runs, the delay deck, the detector split, the model cases in Icarus and Verilator and the noise budget | 1,496, 1,473 and 1,558 s | 271, 249 and 348 s |
 | logic | both simulators, 18 cases each, and the reset test | 158 s | |
+| flow (development run) | the stock OpenROAD flow from synthesis to a routed GDS on two threads, the layout session and OpenSTA at the slow and fast Liberty | 401 s | 655 s of Yosys, OpenROAD, KLayout and OpenSTA |
 | loop, tt, 1.0 GHz | span pairs, two lock fits with injected runs, the offset deck, three fits at the presets and the rule's code, the agreement run and its tap-only cut, two ten-cycle runs, two settling runs, a fit at the tracked code and the phase-step run | 1,397 s | 1,360 s |
 | loop, tt, 0.8 GHz | as tt, 1.0 GHz, the phase-step run from the rule's fit | 1,495 s | 1,526 s |
 | loop, ss, 1.0 GHz | as tt, 1.0 GHz, the phase-step run from the rule's fit | 1,317 s | 1,279 s |
 | loop, ss, 0.8 GHz | as ss, 1.0 GHz | 1,463 s | 1,453 s |
 | loop, ff, 1.0 GHz | as ss, 1.0 GHz, at 2.5 ps and the offset deck at 2 ps | 1,470 s | 1,547 s |
 | loop, ff, 0.8 GHz | as tt, 1.0 GHz, at 2.5 ps and the offset deck at 2 ps | 1,732 s | 1,923 s |
+
+The flow row is from the development run of dc1e294 (`signoff sim signoff/napec.toml flow --corner tt`) on two cores that nothing else used, not from a CI run, in which the flow bench runs beside the sixteen ngspice bench runs. The fault check reruns the flow bench once, on the slow_corner_fast_liberty copy.
 
 A CI run of 980c73a, whose benches are the same, gave the same figures to every digit in 2,769 s (46 minutes), its spec check 2,389 s and each bench run's ngspice CPU 25 to 71% higher (36 to 40% for the loop runs), with the same benches and figures. A loop run costs 21 to 32 CPU minutes on the loaded machine in the CI run of 4eba3ac, against a target of 25, which the runs at tt and 0.8 GHz and at ff miss. Its chain is serial: the band's span pairs, then the lock fits and their injected runs, then the fits at the presets, the ten-cycle pair and the phase-step run, with the offset deck beside it. The ring bench costs 13 to 16 CPU minutes a corner, the model bench 4 to 6 and the polarity bench 1 to 2. In the fault check the band_cap_decimal copy's model bench took 200 to 252 s wall at each corner and read lock_time_us as 15 at ff, detector_swap's polarity runs 55 to 113 s, and restart_dropped's logic bench 46 s.
 
@@ -434,4 +476,4 @@ Ring decks (the ring bench, the loop bench's fits and the polarity bench's searc
 
 The whole core has no operating point of its own, because its dividers and enable latches hold dynamic or bistable nodes, and a start under `uic` kicks vbp and vring through the kit's internal device nodes. Whole-core decks therefore continue a ring-only run's last state at the same band and code from an operating point in which every node of the core is held by `.ic`, the nodes that the ring-only cut lacks at zero. Closed-loop decks run under trap at a 2.5 ps step, and a whole-core run that stops with a timestep too small is repeated at 2 ps and then 1.5 ps. The loop bench's ten-cycle runs hold the core less its combiners, their loads and the drivers, with each combiner input as an inverter of the fins it drives (three nmos and four pmos) into a 0.15 fF wire load, about three fifths of the whole core's cost a time point. The trim DAC's current is solved in DC at 22 basis codes for each of eight mismatch draws, and every code's current follows by superposition. The detector offset bench drives each copy's tap pair from vss to the corner's vring with the ring's own edges (a 0.056-period fall and a 0.075-period rise, 10 to 90%), moves each copy's crossing between cycles by a successive approximation driven by that copy's own decisions, over -12 to +52 ps in seven cycles down to the 0.5 ps resolution, then sweeps eight points 0.5 ps apart around the result, all in one deck, and reads each decision at 0.9 of a period, just before the retime flop takes it at the next reference edge. Mismatch is a 15 mV sigma threshold draw on every transistor instance.
 
-The logic's timing at 105 C and -20 C rests on the supply margin of the kit's Liberty corners (SS 0.63 V 100 C and FF 0.77 V 0 C), which stop short of the IP's temperature range. The flow is not run in this revision.
+The logic's timing at 105 C and -20 C rests on the supply margin of the kit's Liberty corners (SS 0.63 V 100 C and FF 0.77 V 0 C), which stop short of the IP's temperature range (Logic, Layout).
