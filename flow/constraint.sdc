@@ -36,8 +36,8 @@ set_max_delay 2354 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 
 # detector decision
-# bb leaves the core's retime flop on the falling edge of clk4 and settles within a tenth of the
-# period.
+# bb leaves the core's retime flop on the falling edge of clk4, and a tenth of the period is
+# allowed for its clock to output and wire.
 set_input_delay -clock clk4 -clock_fall -max 235 [get_ports bb]
 set_input_delay -clock clk4 -clock_fall -min 0 [get_ports bb]
 

@@ -193,7 +193,7 @@ The logic is placed and routed by the kit's stock OpenROAD flow (OpenROAD-flow-s
 | ref4 | 3,636 ps (275 MHz) | a quarter of the highest reference (1.0 GHz), plus 10% |
 | pclk | 5,000 ps (200 MHz) | the register port's highest clock |
 
-The three clocks are asynchronous to one another. Every path between two of them passes the Gray count, a toggle handshake or a two-flop synchroniser, and is bounded by `set_max_delay -ignore_clock_latency` (OpenSTA's form of `-datapath_only`) at one period of the faster clock of the pair, with no hold check. Clock groups are not used, because they would remove the bound. rst_n, which reaches only the clear pins of the clk4 and ref4 reset synchronisers, is bounded the same way at one clk4 period. bb arrives at most 235 ps (a tenth of the period) after the falling edge of clk4, from the core's retime flop. band_t, trim and inj_en drive circuits that settle within the sequencer's waits, oe is taken by each driver while its phase is low and lock is a status flag, so these outputs need only leave the logic within the clk4 cycle (an output delay of 0). The APB inputs arrive 1,500 ps after the rising edge of pclk and the APB outputs must be valid 1,500 ps before the next. Cell delays are derated by 5%, early (0.95) and late (1.05).
+The three clocks are asynchronous to one another. Every path between two of them passes the Gray count, a toggle handshake or a two-flop synchroniser, and is bounded by `set_max_delay -ignore_clock_latency` (OpenSTA's form of `-datapath_only`) at one period of the faster clock of the pair, with no hold check. Clock groups are not used, because they would remove the bound. rst_n, which reaches only the clear pins of the clk4 and ref4 reset synchronisers, is bounded the same way at one clk4 period. bb leaves the core's retime flop on the falling edge of clk4 and is allowed 235 ps (a tenth of the period) for its clock to output and wire. band_t, trim and inj_en drive circuits that settle within the sequencer's waits, oe is taken by each driver while its phase is low and lock is a status flag, so these outputs need only leave the logic within the clk4 cycle (an output delay of 0). The APB inputs arrive 1,500 ps after the rising edge of pclk and the APB outputs must be valid 1,500 ps before the next. Cell delays are derated by 5%, early (0.95) and late (1.05).
 
 The figures below are from a development run of dc1e294 (`signoff sim signoff/napec.toml flow --corner tt`), a layout of the logic with parasitics extracted by the flow.
 
