@@ -14,7 +14,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from behavioural import loop_behavioural as behavioural  # noqa: E402
-from napec import closed_loop, core, cosim, detector, modelbench, ringdeck, spice, waves  # noqa: E402
+from napec import closed_loop, core, cosim, detector, lanes, modelbench, ringdeck, spice, waves  # noqa: E402
 from napec.closed_loop import LoopError  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
@@ -281,10 +281,10 @@ def bias_point(corner, folder, costs):
     return values
 
 
-def buffer_delay(corner, fref, folder, costs):
-    """Delay from the reference pin's vdd/2 crossing to the refp over refn crossing, on its core loads."""
+def buffer_deck(corner, fref):
+    """The reference buffer on its core loads, five reference edges, and the deck's stop."""
     period = 1 / fref
-    stop = 6 * period
+    stop = spice.deck_stop(6 * period)
     rises = [(k + 0.25) * period for k in range(1, 6)]
     lines = [f"reference buffer delay", spice.header_text(corner), spice.netlist_text(corner),
              f"Vvdd vdd 0 PWL(0 0 {core.RAMP:.3e} {corner.vdd})", "Vvss vss 0 0"]
@@ -295,10 +295,17 @@ def buffer_delay(corner, fref, folder, costs):
               "Crefp refp vss {0.15f*cscale*wscale}", "Crefn refn vss {0.15f*cscale*wscale}",
               "Cbbclk bbclk vss {0.15f*cscale*wscale}",
               "Cq q vss {0.15f*cscale*wscale}", "Cref4 ref4 vss {0.15f*cscale*wscale}",
-              ".options method=trap", f".tran 1e-12 {stop:.4e} 0 1e-12 uic",
+              ".options method=trap", f".tran 1e-12 {spice.time_text(stop)} 0 1e-12 uic",
               ".control", "set wr_singlescale", "run", "wrdata buffer.txt v(ref_in) v(refp) v(refn)",
               RUSAGE, ".endc", ".end"]
-    timed_run(folder / "buffer", "buffer", "\n".join(lines) + "\n", stop, costs)
+    return "\n".join(lines) + "\n", stop
+
+
+def buffer_delay(corner, fref, folder, costs):
+    """Delay from the reference pin's vdd/2 crossing to the refp over refn crossing, on its core loads."""
+    period = 1 / fref
+    deck, stop = buffer_deck(corner, fref)
+    timed_run(folder / "buffer", "buffer", deck, stop, costs)
     data = spice.read_wrdata(folder / "buffer" / "buffer.txt", ["ref_in", "refp", "refn"])
     spice.require_end(data, stop, "buffer")
     pins = waves.crossings(data["time"], data["ref_in"], corner.vdd / 2, "rise")
@@ -366,7 +373,7 @@ def fit_window(corner, fref, netlist, band, code, vbp, vring, state, attempt, fo
     first = FIT_SETTLE_AT.get(corner.process, FIT_SETTLE) if judged else SPAN_SETTLE
     cycles = FIT_CYCLES if judged else SPAN_CYCLES
     settle = first if state is None else first / 4
-    stop = float(f"{settle + (cycles + 2) * FIT_SLOW / fref:.4g}")
+    stop = spice.deck_stop(settle + (cycles + 2) * FIT_SLOW / fref)
     probes = ["v(xcore.t0)", "v(xcore.t8)", "v(xcore.vring)"]
     began = time.time()
     held = None if state is None else {node: value for node, value in state.items() if not DRIVEN.match(node)}
@@ -639,7 +646,7 @@ def free_deck(corner, band, trim, step, start, stop, taps_only=False):
     lines += core.constant_codes(band, trim, 0, 0, corner.vdd)
     lines += core_lines(taps_only)
     lines.append(".options method=trap")
-    lines.append(f".tran {step:.4e} {stop:.4e} 0 {step:.4e}")
+    lines.append(f".tran {step:.4e} {spice.time_text(stop)} 0 {step:.4e}")
     lines += [".control", "set wr_singlescale", "run", "wrdata free.txt v(xcore.t0) v(xcore.t8) v(xcore.vring)",
               RUSAGE, ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -656,7 +663,7 @@ def free_wave(corner, fit, folder, costs, nodes, taps_only=False, steps=None):
     name = f"free_b{band}_t{trim}" + ("_taps" if taps_only else "")
     ring_period = 1 / fit["frequency"]
     settle = FREE_SETTLE_CYCLES * ring_period
-    stop = float(f"{settle + (FREE_CYCLES + 1.5) * ring_period:.4g}")
+    stop = spice.deck_stop(settle + (FREE_CYCLES + 1.5) * ring_period)
     state = tap_only_state(fit["state"]) if taps_only else fit["state"]
     if taps_only:
         nodes = tap_only_nodes(nodes)
@@ -762,7 +769,7 @@ def first_fall(run, period):
 
 
 def loop_deck(corner, fref, band, trim, rises, stop, state, unblank, title, nodes=(), solved=(), step=STEP,
-              taps_only=False):
+              taps_only=False, extra=()):
     """The core with the logic preset in lock. Injection comes on half a period ahead of the first
     rising reference edge, where refn would have risen in a running reference."""
     period = 1 / fref
@@ -781,9 +788,9 @@ def loop_deck(corner, fref, band, trim, rises, stop, state, unblank, title, node
     # trap, because gear stopped with a timestep too small where refn rose at the injection gates
     # (ten-cycle run from below at tt and 1.0 GHz, 3.39 ns) and trap ran on at a third less cost
     lines.append(".options method=trap")
-    # the stop time keeps its digits, since a stop rounded down reads as a run that stopped short
-    lines.append(f".tran {step:.4e} {stop:.9e} 0 {step:.4e}")
+    lines.append(f".tran {step:.4e} {spice.time_text(stop)} 0 {step:.4e}")
     probes = [probe for name, probe in PROBES if not (taps_only and name in OUTPUT_NAMES)]
+    probes += [probe for _, probe in extra]
     lines += [".control", "set wr_singlescale", "run", "wrdata loop.txt " + " ".join(probes), RUSAGE, ".endc",
               ".end"]
     return "\n".join(lines) + "\n"
@@ -794,9 +801,11 @@ PROBES = [("refp", "v(xcore.refp)"), ("refn", "v(xcore.refn)"), ("t0", "v(xcore.
           ("lane3", "v(lane3)"), ("ivdd", "i(vvdd)"), ("vring", "v(xcore.vring)")]
 # probes of the output path and supply, which the tap-only cut does not carry
 OUTPUT_NAMES = ("lane0", "lane1", "lane2", "lane3", "ivdd")
+# the taps that PROBES lacks, saved by the phase-step run
+TAP_PROBES = [(f"t{tap}", f"v(xcore.t{tap})") for tap in range(16) if tap not in (0, 8)]
 
 
-def transistor_run(corner, name, make_deck, stop, folder, costs, taps_only=False):
+def transistor_run(corner, name, make_deck, stop, folder, costs, taps_only=False, extra=()):
     """A closed-loop run at STEP, repeated at the retry steps when it stops with a timestep too small."""
     began = time.time()
 
@@ -806,7 +815,7 @@ def transistor_run(corner, name, make_deck, stop, folder, costs, taps_only=False
     text, _ = core.run_stepped(folder / name, "loop", make, steps_from(STEP), log)
     note_cost(costs, name, text, began)
     cosim.check_log(text)
-    names = [name for name, _ in PROBES if not (taps_only and name in OUTPUT_NAMES)]
+    names = [name for name, _ in PROBES if not (taps_only and name in OUTPUT_NAMES)] + [name for name, _ in extra]
     data = spice.read_wrdata(folder / name / "loop.txt", names)
     spice.require_end(data, stop, name)
     return data, cosim.decisions(text)
@@ -828,7 +837,7 @@ def ten_cycle_run(corner, fref, fits, side, buffer, folder, costs):
     first = first_fall(run, period)
     unblank = first + (PULL_IN_CYCLES - 0.5) * period
     judged_stop = unblank + JUDGED_CYCLES * period
-    stop = judged_stop + period / 2
+    stop = spice.deck_stop(judged_stop + period / 2, 10)
     rises = aligned_rises(first, fref, buffer, stop)
     name = f"ten_{side}"
     title = f"napec ten cycles, band {fits['band']} trim {run['trim']}, blanking expired at {unblank * 1e9:.3f} ns"
@@ -900,15 +909,15 @@ def step_run(corner, fref, fits, origin, buffer, folder, costs, name="step"):
 
     settled_start = first + (LEAD_CYCLES - 0.5) * period
     step_at = settled_start + SETTLED_CYCLES * period
-    stop = step_at + AFTER_STEP_CYCLES * period
+    stop = spice.deck_stop(step_at + AFTER_STEP_CYCLES * period, 10)
     rises = aligned_rises(first, fref, buffer, stop, step_at, step)
     title = f"napec phase step, band {fits['band']} trim {code}, T/16 at {step_at * 1e9:.3f} ns"
     # blanking stays on through the run, so the codes hold the tracked preset
     def make(step):
         return loop_deck(corner, fref, fits["band"], code, rises, stop, origin["state"], None, title, fits["nodes"],
-                         step=step)
+                         step=step, extra=TAP_PROBES)
 
-    data, _ = transistor_run(corner, name, make, stop, folder, costs)
+    data, _ = transistor_run(corner, name, make, stop, folder, costs, extra=TAP_PROBES)
     result = analyse_step(corner, fref, data, first, settled_start, step_at, stop)
     result["code"] = code
     return result
@@ -963,13 +972,30 @@ def analyse_step(corner, fref, data, first, settled_start, step_at, stop):
     if not delays:
         raise LoopError("phase-step run: no reference pin edge in the settled window")
     log("phase-step run: phase " + " ".join(f"{value * 1e12:.1f}" for value in phase) + " ps")
+    shape = lane_figures(corner, fref, data, settled_start, step_at)
     log(f"phase-step run: settled phase {settled * 1e12:.2f} ps, spread {spread * 1e12:.2f} ps, "
         + (f"settled {settle * 1e9:.2f} ns after the step" if settle is not None else "not settled"))
     for fault in faults:
         log(f"phase-step run: {fault}")
     return {"phase": settled, "settle": settle, "faults": faults, "power": power, "spread": spread,
             "drift": closed_loop.drift(t, data["vring"], settled_start, step_at, period),
-            "delay": float(np.mean(delays))}
+            "delay": float(np.mean(delays)), **shape}
+
+
+def lane_figures(corner, fref, data, start, end):
+    """Lane spacing, duty and lines and the tap intervals over the settled cycles, nominal."""
+    t = data["time"]
+    level = corner.vdd / 2
+    loads = [data[f"lane{k}"] for k in range(lanes.LANES)]
+    spacing, lane = lanes.spacing_error(t, loads, level, start, end)
+    duty = lanes.duties(t, loads, level, start, end)
+    line, line_lane, harmonic = lanes.worst_line(t, loads, fref, end - lanes.LINE_PERIODS / fref)
+    interval, tap, ring_period = lanes.tap_intervals(t, [data[f"t{j}"] for j in range(lanes.TAPS)], start, end)
+    log(f"phase-step run: lane spacing {spacing * 1e12:+.2f} ps off a quarter output period at worst (lane {lane} "
+        f"to lane {(lane + 1) % lanes.LANES}), duty " + " ".join(f"{100 * value:.1f}" for value in duty)
+        + f"%, worst line {line:.2f} dBc at {harmonic}·fref (lane {line_lane}); tap intervals {interval * 1e12:+.2f} ps "
+        f"off T/16 at worst (tap {tap} to tap {(tap + 1) % lanes.TAPS}), ring period {ring_period * 1e12:.2f} ps")
+    return {"spacing": spacing, "duty": duty, "line": line, "interval": interval}
 
 
 # behavioural settling run
@@ -998,7 +1024,7 @@ def settling_run(corner, fref, fits, flock, folder, costs, side):
     decisions = distance / behavioural.TRACK_GAIN
     walk = WALK_MARGIN * decisions * behavioural.DECISION_CYCLES * period
     held_time = HELD_DECISIONS * behavioural.DECISION_CYCLES * period
-    stop = 1e-9 + BLANK_CYCLES * behavioural.DECISION_CYCLES * period + walk + held_time
+    stop = spice.deck_stop(1e-9 + BLANK_CYCLES * behavioural.DECISION_CYCLES * period + walk + held_time, 6)
     edges = behavioural.reference_edges(fref, stop)
     title = f"napec behavioural settling run, band {fits['band']} trim {preset}"
     deck = behavioural.loop_deck(ring, fref, corner.vdd, fits["band"], preset, stop, edges, title)
@@ -1231,6 +1257,17 @@ def bench(costs):
         spice.figure("ref_to_p0_ps", stepped["delay"] * 1e12)
         log(f"power_mw and ref_to_p0_ps: phase-step run at trim {stepped['code']}, over its {SETTLED_CYCLES} settled "
             f"cycles, phase spread {stepped['spread'] * 1e12:.2f} ps, vring drift {stepped['drift'] * 1e3:+.2f} mV")
+        # figures of the core as it is, which carry no row yet
+        spice.figure("lane_spacing_err_ps", abs(stepped["spacing"]) * 1e12)
+        spice.figure("lane_duty_min_pct", 100 * min(stepped["duty"]))
+        spice.figure("lane_duty_max_pct", 100 * max(stepped["duty"]))
+        spice.figure("lane_line_dbc", stepped["line"])
+        spice.figure("tap_interval_ps", abs(stepped["interval"]) * 1e12)
+        free_running = fref + fits["gain"] * (fits["tracked"] - fits["free"])
+        spice.figure("absorbed_ps", lanes.absorbed_phase(free_running, fref) * 1e12)
+        spice.figure("zero_work_ps", fits["lock"][1] * 1e12)
+        log(f"absorbed_ps: the tracked code {fits['tracked']:.2f} free-running {(free_running - fref) / 1e6:+.2f} MHz "
+            f"from fref on the presets' trim line; zero_work_ps: the ring-only injected runs' phase at zero detuning")
         if stepped["settle"] is None:
             log("settle_err_pct: not printed, because the phase-step run did not settle")
         else:

@@ -204,8 +204,7 @@ def ring_window(corner, netlist, name, band, code, state, settle_cycles, guess_h
     """One ring-only run from a state of the ring's own nodes, read over its last WINDOW_CYCLES."""
     period = slow / guess_hz
     settle = settle_cycles * period
-    # the deck gives its stop time four digits
-    stop = float(f"{settle + (WINDOW_CYCLES + 1.2) * period:.4g}")
+    stop = spice.deck_stop(settle + (WINDOW_CYCLES + 1.2) * period)
     began = time.time()
 
     def make(step):
@@ -388,7 +387,7 @@ def delay_deck(corner, fref, high, step):
     the lane loads. The taps and the reference start at DELAY_START."""
     period = 1 / fref
     start = DELAY_START
-    stop = float(f"{start + DELAY_CYCLES * period:.6g}")
+    stop = spice.deck_stop(start + DELAY_CYCLES * period, 6)
     vdd = corner.vdd
     lines = ["napec block delays", spice.header_text(corner), spice.netlist_text(corner),
              f"Vvdd vdd 0 PWL(0 0 {core.RAMP:.3e} {vdd})", "Vvss vss 0 0"]
@@ -421,7 +420,7 @@ def delay_deck(corner, fref, high, step):
                   f"Rlane{lane} ph{lane} lane{lane} {{200*rscale}}", f"Clane{lane} lane{lane} 0 {{30f*cscale}}"]
     probes = ["v(ref_in)", "v(refp)", "v(refn)", "v(ref4)", "v(clk4)", "v(lane0)", "v(lane2)"]
     probes += [f"v(t{tap})" for tap in EVEN_TAPS]
-    lines += [".options method=trap", f".tran {step:.4e} {stop:.6e} 0 {step:.4e} uic", ".control",
+    lines += [".options method=trap", f".tran {step:.4e} {spice.time_text(stop)} 0 {step:.4e} uic", ".control",
               "set wr_singlescale", "run", "wrdata delays.txt " + " ".join(probes), loop.RUSAGE, ".endc", ".end"]
     return "\n".join(lines) + "\n", stop
 

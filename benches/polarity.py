@@ -165,7 +165,7 @@ def run_cost(name, text, began):
 def search_run(corner, fref, netlist, bias, band, trim, folder, costs):
     """Free-running frequency of the ring-only core over its last cycles, and its last state."""
     name = f"search_b{band}_t{trim}"
-    stop = float(f"{SEARCH_SETTLE + (SEARCH_CYCLES + 0.5) / (fref * (1 - DETUNE[1])):.4g}")
+    stop = spice.deck_stop(SEARCH_SETTLE + (SEARCH_CYCLES + 0.5) / (fref * (1 - DETUNE[1])))
     probes = ["v(xcore.t0)", "v(xcore.t8)", "v(xcore.vring)"]
     began = time.time()
 
@@ -280,7 +280,7 @@ def sweep_edges(fref):
     period = 1 / fref
     margin = 0.5 * period / (1 - DETUNE[1])
     rises = [margin + k * period for k in range(SWEEP_EDGES)]
-    return rises, float(f"{rises[-1] + margin + core.EDGE:.4e}")
+    return rises, spice.deck_stop(rises[-1] + margin + core.EDGE, 5)
 
 
 def sweep_deck(corner, fref, netlist, band, trim, state, step):
@@ -299,7 +299,7 @@ def sweep_deck(corner, fref, netlist, band, trim, state, step):
     lines += core.lane_loads()
     lines.append(core.core_instance())
     lines.append(".options method=trap")
-    lines.append(f".tran {step:.4e} {stop:.4e} 0 {step:.4e}")
+    lines.append(f".tran {step:.4e} {spice.time_text(stop)} 0 {step:.4e}")
     lines += [".control", "set wr_singlescale", "run",
               "wrdata polarity.txt " + " ".join(f"v(xcore.{name})" for name in PROBES), loop.RUSAGE, ".endc", ".end"]
     return "\n".join(lines) + "\n", stop

@@ -341,7 +341,7 @@ def detector_deck(corner, fref, step=STEPS[0], copies=None):
     high = tap_level(corner)
     cycles = cycle_count()
     # the last decision is read 0.9 of a period after its clock edge
-    stop = RAMP + (cycles + 0.5) * period
+    stop = spice.deck_stop(RAMP + (cycles + 0.5) * period, 7)
 
     reference = [(0.0, 0.0)]
     for k in range(cycles):
@@ -364,7 +364,7 @@ def detector_deck(corner, fref, step=STEPS[0], copies=None):
     probes = []
     for index in range(copies):
         probes += [f"v(refp{index})", f"v(refn{index})", f"v(tp{index})", f"v(tn{index})", f"v(q{index})"]
-    lines += [".options method=trap", f".tran {step:.3e} {stop:.6e} 0 {step:.3e} uic", ".control",
+    lines += [".options method=trap", f".tran {step:.3e} {spice.time_text(stop)} 0 {step:.3e} uic", ".control",
               "set wr_singlescale", "run", "wrdata detector.txt " + " ".join(probes),
               "rusage time tranpoints", ".endc", ".end"]
     return "\n".join(lines) + "\n", stop

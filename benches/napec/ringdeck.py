@@ -112,7 +112,7 @@ def ring_deck(corner, netlist, title, band, code, start, vbp, vring, step, stop,
     lines.append(core.core_instance().replace("napec_core", "napec_ring_only"))
     lines += continued_state(state) if state is not None else initial_state(start, vbp, vring)
     lines += [".option method=trap",
-              f".tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+              f".tran {step:.4g} {spice.time_text(stop)} 0 {step:.4g}",
               ".control",
               "run",
               "set wr_singlescale",

@@ -247,6 +247,23 @@ def read_wrdata(path, names):
     return waves
 
 
+def deck_stop(value, digits=4):
+    """A deck's stop time, rounded once. The deck prints it with time_text and the bench checks the run's
+    end against the same value."""
+    value = float(value)
+    if not np.isfinite(value) or value <= 0:
+        raise SimulationError(f"stop time {value!r} is not positive")
+    return float(f"{value:.{int(digits)}g}")
+
+
+def time_text(value):
+    """A time as a deck prints it, the shortest text that reads back as the same float."""
+    value = float(value)
+    if not np.isfinite(value):
+        raise SimulationError(f"time {value!r} is not finite")
+    return repr(value)
+
+
 def require_end(waves, stop_time, name):
     """ASAP7 runs can stop early with exit code 0, so check the last time point."""
     if len(waves["time"]) == 0:
