@@ -14,7 +14,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from behavioural import loop_behavioural as behavioural  # noqa: E402
-from napec import closed_loop, core, cosim, detector, lanes, modelbench, ringdeck, spice, waves  # noqa: E402
+from napec import closed_loop, core, cosim, detector, injection, lanes, modelbench, ringdeck, spice, waves  # noqa: E402
 from napec.closed_loop import LoopError  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
@@ -72,8 +72,6 @@ LOCK_DETUNINGS = (PRESET_FLOOR, 0.06)
 # from it once the line through the ten-cycle runs puts that code within this of the target phase.
 # Otherwise the phase-step run starts from a fit of its own at the ten-cycle runs' tracked code.
 RULE_PHASE = 0.25e-12
-# the ten-cycle runs' tap phase settled within 0.1 ps of its end by the sixth cycle at ff
-INJECTED_PULL_IN = 6
 VRING_GUESS = {"ss": (0.397, 0.438), "tt": (0.40, 0.445), "ff": (0.39, 0.435)}
 # a judged fit whose vring still drifts continues from its end state, at most this many times
 FIT_CONTINUATIONS = 2
@@ -462,10 +460,6 @@ def model_bench():
         spec = importlib.util.spec_from_file_location(name, Path(__file__).resolve().with_name("model.py"))
         module = importlib.util.module_from_spec(spec)
         spec.loader.exec_module(module)
-        # The model bench reads its injected runs after two cycles of pull-in, where the phase at tt
-        # still rose 0.8 ps a cycle, which misplaces Adler's fit by a few codes. This bench's own copy
-        # of the module reads them after INJECTED_PULL_IN.
-        module.PULL_IN_CYCLES = INJECTED_PULL_IN
         # registered only once whole, since the injected runs load it from two threads
         sys.modules[name] = module
     return module
@@ -483,7 +477,7 @@ def injected(corner, netlist, fit, fref, buffer, folder, costs):
     bench = model_bench()
     try:
         return bench.injected_run(corner, netlist, dict(fit, state=state), fref, buffer, folder, costs,
-                                  f"lock_t{fit['trim']}")
+                                  f"lock_t{fit['trim']}", injection.PULL_IN_CYCLES)
     except bench.BenchError as error:
         raise LoopError(str(error)) from error
 

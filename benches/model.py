@@ -18,7 +18,7 @@ sys.path.insert(0, str(BENCHES))
 
 import loop  # noqa: E402
 import ring as ring_bench  # noqa: E402
-from napec import closed_loop, core, detector, modelbench, ringdeck, spice, waves  # noqa: E402
+from napec import closed_loop, core, detector, injection, modelbench, ringdeck, spice, waves  # noqa: E402
 from napec.closed_loop import LoopError  # noqa: E402
 from napec.modelbench import BenchError  # noqa: E402
 
@@ -73,10 +73,6 @@ SHORT_SETTLE_CYCLES = 1
 # reference this far below the first fit's frequency. One 0.9% below lost lock at ff in the loop
 # bench, because the injection's fight sagged vring, and 1.8% held.
 LOCK_DETUNING = 0.03
-# From the aligned start the phases at the third and fourth reference edges lay within 0.55 ps of each
-# other at tt, ss and ff, 3% and 7% below the free-running frequency, as vring sagged by up to 4 mV.
-PULL_IN_CYCLES = 2
-LOCK_WINDOW_CYCLES = 2
 # at 3.3 ps one of two injected runs stopped with a timestep too small at ff
 LOCK_STEPS = {"ss": (3.3e-12, 2.5e-12), "tt": (3.3e-12, 2.5e-12), "ff": (2.5e-12, 2e-12)}
 # a run whose detuning exceeds this share of the lock range has failed
@@ -298,27 +294,27 @@ def first_fall(run, earliest):
     return run["last_fall"] + math.ceil((earliest - run["last_fall"]) / period) * period
 
 
-def injected_run(corner, netlist, fit, fref, buffer, folder, costs, name):
+def injected_run(corner, netlist, fit, fref, buffer, folder, costs, name, pull_in):
     """injected_window, repeated once from the fit's state half a period on where its state gives no
     operating point."""
     try:
-        return injected_window(corner, netlist, fit, fref, buffer, folder, costs, name)
+        return injected_window(corner, netlist, fit, fref, buffer, folder, costs, name, pull_in)
     except NoOperatingPoint as error:
         log(f"{error}, repeated from the state half a period on")
     ring_period = 1 / fit["frequency"]
     last = fit["last_fall"] + ring_period / 2
     turned = dict(fit, state=modelbench.half_turn(fit["state"]), last_fall=last if last <= 0 else last - ring_period)
-    return injected_window(corner, netlist, turned, fref, buffer, folder, costs, f"{name}_turned")
+    return injected_window(corner, netlist, turned, fref, buffer, folder, costs, f"{name}_turned", pull_in)
 
 
-def injected_window(corner, netlist, fit, fref, buffer, folder, costs, name):
+def injected_window(corner, netlist, fit, fref, buffer, folder, costs, name, pull_in):
     """The ring-only core at a fit's band and code, continuing its end state, injected from the first tap fall
-    that leaves room for the enable, and its settled tap phase over the last LOCK_WINDOW_CYCLES reference
-    edges."""
+    that leaves room for the enable, and its settled tap phase over the injection.JUDGED_EDGES reference edges
+    after pull_in cycles."""
     period = 1 / fref
     first = first_fall(fit, period / 2 + buffer + core.EDGE)
-    judged = first + (PULL_IN_CYCLES - 0.5) * period
-    stop = float(f"{judged + (LOCK_WINDOW_CYCLES + 0.25) * period:.4g}")
+    judged = first + (pull_in - 0.5) * period
+    stop = spice.deck_stop(judged + (injection.JUDGED_EDGES + 0.25) * period)
     rises = loop.aligned_rises(first, fref, buffer, stop)
     enable = rises[0] - period / 2
     source = loop.reference_pwl(rises, period, corner.vdd, stop)[0]
@@ -347,9 +343,7 @@ def injected_window(corner, netlist, fit, fref, buffer, folder, costs, name):
     edges, phase = closed_loop.tap_phase(t, data["refp"], data["refn"], data["t0"], data["t8"], period,
                                          first - period / 4, stop)
     inside = edges >= judged
-    if np.count_nonzero(inside) < LOCK_WINDOW_CYCLES:
-        raise BenchError(f"{name}: {np.count_nonzero(inside)} reference edges in the judged window")
-    faults = closed_loop.slips(phase, period)
+    faults = closed_loop.slips(phase, period) + injection.drift_faults(phase[inside])
     drift = closed_loop.drift(t, data["vring"], float(edges[inside][0]) - 0.6 * period,
                               min(float(edges[inside][-1]) + 0.6 * period, stop), period)
     spread = float(np.ptp(phase[inside]))
@@ -359,12 +353,10 @@ def injected_window(corner, netlist, fit, fref, buffer, folder, costs, name):
         f"{drift * 1e3:+.3f} mV over the judged cycles")
     if abs(drift) > loop.DRIFT_LIMIT:
         faults.append(f"vring drifts {drift * 1e3:.2f} mV, over {loop.DRIFT_LIMIT * 1e3:.1f} mV")
-    if spread > closed_loop.SETTLE_SHARE * period / 16:
-        faults.append(f"phase spreads {spread * 1e12:.2f} ps over the judged cycles")
     if faults:
         raise BenchError(f"{name}: " + "; ".join(faults))
     return {"name": name, "phase": float(np.mean(phase[inside])), "detuning": fit["frequency"] - fref,
-            "spread": spread, "drift": drift}
+            "spread": spread, "halves": injection.halves(phase[inside]), "drift": drift}
 
 
 # block delays
@@ -566,10 +558,10 @@ def block_runs(corner, folder, costs):
         if "delays" in done:
             buffer = done["delays"]["buffer"]
             jobs["injected_low"] = pool.submit(injected_run, corner, netlist, first, fref, buffer, folder, costs,
-                                               "lock_low")
+                                               "lock_low", injection.PULL_IN_CYCLES)
             if "upper" in done:
                 jobs["injected_high"] = pool.submit(injected_run, corner, netlist, done["upper"], fref, buffer,
-                                                    folder, costs, "lock_high")
+                                                    folder, costs, "lock_high", injection.PULL_IN_CYCLES)
         jobs["detector"] = detector_job
         for key, job in jobs.items():
             collect(key, job)
@@ -620,12 +612,13 @@ def block_runs(corner, folder, costs):
     fits = [first, upper, done["beside"], done["raised"], heated]
     worst_drift = max(fits, key=lambda run: abs(run["drift"]))
     worst_change = max(fits, key=lambda run: abs(run["change"]))
-    worst_spread = max((low_run, high_run), key=lambda run: run["spread"])
+    worst_halves = max((low_run, high_run), key=lambda run: abs(run["halves"]))
     worst_lock_drift = max((low_run, high_run), key=lambda run: abs(run["drift"]))
     evidence = (f"fits' largest window drift {worst_drift['drift'] * 1e3:+.3f} mV ({worst_drift['name']}), largest "
                 f"change of the last period against the first {100 * worst_change['change']:+.4f}% "
-                f"({worst_change['name']}); injected runs' largest phase spread {worst_spread['spread'] * 1e12:.2f} ps "
-                f"({worst_spread['name']}, limit {closed_loop.SETTLE_SHARE / fref / 16 * 1e12:.2f} ps) and drift "
+                f"({worst_change['name']}); injected runs' largest phase change half against half "
+                f"{worst_halves['halves'] * 1e12:+.3f} ps ({worst_halves['name']}, limit "
+                f"{injection.AGREEMENT * 1e12:.2f} ps) and drift "
                 f"{worst_lock_drift['drift'] * 1e3:+.3f} mV ({worst_lock_drift['name']}); delays spread "
                 f"{delays['spread'] * 1e12:.2f} ps and {delays['phase_spread'] * 1e12:.2f} ps at the lanes")
     log(f"block runs: {evidence}")

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 import loop
-from napec import core, modelbench, ringdeck, spice
+from napec import core, injection, modelbench, ringdeck, spice
 
 
 def fake_runs(monkeypatch, outcomes):
@@ -302,8 +302,8 @@ def test_injected_run_gets_the_ring_state_and_the_held_series_nodes(monkeypatch)
             pass
 
         @staticmethod
-        def injected_run(corner, netlist, fit, fref, buffer, folder, costs, name):
-            seen.update(fit=fit, name=name)
+        def injected_run(corner, netlist, fit, fref, buffer, folder, costs, name, pull_in):
+            seen.update(fit=fit, name=name, pull_in=pull_in)
             if fit["trim"] == 13:
                 raise Bench.BenchError("lost lock")
             return {"phase": 1e-11, "detuning": 1e7, "spread": 1e-13}
@@ -316,6 +316,7 @@ def test_injected_run_gets_the_ring_state_and_the_held_series_nodes(monkeypatch)
     held = seen["fit"]["state"]
     assert sorted(held) == sorted(list(ringdeck.state_nodes()) + list(modelbench.FLOATING_NODES))
     assert all(held[node] == 0.0 for node in modelbench.FLOATING_NODES) and seen["name"] == "lock_t12"
+    assert seen["pull_in"] == injection.PULL_IN_CYCLES
     with pytest.raises(loop.LoopError, match="lost lock"):
         loop.injected(None, "", dict(fit, trim=13), 1e9, 2e-11, None, [])
     del state["xcore.vbp"]
@@ -326,7 +327,7 @@ def test_injected_run_gets_the_ring_state_and_the_held_series_nodes(monkeypatch)
 def test_model_bench_is_the_script_not_the_package():
     bench = loop.model_bench()
     assert hasattr(bench, "injected_run") and bench.__file__.endswith("benches/model.py")
-    assert bench.PULL_IN_CYCLES == loop.INJECTED_PULL_IN
+    assert not hasattr(bench, "PULL_IN_CYCLES") and not hasattr(loop, "INJECTED_PULL_IN")
 
 
 def ten_cycle(trim, phase_ps):
