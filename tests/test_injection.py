@@ -1,0 +1,69 @@
+import numpy as np
+import pytest
+
+import loop
+from napec import injection
+from napec.closed_loop import LoopError
+from test_deck_stops import FREF, Recorded, assert_reaches, corner, decks, fit  # noqa: F401
+
+PS = 1e-12
+
+
+def test_a_run_losing_lock_fails():
+    # ff, 1.0 GHz, 1.03% above fref: the phase rose 1.1 ps a cycle and its spread passed the old test
+    phase = np.array([18.35, 19.42, 20.46, 21.55, 22.87]) * PS
+    faults = injection.drift_faults(phase)
+    assert len(faults) == 1 and "half against half" in faults[0]
+    assert injection.halves(phase) == pytest.approx((22.21 - 18.885) * PS)
+
+
+def test_a_flat_run_passes():
+    assert injection.drift_faults(np.array([6.13, 6.14, 6.14, 6.14]) * PS) == []
+    assert injection.drift_faults(np.full(6, 14.6 * PS)) == []
+
+
+@pytest.mark.parametrize("slope", [0.06, -0.06])
+def test_a_slow_drift_either_way_fails(slope):
+    # halves two edges apart differ by twice the slope
+    phase = (10 + slope * np.arange(4)) * PS
+    assert injection.halves(phase) == pytest.approx(2 * slope * PS)
+    assert len(injection.drift_faults(phase)) == 1
+
+
+def test_the_agreement_is_a_tenth_of_a_ps():
+    assert injection.AGREEMENT == pytest.approx(0.1 * PS)
+    assert injection.drift_faults(np.array([10, 10, 10.09, 10.09]) * PS) == []
+    assert len(injection.drift_faults(np.array([10, 10, 10.11, 10.11]) * PS)) == 1
+    assert len(injection.drift_faults(np.array([10.11, 10.11, 10, 10]) * PS)) == 1
+
+
+def test_fewer_than_four_edges_fail():
+    faults = injection.drift_faults(np.full(3, 10 * PS))
+    assert faults == ["3 judged edges, 4 needed"]
+    assert injection.drift_faults(np.array([])) == ["0 judged edges, 4 needed"]
+
+
+def test_an_odd_middle_edge_counts_in_neither_half():
+    assert injection.halves(np.array([10, 11, 50, 10, 11]) * PS) == pytest.approx(0.0, abs=1e-18)
+
+
+@pytest.mark.parametrize("phase", [[1e-11, float("nan"), 1e-11, 1e-11], [[1e-11, 1e-11], [1e-11, 1e-11]]])
+def test_garbled_phases_raise(phase):
+    with pytest.raises(LoopError):
+        injection.drift_faults(np.array(phase))
+    with pytest.raises(LoopError):
+        injection.halves(np.array(phase))
+
+
+def test_one_pull_in_for_both_benches():
+    assert injection.PULL_IN_CYCLES >= 2 and injection.JUDGED_EDGES == 4
+
+
+def test_injected_deck_runs_pull_in_and_four_judged_edges(tmp_path, decks):  # noqa: F811
+    bench = loop.model_bench()
+    for pull_in in (2, 6):
+        with pytest.raises(Recorded):
+            bench.injected_window(corner(tmp_path), "", fit(), FREF, 29e-12, tmp_path, [], "lock", pull_in)
+    assert_reaches(decks, 2)
+    # four more pull-in cycles lengthen the run by four reference periods
+    assert decks[1][2] - decks[0][2] == pytest.approx(4 / FREF, rel=2e-3)
