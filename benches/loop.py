@@ -1018,7 +1018,7 @@ def settling_run(corner, fref, fits, flock, folder, costs, side):
     decisions = distance / behavioural.TRACK_GAIN
     walk = WALK_MARGIN * decisions * behavioural.DECISION_CYCLES * period
     held_time = HELD_DECISIONS * behavioural.DECISION_CYCLES * period
-    stop = spice.deck_stop(1e-9 + BLANK_CYCLES * behavioural.DECISION_CYCLES * period + walk + held_time, 6)
+    stop = spice.deck_stop(1e-9 + BLANK_CYCLES * behavioural.DECISION_CYCLES * period + walk + held_time, 7)
     edges = behavioural.reference_edges(fref, stop)
     title = f"napec behavioural settling run, band {fits['band']} trim {preset}"
     deck = behavioural.loop_deck(ring, fref, corner.vdd, fits["band"], preset, stop, edges, title)
