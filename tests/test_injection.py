@@ -67,3 +67,45 @@ def test_injected_deck_runs_pull_in_and_four_judged_edges(tmp_path, decks):  # n
     assert_reaches(decks, 2)
     # four more pull-in cycles lengthen the run by four reference periods
     assert decks[1][2] - decks[0][2] == pytest.approx(4 / FREF, rel=2e-3)
+
+
+def injected_case(tmp_path, monkeypatch, slope):
+    """The model bench's injected run on a written waveform whose tap phase moves slope a cycle."""
+    bench = loop.model_bench()
+    period = 1 / FREF
+    ring = fit()
+    buffer = 29e-12
+    first = bench.first_fall(ring, period / 2 + buffer + bench.core.EDGE)
+
+    def continued(folder, make, state, steps, log):
+        deck, stop = make(steps[0])
+        t = np.arange(0, stop + 1e-12, 0.5e-12)
+        edges = first + period * np.arange(int((stop - first) / period) + 1)
+        phase = 10 * PS + slope * np.arange(edges.size)
+        # the reference difference rises through zero at each edge and the tap difference falls
+        reference = np.zeros_like(t)
+        tap = np.zeros_like(t)
+        for edge, value in zip(edges, phase):
+            reference += np.clip((t - edge) / 10e-12, -1, 1) * (np.abs(t - edge) < period / 4)
+            tap -= np.clip((t - edge - value) / 30e-12, -1, 1) * (np.abs(t - edge - value) < period / 4)
+        columns = [t, 0.2 + 0.1 * tap, 0.2 - 0.1 * tap, 0.35 + 0.3 * reference, 0.35 - 0.3 * reference,
+                   np.full_like(t, 0.41)]
+        folder.mkdir(parents=True, exist_ok=True)
+        np.savetxt(folder / "ring.txt", np.column_stack(columns))
+        return ""
+
+    monkeypatch.setattr(bench.ring_bench, "continued", continued)
+    return bench, lambda: bench.injected_window(corner(tmp_path), "", ring, FREF, buffer, tmp_path, [], "lock",
+                                                injection.PULL_IN_CYCLES)
+
+
+def test_model_bench_injected_run_rising_a_ps_a_cycle_fails(tmp_path, monkeypatch):
+    bench, run = injected_case(tmp_path, monkeypatch, 1.1 * PS)
+    with pytest.raises(bench.BenchError, match="half against half"):
+        run()
+
+
+def test_model_bench_injected_run_that_holds_passes(tmp_path, monkeypatch):
+    _, run = injected_case(tmp_path, monkeypatch, 0.0)
+    result = run()
+    assert result["phase"] == pytest.approx(10 * PS, abs=0.05 * PS) and abs(result["halves"]) < 0.01 * PS
