@@ -314,3 +314,33 @@ The landing that made the loop lock at tt, ss and ff was read against its netlis
      - quality
      - The band comes from short span pairs, and the presets from the run's own fits, two ring-only injected runs near lock and the detector offset of the same run, by Adler's relation, with the presets 7 ps past and 3 ps short of the target phase.
      - ``loop`` rows loop_lock_tt, loop_lock, static_phase, model_match and power at tt, ss and ff and both reference ends in every CI run, and a run outside CI at ss and 0.9 GHz (datasheet, Closed loop), which locked with a static error of 12.68 ps.
+
+Review of the cost landing
+--------------------------
+
+The landing that cut the sign-off's cost was read at commit c55874e, and the loop bench was run at references that no CI row runs. Of its findings, the benches now take up the injected runs' settle test and references off the range's ends, and they print the lane figures that the tapbuf fix will be judged by. The tapbuf fix itself is a circuit change and is not in this revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 24 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R22
+     - The lane duty is 16 to 38% at every corner and both reference ends, because the tapbuf, an inverter on vdd, switches above the mid-swing of a tap that swings to vring only, so each combiner window narrows from T/8.
+     - blocker
+     - Not in this revision. The phase-step run prints, nominal, the worst spacing between adjacent lanes' rising crossings against a quarter output period, each lane's duty at vdd/2, and the worst line at k·fref (k from 1 to 7, not 4) against 4·fref from an FFT of each lane load over four reference periods, with the sixteen tap intervals against T/16.
+     - ``loop`` bench figures lane_spacing_err_ps, lane_duty_min_pct, lane_duty_max_pct, lane_line_dbc and tap_interval_ps, with ``tests/test_lanes.py``; the spur bench's rows once it is built.
+   * - R37
+     - The injected runs' settle test allowed a spread of 0.1·T/16 over the judged edges, so a run at ff and 1.0 GHz, 1.03% above fref, whose phase rose 1.1 ps a cycle (18.35 to 22.87 ps), passed and gave a lock range of 55% where the ten-cycle runs read 78%. The loop bench corrected only its own copy of the model bench by setting that bench's pull-in from outside.
+     - serious
+     - An injected run counts as locked only when at least four judged edges agree within 0.1 ps, the mean of their first half against that of their second. Both benches take the pull-in (six cycles) and this test from one module, and the pull-in is an argument of the model bench's injected run.
+     - ``tests/test_injection.py`` (the ff run's phases fail, a flat run passes, three edges fail), and the injected runs of the loop and model benches at every corner.
+   * - R40
+     - The reference buffer deck printed its stop, six periods, with four digits and checked the run's end against the unrounded stop, so at 0.93 and 0.86 GHz the loop bench stopped with "buffer: stopped at 6.452e-09 s of 6.452e-09 s" at every corner before any loop run.
+     - serious
+     - Every deck of the loop, model and polarity benches rounds its stop once and prints that value exactly, and the bench checks the run's end against the same value.
+     - ``tests/test_deck_stops.py``, which builds each deck at 0.93 GHz and compares its printed stop with the checked one, and a loop run at ss and 0.93 GHz outside CI (datasheet, Closed loop).

@@ -259,7 +259,7 @@ With the detector's inputs swapped in napec_core (the fault patch, applied to a 
 
 ### Closed loop
 
-The loop bench runs the check's two-run form, with its band and codes placed by one rule from the run's own measurements, so that it holds at any reference in the range. Span pairs of ring-only fits at trims 256 and 768, read 5 ns in over three cycles, choose the band: the search starts at band 4 and moves by the band ratio (1.09 until a second band is fitted) to the band whose mid trim runs nearest the lock fits, where the codes that run the ring 1.8% and 6% above the reference lie inside the trim range. Ring-only fits at those two codes, each followed by the model bench's ring-only injected run (read here after six cycles of pull-in rather than two), give the trim line, the lock range and the phase at zero detuning. With the target phase (minus the offset bench's nominal), Adler's relation then places the two presets where the settled phase lies 7 ps past and 3 ps short of the target, neither less than 1.8% above the reference, and the rule's tracked code. A pair that does not bracket the target is placed once more from its own phases. The bench fits the ring-only core at both presets and at the rule's code over 8 or 9 cycles from 8 ns in (11 ns at ss; a fit whose vring drifts past 0.5 mV continues from its end state, at most twice), checks one preset's fit against the whole core with injection off over four or five cycles at a 2.5 ps step (at most 0.5%), and runs ten reference cycles with the real logic from each preset, continued from its fit's state, after five cycles of pull-in with blanking. The ten-cycle runs hold the core less its output path, with each combiner input modelled as an inverter of the same fins on its buffered tap, and the bench runs that cut beside the agreement run, from the same state, and requires its tap 0 and tap 8 crossings within 0.1 ps of the whole core's. The tracked code is where a line through the two settled phases meets the target. Two behavioural settling runs start four codes below and above it, and the phase-step run, on the whole core, starts from the ring-only fit at the rule's code when that line puts the code within 0.25 ps of the target, and otherwise from its own fit at the tracked code, with 32 settled cycles from the sixth reference edge and then a T/16 step. locked is 1 when both settling runs hold the tracked code within a code and a half (the mean code over the last 64 decisions, since a held trim dithers between two codes), every ten-cycle decision moves the accumulator towards the tracked code, no run slips, and the phase-step run settles within 10% of the step with eight cycles to spare, all four lanes toggling and vring within 0.5 mV over its settled cycles. The lanes are checked in the phase-step run only, since the ten-cycle runs carry no output path.
+The loop bench runs the check's two-run form, with its band and codes placed by one rule from the run's own measurements, so that it holds at any reference in the range. Span pairs of ring-only fits at trims 256 and 768, read 5 ns in over three cycles, choose the band: the search starts at band 4 and moves by the band ratio (1.09 until a second band is fitted) to the band whose mid trim runs nearest the lock fits, where the codes that run the ring 1.8% and 6% above the reference lie inside the trim range. Ring-only fits at those two codes, each followed by the model bench's ring-only injected run, give the trim line, the lock range and the phase at zero detuning. With the target phase (minus the offset bench's nominal), Adler's relation then places the two presets where the settled phase lies 7 ps past and 3 ps short of the target, neither less than 1.8% above the reference, and the rule's tracked code. A pair that does not bracket the target is placed once more from its own phases. The bench fits the ring-only core at both presets and at the rule's code over 8 or 9 cycles from 8 ns in (11 ns at ss; a fit whose vring drifts past 0.5 mV continues from its end state, at most twice), checks one preset's fit against the whole core with injection off over four or five cycles at a 2.5 ps step (at most 0.5%), and runs ten reference cycles with the real logic from each preset, continued from its fit's state, after five cycles of pull-in with blanking. The ten-cycle runs hold the core less its output path, with each combiner input modelled as an inverter of the same fins on its buffered tap, and the bench runs that cut beside the agreement run, from the same state, and requires its tap 0 and tap 8 crossings within 0.1 ps of the whole core's. The tracked code is where a line through the two settled phases meets the target. Two behavioural settling runs start four codes below and above it, and the phase-step run, on the whole core, starts from the ring-only fit at the rule's code when that line puts the code within 0.25 ps of the target, and otherwise from its own fit at the tracked code, with 32 settled cycles from the sixth reference edge and then a T/16 step. locked is 1 when both settling runs hold the tracked code within a code and a half (the mean code over the last 64 decisions, since a held trim dithers between two codes), every ten-cycle decision moves the accumulator towards the tracked code, no run slips, and the phase-step run settles within 10% of the step with eight cycles to spare, all four lanes toggling and vring within 0.5 mV over its settled cycles. The lanes are checked in the phase-step run only, since the ten-cycle runs carry no output path.
 
 | Corner, fref | Band, presets (free-running detuning) | Ten-cycle settled phase, low then high preset | Tracked code (rule's code), lock range | Settling runs, start to held code | Phase-step run | locked | power_mw | static_err_ps |
 |---|---|---|---|---|---|---|---|---|
@@ -283,6 +283,27 @@ Before that CI run, the placement by rule was run outside CI at the corners belo
 | ff, 1.0 GHz, 974d9ad | band 4, 378 (+18.75 MHz) and 521 (+59.31 MHz) | 15.91 and 7.89 ps | 467.48 (10.92 ps on the line), 463.85 | trim 467, 10.39 ps, spread 0.02 ps, settled 1.40 ns | 1 | 0.476 | 13.32 | 10.25 | 158.80 |
 
 In these runs, at tt and 1.0 GHz the figures lie within 0.05 ps, 0.001 mW and 0.34 points of the CI run of b69a7d9, with presets 4 and 10 codes above that run's and the tracked code 0.72 codes above its 555.05. The rule's code there lay 0.57 ps short of the target on the ten-cycle runs' line, because the ring-only injected runs settle about 0.6 ps later than the whole core's ten-cycle runs at the same detuning (see Design failures), so the phase-step run waited for its own fit. At ss and 0.9 GHz the rule's code lay 0.02 ps off, and the phase-step run started from its fit beside the presets'. At ff and 1.0 GHz it lay 0.18 ps off, so the phase-step run started from the rule's fit at 467, 3.2 codes above the tracked code, and settled at 10.39 ps against the CI run's 10.61 ps at 463, which puts static_err_ps 0.22 ps below that run's 13.54, with power 0.1% and settle_err_pct 0.03 points below. The tap-only cut's tap 0 and tap 8 crossings lay within 0.011 ps (tt), 0.044 ps (ss) and 0.045 ps (ff, at the earlier table's presets on 00340ae) of the whole core's.
+
+### Lanes and injected phase
+
+The phase-step run also saves all sixteen taps and prints, over its 32 settled cycles and nominal, the figures below. They carry no row, because the spur bench will own the spacing, duty and spur rows over the mismatch seeds, and the rows on tap intervals, absorbed phase and the zero-work instant come with the pulsed injection.
+
+| Figure | Definition |
+|---|---|
+| lane_spacing_err_ps | worst deviation from a quarter output period of the time from a rising crossing of one lane load at vdd/2 to the next rising crossing of the following lane, lane 3 to lane 0 included |
+| lane_duty_min_pct, lane_duty_max_pct | least and greatest of the lanes' mean high time at vdd/2 over the output period |
+| lane_line_dbc | largest line at k·fref (k from 1 to 7, not 4) against the line at 4·fref, over the lanes, from an FFT of each lane load over the last four reference periods before the step |
+| tap_interval_ps | worst deviation from T/16 of the time from the falling crossing of tap j over tap j+8 to that of tap j+1 over tap j+9, all sixteen taps |
+| absorbed_ps | free-running detuning of the tracked code on the presets' trim line, as a share of fref, times the period, positive where the ring runs fast |
+| zero_work_ps | phase at zero detuning of the ring-only injected runs, from the refp and refn crossing to the falling crossing of tap 0 over tap 8 |
+
+| Corner, fref | lane_spacing_err_ps | lane_duty_min_pct, max | lane_line_dbc | tap_interval_ps | absorbed_ps | zero_work_ps | ngspice CPU |
+|---|---|---|---|---|---|---|---|
+| tt, 1.0 GHz | 16.26 | 25.86, 30.62 | -20.80 | 5.93 | 41.04 | 19.01 | 1,265 s |
+| ff, 1.0 GHz | 17.02 | 19.59, 23.77 | -19.43 | 9.72 | 42.63 | 19.67 | 1,362 s |
+| ss, 0.93 GHz | 22.22 | 27.84, 34.43 | -17.72 | 13.02 | 51.31 | 19.90 | 1,252 s |
+
+These are development runs of abbd344 (schematic), each `taskset -c 2,3,4 signoff sim signoff/napec.toml loop --corner CORNER --at fref_ghz=FREF` on three cores of a machine shared with other work. At tt and ff every row read as in the CI run of 4eba3ac to its printed digits, with the same presets and tracked codes. The run at ss and 0.93 GHz, a reference that no CI row runs and at which the bench used to stop at its reference buffer deck, locked with band 2, presets 275 and 449, tracked code 399.67, static_err_ps 12.56, settle_err_pct 8.23 and power 0.406 mW. The worst lane spacing falls every reference period from lane 3 to lane 0, the lines at 2·fref are the largest, and the widest tap interval lies at the injected stage (tap 0 to tap 1 at tt and ff, tap 7 to tap 8 at ss), because the injection pair pulls tap 0 and tap 8 for half a period each and the ring runs 4 to 5% fast. The lane loads at ss do not reach the rail (R22 of the design review findings).
 
 ### Model
 
@@ -430,7 +451,7 @@ A CI run of 980c73a, whose benches are the same, gave the same figures to every 
 
 ## Simulation method
 
-Ring decks (the ring bench, the loop bench's fits and the polarity bench's search) hold the core less its dividers, retime flop and output path, with the reference buffer kept, because a held reference leaves refn at vdd and turns on the tap 8 injection device as in the whole core. They start from an operating point with vbp, vring and the sixteen taps held by `.ic`, either all at zero (the quiet start) or in the alternating latched state, in which both taps of each pair are equal and successive pairs alternate. A ring run is read as latched when its last cycle has no full swing, and as unsettled when it has started but its window's two halves differ by more than 0.1%, in which case it continues from its end state at most three times. The first window of every start is sized, by corner, as a settling time and a count of cycles, so that a latched start settles without a continuation. Every run fails above 0.5 mV of vring drift over its measuring window. Frequency runs step at 5 ps at tt and ss. At ff, where the kit's gate-tunnelling model fails ngspice's Newton step at 4 ps and more on full-swing edges, latched starts step at 3.3 ps and quiet starts at 2.5 ps, each repeated at a shorter step if it stops, and injected runs step at 2.5 ps. Nominal decks merge parallel transistors of one subcircuit (same nodes, model and sizes) into one instance with a multiplier, which is exact without mismatch; decks with threshold draws keep every instance.
+Ring decks (the ring bench, the loop bench's fits and the polarity bench's search) hold the core less its dividers, retime flop and output path, with the reference buffer kept, because a held reference leaves refn at vdd and turns on the tap 8 injection device as in the whole core. They start from an operating point with vbp, vring and the sixteen taps held by `.ic`, either all at zero (the quiet start) or in the alternating latched state, in which both taps of each pair are equal and successive pairs alternate. A ring run is read as latched when its last cycle has no full swing, and as unsettled when it has started but its window's two halves differ by more than 0.1%, in which case it continues from its end state at most three times. The first window of every start is sized, by corner, as a settling time and a count of cycles, so that a latched start settles without a continuation. Every run fails above 0.5 mV of vring drift over its measuring window. Frequency runs step at 5 ps at tt and ss. At ff, where the kit's gate-tunnelling model fails ngspice's Newton step at 4 ps and more on full-swing edges, latched starts step at 3.3 ps and quiet starts at 2.5 ps, each repeated at a shorter step if it stops, and injected runs step at 2.5 ps. An injected ring-only run, in the model bench and the loop bench alike, is read over four reference edges after six cycles of pull-in, and counts as locked only when the mean phase of its first two judged edges and that of its last two agree within 0.1 ps. Nominal decks merge parallel transistors of one subcircuit (same nodes, model and sizes) into one instance with a multiplier, which is exact without mismatch; decks with threshold draws keep every instance.
 
 The whole core has no operating point of its own, because its dividers and enable latches hold dynamic or bistable nodes, and a start under `uic` kicks vbp and vring through the kit's internal device nodes. Whole-core decks therefore continue a ring-only run's last state at the same band and code from an operating point in which every node of the core is held by `.ic`, the nodes that the ring-only cut lacks at zero. Closed-loop decks run under trap at a 2.5 ps step, and a whole-core run that stops with a timestep too small is repeated at 2 ps and then 1.5 ps. The loop bench's ten-cycle runs hold the core less its combiners, their loads and the drivers, with each combiner input as an inverter of the fins it drives (three nmos and four pmos) into a 0.15 fF wire load, about three fifths of the whole core's cost a time point. The trim DAC's current is solved in DC at 22 basis codes for each of eight mismatch draws, and every code's current follows by superposition. The detector offset bench drives each copy's tap pair from vss to the corner's vring with the ring's own edges (a 0.056-period fall and a 0.075-period rise, 10 to 90%), moves each copy's crossing between cycles by a successive approximation driven by that copy's own decisions, over -12 to +52 ps in seven cycles down to the 0.5 ps resolution, then sweeps eight points 0.5 ps apart around the result, all in one deck, and reads each decision at 0.9 of a period, just before the retime flop takes it at the next reference edge. Mismatch is a 15 mV sigma threshold draw on every transistor instance.
 

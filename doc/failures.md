@@ -250,7 +250,7 @@ In a CI run of 792814b the first judged decision of the low preset's ten-cycle r
 The first form of the preset rule took the first band whose trim range held both lock fits, and at tt and 1.0 GHz it kept band 4, with the lock fits at trims 793 and 998 and the tracked code near the top of the range, where every earlier run had used band 3 at mid trim. The band search now also requires the band whose mid trim runs nearest the lock fits, as the planning rule before it did, and at tt and 1.0 GHz it moves to band 3, with lock fits at 449 and 643.
 
 ### Injected runs read before their phase had settled
-The model bench reads its ring-only injected runs over the third and fourth reference edges. At tt and 1.0 GHz, band 3, trim 449, the phase there still rose 0.8 ps a cycle (5.92, 13.73, 15.48 and 16.26 ps) and reached 17.07 ps by the eighth edge, so a lock range and phase at zero detuning read that early misplace the rule's codes by several codes. The loop bench's own copy of the model bench module reads them after six cycles of pull-in, where the phase moved 0.06 ps in the last cycle.
+The model bench reads its ring-only injected runs over the third and fourth reference edges. At tt and 1.0 GHz, band 3, trim 449, the phase there still rose 0.8 ps a cycle (5.92, 13.73, 15.48 and 16.26 ps) and reached 17.07 ps by the eighth edge, so a lock range and phase at zero detuning read that early misplace the rule's codes by several codes. Both benches now read them after six cycles of pull-in, where the phase moved 0.06 ps in the last cycle, from one shared module (see Lower lock fit losing lock at ff).
 
 ### A preset fit found no operating point
 At tt and 1.0 GHz the preset fit at trim 466, started with vring on the line through the lock fits' last points (0.4046 V), found no operating point at 5 ps or at 2.5 ps (gmin and source stepping failed, timestep too small at ibias). The presets now start from the planning vring of their code, as the presets of the earlier table did, and a fit from another run's vring that finds no operating point is repeated once from that start.
@@ -259,7 +259,7 @@ At tt and 1.0 GHz the preset fit at trim 466, started with vring on the line thr
 At tt and 1.0 GHz the tap-only cut stopped with a timestep too small at the agreement run's 5 ps step and ran at 2 ps, and its tap crossings then lay 2.53 ps off the whole core's at 5 ps after four free-running cycles, at ff (both at 2.5 ps) 0.045 ps. A free-running ring at another step runs at a slightly different frequency, and the phase difference grows every cycle. The agreement run and its comparison now both step at 2.5 ps, the ten-cycle runs' own step, and a comparison whose cut would need another step than the whole core's fails.
 
 ### Lower lock fit losing lock at ff
-At ff and 1.0 GHz the rule's lower lock fit ran 1.03% above the reference (band 4, trim 351), and its injected run was losing lock: its phase rose 18.35, 19.42, 20.46, 21.55 and 22.87 ps over the last cycles while vring sagged, as the low preset at 0.9% had done in the ten-cycle runs. Its reading gave a lock range of 55% of fref and a phase at zero detuning of 25.2 ps, against 78% and 19.9 ps from the ten-cycle runs. The lower lock fit now sits at the presets' floor of 1.8% above the reference.
+At ff and 1.0 GHz the rule's lower lock fit ran 1.03% above the reference (band 4, trim 351), and its injected run was losing lock: its phase rose 18.35, 19.42, 20.46, 21.55 and 22.87 ps over the last cycles while vring sagged, as the low preset at 0.9% had done in the ten-cycle runs. Its reading gave a lock range of 55% of fref and a phase at zero detuning of 25.2 ps, against 78% and 19.9 ps from the ten-cycle runs. The lower lock fit now sits at the presets' floor of 1.8% above the reference. The settle test had passed that run, because the spread of its judged edges lay within 0.1·T/16 (6.25 ps), so an injected run now counts as locked only when at least four judged edges agree within 0.1 ps, the mean of the first half against that of the second.
 
 ### Rule's tracked code short of the target at tt
 At tt and 1.0 GHz the rule placed the tracked code at 566.22, from ring-only injected runs at trims 449 and 643, and the line through the ten-cycle runs at 466 and 620 settled that code at 9.88 ps, 0.57 ps short of the 10.45 ps target, where the ten-cycle runs' own tracked code was 555.77. Adler's fit through the injected runs gives 16.09 ps at 466 and 7.43 ps at 620, against the ten-cycle runs' 15.47 and 6.87 ps, so the ring-only core settles about 0.6 ps later than the whole core at the same detuning. The ring-only cut leaves out the reference divider on refp, the ring divider and the retime flop, and which of them moves the phase was not traced. A phase-step run at the rule's code would have read its static error about 0.6 ps low, so it starts from the rule's fit only when the ten-cycle runs' line puts that code within 0.25 ps of the target, and otherwise from a fit of its own at the tracked code after the ten-cycle runs. At ss and 0.9 GHz the rule's code lay 0.02 ps off.
@@ -305,3 +305,6 @@ In the same CI run the model bench at ss stopped at its fit of band 2, trim 560,
 
 ### Band-capacitor fault not counted as caught
 In the fault check of the same CI run the band_cap_decimal copy's model bench read lock_time_us as 15 at ff, but at ss it exited with an error after its cold starts had printed 5.85 us, because one of its six frequency steps (1.0 GHz, 2,000 cycles after the lock wait) moved the trim 1.90 codes for a step of 4, under the bench's bound of half the step. With lock_time unread at ss the fault did not count as caught. A step of 4 codes moves the injected phase by about the model detector's 0.25 ps aperture at ss, so the trim's held level there is random within about two codes, and the clean copy's steps at ss moved 3.68 to 4.65 codes in the same run. A failed frequency step now leaves track_bw_mhz unprinted, which fails that row, and no longer takes the cold starts' and the noise budget's figures with it.
+
+### A bench run on a tree edited while it ran
+A loop run started on the working tree stopped 107 s in with "injected_run() missing 1 required positional argument", because the loop bench loads the model bench script only when its first injected run starts, and the model bench's injected run had meanwhile taken the pull-in as an argument. Development runs now start from a copy of the tree at a commit.
