@@ -308,3 +308,6 @@ In the fault check of the same CI run the band_cap_decimal copy's model bench re
 
 ### A bench run on a tree edited while it ran
 A loop run started on the working tree stopped 107 s in with "injected_run() missing 1 required positional argument", because the loop bench loads the model bench script only when its first injected run starts, and the model bench's injected run had meanwhile taken the pull-in as an argument. Development runs now start from a copy of the tree at a commit.
+
+### Reference buffer deck at references with many digits
+At 0.93 and 0.86 GHz the loop bench stopped at every corner with "buffer: stopped at 6.452e-09 s of 6.452e-09 s", because the buffer deck printed its stop with four digits and checked the run's end against the unrounded six periods. Every deck of the loop, model and polarity benches now rounds its stop once and prints exactly that value. The first form rounded the behavioural settling run's stop to six digits, where its deck prints seven, which would have moved that run's end at the CI references, so it rounds to seven.
