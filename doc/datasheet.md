@@ -302,12 +302,13 @@ The phase-step run also saves all sixteen taps and prints, over its 32 settled c
 | tt, 1.0 GHz | 16.26 | 25.86, 30.62 | -20.80 | 5.93 | 41.04 | 19.01 | 1,265 s |
 | ff, 1.0 GHz | 17.02 | 19.59, 23.77 | -19.43 | 9.72 | 42.63 | 19.67 | 1,362 s |
 | ff, 0.8 GHz | 20.12 | 20.30, 24.34 | -20.40 | 10.60 | 53.48 | 22.25 | 1,740 s |
+| ss, 1.0 GHz | 21.48 | 26.36, 33.59 | -16.84 | 12.60 | 49.93 | 19.35 | 1,151 s |
 | ss, 0.93 GHz | 22.22 | 27.84, 34.43 | -17.72 | 13.02 | 51.31 | 19.90 | 1,252 s |
 | ss, 0.8 GHz | 23.71 | 29.85, 35.63 | -19.12 | 13.60 | 55.46 | 21.99 | 1,224 s |
 
 These are development runs of abbd344 (schematic), the one at tt of 70e0f5b, whose settling runs' stop kept six digits rather than seven, each `taskset -c 2,3,4 signoff sim signoff/napec.toml loop --corner CORNER --at fref_ghz=FREF` on three cores of a machine shared with other work. At the CI cases every row read as in the CI run of 4eba3ac to its printed digits, with the same presets and tracked codes. The run at ss and 0.93 GHz, a reference that no CI row runs and at which the bench used to stop at its reference buffer deck, locked with band 2, presets 275 and 449, tracked code 399.67, static_err_ps 12.56, settle_err_pct 8.23 and power 0.406 mW. The worst lane spacing falls every reference period from lane 3 to lane 0, the largest line lies at 2·fref (at ss and 0.8 GHz the 6·fref line of lane 0 and the 2·fref line of lane 3 lie within 0.01 dB), and the widest tap interval lies at the injected stage (tap 0 to tap 1 at tt and ff, tap 7 to tap 8 at ss), because the injection pair pulls tap 0 and tap 8 for half a period each and the ring runs 4 to 5% fast. The lane loads at ss do not reach the rail (R22 of the design review findings).
 
-The loop runs' ngspice CPU of 1,224 to 1,740 s lies below the 1,279 to 1,923 s of the CI run, which had every core busy. Two more judged edges in each of the two injected runs add about 15 s, about 1% of a run. The cost of the phase-step run's fourteen more tap probes was not measured apart.
+The loop runs' ngspice CPU of 1,151 to 1,740 s lies below the 1,279 to 1,923 s of the CI run, which had every core busy. Two more judged edges in each of the two injected runs add about 15 s, about 1% of a run. The cost of the phase-step run's fourteen more tap probes was not measured apart.
 
 The model bench, run the same way on abbd344 (`signoff sim signoff/napec.toml model --corner CORNER`), read lock_time_us 5.66, 5.81 and 5.59, track_bw_mhz 0.687, 0.375 and 0.504 and rj_ps 0.583, 0.730 and 0.449 at tt, ss and ff. Its injected runs, now read after six cycles of pull-in, gave lock ranges of 87.4, 73.1 and 97.7% of the reference and phases at zero detuning of 19.68, 19.86 and 19.00 ps, with the two halves of the judged edges within 0.013, 0.040 and 0.007 ps. The longer injected runs add about 40 to 56 s, estimated from their length, to the bench's 244 to 390 s of ngspice CPU.
 
