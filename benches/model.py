@@ -343,6 +343,9 @@ def injected_window(corner, netlist, fit, fref, buffer, folder, costs, name, pul
     edges, phase = closed_loop.tap_phase(t, data["refp"], data["refn"], data["t0"], data["t8"], period,
                                          first - period / 4, stop)
     inside = edges >= judged
+    if np.count_nonzero(inside) < injection.JUDGED_EDGES:
+        raise BenchError(f"{name}: {np.count_nonzero(inside)} reference edges in the judged window, "
+                         f"{injection.JUDGED_EDGES} needed")
     faults = closed_loop.slips(phase, period) + injection.drift_faults(phase[inside])
     drift = closed_loop.drift(t, data["vring"], float(edges[inside][0]) - 0.6 * period,
                               min(float(edges[inside][-1]) + 0.6 * period, stop), period)
