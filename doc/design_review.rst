@@ -338,7 +338,7 @@ The landing that cut the sign-off's cost was read at commit c55874e, and the loo
      - The injected runs' settle test allowed a spread of 0.1·T/16 over the judged edges, so a run at ff and 1.0 GHz, 1.03% above fref, whose phase rose 1.1 ps a cycle (18.35 to 22.87 ps), passed and gave a lock range of 55% where the ten-cycle runs read 78%. The loop bench corrected only its own copy of the model bench by setting that bench's pull-in from outside.
      - serious
      - An injected run counts as locked only when at least four judged edges agree within 0.1 ps, the mean of their first half against that of their second. Both benches take the pull-in (six cycles) and this test from one module, and the pull-in is an argument of the model bench's injected run.
-     - ``tests/test_injection.py`` (the ff run's phases fail, a flat run passes, three edges fail), and the injected runs of the loop and model benches at every corner.
+     - ``tests/test_injection.py`` (the ff run's phases fail, a flat run passes, three edges fail), and the injected runs of the loop and model benches at every corner, whose judged halves agreed within 0.06 ps in the development runs of abbd344 (datasheet, Lanes and injected phase).
    * - R40
      - The reference buffer deck printed its stop, six periods, with four digits and checked the run's end against the unrounded stop, so at 0.93 and 0.86 GHz the loop bench stopped with "buffer: stopped at 6.452e-09 s of 6.452e-09 s" at every corner before any loop run.
      - serious
