@@ -300,6 +300,7 @@ The phase-step run also saves all sixteen taps and prints, over its 32 settled c
 | Corner, fref | lane_spacing_err_ps | lane_duty_min_pct, max | lane_line_dbc | tap_interval_ps | absorbed_ps | zero_work_ps | ngspice CPU |
 |---|---|---|---|---|---|---|---|
 | tt, 1.0 GHz | 16.26 | 25.86, 30.62 | -20.80 | 5.93 | 41.04 | 19.01 | 1,265 s |
+| tt, 0.8 GHz | 20.88 | 24.99, 29.82 | -20.27 | 6.85 | 53.47 | 22.02 | 1,377 s |
 | ff, 1.0 GHz | 17.02 | 19.59, 23.77 | -19.43 | 9.72 | 42.63 | 19.67 | 1,362 s |
 | ff, 0.8 GHz | 20.12 | 20.30, 24.34 | -20.40 | 10.60 | 53.48 | 22.25 | 1,740 s |
 | ss, 1.0 GHz | 21.48 | 26.36, 33.59 | -16.84 | 12.60 | 49.93 | 19.35 | 1,151 s |
