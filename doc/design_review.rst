@@ -298,7 +298,7 @@ The changes of this revision (the polarity bench and its fault, the ten-cycle ru
 Review of the corners landing
 -----------------------------
 
-The landing that made the loop lock at tt, ss and ff was read against its netlists, its loop bench, its pending list and the waveforms of a clean-clone CI run. Of its findings, this revision takes up only the one on the loop bench's presets. The others (the place where injection locks, the detector's instant, the lane duty and the trim's resolution) need circuit changes, and nothing in this revision covers them.
+The landing that made the loop lock at tt, ss and ff was read against its netlists, its loop bench, its pending list and the waveforms of a clean-clone CI run. Of its findings, the landing after it took up the one on the loop bench's presets (R23). The others, and the faults that a fresh reading of the changed injection plan showed (R26 to R30), need circuit changes that are not in this revision. The loop bench prints the figures that show R21, R26 and R27 as they stand.
 
 .. list-table::
    :header-rows: 1
@@ -314,3 +314,83 @@ The landing that made the loop lock at tt, ss and ff was read against its netlis
      - quality
      - The band comes from short span pairs, and the presets from the run's own fits, two ring-only injected runs near lock and the detector offset of the same run, by Adler's relation, with the presets 7 ps past and 3 ps short of the target phase.
      - ``loop`` rows loop_lock_tt, loop_lock, static_phase, model_match and power at tt, ss and ff and both reference ends in every CI run, and a run outside CI at ss and 0.9 GHz (datasheet, Closed loop), which locked with a static error of 12.68 ps.
+   * - R21
+     - The loop locks where the injection works hardest. The NMOS pair pulls tap 0 low for the whole half period that refp is high, and tap 8 for the other half, so the pair's phase at zero detuning lies 19.7 to 23.4 ps after the refp and refn crossing, tracking runs the ring 4.1 to 5.0% above fref, and the injected stage absorbs 41 to 56 ps a period. The lanes show 16 to 24 ps of spacing error and lines near -19 dBc.
+     - blocker
+     - Not in this revision. Tap 0 and tap 8 are to be pulled together for a short pulse at the rising reference edge only, with a lock range of a few per cent of fref on both sides and the pulse's zero-work instant on the refp and refn crossing.
+     - ``loop`` bench figures zero_work_ps, absorbed_ps, tap_interval_ps and the lane figures at every corner and both reference ends, which show the fault as it stands. No run shows the fix yet.
+   * - R24
+     - With a lock range of a few per cent, one trim LSB moves the tap 1 to 2 ps, while the DAC's worst step over the eight seeds is 26.8 LSB (codes 511 to 512, about 15 one-fin units near weak inversion), so the 4 ps trim step needs a worst step of 2 to 4 LSB.
+     - serious
+     - Not in this revision. Thermometer cells of unit instances in strong inversion down to a few LSB.
+     - ``ring`` row trim_step at every corner, met at tt and ss and pending at ff against today's lock range.
+   * - R25
+     - The injection dummies tie their enable gates to vss and the detector dummies hold source and drain on vdd, so taps 0 and 8 carry loads that the other taps do not, under 1 fF on a 7 to 8 fF tap.
+     - serious
+     - Not in this revision. Dummies that copy the real loads, with gates driven like the real pair's and a clocked tail on the detector dummies.
+     - Nothing yet. A whole-core run with the reference held, printing the sixteen tap crossings against uniform spacing with injection enabled and off, comes with the fix.
+   * - R26
+     - A pulse made from refp by a delay and a gate centres two gate delays and half its width after the crossing, about 20 ps at tt, 30 at ss and 14 at ff.
+     - blocker
+     - Not in this revision. The pulse is to be launched through matched cells from an early refbuf stage, and the detector clocked from the same tree.
+     - ``loop`` bench figure zero_work_ps at every corner and both reference ends (19 to 22 ps today); the project row on the zero-work instant comes with the fix.
+   * - R27
+     - Allowing 2 ps between the zero-work instant and the crossing and 2 ps between split and instant would absorb up to 4 ps a period against the spur budget's 0.3 ps systematic.
+     - blocker
+     - Not in this revision. Absorbed phase at the tracked code at most 0.3 ps a period and tap intervals within 0.5 ps of T/16, with the lock range chosen with the trim step.
+     - ``loop`` bench figures absorbed_ps and tap_interval_ps at every corner and both reference ends; the project row on the tap intervals comes with the fix.
+   * - R28
+     - A pulse that treats tap 0 and tap 8 alike holds the ring as firmly half a period off, where every detector decision inverts and tracking runs the trim to a rail or slips.
+     - serious
+     - Not in this revision. The core senses the state with a real detector on the tap 4 pair and corrects the decision, or slips the ring, before tracking.
+     - Nothing yet.
+   * - R29
+     - Adler's sinusoid misstates a short pulse's correction near lock by 4 to 6 times, so the model would settle a T/16 step in about 25 cycles against 4 to 5 on transistors.
+     - serious
+     - Not in this revision. The model's ring takes a correction-against-phase curve measured at the corner from transistor runs at fixed detunings.
+     - ``loop`` row model_match, met today with Adler's model on today's injection.
+   * - R30
+     - With both reference edges injecting, a 49/51 reference at 1 GHz moves the second injected edge by 10 ps, a 5 ps spacing step and a line near -33 dBc on its own.
+     - serious
+     - Not in this revision. Injection at the rising reference edge only, and the reference duty tolerated stated in the datasheet.
+     - Nothing yet. One run at 45% reference duty comes with the fix.
+
+Review of the cost landing
+--------------------------
+
+The landing that cut the sign-off's cost was read at commit c55874e, and the loop bench was run at references that no CI row runs. Of its findings, the benches now take up the injected runs' settle test and references off the range's ends, and they print the lane figures that the tapbuf fix will be judged by. The tapbuf fix itself is a circuit change and is not in this revision, and the presets and tracked code (R36, R38) follow the injection that replaces today's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 24 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R22
+     - The lane duty is 16 to 38% at every corner and both reference ends, because the tapbuf, an inverter on vdd, switches above the mid-swing of a tap that swings to vring only, so each combiner window narrows from T/8.
+     - blocker
+     - Not in this revision. The phase-step run prints, nominal, the worst spacing between adjacent lanes' rising crossings against a quarter output period, each lane's duty at vdd/2, and the worst line at k·fref (k from 1 to 7, not 4) against 4·fref from an FFT of each lane load over four reference periods, with the sixteen tap intervals against T/16.
+     - ``loop`` bench figures lane_spacing_err_ps, lane_duty_min_pct, lane_duty_max_pct, lane_line_dbc and tap_interval_ps, with ``tests/test_lanes.py``; the spur bench's rows once it is built.
+   * - R36
+     - At all six loop cases the low preset runs 1.76 to 1.88% above fref, the floor below which a ring lost lock, so the floor and not the rule places it, 4.7 to 8.0 ps past the target. Where the floor lands short of the core's split, both ten-cycle runs decide the same way and loop_lock reads 0 for where the floor fell.
+     - serious
+     - Not in this revision, because today's one-sided lock range sets the floor. Presets are to be placed around the split that the core's own decisions show, and where a floor binds the bench prints the margin and fails with that reason.
+     - ``loop`` rows loop_lock_tt and loop_lock at every corner and both reference ends.
+   * - R38
+     - The tracked code is where the line through the ten-cycle runs' phases reaches the offset bench's nominal split, so the phase-step run settles at that split by construction, while the core's own detector splits 1 to 5.5 ps later. static_err_ps leaves that lateness out.
+     - blocker
+     - Not in this revision. The tracked code is to be the code at which the core's own decisions in whole-core runs change sign, found within one code, and static_err_ps that run's settled phase plus the drawn copies' spread about the nominal copy.
+     - ``loop`` row static_phase, pending at every corner.
+   * - R37
+     - The injected runs' settle test allowed a spread of 0.1·T/16 over the judged edges, so a run at ff and 1.0 GHz, 1.03% above fref, whose phase rose 1.1 ps a cycle (18.35 to 22.87 ps), passed and gave a lock range of 55% where the ten-cycle runs read 78%. The loop bench corrected only its own copy of the model bench by setting that bench's pull-in from outside.
+     - serious
+     - An injected run counts as locked only when at least four judged edges agree within 0.1 ps, the mean of their first half against that of their second. Both benches take the pull-in (six cycles) and this test from one module, and the pull-in is an argument of the model bench's injected run.
+     - ``tests/test_injection.py`` (the ff run's phases fail, a flat run passes, three edges fail), and the injected runs of the loop and model benches at every corner, whose judged halves agreed within 0.06 ps in the development runs of abbd344 (datasheet, Lanes and injected phase).
+   * - R40
+     - The reference buffer deck printed its stop, six periods, with four digits and checked the run's end against the unrounded stop, so at 0.93 and 0.86 GHz the loop bench stopped with "buffer: stopped at 6.452e-09 s of 6.452e-09 s" at every corner before any loop run.
+     - serious
+     - Every deck of the loop, model and polarity benches rounds its stop once and prints that value exactly, and the bench checks the run's end against the same value.
+     - ``tests/test_deck_stops.py``, which builds each deck at 0.93 GHz and compares its printed stop with the checked one, and a loop run at ss and 0.93 GHz outside CI (datasheet, Closed loop).
