@@ -3,7 +3,7 @@ TOP := napec_ctrl
 
 export TMPDIR := /tmp
 
-.PHONY: all rtl cosim test signoff drift
+.PHONY: all rtl cosim test signoff drift injection
 
 all: rtl cosim
 
@@ -37,3 +37,12 @@ DRIFT_CODE ?= 512
 
 drift: $(VENV)/.done
 	$(RUN) python3 benches/ring.py --drift build/drift $(DRIFT_BAND) $(DRIFT_CODE)
+
+# injection at one corner and reference, with the band and trim that run the ring near it
+INJ_CORNER ?= tt
+INJ_FREF ?= 1.0
+INJ_BAND ?= 3
+INJ_TRIM ?= 393
+
+injection: $(VENV)/.done
+	$(RUN) python3 benches/injection.py build/injection/$(INJ_CORNER)_$(INJ_FREF) $(INJ_CORNER) $(INJ_FREF) $(INJ_BAND) $(INJ_TRIM)

@@ -1,15 +1,13 @@
-.subckt bbclk in clk vdd vss
+.subckt bbclk in clk clkb vdd vss
 
-* input inverter, a second light load on ref_in beside the reference buffer
-Nia a in vdd vdd pmos_rvt l=20n nfin=2 $ one fin under the reference buffer's input, to set how far it runs ahead of refp
+* clock driver on the reference tree's root
+Nca clk in vdd vdd pmos_rvt l=20n nfin=4 $ leads the pulse centre by the comparator's integration time
+Ncb clk in vss vss nmos_rvt l=20n nfin=4 $ matches nca
+
+* antiphase clock for the front end beside the comparator, one inversion later
+Nia a in vdd vdd pmos_rvt l=20n nfin=2 $ half the driver, a light load on the root
 Nib a in vss vss nmos_rvt l=20n nfin=2 $ matches nia
-
-* clock driver
-* its advance over refp is two gate delays less the detector's integration time, and sets the
-* sampling instant. Larger drivers move it early, 4 fins by about 3 ps at tt.
-Nca clk a vdd vdd pmos_rvt l=20n nfin=2 $ sets how far it runs ahead of refp, see above
-Ncb clk a vss vss nmos_rvt l=20n nfin=2 $ matches nca
-
-Nla vss a vss vss nmos_rvt l=20n nfin=3 $ gate load that trims the advance, each fin moves the sampling instant about 0.5 ps later
+Nba clkb a vdd vdd pmos_rvt l=20n nfin=4 $ as nca
+Nbb clkb a vss vss nmos_rvt l=20n nfin=4 $ as ncb
 Ca a vss {0.15f*cscale*wscale}
 .ends

@@ -5,14 +5,14 @@ Nt1 tail clk vss vss nmos_rvt l=20n nfin=12 $ wide so the integration ends a few
 Nt2 tail clk vss vss nmos_rvt l=20n nfin=12 $ second half of the tail
 
 * input pair, split four ways a side so the 15 mV draws average
-Nip1 xp tp tail vss nmos_slvt l=20n nfin=4 $ slvt because the taps cross near vring/2, about 0.31 V at ss
-Nip2 xp tp tail vss nmos_slvt l=20n nfin=4 $ one of four
-Nip3 xp tp tail vss nmos_slvt l=20n nfin=4 $ one of four
-Nip4 xp tp tail vss nmos_slvt l=20n nfin=4 $ one of four
-Nin1 xn tn tail vss nmos_slvt l=20n nfin=4 $ matches nip1
-Nin2 xn tn tail vss nmos_slvt l=20n nfin=4 $ one of four
-Nin3 xn tn tail vss nmos_slvt l=20n nfin=4 $ one of four
-Nin4 xn tn tail vss nmos_slvt l=20n nfin=4 $ one of four
+Nip1 xp tp tail vss nmos_slvt l=20n nfin=1 $ slvt for the tap crossing near vring/2; one fin, because the clocked inputs pull the pair like a second injection
+Nip2 xp tp tail vss nmos_slvt l=20n nfin=1 $ one of four
+Nip3 xp tp tail vss nmos_slvt l=20n nfin=1 $ one of four
+Nip4 xp tp tail vss nmos_slvt l=20n nfin=1 $ one of four
+Nin1 xn tn tail vss nmos_slvt l=20n nfin=1 $ matches nip1
+Nin2 xn tn tail vss nmos_slvt l=20n nfin=1 $ one of four
+Nin3 xn tn tail vss nmos_slvt l=20n nfin=1 $ one of four
+Nin4 xn tn tail vss nmos_slvt l=20n nfin=1 $ one of four
 
 * regenerative pair, sb falls when tp wins
 Nlp1 sb rb xp vss nmos_lvt l=20n nfin=2 $ lvt for fast regeneration at ss
@@ -50,14 +50,14 @@ Nbc qb s vss vss nmos_rvt l=20n nfin=1 $ mirrors the q gate
 Nbd qb q vss vss nmos_rvt l=20n nfin=1 $ mirrors the q gate
 
 * sense node capacitance
-* Gate capacitors, not ideal ones, hold each sense node near 1 fF. An ideal capacitor moves 20% with
+* Gate capacitors, not ideal ones, hold each sense node near 0.5 fF. An ideal capacitor moves 20% with
 * the corner while the clock path's delay does not, which spread the sampling instant by 6 ps
 * between ss and ff. At 0.15 fF alone the regeneration stalled ngspice with a timestep too small.
-Nctail vss tail vss vss nmos_rvt l=20n nfin=14 $ about 0.85 fF in inversion at tt, as on the other sense nodes
-Ncxp vss xp vss vss nmos_rvt l=20n nfin=14 $ about 0.85 fF in inversion at tt, with the wire load near 1 fF
-Ncxn vss xn vss vss nmos_rvt l=20n nfin=14 $ matches ncxp
-Ncsb vss sb vss vss nmos_rvt l=20n nfin=14 $ as ncxp, keeps the regeneration within the step
-Ncrb vss rb vss vss nmos_rvt l=20n nfin=14 $ matches ncsb
+Nctail vss tail vss vss nmos_rvt l=20n nfin=6 $ about 0.35 fF in inversion at tt, as on the other sense nodes
+Ncxp vss xp vss vss nmos_rvt l=20n nfin=6 $ about 0.35 fF in inversion at tt, sized with the one-fin inputs for the integration time
+Ncxn vss xn vss vss nmos_rvt l=20n nfin=6 $ matches ncxp
+Ncsb vss sb vss vss nmos_rvt l=20n nfin=6 $ as ncxp, keeps the regeneration within the step
+Ncrb vss rb vss vss nmos_rvt l=20n nfin=6 $ matches ncsb
 Ctail tail vss {0.15f*cscale*wscale}
 Cxp xp vss {0.15f*cscale*wscale}
 Cxn xn vss {0.15f*cscale*wscale}

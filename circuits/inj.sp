@@ -1,14 +1,8 @@
-.subckt inj refp refn en tp tn vss
+.subckt inj pulse tp tn vss
 
-* true side, pulls tap 0 low while refp is high
-* the enable sits at the tap, so a disabled pair keeps the reference gate's kickback off the tap
-Nenp tp en xp vss nmos_rvt l=20n nfin=6 $ same as the switch below so the enable costs half the drive
-Nrefp xp refp vss vss nmos_rvt l=20n nfin=6 $ injection strength, first guess against a 4 to 16 fin ring nmos
-
-* complement side, pulls tap 8 low while refn is high
-Nenn tn en xn vss nmos_rvt l=20n nfin=6 $ matches nenp
-Nrefn xn refn vss vss nmos_rvt l=20n nfin=6 $ matches nrefp
-
-Cxp xp vss {0.15f*cscale*wscale}
-Cxn xn vss {0.15f*cscale*wscale}
+* A switch across the pair, not a pair of pull-downs to vss. It moves charge only from one tap to
+* the other, so it draws nothing from vring, and it does no net work when the taps cross at the
+* centre of the pulse, however their edges differ. The taps cross near vring/2, about 0.2 V, where
+* an nmos has 0.5 V of drive and a pmos almost none, so the switch is nmos alone.
+Nsw tp pulse tn vss nmos_lvt l=30n nfin=1 $ one fin at 1.5 times the minimum length sets the lock range, a few per cent of fref
 .ends

@@ -1,7 +1,7 @@
 .subckt napec_core ref_in ibias ph0 ph1 ph2 ph3 band0 band1 band2 band3 band4 band5 band6 trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 inj_en oe0 oe1 oe2 oe3 clk4 ref4 bb vdd vss
 
 * reference path
-Xrefbuf ref_in refp refn vdd vss refbuf
+Xrefbuf ref_in inj_en refp refn tree pulse vdd vss refbuf
 Xdivref refp ref4 vdd vss tspc_div4
 
 * ring supply and bias
@@ -11,37 +11,55 @@ Xtrimdac trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 vbp vring v
 * ring with its band capacitors
 Xring t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vring band0 band1 band2 band3 band4 band5 band6 vss ring
 
-* injection on the tap 0 pair, dummies on the other seven
-Xinj0 refp refn inj_en t0 t8 vss inj
-Xinj1 vss vss vss t1 t9 vss inj
-Xinj2 vss vss vss t2 t10 vss inj
-Xinj3 vss vss vss t3 t11 vss inj
-Xinj4 vss vss vss t4 t12 vss inj
-Xinj5 vss vss vss t5 t13 vss inj
-Xinj6 vss vss vss t6 t14 vss inj
-Xinj7 vss vss vss t7 t15 vss inj
+* injection on the tap 0 pair
+* The idle copies hold their gates at vss, where the real switch's gate sits between pulses and
+* whenever injection is disabled, so every tap pair carries the same off switch.
+Xinj0 pulse t0 t8 vss inj
+Xinj1 vss t1 t9 vss inj
+Xinj2 vss t2 t10 vss inj
+Xinj3 vss t3 t11 vss inj
+Xinj4 vss t4 t12 vss inj
+Xinj5 vss t5 t13 vss inj
+Xinj6 vss t6 t14 vss inj
+Xinj7 vss t7 t15 vss inj
 
-* detector on the tap 0 pair itself
-* its clock runs two inversions ahead of refp, so that the comparator decides at the refp and
-* refn crossing rather than one integration time after it
-Xbbclk ref_in bbclk vdd vss bbclk
+* detector on the tap 0 pair itself, clocked from the root of the pulse's tree
+Xbbclk tree bbclk bbclkb vdd vss bbclk
 Xbbpd t0 t8 bbclk bbq vdd vss bbpd
+Xbbfront t0 t8 bbclkb vdd vss bbfront
 
-* detector dummies, the input pair as the precharged sense amplifier shows it
-Nbbdp1 vdd t1 vdd vss nmos_slvt l=20n nfin=16 $ the four nfin=4 inputs of bbpd
-Nbbdn1 vdd t9 vdd vss nmos_slvt l=20n nfin=16 $ the four nfin=4 inputs of bbpd
-Nbbdp2 vdd t2 vdd vss nmos_slvt l=20n nfin=16 $ the four nfin=4 inputs of bbpd
-Nbbdn2 vdd t10 vdd vss nmos_slvt l=20n nfin=16 $ the four nfin=4 inputs of bbpd
-Nbbdp3 vdd t3 vdd vss nmos_slvt l=20n nfin=16 $ the four nfin=4 inputs of bbpd
-Nbbdn3 vdd t11 vdd vss nmos_slvt l=20n nfin=16 $ the four nfin=4 inputs of bbpd
-Nbbdp4 vdd t4 vdd vss nmos_slvt l=20n nfin=16 $ the four nfin=4 inputs of bbpd
-Nbbdn4 vdd t12 vdd vss nmos_slvt l=20n nfin=16 $ the four nfin=4 inputs of bbpd
-Nbbdp5 vdd t5 vdd vss nmos_slvt l=20n nfin=16 $ the four nfin=4 inputs of bbpd
-Nbbdn5 vdd t13 vdd vss nmos_slvt l=20n nfin=16 $ the four nfin=4 inputs of bbpd
-Nbbdp6 vdd t6 vdd vss nmos_slvt l=20n nfin=16 $ the four nfin=4 inputs of bbpd
-Nbbdn6 vdd t14 vdd vss nmos_slvt l=20n nfin=16 $ the four nfin=4 inputs of bbpd
-Nbbdp7 vdd t7 vdd vss nmos_slvt l=20n nfin=16 $ the four nfin=4 inputs of bbpd
-Nbbdn7 vdd t15 vdd vss nmos_slvt l=20n nfin=16 $ the four nfin=4 inputs of bbpd
+* detector dummies
+* The detector's pair carries one integrating and one precharged front end at every instant. Each
+* other tap carries the two states as fixed devices: channel to vss for the integrating input, and
+* channel to vdd, which never inverts, for the precharged one.
+Nbbep1 vss t1 vss vss nmos_slvt l=20n nfin=4 $ the four nfin=1 inputs of bbpd, integrating
+Nbbdp1 vdd t1 vdd vss nmos_slvt l=20n nfin=4 $ the four nfin=1 inputs of bbpd, precharged
+Nbben1 vss t9 vss vss nmos_slvt l=20n nfin=4 $ the four nfin=1 inputs of bbpd, integrating
+Nbbdn1 vdd t9 vdd vss nmos_slvt l=20n nfin=4 $ the four nfin=1 inputs of bbpd, precharged
+Nbbep2 vss t2 vss vss nmos_slvt l=20n nfin=4 $ the four nfin=1 inputs of bbpd, integrating
+Nbbdp2 vdd t2 vdd vss nmos_slvt l=20n nfin=4 $ the four nfin=1 inputs of bbpd, precharged
+Nbben2 vss t10 vss vss nmos_slvt l=20n nfin=4 $ the four nfin=1 inputs of bbpd, integrating
+Nbbdn2 vdd t10 vdd vss nmos_slvt l=20n nfin=4 $ the four nfin=1 inputs of bbpd, precharged
+Nbbep3 vss t3 vss vss nmos_slvt l=20n nfin=4 $ the four nfin=1 inputs of bbpd, integrating
+Nbbdp3 vdd t3 vdd vss nmos_slvt l=20n nfin=4 $ the four nfin=1 inputs of bbpd, precharged
+Nbben3 vss t11 vss vss nmos_slvt l=20n nfin=4 $ the four nfin=1 inputs of bbpd, integrating
+Nbbdn3 vdd t11 vdd vss nmos_slvt l=20n nfin=4 $ the four nfin=1 inputs of bbpd, precharged
+Nbbep4 vss t4 vss vss nmos_slvt l=20n nfin=4 $ the four nfin=1 inputs of bbpd, integrating
+Nbbdp4 vdd t4 vdd vss nmos_slvt l=20n nfin=4 $ the four nfin=1 inputs of bbpd, precharged
+Nbben4 vss t12 vss vss nmos_slvt l=20n nfin=4 $ the four nfin=1 inputs of bbpd, integrating
+Nbbdn4 vdd t12 vdd vss nmos_slvt l=20n nfin=4 $ the four nfin=1 inputs of bbpd, precharged
+Nbbep5 vss t5 vss vss nmos_slvt l=20n nfin=4 $ the four nfin=1 inputs of bbpd, integrating
+Nbbdp5 vdd t5 vdd vss nmos_slvt l=20n nfin=4 $ the four nfin=1 inputs of bbpd, precharged
+Nbben5 vss t13 vss vss nmos_slvt l=20n nfin=4 $ the four nfin=1 inputs of bbpd, integrating
+Nbbdn5 vdd t13 vdd vss nmos_slvt l=20n nfin=4 $ the four nfin=1 inputs of bbpd, precharged
+Nbbep6 vss t6 vss vss nmos_slvt l=20n nfin=4 $ the four nfin=1 inputs of bbpd, integrating
+Nbbdp6 vdd t6 vdd vss nmos_slvt l=20n nfin=4 $ the four nfin=1 inputs of bbpd, precharged
+Nbben6 vss t14 vss vss nmos_slvt l=20n nfin=4 $ the four nfin=1 inputs of bbpd, integrating
+Nbbdn6 vdd t14 vdd vss nmos_slvt l=20n nfin=4 $ the four nfin=1 inputs of bbpd, precharged
+Nbbep7 vss t7 vss vss nmos_slvt l=20n nfin=4 $ the four nfin=1 inputs of bbpd, integrating
+Nbbdp7 vdd t7 vdd vss nmos_slvt l=20n nfin=4 $ the four nfin=1 inputs of bbpd, precharged
+Nbben7 vss t15 vss vss nmos_slvt l=20n nfin=4 $ the four nfin=1 inputs of bbpd, integrating
+Nbbdn7 vdd t15 vdd vss nmos_slvt l=20n nfin=4 $ the four nfin=1 inputs of bbpd, precharged
 
 * tap buffers
 Xtapbuf0 t0 b0 vdd vss tapbuf
@@ -150,8 +168,11 @@ Xretime bbq clk4 bb vdd vss retime
 * local wire loads
 Crefp refp vss {0.15f*cscale*wscale}
 Crefn refn vss {0.15f*cscale*wscale}
+Ctree tree vss {0.15f*cscale*wscale}
+Cpulse pulse vss {0.15f*cscale*wscale}
 Cbbq bbq vss {0.15f*cscale*wscale}
 Cbbclk bbclk vss {0.15f*cscale*wscale}
+Cbbclkb bbclkb vss {0.15f*cscale*wscale}
 Cvbp vbp vss {0.15f*cscale*wscale}
 Cvbn vbn vss {0.15f*cscale*wscale}
 Cclk4 clk4 vss {0.15f*cscale*wscale}

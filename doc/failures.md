@@ -305,3 +305,20 @@ In the same CI run the model bench at ss stopped at its fit of band 2, trim 560,
 
 ### Band-capacitor fault not counted as caught
 In the fault check of the same CI run the band_cap_decimal copy's model bench read lock_time_us as 15 at ff, but at ss it exited with an error after its cold starts had printed 5.85 us, because one of its six frequency steps (1.0 GHz, 2,000 cycles after the lock wait) moved the trim 1.90 codes for a step of 4, under the bench's bound of half the step. With lock_time unread at ss the fault did not count as caught. A step of 4 codes moves the injected phase by about the model detector's 0.25 ps aperture at ss, so the trim's held level there is random within about two codes, and the clean copy's steps at ss moved 3.68 to 4.65 codes in the same run. A failed frequency step now leaves track_bw_mhz unprinted, which fails that row, and no longer takes the cold starts' and the noise budget's figures with it.
+
+## Injection at the reference edge
+
+### Ring-only fits lost their operating point with the switch across the pair
+With the injection switch across tap 0 and tap 8 and the detector clocked from the reference tree, the ring-only fit from the alternating latched state found no operating point at tt, with the trouble reported at ibias. In that state tap 0 and tap 8 are equal, so the comparator sits on its balance point. Holding the tree's root, the detector clock and the pulse fixed it for a 4-fin switch but not for a 1-fin one. The injection bench now starts its fits with taps 0 to 7 high and their complements low, and with the tree, the pulse and the comparator's precharged nodes held at their levels under a held reference. The ring-only decks of the other benches need the same start.
+
+### Switch too strong
+The first switch (4 fins, lvt) held the ring with a lock range of 30 to 42% of fref at tt and 1.0 GHz. The zero-work instant was 0.9 ps, but at zero detuning the switch squeezed the pair so hard that the falling crossing of tap 0 over tap 8 sat 8 ps early against the other taps. One rvt fin at minimum length is the fix.
+
+### The clocked detector pulled the pair like a second injection
+With a weak switch (one rvt fin at 80 nm) the ring settled 16.5 ps after the reference crossing at zero detuning, and it did not lock with the reference 0.75% above the ring. With the switch disabled the clocked comparator alone held the ring, 12.8 ps after the crossing, while with the detector's clock stopped the switch alone settled at 0.5 to 1.1 ps. The comparator's 16-fin inputs on each tap switch between precharge and integration at the pair's crossings, which changes the pair's load and kicks it at every reference edge. A front end clocked in antiphase on the same pair halved the shift, and one-fin inputs (four instances a side, so the draws still average) removed most of the rest.
+
+### Fixed detector dummies slowed the ring
+Giving every other tap fixed copies of both detector input states at the old 16 fins slowed the ring by 8.7% at tt (band 3, trim 393 from 1.0085 to 0.9206 GHz). The one-fin inputs cut the dummies to 4 fins a state, and the ring runs 1.7% faster than before the change.
+
+### Detector split 17 ps late with one-fin inputs
+The one-fin inputs made the comparator integrate for longer, and its split in the core lay about 17 ps after the zero-work instant. Two more tree inverters in the refp, refn and pulse branches, which the detector clock does not pass, and sense-node gate capacitors of 6 fins instead of 14 brought it to 0.3 ps after the instant at tt.
