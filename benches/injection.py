@@ -28,7 +28,11 @@ PARALLEL = 3
 TAPS = 16
 
 # injected runs
+# The zero-detuning run starts on the zero-work instant within a few ps. The runs a quarter of the
+# lock range off start from a guess of their phase and pull in for longer: at ss and 0.8 GHz their
+# phase still moved 0.3 ps between the halves of six judged cycles after sixteen.
 PULL_IN_CYCLES = 16
+SIDE_PULL_IN_CYCLES = 26
 JUDGED_CYCLES = 6
 LEAST_JUDGED = 4
 FLAT_LIMIT = 0.1e-12
@@ -81,7 +85,8 @@ def flat_verdict(phases, limit=FLAT_LIMIT, least=LEAST_JUDGED):
 def lock_side(detuning, phase, zero_work, period):
     """Lock range on one side by Adler's relation through one settled run.
 
-    detuning is the free-running frequency less the reference's, so a fast ring settles with its tap
+    A short pulse corrects only while the pair is switching, so this reads the slope of the phase
+    near lock and can lie well above the detuning at which lock is lost. detuning is the free-running frequency less the reference's, so a fast ring settles with its tap
     early: sin(2 pi (zero_work - phase) / T) = detuning / lock range.
     """
     values = (detuning, phase, zero_work, period)
@@ -328,12 +333,13 @@ def injected_deck(corner, band, trim, rises, fref, stop, state, nodes, enable_at
 INJECTED_NAMES = ["refp", "refn", "pulse", "bbq", "vring"] + [f"t{tap}" for tap in range(TAPS)]
 
 
-def injected_run(corner, free, nodes, fref, label, predicted, buffer, taps_only, folder, costs, displaced=()):
+def injected_run(corner, free, nodes, fref, label, predicted, buffer, taps_only, folder, costs, displaced=(),
+                 pull_in=PULL_IN_CYCLES):
     """Injected run at fref from the free run's end state, the first reference edge placed so that the
     tap falls predicted after it. Pull-in, judged cycles, then one cycle for each displacement."""
     period = 1 / fref
     first = loop.first_fall(free, period)
-    base = [first - predicted - buffer + n * period for n in range(PULL_IN_CYCLES + JUDGED_CYCLES)]
+    base = [first - predicted - buffer + n * period for n in range(pull_in + JUDGED_CYCLES)]
     rises = base + [base[-1] + (n + 1) * period + shift for n, shift in enumerate(displaced)]
     stop = float(f"{base[-1] + (len(displaced) + STOP_AFTER) * period:.9e}")
     enable_at = rises[0] - period / 2
@@ -356,12 +362,12 @@ def injected_run(corner, free, nodes, fref, label, predicted, buffer, taps_only,
                                          rises[0] - period / 4, stop)
     if edges.size != len(rises):
         raise InjectionError(f"{name}: {edges.size} reference crossings for {len(rises)} edges")
-    judged = slice(PULL_IN_CYCLES, PULL_IN_CYCLES + JUDGED_CYCLES)
+    judged = slice(pull_in, pull_in + JUDGED_CYCLES)
     held, difference, reasons = flat_verdict(phase[judged])
     faults = closed_loop.slips(phase, period) + reasons
     decisions = detector.read_decisions(t, data["bbq"], edges + DECIDE_AT * period, corner.vdd)
     settled = float(np.mean(phase[judged]))
-    window = (float(edges[PULL_IN_CYCLES]), float(edges[PULL_IN_CYCLES + JUDGED_CYCLES - 1]) + period / 2)
+    window = (float(edges[pull_in]), float(edges[pull_in + JUDGED_CYCLES - 1]) + period / 2)
     positions = tap_positions(t, [data[f"t{tap}"] for tap in range(TAPS)], period, *window)
     change = closed_loop.drift(t, data["vring"], window[0] - period / 2, window[1], period)
     log(f"{name}: reference {fref / 1e9:.6f} GHz, phase " + " ".join(f"{value * 1e12:.2f}" for value in phase)
@@ -371,7 +377,7 @@ def injected_run(corner, free, nodes, fref, label, predicted, buffer, taps_only,
         + (f"{difference * 1e12:+.3f} ps" if difference is not None else "nothing"))
     return {"label": label, "fref": fref, "phase": settled, "held": held and not faults, "faults": faults,
             "phases": phase, "decisions": decisions, "positions": positions, "drift": change,
-            "displaced": slice(PULL_IN_CYCLES + JUDGED_CYCLES, None), "data": data, "edges": edges}
+            "displaced": slice(pull_in + JUDGED_CYCLES, None), "data": data, "edges": edges}
 
 
 def print_spacing(label, positions, period):
@@ -383,19 +389,40 @@ def print_spacing(label, positions, period):
     return errors, spread
 
 
-def apart_start(vdd):
-    """Ring-only fits start with taps 0 to 7 high and their complements low, not from the alternating
-    state, and with the reference tree's root, the detector clock, the pulse and the detector's
-    precharged nodes at their levels under a held reference. With both taps of the detector's pair
-    equal the comparator sits on its balance point, and the operating point failed at tt with the
-    switch across the pair."""
+# Tap levels of the fits' starts as shares of vring, tried in turn. With both taps of the detector's
+# pair equal the comparator sits on its balance point, and the operating point failed at tt with the
+# switch across the pair; from the first start below it failed at ss, every node going to nan in gmin
+# stepping, while the same start served at tt.
+STARTS = ([1] * 8 + [0] * 8, [0] * 8 + [1] * 8, [1, 1, 1, 1, 0, 0, 0, 0, 0, 0, 0, 0, 1, 1, 1, 1])
+VRING_OFFSETS = (0.0, -0.008, 0.008)
+
+
+def tap_start(vdd, levels):
+    """Ring-only fits start from the given tap levels, with the reference tree's root, the detector
+    clock, the pulse and the detector's precharged nodes at their levels under a held reference."""
     def initial_state(start, vbp, vring):
-        taps = " ".join(f"v(xcore.t{tap})={vring if tap < TAPS // 2 else 0.0:.4f}" for tap in range(TAPS))
+        taps = " ".join(f"v(xcore.t{tap})={vring * level:.4f}" for tap, level in enumerate(levels))
         return [f".ic v(xcore.vbp)={vbp:.4f} v(xcore.vring)={vring:.4f} {taps}",
                 f".ic v(xcore.tree)={vdd:.4f} v(xcore.bbclk)=0 v(xcore.pulse)=0 v(xcore.xbbpd.tail)=0",
                 ".ic " + " ".join(f"v(xcore.xbbpd.{node})={vdd:.4f}" for node in ("xp", "xn", "sb", "rb"))]
 
     ringdeck.initial_state = initial_state
+
+
+def ring_fit(corner, fref, netlist, band, trim, vbp, folder, costs):
+    """A ring-only fit, from the next start of STARTS, and then from vring a little off its planning
+    value, when its operating point fails."""
+    guess = loop.vring_guess(corner, trim)
+    tries = [(levels, guess + offset) for offset in VRING_OFFSETS for levels in STARTS]
+    for index, (levels, vring) in enumerate(tries):
+        tap_start(corner.vdd, levels)
+        try:
+            return loop.fit_run(corner, fref, netlist, band, trim, vbp, folder, costs, vring)
+        except spice.SimulationError:
+            if index == len(tries) - 1 or not loop.no_operating_point(folder / f"fit_b{band}_t{trim}"):
+                raise
+            log(f"fit_b{band}_t{trim}: no operating point from start {index}, repeated from the next")
+    raise InjectionError("no start given")
 
 
 def main(argv=None):
@@ -417,7 +444,6 @@ def main(argv=None):
     fref = args.fref_ghz * 1e9
     taps_only = not args.whole
     netlist = spice.netlist_text(corner, extra=list(PARENTS))
-    apart_start(corner.vdd)
     cut = "tap-only cut" if taps_only else "whole core"
     log(f"injection bench, {args.corner}, reference near {args.fref_ghz} GHz, band {args.band} trim {args.trim}, {cut}")
 
@@ -426,7 +452,7 @@ def main(argv=None):
         tree_job = pool.submit(tree_timing, corner, fref, folder, costs)
         nodes_job = pool.submit(loop.core_nodes, corner, folder, costs)
         bias = bias_job.result()
-        fit = loop.fit_run(corner, fref, netlist, args.band, args.trim, bias["vbp"], folder, costs)
+        fit = ring_fit(corner, fref, netlist, args.band, args.trim, bias["vbp"], folder, costs)
         nodes = nodes_job.result()
         tree = tree_job.result()
         log(f"reference tree: buffer {tree['buffer'] * 1e12:.2f} ps, switch conduction centroid "
@@ -438,15 +464,16 @@ def main(argv=None):
         off, on = frees[False].result(), frees[True].result()
         free = off["frequency"]
         guess = args.lock_guess * free
-        plan = {"zero": (free, 0.0, DISPLACEMENTS), "above": (free + guess / 4, None, ()),
-                "below": (free - guess / 4, None, ())}
+        plan = {"zero": (free, 0.0, DISPLACEMENTS, PULL_IN_CYCLES),
+                "above": (free + guess / 4, None, (), SIDE_PULL_IN_CYCLES),
+                "below": (free - guess / 4, None, (), SIDE_PULL_IN_CYCLES)}
         jobs = {}
-        for label, (reference, predicted, displaced) in plan.items():
+        for label, (reference, predicted, displaced, pull_in) in plan.items():
             detuning = free - reference
             if predicted is None:
                 predicted = -math.asin(detuning / guess) / (2 * math.pi * reference)
             jobs[label] = pool.submit(injected_run, corner, off, nodes, reference, label, predicted,
-                                      tree["buffer"], taps_only, folder, costs, displaced)
+                                      tree["buffer"], taps_only, folder, costs, displaced, pull_in)
         runs = {label: job.result() for label, job in jobs.items()}
 
     period = 1 / free
@@ -475,7 +502,8 @@ def main(argv=None):
             log(f"inj_{label}: {error}")
             continue
         log(f"reference {label} the ring by {-detuning / 1e6:+.3f} MHz: settled {run['phase'] * 1e12:.2f} ps, "
-            f"lock range {flock / 1e6:.2f} MHz ({100 * flock / free:.2f}% of the free-running frequency), "
+            f"lock range from the phase slope {flock / 1e6:.2f} MHz ({100 * flock / free:.2f}% of the free-running "
+            "frequency, Adler's relation through this run and the zero-work instant), "
             f"absorbed {absorbed(free, run['fref']) * 1e12:+.2f} ps a period")
         spice.figure(f"lock_{label}_pct", 100 * flock / free)
         spice.figure(f"absorbed_{label}_ps", absorbed(free, run["fref"]) * 1e12)

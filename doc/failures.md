@@ -309,16 +309,19 @@ In the fault check of the same CI run the band_cap_decimal copy's model bench re
 ## Injection at the reference edge
 
 ### Ring-only fits lost their operating point with the switch across the pair
-With the injection switch across tap 0 and tap 8 and the detector clocked from the reference tree, the ring-only fit from the alternating latched state found no operating point at tt, with the trouble reported at ibias. In that state tap 0 and tap 8 are equal, so the comparator sits on its balance point. Holding the tree's root, the detector clock and the pulse fixed it for a 4-fin switch but not for a 1-fin one. The injection bench now starts its fits with taps 0 to 7 high and their complements low, and with the tree, the pulse and the comparator's precharged nodes held at their levels under a held reference. The ring-only decks of the other benches need the same start.
+With the injection switch across tap 0 and tap 8 and the detector clocked from the reference tree, the ring-only fit from the alternating latched state found no operating point at tt, every node going to nan in gmin stepping. In that state tap 0 and tap 8 are equal, so the comparator sits on its balance point. Holding the tree's root, the detector clock, the pulse and the comparator's precharged nodes, and starting with taps 0 to 7 high and their complements low, served at tt and at ss and 0.8 GHz, but the same start failed at ss and ff and 1.0 GHz and at tt and 0.8 GHz, and which start works changed with the switch's size. A start under uic did not oscillate. The injection bench now tries three tap patterns in turn. The ring-only decks of the other benches need a start that does not depend on this.
 
 ### Switch too strong
-The first switch (4 fins, lvt) held the ring with a lock range of 30 to 42% of fref at tt and 1.0 GHz. The zero-work instant was 0.9 ps, but at zero detuning the switch squeezed the pair so hard that the falling crossing of tap 0 over tap 8 sat 8 ps early against the other taps. One rvt fin at minimum length is the fix.
+The first switch (4 fins, lvt, 20 nm) held the ring with the phase slope reading a lock range of 30 to 42% of fref at tt and 1.0 GHz. The zero-work instant was 0.9 ps, but at zero detuning the switch squeezed the pair so hard that the falling crossing of tap 0 over tap 8 sat 8 ps early against the other taps. One fin at 30 nm is used now.
 
 ### The clocked detector pulled the pair like a second injection
-With a weak switch (one rvt fin at 80 nm) the ring settled 16.5 ps after the reference crossing at zero detuning, and it did not lock with the reference 0.75% above the ring. With the switch disabled the clocked comparator alone held the ring, 12.8 ps after the crossing, while with the detector's clock stopped the switch alone settled at 0.5 to 1.1 ps. The comparator's 16-fin inputs on each tap switch between precharge and integration at the pair's crossings, which changes the pair's load and kicks it at every reference edge. A front end clocked in antiphase on the same pair halved the shift, and one-fin inputs (four instances a side, so the draws still average) removed most of the rest.
+With a weak switch (one rvt fin at 80 nm) the ring settled 16.5 ps after the reference crossing at zero detuning, and it did not lock with the reference 0.75% above the ring. With the switch disabled the clocked comparator alone held the ring, 12.8 ps after the crossing, while with the detector's clock stopped the switch alone settled at 0.5 to 1.1 ps. The comparator's 16-fin inputs switch between precharge and integration at the pair's crossings, which changes the pair's load and kicks it at every reference edge. A front end clocked in antiphase on the same pair halved the shift, and one-fin inputs (four instances a side, so the draws still average) removed most of the rest.
 
 ### Fixed detector dummies slowed the ring
-Giving every other tap fixed copies of both detector input states at the old 16 fins slowed the ring by 8.7% at tt (band 3, trim 393 from 1.0085 to 0.9206 GHz). The one-fin inputs cut the dummies to 4 fins a state, and the ring runs 1.7% faster than before the change.
+Giving every other tap fixed copies of both detector input states at the old 16 fins slowed the ring by 8.7% at tt (band 3, trim 393 from 1.0085 to 0.9206 GHz). The one-fin inputs cut the dummies to 4 fins a state, and the ring now runs 1.7% faster than with the first injection pair.
 
 ### Detector split 17 ps late with one-fin inputs
-The one-fin inputs made the comparator integrate for longer, and its split in the core lay about 17 ps after the zero-work instant. Two more tree inverters in the refp, refn and pulse branches, which the detector clock does not pass, and sense-node gate capacitors of 6 fins instead of 14 brought it to 0.3 ps after the instant at tt.
+The one-fin inputs made the comparator integrate for longer, and its split in the core lay about 17 ps after the zero-work instant. Two more tree inverters in the refp, refn and pulse branches, which the detector clock does not pass, and sense-node gate capacitors of 6 fins instead of 14 brought it to 0.3 to 1.8 ps after the instant at tt.
+
+### Lock range far below the phase slope
+A switch of one lvt fin at 100 nm, and one rvt fin at 80 nm, did not hold the ring with the reference 0.75% off on either side, and the switch of one fin at 30 nm did not hold it 1.25% off, although its phase slope near lock reads 7 to 9% through Adler's relation. The pulse corrects only while the pair is switching, so the correction against phase is steep near lock and saturates within a few tens of ps. The lock range must therefore be read from runs at its edges, not from the slope.
