@@ -40,7 +40,7 @@ FLAT_LIMIT = 0.1e-12
 # reading each cycle's decision against that cycle's own tap phase. The edges alternate in sign,
 # so the ring's mean phase stays put.
 DISPLACEMENTS = tuple(sign * value * 1e-12 for value in (7, 5, 3.5, 2.5, 1.5, 0.5) for sign in (1, -1))
-# each run stops between the reference's fall and its next rise, after the last edge's decision
+# each run stops after the last edge's decision
 STOP_AFTER = 0.95
 DECIDE_AT = 0.9
 
@@ -196,7 +196,7 @@ def corner_of(name, folder):
     pdk = Path(spice.OSDI).parents[2]
     header = folder / "header.sp"
     header.write_text(f'.include "{pdk}/models/ngspice/7nm_{MODELS[row["process"]]}.pm"\n'
-                      f".option seed=1 reltol=1e-4 method=trap\n.temp {row['temp']}\n.param vdd={row['vdd']}\n"
+                      f".option seed=1\n.temp {row['temp']}\n.param vdd={row['vdd']}\n"
                       + "".join(f".param {key}={value}\n" for key, value in params.items()))
     cells = sorted(path.name for path in spice.CIRCUITS.glob("*.sp") if path.name not in PARENTS)
     netlist = folder / "netlist.sp"
@@ -341,7 +341,7 @@ def injected_run(corner, free, nodes, fref, label, predicted, buffer, taps_only,
     first = loop.first_fall(free, period)
     base = [first - predicted - buffer + n * period for n in range(pull_in + JUDGED_CYCLES)]
     rises = base + [base[-1] + (n + 1) * period + shift for n, shift in enumerate(displaced)]
-    stop = float(f"{base[-1] + (len(displaced) + STOP_AFTER) * period:.9e}")
+    stop = float(f"{base[-1] + buffer + (len(displaced) + STOP_AFTER) * period:.9e}")
     enable_at = rises[0] - period / 2
     if enable_at <= 0:
         raise InjectionError(f"{label}: first reference edge too early")

@@ -308,8 +308,8 @@ In the fault check of the same CI run the band_cap_decimal copy's model bench re
 
 ## Injection at the reference edge
 
-### Ring-only fits lost their operating point with the switch across the pair
-With the injection switch across tap 0 and tap 8 and the detector clocked from the reference tree, the ring-only fit from the alternating latched state found no operating point at tt, every node going to nan in gmin stepping. In that state tap 0 and tap 8 are equal, so the comparator sits on its balance point. Holding the tree's root, the detector clock, the pulse and the comparator's precharged nodes, and starting with taps 0 to 7 high and their complements low, served at tt and at ss and 0.8 GHz, but the same start failed at ss and ff and 1.0 GHz and at tt and 0.8 GHz, and which start works changed with the switch's size. A start under uic did not oscillate. The injection bench now tries three tap patterns in turn. The ring-only decks of the other benches need a start that does not depend on this.
+### Ring-only fits lost their operating point in the injection bench
+The injection bench's ring-only fits found no operating point at tt, ss and ff, every node going to nan in gmin stepping, while the same fits at ss and 0.8 GHz and at tt served, and which start worked changed with the switch's size. Holding the reference tree's root, the detector clock, the pulse and the comparator's precharged nodes, other tap patterns, a start under uic (where the ring did not oscillate) and removing the switch, the detector, its antiphase front end, the dummies or the reference buffer each failed on the ss deck. The bench wrote its own corner header with `reltol=1e-4`, ten times tighter than the header that signoff writes, which sets only the seed. With the signoff header's options the ss fit found its operating point at once. The bench's header now matches signoff's, and it still starts its fits from taps 0 to 7 high with the tree and detector nodes held, trying two more tap patterns before it fails.
 
 ### Switch too strong
 The first switch (4 fins, lvt, 20 nm) held the ring with the phase slope reading a lock range of 30 to 42% of fref at tt and 1.0 GHz. The zero-work instant was 0.9 ps, but at zero detuning the switch squeezed the pair so hard that the falling crossing of tap 0 over tap 8 sat 8 ps early against the other taps. One fin at 30 nm is used now.
