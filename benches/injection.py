@@ -511,8 +511,14 @@ def main(argv=None):
 
     zero_run = runs["zero"]
     tail = zero_run["displaced"]
+    # Every cycle after the first of every run is a tap phase with its decision, and the pull-in of the
+    # runs off zero detuning sweeps the phase over tens of ps, so they widen the displaced cycles' range.
+    phases = np.concatenate([run["phases"][1:] for run in runs.values()])
+    decisions = np.concatenate([run["decisions"][1:] for run in runs.values()])
+    order = np.argsort(phases, kind="stable")
+    keep = np.concatenate(([True], np.diff(phases[order]) > 0))
     try:
-        split = split_from(zero_run["phases"][tail], zero_run["decisions"][tail])
+        split = split_from(phases[order][keep], decisions[order][keep])
         gap = split - zero
         spice.figure("split_ps", split * 1e12)
         spice.figure("split_from_zero_work_ps", gap * 1e12)
@@ -521,7 +527,7 @@ def main(argv=None):
             spice.figure("absorbed_at_split_ps", absorbed_at(min(ranges), free, gap) * 1e12)
     except InjectionError as error:
         failures.append(str(error))
-        log(f"inj_zero: {error}, displaced phases "
+        log(f"all runs: {error}, displaced phases "
             + " ".join(f"{value * 1e12:.2f}" for value in zero_run["phases"][tail]) + " decisions "
             + "".join(str(value) for value in zero_run["decisions"][tail]))
 
