@@ -321,7 +321,7 @@ With a weak switch (one rvt fin at 80 nm) the ring settled 16.5 ps after the ref
 Giving every other tap fixed copies of both detector input states at the old 16 fins slowed the ring by 8.7% at tt (band 3, trim 393 from 1.0085 to 0.9206 GHz). The one-fin inputs cut the dummies to 4 fins a state, and the ring now runs 1.7% faster than with the first injection pair.
 
 ### Detector split 17 ps late with one-fin inputs
-The one-fin inputs made the comparator integrate for longer, and its split in the core lay about 17 ps after the zero-work instant. Two more tree inverters in the refp, refn and pulse branches, which the detector clock does not pass, and sense-node gate capacitors of 6 fins instead of 14 brought it to 0.3 to 1.8 ps after the instant at tt.
+The one-fin inputs made the comparator integrate for longer, and its split in the core lay about 17 ps after the zero-work instant. Two more tree inverters in the refp, refn and pulse branches, which the detector clock does not pass, and sense-node gate capacitors of 6 fins instead of 14 brought it to 0.3 to 1.8 ps after the instant at tt and 1.0 GHz. It does not track over the corners: on the tap-only cut it lies 1.8 ps before the instant at ss and 0.8 GHz, 3.8 ps after it at tt and 0.8 GHz, about 6.5 ps after it at ff and 1.0 GHz and 8.7 ps after it at ff and 0.8 GHz, so the comparator's integration time scales with the corner unlike the tree's inverters. That is still open.
 
 ### Lock range far below the phase slope
 A switch of one lvt fin at 100 nm, and one rvt fin at 80 nm, did not hold the ring with the reference 0.75% off on either side, and the switch of one fin at 30 nm did not hold it 1.25% off, although its phase slope near lock reads 7 to 9% through Adler's relation. The pulse corrects only while the pair is switching, so the correction against phase is steep near lock and saturates within a few tens of ps. The lock range must therefore be read from runs at its edges, not from the slope.
