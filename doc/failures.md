@@ -319,3 +319,23 @@ The first constraints gave rst_n a bound of one clk4 period but no input delay, 
 
 ### Layout picture covered by the boundary layer
 With the kit's KLayout layer properties, the picture of the routed logic showed only the hatched boundary layer over the cells. `tools/plot_layout.py` keeps KLayout's own colours.
+
+## Injection at the reference edge
+
+### Ring-only fits lost their operating point in the injection bench
+The injection bench's ring-only fits found no operating point at tt, ss and ff, every node going to nan in gmin stepping, while the same fits at ss and 0.8 GHz and at tt served, and which start worked changed with the switch's size. Holding the reference tree's root, the detector clock, the pulse and the comparator's precharged nodes, other tap patterns, a start under uic (where the ring did not oscillate) and removing the switch, the detector, its antiphase front end, the dummies or the reference buffer each failed on the ss deck. The bench wrote its own corner header with `reltol=1e-4`, ten times tighter than the header that signoff writes, which sets only the seed. With the signoff header's options the ss fit found its operating point at once. The bench's header now matches signoff's, and it still starts its fits from taps 0 to 7 high with the tree and detector nodes held, trying two more tap patterns before it fails.
+
+### Switch too strong
+The first switch (4 fins, lvt, 20 nm) held the ring with the phase slope reading a lock range of 30 to 42% of fref at tt and 1.0 GHz. The zero-work instant was 0.9 ps, but at zero detuning the switch squeezed the pair so hard that the falling crossing of tap 0 over tap 8 sat 8 ps early against the other taps. One fin at 30 nm is used now.
+
+### The clocked detector pulled the pair like a second injection
+With a weak switch (one rvt fin at 80 nm) the ring settled 16.5 ps after the reference crossing at zero detuning, and it did not lock with the reference 0.75% above the ring. With the switch disabled the clocked comparator alone held the ring, 12.8 ps after the crossing, while with the detector's clock stopped the switch alone settled at 0.5 to 1.1 ps. The comparator's 16-fin inputs switch between precharge and integration at the pair's crossings, which changes the pair's load and kicks it at every reference edge. A front end clocked in antiphase on the same pair halved the shift, and one-fin inputs (four instances a side, so the draws still average) removed most of the rest.
+
+### Fixed detector dummies slowed the ring
+Giving every other tap fixed copies of both detector input states at the old 16 fins slowed the ring by 8.7% at tt (band 3, trim 393 from 1.0085 to 0.9206 GHz). The one-fin inputs cut the dummies to 4 fins a state, and the ring now runs 1.7% faster than with the first injection pair.
+
+### Detector split 17 ps late with one-fin inputs
+The one-fin inputs made the comparator integrate for longer, and its split in the core lay about 17 ps after the zero-work instant. Two more tree inverters in the refp, refn and pulse branches, which the detector clock does not pass, and sense-node gate capacitors of 6 fins instead of 14 brought it to 0.3 to 1.8 ps after the instant at tt and 1.0 GHz. It does not track over the corners: on the tap-only cut it lies 1.8 ps before the instant at ss and 0.8 GHz, 3.8 ps after it at tt and 0.8 GHz, about 6.5 ps after it at ff and 1.0 GHz and 8.7 ps after it at ff and 0.8 GHz, so the comparator's integration time scales with the corner unlike the tree's inverters. That is still open.
+
+### Lock range far below the phase slope
+A switch of one lvt fin at 100 nm, and one rvt fin at 80 nm, did not hold the ring with the reference 0.75% off on either side, and the switch of one fin at 30 nm did not hold it 1.25% off, although its phase slope near lock reads 7 to 9% through Adler's relation. The pulse corrects only while the pair is switching, so the correction against phase is steep near lock and saturates within a few tens of ps. The lock range must therefore be read from runs at its edges, not from the slope.
