@@ -15,7 +15,7 @@ ibias ─► bias ─► vbp (trimdac), vbn
 
 ## Results
 
-This revision makes the sign-off cheaper without changing a circuit or a row. Nominal decks merge parallel transistors into one instance with a multiplier, the detector offsets come from one deck in which each copy's crossing follows its own decisions, the loop bench's ten-cycle runs leave out the combiners and drivers, the ring bench's first windows settle without continuations, and the loop bench places its band and presets by one rule from its own fits, injected runs and detector offset in place of a table of presets. The figures below are schematic simulations in ngspice 45, or runs of the model and the logic, from one `.ci/run` on a clean clone of commit 4eba3ac, with nothing beside it, an empty HOME and CI set, run here on 2026-12-21 (the CI run). Later commits change the docs, the run named in two reasons of `signoff/pending`, and the file that holds the model bench's planning values of band 4, which keep their values. Rows that are not met, and every part not yet built, are listed in `signoff/pending`, which CI prints.
+This revision adds the logic's layout and the loop bench's figures of the lanes and the injected phase, without changing a circuit. The logic goes through the kit's stock OpenROAD flow and is timed on its routed layout at the slow and fast Liberty, with a fourth fault in the flow's inputs. The loop bench's phase-step run prints, nominal, the lanes' spacing, duty and lines at k·fref and the sixteen tap intervals, with the phase absorbed a period and the phase at zero detuning. Injected runs count as locked only when their phase no longer drifts, and every deck prints the stop that it checks, so the loop bench runs at any reference in the range. The figures below are schematic simulations in ngspice 45, runs of the model and the logic, or the routed layout of the logic, from one `.ci/run` on a clean clone of commit 8879479, with nothing beside it, an empty HOME and CI set, run here on 2026-12-22 (the CI run). Later commits change only the docs. Rows that are not met, and every part not yet built, are listed in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -31,25 +31,23 @@ This revision makes the sign-off cheaper without changing a circuit or a row. No
 | Settling after a T/16 reference step, model against transistors, 1.0 and 0.8 GHz | at most 20% | 9.73 and 8.61% | 8.27 and 8.17% | 10.43 and 9.27% | loop bench, phase-step run and the model |
 | Failed checks of the logic bench, Icarus and Verilator | 0 | 0 | | | logic bench |
 | Outputs unknown after reset, Icarus | 0 | 0 | | | logic bench |
-| Routing violations and opens of the logic after the OpenROAD flow | 0 | 0 | | | flow bench, layout, development run of dc1e294 |
-| Worst setup slack, slow and fast Liberty with a 5% derate | at least 0 ns | 0.0477 ns | | | flow bench, layout, development run of dc1e294 |
-| Worst hold slack, slow and fast Liberty with a 5% derate | at least 0 ns | 0.0234 ns | | | flow bench, layout, development run of dc1e294 |
-| Core area of the routed logic (reported) | | 869.3 um2 | | | flow bench, layout, development run of dc1e294 |
-| Reset to lock, worst over the reference range | at most 10 us | 5.62 us | 5.75 us | 5.61 us | model bench, model around the logic |
-| Frequency-tracking bandwidth, widest of the steps | at most 1 MHz | 0.684 MHz | 0.370 MHz | 0.507 MHz | model bench, model around the logic |
-| Random jitter from 1 MHz to fref/2, an estimate | at most 4 ps | 0.593 ps | 0.713 ps | 0.468 ps | model bench, noise budget |
+| Routing violations and opens of the logic after the OpenROAD flow | 0 | 0 | | | flow bench, layout |
+| Worst setup slack, slow and fast Liberty with a 5% derate | at least 0 ns | 0.0477 ns | | | flow bench, layout |
+| Worst hold slack, slow and fast Liberty with a 5% derate | at least 0 ns | 0.0234 ns | | | flow bench, layout |
+| Core area of the routed logic (reported) | | 869.3 um2 | | | flow bench, layout |
+| Reset to lock, worst over the reference range | at most 10 us | 5.66 us | 5.81 us | 5.59 us | model bench, model around the logic |
+| Frequency-tracking bandwidth, widest of the steps | at most 1 MHz | 0.687 MHz | 0.375 MHz | 0.504 MHz | model bench, model around the logic |
+| Random jitter from 1 MHz to fref/2, an estimate | at most 4 ps | 0.583 ps | 0.730 ps | 0.449 ps | model bench, noise budget |
 
-Against the previous revision's CI run (of b69a7d9), every time lies within 0.25 ps (0.03 us for the lock time), every frequency within 0.15%, every percentage within 0.4 points and every power within 0.002 mW, except the tracking bandwidth, which samples the trim's dither at six steps and moves with the sixth digit of the band table (0.738 and 0.782 MHz there at ss and ff; see the design failures).
+Against the previous revision's CI run (of 4eba3ac), every ring, polarity and loop figure is the same to its printed digits. The model bench's figures moved by up to 0.06 us, 0.005 MHz and 0.02 ps, because its injected runs are now read after six cycles of pull-in, not two.
 
 The loop bench runs the two-run form at every corner and both reference ends. At each, the ten-cycle runs from both presets decide towards the tracked code, the two behavioural settling runs hold it within a code and a half, and the phase-step run at the tracked code settles after the T/16 step with a settled spread under 0.1 ps, so locked is 1 at all six. At ff the one-sided lock range that the ring bench reads from quiet taps, 10% and 13% below the free-running frequency, is only 30.8%, so the DAC's worst step reads 5.56 ps, over the 4 ps of the trim step row.
 
-The detector decides late. Its offset bench reads 8.9 to 12.4 ps after the refp and refn crossing, and the ten-cycle decisions place the split in the core later still, because the tap pair crosses near 0.1 V under the injection pair, where the NMOS input pair has almost no overdrive and where the bench does not cross its taps. Tracking therefore holds the tap 8 to 12 ps after the reference, and static_phase stays open.
+The injection works hardest where the loop holds it. The phase-step run reads the pair's phase at zero detuning 19.0 to 22.3 ps after the refp and refn crossing, the tracked code 41 to 55 ps of phase a period fast (absorbed_ps), the widest tap interval 5.9 to 13.6 ps off T/16, and at the lane loads a worst adjacent spacing error of 16.3 to 23.7 ps, duty of 19.6 to 35.6% and a worst line at k·fref of -16.8 to -20.8 dBc, against the 4 ps, 50 ± 3% and -32 dBc that the spur bench will hold over the mismatch seeds (datasheet, Lanes and injected phase). These are figures, not rows. The detector decides late. Its offset bench reads 8.9 to 12.4 ps after the refp and refn crossing, and the ten-cycle decisions place the split in the core later still, because the tap pair crosses near 0.1 V under the injection pair, where the NMOS input pair has almost no overdrive. Tracking therefore holds the tap 8 to 12 ps after the reference, and static_phase stays open.
 
-The logic bench passed every case in both simulators. In the model bench every cold start locked at every corner, from eight ring phases at each of seven or eight references across the range, and every supply and temperature ramp after lock kept lock (datasheet, Model). The noise budget's estimates at the model's tracked points are 0.47 to 0.71 ps rms. The sign-off's fault check runs three faults on patched copies: detector_swap through the polarity bench, restart_dropped through the logic bench and band_cap_decimal (a band capacitor drawn ten times too large) through the model bench, where the cold starts at ff never lock and lock_time_us reads the 15 us wait.
+The logic bench passed every case in both simulators. In the model bench every cold start locked at every corner, from eight ring phases at each of seven or eight references across the range, and every supply and temperature ramp after lock kept lock (datasheet, Model). The noise budget's estimates at the model's tracked points are 0.45 to 0.73 ps rms. The flow bench runs the logic through the kit's stock OpenROAD flow and times the routed layout in OpenSTA at the slow and fast Liberty, one at a time (datasheet, Logic, Layout): 2,988 cells and 371 registers on a core of 869.3 um2 at 43.6% utilisation, with no route violation, 47.7 ps of setup slack at the slow Liberty and 23.4 ps of hold slack at the fast one.
 
-All three faults were caught. The CI run took 2,036 s (34 minutes) in all and ended SIGNOFF OPEN, against 100 minutes for the CI run of f5da009, with 213 ngspice CPU minutes in its spec check against 664 (datasheet, Simulation cost).
-
-The flow bench runs the logic through the kit's stock OpenROAD flow and times the routed layout in OpenSTA at the slow and fast Liberty, one at a time (datasheet, Logic, Layout). Its figures come from a development run of dc1e294 (`signoff sim signoff/napec.toml flow --corner tt`), not from the CI run, and its fault slow_corner_fast_liberty, in which the flow's slow corner is given the fast Liberty, read setup_slack_ns as -0.3287 on a patched copy.
+The sign-off's fault check runs four faults on patched copies: detector_swap through the polarity bench, restart_dropped through the logic bench, band_cap_decimal (a band capacitor drawn ten times too large) through the model bench, where the cold starts at ff never lock and lock_time_us reads the 15 us wait, and slow_corner_fast_liberty (the flow's slow corner given the fast Liberty) through the flow bench, whose setup_slack_ns reads -0.3287. All four faults were caught. The CI run took 2,735 s (46 minutes) in all and ended SIGNOFF OPEN, with 252 ngspice CPU minutes in its spec check and each loop run 25 to 38 CPU minutes (datasheet, Simulation cost).
 
 ## Repository
 

@@ -195,7 +195,7 @@ The logic is placed and routed by the kit's stock OpenROAD flow (OpenROAD-flow-s
 
 The three clocks are asynchronous to one another. Every path between two of them passes the Gray count, a toggle handshake or a two-flop synchroniser, and is bounded by `set_max_delay -ignore_clock_latency` (OpenSTA's form of `-datapath_only`) at one period of the faster clock of the pair, with no hold check. Clock groups are not used, because they would remove the bound. rst_n, which reaches only the clear pins of the clk4 and ref4 reset synchronisers, is bounded the same way at one clk4 period. bb leaves the core's retime flop on the falling edge of clk4 and is allowed 235 ps (a tenth of the period) for its clock to output and wire. band_t, trim and inj_en drive circuits that settle within the sequencer's waits, oe is taken by each driver while its phase is low and lock is a status flag, so these outputs need only leave the logic within the clk4 cycle (an output delay of 0). The APB inputs arrive 1,500 ps after the rising edge of pclk and the APB outputs must be valid 1,500 ps before the next. Cell delays are derated by 5%, early (0.95) and late (1.05).
 
-The figures below are from a development run of dc1e294 (`signoff sim signoff/napec.toml flow --corner tt`), a layout of the logic with parasitics extracted by the flow.
+The figures below are from the CI run of 8879479, a layout of the logic with parasitics extracted by the flow. A development run of dc1e294 (`signoff sim signoff/napec.toml flow --corner tt`) gave the same figures.
 
 | Figure | Value |
 |---|---|
@@ -218,13 +218,13 @@ The kit's Liberty corners stop at 100 C and 0 C, short of the IP's 105 C and -20
 
 ![Routed logic](logic_layout.png)
 
-The picture is drawn by `tools/plot_layout.py` from the GDS of the same development run of dc1e294.
+The picture is drawn by `tools/plot_layout.py` from the GDS of the CI run of 8879479.
 
-The fault slow_corner_fast_liberty gives the flow's slow corner the fast Liberty, a copy of the line below it in `flow/config.mk`. The flow still routes the logic, with repairs against the fast corner alone, and on a patched copy of dc1e294, run with an empty HOME as CI runs, the flow bench read setup_slack_ns as -0.3287 at the slow Liberty (count.difference[11] to seq.total[2]), so the fault fails setup_slack. That bench run took 443 s wall and 709 s of CPU, with `make test` beside it.
+The fault slow_corner_fast_liberty gives the flow's slow corner the fast Liberty, a copy of the line below it in `flow/config.mk`. The flow still routes the logic, with repairs against the fast corner alone, and in the fault check of the CI run of 8879479 the patched copy's flow bench read setup_slack_ns as -0.3287 at the slow Liberty (count.difference[11] to seq.total[2]) with no route violation, so the fault fails setup_slack and was caught.
 
 ## Results
 
-Every figure in the ring, detector and closed-loop tables is a schematic simulation in ngspice 45 from one `.ci/run` on a clean clone of commit 79f4d77, unless its sentence names another run. The CI runs of 8d5e5bc, with the new logic, and of b69a7d9, with the model bench complete, reran the same circuits and gave the same ring, polarity, locked, power and static phase figures. Their model and logic figures are given below with the run's name.
+Every figure in the ring, detector and closed-loop tables is a schematic simulation in ngspice 45 from one `.ci/run` on a clean clone of commit 79f4d77, unless its sentence names another run. The CI runs of 8d5e5bc, with the new logic, and of b69a7d9, with the model bench complete, reran the same circuits and gave the same ring, polarity, locked, power and static phase figures. So did the CI run of 8879479, whose model figures are given in the section Lanes and injected phase. Their model and logic figures are given below with the run's name.
 
 ### Ring
 
@@ -346,7 +346,7 @@ The phase-step run also saves all sixteen taps and prints, over its 32 settled c
 | ss, 0.93 GHz | 22.22 | 27.84, 34.43 | -17.72 | 13.02 | 51.31 | 19.90 | 1,252 s |
 | ss, 0.8 GHz | 23.71 | 29.85, 35.63 | -19.12 | 13.60 | 55.46 | 21.99 | 1,224 s |
 
-These are development runs of abbd344 (schematic), the one at tt of 70e0f5b, whose settling runs' stop kept six digits rather than seven, each `taskset -c 2,3,4 signoff sim signoff/napec.toml loop --corner CORNER --at fref_ghz=FREF` on three cores of a machine shared with other work. At the CI cases every row read as in the CI run of 4eba3ac to its printed digits, with the same presets and tracked codes. The run at ss and 0.93 GHz, a reference that no CI row runs and at which the bench used to stop at its reference buffer deck, locked with band 2, presets 275 and 449, tracked code 399.67, static_err_ps 12.56, settle_err_pct 8.23 and power 0.406 mW. The worst lane spacing falls every reference period from lane 3 to lane 0, the largest line lies at 2·fref (at ss and 0.8 GHz the 6·fref line of lane 0 and the 2·fref line of lane 3 lie within 0.01 dB), and the widest tap interval lies at the injected stage (tap 0 to tap 1 at tt and ff, tap 7 to tap 8 at ss), because the injection pair pulls tap 0 and tap 8 for half a period each and the ring runs 4 to 5% fast. The lane loads at ss do not reach the rail (R22 of the design review findings).
+The CI run of 8879479 printed the same figures at the six CI cases, to every printed digit. The table itself comes from development runs of abbd344 (schematic), the one at tt of 70e0f5b, whose settling runs' stop kept six digits rather than seven, each `taskset -c 2,3,4 signoff sim signoff/napec.toml loop --corner CORNER --at fref_ghz=FREF` on three cores of a machine shared with other work. At the CI cases every row read as in the CI run of 4eba3ac to its printed digits, with the same presets and tracked codes. The run at ss and 0.93 GHz, a reference that no CI row runs and at which the bench used to stop at its reference buffer deck, locked with band 2, presets 275 and 449, tracked code 399.67, static_err_ps 12.56, settle_err_pct 8.23 and power 0.406 mW. The worst lane spacing falls every reference period from lane 3 to lane 0, the largest line lies at 2·fref (at ss and 0.8 GHz the 6·fref line of lane 0 and the 2·fref line of lane 3 lie within 0.01 dB), and the widest tap interval lies at the injected stage (tap 0 to tap 1 at tt and ff, tap 7 to tap 8 at ss), because the injection pair pulls tap 0 and tap 8 for half a period each and the ring runs 4 to 5% fast. The lane loads at ss do not reach the rail (R22 of the design review findings).
 
 The loop runs' ngspice CPU of 1,151 to 1,740 s lies below the 1,279 to 1,923 s of the CI run, which had every core busy. Two more judged edges in each of the two injected runs add about 15 s, about 1% of a run. The cost of the phase-step run's fourteen more tap probes was not measured apart.
 
@@ -379,7 +379,7 @@ At ss the ring-only deck has no operating point at -20 C, so the temperature fit
 | track_bw_mhz, widest of the frequency steps | at most 1 MHz | 0.684 | 0.738 | 0.782 |
 | rj_ps, noise budget at the tracked point of 0.9 GHz (estimate) | at most 4 ps | 0.577 | 0.711 | 0.457 |
 
-The CI run of 4eba3ac read lock_time_us as 5.62, 5.75 and 5.61 us, track_bw_mhz as 0.684, 0.370 and 0.507 MHz and rj_ps as 0.593, 0.713 and 0.468 ps at tt, ss and ff, from its own block runs. The tracking bandwidth samples the trim's dither at six steps, and moved with the sixth digit of the band table (see Design failures). The tables of this section are from the CI run of b69a7d9.
+The CI run of 4eba3ac read lock_time_us as 5.62, 5.75 and 5.61 us, track_bw_mhz as 0.684, 0.370 and 0.507 MHz and rj_ps as 0.593, 0.713 and 0.468 ps at tt, ss and ff, from its own block runs. The CI run of 8879479, whose injected runs are read after six cycles of pull-in and judged by their drift, read 5.66, 5.81 and 5.59 us, 0.687, 0.375 and 0.504 MHz and 0.583, 0.730 and 0.449 ps. The tracking bandwidth samples the trim's dither at six steps, and moved with the sixth digit of the band table (see Design failures). The tables of this section are from the CI run of b69a7d9.
 
 Start-up timing from the model, reset release to the lock flag, over the eight ring phases at each reference of the cold starts (CI run of b69a7d9):
 
@@ -477,27 +477,25 @@ In the CI run the logic bench printed failures = 0 and unknown_outputs = 0. The 
 
 ### Simulation cost
 
-The CI run of 4eba3ac started all sixteen bench runs at once (`signoff run -j 16`) on 8 cores, with `make test` beside them, and took 2,036 s (34 minutes) in all: packages 10 s, build 2 s, spec check 1,770 s, fault check 254 s with all three faults caught, and the tests 269 s beside the spec check (662 passed and the one listed miss). The spec check's length was set by the ring run at ff (1,770 s wall), with the loop run at ff and 0.8 GHz (1,732 s) close behind. The ngspice CPU of the spec check was 12,794 s (213 minutes), against 664 minutes in the CI run of f5da009, because nominal decks merge parallel transistors, the offset bench is one deck, the ten-cycle runs leave out the output path and the ring bench's starts settle in their first window. The CPU time is the bench's own count of its ngspice children, with every core busy.
+The CI run of 8879479 started all seventeen bench runs at once (`signoff run -j 17`) on 8 cores, with `make test` beside them, and took 2,735 s (46 minutes) in all: packages 14 s, build 1 s, spec check 2,196 s, fault check 523 s with all four faults caught, and the tests 354 s beside the spec check (770 passed and the one listed miss). The spec check's length was set by the ring runs, whose ngspice runs wait at a higher niceness until the loop runs end (2,102 to 2,195 s wall), with the loop run at ff and 0.8 GHz (2,082 s) close behind. The ngspice CPU of the spec check was 15,137 s (252 minutes), against 12,794 s in the CI run of 4eba3ac, with the flow's two threads beside it. The CPU time is the bench's own count of its ngspice children, or for the flow of its tools, with every core busy.
 
-| Bench run | What ran | Wall time | ngspice CPU time |
+| Bench run | What ran | Wall time | CPU time |
 |---|---|---|---|
-| ring, tt | 16 free runs (no continuation), two lock runs, eight DAC draws, three at a time | 1,703 s | 765 s |
-| ring, ss | as tt | 1,722 s | 847 s |
-| ring, ff | as tt, latched starts at 3.3 ps and quiet starts at 2.5 ps | 1,770 s | 963 s |
-| polarity, tt, ss, ff | one ring-only search run and a 12-edge whole-core sweep | 230, 196 and 338 s | 76, 67 and 120 s |
-| model, tt, ss, ff | block fits, two injected runs, the delay deck, the detector split, the model cases in Icarus and Verilator and the noise budget | 1,496, 1,473 and 1,558 s | 271, 249 and 348 s |
-| logic | both simulators, 18 cases each, and the reset test | 158 s | |
-| flow (development run) | the stock OpenROAD flow from synthesis to a routed GDS on two threads, the layout session and OpenSTA at the slow and fast Liberty | 401 s | 655 s of Yosys, OpenROAD, KLayout and OpenSTA |
-| loop, tt, 1.0 GHz | span pairs, two lock fits with injected runs, the offset deck, three fits at the presets and the rule's code, the agreement run and its tap-only cut, two ten-cycle runs, two settling runs, a fit at the tracked code and the phase-step run | 1,397 s | 1,360 s |
-| loop, tt, 0.8 GHz | as tt, 1.0 GHz, the phase-step run from the rule's fit | 1,495 s | 1,526 s |
-| loop, ss, 1.0 GHz | as tt, 1.0 GHz, the phase-step run from the rule's fit | 1,317 s | 1,279 s |
-| loop, ss, 0.8 GHz | as ss, 1.0 GHz | 1,463 s | 1,453 s |
-| loop, ff, 1.0 GHz | as ss, 1.0 GHz, at 2.5 ps and the offset deck at 2 ps | 1,470 s | 1,547 s |
-| loop, ff, 0.8 GHz | as tt, 1.0 GHz, at 2.5 ps and the offset deck at 2 ps | 1,732 s | 1,923 s |
+| ring, tt | 16 free runs (no continuation), two lock runs, eight DAC draws, three at a time | 2,102 s | 882 s |
+| ring, ss | as tt | 2,135 s | 981 s |
+| ring, ff | as tt, latched starts at 3.3 ps and quiet starts at 2.5 ps | 2,195 s | 1,140 s |
+| polarity, tt, ss, ff | one ring-only search run and a 12-edge whole-core sweep | 293, 255 and 436 s | 94, 80 and 145 s |
+| model, tt, ss, ff | block fits, two injected runs, the delay deck, the detector split, the model cases in Icarus and Verilator and the noise budget | 1,909, 1,893 and 2,001 s | 368, 346 and 479 s |
+| logic | both simulators, 18 cases each, and the reset test | 193 s | |
+| flow | the stock OpenROAD flow from synthesis to a routed GDS on two threads, the layout session and OpenSTA at the slow and fast Liberty | 1,307 s | 812 s of Yosys, OpenROAD, KLayout and OpenSTA |
+| loop, tt, 1.0 GHz | span pairs, two lock fits with injected runs, the offset deck, three fits at the presets and the rule's code, the agreement run and its tap-only cut, two ten-cycle runs, two settling runs, a fit at the tracked code and the phase-step run | 1,662 s | 1,592 s |
+| loop, tt, 0.8 GHz | as tt, 1.0 GHz, the phase-step run from the rule's fit | 1,787 s | 1,777 s |
+| loop, ss, 1.0 GHz | as tt, 1.0 GHz, the phase-step run from the rule's fit | 1,560 s | 1,503 s |
+| loop, ss, 0.8 GHz | as ss, 1.0 GHz | 1,715 s | 1,671 s |
+| loop, ff, 1.0 GHz | as ss, 1.0 GHz, at 2.5 ps and the offset deck at 2 ps | 1,773 s | 1,809 s |
+| loop, ff, 0.8 GHz | as tt, 1.0 GHz, at 2.5 ps and the offset deck at 2 ps | 2,082 s | 2,270 s |
 
-The flow row is from the development run of dc1e294 (`signoff sim signoff/napec.toml flow --corner tt`) on two cores that nothing else used, not from a CI run, in which the flow bench runs beside the sixteen ngspice bench runs. The fault check reruns the flow bench once, on the slow_corner_fast_liberty copy.
-
-A CI run of 980c73a, whose benches are the same, gave the same figures to every digit in 2,769 s (46 minutes), its spec check 2,389 s and each bench run's ngspice CPU 25 to 71% higher (36 to 40% for the loop runs), with the same benches and figures. A loop run costs 21 to 32 CPU minutes on the loaded machine in the CI run of 4eba3ac, against a target of 25, which the runs at tt and 0.8 GHz and at ff miss. Its chain is serial: the band's span pairs, then the lock fits and their injected runs, then the fits at the presets, the ten-cycle pair and the phase-step run, with the offset deck beside it. The ring bench costs 13 to 16 CPU minutes a corner, the model bench 4 to 6 and the polarity bench 1 to 2. In the fault check the band_cap_decimal copy's model bench took 200 to 252 s wall at each corner and read lock_time_us as 15 at ff, detector_swap's polarity runs 55 to 113 s, and restart_dropped's logic bench 46 s.
+The same loop runs on three cores of a lightly loaded machine (the development runs of the section Lanes and injected phase) cost 1,151 to 1,740 s. This revision's additions cost about 15 s a loop run and 40 to 56 s a model run, and the rest of the rise against the CI run of 4eba3ac is the machine's load and speed, which moved the same benches' CPU by 25 to 71% between the CI runs of 4eba3ac and 980c73a. A loop run costs 25 to 38 CPU minutes here against a target of 25, which every loop run but the one at ss and 1.0 GHz misses. Its chain is serial: the band's span pairs, then the lock fits and their injected runs, then the fits at the presets, the ten-cycle pair and the phase-step run, with the offset deck beside it. The flow alone on two idle cores took 401 s wall and 655 s of CPU (development run of dc1e294). In the fault check the slow_corner_fast_liberty copy's flow bench took 520 s wall and 811 s of CPU and read setup_slack_ns as -0.3287, the band_cap_decimal copy's model bench 356 to 416 s wall at each corner with lock_time_us 15 at ff, detector_swap's polarity runs 72 to 132 s with agree 0 at every corner, and restart_dropped's logic bench 63 s with 4 failures.
 
 ## Simulation method
 
