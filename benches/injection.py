@@ -175,6 +175,20 @@ def spacing(positions, period):
     return errors, float(np.ptp(positions))
 
 
+def edge_offset(references, edges, period):
+    """Mean signed time from each reference crossing to its nearest edge, positive when the edge is later."""
+    references = np.asarray(references, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if references.ndim != 1 or references.size == 0 or not np.all(np.isfinite(references)):
+        raise InjectionError("no finite reference crossings")
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        raise InjectionError("edges are not a finite list")
+    try:
+        return float(np.mean(waves.delays(references, edges, period)))
+    except waves.MeasurementError as error:
+        raise InjectionError(f"edge offset: {error}") from error
+
+
 def split_from(phases, decisions):
     """Tap phase at which the detector's decisions turn from early (0) to late (1)."""
     try:
@@ -217,15 +231,16 @@ def tree_deck(corner, fref, probe):
              f"Ven en 0 PWL(0 0 {core.RAMP:.3e} {corner.vdd})"]
     lines += loop.reference_pwl(rises, period, corner.vdd, stop)
     lines += ["Xrefbuf ref_in en refp refn tree pulse vdd vss refbuf", "Xdiv refp ref4 vdd vss tspc_div4",
-              "Xbbclk tree clk clkb vdd vss bbclk", "Xbbpd tp tn clk q vdd vss bbpd", "Xbbfront tp tn clkb vdd vss bbfront",
+              "Xbbclk tree s sb clk clkb vdd vss bbclk", "Xbbpd tp tn s clk q vdd vss bbpd",
+              "Xbbfront tp tn sb clkb vdd vss bbfront",
               f"Vtp tp 0 PWL(0 0 {core.RAMP:.3e} {middle + probe / 2:.5f})",
               f"Vtn tn 0 PWL(0 0 {core.RAMP:.3e} {middle - probe / 2:.5f})",
               "Vsw tp tps 0", "Xinj pulse tps tn vss inj"]
-    lines += [f"C{node} {node} vss {{0.15f*cscale*wscale}}" for node in ("refp", "refn", "tree", "pulse", "clk", "clkb",
-                                                                          "q", "ref4")]
+    lines += [f"C{node} {node} vss {{0.15f*cscale*wscale}}" for node in ("refp", "refn", "tree", "pulse", "s", "sb",
+                                                                          "clk", "clkb", "q", "ref4")]
     lines += [".options method=trap", f".tran {BLOCK_STEP:.3e} {stop:.4e} 0 {BLOCK_STEP:.3e} uic",
               ".control", "set wr_singlescale", "run",
-              "wrdata tree.txt v(ref_in) v(refp) v(refn) v(pulse) v(clk) i(vsw)", loop.RUSAGE, ".endc", ".end"]
+              "wrdata tree.txt v(ref_in) v(refp) v(refn) v(pulse) v(clk) v(s) i(vsw)", loop.RUSAGE, ".endc", ".end"]
     return "\n".join(lines) + "\n", stop
 
 
@@ -238,7 +253,7 @@ def tree_timing(corner, fref, folder, costs):
         name = f"tree_{'plus' if sign > 0 else 'minus'}"
         deck, stop = tree_deck(corner, fref, sign * PROBE_VOLTS)
         loop.timed_run(folder / name, name, deck, stop, costs)
-        data = spice.read_wrdata(folder / name / "tree.txt", ["ref_in", "refp", "refn", "pulse", "clk", "i"])
+        data = spice.read_wrdata(folder / name / "tree.txt", ["ref_in", "refp", "refn", "pulse", "clk", "s", "i"])
         spice.require_end(data, stop, name)
         currents.append((data["time"], data["i"]))
     # the two runs step alike but for a point or two, so the second is read on the first's times
@@ -250,15 +265,15 @@ def tree_timing(corner, fref, folder, costs):
     crossings = waves.diff_crossings(t, data["refp"], data["refn"], "rise")
     crossings = crossings[crossings > 1.5 * period]
     delays = waves.delays(crossings, pins, period)
-    centroids, clocks = [], []
-    clock_rises = waves.crossings(t, data["clk"], corner.vdd / 2, "rise")
+    centroids = []
     for crossing in crossings:
         inside = (t > crossing - CENTROID_WINDOW) & (t < crossing + CENTROID_WINDOW)
         current = conduction[inside] * np.sign(conduction[inside][np.argmax(np.abs(conduction[inside]))])
         current = np.clip(current, 0, None)
         centroids.append(float(np.sum(current * t[inside]) / np.sum(current)) - crossing)
-        clocks.append(float(waves.delays([crossing], clock_rises, period)[0]))
-    return {"buffer": float(-np.mean(delays)), "centroid": float(np.mean(centroids)), "clock": float(np.mean(clocks)),
+    clock = edge_offset(crossings, waves.crossings(t, data["clk"], corner.vdd / 2, "fall"), period)
+    sample = edge_offset(crossings, waves.crossings(t, data["s"], corner.vdd / 2, "fall"), period)
+    return {"buffer": float(-np.mean(delays)), "centroid": float(np.mean(centroids)), "clock": clock, "sample": sample,
             "peak": float(np.max(np.abs(conduction))) / PROBE_VOLTS}
 
 
@@ -325,12 +340,14 @@ def injected_deck(corner, band, trim, rises, fref, stop, state, nodes, enable_at
     lines.append(".options method=trap")
     lines.append(f".tran {step:.4e} {stop:.9e} 0 {step:.4e}")
     probes = ["v(xcore.refp)", "v(xcore.refn)", "v(xcore.pulse)", "v(xcore.bbq)", "v(xcore.vring)"] + tap_probes()
+    probes += ["v(xcore.bbs)", "v(xcore.bbclk)", "v(xcore.xbbpd.hp)", "v(xcore.xbbpd.hn)"]
     lines += [".control", "set wr_singlescale", "run", "wrdata inj.txt " + " ".join(probes), loop.RUSAGE, ".endc",
               ".end"]
     return "\n".join(lines) + "\n"
 
 
-INJECTED_NAMES = ["refp", "refn", "pulse", "bbq", "vring"] + [f"t{tap}" for tap in range(TAPS)]
+INJECTED_NAMES = (["refp", "refn", "pulse", "bbq", "vring"] + [f"t{tap}" for tap in range(TAPS)]
+                  + ["sample", "clock", "held_p", "held_n"])
 
 
 def injected_run(corner, free, nodes, fref, label, predicted, buffer, taps_only, folder, costs, displaced=(),
@@ -370,6 +387,11 @@ def injected_run(corner, free, nodes, fref, label, predicted, buffer, taps_only,
     window = (float(edges[pull_in]), float(edges[pull_in + JUDGED_CYCLES - 1]) + period / 2)
     positions = tap_positions(t, [data[f"t{tap}"] for tap in range(TAPS)], period, *window)
     change = closed_loop.drift(t, data["vring"], window[0] - period / 2, window[1], period)
+    judged_edges = edges[judged]
+    sample = edge_offset(judged_edges, waves.crossings(t, data["sample"], corner.vdd / 2, "fall"), period)
+    clock = edge_offset(judged_edges, waves.crossings(t, data["clock"], corner.vdd / 2, "fall"), period)
+    log(f"{name}: sampling gate {sample * 1e12:+.2f} ps and detector clock {clock * 1e12:+.2f} ps from the refp and "
+        "refn crossing")
     log(f"{name}: reference {fref / 1e9:.6f} GHz, phase " + " ".join(f"{value * 1e12:.2f}" for value in phase)
         + " ps")
     log(f"{name}: decisions " + "".join(str(value) for value in decisions) + f", vring drift {change * 1e3:+.2f} mV "
@@ -398,13 +420,15 @@ VRING_OFFSETS = (0.0, -0.008, 0.008)
 
 
 def tap_start(vdd, levels):
-    """Ring-only fits start from the given tap levels, with the reference tree's root, the detector
-    clock, the pulse and the detector's precharged nodes at their levels under a held reference."""
+    """Ring-only fits start from the given tap levels, with the reference tree's root, the detector's
+    sampling gate and clock, the pulse and the detector's reset nodes at their levels under a held
+    reference."""
     def initial_state(start, vbp, vring):
         taps = " ".join(f"v(xcore.t{tap})={vring * level:.4f}" for tap, level in enumerate(levels))
         return [f".ic v(xcore.vbp)={vbp:.4f} v(xcore.vring)={vring:.4f} {taps}",
-                f".ic v(xcore.tree)={vdd:.4f} v(xcore.bbclk)=0 v(xcore.pulse)=0 v(xcore.xbbpd.tail)=0",
-                ".ic " + " ".join(f"v(xcore.xbbpd.{node})={vdd:.4f}" for node in ("xp", "xn", "sb", "rb"))]
+                f".ic v(xcore.tree)={vdd:.4f} v(xcore.bbs)={vdd:.4f} v(xcore.bbclk)={vdd:.4f} v(xcore.pulse)=0 "
+                f"v(xcore.xbbpd.tail)={vdd:.4f}",
+                ".ic " + " ".join(f"v(xcore.xbbpd.{node})=0" for node in ("xp", "xn", "sb", "rb"))]
 
     ringdeck.initial_state = initial_state
 
@@ -456,8 +480,9 @@ def main(argv=None):
         nodes = nodes_job.result()
         tree = tree_job.result()
         log(f"reference tree: buffer {tree['buffer'] * 1e12:.2f} ps, switch conduction centroid "
-            f"{tree['centroid'] * 1e12:+.2f} ps from the refp and refn crossing, detector clock "
-            f"{tree['clock'] * 1e12:+.2f} ps, peak conductance {tree['peak'] * 1e3:.3f} mS")
+            f"{tree['centroid'] * 1e12:+.2f} ps from the refp and refn crossing, sampling gate "
+            f"{tree['sample'] * 1e12:+.2f} ps, detector clock {tree['clock'] * 1e12:+.2f} ps, peak conductance "
+            f"{tree['peak'] * 1e3:.3f} mS")
 
         frees = {enabled: pool.submit(free_run, corner, fit, nodes, enabled, taps_only, folder, costs)
                  for enabled in (False, True)}
@@ -481,6 +506,7 @@ def main(argv=None):
     spice.figure("free_vring_v", off["vring"])
     spice.figure("tree_buffer_ps", tree["buffer"] * 1e12)
     spice.figure("tree_centroid_ps", tree["centroid"] * 1e12)
+    spice.figure("tree_sample_ps", tree["sample"] * 1e12)
     failures = []
     for label, run in runs.items():
         for fault in run["faults"]:

@@ -23,43 +23,72 @@ Xinj5 vss t5 t13 vss inj
 Xinj6 vss t6 t14 vss inj
 Xinj7 vss t7 t15 vss inj
 
-* detector on the tap 0 pair itself, clocked from the root of the pulse's tree
-Xbbclk tree bbclk bbclkb vdd vss bbclk
-Xbbpd t0 t8 bbclk bbq vdd vss bbpd
-Xbbfront t0 t8 bbclkb vdd vss bbfront
+* detector on the tap 0 pair itself, its sampling gates and clocks from the root of the pulse's tree
+Xbbclk tree bbs bbsb bbclk bbclkb vdd vss bbclk
+Xbbpd t0 t8 bbs bbclk bbq vdd vss bbpd
+Xbbfront t0 t8 bbsb bbclkb vdd vss bbfront
 
 * detector dummies
-* The detector's pair carries one integrating and one precharged front end at every instant. Each
-* other tap carries the two states as fixed devices: channel to vss for the integrating input, and
-* channel to vdd, which never inverts, for the precharged one.
-Nbbep1 vss t1 vss vss nmos_slvt l=20n nfin=4 $ the four nfin=1 inputs of bbpd, integrating
-Nbbdp1 vdd t1 vdd vss nmos_slvt l=20n nfin=4 $ the four nfin=1 inputs of bbpd, precharged
-Nbben1 vss t9 vss vss nmos_slvt l=20n nfin=4 $ the four nfin=1 inputs of bbpd, integrating
-Nbbdn1 vdd t9 vdd vss nmos_slvt l=20n nfin=4 $ the four nfin=1 inputs of bbpd, precharged
-Nbbep2 vss t2 vss vss nmos_slvt l=20n nfin=4 $ the four nfin=1 inputs of bbpd, integrating
-Nbbdp2 vdd t2 vdd vss nmos_slvt l=20n nfin=4 $ the four nfin=1 inputs of bbpd, precharged
-Nbben2 vss t10 vss vss nmos_slvt l=20n nfin=4 $ the four nfin=1 inputs of bbpd, integrating
-Nbbdn2 vdd t10 vdd vss nmos_slvt l=20n nfin=4 $ the four nfin=1 inputs of bbpd, precharged
-Nbbep3 vss t3 vss vss nmos_slvt l=20n nfin=4 $ the four nfin=1 inputs of bbpd, integrating
-Nbbdp3 vdd t3 vdd vss nmos_slvt l=20n nfin=4 $ the four nfin=1 inputs of bbpd, precharged
-Nbben3 vss t11 vss vss nmos_slvt l=20n nfin=4 $ the four nfin=1 inputs of bbpd, integrating
-Nbbdn3 vdd t11 vdd vss nmos_slvt l=20n nfin=4 $ the four nfin=1 inputs of bbpd, precharged
-Nbbep4 vss t4 vss vss nmos_slvt l=20n nfin=4 $ the four nfin=1 inputs of bbpd, integrating
-Nbbdp4 vdd t4 vdd vss nmos_slvt l=20n nfin=4 $ the four nfin=1 inputs of bbpd, precharged
-Nbben4 vss t12 vss vss nmos_slvt l=20n nfin=4 $ the four nfin=1 inputs of bbpd, integrating
-Nbbdn4 vdd t12 vdd vss nmos_slvt l=20n nfin=4 $ the four nfin=1 inputs of bbpd, precharged
-Nbbep5 vss t5 vss vss nmos_slvt l=20n nfin=4 $ the four nfin=1 inputs of bbpd, integrating
-Nbbdp5 vdd t5 vdd vss nmos_slvt l=20n nfin=4 $ the four nfin=1 inputs of bbpd, precharged
-Nbben5 vss t13 vss vss nmos_slvt l=20n nfin=4 $ the four nfin=1 inputs of bbpd, integrating
-Nbbdn5 vdd t13 vdd vss nmos_slvt l=20n nfin=4 $ the four nfin=1 inputs of bbpd, precharged
-Nbbep6 vss t6 vss vss nmos_slvt l=20n nfin=4 $ the four nfin=1 inputs of bbpd, integrating
-Nbbdp6 vdd t6 vdd vss nmos_slvt l=20n nfin=4 $ the four nfin=1 inputs of bbpd, precharged
-Nbben6 vss t14 vss vss nmos_slvt l=20n nfin=4 $ the four nfin=1 inputs of bbpd, integrating
-Nbbdn6 vdd t14 vdd vss nmos_slvt l=20n nfin=4 $ the four nfin=1 inputs of bbpd, precharged
-Nbbep7 vss t7 vss vss nmos_slvt l=20n nfin=4 $ the four nfin=1 inputs of bbpd, integrating
-Nbbdp7 vdd t7 vdd vss nmos_slvt l=20n nfin=4 $ the four nfin=1 inputs of bbpd, precharged
-Nbben7 vss t15 vss vss nmos_slvt l=20n nfin=4 $ the four nfin=1 inputs of bbpd, integrating
-Nbbdn7 vdd t15 vdd vss nmos_slvt l=20n nfin=4 $ the four nfin=1 inputs of bbpd, precharged
+* The detector's pair carries one tracking and one holding sampler at every instant. Each other
+* tap carries the two states as fixed devices, a switch held on into a copy of the held node's
+* load and a switch held off into the same node, so that no node is left floating. The input
+* copy's channel sits at vss, as the comparator's inputs do in reset while their switches track.
+Nbbon1 bbh1 vdd t1 vss nmos_lvt l=20n nfin=2 $ as a tracking sampling switch
+Nbboff1 bbh1 vss t1 vss nmos_lvt l=20n nfin=2 $ as a holding sampling switch
+Nbbi1 vss bbh1 vss vdd pmos_slvt l=20n nfin=4 $ as the four one-fin comparator inputs in reset, channel at vss
+Cbbh1 bbh1 vss {0.15f*cscale*wscale}
+Nbbon9 bbh9 vdd t9 vss nmos_lvt l=20n nfin=2 $ as a tracking sampling switch
+Nbboff9 bbh9 vss t9 vss nmos_lvt l=20n nfin=2 $ as a holding sampling switch
+Nbbi9 vss bbh9 vss vdd pmos_slvt l=20n nfin=4 $ as the four one-fin comparator inputs in reset, channel at vss
+Cbbh9 bbh9 vss {0.15f*cscale*wscale}
+Nbbon2 bbh2 vdd t2 vss nmos_lvt l=20n nfin=2 $ as a tracking sampling switch
+Nbboff2 bbh2 vss t2 vss nmos_lvt l=20n nfin=2 $ as a holding sampling switch
+Nbbi2 vss bbh2 vss vdd pmos_slvt l=20n nfin=4 $ as the four one-fin comparator inputs in reset, channel at vss
+Cbbh2 bbh2 vss {0.15f*cscale*wscale}
+Nbbon10 bbh10 vdd t10 vss nmos_lvt l=20n nfin=2 $ as a tracking sampling switch
+Nbboff10 bbh10 vss t10 vss nmos_lvt l=20n nfin=2 $ as a holding sampling switch
+Nbbi10 vss bbh10 vss vdd pmos_slvt l=20n nfin=4 $ as the four one-fin comparator inputs in reset, channel at vss
+Cbbh10 bbh10 vss {0.15f*cscale*wscale}
+Nbbon3 bbh3 vdd t3 vss nmos_lvt l=20n nfin=2 $ as a tracking sampling switch
+Nbboff3 bbh3 vss t3 vss nmos_lvt l=20n nfin=2 $ as a holding sampling switch
+Nbbi3 vss bbh3 vss vdd pmos_slvt l=20n nfin=4 $ as the four one-fin comparator inputs in reset, channel at vss
+Cbbh3 bbh3 vss {0.15f*cscale*wscale}
+Nbbon11 bbh11 vdd t11 vss nmos_lvt l=20n nfin=2 $ as a tracking sampling switch
+Nbboff11 bbh11 vss t11 vss nmos_lvt l=20n nfin=2 $ as a holding sampling switch
+Nbbi11 vss bbh11 vss vdd pmos_slvt l=20n nfin=4 $ as the four one-fin comparator inputs in reset, channel at vss
+Cbbh11 bbh11 vss {0.15f*cscale*wscale}
+Nbbon4 bbh4 vdd t4 vss nmos_lvt l=20n nfin=2 $ as a tracking sampling switch
+Nbboff4 bbh4 vss t4 vss nmos_lvt l=20n nfin=2 $ as a holding sampling switch
+Nbbi4 vss bbh4 vss vdd pmos_slvt l=20n nfin=4 $ as the four one-fin comparator inputs in reset, channel at vss
+Cbbh4 bbh4 vss {0.15f*cscale*wscale}
+Nbbon12 bbh12 vdd t12 vss nmos_lvt l=20n nfin=2 $ as a tracking sampling switch
+Nbboff12 bbh12 vss t12 vss nmos_lvt l=20n nfin=2 $ as a holding sampling switch
+Nbbi12 vss bbh12 vss vdd pmos_slvt l=20n nfin=4 $ as the four one-fin comparator inputs in reset, channel at vss
+Cbbh12 bbh12 vss {0.15f*cscale*wscale}
+Nbbon5 bbh5 vdd t5 vss nmos_lvt l=20n nfin=2 $ as a tracking sampling switch
+Nbboff5 bbh5 vss t5 vss nmos_lvt l=20n nfin=2 $ as a holding sampling switch
+Nbbi5 vss bbh5 vss vdd pmos_slvt l=20n nfin=4 $ as the four one-fin comparator inputs in reset, channel at vss
+Cbbh5 bbh5 vss {0.15f*cscale*wscale}
+Nbbon13 bbh13 vdd t13 vss nmos_lvt l=20n nfin=2 $ as a tracking sampling switch
+Nbboff13 bbh13 vss t13 vss nmos_lvt l=20n nfin=2 $ as a holding sampling switch
+Nbbi13 vss bbh13 vss vdd pmos_slvt l=20n nfin=4 $ as the four one-fin comparator inputs in reset, channel at vss
+Cbbh13 bbh13 vss {0.15f*cscale*wscale}
+Nbbon6 bbh6 vdd t6 vss nmos_lvt l=20n nfin=2 $ as a tracking sampling switch
+Nbboff6 bbh6 vss t6 vss nmos_lvt l=20n nfin=2 $ as a holding sampling switch
+Nbbi6 vss bbh6 vss vdd pmos_slvt l=20n nfin=4 $ as the four one-fin comparator inputs in reset, channel at vss
+Cbbh6 bbh6 vss {0.15f*cscale*wscale}
+Nbbon14 bbh14 vdd t14 vss nmos_lvt l=20n nfin=2 $ as a tracking sampling switch
+Nbboff14 bbh14 vss t14 vss nmos_lvt l=20n nfin=2 $ as a holding sampling switch
+Nbbi14 vss bbh14 vss vdd pmos_slvt l=20n nfin=4 $ as the four one-fin comparator inputs in reset, channel at vss
+Cbbh14 bbh14 vss {0.15f*cscale*wscale}
+Nbbon7 bbh7 vdd t7 vss nmos_lvt l=20n nfin=2 $ as a tracking sampling switch
+Nbboff7 bbh7 vss t7 vss nmos_lvt l=20n nfin=2 $ as a holding sampling switch
+Nbbi7 vss bbh7 vss vdd pmos_slvt l=20n nfin=4 $ as the four one-fin comparator inputs in reset, channel at vss
+Cbbh7 bbh7 vss {0.15f*cscale*wscale}
+Nbbon15 bbh15 vdd t15 vss nmos_lvt l=20n nfin=2 $ as a tracking sampling switch
+Nbboff15 bbh15 vss t15 vss nmos_lvt l=20n nfin=2 $ as a holding sampling switch
+Nbbi15 vss bbh15 vss vdd pmos_slvt l=20n nfin=4 $ as the four one-fin comparator inputs in reset, channel at vss
+Cbbh15 bbh15 vss {0.15f*cscale*wscale}
 
 * tap buffers
 Xtapbuf0 t0 b0 vdd vss tapbuf
@@ -171,6 +200,8 @@ Crefn refn vss {0.15f*cscale*wscale}
 Ctree tree vss {0.15f*cscale*wscale}
 Cpulse pulse vss {0.15f*cscale*wscale}
 Cbbq bbq vss {0.15f*cscale*wscale}
+Cbbs bbs vss {0.15f*cscale*wscale}
+Cbbsb bbsb vss {0.15f*cscale*wscale}
 Cbbclk bbclk vss {0.15f*cscale*wscale}
 Cbbclkb bbclkb vss {0.15f*cscale*wscale}
 Cvbp vbp vss {0.15f*cscale*wscale}

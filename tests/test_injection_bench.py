@@ -204,3 +204,29 @@ def test_split_not_bracketed_raises():
 def test_split_garbled_decision_raises():
     with pytest.raises(InjectionError):
         injection.split_from(np.array([-5, 4, -3, 3]) * 1e-12, [0, 2, 0, 1])
+
+
+# sampling gate and clock against the reference
+
+def test_edge_offset_known_answer():
+    references = np.array([1.0, 2.0, 3.0]) * PERIOD
+    assert injection.edge_offset(references, references + 3e-12, PERIOD) == pytest.approx(3e-12)
+
+
+def test_edge_offset_early_edges_negative():
+    references = np.array([1.0, 2.0, 3.0]) * PERIOD
+    edges = references - np.array([1e-12, 2e-12, 3e-12])
+    assert injection.edge_offset(references, edges, PERIOD) == pytest.approx(-2e-12)
+
+
+def test_edge_offset_takes_the_nearest_edge():
+    references = np.array([1.0, 2.0]) * PERIOD
+    edges = np.sort(np.concatenate((references + 4e-12, references + 0.3 * PERIOD)))
+    assert injection.edge_offset(references, edges, PERIOD) == pytest.approx(4e-12)
+
+
+@pytest.mark.parametrize("references, edges", [([], [1e-9]), ([1e-9], []), ([1e-9, float("nan")], [1e-9]),
+                                               ([1e-9], [1e-9, float("inf")]), ([1e-9], [[1e-9]])])
+def test_edge_offset_garbled_raises(references, edges):
+    with pytest.raises(InjectionError):
+        injection.edge_offset(references, edges, PERIOD)
