@@ -335,7 +335,38 @@ With a weak switch (one rvt fin at 80 nm) the ring settled 16.5 ps after the ref
 Giving every other tap fixed copies of both detector input states at the old 16 fins slowed the ring by 8.7% at tt (band 3, trim 393 from 1.0085 to 0.9206 GHz). The one-fin inputs cut the dummies to 4 fins a state, and the ring now runs 1.7% faster than with the first injection pair.
 
 ### Detector split 17 ps late with one-fin inputs
-The one-fin inputs made the comparator integrate for longer, and its split in the core lay about 17 ps after the zero-work instant. Two more tree inverters in the refp, refn and pulse branches, which the detector clock does not pass, and sense-node gate capacitors of 6 fins instead of 14 brought it to 0.3 to 1.8 ps after the instant at tt and 1.0 GHz. It does not track over the corners: on the tap-only cut it lies 1.8 ps before the instant at ss and 0.8 GHz, 3.8 ps after it at tt and 0.8 GHz, about 6.5 ps after it at ff and 1.0 GHz and 8.7 ps after it at ff and 0.8 GHz, so the comparator's integration time scales with the corner unlike the tree's inverters. That is still open.
+The one-fin inputs made the comparator integrate for longer, and its split in the core lay about 17 ps after the zero-work instant. Two more tree inverters in the refp, refn and pulse branches, which the detector clock does not pass, and sense-node gate capacitors of 6 fins instead of 14 brought it to 0.3 to 1.8 ps after the instant at tt and 1.0 GHz. It does not track over the corners: on the tap-only cut it lies 1.8 ps before the instant at ss and 0.8 GHz, 3.8 ps after it at tt and 0.8 GHz, about 6.5 ps after it at ff and 1.0 GHz and 8.7 ps after it at ff and 0.8 GHz, so the comparator's integration time scales with the corner unlike the tree's inverters. The comparator integrates on the taps themselves, whose level and slope move with vring and the band, which the tree does not copy either: at one corner the split lay 2.3 to 3.3 ps later at 0.8 GHz than at 1.0 GHz.
 
 ### Lock range far below the phase slope
 A switch of one lvt fin at 100 nm, and one rvt fin at 80 nm, did not hold the ring with the reference 0.75% off on either side, and the switch of one fin at 30 nm did not hold it 1.25% off, although its phase slope near lock reads 7 to 9% through Adler's relation. The pulse corrects only while the pair is switching, so the correction against phase is steep near lock and saturates within a few tens of ps. The lock range must therefore be read from runs at its edges, not from the slope.
+
+### Detector split set by the comparator's integration
+The first cut's comparator integrated on the taps themselves from a clock one inversion off the tree's root, so its split followed the comparator's integration time and the tap level, neither of which the tree copies. The detector now holds taps 0 and 8 on two nodes through lvt switches (bbpd) whose gate is a copy of the refn branch (bbclk), and its comparator resolves the held difference once its clock falls, two inversions later. A twin sampler with the comparator's front end (bbfront) runs in antiphase on the same pair, and the other taps carry fixed copies of a tracking and a holding switch. On the tap-only cut of 8b907b7, run with `python3 benches/injection.py DIR CORNER FREF BAND TRIM --lock-guess 0.012` at the first cut's codes, the split lies within 2 ps of the zero-work instant at every point but ff and 1.0 GHz:
+
+| corner, fref | band/trim | free-running GHz | zero-work ps | split from zero-work ps | worst interval in lock ps | bench CPU s |
+|---|---|---|---|---|---|---|
+| tt, 1.0 | 3/393 | 1.00241 | -1.43 | +0.69 | -0.77 | 966 |
+| ss, 1.0 | 1/60 | 0.98572 | -1.75 | -0.36 | -1.05 | 846 |
+| ff, 1.0 | 4/240 | 0.98313 | -1.93 | +2.03 | +0.84 | 1037 |
+| tt, 0.8 | 5/140 | 0.78522 | -0.91 | +0.22 | -0.83 | 1173 |
+| ff, 0.8 | 7/250 | 0.78675 | -1.48 | +1.83 | +0.61 | 1221 |
+| ss, 0.8 | 4/310 | 0.78204 | -1.23 | -0.96 | -0.93 | 1190 |
+
+The CPU is the bench's ngspice total with two benches sharing six cores, and at ss and 0.8 GHz with its three runs sharing one core.
+
+The split now stays put between the two reference ends (-0.74 and -0.69 ps at tt), where the first cut's moved by 3.3 ps. The ring holds on both sides at ±0.3% of fref at every point. With the reference held, every interval lies within 0.11 ps of T/16. The ring runs 1.7 to 3.1% below the first cut at the same codes, so the codes of the loop, ring, model and polarity benches need refitting before they follow this detector.
+
+### A comparator with nmos inputs on the held taps did not decide
+With the taps held near vring/2, about 0.2 V, the slvt nmos inputs of the old comparator were almost off, and the comparator's clock edge kicked the held nodes down by a further 50 mV. At tt it moved xp by 0.2 V in 90 ps on a held difference of 130 mV and reset before deciding, so every decision read the latch's old state (all 0 at tt, all 1 at ss). The comparator now has pmos slvt inputs and a pmos tail, which have 0.5 V of gate drive at that level, with its sense nodes reset to vss and a nand latch after the output inverters.
+
+### Sampling gate tied to the comparator's output node
+The first sampler netlist named bbpd's gate port s, which is also the comparator's output inverter node, so that inverter held the sampling gate at 0.64 V. The port is named sample now.
+
+### Sampling instant against the pulse
+In a block deck with recorded tap waveforms from the first cut's zero-detuning runs (the reference tree, bbclk, bbpd, bbfront and the switch, taps shifted between cycles), the split lay 0.6, 2.0 and 1.9 ps before the switch's conduction centroid at tt, ss and ff at 1.0 GHz with refn-sized (4-fin) gate drivers and a 4-fin gate capacitor on each held node. Halving the drivers moved the sampling gate 0.85 ps later at tt and 1.2 ps at ss but the split by less than 0.5 ps, and removing the hold capacitors as well brought the split to 0.1, 0.8 and 1.2 ps before the centroid. The comparator's own inputs hold the nodes now. In the core the zero-work instant then lay 0.3, 0.2 and 2.6 ps before the centroid at tt, ss and ff, so ff and 1.0 GHz ends 2.0 ps over the split.
+
+### Sampler dummies lighter than the pair
+The first dummies had the off switch's far end on the tap and the comparator input copy's channel at vdd. Taps 0 and 8 were then the lightest, the intervals into and out of the pair lay 0.6 to 0.7 ps short of T/16 with the reference held, and the ring ran 0.981 GHz at tt (band 3, trim 393). The off switch now ends on the dummy's held node and the input copy's channel sits at vss, as the real inputs do in reset while their switches track, which gave 1.002 GHz and held intervals within 0.11 ps.
+
+### Held nodes return the comparator's kickback at the other crossing
+Once the comparator fires, its pmos inputs' drains rise to vdd and lift both held nodes to about 0.41 V. They keep that level until the switches close again at the pair's other crossing, where both taps sit near 0.2 V, so each hold capacitance dumps its charge into the pair there, and the twin does the same at the injected crossing. In lock the intervals at the injected crossing are now 0.6 to 1.05 ps off T/16, against 1.3 to 1.6 ps for the first cut, and still over the 0.5 ps of the Injection budget. A comparator clock that resets two stages before its switches close (a nor of the sampling branch's third stage and the delayed gate) was run at 1.0 GHz from the same codes. It brought the zero-work instant about 1 ps nearer the reference crossing (-0.45 ps at tt, -0.97 ps at ff) and put the split 0.33 and 1.78 ps after that instant, because the extra gate on the branch delays the sampling gate by 1 ps as well, but the worst interval in lock was -1.02 ps at tt and -0.81 ps at ff, no better. The kickback returned at the crossings is therefore not the main cause of those intervals, and the clock was not kept.
