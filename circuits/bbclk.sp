@@ -15,8 +15,8 @@ Ns5a s5 s4 vdd vdd pmos_rvt l=20n nfin=3 $ tree inverter
 Ns5b s5 s4 vss vss nmos_rvt l=20n nfin=3 $ tree inverter
 Ns6a s6 s5 vdd vdd pmos_rvt l=20n nfin=3 $ tree inverter
 Ns6b s6 s5 vss vss nmos_rvt l=20n nfin=3 $ tree inverter
-Ns7a s s6 vdd vdd pmos_rvt l=20n nfin=2 $ half the refn driver, which places the switches' turn-off on the zero-work instant
-Ns7b s s6 vss vss nmos_rvt l=20n nfin=2 $ matches ns7a
+Ns7a s s6 vdd vdd pmos_rvt l=20n nfin=3 $ three quarters of the refn driver, which places the switches' turn-off on the zero-work instant
+Ns7b s s6 vss vss nmos_rvt l=20n nfin=3 $ matches ns7a
 
 Nb1a b1 in vdd vdd pmos_rvt l=20n nfin=3 $ tree inverter
 Nb1b b1 in vss vss nmos_rvt l=20n nfin=3 $ tree inverter
@@ -30,8 +30,8 @@ Nb5a b5 b4 vdd vdd pmos_rvt l=20n nfin=3 $ tree inverter
 Nb5b b5 b4 vss vss nmos_rvt l=20n nfin=3 $ tree inverter
 Nb6a b6 b5 vdd vdd pmos_rvt l=20n nfin=3 $ tree inverter
 Nb6b b6 b5 vss vss nmos_rvt l=20n nfin=3 $ tree inverter
-Nb7a sb b6 vdd vdd pmos_rvt l=20n nfin=2 $ matches ns7a
-Nb7b sb b6 vss vss nmos_rvt l=20n nfin=2 $ matches ns7a
+Nb7a sb b6 vdd vdd pmos_rvt l=20n nfin=3 $ matches ns7a
+Nb7b sb b6 vss vss nmos_rvt l=20n nfin=3 $ matches ns7a
 
 * cross-coupled pairs, as in refbuf
 Nx1a s2 b2 vdd vdd pmos_rvt l=20n nfin=1 $ weak, aligns without fighting the path

@@ -341,7 +341,7 @@ The one-fin inputs made the comparator integrate for longer, and its split in th
 A switch of one lvt fin at 100 nm, and one rvt fin at 80 nm, did not hold the ring with the reference 0.75% off on either side, and the switch of one fin at 30 nm did not hold it 1.25% off, although its phase slope near lock reads 7 to 9% through Adler's relation. The pulse corrects only while the pair is switching, so the correction against phase is steep near lock and saturates within a few tens of ps. The lock range must therefore be read from runs at its edges, not from the slope.
 
 ### Detector split set by the comparator's integration
-The first cut's comparator integrated on the taps themselves from a clock one inversion off the tree's root, so its split followed the comparator's integration time and the tap level, neither of which the tree copies. The detector now holds taps 0 and 8 on two nodes through lvt switches (bbpd) whose gate is a copy of the refn branch (bbclk), and its comparator resolves the held difference once its clock falls, two inversions later. A twin sampler with the comparator's front end (bbfront) runs in antiphase on the same pair, and the other taps carry fixed copies of a tracking and a holding switch. On the tap-only cut of 8b907b7, run with `python3 benches/injection.py DIR CORNER FREF BAND TRIM --lock-guess 0.012` at the first cut's codes, the split lies within 2 ps of the zero-work instant at every point but ff and 1.0 GHz:
+The first cut's comparator integrated on the taps themselves from a clock one inversion off the tree's root, so its split followed the comparator's integration time and the tap level, neither of which the tree copies. The detector now holds taps 0 and 8 on two nodes through lvt switches (bbpd) whose gate is a copy of the refn branch (bbclk), and its comparator resolves the held difference once its clock falls, two inversions later. A twin sampler with the comparator's front end (bbfront) runs in antiphase on the same pair, and the other taps carry fixed copies of a tracking and a holding switch. On the tap-only cut of 8b907b7 (2-fin sampling gate drivers), run with `python3 benches/injection.py DIR CORNER FREF BAND TRIM --lock-guess 0.012` at the first cut's codes, the split lies within 2 ps of the zero-work instant at every point but ff and 1.0 GHz:
 
 | corner, fref | band/trim | free-running GHz | zero-work ps | split from zero-work ps | worst interval in lock ps | bench CPU s |
 |---|---|---|---|---|---|---|
@@ -363,7 +363,7 @@ With the taps held near vring/2, about 0.2 V, the slvt nmos inputs of the old co
 The first sampler netlist named bbpd's gate port s, which is also the comparator's output inverter node, so that inverter held the sampling gate at 0.64 V. The port is named sample now.
 
 ### Sampling instant against the pulse
-In a block deck with recorded tap waveforms from the first cut's zero-detuning runs (the reference tree, bbclk, bbpd, bbfront and the switch, taps shifted between cycles), the split lay 0.6, 2.0 and 1.9 ps before the switch's conduction centroid at tt, ss and ff at 1.0 GHz with refn-sized (4-fin) gate drivers and a 4-fin gate capacitor on each held node. Halving the drivers moved the sampling gate 0.85 ps later at tt and 1.2 ps at ss but the split by less than 0.5 ps, and removing the hold capacitors as well brought the split to 0.1, 0.8 and 1.2 ps before the centroid. The comparator's own inputs hold the nodes now. In the core the zero-work instant then lay 0.3, 0.2 and 2.6 ps before the centroid at tt, ss and ff, so ff and 1.0 GHz ends 2.0 ps over the split.
+In a block deck with recorded tap waveforms from the first cut's zero-detuning runs (the reference tree, bbclk, bbpd, bbfront and the switch, taps shifted between cycles), the split lay 0.6, 2.0 and 1.9 ps before the switch's conduction centroid at tt, ss and ff at 1.0 GHz with refn-sized (4-fin) gate drivers and a 4-fin gate capacitor on each held node. Halving the drivers moved the sampling gate 0.85 ps later at tt and 1.2 ps at ss but the split by less than 0.5 ps, and removing the hold capacitors as well brought the split to 0.1, 0.8 and 1.2 ps before the centroid. The comparator's own inputs hold the nodes now. In the core the zero-work instant then lay 0.3, 0.2 and 2.6 ps before the centroid at tt, ss and ff, so at ff and 1.0 GHz the split ended 2.03 ps after the instant. Drivers of 3 fins bring it to 1.53 ps there, the sampling gate 0.58 ps earlier, and leave ss where it was (-0.36 ps at 1.0 GHz and -0.96 ps at 0.8 GHz, bench CPU 910 and 1093 s, 1012 s at ff). They are used now, and tt and ff at 0.8 GHz were not rerun with them.
 
 ### Sampler dummies lighter than the pair
 The first dummies had the off switch's far end on the tap and the comparator input copy's channel at vdd. Taps 0 and 8 were then the lightest, the intervals into and out of the pair lay 0.6 to 0.7 ps short of T/16 with the reference held, and the ring ran 0.981 GHz at tt (band 3, trim 393). The off switch now ends on the dummy's held node and the input copy's channel sits at vss, as the real inputs do in reset while their switches track, which gave 1.002 GHz and held intervals within 0.11 ps.
