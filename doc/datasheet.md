@@ -1,6 +1,6 @@
 # NAPEC datasheet (draft)
 
-NAPEC generates four 3.2 to 4.0 GHz clock phases, 90 degrees apart, from a 0.8 to 1.0 GHz reference. The buffered reference injects into tap 0 of an eight-stage pseudo-differential ring, so the ring runs at the reference frequency and its sixteen taps sit T/16 apart. Four edge-combiners each AND tap k+4m with the inverse of tap k+4m+2 (m = 0 to 3) into one node, which gives four pulses of T/8 a ring period and so an output at four times the ring with 50% duty. Output k starts at tap k. A bang-bang detector samples the tap 0 pair on each rising reference edge, a retime flop passes every fourth decision to the logic, and the logic steps a 10-bit current DAC that feeds the ring's supply node until injection sits centred. A 7-bit thermometer code selects one of eight bands of a geometric capacitor bank on every tap.
+NAPEC generates four 3.2 to 4.0 GHz clock phases, 90 degrees apart, from a 0.8 to 1.0 GHz reference. A short pulse at each rising reference edge pulls tap 0 and tap 8 of an eight-stage pseudo-differential ring together, so the ring runs at the reference frequency and its sixteen taps sit T/16 apart. Four edge-combiners each AND tap k+4m with the inverse of tap k+4m+2 (m = 0 to 3) into one node, which gives four pulses of T/8 a ring period and so an output at four times the ring with 50% duty. Output k starts at tap k. A bang-bang detector holds the tap 0 pair at each rising reference edge, on a sampling gate from the same inverter tree as the pulse, a retime flop passes every fourth decision to the logic, and the logic steps a 10-bit current DAC that feeds the ring's supply node until injection sits centred. A 7-bit thermometer code selects one of eight bands of a geometric capacitor bank on every tap.
 
 In this revision the ring, its bands and its current-DAC trim meet their rows at tt, ss and ff, the detector's polarity in the core holds at every corner, and the closed loop's two-run form locks at tt, ss and ff at both ends of the reference range. The detector still decides 9 to 12 ps after the reference crossing, so the static phase error misses its limit, and at ff one trim step can move the injected phase by more than 4 ps. Every figure below is a schematic simulation in ngspice 45 unless its row says otherwise, and names the run that made it.
 
@@ -24,21 +24,22 @@ In this revision the ring, its bands and its current-DAC trim meet their rows at
 
 | Block | Design |
 |---|---|
-| refbuf | input inverter, a three-inverter true path and a pass-gate complement path, aligned by cross-coupled pairs on each level; a balanced copy of the divider's clock buffer loads refn |
-| bbclk | detector clock, two 2-fin inversions off ref_in with a 3-fin gate load on the inner node, so that the comparator decides near the refp and refn crossing rather than one integration time after it |
-| inj | two series NMOS a side, 6 fins each, the enable device at the tap and the reference device below; seven dummies with every gate on vss |
+| refbuf | one input inverter (node a) drives a tree of equal 3-fin inverters: the true path (seven inversions) and the complement path (a pass gate and six inversions) to refp and refn, aligned by cross-coupled pairs, and the injection pulse, the NOR of a four-inverter lead branch and a six-inverter trail branch gated by inj_en, high for 12 to 22 ps over the corners as the reference rises; a balanced copy of the divider's clock buffer loads refn |
+| bbclk | the detector's sampling gates and clocks, from node a of refbuf: s, a copy of the refn branch, opens the detector's sampling switches at the refp and refn crossing, and sb, a copy of the refp branch, closes its twin's; clk and clkb follow two inversions later |
+| inj | one lvt NMOS fin (L = 30 nm) across the tap 0 pair, on while the pulse is high, so the pair is pulled together at the rising reference edge only and no current is drawn from vring; the seven other pairs carry the same switch with its gate on vss |
 | ring_stage | two lvt inverters and a cross-coupled pair at half their drive, L = 40 nm, every device four parallel instances |
 | capbank | seven switched capacitors from 0.5 to 0.9 fF, each about 10% of the tap load below it, one-fin switches |
 | trimdac | PMOS current DAC from vdd into vring, mirrored from vbp: a fixed current of eight 35-fin devices, bits 0 to 2 as single long devices (1/8 to 1/2 of a unit), bits 3 to 5 as one, two and four unit instances, and bits 6 to 9 as fifteen thermometer cells of eight units behind a 4-to-15 decoder; unit nfin = 1, L = 800 nm, 0.5 pF on vring |
 | bias | four 16-fin diode PMOS at L = 800 nm on ibias, the trim DAC's own device, RC filter to vbp (20 kOhm, 1 pF), mirror into an NMOS diode for vbn |
-| bbpd | StrongARM sense amplifier (four-way split slvt input pair), its five sense nodes on 14-fin gate capacitors, output inverters and a NOR latch, clocked by bbclk |
+| bbpd | sampled detector: two 2-fin lvt switches hold tap 0 and tap 8 on two nodes as s falls, and a StrongARM with pmos slvt inputs (four one-fin instances a side), a pmos tail and sense nodes reset to vss resolves the held difference once clk falls; output inverters and a NAND latch hold the decision |
+| bbfront | the detector's sampler and comparator input stage without the latch, on the same pair, clocked in antiphase by sb and clkb, so the pair carries one tracking and one holding sampler at every instant |
 | retime | transistor flop capturing on the falling edge of clk4 |
 | tspc_div4 | two TSPC flops as a divide-by-four with an input clock inverter, self-starting |
 | tapbuf | inverter pair on vdd, input inverter four parallel instances a device |
 | combiner | four NMOS and four PMOS series branches into one node, one-fin instances |
 | driver | five-inversion taper to a 36-fin output, enable latched while the phase is low |
 
-Every tap net carries one tapbuf, one injection pair (real on the tap 0 pair) and one detector input (the real detector on the tap 0 pair, its input devices alone elsewhere). Buffered tap 0 also drives the ring divider, and each other buffered tap carries an equal dummy inverter.
+Every tap net carries one tapbuf, one injection switch (real on the tap 0 pair) and one detector input. The tap 0 pair carries the detector and its twin, and each other tap a tracking and a holding sampling switch into a copy of the held node and the comparator's input devices, as the real inputs sit in reset while their switches track. Buffered tap 0 also drives the ring divider, and each other buffered tap carries an equal dummy inverter.
 
 ## Logic
 
