@@ -394,3 +394,83 @@ The landing that cut the sign-off's cost was read at commit c55874e, and the loo
      - serious
      - Every deck of the loop, model and polarity benches rounds its stop once and prints that value exactly, and the bench checks the run's end against the same value.
      - ``tests/test_deck_stops.py``, which builds each deck at 0.93 GHz and compares its printed stop with the checked one, and a loop run at ss and 0.93 GHz outside CI (datasheet, Closed loop).
+
+Review of the pulsed injection plan
+-----------------------------------
+
+The plan was changed for the pulsed switch, the reference tree and the sampled detector (rows refbuf, inj, bbclk, bbpd and bbfront, and the text on tap loads), and the changed plan was read against the specification alone by reading and hand calculation, with no simulation. Its findings follow. Two of them (R43, R44) came from plan text that described the circuits loosely, and the block table of the datasheet now gives their real structure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 24 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R41
+     - A correction that saturates within 20 to 50 ps of gap, at the slope of a 2% Adler range, absorbs at most 2.5 to 8 ps a cycle, an edge lock range of 0.2 to 0.8% of fref. Counting windows of 0.5% leave 0.5 to 1% of residual error after quantisation and the synchroniser, as much as the range itself, and the detector gives no frequency information outside it.
+     - blocker
+     - Not in this revision. The lock range at its edges is to be stated at each corner from runs at the edges, and acquisition must end inside half of it, either by longer windows for the last trim steps or by a frequency-sign detector for them.
+     - Nothing yet. The model's ring applies Adler's correction with the range that the phase slope reads, several times the range at the edges, so the model bench's cold starts overstate what acquisition reaches.
+   * - R42
+     - The sampling switch opens where its gate falls to the tap level plus its threshold, not at the midpoint of s, and the held node lags the tap by the switch's resistance times the hold capacitance. At ss both move the sampling instant several ps early against ff, and with vring they move with the code and temperature.
+     - serious
+     - The split in the core is measured against the zero-work instant at every corner and both reference ends rather than assumed from the tree. Temperature and trim ends are not run.
+     - Development runs of the injection bench (doc/failures.md, Detector split set by the comparator's integration and Sampling instant against the pulse): the split lies -0.96 to +2.03 ps from the zero-work instant at tt, ss and ff and both reference ends. The loop bench's runs at every corner and both reference ends.
+   * - R43
+     - The plan gave refp and refn seven inversions each from one node, which makes them equal, not complementary, and left the pulse's centre in inversions undefined.
+     - quality
+     - refn runs through a pass gate and six inversions, aligned to refp by cross-coupled pairs, and the datasheet's block table says so. The pulse runs from the same node through four and seven stages.
+     - ``loop`` bench figure zero_work_ps against the refp and refn crossing at every corner and both reference ends.
+   * - R44
+     - A NAND latch on sense nodes reset to vss would see both inputs low at every reset and lose the decision just as the retime flop samples.
+     - quality
+     - The latch sits behind output inverters, so reset drives both of its inputs high and it holds.
+     - ``polarity`` row detector_polarity at tt, ss and ff.
+   * - R45
+     - The pulse branch and the sampling branch each have about seven unshared stages after node a. At about 0.45 ps sigma a stage their difference is about 1.7 ps sigma, and the worst of eight seeds about 3.2 ps against the 2 ps line for the skew between injection gate and detector clock.
+     - serious
+     - The detector offset bench draws refbuf, bbclk, bbpd and bbfront for every copy. The pulse branch's own draw against the sampling branch is not yet in a figure.
+     - ``loop`` row static_phase (pending), through the offset bench's drawn copies. Nothing covers the pulse branch's draw yet.
+   * - R46
+     - A real sampler on the tap 4 pair for the half-period state holds while the other taps carry a fixed tracking copy, so the tap 4 edges see a different load, about 0.3 to 0.5 fF.
+     - serious
+     - Not in this revision, because the half-period state is not yet sensed. Its sensor is to load the taps as the others are loaded, or sense buffered taps.
+     - Nothing yet.
+   * - R47
+     - In the half-period state the detector's voltage offset changes sign while its timing aperture does not, so that state's static error can be worse by twice the offset, and the definition's falling crossing is half a period away.
+     - serious
+     - Not in this revision. Every bench run starts in the intended state (the reference's first edge on a falling crossing of tap 0 over tap 8).
+     - Nothing yet.
+   * - R48
+     - The comparator resets two inversions after its switches close, so the reset's kick reaches the held nodes once they are back on the taps, and the twin front end has no latch to copy that kick.
+     - quality
+     - A comparator clock that resets before the switches close was run and brought the tap intervals in lock no nearer T/16 (doc/failures.md, Held nodes return the comparator's kickback at the other crossing), so the clock was kept.
+     - ``loop`` figure tap_interval_ps (row tap_interval, pending).
+   * - R49
+     - The samplers go on clocking while injection is off during band search and trim acquisition, and their held nodes share charge with the pair each cycle, a weak injection while the ring is counted.
+     - serious
+     - Not in this revision. A ring run with the enable low and the reference running 0.1 to 0.5% off is to bound the pull.
+     - Nothing yet.
+   * - R50
+     - The idle switches have their gates on vss, so the real switch's gate feedthrough onto tap 0 and tap 8 is not copied on the other pairs.
+     - quality
+     - Not in this revision.
+     - ``loop`` figure tap_interval_ps; with the reference held every interval lies within 0.11 ps of T/16 in the development runs.
+   * - R51
+     - The specification measures the static error from the reference at the injection pair, while the switch sees only the pulse, and the benches measure from the refp and refn crossing.
+     - quality
+     - The zero-work instant is read from the refp and refn crossing, so that figure bounds the pulse's placement against the crossing. The pulse's own centre is not printed.
+     - ``loop`` figure zero_work_ps.
+   * - R52
+     - The specification names an NMOS injection pair, and the plan uses one NMOS switch across the tap 0 pair.
+     - quality
+     - The switch acts on the tap 0 pair as the specification's injection pair. One device across the pair draws nothing from vring and treats an early and a late pair alike, where two pull-downs to vss would each draw from vring.
+     - Not a test. The reason stands beside the device in ``circuits/inj.sp``.
+   * - R53
+     - The loop run's cost of 25 ngspice CPU minutes does not add up with the instance count that the new rows bring.
+     - quality
+     - The loop bench prints its ngspice CPU and the datasheet's cost table gives it from the CI run.
+     - Datasheet, Simulation cost.
