@@ -398,7 +398,7 @@ The landing that cut the sign-off's cost was read at commit c55874e, and the loo
 Review of the pulsed injection plan
 -----------------------------------
 
-The plan was changed for the pulsed switch, the reference tree and the sampled detector (rows refbuf, inj, bbclk, bbpd and bbfront, and the text on tap loads), and the changed plan was read against the specification alone by reading and hand calculation, with no simulation. Its findings follow. Two of them (R43, R44) came from plan text that described the circuits loosely, and the block table of the datasheet now gives their real structure.
+The plan was changed for the pulsed switch, the reference tree and the sampled detector (rows refbuf, inj, bbclk, bbpd and bbfront, and the text on tap loads), and the changed plan was read twice against the specification alone, by reading and hand calculation with no simulation. Their findings follow, merged. Two of them (R43, R44) came from plan text that described the circuits loosely, and the block table of the datasheet now gives their real structure.
 
 .. list-table::
    :header-rows: 1
@@ -474,3 +474,13 @@ The plan was changed for the pulsed switch, the reference tree and the sampled d
      - quality
      - The loop bench prints its ngspice CPU and the datasheet's cost table gives it from the CI run.
      - Datasheet, Simulation cost.
+   * - R54
+     - At the falling reference edge the detector's held node rejoins the pair while its twin's leaves, and the rejoining node still holds the pair as it was at the rising edge. Where the reference's duty or the tree's rise and fall differ, the node rejoins off the pair's crossing and its charge pulls the crossing towards the falling reference edge, so the duty reaches the taps through the samplers, and the enable does not stop it.
+     - serious
+     - Not in this revision. The samplers are to be parked while injection is off (s high, sb low, the state of the fixed copies), and the handover bounded by runs at 45% and 52% reference duty.
+     - Nothing yet. The reference-duty run of the datasheet is still to be made.
+   * - R55
+     - In the half-period state tap 0 rises at the sampling edge, so clk4, divided from tap 0, falls 30 to 50 ps after it, while the decision is still resolving, and the retime flop samples on the data edge.
+     - quality
+     - Not in this revision, with the half-period state (R28, R47).
+     - Nothing yet.
