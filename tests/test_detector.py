@@ -178,10 +178,13 @@ def test_copies_get_their_own_taps_and_only_drawn_ones_the_suffix():
     cycles = detector.cycle_count()
     nominal = detector.copy_lines(0, 1e9, 0.405, 0.7, cycles)
     drawn = detector.copy_lines(4, 1e9, 0.405, 0.7, cycles)
-    assert any(line.startswith("Xbbpd0 tp0 tn0 clk0 q0 vdd vss bbpd") and not line.endswith("_mc")
-               for line in nominal)
-    assert "Xbbpd4 tp4 tn4 clk4 q4 vdd vss bbpd_mc" in drawn
-    assert "Xbuf4 ref_in4 refp4 refn4 vdd vss refbuf_mc" in drawn
+    assert "Xbbpd0 tp0 tn0 s0 clk0 q0 vdd vss bbpd" in nominal
+    assert "Xbbpd4 tp4 tn4 s4 clk4 q4 vdd vss bbpd_mc" in drawn
+    assert "Xfront4 tp4 tn4 sb4 clkb4 vdd vss bbfront_mc" in drawn
+    assert "Xbuf4 ref_in4 vdd refp4 refn4 a4 pulse4 vdd vss refbuf_mc" in drawn
+    assert "Xclk4 a4 s4 sb4 clk4 clkb4 vdd vss bbclk_mc" in drawn
+    # the copy's own pulse switches its own pair, and the switch is not drawn
+    assert "Xinj4 pulse4 tp4 tn4 vss inj" in drawn
     assert "Rref4 ref_src ref_in4 100" in drawn
     assert not any("_mc" in line for line in nominal)
     # each copy moves its own shift node by its own decision
@@ -264,7 +267,7 @@ def test_deck_taps_swing_to_vring(tmp_path):
     corner = make_corner(tmp_path, "ss", 0.665)
     deck, _ = detector.detector_deck(corner, 1e9)
     lines = deck.splitlines()
-    assert "Vsink sink 0 0.2090" in lines
+    assert not any("sink" in line for line in lines)
     for index in (0, detector.SEEDS):
         _, levels = source_points(lines, f"Btp{index} ")
         assert set(levels) == {0.0, 0.418}
@@ -370,9 +373,17 @@ def test_copy_flip_rejects_crossings_off_the_plan():
     with pytest.raises(MeasurementError, match="plan"):
         detector.copy_flip(deltas, flipped, "test")
     strayed = deltas.copy()
-    strayed[9] += 0.3 * PS
+    strayed[9] += 0.45 * PS
     with pytest.raises(MeasurementError, match="plan"):
         detector.copy_flip(strayed, decisions, "test")
+    # a search crossing pulled by the switch is allowed more than a fine one
+    pulled = deltas.copy()
+    pulled[0] -= 0.7 * PS
+    assert detector.copy_flip(pulled, decisions, "test")[0] == pytest.approx(detector.copy_flip(deltas, decisions,
+                                                                                                "test")[0])
+    pulled[0] -= 1.0 * PS
+    with pytest.raises(MeasurementError, match="plan"):
+        detector.copy_flip(pulled, decisions, "test")
 
 
 def test_copy_flip_rejects_a_flip_outside_the_fine_sweep():

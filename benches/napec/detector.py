@@ -1,7 +1,7 @@
 """Input-referred timing offset of the bang-bang detector, nominal and under threshold mismatch.
 
 The offset is the time by which the tap 0 / tap 8 crossing may come before the rising crossing of refp
-and refn at the injection gates and still be called late (q = 1, tp above tn). A positive offset
+and refn and still be called late (q = 1, tp above tn). A positive offset
 therefore means that the loop settles with tap 0 falling early.
 """
 
@@ -15,10 +15,11 @@ import numpy as np
 from napec import spice, waves
 from napec.spice import CIRCUITS
 
-CELLS = ("refbuf", "bbclk", "inj", "bbpd", "retime", "tspc_div4")
+CELLS = ("refbuf", "bbclk", "inj", "bbpd", "bbfront", "retime", "tspc_div4")
 # the detector's clock path sets its sampling instant against refp, so it draws mismatch too
-MISMATCHED = ("refbuf", "bbclk", "bbpd")
+MISMATCHED = ("refbuf", "bbclk", "bbpd", "bbfront")
 SUFFIX = "_mc"
+PROBES = ("refp", "refn", "pulse", "s", "tp", "tn", "q")
 SEEDS = 8
 REF_EDGE = 25e-12
 REF_OHMS = 100
@@ -54,8 +55,11 @@ SEARCH_CYCLES = 7
 FINE_STEP = 0.5e-12
 FINE = (np.arange(8) - 3.5) * FINE_STEP
 SLACK = 2
-# measured crossings may stray this far from the planned shifts
-LAG_SPREAD = 0.25e-12
+# Measured crossings may stray this far from the planned shifts. The copy's injection switch pulls
+# each crossing towards its pulse, so a crossing far from the pulse lags by up to 0.7 ps more than
+# one near it (tt, 1.0 GHz), and the search cycles are held to a wider spread than the fine sweep.
+LAG_SPREAD = 0.4e-12
+SEARCH_LAG_SPREAD = 1.5e-12
 
 # The shift moves within this part of each period after the reference rises, where both taps are
 # flat for any shift in the range and q holds the cycle's decision.
@@ -301,32 +305,34 @@ def shifted_source(name, node, points, shift):
 
 
 def copy_lines(index, fref, high, vdd, cycles):
-    """One copy: its own reference buffer, detector clock, loads, tap pair from 0 to high and shift node."""
+    """One copy: its own reference tree, detector clocks, injection switch, loads, tap pair from 0 to
+    high and shift node."""
     tp, tn = tap_sources(np.zeros(cycles), fref, high)
     suffix = SUFFIX if index else ""
     k = index
     shift = f"v(sh{k}) + v(shift)"
     lines = [
         f"Rref{k} ref_src ref_in{k} {REF_OHMS}",
-        f"Xbuf{k} ref_in{k} refp{k} refn{k} vdd vss refbuf{suffix}",
-        f"Xclk{k} ref_in{k} clk{k} vdd vss bbclk{suffix}",
-        f"Cwp{k} refp{k} vss {{0.15f*cscale*wscale}}", f"Cwn{k} refn{k} vss {{0.15f*cscale*wscale}}",
-        f"Cwc{k} clk{k} vss {{0.15f*cscale*wscale}}",
-        # the injection pair loads refp and refn with its drains on the bench sink, clear of the taps
-        f"Xinj{k} refp{k} refn{k} vdd sink sink vss inj",
-        f"Xdiv{k} refp{k} ref4_{k} vdd vss tspc_div4", f"Cw4{k} ref4_{k} vss {{0.15f*cscale*wscale}}",
-        f"Csh{k} sh{k} 0 {SHIFT_FARADS:.3e}", f"Rsh{k} sh{k} 0 1e12",
-        f"Bsh{k} 0 sh{k} I = {MOVE_SIEMENS:.3e} * v(rate) * (v(q{k}) > {vdd / 2:.4f} ? -1 : 1)",
+        f"Xbuf{k} ref_in{k} vdd refp{k} refn{k} a{k} pulse{k} vdd vss refbuf{suffix}",
+        f"Xclk{k} a{k} s{k} sb{k} clk{k} clkb{k} vdd vss bbclk{suffix}",
+        f"Xdiv{k} refp{k} ref4_{k} vdd vss tspc_div4",
     ]
+    lines += [f"Cw{node}{k} {node}{k} vss {{0.15f*cscale*wscale}}"
+              for node in ("refp", "refn", "a", "pulse", "s", "sb", "clk", "clkb", "q", "bb")]
+    lines += [f"Cw4{k} ref4_{k} vss {{0.15f*cscale*wscale}}",
+              f"Csh{k} sh{k} 0 {SHIFT_FARADS:.3e}", f"Rsh{k} sh{k} 0 1e12",
+              f"Bsh{k} 0 sh{k} I = {MOVE_SIEMENS:.3e} * v(rate) * (v(q{k}) > {vdd / 2:.4f} ? -1 : 1)"]
     lines += shifted_source(f"Btp{k}", f"tp_src{k}", tp, shift)
     lines += shifted_source(f"Btn{k}", f"tn_src{k}", tn, shift)
     lines += [
         f"Rtp{k} tp_src{k} tp{k} {TAP_OHMS}", f"Rtn{k} tn_src{k} tn{k} {TAP_OHMS}",
         f"Ctp{k} tp{k} vss {TAP_FARADS}", f"Ctn{k} tn{k} vss {TAP_FARADS}",
         f"Cwtp{k} tp{k} vss {{0.5f*cscale*wscale}}", f"Cwtn{k} tn{k} vss {{0.5f*cscale*wscale}}",
-        f"Xbbpd{k} tp{k} tn{k} clk{k} q{k} vdd vss bbpd{suffix}",
-        f"Cwq{k} q{k} vss {{0.15f*cscale*wscale}}",
-        f"Xretime{k} q{k} ref4_{k} bb{k} vdd vss retime", f"Cwb{k} bb{k} vss {{0.15f*cscale*wscale}}",
+        # the tap pair carries the core's switch, detector and twin
+        f"Xinj{k} pulse{k} tp{k} tn{k} vss inj",
+        f"Xbbpd{k} tp{k} tn{k} s{k} clk{k} q{k} vdd vss bbpd{suffix}",
+        f"Xfront{k} tp{k} tn{k} sb{k} clkb{k} vdd vss bbfront{suffix}",
+        f"Xretime{k} q{k} ref4_{k} bb{k} vdd vss retime",
     ]
     return lines
 
@@ -356,14 +362,14 @@ def detector_deck(corner, fref, step=STEPS[0], copies=None):
     # supply ramps from zero under uic and the warm-up cycles absorb the start. A 100 ps ramp
     # stopped the drawn copies with a timestep too small.
     lines += [f"Vvdd vdd 0 PWL(0 0 {RAMP:.3e} {vdd})", "Vvss vss 0 0",
-              f"Vref ref_src 0 PWL({_pwl(reference)})", f"Vsink sink 0 {high / 2:.4f}",
+              f"Vref ref_src 0 PWL({_pwl(reference)})",
               f"Vshift shift 0 PWL({_pwl(shift)})", f"Vrate rate 0 PWL({_pwl(rate)})"]
     for index in range(copies):
         lines += copy_lines(index, fref, high, vdd, cycles)
 
     probes = []
     for index in range(copies):
-        probes += [f"v(refp{index})", f"v(refn{index})", f"v(tp{index})", f"v(tn{index})", f"v(q{index})"]
+        probes += [f"v({name}{index})" for name in PROBES]
     lines += [".options method=trap", f".tran {step:.3e} {spice.time_text(stop)} 0 {step:.3e} uic", ".control",
               "set wr_singlescale", "run", "wrdata detector.txt " + " ".join(probes),
               "rusage time tranpoints", ".endc", ".end"]
@@ -374,7 +380,7 @@ def probe_names(copies=None):
     copies = SEEDS + 1 if copies is None else copies
     names = []
     for index in range(copies):
-        names += [f"{name}{index}" for name in ("refp", "refn", "tp", "tn", "q")]
+        names += [f"{name}{index}" for name in PROBES]
     return names
 
 
@@ -418,7 +424,7 @@ def _log(text):
 
 
 def copy_decisions(data, index, corner, fref, name):
-    """Crossing time against the reference at the injection gates, and the decision, each cycle past the warm-up."""
+    """Crossing time against the refp and refn crossing, and the decision, each cycle past the warm-up."""
     t = data["time"]
     period = 1.0 / fref
     refp, refn, tp, tn, q = (data[f"{key}{index}"] for key in ("refp", "refn", "tp", "tn", "q"))
@@ -461,8 +467,8 @@ def edge_time(t, wave, high, edge, label):
 def copy_flip(deltas, decisions, label):
     """Offset from the fine sweep, once every crossing is checked against the search's plan.
 
-    Returns the offset, the fine sweep's crossing times and decisions, and the spread of the
-    crossings' lag behind their planned shifts.
+    Returns the offset, the fine sweep's crossing times and decisions, and the spread of the fine
+    sweep's crossings' lag behind their planned shifts.
     """
     deltas = np.asarray(deltas, dtype=float)
     decisions = np.asarray(decisions)
@@ -473,9 +479,10 @@ def copy_flip(deltas, decisions, label):
     if not np.all(np.isfinite(deltas)):
         raise waves.MeasurementError(f"{label}: a crossing time is not finite")
     lag = deltas - planned_shifts(decisions[:SEARCH_CYCLES])
-    spread = float(np.ptp(lag))
-    if spread > LAG_SPREAD:
-        raise waves.MeasurementError(f"{label}: crossings stray {spread * 1e12:.2f} ps from the search's plan")
+    spread = float(np.ptp(lag[SEARCH_CYCLES:]))
+    if spread > LAG_SPREAD or np.ptp(lag) > SEARCH_LAG_SPREAD:
+        raise waves.MeasurementError(f"{label}: crossings stray {np.ptp(lag) * 1e12:.2f} ps over the run and "
+                                     f"{spread * 1e12:.2f} ps over the fine sweep from the search's plan")
     fine_deltas, fine_decisions = deltas[SEARCH_CYCLES:], decisions[SEARCH_CYCLES:]
     try:
         offset = offset_from_decisions(fine_deltas, fine_decisions)
