@@ -13,7 +13,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from napec import core, ringdeck, spice, waves  # noqa: E402
+from napec import core, injection, ringdeck, spice, waves  # noqa: E402
+from napec.closed_loop import LoopError  # noqa: E402
 from napec.spice import SimulationError  # noqa: E402
 from napec.waves import MeasurementError  # noqa: E402
 
@@ -32,6 +33,11 @@ CYCLES = 4
 # repeated at the smaller steps, and a stop at the last fails the bench.
 STEPS = {"ff": {"latched": (3.3e-12, 2.5e-12, 2e-12), "quiet": (2.5e-12, 2e-12)}}
 DEFAULT_STEPS = (5e-12, 2.5e-12)
+
+# The kit's devices return nan now and then in the operating point of a deck started from scratch,
+# with the same held levels failing at every step and a millivolt less on vring serving (tt, band 4,
+# latched start). Such a deck is built again with vring and the high taps this much lower.
+START_NUDGES = (0.0, -1e-3, -2e-3)
 
 # a full-swing cycle reaches within 10% of both rails of the tap
 SWING_FRACTION = 0.1
@@ -77,34 +83,27 @@ GUESS_VRING = {"ss": (0.397, 0.437), "tt": (0.388, 0.4225), "ff": (0.3756, 0.408
 # above, and a quiet start from the guess was still falling 0.1 mV over its window.
 START_VRING = {**GUESS_VRING, "ff": (0.3756, 0.4041)}
 
-# Injection below the free-running frequency at two detunings, phase read over the last cycles. A
-# ring slower than the reference does not hold lock, because the injection pair fights the ring's
-# pull-ups, the fight draws vring down and the ring slows further. Enabling injection at a random
-# phase sags vring by about 14 mV during pull-in, so the ring did not lock at -1% either (tt, band
-# 3, trim 0: lost at +5%, +1% and -1%, held at -4% and -5%).
-DETUNINGS = (-0.04, -0.07)
-# At ff the ring held -4% for about five cycles, then vring fell by 25 mV and lock was lost, and
-# started from quiet taps it did not lock at -7% (CI run of 3edc867) but held -10%, -13% and -16%.
-CORNER_DETUNINGS = {"ff": (-0.10, -0.13)}
-# The delay settles with vring as it recovers from the pull-in, which took from one to nine
-# cycles and sagged vring by 1 to 35 mV with the ring's phase when injection is enabled (tt, ss
-# and ff development runs), and once 15 cycles with a cycle slipped, so the window holds the last
-# four of fourteen. A run whose window is off
-# fref, spreads by more than LOCK_SPREAD or has its later half's delay more than LOCK_DRIFT from
-# its earlier half's is run again with LOCK_MORE cycles more, and then counts as not locked.
-LOCK_CYCLES = 14
+# Injected runs at a small detuning on each side of the free-running frequency, well inside the
+# 0.3% that held lock at every corner. The switch holds lock only near the free-running frequency,
+# so the trim step is read from the slope of the injected phase between the two runs.
+DETUNINGS = (-0.0015, 0.0015)
+LOCK_BAND_HZ = 0.9e9
+# The reference is placed so that its first refp and refn crossing meets the free-running tap 0
+# fall. The switch holds the ring as firmly half a period off, where the phase slope reverses, so
+# the run must not start near that state.
+LOCK_LEAD = 1e-9
+LOCK_PULL_IN = 12
+LOCK_JUDGED = 6
 LOCK_MORE = 8
-LOCK_WINDOW = 4
-LOCK_DRIFT = 0.1e-12
 # the reference's full-swing edges stop injected runs at 5 ps at tt
 LOCK_STEPS = (2.5e-12, 2e-12)
-LOCK_BAND_HZ = 0.9e9
-# The reference starts 1 ns in, and injection waits for it. A held reference leaves refn high,
-# which pulls tap 8 low, stops the ring and drags vring down before the first edge.
-LOCK_ENABLE = 2e-9
-# a locked ring runs at fref within this share, with its delay spread under this share of a period
+# a locked ring's tap 0 falls at fref within this share
 LOCK_TOLERANCE = 1e-3
-LOCK_SPREAD = 0.005
+
+# buffer delay from the reference pin to the refp and refn crossing, on the tree's loads in the cut
+TREE_STEP = 1e-12
+TREE_CYCLES = 4
+TREE_SPLIT = 0.02
 
 
 # measurement
@@ -223,21 +222,39 @@ def worst_step(currents):
     return float(steps[index]), index
 
 
-def lock_range(detuning_a, phase_a, detuning_b, phase_b):
-    """One-sided lock range, as a share of the frequency, from the injected phases at two detunings.
+def phase_slope(detunings, delays, free):
+    """Slope of the injected delay against the reference frequency, in s per Hz, from one locked run
+    on each side of the free-running frequency.
 
-    The injected phase sits at asin(detuning / lock range) from its centre, so the chord between
-    two locked points gives the range whatever the centre's own offset. At detunings of +-d it is
-    exactly d / sin of half the phase difference, and for two points on one side within a fifth of
-    the range it reads under 1% low.
+    detunings are shares of free by which the reference runs above it, and delays the mean time from
+    the refp and refn crossing to the tap 0 fall. The ring lags a faster reference, so the slope is
+    positive.
     """
-    apart = abs(detuning_a - detuning_b)
-    swing = abs(phase_a - phase_b) / 2
-    if not apart > 0:
-        raise MeasurementError("the two detunings must differ")
-    if not np.isfinite(swing) or not 0 < swing < math.pi / 2:
-        raise MeasurementError(f"phase difference {2 * swing:.3g} rad is not that of a locked ring")
-    return apart / 2 / math.sin(swing)
+    try:
+        detunings = np.asarray(detunings, dtype=float)
+        delays = np.asarray(delays, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasurementError(f"detunings or delays are not numbers: {error}") from error
+    if detunings.shape != (2,) or delays.shape != (2,):
+        raise MeasurementError("the slope needs two detunings and two delays")
+    if not (np.all(np.isfinite(detunings)) and np.all(np.isfinite(delays)) and free > 0):
+        raise MeasurementError("a detuning, delay or the free-running frequency is not finite and positive")
+    order = np.argsort(detunings)
+    detunings, delays = detunings[order], delays[order]
+    if not detunings[0] < 0 < detunings[1]:
+        raise MeasurementError("the slope needs one detuning on each side of the free-running frequency")
+    slope = (delays[1] - delays[0]) / ((detunings[1] - detunings[0]) * free)
+    if not slope > 0:
+        raise MeasurementError(f"the injected delay moves {slope * 1e21:+.3f} ps a GHz of reference, "
+                               "not later with a faster reference as in lock")
+    return float(slope)
+
+
+def slope_lock_range(slope, fref):
+    """Lock range as a share of fref that Adler's relation gives at the centre for a delay slope in s per Hz."""
+    if not (slope > 0 and fref > 0):
+        raise MeasurementError("slope and reference frequency must be positive")
+    return 1.0 / (2 * math.pi * fref ** 2 * slope)
 
 
 def phase_step_ps(step_hz, lock_hz, frequency):
@@ -245,6 +262,25 @@ def phase_step_ps(step_hz, lock_hz, frequency):
     if not (lock_hz > 0 and frequency > 0):
         raise MeasurementError("lock range and frequency must be positive")
     return 1e12 * abs(step_hz) / lock_hz / (2 * math.pi * frequency)
+
+
+def trim_steps(spans, current_ends, step_current, lock, references=REFERENCE_RANGE):
+    """Injected phase moved by the worst DAC step in every band that holds each reference, as
+    (fref, band, frequency step in Hz, ps), and the worst of them.
+
+    lock is the lock range as a share of the reference, the same at every reference.
+    """
+    if not (np.isfinite(lock) and lock > 0 and np.isfinite(step_current)):
+        raise MeasurementError("the lock range or the DAC step is not finite")
+    rows = []
+    for fref in references:
+        for band, (low, high) in enumerate(spans):
+            if low <= fref <= high:
+                step_hz = step_current * trim_gain(fref, (low, high), current_ends)
+                rows.append((fref, band, step_hz, phase_step_ps(step_hz, lock * fref, fref)))
+    if not rows:
+        raise MeasurementError("no band holds the reference range")
+    return rows, max(row[3] for row in rows)
 
 
 def trim_gain(frequency, band_ends, current_ends):
@@ -289,17 +325,26 @@ def no_operating_point(folder):
     """True when a run in folder stopped at its operating point, before its first time step."""
     log_path = Path(folder) / "ring.log"
     text = log_path.read_text().lower() if log_path.exists() else ""
-    return "initial timepoint" in text or "operating point could not be simulated" in text
+    return any(words in text for words in ("initial timepoint", "operating point could not be simulated",
+                                           "transient op failed"))
 
 
 def continued(folder, make_deck, state, step_list, log):
     """run_stepped for a deck, or None when a deck continued from an end state finds no operating point.
 
     Some end states give no operating point at any step, so a continued deck tries its first step
-    alone before the smaller ones.
+    alone before the smaller ones. A deck from the start is built again with its start moved by each of
+    START_NUDGES in turn while it finds no operating point.
     """
     if state is None:
-        return core.run_stepped(folder, "ring", make_deck, step_list, log)[0]
+        for index, nudge in enumerate(START_NUDGES):
+            try:
+                return core.run_stepped(folder, "ring", lambda step: make_deck(step, nudge), step_list, log)[0]
+            except SimulationError:
+                if index == len(START_NUDGES) - 1 or not no_operating_point(folder):
+                    raise
+                log(f"{Path(folder).name}: no operating point from the start, repeated with vring and the high "
+                    f"taps {1e3 * -START_NUDGES[index + 1]:.0f} mV lower")
     try:
         return core.run_stepped(folder, "ring", make_deck, step_list[:1], log)[0]
     except SimulationError:
@@ -308,6 +353,41 @@ def continued(folder, make_deck, state, step_list, log):
         if len(step_list) < 2:
             raise
     return core.run_stepped(folder, "ring", make_deck, step_list[1:], log)[0]
+
+
+def tree_levels(vdd, enabled):
+    """Levels of the reference tree and the detector clocks under a reference held low, and of the
+    comparator in reset, by node inside the core."""
+    level = lambda high: vdd if high else 0.0
+    levels = {"tree": vdd, "refp": 0.0, "refn": vdd, "pulse": 0.0, "bbs": vdd, "bbsb": 0.0, "bbclk": vdd,
+              "bbclkb": 0.0, "xrefbuf.yb": level(not enabled), "xrefbuf.dummy": 0.0, "xrefbuf.dummyb": vdd,
+              "xbbclk.ca": 0.0, "xbbclk.da": vdd, "xbbpd.tail": vdd}
+    # the pass gates on the refn branch and its copy keep the root's level, every inverter turns it
+    for stage in range(1, 7):
+        levels[f"xrefbuf.p{stage}"] = level(stage % 2 == 0)
+        levels[f"xrefbuf.n{stage}"] = level(stage % 2 == 1)
+        levels[f"xrefbuf.y{stage}"] = level(stage % 2 == 0)
+        levels[f"xbbclk.s{stage}"] = level(stage % 2 == 1)
+        levels[f"xbbclk.b{stage}"] = level(stage % 2 == 0)
+    for stage in range(1, 5):
+        levels[f"xrefbuf.e{stage}"] = level(stage % 2 == 0)
+    levels.update({f"xbbpd.{node}": 0.0 for node in ("xp", "xn", "sb", "rb")})
+    return levels
+
+
+def held_detector(deck, vdd, enabled=False):
+    """A ring deck whose start from scratch also holds the reference tree, the detector clocks and the
+    comparator's reset at their levels under a reference held low.
+
+    Both starts leave taps 0 and 8 equal, where the comparator sits on its balance point. With only
+    the tree's root, the clocks and the comparator held, the operating point still failed now and then
+    with every node at nan (tt, bands 1 and 6, latched start).
+    """
+    if deck.count(".option method=trap") != 1:
+        raise SimulationError("the ring deck has no single options line to hold the detector ahead of")
+    values = [f"v(xcore.{node})={value:.4f}" for node, value in tree_levels(vdd, enabled).items()]
+    held = "".join(".ic " + " ".join(values[k:k + 8]) + "\n" for k in range(0, len(values), 8))
+    return deck.replace(".option method=trap", held + ".option method=trap")
 
 
 def free_run(corner, netlist, vbp, band, code, start, log):
@@ -326,8 +406,12 @@ def free_run(corner, netlist, vbp, band, code, start, log):
     for run in range(1 + CONTINUATIONS):
         folder = corner.folder / (name if run == 0 else f"{name}_more{run}")
         began = time.time()
-        make = lambda step: (ringdeck.ring_deck(corner, netlist, f"ring {name}", band, code, start, vbp, vring,
-                                                step, stop, probes, state=state, print_state=True), stop)
+
+        def make(step, nudge=0.0):
+            deck = ringdeck.ring_deck(corner, netlist, f"ring {name}", band, code, start, vbp, vring + nudge, step,
+                                      stop, probes, state=state, print_state=True)
+            return (deck if state is not None else held_detector(deck, corner.vdd)), stop
+
         text = continued(folder, make, state, steps(corner, start), log)
         if text is None:
             stop = float(f"{elapsed + stop:.4g}")
@@ -352,7 +436,9 @@ def free_run(corner, netlist, vbp, band, code, start, log):
             moved = drift(data["time"], data["vring"], reading["edges"])
             if abs(moved) <= VRING_DRIFT:
                 begin, end = reading["window"]
+                falls = waves.diff_crossings(data["time"], data["t0"], data["t8"], "fall")
                 return {"band": band, "code": code, "start": start, "ok": True, "frequency": reading["frequency"],
+                        "last_fall": float(falls[-1] - stop),
                         "startup": startup, "drift": moved, "spread": reading["spread"], "simulated": elapsed,
                         "runs": run + 1, "wall": cost, "state": state,
                         "vbp": vbp, "vring": waves.average(data["time"], data["vring"], begin, end),
@@ -372,55 +458,121 @@ def dac_run(corner, netlist, vring, seed):
     return code_currents(basis), vbp
 
 
-def injected_phase(t, t0, t8, refp, refn, fref, window=LOCK_WINDOW):
-    """Mean phase from the rising reference to the falling tap 0 crossing over the last window
-    reference cycles, the spread of the delay and its drift (the later half's mean less the earlier
-    half's), or None when the ring does not run at fref."""
+def tree_deck(corner, netlist, fref):
+    """The reference tree on the loads that it has in the ring-only cut, the switch and detector
+    across a pair held either side of half of vring."""
+    period = 1 / fref
+    stop = TREE_CYCLES * period
+    middle = START_VRING.get(corner.process, START_VRING["tt"])[0] / 2
+    rises = [(k + 0.25) * period for k in range(1, TREE_CYCLES)]
+    # the pair is held apart, so that the comparators resolve at once
+    lines = ["reference tree", spice.header_text(corner), netlist,
+             f"Vvdd vdd 0 {corner.vdd}", "Vvss vss 0 0",
+             f"Vtp tp 0 {middle + TREE_SPLIT / 2:.4f}", f"Vtn tn 0 {middle - TREE_SPLIT / 2:.4f}",
+             "Xrefbuf ref_in vdd refp refn tree pulse vdd vss refbuf",
+             "Xbbclk tree s sb clk clkb vdd vss bbclk", "Xinj pulse tp tn vss inj",
+             "Xbbpd tp tn s clk q vdd vss bbpd", "Xbbfront tp tn sb clkb vdd vss bbfront"]
+    lines += reference_lines(rises, fref, corner.vdd, stop)
+    lines += [f"C{node} {node} vss {{0.15f*cscale*wscale}}"
+              for node in ("refp", "refn", "tree", "pulse", "s", "sb", "clk", "clkb", "q")]
+    lines += [".options method=trap", f".tran {TREE_STEP:.3e} {spice.time_text(stop)} 0 {TREE_STEP:.3e}",
+              ".control", "set wr_singlescale", "run", "wrdata tree.txt v(ref_in) v(refp) v(refn)", ".endc", ".end"]
+    return "\n".join(lines) + "\n", stop
+
+
+def buffer_delay(corner, netlist, fref):
+    """Mean time from the reference pin's rising vdd/2 crossing to the refp and refn crossing."""
+    deck, stop = tree_deck(corner, netlist, fref)
+    folder = corner.folder / "tree"
+    spice.run(folder, "tree", deck, stop)
+    data = spice.read_wrdata(folder / "tree.txt", ["ref_in", "refp", "refn"])
+    spice.require_end(data, stop, "tree")
+    t = data["time"]
+    pins = waves.crossings(t, data["ref_in"], corner.vdd / 2, "rise")
+    crossings = waves.diff_crossings(t, data["refp"], data["refn"], "rise")
+    crossings = crossings[crossings > pins[0]]
+    if pins.size != TREE_CYCLES - 1 or crossings.size != pins.size:
+        raise MeasurementError(f"tree: {pins.size} pin edges and {crossings.size} refp crossings "
+                               f"for {TREE_CYCLES - 1} reference edges")
+    return float(np.mean(crossings - pins))
+
+
+def reference_lines(rises, fref, vdd, stop):
+    """The reference through its source resistance, each rise and fall centred on its pin crossing."""
+    period = 1 / fref
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        fall = rise + period / 2
+        points += [(rise - core.EDGE / 2, 0.0), (rise + core.EDGE / 2, vdd),
+                   (fall - core.EDGE / 2, vdd), (fall + core.EDGE / 2, 0.0)]
+    text = " ".join(f"{t:.6e} {v:.4f}" for t, v in points if t <= stop + period)
+    return [f"Vref ref_src 0 PWL({text})", f"Rref ref_src ref_in {core.REF_OHMS}"]
+
+
+def aligned_rises(free, fref, buffer, cycles):
+    """Pin crossings whose first refp crossing meets the first tap 0 fall of the continued free run
+    at least LOCK_LEAD in, and the rest a reference period apart."""
+    ring_period = 1 / free["frequency"]
+    fall = free["last_fall"] + math.ceil((LOCK_LEAD + buffer - free["last_fall"]) / ring_period) * ring_period
+    return [fall - buffer + k / fref for k in range(cycles)]
+
+
+def injected_delays(t, t0, t8, refp, refn, fref, first):
+    """Time from each refp and refn crossing after first to the nearest tap 0 fall, or None when the
+    ring does not run at fref over the judged edges."""
     if not fref > 0:
         raise MeasurementError("the reference frequency must be positive")
-    stop = float(np.asarray(t, dtype=float)[-1])
     reference = waves.diff_crossings(t, refp, refn, "rise")
+    reference = reference[reference > first]
     tap = waves.diff_crossings(t, t0, t8, "fall")
-    reference = reference[(reference > stop - (window + 0.5) / fref) & (reference < stop - 0.5 / fref)]
-    late = tap[tap > stop - (window + 1) / fref]
-    if reference.size < window - 1:
-        raise MeasurementError(f"{reference.size} reference edges in the last {window} cycles")
-    if late.size < 2 or abs(waves.frequency(late, late.size - 1) / fref - 1) > LOCK_TOLERANCE:
+    late = tap[tap > reference[0] - 0.5 / fref] if reference.size else tap[:0]
+    if reference.size < injection.JUDGED_EDGES or late.size < 2:
+        raise MeasurementError(f"{reference.size} reference edges and {late.size} tap falls to judge")
+    if abs(waves.frequency(late, late.size - 1) / fref - 1) > LOCK_TOLERANCE:
         return None
-    delay = waves.delays(reference, tap, 1 / fref)
-    if np.ptp(delay) * fref > LOCK_SPREAD:
-        return None
-    half = delay.size // 2
-    moved = float(np.mean(delay[-half:]) - np.mean(delay[:half]))
-    return 2 * math.pi * fref * float(np.mean(delay)), float(np.ptp(delay)), moved
+    return waves.delays(reference, tap, 1 / fref)
 
 
-def lock_run(corner, netlist, band, code, free, fref, name, log):
-    """Injected ring at fref from the free-running run's end state, with injection enabled once the
-    reference runs, and its injected phase, or None when the ring does not lock. Where that end state
-    gives no operating point, the ring starts from quiet taps at the free run's vbp and vring."""
-    probes = ["v(xcore.t0)", "v(xcore.t8)", "v(xcore.refp)", "v(xcore.refn)", "v(xcore.vring)"]
-    for cycles, suffix in ((LOCK_CYCLES, ""), (LOCK_CYCLES + LOCK_MORE, "_longer")):
+def lock_run(corner, netlist, band, free, fref, buffer, name, log):
+    """Injected ring at fref, continued from the free run's end state with the reference aligned to
+    its tap 0, and the judged delays, or None when the ring does not hold lock."""
+    probes = ["v(xcore.t0)", "v(xcore.t8)", "v(xcore.refp)", "v(xcore.refn)", "v(xcore.vring)",
+              "v(xcore.pulse)"]
+    for pull_in, suffix in ((LOCK_PULL_IN, ""), (LOCK_PULL_IN + LOCK_MORE, "_longer")):
         folder = corner.folder / (name + suffix)
-        stop = float(f"{LOCK_ENABLE + cycles / fref:.4g}")
+        rises = aligned_rises(free, fref, buffer, pull_in + LOCK_JUDGED)
+        stop = float(f"{rises[-1] + buffer + 0.5 / fref:.6e}")
 
         def make(state):
-            return lambda step: (ringdeck.ring_deck(
-                corner, netlist, f"ring {name}", band, code, "quiet", free["vbp"], free["vring"], step, stop,
-                probes, reference=fref, state=state, enable_at=LOCK_ENABLE), stop)
+            def deck(step, nudge=0.0):
+                text = ringdeck.ring_deck(corner, netlist, f"ring {name}", band, 0, "quiet", free["vbp"],
+                                          free["vring"] + nudge, step, stop, probes, reference=fref, state=state)
+                if state is None:
+                    text = held_detector(text, corner.vdd, enabled=True)
+                lines = [line for line in text.splitlines() if not line.startswith(("Vref ", "Rref "))]
+                title = lines.index(f"ring {name}")
+                return "\n".join(lines[:title + 1] + reference_lines(rises, fref, corner.vdd, stop)
+                                 + lines[title + 1:]) + "\n", stop
+            return deck
 
         if continued(folder, make(free["state"]), free["state"], LOCK_STEPS, log) is None:
             log(f"{name}: no operating point from the free run's end state, started from quiet taps")
             continued(folder, make(None), None, LOCK_STEPS, log)
-        data = spice.read_wrdata(folder / "ring.txt", ["t0", "t8", "refp", "refn", "vring"])
+        data = spice.read_wrdata(folder / "ring.txt", ["t0", "t8", "refp", "refn", "vring", "pulse"])
         spice.require_end(data, stop, name)
-        phase = injected_phase(data["time"], data["t0"], data["t8"], data["refp"], data["refn"], fref)
-        if phase is None:
-            log(f"{name}: not locked to {fref / 1e9:.5f} GHz over the last {LOCK_WINDOW} of {cycles} cycles")
-        elif abs(phase[2]) > LOCK_DRIFT:
-            log(f"{name}: delay drifted {phase[2] * 1e12:+.3f} ps over the last {LOCK_WINDOW} of {cycles} cycles")
-        else:
-            return (*phase, cycles)
+        first = rises[pull_in] + buffer - 0.5 / fref
+        delays = injected_delays(data["time"], data["t0"], data["t8"], data["refp"], data["refn"], fref, first)
+        if delays is None:
+            log(f"{name}: tap 0 not at {fref / 1e9:.6f} GHz over the last {LOCK_JUDGED} of {len(rises)} cycles")
+            continue
+        faults = injection.drift_faults(delays)
+        series = " ".join(f"{value * 1e12:.2f}" for value in delays)
+        if faults:
+            log(f"{name}: not held after {pull_in} cycles ({'; '.join(faults)}), delays {series} ps")
+            continue
+        log(f"{name}: held after {pull_in} cycles, delays {series} ps")
+        return {"delay": float(np.mean(delays)), "spread": float(np.ptp(delays)),
+                "moved": injection.halves(delays), "cycles": len(rises)}
     return None
 
 
@@ -442,11 +594,11 @@ def main():
         nominal_log = spice.run(corner.folder / f"dac_nominal_t{code}", "dac",
                                 ringdeck.dac_deck(corner, netlist, [code], guess_dc, 1), 0)
         vbp[code] = ringdeck.read_dac_log(nominal_log, [code])[1]
+    buffer = buffer_delay(corner, netlist, LOCK_BAND_HZ)
 
     # Every band at both trim ends, trim 0 from the alternating state and the top from quiet taps.
     # The latched starts go first, so that the lock runs, the longest of all, can start once they
     # have given the lock band, and the dac draws, which need the mean vring, go last.
-    detunings = CORNER_DETUNINGS.get(corner.process, DETUNINGS)
     free_keys = [(band, 0, "latched") for band in range(BANDS)] + [(band, TOP, "quiet") for band in range(BANDS)]
     queue = [("free", key) for key in free_keys]
     results, phases, seeded, costs = {}, {}, {}, {}
@@ -458,7 +610,7 @@ def main():
         if kind == "free":
             value = free_run(corner, netlist, vbp[key[1]], *key, log)
         elif kind == "lock":
-            value = lock_run(corner, netlist, band, 0, results[(band, 0, "latched")], *key, log)
+            value = lock_run(corner, netlist, band, results[(band, 0, "latched")], key[0], buffer, key[1], log)
         else:
             value = dac_run(corner, dac_netlist, vring_dc, key)
         costs[(kind, key)] = time.time() - began_job
@@ -481,7 +633,7 @@ def main():
                 else:
                     band = min(range(BANDS), key=lambda b: abs(math.log(latched[b]["frequency"] / LOCK_BAND_HZ)))
                     free = latched[band]["frequency"]
-                    lock_keys = [(free * (1 + detuning), f"lock_{100 * detuning:+.0f}pct") for detuning in detunings]
+                    lock_keys = [(free * (1 + detuning), f"lock_{100 * detuning:+.2f}pct") for detuning in DETUNINGS]
                     queue[:0] = [("lock", key) for key in lock_keys]
             if vring_dc is None and len(results) == 2 * BANDS:
                 # a run that did not oscillate fails the bench below, so the draws are not run
@@ -544,20 +696,27 @@ def main():
     locks = [phases[key] for key in lock_keys]
     seeded = [seeded[seed] for seed in SEEDS]
     nominal = np.mean([currents for currents, _ in seeded], axis=0)
-    # a ring that does not lock leaves the lock range and the trim step without a figure, so their rows fail
-    named = " and ".join(f"{100 * detuning:+.1f}%" for detuning in detunings)
+    held = " and ".join(f"{100 * detuning:+.2f}%" for detuning in DETUNINGS)
+    rows.append(f"tree: refp and refn cross {buffer * 1e12:.2f} ps after the reference pin")
+    # a ring that does not hold lock leaves the trim step without a figure, so its row fails
     if None in locks:
         lock = float("nan")
-        rows.append(f"lock band {band} trim 0: free {free / 1e9:.4f} GHz, not locked at {named}, "
-                    "so the lock range and the trim step have no value")
+        rows.append(f"lock band {band} trim 0: free {free / 1e9:.4f} GHz, not held at {held}, "
+                    "so the phase slope and the trim step have no value")
     else:
-        lock = lock_range(detunings[0], locks[0][0], detunings[1], locks[1][0])
-        rows.append(f"lock band {band} trim 0: free {free / 1e9:.4f} GHz, phase {locks[0][0]:.4f} and "
-                    f"{locks[1][0]:.4f} rad at {named}, lock range {100 * lock:.3f}%, over the last "
-                    f"{LOCK_WINDOW} of {locks[0][3]} and {locks[1][3]} cycles a delay spread of "
-                    f"{1e12 * locks[0][1]:.3f} and {1e12 * locks[1][1]:.3f} ps and a drift of "
-                    f"{1e12 * locks[0][2]:+.3f} and {1e12 * locks[1][2]:+.3f} ps (limit "
-                    f"{1e12 * LOCK_DRIFT:.1f} ps)")
+        slope = phase_slope(DETUNINGS, [item["delay"] for item in locks], free)
+        lock = slope_lock_range(slope, free)
+        rows.append(f"lock band {band} trim 0: free {free / 1e9:.4f} GHz, held at {held} with delays "
+                    + " and ".join(f"{1e12 * item['delay']:+.3f} ps" for item in locks)
+                    + " from the refp and refn crossing (judged spread "
+                    + " and ".join(f"{1e12 * item['spread']:.3f}" for item in locks)
+                    + " ps, halves " + " and ".join(f"{1e12 * item['moved']:+.3f}" for item in locks)
+                    + " ps, after " + " and ".join(str(item["cycles"] - LOCK_JUDGED) for item in locks)
+                    + " cycles)")
+        rows.append(f"lock range from the phase slope: {slope * 1e21:.3f} ps a GHz of detuning, "
+                    f"{100 * lock:.2f}% of fref through Adler's relation at the centre; this is not the "
+                    f"detuning at which lock is lost, which the slope overstates several times, and the runs "
+                    f"show only that lock holds at {held}")
 
     # dac steps over the seeds, in injected phase at both ends of the reference range
     dac_steps = [worst_step(currents) for currents, _ in seeded]
@@ -567,19 +726,12 @@ def main():
     rows.append(f"dac at vring {vring_dc:.3f} V: code 0 {nominal[0] * 1e6:.3f} uA, code {TOP} "
                 f"{nominal[-1] * 1e6:.3f} uA, worst step {step_lsb:.2f} LSB at {step_code} to "
                 f"{step_code + 1}, seed {SEEDS[worst_seed]}")
-    worst = 0.0
-    for fref in REFERENCE_RANGE:
-        for band in range(BANDS):
-            low, high = spans[band]
-            if low <= fref <= high:
-                gain = trim_gain(fref, spans[band], (nominal[0], nominal[-1]))
-                if not np.isfinite(lock):
-                    continue
-                ps = phase_step_ps(step_lsb * mean_lsb * gain, lock * fref, fref)
-                rows.append(f"step at {fref / 1e9:.1f} GHz in band {band}: {gain * mean_lsb / 1e3:.1f} kHz "
-                            f"an LSB, {ps:.2f} ps")
-                worst = max(worst, ps)
-    step_ps = worst if worst > 0 else float("nan")
+    step_ps = float("nan")
+    if np.isfinite(lock):
+        steps_found, step_ps = trim_steps(spans, (nominal[0], nominal[-1]), step_lsb * mean_lsb, lock)
+        for fref, step_band, step_hz, ps in steps_found:
+            rows.append(f"step at {fref / 1e9:.1f} GHz in band {step_band}: {abs(step_hz / step_lsb) / 1e3:.1f} kHz "
+                        f"an LSB, worst step {abs(step_hz) / 1e3:.1f} kHz, {ps:.2f} ps")
 
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     lock_wall = " and ".join(f"{costs[('lock', key)]:.0f}" for key in lock_keys)
@@ -592,7 +744,7 @@ def main():
         table_file.write("\n".join(rows + notes) + "\n")
     print("\n".join(rows), file=sys.stderr)
     if np.isfinite(lock):
-        spice.figure("lock_range_pct", 100 * lock)
+        spice.figure("slope_lock_range_pct", 100 * lock)
         spice.figure("trim_step_ps", step_ps)
 
 
@@ -600,7 +752,7 @@ def main():
 
 DRIFT_CONDITIONS = (("nominal", 0.7, 25), ("vdd 0.665 V", 0.665, 25), ("vdd 0.735 V", 0.735, 25),
                     ("-20 C", 0.7, -20), ("105 C", 0.7, 105))
-DRIFT_CELLS = ("refbuf", "bbclk", "ring_stage", "capbank", "trimdac", "bias", "tapbuf", "inj", "bbpd")
+DRIFT_CELLS = ("refbuf", "bbclk", "ring_stage", "capbank", "trimdac", "bias", "tapbuf", "inj", "bbpd", "bbfront")
 
 
 def drift_corner(folder, name, vdd, temp):
@@ -655,6 +807,6 @@ if __name__ == "__main__":
             drift_main(sys.argv[2], int(sys.argv[3]), int(sys.argv[4]))
         else:
             main()
-    except (SimulationError, MeasurementError) as exc:
+    except (SimulationError, MeasurementError, LoopError) as exc:
         print(f"ring: {exc}", file=sys.stderr)
         sys.exit(1)

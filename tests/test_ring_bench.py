@@ -4,9 +4,9 @@ import numpy as np
 import pytest
 
 from napec.waves import MeasurementError
-from ring import (FIRST_RUN, LOCK_DRIFT, LOCK_WINDOW, STABILITY, TOP, band_overlap, code_currents, drift,
-                  expected_frequency, first_stop, injected_phase, lock_range, oscillation, phase_step_ps,
-                  settle_time, trim_gain, worst_step)
+from ring import (FIRST_RUN, STABILITY, TOP, aligned_rises, band_overlap, code_currents, drift, expected_frequency,
+                  first_stop, injected_delays, oscillation, phase_slope, phase_step_ps, settle_time,
+                  slope_lock_range, trim_gain, trim_steps, worst_step)
 
 RAIL = 0.65
 
@@ -254,30 +254,81 @@ def test_bad_basis_fails():
         worst_step(np.linspace(1e-6, 0, 100))
 
 
-# lock range and injected phase
+# phase slope and trim step
 
-def test_lock_range_from_known_phases():
-    # a 1% lock range puts 0.3% of detuning at asin(0.3) either side of any centre
-    centre = 0.7
-    above, below = centre + math.asin(0.3), centre - math.asin(0.3)
-    assert lock_range(0.003, above, -0.003, below) == pytest.approx(0.01, rel=1e-9)
-    assert lock_range(-0.003, below, 0.003, above) == pytest.approx(0.01, rel=1e-9)
-
-
-def test_lock_range_from_one_side():
-    # a 20% range, phases at -1% and -4%, read by their chord, which bends 0.8% under asin
-    phase = lambda detuning: 0.3 + math.asin(detuning / 0.2)
-    assert lock_range(-0.01, phase(-0.01), -0.04, phase(-0.04)) == pytest.approx(0.2, rel=1e-2)
-    assert lock_range(-0.04, phase(-0.04), -0.01, phase(-0.01)) == pytest.approx(0.2, rel=1e-2)
+def test_phase_slope_from_known_delays():
+    # 2.5 ps a MHz: 0.15% of 0.9 GHz each side moves the delay 3.375 ps either way of any centre
+    centre = -1.2e-12
+    delays = (centre - 3.375e-12, centre + 3.375e-12)
+    assert phase_slope((-0.0015, 0.0015), delays, 0.9e9) == pytest.approx(2.5e-18, rel=1e-9)
+    assert phase_slope((0.0015, -0.0015), delays[::-1], 0.9e9) == pytest.approx(2.5e-18, rel=1e-9)
+    # unequal sides read their chord
+    assert phase_slope((-0.001, 0.002), (centre - 2.25e-12, centre + 4.5e-12), 0.9e9) == pytest.approx(2.5e-18)
 
 
-def test_unlocked_phases_fail():
+def test_phase_slope_rejects_a_reversed_slope():
+    # a delay that falls as the reference speeds up is not that of a locked ring
+    with pytest.raises(MeasurementError, match="not later"):
+        phase_slope((-0.0015, 0.0015), (2e-12, -4e-12), 0.9e9)
     with pytest.raises(MeasurementError):
-        lock_range(0.003, 0.5, -0.003, 0.5)
+        phase_slope((-0.0015, 0.0015), (1e-12, 1e-12), 0.9e9)
+
+
+@pytest.mark.parametrize("detunings, delays, free", [
+    ((-0.002, -0.001), (-1e-12, 1e-12), 0.9e9),
+    ((0.001, 0.001), (-1e-12, 1e-12), 0.9e9),
+    ((-0.001, 0.001), (float("nan"), 1e-12), 0.9e9),
+    ((-0.001, 0.001), (-1e-12, 1e-12), 0.0),
+    ((-0.001, 0.001, 0.002), (-1e-12, 1e-12, 2e-12), 0.9e9),
+    ((-0.001, 0.001), ("x", 1e-12), 0.9e9),
+    ((), (), 0.9e9),
+])
+def test_phase_slope_rejects_garbled_runs(detunings, delays, free):
     with pytest.raises(MeasurementError):
-        lock_range(0.003, 2.0, -0.003, -2.0)
+        phase_slope(detunings, delays, free)
+
+
+def test_slope_lock_range_and_the_step_it_gives():
+    # a lock range of 8% of 0.9 GHz gives 1 / (2 pi fref f_L), 2.456 ps a MHz at the centre
+    fref, share = 0.9e9, 0.08
+    slope = 1 / (2 * math.pi * fref * share * fref)
+    assert slope == pytest.approx(2.456e-18, rel=1e-3)
+    assert slope_lock_range(slope, fref) == pytest.approx(share, rel=1e-12)
+    # one step moves the phase by its frequency times the slope
+    assert phase_step_ps(1e6, slope_lock_range(slope, fref) * fref, fref) == pytest.approx(1e12 * 1e6 * slope)
     with pytest.raises(MeasurementError):
-        lock_range(-0.01, 0.6, -0.01, 0.4)
+        slope_lock_range(-slope, fref)
+    with pytest.raises(MeasurementError):
+        slope_lock_range(float("nan"), fref)
+
+
+def test_trim_steps_known_answer():
+    # a linear band, 20 MHz a uA at 1 GHz, a 0.05 uA step is 1 MHz; against 8% of fref that is 1.99 ps
+    rows, worst = trim_steps([(0.95e9, 1.2e9)], (47.5e-6, 60e-6), 0.05e-6, 0.08)
+    assert [(fref, band) for fref, band, _, _ in rows] == [(1.0e9, 0)]
+    assert rows[0][2] == pytest.approx(1e6, rel=1e-9)
+    assert worst == pytest.approx(1e12 * 1e6 / (0.08e9 * 2 * math.pi * 1e9), rel=1e-9)
+    assert worst == pytest.approx(1.989, rel=1e-3)
+
+
+@pytest.mark.parametrize("steep", [0, 1])
+def test_trim_steps_take_the_worst_in_both_orders(steep):
+    # the steeper band's reference gives the larger step, whichever end of the range it holds
+    flat, sharp = 1.05, 1.2
+    spans = [(0.78e9, 0.78e9 * (sharp if steep == 0 else flat)), (0.98e9, 0.98e9 * (sharp if steep == 1 else flat))]
+    rows, worst = trim_steps(spans, (40e-6, 60e-6), 0.1e-6, 0.08)
+    assert len(rows) == 2
+    by_band = {band: ps for _, band, _, ps in rows}
+    assert worst == by_band[steep] > by_band[1 - steep]
+
+
+def test_trim_steps_reject_missing_input():
+    with pytest.raises(MeasurementError):
+        trim_steps([(0.6e9, 0.7e9)], (40e-6, 60e-6), 0.1e-6, 0.08)
+    with pytest.raises(MeasurementError):
+        trim_steps([(0.78e9, 1.1e9)], (40e-6, 60e-6), 0.1e-6, float("nan"))
+    with pytest.raises(MeasurementError):
+        trim_steps([(0.78e9, 1.1e9)], (40e-6, 60e-6), float("nan"), 0.08)
 
 
 def test_phase_step_at_one_gigahertz():
@@ -303,9 +354,9 @@ def test_trim_gain_of_a_square_root_band():
         trim_gain(1.0e9, (1.2e9, 1.0e9), (40e-6, 60e-6))
 
 
-# injected phase
+# injected delays
 
-def injected(fref, ring, delay, stop=20e-9, steps=400):
+def injected(fref, ring, delay, stop=40e-9, steps=400):
     """Reference pair at fref and a tap pair at ring whose falling crossing trails each reference
     rise by delay while the two run together."""
     t = np.arange(0, stop, 1 / (steps * fref))
@@ -315,45 +366,52 @@ def injected(fref, ring, delay, stop=20e-9, steps=400):
 
 
 @pytest.mark.parametrize("delay", [40e-12, -25e-12])
-def test_locked_phase_reads_its_delay(delay):
+def test_locked_ring_reads_its_delay(delay):
     fref = 0.9e9
-    phase, spread, moved = injected_phase(*injected(fref, fref, delay), fref)
-    assert phase == pytest.approx(2 * math.pi * fref * delay, abs=2e-3)
-    assert spread < 0.2e-12
-    assert abs(moved) < 0.05e-12
-
-
-@pytest.mark.parametrize("offset", [2e-5, -2e-5])
-def test_creeping_phase_reads_its_drift(offset):
-    # the tap gains (1 / ring - 1 / fref) a cycle, and the window's halves sit half a window apart
-    fref = 0.9e9
-    ring = fref * (1 + offset)
-    _, spread, moved = injected_phase(*injected(fref, ring, 10e-12), fref)
-    per_cycle = 1 / ring - 1 / fref
-    assert moved == pytest.approx(LOCK_WINDOW // 2 * per_cycle, rel=0.05)
-    assert spread == pytest.approx((LOCK_WINDOW - 1) * abs(per_cycle), rel=0.05)
+    delays = injected_delays(*injected(fref, fref, delay), fref, 10e-9)
+    assert delays.size == 26
+    assert np.allclose(delays, delay, rtol=0, atol=0.05e-12)
 
 
 @pytest.mark.parametrize("offset", [2e-4, -2e-4])
-def test_phase_creeping_past_the_drift_limit_reads_its_drift(offset):
-    # 0.22 ps a cycle moves the halves 0.44 ps apart
+def test_creeping_ring_fails_the_drift_test(offset):
+    from napec import injection
+    # 0.22 ps a cycle moves the halves of six judged edges 0.67 ps apart
     fref = 0.9e9
-    ring = fref * (1 + offset)
-    _, _, moved = injected_phase(*injected(fref, ring, 10e-12), fref)
-    assert abs(moved) > LOCK_DRIFT
-    assert moved == pytest.approx(LOCK_WINDOW // 2 * (1 / ring - 1 / fref), rel=0.05)
+    delays = injected_delays(*injected(fref, fref * (1 + offset), 10e-12), fref, 33e-9)
+    assert delays.size == 6
+    assert injection.halves(delays) == pytest.approx(3 * (1 / (fref * (1 + offset)) - 1 / fref), rel=0.05)
+    assert injection.drift_faults(delays)
+    assert not injection.drift_faults(injected_delays(*injected(fref, fref, 10e-12), fref, 33e-9))
 
 
 def test_ring_off_the_reference_is_not_locked():
-    assert injected_phase(*injected(0.9e9, 0.9e9 * 1.01, 10e-12), 0.9e9) is None
-    assert injected_phase(*injected(0.9e9, 0.6e9, 10e-12), 0.9e9) is None
+    assert injected_delays(*injected(0.9e9, 0.9e9 * 1.01, 10e-12), 0.9e9, 10e-9) is None
+    assert injected_delays(*injected(0.9e9, 0.6e9, 10e-12), 0.9e9, 10e-9) is None
 
 
-def test_too_short_a_run_for_the_window_fails():
+def test_too_few_judged_edges_fail():
     with pytest.raises(MeasurementError):
-        injected_phase(*injected(0.9e9, 0.9e9, 10e-12, stop=(LOCK_WINDOW - 3) / 0.9e9), 0.9e9)
+        injected_delays(*injected(0.9e9, 0.9e9, 10e-12), 0.9e9, 37e-9)
     with pytest.raises(MeasurementError):
-        injected_phase(*injected(0.9e9, 0.9e9, 10e-12), 0.0)
+        injected_delays(*injected(0.9e9, 0.9e9, 10e-12), 0.0, 10e-9)
+
+
+def test_aligned_reference_meets_the_tap_fall():
+    # a 1.0 GHz ring whose last fall came 0.3 ns before its end state, a 60 ps buffer
+    free = {"frequency": 1.0e9, "last_fall": -0.3e-9}
+    fref = 1.0015e9
+    rises = aligned_rises(free, fref, 60e-12, 5)
+    assert len(rises) == 5
+    first = rises[0] + 60e-12
+    assert first == pytest.approx(1.7e-9, abs=1e-15)
+    assert first >= ring_module().LOCK_LEAD
+    assert np.allclose(np.diff(rises), 1 / fref, rtol=0, atol=1e-18)
+
+
+def ring_module():
+    import ring
+    return ring
 
 
 # continued runs
@@ -430,7 +488,8 @@ def test_unsettled_lock_run_is_repeated_longer(tmp_path, monkeypatch):
 
     def fake_wrdata(path, names):
         t, a, b, refp, refn = injected(fref, fref * (1 + offsets.pop(0)), 10e-12)
-        return {"time": t, "t0": a, "t8": b, "refp": refp, "refn": refn, "vring": np.zeros_like(t)}
+        return {"time": t, "t0": a, "t8": b, "refp": refp, "refn": refn, "vring": np.zeros_like(t),
+                "pulse": np.zeros_like(t)}
 
     tried = []
     monkeypatch.setattr(ring, "continued", lambda folder, make, state, steps, log: tried.append(folder.name) or "log")
@@ -438,24 +497,73 @@ def test_unsettled_lock_run_is_repeated_longer(tmp_path, monkeypatch):
     monkeypatch.setattr(ring.spice, "require_end", lambda data, stop, name: None)
     corner = Corner("tt")
     corner.folder = tmp_path
-    free = {"state": {}, "vbp": 0.3, "vring": 0.39}
+    free = {"state": {}, "vbp": 0.3, "vring": 0.39, "frequency": fref, "last_fall": -0.2e-9}
 
     # a creeping first run, then a settled one
     offsets[:] = [2e-4, 0.0]
-    result = ring.lock_run(corner, "", 3, 0, free, fref, "lock", print)
+    result = ring.lock_run(corner, "", 3, free, fref, 50e-12, "lock", print)
     assert tried == ["lock", "lock_longer"]
-    assert result[3] == ring.LOCK_CYCLES + ring.LOCK_MORE
-    assert abs(result[2]) < LOCK_DRIFT
+    assert result["cycles"] == ring.LOCK_PULL_IN + ring.LOCK_MORE + ring.LOCK_JUDGED
+    assert result["delay"] == pytest.approx(10e-12, abs=0.05e-12)
+    assert abs(result["moved"]) < 0.01e-12
 
     # settled at once
     tried.clear()
     offsets[:] = [0.0]
-    assert ring.lock_run(corner, "", 3, 0, free, fref, "lock", print)[3] == ring.LOCK_CYCLES
+    assert ring.lock_run(corner, "", 3, free, fref, 50e-12, "lock", print)["cycles"] == \
+        ring.LOCK_PULL_IN + ring.LOCK_JUDGED
     assert tried == ["lock"]
 
     # creeping twice, or off the reference twice, is not locked
     tried.clear()
     offsets[:] = [2e-4, -2e-4]
-    assert ring.lock_run(corner, "", 3, 0, free, fref, "lock", print) is None
+    assert ring.lock_run(corner, "", 3, free, fref, 50e-12, "lock", print) is None
     offsets[:] = [0.01, 0.01]
-    assert ring.lock_run(corner, "", 3, 0, free, fref, "lock", print) is None
+    assert ring.lock_run(corner, "", 3, free, fref, 50e-12, "lock", print) is None
+
+
+def test_start_from_scratch_holds_the_detector():
+    import ring
+    from napec.spice import SimulationError
+    deck = "title\n.ic v(xcore.t0)=0.388 v(xcore.t8)=0.388\n.option method=trap\n.tran 5e-12 1e-9\n.end\n"
+    held = ring.held_detector(deck, 0.7).splitlines()
+    index = held.index(".option method=trap")
+    lines = [line for line in held[:index] if line.startswith(".ic ") and "t0" not in line]
+    values = dict(item[2:].split(")=") for line in lines for item in line.split()[1:])
+    assert values["xcore.bbclk"] == "0.7000" and values["xcore.xbbpd.xp"] == "0.0000"
+    # a held-low reference: refn high, and the tree alternates along each branch
+    assert values["xcore.refp"] == "0.0000" and values["xcore.refn"] == "0.7000"
+    assert values["xcore.xrefbuf.p1"] == "0.0000" and values["xcore.xrefbuf.n1"] == "0.7000"
+    assert values["xcore.xrefbuf.p6"] == "0.7000" and values["xcore.xbbclk.s6"] == "0.0000"
+    assert values["xcore.xrefbuf.yb"] == "0.7000"
+    assert ring.tree_levels(0.7, True)["xrefbuf.yb"] == 0.0
+    with pytest.raises(SimulationError):
+        ring.held_detector("title\n.end\n", 0.7)
+
+
+def test_start_without_operating_point_is_nudged(tmp_path, monkeypatch):
+    import ring
+    from napec.spice import SimulationError
+    nudges = []
+
+    def stepped(folder, name, make_deck, steps, log=None):
+        deck = make_deck(steps[0])
+        nudges.append(deck)
+        failed = len(nudges) < failures
+        (tmp_path / "ring.log").write_text("Error: Transient op failed, timestep too small\n" if failed else "")
+        if failed:
+            raise SimulationError("stopped")
+        return "log", 1e-9
+
+    monkeypatch.setattr(ring.core, "run_stepped", stepped)
+    make = lambda step, nudge=0.0: nudge
+    failures = 2
+    assert ring.continued(tmp_path, make, None, (5e-12, 2.5e-12), print) == "log"
+    assert nudges == [0.0, -1e-3]
+
+    # every nudge without an operating point fails the run
+    nudges.clear()
+    failures = len(ring.START_NUDGES) + 1
+    with pytest.raises(SimulationError):
+        ring.continued(tmp_path, make, None, (5e-12, 2.5e-12), print)
+    assert nudges == list(ring.START_NUDGES)
