@@ -69,10 +69,11 @@ CONTINUATIONS = 1
 SHORT_CONTINUATIONS = 1
 SHORT_SETTLE_CYCLES = 1
 
-# Injected runs continue a fit's state with the reference's first edge on the tap's next fall, at a
-# reference this far below the first fit's frequency. One 0.9% below lost lock at ff in the loop
-# bench, because the injection's fight sagged vring, and 1.8% held.
-LOCK_DETUNING = 0.03
+# Injected runs continue the first fit's state with the reference's first edge on the tap's next
+# fall, one reference this share above the fit's frequency and one below it. The pulsed switch held
+# the ring 0.3% off on both sides at every corner but did not hold it 1.25% off at tt, while its
+# phase slope reads a lock range of 7 to 9% of fref, so the runs stay well inside the range that held.
+LOCK_OFFSET = 0.0015
 # at 3.3 ps one of two injected runs stopped with a timestep too small at ff
 LOCK_STEPS = {"ss": (3.3e-12, 2.5e-12), "tt": (3.3e-12, 2.5e-12), "ff": (2.5e-12, 2e-12)}
 # a run whose detuning exceeds this share of the lock range has failed
@@ -86,6 +87,7 @@ DELAY_FROM_CYCLES = 1
 # at 5 ps the deck stopped with a timestep too small at tt, and read the delays 0.5 to 1.6 ps long
 DELAY_STEPS = (loop.STEP, 2e-12)
 EVEN_TAPS = range(0, ringdeck.TAPS, 2)
+DELAY_WIRES = ("refp", "refn", "tree", "pulse", "s", "sb", "clk", "clkb", "q", "ref4")
 DELAY_SPREAD = 1e-12
 PHASE_SPREAD = 2e-12
 
@@ -160,12 +162,12 @@ def vring_start(corner, code):
     return low + (high - low) * code / ringdeck.TOP
 
 
-# A band spans about 26% over the trim. Band 4 at mid trim measured 0.945 GHz at tt, and at ss trim
-# 256 read 0.873 of tt; the ff value is a planning guess. They choose the first fit's band and size the
-# fits' windows, and the fits then measure the bands.
+# A band spans about 26% over the trim. Band 4 at mid trim measured 0.946 GHz at tt with the first
+# injection pair and detector, and the ring now runs 1.7 to 3.1% slower at the same codes. They choose
+# the first fit's band and size the fits' windows, and the fits then measure the bands.
 TRIM_SPAN_GUESS = 0.26
 BAND_GUESS = 4
-BAND_GUESS_HZ = {"ss": 0.825e9, "tt": 0.945e9, "ff": 1.05e9}
+BAND_GUESS_HZ = {"ss": 0.805e9, "tt": 0.922e9, "ff": 1.035e9}
 
 
 def frequency_guess(corner, band, code):
@@ -176,9 +178,15 @@ def frequency_guess(corner, band, code):
 
 
 def first_band(corner):
-    """Band whose first code runs nearest LOCK_DETUNING above FREF, by the ring bench's guesses."""
-    goal = FREF * (1 + LOCK_DETUNING)
-    return min(range(modelbench.BANDS), key=lambda band: abs(math.log(frequency_guess(corner, band, FIT_CODES[0]) / goal)))
+    """Band whose first code runs nearest FREF, by the ring bench's guesses."""
+    return min(range(modelbench.BANDS), key=lambda band: abs(math.log(frequency_guess(corner, band, FIT_CODES[0]) / FREF)))
+
+
+def lock_references(free):
+    """References of the two injected runs, LOCK_OFFSET above and below the ring's free-running frequency."""
+    if not (math.isfinite(free) and free > 0):
+        raise BenchError("injected runs need a positive free-running frequency")
+    return {"lock_above": free * (1 + LOCK_OFFSET), "lock_below": free * (1 - LOCK_OFFSET)}
 
 
 def running_state(vring, vbp):
@@ -377,21 +385,24 @@ def tap_source(tap, period, high, start, stop):
 
 
 def delay_deck(corner, fref, high, step):
-    """Reference buffer and divider on the loads of the loop bench's buffer delay run, and the even taps from
-    ring-like sources through the tap buffers into the ring divider and combiners 0 and 2, whose drivers feed
-    the lane loads. The taps and the reference start at DELAY_START."""
+    """The reference tree and divider driving the switch and both samplers, and the even taps from ring-like
+    sources through the tap buffers into the ring divider and combiners 0 and 2, whose drivers feed the lane
+    loads. The taps and the reference start at DELAY_START."""
     period = 1 / fref
     start = DELAY_START
     stop = spice.deck_stop(start + DELAY_CYCLES * period, 6)
     vdd = corner.vdd
     lines = ["napec block delays", spice.header_text(corner), spice.netlist_text(corner),
-             f"Vvdd vdd 0 PWL(0 0 {core.RAMP:.3e} {vdd})", "Vvss vss 0 0"]
+             f"Vvdd vdd 0 PWL(0 0 {core.RAMP:.3e} {vdd})", "Vvss vss 0 0",
+             f"Ven en 0 PWL(0 0 {core.RAMP:.3e} {vdd})"]
     lines += loop.reference_pwl([start + (k + 0.25) * period for k in range(DELAY_CYCLES)], period, vdd, stop)
-    # reference path
-    lines += ["Xrefbuf ref_in refp refn vdd vss refbuf", "Xdivref refp ref4 vdd vss tspc_div4",
-              f"Vsink sink 0 {high / 2:.4f}", "Xinj refp refn vdd sink sink vss inj",
-              "Xbbclk ref_in bbclk vdd vss bbclk", "Xbbpd sink sink bbclk q vdd vss bbpd"]
-    for node in ("refp", "refn", "bbclk", "q", "ref4"):
+
+    # reference tree with the switch and both samplers on a pair held at mid-swing
+    lines += ["Xrefbuf ref_in en refp refn tree pulse vdd vss refbuf", "Xdivref refp ref4 vdd vss tspc_div4",
+              f"Vsink sink 0 {high / 2:.4f}", "Xinj pulse sink sink vss inj",
+              "Xbbclk tree s sb clk clkb vdd vss bbclk", "Xbbpd sink sink s clk q vdd vss bbpd",
+              "Xbbfront sink sink sb clkb vdd vss bbfront"]
+    for node in DELAY_WIRES:
         lines.append(f"Cw{node} {node} vss {{0.15f*cscale*wscale}}")
 
     # even taps, each behind the detector bench's tap resistance and capacitance
@@ -413,7 +424,7 @@ def delay_deck(corner, fref, high, step):
     for lane in (0, 2):
         lines += [f"Cy{lane} y{lane} vss {{1f*cscale*wscale}}", f"Xdriver{lane} y{lane} oe ph{lane} vdd vss driver",
                   f"Rlane{lane} ph{lane} lane{lane} {{200*rscale}}", f"Clane{lane} lane{lane} 0 {{30f*cscale}}"]
-    probes = ["v(ref_in)", "v(refp)", "v(refn)", "v(ref4)", "v(clk4)", "v(lane0)", "v(lane2)"]
+    probes = ["v(ref_in)", "v(refp)", "v(refn)", "v(ref4)", "v(clk4)", "v(lane0)", "v(lane2)", "v(pulse)"]
     probes += [f"v(t{tap})" for tap in EVEN_TAPS]
     lines += [".options method=trap", f".tran {step:.4e} {spice.time_text(stop)} 0 {step:.4e} uic", ".control",
               "set wr_singlescale", "run", "wrdata delays.txt " + " ".join(probes), loop.RUSAGE, ".endc", ".end"]
@@ -433,7 +444,7 @@ def block_delays(corner, fref, high, folder, costs):
     text, stop = core.run_stepped(folder / "delays", "delays", lambda step: delay_text(corner, fref, high, step),
                                   DELAY_STEPS, log)
     loop.note_cost(costs, "delays", text, began)
-    names = ["ref_in", "refp", "refn", "ref4", "clk4", "lane0", "lane2"] + [f"t{tap}" for tap in EVEN_TAPS]
+    names = ["ref_in", "refp", "refn", "ref4", "clk4", "lane0", "lane2", "pulse"] + [f"t{tap}" for tap in EVEN_TAPS]
     data = spice.read_wrdata(folder / "delays" / "delays.txt", names)
     spice.require_end(data, stop, "delays")
     t = data["time"]
@@ -449,6 +460,10 @@ def block_delays(corner, fref, high, folder, costs):
         edges = waves.diff_crossings(t, data[f"t{tap}"], data[f"t{(tap + 8) % 16}"], "rise")
         return edges[edges > start - period / 4]
 
+    # a tree that drives no pulse would leave the ring uninjected
+    pulse = float(np.max(data["pulse"][t > begin]))
+    if pulse < corner.vdd / 2:
+        raise BenchError(f"delays: the pulse reaches {pulse:.3f} V, under vdd/2")
     reference = waves.diff_crossings(t, data["refp"], data["refn"], "rise")
     reference = reference[reference > start]
     buffer = modelbench.following_delays(waves.crossings(t, data["ref_in"], level, "rise"), reference[reference > begin],
@@ -537,9 +552,8 @@ def block_runs(corner, folder, costs):
         first = ring_fit(corner, netlist, f"fit_b{band}_t{low}", band, low,
                          running_state(vring_start(corner, low), bias["vbp"]), FIRST_SETTLE_CYCLES,
                          frequency_guess(corner, band, low), FIRST_SLOW, folder, costs)
-        fref = first["frequency"] / (1 + LOCK_DETUNING)
+        references = lock_references(first["frequency"])
 
-        # the second code's injected run ends the longest chain, so that code goes first
         span = frequency_guess(corner, band, high) / frequency_guess(corner, band, low)
         vring = first["vring"] + vring_start(corner, high) - vring_start(corner, low)
         upper = pool.submit(ring_fit, corner, netlist, f"fit_b{band}_t{high}", band, high,
@@ -556,15 +570,13 @@ def block_runs(corner, folder, costs):
                                   first["frequency"], SLOW, supply.folder, costs, COEFFICIENT_DRIFT),
             "heated": pool.submit(temperature_fit, corner, netlist, first, folder, costs),
         }
+        jobs["upper"] = upper
         collect("delays", delays)
-        collect("upper", upper)
         if "delays" in done:
             buffer = done["delays"]["buffer"]
-            jobs["injected_low"] = pool.submit(injected_run, corner, netlist, first, fref, buffer, folder, costs,
-                                               "lock_low", injection.PULL_IN_CYCLES)
-            if "upper" in done:
-                jobs["injected_high"] = pool.submit(injected_run, corner, netlist, done["upper"], fref, buffer,
-                                                    folder, costs, "lock_high", injection.PULL_IN_CYCLES)
+            for name, reference in references.items():
+                jobs[name] = pool.submit(injected_run, corner, netlist, first, reference, buffer, folder, costs, name,
+                                         injection.PULL_IN_CYCLES)
         jobs["detector"] = detector_job
         for key, job in jobs.items():
             collect(key, job)
@@ -588,14 +600,23 @@ def block_runs(corner, folder, costs):
         f"{100 * (heated['frequency'] / first['frequency'] - 1):+.3f}% at {heated['temp']:g} C, so {vdd_coeff:.4g} a "
         f"volt and {temp_coeff:.4g} a kelvin")
 
-    low_run, high_run = done["injected_low"], done["injected_high"]
-    flock, phase_zero = closed_loop.lock_range([low_run["detuning"], high_run["detuning"]],
-                                               [low_run["phase"], high_run["phase"]], 1 / fref)
-    log(f"injected runs at {fref / 1e9:.5f} GHz: lock range {flock / 1e6:.2f} MHz ({100 * flock / fref:.2f}% of the "
-        f"reference), phase at zero detuning {phase_zero * 1e12:.2f} ps")
-    for name, run in (("lock_low", low_run), ("lock_high", high_run)):
+    # the two references are 0.3% apart, so one period for both moves their phase angles by 0.3%
+    runs = [done[name] for name in references]
+    fref = sum(references.values()) / len(references)
+    flock, phase_zero = closed_loop.lock_range([run["detuning"] for run in runs], [run["phase"] for run in runs],
+                                               1 / fref)
+    held = " and ".join(f"{100 * (reference / first['frequency'] - 1):+.2f}%" for reference in references.values())
+    log(f"injected runs at {held} from the ring's {first['frequency'] / 1e9:.5f} GHz: lock range from the phase "
+        f"slope {flock / 1e6:.2f} MHz ({100 * flock / fref:.2f}% of the reference, Adler's relation), phase at zero "
+        f"detuning {phase_zero * 1e12:.2f} ps")
+    log(f"lock range: the slope's figure sets the model's small-signal pull (settling, tracking, the noise "
+        f"high-pass), while the core's range in large signal is narrower, because the pulse's correction "
+        f"saturates within tens of ps. These runs held lock at {held} only, and the model's cold starts pull in "
+        f"by Adler's relation at the slope's range.")
+    for run in runs:
         if abs(run["detuning"]) > LOCK_SHARE * flock:
-            raise BenchError(f"{name}: detuning {abs(run['detuning']) / flock:.2f} of the lock range, over {LOCK_SHARE}")
+            raise BenchError(f"{run['name']}: detuning {abs(run['detuning']) / flock:.2f} of the lock range, over "
+                             f"{LOCK_SHARE}")
 
     values = {"vdd": corner.vdd, "temp": corner.temp, "vdd_coeff": vdd_coeff, "temp_coeff": temp_coeff,
               "lock_range_hz": flock, "centre_s": phase_zero, "detector_split_s": split,
@@ -606,7 +627,8 @@ def block_runs(corner, folder, costs):
              "temp_coeff": f"fit at {heated['temp']:g} C against {corner.temp:g} C, band {band} trim {low}"
                            + ("" if heated["temp"] == modelbench.other_temperature(corner.temp) else
                               f", no operating point at {modelbench.other_temperature(corner.temp):g} C"),
-             "lock_range_hz": f"injected runs at {fref / 1e9:.5f} GHz, trim {low} and {high}",
+             "lock_range_hz": f"phase slope of injected runs at {held} from band {band} trim {low}, Adler's "
+                              "relation; lock is lost at a smaller detuning",
              "centre_s": "phase at zero detuning, same runs",
              "detector_split_s": f"nominal detector at {FREF / 1e9:.2f} GHz, offset bench",
              "detector_aperture_s": "mixed decisions of the fine sweep, at least half its step",
@@ -615,8 +637,8 @@ def block_runs(corner, folder, costs):
     fits = [first, upper, done["beside"], done["raised"], heated]
     worst_drift = max(fits, key=lambda run: abs(run["drift"]))
     worst_change = max(fits, key=lambda run: abs(run["change"]))
-    worst_halves = max((low_run, high_run), key=lambda run: abs(run["halves"]))
-    worst_lock_drift = max((low_run, high_run), key=lambda run: abs(run["drift"]))
+    worst_halves = max(runs, key=lambda run: abs(run["halves"]))
+    worst_lock_drift = max(runs, key=lambda run: abs(run["drift"]))
     evidence = (f"fits' largest window drift {worst_drift['drift'] * 1e3:+.3f} mV ({worst_drift['name']}), largest "
                 f"change of the last period against the first {100 * worst_change['change']:+.4f}% "
                 f"({worst_change['name']}); injected runs' largest phase change half against half "
@@ -631,7 +653,7 @@ def block_runs(corner, folder, costs):
                                    f"ratio measured at trim {low}, slope carried" if row[0] == neighbour else
                                    f"carried from band {band}")
     return {"values": values, "table": table, "notes": notes, "bias": bias, "lock_reference": fref,
-            "evidence": evidence}
+            "held": [reference / first["frequency"] - 1 for reference in references.values()], "evidence": evidence}
 
 
 # model runs
@@ -706,6 +728,28 @@ def cold_starts(model_run, jobs):
             f"cal_fail {results.get('cal_fail', float('nan')):.0f}, "
             f"waited {results.get('waited_s', float('nan')) * 1e6:.3f} us")
     return cases, failures
+
+
+def handovers(cases, held):
+    """The cold start whose ring sat furthest from the reference when injection came on, and the starts
+    further off than held, the largest detuning at which an injected transistor run held lock.
+
+    A start that never enabled injection has no hand-over, and the lock figure judges it."""
+    if not (math.isfinite(held) and held > 0):
+        raise BenchError("the held detuning must be positive")
+    values = []
+    for case in cases:
+        if "handover_detuning" not in case:
+            continue
+        value = float(case["handover_detuning"])
+        if not math.isfinite(value):
+            raise BenchError(f"{case.get('name', 'a cold start')}: the detuning at the hand-over is not finite")
+        values.append((abs(value), case))
+    if not values:
+        raise BenchError("no cold start handed over to injection")
+    worst = max(values, key=lambda item: item[0])[1]
+    beyond = [case for value, case in values if value > held]
+    return worst, beyond
 
 
 def drift_cases(corner):
@@ -818,7 +862,7 @@ def cross_check(model_run, folder, params, reference_case):
     return []
 
 
-def model_runs(corner, folder, params, table, bias, lock_range, timing, evidence, costs):
+def model_runs(corner, folder, params, table, bias, lock_range, held, timing, evidence, costs):
     """Every model case, and the noise budget at the tracked point of FREF beside them, printing each figure
     it has."""
     try:
@@ -828,13 +872,13 @@ def model_runs(corner, folder, params, table, bias, lock_range, timing, evidence
     # the model's children are counted apart, since the noise budget's ngspice runs beside them
     before, model_before = children_cpu(), model_run.cpu_seconds()
     try:
-        return model_cases(model_run, corner, folder, params, table, bias, lock_range, evidence, costs)
+        return model_cases(model_run, corner, folder, params, table, bias, lock_range, held, evidence, costs)
     finally:
         timing["model"] = model_run.cpu_seconds() - model_before
         timing["noise"] = children_cpu() - before - timing["model"]
 
 
-def model_cases(model_run, corner, folder, params, table, bias, lock_range, evidence, costs):
+def model_cases(model_run, corner, folder, params, table, bias, lock_range, held, evidence, costs):
     """Cold starts, drift and frequency steps in Icarus, one cold start in Verilator, and the noise budget
     from the cold start at FREF from phase 0 on; the failures."""
     failures = []
@@ -867,6 +911,15 @@ def model_cases(model_run, corner, folder, params, table, bias, lock_range, evid
                        f", each locked within the testbench's wait; parameters from block runs with {evidence}"))
             except BenchError as error:
                 failures.append(f"lock time: {error}")
+            try:
+                worst, beyond = handovers(cases, max(abs(value) for value in held))
+                log(f"hand-over: the ring sat {100 * worst['handover_detuning']:+.3f}% from the reference when "
+                    f"injection came on in {worst['name']} ({worst['fref'] / 1e9:.5f} GHz), the widest of "
+                    f"{len(cases)}; {len(beyond)} starts handed over further off than the "
+                    f"{100 * max(abs(value) for value in held):.2f}% at which the injected transistor runs held lock, "
+                    "and the model pulls those in at the slope's lock range, which the core may not")
+            except BenchError as error:
+                failures.append(f"hand-over: {error}")
         if failed_steps:
             log(f"track_bw_mhz: not printed, because {'; '.join(failed_steps)}")
         elif len(steps) == len(STEP_REFERENCES) * len(STEP_LEADS):
@@ -948,7 +1001,7 @@ def bench(costs, timing):
     log(f"parameters in {params}:\n" + params.read_text().rstrip())
 
     failures = model_runs(corner, folder, params, blocks["table"], blocks["bias"], blocks["values"]["lock_range_hz"],
-                          timing, blocks["evidence"], costs)
+                          blocks["held"], timing, blocks["evidence"], costs)
     if failures:
         raise BenchError("; ".join(failures))
 

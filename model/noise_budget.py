@@ -62,8 +62,9 @@ ISF_STEPS = loop.FIT_STEPS
 BIAS_POINTS = 32
 SWEEP = (1e5, 1e11, 10)
 FLICKER_TOP = 1e7
-# The injection pair is taken to conduct from the falling crossing of tap 0 for half a period,
-# since tracking holds that crossing 8 to 12 ps after the reference, about 1% of a period.
+# The switch across tap 0 and tap 8 conducts only while the pulse is high, centred on the falling
+# crossing of tap 0 in lock, so its noise is read there once and weighted by the pulse's share of
+# the period, which the whole-core run measures.
 LOCK_POSITION = 0.0
 
 # edges of the output path
@@ -735,18 +736,24 @@ def stage_noise(corner, folder, plain, period, vring, costs):
         raise BudgetError("ring_stage drives its outn from one type of device only")
     lines += ["Vt0 t0 0 dc 0 ac 1", "Vt7 t7 0 0", "Vt15 t15 0 0", "Vt8 t8 0 0", f"Vvring vring 0 {vring:.6f}",
               "Vsp t0 t0p 0", "Hsp sp 0 Vsp 1", "Vsn t0 t0n 0", "Hsn sn 0 Vsn 1",
-              "Vrefp refp 0 0", "Vrefn refn 0 0", f"Ven en 0 {corner.vdd}",
-              "Xinj refp refn en t0i t8 0 inj", "Vsi t0 t0i 0", "Hsi si 0 Vsi 1",
+              "Vgate gate 0 0", "Xinj gate t0i t8 0 inj", "Vsi t0 t0i 0", "Hsi si 0 Vsi 1",
               ".control"]
     instants, positions = bias_instants(plain, period)
-    for index, (instant, position) in enumerate(zip(instants, positions)):
-        for node in ("t0", "t7", "t15", "t8"):
-            lines.append(f"alter v{node} dc={np.interp(instant, plain['time'], plain[node]):.6f}")
-        lines.append(f"alter vvring dc={np.interp(instant, plain['time'], plain['vring']):.6f}")
-        on = (position - LOCK_POSITION) % 1.0 < 0.5
-        lines += [f"alter vrefp dc={corner.vdd if on else 0}", f"alter vrefn dc={0 if on else corner.vdd}"]
+
+    def hold(instant):
+        held = [f"alter v{node} dc={np.interp(instant, plain['time'], plain[node]):.6f}"
+                for node in ("t0", "t7", "t15", "t8")]
+        return held + [f"alter vvring dc={np.interp(instant, plain['time'], plain['vring']):.6f}"]
+
+    # the stage's devices round the cycle, the switch off
+    for index, instant in enumerate(instants):
+        lines += hold(instant)
         for group, sense in (("pmos", "vsp"), ("nmos", "vsn"), ("pair", "vsi")):
             lines += noise_commands(sense[1:], sense, "vt0", SWEEP, f"{group}_{index}")
+
+    # the switch on at the falling crossing of tap 0
+    lines += hold(instants[0] - positions[0] * period + LOCK_POSITION * period) + [f"alter vgate dc={corner.vdd}"]
+    lines += noise_commands("si", "vsi", "vt0", SWEEP, "pair_on")
     lines += [loop.RUSAGE, ".endc", ".end"]
     folder = Path(folder) / "stage"
     text = loop.timed_run(folder, "stage", "\n".join(lines) + "\n", 0, costs)
@@ -759,6 +766,9 @@ def stage_noise(corner, folder, plain, period, vring, costs):
             currents.append(read_op_current(text, f"{group}_{index}", sense))
         out[group] = {"white": np.array([fit[0] for fit in fits]), "flicker": np.array([fit[1] for fit in fits]),
                       "current": -np.array(currents)}
+    freq, density = read_density(folder, "pair_on")
+    white, flicker = fit_noise(freq, density, 1 / period)
+    out["pair_on"] = {"white": white, "flicker": flicker, "current": -read_op_current(text, "pair_on", "vsi")}
     return out
 
 
@@ -782,7 +792,8 @@ def supply_noise(corner, folder, code, vring, costs):
 # number of edges that one node makes a reference period.
 BLOCKS = {
     "refbuf": {"instance": "xrefbuf", "cell": "refbuf", "rate": 1,
-               "chains": [["a", "p1", "p2", "refp"], ["a", "n1", "n2", "refn"]]},
+               "chains": [["a", "e1", "e2", "e3", "e4", "pulse"],
+                          ["a", "y1", "y2", "y3", "y4", "y5", "y6", "yb", "pulse"]]},
     "tapbuf": {"instance": "xtapbuf0", "cell": "tapbuf", "rate": 1, "chains": [["mid", "out"]]},
     "combiner": {"instance": "xcombiner0", "cell": "combiner", "rate": 4, "chains": [["y"]]},
     "driver": {"instance": "xdriver0", "cell": "driver", "rate": 4, "chains": [["d1", "pre", "p2", "p3", "ph"]]},
@@ -832,14 +843,14 @@ def block_layout(corner, block):
 
 
 def core_run(corner, folder, band, code, fref, settled, nodes, costs):
-    """The whole core free-running from the settled ring-only state, with the reference running into
-    refbuf and every output enabled, and every node of the analysed blocks."""
+    """The whole core from the settled ring-only state, with the reference running into refbuf, injection
+    and every output enabled, and every node of the analysed blocks."""
     period = settled["period"]
     stop = float(f"{CORE_PERIODS * period:.6g}")
     layouts = {block: block_layout(corner, block) for block in BLOCKS}
     probes = sorted({name for layout in layouts.values() for name in layout["names"].values()})
-    lines = loop.deck_head(corner, f"free-running napec_core with the reference running, band {band} trim {code}")
-    lines += loop.warm_start(corner.vdd, settled["full_state"], loop.code_levels(corner.vdd, band, code, 0, 1), nodes)
+    lines = loop.deck_head(corner, f"napec_core injected from a running reference, band {band} trim {code}")
+    lines += loop.warm_start(corner.vdd, settled["full_state"], loop.code_levels(corner.vdd, band, code, 1, 1), nodes)
     rises = [(index + 0.3) / fref for index in range(int(stop * fref) + 2)]
     lines += loop.reference_pwl(rises, 1 / fref, corner.vdd, stop)
     lines += core.lane_loads()
@@ -933,8 +944,54 @@ def density_on(freq, spectrum_freq, density):
     return np.exp(np.interp(np.log(freq), np.log(freq_in), np.log(np.maximum(density_in, 1e-300))))
 
 
-def ring_sources(freq, isf, stage, supply, lock_range_hz):
-    """Phase densities (rad^2/Hz, after the injection's high-pass) of the ring's own sources."""
+def pulse_phase_noise(freq, unit, position, share, white, flicker):
+    """Phase density (rad^2/Hz) of a switch across tap 0 and tap 8 that conducts for share of every cycle
+    at position, white part and flicker part.
+
+    unit is tap 0's sensitivity on GRID and freq. The switch's current leaves one tap as it enters the
+    other, and tap 8's sensitivity is tap 0's half a cycle on, so the two add.
+    """
+    values = (position, share, white, flicker)
+    if not all(math.isfinite(value) for value in values):
+        raise BudgetError("the switch's noise from values that are not finite")
+    if not 0 < share < 1 or not 0 <= position < 1 or white < 0 or flicker < 0:
+        raise BudgetError("the switch needs a share in (0, 1), a position in [0, 1) and noise of at least zero")
+    unit = np.asarray(unit)
+    if unit.ndim != 2 or unit.shape[0] != GRID.size:
+        raise BudgetError("the sensitivity must lie on GRID")
+
+    def at(where):
+        return unit[int(np.argmin(np.abs((GRID - where + 0.5) % 1.0 - 0.5)))]
+
+    across = at(position) - at((position + 0.5) % 1.0)
+    omega = 2 * math.pi * np.asarray(freq, dtype=float)
+    white_part = share * np.abs(across) ** 2 * white / omega ** 2
+    flicker_part = np.abs(share * across) ** 2 * flicker / np.asarray(freq, dtype=float) / omega ** 2
+    return white_part, flicker_part
+
+
+def pulse_share(t, pulse, vdd, start, period):
+    """Share of the period that the pulse stays above vdd/2, from its last whole pulse within a period
+    from start."""
+    t, pulse = np.asarray(t, dtype=float), np.asarray(pulse, dtype=float)
+    if t.ndim != 1 or t.shape != pulse.shape or not (np.all(np.isfinite(t)) and np.all(np.isfinite(pulse))):
+        raise BudgetError("the pulse needs finite times and levels of one shape")
+    if not (math.isfinite(start) and math.isfinite(period) and period > 0):
+        raise BudgetError("the pulse's window needs a finite start and a positive period")
+    inside = (t >= start) & (t <= start + period)
+    rises = waves.crossings(t[inside], pulse[inside], vdd / 2, "rise")
+    falls = waves.crossings(t[inside], pulse[inside], vdd / 2, "fall")
+    if rises.size == 0:
+        raise BudgetError("the pulse does not rise in the window")
+    later = falls[falls > rises[-1]]
+    if later.size == 0:
+        raise BudgetError("the pulse's last rise has no fall in the window")
+    return float((later[0] - rises[-1]) / period)
+
+
+def ring_sources(freq, isf, stage, supply, lock_range_hz, share):
+    """Phase densities (rad^2/Hz, after the injection's high-pass) of the ring's own sources, the switch
+    conducting for share of the period."""
     tap = tap_sensitivity(freq, isf["positions"], isf["steps"], isf["slow"], isf["tau"])
     supply_unit = (isf["vring_step"] + isf["vring_slow"] * vring_filter(freq, isf["tau"]))[None, :]
     shaped = high_pass(freq, lock_range_hz)
@@ -946,8 +1003,8 @@ def ring_sources(freq, isf, stage, supply, lock_range_hz):
     white_n, flicker_n = cyclo_phase_noise(freq, tap, positions, stage["nmos"]["white"], stage["nmos"]["flicker"],
                                            TAPS)
     parts["ring"] = {"white": (white_p + white_n) * shaped, "flicker": (flicker_p + flicker_n) * shaped}
-    # the pair pulls tap 0 while refp is high and tap 8 while refn is high
-    white_i, flicker_i = cyclo_phase_noise(freq, tap, positions, stage["pair"]["white"], stage["pair"]["flicker"], 2)
+    white_i, flicker_i = pulse_phase_noise(freq, tap, LOCK_POSITION, share, stage["pair_on"]["white"],
+                                           stage["pair_on"]["flicker"])
     parts["injection pair"] = {"white": white_i * shaped, "flicker": flicker_i * shaped}
     dac = density_on(freq, supply["freq"], supply["density"])
     parts["trim dac and bias"] = {"white": np.abs(supply_unit[0]) ** 2 * dac / (2 * math.pi * freq) ** 2 * shaped,
@@ -1038,7 +1095,9 @@ def budget(corner, folder, band, code, fref, lock_range_hz, bias, costs=None, ot
 
     freq = offsets(fref)
     sources, spectra = {}, {}
-    for name, part in ring_sources(freq, isf, stage, supply, lock_range_hz).items():
+    share = pulse_share(data["time"], data["xcore.pulse"], corner.vdd, 0.0, 1 / fref)
+    log(f"switch on for {share * 1e12 / fref:.2f} ps a period ({100 * share:.2f}%), from the whole-core run")
+    for name, part in ring_sources(freq, isf, stage, supply, lock_range_hz, share).items():
         total = part["white"] + part["flicker"]
         sources[name] = timing_rms(freq, total, fref)
         spectra[name] = total
@@ -1066,7 +1125,9 @@ def budget(corner, folder, band, code, fref, lock_range_hz, bias, costs=None, ot
                 "vring_step_rad_per_c": isf["vring_step"],
                 "vring_slow_rad_per_c": isf["vring_slow"]},
         "stage_noise": {group: {key: stage[group][key].tolist() for key in ("white", "flicker", "current")}
-                        for group in ("pmos", "nmos", "pair")} | {"position": stage["positions"].tolist()},
+                        for group in ("pmos", "nmos", "pair")} | {"position": stage["positions"].tolist(),
+                                                                  "pair_on": stage["pair_on"]},
+        "switch_share": share,
         "edges": edges,
         "offset_hz": freq.tolist(),
         "phase_noise_dbc_hz": {name: (10 * np.log10(np.maximum(values / 2, 1e-300))).tolist()

@@ -492,3 +492,87 @@ def test_with_klu_sets_the_solver_ahead_of_the_transient():
 def test_with_klu_refuses_a_deck_without_one_transient_or_with_noise(deck):
     with pytest.raises(BenchError):
         modelbench.with_klu(deck)
+
+
+# injected runs, the delay deck and the hand-over, in benches/model.py
+
+def bench_script():
+    import loop
+    return loop.model_bench()
+
+
+def test_lock_references_sit_either_side_of_the_ring():
+    references = bench_script().lock_references(0.9e9)
+    offset = bench_script().LOCK_OFFSET
+    assert references["lock_above"] == pytest.approx(0.9e9 * (1 + offset), rel=1e-12)
+    assert references["lock_below"] == pytest.approx(0.9e9 * (1 - offset), rel=1e-12)
+    assert 0 < offset < 0.003
+
+
+@pytest.mark.parametrize("free", [0.0, -0.9e9, float("nan"), float("inf")])
+def test_lock_references_reject_a_bad_frequency(free):
+    with pytest.raises(BenchError):
+        bench_script().lock_references(free)
+
+
+def cases(*detunings):
+    return [{"name": f"cold_{index}", "fref": 0.9e9, "handover_detuning": value}
+            for index, value in enumerate(detunings)]
+
+
+def test_handovers_pick_the_widest_in_either_order():
+    bench = bench_script()
+    worst, beyond = bench.handovers(cases(0.001, -0.004, 0.002), 0.0015)
+    assert worst["handover_detuning"] == -0.004
+    assert [case["handover_detuning"] for case in beyond] == [-0.004, 0.002]
+    worst, beyond = bench.handovers(cases(0.002, -0.004, 0.001)[::-1], 0.0015)
+    assert worst["handover_detuning"] == -0.004
+    assert len(beyond) == 2
+
+
+def test_handovers_within_the_held_detuning():
+    worst, beyond = bench_script().handovers(cases(0.001, -0.0005), 0.0015)
+    assert worst["handover_detuning"] == 0.001
+    assert beyond == []
+
+
+def test_handovers_skip_a_start_that_never_enabled_injection():
+    worst, _ = bench_script().handovers(cases(0.001) + [{"name": "cold_9", "fref": 0.9e9}], 0.0015)
+    assert worst["name"] == "cold_0"
+
+
+@pytest.mark.parametrize("starts, held", [
+    (cases(float("nan")), 0.0015),
+    (cases(0.001), 0.0),
+    (cases(0.001), float("nan")),
+    ([{"name": "cold_0", "fref": 0.9e9}], 0.0015),
+    ([], 0.0015),
+])
+def test_handovers_reject_bad_input(starts, held):
+    with pytest.raises(BenchError):
+        bench_script().handovers(starts, held)
+
+
+def subcircuit_ports():
+    from napec import spice
+    ports = {}
+    for path in spice.CIRCUITS.glob("*.sp"):
+        for line in path.read_text().splitlines():
+            words = line.split()
+            if words and words[0].lower() == ".subckt":
+                ports[words[1].lower()] = len(words) - 2
+    return ports
+
+
+def test_delay_deck_calls_every_cell_with_its_own_ports(tmp_path):
+    from napec import spice
+    (tmp_path / "header.sp").write_text("* header\n")
+    (tmp_path / "cells.sp").write_text("* cells\n")
+    corner = spice.Corner("tt", "tt", 0.7, 25.0, 1.0, 1.0, 1.0, tmp_path, tmp_path / "header.sp",
+                          tmp_path / "cells.sp", {"fref_ghz": "0.9"})
+    deck, _ = bench_script().delay_deck(corner, 0.9e9, 0.41, 2.5e-12)
+    ports = subcircuit_ports()
+    calls = [line.split() for line in deck.splitlines() if line.startswith("X")]
+    assert {"refbuf", "inj", "bbclk", "bbpd", "bbfront"} <= {words[-1] for words in calls}
+    for words in calls:
+        assert len(words) - 2 == ports[words[-1].lower()], words

@@ -58,6 +58,8 @@ def test_cold_start_tracks_to_the_split(built, tmp_path):
     assert all(ok for name, ok, _ in found["checks"]), found["checks"]
     # the wait ends at the first clock edge that sees the flag
     assert results["lock_time_s"] <= results["waited_s"] <= results["lock_time_s"] + 20e-9
+    # trim acquisition hands over with its last window's accuracy
+    assert 0 < abs(results["handover_detuning"]) < 0.01
 
 
 def test_cold_start_traces_its_lock_transient(built, tmp_path):

@@ -436,3 +436,84 @@ def test_settling_run_holds_four_slow_periods_after_its_read_start():
 def test_settling_run_needs_a_positive_reference(fref):
     with pytest.raises(nb.BudgetError):
         nb.settle_stop(fref)
+
+
+# the pulsed switch
+
+def test_pulse_noise_adds_both_taps_of_an_antisymmetric_sensitivity():
+    freq = np.array([1e6, 1e7])
+    unit = np.where(nb.GRID < 0.5, 2.0, -2.0)[:, None] * np.ones((1, freq.size))
+    white, flicker = nb.pulse_phase_noise(freq, unit, 0.0, 0.02, 1e-24, 1e-18)
+    omega = 2 * math.pi * freq
+    # tap 0 at position 0 reads +2 and tap 8 half a cycle on -2, so the switch sees 4
+    assert white == pytest.approx(0.02 * 16 * 1e-24 / omega ** 2, rel=1e-12)
+    assert flicker == pytest.approx((0.02 * 4) ** 2 * 1e-18 / freq / omega ** 2, rel=1e-12)
+
+
+def test_pulse_noise_cancels_on_a_symmetric_sensitivity():
+    freq = np.array([1e6])
+    unit = np.full((nb.GRID.size, 1), 3.0)
+    white, flicker = nb.pulse_phase_noise(freq, unit, 0.0, 0.02, 1e-24, 1e-18)
+    assert white == pytest.approx([0.0]) and flicker == pytest.approx([0.0])
+
+
+def test_pulse_noise_scales_with_its_share():
+    freq = np.array([1e6])
+    unit = np.where(nb.GRID < 0.5, 1.0, -1.0)[:, None]
+    once = nb.pulse_phase_noise(freq, unit, 0.0, 0.01, 1e-24, 0.0)[0]
+    twice = nb.pulse_phase_noise(freq, unit, 0.0, 0.02, 1e-24, 0.0)[0]
+    assert twice == pytest.approx(2 * once, rel=1e-12)
+
+
+@pytest.mark.parametrize("position, share, white, flicker", [
+    (0.0, 0.0, 1e-24, 0.0), (0.0, 1.0, 1e-24, 0.0), (1.0, 0.02, 1e-24, 0.0), (0.0, 0.02, -1e-24, 0.0),
+    (0.0, 0.02, float("nan"), 0.0), (float("inf"), 0.02, 1e-24, 0.0),
+])
+def test_pulse_noise_rejects_bad_input(position, share, white, flicker):
+    unit = np.ones((nb.GRID.size, 1))
+    with pytest.raises(nb.BudgetError):
+        nb.pulse_phase_noise(np.array([1e6]), unit, position, share, white, flicker)
+
+
+def test_pulse_noise_needs_the_sensitivity_on_the_grid():
+    with pytest.raises(nb.BudgetError):
+        nb.pulse_phase_noise(np.array([1e6]), np.ones((100, 1)), 0.0, 0.02, 1e-24, 0.0)
+
+
+def pulses(widths, period=1e-9, vdd=0.7):
+    t = np.linspace(0, len(widths) * period, 20001)
+    level = np.zeros_like(t)
+    for index, width in enumerate(widths):
+        centre = (index + 0.4) * period
+        level[np.abs(t - centre) < width / 2] = vdd
+    return t, level
+
+
+def test_pulse_share_known_answer():
+    t, level = pulses([20e-12])
+    assert nb.pulse_share(t, level, 0.7, 0.0, 1e-9) == pytest.approx(0.02, abs=2e-4)
+
+
+def test_pulse_share_reads_the_last_pulse_of_its_window():
+    t, level = pulses([20e-12, 40e-12])
+    assert nb.pulse_share(t, level, 0.7, 0.0, 2e-9) == pytest.approx(0.02, abs=2e-4)
+    t, level = pulses([40e-12, 20e-12])
+    assert nb.pulse_share(t, level, 0.7, 0.0, 2e-9) == pytest.approx(0.01, abs=1e-4)
+
+
+@pytest.mark.parametrize("edit", ["flat", "cut", "nan", "shape", "period"])
+def test_pulse_share_rejects_a_missing_or_garbled_pulse(edit):
+    t, level = pulses([20e-12])
+    start, period = 0.0, 1e-9
+    if edit == "flat":
+        level = np.zeros_like(level)
+    elif edit == "cut":
+        period = 0.401e-9
+    elif edit == "nan":
+        level[5] = np.nan
+    elif edit == "shape":
+        level = level[:-1]
+    else:
+        period = 0.0
+    with pytest.raises(nb.BudgetError):
+        nb.pulse_share(t, level, 0.7, start, period)

@@ -185,6 +185,16 @@ module napec_model_tb;
         if (first_lock_s >= 0.0 && rst_n === 1'b1)
             restarts++;
 
+    // ring against the reference when injection first comes on after reset
+    real handover = 0.0;
+    bit  handed_over = 1'b0;
+
+    always @(posedge inj_en)
+        if (rst_n === 1'b1 && !handed_over) begin
+            handover = ring_hz / ref_hz - 1.0;
+            handed_over = 1'b1;
+        end
+
     function automatic real unlocked_total();
         if (lock !== 1'b1 && lock_fell_s >= 0.0)
             return unlocked_s + seconds_of($realtime) - lock_fell_s;
@@ -481,6 +491,8 @@ module napec_model_tb;
         result("band", band);
         result("trim", code);
         result("cal_fail", status[2]);
+        if (handed_over)
+            result("handover_detuning", handover);
     endtask
 
     task automatic run_out_of_range();
