@@ -74,6 +74,9 @@ SHORT_SETTLE_CYCLES = 1
 # the ring 0.3% off on both sides at every corner but did not hold it 1.25% off at tt, while its
 # phase slope reads a lock range of 7 to 9% of fref, so the runs stay well inside the range that held.
 LOCK_OFFSET = 0.0015
+# At 0.15% off the phase falls to about 0.6 of its error each cycle, and at tt it still moved 0.105 ps
+# half against half after six cycles, while after ten it held within 0.03 ps.
+LOCK_PULL_IN = 10
 # at 3.3 ps one of two injected runs stopped with a timestep too small at ff
 LOCK_STEPS = {"ss": (3.3e-12, 2.5e-12), "tt": (3.3e-12, 2.5e-12), "ff": (2.5e-12, 2e-12)}
 # a run whose detuning exceeds this share of the lock range has failed
@@ -199,13 +202,28 @@ def running_state(vring, vbp):
     return state
 
 
-def read_end_state(text):
-    """A run's printed end state, the ring's nodes and the floating nodes."""
-    return {**ringdeck.read_state(text), **modelbench.read_floating(text)}
+def held_detector(vdd):
+    """The reference tree's root, the sampling gate, the detector clock, the pulse and the comparator's
+    reset nodes at their levels under a held reference."""
+    levels = dict.fromkeys(("xcore.tree", "xcore.bbs", "xcore.bbclk", "xcore.xbbpd.tail"), vdd)
+    levels.update(dict.fromkeys(("xcore.pulse", "xcore.xbbpd.xp", "xcore.xbbpd.xn", "xcore.xbbpd.sb",
+                                 "xcore.xbbpd.rb"), 0.0))
+    return levels
+
+
+def read_end_state(text, vdd):
+    """A run's printed end state, the ring's nodes and the floating nodes, with the held detector's
+    nodes, which stay put while the reference is held."""
+    return {**ringdeck.read_state(text), **modelbench.read_floating(text), **held_detector(vdd)}
 
 
 def ring_window(corner, netlist, name, band, code, state, settle_cycles, guess_hz, slow, folder, costs):
-    """One ring-only run from a state of the ring's own nodes, read over its last WINDOW_CYCLES."""
+    """One ring-only run from a state of the ring's own nodes, read over its last WINDOW_CYCLES.
+
+    The held detector's nodes are set at the operating point too, because at ff and -20 C the first fit
+    had no operating point from the running taps alone.
+    """
+    state = {**state, **held_detector(corner.vdd)}
     period = slow / guess_hz
     settle = settle_cycles * period
     stop = spice.deck_stop(settle + (WINDOW_CYCLES + 1.2) * period)
@@ -232,7 +250,7 @@ def ring_window(corner, netlist, name, band, code, state, settle_cycles, guess_h
         message = f"{name}: {falls.size} tap edges after {settle * 1e9:.2f} ns, {WINDOW_CYCLES + 1} needed"
         if every.size < 2:
             raise BenchError(message)
-        raise ShortWindow(message, read_end_state(text), 1 / float(np.mean(np.diff(every))))
+        raise ShortWindow(message, read_end_state(text, corner.vdd), 1 / float(np.mean(np.diff(every))))
     frequency = waves.frequency(falls, WINDOW_CYCLES)
     start, end = float(falls[-1 - WINDOW_CYCLES]), float(falls[-1])
     drift = closed_loop.drift(t, data["vring"], start, end, (end - start) / WINDOW_CYCLES)
@@ -242,7 +260,7 @@ def ring_window(corner, netlist, name, band, code, state, settle_cycles, guess_h
         f"{WINDOW_CYCLES} cycles from {start * 1e9:.2f} ns, vring {level:.4f} V, drift {drift * 1e3:+.3f} mV, last "
         f"period {100 * change:+.4f}% against the first")
     return {"name": name, "band": band, "trim": code, "frequency": float(frequency), "vring": level, "drift": drift,
-            "change": change, "state": read_end_state(text), "last_fall": end - float(t[-1]), "vdd": corner.vdd,
+            "change": change, "state": read_end_state(text, corner.vdd), "last_fall": end - float(t[-1]), "vdd": corner.vdd,
             "temp": corner.temp}
 
 
@@ -576,7 +594,7 @@ def block_runs(corner, folder, costs):
             buffer = done["delays"]["buffer"]
             for name, reference in references.items():
                 jobs[name] = pool.submit(injected_run, corner, netlist, first, reference, buffer, folder, costs, name,
-                                         injection.PULL_IN_CYCLES)
+                                         LOCK_PULL_IN)
         jobs["detector"] = detector_job
         for key, job in jobs.items():
             collect(key, job)
