@@ -294,28 +294,28 @@ def first_fall(run, earliest):
     return run["last_fall"] + math.ceil((earliest - run["last_fall"]) / period) * period
 
 
-def injected_run(corner, netlist, fit, fref, buffer, folder, costs, name, pull_in):
+def injected_run(corner, netlist, fit, fref, buffer, folder, costs, name, pull_in, phase=0.0):
     """injected_window, repeated once from the fit's state half a period on where its state gives no
     operating point."""
     try:
-        return injected_window(corner, netlist, fit, fref, buffer, folder, costs, name, pull_in)
+        return injected_window(corner, netlist, fit, fref, buffer, folder, costs, name, pull_in, phase)
     except NoOperatingPoint as error:
         log(f"{error}, repeated from the state half a period on")
     ring_period = 1 / fit["frequency"]
     last = fit["last_fall"] + ring_period / 2
     turned = dict(fit, state=modelbench.half_turn(fit["state"]), last_fall=last if last <= 0 else last - ring_period)
-    return injected_window(corner, netlist, turned, fref, buffer, folder, costs, f"{name}_turned", pull_in)
+    return injected_window(corner, netlist, turned, fref, buffer, folder, costs, f"{name}_turned", pull_in, phase)
 
 
-def injected_window(corner, netlist, fit, fref, buffer, folder, costs, name, pull_in):
+def injected_window(corner, netlist, fit, fref, buffer, folder, costs, name, pull_in, phase=0.0):
     """The ring-only core at a fit's band and code, continuing its end state, injected from the first tap fall
     that leaves room for the enable, and its settled tap phase over the injection.JUDGED_EDGES reference edges
-    after pull_in cycles."""
+    after pull_in cycles. The first refp and refn crossing comes phase before that tap fall."""
     period = 1 / fref
-    first = first_fall(fit, period / 2 + buffer + core.EDGE)
+    first = first_fall(fit, period / 2 + buffer + core.EDGE + abs(phase))
     judged = first + (pull_in - 0.5) * period
     stop = spice.deck_stop(judged + (injection.JUDGED_EDGES + 0.25) * period)
-    rises = loop.aligned_rises(first, fref, buffer, stop)
+    rises = loop.aligned_rises(first - phase, fref, buffer, stop)
     enable = rises[0] - period / 2
     source = loop.reference_pwl(rises, period, corner.vdd, stop)[0]
     probes = ["v(xcore.t0)", "v(xcore.t8)", "v(xcore.refp)", "v(xcore.refn)", "v(xcore.vring)"]

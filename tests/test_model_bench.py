@@ -425,42 +425,48 @@ def test_read_parameters_needs_the_file(tmp_path):
 
 # ring-only states
 
-def test_half_turn_moves_taps_banks_and_pair_nodes():
+def test_half_turn_moves_taps_and_banks():
     state = {"xcore.t0": 0.4, "xcore.t8": 0.0, "xcore.t3": 0.1, "xcore.t11": 0.3, "xcore.vring": 0.39,
-             "xcore.xring.xbank2.x5": 0.2, "xcore.xring.xbank10.x5": -0.2, "xcore.xinj0.xp": 0.02,
-             "xcore.xinj0.xn": 0.001}
+             "xcore.xring.xbank2.x5": 0.2, "xcore.xring.xbank10.x5": -0.2, "xcore.pulse": 0.01}
     turned = modelbench.half_turn(state)
     assert turned == {"xcore.t8": 0.4, "xcore.t0": 0.0, "xcore.t11": 0.1, "xcore.t3": 0.3, "xcore.vring": 0.39,
-                      "xcore.xring.xbank10.x5": 0.2, "xcore.xring.xbank2.x5": -0.2, "xcore.xinj0.xn": 0.02,
-                      "xcore.xinj0.xp": 0.001}
+                      "xcore.xring.xbank10.x5": 0.2, "xcore.xring.xbank2.x5": -0.2, "xcore.pulse": 0.01}
     assert modelbench.half_turn(turned) == state
+
+
+def test_no_floating_node_on_the_pulsed_switch():
+    assert modelbench.FLOATING_NODES == ()
+    assert modelbench.floating_print() == ["let floating_last = length(time) - 1"]
+    assert modelbench.read_floating("state_0 = 0.4\n") == {}
+
+
+FLOATING = ("xcore.xa.n1", "xcore.xa.n2", "xcore.xb.n1")
 
 
 def floating_log(values):
     return "\n".join(f"floating_{index} = {value}" for index, value in enumerate(values)) + "\n"
 
 
-def test_read_floating_known_answer():
-    values = [0.001 * index for index in range(len(modelbench.FLOATING_NODES))]
-    floating = modelbench.read_floating("state_0 = 0.4\n" + floating_log(values))
-    assert floating["xcore.xinj0.xp"] == 0.0
-    assert floating["xcore.xinj0.xn"] == pytest.approx(0.001)
-    assert floating["xcore.xinj7.xn"] == pytest.approx(0.015)
-    assert list(floating) == list(modelbench.FLOATING_NODES)
+def test_read_floating_known_answer(monkeypatch):
+    monkeypatch.setattr(modelbench, "FLOATING_NODES", FLOATING)
+    floating = modelbench.read_floating("state_0 = 0.4\n" + floating_log([0.0, 0.001, 0.015]))
+    assert floating == {"xcore.xa.n1": 0.0, "xcore.xa.n2": pytest.approx(0.001), "xcore.xb.n1": pytest.approx(0.015)}
+    assert list(floating) == list(FLOATING)
 
 
-def test_floating_print_names_every_node_once():
+def test_floating_print_names_every_node_once(monkeypatch):
+    monkeypatch.setattr(modelbench, "FLOATING_NODES", FLOATING)
     lines = modelbench.floating_print()
-    assert sum(line.startswith("print floating_") for line in lines) == len(modelbench.FLOATING_NODES) == 16
-    assert "let floating_15 = v(xcore.xinj7.xn)[floating_last]" in lines
+    assert sum(line.startswith("print floating_") for line in lines) == 3
+    assert "let floating_2 = v(xcore.xb.n1)[floating_last]" in lines
 
 
-@pytest.mark.parametrize("edit", [lambda values: values[:-1], lambda values: values[:3] + ["nan"] + values[4:],
-                                  lambda values: values[:3] + ["garbled"] + values[4:]])
-def test_read_floating_rejects_a_missing_or_garbled_value(edit):
-    values = [str(0.001 * index) for index in range(len(modelbench.FLOATING_NODES))]
+@pytest.mark.parametrize("edit", [lambda values: values[:-1], lambda values: values[:1] + ["nan"] + values[2:],
+                                  lambda values: values[:1] + ["garbled"] + values[2:]])
+def test_read_floating_rejects_a_missing_or_garbled_value(monkeypatch, edit):
+    monkeypatch.setattr(modelbench, "FLOATING_NODES", FLOATING)
     with pytest.raises(BenchError):
-        modelbench.read_floating(floating_log(edit(values)))
+        modelbench.read_floating(floating_log(edit(["0.0", "0.001", "0.002"])))
 
 
 def test_period_change_known_answer_and_sign():

@@ -26,11 +26,10 @@ class BenchError(RuntimeError):
 # ring-only states
 
 TAPS = 16
-# The series nodes of the injection pairs float while the reference is held and injection is off,
-# since both devices of each side are off. Left to the operating point they made it slow and, on the
-# band_cap_decimal copy at ff, singular, so every ring-only deck of the bench holds them, near their
-# leakage level of a few mV in the first fit and at the previous run's end values after it.
-FLOATING_NODES = tuple(f"xcore.xinj{pair}.{side}" for pair in range(TAPS // 2) for side in ("xp", "xn"))
+# Nodes that float while the reference is held, which every ring-only deck of the bench holds at the
+# previous run's end values. The switch on the tap 0 pair is one device with no series node, so the
+# list is empty on this core.
+FLOATING_NODES = ()
 
 
 def floating_print():
@@ -92,16 +91,13 @@ def period_change(edges, count):
 
 
 def half_turn(state):
-    """A running ring's state half a period on: every tap, its band capacitors and its injection pair's
-    series node in place of their complement's."""
+    """A running ring's state half a period on: every tap and its band capacitors in place of their
+    complement's."""
     turned = {}
     for node, value in state.items():
         match = re.fullmatch(r"xcore\.(t|xring\.xbank)(\d+)(.*)", node)
         if match:
             node = f"xcore.{match.group(1)}{(int(match.group(2)) + TAPS // 2) % TAPS}{match.group(3)}"
-        match = re.fullmatch(r"xcore\.xinj(\d+)\.x([pn])", node)
-        if match:
-            node = f"xcore.xinj{match.group(1)}.x{'n' if match.group(2) == 'p' else 'p'}"
         if node in turned:
             raise BenchError(f"two nodes of the state turn onto {node}")
         turned[node] = value
