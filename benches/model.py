@@ -193,28 +193,30 @@ def lock_references(free):
 
 
 def running_state(vring, vbp):
-    """The taps of a running ring, tap j a sixteenth of a period behind tap j-1, with vring and vbp."""
+    """The taps of a running ring, tap j a sixteenth of a period behind tap j-1, with vring and vbp.
+
+    The cycle starts half a tap after tap 0's crossing, because with tap 0 and tap 8 equal the detector
+    sat on its balance point and the first fit at ff and -20 C had no operating point.
+    """
     state = {"xcore.vring": vring, "xcore.vbp": vbp}
     for tap in range(ringdeck.TAPS):
-        level = 0.5 + 0.5 * math.tanh(3 * math.sin(-2 * math.pi * tap / ringdeck.TAPS))
+        level = 0.5 + 0.5 * math.tanh(3 * math.sin(-2 * math.pi * (tap + 0.5) / ringdeck.TAPS))
         state[f"xcore.t{tap}"] = vring * level
     state.update(dict.fromkeys(modelbench.FLOATING_NODES, 0.0))
     return state
 
 
-def held_detector(vdd):
-    """The reference tree's root, the sampling gate, the detector clock, the pulse and the comparator's
-    reset nodes at their levels under a held reference."""
-    levels = dict.fromkeys(("xcore.tree", "xcore.bbs", "xcore.bbclk", "xcore.xbbpd.tail"), vdd)
-    levels.update(dict.fromkeys(("xcore.pulse", "xcore.xbbpd.xp", "xcore.xbbpd.xn", "xcore.xbbpd.sb",
-                                 "xcore.xbbpd.rb"), 0.0))
-    return levels
+def stepped_state(vring, vbp):
+    """Taps 0 to 7 at vring and 8 to 15 at zero, with vring and vbp."""
+    state = {"xcore.vring": vring, "xcore.vbp": vbp}
+    state.update({f"xcore.t{tap}": vring if tap < ringdeck.TAPS // 2 else 0.0 for tap in range(ringdeck.TAPS)})
+    return state
 
 
 def read_end_state(text, vdd):
     """A run's printed end state, the ring's nodes and the floating nodes, with the held detector's
     nodes, which stay put while the reference is held."""
-    return {**ringdeck.read_state(text), **modelbench.read_floating(text), **held_detector(vdd)}
+    return {**ringdeck.read_state(text), **modelbench.read_floating(text), **modelbench.held_detector(vdd)}
 
 
 def ring_window(corner, netlist, name, band, code, state, settle_cycles, guess_hz, slow, folder, costs):
@@ -223,7 +225,7 @@ def ring_window(corner, netlist, name, band, code, state, settle_cycles, guess_h
     The held detector's nodes are set at the operating point too, because at ff and -20 C the first fit
     had no operating point from the running taps alone.
     """
-    state = {**state, **held_detector(corner.vdd)}
+    state = {**state, **modelbench.held_detector(corner.vdd)}
     period = slow / guess_hz
     settle = settle_cycles * period
     stop = spice.deck_stop(settle + (WINDOW_CYCLES + 1.2) * period)
@@ -300,6 +302,20 @@ def ring_fit(corner, netlist, name, band, code, state, settle_cycles, guess_hz, 
         state, settle_cycles, guess_hz, slow = run["state"], 0, run["frequency"], SLOW
     raise BenchError(f"{name}: vring drifts {run['drift'] * 1e3:.3f} mV over the window after {CONTINUATIONS} "
                      f"continuation, over {limit * 1e3:.2f} mV")
+
+
+def first_fit(corner, netlist, band, code, vbp, folder, costs):
+    """The first fit, from running taps and then from stepped ones where neither the running state nor its
+    half turn gives an operating point, as at ff and -20 C."""
+    vring = vring_start(corner, code)
+    starts = (("", running_state(vring, vbp)), ("_stepped", stepped_state(vring, vbp)))
+    for suffix, state in starts:
+        try:
+            return ring_fit(corner, netlist, f"fit_b{band}_t{code}{suffix}", band, code, state, FIRST_SETTLE_CYCLES,
+                            frequency_guess(corner, band, code), FIRST_SLOW, folder, costs)
+        except NoOperatingPoint as error:
+            log(f"{error}; the first fit moves to the next start")
+    raise BenchError(f"fit_b{band}_t{code}: no operating point from any start")
 
 
 def moved_state(run, vring=None, vbp=None):
@@ -567,9 +583,7 @@ def block_runs(corner, folder, costs):
 
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
         detector_job = pool.submit(detector_split, corner, folder)
-        first = ring_fit(corner, netlist, f"fit_b{band}_t{low}", band, low,
-                         running_state(vring_start(corner, low), bias["vbp"]), FIRST_SETTLE_CYCLES,
-                         frequency_guess(corner, band, low), FIRST_SLOW, folder, costs)
+        first = first_fit(corner, netlist, band, low, bias["vbp"], folder, costs)
         references = lock_references(first["frequency"])
 
         span = frequency_guess(corner, band, high) / frequency_guess(corner, band, low)

@@ -483,27 +483,27 @@ def ring_netlist(corner):
     return spice.netlist_text(corner, extra=["ring.sp", "napec_core.sp"])
 
 
-def running_state(vbp, vring):
+def running_state(vbp, vring, vdd):
     """.ic line of vbp, vring and the taps a quarter period after tap 0 falls, tap k lagging tap 0 by
     k sixteenths of a period, each on a trapezoid with edges RUNNING_EDGE of a period wide, and the
-    injection pairs' floating series nodes at zero, which speeds the operating point."""
+    held detector's nodes, which the operating point at ff and -20 C needed."""
     edge = RUNNING_EDGE
     values = []
     for tap in range(TAPS):
         position = (0.25 - tap / TAPS) % 1.0
         share = np.interp(position, [0, edge, 0.5 - edge, 0.5 + edge, 1 - edge, 1], [0.5, 0, 0, 1, 1, 0.5])
         values.append(f"v(xcore.t{tap})={vring * share:.4f}")
-    values += [f"v({node})=0" for node in modelbench.FLOATING_NODES]
+    values += [f"v({node})={value:.4f}" for node, value in modelbench.held_detector(vdd).items()]
     return f".ic v(xcore.vbp)={vbp:.4f} v(xcore.vring)={vring:.4f} " + " ".join(values)
 
 
-def running_start(deck, vbp, vring):
+def running_start(deck, vbp, vring, vdd):
     """The ring-only deck with its latched start replaced by a running one."""
     lines = deck.splitlines()
     starts = [index for index, line in enumerate(lines) if line.startswith(".ic v(xcore.vbp)=")]
     if len(starts) != 1:
         raise BudgetError("the ring-only deck has no single starting state to replace")
-    lines[starts[0]] = running_state(vbp, vring)
+    lines[starts[0]] = running_state(vbp, vring, vdd)
     return "\n".join(lines) + "\n"
 
 
@@ -525,7 +525,7 @@ def settle_run(corner, folder, band, code, vbp, fref, costs):
     def make(step):
         deck = ringdeck.ring_deck(corner, netlist, f"ring-only napec_core settling, band {band} trim {code}",
                                   band, code, "latched", vbp, vring, step, stop, probes)
-        deck = running_start(deck, vbp, vring)
+        deck = running_start(deck, vbp, vring, corner.vdd)
         return deck.replace(".endc", f"write {loop.STATE_FILE}\n{loop.RUSAGE}\n.endc"), stop
 
     began = time.time()

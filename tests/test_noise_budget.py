@@ -410,19 +410,19 @@ def test_pmos_noise_that_returns_to_vring_leaves_no_phase():
 
 
 def test_running_start_places_the_taps_round_the_cycle():
-    line = nb.running_state(0.285, 0.4)
+    line = nb.running_state(0.285, 0.4, 0.7)
     values = dict(item.split("=") for item in line.split()[1:])
     taps = [float(values[f"v(xcore.t{tap})"]) for tap in range(16)]
     assert float(values["v(xcore.vring)"]) == pytest.approx(0.4)
     assert taps[0] == pytest.approx(0.0) and taps[8] == pytest.approx(0.4)
     assert taps[4] == pytest.approx(0.2) and taps[12] == pytest.approx(0.2)
     assert all(taps[tap] + taps[tap + 8] == pytest.approx(0.4) for tap in range(8))
-    assert all(float(values[f"v(xcore.xinj{pair}.{side})"]) == 0 for pair in range(8) for side in ("xp", "xn"))
-    assert len(values) == 2 + 16 + 16
+    assert float(values["v(xcore.tree)"]) == 0.7 and float(values["v(xcore.pulse)"]) == 0
+    assert len(values) == 2 + 16 + 9
     deck = "title\n.ic v(xcore.vbp)=0.3 v(xcore.vring)=0.4 v(xcore.t0)=0\n.end\n"
-    assert nb.running_start(deck, 0.285, 0.4).splitlines()[1] == line
+    assert nb.running_start(deck, 0.285, 0.4, 0.7).splitlines()[1] == line
     with pytest.raises(nb.BudgetError):
-        nb.running_start("title\n.end\n", 0.285, 0.4)
+        nb.running_start("title\n.end\n", 0.285, 0.4, 0.7)
 
 
 def test_settling_run_holds_four_slow_periods_after_its_read_start():

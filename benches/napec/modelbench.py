@@ -32,6 +32,16 @@ TAPS = 16
 FLOATING_NODES = ()
 
 
+def held_detector(vdd):
+    """The reference tree's root, the sampling gate, the detector clock, the pulse and the comparator's
+    reset nodes at their levels under a held reference, which ring-only decks set at their operating
+    point."""
+    levels = dict.fromkeys(("xcore.tree", "xcore.bbs", "xcore.bbclk", "xcore.xbbpd.tail"), vdd)
+    levels.update(dict.fromkeys(("xcore.pulse", "xcore.xbbpd.xp", "xcore.xbbpd.xn", "xcore.xbbpd.sb",
+                                 "xcore.xbbpd.rb"), 0.0))
+    return levels
+
+
 def floating_print():
     """Control lines that print the floating nodes at the last time point as floating_N = value."""
     lines = ["let floating_last = length(time) - 1"]
