@@ -165,12 +165,12 @@ def vring_start(corner, code):
     return low + (high - low) * code / ringdeck.TOP
 
 
-# A band spans about 26% over the trim. Band 4 at mid trim measured 0.946 GHz at tt with the first
-# injection pair and detector, and the ring now runs 1.7 to 3.1% slower at the same codes. They choose
+# A band spans about 26% over the trim. These place trim 400 where the ring-only core ran on the pulsed
+# switch (tt band 4 at 0.92104 GHz, ss band 2 at 0.97287 GHz, ff band 5 at 0.95770 GHz). They choose
 # the first fit's band and size the fits' windows, and the fits then measure the bands.
 TRIM_SPAN_GUESS = 0.26
 BAND_GUESS = 4
-BAND_GUESS_HZ = {"ss": 0.805e9, "tt": 0.922e9, "ff": 1.035e9}
+BAND_GUESS_HZ = {"ss": 0.843e9, "tt": 0.948e9, "ff": 1.0745e9}
 
 
 def frequency_guess(corner, band, code):
