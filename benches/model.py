@@ -195,8 +195,9 @@ def lock_references(free):
 def running_state(vring, vbp):
     """The taps of a running ring, tap j a sixteenth of a period behind tap j-1, with vring and vbp.
 
-    The cycle starts half a tap after tap 0's crossing, because with tap 0 and tap 8 equal the detector
-    sat on its balance point and the first fit at ff and -20 C had no operating point.
+    The cycle starts half a tap after tap 0's crossing, so that tap 0 and tap 8 differ, since with the
+    pair equal the detector sits on its balance point, where the injection bench's fits lost their
+    operating point.
     """
     state = {"xcore.vring": vring, "xcore.vbp": vbp}
     for tap in range(ringdeck.TAPS):

@@ -370,3 +370,11 @@ The first dummies had the off switch's far end on the tap and the comparator inp
 
 ### Held nodes return the comparator's kickback at the other crossing
 Once the comparator fires, its pmos inputs' drains rise to vdd and lift both held nodes to about 0.41 V. They keep that level until the switches close again at the pair's other crossing, where both taps sit near 0.2 V, so each hold capacitance dumps its charge into the pair there, and the twin does the same at the injected crossing. In lock the intervals at the injected crossing are now 0.6 to 1.05 ps off T/16, against 1.3 to 1.6 ps for the first cut, and still over the 0.5 ps of the Injection budget. A comparator clock that resets two stages before its switches close (a nor of the sampling branch's third stage and the delayed gate) was run at 1.0 GHz from the same codes. It brought the zero-work instant about 1 ps nearer the reference crossing (-0.45 ps at tt, -0.97 ps at ff) and put the split 0.33 and 1.78 ps after that instant, because the extra gate on the branch delays the sampling gate by 1 ps as well, but the worst interval in lock was -1.02 ps at tt and -0.81 ps at ff, no better. The kickback returned at the crossings is therefore not the main cause of those intervals, and the clock was not kept.
+
+## Model bench on the pulsed switch
+
+### Injected runs still settling after six cycles
+The model bench's injected runs moved to 0.15% above and below the ring's free-running frequency, well inside the 0.3% at which the switch held lock. At tt the run below the ring failed the drift test after the shared six cycles of pull-in, its phase moving 0.105 ps half against half (-5.07, -5.32, -5.47, -5.56, -5.61, -5.63 ps over its last cycles), because at this detuning the error falls to only about 0.6 of itself each cycle. The model bench's injected runs now pull in for ten cycles, after which both runs at tt held within 0.03 ps.
+
+### First fit at ff without an operating point
+At ff (0.735 V, -20 C) the first ring-only fit of band 5 at trim 400 found no operating point from the running taps, nor from the same state half a period on, and every node went to nan before gmin stepping began. Holding the reference tree's root, the sampling gate, the detector clock, the pulse and the comparator's reset nodes at their levels under the held reference did not help, nor did starting the cycle half a tap later so that tap 0 and tap 8 differ. The same deck with taps 0 to 7 at vring and 8 to 15 at zero found its operating point and ran 0.95770 GHz with vring drifting 0.009 mV over its window. The first fit now tries that stepped start when the running one and its half turn fail, and every ring-only deck keeps the held detector's nodes.
