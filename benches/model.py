@@ -223,8 +223,7 @@ def read_end_state(text, vdd):
 def ring_window(corner, netlist, name, band, code, state, settle_cycles, guess_hz, slow, folder, costs):
     """One ring-only run from a state of the ring's own nodes, read over its last WINDOW_CYCLES.
 
-    The held detector's nodes are set at the operating point too, because at ff and -20 C the first fit
-    had no operating point from the running taps alone.
+    The held detector's nodes are set at the operating point too, as the injection bench's fits set them.
     """
     state = {**state, **modelbench.held_detector(corner.vdd)}
     period = slow / guess_hz
@@ -661,7 +660,7 @@ def block_runs(corner, folder, costs):
                            + ("" if heated["temp"] == modelbench.other_temperature(corner.temp) else
                               f", no operating point at {modelbench.other_temperature(corner.temp):g} C"),
              "lock_range_hz": f"phase slope of injected runs at {held} from band {band} trim {low}, Adler's "
-                              "relation; lock is lost at a smaller detuning",
+                              "relation; the core loses lock at a smaller detuning",
              "centre_s": "phase at zero detuning, same runs",
              "detector_split_s": f"nominal detector at {FREF / 1e9:.2f} GHz, offset bench",
              "detector_aperture_s": "mixed decisions of the fine sweep, at least half its step",

@@ -424,6 +424,35 @@ The loop bench runs the same T/16 reference step in the model as in its phase-st
 | ff, 1.0 GHz | 1.541 ns | 1.397 ns | 10.28 |
 | ff, 0.8 GHz | 1.921 ns | 1.752 ns | 9.66 |
 
+### Model on the pulsed switch
+
+On the core with the pulsed switch and the sampled detector the model bench drives the switch and both samplers from the reference tree in its delay deck, with the pair held at mid-swing. Its two injected ring-only runs continue the first fit at references 0.15% above and below the ring's free-running frequency and pull in for ten cycles, and lock_range_hz and centre_s come from their settled phases through Adler's relation. That figure is the phase slope near lock, 7.1 to 8.0% of fref. The core holds lock over a much narrower range, because the pulse corrects only while the pair switches and its correction saturates within tens of picoseconds: the injection bench held the ring 0.3% off on both sides at every corner and lost it 1.25% off at tt (development runs, schematic). The model's ring still applies Adler's exact correction with the slope's range, so its settling, tracking and the noise budget's high-pass follow the small-signal slope, while its pull-in from a large detuning is optimistic. A correction curve measured from transistor runs at fixed detunings (design review R29) is not built.
+
+Trim acquisition hands the ring to injection 0.52 to 0.66% off the reference in the widest case at each corner, and 23 to 30 starts a corner hand over more than 0.3% off. The model locks every one of them. No transistor run has shown lock from that far, so the lock times below describe starts that the core is not shown to make.
+
+The figures are development runs of 976ea12 at tt and of 42b6ce5 at ss and ff, which differ in comments only, each `signoff sim signoff/napec.toml model --corner tt` (or ss, ff) on two cores from a copy whose pools ran two jobs at a time. They are schematic block runs and the model around the logic, and rj_ps is an estimate.
+
+| Parameter | tt | ss | ff |
+|---|---|---|---|
+| measured band, frequency at trim 512, slope | band 4, 0.94784 GHz, 239.14 kHz a code | band 3, 0.90446 GHz, 203.18 kHz a code | band 6, 0.91578 GHz, 246.70 kHz a code |
+| band ratio | 1.09166 | 1.10449 | 1.08059 |
+| lock range from the phase slope | 71.18 MHz (7.73% of 0.921 GHz) | 62.76 MHz (7.12% of 0.882 GHz) | 70.93 MHz (7.99% of 0.888 GHz) |
+| phase at zero detuning | -2.26 ps | -3.08 ps | -1.56 ps |
+| detector split | -1.59 ps | -2.55 ps | -0.59 ps |
+| refbuf, clk4, ref4 and phase delays | 46.1, 95.5, 36.4, 119.4 ps | 62.2, 107.7, 51.9, 144.6 ps | 35.9, 95.4, 27.0, 111.1 ps |
+| supply coefficient | 0.082 a volt | 0.220 a volt | 0.072 a volt |
+| temperature coefficient | -2.0e-5 a kelvin (to 105 C) | -2.3e-4 a kelvin (to -20 C) | +1.4e-4 a kelvin (to 105 C) |
+| widest hand-over to injection, starts over 0.3% | -0.58%, 30 of 72 | +0.52%, 29 of 56 | -0.66%, 23 of 56 |
+| switch on a period (noise budget) | 15.5 ps | 22.1 ps | 11.8 ps |
+
+| Row (model, development runs of 976ea12 and 42b6ce5) | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| lock_time_us, worst of the cold starts | at most 10 us | 5.30 | 5.32 | 5.20 |
+| track_bw_mhz, widest of the frequency steps | at most 1 MHz | 0.617 | 0.503 | 0.617 |
+| rj_ps, noise budget at the tracked point of 0.9 GHz (estimate) | at most 4 ps | 1.70 | 1.77 | 1.96 |
+
+Every cold start locked, in 4.21 to 5.30 us at tt, 4.19 to 5.32 us at ss and 4.19 to 5.20 us at ff, every drift ramp kept lock, and Verilator agreed with Icarus on the 0.9 GHz start within 0.04 us. The six frequency steps read 0.16 to 0.62 MHz at tt, 0.36 to 0.50 MHz at ss and 0.10 to 0.62 MHz at ff. The noise budget's estimate rose from the 0.45 to 0.73 ps of the CI run of 8879479 because the injection's high-pass now has its corner at about 71 MHz, not 0.7 to 0.9 GHz, so the ring (1.08, 1.29 and 1.12 ps) and the trim DAC with the bias (1.18, 0.98 and 1.52 ps) lead it. The budget keeps the continuous first-order high-pass, which at this lock range reads about 1.6 times less power at low offsets than the sampled form of design review R35, and the switch's noise is read with the switch on at tap 0's falling crossing and weighted by the pulse's share of the period.
+
 ### Noise budget
 
 `model/noise_budget.py` estimates the random jitter from device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The ring's impulse sensitivity comes from one free-running ring-only transient with 20 charge kicks (16 of 50 aC on tap 0 across the cycle, two of twice that charge one period after their twins to check linearity within 10%, and two into vring), read against the same run without kicks. Charge put on tap 0 while it is high flows into vring, which relaxes with a time constant of about 1 ns and drags the phase, so each kick is fitted as an immediate phase step plus a vring step with one shared gain. The noise sources come from `.noise` at 32 points of the cycle, with one stage's terminals held at the transient's voltages, PMOS and NMOS drain noise read apart. The ring's phase noise follows from the two in the Hajimiri and Lee form, and is shaped by the injection's first-order high-pass with its corner at the lock range. The reference buffer, tapbuf, combiner and driver each add a jitter from their `.noise` output density over their slew at the crossing, with every other node held at that instant's voltage. Every source is integrated from 1 MHz to fref/2. The BSIM-CMG model card gives no noise parameters of its own, so the compiled defaults apply.

@@ -377,4 +377,7 @@ Once the comparator fires, its pmos inputs' drains rise to vdd and lift both hel
 The model bench's injected runs moved to 0.15% above and below the ring's free-running frequency, well inside the 0.3% at which the switch held lock. At tt the run below the ring failed the drift test after the shared six cycles of pull-in, its phase moving 0.105 ps half against half (-5.07, -5.32, -5.47, -5.56, -5.61, -5.63 ps over its last cycles), because at this detuning the error falls to only about 0.6 of itself each cycle. The model bench's injected runs now pull in for ten cycles, after which both runs at tt held within 0.03 ps.
 
 ### First fit at ff without an operating point
-At ff (0.735 V, -20 C) the first ring-only fit of band 5 at trim 400 found no operating point from the running taps, nor from the same state half a period on, and every node went to nan before gmin stepping began. Holding the reference tree's root, the sampling gate, the detector clock, the pulse and the comparator's reset nodes at their levels under the held reference did not help, nor did starting the cycle half a tap later so that tap 0 and tap 8 differ. The same deck with taps 0 to 7 at vring and 8 to 15 at zero found its operating point and ran 0.95770 GHz with vring drifting 0.009 mV over its window. The first fit now tries that stepped start when the running one and its half turn fail, and every ring-only deck keeps the held detector's nodes.
+At ff (0.735 V, -20 C) the first ring-only fit of band 5 at trim 400 found no operating point from the running taps, nor from the same state half a period on, and every node went to nan before gmin stepping began. Holding the reference tree's root, the sampling gate, the detector clock, the pulse and the comparator's reset nodes at their levels under the held reference did not help, nor did starting the cycle half a tap later so that tap 0 and tap 8 differ. The same deck with taps 0 to 7 at vring and 8 to 15 at zero found its operating point and ran 0.95770 GHz with vring drifting 0.009 mV over its window. The first fit now tries that stepped start when the running one and its half turn fail, and every ring-only deck keeps the held detector's nodes. In the model bench's run at ff the first fit moved to band 6, where the stepped start failed as well and its half turn served, and the fits that continue its end state at trim 560 and in band 7 each needed their half turn.
+
+### Model locks where the core is not shown to
+With the lock range read from the phase slope (7.1 to 8.0% of fref), the model's ring pulls in by Adler's relation from any detuning that trim acquisition leaves, and in the development runs of the model bench the widest hand-over to injection lay 0.52 to 0.66% off the reference, with 23 to 30 starts a corner beyond 0.3%. The pulsed switch held lock at 0.3% and lost it at 1.25% (tt) in the injection bench, and the detuning between was not searched. Every model cold start locked, so lock_time_us assumes a pull-in that no transistor run has shown. There is no fix yet. The model needs the correction against phase measured from transistor runs at fixed detunings, with its no-lock region, and acquisition must then hand over within the range that it shows.
