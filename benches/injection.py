@@ -17,6 +17,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import loop  # noqa: E402
 from napec import closed_loop, core, detector, ringdeck, spice, waves  # noqa: E402
+from napec import injection as cycles  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "napec.limits.toml"
@@ -192,8 +193,8 @@ def edge_offset(references, edges, period):
 def split_from(phases, decisions):
     """Tap phase at which the detector's decisions turn from early (0) to late (1)."""
     try:
-        return detector.flip_time(phases, decisions)
-    except waves.MeasurementError as error:
+        return cycles.split_phase(phases, decisions)
+    except closed_loop.LoopError as error:
         raise InjectionError(f"detector split: {error}") from error
 
 
@@ -423,7 +424,7 @@ def tap_start(vdd, levels):
     """Ring-only fits start from the given tap levels, with the reference tree's root, the detector's
     sampling gate and clock, the pulse and the detector's reset nodes at their levels under a held
     reference."""
-    def initial_state(start, vbp, vring):
+    def initial_state(start, vbp, vring, vdd=None):
         taps = " ".join(f"v(xcore.t{tap})={vring * level:.4f}" for tap, level in enumerate(levels))
         return [f".ic v(xcore.vbp)={vbp:.4f} v(xcore.vring)={vring:.4f} {taps}",
                 f".ic v(xcore.tree)={vdd:.4f} v(xcore.bbs)={vdd:.4f} v(xcore.bbclk)={vdd:.4f} v(xcore.pulse)=0 "

@@ -52,26 +52,21 @@ BAND_TRIES = 3
 # band is fitted (bands 3 and 4 at tt part by 1.09)
 START_BAND = 4
 BAND_GUESS_RATIO = 1.09
-# The detector in the core splits its decisions later than the offset bench's nominal: at tt and
-# 1.0 GHz a ten-cycle run settled 0.98 ps past it still called the tap early and one 4.35 ps past it
-# called it late, at ss one 2.20 ps past it called it early, and at ff and 0.8 GHz the split lay
-# about 5 ps past it, and at ss and 1.0 GHz near 5.5 ps past it, where a preset 5.9 ps past it called
-# the tap early during pull-in. The presets therefore sit where the settled phase lies PRESET_LATE past
-# the target phase and PRESET_EARLY short of it.
-PRESET_LATE = 7e-12
-PRESET_EARLY = 3e-12
-# At ff and 1.0 GHz a ring 0.9% faster than fref lost lock, because the injection pair's fight sagged
-# vring and the ring slowed further, while 1.8% held. No preset runs slower than this.
-PRESET_FLOOR = 0.018
-# Fits near lock, each followed by a ring-only injected run, give the lock range and the phase at zero
-# detuning before the presets are placed. The tracked code lay 2 to 5% above fref in every earlier run,
-# and at ff and 1.0 GHz an injected run 1.03% above fref was losing lock (its phase rose 1.1 ps a cycle),
-# so the lower one sits at PRESET_FLOOR.
-LOCK_DETUNINGS = (PRESET_FLOOR, 0.06)
-# The rule's tracked code gets its ring-only fit beside the presets', and the phase-step run starts
-# from it once the line through the ten-cycle runs puts that code within this of the target phase.
-# Otherwise the phase-step run starts from a fit of its own at the ten-cycle runs' tracked code.
-RULE_PHASE = 0.25e-12
+# The presets sit PRESET_DISTANCE codes below and above the code at which the core's own decisions
+# split, or nearer where a quarter of the lock range allows, and never nearer than PRESET_MARGIN: the
+# split code comes from fits good to about 0.02% (a code) and a split phase read to about 0.5 ps.
+PRESET_DISTANCE = 2.5
+PRESET_MARGIN = 1.0
+# The lock range is established on each side by a ring-only injected run this far off fref, the
+# next one when it loses lock. The slope near lock reads 7 to 9% of fref, and the ring did not hold
+# 1.25% off at tt while it held 0.3% on both sides at every point.
+LOCK_EDGES = (0.006, 0.004)
+EDGE_PULL_IN = 12
+# The split run sits at the code nearest zero detuning on the tap-only cut with constant codes: pull-in
+# from the tap aligned to the refp and refn crossing, judged cycles for the phase at zero detuning, then
+# single displaced edges.
+SPLIT_PULL_IN = 8
+SPLIT_JUDGED = 4
 VRING_GUESS = {"ss": (0.397, 0.438), "tt": (0.40, 0.445), "ff": (0.39, 0.435)}
 # a judged fit whose vring still drifts continues from its end state, at most this many times
 FIT_CONTINUATIONS = 2
@@ -287,13 +282,13 @@ def buffer_deck(corner, fref):
     lines = [f"reference buffer delay", spice.header_text(corner), spice.netlist_text(corner),
              f"Vvdd vdd 0 PWL(0 0 {core.RAMP:.3e} {corner.vdd})", "Vvss vss 0 0"]
     lines += reference_pwl(rises, period, corner.vdd, stop)
-    lines += ["Xrefbuf ref_in refp refn vdd vss refbuf", "Xdiv refp ref4 vdd vss tspc_div4",
-              f"Vtap tap 0 {corner.vdd / 2:.4f}", "Xinj refp refn vdd tap tap vss inj",
-              "Xbbclk ref_in bbclk vdd vss bbclk", "Xbbpd tap tap bbclk q vdd vss bbpd",
-              "Crefp refp vss {0.15f*cscale*wscale}", "Crefn refn vss {0.15f*cscale*wscale}",
-              "Cbbclk bbclk vss {0.15f*cscale*wscale}",
-              "Cq q vss {0.15f*cscale*wscale}", "Cref4 ref4 vss {0.15f*cscale*wscale}",
-              ".options method=trap", f".tran 1e-12 {spice.time_text(stop)} 0 1e-12 uic",
+    lines += [f"Ven en 0 PWL(0 0 {core.RAMP:.3e} {corner.vdd})", f"Vtap tap 0 {corner.vdd / 2:.4f}",
+              "Xrefbuf ref_in en refp refn tree pulse vdd vss refbuf", "Xdiv refp ref4 vdd vss tspc_div4",
+              "Xinj pulse tap tap vss inj", "Xbbclk tree s sb clk clkb vdd vss bbclk",
+              "Xbbpd tap tap s clk q vdd vss bbpd", "Xbbfront tap tap sb clkb vdd vss bbfront"]
+    lines += [f"C{node} {node} vss {{0.15f*cscale*wscale}}" for node in ("refp", "refn", "tree", "pulse", "s", "sb",
+                                                                          "clk", "clkb", "q", "ref4")]
+    lines += [".options method=trap", f".tran 1e-12 {spice.time_text(stop)} 0 1e-12 uic",
               ".control", "set wr_singlescale", "run", "wrdata buffer.txt v(ref_in) v(refp) v(refn)",
               RUSAGE, ".endc", ".end"]
     return "\n".join(lines) + "\n", stop
@@ -378,7 +373,7 @@ def fit_window(corner, fref, netlist, band, code, vbp, vring, state, attempt, fo
 
     def make(step):
         deck = ringdeck.ring_deck(corner, netlist, f"ring-only napec_core, band {band} trim {code}", band, code,
-                                  "latched", vbp, vring, step, stop, probes, state=held)
+                                  "running", vbp, vring, step, stop, probes, state=held)
         return deck.replace(".endc", f"write {STATE_FILE}\n{RUSAGE}\n.endc"), stop
 
     text, _ = core.run_stepped(folder / name, "ring", make, FIT_STEPS[corner.process], log)
@@ -416,11 +411,10 @@ def ends_line(runs, codes):
     return [first["end"] + slope * (code - first["trim"]) for code in codes]
 
 
-def band_search(corner, fref, netlist, bias, folder, costs, pool):
-    """The band whose mid trim runs nearest the lock fits, with their codes inside its trim range, from
-    span pairs, starting at START_BAND and moving by the band ratio, measured once two bands are fitted. The current DAC has equal steps, so
-    a pair of codes gives the band's trim line."""
-    held = fref * (1 + sum(LOCK_DETUNINGS) / len(LOCK_DETUNINGS))
+def band_search(corner, fref, netlist, bias, folder, costs, pool, shares):
+    """The band whose mid trim runs nearest fref, with the codes that run the ring shares off fref inside
+    its trim range, from span pairs, starting at START_BAND and moving by the band ratio, measured once two
+    bands are fitted. The current DAC has equal steps, so a pair of codes gives the band's trim line."""
     band, seen = START_BAND, {}
     for _ in range(BAND_TRIES):
         # the span pair only places the band and the lock fits, so its drift is not judged
@@ -430,11 +424,11 @@ def band_search(corner, fref, netlist, bias, folder, costs, pool):
                                        fref, True)
         centre = lower["frequency"] + gain * (core.TRIM_MID - lower["trim"])
         seen[band] = centre
-        codes = [round(lower["trim"] + (fref * (1 + share) - lower["frequency"]) / gain) for share in LOCK_DETUNINGS]
+        codes = [round(lower["trim"] + (fref * (1 + share) - lower["frequency"]) / gain) for share in shares]
         log(f"fit, band {band}: {gain / 1e6:.4f} MHz a code, {centre / 1e9:.5f} GHz at mid trim, lock fits at "
-            + " and ".join(str(code) for code in codes))
-        # the band whose mid trim lies nearest the lock fits holds them, and a higher band is slower
-        move = round(math.log(centre / held) / math.log(ratio_of(seen)))
+            + ", ".join(str(code) for code in codes))
+        # a higher band is slower
+        move = round(math.log(centre / fref) / math.log(ratio_of(seen)))
         if move == 0 and 0 <= min(codes) and max(codes) <= ringdeck.TOP:
             return band, (lower, upper), codes, ratio_of(seen), len(seen) >= 2
         move = move or (-1 if max(codes) > ringdeck.TOP else 1)
@@ -465,94 +459,146 @@ def model_bench():
     return module
 
 
-def injected(corner, netlist, fit, fref, buffer, folder, costs):
+def injected(corner, netlist, fit, fref, buffer, folder, costs, pull_in=injection.PULL_IN_CYCLES):
     """Settled phase of the ring-only core injected at fref from a fit's end state, by the model bench's run."""
     missing = [node for node in ringdeck.state_nodes() if node not in fit["state"]]
     if missing:
         raise LoopError(f"fit_b{fit['band']}_t{fit['trim']}: its end state lacks {missing[0]}")
     state = {node: fit["state"][node] for node in ringdeck.state_nodes()}
-    # the injection pairs' series nodes float while the reference is held, and left free they made
-    # the operating point singular at ff, so they start at their leakage level near zero
-    state.update(dict.fromkeys(modelbench.FLOATING_NODES, 0.0))
     bench = model_bench()
     try:
         return bench.injected_run(corner, netlist, dict(fit, state=state), fref, buffer, folder, costs,
-                                  f"lock_t{fit['trim']}", injection.PULL_IN_CYCLES)
+                                  f"lock_t{fit['trim']}", pull_in)
     except bench.BenchError as error:
         raise LoopError(str(error)) from error
 
 
-def adler_code(line, flock, centre, phase, fref):
-    """Code at which the injected ring settles with its tap at phase, by Adler's relation, on a trim line
-    (free-running code at fref, gain in Hz a code)."""
+def lock_edge(corner, fref, netlist, band, fit, bias, buffer, folder, costs, side, line):
+    """Lock range established on one side (-1 below fref, +1 above): a ring-only injected run from a fit
+    LOCK_EDGES off fref on that side, and from the next edge inward while the run loses lock. Returns
+    the share of fref that held, with its run."""
     free, gain = line
-    if abs(phase - centre) * fref >= 0.25:
-        raise LoopError(f"phase {phase * 1e12:.2f} ps lies a quarter period or more from the phase at zero "
-                        f"detuning, {centre * 1e12:.2f} ps")
-    return free + flock * math.sin(2 * math.pi * (centre - phase) * fref) / gain
+    for index, share in enumerate(LOCK_EDGES):
+        if index:
+            code = int(round(free + side * share * fref / gain))
+            fit = fit_run(corner, fref, netlist, band, code, bias["vbp"], folder, costs, fit["vring"])
+        detuning = fit["frequency"] - fref
+        if detuning * side <= 0:
+            raise LoopError(f"lock fit at trim {fit['trim']} runs {detuning / 1e6:+.2f} MHz from fref, "
+                            f"not on the {'upper' if side > 0 else 'lower'} side")
+        try:
+            run = injected(corner, netlist, fit, fref, buffer, folder, costs, EDGE_PULL_IN)
+        except LoopError as error:
+            log(f"lock edge {100 * detuning / fref:+.2f}% (trim {fit['trim']}): not held, {error}")
+            continue
+        log(f"lock edge {100 * detuning / fref:+.2f}% (trim {fit['trim']}): held at {run['phase'] * 1e12:.2f} ps, "
+            f"halves {run['halves'] * 1e12:+.3f} ps")
+        return abs(detuning) / fref, dict(run, trim=fit["trim"])
+    raise LoopError(f"the ring holds lock {'above' if side > 0 else 'below'} fref at none of "
+                    + ", ".join(f"{100 * share:.1f}%" for share in LOCK_EDGES) + ", so no lock range is established there")
 
 
-def adler_phase(line, flock, centre, code, fref):
-    """Settled phase of the injected ring at a code, by Adler's relation on a trim line."""
-    free, gain = line
-    share = gain * (code - free) / flock
-    if abs(share) >= 1:
-        raise LoopError(f"trim {code} lies outside the lock range")
-    return centre - math.asin(share) / (2 * math.pi * fref)
+def split_deck(corner, band, trim, rises, fref, stop, state, nodes, step):
+    """The tap-only cut with constant codes, continuing a fit's end state, injected from the rises given at
+    the reference pin."""
+    period = 1 / fref
+    lines = deck_head(corner, f"napec split run, tap-only core, band {band} trim {trim}")
+    lines += warm_start(corner.vdd, tap_only_state(state), code_levels(corner.vdd, band, trim, 0, 0),
+                        tap_only_nodes(nodes))
+    lines += reference_pwl(rises, period, corner.vdd, stop)
+    enable = rises[0] - period / 2
+    lines += [line for line in core.constant_codes(band, trim, 0, 0, corner.vdd) if not line.startswith("Vinj ")]
+    lines.append(f"Vinj inj_en 0 PWL(0 0 {enable:.4e} 0 {enable + core.EDGE:.4e} {corner.vdd})")
+    lines += core_lines(True)
+    lines.append(".options method=trap")
+    lines.append(f".tran {step:.4e} {spice.time_text(stop)} 0 {step:.4e}")
+    lines += [".control", "set wr_singlescale", "run",
+              "wrdata split.txt v(xcore.refp) v(xcore.refn) v(xcore.t0) v(xcore.t8) v(xcore.bbq) v(xcore.vring)",
+              RUSAGE, ".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
 
-def rule_codes(line, flock, centre, target, fref):
-    """The two presets and the tracked code by the rule: the presets settle PRESET_LATE past the target
-    and PRESET_EARLY short of it, and neither runs less than PRESET_FLOOR above fref. The tracked code is
-    read as the ten-cycle runs will read it, on the line through the presets' phases."""
-    free, gain = line
-    floor = free + PRESET_FLOOR * fref / gain
-    low = max(adler_code(line, flock, centre, target + PRESET_LATE, fref), floor)
-    high = max(adler_code(line, flock, centre, target - PRESET_EARLY, fref), floor)
-    codes = (int(round(low)), int(round(high)))
-    codes = (min(codes[0], codes[1] - 2), max(codes[1], codes[0] + 2))
-    if codes[0] < 0 or codes[1] > ringdeck.TOP:
-        raise LoopError(f"the presets, about {codes[0]} and {codes[1]}, lie too near the end of the band")
-    phases = [adler_phase(line, flock, centre, code, fref) for code in codes]
-    if (phases[0] - target) * (phases[1] - target) > 0:
-        # the floor lifted both presets past the target, so the tracked code is Adler's own
-        return codes, adler_code(line, flock, centre, target, fref)
-    return codes, closed_loop.tracked_code(codes, phases, target)
+def split_run(corner, fref, band, fit, buffer, nodes, folder, costs):
+    """The core's own split: the tap-only cut at the code nearest zero detuning, its tap first aligned to the
+    refp and refn crossing, then judged cycles, then single displaced edges. Every cycle after the first
+    gives a tap phase with the detector's decision on it."""
+    period = 1 / fref
+    first = first_fall(fit, period)
+    count = SPLIT_PULL_IN + SPLIT_JUDGED
+    crossings = injection.displaced_rises(first, period, count)
+    rises = [crossing - buffer for crossing in crossings]
+    stop = spice.deck_stop(crossings[-1] + detector.DECIDE_AT * period + period / 20, 10)
+    name = f"split_t{fit['trim']}"
+    began = time.time()
+
+    def make(step):
+        return split_deck(corner, band, fit["trim"], rises, fref, stop, fit["state"], nodes, step), stop
+
+    text, _ = core.run_stepped(folder / name, "split", make, steps_from(STEP), log)
+    note_cost(costs, name, text, began)
+    data = spice.read_wrdata(folder / name / "split.txt", ["refp", "refn", "t0", "t8", "bbq", "vring"])
+    spice.require_end(data, stop, name)
+    t = data["time"]
+    edges, phase = closed_loop.tap_phase(t, data["refp"], data["refn"], data["t0"], data["t8"], period,
+                                         first - period / 4, stop)
+    if edges.size != len(rises):
+        raise LoopError(f"{name}: {edges.size} reference crossings for {len(rises)} edges")
+    decisions = detector.read_decisions(t, data["bbq"], edges + detector.DECIDE_AT * period, corner.vdd)
+    judged = phase[SPLIT_PULL_IN:count]
+    faults = closed_loop.slips(phase, period) + injection.drift_faults(judged)
+    log(f"{name}: phase " + " ".join(f"{value * 1e12:.2f}" for value in phase) + " ps, decisions "
+        + "".join(str(value) for value in decisions))
+    if faults:
+        raise LoopError(f"{name}: " + "; ".join(faults))
+    split = injection.split_phase(phase[1:], decisions[1:])
+    settled = float(np.mean(judged))
+    log(f"{name}: settled {settled * 1e12:.2f} ps over {SPLIT_JUDGED} judged cycles at "
+        f"{(fit['frequency'] - fref) / 1e6:+.3f} MHz detuning, the core's decisions split at {split * 1e12:.2f} ps")
+    return {"trim": fit["trim"], "phase": settled, "split": split, "detuning": fit["frequency"] - fref}
 
 
-def block_fits(corner, fref, folder, bias, buffer, offsets_job, costs, pool):
-    """Band, presets and the tracked code of the rule, with their ring-only fits.
+def block_fits(corner, fref, folder, bias, buffer, costs, pool, nodes_job):
+    """Band, lock range, the core's split and presets about it, with their ring-only fits.
 
-    Span pairs place the band, fits near lock and their injected runs give the trim line, the lock
-    range and the phase at zero detuning, and the detector's nominal offset gives the target phase.
-    The presets and the tracked code follow by Adler's relation.
+    Span pairs place the band. Fits at the code nearest zero detuning and LOCK_EDGES off it give the trim
+    line, ring-only injected runs from the edge fits establish the lock range on each side, and the split
+    run at the middle code reads the phase where the core's decisions split. The edge runs' phases place
+    the split code, and the presets go about it.
     """
     netlist = spice.netlist_text(corner, extra=["ring.sp", "napec_core.sp"])
-    band, span, codes, ratio, fitted = band_search(corner, fref, netlist, bias, folder, costs, pool)
-    lock = fits_at(corner, fref, netlist, band, codes, ends_line(span, codes), bias, folder, costs, pool)
-    jobs = [pool.submit(injected, corner, netlist, fit, fref, buffer, folder, costs) for fit in lock]
-    phases = [job.result() for job in jobs]
+    edge = LOCK_EDGES[0]
+    band, span, codes, ratio, fitted = band_search(corner, fref, netlist, bias, folder, costs, pool, (-edge, 0, edge))
+    lock = fits_at(corner, fref, netlist, band, codes, ends_line((span[0], span[1]), codes), bias, folder, costs, pool)
+    below, middle, above = lock
     line = closed_loop.trim_fit(codes, [fit["frequency"] for fit in lock], fref, True)
-    flock, centre = closed_loop.lock_range([run["detuning"] for run in phases], [run["phase"] for run in phases],
-                                           1 / fref)
-    log(f"ring-only injected runs at trim {codes[0]} and {codes[1]}: phases "
-        + " and ".join(f"{run['phase'] * 1e12:.2f} ps (spread {run['spread'] * 1e12:.2f})" for run in phases)
-        + f", lock range {flock / 1e6:.2f} MHz ({100 * flock / fref:.2f}% of fref), phase at zero detuning "
-        f"{centre * 1e12:.2f} ps")
+    log(f"lock fits at trim {codes[0]}, {codes[1]} and {codes[2]}: "
+        + ", ".join(f"{100 * (fit['frequency'] / fref - 1):+.3f}%" for fit in lock)
+        + f" from fref, free-running at fref at trim {line[0]:.2f}, {line[1] / 1e6:.4f} MHz a code")
+    nodes = nodes_job.result()
+    split_job = pool.submit(split_run, corner, fref, band, middle, buffer, nodes, folder, costs)
+    edge_jobs = [pool.submit(lock_edge, corner, fref, netlist, band, fit, bias, buffer, folder, costs, side, line)
+                 for fit, side in ((below, -1), (above, 1))]
+    (low_reach, low_run), (high_reach, high_run) = (job.result() for job in edge_jobs)
+    split = split_job.result()
+    log(f"lock range established by ring-only injected runs: {100 * low_reach:.2f}% below fref and "
+        f"{100 * high_reach:.2f}% above it (lower bounds; the ring held at both)")
 
-    offsets = offsets_job.result()
-    target = settling_phase(offsets["nominal_ps"] * 1e-12)
-    presets, tracked = rule_codes(line, flock, centre, target, fref)
-    code = int(round(tracked))
-    log(f"rule: target {target * 1e12:.2f} ps from the nominal detector offset {offsets['nominal_ps']:.2f} ps, "
-        f"presets {presets[0]} and {presets[1]}, tracked code {tracked:.2f}, free-running code {line[0]:.2f}")
-    # presets from the planning start, as before the rule, and the tracked code from the lock fits' vring
-    first, second = lock
-    level = first["vring"] + (second["vring"] - first["vring"]) * (code - first["trim"]) / (second["trim"] - first["trim"])
-    low, high, origin = fits_at(corner, fref, netlist, band, list(presets) + [code], [None, None, level], bias, folder,
-                                costs, pool)
-    fits = preset_fits(band, low, high, fref, ratio, fitted)
-    fits.update(origin=origin, rule=tracked, offsets=offsets, target=target, lock=(flock, centre))
+    # the split code from the edge runs' phase line, offset by the split run's own phase
+    slope = (high_run["phase"] - low_run["phase"]) / (high_run["trim"] - low_run["trim"])
+    if slope >= 0:
+        raise LoopError("the edge runs' settled phase does not fall as the code rises")
+    estimate = split["trim"] + (split["split"] - split["phase"]) / slope
+    presets = closed_loop.place_presets(estimate, line[0], line[1], fref, (low_reach, high_reach), PRESET_DISTANCE,
+                                        PRESET_MARGIN, ringdeck.TOP)
+    code = int(round(estimate))
+    log(f"rule: split {split['split'] * 1e12:.2f} ps, estimated at trim {estimate:.2f} from the edge runs' "
+        f"{slope * 1e12:.3f} ps a code, presets {presets[0]} and {presets[1]}")
+    level = middle["vring"] + (above["vring"] - middle["vring"]) * (code - middle["trim"]) / (above["trim"] - middle["trim"])
+    fitted_low, fitted_high, origin = fits_at(corner, fref, netlist, band, list(presets) + [code], [None, None, level],
+                                              bias, folder, costs, pool)
+    fits = preset_fits(band, fitted_low, fitted_high, fref, ratio, fitted)
+    fits.update(origin=origin, estimate=estimate, split=split, reach=(low_reach, high_reach),
+                edges=(low_run, high_run), line=line, nodes=nodes)
     return fits
 
 
@@ -565,30 +611,15 @@ def preset_fits(band, low, high, fref, ratio, fitted):
             "band_ratio_fitted": fitted}
 
 
-def replaced_fits(corner, fref, folder, bias, costs, pool, fits, placed):
-    """Fits at presets placed anew from a ten-cycle pair."""
+def replaced_fits(corner, fref, folder, bias, costs, pool, fits, presets):
+    """Fits at presets placed anew from a ten-cycle pair, starting vring on the line through the old fits."""
     netlist = spice.netlist_text(corner, extra=["ring.sp", "napec_core.sp"])
-    band, codes, vrings = placed
-    low, high = fits_at(corner, fref, netlist, band, codes, vrings, bias, folder, costs, pool)
-    keep = {key: fits[key] for key in ("nodes", "origin", "rule", "offsets", "target", "lock")}
-    return dict(preset_fits(band, low, high, fref, fits["band_ratio"], fits["band_ratio_fitted"]), **keep)
-
-
-def placed_codes(fits, runs, target):
-    """Presets where a line through two ten-cycle runs gives a settled phase PRESET_LATE past the target
-    and PRESET_EARLY short of it, and their starting vring from the fits' ends."""
-    low, high = runs["low"], runs["high"]
-    if (high["phase"] - low["phase"]) * (high["trim"] - low["trim"]) >= 0:
-        raise LoopError("the settled phase does not fall as the code rises")
-    slope = (high["trim"] - low["trim"]) / (high["phase"] - low["phase"])
-    code = low["trim"] + (target - low["phase"]) * slope
-    codes = (int(round(code + PRESET_LATE * slope)), int(round(code - PRESET_EARLY * slope)))
-    codes = (min(codes[0], codes[1] - 2), max(codes[1], codes[0] + 2))
-    if codes[0] < 0 or codes[1] > ringdeck.TOP:
-        raise LoopError(f"the tracked code, about {code:.0f}, lies too near the end of band {fits['band']}")
     ends = fits["low"], fits["high"]
     slope = (ends[1]["end"] - ends[0]["end"]) / (ends[1]["trim"] - ends[0]["trim"])
-    return fits["band"], codes, [ends[0]["end"] + slope * (value - ends[0]["trim"]) for value in codes]
+    vrings = [ends[0]["end"] + slope * (code - ends[0]["trim"]) for code in presets]
+    low, high = fits_at(corner, fref, netlist, fits["band"], list(presets), vrings, bias, folder, costs, pool)
+    keep = {key: fits[key] for key in ("nodes", "origin", "estimate", "split", "reach", "edges", "line")}
+    return dict(preset_fits(fits["band"], low, high, fref, fits["band_ratio"], fits["band_ratio_fitted"]), **keep)
 
 
 def ratio_of(seen):
@@ -596,15 +627,6 @@ def ratio_of(seen):
         return BAND_GUESS_RATIO
     known = sorted(seen)
     return (seen[known[0]] / seen[known[-1]]) ** (1 / (known[-1] - known[0]))
-
-
-def settling_phase(offset):
-    """Tap phase at which the detector's decisions split.
-
-    The offset is the time by which a tap crossing may come early and still be called late, so a positive offset
-    settles the tap that much before the reference and a negative one that much after it.
-    """
-    return -offset
 
 
 # whole-core free runs
@@ -1068,9 +1090,9 @@ def model_parameters(corner, fits, flock, centre, target, buffer):
               "detector_aperture_s": MODEL_APERTURE, "refbuf_delay_s": buffer, **UNMEASURED_DELAYS}
     notes = {"vdd_coeff": "not measured here; the step case holds vdd",
              "temp_coeff": "not measured here; the step case holds temp",
-             "lock_range_hz": "lock_range() of the ten-cycle runs",
-             "centre_s": "phase at zero detuning, the same fit",
-             "detector_split_s": "minus the offset bench's nominal",
+             "lock_range_hz": "slope of the ten-cycle runs' settled phase against detuning",
+             "centre_s": "zero-work instant, the split run moved to zero detuning on that slope",
+             "detector_split_s": "the core's own split, from the split run's displaced edges",
              "detector_aperture_s": "the offset bench's fine step, not resolved",
              "refbuf_delay_s": "reference buffer run"}
     notes.update({key: "not measured here; moves no tap phase" for key in UNMEASURED_DELAYS})
@@ -1176,11 +1198,8 @@ def bench(costs):
         log(f"bias: vbp {bias['vbp']:.4f} V, vbn {bias['vbn']:.4f} V; reference buffer delay {buffer * 1e12:.2f} ps")
 
         nodes = pool.submit(core_nodes, corner, folder, costs)
-        fits = block_fits(corner, fref, folder, bias, buffer, offsets_job, costs, pool)
-        fits["nodes"] = nodes.result()
-        offsets, target = fits["offsets"], fits["target"]
-        log("detector offsets: nominal {:.2f} ps, seeds {}".format(
-            offsets["nominal_ps"], " ".join(f"{value:.2f}" for value in offsets["seeds_ps"])))
+        fits = block_fits(corner, fref, folder, bias, buffer, costs, pool, nodes)
+        split = fits["split"]["split"]
 
         # the whole-core agreement run and its tap-only comparison run beside the ten-cycle runs
         ten = ten_cycle_pair(corner, fref, fits, buffer, folder, costs, pool)
@@ -1200,39 +1219,55 @@ def bench(costs):
         runs = collect(ten, failures, errors)
 
         for _ in range(PRESET_ROUNDS - 1):
-            if (runs["low"]["phase"] - target) * (runs["high"]["phase"] - target) <= 0:
+            if (runs["low"]["phase"] - split) * (runs["high"]["phase"] - split) < 0:
                 break
-            placed = placed_codes(fits, runs, target)
-            log(f"ten-cycle runs at {runs['low']['trim']} and {runs['high']['trim']} do not bracket "
-                f"{target * 1e12:.2f} ps, presets placed at {placed[1][0]} and {placed[1][1]}")
-            fits = replaced_fits(corner, fref, folder, bias, costs, pool, fits, placed)
+            code = closed_loop.line_code([runs["low"]["trim"], runs["high"]["trim"]],
+                                         [runs["low"]["phase"], runs["high"]["phase"]], split)
+            presets = closed_loop.place_presets(code, fits["free"], fits["gain"], fref, fits["reach"],
+                                                PRESET_DISTANCE, PRESET_MARGIN, ringdeck.TOP)
+            log(f"ten-cycle runs at {runs['low']['trim']} and {runs['high']['trim']} do not bracket the split "
+                f"{split * 1e12:.2f} ps, their line puts it at trim {code:.2f}, presets placed at {presets[0]} and "
+                f"{presets[1]}")
+            fits = replaced_fits(corner, fref, folder, bias, costs, pool, fits, presets)
             runs = collect(ten_cycle_pair(corner, fref, fits, buffer, folder, costs, pool), failures, errors)
         low, high = runs["low"], runs["high"]
-        fits["tracked"] = closed_loop.tracked_code([low["trim"], high["trim"]], [low["phase"], high["phase"]], target)
-        log(f"tracked code {fits['tracked']:.2f}: settled phase {target * 1e12:.2f} ps, where the nominal "
-            f"detector's decisions split, free-running code {fits['free']:.2f}")
-        code = fits["origin"]["trim"]
-        expected = low["phase"] + (code - low["trim"]) * (high["phase"] - low["phase"]) / (high["trim"] - low["trim"])
-        log(f"rule's code {code} (from {fits['rule']:.2f}): the ten-cycle runs' line settles it at {expected * 1e12:.2f} ps, "
-            f"{(expected - target) * 1e12:+.2f} ps from the target, limit {RULE_PHASE * 1e12:.2f} ps")
-        if abs(expected - target) <= RULE_PHASE:
+        fits["tracked"] = closed_loop.tracked_code([low["trim"], high["trim"]], [low["phase"], high["phase"]], split)
+        log(f"split code {fits['tracked']:.2f}: the ten-cycle runs' phase line meets the core's split "
+            f"{split * 1e12:.2f} ps there (estimated at {fits['estimate']:.2f} from the edge runs), free-running "
+            f"code {fits['free']:.2f}; the split within one code was not confirmed by runs either side of it")
+        code = int(round(fits["tracked"]))
+        if code == fits["origin"]["trim"]:
             stepped = pool.submit(step_run, corner, fref, fits, fits["origin"], buffer, folder, costs)
         else:
-            log(f"phase-step run from a fit at the tracked code {int(round(fits['tracked']))}")
+            log(f"phase-step run from a fit at the split code {code}, not the estimate's {fits['origin']['trim']}")
             stepped = pool.submit(tracked_step, corner, fref, fits, bias, buffer, folder, costs)
-        flock, centre = closed_loop.lock_range([high["detuning"], low["detuning"]], [high["phase"], low["phase"]],
-                                               period)
-        log(f"ten-cycle runs: lock range {flock / 1e6:.2f} MHz ({100 * flock / fref:.2f}% of fref), "
-            f"phase at zero detuning {centre * 1e12:.2f} ps; ring-only injected runs "
-            f"{fits['lock'][0] / 1e6:.2f} MHz and {fits['lock'][1] * 1e12:.2f} ps")
+
+        flock, _ = closed_loop.slope_lock([low["detuning"], high["detuning"]], [low["phase"], high["phase"]], period)
+        zero = fits["split"]["phase"] - fits["split"]["detuning"] * (high["phase"] - low["phase"]) / (
+            high["detuning"] - low["detuning"])
+        reach = fits["reach"]
+        log(f"lock range: established {100 * reach[0]:.2f}% below and {100 * reach[1]:.2f}% above fref by the "
+            f"ring-only edge runs (lower bounds); from the ten-cycle runs' phase slope {flock / 1e6:.2f} MHz "
+            f"({100 * flock / fref:.2f}% of fref), which overstates it")
+        log(f"zero-work instant {zero * 1e12:+.3f} ps from the refp and refn crossing: the split run's "
+            f"{fits['split']['phase'] * 1e12:+.3f} ps at {fits['split']['detuning'] / 1e6:+.3f} MHz, moved to zero "
+            "detuning on the ten-cycle runs' slope")
         faults = []
         for side, run in runs.items():
             faults += judge_corrections(run, fits["tracked"], period)
-            share = abs(run["detuning"]) / flock
-            if share > 0.25:
-                faults.append(f"ten-cycle run {side}: detuning {share:.2f} of the lock range, over a quarter")
+            away = abs(run["trim"] - fits["tracked"]) * fits["gain"] / fref
+            detuning = run["detuning"] / fref
+            bound = reach[0] if detuning < 0 else reach[1]
+            log(f"ten-cycle run {side}: {100 * away:.3f}% of fref from the split code and {100 * detuning:+.3f}% "
+                f"from fref, against a quarter of the established range, {25 * bound:.3f}%")
+            if away > bound / 4 or abs(detuning) > bound / 4:
+                faults.append(f"ten-cycle run {side}: over a quarter of the established lock range")
+        bits = [{row[1] for row in runs[side]["decisions"] if runs[side]["window"][0] <= row[0] < runs[side]["window"][1]}
+                for side in ("low", "high")]
+        if len(bits[0]) != 1 or len(bits[1]) != 1 or bits[0] == bits[1]:
+            faults.append(f"ten-cycle decisions do not split: low {sorted(bits[0])}, high {sorted(bits[1])}")
 
-        modelled = pool.submit(model_settling, corner, fref, fits, flock, centre, target, buffer, folder)
+        modelled = pool.submit(model_settling, corner, fref, fits, flock, zero, split, buffer, folder)
         settles = [pool.submit(settling_run, corner, fref, fits, flock, folder, costs, side) for side in (-1, 1)]
         try:
             stepped = stepped.result()
@@ -1246,6 +1281,7 @@ def bench(costs):
                 failures.append(f"settling run: {error}")
 
     # a run that stopped short fails the bench, after the figures of the runs that finished
+    spice.figure("zero_work_ps", abs(zero) * 1e12)
     if stepped is not None:
         spice.figure("power_mw", stepped["power"] * 1e3)
         spice.figure("ref_to_p0_ps", stepped["delay"] * 1e12)
@@ -1259,9 +1295,8 @@ def bench(costs):
         spice.figure("tap_interval_ps", abs(stepped["interval"]) * 1e12)
         free_running = fref + fits["gain"] * (fits["tracked"] - fits["free"])
         spice.figure("absorbed_ps", lanes.absorbed_phase(free_running, fref) * 1e12)
-        spice.figure("zero_work_ps", fits["lock"][1] * 1e12)
-        log(f"absorbed_ps: the tracked code {fits['tracked']:.2f} free-running {(free_running - fref) / 1e6:+.2f} MHz "
-            f"from fref on the presets' trim line; zero_work_ps: the ring-only injected runs' phase at zero detuning")
+        log(f"absorbed_ps: the split code {fits['tracked']:.2f} free-running {(free_running - fref) / 1e6:+.2f} MHz "
+            "from fref on the presets' trim line")
         if stepped["settle"] is None:
             log("settle_err_pct: not printed, because the phase-step run did not settle")
         else:
@@ -1273,19 +1308,25 @@ def bench(costs):
             except LoopError as error:
                 # the missing figure fails model_match, and the transistor rows keep theirs
                 log(f"settle_err_pct: not printed, because {error}")
+        faults += stepped["faults"]
+        locked = int(not faults and not failures)
+        log(f"locked {locked}: settling runs, ten-cycle runs and phase-step run "
+            + ("hold" if locked else f"show {len(faults)} faults"))
+        spice.figure("locked", locked)
+    try:
+        offsets = offsets_job.result()
+        log("detector offsets: nominal {:.2f} ps, seeds {}".format(
+            offsets["nominal_ps"], " ".join(f"{value:.2f}" for value in offsets["seeds_ps"])))
+    except errors as error:
+        failures.append(f"detector offsets: {error}")
+        offsets = None
+    if offsets is not None and stepped is not None:
+        spice.figure("static_err_ps", closed_loop.static_error(stepped["phase"] * 1e12, offsets, "tracking"))
+        log(f"static_err_ps: phase-step run, {abs(stepped['phase']) * 1e12:.2f} ps at trim {stepped['code']} (split "
+            f"code {fits['tracked']:.2f}), spread {stepped['spread'] * 1e12:.2f} ps over its settled cycles, plus the "
+            "offset bench's worst seed less its nominal")
     if failures:
         raise LoopError("; ".join(failures))
-
-    faults += stepped["faults"]
-    locked = int(not faults)
-    log(f"locked {locked}: settling runs, ten-cycle runs and phase-step run "
-        + ("hold" if locked else f"show {len(faults)} faults"))
-    spice.figure("locked", locked)
-
-    spice.figure("static_err_ps", closed_loop.static_error(stepped["phase"] * 1e12, offsets, "tracking"))
-    log(f"static_err_ps: phase-step run, {abs(stepped['phase']) * 1e12:.2f} ps at trim {stepped['code']} (tracked "
-        f"{fits['tracked']:.2f}), spread {stepped['spread'] * 1e12:.2f} ps over its settled cycles, plus the worst "
-        "seed's offset less the nominal one")
 
 
 if __name__ == "__main__":

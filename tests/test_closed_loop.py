@@ -362,3 +362,70 @@ def test_held_trim_needs_codes():
     with pytest.raises(LoopError):
         closed_loop.held_trim([300, float("nan")], 300, 1)
 
+
+
+# slope lock range, phase lines and presets
+
+def test_slope_lock_known_answer_in_both_orders():
+    # 5 MHz over 2 ps is 2.5e18 Hz a second of phase
+    detunings, phases = (-2e6, 3e6), (-0.2e-12, -2.2e-12)
+    flock, centre = closed_loop.slope_lock(detunings, phases, 1e-9)
+    assert flock == pytest.approx(2.5e18 * 1e-9 / (2 * math.pi))
+    assert centre == pytest.approx(-0.2e-12 - 2e6 / 2.5e18)
+    assert closed_loop.slope_lock(detunings[::-1], phases[::-1], 1e-9) == pytest.approx((flock, centre))
+    # twice the period reads twice the range
+    assert closed_loop.slope_lock(detunings, phases, 2e-9)[0] == pytest.approx(2 * flock)
+
+
+@pytest.mark.parametrize("detunings, phases", [((1e6, 1e6), (0.0, 1e-12)), ((1e6, 2e6), (1e-12, 2e-12)),
+                                               ((1e6, float("nan")), (0.0, 1e-12))])
+def test_slope_lock_refuses_a_rising_phase_or_bad_input(detunings, phases):
+    with pytest.raises(LoopError):
+        closed_loop.slope_lock(detunings, phases, 1e-9)
+
+
+def test_line_code_extrapolates_and_refuses_a_rising_phase():
+    assert closed_loop.line_code((500, 504), (1e-12, -1e-12), 0.0) == pytest.approx(502)
+    assert closed_loop.line_code((504, 500), (-1e-12, 1e-12), -3e-12) == pytest.approx(508)
+    assert closed_loop.line_code((500, 504), (1e-12, -1e-12), 2e-12) == pytest.approx(498)
+    with pytest.raises(LoopError, match="does not fall"):
+        closed_loop.line_code((500, 504), (-1e-12, 1e-12), 0.0)
+    with pytest.raises(LoopError):
+        closed_loop.line_code((500, 500), (1e-12, -1e-12), 0.0)
+
+
+GAIN = 0.24e6
+
+
+def test_presets_sit_the_distance_either_side_of_the_split():
+    # 0.6% each side at 0.24 MHz a code: a quarter is 6.25 codes from fref
+    assert closed_loop.place_presets(500.3, 498.0, GAIN, 1e9, (0.006, 0.006), 2.5, 1.0, 1023) == (497, 503)
+    assert closed_loop.place_presets(495.7, 498.0, GAIN, 1e9, (0.006, 0.006), 2.5, 1.0, 1023) == (493, 499)
+
+
+def test_presets_are_held_within_a_quarter_on_their_own_side():
+    # the split 3.3 codes above the free-running code: the upper preset stops at 504 (498 + 6.25)
+    assert closed_loop.place_presets(501.3, 498.0, GAIN, 1e9, (0.006, 0.006), 2.5, 1.0, 1023) == (498, 504)
+    # the same split with a narrower range above, then below: only the side that binds moves
+    assert closed_loop.place_presets(501.3, 498.0, GAIN, 1e9, (0.006, 0.0048), 2.5, 1.0, 1023) == (498, 503)
+    assert closed_loop.place_presets(494.7, 498.0, GAIN, 1e9, (0.0048, 0.006), 2.5, 1.0, 1023) == (493, 498)
+    # twice the gain halves the room, and the upper preset cannot keep its margin
+    with pytest.raises(LoopError, match="high preset .* margin 1.00"):
+        closed_loop.place_presets(501.3, 498.0, 2 * GAIN, 1e9, (0.006, 0.006), 2.5, 1.0, 1023)
+
+
+def test_presets_that_cannot_keep_the_margin_fail_with_it():
+    with pytest.raises(LoopError, match=r"low preset .* allows -?\d"):
+        closed_loop.place_presets(492.0, 498.0, GAIN, 1e9, (0.006, 0.006), 2.5, 1.0, 1023)
+    with pytest.raises(LoopError, match="the split code 1022.50"):
+        closed_loop.place_presets(1022.5, 1022.0, GAIN, 1e9, (0.006, 0.006), 2.5, 1.0, 1023)
+
+
+@pytest.mark.parametrize("arguments", [(float("nan"), 498.0, GAIN, 1e9, (0.006, 0.006), 2.5, 1.0, 1023),
+                                       (500.0, 498.0, -GAIN, 1e9, (0.006, 0.006), 2.5, 1.0, 1023),
+                                       (500.0, 498.0, GAIN, 1e9, (0.006,), 2.5, 1.0, 1023),
+                                       (500.0, 498.0, GAIN, 1e9, (0.0, 0.006), 2.5, 1.0, 1023),
+                                       (500.0, 498.0, GAIN, 1e9, (0.006, 0.006), 0.5, 1.0, 1023)])
+def test_preset_placement_refuses_bad_input(arguments):
+    with pytest.raises(LoopError):
+        closed_loop.place_presets(*arguments)

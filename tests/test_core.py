@@ -188,23 +188,6 @@ def test_reference_step_delays_later_edges_only():
     assert np.allclose(np.array(falls) - rises, 0.5e-9)
 
 
-def test_adler_code_known_answer():
-    line = (500.0, 0.5e6)
-    detuning = 0.8e9 * np.sin(2 * np.pi * 7.5e-12 * 1e9)
-    assert loop.adler_code(line, 0.8e9, 17.5e-12, 10e-12, 1e9) == pytest.approx(500 + detuning / 0.5e6)
-    assert loop.adler_code(line, 0.8e9, 17.5e-12, 17.5e-12, 1e9) == pytest.approx(500)
-    # a tap settling later than at zero detuning needs a slower ring
-    assert loop.adler_code(line, 0.8e9, 17.5e-12, 25e-12, 1e9) < 500
-    with pytest.raises(loop.LoopError):
-        loop.adler_code(line, 0.8e9, 17.5e-12, 17.5e-12 + 250e-12, 1e9)
-
-
-def test_settling_phase_has_the_opposite_sign_of_the_offset():
-    # a detector that still calls a crossing 3 ps early late settles the tap 3 ps early
-    assert loop.settling_phase(3e-12) == pytest.approx(-3e-12)
-    assert loop.settling_phase(-10.41e-12) == pytest.approx(10.41e-12)
-
-
 class FakeFits:
     """fit_run stand-in: band 4 runs middle at mid trim, each band below it ratio faster, with a gain a
     code of span of the middle over the trim range."""
@@ -223,6 +206,9 @@ class FakeFits:
                 "end": 0.42 + 1e-5 * code, "state": {}, "last_fall": -1e-10}
 
 
+SHARES = (-0.006, 0.0, 0.006)
+
+
 def search(monkeypatch, fake, fref):
     from concurrent.futures import ThreadPoolExecutor
 
@@ -231,14 +217,16 @@ def search(monkeypatch, fake, fref):
 
     monkeypatch.setattr(loop, "fit_run", fake)
     with ThreadPoolExecutor(max_workers=1) as pool:
-        return loop.band_search(Corner, fref, "", {"vbp": 0.3}, None, [], pool)
+        return loop.band_search(Corner, fref, "", {"vbp": 0.3}, None, [], pool, SHARES)
 
 
 def test_band_search_keeps_a_band_that_holds_the_lock_fits(monkeypatch):
-    fake = FakeFits()
+    # band 4 runs 1% fast at mid trim, and the next band would be 8% slow
+    fake = FakeFits(middle=1.01e9)
     band, span, codes, ratio, fitted = search(monkeypatch, fake, 1.0e9)
     assert band == loop.START_BAND and fake.runs == [(4, 256, False), (4, 768, False)]
-    for share, code in zip(loop.LOCK_DETUNINGS, codes):
+    assert len(codes) == 3 and codes[0] < codes[1] < codes[2]
+    for share, code in zip(SHARES, codes):
         assert fake.frequency(4, code) == pytest.approx(1e9 * (1 + share), rel=2e-4)
     assert (ratio, fitted) == (loop.BAND_GUESS_RATIO, False)
 
@@ -265,36 +253,7 @@ def test_band_search_moves_off_a_near_band_whose_trim_cannot_reach(monkeypatch):
     assert [run[0] for run in fake.runs] == [4, 4, 5, 5]
 
 
-def test_rule_codes_place_the_presets_about_the_target():
-    line, flock, centre, fref = (300.0, 0.28e6), 0.78e9, 19.9e-12, 1e9
-    target = 8e-12
-    (low, high), tracked = loop.rule_codes(line, flock, centre, target, fref)
-    assert low == round(loop.adler_code(line, flock, centre, target + loop.PRESET_LATE, fref))
-    assert high == round(loop.adler_code(line, flock, centre, target - loop.PRESET_EARLY, fref))
-    assert low < tracked < high
-    # the tracked code lies on the chord through the presets' phases, below Adler's own code
-    phases = [loop.adler_phase(line, flock, centre, code, fref) for code in (low, high)]
-    assert tracked == pytest.approx(low + (target - phases[0]) * (high - low) / (phases[1] - phases[0]))
-    assert tracked < loop.adler_code(line, flock, centre, target, fref)
-    # a target near zero detuning holds the lower preset at the floor
-    (low, high), _ = loop.rule_codes(line, flock, centre, centre - 1e-12, fref)
-    # neither preset then lies past the target, so the tracked code is Adler's
-    assert low == round(300 + loop.PRESET_FLOOR * fref / 0.28e6) and high >= low + 2
-    assert _ == pytest.approx(loop.adler_code(line, flock, centre, centre - 1e-12, fref))
-    with pytest.raises(loop.LoopError, match="too near the end"):
-        loop.rule_codes((900.0, 0.28e6), flock, centre, target, fref)
-
-
-def test_adler_phase_inverts_adler_code():
-    line = (300.0, 0.28e6)
-    for phase in (5e-12, 11.1e-12, 18e-12):
-        code = loop.adler_code(line, 0.78e9, 19.9e-12, phase, 1e9)
-        assert loop.adler_phase(line, 0.78e9, 19.9e-12, code, 1e9) == pytest.approx(phase, abs=1e-16)
-    with pytest.raises(loop.LoopError):
-        loop.adler_phase(line, 0.78e9, 19.9e-12, 300 + 0.8e9 / 0.28e6, 1e9)
-
-
-def test_injected_run_gets_the_ring_state_and_the_held_series_nodes(monkeypatch):
+def test_injected_run_gets_the_ring_state_alone(monkeypatch):
     seen = {}
 
     class Bench:
@@ -313,10 +272,10 @@ def test_injected_run_gets_the_ring_state_and_the_held_series_nodes(monkeypatch)
     state.update({"vdd": 0.7, "trim3": 0.7, "xcore.xdivref.a": 0.2})
     fit = {"band": 3, "trim": 12, "frequency": 1e9, "last_fall": -1e-11, "state": state}
     assert loop.injected(None, "", fit, 1e9, 2e-11, None, [])["phase"] == 1e-11
-    held = seen["fit"]["state"]
-    assert sorted(held) == sorted(list(ringdeck.state_nodes()) + list(modelbench.FLOATING_NODES))
-    assert all(held[node] == 0.0 for node in modelbench.FLOATING_NODES) and seen["name"] == "lock_t12"
+    assert sorted(seen["fit"]["state"]) == sorted(ringdeck.state_nodes()) and seen["name"] == "lock_t12"
     assert seen["pull_in"] == injection.PULL_IN_CYCLES
+    loop.injected(None, "", fit, 1e9, 2e-11, None, [], loop.EDGE_PULL_IN)
+    assert seen["pull_in"] == loop.EDGE_PULL_IN
     with pytest.raises(loop.LoopError, match="lost lock"):
         loop.injected(None, "", dict(fit, trim=13), 1e9, 2e-11, None, [])
     del state["xcore.vbp"]
@@ -328,40 +287,6 @@ def test_model_bench_is_the_script_not_the_package():
     bench = loop.model_bench()
     assert hasattr(bench, "injected_run") and bench.__file__.endswith("benches/model.py")
     assert not hasattr(bench, "PULL_IN_CYCLES") and not hasattr(loop, "INJECTED_PULL_IN")
-
-
-def ten_cycle(trim, phase_ps):
-    return {"trim": trim, "phase": phase_ps * 1e-12}
-
-
-def placed_fits(gain=0.25e6):
-    return {"band": 3, "gain": gain, "low": {"trim": 686, "end": 0.410}, "high": {"trim": 772, "end": 0.420}}
-
-
-def test_placed_codes_extrapolate_to_the_target():
-    # the runs of the CI run at tt and 1.0 GHz: +4.18 ps at 686 and -1.06 ps at 772, target +10.41 ps
-    runs = {"low": ten_cycle(686, 4.18), "high": ten_cycle(772, -1.06)}
-    band, codes, vrings = loop.placed_codes(placed_fits(), runs, 10.41e-12)
-    slope = 86 / (-1.06 - 4.18)
-    code = 686 + (10.41 - 4.18) * slope
-    late, early = loop.PRESET_LATE * 1e12, loop.PRESET_EARLY * 1e12
-    assert band == 3
-    assert codes == (round(code + late * slope), round(code - early * slope))
-    # the lower code settles later than the target
-    assert codes[0] < code < codes[1] < 686
-    assert code - codes[0] == pytest.approx(-late * slope, abs=0.5)
-    assert codes[1] - code == pytest.approx(-early * slope, abs=0.5)
-    assert vrings[0] == pytest.approx(0.410 + (codes[0] - 686) * 0.01 / 86)
-    # a target below both runs places the pair above them
-    _, above, _ = loop.placed_codes(placed_fits(), runs, -10e-12)
-    assert above[0] > 772
-
-
-def test_placed_codes_refuse_a_rising_phase_and_the_trim_ends():
-    with pytest.raises(loop.LoopError, match="does not fall"):
-        loop.placed_codes(placed_fits(), {"low": ten_cycle(686, -1.0), "high": ten_cycle(772, 4.0)}, 0.0)
-    with pytest.raises(loop.LoopError, match="too near the end"):
-        loop.placed_codes(placed_fits(), {"low": ten_cycle(686, 4.18), "high": ten_cycle(772, -1.06)}, 80e-12)
 
 
 # tap-only cut

@@ -109,3 +109,41 @@ def test_model_bench_injected_run_that_holds_passes(tmp_path, monkeypatch):
     _, run = injected_case(tmp_path, monkeypatch, 0.0)
     result = run()
     assert result["phase"] == pytest.approx(10 * PS, abs=0.05 * PS) and abs(result["halves"]) < 0.01 * PS
+
+
+# the core's split from displaced edges
+
+def test_displaced_edges_move_single_edges_on_the_grid():
+    rises = injection.displaced_rises(2e-9, 1e-9, 3, (4e-12, -4e-12))
+    assert rises == pytest.approx([2e-9, 3e-9, 4e-9, 5e-9 + 4e-12, 6e-9 - 4e-12])
+    default = injection.displaced_rises(0.0, 1e-9, 1)
+    assert len(default) == 1 + len(injection.DISPLACEMENTS)
+    assert sum(injection.DISPLACEMENTS) == pytest.approx(0.0)
+    with pytest.raises(LoopError):
+        injection.displaced_rises(0.0, 1e-9, 2, (0.3e-9,))
+    with pytest.raises(LoopError):
+        injection.displaced_rises(0.0, 1e-9, 0)
+
+
+def test_split_phase_known_answer_and_sign():
+    phases = np.array([-4.0, 2.0, -1.0, 0.5, 3.0, -2.5]) * PS
+    # late (1) from 0.5 ps on: the split lies midway between -1 and 0.5
+    late = (phases >= 0.4 * PS).astype(int)
+    assert injection.split_phase(phases, late) == pytest.approx(-0.25 * PS)
+    assert injection.split_phase(phases[::-1], late[::-1]) == pytest.approx(-0.25 * PS)
+    # swapped decisions have no clean split
+    with pytest.raises(LoopError):
+        injection.split_phase(phases, 1 - late)
+
+
+def test_split_phase_keeps_the_first_of_a_shared_phase():
+    phases = np.array([-3.0, -1.0, -1.0, 1.0, 2.0]) * PS
+    assert injection.split_phase(phases, [0, 0, 1, 1, 1]) == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("phases, decisions", [([0.0, 1e-12, 2e-12], [0, 1]), ([0.0, np.nan, 2e-12, 3e-12], [0, 0, 1, 1]),
+                                               ([0.0, 1e-12, 2e-12, 3e-12], [0, 2, 1, 1]),
+                                               ([0.0, 1e-12], [0, 1])])
+def test_split_phase_refuses_missing_or_garbled_input(phases, decisions):
+    with pytest.raises(LoopError):
+        injection.split_phase(phases, decisions)

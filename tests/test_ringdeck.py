@@ -49,6 +49,16 @@ def test_alternating_state_pairs_and_alternates():
     assert len(values) == 16
 
 
+def test_running_start_holds_complementary_taps_and_the_detector():
+    lines = ringdeck.initial_state("running", 0.29, 0.45, vdd=0.7)
+    assert "v(xcore.t0)=0.4500" in lines[0] and "v(xcore.t8)=0.0000" in lines[0] and "v(xcore.t7)=0.4500" in lines[0]
+    assert "v(xcore.t15)=0.0000" in lines[0] and "v(xcore.vring)=0.4500" in lines[0]
+    assert "v(xcore.tree)=0.7000" in lines[1] and "v(xcore.pulse)=0" in lines[1] and "v(xcore.xbbpd.xp)=0" in lines[1]
+    assert len(ringdeck.initial_state("latched", 0.29, 0.45)) == 1
+    with pytest.raises(ValueError):
+        ringdeck.initial_state("running", 0.29, 0.45)
+
+
 def test_unknown_start_fails():
     with pytest.raises(ValueError):
         ringdeck.initial_state("ramp", 0.29, 0.45)

@@ -260,3 +260,65 @@ def held_trim(codes, tracked, tolerance):
         faults.append(f"trim holds {held:.2f}, not the tracked {tracked:.2f}")
     return held, faults
 
+
+
+def slope_lock(detunings, phases, period):
+    """Lock range read from the slope of the settled phase against detuning through two runs near lock,
+    and the phase at zero detuning on the same line.
+
+    Near lock Adler's relation gives d(detuning)/d(phase) = -2 pi flock / T. The pulsed switch corrects
+    only while the pair switches, so this figure overstates the detuning at which lock is lost.
+    """
+    (d1, d2), (p1, p2) = (tuple(float(x) for x in values) for values in (detunings, phases))
+    if not all(math.isfinite(x) for x in (d1, d2, p1, p2, period)) or period <= 0:
+        raise LoopError("slope lock range from values that are not finite")
+    if d1 == d2 or p1 == p2:
+        raise LoopError("slope lock range needs two runs at different detunings and phases")
+    slope = (d2 - d1) / (p2 - p1)
+    if slope >= 0:
+        raise LoopError("the settled phases move the wrong way for their detunings")
+    return -slope * period / (2 * math.pi), p1 - d1 / slope
+
+
+def line_code(codes, phases, phase):
+    """Code at which the line through two runs' settled phases reaches phase, inside or outside them."""
+    (c1, c2), (p1, p2) = (tuple(float(x) for x in values) for values in (codes, phases))
+    if not all(math.isfinite(x) for x in (c1, c2, p1, p2, phase)):
+        raise LoopError("code on a phase line from values that are not finite")
+    if c1 == c2:
+        raise LoopError("a phase line needs two different codes")
+    if (p2 - p1) * (c2 - c1) >= 0:
+        raise LoopError("the settled phase does not fall as the code rises")
+    return c1 + (phase - p1) * (c2 - c1) / (p2 - p1)
+
+
+def place_presets(split, free, gain, fref, reach, distance, margin, top):
+    """Two presets, one below and one above the split code, distance codes from it where the lock range
+    allows.
+
+    reach holds the lock range established below and above fref, as shares of fref. Each preset must
+    run within a quarter of that range of fref on its own side and lie within a quarter of it from the
+    split. A preset pushed nearer the split than margin codes raises, with the margin left.
+    """
+    values = (split, free, gain, fref, distance, margin, *reach)
+    if len(reach) != 2 or not all(math.isfinite(float(x)) for x in values):
+        raise LoopError("preset placement from values that are not finite")
+    if gain <= 0 or fref <= 0 or min(reach) <= 0 or distance < margin or margin <= 0:
+        raise LoopError("preset placement needs a positive gain, reference, reach and margin")
+    below, above = (share * fref / 4 / gain for share in reach)
+    # a preset below the split is slower, so it may sit at most a quarter of the lower range below fref
+    floor = max(free - below, split - below, 0)
+    ceiling = min(free + above, split + above, top)
+    low = math.floor(split - distance)
+    high = math.ceil(split + distance)
+    if low < floor:
+        low = math.ceil(floor)
+    if high > ceiling:
+        high = math.floor(ceiling)
+    short = [f"{name} preset {code} lies {abs(code - split):.2f} codes from the split code {split:.2f}, "
+             f"margin {margin:.2f}, a quarter of the lock range allows {room:.2f}"
+             for name, code, room in (("low", low, split - floor), ("high", high, ceiling - split))
+             if (split - code if name == "low" else code - split) < margin]
+    if short:
+        raise LoopError("presets cannot be placed: " + "; ".join(short))
+    return low, high

@@ -29,17 +29,36 @@ def quiet_state():
     return [f"v(xcore.t{tap})=0" for tap in range(TAPS)]
 
 
-def initial_state(start, vbp, vring):
-    """vbp and vring at their settled values, every tap at zero or in the alternating state.
+def running_state(vring):
+    """Taps 0 to 7 at vring and their complements at zero, as a running ring holds them at one instant."""
+    return [f"v(xcore.t{tap})={vring if tap < TAPS // 2 else 0.0:.4f}" for tap in range(TAPS)]
+
+
+def detector_state(vdd):
+    """The reference tree's root, the sampling gate, the detector clock and the pulse at their levels under a
+    held reference, with the comparator's precharged nodes reset."""
+    held = [f"v(xcore.{node})={vdd:.4f}" for node in ("tree", "bbs", "bbclk", "xbbpd.tail")]
+    return held + ["v(xcore.pulse)=0"] + [f"v(xcore.xbbpd.{node})=0" for node in ("xp", "xn", "sb", "rb")]
+
+
+def initial_state(start, vbp, vring, vdd=None):
+    """vbp and vring at their settled values, every tap at zero, in the alternating state or running.
 
     The operating point holds these nodes and the run releases them. A start under a supply ramp
     was dropped because vbp left its settled value on the ramp and relaxed through the bias filter,
-    which moved vring by 0.3 to 0.6 mV a nanosecond through the whole window.
+    which moved vring by 0.3 to 0.6 mV a nanosecond through the whole window. The running start also
+    holds the detector's nodes, because with taps 0 and 8 equal, as the alternating state leaves them,
+    the comparator sits on its balance point and the operating point failed.
     """
-    taps = {"quiet": quiet_state, "latched": lambda: alternating_state(vring)}
+    taps = {"quiet": quiet_state, "latched": lambda: alternating_state(vring), "running": lambda: running_state(vring)}
     if start not in taps:
         raise ValueError(f"unknown start {start!r}")
-    return [f".ic v(xcore.vbp)={vbp:.4f} v(xcore.vring)={vring:.4f} " + " ".join(taps[start]())]
+    lines = [f".ic v(xcore.vbp)={vbp:.4f} v(xcore.vring)={vring:.4f} " + " ".join(taps[start]())]
+    if start == "running":
+        if vdd is None:
+            raise ValueError("the running start needs vdd")
+        lines.append(".ic " + " ".join(detector_state(vdd)))
+    return lines
 
 
 def state_nodes():
@@ -110,7 +129,7 @@ def ring_deck(corner, netlist, title, band, code, start, vbp, vring, step, stop,
     lines += codes
     lines += tie_unused()
     lines.append(core.core_instance().replace("napec_core", "napec_ring_only"))
-    lines += continued_state(state) if state is not None else initial_state(start, vbp, vring)
+    lines += continued_state(state) if state is not None else initial_state(start, vbp, vring, vdd=corner.vdd)
     lines += [".option method=trap",
               f".tran {step:.4g} {spice.time_text(stop)} 0 {step:.4g}",
               ".control",
