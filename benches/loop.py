@@ -51,6 +51,9 @@ BAND_TRIES = 3
 # the band search starts mid-range and moves by the measured band ratio, by this one until a second
 # band is fitted (bands 3 and 4 at tt part by 1.09)
 START_BAND = 4
+# Development runs of the injection bench held the ring at bands 3, 1 and 4 at 1.0 GHz at tt, ss and
+# ff, and a search that starts there spends no span pair on a wrong band.
+BAND_AT_1GHZ = {"tt": 3, "ss": 1, "ff": 4}
 BAND_GUESS_RATIO = 1.09
 # The presets sit PRESET_DISTANCE codes below and above the code at which the core's own decisions
 # split, or nearer where a quarter of the lock range allows, and never nearer than PRESET_MARGIN: the
@@ -72,6 +75,8 @@ VRING_GUESS = {"ss": (0.397, 0.438), "tt": (0.40, 0.445), "ff": (0.39, 0.435)}
 FIT_CONTINUATIONS = 2
 # ten-cycle pairs, the first at the presets and the next placed from its settled phases
 PRESET_ROUNDS = 2
+# runs at most this many codes from the middle fit continue its state
+MOVED_CODES = 12
 
 # the whole core must run within this share of the ring-only fit at the same code
 FIT_AGREEMENT = 0.005
@@ -89,11 +94,11 @@ PULL_IN_CYCLES = 5
 JUDGED_CYCLES = 10
 
 # phase-step run
-# Injection sags vring by about 4 mV over the first 6 ns, and the phase settled about 1.5 cycles
-# after the step at tt and ss, where settling needs eight cycles to spare.
+# The pulsed switch's correction saturates within tens of ps, so the T/16 step takes about seven
+# cycles to settle at tt, and settling needs eight cycles to spare.
 LEAD_CYCLES = 6
 SETTLED_CYCLES = 32
-AFTER_STEP_CYCLES = 12
+AFTER_STEP_CYCLES = 16
 
 # behavioural settling run, napec_track blanking 50 clk4 cycles after injection is enabled
 BLANK_CYCLES = 50
@@ -411,11 +416,17 @@ def ends_line(runs, codes):
     return [first["end"] + slope * (code - first["trim"]) for code in codes]
 
 
-def band_search(corner, fref, netlist, bias, folder, costs, pool, shares):
+def start_band(corner, fref):
+    """The band that a search starts at, moved from its 1 GHz band by the planning band ratio."""
+    moved = BAND_AT_1GHZ.get(corner.process, START_BAND) + math.log(1e9 / fref) / math.log(BAND_GUESS_RATIO)
+    return min(core.BAND_BITS, max(0, round(moved)))
+
+
+def band_search(corner, fref, netlist, bias, folder, costs, pool, shares, start=START_BAND):
     """The band whose mid trim runs nearest fref, with the codes that run the ring shares off fref inside
-    its trim range, from span pairs, starting at START_BAND and moving by the band ratio, measured once two
+    its trim range, from span pairs, starting at start and moving by the band ratio, measured once two
     bands are fitted. The current DAC has equal steps, so a pair of codes gives the band's trim line."""
-    band, seen = START_BAND, {}
+    band, seen = start, {}
     for _ in range(BAND_TRIES):
         # the span pair only places the band and the lock fits, so its drift is not judged
         lower, upper = fits_at(corner, fref, netlist, band, SPAN_CODES, [vring_guess(corner, code) for code in SPAN_CODES],
@@ -567,7 +578,8 @@ def block_fits(corner, fref, folder, bias, buffer, costs, pool, nodes_job):
     """
     netlist = spice.netlist_text(corner, extra=["ring.sp", "napec_core.sp"])
     edge = LOCK_EDGES[0]
-    band, span, codes, ratio, fitted = band_search(corner, fref, netlist, bias, folder, costs, pool, (-edge, 0, edge))
+    band, span, codes, ratio, fitted = band_search(corner, fref, netlist, bias, folder, costs, pool, (-edge, 0, edge),
+                                                   start_band(corner, fref))
     lock = fits_at(corner, fref, netlist, band, codes, ends_line((span[0], span[1]), codes), bias, folder, costs, pool)
     below, middle, above = lock
     line = closed_loop.trim_fit(codes, [fit["frequency"] for fit in lock], fref, True)
@@ -590,16 +602,24 @@ def block_fits(corner, fref, folder, bias, buffer, costs, pool, nodes_job):
     estimate = split["trim"] + (split["split"] - split["phase"]) / slope
     presets = closed_loop.place_presets(estimate, line[0], line[1], fref, (low_reach, high_reach), PRESET_DISTANCE,
                                         PRESET_MARGIN, ringdeck.TOP)
-    code = int(round(estimate))
     log(f"rule: split {split['split'] * 1e12:.2f} ps, estimated at trim {estimate:.2f} from the edge runs' "
         f"{slope * 1e12:.3f} ps a code, presets {presets[0]} and {presets[1]}")
-    level = middle["vring"] + (above["vring"] - middle["vring"]) * (code - middle["trim"]) / (above["trim"] - middle["trim"])
-    fitted_low, fitted_high, origin = fits_at(corner, fref, netlist, band, list(presets) + [code], [None, None, level],
-                                              bias, folder, costs, pool)
-    fits = preset_fits(band, fitted_low, fitted_high, fref, ratio, fitted)
-    fits.update(origin=origin, estimate=estimate, split=split, reach=(low_reach, high_reach),
+    fits = preset_fits(band, *(moved_fit(middle, code, line) for code in presets), fref, ratio, fitted)
+    fits.update(middle=middle, estimate=estimate, split=split, reach=(low_reach, high_reach),
                 edges=(low_run, high_run), line=line, nodes=nodes)
     return fits
+
+
+def moved_fit(fit, code, line):
+    """A fit's end state carried to a nearby code, at the frequency of the trim line there.
+
+    The presets and the split code lie within a few codes of the middle fit, where vring differs by
+    a few hundredths of a mV, and fits of one code scatter by about 0.05% in frequency, more than the
+    line's error over those codes. The runs from such a state judge their own vring drift.
+    """
+    if abs(code - fit["trim"]) > MOVED_CODES:
+        raise LoopError(f"trim {code} lies more than {MOVED_CODES} codes from the fit at {fit['trim']}")
+    return dict(fit, trim=code, frequency=fit["frequency"] + line[1] * (code - fit["trim"]))
 
 
 def preset_fits(band, low, high, fref, ratio, fitted):
@@ -611,14 +631,10 @@ def preset_fits(band, low, high, fref, ratio, fitted):
             "band_ratio_fitted": fitted}
 
 
-def replaced_fits(corner, fref, folder, bias, costs, pool, fits, presets):
-    """Fits at presets placed anew from a ten-cycle pair, starting vring on the line through the old fits."""
-    netlist = spice.netlist_text(corner, extra=["ring.sp", "napec_core.sp"])
-    ends = fits["low"], fits["high"]
-    slope = (ends[1]["end"] - ends[0]["end"]) / (ends[1]["trim"] - ends[0]["trim"])
-    vrings = [ends[0]["end"] + slope * (code - ends[0]["trim"]) for code in presets]
-    low, high = fits_at(corner, fref, netlist, fits["band"], list(presets), vrings, bias, folder, costs, pool)
-    keep = {key: fits[key] for key in ("nodes", "origin", "estimate", "split", "reach", "edges", "line")}
+def replaced_fits(fref, fits, presets):
+    """Presets placed anew from a ten-cycle pair, from the middle fit's state."""
+    low, high = (moved_fit(fits["middle"], code, fits["line"]) for code in presets)
+    keep = {key: fits[key] for key in ("nodes", "middle", "estimate", "split", "reach", "edges", "line")}
     return dict(preset_fits(fits["band"], low, high, fref, fits["band_ratio"], fits["band_ratio_fitted"]), **keep)
 
 
@@ -819,6 +835,8 @@ PROBES = [("refp", "v(xcore.refp)"), ("refn", "v(xcore.refn)"), ("t0", "v(xcore.
 OUTPUT_NAMES = ("lane0", "lane1", "lane2", "lane3", "ivdd")
 # the taps that PROBES lacks, saved by the phase-step run
 TAP_PROBES = [(f"t{tap}", f"v(xcore.t{tap})") for tap in range(16) if tap not in (0, 8)]
+# the pulse and the retimed decision, saved by the phase-step run for its waveforms
+STEP_PROBES = TAP_PROBES + [("pulse", "v(xcore.pulse)"), ("bb", "v(bb)")]
 
 
 def transistor_run(corner, name, make_deck, stop, folder, costs, taps_only=False, extra=()):
@@ -910,13 +928,11 @@ def judge_corrections(run, tracked, period):
 
 
 def step_run(corner, fref, fits, origin, buffer, folder, costs, name="step"):
-    """From a ring-only fit at the tracked code, 32 settled cycles and then a T/16 reference step, in
-    one run.
+    """From a fit's state at the split code, 32 settled cycles and then a T/16 reference step, in one run.
 
-    A run that continued a preset's state at the tracked code crept: at tt and 1.0 GHz its vring fell
-    0.07 mV a nanosecond and its tap phase rose 3.7 ps over the settled cycles, with the bias nodes held
-    or solved alike, while the ten-cycle runs from their own fits settle flat within 6 ns of the first
-    injected edge. So the tracked code gets its own fit, and the settled cycles begin LEAD_CYCLES in.
+    The settled cycles begin LEAD_CYCLES in, because a run that continued a state from far off the
+    code crept: at tt and 1.0 GHz on the first core, 86 codes away, its vring fell 0.07 mV a nanosecond
+    and its tap phase rose 3.7 ps over the settled cycles.
     """
     period = 1 / fref
     step = period / 16
@@ -931,26 +947,12 @@ def step_run(corner, fref, fits, origin, buffer, folder, costs, name="step"):
     # blanking stays on through the run, so the codes hold the tracked preset
     def make(step):
         return loop_deck(corner, fref, fits["band"], code, rises, stop, origin["state"], None, title, fits["nodes"],
-                         step=step, extra=TAP_PROBES)
+                         step=step, extra=STEP_PROBES)
 
-    data, _ = transistor_run(corner, name, make, stop, folder, costs, extra=TAP_PROBES)
+    data, _ = transistor_run(corner, name, make, stop, folder, costs, extra=STEP_PROBES)
     result = analyse_step(corner, fref, data, first, settled_start, step_at, stop)
     result["code"] = code
     return result
-
-
-def tracked_fit(corner, fref, fits, bias, folder, costs):
-    """A ring-only fit at the tracked code of the ten-cycle runs, starting vring between the presets'."""
-    code = int(round(fits["tracked"]))
-    netlist = spice.netlist_text(corner, extra=["ring.sp", "napec_core.sp"])
-    low, high = fits["low"], fits["high"]
-    level = low["vring"] + (high["vring"] - low["vring"]) * (code - low["trim"]) / (high["trim"] - low["trim"])
-    return fit_run(corner, fref, netlist, fits["band"], code, bias["vbp"], folder, costs, level)
-
-
-def tracked_step(corner, fref, fits, bias, buffer, folder, costs):
-    origin = tracked_fit(corner, fref, fits, bias, folder, costs)
-    return step_run(corner, fref, fits, origin, buffer, folder, costs)
 
 
 def analyse_step(corner, fref, data, first, settled_start, step_at, stop):
@@ -1099,7 +1101,8 @@ def model_parameters(corner, fits, flock, centre, target, buffer):
     carried = (f"carried from band {fits['band']} by the fitted ratio of {fits['band_ratio']:.4f}"
                if fits.get("band_ratio_fitted") else
                f"carried from band {fits['band']} by the planning ratio of {fits['band_ratio']:.4f}, no second band fitted")
-    notes.update({f"band {band}": f"fits at codes {codes[0]} and {codes[1]}" if band == fits["band"] else carried
+    measured = f"the fit at code {fits['middle']['trim']} and the lock fits' gain, read at codes {codes[0]} and {codes[1]}"
+    notes.update({f"band {band}": measured if band == fits["band"] else carried
                   for band in range(modelbench.BANDS)})
     return modelbench.parameter_text(corner.name, values, table, notes)
 
@@ -1203,7 +1206,7 @@ def bench(costs):
 
         # the whole-core agreement run and its tap-only comparison run beside the ten-cycle runs
         ten = ten_cycle_pair(corner, fref, fits, buffer, folder, costs, pool)
-        agreement = pool.submit(free_run, corner, fits["low"], folder, costs, fits["nodes"])
+        agreement = pool.submit(free_run, corner, fits["middle"], folder, costs, fits["nodes"])
         failures = []
         try:
             whole = agreement.result()
@@ -1211,7 +1214,7 @@ def bench(costs):
             failures.append(f"agreement check: {error}")
         else:
             # the ten-cycle runs stand on the tap-only cut, so its taps are compared with the whole core's
-            compared = pool.submit(tap_comparison, corner, fits["low"], folder, costs, fits["nodes"], whole)
+            compared = pool.submit(tap_comparison, corner, fits["middle"], folder, costs, fits["nodes"], whole)
             try:
                 compared.result()
             except errors as error:
@@ -1228,19 +1231,15 @@ def bench(costs):
             log(f"ten-cycle runs at {runs['low']['trim']} and {runs['high']['trim']} do not bracket the split "
                 f"{split * 1e12:.2f} ps, their line puts it at trim {code:.2f}, presets placed at {presets[0]} and "
                 f"{presets[1]}")
-            fits = replaced_fits(corner, fref, folder, bias, costs, pool, fits, presets)
+            fits = replaced_fits(fref, fits, presets)
             runs = collect(ten_cycle_pair(corner, fref, fits, buffer, folder, costs, pool), failures, errors)
         low, high = runs["low"], runs["high"]
         fits["tracked"] = closed_loop.tracked_code([low["trim"], high["trim"]], [low["phase"], high["phase"]], split)
         log(f"split code {fits['tracked']:.2f}: the ten-cycle runs' phase line meets the core's split "
             f"{split * 1e12:.2f} ps there (estimated at {fits['estimate']:.2f} from the edge runs), free-running "
             f"code {fits['free']:.2f}; the split within one code was not confirmed by runs either side of it")
-        code = int(round(fits["tracked"]))
-        if code == fits["origin"]["trim"]:
-            stepped = pool.submit(step_run, corner, fref, fits, fits["origin"], buffer, folder, costs)
-        else:
-            log(f"phase-step run from a fit at the split code {code}, not the estimate's {fits['origin']['trim']}")
-            stepped = pool.submit(tracked_step, corner, fref, fits, bias, buffer, folder, costs)
+        origin = moved_fit(fits["middle"], int(round(fits["tracked"])), fits["line"])
+        stepped = pool.submit(step_run, corner, fref, fits, origin, buffer, folder, costs)
 
         flock, _ = closed_loop.slope_lock([low["detuning"], high["detuning"]], [low["phase"], high["phase"]], period)
         zero = fits["split"]["phase"] - fits["split"]["detuning"] * (high["phase"] - low["phase"]) / (

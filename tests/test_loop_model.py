@@ -63,7 +63,8 @@ def test_model_parameters_carry_the_fits(tmp_path):
     from napec import spice
     corner = spice.Corner("tt", "tt", 0.7, 25, 1, 1, 1, tmp_path, tmp_path, tmp_path)
     fits = {"band": 3, "band_ratio": 1.09,
-            "low": {"trim": 400, "frequency": 0.99e9}, "high": {"trim": 600, "frequency": 1.04e9}}
+            "low": {"trim": 400, "frequency": 0.99e9}, "high": {"trim": 600, "frequency": 1.04e9},
+            "middle": {"trim": 500, "frequency": 1.015e9}}
     text = loop.model_parameters(corner, fits, 7e8, 20e-12, 10e-12, 30e-12)
     lines = {line.split()[0] + (" " + line.split()[1] if line.startswith("band") else ""): line.split("#")[0].split()
              for line in text.splitlines() if line.strip()}
