@@ -526,7 +526,8 @@ def detector_split(corner, folder):
     local = dataclasses.replace(corner, conditions={**corner.conditions, "fref_ghz": str(FREF / 1e9)})
     sweep = detector.nominal_sweep(local, folder / "detector")
     deltas, decisions = sweep["deltas"], sweep["decisions"]
-    split = loop.settling_phase(sweep["nominal_ps"] * 1e-12)
+    # a positive offset calls a crossing that early still late, so the split lies that much before the reference
+    split = -sweep["nominal_ps"] * 1e-12
     spread = modelbench.aperture(deltas, decisions, sweep["resolution"])
     log(f"detector: nominal offset {sweep['nominal_ps']:.2f} ps at {FREF / 1e9:.2f} GHz, so the decisions split "
         f"with the tap {split * 1e12:.2f} ps after the reference; fine sweep "

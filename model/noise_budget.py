@@ -486,7 +486,7 @@ def ring_netlist(corner):
 def running_state(vbp, vring, vdd):
     """.ic line of vbp, vring and the taps a quarter period after tap 0 falls, tap k lagging tap 0 by
     k sixteenths of a period, each on a trapezoid with edges RUNNING_EDGE of a period wide, and the
-    held detector's nodes, which the operating point at ff and -20 C needed."""
+    held detector's nodes, as the model bench's ring-only decks set them."""
     edge = RUNNING_EDGE
     values = []
     for tap in range(TAPS):

@@ -582,3 +582,16 @@ def test_delay_deck_calls_every_cell_with_its_own_ports(tmp_path):
     assert {"refbuf", "inj", "bbclk", "bbpd", "bbfront"} <= {words[-1] for words in calls}
     for words in calls:
         assert len(words) - 2 == ports[words[-1].lower()], words
+
+
+def test_detector_split_lies_before_the_reference_for_a_positive_offset(tmp_path, monkeypatch):
+    from napec import detector, spice
+    bench = bench_script()
+    sweep = {"nominal_ps": 1.5, "deltas": np.array([-2e-12, -1.5e-12, -1e-12]), "decisions": np.array([0, 1, 1]),
+             "resolution": 0.5e-12}
+    monkeypatch.setattr(detector, "nominal_sweep", lambda corner, folder: sweep)
+    corner = spice.Corner("tt", "tt", 0.7, 25.0, 1.0, 1.0, 1.0, tmp_path, tmp_path / "header.sp",
+                          tmp_path / "cells.sp", {"fref_ghz": "0.9"})
+    split, spread = bench.detector_split(corner, tmp_path)
+    assert split == pytest.approx(-1.5e-12, rel=1e-12)
+    assert spread > 0
