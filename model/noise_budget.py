@@ -67,6 +67,10 @@ FLICKER_TOP = 1e7
 # the period, which the whole-core run measures.
 LOCK_POSITION = 0.0
 
+# The model bench's injected runs read the pulsed switch's phase slope as 7.1 to 8.0% of fref, which
+# stands in for the lock range when the budget runs alone.
+LOCK_SHARE = 0.075
+
 # edges of the output path
 # A 1 kH choke holds a node's dc level and leaves the node free from 1 MHz up, where it is 6 Gohm,
 # and the sweep starts above the choke's resonance with the node's few fF.
@@ -1203,25 +1207,17 @@ def plot(out, folders):
 # bench
 
 def choose_codes(corner, fref, bias, costs):
-    """Band and the code at which the ring-only core runs free at fref, from fits at the loop bench's
-    presets, and the planning lock range."""
-    guess = loop.PRESET_GUESS.get((corner.process, round(fref / 1e9, 3)))
-    if guess is None:
-        raise BudgetError(f"no preset band for {corner.process} at {fref / 1e9:.3f} GHz")
-    band, *codes = guess
+    """Band and the code at which the ring-only core runs free at fref, from the loop bench's band search,
+    and the planning lock range."""
     netlist = ring_netlist(corner)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = [pool.submit(loop.fit_run, corner, fref, netlist, band, code, bias["vbp"], corner.folder, costs)
-                for code in codes]
-        fits = [job.result() for job in jobs]
-    from napec import closed_loop
-    free, gain = closed_loop.trim_fit(codes, [fit["frequency"] for fit in fits], fref, True)
-    code = int(round(free))
+        band, _, codes, _, _ = loop.band_search(corner, fref, netlist, bias, corner.folder, costs, pool, (0.0,),
+                                                loop.start_band(corner, fref))
+    code = int(codes[0])
     if not 0 <= code <= ringdeck.TOP:
-        raise BudgetError(f"the ring runs free at fref at trim {free:.1f}, outside the trim range")
-    log(f"band {band}, trim {code} runs free at fref ({gain / 1e6:.3f} MHz a code); lock range from the loop "
-        f"bench's planning value, {loop.LOCK_GUESS:.3f} of fref")
-    return band, code, loop.LOCK_GUESS * fref
+        raise BudgetError(f"the ring runs free at fref at trim {code}, outside the trim range")
+    log(f"band {band}, trim {code} runs free at fref; lock range from the planning share, {LOCK_SHARE:.3f} of fref")
+    return band, code, LOCK_SHARE * fref
 
 
 def bench():

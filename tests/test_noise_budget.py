@@ -517,3 +517,24 @@ def test_pulse_share_rejects_a_missing_or_garbled_pulse(edit):
         period = 0.0
     with pytest.raises(nb.BudgetError):
         nb.pulse_share(t, level, 0.7, start, period)
+
+
+def test_choose_codes_takes_the_band_search_and_the_planning_share(tmp_path, monkeypatch):
+    import loop
+    from napec import spice
+    corner = spice.Corner("tt", "tt", 0.7, 25.0, 1.0, 1.0, 1.0, tmp_path, tmp_path / "header.sp",
+                          tmp_path / "cells.sp", {"fref_ghz": "0.9"})
+    monkeypatch.setattr(nb, "ring_netlist", lambda corner: "")
+    seen = {}
+
+    def search(corner, fref, netlist, bias, folder, costs, pool, shares, start):
+        seen.update(fref=fref, shares=shares)
+        return 4, None, [377], 1.09, True
+
+    monkeypatch.setattr(loop, "band_search", search)
+    band, code, lock = nb.choose_codes(corner, 0.9e9, {"vbp": 0.28}, [])
+    assert (band, code) == (4, 377) and seen == {"fref": 0.9e9, "shares": (0.0,)}
+    assert lock == pytest.approx(nb.LOCK_SHARE * 0.9e9)
+    monkeypatch.setattr(loop, "band_search", lambda *args: (4, None, [1100], 1.09, True))
+    with pytest.raises(nb.BudgetError):
+        nb.choose_codes(corner, 0.9e9, {"vbp": 0.28}, [])
