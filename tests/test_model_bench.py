@@ -425,42 +425,48 @@ def test_read_parameters_needs_the_file(tmp_path):
 
 # ring-only states
 
-def test_half_turn_moves_taps_banks_and_pair_nodes():
+def test_half_turn_moves_taps_and_banks():
     state = {"xcore.t0": 0.4, "xcore.t8": 0.0, "xcore.t3": 0.1, "xcore.t11": 0.3, "xcore.vring": 0.39,
-             "xcore.xring.xbank2.x5": 0.2, "xcore.xring.xbank10.x5": -0.2, "xcore.xinj0.xp": 0.02,
-             "xcore.xinj0.xn": 0.001}
+             "xcore.xring.xbank2.x5": 0.2, "xcore.xring.xbank10.x5": -0.2, "xcore.pulse": 0.01}
     turned = modelbench.half_turn(state)
     assert turned == {"xcore.t8": 0.4, "xcore.t0": 0.0, "xcore.t11": 0.1, "xcore.t3": 0.3, "xcore.vring": 0.39,
-                      "xcore.xring.xbank10.x5": 0.2, "xcore.xring.xbank2.x5": -0.2, "xcore.xinj0.xn": 0.02,
-                      "xcore.xinj0.xp": 0.001}
+                      "xcore.xring.xbank10.x5": 0.2, "xcore.xring.xbank2.x5": -0.2, "xcore.pulse": 0.01}
     assert modelbench.half_turn(turned) == state
+
+
+def test_no_floating_node_on_the_pulsed_switch():
+    assert modelbench.FLOATING_NODES == ()
+    assert modelbench.floating_print() == ["let floating_last = length(time) - 1"]
+    assert modelbench.read_floating("state_0 = 0.4\n") == {}
+
+
+FLOATING = ("xcore.xa.n1", "xcore.xa.n2", "xcore.xb.n1")
 
 
 def floating_log(values):
     return "\n".join(f"floating_{index} = {value}" for index, value in enumerate(values)) + "\n"
 
 
-def test_read_floating_known_answer():
-    values = [0.001 * index for index in range(len(modelbench.FLOATING_NODES))]
-    floating = modelbench.read_floating("state_0 = 0.4\n" + floating_log(values))
-    assert floating["xcore.xinj0.xp"] == 0.0
-    assert floating["xcore.xinj0.xn"] == pytest.approx(0.001)
-    assert floating["xcore.xinj7.xn"] == pytest.approx(0.015)
-    assert list(floating) == list(modelbench.FLOATING_NODES)
+def test_read_floating_known_answer(monkeypatch):
+    monkeypatch.setattr(modelbench, "FLOATING_NODES", FLOATING)
+    floating = modelbench.read_floating("state_0 = 0.4\n" + floating_log([0.0, 0.001, 0.015]))
+    assert floating == {"xcore.xa.n1": 0.0, "xcore.xa.n2": pytest.approx(0.001), "xcore.xb.n1": pytest.approx(0.015)}
+    assert list(floating) == list(FLOATING)
 
 
-def test_floating_print_names_every_node_once():
+def test_floating_print_names_every_node_once(monkeypatch):
+    monkeypatch.setattr(modelbench, "FLOATING_NODES", FLOATING)
     lines = modelbench.floating_print()
-    assert sum(line.startswith("print floating_") for line in lines) == len(modelbench.FLOATING_NODES) == 16
-    assert "let floating_15 = v(xcore.xinj7.xn)[floating_last]" in lines
+    assert sum(line.startswith("print floating_") for line in lines) == 3
+    assert "let floating_2 = v(xcore.xb.n1)[floating_last]" in lines
 
 
-@pytest.mark.parametrize("edit", [lambda values: values[:-1], lambda values: values[:3] + ["nan"] + values[4:],
-                                  lambda values: values[:3] + ["garbled"] + values[4:]])
-def test_read_floating_rejects_a_missing_or_garbled_value(edit):
-    values = [str(0.001 * index) for index in range(len(modelbench.FLOATING_NODES))]
+@pytest.mark.parametrize("edit", [lambda values: values[:-1], lambda values: values[:1] + ["nan"] + values[2:],
+                                  lambda values: values[:1] + ["garbled"] + values[2:]])
+def test_read_floating_rejects_a_missing_or_garbled_value(monkeypatch, edit):
+    monkeypatch.setattr(modelbench, "FLOATING_NODES", FLOATING)
     with pytest.raises(BenchError):
-        modelbench.read_floating(floating_log(edit(values)))
+        modelbench.read_floating(floating_log(edit(["0.0", "0.001", "0.002"])))
 
 
 def test_period_change_known_answer_and_sign():
@@ -492,3 +498,100 @@ def test_with_klu_sets_the_solver_ahead_of_the_transient():
 def test_with_klu_refuses_a_deck_without_one_transient_or_with_noise(deck):
     with pytest.raises(BenchError):
         modelbench.with_klu(deck)
+
+
+# injected runs, the delay deck and the hand-over, in benches/model.py
+
+def bench_script():
+    import loop
+    return loop.model_bench()
+
+
+def test_lock_references_sit_either_side_of_the_ring():
+    references = bench_script().lock_references(0.9e9)
+    offset = bench_script().LOCK_OFFSET
+    assert references["lock_above"] == pytest.approx(0.9e9 * (1 + offset), rel=1e-12)
+    assert references["lock_below"] == pytest.approx(0.9e9 * (1 - offset), rel=1e-12)
+    assert 0 < offset < 0.003
+
+
+@pytest.mark.parametrize("free", [0.0, -0.9e9, float("nan"), float("inf")])
+def test_lock_references_reject_a_bad_frequency(free):
+    with pytest.raises(BenchError):
+        bench_script().lock_references(free)
+
+
+def cases(*detunings):
+    return [{"name": f"cold_{index}", "fref": 0.9e9, "handover_detuning": value}
+            for index, value in enumerate(detunings)]
+
+
+def test_handovers_pick_the_widest_in_either_order():
+    bench = bench_script()
+    worst, beyond = bench.handovers(cases(0.001, -0.004, 0.002), 0.0015)
+    assert worst["handover_detuning"] == -0.004
+    assert [case["handover_detuning"] for case in beyond] == [-0.004, 0.002]
+    worst, beyond = bench.handovers(cases(0.002, -0.004, 0.001)[::-1], 0.0015)
+    assert worst["handover_detuning"] == -0.004
+    assert len(beyond) == 2
+
+
+def test_handovers_within_the_held_detuning():
+    worst, beyond = bench_script().handovers(cases(0.001, -0.0005), 0.0015)
+    assert worst["handover_detuning"] == 0.001
+    assert beyond == []
+
+
+def test_handovers_skip_a_start_that_never_enabled_injection():
+    worst, _ = bench_script().handovers(cases(0.001) + [{"name": "cold_9", "fref": 0.9e9}], 0.0015)
+    assert worst["name"] == "cold_0"
+
+
+@pytest.mark.parametrize("starts, held", [
+    (cases(float("nan")), 0.0015),
+    (cases(0.001), 0.0),
+    (cases(0.001), float("nan")),
+    ([{"name": "cold_0", "fref": 0.9e9}], 0.0015),
+    ([], 0.0015),
+])
+def test_handovers_reject_bad_input(starts, held):
+    with pytest.raises(BenchError):
+        bench_script().handovers(starts, held)
+
+
+def subcircuit_ports():
+    from napec import spice
+    ports = {}
+    for path in spice.CIRCUITS.glob("*.sp"):
+        for line in path.read_text().splitlines():
+            words = line.split()
+            if words and words[0].lower() == ".subckt":
+                ports[words[1].lower()] = len(words) - 2
+    return ports
+
+
+def test_delay_deck_calls_every_cell_with_its_own_ports(tmp_path):
+    from napec import spice
+    (tmp_path / "header.sp").write_text("* header\n")
+    (tmp_path / "cells.sp").write_text("* cells\n")
+    corner = spice.Corner("tt", "tt", 0.7, 25.0, 1.0, 1.0, 1.0, tmp_path, tmp_path / "header.sp",
+                          tmp_path / "cells.sp", {"fref_ghz": "0.9"})
+    deck, _ = bench_script().delay_deck(corner, 0.9e9, 0.41, 2.5e-12)
+    ports = subcircuit_ports()
+    calls = [line.split() for line in deck.splitlines() if line.startswith("X")]
+    assert {"refbuf", "inj", "bbclk", "bbpd", "bbfront"} <= {words[-1] for words in calls}
+    for words in calls:
+        assert len(words) - 2 == ports[words[-1].lower()], words
+
+
+def test_detector_split_lies_before_the_reference_for_a_positive_offset(tmp_path, monkeypatch):
+    from napec import detector, spice
+    bench = bench_script()
+    sweep = {"nominal_ps": 1.5, "deltas": np.array([-2e-12, -1.5e-12, -1e-12]), "decisions": np.array([0, 1, 1]),
+             "resolution": 0.5e-12}
+    monkeypatch.setattr(detector, "nominal_sweep", lambda corner, folder: sweep)
+    corner = spice.Corner("tt", "tt", 0.7, 25.0, 1.0, 1.0, 1.0, tmp_path, tmp_path / "header.sp",
+                          tmp_path / "cells.sp", {"fref_ghz": "0.9"})
+    split, spread = bench.detector_split(corner, tmp_path)
+    assert split == pytest.approx(-1.5e-12, rel=1e-12)
+    assert spread > 0
