@@ -430,7 +430,7 @@ On the core with the pulsed switch and the sampled detector the model bench driv
 
 Trim acquisition hands the ring to injection 0.52 to 0.66% off the reference in the widest case at each corner, and 23 to 30 starts a corner hand over more than 0.3% off. The model locks every one of them. No transistor run has shown lock from that far, so the lock times below describe starts that the core is not shown to make.
 
-The figures are development runs of 976ea12 at tt and of 42b6ce5 at ss and ff, which differ in comments only, each `signoff sim signoff/napec.toml model --corner tt` (or ss, ff) on two cores from a copy whose pools ran two jobs at a time. They are schematic block runs and the model around the logic, and rj_ps is an estimate.
+The figures are development runs of 544a07f, each `signoff sim signoff/napec.toml model --corner tt` (or ss, ff) on two cores from a copy whose pools ran two jobs at a time, and runs of 976ea12 and 42b6ce5 gave the same figures to their printed digits. The bench took 9 to 15 CPU minutes of ngspice a corner. They are schematic block runs and the model around the logic, and rj_ps is an estimate.
 
 | Parameter | tt | ss | ff |
 |---|---|---|---|
@@ -445,7 +445,7 @@ The figures are development runs of 976ea12 at tt and of 42b6ce5 at ss and ff, w
 | widest hand-over to injection, starts over 0.3% | -0.58%, 30 of 72 | +0.52%, 29 of 56 | -0.66%, 23 of 56 |
 | switch on a period (noise budget) | 15.5 ps | 22.1 ps | 11.8 ps |
 
-| Row (model, development runs of 976ea12 and 42b6ce5) | Limit | tt | ss | ff |
+| Row (model, development runs of 544a07f) | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | lock_time_us, worst of the cold starts | at most 10 us | 5.30 | 5.32 | 5.20 |
 | track_bw_mhz, widest of the frequency steps | at most 1 MHz | 0.617 | 0.503 | 0.617 |
