@@ -430,7 +430,7 @@ On the core with the pulsed switch and the sampled detector the model bench driv
 
 Trim acquisition hands the ring to injection 0.52 to 0.66% off the reference in the widest case at each corner, and 23 to 30 starts a corner hand over more than 0.3% off. The model locks every one of them. No transistor run has shown lock from that far, so the lock times below describe starts that the core is not shown to make.
 
-The figures are development runs of 544a07f, each `signoff sim signoff/napec.toml model --corner tt` (or ss, ff) on two cores from a copy whose pools ran two jobs at a time, and runs of 976ea12 and 42b6ce5 gave the same figures to their printed digits. The bench took 9 to 15 CPU minutes of ngspice a corner. They are schematic block runs and the model around the logic, and rj_ps is an estimate.
+The figures are development runs of 544a07f, each `signoff sim signoff/napec.toml model --corner tt` (or ss, ff) on two cores from a copy whose pools ran two jobs at a time, and runs of 976ea12 and 42b6ce5 gave the same figures to their printed digits. The bench took 8.3, 8.6 and 15.0 CPU minutes of ngspice at tt, ss and ff, so ff is over the bench's budget of 12. They are schematic block runs and the model around the logic, and rj_ps is an estimate.
 
 | Parameter | tt | ss | ff |
 |---|---|---|---|
