@@ -296,6 +296,47 @@ The detector's polarity in the core is shown by the polarity bench, which finds 
 
 With the detector's inputs swapped in napec_core (the fault patch, applied to a copy of commit 78a10d2 and run through the polarity bench at tt), 11 of the 12 judged decisions were wrong, so agree was 0.
 
+### Ring, detector offset and polarity on the sampled detector
+
+These are development runs of the schematic on the core with the injection switch and the sampled detector, not a CI run. The ring figures come from `signoff sim signoff/napec.toml ring --corner C` on commit 3beaafd, and the polarity figures from `signoff sim signoff/napec.toml polarity --corner C` on 48968c2 at tt and on 3beaafd at ss and ff, whose polarity bench and circuits are the same. The detector figures come from `offsets(corner, folder)` of the offset bench at commit 48968c2, called from a short script with a header like the one that signoff writes, at fref 1.0 and 0.8 GHz.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| lowest frequency, band 7 at trim 0 (GHz) | 0.627 | 0.531 | 0.726 |
+| highest frequency, band 0 at trim 1023 (GHz) | 1.475 | 1.337 | 1.553 |
+| least overlap of adjacent bands (%) | 62.7 | 54.0 | 69.6 |
+| start from both states in every band | 1 | 1 | 1 |
+| largest vring drift over a window (mV) | 0.15 | 0.19 | 0.08 |
+| band of the injected runs at trim 0, free-running (GHz) | 3, 0.8941 | 2, 0.8776 | 4, 0.9107 |
+| injected delay at -0.15% and +0.15% of detuning (ps) | -6.78, -0.12 | -7.17, -0.21 | -5.38, +0.29 |
+| phase slope (ps a MHz of detuning) | 2.48 | 2.64 | 2.07 |
+| lock range from the slope through Adler's relation (% of fref) | 8.03 | 7.82 | 9.25 |
+| worst DAC step over eight draws (LSB) | 20.84 | 14.51 | 26.82 |
+| worst trim step in injected phase (ps) | 14.68 | 9.97 | 18.59 |
+
+The free-running frequencies lie within 0.5% of the CI run of 8879479. The injected runs continue the free run of the band nearest 0.9 GHz at trim 0, with the reference placed so that its first refp and refn crossing meets the free-running tap 0 fall, and each is judged over six reference edges after twelve cycles. Both runs held lock at every corner, their phase still moving by 0.01 to 0.03 ps a cycle in the same direction on both sides, within the 0.1 ps that the drift test allows between the halves. The delay is the mean time from the refp and refn crossing to the tap 0 fall. The trim step is the worst draw's DAC step at its frequency through the trim gain, times the phase slope, at both ends of the reference range in every band that holds them. The lock range from the slope is the detuning at which Adler's relation with the same slope at the centre would lose lock. The development runs of the injection lost lock far inside it (the ring did not hold 1.25% off at tt), because the pulse corrects only while the pair switches, so these runs show only that lock holds 0.15% either side. The trim step row therefore reads 2.5 to 4.6 times its 4 ps and stays pending until the trim DAC is redrawn.
+
+| Corner, fref | Nominal (ps) | Drawn copies 1 to 8 (ps) | Largest copy less the nominal (ps) |
+|---|---|---|---|
+| tt, 1.0 GHz | 1.46 | 1.76 0.76 0.34 0.97 1.43 2.70 0.85 0.38 | 1.24 |
+| tt, 0.8 GHz | 1.72 | 2.03 0.54 0.12 0.75 1.70 2.96 0.63 0.16 | 1.60 |
+| ss, 1.0 GHz | 2.42 | 2.51 1.52 0.84 1.46 3.19 4.14 1.86 1.67 | 1.72 |
+| ss, 0.8 GHz | 2.67 | 2.77 1.78 0.62 1.71 2.96 3.91 1.64 1.44 | 2.06 |
+| ff, 1.0 GHz | 0.92 | 0.68 0.17 0.52 0.75 0.87 1.98 -0.30 -0.50 | 1.43 |
+| ff, 0.8 GHz | 0.71 | 0.48 -0.04 0.31 1.01 1.13 1.76 -0.51 -0.71 | 1.43 |
+
+Each copy of the offset bench has its own reference buffer with the enable tied high, detector clocks from the buffer's root, detector, antiphase twin and injection switch on its own tap pair, driven by its own pulse. A positive offset means that the detector calls the tap late while it still crosses before the refp and refn crossing. The deck cost 304 to 415 s of CPU for nine copies.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| agree | 1 | 1 | 1 |
+| decisions judged, wrong | 11, 0 | 11, 0 | 12, 0 |
+| late, early | 7, 4 | 7, 4 | 4, 8 |
+| phase turned in the sweep (cycles) | 1.26 | 1.26 | 1.38 |
+| detuning in the sweep | -12.60% | -12.60% | -12.54% |
+
+The ring bench cost 1,397, 1,421 and 2,183 s of ngspice CPU at tt, ss and ff with two runs at a time, over the 20 CPU minutes a corner of the plan, and the polarity bench 116, 103 and 155 s. At ff every latched start found its operating point only 1 mV lower, after failing at each of its three steps.
+
 ### Closed loop
 
 The loop bench runs the check's two-run form, with its band and codes placed by one rule from the run's own measurements, so that it holds at any reference in the range. Span pairs of ring-only fits at trims 256 and 768, read 5 ns in over three cycles, choose the band: the search starts at band 4 and moves by the band ratio (1.09 until a second band is fitted) to the band whose mid trim runs nearest the lock fits, where the codes that run the ring 1.8% and 6% above the reference lie inside the trim range. Ring-only fits at those two codes, each followed by the model bench's ring-only injected run, give the trim line, the lock range and the phase at zero detuning. With the target phase (minus the offset bench's nominal), Adler's relation then places the two presets where the settled phase lies 7 ps past and 3 ps short of the target, neither less than 1.8% above the reference, and the rule's tracked code. A pair that does not bracket the target is placed once more from its own phases. The bench fits the ring-only core at both presets and at the rule's code over 8 or 9 cycles from 8 ns in (11 ns at ss; a fit whose vring drifts past 0.5 mV continues from its end state, at most twice), checks one preset's fit against the whole core with injection off over four or five cycles at a 2.5 ps step (at most 0.5%), and runs ten reference cycles with the real logic from each preset, continued from its fit's state, after five cycles of pull-in with blanking. The ten-cycle runs hold the core less its output path, with each combiner input modelled as an inverter of the same fins on its buffered tap, and the bench runs that cut beside the agreement run, from the same state, and requires its tap 0 and tap 8 crossings within 0.1 ps of the whole core's. The tracked code is where a line through the two settled phases meets the target. Two behavioural settling runs start four codes below and above it, and the phase-step run, on the whole core, starts from the ring-only fit at the rule's code when that line puts the code within 0.25 ps of the target, and otherwise from its own fit at the tracked code, with 32 settled cycles from the sixth reference edge and then a T/16 step. locked is 1 when both settling runs hold the tracked code within a code and a half (the mean code over the last 64 decisions, since a held trim dithers between two codes), every ten-cycle decision moves the accumulator towards the tracked code, no run slips, and the phase-step run settles within 10% of the step with eight cycles to spare, all four lanes toggling and vring within 0.5 mV over its settled cycles. The lanes are checked in the phase-step run only, since the ten-cycle runs carry no output path.

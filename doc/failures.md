@@ -377,4 +377,4 @@ Once the comparator fires, its pmos inputs' drains rise to vdd and lift both hel
 With the injection switch on each copy's tap pair, the nominal copy failed at tt and 1.0 GHz with its crossings 0.68 ps off the search's plan, against the 0.25 ps that the bench allowed. The switch pulls each crossing towards its own pulse, so a crossing placed 7 ps after the reference lags its shift by about 0.6 ps more than one placed at the reference. The fine sweep is now held to 0.4 ps and the whole run to 1.5 ps. The development runs read 0.17 to 0.84 ps over the run and at most 0.2 ps over the fine sweep.
 
 ### Ring starts from scratch found no operating point
-The latched start of band 1 at tt ended its operating point with every node at nan. Holding the reference tree's root, the detector clocks and the comparator in reset cured band 1 but not band 6, and holding every node of the reference tree and of the detector clocks at its level under a reference held low cured band 6 but not band 4. In a deck of band 4 the same held levels failed at every step, while the same deck with vring and the high taps 1 mV lower found its operating point. A deck started from scratch is now built again with its start 1 mV and then 2 mV lower when its operating point fails, with the tree and the comparator held as well.
+The latched start of band 1 at tt ended its operating point with every node at nan. Holding the reference tree's root, the detector clocks and the comparator in reset cured band 1 but not band 6, and holding every node of the reference tree and of the detector clocks at its level under a reference held low cured band 6 but not band 4. In a deck of band 4 the same held levels failed at every step, while the same deck with vring and the high taps 1 mV lower found its operating point. A deck started from scratch is now built again with its start 1 mV and then 2 mV lower when its operating point fails, with the tree and the comparator held as well. At ff every latched start needed the first of these.
