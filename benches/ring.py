@@ -332,16 +332,21 @@ def no_operating_point(folder):
 def continued(folder, make_deck, state, step_list, log):
     """run_stepped for a deck, or None when a deck continued from an end state finds no operating point.
 
-    Some end states give no operating point at any step, so a continued deck tries its first step
+    A deck finds the same operating point or none at every step, so each deck tries its first step
     alone before the smaller ones. A deck from the start is built again with its start moved by each of
     START_NUDGES in turn while it finds no operating point.
     """
     if state is None:
         for index, nudge in enumerate(START_NUDGES):
+            make = lambda step: make_deck(step, nudge)
             try:
-                return core.run_stepped(folder, "ring", lambda step: make_deck(step, nudge), step_list, log)[0]
+                return core.run_stepped(folder, "ring", make, step_list[:1], log)[0]
             except SimulationError:
-                if index == len(START_NUDGES) - 1 or not no_operating_point(folder):
+                if not no_operating_point(folder):
+                    if len(step_list) < 2:
+                        raise
+                    return core.run_stepped(folder, "ring", make, step_list[1:], log)[0]
+                if index == len(START_NUDGES) - 1:
                     raise
                 log(f"{Path(folder).name}: no operating point from the start, repeated with vring and the high "
                     f"taps {1e3 * -START_NUDGES[index + 1]:.0f} mV lower")

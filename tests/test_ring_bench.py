@@ -450,8 +450,16 @@ def test_continued_run_without_operating_point_gives_none(tmp_path, monkeypatch)
     assert tried == [(5e-12,), (2.5e-12,)]
     tried.clear()
     outcome[0] = ""
-    assert ring.continued(tmp_path, None, None, (5e-12, 2.5e-12), print) == "log"
-    assert tried == [(5e-12, 2.5e-12)]
+    make = lambda step, nudge=0.0: None
+    assert ring.continued(tmp_path, make, None, (5e-12, 2.5e-12), print) == "log"
+    assert tried == [(5e-12,)]
+
+    # a run from the start that stalls goes on to the smaller step as well
+    tried.clear()
+    outcome[0] = "Timestep too small; time = 1e-9\n"
+    with pytest.raises(SimulationError):
+        ring.continued(tmp_path, make, None, (5e-12, 2.5e-12), print)
+    assert tried == [(5e-12,), (2.5e-12,)]
 
 
 # first run length
