@@ -335,7 +335,7 @@ Each copy of the offset bench has its own reference buffer with the enable tied 
 | phase turned in the sweep (cycles) | 1.26 | 1.26 | 1.38 |
 | detuning in the sweep | -12.60% | -12.60% | -12.54% |
 
-The ring bench cost 1,397, 1,421 and 2,183 s of ngspice CPU at tt, ss and ff with two runs at a time, over the 20 CPU minutes a corner of the plan, and the polarity bench 116, 103 and 155 s. At ff every latched start found its operating point only 1 mV lower, after failing at each of its three steps.
+On 3beaafd the ring bench cost 1,397, 1,421 and 2,183 s of ngspice CPU at tt, ss and ff with two runs at a time. At ff every latched start found its operating point only 1 mV lower, after failing at each of its three steps, so a start from scratch now tries its first step alone before it is moved. The ff run of 485154c (same command) read the same figures for 1,417 s, which is still over the 20 CPU minutes a corner of the plan. The polarity bench cost 116, 103 and 155 s.
 
 ### Closed loop
 
