@@ -389,3 +389,5 @@ At ff (0.735 V, -20 C) the first ring-only fit of band 5 at trim 400 found no op
 
 ### Model locks where the core is not shown to
 With the lock range read from the phase slope (7.1 to 8.0% of fref), the model's ring pulls in by Adler's relation from any detuning that trim acquisition leaves, and in the development runs of the model bench the widest hand-over to injection lay 0.52 to 0.66% off the reference, with 23 to 30 starts a corner beyond 0.3%. The pulsed switch held lock at 0.3% and lost it at 1.25% (tt) in the injection bench, and the detuning between was not searched. Every model cold start locked, so lock_time_us assumes a pull-in that no transistor run has shown. There is no fix yet. The model needs the correction against phase measured from transistor runs at fixed detunings, with its no-lock region, and acquisition must then hand over within the range that it shows.
+
+The latched start of band 1 at tt ended its operating point with every node at nan. Holding the reference tree's root, the detector clocks and the comparator in reset cured band 1 but not band 6, and holding every node of the reference tree and of the detector clocks at its level under a reference held low cured band 6 but not band 4. In a deck of band 4 the same held levels failed at every step, while the same deck with vring and the high taps 1 mV lower found its operating point. A deck started from scratch is now built again with its start 1 mV and then 2 mV lower when its operating point fails, with the tree and the comparator held as well. At ff every latched start needed the first of these.
