@@ -619,7 +619,14 @@ def moved_fit(fit, code, line):
     """
     if abs(code - fit["trim"]) > MOVED_CODES:
         raise LoopError(f"trim {code} lies more than {MOVED_CODES} codes from the fit at {fit['trim']}")
-    return dict(fit, trim=code, frequency=fit["frequency"] + line[1] * (code - fit["trim"]))
+    return dict(fit, trim=code, frequency=fit["frequency"] + line[1] * (code - fit["trim"]), moved=fit["trim"])
+
+
+def solved_nodes(fit):
+    """Instance prefixes that a run from a fit leaves to its operating point. The trim DAC's own nodes of
+    a state moved from another code are solved anew, because held at the old code's levels they kicked
+    the ring by 11 ps at the release (tt, 1.0 GHz, 387 to 381)."""
+    return ("xcore.xtrimdac.",) if fit.get("moved", fit["trim"]) != fit["trim"] else ()
 
 
 def preset_fits(band, low, high, fref, ratio, fitted):
@@ -878,7 +885,7 @@ def ten_cycle_run(corner, fref, fits, side, buffer, folder, costs):
     # the decisions and tap phase need no output path, so the run holds the tap-only cut
     def make(step):
         return loop_deck(corner, fref, fits["band"], run["trim"], rises, stop, run["state"], unblank, title,
-                         fits["nodes"], step=step, taps_only=True)
+                         fits["nodes"], solved_nodes(run), step=step, taps_only=True)
 
     data, decisions = transistor_run(corner, name, make, stop, folder, costs, taps_only=True)
 
@@ -947,7 +954,7 @@ def step_run(corner, fref, fits, origin, buffer, folder, costs, name="step"):
     # blanking stays on through the run, so the codes hold the tracked preset
     def make(step):
         return loop_deck(corner, fref, fits["band"], code, rises, stop, origin["state"], None, title, fits["nodes"],
-                         step=step, extra=STEP_PROBES)
+                         solved_nodes(origin), step=step, extra=STEP_PROBES)
 
     data, _ = transistor_run(corner, name, make, stop, folder, costs, extra=STEP_PROBES)
     result = analyse_step(corner, fref, data, first, settled_start, step_at, stop)

@@ -252,6 +252,9 @@ def test_moved_fit_carries_the_state_at_the_line_frequency():
     assert loop.moved_fit(fit, 390, (386.3, 0.25e6))["frequency"] == pytest.approx(1.0002e9 + 0.75e6)
     with pytest.raises(loop.LoopError):
         loop.moved_fit(fit, 387 + loop.MOVED_CODES + 1, (386.3, 0.25e6))
+    # the trim DAC's nodes are solved anew only where the code moved
+    assert loop.solved_nodes(moved) == ("xcore.xtrimdac.",)
+    assert loop.solved_nodes(loop.moved_fit(fit, 387, (386.3, 0.25e6))) == () and loop.solved_nodes(fit) == ()
 
 
 def test_band_search_moves_by_the_measured_ratio(monkeypatch):

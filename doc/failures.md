@@ -370,3 +370,11 @@ The first dummies had the off switch's far end on the tap and the comparator inp
 
 ### Held nodes return the comparator's kickback at the other crossing
 Once the comparator fires, its pmos inputs' drains rise to vdd and lift both held nodes to about 0.41 V. They keep that level until the switches close again at the pair's other crossing, where both taps sit near 0.2 V, so each hold capacitance dumps its charge into the pair there, and the twin does the same at the injected crossing. In lock the intervals at the injected crossing are now 0.6 to 1.05 ps off T/16, against 1.3 to 1.6 ps for the first cut, and still over the 0.5 ps of the Injection budget. A comparator clock that resets two stages before its switches close (a nor of the sampling branch's third stage and the delayed gate) was run at 1.0 GHz from the same codes. It brought the zero-work instant about 1 ps nearer the reference crossing (-0.45 ps at tt, -0.97 ps at ff) and put the split 0.33 and 1.78 ps after that instant, because the extra gate on the branch delays the sampling gate by 1 ps as well, but the worst interval in lock was -1.02 ps at tt and -0.81 ps at ff, no better. The kickback returned at the crossings is therefore not the main cause of those intervals, and the clock was not kept.
+
+## Loop bench on the pulsed switch
+
+### Ring-only fits found no operating point from the alternating start
+The loop bench's ring-only fits started from the alternating state, in which each tap equals its complement, and on the new core every fit stopped in gmin stepping with the matrix singular at the comparator nodes of bbpd and bbfront (tt, 1.0 GHz, band 4). With taps 0 and 8 equal the comparator sits on its balance point. The fits now start as a running ring holds its taps at one instant (taps 0 to 7 at vring, their complements at zero) with the reference tree's root, the sampling gate, the detector clock and the pulse at their levels under a held reference and the comparator's precharged nodes reset, as the injection bench does.
+
+### Phase-step run without cycles to spare
+The first run at tt and 1.0 GHz stepped the reference by T/16 with twelve cycles after the step, as on the first core, where the phase settled within two cycles. The pulsed switch corrects only while the pair switches, so its pull saturates and the 62.5 ps step took seven cycles to come within 10% of it, which left five cycles where eight are needed, and the run did not count as settled. The run now has sixteen cycles after the step.
