@@ -75,8 +75,6 @@ VRING_GUESS = {"ss": (0.397, 0.438), "tt": (0.40, 0.445), "ff": (0.39, 0.435)}
 FIT_CONTINUATIONS = 2
 # ten-cycle pairs, the first at the presets and the next placed from its settled phases
 PRESET_ROUNDS = 2
-# runs at most this many codes from the middle fit continue its state
-MOVED_CODES = 12
 
 # the whole core must run within this share of the ring-only fit at the same code
 FIT_AGREEMENT = 0.005
@@ -604,29 +602,14 @@ def block_fits(corner, fref, folder, bias, buffer, costs, pool, nodes_job):
                                         PRESET_MARGIN, ringdeck.TOP)
     log(f"rule: split {split['split'] * 1e12:.2f} ps, estimated at trim {estimate:.2f} from the edge runs' "
         f"{slope * 1e12:.3f} ps a code, presets {presets[0]} and {presets[1]}")
-    fits = preset_fits(band, *(moved_fit(middle, code, line) for code in presets), fref, ratio, fitted)
-    fits.update(middle=middle, estimate=estimate, split=split, reach=(low_reach, high_reach),
+    code = int(round(estimate))
+    level = middle["vring"] + (above["vring"] - middle["vring"]) * (code - middle["trim"]) / (above["trim"] - middle["trim"])
+    fitted_low, fitted_high, origin = fits_at(corner, fref, netlist, band, list(presets) + [code], [None, None, level],
+                                              bias, folder, costs, pool)
+    fits = preset_fits(band, fitted_low, fitted_high, fref, ratio, fitted)
+    fits.update(origin=origin, middle=middle, estimate=estimate, split=split, reach=(low_reach, high_reach),
                 edges=(low_run, high_run), line=line, nodes=nodes)
     return fits
-
-
-def moved_fit(fit, code, line):
-    """A fit's end state carried to a nearby code, at the frequency of the trim line there.
-
-    The presets and the split code lie within a few codes of the middle fit, where vring differs by
-    a few hundredths of a mV, and fits of one code scatter by about 0.05% in frequency, more than the
-    line's error over those codes. The runs from such a state judge their own vring drift.
-    """
-    if abs(code - fit["trim"]) > MOVED_CODES:
-        raise LoopError(f"trim {code} lies more than {MOVED_CODES} codes from the fit at {fit['trim']}")
-    return dict(fit, trim=code, frequency=fit["frequency"] + line[1] * (code - fit["trim"]), moved=fit["trim"])
-
-
-def solved_nodes(fit):
-    """Instance prefixes that a run from a fit leaves to its operating point. The trim DAC's own nodes of
-    a state moved from another code are solved anew, because held at the old code's levels they kicked
-    the ring by 11 ps at the release (tt, 1.0 GHz, 387 to 381)."""
-    return ("xcore.xtrimdac.",) if fit.get("moved", fit["trim"]) != fit["trim"] else ()
 
 
 def preset_fits(band, low, high, fref, ratio, fitted):
@@ -638,10 +621,14 @@ def preset_fits(band, low, high, fref, ratio, fitted):
             "band_ratio_fitted": fitted}
 
 
-def replaced_fits(fref, fits, presets):
-    """Presets placed anew from a ten-cycle pair, from the middle fit's state."""
-    low, high = (moved_fit(fits["middle"], code, fits["line"]) for code in presets)
-    keep = {key: fits[key] for key in ("nodes", "middle", "estimate", "split", "reach", "edges", "line")}
+def replaced_fits(corner, fref, folder, bias, costs, pool, fits, presets):
+    """Fits at presets placed anew from a ten-cycle pair, starting vring on the line through the old fits."""
+    netlist = spice.netlist_text(corner, extra=["ring.sp", "napec_core.sp"])
+    ends = fits["low"], fits["high"]
+    slope = (ends[1]["end"] - ends[0]["end"]) / (ends[1]["trim"] - ends[0]["trim"])
+    vrings = [ends[0]["end"] + slope * (code - ends[0]["trim"]) for code in presets]
+    low, high = fits_at(corner, fref, netlist, fits["band"], list(presets), vrings, bias, folder, costs, pool)
+    keep = {key: fits[key] for key in ("nodes", "origin", "middle", "estimate", "split", "reach", "edges", "line")}
     return dict(preset_fits(fits["band"], low, high, fref, fits["band_ratio"], fits["band_ratio_fitted"]), **keep)
 
 
@@ -885,7 +872,7 @@ def ten_cycle_run(corner, fref, fits, side, buffer, folder, costs):
     # the decisions and tap phase need no output path, so the run holds the tap-only cut
     def make(step):
         return loop_deck(corner, fref, fits["band"], run["trim"], rises, stop, run["state"], unblank, title,
-                         fits["nodes"], solved_nodes(run), step=step, taps_only=True)
+                         fits["nodes"], step=step, taps_only=True)
 
     data, decisions = transistor_run(corner, name, make, stop, folder, costs, taps_only=True)
 
@@ -935,11 +922,11 @@ def judge_corrections(run, tracked, period):
 
 
 def step_run(corner, fref, fits, origin, buffer, folder, costs, name="step"):
-    """From a fit's state at the split code, 32 settled cycles and then a T/16 reference step, in one run.
+    """From a ring-only fit at the split code, 32 settled cycles and then a T/16 reference step, in one run.
 
-    The settled cycles begin LEAD_CYCLES in, because a run that continued a state from far off the
-    code crept: at tt and 1.0 GHz on the first core, 86 codes away, its vring fell 0.07 mV a nanosecond
-    and its tap phase rose 3.7 ps over the settled cycles.
+    A run that continued a preset's state at another code crept, and one that continued it a few codes
+    off kicked the ring at its release, so the split code gets its own fit, and the settled cycles begin
+    LEAD_CYCLES in.
     """
     period = 1 / fref
     step = period / 16
@@ -954,12 +941,26 @@ def step_run(corner, fref, fits, origin, buffer, folder, costs, name="step"):
     # blanking stays on through the run, so the codes hold the tracked preset
     def make(step):
         return loop_deck(corner, fref, fits["band"], code, rises, stop, origin["state"], None, title, fits["nodes"],
-                         solved_nodes(origin), step=step, extra=STEP_PROBES)
+                         step=step, extra=STEP_PROBES)
 
     data, _ = transistor_run(corner, name, make, stop, folder, costs, extra=STEP_PROBES)
     result = analyse_step(corner, fref, data, first, settled_start, step_at, stop)
     result["code"] = code
     return result
+
+
+def tracked_fit(corner, fref, fits, bias, folder, costs):
+    """A ring-only fit at the split code of the ten-cycle runs, starting vring between the presets'."""
+    code = int(round(fits["tracked"]))
+    netlist = spice.netlist_text(corner, extra=["ring.sp", "napec_core.sp"])
+    low, high = fits["low"], fits["high"]
+    level = low["vring"] + (high["vring"] - low["vring"]) * (code - low["trim"]) / (high["trim"] - low["trim"])
+    return fit_run(corner, fref, netlist, fits["band"], code, bias["vbp"], folder, costs, level)
+
+
+def tracked_step(corner, fref, fits, bias, buffer, folder, costs):
+    origin = tracked_fit(corner, fref, fits, bias, folder, costs)
+    return step_run(corner, fref, fits, origin, buffer, folder, costs)
 
 
 def analyse_step(corner, fref, data, first, settled_start, step_at, stop):
@@ -1108,8 +1109,7 @@ def model_parameters(corner, fits, flock, centre, target, buffer):
     carried = (f"carried from band {fits['band']} by the fitted ratio of {fits['band_ratio']:.4f}"
                if fits.get("band_ratio_fitted") else
                f"carried from band {fits['band']} by the planning ratio of {fits['band_ratio']:.4f}, no second band fitted")
-    measured = f"the fit at code {fits['middle']['trim']} and the lock fits' gain, read at codes {codes[0]} and {codes[1]}"
-    notes.update({f"band {band}": measured if band == fits["band"] else carried
+    notes.update({f"band {band}": f"fits at codes {codes[0]} and {codes[1]}" if band == fits["band"] else carried
                   for band in range(modelbench.BANDS)})
     return modelbench.parameter_text(corner.name, values, table, notes)
 
@@ -1238,15 +1238,19 @@ def bench(costs):
             log(f"ten-cycle runs at {runs['low']['trim']} and {runs['high']['trim']} do not bracket the split "
                 f"{split * 1e12:.2f} ps, their line puts it at trim {code:.2f}, presets placed at {presets[0]} and "
                 f"{presets[1]}")
-            fits = replaced_fits(fref, fits, presets)
+            fits = replaced_fits(corner, fref, folder, bias, costs, pool, fits, presets)
             runs = collect(ten_cycle_pair(corner, fref, fits, buffer, folder, costs, pool), failures, errors)
         low, high = runs["low"], runs["high"]
         fits["tracked"] = closed_loop.tracked_code([low["trim"], high["trim"]], [low["phase"], high["phase"]], split)
         log(f"split code {fits['tracked']:.2f}: the ten-cycle runs' phase line meets the core's split "
             f"{split * 1e12:.2f} ps there (estimated at {fits['estimate']:.2f} from the edge runs), free-running "
             f"code {fits['free']:.2f}; the split within one code was not confirmed by runs either side of it")
-        origin = moved_fit(fits["middle"], int(round(fits["tracked"])), fits["line"])
-        stepped = pool.submit(step_run, corner, fref, fits, origin, buffer, folder, costs)
+        code = int(round(fits["tracked"]))
+        if code == fits["origin"]["trim"]:
+            stepped = pool.submit(step_run, corner, fref, fits, fits["origin"], buffer, folder, costs)
+        else:
+            log(f"phase-step run from a fit at the split code {code}, not at the estimate's {fits['origin']['trim']}")
+            stepped = pool.submit(tracked_step, corner, fref, fits, bias, buffer, folder, costs)
 
         flock, _ = closed_loop.slope_lock([low["detuning"], high["detuning"]], [low["phase"], high["phase"]], period)
         zero = fits["split"]["phase"] - fits["split"]["detuning"] * (high["phase"] - low["phase"]) / (

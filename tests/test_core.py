@@ -244,19 +244,6 @@ def test_start_band_follows_the_corner_and_the_reference():
     assert loop.start_band(Corner, 0.3e9) == core.BAND_BITS and loop.start_band(Corner, 3e9) == 0
 
 
-def test_moved_fit_carries_the_state_at_the_line_frequency():
-    fit = {"band": 3, "trim": 387, "frequency": 1.0002e9, "state": {"xcore.vring": 0.402}, "last_fall": -1e-11}
-    moved = loop.moved_fit(fit, 383, (386.3, 0.25e6))
-    assert moved["trim"] == 383 and moved["frequency"] == pytest.approx(1.0002e9 - 4 * 0.25e6)
-    assert moved["state"] is fit["state"] and moved["last_fall"] == fit["last_fall"] and fit["trim"] == 387
-    assert loop.moved_fit(fit, 390, (386.3, 0.25e6))["frequency"] == pytest.approx(1.0002e9 + 0.75e6)
-    with pytest.raises(loop.LoopError):
-        loop.moved_fit(fit, 387 + loop.MOVED_CODES + 1, (386.3, 0.25e6))
-    # the trim DAC's nodes are solved anew only where the code moved
-    assert loop.solved_nodes(moved) == ("xcore.xtrimdac.",)
-    assert loop.solved_nodes(loop.moved_fit(fit, 387, (386.3, 0.25e6))) == () and loop.solved_nodes(fit) == ()
-
-
 def test_band_search_moves_by_the_measured_ratio(monkeypatch):
     # a slow reference: band 4 is too fast, and the ratio of 1.2 is measured after the first move
     fake = FakeFits(ratio=1.2)

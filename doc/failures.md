@@ -378,3 +378,6 @@ The loop bench's ring-only fits started from the alternating state, in which eac
 
 ### Phase-step run without cycles to spare
 The first run at tt and 1.0 GHz stepped the reference by T/16 with twelve cycles after the step, as on the first core, where the phase settled within two cycles. The pulsed switch corrects only while the pair switches, so its pull saturates and the 62.5 ps step took seven cycles to come within 10% of it, which left five cycles where eight are needed, and the run did not count as settled. The run now has sixteen cycles after the step.
+
+### Presets from the middle fit's state
+To save four of the bench's ring-only fits, the ten-cycle and phase-step runs were started from the state of the fit at the code nearest zero detuning, carried a few codes to each preset. At tt and 1.0 GHz the run carried from 387 to 381 began 11 ps off and was still pulling in at its judged cycles, because the trim DAC's decode nodes kept the old code's levels at the release. With those nodes left to the operating point, the same run slipped by 9 ps a cycle and vring fell 0.67 mV. Every preset and the split code have their own fit again.
