@@ -352,6 +352,24 @@ The loop runs' ngspice CPU of 1,151 to 1,740 s lies below the 1,279 to 1,923 s o
 
 The model bench, run the same way on abbd344 (`signoff sim signoff/napec.toml model --corner CORNER`), read lock_time_us 5.66, 5.81 and 5.59, track_bw_mhz 0.687, 0.375 and 0.504 and rj_ps 0.583, 0.730 and 0.449 at tt, ss and ff. Its injected runs, now read after six cycles of pull-in, gave lock ranges of 87.4, 73.1 and 97.7% of the reference and phases at zero detuning of 19.68, 19.86 and 19.00 ps, with the two halves of the judged edges within 0.013, 0.040 and 0.007 ps. The longer injected runs add about 40 to 56 s, estimated from their length, to the bench's 244 to 390 s of ngspice CPU.
 
+### Closed loop on the pulsed switch
+
+On the pulsed switch and the sampled detector the loop bench places its presets about the code at which the core's own decisions split, not about the offset bench's figure. Span pairs choose the band, starting at band 3, 1 and 4 at tt, ss and ff for 1.0 GHz. Ring-only fits at the code nearest zero detuning and at codes 0.6% below and above fref give the trim line. A ring-only injected run from each outer fit, judged after twelve cycles of pull-in by its drift (at least four judged edges, halves within 0.1 ps), establishes a lower bound of the lock range on that side, and a run that loses lock is repeated at 0.4%. The split run holds the tap-only cut at the middle code with constant codes. It pulls in for eight cycles from the tap aligned to the refp and refn crossing, judges four, and then moves ten single reference edges by ±0.5 to ±5 ps in alternating sign. Each cycle's bbq decision is read against that cycle's own tap phase, and the split is the phase where the decisions turn from early to late. The edge runs' phase line gives a first split code, and the presets sit 2.5 codes below and above it, held within a quarter of the established range of fref and of the split, and never nearer the split than one code. The split code is then read where the ten-cycle runs' phase line meets the split phase, and the phase-step run starts there from its own fit. The ten-cycle runs must decide with opposite signs, each moving the accumulator towards that code. The split was not confirmed within one code by runs at the codes either side of it.
+
+| Figure | Definition |
+|---|---|
+| zero_work_ps | magnitude of the split run's settled phase from the refp and refn crossing, moved to zero detuning on the ten-cycle runs' slope (the log gives the sign) |
+| static_err_ps | magnitude of the phase-step run's settled phase, plus the offset bench's worst seed less its nominal |
+| tap_interval_ps | worst deviation of the sixteen tap intervals from T/16 over the phase-step run's 32 settled cycles |
+
+The table gives development runs of c3bf07b (schematic), each `taskset -c 0,1,2,3 signoff sim signoff/napec.toml loop --corner CORNER --at fref_ghz=FREF` on four cores of a machine shared with other work. The lock range is the lower bound that the edge runs established, and the slope's figure is read through the ten-cycle runs near lock.
+
+| Corner, fref | Band, presets, split code | Split, zero-work instant | Lock range held below, above; slope's figure | locked | static_err_ps | settle_err_pct | power_mw | ref_to_p0_ps | tap_interval_ps | lane_spacing_err_ps | lane_duty_min_pct, max | lane_line_dbc | absorbed_ps | ngspice CPU |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 1.0 GHz | band 3, 381 and 387, 382.96 | -1.55 ps, -2.50 ps | 0.58%, 0.65%; 8.52% | 1 | 2.17 | 18.57 | 0.457 | 163.71 | 0.94 | 1.10 | 27.73, 27.98 | -41.44 | -0.34 | 2,504 s |
+
+At tt and 1.0 GHz both edge runs held, at -0.58% (settled 7.36 ps after the crossing) and +0.65% (16.03 ps before it), and the slope near lock reads 8.52% of fref, so the slope overstates the held range at least thirteen times. The split lies 0.95 ps after the zero-work instant. The ten-cycle runs settled at -0.62 and -3.45 ps and decided late and early, and the phase-step run held trim 383 at -0.93 ps with a spread of 0.19 ps and vring within 0.04 mV. The pulse saturates against the 62.5 ps step, which settled in 6.10 ns against the model's 4.96 ns, close to the 20% limit of model_match. zero_work_ps reads over its 2 ps limit and tap_interval_ps over its 0.5 ps, as in the injection bench's runs. The run cost 2,504 s of ngspice CPU against the target of 25 minutes: 620 s in eleven ring-only fits, 621 s in the phase-step run, 310 s in the offset bench, 272 s in the ten-cycle pair, 203 s in the split run, 196 s in the two edge runs, 161 s in the settling runs and 118 s in the agreement and tap-only comparison runs.
+
 ### Model
 
 The real-number model in `model/` has one SystemVerilog module a block (refbuf, the injected ring, the combiners with their drivers, the detector with its retime flop, and the divide-by-four) under `napec_core_model`, which has the logic-side ports of napec_core. It reads its parameters from a plain text file named by the plusarg `+params`, and a missing file or key stops the run. The ring advances its phase at every rising reference edge by the exact solution of Adler's equation over that period, with its free-running frequency taken from the band and trim table and scaled by the supply and temperature coefficients, and injection acts only while inj_en is high. The detector decides bb = 1 when the phase lies above its split and at random (fixed seed) within its aperture, and the retime flop passes the latest decision on the falling edge of clk4. Every driver latches its enable while its phase is low. The model asserts that band and trim are legal codes, that the running phases lie 90 degrees apart and that no pulse is shorter than 40% of an output period. `model/tb/napec_model_tb.sv` closes the model around the real `napec_ctrl` with a reference generator, a 100 MHz pclk with an APB3 driver, and the supply and temperature as real signals. It checks in every case that the ring never slips while the lock flag is high, that oe changes only at a clk4 edge and that the outputs stay low without lock unless forced. `model/run.py` builds it with Icarus or Verilator and runs one case, and both simulators give the same lock times and codes.
