@@ -71,6 +71,7 @@ EDGE_PULL_IN = 12
 SPLIT_PULL_IN = 8
 SPLIT_JUDGED = 4
 VRING_GUESS = {"ss": (0.397, 0.438), "tt": (0.40, 0.445), "ff": (0.39, 0.435)}
+START_OFFSETS = (0.0, -0.008, 0.008)
 # a judged fit whose vring still drifts continues from its end state, at most this many times
 FIT_CONTINUATIONS = 2
 # ten-cycle pairs, the first at the presets and the next placed from its settled phases
@@ -337,23 +338,27 @@ def fit_run(corner, fref, netlist, band, code, vbp, folder, costs, vring=None, j
     point with vbp, vring and the taps held. A judged run whose vring moves over its window continues
     from its end state, and fails when it still moves after FIT_CONTINUATIONS more runs."""
     guess = vring_guess(corner, code)
-    vring = guess if vring is None else vring
-    state = None
-    for attempt in range(FIT_CONTINUATIONS + 1):
+    # which held vring gives an operating point is erratic, so a start that finds none is repeated from
+    # the planning start and then a little off it
+    starts = []
+    for value in ([] if vring is None else [vring]) + [guess + offset for offset in START_OFFSETS]:
+        if all(abs(value - start) > 1e-6 for start in starts):
+            starts.append(value)
+    name = f"fit_b{band}_t{code}" + ("" if judged else "_span")
+    for index, start in enumerate(starts):
         try:
-            run = fit_window(corner, fref, netlist, band, code, vbp, vring, state, attempt, folder, costs, judged)
+            run = fit_window(corner, fref, netlist, band, code, vbp, start, None, 0, folder, costs, judged)
+            break
         except spice.SimulationError:
-            # which held vring gives an operating point is erratic, so a start from another run's vring
-            # is repeated once from the planning start
-            name = f"fit_b{band}_t{code}" + ("" if judged else "_span")
-            if state is not None or vring == guess or not no_operating_point(folder / name):
+            if index == len(starts) - 1 or not no_operating_point(folder / name):
                 raise
-            log(f"fit_b{band}_t{code}: no operating point from vring {vring:.4f} V, repeated from {guess:.4f} V")
-            vring = guess
-            run = fit_window(corner, fref, netlist, band, code, vbp, vring, state, attempt, folder, costs, judged)
+            log(f"{name}: no operating point from vring {start:.4f} V, repeated from {starts[index + 1]:.4f} V")
+    for attempt in range(1, FIT_CONTINUATIONS + 1):
         if not judged or abs(run["drift"]) <= DRIFT_LIMIT:
             return run
-        state = run["state"]
+        run = fit_window(corner, fref, netlist, band, code, vbp, start, run["state"], attempt, folder, costs, judged)
+    if not judged or abs(run["drift"]) <= DRIFT_LIMIT:
+        return run
     raise LoopError(f"fit_b{band}_t{code}: vring drifts {run['drift'] * 1e3:.2f} mV over the window after "
                     f"{FIT_CONTINUATIONS} continuations, over {DRIFT_LIMIT * 1e3:.1f} mV")
 
@@ -603,8 +608,8 @@ def block_fits(corner, fref, folder, bias, buffer, costs, pool, nodes_job):
     log(f"rule: split {split['split'] * 1e12:.2f} ps, estimated at trim {estimate:.2f} from the edge runs' "
         f"{slope * 1e12:.3f} ps a code, presets {presets[0]} and {presets[1]}")
     code = int(round(estimate))
-    level = middle["vring"] + (above["vring"] - middle["vring"]) * (code - middle["trim"]) / (above["trim"] - middle["trim"])
-    fitted_low, fitted_high, origin = fits_at(corner, fref, netlist, band, list(presets) + [code], [None, None, level],
+    placed = list(presets) + [code]
+    fitted_low, fitted_high, origin = fits_at(corner, fref, netlist, band, placed, ends_line((below, above), placed),
                                               bias, folder, costs, pool)
     fits = preset_fits(band, fitted_low, fitted_high, fref, ratio, fitted)
     fits.update(origin=origin, middle=middle, estimate=estimate, split=split, reach=(low_reach, high_reach),

@@ -399,8 +399,28 @@ def test_fit_without_an_operating_point_is_repeated_from_the_planning_start(tmp_
     assert starts == [0.4046, pytest.approx(loop.vring_guess(Corner, 466))]
     assert run["vring"] == starts[1]
 
-    # any other failure, or one from the planning start itself, stands
+    # from the planning start the fit tries a little below and above it, then fails
+    def failing(corner, fref, netlist, band, code, vbp, vring, state, attempt, folder, costs, judged=True):
+        starts.append(vring)
+        (folder / f"fit_b{band}_t{code}").mkdir(parents=True, exist_ok=True)
+        (folder / f"fit_b{band}_t{code}" / "ring.log").write_text(
+            "Error: The operating point could not be simulated successfully.\n")
+        raise spice.SimulationError("ring: ngspice exit 1")
+
+    monkeypatch.setattr(loop, "fit_window", failing)
     starts.clear()
     with pytest.raises(spice.SimulationError):
         loop.fit_run(Corner, 1e9, "", 3, 466, 0.3, tmp_path / "again", [])
-    assert len(starts) == 1
+    guess = loop.vring_guess(Corner, 466)
+    assert starts == pytest.approx([guess, guess - 0.008, guess + 0.008])
+
+    # any other failure stands at once
+    def broken(corner, fref, netlist, band, code, vbp, vring, state, attempt, folder, costs, judged=True):
+        starts.append(vring)
+        raise spice.SimulationError("ring: ngspice exit 1")
+
+    monkeypatch.setattr(loop, "fit_window", broken)
+    starts.clear()
+    with pytest.raises(spice.SimulationError):
+        loop.fit_run(Corner, 1e9, "", 3, 466, 0.3, tmp_path / "third", [], vring=0.4046)
+    assert starts == [0.4046]

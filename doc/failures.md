@@ -381,3 +381,6 @@ The first run at tt and 1.0 GHz stepped the reference by T/16 with twelve cycles
 
 ### Presets from the middle fit's state
 To save four of the bench's ring-only fits, the ten-cycle and phase-step runs were started from the state of the fit at the code nearest zero detuning, carried a few codes to each preset. At tt and 1.0 GHz the run carried from 387 to 381 began 11 ps off and was still pulling in at its judged cycles, because the trim DAC's decode nodes kept the old code's levels at the release. With those nodes left to the operating point, the same run slipped by 9 ps a cycle and vring fell 0.67 mV. Every preset and the split code have their own fit again.
+
+### A preset's fit without an operating point at ff
+At ff and 1.0 GHz the fit at preset 557 found no operating point from the planning vring (0.4146 V), and the fit at 559 none from the lock fits' line (0.3920 V) but one from the planning start. Each fit now starts from the lock fits' line, then from the planning start and 8 mV below and above it.
