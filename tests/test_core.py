@@ -244,16 +244,6 @@ def test_start_band_follows_the_corner_and_the_reference():
     assert loop.start_band(Corner, 0.3e9) == core.BAND_BITS and loop.start_band(Corner, 3e9) == 0
 
 
-def test_moved_fit_carries_the_state_at_the_line_frequency():
-    fit = {"band": 3, "trim": 387, "frequency": 1.0002e9, "state": {"xcore.vring": 0.402}, "last_fall": -1e-11}
-    moved = loop.moved_fit(fit, 383, (386.3, 0.25e6))
-    assert moved["trim"] == 383 and moved["frequency"] == pytest.approx(1.0002e9 - 4 * 0.25e6)
-    assert moved["state"] is fit["state"] and moved["last_fall"] == fit["last_fall"] and fit["trim"] == 387
-    assert loop.moved_fit(fit, 390, (386.3, 0.25e6))["frequency"] == pytest.approx(1.0002e9 + 0.75e6)
-    with pytest.raises(loop.LoopError):
-        loop.moved_fit(fit, 387 + loop.MOVED_CODES + 1, (386.3, 0.25e6))
-
-
 def test_band_search_moves_by_the_measured_ratio(monkeypatch):
     # a slow reference: band 4 is too fast, and the ratio of 1.2 is measured after the first move
     fake = FakeFits(ratio=1.2)
@@ -409,8 +399,28 @@ def test_fit_without_an_operating_point_is_repeated_from_the_planning_start(tmp_
     assert starts == [0.4046, pytest.approx(loop.vring_guess(Corner, 466))]
     assert run["vring"] == starts[1]
 
-    # any other failure, or one from the planning start itself, stands
+    # from the planning start the fit tries a little below and above it, then fails
+    def failing(corner, fref, netlist, band, code, vbp, vring, state, attempt, folder, costs, judged=True):
+        starts.append(vring)
+        (folder / f"fit_b{band}_t{code}").mkdir(parents=True, exist_ok=True)
+        (folder / f"fit_b{band}_t{code}" / "ring.log").write_text(
+            "Error: The operating point could not be simulated successfully.\n")
+        raise spice.SimulationError("ring: ngspice exit 1")
+
+    monkeypatch.setattr(loop, "fit_window", failing)
     starts.clear()
     with pytest.raises(spice.SimulationError):
         loop.fit_run(Corner, 1e9, "", 3, 466, 0.3, tmp_path / "again", [])
-    assert len(starts) == 1
+    guess = loop.vring_guess(Corner, 466)
+    assert starts == pytest.approx([guess, guess - 0.008, guess + 0.008])
+
+    # any other failure stands at once
+    def broken(corner, fref, netlist, band, code, vbp, vring, state, attempt, folder, costs, judged=True):
+        starts.append(vring)
+        raise spice.SimulationError("ring: ngspice exit 1")
+
+    monkeypatch.setattr(loop, "fit_window", broken)
+    starts.clear()
+    with pytest.raises(spice.SimulationError):
+        loop.fit_run(Corner, 1e9, "", 3, 466, 0.3, tmp_path / "third", [], vring=0.4046)
+    assert starts == [0.4046]

@@ -391,3 +391,17 @@ At ff (0.735 V, -20 C) the first ring-only fit of band 5 at trim 400 found no op
 With the lock range read from the phase slope (7.1 to 8.0% of fref), the model's ring pulls in by Adler's relation from any detuning that trim acquisition leaves, and in the development runs of the model bench the widest hand-over to injection lay 0.52 to 0.66% off the reference, with 23 to 30 starts a corner beyond 0.3%. The pulsed switch held lock at 0.3% and lost it at 1.25% (tt) in the injection bench, and the detuning between was not searched. Every model cold start locked, so lock_time_us assumes a pull-in that no transistor run has shown. There is no fix yet. The model needs the correction against phase measured from transistor runs at fixed detunings, with its no-lock region, and acquisition must then hand over within the range that it shows.
 
 The latched start of band 1 at tt ended its operating point with every node at nan. Holding the reference tree's root, the detector clocks and the comparator in reset cured band 1 but not band 6, and holding every node of the reference tree and of the detector clocks at its level under a reference held low cured band 6 but not band 4. In a deck of band 4 the same held levels failed at every step, while the same deck with vring and the high taps 1 mV lower found its operating point. A deck started from scratch is now built again with its start 1 mV and then 2 mV lower when its operating point fails, with the tree and the comparator held as well. At ff every latched start needed the first of these.
+
+## Loop bench on the pulsed switch
+
+### Ring-only fits found no operating point from the alternating start
+The loop bench's ring-only fits started from the alternating state, in which each tap equals its complement, and on the new core every fit stopped in gmin stepping with the matrix singular at the comparator nodes of bbpd and bbfront (tt, 1.0 GHz, band 4). With taps 0 and 8 equal the comparator sits on its balance point. The fits now start as a running ring holds its taps at one instant (taps 0 to 7 at vring, their complements at zero) with the reference tree's root, the sampling gate, the detector clock and the pulse at their levels under a held reference and the comparator's precharged nodes reset, as the injection bench does.
+
+### Phase-step run without cycles to spare
+The first run at tt and 1.0 GHz stepped the reference by T/16 with twelve cycles after the step, as on the first core, where the phase settled within two cycles. The pulsed switch corrects only while the pair switches, so its pull saturates and the 62.5 ps step took seven cycles to come within 10% of it, which left five cycles where eight are needed, and the run did not count as settled. The run now has sixteen cycles after the step.
+
+### Presets from the middle fit's state
+To save four of the bench's ring-only fits, the ten-cycle and phase-step runs were started from the state of the fit at the code nearest zero detuning, carried a few codes to each preset. At tt and 1.0 GHz the run carried from 387 to 381 began 11 ps off and was still pulling in at its judged cycles, because the trim DAC's decode nodes kept the old code's levels at the release. With those nodes left to the operating point, the same run slipped by 9 ps a cycle and vring fell 0.67 mV. Every preset and the split code have their own fit again.
+
+### A preset's fit without an operating point at ff
+At ff and 1.0 GHz the fit at preset 557 found no operating point from the planning vring (0.4146 V), and the fit at 559 none from the lock fits' line (0.3920 V) but one from the planning start. Each fit now starts from the lock fits' line, then from the planning start and 8 mV below and above it.
