@@ -368,7 +368,7 @@ The table gives development runs of c3bf07b (schematic), each `taskset -c 0,1,2,
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | tt, 1.0 GHz | band 3, 381 and 387, 382.96 | -1.55 ps, -2.50 ps | 0.58%, 0.65%; 8.52% | 1 | 2.17 | 18.57 | 0.457 | 163.71 | 0.94 | 1.10 | 27.73, 27.98 | -41.44 | -0.34 | 2,504 s |
 
-At tt and 1.0 GHz both edge runs held, at -0.58% (settled 7.36 ps after the crossing) and +0.65% (16.03 ps before it), and the slope near lock reads 8.52% of fref, so the slope overstates the held range at least thirteen times. The split lies 0.95 ps after the zero-work instant. The ten-cycle runs settled at -0.62 and -3.45 ps and decided late and early, and the phase-step run held trim 383 at -0.93 ps with a spread of 0.19 ps and vring within 0.04 mV. The pulse saturates against the 62.5 ps step, which settled in 6.10 ns against the model's 4.96 ns, close to the 20% limit of model_match. zero_work_ps reads over its 2 ps limit and tap_interval_ps over its 0.5 ps, as in the injection bench's runs. The run cost 2,504 s of ngspice CPU against the target of 25 minutes: 620 s in eleven ring-only fits, 621 s in the phase-step run, 310 s in the offset bench, 272 s in the ten-cycle pair, 203 s in the split run, 196 s in the two edge runs, 161 s in the settling runs and 118 s in the agreement and tap-only comparison runs.
+At tt and 1.0 GHz both edge runs held, at -0.58% (settled 7.36 ps after the crossing) and +0.65% (16.03 ps before it), and the slope near lock reads 8.52% of fref, thirteen times the range that held. The split lies 0.95 ps after the zero-work instant. The ten-cycle runs settled at -0.62 and -3.45 ps and decided late and early, and the phase-step run held trim 383 at -0.93 ps with a spread of 0.19 ps and vring within 0.04 mV. The pulse saturates against the 62.5 ps step, which settled in 6.10 ns against the model's 4.96 ns, close to the 20% limit of model_match. zero_work_ps reads over its 2 ps limit and tap_interval_ps over its 0.5 ps, as in the injection bench's runs. The run cost 2,504 s of ngspice CPU against the target of 25 minutes: 620 s in eleven ring-only fits, 621 s in the phase-step run, 310 s in the offset bench, 272 s in the ten-cycle pair, 203 s in the split run, 196 s in the two edge runs, 161 s in the settling runs and 118 s in the agreement and tap-only comparison runs.
 
 ### Model
 
