@@ -1234,15 +1234,16 @@ def bench(costs):
         runs = collect(ten, failures, errors)
 
         for _ in range(PRESET_ROUNDS - 1):
-            if (runs["low"]["phase"] - split) * (runs["high"]["phase"] - split) < 0:
-                break
             code = closed_loop.line_code([runs["low"]["trim"], runs["high"]["trim"]],
                                          [runs["low"]["phase"], runs["high"]["phase"]], split)
+            # a preset nearer the split code than the margin can decide either way
+            if min(code - runs["low"]["trim"], runs["high"]["trim"] - code) >= PRESET_MARGIN:
+                break
             presets = closed_loop.place_presets(code, fits["free"], fits["gain"], fref, fits["reach"],
                                                 PRESET_DISTANCE, PRESET_MARGIN, ringdeck.TOP)
             log(f"ten-cycle runs at {runs['low']['trim']} and {runs['high']['trim']} do not bracket the split "
-                f"{split * 1e12:.2f} ps, their line puts it at trim {code:.2f}, presets placed at {presets[0]} and "
-                f"{presets[1]}")
+                f"{split * 1e12:.2f} ps by {PRESET_MARGIN:.1f} codes, their line puts it at trim {code:.2f}, presets "
+                f"placed at {presets[0]} and {presets[1]}")
             fits = replaced_fits(corner, fref, folder, bias, costs, pool, fits, presets)
             runs = collect(ten_cycle_pair(corner, fref, fits, buffer, folder, costs, pool), failures, errors)
         low, high = runs["low"], runs["high"]

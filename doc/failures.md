@@ -384,3 +384,6 @@ To save four of the bench's ring-only fits, the ten-cycle and phase-step runs we
 
 ### A preset's fit without an operating point at ff
 At ff and 1.0 GHz the fit at preset 557 found no operating point from the planning vring (0.4146 V), and the fit at 559 none from the lock fits' line (0.3920 V) but one from the planning start. Each fit now starts from the lock fits' line, then from the planning start and 8 mV below and above it.
+
+### A preset half a code from the split code at ff
+At ff and 1.0 GHz the edge runs' line put the split code at 558.69, and the presets went to 557 and 562. The ten-cycle runs' line then put it at 557.53, so the low preset settled 0.19 ps from the split phase, and one of its decisions called the tap early and moved the accumulator away from the split code, which fails locked. The bench now places the presets again from the ten-cycle runs' line whenever either preset lies nearer that code than the one-code margin, not only when the pair does not bracket it. This was not yet rerun.
