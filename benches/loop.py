@@ -443,11 +443,15 @@ def band_search(corner, fref, netlist, bias, folder, costs, pool, shares, start=
             + ", ".join(str(code) for code in codes))
         # a higher band is slower
         move = round(math.log(centre / fref) / math.log(ratio_of(seen)))
-        if move == 0 and 0 <= min(codes) and max(codes) <= ringdeck.TOP:
+        inside = 0 <= min(codes) and max(codes) <= ringdeck.TOP
+        if move == 0 and inside:
             return band, (lower, upper), codes, ratio_of(seen), len(seen) >= 2
         move = move or (-1 if max(codes) > ringdeck.TOP else 1)
         following = min(core.BAND_BITS, max(0, band + move))
         if following == band or following in seen:
+            # an end band, or one that the next band sends back, serves while its trim reaches
+            if inside:
+                return band, (lower, upper), codes, ratio_of(seen), len(seen) >= 2
             raise LoopError(f"no band holds the lock fits of {fref / 1e9:.4f} GHz inside its trim range")
         band = following
     raise LoopError(f"no band found for {fref / 1e9:.4f} GHz in {BAND_TRIES} pairs of fits")

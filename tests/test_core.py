@@ -231,6 +231,29 @@ def test_band_search_keeps_a_band_that_holds_the_lock_fits(monkeypatch):
     assert (ratio, fitted) == (loop.BAND_GUESS_RATIO, False)
 
 
+def test_band_search_keeps_the_slowest_band_when_its_trim_reaches(monkeypatch):
+    # the slowest band runs 6% fast at mid trim, within its trim's reach, and no slower band exists
+    fref = 1.0e9 / 1.09 ** 3
+    fake = FakeFits(middle=1.06e9)
+    band, _, codes, _, _ = search_from(monkeypatch, fake, fref, core.BAND_BITS)
+    assert band == core.BAND_BITS and fake.runs == [(7, 256, False), (7, 768, False)]
+    assert all(0 <= code < core.TRIM_MID for code in codes)
+    # a reference that the slowest band's trim cannot reach still fails
+    with pytest.raises(loop.LoopError):
+        search_from(monkeypatch, FakeFits(middle=1.3e9), fref, core.BAND_BITS)
+
+
+def search_from(monkeypatch, fake, fref, start):
+    from concurrent.futures import ThreadPoolExecutor
+
+    class Corner:
+        process = "tt"
+
+    monkeypatch.setattr(loop, "fit_run", fake)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        return loop.band_search(Corner, fref, "", {"vbp": 0.3}, None, [], pool, SHARES, start=start)
+
+
 def test_start_band_follows_the_corner_and_the_reference():
     class Corner:
         process = "ss"
