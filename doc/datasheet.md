@@ -362,11 +362,14 @@ On the pulsed switch and the sampled detector the loop bench places its presets 
 | static_err_ps | magnitude of the phase-step run's settled phase, plus the offset bench's worst seed less its nominal |
 | tap_interval_ps | worst deviation of the sixteen tap intervals from T/16 over the phase-step run's 32 settled cycles |
 
-The table gives development runs of c3bf07b (schematic), each `taskset -c 0,1,2,3 signoff sim signoff/napec.toml loop --corner CORNER --at fref_ghz=FREF` on four cores of a machine shared with other work. The lock range is the lower bound that the edge runs established, and the slope's figure is read through the ten-cycle runs near lock.
+The table gives development runs of c3bf07b at tt and 8f0b579 at ff (schematic), each `taskset -c 0,1,2,3 signoff sim signoff/napec.toml loop --corner CORNER --at fref_ghz=FREF` on four cores of a machine shared with other work. The lock range is the lower bound that the edge runs established, and the slope's figure is read through the ten-cycle runs near lock.
 
 | Corner, fref | Band, presets, split code | Split, zero-work instant | Lock range held below, above; slope's figure | locked | static_err_ps | settle_err_pct | power_mw | ref_to_p0_ps | tap_interval_ps | lane_spacing_err_ps | lane_duty_min_pct, max | lane_line_dbc | absorbed_ps | ngspice CPU |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | tt, 1.0 GHz | band 3, 381 and 387, 382.96 | -1.55 ps, -2.50 ps | 0.58%, 0.65%; 8.52% | 1 | 2.17 | 18.57 | 0.457 | 163.71 | 0.94 | 1.10 | 27.73, 27.98 | -41.44 | -0.34 | 2,504 s |
+| ff, 1.0 GHz | band 5, 557 and 562, 557.53 | -0.68 ps, -2.05 ps | 0.48%, 0.61%; 6.96% | 0 | 2.72 | 4.06 | 0.486 | 139.07 | 0.78 | 0.76 | 23.21, 23.38 | -43.67 | -0.57 | 2,750 s |
+
+At ff and 1.0 GHz (development run of 8f0b579, same command) both edge runs held, at -0.48% (6.39 ps after the crossing) and +0.61% (15.71 ps before it), against a slope of 6.96% of fref. The split lay at -0.68 ps, 1.37 ps after the zero-work instant of -2.05 ps, and the presets went to 557 and 562 in band 5 about a first split code of 558.69. The ten-cycle runs' line put the split code at 557.53, so the low preset settled 0.19 ps from the split phase and one of its two decisions called the tap early. That run therefore reads locked 0 (the wrong decision and the pair's mixed decisions, its only two faults), while its phase-step run held trim 558 at -1.29 ps with a spread of 0.34 ps and settled in 6.16 ns against the model's 5.91 ns. The bench now places the presets again in such a case (see Design failures), which was not rerun. No run was made at ss, nor at tt and ff at 0.8 GHz.
 
 At tt and 1.0 GHz both edge runs held, at -0.58% (settled 7.36 ps after the crossing) and +0.65% (16.03 ps before it), and the slope near lock reads 8.52% of fref, thirteen times the range that held. The split lies 0.95 ps after the zero-work instant. The ten-cycle runs settled at -0.62 and -3.45 ps and decided late and early, and the phase-step run held trim 383 at -0.93 ps with a spread of 0.19 ps and vring within 0.04 mV. The pulse saturates against the 62.5 ps step, which settled in 6.10 ns against the model's 4.96 ns, close to the 20% limit of model_match. zero_work_ps reads over its 2 ps limit and tap_interval_ps over its 0.5 ps, as in the injection bench's runs. The run cost 2,504 s of ngspice CPU against the target of 25 minutes: 620 s in eleven ring-only fits, 621 s in the phase-step run, 310 s in the offset bench, 272 s in the ten-cycle pair, 203 s in the split run, 196 s in the two edge runs, 161 s in the settling runs and 118 s in the agreement and tap-only comparison runs.
 
