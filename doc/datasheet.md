@@ -415,6 +415,36 @@ At ff and 1.0 GHz (development run of 8f0b579, same command) both edge runs held
 
 At tt and 1.0 GHz both edge runs held, at -0.58% (settled 7.36 ps after the crossing) and +0.65% (16.03 ps before it), and the slope near lock reads 8.52% of fref, thirteen times the range that held. The split lies 0.95 ps after the zero-work instant. The ten-cycle runs settled at -0.62 and -3.45 ps and decided late and early, and the phase-step run held trim 383 at -0.93 ps with a spread of 0.19 ps and vring within 0.04 mV. The pulse saturates against the 62.5 ps step, which settled in 6.10 ns against the model's 4.96 ns, close to the 20% limit of model_match. zero_work_ps reads over its 2 ps limit and tap_interval_ps over its 0.5 ps, as in the injection bench's runs. The run cost 2,504 s of ngspice CPU against the target of 25 minutes: 620 s in eleven ring-only fits, 621 s in the phase-step run, 310 s in the offset bench, 272 s in the ten-cycle pair, 203 s in the split run, 196 s in the two edge runs, 161 s in the settling runs and 118 s in the agreement and tap-only comparison runs.
 
+### Clean-clone CI run of the pulsed switch
+
+One `.ci/run` on a clean clone of commit 48530cd, with an empty HOME and CI=true, ran every bench on the pulsed switch and the sampled detector (schematic, ngspice 45) and ended SIGNOFF FAIL on model_match and loop_lock, so this revision is not released. The run was stopped after the spec group, before the fault group and the tests. Every ring, polarity and model row held at tt, ss and ff.
+
+| Figure | tt 1.0 | tt 0.8 | ss 1.0 | ss 0.8 | ff 1.0 | ff 0.8 |
+|---|---|---|---|---|---|---|
+| locked | 1 | 1 | 1 | 0 | 1 | 0 |
+| static_err_ps | 2.46 | 2.31 | 3.75 | 3.65 | 1.84 | 2.30 |
+| settle_err_pct (model, transistors in ns) | 20.70 (4.90, 6.17) | 22.56 (7.64, 9.87) | 23.07 (5.21, 6.77) | 24.84 (7.43, 9.88) | 4.37 (6.35, 6.09) | 28.85 (6.50, 9.14) |
+| zero_work_ps (signed) | -2.51 | -1.83 | -2.95 | -2.32 | -2.03 | -1.26 |
+| tap_interval_ps | 0.85 | 0.86 | 0.89 | 0.92 | 0.93 | 0.82 |
+| lane_spacing_err_ps | 1.16 | 0.67 | 1.55 | 0.58 | 0.72 | 0.52 |
+| lane_duty_min_pct, max | 27.7, 28.0 | 28.8, 29.0 | 31.9, 32.2 | 32.3, 32.3 | 23.2, 23.4 | 22.0, 22.1 |
+| lane_line_dbc | -41.0 | -49.6 | -42.0 | -51.8 | -44.5 | -49.1 |
+| absorbed_ps | -0.49 | -0.19 | -0.34 | -0.15 | -0.57 | -0.68 |
+| lock range held below, above (% of fref); slope's figure | 0.58, 0.65; 8.65 | 0.40, 0.63; 6.70 | 0.41, 0.77; 8.06 | 0.39, 0.40; 6.74 | 0.48, 0.61; 6.41 | 0.63, 0.60; 8.18 |
+| power_mw | 0.457 | 0.380 | 0.440 | 0.369 | 0.486 | 0.409 |
+| ref_to_p0_ps | 163.5 | 171.4 | 203.5 | 214.5 | 139.6 | 154.2 |
+| loop bench ngspice CPU (s) | 2,802 | 3,440 | 2,855 | 3,607 | 4,447 | 4,094 |
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| fmin_ghz, fmax_ghz | 0.627, 1.475 | 0.531, 1.337 | 0.726, 1.553 |
+| overlap_pct, start_ok | 62.7, 1 | 54.0, 1 | 69.6, 1 |
+| trim_step_ps (slope's lock range, % of fref) | 14.68 (8.03) | 9.97 (7.82) | 18.59 (9.25) |
+| detector_polarity (judged, wrong) | 1 (11, 0) | 1 (11, 0) | 1 (12, 0) |
+| lock_time_us, track_bw_mhz, rj_ps (model) | 5.30, 0.617, 1.70 | 5.32, 0.503, 1.77 | 5.20, 0.617, 1.96 |
+
+Against the first injection the lane spacing fell from 16 to 24 ps to 0.5 to 1.6 ps, the worst line from about -19 dBc to -41 to -52 dBc, the absorbed phase from 41 to 55 ps to under 0.7 ps a period and static_err_ps from 12.4 to 15.1 ps to 1.8 to 3.8 ps. The transistor phase step settles slowly because the switch's correction saturates near 12 ps a cycle, which the model's Adler ring does not copy (see Design failures). The loop bench costs 47 to 74 ngspice CPU minutes a case in this run, against the target of 25.
+
 ### Model
 
 The real-number model in `model/` has one SystemVerilog module a block (refbuf, the injected ring, the combiners with their drivers, the detector with its retime flop, and the divide-by-four) under `napec_core_model`, which has the logic-side ports of napec_core. It reads its parameters from a plain text file named by the plusarg `+params`, and a missing file or key stops the run. The ring advances its phase at every rising reference edge by the exact solution of Adler's equation over that period, with its free-running frequency taken from the band and trim table and scaled by the supply and temperature coefficients, and injection acts only while inj_en is high. The detector decides bb = 1 when the phase lies above its split and at random (fixed seed) within its aperture, and the retime flop passes the latest decision on the falling edge of clk4. Every driver latches its enable while its phase is low. The model asserts that band and trim are legal codes, that the running phases lie 90 degrees apart and that no pulse is shorter than 40% of an output period. `model/tb/napec_model_tb.sv` closes the model around the real `napec_ctrl` with a reference generator, a 100 MHz pclk with an APB3 driver, and the supply and temperature as real signals. It checks in every case that the ring never slips while the lock flag is high, that oe changes only at a clk4 edge and that the outputs stay low without lock unless forced. `model/run.py` builds it with Icarus or Verilator and runs one case, and both simulators give the same lock times and codes.
