@@ -132,8 +132,8 @@ The landed first loop was read as a designer reads it at review: the netlists, t
    * - R12
      - The detector sampled 7.7 to 9.5 ps late at tt and 12.4 to 14.2 ps late at ss, mostly systematic, because the precharged integration nodes and their 1 fF loads delayed the aperture. Tracking centres the tap on the sampling instant, so static phase error passed 10 ps from the detector alone.
      - blocker
-     - The detector takes its own clock, bbclk, two inversions off ref_in, which runs ahead of refp by about the comparator's integration time, and its sense nodes carry gate capacitors, which do not follow cscale. The ten-cycle runs of the ``loop`` bench then showed the core's split 1 to 5.5 ps later than the offset bench's, which is 8.9 to 12.4 ps late. The waveforms of those runs show the tap pair crossing near 0.1 V under the injection pair, where the NMOS input pair has almost no overdrive, while the offset bench crossed its taps at half of vring. Still open: a PMOS-input detector clocked by three inversions, on an offset bench with the injection on its taps and the core's tap skew, reads within 1.5 ps of the crossing at every corner and reference end, and lands once its heavier tap loads are retuned into the ring and the loop's presets.
-     - The detector offset run of the ``loop`` bench, nominal and eight drawn copies in one deck, at every corner and both reference ends, and the ten-cycle runs' decisions. Row static_phase and the project row detector-aperture stand in ``signoff/pending``.
+     - The detector holds taps 0 and 8 on two nodes through switches whose gate is a copy of the refn branch of the reference tree, and a PMOS-input StrongARM resolves the held difference two inversions later, so its split follows the tree, not the comparator's integration or the tap level. An antiphase twin front end loads the pair at its other crossing, and the other taps carry fixed sampler copies.
+     - The loop bench's split run reads the core's own split 0.95 to 1.37 ps after the zero-work instant (tt and ff at 1.0 GHz) and static_err_ps reads 1.84 to 3.75 ps at every corner and both reference ends in the clean-clone CI run of 48530cd; the offset bench's drawn copies lie within 1.24 to 2.06 ps of the nominal copy. That run failed loop_lock and model_match, so row static_phase stays in ``signoff/pending``.
    * - R13
      - The closed-loop run lasted 72 to 90 ns while napec_track ignores bb for 200 ns after inj_en rises, so the logic never acted and an inverted detector passed. One such run also cost 25 to 35 CPU minutes.
      - blocker
@@ -317,8 +317,8 @@ The landing that made the loop lock at tt, ss and ff was read against its netlis
    * - R21
      - The loop locks where the injection works hardest. The NMOS pair pulls tap 0 low for the whole half period that refp is high, and tap 8 for the other half, so the pair's phase at zero detuning lies 19.7 to 23.4 ps after the refp and refn crossing, tracking runs the ring 4.1 to 5.0% above fref, and the injected stage absorbs 41 to 56 ps a period. The lanes show 16 to 24 ps of spacing error and lines near -19 dBc.
      - blocker
-     - Not in this revision. Tap 0 and tap 8 are to be pulled together for a short pulse at the rising reference edge only, with a lock range of a few per cent of fref on both sides and the pulse's zero-work instant on the refp and refn crossing.
-     - ``loop`` bench figures zero_work_ps, absorbed_ps, tap_interval_ps and the lane figures at every corner and both reference ends, which show the fault as it stands. No run shows the fix yet.
+     - A switch across the tap 0 pair on a short pulse at the rising reference edge, launched from the root of the reference tree, holds the ring where the injection does little work.
+     - ``loop`` bench figures in the clean-clone CI run of 48530cd: absorbed_ps 0.15 to 0.68 ps, lane spacing 0.52 to 1.55 ps and lines -41.0 to -51.8 dBc at every corner and both reference ends. That run failed loop_lock and model_match, so the fix is not released.
    * - R24
      - With a lock range of a few per cent, one trim LSB moves the tap 1 to 2 ps, while the DAC's worst step over the eight seeds is 26.8 LSB (codes 511 to 512, about 15 one-fin units near weak inversion), so the 4 ps trim step needs a worst step of 2 to 4 LSB.
      - serious
@@ -332,13 +332,13 @@ The landing that made the loop lock at tt, ss and ff was read against its netlis
    * - R26
      - A pulse made from refp by a delay and a gate centres two gate delays and half its width after the crossing, about 20 ps at tt, 30 at ss and 14 at ff.
      - blocker
-     - Not in this revision. The pulse is to be launched through matched cells from an early refbuf stage, and the detector clocked from the same tree.
-     - ``loop`` bench figure zero_work_ps at every corner and both reference ends (19 to 22 ps today); the project row on the zero-work instant comes with the fix.
+     - The pulse is the NOR of a lead and a trail branch of the same tree as refp and refn, from its input inverter.
+     - ``loop`` row zero_work (pending): 1.26 to 2.95 ps before the crossing in the clean-clone CI run of 48530cd, over 2 ps at four of the six cases.
    * - R27
      - Allowing 2 ps between the zero-work instant and the crossing and 2 ps between split and instant would absorb up to 4 ps a period against the spur budget's 0.3 ps systematic.
      - blocker
      - Not in this revision. Absorbed phase at the tracked code at most 0.3 ps a period and tap intervals within 0.5 ps of T/16, with the lock range chosen with the trim step.
-     - ``loop`` bench figures absorbed_ps and tap_interval_ps at every corner and both reference ends; the project row on the tap intervals comes with the fix.
+     - ``loop`` rows tap_interval (pending, 0.82 to 0.93 ps in the clean-clone CI run of 48530cd) and the figure absorbed_ps (0.15 to 0.68 ps).
    * - R28
      - A pulse that treats tap 0 and tap 8 alike holds the ring as firmly half a period off, where every detector decision inverts and tracking runs the trim to a rail or slips.
      - serious
@@ -348,7 +348,7 @@ The landing that made the loop lock at tt, ss and ff was read against its netlis
      - Adler's sinusoid misstates a short pulse's correction near lock by 4 to 6 times, so the model would settle a T/16 step in about 25 cycles against 4 to 5 on transistors.
      - serious
      - Not in this revision. The model's ring takes a correction-against-phase curve measured at the corner from transistor runs at fixed detunings.
-     - ``loop`` row model_match, met today with Adler's model on today's injection.
+     - ``loop`` row model_match, which fails in the clean-clone CI run of 48530cd at five of the six cases (20.70 to 28.85%): the switch's correction saturates near 12 ps a cycle and Adler's model does not (doc/failures.md, Model settles faster than the switch after the phase step).
    * - R30
      - With both reference edges injecting, a 49/51 reference at 1 GHz moves the second injected edge by 10 ps, a 5 ps spacing step and a line near -33 dBc on its own.
      - serious
@@ -377,18 +377,18 @@ The landing that cut the sign-off's cost was read at commit c55874e, and the loo
    * - R36
      - At all six loop cases the low preset runs 1.76 to 1.88% above fref, the floor below which a ring lost lock, so the floor and not the rule places it, 4.7 to 8.0 ps past the target. Where the floor lands short of the core's split, both ten-cycle runs decide the same way and loop_lock reads 0 for where the floor fell.
      - serious
-     - Not in this revision, because today's one-sided lock range sets the floor. Presets are to be placed around the split that the core's own decisions show, and where a floor binds the bench prints the margin and fails with that reason.
-     - ``loop`` rows loop_lock_tt and loop_lock at every corner and both reference ends.
+     - Presets sit 2.5 codes either side of the code where the core's own decisions split, within a quarter of the lock range that ring-only edge runs establish, and the bench fails with the margin where that leaves a preset within one code of the split.
+     - ``loop`` rows loop_lock_tt and loop_lock. In the clean-clone CI run of 48530cd the high preset at ss and 0.8 GHz decided once the wrong way during its pull-in, so loop_lock read 0 there (doc/failures.md, Lock lost at the ten-cycle preset at ss and 0.8 GHz).
    * - R38
      - The tracked code is where the line through the ten-cycle runs' phases reaches the offset bench's nominal split, so the phase-step run settles at that split by construction, while the core's own detector splits 1 to 5.5 ps later. static_err_ps leaves that lateness out.
      - blocker
-     - Not in this revision. The tracked code is to be the code at which the core's own decisions in whole-core runs change sign, found within one code, and static_err_ps that run's settled phase plus the drawn copies' spread about the nominal copy.
-     - ``loop`` row static_phase, pending at every corner.
+     - The split run displaces single reference edges of an injected whole-core run and reads each cycle's decision against its own tap phase, and the split code is where the ten-cycle runs' phase line meets that split. It is not confirmed within one code by runs either side.
+     - ``loop`` row static_phase, met at every corner and both reference ends in the clean-clone CI run of 48530cd (1.84 to 3.75 ps), pending while loop_lock and model_match fail.
    * - R37
      - The injected runs' settle test allowed a spread of 0.1·T/16 over the judged edges, so a run at ff and 1.0 GHz, 1.03% above fref, whose phase rose 1.1 ps a cycle (18.35 to 22.87 ps), passed and gave a lock range of 55% where the ten-cycle runs read 78%. The loop bench corrected only its own copy of the model bench by setting that bench's pull-in from outside.
      - serious
-     - An injected run counts as locked only when at least four judged edges agree within 0.1 ps, the mean of their first half against that of their second. Both benches take the pull-in (six cycles) and this test from one module, and the pull-in is an argument of the model bench's injected run.
-     - ``tests/test_injection.py`` (the ff run's phases fail, a flat run passes, three edges fail), and the injected runs of the loop and model benches at every corner, whose judged halves agreed within 0.06 ps in the development runs of abbd344 (datasheet, Lanes and injected phase).
+     - An injected run counts as locked only when at least four judged edges agree within 0.1 ps, the mean of their first half against that of their second. The loop, model and ring benches take this test from one module, and each passes its own pull-in (12, 10 and 12 cycles) as an argument.
+     - ``tests/test_injection.py`` (the ff run's phases fail, a flat run passes, three edges fail), and the injected runs of the loop, model and ring benches at every corner.
    * - R40
      - The reference buffer deck printed its stop, six periods, with four digits and checked the run's end against the unrounded stop, so at 0.93 and 0.86 GHz the loop bench stopped with "buffer: stopped at 6.452e-09 s of 6.452e-09 s" at every corner before any loop run.
      - serious
