@@ -412,7 +412,7 @@ At ff and 1.0 GHz the edge runs' line put the split code at 558.69, and the pres
 ## Clean-clone CI run of the pulsed switch and the sampled detector
 
 ### Model settles faster than the switch after the phase step
-One `.ci/run` on a clean clone of 48530cd (empty HOME, CI=true) ended SIGNOFF FAIL. model_match read settle_err_pct 20.70, 22.56, 23.07, 24.84 and 28.85% at tt 1.0, tt 0.8, ss 1.0, ss 0.8 and ff 0.8 GHz, against 20, and 4.37% at ff 1.0. The transistor phase-step run settles a T/16 step in 6.09 to 9.88 ns and the model in 4.90 to 7.64 ns. The tap phase after the step at tt and 1.0 GHz recovers 8.7, 11.0, 12.1, 12.0, 8.5, 5.0, 2.1 and 1.0 ps in successive cycles (errors from 61.6 ps down), so the switch's correction is linear with Adler's slope (about 0.54 of the error a cycle, the 8.65% of fref that the ten-cycle runs' slope reads) only within about 10 ps and saturates at about 12 ps a cycle, 1.2% of the period, which is also where the ring lost lock at 1.25% in the injection bench. The model's ring applies Adler's sinusoid with the slope's lock range, which saturates only near a quarter period, so it recovers the 62.5 ps step in three cycles of proportional correction. The fix is the correction-against-phase curve of design review R29, measured from transistor runs at fixed detunings out to the saturation (the edge runs of the loop bench stop at 0.4 to 0.77%, lower bounds, so they do not reach it), or a switch strong enough that the step lies inside its linear range. Neither is in this revision.
+One `.ci/run` on a clean clone of 48530cd (empty HOME, CI=true) ended SIGNOFF FAIL. model_match read settle_err_pct 20.70, 22.56, 23.07, 24.84 and 28.85% at tt 1.0, tt 0.8, ss 1.0, ss 0.8 and ff 0.8 GHz, against 20, and 4.37% at ff 1.0. The transistor phase-step run settles a T/16 step in 6.09 to 9.88 ns and the model in 4.90 to 7.64 ns. The tap phase after the step at tt and 1.0 GHz recovers 8.7, 11.0, 12.1, 12.0, 8.5, 5.0, 2.1 and 1.0 ps in successive cycles (errors from 61.6 ps down), so the switch's correction is linear with Adler's slope (about 0.54 of the error a cycle, the 8.65% of fref that the ten-cycle runs' slope reads) only within about 10 ps and saturates at about 12 ps a cycle, 1.2% of the period, which is also where the ring lost lock at 1.25% in the injection bench. The model's ring applies Adler's sinusoid with the slope's lock range, which saturates only near a quarter period, so it recovers the 62.5 ps step in three cycles of proportional correction. The fix is the correction-against-phase curve of design review R29, measured from transistor runs at fixed detunings out to the saturation (the edge runs of the loop bench stop at 0.4 to 0.77%, lower bounds, so they do not reach it), or a switch strong enough that the step lies inside its linear range. Neither is in this revision. A model capped at the detuning that the edge runs hold (0.4 to 0.77% of fref) would also stop locking the model bench's cold starts that trim acquisition hands over up to 0.66% off (design review R41), so the cap, the edge search and the end of acquisition must move together.
 
 ### Lock lost at the ten-cycle preset at ss and 0.8 GHz
 In the same run loop_lock read 0 at ss and ff at 0.8 GHz. At ss the high preset (trim 408, 0.077% of fref from the split code 404.77) settled 2.3 ps past the core's split, but its first decision, taken during pull-in at 9.0 ns while the phase was still within the split, called the tap late, so the accumulator moved away from the split code once. The bench prints the count of faults but not each one, so the fault at ff and 0.8 GHz is not known from the log; its ten-cycle, settling and phase-step runs read as expected. Presets 2.5 codes from the split leave less than the pull-in's excursion at 0.8 GHz, where a code moves the phase about 0.8 ps.
