@@ -418,4 +418,4 @@ One `.ci/run` on a clean clone of 48530cd (empty HOME, CI=true) ended SIGNOFF FA
 In the same run loop_lock read 0 at ss and ff at 0.8 GHz. At ss the high preset (trim 408, 0.077% of fref from the split code 404.77) settled 2.3 ps past the core's split, but its first decision, taken during pull-in at 9.0 ns while the phase was still within the split, called the tap late, so the accumulator moved away from the split code once. The bench prints the count of faults but not each one, so the fault at ff and 0.8 GHz is not known from the log; its ten-cycle, settling and phase-step runs read as expected. Presets 2.5 codes from the split leave less than the pull-in's excursion at 0.8 GHz, where a code moves the phase about 0.8 ps.
 
 ### The loop bench's edge runs stop short of the lock range
-The edge runs of the loop bench try 0.6% and then 0.4% of fref, so they establish only that. The injection bench on the same circuits (tap-only cut, tt, 1.0 GHz, band 3, trim 384, `python3 benches/injection.py DIR tt 1.0 3 384 --lock-guess 0.04`, development run of 4a2b1f0's circuits) held lock 1.0% above and below the ring, settling 15.7 ps before and 25.2 ps after the crossing with the halves of 32 judged edges within 0.07 ps, which is 10 ps of correction a cycle, close to the 12 ps at which the phase step saturates. The zero-work instant read -1.55 ps, the split 0.24 ps after it and the worst interval at zero detuning -0.75 ps. A two-fin switch (same length) held 1.5% on both sides at tt and at ff and 1.0 GHz (band 5, trim 558), with the zero-work instant at -1.52 and -1.72 ps and the split 0.14 and 1.62 ps after it, but its worst interval at zero detuning grew to 1.36 and 1.25 ps, so it was not kept. Each run cost 926 to 1,085 s of ngspice CPU.
+The edge runs of the loop bench try 0.6% and then 0.4% of fref, so they establish only that. The injection bench on the same circuits (tap-only cut, tt, 1.0 GHz, band 3, trim 384, `python3 benches/injection.py DIR tt 1.0 3 384 --lock-guess 0.04`, development run of 23092e4) held lock 1.0% above and below the ring, settling 15.7 ps before and 25.2 ps after the crossing with the halves of 32 judged edges within 0.07 ps, which is 10 ps of correction a cycle, close to the 12 ps at which the phase step saturates. The zero-work instant read -1.55 ps, the split 0.24 ps after it and the worst interval at zero detuning -0.75 ps. A two-fin switch (same length) held 1.5% on both sides at tt and at ff and 1.0 GHz (band 5, trim 558), with the zero-work instant at -1.52 and -1.72 ps and the split 0.14 and 1.62 ps after it, but its worst interval at zero detuning grew to 1.36 and 1.25 ps, so it was not kept. Each run cost 926 to 1,085 s of ngspice CPU.
