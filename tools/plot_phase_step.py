@@ -1,0 +1,78 @@
+#!/usr/bin/env python3
+"""Lock transient at the tracked code: the tap phase at every reference edge of the loop bench's
+phase-step run, read from the bench's log (command.log of a loop case in a sign-off run)."""
+
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+PHASES = re.compile(r"^phase-step run: phase ((?:\S+ )+)ps$")
+SETTLED = re.compile(r"^phase-step run: settled phase (\S+) ps")
+
+
+def read_phases(log):
+    """Tap phase in ps at each reference edge of the phase-step run, and its settled phase."""
+    phases, settled = [], []
+    for line in Path(log).read_text().splitlines():
+        line = line.strip()
+        match = PHASES.match(line)
+        if match:
+            try:
+                phases.append([float(value) for value in match.group(1).split()])
+            except ValueError as error:
+                raise ValueError(f"{log}: unreadable phase {error}") from error
+        match = SETTLED.match(line)
+        if match:
+            try:
+                settled.append(float(match.group(1)))
+            except ValueError as error:
+                raise ValueError(f"{log}: unreadable settled phase {error}") from error
+    if len(phases) != 1 or len(settled) != 1:
+        raise ValueError(f"{log}: {len(phases)} phase lines and {len(settled)} settled lines, one of each needed")
+    values = phases[0]
+    if len(values) < 2 or not all(math.isfinite(value) for value in values + settled):
+        raise ValueError(f"{log}: phases are not a finite series")
+    return values, settled[0]
+
+
+def plot(out, logs, labels):
+    figure, axes = plt.subplots(figsize=(6.0, 3.2))
+    for log, label in zip(logs, labels):
+        phases, settled = read_phases(log)
+        axes.plot(range(len(phases)), phases, marker=".", markersize=3, linewidth=0.8,
+                  label=f"{label} (settled {settled:.2f} ps)")
+    axes.set_xlabel("reference edge of the phase-step run")
+    axes.set_ylabel("tap 0 fall from refp rise (ps)")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=6, loc="lower right")
+    figure.suptitle("NAPEC lock at the tracked code and a T/16 reference step, schematic", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out, dpi=100)
+    if Path(out).stat().st_size > 100_000:
+        raise ValueError(f"{out} is over 100 kB")
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("out", help="PNG to write")
+    parser.add_argument("runs", nargs="+", help="LABEL=LOG, a loop bench log")
+    args = parser.parse_args(argv)
+    pairs = [run.split("=", 1) for run in args.runs]
+    if any(len(pair) != 2 for pair in pairs):
+        parser.error("each run is LABEL=LOG")
+    plot(args.out, [pair[1] for pair in pairs], [pair[0] for pair in pairs])
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except (OSError, ValueError) as error:
+        print(f"plot_phase_step: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -60,7 +60,7 @@ The sign-off's fault check runs four faults on patched copies: detector_swap thr
 | `benches/` | the sign-off benches (`ring.py`, `loop.py`, `polarity.py`, `model.py`, `logic.py`, `flow.py` with its OpenROAD and OpenSTA sessions), their library `napec/`, the d_cosim wrapper of the logic and the behavioural blocks |
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items |
 | `tests/` | unit tests of the measurement code, the RTL testbenches, the model runner, the co-simulation and the circuit check, the model's parameter files for the logic bench in `tests/cases/model/`, and the fault patches in `tests/faults/` |
-| `tools/` | `check_circuits.py`, which fails any element in `circuits/` other than a transistor, capacitor, resistor or subcircuit call, `plot_tuning.py`, which draws the tuning curves from a sign-off run's ring tables, `plot_lock.py`, which draws the model's lock transient from the model bench's Verilator cold starts, and `plot_layout.py`, which draws the routed logic from the flow's GDS |
+| `tools/` | `check_circuits.py`, which fails any element in `circuits/` other than a transistor, capacitor, resistor or subcircuit call, `plot_tuning.py`, which draws the tuning curves from a sign-off run's ring tables, `plot_lock.py`, which draws the model's lock transient from the model bench's Verilator cold starts, `plot_phase_step.py`, which draws the tap phase of the loop bench's phase-step run at the tracked code from the bench's log, and `plot_layout.py`, which draws the routed logic from the flow's GDS |
 | `doc/` | datasheet, design review findings, design failures, tuning curves, phase noise by source, the lock transient |
 
 ## Tools
