@@ -106,6 +106,19 @@ def test_loaded_driver_without_parasitics_is_counted():
     assert flowreports.timing(text)["unannotated"] == 2
 
 
+def test_annotation_name_that_is_neither_pin_nor_net_fails():
+    text = case("timing_slow.txt").replace("unannotated_unknown_names 0",
+                                           "unannotated_unknown _9999_/Q\nunannotated_unknown_names 1")
+    with pytest.raises(flowreports.FlowReportError):
+        flowreports.timing(text)
+
+
+def test_annotation_without_its_unknown_count_fails():
+    text = case("timing_slow.txt").replace("unannotated_unknown_names 0\n", "")
+    with pytest.raises(flowreports.FlowReportError):
+        flowreports.timing(text)
+
+
 @pytest.mark.parametrize("section", ["annotation", "constraints", "setup", "hold", "worst", "end"])
 def test_missing_section_fails(section):
     text = case("timing_slow.txt").replace(f"== {section}\n", "")

@@ -16,6 +16,7 @@ with_output_to_variable annotation {
     report_parasitic_annotation -report_unannotated
 }
 set loaded 0
+set unknown 0
 foreach line [split $annotation "\n"] {
     set name [string trim $line]
     if {[string match "Found *" $name]} {
@@ -30,6 +31,12 @@ foreach line [split $annotation "\n"] {
         set net [get_nets -quiet -of_objects $driver]
     } else {
         set net [get_nets -quiet $name]
+        # a name that is neither a pin nor a net is a line this loop cannot read
+        if {$net eq "" || $net eq "NULL"} {
+            incr unknown
+            puts "unannotated_unknown $name"
+            continue
+        }
     }
     if {$net eq "" || $net eq "NULL"} {
         continue
@@ -40,6 +47,7 @@ foreach line [split $annotation "\n"] {
     }
 }
 puts "unannotated_loaded_drivers $loaded"
+puts "unannotated_unknown_names $unknown"
 
 puts "== constraints"
 check_setup -verbose

@@ -147,6 +147,9 @@ def timing(text):
         raise FlowReportError("the parasitic annotation report does not parse")
     partial = re.search(r"^Found (\d+) partially unannotated drivers", annotation, re.M)
     loaded = count(keyed(annotation, "unannotated_loaded_drivers", "annotation"), "unannotated loaded drivers")
+    unknown = count(keyed(annotation, "unannotated_unknown_names", "annotation"), "unannotated unknown names")
+    if unknown:
+        raise FlowReportError(f"the parasitic annotation report names {unknown} drivers that are neither pins nor nets")
 
     setup = worst(paths(parts["setup"], "setup"))
     hold = worst(paths(parts["hold"], "hold"))
