@@ -91,6 +91,10 @@ TAP_AGREEMENT = 0.1e-12
 # ten-cycle runs, whose tap phase settled within 0.2 ps of its end by the fifth cycle at tt and ff
 PULL_IN_CYCLES = 5
 JUDGED_CYCLES = 10
+# The logic decides at a rising clk4 edge on bb, which the retimer took at the falling edge two cycles
+# earlier from the detector's latest sample, so a decision carries the sample of a reference edge two
+# to three cycles before it. A decision is judged only when that edge lies within the judged cycles.
+DECISION_LAG_CYCLES = 3.5
 
 # phase-step run
 # The pulsed switch's correction saturates within tens of ps, so the T/16 step takes about seven
@@ -511,7 +515,7 @@ def lock_edge(corner, fref, netlist, band, fit, bias, buffer, folder, costs, sid
             continue
         log(f"lock edge {100 * detuning / fref:+.2f}% (trim {fit['trim']}): held at {run['phase'] * 1e12:.2f} ps, "
             f"halves {run['halves'] * 1e12:+.3f} ps")
-        return abs(detuning) / fref, dict(run, trim=fit["trim"])
+        return abs(detuning) / fref, dict(run, trim=fit["trim"], share=detuning / fref)
     raise LoopError(f"the ring holds lock {'above' if side > 0 else 'below'} fref at none of "
                     + ", ".join(f"{100 * share:.1f}%" for share in LOCK_EDGES) + ", so no lock range is established there")
 
@@ -618,7 +622,21 @@ def block_fits(corner, fref, folder, bias, buffer, costs, pool, nodes_job):
     fits = preset_fits(band, fitted_low, fitted_high, fref, ratio, fitted)
     fits.update(origin=origin, middle=middle, estimate=estimate, split=split, reach=(low_reach, high_reach),
                 edges=(low_run, high_run), line=line, nodes=nodes)
+    outside = [side for side in ("low", "high") if outside_quarter(fits[side], fref, fits["reach"])]
+    if outside:
+        # the lock fits' line spans tens of codes, so a preset near the quarter can land past it
+        presets = closed_loop.place_presets(estimate, fits["free"], fits["gain"], fref, fits["reach"],
+                                            PRESET_DISTANCE, PRESET_MARGIN, ringdeck.TOP)
+        log(f"preset {' and '.join(outside)} runs over a quarter of the established lock range from fref, presets "
+            f"placed again on their own line at {presets[0]} and {presets[1]}")
+        fits = replaced_fits(corner, fref, folder, bias, costs, pool, fits, presets)
     return fits
+
+
+def outside_quarter(fit, fref, reach):
+    """Whether a preset's fit runs over a quarter of the lock range established on its side of fref."""
+    share = fit["frequency"] / fref - 1
+    return abs(share) > (reach[0] if share < 0 else reach[1]) / 4
 
 
 def preset_fits(band, low, high, fref, ratio, fitted):
@@ -891,13 +909,14 @@ def ten_cycle_run(corner, fref, fits, side, buffer, folder, costs):
     judged = edges >= unblank
     faults = closed_loop.slips(phase[judged], period)
     faults += window_drift(data, unblank, judged_stop, period, f"ten-cycle run {side}")
-    inside = [row for row in decisions if unblank <= row[0] < judged_stop]
+    window = (unblank + DECISION_LAG_CYCLES * period, judged_stop)
+    inside = [row for row in decisions if window[0] <= row[0] < window[1]]
     log(f"ten-cycle run {side} (trim {run['trim']}): phase "
         + " ".join(f"{value * 1e12:.1f}" for value in phase) + " ps")
-    log(f"ten-cycle run {side}: decisions " + "; ".join(
+    log(f"ten-cycle run {side}: decisions judged from {window[0] * 1e9:.2f} ns, " + "; ".join(
         f"{row[0] * 1e9:.2f} ns bb={row[1]} {row[2]:.4f} to {row[3]:.4f}" for row in inside))
     return {"side": side, "trim": run["trim"], "phase": float(np.mean(phase[judged])),
-            "detuning": run["frequency"] - fref, "faults": faults, "decisions": decisions, "window": (unblank, judged_stop)}
+            "detuning": run["frequency"] - fref, "faults": faults, "decisions": decisions, "window": window}
 
 
 def ten_cycle_pair(corner, fref, fits, buffer, folder, costs, pool):
@@ -955,6 +974,11 @@ def step_run(corner, fref, fits, origin, buffer, folder, costs, name="step"):
     data, _ = transistor_run(corner, name, make, stop, folder, costs, extra=STEP_PROBES)
     result = analyse_step(corner, fref, data, first, settled_start, step_at, stop)
     result["code"] = code
+    # the correction of one reference edge, the ring's own drift a period taken out
+    drift = (1 - origin["frequency"] / fref) * period
+    result["pull"] = closed_loop.largest_pull(result["edges"], result["trace"], step_at, result["phase"], drift)
+    log(f"phase-step run: largest correction of one reference edge {result['pull'] * 1e12:.2f} ps, the ring at "
+        f"trim {code} drifting {drift * 1e12:+.2f} ps a period")
     return result
 
 
@@ -1014,7 +1038,7 @@ def analyse_step(corner, fref, data, first, settled_start, step_at, stop):
         log(f"phase-step run: {fault}")
     return {"phase": settled, "settle": settle, "faults": faults, "power": power, "spread": spread,
             "drift": closed_loop.drift(t, data["vring"], settled_start, step_at, period),
-            "delay": float(np.mean(delays)), **shape}
+            "delay": float(np.mean(delays)), "edges": edges, "trace": phase, **shape}
 
 
 def lane_figures(corner, fref, data, start, end):
@@ -1099,17 +1123,26 @@ MODEL_APERTURE = 0.25e-12
 UNMEASURED_DELAYS = {"clk4_delay_s": 40e-12, "ref4_delay_s": 40e-12, "phase_delay_s": 60e-12}
 
 
-def model_parameters(corner, fits, flock, centre, target, buffer):
-    """The model's parameter file from this run's own fits, lock range, detector split and buffer delay."""
+def model_pull(fits, zero, fref):
+    """The model's small-signal pull: Adler's lock range through each edge run's settled phase, and their
+    mean, which spans the errors of the step's tail better than the ten-cycle runs' slope near zero."""
+    ranges = [closed_loop.chord_lock_range(run["share"], run["phase"], zero, 1 / fref) for run in fits["edges"]]
+    return float(np.mean(ranges)), ranges
+
+
+def model_parameters(corner, fits, pull, centre, target, buffer):
+    """The model's parameter file from this run's own fits, pull, detector split and buffer delay."""
     codes = [fits["low"]["trim"], fits["high"]["trim"]]
     middle, slope = modelbench.trim_line(codes, [fits["low"]["frequency"], fits["high"]["frequency"]])
     table = modelbench.band_table(fits["band"], middle, slope, fits["band_ratio"])
     values = {"vdd": corner.vdd, "temp": corner.temp, "vdd_coeff": 0.0, "temp_coeff": 0.0,
-              "lock_range_hz": flock, "centre_s": centre, "detector_split_s": target,
+              "lock_range_hz": pull["range"], "pull_cap_s": pull["cap"], "centre_s": centre, "detector_split_s": target,
               "detector_aperture_s": MODEL_APERTURE, "refbuf_delay_s": buffer, **UNMEASURED_DELAYS}
     notes = {"vdd_coeff": "not measured here; the step case holds vdd",
              "temp_coeff": "not measured here; the step case holds temp",
-             "lock_range_hz": "slope of the ten-cycle runs' settled phase against detuning",
+             "lock_range_hz": "Adler's map through the edge runs' settled phases, "
+                              + " and ".join(f"{value / 1e6:.1f}" for value in pull["ranges"]) + " MHz, mean",
+             "pull_cap_s": "the phase-step run's largest correction of one reference edge",
              "centre_s": "zero-work instant, the split run moved to zero detuning on that slope",
              "detector_split_s": "the core's own split, from the split run's displaced edges",
              "detector_aperture_s": "the offset bench's fine step, not resolved",
@@ -1123,7 +1156,7 @@ def model_parameters(corner, fits, flock, centre, target, buffer):
     return modelbench.parameter_text(corner.name, values, table, notes)
 
 
-def model_settling(corner, fref, fits, flock, centre, target, buffer, folder):
+def model_settling(corner, fref, fits, pull, centre, target, buffer, folder):
     """Settling of the real-number model after the same T/16 reference step as the phase-step run.
 
     The transistor run steps the reference half a period before a reference edge and times settling from
@@ -1133,7 +1166,7 @@ def model_settling(corner, fref, fits, flock, centre, target, buffer, folder):
     folder = Path(folder) / "model"
     folder.mkdir(parents=True, exist_ok=True)
     params = folder / "loop.params"
-    params.write_text(model_parameters(corner, fits, flock, centre, target, buffer))
+    params.write_text(model_parameters(corner, fits, pull, centre, target, buffer))
     try:
         executable = model_run.build(MODEL_SIMULATOR, folder)
         run = model_run.run(executable, MODEL_SIMULATOR, params, "phase_step", folder, fref_hz=fref, step_s=step)
@@ -1282,12 +1315,13 @@ def bench(costs):
                 f"from fref, against a quarter of the established range, {25 * bound:.3f}%")
             if away > bound / 4 or abs(detuning) > bound / 4:
                 faults.append(f"ten-cycle run {side}: over a quarter of the established lock range")
+                log(faults[-1])
         bits = [{row[1] for row in runs[side]["decisions"] if runs[side]["window"][0] <= row[0] < runs[side]["window"][1]}
                 for side in ("low", "high")]
         if len(bits[0]) != 1 or len(bits[1]) != 1 or bits[0] == bits[1]:
             faults.append(f"ten-cycle decisions do not split: low {sorted(bits[0])}, high {sorted(bits[1])}")
+            log(faults[-1])
 
-        modelled = pool.submit(model_settling, corner, fref, fits, flock, zero, split, buffer, folder)
         settles = [pool.submit(settling_run, corner, fref, fits, flock, folder, costs, side) for side in (-1, 1)]
         try:
             stepped = stepped.result()
@@ -1321,7 +1355,12 @@ def bench(costs):
             log("settle_err_pct: not printed, because the phase-step run did not settle")
         else:
             try:
-                model_settle = modelled.result()
+                model_range, ranges = model_pull(fits, zero, fref)
+                log(f"model pull: lock range {model_range / 1e6:.2f} MHz, the mean of "
+                    + " and ".join(f"{value / 1e6:.2f}" for value in ranges) + " MHz through the edge runs, capped "
+                    f"at {stepped['pull'] * 1e12:.2f} ps a reference edge")
+                model_settle = model_settling(corner, fref, fits, {"range": model_range, "ranges": ranges,
+                                                                   "cap": stepped["pull"]}, zero, split, buffer, folder)
                 spice.figure("settle_err_pct", settle_error(model_settle, stepped["settle"]))
                 log(f"settle_err_pct: the model's settling {model_settle * 1e9:.3f} ns against the phase-step "
                     f"run's {stepped['settle'] * 1e9:.3f} ns")

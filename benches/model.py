@@ -652,7 +652,7 @@ def block_runs(corner, folder, costs):
                              f"{LOCK_SHARE}")
 
     values = {"vdd": corner.vdd, "temp": corner.temp, "vdd_coeff": vdd_coeff, "temp_coeff": temp_coeff,
-              "lock_range_hz": flock, "centre_s": phase_zero, "detector_split_s": split,
+              "lock_range_hz": flock, "pull_cap_s": 0.0, "centre_s": phase_zero, "detector_split_s": split,
               "detector_aperture_s": spread, "refbuf_delay_s": buffer, "clk4_delay_s": delays["clk4"],
               "ref4_delay_s": delays["ref4"], "phase_delay_s": delays["phase"]}
     notes = {"vdd": "supply of the fits (V)", "temp": "temperature of the fits (C)",
@@ -662,6 +662,8 @@ def block_runs(corner, folder, costs):
                               f", no operating point at {modelbench.other_temperature(corner.temp):g} C"),
              "lock_range_hz": f"phase slope of injected runs at {held} from band {band} trim {low}, Adler's "
                               "relation; the core loses lock at a smaller detuning",
+             "pull_cap_s": "0 leaves Adler's correction uncapped: these runs stay within the switch's linear pull, so "
+                           "they do not show its saturation",
              "centre_s": "phase at zero detuning, same runs",
              "detector_split_s": f"nominal detector at {FREF / 1e9:.2f} GHz, offset bench",
              "detector_aperture_s": "mixed decisions of the fine sweep, at least half its step",

@@ -28,6 +28,7 @@ module napec_ring_model (
     real vdd_coeff;
     real temp_coeff;
     real lock_range_hz;
+    real pull_cap_s;
     real centre_s;
 
     // Ring phase in cycles, tap 0 rising at whole cycles, linear in time from an anchor. The rate
@@ -80,7 +81,9 @@ module napec_ring_model (
 
     // Reference edge. The injection's correction is the exact solution of Adler's equation without
     // detuning over the reference period, tan(pi x) = tan(pi e) exp(-2 pi f_lock T), from the error
-    // e against the phase at zero detuning.
+    // e against the phase at zero detuning, and no larger than pull_cap_s a period: the pulsed switch
+    // corrects only while the pair switches, so its pull saturates far below Adler's quarter period.
+    // A cap of zero leaves Adler's correction whole.
     task automatic reference_edge(real now);
         real since_fall;
         real period;
@@ -110,6 +113,10 @@ module napec_ring_model (
             gain = $exp(-2.0 * PI * lock_range_hz * period);
             remaining = $atan2(gain * $sin(PI * error), $cos(PI * error)) / PI;
             pull = error - remaining;
+            if (pull_cap_s > 0.0 && pull > pull_cap_s / period)
+                pull = pull_cap_s / period;
+            else if (pull_cap_s > 0.0 && pull < -pull_cap_s / period)
+                pull = -pull_cap_s / period;
             // a pull that would slow the ring below a quarter of its rate is spread for longer
             spread = 0.5 * period;
             if (pull > 0.75 * free_hz * spread)
@@ -130,6 +137,7 @@ module napec_ring_model (
         vdd_coeff     = lookup("vdd_coeff");
         temp_coeff    = lookup("temp_coeff");
         lock_range_hz = lookup("lock_range_hz");
+        pull_cap_s    = lookup("pull_cap_s");
         centre_s      = lookup("centre_s");
 
         // The codes may still be unknown at time zero, so the ring starts at band 3 and mid trim

@@ -429,3 +429,80 @@ def test_presets_that_cannot_keep_the_margin_fail_with_it():
 def test_preset_placement_refuses_bad_input(arguments):
     with pytest.raises(LoopError):
         closed_loop.place_presets(*arguments)
+
+
+# the model's pull from held runs and from the phase step
+
+def held_phase(flock, share, zero, period):
+    """Settled phase of a ring share off fref under Adler's exact map, found by bisection on the error."""
+    gain = math.exp(-2 * math.pi * flock * period)
+    low, high = abs(share) * 1.0001, 0.4999
+    for _ in range(200):
+        error = (low + high) / 2
+        pull = error - math.atan(gain * math.tan(math.pi * error)) / math.pi
+        low, high = (error, high) if pull < abs(share) else (low, error)
+    return zero - math.copysign(error, share) * period
+
+
+@pytest.mark.parametrize("share", [0.006, -0.004])
+def test_chord_lock_range_known_answer(share):
+    phase = held_phase(90e6, share, -2e-12, 1e-9)
+    assert closed_loop.chord_lock_range(share, phase, -2e-12, 1e-9) == pytest.approx(90e6, rel=1e-6)
+    # twice the range holds the same ring much nearer the zero
+    nearer = held_phase(180e6, share, -2e-12, 1e-9)
+    assert abs(nearer + 2e-12) < abs(phase + 2e-12) * 0.7
+
+
+def test_chord_lock_range_refuses_the_wrong_side_and_bad_input():
+    # a fast ring held late of the zero is not a held run of Adler's map
+    with pytest.raises(LoopError, match="wrong side"):
+        closed_loop.chord_lock_range(0.006, 5e-12, 0.0, 1e-9)
+    with pytest.raises(LoopError, match="cannot hold"):
+        closed_loop.chord_lock_range(0.006, -3e-12, 0.0, 1e-9)
+    for values in ((float("nan"), -5e-12, 0.0, 1e-9), (0.006, -5e-12, 0.0, 0.0), (0.0, -5e-12, 0.0, 1e-9)):
+        with pytest.raises(LoopError):
+            closed_loop.chord_lock_range(*values)
+
+
+def step_recovery(corrections, drift, settled=-1e-12, step=-62.5e-12, before=6):
+    """Edges a period apart; the phase drops by step at the first stepped edge, then moves by each
+    correction (in the recovery's sense) plus the drift a period."""
+    edges = np.arange(before + len(corrections) + 1) * PERIOD
+    phase = [settled] * before + [settled + step]
+    sense = -math.copysign(1, step)
+    for value in corrections:
+        phase.append(phase[-1] + sense * value + drift)
+    return edges, np.array(phase), edges[before] - PERIOD / 2
+
+
+@pytest.mark.parametrize("step", [-62.5e-12, 62.5e-12])
+def test_largest_pull_known_answer_either_sense(step):
+    corrections = [9e-12, 12e-12, 11e-12, 6e-12, 3e-12]
+    edges, phase, at = step_recovery(corrections, 0.0, step=step)
+    assert closed_loop.largest_pull(edges, phase, at, -1e-12, 0.0) == pytest.approx(12e-12)
+    # the same largest in either place
+    edges, phase, at = step_recovery(corrections[::-1], 0.0, step=step)
+    assert closed_loop.largest_pull(edges, phase, at, -1e-12, 0.0) == pytest.approx(12e-12)
+
+
+def test_largest_pull_takes_out_the_drift():
+    # a ring that falls behind 0.8 ps a period helps a recovery upward, so the correction is smaller
+    edges, phase, at = step_recovery([9e-12, 12e-12, 6e-12], 0.8e-12)
+    assert closed_loop.largest_pull(edges, phase, at, -1e-12, 0.8e-12) == pytest.approx(12e-12)
+    assert closed_loop.largest_pull(edges, phase, at, -1e-12, 0.0) == pytest.approx(12.8e-12)
+
+
+def test_largest_pull_refuses_no_recovery_and_bad_input():
+    edges, phase, at = step_recovery([9e-12, 12e-12], 0.0)
+    with pytest.raises(LoopError, match="at least 3"):
+        closed_loop.largest_pull(edges[:-1], phase[:-1], at, -1e-12, 0.0)
+    flat = phase.copy()
+    flat[edges > at] = flat[edges > at][0]
+    with pytest.raises(LoopError, match="does not recover"):
+        closed_loop.largest_pull(edges, flat, at, -1e-12, 0.0)
+    garbled = phase.copy()
+    garbled[-1] = float("nan")
+    with pytest.raises(LoopError, match="not finite"):
+        closed_loop.largest_pull(edges, garbled, at, -1e-12, 0.0)
+    with pytest.raises(LoopError, match="differ"):
+        closed_loop.largest_pull(edges[:-1], phase, at, -1e-12, 0.0)

@@ -65,11 +65,29 @@ def test_model_parameters_carry_the_fits(tmp_path):
     fits = {"band": 3, "band_ratio": 1.09,
             "low": {"trim": 400, "frequency": 0.99e9}, "high": {"trim": 600, "frequency": 1.04e9},
             "middle": {"trim": 500, "frequency": 1.015e9}}
-    text = loop.model_parameters(corner, fits, 7e8, 20e-12, 10e-12, 30e-12)
+    pull = {"range": 7e8, "ranges": [6e8, 8e8], "cap": 11.5e-12}
+    text = loop.model_parameters(corner, fits, pull, 20e-12, 10e-12, 30e-12)
     lines = {line.split()[0] + (" " + line.split()[1] if line.startswith("band") else ""): line.split("#")[0].split()
              for line in text.splitlines() if line.strip()}
     assert float(lines["band 3"][2]) == pytest.approx(0.99e9 + 0.25e6 * 112)
     assert float(lines["band 3"][3]) == pytest.approx(0.25e6)
     assert float(lines["band 4"][2]) == pytest.approx((0.99e9 + 0.25e6 * 112) / 1.09)
     assert float(lines["lock_range_hz"][1]) == pytest.approx(7e8)
+    assert float(lines["pull_cap_s"][1]) == pytest.approx(11.5e-12)
+    assert "600.0 and 800.0 MHz" in text
     assert float(lines["detector_split_s"][1]) == pytest.approx(10e-12)
+
+
+def test_model_pull_is_the_mean_of_the_edge_runs():
+    # a ring 0.5% slow held 10 ps late and one 0.5% fast held 10 ps early of a zero at 0 ps
+    fits = {"edges": ({"share": -0.005, "phase": 10e-12}, {"share": 0.005, "phase": -16e-12})}
+    mean, ranges = loop.model_pull(fits, 0.0, FREF)
+    assert ranges[0] > ranges[1]
+    assert mean == pytest.approx((ranges[0] + ranges[1]) / 2)
+
+
+@pytest.mark.parametrize("frequency, outside", [(0.9985e9, False), (0.9983e9, True), (1.0011e9, False),
+                                                (1.0013e9, True)])
+def test_outside_quarter_reads_its_own_side(frequency, outside):
+    # 0.64% held below fref and 0.48% above: quarters of 0.16% and 0.12%
+    assert loop.outside_quarter({"frequency": frequency}, 1e9, (0.0064, 0.0048)) is outside

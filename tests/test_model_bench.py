@@ -370,7 +370,7 @@ def test_worst_bandwidth_fails_on_a_bad_step(bad):
 # parameter file
 
 VALUES = {"vdd": 0.7, "temp": 25, "vdd_coeff": 0.09, "temp_coeff": -3.0e-5, "lock_range_hz": 6.3e8,
-          "centre_s": 18.1e-12, "detector_split_s": 10.8e-12, "detector_aperture_s": 0.25e-12,
+          "pull_cap_s": 11.5e-12, "centre_s": 18.1e-12, "detector_split_s": 10.8e-12, "detector_aperture_s": 0.25e-12,
           "refbuf_delay_s": 29.0e-12, "clk4_delay_s": 97.4e-12, "ref4_delay_s": 37.6e-12, "phase_delay_s": 121.4e-12}
 TABLE = modelbench.band_table(4, 0.945e9, 2.4e5, 1.085)
 
@@ -387,7 +387,7 @@ def test_parameter_file_round_trip(tmp_path):
     assert "# measured" in path.read_text()
 
 
-@pytest.mark.parametrize("change", ["missing", "nan", "negative_range", "bands", "corner"])
+@pytest.mark.parametrize("change", ["missing", "nan", "negative_range", "negative_cap", "bands", "corner"])
 def test_parameter_text_rejects_bad_values(change):
     values, table, corner = dict(VALUES), list(TABLE), "tt"
     if change == "missing":
@@ -396,12 +396,18 @@ def test_parameter_text_rejects_bad_values(change):
         values["vdd_coeff"] = float("nan")
     elif change == "negative_range":
         values["lock_range_hz"] = -1.0
+    elif change == "negative_cap":
+        values["pull_cap_s"] = -1e-12
     elif change == "bands":
         table = table[:-1]
     elif change == "corner":
         corner = "t t"
     with pytest.raises(BenchError):
         modelbench.parameter_text(corner, values, table)
+
+
+def test_parameter_text_takes_a_zero_cap():
+    assert "pull_cap_s 0\n" in modelbench.parameter_text("tt", dict(VALUES, pull_cap_s=0.0), TABLE)
 
 
 @pytest.mark.parametrize("edit", [

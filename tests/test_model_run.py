@@ -88,6 +88,23 @@ def test_phase_step_moves_the_tap_early_by_the_step(built, tmp_path):
     assert np.all(np.abs(after[3:] - np.mean(before)) < 0.1 * step)
 
 
+def test_capped_pull_recovers_the_step_at_the_cap(built, tmp_path):
+    """With the zero-work instant on the detector's split the ring tracks at zero detuning, so with a cap
+    well under Adler's first correction the tap recovers the step by the cap each period."""
+    simulator, executable = built
+    step, cap = 62.5e-12, 6e-12
+    params = tmp_path / "capped.params"
+    text = PARAMS.read_text().replace("pull_cap_s 0", f"pull_cap_s {cap}")
+    params.write_text(text.replace("centre_s 19.68e-12", "centre_s 10.45e-12"))
+    found = model.run(executable, simulator, params, "phase_step", tmp_path, fref_hz=1.0e9, step_s=step)
+    edges, phase = found["traces"]["phase"]
+    after = phase[edges > found["results"]["step_at_s"] - 1e-12]
+    recovered = np.diff(after[:5])
+    # uncapped, Adler's pull at 716 MHz takes back about 60% of the error, 37 ps, in the first period
+    assert np.all(np.abs(recovered - cap) < 0.3e-12), recovered
+    assert np.all(np.abs(after[-3:] - after[-1]) < 0.1 * step)
+
+
 def compile_top(simulator, folder, files, top):
     files = [str(path) for path in files]
     if simulator == "icarus":

@@ -119,6 +119,47 @@ def settling(edges, phase, step_time, step, settled_phase):
     return settle - step_time
 
 
+def chord_lock_range(share, phase, zero, period):
+    """Lock range by Adler's exact map through one injected run held at a fixed detuning.
+
+    share is the ring's free-running frequency less fref, as a share of fref, and phase its settled tap
+    phase; zero is the phase at zero detuning. A ring share d fast drifts d of a period early each
+    period, so the injection pulls d back from the error e = (phase - zero) / T, and the map
+    tan(pi (e + d)) = g tan(pi e) with g = exp(-2 pi f_lock T) gives f_lock.
+    """
+    values = (share, phase, zero, period)
+    if not all(math.isfinite(float(x)) for x in values) or period <= 0 or share == 0:
+        raise LoopError("chord lock range from values that are not finite, a zero detuning or no period")
+    error = (phase - zero) / period
+    if error * share >= 0:
+        raise LoopError(f"a ring {100 * share:+.3f}% from fref settles {error * period * 1e12:+.2f} ps from the "
+                        "zero-work instant, on the wrong side")
+    if not abs(error) < 0.5 or abs(error) <= abs(share):
+        raise LoopError(f"an error of {abs(error):.4f} of a period cannot hold a detuning of {abs(share):.4f}")
+    gain = math.tan(math.pi * (error + share)) / math.tan(math.pi * error)
+    return -math.log(gain) / (2 * math.pi * period)
+
+
+def largest_pull(edges, phase, step_time, settled_phase, drift):
+    """Largest correction that one reference edge made after a phase step, in the recovery's sense.
+
+    Each period the tap moves by the ring's own drift, (1 - f_ring / fref) times the period and positive
+    when the free-running ring falls behind, plus the injection's correction, so the correction is the
+    change from one edge to the next less that drift.
+    """
+    edges, phase = np.asarray(edges, dtype=float), np.asarray(phase, dtype=float)
+    if edges.shape != phase.shape or not np.all(np.isfinite(phase)) or not math.isfinite(drift):
+        raise LoopError("largest pull from series that differ in length or are not finite")
+    after = phase[edges > step_time]
+    if after.size < 3:
+        raise LoopError(f"largest pull from {after.size} edges after the step, at least 3 needed")
+    sense = 1.0 if settled_phase > after[0] else -1.0
+    pull = float(np.max(sense * (np.diff(after) - drift)))
+    if not pull > 0:
+        raise LoopError("the phase does not recover after the step")
+    return pull
+
+
 def toggle_faults(t, lanes, level, start, stop, period):
     """Reasons why a lane load fails to run at four times the reference from start to stop."""
     reasons = []

@@ -409,7 +409,7 @@ def worst_bandwidth(steps):
 
 # parameter file
 
-SCALARS = ("vdd", "temp", "vdd_coeff", "temp_coeff", "lock_range_hz", "centre_s", "detector_split_s",
+SCALARS = ("vdd", "temp", "vdd_coeff", "temp_coeff", "lock_range_hz", "pull_cap_s", "centre_s", "detector_split_s",
            "detector_aperture_s", "refbuf_delay_s", "clk4_delay_s", "ref4_delay_s", "phase_delay_s")
 POSITIVE = ("vdd", "lock_range_hz", "detector_aperture_s", "refbuf_delay_s", "clk4_delay_s", "ref4_delay_s",
             "phase_delay_s")
@@ -425,6 +425,9 @@ def parameter_text(corner, values, table, notes=None):
         raise BenchError("no value for " + ", ".join(missing))
     _finite(*(values[key] for key in SCALARS))
     negative = [key for key in POSITIVE if not float(values[key]) > 0]
+    # a cap of zero leaves Adler's correction uncapped
+    if not float(values["pull_cap_s"]) >= 0:
+        negative.append("pull_cap_s")
     if negative:
         raise BenchError("not positive: " + ", ".join(negative))
     if sorted(row[0] for row in table) != list(range(BANDS)):
