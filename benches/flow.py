@@ -2,7 +2,6 @@
 
 import argparse
 import os
-import resource
 import shutil
 import subprocess
 import sys
@@ -12,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
-from napec import flowreports  # noqa: E402
+from napec import flowreports, spice  # noqa: E402
 from napec.flowreports import FlowReportError  # noqa: E402
 
 FLOW = ROOT / "flow"
@@ -27,13 +26,10 @@ DESIGN = "napec_ctrl"
 CORNERS = (("slow", "WC_NLDM_LIB_FILES"), ("fast", "BC_NLDM_LIB_FILES"))
 
 
-def log(text):
-    print(text, file=sys.stderr, flush=True)
+log = spice.note
 
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+cpu_seconds = spice.children_cpu
 
 
 def run(command, log_path, env=None, cwd=None):

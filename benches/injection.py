@@ -61,8 +61,7 @@ class InjectionError(RuntimeError):
     pass
 
 
-def log(text):
-    print(text, file=sys.stderr, flush=True)
+log = spice.note
 
 
 # measurements

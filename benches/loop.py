@@ -2,7 +2,6 @@
 
 import math
 import re
-import resource
 import sys
 import threading
 import time
@@ -117,13 +116,10 @@ DRIFT_LIMIT = 0.5e-3
 BIAS_SINK = 10e-6
 
 
-def log(text):
-    print(text, file=sys.stderr, flush=True)
+log = spice.note
 
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+cpu_seconds = spice.children_cpu
 
 
 def timed_run(folder, name, deck, stop, costs):

@@ -5,7 +5,6 @@ model's cold starts, drift and frequency steps around the real logic, with the n
 import dataclasses
 import math
 import re
-import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -130,13 +129,10 @@ class ShortWindow(BenchError):
         self.state, self.frequency = state, frequency
 
 
-def log(text):
-    print(text, file=sys.stderr, flush=True)
+log = spice.note
 
 
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+children_cpu = spice.children_cpu
 
 
 # corners at another supply or temperature

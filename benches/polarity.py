@@ -2,7 +2,6 @@
 """Detector polarity in napec_core: each latched decision against the sign of the measured tap-to-reference time."""
 
 import re
-import resource
 import sys
 import time
 from pathlib import Path
@@ -50,8 +49,7 @@ PROBES = ["refp", "refn", "t0", "t8", "bbq"]
 RING_ONLY_NODES = re.compile(r"xcore\.dd0$")
 
 
-def log(text):
-    print(text, file=sys.stderr, flush=True)
+log = spice.note
 
 
 # measurement
@@ -402,8 +400,7 @@ def main():
     spice.figure("detune_pct", detune)
     spice.figure("search_detune_pct", 100 * (searched / fref - 1))
     report_costs(costs)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log(f"bench time: wall {time.time() - began:.0f} s, ngspice cpu {children.ru_utime + children.ru_stime:.0f} s")
+    log(f"bench time: wall {time.time() - began:.0f} s, ngspice cpu {spice.children_cpu():.0f} s")
 
 
 if __name__ == "__main__":

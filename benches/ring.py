@@ -3,7 +3,6 @@
 
 import math
 import os
-import resource
 import sys
 import time
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
@@ -738,13 +737,12 @@ def main():
             rows.append(f"step at {fref / 1e9:.1f} GHz in band {step_band}: {abs(step_hz / step_lsb) / 1e3:.1f} kHz "
                         f"an LSB, worst step {abs(step_hz) / 1e3:.1f} kHz, {ps:.2f} ps")
 
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
     lock_wall = " and ".join(f"{costs[('lock', key)]:.0f}" for key in lock_keys)
     dac_wall = sum(costs[("dac", seed)] for seed in SEEDS)
     rows.append(f"run time: free runs {sum(row['wall'] for row in results):.0f} s wall in all, lock runs "
                 f"{lock_wall} s, dac draws {dac_wall:.0f} s in all")
     rows.append(f"bench time: wall {time.time() - began:.0f} s, ngspice cpu "
-                f"{children.ru_utime + children.ru_stime:.0f} s")
+                f"{spice.children_cpu():.0f} s")
     with open(corner.folder / "ring_table.txt", "a") as table_file:
         table_file.write("\n".join(rows + notes) + "\n")
     print("\n".join(rows), file=sys.stderr)

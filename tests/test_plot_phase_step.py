@@ -47,3 +47,14 @@ def test_plot_draws_a_small_png(tmp_path):
     out = tmp_path / "lock.png"
     plot_phase_step.plot(out, [log], ["tt 1.0 GHz"])
     assert 0 < out.stat().st_size < 100_000
+
+
+def test_command_line_fails_on_a_garbled_log(tmp_path):
+    import subprocess
+    log = tmp_path / "command.log"
+    log.write_text("phase-step run: phase 1.0 x ps\n")
+    done = subprocess.run([sys.executable, str(Path(plot_phase_step.__file__)), str(tmp_path / "out.png"),
+                           f"tt={log}"], capture_output=True, text=True)
+    assert done.returncode == 1
+    assert done.stderr.startswith("plot_phase_step: ")
+    assert not (tmp_path / "out.png").exists()

@@ -2,10 +2,10 @@
 """Lock transient of the real-number model: trim code, band and lock flag from reset, read from the
 log of a cold start run with +trace_lock (the model bench's Verilator cold start)."""
 
-import argparse
 import sys
 from pathlib import Path
 
+import labelled_runs
 import matplotlib
 
 matplotlib.use("Agg")
@@ -57,25 +57,8 @@ def plot(out, logs, labels):
     flags.grid(alpha=0.3)
     figure.suptitle("NAPEC cold start, real-number model around the logic", fontsize=9)
     figure.tight_layout()
-    figure.savefig(out, dpi=100)
-    if Path(out).stat().st_size > 100_000:
-        raise ValueError(f"{out} is over 100 kB")
-
-
-def main(argv):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("out", help="PNG to write")
-    parser.add_argument("runs", nargs="+", help="LABEL=LOG, a model log with the lock traces")
-    args = parser.parse_args(argv)
-    pairs = [run.split("=", 1) for run in args.runs]
-    if any(len(pair) != 2 for pair in pairs):
-        parser.error("each run is LABEL=LOG")
-    plot(args.out, [pair[1] for pair in pairs], [pair[0] for pair in pairs])
+    labelled_runs.save_small(figure, out)
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1:])
-    except (OSError, ValueError) as error:
-        print(f"plot_lock: {error}", file=sys.stderr)
-        sys.exit(1)
+    labelled_runs.main("plot_lock", __doc__, plot, "a model log with the lock traces")

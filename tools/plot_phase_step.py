@@ -2,12 +2,11 @@
 """Lock transient at the tracked code: the tap phase at every reference edge of the loop bench's
 phase-step run, read from the bench's log (command.log of a loop case in a sign-off run)."""
 
-import argparse
 import math
 import re
-import sys
 from pathlib import Path
 
+import labelled_runs
 import matplotlib
 
 matplotlib.use("Agg")
@@ -54,25 +53,8 @@ def plot(out, logs, labels):
     axes.legend(fontsize=6, loc="lower right")
     figure.suptitle("NAPEC lock at the tracked code and a T/16 reference step, schematic", fontsize=9)
     figure.tight_layout()
-    figure.savefig(out, dpi=100)
-    if Path(out).stat().st_size > 100_000:
-        raise ValueError(f"{out} is over 100 kB")
-
-
-def main(argv):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("out", help="PNG to write")
-    parser.add_argument("runs", nargs="+", help="LABEL=LOG, a loop bench log")
-    args = parser.parse_args(argv)
-    pairs = [run.split("=", 1) for run in args.runs]
-    if any(len(pair) != 2 for pair in pairs):
-        parser.error("each run is LABEL=LOG")
-    plot(args.out, [pair[1] for pair in pairs], [pair[0] for pair in pairs])
+    labelled_runs.save_small(figure, out)
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1:])
-    except (OSError, ValueError) as error:
-        print(f"plot_phase_step: {error}", file=sys.stderr)
-        sys.exit(1)
+    labelled_runs.main("plot_phase_step", __doc__, plot, "a loop bench log")

@@ -29,6 +29,10 @@ foreach line [split $annotation "\n"] {
     set driver [get_pins -quiet $name]
     if {$driver ne ""} {
         set net [get_nets -quiet -of_objects $driver]
+        # a pin on no net drives nothing
+        if {$net eq "" || $net eq "NULL"} {
+            continue
+        }
     } else {
         set net [get_nets -quiet $name]
         # a name that is neither a pin nor a net is a line this loop cannot read
@@ -37,9 +41,6 @@ foreach line [split $annotation "\n"] {
             puts "unannotated_unknown $name"
             continue
         }
-    }
-    if {$net eq "" || $net eq "NULL"} {
-        continue
     }
     if {[llength [get_pins -quiet -of_objects $net -filter "direction == input"]] > 0} {
         incr loaded

@@ -2,7 +2,9 @@
 
 import os
 import re
+import resource
 import subprocess
+import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -277,3 +279,14 @@ def figure(name, value):
     if value is None or not np.isfinite(value):
         raise SimulationError(f"figure {name} has no value")
     print(f"{name} = {value:.6g}", flush=True)
+
+
+def note(text):
+    """A line of a bench's log, which goes to stderr beside the figures on stdout."""
+    print(text, file=sys.stderr, flush=True)
+
+
+def children_cpu():
+    """CPU seconds of every finished child process, user and system."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
