@@ -64,7 +64,9 @@ COEFFICIENT_DRIFT = 0.05e-3
 FIT_STEPS = {"ss": (5e-12, 2.5e-12), "tt": (5e-12, 2.5e-12), "ff": (2.5e-12, 2e-12)}
 CONTINUATIONS = 1
 # A run far slower than its guess (a band whose capacitor is far off its design) continues once from its
-# end state, settling this many of its own cycles, before the drift continuations.
+# end state, settling this many of its own cycles, before the drift continuations. Where that end state
+# gives no operating point (at ff and -20 C), the run starts again from the state that gave one, with
+# its window sized at the pace of its falls.
 SHORT_CONTINUATIONS = 1
 SHORT_SETTLE_CYCLES = 1
 
@@ -271,7 +273,7 @@ def ring_fit(corner, netlist, name, band, code, state, settle_cycles, guess_hz, 
     gives one is erratic, so a run without one is repeated once from the same state half a period on
     unless turn is off.
     """
-    runs, shorts = 0, 0
+    runs, shorts, restart = 0, 0, None
     while runs <= CONTINUATIONS:
         label = name if runs + shorts == 0 else f"{name}_more{runs + shorts}"
         try:
@@ -290,7 +292,15 @@ def ring_fit(corner, netlist, name, band, code, state, settle_cycles, guess_hz, 
                 raise
             shorts += 1
             log(f"{short}; continued at the {short.frequency / 1e9:.5f} GHz of its falls")
+            restart = (state, settle_cycles, short.frequency, FIRST_SLOW)
             state, settle_cycles, guess_hz, slow = short.state, SHORT_SETTLE_CYCLES, short.frequency, FIRST_SLOW
+            continue
+        except NoOperatingPoint as error:
+            if restart is None:
+                raise
+            log(f"{error}; started again from the first state at the pace of its falls")
+            (state, settle_cycles, guess_hz, slow), restart = restart, None
+            shorts += 1
             continue
         runs += 1
         if abs(run["drift"]) <= limit:
