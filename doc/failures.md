@@ -427,3 +427,11 @@ The edge runs of the loop bench try 0.6% and then 0.4% of fref, so they establis
 ### Model capped at the switch's largest correction
 The fix for the model's fast settling after the phase step (above): the model's ring now caps the correction of one reference edge at pull_cap_s, which the loop bench reads from its phase-step run as the largest one-edge correction after the step, with the ring's own drift a period taken out (10.8 to 12.9 ps over the six cases of that CI run). With the cap alone and the ten-cycle runs' slope as the lock range, the model runs outside CI on that CI run's parameter files (icarus) read settle_err_pct 0.1 to 3.6% at five cases and 17.6% at ff and 1.0 GHz, where the slope (64.1 MHz, from two ten-cycle runs 1.75 ps apart) leaves 0.67 of the error a period in the step's tail while the transistor run leaves about 0.53. The model's small-signal pull now comes from the edge runs instead: Adler's exact map through each held edge run's settled phase and detuning gives a lock range for each side (94.0 and 134.4 MHz at ff and 1.0 GHz), and the model takes their mean. With both, the same model runs read 6.7 to 11.4% at the six cases, the model still settling faster than the transistors. The cap is read from the run that the model's settling is compared with, so model_match here judges the shape of the model's recovery, linear pull and saturation, from two measured figures, not a prediction from fixed-detuning runs alone; the edge runs do not reach the saturation (design review R29). The model bench's runs stay within 0.15% of the ring and show no saturation, so its parameter file leaves the cap at zero, which keeps Adler's correction whole.
 
+## Fault check on the pulsed switch
+
+### detector_swap patch against the old core
+The fault check of the clean-clone CI run of f6aadc7 could not apply detector_swap, because its patch still swapped the inputs of the clocked comparator on the first core's detector line, so the check failed without running the polarity bench. The patch now swaps tap 0 and tap 8 on the sampled detector (bbpd) alone. Applied to a copy of 2ff659a, the polarity bench at tt read agree 0 (`signoff sim signoff/napec.toml polarity --corner tt` on the patched copy).
+
+### band_cap_decimal stopped the model bench at ff
+In the same run the band_cap_decimal copy's model bench at ff stopped before any model run. Its first band at ff is band 6, which the fault slows to about 0.52 GHz, and the first fit's stepped start ran short of its window; the continuation from that short run's end state and from its half turn found no operating point, so the bench stopped with no lock_time_us, which does not count as the fault caught. A ring-only fit whose continuation finds no operating point now starts again from the state that gave one, with its window sized at the pace of the short run's falls (tests/test_model_fits.py). On a patched copy of 2ff659a at ff that fit read band 6 at 0.54 GHz, but the two injected runs 0.15% either side of that ring still moved 0.34 ps and more half against half after ten cycles of pull-in, and the supply fit at 0.7718 V found no operating point from the first fit's state or its half turn, so the bench still stopped. The fault is on the pending list until the model bench reads lock_time_us on that copy.
+
