@@ -63,11 +63,6 @@ Ne3a e3 e2 vdd vdd pmos_rvt l=20n nfin=3 $ tree inverter
 Ne3b e3 e2 vss vss nmos_rvt l=20n nfin=3 $ tree inverter
 Ne4a e4 e3 vdd vdd pmos_rvt l=20n nfin=3 $ tree inverter
 Ne4b e4 e3 vss vss nmos_rvt l=20n nfin=3 $ tree inverter
-* one-fin inverter load on each branch's first node, which delays both pulse edges alike by 0.9 to
-* 1.5 ps over the corners, so that the switch's zero-work instant lands within 2 ps of the refp and
-* refn crossing at every corner; its output goes nowhere, so it carries no wire
-Nle1a le1 e1 vdd vdd pmos_rvt l=20n nfin=1 $ gate load, a third of a tree inverter
-Nle1b le1 e1 vss vss nmos_rvt l=20n nfin=1 $ gate load, a third of a tree inverter
 
 * pulse trailing edge, six tree inverters and a nand with the enable
 Ny1a y1 a vdd vdd pmos_rvt l=20n nfin=3 $ tree inverter
@@ -82,8 +77,6 @@ Ny5a y5 y4 vdd vdd pmos_rvt l=20n nfin=3 $ tree inverter
 Ny5b y5 y4 vss vss nmos_rvt l=20n nfin=3 $ tree inverter
 Ny6a y6 y5 vdd vdd pmos_rvt l=20n nfin=3 $ tree inverter
 Ny6b y6 y5 vss vss nmos_rvt l=20n nfin=3 $ tree inverter
-Nly1a ly1 y1 vdd vdd pmos_rvt l=20n nfin=1 $ gate load, as on e1
-Nly1b ly1 y1 vss vss nmos_rvt l=20n nfin=1 $ gate load, as on e1
 * a low enable holds yb high, so the nor below never pulses
 Nyba yb y6 vdd vdd pmos_rvt l=20n nfin=3 $ as a tree inverter
 Nybb yb y6 ys vss nmos_rvt l=20n nfin=6 $ two in series act as one tree nmos

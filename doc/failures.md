@@ -435,3 +435,8 @@ The fault check of the clean-clone CI run of f6aadc7 could not apply detector_sw
 ### band_cap_decimal stopped the model bench at ff
 In the same run the band_cap_decimal copy's model bench at ff stopped before any model run. Its first band at ff is band 6, which the fault slows to about 0.52 GHz, and the first fit's stepped start ran short of its window; the continuation from that short run's end state and from its half turn found no operating point, so the bench stopped with no lock_time_us, which does not count as the fault caught. A ring-only fit whose continuation finds no operating point now starts again from the state that gave one, with its window sized at the pace of the short run's falls (tests/test_model_fits.py). On a patched copy of 2ff659a at ff that fit read band 6 at 0.54 GHz, but the two injected runs 0.15% either side of that ring still moved 0.34 ps and more half against half after ten cycles of pull-in, and the supply fit at 0.7718 V found no operating point from the first fit's state or its half turn, so the bench still stopped. The fault is on the pending list until the model bench reads lock_time_us on that copy.
 
+## Zero-work instant
+
+### Pulse delayed by gate loads
+The clean-clone CI run of f6aadc7 read the zero-work instant 1.20 to 2.95 ps before the refp and refn crossing, over 2 ps at tt 1.0, ss 1.0, ss 0.8 and ff 1.0 GHz, with the core's split 0.57 to 1.35 ps after it. A one-fin inverter load on the first node of each pulse branch (e1 and y1) delays both pulse edges alike; the injection bench's reference-tree deck read the pulse's midpoint 1.09, 1.45 and 0.86 ps later at tt, ss and ff and 1.0 GHz, the same width, and the sampling gate and detector clock unmoved. In a clean-clone `.ci/run` of fc0da55 the loop bench then read the zero-work instant at -1.63, -0.92, -1.96, -1.32 and -0.77 ps (tt 1.0, tt 0.8, ss 1.0, ss 0.8, ff 0.8 GHz; the run was stopped before ff 1.0 GHz), all within 2 ps, though it moved by only 0.43 to 1.00 ps. But at tt and 1.0 GHz the behavioural settling run from trim 382 held the trim between 385 and 387 about a mean of 386.01, one code and 0.01 over the one-code bound, so loop_lock read 0 there, and the drawn copies of the offset bench, whose draws follow the device list, spread further (static_err_ps 4.91 against 3.75 ps at ss and 1.0 GHz). The gate loads were taken out again, so that this revision lands on the pulse of f6aadc7. A settling run whose dither spans three codes needs its bound read against the bang-bang loop's own dither before the gate loads come back.
+
