@@ -78,6 +78,9 @@ LOCK_OFFSET = 0.0015
 # At 0.15% off the phase falls to about 0.6 of its error each cycle, and at tt it still moved 0.105 ps
 # half against half after six cycles, while after ten it held within 0.03 ps.
 LOCK_PULL_IN = 10
+# A ring far from its plan (a band whose capacitor is far off its design, at about 0.52 GHz) settles at
+# only about 0.83 of its error a cycle, so a run still moving after LOCK_PULL_IN runs again this long.
+LONGER_PULL_IN = 2 * LOCK_PULL_IN
 # at 3.3 ps one of two injected runs stopped with a timestep too small at ff
 LOCK_STEPS = {"ss": (3.3e-12, 2.5e-12), "tt": (3.3e-12, 2.5e-12), "ff": (2.5e-12, 2e-12)}
 # a run whose detuning exceeds this share of the lock range has failed
@@ -121,6 +124,10 @@ JUDGED_BY_FIGURE = ("lock_within_10us", "no_cal_fail")
 
 class NoOperatingPoint(BenchError):
     pass
+
+
+class NotSettled(BenchError):
+    """An injected run that neither slipped nor drifted, whose phase still moves over its judged edges."""
 
 
 class ShortWindow(BenchError):
@@ -394,7 +401,9 @@ def injected_window(corner, netlist, fit, fref, buffer, folder, costs, name, pul
     if np.count_nonzero(inside) < injection.JUDGED_EDGES:
         raise BenchError(f"{name}: {np.count_nonzero(inside)} reference edges in the judged window, "
                          f"{injection.JUDGED_EDGES} needed")
-    faults = closed_loop.slips(phase, period) + injection.drift_faults(phase[inside])
+    slipped = closed_loop.slips(phase, period)
+    moving = injection.drift_faults(phase[inside])
+    faults = slipped + moving
     drift = closed_loop.drift(t, data["vring"], float(edges[inside][0]) - 0.6 * period,
                               min(float(edges[inside][-1]) + 0.6 * period, stop), period)
     spread = float(np.ptp(phase[inside]))
@@ -405,9 +414,34 @@ def injected_window(corner, netlist, fit, fref, buffer, folder, costs, name, pul
     if abs(drift) > loop.DRIFT_LIMIT:
         faults.append(f"vring drifts {drift * 1e3:.2f} mV, over {loop.DRIFT_LIMIT * 1e3:.1f} mV")
     if faults:
-        raise BenchError(f"{name}: " + "; ".join(faults))
+        kind = NotSettled if faults == moving else BenchError
+        raise kind(f"{name}: " + "; ".join(faults))
     return {"name": name, "phase": float(np.mean(phase[inside])), "detuning": fit["frequency"] - fref,
             "spread": spread, "halves": injection.halves(phase[inside]), "drift": drift}
+
+
+def lock_run(corner, netlist, fit, fref, buffer, folder, costs, name):
+    """An injected run of the block runs, run again with LONGER_PULL_IN cycles of pull-in where its phase
+    still moves after LOCK_PULL_IN."""
+    try:
+        return injected_run(corner, netlist, fit, fref, buffer, folder, costs, name, LOCK_PULL_IN)
+    except NotSettled as error:
+        log(f"{error}; run again with {LONGER_PULL_IN} cycles of pull-in")
+    return injected_run(corner, netlist, fit, fref, buffer, folder, costs, f"{name}_longer", LONGER_PULL_IN)
+
+
+def supply_fit(supply, netlist, first, vbp, folder, costs):
+    """The first fit's band and code at the raised supply, from the first fit's end state, and from the
+    stepped start at its vring where neither that state nor its half turn gives an operating point."""
+    name = f"fit_b{first['band']}_t{first['trim']}_vdd"
+    try:
+        return ring_fit(supply, netlist, name, first["band"], first["trim"], moved_state(first, vbp=vbp),
+                        SUPPLY_SETTLE_CYCLES, first["frequency"], SLOW, folder, costs, COEFFICIENT_DRIFT)
+    except NoOperatingPoint as error:
+        log(f"{error}; the supply fit starts from stepped taps")
+    return ring_fit(supply, netlist, f"{name}_stepped", first["band"], first["trim"],
+                    stepped_state(first["vring"], vbp), FIRST_SETTLE_CYCLES, first["frequency"], FIRST_SLOW, folder,
+                    costs, COEFFICIENT_DRIFT)
 
 
 # block delays
@@ -604,9 +638,7 @@ def block_runs(corner, folder, costs):
                                   first["state"], BAND_SETTLE_CYCLES,
                                   first["frequency"] * loop.BAND_GUESS_RATIO ** (band - neighbour), SLOW, folder,
                                   costs),
-            "raised": pool.submit(ring_fit, supply, netlist, f"fit_b{band}_t{low}_vdd", band, low,
-                                  moved_state(first, vbp=supply_bias["vbp"]), SUPPLY_SETTLE_CYCLES,
-                                  first["frequency"], SLOW, supply.folder, costs, COEFFICIENT_DRIFT),
+            "raised": pool.submit(supply_fit, supply, netlist, first, supply_bias["vbp"], supply.folder, costs),
             "heated": pool.submit(temperature_fit, corner, netlist, first, folder, costs),
         }
         jobs["upper"] = upper
@@ -614,8 +646,7 @@ def block_runs(corner, folder, costs):
         if "delays" in done:
             buffer = done["delays"]["buffer"]
             for name, reference in references.items():
-                jobs[name] = pool.submit(injected_run, corner, netlist, first, reference, buffer, folder, costs, name,
-                                         LOCK_PULL_IN)
+                jobs[name] = pool.submit(lock_run, corner, netlist, first, reference, buffer, folder, costs, name)
         jobs["detector"] = detector_job
         for key, job in jobs.items():
             collect(key, job)

@@ -61,3 +61,45 @@ def test_restart_that_gives_no_operating_point_raises(monkeypatch):
     scripted(monkeypatch, [short, none, none, none, none])
     with pytest.raises(bench.NoOperatingPoint):
         fit()
+
+
+def test_lock_run_runs_again_longer_only_when_still_moving(monkeypatch):
+    calls = []
+
+    def injected(corner, netlist, fit, fref, buffer, folder, costs, name, pull_in, phase=0.0):
+        calls.append((name, pull_in))
+        if len(calls) == 1:
+            raise bench.NotSettled(f"{name}: phase moves")
+        return {"name": name}
+
+    monkeypatch.setattr(bench, "injected_run", injected)
+    assert bench.lock_run(None, "", {}, 1e9, 0.0, None, [], "lock_above") == {"name": "lock_above_longer"}
+    assert calls == [("lock_above", bench.LOCK_PULL_IN), ("lock_above_longer", bench.LONGER_PULL_IN)]
+    assert bench.LONGER_PULL_IN > bench.LOCK_PULL_IN
+
+
+@pytest.mark.parametrize("error", [bench.BenchError("lock_above: slipped"), bench.NoOperatingPoint("none")])
+def test_lock_run_does_not_retry_other_failures(monkeypatch, error):
+    def injected(*args, **kwargs):
+        raise error
+
+    monkeypatch.setattr(bench, "injected_run", injected)
+    with pytest.raises(type(error)):
+        bench.lock_run(None, "", {}, 1e9, 0.0, None, [], "lock_above")
+
+
+def test_supply_fit_falls_back_to_stepped_taps(monkeypatch):
+    calls = []
+
+    def ring(corner, netlist, name, band, code, state, settle, guess, slow, folder, costs, limit=None, turn=True):
+        calls.append((name, state["xcore.t0"], state["xcore.t15"]))
+        if len(calls) == 1:
+            raise bench.NoOperatingPoint("none")
+        return {"name": name}
+
+    monkeypatch.setattr(bench, "ring_fit", ring)
+    first = {"band": 6, "trim": 400, "frequency": 0.9e9, "vring": 0.39,
+             "state": {"xcore.t0": 0.1, "xcore.t15": 0.2, "xcore.vbp": 0.3, "xcore.vring": 0.39}}
+    assert bench.supply_fit(None, "", first, 0.36, None, []) == {"name": "fit_b6_t400_vdd_stepped"}
+    # the end state first, then taps 0 to 7 at vring and 8 to 15 at zero
+    assert calls == [("fit_b6_t400_vdd", 0.1, 0.2), ("fit_b6_t400_vdd_stepped", 0.39, 0.0)]

@@ -15,39 +15,37 @@ ibias ─► bias ─► vbp (trimdac), vbn
 
 ## Results
 
-This revision adds the logic's layout and the loop bench's figures of the lanes and the injected phase, without changing a circuit. The logic goes through the kit's stock OpenROAD flow and is timed on its routed layout at the slow and fast Liberty, with a fourth fault in the flow's inputs. The loop bench's phase-step run prints, nominal, the lanes' spacing, duty and lines at k·fref and the sixteen tap intervals, with the phase absorbed a period and the phase at zero detuning. Injected runs count as locked only when their phase no longer drifts, and every deck prints the stop that it checks, so the loop bench runs at any reference in the range. The figures below are schematic simulations in ngspice 45, runs of the model and the logic, or the routed layout of the logic, from one `.ci/run` on a clean clone of commit 8879479, with nothing beside it, an empty HOME and CI set, run here on 2026-12-22 (the CI run). Later commits change only the docs. Rows that are not met, and every part not yet built, are listed in `signoff/pending`, which CI prints.
+This revision replaces the injection. Tap 0 and tap 8 are shorted by one NMOS switch for a short pulse at the rising reference edge, launched from the root of the reference tree, and the detector samples the pair at the same instant through gates from the same tree (datasheet, Blocks). The loop bench reads the lock range on both sides of fref from ring-only edge runs, the core's own split from displaced reference edges, places its presets about that split and starts the phase-step run there, and prints the zero-work instant, the tap intervals, the absorbed phase and the lane figures. The model's injection now takes its small-signal pull from the edge runs and saturates at the largest correction of one reference edge that the phase-step run shows. The figures below are schematic simulations in ngspice 45, runs of the model and the logic, or the routed layout of the logic, from one `.ci/run` on a clean clone of commit f6aadc7, with nothing beside it, an empty HOME and CI set, run here on 2026-12-22 (the CI run). Its spec check ended OPEN; its fault check could not apply detector_swap to the new core and stopped on band_cap_decimal at ff, which the commits after it address (below). Rows that are not met, and every part not yet built, are listed in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Free-running ring, lowest frequency of the slowest band | at most 0.8 GHz | 0.626 GHz | 0.532 GHz | 0.723 GHz | ring bench |
-| Free-running ring, highest frequency of the fastest band | at least 1.0 GHz | 1.471 GHz | 1.338 GHz | 1.545 GHz | ring bench |
-| Least overlap of adjacent bands | at least 20% | 62.9% | 53.9% | 69.7% | ring bench |
+| Free-running ring, lowest frequency of the slowest band | at most 0.8 GHz | 0.627 GHz | 0.531 GHz | 0.726 GHz | ring bench |
+| Free-running ring, highest frequency of the fastest band | at least 1.0 GHz | 1.475 GHz | 1.337 GHz | 1.553 GHz | ring bench |
+| Least overlap of adjacent bands | at least 20% | 62.7% | 54.0% | 69.6% | ring bench |
 | Ring starts in every band, from the quiet and the alternating latched state | 1 | 1 | 1 | 1 | ring bench |
-| Trim step in injected phase, worst of eight draws (project row) | at most 4 ps | 1.20 ps | 0.92 ps | 5.56 ps | ring bench |
+| Trim step in injected phase, worst of eight draws (project row, open) | at most 4 ps | 14.68 ps | 9.97 ps | 18.59 ps | ring bench |
 | Detector decisions in the core against the measured sign (project row) | 1 | 1 | 1 | 1 | polarity bench |
 | Closed loop locked, 1.0 and 0.8 GHz | 1 | 1 and 1 | 1 and 1 | 1 and 1 | loop bench, two-run form |
-| Power in lock, all four outputs loaded, 1.0 and 0.8 GHz | at most 10 mW (tt) | 0.447 and 0.372 mW | 0.426 and 0.363 mW | 0.476 and 0.400 mW | loop bench, phase-step run |
-| Static phase error, tracking plus the worst seed, 1.0 and 0.8 GHz | at most 10 ps | 13.33 and 14.69 ps | 12.37 and 13.16 ps | 13.29 and 15.10 ps | loop bench, phase-step run and detector offsets |
-| Settling after a T/16 reference step, model against transistors, 1.0 and 0.8 GHz | at most 20% | 9.73 and 8.61% | 8.27 and 8.17% | 10.43 and 9.27% | loop bench, phase-step run and the model |
+| Power in lock, all four outputs loaded, 1.0 and 0.8 GHz | at most 10 mW (tt) | 0.457 and 0.380 mW | 0.440 and 0.369 mW | 0.486 and 0.409 mW | loop bench, phase-step run |
+| Static phase error, tracking plus the worst seed, 1.0 and 0.8 GHz | at most 10 ps | 2.46 and 2.31 ps | 3.75 and 3.65 ps | 1.84 and 2.05 ps | loop bench, phase-step run and detector offsets |
+| Settling after a T/16 reference step, model against transistors, 1.0 and 0.8 GHz | at most 20% | 7.69 and 8.25% | 7.26 and 9.10% | 8.78 and 7.01% | loop bench, phase-step run and the model |
+| Zero-work instant from the refp and refn crossing, 1.0 and 0.8 GHz (project row, open) | at most 2 ps | -2.51 and -1.83 ps | -2.95 and -2.32 ps | -2.03 and -1.20 ps | loop bench, split run and ten-cycle runs |
+| Largest tap interval off T/16, 1.0 and 0.8 GHz (project row, open) | at most 0.5 ps | 0.85 and 0.86 ps | 0.89 and 0.92 ps | 0.93 and 1.20 ps | loop bench, phase-step run |
 | Failed checks of the logic bench, Icarus and Verilator | 0 | 0 | | | logic bench |
 | Outputs unknown after reset, Icarus | 0 | 0 | | | logic bench |
 | Routing violations and opens of the logic after the OpenROAD flow | 0 | 0 | | | flow bench, layout |
 | Worst setup slack, slow and fast Liberty with a 5% derate | at least 0 ns | 0.0477 ns | | | flow bench, layout |
 | Worst hold slack, slow and fast Liberty with a 5% derate | at least 0 ns | 0.0234 ns | | | flow bench, layout |
 | Core area of the routed logic (reported) | | 869.3 um2 | | | flow bench, layout |
-| Reset to lock, worst over the reference range | at most 10 us | 5.66 us | 5.81 us | 5.59 us | model bench, model around the logic |
-| Frequency-tracking bandwidth, widest of the steps | at most 1 MHz | 0.687 MHz | 0.375 MHz | 0.504 MHz | model bench, model around the logic |
-| Random jitter from 1 MHz to fref/2, an estimate | at most 4 ps | 0.583 ps | 0.730 ps | 0.449 ps | model bench, noise budget |
+| Reset to lock, worst over the reference range | at most 10 us | 5.30 us | 5.32 us | 5.20 us | model bench, model around the logic |
+| Frequency-tracking bandwidth, widest of the steps | at most 1 MHz | 0.617 MHz | 0.503 MHz | 0.617 MHz | model bench, model around the logic |
+| Random jitter from 1 MHz to fref/2, an estimate | at most 4 ps | 1.70 ps | 1.77 ps | 1.96 ps | model bench, noise budget |
 
-Against the previous revision's CI run (of 4eba3ac), every ring, polarity and loop figure is the same to its printed digits. The model bench's figures moved by up to 0.06 us, 0.005 MHz and 0.02 ps, because its injected runs are now read after six cycles of pull-in, not two.
+The injection no longer works hard in lock. The ring-only edge runs hold lock 0.39 to 0.63% below and 0.40 to 0.77% above fref (lower bounds), the zero-work instant lies 1.20 to 2.95 ps before the refp and refn crossing and the core's split 0.57 to 1.35 ps after it, so the tracked code runs within 0.57 MHz of fref and the injected stage absorbs 0.15 to 0.57 ps a period, against 41 to 55 ps on the first injection. At the lane loads of the phase-step run, nominal, the worst adjacent spacing error is 0.58 to 1.55 ps and the worst line at k·fref -41.0 to -51.8 dBc, against 16 to 24 ps and about -19 dBc before; the duty, 22 to 32%, is still the tapbuf's (datasheet, Clean-clone CI run of the pulsed switch). These are figures, not rows: the spur bench will hold spur, spacing and duty over the mismatch seeds. static_phase is met at every corner and both reference ends. The zero-work instant is over its 2 ps at four of the six cases and every tap interval at the injected crossing is 0.85 to 1.20 ps off T/16, against 0.5, so both project rows stay open. The trim step reads 10 to 19 ps, because one LSB of today's DAC moves the tap much further when the lock range is this narrow; the DAC is the next part to change.
 
-The loop bench runs the two-run form at every corner and both reference ends. At each, the ten-cycle runs from both presets decide towards the tracked code, the two behavioural settling runs hold it within a code and a half, and the phase-step run at the tracked code settles after the T/16 step with a settled spread under 0.1 ps, so locked is 1 at all six. At ff the one-sided lock range that the ring bench reads from quiet taps, 10% and 13% below the free-running frequency, is only 30.8%, so the DAC's worst step reads 5.56 ps, over the 4 ps of the trim step row.
+The model bench's rows held at every corner. Its noise estimate rose to 1.70 to 1.96 ps, because the injection's high-pass now has its corner near 60 to 70 MHz rather than near fref. The logic bench passed every case in both simulators, and the flow bench read the routed logic as before: 2,988 cells on a core of 869.3 um2 with no route violation, 47.7 ps of setup slack at the slow Liberty and 23.4 ps of hold slack at the fast one.
 
-The injection works hardest where the loop holds it. The phase-step run reads the pair's phase at zero detuning 19.0 to 22.3 ps after the refp and refn crossing, the tracked code 41 to 55 ps of phase a period fast (absorbed_ps), the widest tap interval 5.9 to 13.6 ps off T/16, and at the lane loads a worst adjacent spacing error of 16.3 to 23.7 ps, duty of 19.6 to 35.6% and a worst line at k·fref of -16.8 to -20.8 dBc, against the 4 ps, 50 ± 3% and -32 dBc that the spur bench will hold over the mismatch seeds (datasheet, Lanes and injected phase). These are figures, not rows. The detector decides late. Its offset bench reads 8.9 to 12.4 ps after the refp and refn crossing, and the ten-cycle decisions place the split in the core later still, because the tap pair crosses near 0.1 V under the injection pair, where the NMOS input pair has almost no overdrive. Tracking therefore holds the tap 8 to 12 ps after the reference, and static_phase stays open.
-
-The logic bench passed every case in both simulators. In the model bench every cold start locked at every corner, from eight ring phases at each of seven or eight references across the range, and every supply and temperature ramp after lock kept lock (datasheet, Model). The noise budget's estimates at the model's tracked points are 0.45 to 0.73 ps rms. The flow bench runs the logic through the kit's stock OpenROAD flow and times the routed layout in OpenSTA at the slow and fast Liberty, one at a time (datasheet, Logic, Layout): 2,988 cells and 371 registers on a core of 869.3 um2 at 43.6% utilisation, with no route violation, 47.7 ps of setup slack at the slow Liberty and 23.4 ps of hold slack at the fast one.
-
-The sign-off's fault check runs four faults on patched copies: detector_swap through the polarity bench, restart_dropped through the logic bench, band_cap_decimal (a band capacitor drawn ten times too large) through the model bench, where the cold starts at ff never lock and lock_time_us reads the 15 us wait, and slow_corner_fast_liberty (the flow's slow corner given the fast Liberty) through the flow bench, whose setup_slack_ns reads -0.3287. All four faults were caught. The CI run took 2,735 s (46 minutes) in all and ended SIGNOFF OPEN, with 252 ngspice CPU minutes in its spec check and each loop run 25 to 38 CPU minutes (datasheet, Simulation cost).
+After the CI run, detector_swap swaps the sampled detector's inputs (the polarity bench then read agree 0 at tt on a patched copy), the model bench restarts a ring-only fit from the state that gave an operating point where a faulted band's continuation finds none, and the benches share their log and CPU helpers. band_cap_decimal is on the pending list: on the new core the model bench's first band at ff is itself the faulted band, where its injected runs have not settled after ten cycles and its supply fit finds no operating point, so the bench stops before the model runs (doc/failures.md, Fault check on the pulsed switch). The CI run took 3,323 s (55 minutes) in all, with 3,099 ngspice CPU seconds in the costliest loop run against a target of 25 minutes (datasheet, Simulation cost).
 
 ## Repository
 
@@ -60,8 +58,8 @@ The sign-off's fault check runs four faults on patched copies: detector_swap thr
 | `benches/` | the sign-off benches (`ring.py`, `loop.py`, `polarity.py`, `model.py`, `logic.py`, `flow.py` with its OpenROAD and OpenSTA sessions), their library `napec/`, the d_cosim wrapper of the logic and the behavioural blocks |
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items |
 | `tests/` | unit tests of the measurement code, the RTL testbenches, the model runner, the co-simulation and the circuit check, the model's parameter files for the logic bench in `tests/cases/model/`, and the fault patches in `tests/faults/` |
-| `tools/` | `check_circuits.py`, which fails any element in `circuits/` other than a transistor, capacitor, resistor or subcircuit call, `plot_tuning.py`, which draws the tuning curves from a sign-off run's ring tables, `plot_lock.py`, which draws the model's lock transient from the model bench's Verilator cold starts, `plot_phase_step.py`, which draws the tap phase of the loop bench's phase-step run at the tracked code from the bench's log, and `plot_layout.py`, which draws the routed logic from the flow's GDS |
-| `doc/` | datasheet, design review findings, design failures, tuning curves, phase noise by source, the lock transient |
+| `tools/` | `check_circuits.py`, which fails any element in `circuits/` other than a transistor, capacitor, resistor or subcircuit call, `plot_tuning.py`, which draws the tuning curves from a sign-off run's ring tables, `plot_lock.py`, which draws the model's lock transient from the model bench's Verilator cold starts, `plot_phase_step.py`, which draws the tap phase of the loop bench's phase-step run at the tracked code from the bench's log, `labelled_runs.py`, the command line and size guard that the two plotting scripts share, and `plot_layout.py`, which draws the routed logic from the flow's GDS |
+| `doc/` | datasheet, design review findings, design failures, tuning curves, phase noise by source, the model's lock transient and the loop's phase-step run |
 
 ## Tools
 

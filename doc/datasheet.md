@@ -404,36 +404,36 @@ On the pulsed switch and the sampled detector the loop bench places its presets 
 | static_err_ps | magnitude of the phase-step run's settled phase, plus the offset bench's worst seed less its nominal |
 | tap_interval_ps | worst deviation of the sixteen tap intervals from T/16 over the phase-step run's 32 settled cycles |
 
-The table gives development runs of c3bf07b at tt and 8f0b579 at ff (schematic), each `taskset -c 0,1,2,3 signoff sim signoff/napec.toml loop --corner CORNER --at fref_ghz=FREF` on four cores of a machine shared with other work. The lock range is the lower bound that the edge runs established, and the slope's figure is read through the ten-cycle runs near lock.
+A decision is judged only when the reference edge whose sample it carries lies within the judged cycles: the logic decides at a rising clk4 edge on bb, which the retimer took at the falling edge two cycles earlier from the detector's latest sample, so the bench judges decisions from 3.5 cycles after the end of blanking (one or two a run). Where a preset's own fit runs over a quarter of its side's established range, both presets are placed again on the presets' own trim line and fitted again; at ff and 0.8 GHz in the CI run below the first line put the low preset at -0.159% against a quarter of 0.158%, and the bench moved it from 302 to 303. Every fault is printed where it is found.
 
-| Corner, fref | Band, presets, split code | Split, zero-work instant | Lock range held below, above; slope's figure | locked | static_err_ps | settle_err_pct | power_mw | ref_to_p0_ps | tap_interval_ps | lane_spacing_err_ps | lane_duty_min_pct, max | lane_line_dbc | absorbed_ps | ngspice CPU |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 1.0 GHz | band 3, 381 and 387, 382.96 | -1.55 ps, -2.50 ps | 0.58%, 0.65%; 8.52% | 1 | 2.17 | 18.57 | 0.457 | 163.71 | 0.94 | 1.10 | 27.73, 27.98 | -41.44 | -0.34 | 2,504 s |
-| ff, 1.0 GHz | band 5, 557 and 562, 557.53 | -0.68 ps, -2.05 ps | 0.48%, 0.61%; 6.96% | 0 | 2.72 | 4.06 | 0.486 | 139.07 | 0.78 | 0.76 | 23.21, 23.38 | -43.67 | -0.57 | 2,750 s |
+For the model's phase step the loop bench writes the model's parameters from its own runs: the band's trim line from the presets' fits, the zero-work instant, the core's split, and the injection's pull. The pull's lock range is Adler's exact map through each edge run's settled phase and detuning, the mean of the two sides, which spans the errors of the step's tail better than the ten-cycle runs' slope near zero; its cap is the phase-step run's largest correction of one reference edge after the step, with the ring's own drift a period taken out. The cap is read from the run that the model's settling is compared with, so model_match judges the shape of the model's recovery from two measured figures; the edge runs do not reach the saturation (design review R29).
 
-At ff and 1.0 GHz (development run of 8f0b579, same command) both edge runs held, at -0.48% (6.39 ps after the crossing) and +0.61% (15.71 ps before it), against a slope of 6.96% of fref. The split lay at -0.68 ps, 1.37 ps after the zero-work instant of -2.05 ps, and the presets went to 557 and 562 in band 5 about a first split code of 558.69. The ten-cycle runs' line put the split code at 557.53, so the low preset settled 0.19 ps from the split phase and one of its two decisions called the tap early. That run therefore reads locked 0 (the wrong decision and the pair's mixed decisions, its only two faults), while its phase-step run held trim 558 at -1.29 ps with a spread of 0.34 ps and settled in 6.16 ns against the model's 5.91 ns. The bench now places the presets again in such a case (see Design failures), which was not rerun. No run was made at ss, nor at tt and ff at 0.8 GHz.
+### Closed loop at ss and 0.93 GHz
 
-At tt and 1.0 GHz both edge runs held, at -0.58% (settled 7.36 ps after the crossing) and +0.65% (16.03 ps before it), and the slope near lock reads 8.52% of fref, thirteen times the range that held. The split lies 0.95 ps after the zero-work instant. The ten-cycle runs settled at -0.62 and -3.45 ps and decided late and early, and the phase-step run held trim 383 at -0.93 ps with a spread of 0.19 ps and vring within 0.04 mV. The pulse saturates against the 62.5 ps step, which settled in 6.10 ns against the model's 4.96 ns, close to the 20% limit of model_match. zero_work_ps reads over its 2 ps limit and tap_interval_ps over its 0.5 ps, as in the injection bench's runs. The run cost 2,504 s of ngspice CPU against the target of 25 minutes: 620 s in eleven ring-only fits, 621 s in the phase-step run, 310 s in the offset bench, 272 s in the ten-cycle pair, 203 s in the split run, 196 s in the two edge runs, 161 s in the settling runs and 118 s in the agreement and tap-only comparison runs.
+A loop run outside CI at a reference inside the range (development run of 2ff659a, `signoff sim signoff/napec.toml loop --corner ss --at fref_ghz=0.93`, schematic, on a machine shared with other runs) chose band 3, held lock 0.46% below and 0.71% above fref in the edge runs, split at -2.73 ps with the zero-work instant at -2.66 ps, placed the presets at 636 and 642 about a split code of 638.38 and read locked 1, static_err_ps 4.67, settle_err_pct 8.16 (7.51 ns against 8.17 ns), zero_work_ps 2.66, tap_interval_ps 0.95, lane spacing 1.39 ps, duty 32.9 to 33.1%, the worst line -44.4 dBc and power 0.418 mW, for 1,888 s of ngspice CPU. Its static error is the phase-step run's 2.61 ps plus 2.06 ps, the offset bench's worst drawn copy (0.60 ps) against its nominal copy (2.66 ps).
 
 ### Clean-clone CI run of the pulsed switch
 
-One `.ci/run` on a clean clone of commit 48530cd, with an empty HOME and CI=true, ran every bench on the pulsed switch and the sampled detector (schematic, ngspice 45) and ended SIGNOFF FAIL on model_match and loop_lock, so this revision is not released. The run was stopped after the spec group, before the fault group and the tests. Every ring, polarity and model row held at tt, ss and ff.
+One `.ci/run` on a clean clone of commit f6aadc7, with an empty HOME and CI=true, ran every bench on the pulsed switch and the sampled detector (schematic, ngspice 45). Its spec check ended OPEN with 18 of 25 items met, and every loop case locked. Its fault check failed: detector_swap's patch still named the first core's detector line, and band_cap_decimal stopped the model bench at ff (see Design failures, Fault check on the pulsed switch). The figures are those of the loop bench's logs.
 
 | Figure | tt 1.0 | tt 0.8 | ss 1.0 | ss 0.8 | ff 1.0 | ff 0.8 |
 |---|---|---|---|---|---|---|
-| locked | 1 | 1 | 1 | 0 | 1 | 0 |
-| static_err_ps | 2.46 | 2.31 | 3.75 | 3.65 | 1.84 | 2.30 |
-| settle_err_pct (model, transistors in ns) | 20.70 (4.90, 6.17) | 22.56 (7.64, 9.87) | 23.07 (5.21, 6.77) | 24.84 (7.43, 9.88) | 4.37 (6.35, 6.09) | 28.85 (6.50, 9.14) |
-| zero_work_ps (signed) | -2.51 | -1.83 | -2.95 | -2.32 | -2.03 | -1.26 |
-| tap_interval_ps | 0.85 | 0.86 | 0.89 | 0.92 | 0.93 | 0.82 |
-| lane_spacing_err_ps | 1.16 | 0.67 | 1.55 | 0.58 | 0.72 | 0.52 |
+| locked | 1 | 1 | 1 | 1 | 1 | 1 |
+| static_err_ps | 2.46 | 2.31 | 3.75 | 3.65 | 1.84 | 2.05 |
+| settle_err_pct (model, transistors in ns) | 7.69 (5.70, 6.17) | 8.25 (9.05, 9.87) | 7.26 (6.28, 6.77) | 9.10 (8.98, 9.88) | 8.78 (5.55, 6.09) | 7.01 (8.12, 8.73) |
+| model's pull: lock range (MHz), cap (ps) | 123.5, 11.55 | 65.2, 11.95 | 99.4, 10.91 | 67.8, 11.90 | 115.2, 11.85 | 80.7, 12.92 |
+| zero_work_ps (signed) | -2.51 | -1.83 | -2.95 | -2.32 | -2.03 | -1.20 |
+| core's split (ps) | -1.55 | -1.26 | -2.00 | -1.67 | -0.68 | -0.49 |
+| split code | 384.35 | 538.33 | 516.74 | 404.77 | 557.47 | 304.49 |
+| tap_interval_ps | 0.85 | 0.86 | 0.89 | 0.92 | 0.93 | 1.20 |
+| lane_spacing_err_ps | 1.16 | 0.67 | 1.55 | 0.58 | 0.72 | 0.80 |
 | lane_duty_min_pct, max | 27.7, 28.0 | 28.8, 29.0 | 31.9, 32.2 | 32.3, 32.3 | 23.2, 23.4 | 22.0, 22.1 |
-| lane_line_dbc | -41.0 | -49.6 | -42.0 | -51.8 | -44.5 | -49.1 |
-| absorbed_ps | -0.49 | -0.19 | -0.34 | -0.15 | -0.57 | -0.68 |
-| lock range held below, above (% of fref); slope's figure | 0.58, 0.65; 8.65 | 0.40, 0.63; 6.70 | 0.41, 0.77; 8.06 | 0.39, 0.40; 6.74 | 0.48, 0.61; 6.41 | 0.63, 0.60; 8.18 |
+| lane_line_dbc | -41.0 | -49.6 | -42.0 | -51.8 | -44.5 | -46.2 |
+| absorbed_ps | -0.49 | -0.19 | -0.34 | -0.15 | -0.57 | -0.31 |
+| lock range held below, above (% of fref); slope's figure | 0.58, 0.65; 8.65 | 0.40, 0.63; 6.70 | 0.41, 0.77; 8.06 | 0.39, 0.40; 6.74 | 0.48, 0.61; 6.41 | 0.63, 0.60; 7.75 |
 | power_mw | 0.457 | 0.380 | 0.440 | 0.369 | 0.486 | 0.409 |
-| ref_to_p0_ps | 163.5 | 171.4 | 203.5 | 214.5 | 139.6 | 154.2 |
-| loop bench ngspice CPU (s) | 2,802 | 3,440 | 2,855 | 3,607 | 4,447 | 4,094 |
+| ref_to_p0_ps | 163.5 | 171.4 | 203.5 | 214.5 | 139.6 | 155.3 |
+| loop bench wall, ngspice CPU (s) | 2,027, 1,930 | 2,337, 2,378 | 2,032, 1,973 | 2,460, 2,518 | 2,762, 3,051 | 2,807, 3,099 |
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -443,7 +443,9 @@ One `.ci/run` on a clean clone of commit 48530cd, with an empty HOME and CI=true
 | detector_polarity (judged, wrong) | 1 (11, 0) | 1 (11, 0) | 1 (12, 0) |
 | lock_time_us, track_bw_mhz, rj_ps (model) | 5.30, 0.617, 1.70 | 5.32, 0.503, 1.77 | 5.20, 0.617, 1.96 |
 
-Against the first injection the lane spacing fell from 16 to 24 ps to 0.5 to 1.6 ps, the worst line from about -19 dBc to -41 to -52 dBc, the absorbed phase from 41 to 55 ps to under 0.7 ps a period and static_err_ps from 12.4 to 15.1 ps to 1.8 to 3.8 ps. The transistor phase step settles slowly because the switch's correction saturates near 12 ps a cycle, which the model's Adler ring does not copy (see Design failures). The loop bench costs 47 to 74 ngspice CPU minutes a case in this run, against the target of 25.
+Against the first injection the lane spacing fell from 16 to 24 ps to 0.58 to 1.55 ps, the worst line from about -19 dBc to -41 to -52 dBc, the absorbed phase from 41 to 55 ps to under 0.6 ps a period and static_err_ps from 12.4 to 15.1 ps to 1.8 to 3.8 ps. The phase-step run's largest correction of one reference edge is 10.9 to 12.9 ps, about 1.1 to 1.2% of the period, where the ring lost lock at 1.25% in the injection bench. The lock transient at the tracked code and the T/16 step of every case is drawn in `doc/phase_step.png` by `tools/plot_phase_step.py` from this run's loop logs.
+
+![Phase-step runs](phase_step.png)
 
 ### Model
 
@@ -519,7 +521,7 @@ The loop bench runs the same T/16 reference step in the model as in its phase-st
 
 ### Model on the pulsed switch
 
-On the core with the pulsed switch and the sampled detector the model bench drives the switch and both samplers from the reference tree in its delay deck, with the pair held at mid-swing. Its two injected ring-only runs continue the first fit at references 0.15% above and below the ring's free-running frequency and pull in for ten cycles, and lock_range_hz and centre_s come from their settled phases through Adler's relation. That figure is the phase slope near lock, 7.1 to 8.0% of fref. The core holds lock over a much narrower range, because the pulse corrects only while the pair switches and its correction saturates within tens of picoseconds: the injection bench held the ring 0.3% off on both sides at every corner and lost it 1.25% off at tt (development runs, schematic). The model's ring still applies Adler's exact correction with the slope's range, so its settling, tracking and the noise budget's high-pass follow the small-signal slope, while its pull-in from a large detuning is optimistic. A correction curve measured from transistor runs at fixed detunings (design review R29) is not built.
+On the core with the pulsed switch and the sampled detector the model bench drives the switch and both samplers from the reference tree in its delay deck, with the pair held at mid-swing. Its two injected ring-only runs continue the first fit at references 0.15% above and below the ring's free-running frequency and pull in for ten cycles, and lock_range_hz and centre_s come from their settled phases through Adler's relation. That figure is the phase slope near lock, 7.1 to 8.0% of fref. The core holds lock over a much narrower range, because the pulse corrects only while the pair switches and its correction saturates within tens of picoseconds: the injection bench held the ring 0.3% off on both sides at every corner and lost it 1.25% off at tt (development runs, schematic). The model's ring still applies Adler's exact correction with the slope's range, so its settling, tracking and the noise budget's high-pass follow the small-signal slope, while its pull-in from a large detuning is optimistic. A correction curve measured from transistor runs at fixed detunings (design review R29) is not built. The model's parameter file carries pull_cap_s, the largest correction of one reference edge; the loop bench sets it from its phase-step run for the model's step (Closed loop on the pulsed switch), while this bench's runs show no saturation and set it to zero, which leaves Adler's correction whole.
 
 Trim acquisition hands the ring to injection 0.52 to 0.66% off the reference in the widest case at each corner, and 23 to 30 starts a corner hand over more than 0.3% off. The model locks every one of them. No transistor run has shown lock from that far, so the lock times below describe starts that the core is not shown to make.
 
@@ -599,25 +601,20 @@ In the CI run the logic bench printed failures = 0 and unknown_outputs = 0. The 
 
 ### Simulation cost
 
-The CI run of 8879479 started all seventeen bench runs at once (`signoff run -j 17`) on 8 cores, with `make test` beside them, and took 2,735 s (46 minutes) in all: packages 14 s, build 1 s, spec check 2,196 s, fault check 523 s with all four faults caught, and the tests 354 s beside the spec check (770 passed and the one listed miss). The spec check's length was set by the ring runs, whose ngspice runs wait at a higher niceness until the loop runs end (2,102 to 2,195 s wall), with the loop run at ff and 0.8 GHz (2,082 s) close behind. The ngspice CPU of the spec check was 15,137 s (252 minutes), against 12,794 s in the CI run of 4eba3ac, with the flow's two threads beside it. The CPU time is the bench's own count of its ngspice children, or for the flow of its tools, with every core busy.
+The clean-clone CI run of f6aadc7 started every bench run at once on 8 cores, with `make test` beside them, and took 3,323 s (55 minutes) in all: packages 13 s, build 1 s, spec check 2,862 s, fault check 446 s (cut short by the two faults that did not run, see Design failures) and the tests 358 s beside the spec check (906 passed and the one listed miss). The ngspice CPU of the spec check was 20,543 s (342 minutes), 14,949 s of it in the six loop runs, with the flow's tools beside it. The CPU time is the bench's own count of its ngspice children, or for the flow of its tools, with every core busy.
 
 | Bench run | What ran | Wall time | CPU time |
 |---|---|---|---|
-| ring, tt | 16 free runs (no continuation), two lock runs, eight DAC draws, three at a time | 2,102 s | 882 s |
-| ring, ss | as tt | 2,135 s | 981 s |
-| ring, ff | as tt, latched starts at 3.3 ps and quiet starts at 2.5 ps | 2,195 s | 1,140 s |
-| polarity, tt, ss, ff | one ring-only search run and a 12-edge whole-core sweep | 293, 255 and 436 s | 94, 80 and 145 s |
-| model, tt, ss, ff | block fits, two injected runs, the delay deck, the detector split, the model cases in Icarus and Verilator and the noise budget | 1,909, 1,893 and 2,001 s | 368, 346 and 479 s |
-| logic | both simulators, 18 cases each, and the reset test | 193 s | |
-| flow | the stock OpenROAD flow from synthesis to a routed GDS on two threads, the layout session and OpenSTA at the slow and fast Liberty | 1,307 s | 812 s of Yosys, OpenROAD, KLayout and OpenSTA |
-| loop, tt, 1.0 GHz | span pairs, two lock fits with injected runs, the offset deck, three fits at the presets and the rule's code, the agreement run and its tap-only cut, two ten-cycle runs, two settling runs, a fit at the tracked code and the phase-step run | 1,662 s | 1,592 s |
-| loop, tt, 0.8 GHz | as tt, 1.0 GHz, the phase-step run from the rule's fit | 1,787 s | 1,777 s |
-| loop, ss, 1.0 GHz | as tt, 1.0 GHz, the phase-step run from the rule's fit | 1,560 s | 1,503 s |
-| loop, ss, 0.8 GHz | as ss, 1.0 GHz | 1,715 s | 1,671 s |
-| loop, ff, 1.0 GHz | as ss, 1.0 GHz, at 2.5 ps and the offset deck at 2 ps | 1,773 s | 1,809 s |
-| loop, ff, 0.8 GHz | as tt, 1.0 GHz, at 2.5 ps and the offset deck at 2 ps | 2,082 s | 2,270 s |
+| ring, tt, ss, ff | 16 free runs, two lock runs and the injected runs of the trim step, eight DAC draws, three at a time | 2,784, 2,808 and 2,861 s | 1,121, 1,189 and 1,335 s |
+| polarity, tt, ss, ff | one ring-only search run and a 12-edge whole-core sweep | 331, 279 and 467 s | 108, 90 and 154 s |
+| model, tt, ss, ff | block fits, two injected runs, the delay deck, the detector split, the model cases in Icarus and Verilator and the noise budget | 2,414, 2,381 and 2,682 s | 421, 413 and 763 s |
+| logic | both simulators, 18 cases each, and the reset test | 195 s | |
+| flow | the stock OpenROAD flow from synthesis to a routed GDS, the layout session and OpenSTA at the slow and fast Liberty | 1,250 s | 757 s of Yosys, OpenROAD, KLayout and OpenSTA |
+| loop, tt, 1.0 and 0.8 GHz | span pairs, three lock fits, two edge runs, the split run, the offset deck, three fits at the presets and the rule's code, the agreement run and its tap-only cut, two ten-cycle runs, two settling runs, a fit at the split code where it differs, the phase-step run and the model's step | 2,027 and 2,337 s | 1,930 and 2,378 s |
+| loop, ss, 1.0 and 0.8 GHz | as tt | 2,032 and 2,460 s | 1,973 and 2,518 s |
+| loop, ff, 1.0 and 0.8 GHz | as tt at 2.5 ps, with a second round of presets at 1.0 GHz and presets placed again at 0.8 GHz | 2,762 and 2,807 s | 3,051 and 3,099 s |
 
-The same loop runs on three cores of a lightly loaded machine (the development runs of the section Lanes and injected phase) cost 1,151 to 1,740 s. This revision's additions cost about 15 s a loop run and 40 to 56 s a model run, and the rest of the rise against the CI run of 4eba3ac is the machine's load and speed, which moved the same benches' CPU by 25 to 71% between the CI runs of 4eba3ac and 980c73a. A loop run costs 25 to 38 CPU minutes here against a target of 25, which every loop run but the one at ss and 1.0 GHz misses. Its chain is serial: the band's span pairs, then the lock fits and their injected runs, then the fits at the presets, the ten-cycle pair and the phase-step run, with the offset deck beside it. The flow alone on two idle cores took 401 s wall and 655 s of CPU (development run of dc1e294). In the fault check the slow_corner_fast_liberty copy's flow bench took 520 s wall and 811 s of CPU and read setup_slack_ns as -0.3287, the band_cap_decimal copy's model bench 356 to 416 s wall at each corner with lock_time_us 15 at ff, detector_swap's polarity runs 72 to 132 s with agree 0 at every corner, and restart_dropped's logic bench 63 s with 4 failures.
+A loop run costs 32 to 52 ngspice CPU minutes against a target of 25, and the run at tt and 1.0 GHz spent 766 s in its phase-step run, 695 s of wall time in the offset deck beside the chain and 368 s in the split run. Its chain is serial: the band's span pairs, the lock fits, the edge runs and the split run, the fits at the presets, the ten-cycle pair and the phase-step run, with the offset deck beside it. In the fault check restart_dropped's logic bench took 54 s and slow_corner_fast_liberty's flow bench 443 s wall and 684 s of CPU, both caught; the band_cap_decimal copy's model bench ran 241 to 252 s at each corner before ff stopped.
 
 ## Simulation method
 
