@@ -417,7 +417,7 @@ One `.ci/run` on a clean clone of 48530cd (empty HOME, CI=true) ended SIGNOFF FA
 ### Lock lost at the ten-cycle preset at ss and 0.8 GHz
 In the same run loop_lock read 0 at ss and ff at 0.8 GHz. At ss the high preset (trim 408, 0.077% of fref from the split code 404.77) settled 2.3 ps past the core's split, yet the first decision after blanking (9.02 ns, bb=1) moved the accumulator away from the split code. The logic decides on bb at a rising clk4 edge, and the retimer took bb at the falling edge two cycles earlier from the detector's latest sample, so that decision carried the sample of the reference edge near 5.8 ns, the second cycle of pull-in, where the tap phase (-1.4 ps) still lay on the late side of the split (-1.67 ps). The phase-step run of tt and 1.0 GHz shows the same lag: its first stepped reference edge at 39.50 ns reaches bb at the falling clk4 edge of 42.08 ns. The bench now judges a decision only when the edge whose sample it carries lies within the judged cycles, 3.5 cycles after the end of blanking; read that way, the ss run's decisions (14.02 and 19.01 ns, bb=0) move towards the split code, and every other ten-cycle run of that CI run keeps one or two judged decisions, each moving towards it.
 
-At ff and 0.8 GHz the fault was not printed, because the bench printed only the count; it now prints each fault where it is found. Read from the figures the log does print, the low preset (trim 302) ran -0.159% from fref against a quarter of the established range, 0.158%: the lock fits at trims 286, 307 and 328 put fref at trim 305.49, while the presets' own fits put it at 307.42, so a preset placed 2.5 codes from the split code by the first line ran two codes further from fref than planned. When a preset's fit runs over a quarter of its side's established range, the bench now places both presets again on the presets' own trim line and fits them (at ff and 0.8 GHz that line moves the low preset to 303, -0.129%). Neither fix has been rerun on transistors yet.
+At ff and 0.8 GHz the fault was not printed, because the bench printed only the count; it now prints each fault where it is found. Read from the figures the log does print, the low preset (trim 302) ran -0.159% from fref against a quarter of the established range, 0.158%: the lock fits at trims 286, 307 and 328 put fref at trim 305.49, while the presets' own fits put it at 307.42, so a preset placed 2.5 codes from the split code by the first line ran two codes further from fref than planned. When a preset's fit runs over a quarter of its side's established range, the bench now places both presets again on the presets' own trim line and fits them (at ff and 0.8 GHz that line moves the low preset to 303). In the clean-clone CI run of f6aadc7 both fixes ran: the ss run's judged decisions moved towards the split code, and at ff and 0.8 GHz the presets went again from 302 (-1.27 MHz) and 308 (+0.14 MHz) to 303 (-0.55 MHz) and 308, whose second fit read +0.62 MHz from a different start, so fits at one code differ by up to 0.06% of fref with their start; every case locked.
 
 ### The loop bench's edge runs stop short of the lock range
 The edge runs of the loop bench try 0.6% and then 0.4% of fref, so they establish only that. The injection bench on the same circuits (tap-only cut, tt, 1.0 GHz, band 3, trim 384, `python3 benches/injection.py DIR tt 1.0 3 384 --lock-guess 0.04`, development run of 23092e4) held lock 1.0% above and below the ring, settling 15.7 ps before and 25.2 ps after the crossing with the halves of 32 judged edges within 0.07 ps, which is 10 ps of correction a cycle, close to the 12 ps at which the phase step saturates. The zero-work instant read -1.55 ps, the split 0.24 ps after it and the worst interval at zero detuning -0.75 ps. A two-fin switch (same length) held 1.5% on both sides at tt and at ff and 1.0 GHz (band 5, trim 558), with the zero-work instant at -1.52 and -1.72 ps and the split 0.14 and 1.62 ps after it, but its worst interval at zero detuning grew to 1.36 and 1.25 ps, so it was not kept. Each run cost 926 to 1,085 s of ngspice CPU.
