@@ -629,10 +629,15 @@ def block_fits(corner, fref, folder, bias, buffer, costs, pool, nodes_job):
     return fits
 
 
+def quarter_range(share, reach):
+    """A quarter of the lock range established on the side of fref where a ring share of fref off runs."""
+    return (reach[0] if share < 0 else reach[1]) / 4
+
+
 def outside_quarter(fit, fref, reach):
     """Whether a preset's fit runs over a quarter of the lock range established on its side of fref."""
     share = fit["frequency"] / fref - 1
-    return abs(share) > (reach[0] if share < 0 else reach[1]) / 4
+    return abs(share) > quarter_range(share, reach)
 
 
 def preset_fits(band, low, high, fref, ratio, fitted):
@@ -1306,10 +1311,10 @@ def bench(costs):
             faults += judge_corrections(run, fits["tracked"], period)
             away = abs(run["trim"] - fits["tracked"]) * fits["gain"] / fref
             detuning = run["detuning"] / fref
-            bound = reach[0] if detuning < 0 else reach[1]
+            quarter = quarter_range(detuning, reach)
             log(f"ten-cycle run {side}: {100 * away:.3f}% of fref from the split code and {100 * detuning:+.3f}% "
-                f"from fref, against a quarter of the established range, {25 * bound:.3f}%")
-            if away > bound / 4 or abs(detuning) > bound / 4:
+                f"from fref, against a quarter of the established range, {100 * quarter:.3f}%")
+            if away > quarter or abs(detuning) > quarter:
                 faults.append(f"ten-cycle run {side}: over a quarter of the established lock range")
                 log(faults[-1])
         bits = [{row[1] for row in runs[side]["decisions"] if runs[side]["window"][0] <= row[0] < runs[side]["window"][1]}

@@ -78,9 +78,6 @@ LOCK_OFFSET = 0.0015
 # At 0.15% off the phase falls to about 0.6 of its error each cycle, and at tt it still moved 0.105 ps
 # half against half after six cycles, while after ten it held within 0.03 ps.
 LOCK_PULL_IN = 10
-# A ring far from its plan (a band whose capacitor is far off its design, at about 0.52 GHz) settles at
-# only about 0.83 of its error a cycle, so a run still moving after LOCK_PULL_IN runs again this long.
-LONGER_PULL_IN = 2 * LOCK_PULL_IN
 # at 3.3 ps one of two injected runs stopped with a timestep too small at ff
 LOCK_STEPS = {"ss": (3.3e-12, 2.5e-12), "tt": (3.3e-12, 2.5e-12), "ff": (2.5e-12, 2e-12)}
 # a run whose detuning exceeds this share of the lock range has failed
@@ -124,10 +121,6 @@ JUDGED_BY_FIGURE = ("lock_within_10us", "no_cal_fail")
 
 class NoOperatingPoint(BenchError):
     pass
-
-
-class NotSettled(BenchError):
-    """An injected run that neither slipped nor drifted, whose phase still moves over its judged edges."""
 
 
 class ShortWindow(BenchError):
@@ -401,9 +394,7 @@ def injected_window(corner, netlist, fit, fref, buffer, folder, costs, name, pul
     if np.count_nonzero(inside) < injection.JUDGED_EDGES:
         raise BenchError(f"{name}: {np.count_nonzero(inside)} reference edges in the judged window, "
                          f"{injection.JUDGED_EDGES} needed")
-    slipped = closed_loop.slips(phase, period)
-    moving = injection.drift_faults(phase[inside])
-    faults = slipped + moving
+    faults = closed_loop.slips(phase, period) + injection.drift_faults(phase[inside])
     drift = closed_loop.drift(t, data["vring"], float(edges[inside][0]) - 0.6 * period,
                               min(float(edges[inside][-1]) + 0.6 * period, stop), period)
     spread = float(np.ptp(phase[inside]))
@@ -414,20 +405,9 @@ def injected_window(corner, netlist, fit, fref, buffer, folder, costs, name, pul
     if abs(drift) > loop.DRIFT_LIMIT:
         faults.append(f"vring drifts {drift * 1e3:.2f} mV, over {loop.DRIFT_LIMIT * 1e3:.1f} mV")
     if faults:
-        kind = NotSettled if faults == moving else BenchError
-        raise kind(f"{name}: " + "; ".join(faults))
+        raise BenchError(f"{name}: " + "; ".join(faults))
     return {"name": name, "phase": float(np.mean(phase[inside])), "detuning": fit["frequency"] - fref,
             "spread": spread, "halves": injection.halves(phase[inside]), "drift": drift}
-
-
-def lock_run(corner, netlist, fit, fref, buffer, folder, costs, name):
-    """An injected run of the block runs, run again with LONGER_PULL_IN cycles of pull-in where its phase
-    still moves after LOCK_PULL_IN."""
-    try:
-        return injected_run(corner, netlist, fit, fref, buffer, folder, costs, name, LOCK_PULL_IN)
-    except NotSettled as error:
-        log(f"{error}; run again with {LONGER_PULL_IN} cycles of pull-in")
-    return injected_run(corner, netlist, fit, fref, buffer, folder, costs, f"{name}_longer", LONGER_PULL_IN)
 
 
 def supply_fit(supply, netlist, first, vbp, folder, costs):
@@ -646,7 +626,8 @@ def block_runs(corner, folder, costs):
         if "delays" in done:
             buffer = done["delays"]["buffer"]
             for name, reference in references.items():
-                jobs[name] = pool.submit(lock_run, corner, netlist, first, reference, buffer, folder, costs, name)
+                jobs[name] = pool.submit(injected_run, corner, netlist, first, reference, buffer, folder, costs, name,
+                                         LOCK_PULL_IN)
         jobs["detector"] = detector_job
         for key, job in jobs.items():
             collect(key, job)

@@ -63,31 +63,6 @@ def test_restart_that_gives_no_operating_point_raises(monkeypatch):
         fit()
 
 
-def test_lock_run_runs_again_longer_only_when_still_moving(monkeypatch):
-    calls = []
-
-    def injected(corner, netlist, fit, fref, buffer, folder, costs, name, pull_in, phase=0.0):
-        calls.append((name, pull_in))
-        if len(calls) == 1:
-            raise bench.NotSettled(f"{name}: phase moves")
-        return {"name": name}
-
-    monkeypatch.setattr(bench, "injected_run", injected)
-    assert bench.lock_run(None, "", {}, 1e9, 0.0, None, [], "lock_above") == {"name": "lock_above_longer"}
-    assert calls == [("lock_above", bench.LOCK_PULL_IN), ("lock_above_longer", bench.LONGER_PULL_IN)]
-    assert bench.LONGER_PULL_IN > bench.LOCK_PULL_IN
-
-
-@pytest.mark.parametrize("error", [bench.BenchError("lock_above: slipped"), bench.NoOperatingPoint("none")])
-def test_lock_run_does_not_retry_other_failures(monkeypatch, error):
-    def injected(*args, **kwargs):
-        raise error
-
-    monkeypatch.setattr(bench, "injected_run", injected)
-    with pytest.raises(type(error)):
-        bench.lock_run(None, "", {}, 1e9, 0.0, None, [], "lock_above")
-
-
 def test_supply_fit_falls_back_to_stepped_taps(monkeypatch):
     calls = []
 

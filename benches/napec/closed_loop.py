@@ -228,17 +228,12 @@ def tracked_code(codes, phases, target):
     The phase falls as the code rises (a faster ring settles with its tap earlier), and the two runs
     must lie either side of the target.
     """
-    (c1, c2), (p1, p2) = (tuple(float(x) for x in values) for values in (codes, phases))
-    if not all(math.isfinite(x) for x in (c1, c2, p1, p2, target)):
-        raise LoopError("tracked code from values that are not finite")
-    if c1 == c2:
-        raise LoopError("tracked code needs two different codes")
-    if (p2 - p1) * (c2 - c1) >= 0:
-        raise LoopError("the settled phase does not fall as the code rises")
+    code = line_code(codes, phases, target)
+    p1, p2 = (float(value) for value in phases)
     if (p1 - target) * (p2 - target) > 0:
         raise LoopError(f"settled phases {p1 * 1e12:.2f} and {p2 * 1e12:.2f} ps do not lie either side "
                         f"of the target {target * 1e12:.2f} ps")
-    return c1 + (target - p1) * (c2 - c1) / (p2 - p1)
+    return code
 
 
 def fit_error(measured, fitted):

@@ -425,11 +425,11 @@ def parameter_text(corner, values, table, notes=None):
         raise BenchError("no value for " + ", ".join(missing))
     _finite(*(values[key] for key in SCALARS))
     negative = [key for key in POSITIVE if not float(values[key]) > 0]
-    # a cap of zero leaves Adler's correction uncapped
-    if not float(values["pull_cap_s"]) >= 0:
-        negative.append("pull_cap_s")
     if negative:
         raise BenchError("not positive: " + ", ".join(negative))
+    # a cap of zero leaves Adler's correction uncapped
+    if not float(values["pull_cap_s"]) >= 0:
+        raise BenchError(f"pull_cap_s is negative: {float(values['pull_cap_s']):g}")
     if sorted(row[0] for row in table) != list(range(BANDS)):
         raise BenchError(f"the band table must hold bands 0 to {BANDS - 1} once each")
 

@@ -433,7 +433,7 @@ The fix for the model's fast settling after the phase step (above): the model's 
 The fault check of the clean-clone CI run of f6aadc7 could not apply detector_swap, because its patch still swapped the inputs of the clocked comparator on the first core's detector line, so the check failed without running the polarity bench. The patch now swaps tap 0 and tap 8 on the sampled detector (bbpd) alone. Applied to a copy of 2ff659a, the polarity bench at tt read agree 0 (`signoff sim signoff/napec.toml polarity --corner tt` on the patched copy).
 
 ### band_cap_decimal stopped the model bench at ff
-In the same run the band_cap_decimal copy's model bench at ff stopped before any model run. Its first band at ff is band 6, which the fault slows to about 0.52 GHz, and the first fit's stepped start ran short of its window; the continuation from that short run's end state and from its half turn found no operating point, so the bench stopped with no lock_time_us, which does not count as the fault caught. A ring-only fit whose continuation finds no operating point now starts again from the state that gave one, with its window sized at the pace of the short run's falls (tests/test_model_fits.py). On a patched copy of 2ff659a at ff that fit read band 6 at 0.54 GHz, but the two injected runs 0.15% either side of that ring still moved 0.34 ps and more half against half after ten cycles of pull-in, and the supply fit at 0.7718 V found no operating point from the first fit's state or its half turn, so the bench still stopped. The supply fit now falls back to stepped taps at the first fit's vring, and an injected run that has neither slipped nor drifted but still moves runs again with twenty cycles of pull-in (tests/test_model_fits.py). On a patched copy of 91ff488 at ff the supply fit then served from stepped taps (0.52045 GHz at 0.7718 V), but the injected run below the ring still moved 0.105 ps half against half after twenty cycles, its phase reaching -10.88 ps and turning back by 0.05 ps a cycle, and the one above still rose 0.05 ps a cycle, so the bench still stopped. The fault is on the pending list until the model bench reads lock_time_us on that copy.
+In the same run the band_cap_decimal copy's model bench at ff stopped before any model run. Its first band at ff is band 6, which the fault slows to about 0.52 GHz, and the first fit's stepped start ran short of its window; the continuation from that short run's end state and from its half turn found no operating point, so the bench stopped with no lock_time_us, which does not count as the fault caught. A ring-only fit whose continuation finds no operating point now starts again from the state that gave one, with its window sized at the pace of the short run's falls (tests/test_model_fits.py). On a patched copy of 2ff659a at ff that fit read band 6 at 0.54 GHz, but the two injected runs 0.15% either side of that ring still moved 0.34 ps and more half against half after ten cycles of pull-in, and the supply fit at 0.7718 V found no operating point from the first fit's state or its half turn, so the bench still stopped. The supply fit now falls back to stepped taps at the first fit's vring (tests/test_model_fits.py), and an injected run that had neither slipped nor drifted but still moved was run again with twenty cycles of pull-in. On a patched copy of 91ff488 at ff the supply fit then served from stepped taps (0.52045 GHz at 0.7718 V), but the injected run below the ring still moved 0.105 ps half against half after twenty cycles, its phase reaching -10.88 ps and turning back by 0.05 ps a cycle, and the one above still rose 0.05 ps a cycle, so the bench still stopped, and the longer run was taken out again since it served no case. The fault is on the pending list until the model bench reads lock_time_us on that copy.
 
 ## Zero-work instant
 
