@@ -45,7 +45,7 @@ The injection no longer works hard in lock. The ring-only edge runs hold lock 0.
 
 The model bench's rows held at every corner. Its noise estimate rose to 1.70 to 1.96 ps, because the injection's high-pass now has its corner near 60 to 70 MHz rather than near fref. The logic bench passed every case in both simulators, and the flow bench read the routed logic as before: 2,988 cells on a core of 869.3 um2 with no route violation, 47.7 ps of setup slack at the slow Liberty and 23.4 ps of hold slack at the fast one.
 
-After the CI run, detector_swap swaps the sampled detector's inputs (the polarity bench then read agree 0 at tt on a patched copy), the model bench restarts a ring-only fit from the state that gave an operating point where a faulted band's continuation finds none, and the benches share their log and CPU helpers. band_cap_decimal is on the pending list: on the new core the model bench's first band at ff is itself the faulted band, where its injected runs have not settled after ten cycles and its supply fit finds no operating point, so the bench stops before the model runs (doc/failures.md, Fault check on the pulsed switch). The CI run took 3,323 s (55 minutes) in all, with 3,099 ngspice CPU seconds in the costliest loop run against a target of 25 minutes (datasheet, Simulation cost). A second `.ci/run` on a clean clone of commit 806c711, which holds all of this revision's code, took 3,133 s (52 minutes) and ended SIGNOFF OPEN: every figure of its spec check equals the first run's to its printed digits, its fault check caught detector_swap, restart_dropped and slow_corner_fast_liberty with band_cap_decimal open, `make test` passed 915 tests with the one listed miss, and its loop runs cost 1,644 to 2,648 ngspice CPU seconds (27 to 44 minutes). Later commits change only the docs.
+After the CI run, detector_swap swaps the sampled detector's inputs (the polarity bench then read agree 0 at tt on a patched copy), the model bench restarts a ring-only fit from the state that gave an operating point where a faulted band's continuation finds none, and the benches share their log and CPU helpers. band_cap_decimal is on the pending list: on the new core the model bench's first band at ff is itself the faulted band, where its injected runs have not settled after ten cycles and its supply fit finds no operating point, so the bench stops before the model runs (doc/failures.md, Fault check on the pulsed switch). The CI run took 3,323 s (55 minutes) in all, with 3,099 ngspice CPU seconds in the costliest loop run against a target of 25 minutes (datasheet, Simulation cost). A later `.ci/run` on a clean clone of commit 5c208f9, which holds all of this revision's code, took 3,026 s (50 minutes) and ended SIGNOFF OPEN: every figure of its spec check equals the first run's to its printed digits, its fault check caught detector_swap, restart_dropped and slow_corner_fast_liberty with band_cap_decimal open, `make test` passed 912 tests with the one listed miss, and its loop runs cost 1,735 to 2,757 ngspice CPU seconds (29 to 46 minutes). Later commits change only the docs.
 
 ## Repository
 

@@ -614,7 +614,7 @@ The clean-clone CI run of f6aadc7 started every bench run at once on 8 cores, wi
 | loop, ss, 1.0 and 0.8 GHz | as tt | 2,032 and 2,460 s | 1,973 and 2,518 s |
 | loop, ff, 1.0 and 0.8 GHz | as tt at 2.5 ps, with a second round of presets at 1.0 GHz and presets placed again at 0.8 GHz | 2,762 and 2,807 s | 3,051 and 3,099 s |
 
-A loop run costs 32 to 52 ngspice CPU minutes against a target of 25, and the run at tt and 1.0 GHz spent 766 s in its phase-step run, 695 s of wall time in the offset deck beside the chain and 368 s in the split run. Its chain is serial: the band's span pairs, the lock fits, the edge runs and the split run, the fits at the presets, the ten-cycle pair and the phase-step run, with the offset deck beside it. A second clean-clone CI run, of 806c711, took 3,133 s (52 minutes), with the spec check in 2,444 s, the fault check in 676 s and the tests in 277 s beside it; every spec figure equalled the first run's, and its loop runs cost 1,644 to 2,648 s of ngspice CPU (1,706 to 2,356 s wall), ring 992 to 1,193 s, model 362 to 657 s and polarity 72 to 126 s. In the first run's fault check restart_dropped's logic bench took 54 s and slow_corner_fast_liberty's flow bench 443 s wall and 684 s of CPU, both caught; the band_cap_decimal copy's model bench ran 241 to 252 s at each corner before ff stopped.
+A loop run costs 32 to 52 ngspice CPU minutes against a target of 25, and the run at tt and 1.0 GHz spent 766 s in its phase-step run, 695 s of wall time in the offset deck beside the chain and 368 s in the split run. Its chain is serial: the band's span pairs, the lock fits, the edge runs and the split run, the fits at the presets, the ten-cycle pair and the phase-step run, with the offset deck beside it. Two later clean-clone CI runs, of 806c711 and of 5c208f9 (this revision's code), took 3,133 s and 3,026 s (52 and 50 minutes); every spec figure equalled the first run's, and their loop runs cost 1,644 to 2,648 s and 1,735 to 2,757 s of ngspice CPU. In the first run's fault check restart_dropped's logic bench took 54 s and slow_corner_fast_liberty's flow bench 443 s wall and 684 s of CPU, both caught; the band_cap_decimal copy's model bench ran 241 to 252 s at each corner before ff stopped.
 
 ## Simulation method
 
