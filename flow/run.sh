@@ -6,6 +6,6 @@ work=${1:?usage: flow/run.sh WORK_HOME}
 mkdir -p "$work"
 work=$(cd "$work" && pwd)
 
-# In CI the flow runs beside sixteen ngspice bench runs on 8 cores, so it takes two.
+# In CI the flow runs beside the ngspice bench runs, niced below it, on 8 cores, so it takes two.
 exec make -C "${FLOW_HOME:?FLOW_HOME is not set}" \
   DESIGN_CONFIG="$here/config.mk" WORK_HOME="$work" NUM_CORES="${NUM_CORES:-2}" finish

@@ -201,10 +201,11 @@ def write_spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text(f"set num_threads=1\nosdi {OSDI}\n")
 
 
-# Niceness of a bench's ngspice runs. The sign-off runs every bench at once on 8 cores, and the loop
-# runs end in a long serial phase-step run, so the ring bench, which has none and runs longest of
-# the others, sets a higher niceness and fills the cores that the loop runs leave.
-NICE = 0
+# Niceness of a bench's ngspice runs. The sign-off runs every bench at once on 8 cores. The flow's
+# tools keep niceness 0, so its two threads are never starved by ngspice: beside sixteen ngspice runs
+# at its own niceness it missed its limit on a machine half as fast. The loop runs' serial chains set
+# the run's length, so the benches without a long chain (ring, model) set a higher niceness still.
+NICE = 5
 
 
 def run(folder, name, deck, stop_time):
