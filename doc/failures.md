@@ -440,3 +440,33 @@ In the same run the band_cap_decimal copy's model bench at ff stopped before any
 ### Pulse delayed by gate loads
 The clean-clone CI run of f6aadc7 read the zero-work instant 1.20 to 2.95 ps before the refp and refn crossing, over 2 ps at tt 1.0, ss 1.0, ss 0.8 and ff 1.0 GHz, with the core's split 0.57 to 1.35 ps after it. A one-fin inverter load on the first node of each pulse branch (e1 and y1) delays both pulse edges alike; the injection bench's reference-tree deck read the pulse's midpoint 1.09, 1.45 and 0.86 ps later at tt, ss and ff and 1.0 GHz, the same width, and the sampling gate and detector clock unmoved. In a clean-clone `.ci/run` of fc0da55 the loop bench then read the zero-work instant at -1.63, -0.92, -1.96, -1.32 and -0.77 ps (tt 1.0, tt 0.8, ss 1.0, ss 0.8, ff 0.8 GHz; the run was stopped before ff 1.0 GHz), all within 2 ps, though it moved by only 0.43 to 1.00 ps. But at tt and 1.0 GHz the behavioural settling run from trim 382 held the trim between 385 and 387 about a mean of 386.01, one code and 0.01 over the one-code bound, so loop_lock read 0 there, and the drawn copies of the offset bench, whose draws follow the device list, spread further (static_err_ps 4.91 against 3.75 ps at ss and 1.0 GHz). The gate loads were taken out again, so that this revision lands on the pulse of f6aadc7. A settling run whose dither spans three codes needs its bound read against the bang-bang loop's own dither before the gate loads come back.
 
+## Earlier cores
+
+These notes keep the figures of the cores before the pulsed switch and the sampled detector, which the datasheet no longer carries.
+
+### One-sided lock range of the first injection pair
+The first injection, an NMOS pair on tap 0 and tap 8 driven by refp and refn, fought the current-fed ring and drew vring down, so the ring held lock only 4 to 13% below its free-running frequency, and the ring bench read a one-sided lock range of 98.2, 85.2 and 30.5% and a trim step of 1.20, 0.92 and 5.62 ps at tt, ss and ff (CI run of 79f4d77). The switch across the tap 0 pair on a short pulse moves charge only between the two taps, draws nothing from vring and holds lock on both sides.
+
+### Ring bands with the first injection pair
+The ring bench of the CI run of 79f4d77 ran every band at both trim ends with the first pair and detector on the taps and read 0.626 to 1.471 GHz at tt, 0.532 to 1.338 GHz at ss and 0.724 to 1.546 GHz at ff, and `doc/tuning.png` draws those tables. The ring stage, band bank and trim DAC are unchanged, and on the pulsed switch the ring bench reads the band ends within 0.5% of that run.
+
+### Supply and temperature drift on the first core
+`make drift` ran once, at tt on 8583fb0 with the first pair and detector, and moved band 3 at trim 512 (1.0298 GHz) by -0.39% at 0.665 V, +0.31% at 0.735 V, +0.51% at -20 C and -0.55% at 105 C, at most 4.5% of the trim left towards the end that tracking must move to. It has not been rerun on the pulsed switch.
+
+### First detector decided late
+The first detector was a clocked comparator with NMOS inputs on the tap 0 pair, and in the core the first injection pair held the taps so that they crossed near 0.1 V, where those inputs have almost no overdrive, so the offset bench read the nominal copy deciding 8.90 to 12.42 ps after the refp and refn crossing, with drawn copies 2.93 to 4.05 ps from it (every loop run of the CI run of 79f4d77), and ten-cycle runs in the core placed the split later still (11.39 to 14.76 ps at tt and 1.0 GHz, loop bench runs on c841d8a and 22cc571). Its polarity in the core held at every corner in the same CI run, and detector_swap on a copy of 78a10d2 read 11 of 12 decisions wrong. The sampled detector holds the taps on two nodes on a gate from the pulse's tree and resolves them with pmos inputs, and its offsets read 0.71 to 2.67 ps.
+
+### Static phase error of the first closed loop
+With the first pair and detector the loop locked at every corner and both reference ends, with power 0.36 to 0.48 mW, but the phase-step run settled 8.41 to 12.02 ps after the crossing and with the seeds' offsets static_err_ps read 12.4 to 15.1 ps against 10 (CI run of 4eba3ac, and within 0.25 ps in the CI run of b69a7d9). Runs outside CI at references that no CI row runs locked as well, at ss and 0.9 GHz with static_err_ps 12.68 (development run of f02fefe) and at ss and 0.93 GHz with 12.56 (development run of abbd344). The sampled detector, the pulse from the tree's root and presets about the core's own split bring it to 1.84 to 3.75 ps (clean-clone CI run of f6aadc7).
+
+### Lanes on the first injection pair
+The first pair's zero-work instant lay 19 to 22 ps after the reference crossing, so tracking held the ring 4 to 5% fast and the injected stage absorbed 41 to 55 ps a period, which the phase-step runs showed as 16.3 to 23.7 ps of lane spacing error, lines of -16.8 to -20.8 dBc and tap intervals 5.9 to 13.6 ps off T/16 (development runs of abbd344, the same as the CI run of 8879479 at its six cases). The pulse launched from the tree's root brings them to 0.58 to 1.55 ps, -41.0 to -51.8 dBc and 0.85 to 1.20 ps (clean-clone CI run of f6aadc7).
+
+### Model parameters of the first core
+Fitted to the first pair, the model bench read lock ranges of 75.6 to 100.1% of the reference, phases at zero detuning near 19 ps and detector splits of 9.2 to 11.9 ps, its cold starts locked in 4.37 to 5.77 us, and its rows read lock_time_us 5.62, 5.77 and 5.60, track_bw_mhz 0.684, 0.738 and 0.782 and rj_ps 0.577, 0.711 and 0.457 at tt, ss and ff (CI run of b69a7d9), with `doc/lock_transient.png` drawn from its Verilator cold starts at 0.9 GHz. On the pulsed switch the model bench reads the phase slope near lock, 7.1 to 8.0% of fref, and the loop bench caps the model's pull at the phase-step run's largest correction.
+
+### Model against the first core's phase step
+The loop bench's model settled 8.2 to 10.3% later than the transistors after the T/16 step, because its first stepped cycle left a few per cent of the step where the transistor ring left almost none (CI run of 8d5e5bc). On the pulsed switch the model's capped pull settles 7.0 to 9.1% faster than the transistors (clean-clone CI run of f6aadc7).
+
+### Noise budget of the first core
+With the first pair's lock range of 0.76 to 1.0 of fref the injection's high-pass removed most of the ring's noise, and the budget read 0.46 to 0.71 ps with the tapbuf leading (0.36 to 0.56 ps) at the model's tracked points of the CI run of b69a7d9, which `doc/noise_budget.png` draws, and 0.57 to 0.74 ps at 1.0 GHz in development runs. On the pulsed switch the high-pass corner lies at the slope's 63 to 71 MHz, the ring and the trim DAC with the bias lead, and rj_ps reads 1.70 to 1.96 ps (clean-clone CI run of f6aadc7).
