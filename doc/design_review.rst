@@ -213,7 +213,7 @@ Five cases were found by reading the plan and the specification, without simulat
      - Locked at 0.665 V in a band overlap, a supply step to 0.735 V moves a vdd-following ring far past the 2.8% of trim left, the trim reaches its rail and the outputs stop, with no restart while the reference is present.
      - serious
      - Circuit half: the ring follows the trim current, not vdd. Logic half: the sequencer restarts band search after a lost lock window with the reference present.
-     - The make target ``drift`` runs one band and code at 0.665 and 0.735 V and at -20 and 105 C. At band 3, trim 512, the worst condition (105 C) moved the ring 0.55%, 4.5% of the trim left after band choice (datasheet, Ring). ``napec_seq`` restarts band search after two failed lock windows in normal mode with the reference present, which the ``logic`` bench case lock_lost shows (an 8% reference step on the planned 2% lock range: the flag falls within 12 slips, the sequence restarts and relocks within 10 us) and the fault restart_dropped must break. The ``logic`` bench drift cases ramp vdd by ±5% and the temperature to -20 and 105 C after lock, and the ``model`` bench ramps the supply and temperature from its corner to the other ends of their ranges over 20 us after lock at 0.9 GHz, with the parameters it measured there: in the CI run of b69a7d9 every ramp at tt, ss and ff kept lock throughout, among them the case's supply rise at ss (locked at 0.665 V and 105 C in band 3 at trim 524, the supply rising to 0.735 V). No ramp starts from a reference at a band overlap.
+     - The make target ``drift`` runs one band and code at 0.665 and 0.735 V and at -20 and 105 C. At band 3, trim 512, the worst condition (105 C) moved the ring 0.55%, 4.5% of the trim left after band choice (design failures, Earlier cores; the drift of the present ring was not run). ``napec_seq`` restarts band search after two failed lock windows in normal mode with the reference present, which the ``logic`` bench case lock_lost shows (an 8% reference step on the planned 2% lock range: the flag falls within 12 slips, the sequence restarts and relocks within 10 us) and the fault restart_dropped must break. The ``logic`` bench drift cases ramp vdd by ±5% and the temperature to -20 and 105 C after lock, and the ``model`` bench ramps the supply and temperature from its corner to the other ends of their ranges over 20 us after lock at 0.9 GHz, with the parameters it measured there: in the CI run of b69a7d9 every ramp at tt, ss and ff kept lock throughout, among them the case's supply rise at ss (locked at 0.665 V and 105 C in band 3 at trim 524, the supply rising to 0.735 V). No ramp starts from a reference at a band overlap.
    * - S3
      - The even ring has a latched state with both taps of each pair equal and successive pairs alternating. A weak cross-coupled pair makes it stable, and a quiet start never visits it.
      - serious
@@ -313,7 +313,7 @@ The landing that made the loop lock at tt, ss and ff was read against its netlis
      - The loop bench's presets came from a table fitted to the six cases that CI runs, two entries moved by hand after failures, with planning values of the lock range, the phase at zero detuning and the detector's offset from tt. A reference anywhere else in the range fell back to a search that CI never ran.
      - quality
      - The band comes from short span pairs, and the presets from the run's own fits, two ring-only injected runs near lock and the detector offset of the same run, by Adler's relation, with the presets 7 ps past and 3 ps short of the target phase.
-     - ``loop`` rows loop_lock_tt, loop_lock, static_phase, model_match and power at tt, ss and ff and both reference ends in every CI run, and a run outside CI at ss and 0.9 GHz (datasheet, Closed loop), which locked with a static error of 12.68 ps.
+     - ``loop`` rows loop_lock_tt, loop_lock, static_phase, model_match and power at tt, ss and ff and both reference ends in every CI run, and a run outside CI at ss and 0.9 GHz on the first injection (design failures, Earlier cores), which locked with a static error of 12.68 ps.
    * - R21
      - The loop locks where the injection works hardest. The NMOS pair pulls tap 0 low for the whole half period that refp is high, and tap 8 for the other half, so the pair's phase at zero detuning lies 19.7 to 23.4 ps after the refp and refn crossing, tracking runs the ring 4.1 to 5.0% above fref, and the injected stage absorbs 41 to 56 ps a period. The lanes show 16 to 24 ps of spacing error and lines near -19 dBc.
      - blocker
@@ -393,7 +393,7 @@ The landing that cut the sign-off's cost was read at commit c55874e, and the loo
      - The reference buffer deck printed its stop, six periods, with four digits and checked the run's end against the unrounded stop, so at 0.93 and 0.86 GHz the loop bench stopped with "buffer: stopped at 6.452e-09 s of 6.452e-09 s" at every corner before any loop run.
      - serious
      - Every deck of the loop, model and polarity benches rounds its stop once and prints that value exactly, and the bench checks the run's end against the same value.
-     - ``tests/test_deck_stops.py``, which builds each deck at 0.93 GHz and compares its printed stop with the checked one, and a loop run at ss and 0.93 GHz outside CI (datasheet, Closed loop).
+     - ``tests/test_deck_stops.py``, which builds each deck at 0.93 GHz and compares its printed stop with the checked one, and a loop run at ss and 0.93 GHz outside CI (datasheet, Closed loop at ss and 0.93 GHz).
 
 Review of the pulsed injection plan
 -----------------------------------
