@@ -36,6 +36,9 @@ CASES = [
     ("drift_slow", "drift", {"fref_hz": 0.9e9, "vdd_to": 0.665, "temp_to": 105.0, "ramp_s": 10e-6}),
     ("drift_fast", "drift", {"fref_hz": 0.9e9, "vdd_to": 0.735, "temp_to": -20.0, "ramp_s": 10e-6}),
     ("lock_lost", "lock_lost", {"fref_hz": 0.9e9, "params": NARROW}),
+    ("warm_slip_normal", "warm_slip", {"fref_hz": 0.9e9, "after_mode": 0, "params": NARROW}),
+    ("warm_slip_kept", "warm_slip", {"fref_hz": 0.9e9, "after_mode": 3, "params": NARROW}),
+    ("warm_slip_hold", "warm_slip", {"fref_hz": 0.9e9, "after_mode": 1, "params": NARROW}),
 ]
 RESET = ("reset", "reset", {"fref_hz": 0.9e9})
 

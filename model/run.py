@@ -21,6 +21,7 @@ SIMULATORS = ("icarus", "verilator")
 CASE_RESULTS = {
     "cold": ("lock_time_s", "waited_s", "band", "trim", "cal_fail"),
     "drift": ("unlocked_s", "restarts", "lock_end"),
+    "warm_slip": ("band_searches", "restarts"),
     "freq_step": ("step_at_s", "step_hz"),
     "phase_step": ("step_at_s", "step_s"),
 }

@@ -228,7 +228,7 @@ module napec_seq #(
                     if (pulled_in)
                         state_next = TRACK;
                 TRACK, LOCK:
-                    if (slip && warm)
+                    if (slip && warm && restart_allowed)
                         state_next = BAND;
                     else if (window_end && window_pass)
                         state_next = LOCK;
@@ -353,9 +353,12 @@ module napec_seq #(
                     TRACK:
                         if (state == PULL)
                             misses <= '0;
+                    // A lock proves the stored codes, so a later loss is handled as in normal mode
+                    // and a slip alone never restarts band search.
                     LOCK: begin
                         misses  <= '0;
                         retries <= '0;
+                        warm    <= 1'b0;
                     end
                     LOST:
                         measuring <= 1'b0;

@@ -311,6 +311,7 @@ module napec_ctrl_tb;
         int code;
         int state;
         int held_code;
+        real relocked;
         int low_cycles;
         bit held;
 
@@ -486,6 +487,37 @@ module napec_ctrl_tb;
         visited = '0;
         #(2.0e6);
         check("hold_slip", !lock && !visited[BAND_STATE], $sformatf("lock %0d, states visited %b after a 20%% step", lock, visited));
+
+        // a slip after a warm lock: in normal mode the ring relocks in tracking, and in hold it stays unlocked
+        lock_at(0.9e9, band, code);
+        write(BAND, 32'(band));
+        write(TRIM, 32'(code));
+        write(CTRL, 32'h0001_00F3);
+        time_to_rise(LOCK_LIMIT, elapsed);
+        write(CTRL, 32'h0000_00F0);
+        visited = '0;
+        drift = 0.2;
+        fork
+            @(negedge lock);
+            #(1.0e6);
+        join_any
+        disable fork;
+        drift = 0.0;
+        time_to_rise(LOCK_LIMIT, relocked);
+        check("warm_normal_slip", elapsed > 0 && relocked > 0 && visited[TRACK_STATE] && !visited[BAND_STATE]
+              && !visited[BIAS_STATE] && injected,
+              $sformatf("warm lock %.3f us, relock %.3f us after a 20%% step and back, states visited %b",
+                        elapsed / 1e6, relocked / 1e6, visited));
+
+        write(CTRL, 32'h0001_00F3);
+        time_to_rise(LOCK_LIMIT, elapsed);
+        write(CTRL, 32'h0000_00F1);
+        drift = 0.2;
+        visited = '0;
+        #(2.0e6);
+        check("warm_hold_slip", elapsed > 0 && !lock && !visited[BAND_STATE] && inj_en === 1'b1,
+              $sformatf("warm lock %.3f us, then lock %0d, inj_en %b, states visited %b after a 20%% step in hold",
+                        elapsed / 1e6, lock, inj_en, visited));
 
         // a detector stuck late: calibration succeeds, lock never comes, and restarts run out
         lock_at(0.9e9, band, code);

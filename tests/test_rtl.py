@@ -36,7 +36,7 @@ CTRL_CHECKS = [
     "cold_1000", "cold_850", "cold_950", "cold_boundary", "cold_800_steep", "cold_1000_shallow",
     "cold_sweep", "out_of_range_high", "out_of_range_low", "fail_restart", "ref_lost",
     "ref_returned", "warm_right", "warm_band_off", "band_override", "lost_restart", "hold_drift",
-    "hold_slip", "retry_fail", "output_enable", "output_rule", "oe_at_clk4_edges",
+    "hold_slip", "warm_normal_slip", "warm_hold_slip", "retry_fail", "output_enable", "output_rule", "oe_at_clk4_edges",
 ]
 
 LOGIC = ["napec_count", "napec_lock", "napec_regs", "napec_seq", "napec_track", "napec_ctrl"]

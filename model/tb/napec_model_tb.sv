@@ -95,6 +95,7 @@ module napec_model_tb;
     int    step_cycles;
     int    step_lead;
     real   step_s;
+    int    after_mode;
     bit    phase_given;
     real   vdd_fit;
     real   temp_fit;
@@ -184,6 +185,18 @@ module napec_model_tb;
     always @(negedge inj_en)
         if (first_lock_s >= 0.0 && rst_n === 1'b1)
             restarts++;
+
+    // entries into band search, from the sequencer's state
+    localparam logic [3:0] SEARCH_STATE = 4'd1;
+    int         band_searches = 0;
+    logic [3:0] last_state = 4'd0;
+
+    always @(negedge clk4)
+        if (rst_n === 1'b1) begin
+            if (ctrl.state == SEARCH_STATE && last_state != SEARCH_STATE)
+                band_searches++;
+            last_state = ctrl.state;
+        end
 
     // ring against the reference when injection first comes on after reset
     real handover = 0.0;
@@ -753,6 +766,85 @@ module napec_model_tb;
         result("restarts", restarts - earlier);
     endtask
 
+    // A warm start from the codes of a cold lock, then an 8% reference step that slips the ring in
+    // the mode after_mode. In hold the step stays for 10 us and the flag must stay low. In the other
+    // modes the reference returns once the flag falls and the ring must relock in tracking. Band
+    // search must never follow the slip.
+    task automatic run_warm_slip();
+        bit         locked;
+        bit         unlocked;
+        int         band;
+        int         code;
+        int         searches;
+        int         earlier;
+        int         rises;
+        logic [9:0] held;
+        real        start_s;
+        real        step_at_s;
+        real        return_s;
+        lock_or_fail("cold_lock", locked);
+        // the cold start's own band search shows that the count of entries works
+        check("cold_band_search_seen", band_searches == 1,
+              $sformatf("%0d entries into band search before the cold lock", band_searches));
+        read_codes(band, code);
+        write_register(BAND, band);
+        write_register(TRIM, code);
+        searches = band_searches;
+        start_s = seconds_of($realtime);
+        set_ctrl(2'd3, 4'hF, 4'h0, 1'b1);
+        wait_unlock(100, unlocked);
+        wait_lock(LOCK_CYCLES, locked);
+        check("warm_lock_within_10us", locked && seconds_of($realtime) - start_s <= 10.0e-6,
+              pick(locked, $sformatf("lock %.3f us after the warm start", (seconds_of($realtime) - start_s) * 1.0e6),
+                   $sformatf("no lock 10 us after a warm start at band %0d trim %0d", band, code)));
+        check("warm_lock_without_band_search", band_searches == searches,
+              $sformatf("%0d entries into band search before the warm lock", band_searches - searches));
+        if (locked)
+            result("warm_lock_time_s", seconds_of($realtime) - start_s);
+
+        wait_cycles(20);
+        set_ctrl(2'(after_mode), 4'hF, 4'h0, 1'b0);
+        wait_cycles(10);
+        held = trim;
+        earlier = restarts;
+        searches = band_searches;
+        slips_expected = 1'b1;
+        ref_hz = fref_hz * 1.08;
+        step_at_s = seconds_of($realtime);
+        wait_unlock(LOCK_CYCLES, unlocked);
+        slips_expected = 1'b0;
+        check("lock_lost_after_step", unlocked, "the lock flag stayed high 10 us after an 8% reference step");
+        if (unlocked)
+            result("unlock_time_s", seconds_of($realtime) - step_at_s);
+
+        if (after_mode == 1) begin
+            rises = lock_rises;
+            wait_cycles(LOCK_CYCLES);
+            check("lock_stays_low_in_hold", lock !== 1'b1 && lock_rises == rises,
+                  $sformatf("lock %b, the flag rose %0d times in 10 us of slipping", lock, lock_rises - rises));
+        end
+        ref_hz = fref_hz;
+        return_s = seconds_of($realtime);
+        wait_lock(LOCK_CYCLES * 3 / 2, locked);
+        check("relock_within_10us", locked && seconds_of($realtime) - return_s <= 10.0e-6,
+              pick(locked, $sformatf("relock %.3f us after the reference returned", (seconds_of($realtime) - return_s) * 1.0e6),
+                   $sformatf("no relock 15 us after the reference returned")));
+        if (locked)
+            result("relock_time_s", seconds_of($realtime) - return_s);
+        wait_cycles(20);
+
+        check("no_band_search_after_slip", band_searches == searches,
+              $sformatf("%0d entries into band search after the slip", band_searches - searches));
+        check("injection_kept", restarts == earlier,
+              $sformatf("injection went off %0d times after the slip", restarts - earlier));
+        if (after_mode == 1)
+            check("trim_frozen", trim == held, $sformatf("trim moved from %0d to %0d in hold", held, trim));
+        result("band", band);
+        result("trim", code);
+        result("band_searches", band_searches - searches);
+        result("restarts", restarts - earlier);
+    endtask
+
     task automatic run_freq_step();
         bit  locked;
         real step;
@@ -826,6 +918,7 @@ module napec_model_tb;
         step_cycles = int'(argument("step_cycles", 1000.0));
         step_lead = int'(argument("step_lead", 100.0));
         step_s = argument("step_s", 62.5e-12);
+        after_mode = int'(argument("after_mode", 0.0));
         vdd_fit = lookup("vdd");
         temp_fit = lookup("temp");
         vdd_coeff = lookup("vdd_coeff");
@@ -873,6 +966,8 @@ module napec_model_tb;
             run_drift();
         else if (case_name == "lock_lost")
             run_lock_lost();
+        else if (case_name == "warm_slip")
+            run_warm_slip();
         else if (case_name == "freq_step")
             run_freq_step();
         else if (case_name == "phase_step")
