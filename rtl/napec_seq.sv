@@ -188,6 +188,10 @@ module napec_seq #(
     logic pulled_in;
     logic restart_allowed;
     logic give_up;
+    logic slip_back;
+    logic tracking;
+    logic search_again;
+    logic locking;
 
     assign pulled_in       = inj_en && ((!blanking && (at_track_gain || hold)) || total_next >= PULL_LAST);
     logic [3:0] miss_last;
@@ -197,6 +201,13 @@ module napec_seq #(
     assign miss_last       = warm ? WARM_LAST : MISS_LAST;
     assign restart_allowed = mode == NORMAL || mode == WARM;
     assign give_up         = window_end && !window_pass && misses == miss_last && restart_allowed;
+    assign slip_back       = slip && warm && restart_allowed;
+
+    // Tracking's own exits are decoded apart from state_next, so that the retry count and the warm
+    // flag stay off the long path through the trim step's rail test.
+    assign tracking     = (state == TRACK || state == LOCK) && !restart && present;
+    assign search_again = tracking && (slip_back || (give_up && retries != RETRY_LAST));
+    assign locking      = tracking && state == TRACK && !search_again && window_end && window_pass;
 
     always_comb begin
         state_next = state;
@@ -228,14 +239,12 @@ module napec_seq #(
                     if (pulled_in)
                         state_next = TRACK;
                 TRACK, LOCK:
-                    if (slip && warm && restart_allowed)
+                    if (search_again)
                         state_next = BAND;
                     else if (window_end && window_pass)
                         state_next = LOCK;
-                    else if (give_up && retries == RETRY_LAST)
-                        state_next = FAIL;
                     else if (give_up)
-                        state_next = BAND;
+                        state_next = FAIL;
                     else if (window_end)
                         state_next = TRACK;
                 LOST:
@@ -328,8 +337,6 @@ module napec_seq #(
                         code      <= MID;
                         measuring <= 1'b0;
                         warm      <= 1'b0;
-                        if (give_up)
-                            retries <= retries + 1'b1;
                     end
                     TRIM: begin
                         measuring <= 1'b0;
@@ -353,22 +360,26 @@ module napec_seq #(
                     TRACK:
                         if (state == PULL)
                             misses <= '0;
-                    // A lock proves the stored codes, so a later loss is handled as in normal mode
-                    // and a slip alone never restarts band search.
-                    LOCK: begin
-                        misses  <= '0;
-                        retries <= '0;
-                        warm    <= 1'b0;
-                    end
+                    LOCK:
+                        misses <= '0;
                     LOST:
                         measuring <= 1'b0;
                     default: ;
                 endcase
 
-            if (restart) begin
-                misses  <= '0;
+            // A lock proves the stored codes, so a later loss is handled as in normal mode and a
+            // slip alone never restarts band search.
+            if (locking)
+                warm <= 1'b0;
+
+            // restarts from a lost lock since the last lock
+            if (restart || locking)
                 retries <= '0;
-            end
+            else if (search_again && give_up)
+                retries <= retries + 1'b1;
+
+            if (restart)
+                misses <= '0;
         end
     end
 
