@@ -97,8 +97,8 @@ STATUS[11:8] reads the sequencer state. The state follows the lock flag by one c
 | 1 | band search | trim 512, injection off | trim acquisition |
 | 2 | trim acquisition | injection off | tracking start, or failure when the last step asks for a code within 4 of either end |
 | 3 | tracking start | injection on, blanking and gain halving | tracking at the tracking gain (after blanking alone in hold), or after 512 advances |
-| 4 | tracking | injection on, lock flag low | locked on a passing window, band search as shown under Modes |
-| 5 | locked | injection on, lock flag high | tracking on a failing window |
+| 4 | tracking | injection on, lock flag low | locked on a passing window, band search or failure only in normal and warm start modes, as shown under Modes |
+| 5 | locked | injection on, lock flag high | tracking on a failing window, a slip included |
 | 6 | loss of reference | codes and injection held, tracking frozen | bias wait once the reference is present |
 | 7 | failure | injection off, cal_fail set, outputs low unless forced | bias wait on restart |
 
@@ -108,10 +108,10 @@ Every state other than failure goes to loss of reference when the reference is l
 
 | CTRL.mode | Mode | Behaviour |
 |---|---|---|
-| 0 | normal | The whole sequence runs. After two failing lock windows in a row with the reference present, for example once the trim has run to a rail under drift, band search starts again on its own. |
-| 1 | hold | Tracking is frozen and injection left on. The lock flag needs only the count and the reference, and a lost lock starts nothing. |
+| 0 | normal | The whole sequence runs. After two failing lock windows in a row with the reference present, for example once the trim has run to a rail under drift, band search starts again on its own. A slip ends its window as a failing one, so a ring that relocks by the next window stays in tracking and band search does not start. |
+| 1 | hold | Tracking is frozen and injection left on. The lock flag needs only the count and the reference, and a lost lock starts nothing. A slip clears the flag and leaves the sequencer in tracking, after a cold or a warm start. |
 | 2 | band override | The band comes from BAND and band search is skipped. Trim acquisition and tracking run as in normal mode. |
-| 3 | warm start | The band comes from BAND and the trim from TRIM, and the sequence goes straight to tracking with injection on and the tracking gain, skipping the bias wait. A cycle slip, or three failing lock windows in a row (about 15 codes of walk at the tracking gain), falls back to band search, after which the sequence runs as in normal mode. |
+| 3 | warm start | The band comes from BAND and the trim from TRIM, and the sequence goes straight to tracking with injection on and the tracking gain, skipping the bias wait. Until the first lock, a cycle slip or three failing lock windows in a row (about 15 codes of walk at the tracking gain) fall back to band search. Once the flag has risen, the sequence runs as in normal mode. |
 
 Hold takes effect on the clk4 edge at which the new mode arrives. Band override and warm start choose the path of the sequence when it starts, so they are written together with CTRL.restart. Warm start assumes that the bias has settled, as it has when a chip relocks from codes it read back earlier. Three restarts from a lost lock are allowed without a passing window in between, and the next lost lock stops the sequencer in the failure state.
 
@@ -158,7 +158,7 @@ Reads complete at once from a snapshot of the clk4 status. clk4 takes a new snap
 | loss of reference | 32 clk4 cycles without an advance | |
 | reference present again | 16 advances | |
 | restart on lost lock (normal mode) | 2 failing windows in a row, 3 restarts before failure | |
-| warm start fall-back | a slip, or 3 failing windows in a row | |
+| warm start fall-back | a slip, or 3 failing windows in a row, before the first lock | |
 | handshake time-out | 64 pclk cycles | |
 | clk4 watchdog | 64 ref4 cycles without a heartbeat change | 0.32 us |
 
@@ -171,7 +171,7 @@ Self-checking Icarus testbenches in `tests/` run from `tests/test_rtl.py`, each 
 | napec_count_tb | equal frequency at six fixed phases, ±5%, twice and 0.6 times ref4, advances against reference edges, ref4 stopped and restarted, one Gray bit a reference cycle |
 | napec_lock_tb | lock at equal frequency with balanced decisions, one-sided decisions after lock holding the flag until the trim reaches a rail, beating at 5% and 1% with balanced decisions, one-sided decisions, hold with one-sided decisions, a slip in hold, trim at and inside the rails, reference lost and back |
 | napec_regs_tb | reset values, writes and read-back, restart, status and codes, snapshot coherence, time-out and watchdog with clk4 stopped, recovery, watchdog at clk4 of 2, 1, 3 and 0.53 times ref4, clk4 reset, unmapped and unaligned addresses, writes to CODES |
-| napec_ctrl_tb | outputs known in reset, the lock timer on known edges, cold starts, a sweep of cold starts, references at 1.6 and 0.5 GHz, reference lost and returned, warm start with the locked codes and one band off, band override, restart after a lost lock in normal mode, hold with drift, a detector stuck late until the restarts run out, output enables and forces, the output rule on every cycle |
+| napec_ctrl_tb | outputs known in reset, the lock timer on known edges, cold starts, a sweep of cold starts, references at 1.6 and 0.5 GHz, reference lost and returned, warm start with the locked codes and one band off, band override, restart after a lost lock in normal mode, hold with drift, a slip after a warm lock in normal mode and in hold, a detector stuck late until the restarts run out, output enables and forces, the output rule on every cycle |
 
 The transistor loop runs the same logic in ngspice d_cosim through `benches/cosim/napec_logic_cosim.sv`, in warm start with the register port idle. With +release it starts the logic in tracking at the presets with the outputs forced on, injection off and the reset synchroniser held until the release.
 
@@ -437,7 +437,7 @@ Inside the model bench the budget runs at the model's tracked point at 0.9 GHz, 
 
 ### Logic bench
 
-The logic bench runs the model's testbench around the real logic in Verilator and in Icarus, 18 cases in each, and the Icarus reset test. It takes the model's parameters from `tests/cases/model/tt.params`, written from the typical corner's figures of the CI run of 79f4d77, on the first injection, and for the lock-lost case from `tt_narrow.params`, the same file with the Injection budget's planned lock range of 2% of fref, because that file's range of 0.72 of fref holds an 8% reference step without a slip. The parameter files have not been rewritten from the pulsed switch's figures.
+The logic bench runs the model's testbench around the real logic in Verilator and in Icarus, 21 cases in each, and the Icarus reset test. It takes the model's parameters from `tests/cases/model/tt.params`, written from the typical corner's figures of the CI run of 79f4d77, on the first injection, and for the lock-lost case from `tt_narrow.params`, the same file with the Injection budget's planned lock range of 2% of fref, because that file's range of 0.72 of fref holds an 8% reference step without a slip. The parameter files have not been rewritten from the pulsed switch's figures.
 
 | Case | What must hold |
 |---|---|
@@ -451,6 +451,7 @@ The logic bench runs the model's testbench around the real logic in Verilator an
 | band override | the register's band, trim acquired in it |
 | each output enable and force switched | the output rule, no cut pulse |
 | drift ramps after lock to 0.665 V and 105 C, and to 0.735 V and -20 C, over 10 us | lock kept or regained |
+| slips after a warm lock in normal mode, with warm start kept, and in hold (an 8% reference step on the planned lock range) | lock from the warm start without band search; in normal and warm start modes the ring relocks in tracking within 10 us of the reference's return; in hold the flag stays low through 10 us of slipping with the trim frozen; after the slip band search is never entered and injection never goes off |
 | an 8% reference step on the planned lock range | flag falls within 12 slips, band search restarts, relock within 10 us |
 | reset test (Icarus) | no output unknown at the release of reset or in the first clk4 cycles |
 
@@ -488,7 +489,7 @@ The CI run started every bench run at once on 8 cores, with `make test` beside t
 | ring, tt, ss, ff | 16 free runs, two injected runs and the trim step, eight DAC draws, three at a time | 2,784, 2,808 and 2,861 s | 1,121, 1,189 and 1,335 s |
 | polarity, tt, ss, ff | one ring-only search run and a 12-edge whole-core sweep | 331, 279 and 467 s | 108, 90 and 154 s |
 | model, tt, ss, ff | block fits, two injected runs, the delay deck, the detector split, the model cases in Icarus and Verilator and the noise budget | 2,414, 2,381 and 2,682 s | 421, 413 and 763 s |
-| logic | both simulators, 18 cases each, and the reset test | 195 s | |
+| logic | both simulators, 18 cases each (21 from this revision), and the reset test | 195 s | |
 | flow | the stock OpenROAD flow from synthesis to a routed GDS, the layout session and OpenSTA at the slow and fast Liberty | 1,250 s | 757 s of Yosys, OpenROAD, KLayout and OpenSTA |
 | loop, tt, 1.0 and 0.8 GHz | span pairs, ring-only fits, two edge runs, the split run, the offset deck, fits at the presets and the split code, two ten-cycle runs, the agreement run and its tap-only comparison, two settling runs, the phase-step run and the model's step | 2,027 and 2,337 s | 1,930 and 2,378 s |
 | loop, ss, 1.0 and 0.8 GHz | as tt | 2,032 and 2,460 s | 1,973 and 2,518 s |
