@@ -117,10 +117,23 @@ CROSS_CHECK_SHARE = 0.1
 PARAMETER_FILE = "model.params"
 # checks of a cold start that lock_time_us judges in place of a bench failure
 JUDGED_BY_FIGURE = ("lock_within_10us", "no_cal_fail")
+# A start in a band that no injected run showed to lock has no credited lock, so the checks that read the
+# lock flag are judged by lock_time_us too.
+JUDGED_WITHOUT_LOCK = JUDGED_BY_FIGURE + ("outputs_after_lock", "no_slip_while_locked", "no_short_pulse")
+# the testbench's wait for a cold start's lock, 1,500 pclk cycles of 10 ns
+COLD_WAIT_S = 15e-6
 
 
 class NoOperatingPoint(BenchError):
     pass
+
+
+class NotSettled(BenchError):
+    """An injected run that slipped, or whose phase or vring still moved over its judged cycles."""
+
+
+class NoModel(BenchError):
+    """Block runs that give the model no band table, so that none of its figures can be printed."""
 
 
 class ShortWindow(BenchError):
@@ -321,7 +334,7 @@ def first_fit(corner, netlist, band, code, vbp, folder, costs):
                             frequency_guess(corner, band, code), FIRST_SLOW, folder, costs)
         except NoOperatingPoint as error:
             log(f"{error}; the first fit moves to the next start")
-    raise BenchError(f"fit_b{band}_t{code}: no operating point from any start")
+    raise NoOperatingPoint(f"fit_b{band}_t{code}: no operating point from any start")
 
 
 def moved_state(run, vring=None, vbp=None):
@@ -405,9 +418,32 @@ def injected_window(corner, netlist, fit, fref, buffer, folder, costs, name, pul
     if abs(drift) > loop.DRIFT_LIMIT:
         faults.append(f"vring drifts {drift * 1e3:.2f} mV, over {loop.DRIFT_LIMIT * 1e3:.1f} mV")
     if faults:
-        raise BenchError(f"{name}: " + "; ".join(faults))
+        raise NotSettled(f"{name}: " + "; ".join(faults))
     return {"name": name, "phase": float(np.mean(phase[inside])), "detuning": fit["frequency"] - fref,
             "spread": spread, "halves": injection.halves(phase[inside]), "drift": drift}
+
+
+def lock_figures(runs, fref, unheld):
+    """Lock range and phase at zero detuning from the two injected runs, with the reasons they show no lock.
+
+    Runs that did not hold (unheld, not empty) give no figures. Runs that held give none either where their
+    phases fit no lock range, or where a run sits further off than LOCK_SHARE of the range read.
+    """
+    unheld = list(unheld)
+    if unheld:
+        return None, None, unheld
+    if len(runs) != 2:
+        raise BenchError(f"{len(runs)} injected runs, two needed")
+    try:
+        flock, phase_zero = closed_loop.lock_range([run["detuning"] for run in runs], [run["phase"] for run in runs],
+                                                   1 / fref)
+    except LoopError as error:
+        return None, None, [f"lock range: {error}"]
+    wide = [f"{run['name']}: detuning {abs(run['detuning']) / flock:.2f} of the lock range, over {LOCK_SHARE}"
+            for run in runs if abs(run["detuning"]) > LOCK_SHARE * flock]
+    if wide:
+        return None, None, wide
+    return flock, phase_zero, []
 
 
 def supply_fit(supply, netlist, first, vbp, folder, costs):
@@ -576,7 +612,8 @@ def temperature_fit(corner, netlist, first, folder, costs):
                             SLOW, heat.folder, costs, COEFFICIENT_DRIFT, turn=False)
         except NoOperatingPoint as error:
             log(f"{error}; the temperature fit moves on")
-    raise BenchError("no operating point for the temperature fit at any of " + ", ".join(f"{t:g}" for t in temps) + " C")
+    raise NoOperatingPoint("no operating point for the temperature fit at any of " + ", ".join(f"{t:g}" for t in temps)
+                           + " C")
 
 
 # block runs
@@ -594,17 +631,26 @@ def block_runs(corner, folder, costs):
     neighbour = band + 1 if band + 1 < modelbench.BANDS else band - 1
     low, high = FIT_CODES
     failures, done = [], {}
+    # fits without an operating point leave the model no table, and injected runs that do not hold show
+    # no lock, and each is judged by the model's rows rather than stopping the bench
+    no_table, unheld = [], []
+    references = {}
     errors = (BenchError, LoopError, spice.SimulationError, waves.MeasurementError)
 
     def collect(key, job):
         try:
             done[key] = job.result()
+        except (NoOperatingPoint, NotSettled) as error:
+            (unheld if key in references else no_table).append(str(error))
         except errors as error:
             failures.append(f"{key}: {error}")
 
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
         detector_job = pool.submit(detector_split, corner, folder)
-        first = first_fit(corner, netlist, band, low, bias["vbp"], folder, costs)
+        try:
+            first = first_fit(corner, netlist, band, low, bias["vbp"], folder, costs)
+        except NoOperatingPoint as error:
+            raise NoModel(f"band {band}: {error}") from error
         references = lock_references(first["frequency"])
 
         span = frequency_guess(corner, band, high) / frequency_guess(corner, band, low)
@@ -633,6 +679,8 @@ def block_runs(corner, folder, costs):
             collect(key, job)
     if failures:
         raise BenchError("; ".join(failures))
+    if no_table:
+        raise NoModel("; ".join(no_table))
 
     upper, delays = done["upper"], done["delays"]
     split, spread = done["detector"]
@@ -652,22 +700,29 @@ def block_runs(corner, folder, costs):
         f"volt and {temp_coeff:.4g} a kelvin")
 
     # the two references are 0.3% apart, so one period for both moves their phase angles by 0.3%
-    runs = [done[name] for name in references]
+    runs = [done[name] for name in references if name in done]
     fref = sum(references.values()) / len(references)
-    flock, phase_zero = closed_loop.lock_range([run["detuning"] for run in runs], [run["phase"] for run in runs],
-                                               1 / fref)
     held = " and ".join(f"{100 * (reference / first['frequency'] - 1):+.2f}%" for reference in references.values())
-    log(f"injected runs at {held} from the ring's {first['frequency'] / 1e9:.5f} GHz: lock range from the phase "
-        f"slope {flock / 1e6:.2f} MHz ({100 * flock / fref:.2f}% of the reference, Adler's relation), phase at zero "
-        f"detuning {phase_zero * 1e12:.2f} ps")
-    log(f"lock range: the slope's figure sets the model's small-signal pull (settling, tracking, the noise "
-        f"high-pass), while the core's range in large signal is narrower, because the pulse's correction "
-        f"saturates within tens of ps. These runs held lock at {held} only, and the model's cold starts pull in "
-        f"by Adler's relation at the slope's range.")
-    for run in runs:
-        if abs(run["detuning"]) > LOCK_SHARE * flock:
-            raise BenchError(f"{run['name']}: detuning {abs(run['detuning']) / flock:.2f} of the lock range, over "
-                             f"{LOCK_SHARE}")
+    flock, phase_zero, unheld = lock_figures(runs, fref, unheld)
+    unable = ()
+    if unheld:
+        # The lock range is read on this band alone and every band carries it, so no band is shown to lock.
+        # The model still needs a range, and the runs' own detuning is the widest that they can stand for.
+        flock = max(abs(reference - first["frequency"]) for reference in references.values())
+        phase_zero = 0.0
+        unable = tuple(range(modelbench.BANDS))
+        log(f"injected runs at {held} from the ring's {first['frequency'] / 1e9:.5f} GHz give no lock range: "
+            + "; ".join(unheld) + f". Band {band} carries the lock range to every band, so no band is shown to "
+            f"lock, and no cold start's lock is credited. The model runs with a lock range of {flock / 1e6:.3f} MHz, "
+            "the runs' detuning, and its phase at zero detuning at 0.")
+    else:
+        log(f"injected runs at {held} from the ring's {first['frequency'] / 1e9:.5f} GHz: lock range from the phase "
+            f"slope {flock / 1e6:.2f} MHz ({100 * flock / fref:.2f}% of the reference, Adler's relation), phase at "
+            f"zero detuning {phase_zero * 1e12:.2f} ps")
+        log(f"lock range: the slope's figure sets the model's small-signal pull (settling, tracking, the noise "
+            f"high-pass), while the core's range in large signal is narrower, because the pulse's correction "
+            f"saturates within tens of ps. These runs held lock at {held} only, and the model's cold starts pull in "
+            f"by Adler's relation at the slope's range.")
 
     values = {"vdd": corner.vdd, "temp": corner.temp, "vdd_coeff": vdd_coeff, "temp_coeff": temp_coeff,
               "lock_range_hz": flock, "pull_cap_s": 0.0, "centre_s": phase_zero, "detector_split_s": split,
@@ -678,11 +733,14 @@ def block_runs(corner, folder, costs):
              "temp_coeff": f"fit at {heated['temp']:g} C against {corner.temp:g} C, band {band} trim {low}"
                            + ("" if heated["temp"] == modelbench.other_temperature(corner.temp) else
                               f", no operating point at {modelbench.other_temperature(corner.temp):g} C"),
-             "lock_range_hz": f"phase slope of injected runs at {held} from band {band} trim {low}, Adler's "
-                              "relation; the core loses lock at a smaller detuning",
+             "lock_range_hz": (f"detuning of injected runs at {held} from band {band} trim {low}, which gave no "
+                               "lock range, so no lock is credited" if unable else
+                               f"phase slope of injected runs at {held} from band {band} trim {low}, Adler's "
+                               "relation; the core loses lock at a smaller detuning"),
              "pull_cap_s": "0 leaves Adler's correction uncapped: these runs stay within the switch's linear pull, so "
                            "they do not show its saturation",
-             "centre_s": "phase at zero detuning, same runs",
+             "centre_s": "not measured, since the same runs gave no lock range" if unable else
+                         "phase at zero detuning, same runs",
              "detector_split_s": f"nominal detector at {FREF / 1e9:.2f} GHz, offset bench",
              "detector_aperture_s": "mixed decisions of the fine sweep, at least half its step",
              "refbuf_delay_s": "pin to refp and refn crossing", "clk4_delay_s": "tap 0 rise to clk4 rise",
@@ -690,14 +748,18 @@ def block_runs(corner, folder, costs):
     fits = [first, upper, done["beside"], done["raised"], heated]
     worst_drift = max(fits, key=lambda run: abs(run["drift"]))
     worst_change = max(fits, key=lambda run: abs(run["change"]))
-    worst_halves = max(runs, key=lambda run: abs(run["halves"]))
-    worst_lock_drift = max(runs, key=lambda run: abs(run["drift"]))
+    if unable:
+        injected_evidence = "injected runs that gave no lock range"
+    else:
+        worst_halves = max(runs, key=lambda run: abs(run["halves"]))
+        worst_lock_drift = max(runs, key=lambda run: abs(run["drift"]))
+        injected_evidence = (f"injected runs' largest phase change half against half "
+                             f"{worst_halves['halves'] * 1e12:+.3f} ps ({worst_halves['name']}, limit "
+                             f"{injection.AGREEMENT * 1e12:.2f} ps) and drift "
+                             f"{worst_lock_drift['drift'] * 1e3:+.3f} mV ({worst_lock_drift['name']})")
     evidence = (f"fits' largest window drift {worst_drift['drift'] * 1e3:+.3f} mV ({worst_drift['name']}), largest "
                 f"change of the last period against the first {100 * worst_change['change']:+.4f}% "
-                f"({worst_change['name']}); injected runs' largest phase change half against half "
-                f"{worst_halves['halves'] * 1e12:+.3f} ps ({worst_halves['name']}, limit "
-                f"{injection.AGREEMENT * 1e12:.2f} ps) and drift "
-                f"{worst_lock_drift['drift'] * 1e3:+.3f} mV ({worst_lock_drift['name']}); delays spread "
+                f"({worst_change['name']}); {injected_evidence}; delays spread "
                 f"{delays['spread'] * 1e12:.2f} ps and {delays['phase_spread'] * 1e12:.2f} ps at the lanes")
     log(f"block runs: {evidence}")
 
@@ -706,7 +768,8 @@ def block_runs(corner, folder, costs):
                                    f"ratio measured at trim {low}, slope carried" if row[0] == neighbour else
                                    f"carried from band {band}")
     return {"values": values, "table": table, "notes": notes, "bias": bias, "lock_reference": fref,
-            "held": [reference / first["frequency"] - 1 for reference in references.values()], "evidence": evidence}
+            "held": [reference / first["frequency"] - 1 for reference in references.values()], "evidence": evidence,
+            "unable": unable}
 
 
 # model runs
@@ -760,7 +823,9 @@ def tracked_case(model_run, jobs):
     return None
 
 
-def cold_starts(model_run, jobs):
+def cold_starts(model_run, jobs, unable=()):
+    """The cold starts' results and failures. A start that ends in a band of unable has no credited lock,
+    and lock_time_us judges its lock checks."""
     cases, failures = [], []
     for name, (fref, phase, job) in jobs.items():
         try:
@@ -770,9 +835,10 @@ def cold_starts(model_run, jobs):
             log(f"{name}: {fref / 1e9:.5f} GHz, ring phase {phase:.3f}: {error}")
             continue
         results = result["results"]
-        # the lock figure judges these two, with a start that did not lock counted as its wait
+        # the lock figure judges these, with a start that did not lock counted as its wait
+        judged = JUDGED_WITHOUT_LOCK if results.get("band") in unable else JUDGED_BY_FIGURE
         failures += failed_checks(name, dict(result, checks=[check for check in result.get("checks", ())
-                                                             if check[0] not in JUDGED_BY_FIGURE]))
+                                                             if check[0] not in judged]))
         case = dict(results, name=name, fref=fref, phase=phase)
         cases.append(case)
         log(f"{name}: {fref / 1e9:.5f} GHz, ring phase {phase:.3f}: lock "
@@ -915,9 +981,9 @@ def cross_check(model_run, folder, params, reference_case):
     return []
 
 
-def model_runs(corner, folder, params, table, bias, lock_range, held, timing, evidence, costs):
+def model_runs(corner, folder, params, table, bias, lock_range, held, timing, evidence, costs, unable=()):
     """Every model case, and the noise budget at the tracked point of FREF beside them, printing each figure
-    it has."""
+    it has; only the cold starts where unable names bands that no injected run showed to lock."""
     try:
         import model.run as model_run
     except ImportError as error:
@@ -925,6 +991,8 @@ def model_runs(corner, folder, params, table, bias, lock_range, held, timing, ev
     # the model's children are counted apart, since the noise budget's ngspice runs beside them
     before, model_before = children_cpu(), model_run.cpu_seconds()
     try:
+        if unable:
+            return unlocked_cases(model_run, folder, params, table, unable)
         return model_cases(model_run, corner, folder, params, table, bias, lock_range, held, evidence, costs)
     finally:
         timing["model"] = model_run.cpu_seconds() - model_before
@@ -997,6 +1065,30 @@ def model_cases(model_run, corner, folder, params, table, bias, lock_range, held
     return failures
 
 
+def unlocked_cases(model_run, folder, params, table, unable):
+    """The cold starts alone, for a model in which the bands of unable are not shown to lock. lock_time_us
+    counts every start that ends in one of them as the testbench's whole wait, and the other figures are
+    not printed."""
+    executable = model_run.build("icarus", folder / "build_icarus")
+    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        jobs = submit_cold_starts(model_run, executable, params, table, folder, pool)
+        cases, failures = cold_starts(model_run, jobs, unable)
+    if len(cases) == len(jobs):
+        try:
+            worst, case, _ = modelbench.worst_lock_time(cases, unable, COLD_WAIT_S)
+            spice.figure("lock_time_us", worst * 1e6)
+            uncredited = [item["name"] for item in cases if item.get("band") in unable]
+            log(f"lock_time_us: model, cold start {case['name']} at {case['fref'] / 1e9:.5f} GHz, ring phase "
+                f"{case['phase']:.3f}, worst of {len(cases)}, a lower bound; {len(uncredited)} starts ended in a "
+                f"band that no injected run showed to lock, each counted as the testbench's "
+                f"{COLD_WAIT_S * 1e6:.0f} us wait")
+        except BenchError as error:
+            failures.append(f"lock time: {error}")
+    log("track_bw_mhz and rj_ps: not printed, and the drift runs, frequency steps, Verilator cross-check and "
+        "noise budget not run, because no band of the model is shown to lock")
+    return failures
+
+
 def noise_budget(corner, folder, tracked, lock_range, bias, costs):
     try:
         import model.noise_budget as noise
@@ -1045,6 +1137,10 @@ def bench(costs, timing):
     before = children_cpu()
     try:
         blocks = block_runs(corner, folder, costs)
+    except NoModel as error:
+        log(f"model: {error}, so the model has no band table; lock_time_us, track_bw_mhz and rj_ps are not "
+            "printed")
+        return
     finally:
         timing["block"] = children_cpu() - before
 
@@ -1054,7 +1150,7 @@ def bench(costs, timing):
     log(f"parameters in {params}:\n" + params.read_text().rstrip())
 
     failures = model_runs(corner, folder, params, blocks["table"], blocks["bias"], blocks["values"]["lock_range_hz"],
-                          blocks["held"], timing, blocks["evidence"], costs)
+                          blocks["held"], timing, blocks["evidence"], costs, blocks["unable"])
     if failures:
         raise BenchError("; ".join(failures))
 

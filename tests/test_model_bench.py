@@ -257,6 +257,41 @@ def test_worst_lock_time_needs_cases():
         modelbench.worst_lock_time([])
 
 
+def test_a_lock_in_a_band_not_shown_to_lock_counts_as_the_whole_wait():
+    cases = [cold("a", 5.1e-6), cold("u", 6.0e-6, band=6, waited_s=6.01e-6)]
+    for order in (cases, cases[::-1]):
+        value, case, bound = modelbench.worst_lock_time(order, unable={6}, wait=15e-6)
+        assert value == pytest.approx(15e-6) and case["name"] == "u" and bound is True
+
+
+def test_a_lock_outside_the_unable_bands_keeps_its_time():
+    cases = [cold("a", 5.1e-6), cold("b", 4.0e-6, band=3.0)]
+    value, case, bound = modelbench.worst_lock_time(cases, unable=(6, 7), wait=15e-6)
+    assert value == pytest.approx(5.1e-6) and case["name"] == "a" and bound is False
+
+
+def test_an_unable_start_waiting_past_the_wait_counts_as_its_own_wait():
+    cases = [cold("a", 5.1e-6, band=6, waited_s=5.11e-6), cold("x", float("inf"), band=6, cal_fail=1, waited_s=16e-6)]
+    value, case, bound = modelbench.worst_lock_time(cases, unable=range(8), wait=15e-6)
+    assert value == pytest.approx(16e-6) and case["name"] == "x" and bound is True
+
+
+@pytest.mark.parametrize("unable, wait", [({6}, None), ({8}, 15e-6), ({-1}, 15e-6), ({6.0}, 15e-6),
+                                          ({6}, 0.0), ({6}, float("nan")), ({6}, "long")])
+def test_unable_bands_need_real_bands_and_a_wait(unable, wait):
+    with pytest.raises(BenchError):
+        modelbench.worst_lock_time([cold("a", 3e-6)], unable=unable, wait=wait)
+
+
+@pytest.mark.parametrize("band", [None, 6.5, 8, -1, float("nan"), "six"])
+def test_unable_bands_need_each_start_to_give_its_band(band):
+    bad = cold("x", 4e-6, band=band)
+    if band is None:
+        del bad["band"]
+    with pytest.raises(BenchError):
+        modelbench.worst_lock_time([cold("a", 3e-6), bad], unable={6}, wait=15e-6)
+
+
 # tracking bandwidth
 
 def first_order(tau, step=4.0, start=2e-6, stop=8e-6, points=20001, initial=512.0):

@@ -285,15 +285,24 @@ def aperture(deltas, decisions, resolution):
 
 # model runs
 
-def worst_lock_time(cases):
+def worst_lock_time(cases, unable=(), wait=None):
     """The longest reset-to-lock time of the cold starts, with its case and whether it is a bound.
 
     A case that locked carries a finite positive lock_time_s and cal_fail 0. A case that did not lock
     (lock_time_s infinite, or calibration failed) counts as its finite positive waited_s, the time it
     waited from the release of reset: its lock time is at least that, so the figure is a lower bound.
+    A case whose band is one of unable, bands not shown to lock, has no credited lock and counts as
+    the testbench's whole wait, at least its waited_s.
     """
     if not cases:
         raise BenchError("no cold starts")
+    unable = set(unable)
+    if unable:
+        if not all(isinstance(band, int) and 0 <= band < BANDS for band in unable):
+            raise BenchError(f"unable bands must lie in 0 to {BANDS - 1}")
+        if wait is None:
+            raise BenchError("bands not shown to lock need the testbench's wait")
+        (wait,) = _positive(wait)
     worst = None
     for case in cases:
         name = case.get("name", "?")
@@ -309,11 +318,22 @@ def worst_lock_time(cases):
         locked = lock != math.inf and failed == 0.0
         if locked:
             (value,) = _positive(lock)
-        else:
+        uncredited = False
+        if unable:
+            if "band" not in case:
+                raise BenchError(f"cold start {name} gave no band")
+            (band,) = _finite(case["band"])
+            if band != round(band) or not 0 <= band < BANDS:
+                raise BenchError(f"cold start {name}: band {band:g} is not one of 0 to {BANDS - 1}")
+            uncredited = int(band) in unable
+        credited = locked and not uncredited
+        if not credited:
             if "waited_s" not in case:
                 raise BenchError(f"cold start {name} did not lock and gave no waiting time")
             (value,) = _positive(case["waited_s"])
-        bound = not locked
+            if uncredited:
+                value = max(value, wait)
+        bound = not credited
         # a bound at least as long as a measured time is the worse of the two
         if worst is None or value > worst[0] or (value == worst[0] and bound and not worst[2]):
             worst = (value, case, bound)
