@@ -631,8 +631,8 @@ def block_runs(corner, folder, costs):
     neighbour = band + 1 if band + 1 < modelbench.BANDS else band - 1
     low, high = FIT_CODES
     failures, done = [], {}
-    # fits without an operating point leave the model no table, and injected runs that do not hold show
-    # no lock, and each is judged by the model's rows rather than stopping the bench
+    # A fit without an operating point leaves the model no band table, and injected runs that do not hold
+    # leave it no lock range. Either fails the model's rows instead of stopping the bench.
     no_table, unheld = [], []
     references = {}
     errors = (BenchError, LoopError, spice.SimulationError, waves.MeasurementError)

@@ -3,6 +3,7 @@ import re
 from pathlib import Path
 from types import SimpleNamespace
 
+import numpy as np
 import pytest
 
 import loop
@@ -265,3 +266,43 @@ def test_a_model_not_shown_to_lock_prints_the_wait_alone(tmp_path, capsys):
     printed = capsys.readouterr().out.splitlines()
     assert failures == []
     assert printed == ["lock_time_us = 15"]
+
+
+def scripted_injection(monkeypatch, phase):
+    """injected_window with the deck's run replaced: the judged tap phases are given, one a reference edge."""
+    fref = 0.52e9
+    period = 1 / fref
+
+    def tap_phase(t, refp, refn, t0, t8, period, start, stop):
+        edges = stop - period * np.arange(len(phase), 0, -1)
+        return edges, np.asarray(phase, dtype=float)
+
+    monkeypatch.setattr(bench.ring_bench, "continued", lambda folder, make, state, steps, log: "text")
+    monkeypatch.setattr(bench.loop, "note_cost", lambda *args: None)
+    monkeypatch.setattr(bench.spice, "read_wrdata", lambda path, names: dict(
+        {name: np.full(5, 0.38) for name in names}, time=np.linspace(0, 40e-9, 5)))
+    monkeypatch.setattr(bench.spice, "require_end", lambda *args: None)
+    monkeypatch.setattr(bench.closed_loop, "tap_phase", tap_phase)
+    monkeypatch.setattr(bench.closed_loop, "drift", lambda *args: 0.0)
+    fit = {"band": 6, "trim": 400, "frequency": fref * (1 + bench.LOCK_OFFSET), "last_fall": -0.4 * period,
+           "state": {"xcore.vbp": 0.32, "xcore.vring": 0.385}}
+    corner = SimpleNamespace(process="ff", vdd=0.735, temp=-20.0)
+    return bench.injected_window(corner, "", fit, fref, 36e-12, Path("/nonexistent"), [], "lock_below", 10)
+
+
+def test_an_injected_run_whose_phase_still_moves_has_not_settled(monkeypatch):
+    # the faulted band's run below its ring at ff, its last edges still falling by 0.3 ps to 0.03 ps
+    phase = [-9.19e-12, -9.75e-12, -10.14e-12, -10.43e-12, -10.62e-12, -10.76e-12, -10.83e-12, -10.86e-12]
+    with pytest.raises(bench.NotSettled, match="half against half"):
+        scripted_injection(monkeypatch, phase)
+
+
+def test_an_injected_run_that_holds_gives_its_phase(monkeypatch):
+    phase = [-8.0e-12, -9.0e-12, -9.5e-12, -9.52e-12, -9.50e-12, -9.51e-12, -9.52e-12, -9.50e-12]
+    run = scripted_injection(monkeypatch, phase)
+    assert run["phase"] == pytest.approx(-9.51e-12, abs=0.01e-12)
+    assert run["detuning"] == pytest.approx(0.52e9 * bench.LOCK_OFFSET, rel=1e-9)
+
+
+def test_the_loop_bench_still_reads_a_run_that_has_not_settled_as_a_bench_error():
+    assert issubclass(bench.NotSettled, bench.BenchError) and issubclass(bench.NoOperatingPoint, bench.BenchError)
