@@ -29,8 +29,9 @@ RETRY_STEPS = (2e-12, 1.5e-12)
 PARALLEL = 3
 
 # Ring-only fits from an operating point. The window is sized for FIT_CYCLES + 2 cycles of a ring
-# FIT_SLOW slower than fref, so a ring near fref is read over 8 or 9 cycles (13 or 14 with ten).
-FIT_CYCLES = 6
+# FIT_SLOW slower than fref, so a ring near fref is read over 6 or 7 cycles. Over 5 ns a crossing
+# read to 0.05 ps gives the frequency to 0.001%, a twentieth of a code.
+FIT_CYCLES = 4
 # The taps charging at the start pull vring down by about 85 mV, and vring recovers with a time
 # constant near 1.3 ns whatever its own starting value, so windows open 8 ns in. At ss it recovers
 # more slowly: at 0.8 GHz vring still rose 1.7 mV from 8 to 12 ns and 0.2 mV after, so every fit
@@ -73,6 +74,10 @@ VRING_GUESS = {"ss": (0.397, 0.438), "tt": (0.40, 0.445), "ff": (0.39, 0.435)}
 START_OFFSETS = (0.0, -0.008, 0.008)
 # a judged fit whose vring still drifts continues from its end state, at most this many times
 FIT_CONTINUATIONS = 2
+# A fit continues from the end state of a judged fit this many codes off or nearer, and its window opens
+# as a continuation's does. vring moves by less than 0.1 mV a code, so it starts within about a mV of its
+# own level and recovers with the same 1.3 ns, where a start from an operating point is 85 mV off.
+NEAR_CODES = 12
 # ten-cycle pairs, the first at the presets and the next placed from its settled phases
 PRESET_ROUNDS = 2
 
@@ -112,6 +117,9 @@ HELD_CODES = 1
 # The ring moves about 0.3% a mV of vring at tt, so half a mV of drift over a window already
 # costs a tenth of a 2% lock range.
 DRIFT_LIMIT = 0.5e-3
+# A fit's window was sized for 6 + 2 cycles when its drift limit was set, so the limit of the shorter
+# window shrinks with it and holds vring to the same rate.
+FIT_DRIFT_LIMIT = DRIFT_LIMIT * (FIT_CYCLES + 2) / (6 + 2)
 
 BIAS_SINK = 10e-6
 
@@ -333,10 +341,11 @@ def vring_guess(corner, code):
     return low + (high - low) * code / ringdeck.TOP
 
 
-def fit_run(corner, fref, netlist, band, code, vbp, folder, costs, vring=None, judged=True):
+def fit_run(corner, fref, netlist, band, code, vbp, folder, costs, vring=None, judged=True, near=None):
     """Free-running frequency and vring of the ring-only core at one band and code, from an operating
-    point with vbp, vring and the taps held. A judged run whose vring moves over its window continues
-    from its end state, and fails when it still moves after FIT_CONTINUATIONS more runs."""
+    point with vbp, vring and the taps held, or continuing the end state of a nearby fit (near). A
+    judged run whose vring moves over its window continues from its end state, and fails when it still
+    moves after FIT_CONTINUATIONS more runs."""
     guess = vring_guess(corner, code)
     # which held vring gives an operating point is erratic, so a start that finds none is repeated from
     # the planning start and then a little off it
@@ -345,7 +354,15 @@ def fit_run(corner, fref, netlist, band, code, vbp, folder, costs, vring=None, j
         if all(abs(value - start) > 1e-6 for start in starts):
             starts.append(value)
     name = f"fit_b{band}_t{code}" + ("" if judged else "_span")
-    for index, start in enumerate(starts):
+    run = None
+    if near is not None:
+        try:
+            run = fit_window(corner, fref, netlist, band, code, vbp, near["vring"], near["state"], 0, folder, costs,
+                             judged)
+            log(f"{name}: continued from the end state of the fit at trim {near['trim']}")
+        except (spice.SimulationError, LoopError) as error:
+            log(f"{name}: the continuation from trim {near['trim']} failed ({error}), started from an operating point")
+    for index, start in enumerate(starts if run is None else []):
         try:
             run = fit_window(corner, fref, netlist, band, code, vbp, start, None, 0, folder, costs, judged)
             break
@@ -354,13 +371,50 @@ def fit_run(corner, fref, netlist, band, code, vbp, folder, costs, vring=None, j
                 raise
             log(f"{name}: no operating point from vring {start:.4f} V, repeated from {starts[index + 1]:.4f} V")
     for attempt in range(1, FIT_CONTINUATIONS + 1):
-        if not judged or abs(run["drift"]) <= DRIFT_LIMIT:
+        if not judged or abs(run["drift"]) <= FIT_DRIFT_LIMIT:
             return run
-        run = fit_window(corner, fref, netlist, band, code, vbp, start, run["state"], attempt, folder, costs, judged)
-    if not judged or abs(run["drift"]) <= DRIFT_LIMIT:
+        run = fit_window(corner, fref, netlist, band, code, vbp, run["vring"], run["state"], attempt, folder, costs,
+                         judged)
+    if not judged or abs(run["drift"]) <= FIT_DRIFT_LIMIT:
         return run
     raise LoopError(f"fit_b{band}_t{code}: vring drifts {run['drift'] * 1e3:.2f} mV over the window after "
-                    f"{FIT_CONTINUATIONS} continuations, over {DRIFT_LIMIT * 1e3:.1f} mV")
+                    f"{FIT_CONTINUATIONS} continuations, over {FIT_DRIFT_LIMIT * 1e3:.1f} mV")
+
+
+class FitBook:
+    """Judged ring-only fits of the run by band and code, so that a code fitted once is not fitted again
+    and a new fit can continue from the nearest one's end state."""
+
+    def __init__(self):
+        self.fits = {}
+        self.guard = threading.Lock()
+
+    def add(self, fit):
+        with self.guard:
+            self.fits.setdefault((fit["band"], fit["trim"]), fit)
+
+    def exact(self, band, code):
+        with self.guard:
+            return self.fits.get((band, code))
+
+    def nearest(self, band, code):
+        with self.guard:
+            found = [fit for (known, trim), fit in self.fits.items() if known == band and abs(trim - code) <= NEAR_CODES]
+        return min(found, key=lambda fit: (abs(fit["trim"] - code), fit["trim"]), default=None)
+
+
+FITS = FitBook()
+
+
+def booked_fit(corner, fref, netlist, band, code, vbp, folder, costs, vring=None):
+    """A judged fit at a code, the one already made there or a new one continuing the nearest fit."""
+    known = FITS.exact(band, code)
+    if known is not None:
+        log(f"fit_b{band}_t{code}: the fit made at this code serves again")
+        return known
+    run = fit_run(corner, fref, netlist, band, code, vbp, folder, costs, vring, near=FITS.nearest(band, code))
+    FITS.add(run)
+    return run
 
 
 def no_operating_point(folder):
@@ -406,10 +460,22 @@ def fit_window(corner, fref, netlist, band, code, vbp, vring, state, attempt, fo
             "end": float(data["vring"][-1]), "state": end_state, "last_fall": end - end_time}
 
 
-def fits_at(corner, fref, netlist, band, codes, vrings, bias, folder, costs, pool, judged=True):
-    jobs = [pool.submit(fit_run, corner, fref, netlist, band, code, bias["vbp"], folder, costs, vring, judged)
-            for code, vring in zip(codes, vrings)]
-    return [job.result() for job in jobs]
+def fits_at(corner, fref, netlist, band, codes, vrings, bias, folder, costs, pool, judged=True, booked=False):
+    """Fits at several codes at once. Booked fits reuse or continue the judged fits made before."""
+    jobs = {}
+    for code, vring in zip(codes, vrings):
+        if code in jobs:
+            continue
+        if booked:
+            jobs[code] = pool.submit(booked_fit, corner, fref, netlist, band, code, bias["vbp"], folder, costs, vring)
+        else:
+            jobs[code] = pool.submit(fit_run, corner, fref, netlist, band, code, bias["vbp"], folder, costs, vring,
+                                     judged)
+    runs = {code: job.result() for code, job in jobs.items()}
+    if judged:
+        for run in runs.values():
+            FITS.add(run)
+    return [runs[code] for code in codes]
 
 
 def ends_line(runs, codes):
@@ -499,7 +565,9 @@ def lock_edge(corner, fref, netlist, band, fit, bias, buffer, folder, costs, sid
     for index, share in enumerate(LOCK_EDGES):
         if index:
             code = int(round(free + side * share * fref / gain))
-            fit = fit_run(corner, fref, netlist, band, code, bias["vbp"], folder, costs, fit["vring"])
+            near = fit if abs(code - fit["trim"]) <= NEAR_CODES else None
+            fit = fit_run(corner, fref, netlist, band, code, bias["vbp"], folder, costs, fit["vring"], near=near)
+            FITS.add(fit)
         detuning = fit["frequency"] - fref
         if detuning * side <= 0:
             raise LoopError(f"lock fit at trim {fit['trim']} runs {detuning / 1e6:+.2f} MHz from fref, "
@@ -602,31 +670,41 @@ def block_fits(corner, fref, folder, bias, buffer, costs, pool, nodes_job):
     log(f"lock range established by ring-only injected runs: {100 * low_reach:.2f}% below fref and "
         f"{100 * high_reach:.2f}% above it (lower bounds; the ring held at both)")
 
-    # the split code from the edge runs' phase line, offset by the split run's own phase
-    slope = (high_run["phase"] - low_run["phase"]) / (high_run["trim"] - low_run["trim"])
-    if slope >= 0:
-        raise LoopError("the edge runs' settled phase does not fall as the code rises")
-    estimate = split["trim"] + (split["split"] - split["phase"]) / slope
-    presets = closed_loop.place_presets(estimate, line[0], line[1], fref, (low_reach, high_reach), PRESET_DISTANCE,
-                                        PRESET_MARGIN, ringdeck.TOP)
-    log(f"rule: split {split['split'] * 1e12:.2f} ps, estimated at trim {estimate:.2f} from the edge runs' "
-        f"{slope * 1e12:.3f} ps a code, presets {presets[0]} and {presets[1]}")
+    # The split is carried as a detuning, so that the split code and the window of the presets come from
+    # one trim line: the lock fits' line here and the presets' own when they are placed again.
+    share = closed_loop.split_share((low_run, high_run), {"share": split["detuning"] / fref, "phase": split["phase"]},
+                                    split["split"])
+    estimate = closed_loop.line_split(share, line[0], line[1], fref)
+    presets = place(estimate, line[0], line[1], fref, (low_reach, high_reach))
+    log(f"rule: split {split['split'] * 1e12:.2f} ps at {100 * share:+.4f}% detuning by the edge runs' phase line, "
+        f"trim {estimate:.2f} on the lock fits' line, presets {presets[0]} and {presets[1]}")
     code = int(round(estimate))
     placed = list(presets) + [code]
     fitted_low, fitted_high, origin = fits_at(corner, fref, netlist, band, placed, ends_line((below, above), placed),
-                                              bias, folder, costs, pool)
+                                              bias, folder, costs, pool, booked=True)
     fits = preset_fits(band, fitted_low, fitted_high, fref, ratio, fitted)
     fits.update(origin=origin, middle=middle, estimate=estimate, split=split, reach=(low_reach, high_reach),
-                edges=(low_run, high_run), line=line, nodes=nodes)
+                edges=(low_run, high_run), line=line, nodes=nodes, share=share)
     outside = [side for side in ("low", "high") if outside_quarter(fits[side], fref, fits["reach"])]
     if outside:
         # the lock fits' line spans tens of codes, so a preset near the quarter can land past it
-        presets = closed_loop.place_presets(estimate, fits["free"], fits["gain"], fref, fits["reach"],
-                                            PRESET_DISTANCE, PRESET_MARGIN, ringdeck.TOP)
+        moved = closed_loop.line_split(share, fits["free"], fits["gain"], fref)
+        presets = place(moved, fits["free"], fits["gain"], fref, fits["reach"])
         log(f"preset {' and '.join(outside)} runs over a quarter of the established lock range from fref, presets "
-            f"placed again on their own line at {presets[0]} and {presets[1]}")
+            f"placed again on their own line, which puts the split at trim {moved:.2f}, at {presets[0]} and "
+            f"{presets[1]}")
         fits = replaced_fits(corner, fref, folder, bias, costs, pool, fits, presets)
     return fits
+
+
+def place(split, free, gain, fref, reach):
+    """Presets about a split code on one trim line, with a note of any that the window holds inside the margin."""
+    presets = closed_loop.place_presets(split, free, gain, fref, reach, PRESET_DISTANCE, PRESET_MARGIN, ringdeck.TOP)
+    for name, gap in closed_loop.margin_shortfall(presets, split, PRESET_MARGIN):
+        log(f"{name} preset {presets[0 if name == 'low' else 1]} lies {gap:.2f} codes from the split code "
+            f"{split:.2f}, inside the {PRESET_MARGIN:.2f} margin, at the outermost code that a quarter of the "
+            "lock range allows")
+    return presets
 
 
 def quarter_range(share, reach):
@@ -655,8 +733,10 @@ def replaced_fits(corner, fref, folder, bias, costs, pool, fits, presets):
     ends = fits["low"], fits["high"]
     slope = (ends[1]["end"] - ends[0]["end"]) / (ends[1]["trim"] - ends[0]["trim"])
     vrings = [ends[0]["end"] + slope * (code - ends[0]["trim"]) for code in presets]
-    low, high = fits_at(corner, fref, netlist, fits["band"], list(presets), vrings, bias, folder, costs, pool)
-    keep = {key: fits[key] for key in ("nodes", "origin", "middle", "estimate", "split", "reach", "edges", "line")}
+    low, high = fits_at(corner, fref, netlist, fits["band"], list(presets), vrings, bias, folder, costs, pool,
+                        booked=True)
+    keep = {key: fits[key] for key in ("nodes", "origin", "middle", "estimate", "split", "reach", "edges", "line",
+                                       "share")}
     return dict(preset_fits(fits["band"], low, high, fref, fits["band_ratio"], fits["band_ratio_fitted"]), **keep)
 
 
@@ -989,7 +1069,7 @@ def tracked_fit(corner, fref, fits, bias, folder, costs):
     netlist = spice.netlist_text(corner, extra=["ring.sp", "napec_core.sp"])
     low, high = fits["low"], fits["high"]
     level = low["vring"] + (high["vring"] - low["vring"]) * (code - low["trim"]) / (high["trim"] - low["trim"])
-    return fit_run(corner, fref, netlist, fits["band"], code, bias["vbp"], folder, costs, level)
+    return booked_fit(corner, fref, netlist, fits["band"], code, bias["vbp"], folder, costs, level)
 
 
 def tracked_step(corner, fref, fits, bias, buffer, folder, costs):
@@ -1277,11 +1357,13 @@ def bench(costs):
             # a preset nearer the split code than the margin can decide either way
             if min(code - runs["low"]["trim"], runs["high"]["trim"] - code) >= PRESET_MARGIN:
                 break
-            presets = closed_loop.place_presets(code, fits["free"], fits["gain"], fref, fits["reach"],
-                                                PRESET_DISTANCE, PRESET_MARGIN, ringdeck.TOP)
             log(f"ten-cycle runs at {runs['low']['trim']} and {runs['high']['trim']} do not bracket the split "
-                f"{split * 1e12:.2f} ps by {PRESET_MARGIN:.1f} codes, their line puts it at trim {code:.2f}, presets "
-                f"placed at {presets[0]} and {presets[1]}")
+                f"{split * 1e12:.2f} ps by {PRESET_MARGIN:.1f} codes, their line puts it at trim {code:.2f}")
+            presets = place(code, fits["free"], fits["gain"], fref, fits["reach"])
+            if presets == (runs["low"]["trim"], runs["high"]["trim"]):
+                log(f"presets placed about trim {code:.2f} are the same, {presets[0]} and {presets[1]}, so the runs stand")
+                break
+            log(f"presets placed at {presets[0]} and {presets[1]}")
             fits = replaced_fits(corner, fref, folder, bias, costs, pool, fits, presets)
             runs = collect(ten_cycle_pair(corner, fref, fits, buffer, folder, costs, pool), failures, errors)
         low, high = runs["low"], runs["high"]

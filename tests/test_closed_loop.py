@@ -409,16 +409,77 @@ def test_presets_are_held_within_a_quarter_on_their_own_side():
     # the same split with a narrower range above, then below: only the side that binds moves
     assert closed_loop.place_presets(501.3, 498.0, GAIN, 1e9, (0.006, 0.0048), 2.5, 1.0, 1023) == (498, 503)
     assert closed_loop.place_presets(494.7, 498.0, GAIN, 1e9, (0.0048, 0.006), 2.5, 1.0, 1023) == (493, 498)
-    # twice the gain halves the room, and the upper preset cannot keep its margin
-    with pytest.raises(LoopError, match="high preset .* margin 1.00"):
+    # twice the gain halves the room, and no code above the split is left within it
+    with pytest.raises(LoopError, match=r"no high preset above the split code 501.30 .* allows -0.18 codes"):
         closed_loop.place_presets(501.3, 498.0, 2 * GAIN, 1e9, (0.006, 0.006), 2.5, 1.0, 1023)
 
 
-def test_presets_that_cannot_keep_the_margin_fail_with_it():
-    with pytest.raises(LoopError, match=r"low preset .* allows -?\d"):
+def test_presets_that_have_no_room_fail_with_it():
+    with pytest.raises(LoopError, match=r"no low preset below the split code 492.00 .* allows 0.25 codes"):
         closed_loop.place_presets(492.0, 498.0, GAIN, 1e9, (0.006, 0.006), 2.5, 1.0, 1023)
-    with pytest.raises(LoopError, match="the split code 1022.50"):
-        closed_loop.place_presets(1022.5, 1022.0, GAIN, 1e9, (0.006, 0.006), 2.5, 1.0, 1023)
+    with pytest.raises(LoopError, match=r"no high preset above the split code 1023.00"):
+        closed_loop.place_presets(1023.0, 1022.0, GAIN, 1e9, (0.006, 0.006), 2.5, 1.0, 1023)
+
+
+# ff, 0.9 GHz: edge runs held 0.46% below and 0.62% above fref, split code 446.32, and the presets' own
+# fits put fref's free-running code at 449.57, where a quarter of the range leaves 1.19 codes below it
+FF_GAIN = 0.2331e6
+FF_REACH = (0.0046, 0.0062)
+
+
+def test_presets_at_ff_and_0_9_ghz_keep_the_window_where_the_margin_has_no_room():
+    presets = closed_loop.place_presets(446.32, 449.57, FF_GAIN, 0.9e9, FF_REACH, 2.5, 1.0, 1023)
+    assert presets == (446, 449)
+    assert closed_loop.margin_shortfall(presets, 446.32, 1.0) == [("low", pytest.approx(0.32))]
+    # the window's floor at 445.13: a split 0.8 codes higher gives the margin back
+    assert closed_loop.place_presets(447.12, 449.57, FF_GAIN, 0.9e9, FF_REACH, 2.5, 1.0, 1023) == (446, 450)
+    assert closed_loop.margin_shortfall((446, 450), 447.12, 1.0) == []
+    # a split under the window's floor leaves no code below it
+    with pytest.raises(LoopError, match=r"no low preset below the split code 445.10 .* allows -0.03 codes"):
+        closed_loop.place_presets(445.10, 449.57, FF_GAIN, 0.9e9, FF_REACH, 2.5, 1.0, 1023)
+
+
+def test_margin_shortfall_names_each_side_in_both_orders():
+    assert closed_loop.margin_shortfall((446, 449), 446.32, 1.0) == [("low", pytest.approx(0.32))]
+    assert closed_loop.margin_shortfall((443, 447), 446.32, 1.0) == [("high", pytest.approx(0.68))]
+    assert closed_loop.margin_shortfall((446, 447), 446.32, 1.0) == [("low", pytest.approx(0.32)),
+                                                                     ("high", pytest.approx(0.68))]
+
+
+def edge(share, phase):
+    return {"share": share, "phase": phase}
+
+
+def test_split_share_known_answer_in_both_orders():
+    # -45 ps over 1.08% of fref, and the split run at +0.01% reads 0.5 ps against a split of -0.01 ps
+    edges = (edge(-0.0046, 20e-12), edge(0.0062, -25e-12))
+    middle = edge(0.0001, 0.5e-12)
+    expected = 0.0001 + 0.51e-12 / (45e-12 / 0.0108)
+    assert closed_loop.split_share(edges, middle, -0.01e-12) == pytest.approx(expected, rel=1e-9)
+    assert closed_loop.split_share(edges[::-1], middle, -0.01e-12) == pytest.approx(expected, rel=1e-9)
+
+
+def test_split_share_refuses_a_rising_phase_or_bad_input():
+    middle = edge(0.0, 0.0)
+    with pytest.raises(LoopError, match="does not fall"):
+        closed_loop.split_share((edge(-0.0046, -20e-12), edge(0.0062, 25e-12)), middle, 0.0)
+    with pytest.raises(LoopError, match="different detunings"):
+        closed_loop.split_share((edge(0.004, 20e-12), edge(0.004, -25e-12)), middle, 0.0)
+    with pytest.raises(LoopError, match="not finite"):
+        closed_loop.split_share((edge(-0.0046, 20e-12), edge(0.0062, float("nan"))), middle, 0.0)
+    with pytest.raises(LoopError):
+        closed_loop.split_share((edge(-0.0046, 20e-12),), middle, 0.0)
+
+
+def test_line_split_moves_with_the_line():
+    share = (446.32 - 449.57) * FF_GAIN / 0.9e9
+    assert closed_loop.line_split(share, 449.57, FF_GAIN, 0.9e9) == pytest.approx(446.32)
+    # the same detuning on a line one code higher and twice as steep
+    assert closed_loop.line_split(share, 450.57, 2 * FF_GAIN, 0.9e9) == pytest.approx(450.57 - 1.625)
+    for arguments in ((share, 449.57, -FF_GAIN, 0.9e9), (float("nan"), 449.57, FF_GAIN, 0.9e9),
+                      (share, 449.57, FF_GAIN, 0.0)):
+        with pytest.raises(LoopError):
+            closed_loop.line_split(*arguments)
 
 
 @pytest.mark.parametrize("arguments", [(float("nan"), 498.0, GAIN, 1e9, (0.006, 0.006), 2.5, 1.0, 1023),

@@ -447,3 +447,45 @@ def test_fit_without_an_operating_point_is_repeated_from_the_planning_start(tmp_
     with pytest.raises(spice.SimulationError):
         loop.fit_run(Corner, 1e9, "", 3, 466, 0.3, tmp_path / "third", [], vring=0.4046)
     assert starts == [0.4046]
+
+
+def test_fit_continues_a_nearby_fit_and_falls_back_to_an_operating_point(tmp_path, monkeypatch):
+    class Corner:
+        process = "tt"
+
+    calls = []
+    near = {"band": 3, "trim": 460, "vring": 0.41, "state": {"xcore.vring": 0.41}}
+
+    def window(corner, fref, netlist, band, code, vbp, vring, state, attempt, folder, costs, judged=True):
+        calls.append((vring, state))
+        return {"band": band, "trim": code, "drift": 0.0, "vring": vring, "state": {"xcore.vring": vring}}
+
+    monkeypatch.setattr(loop, "fit_window", window)
+    run = loop.fit_run(Corner, 1e9, "", 3, 466, 0.3, tmp_path, [], vring=0.4046, near=near)
+    assert calls == [(0.41, near["state"])] and run["trim"] == 466
+
+    # a continuation that fails is run again from the operating point
+    def refused(corner, fref, netlist, band, code, vbp, vring, state, attempt, folder, costs, judged=True):
+        calls.append((vring, state))
+        if state is not None:
+            raise spice.SimulationError("ring: ngspice exit 1")
+        return {"band": band, "trim": code, "drift": 0.0, "vring": vring, "state": {}}
+
+    monkeypatch.setattr(loop, "fit_window", refused)
+    calls.clear()
+    loop.fit_run(Corner, 1e9, "", 3, 466, 0.3, tmp_path, [], vring=0.4046, near=near)
+    assert calls == [(0.41, near["state"]), (0.4046, None)]
+
+
+def test_fit_book_serves_a_code_once_and_the_nearest_fit_within_reach():
+    book = loop.FitBook()
+    for trim in (440, 452, 470):
+        book.add({"band": 4, "trim": trim})
+    book.add({"band": 5, "trim": 447})
+    assert book.exact(4, 452)["trim"] == 452 and book.exact(4, 453) is None
+    assert book.nearest(4, 447)["trim"] == 452
+    assert book.nearest(4, 445)["trim"] == 440
+    # a tie goes to the lower code, and a code past reach of every fit gets none
+    assert book.nearest(4, 446)["trim"] == 440
+    assert book.nearest(4, 470 + loop.NEAR_CODES + 1) is None
+    assert book.nearest(6, 447) is None

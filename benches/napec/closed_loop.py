@@ -332,9 +332,11 @@ def place_presets(split, free, gain, fref, reach, distance, margin, top):
     """Two presets, one below and one above the split code, distance codes from it where the lock range
     allows.
 
-    reach holds the lock range established below and above fref, as shares of fref. Each preset must
-    run within a quarter of that range of fref on its own side and lie within a quarter of it from the
-    split. A preset pushed nearer the split than margin codes raises, with the margin left.
+    split, free and gain must come from the same trim line. reach holds the lock range established
+    below and above fref, as shares of fref. Each preset must run within a quarter of that range of fref
+    on its own side and lie within a quarter of it from the split. A preset that this window holds nearer
+    the split than margin codes goes to the window's outermost code on its side, and a side whose window
+    holds no code raises.
     """
     values = (split, free, gain, fref, distance, margin, *reach)
     if len(reach) != 2 or not all(math.isfinite(float(x)) for x in values):
@@ -345,16 +347,46 @@ def place_presets(split, free, gain, fref, reach, distance, margin, top):
     # a preset below the split is slower, so it may sit at most a quarter of the lower range below fref
     floor = max(free - below, split - below, 0)
     ceiling = min(free + above, split + above, top)
-    low = math.floor(split - distance)
-    high = math.ceil(split + distance)
-    if low < floor:
-        low = math.ceil(floor)
-    if high > ceiling:
-        high = math.floor(ceiling)
-    short = [f"{name} preset {code} lies {abs(code - split):.2f} codes from the split code {split:.2f}, "
-             f"margin {margin:.2f}, a quarter of the lock range allows {room:.2f}"
-             for name, code, room in (("low", low, split - floor), ("high", high, ceiling - split))
-             if (split - code if name == "low" else code - split) < margin]
-    if short:
-        raise LoopError("presets cannot be placed: " + "; ".join(short))
+    outermost = math.ceil(floor), math.floor(ceiling)
+    low = max(math.floor(split - distance), outermost[0])
+    high = min(math.ceil(split + distance), outermost[1])
+    empty = [f"no {name} preset {side} the split code {split:.2f} lies within a quarter of the lock range, "
+             f"which allows {room:.2f} codes"
+             for name, side, code, room in (("low", "below", low, split - floor), ("high", "above", high, ceiling - split))
+             if (split - code if name == "low" else code - split) <= 0]
+    if empty:
+        raise LoopError("presets cannot be placed: " + "; ".join(empty))
     return low, high
+
+
+def margin_shortfall(presets, split, margin):
+    """Presets that lie nearer the split code than the margin, as (name, distance) pairs."""
+    low, high = presets
+    return [(name, gap) for name, gap in (("low", split - low), ("high", high - split)) if gap < margin]
+
+
+def split_share(edges, middle, split):
+    """Detuning, as a share of fref, at which the settled phase equals the split.
+
+    edges holds the two edge runs and middle the split run, each with its detuning share and settled
+    phase. The edge runs' phase line gives the slope, and the split run at its own detuning places it.
+    Carried as a share, the split lands on whichever trim line places the presets.
+    """
+    if len(edges) != 2:
+        raise LoopError(f"a split share needs two edge runs, not {len(edges)}")
+    (s1, p1), (s2, p2), (sm, pm) = ((float(run["share"]), float(run["phase"])) for run in (*edges, middle))
+    if not all(math.isfinite(x) for x in (s1, p1, s2, p2, sm, pm, split)):
+        raise LoopError("split share from values that are not finite")
+    if s1 == s2:
+        raise LoopError("a split share needs two edge runs at different detunings")
+    slope = (p2 - p1) / (s2 - s1)
+    if slope >= 0:
+        raise LoopError("the edge runs' settled phase does not fall as the detuning rises")
+    return sm + (split - pm) / slope
+
+
+def line_split(share, free, gain, fref):
+    """Code on the trim line (free, gain) at which the ring runs share of fref off fref."""
+    if not all(math.isfinite(float(x)) for x in (share, free, gain, fref)) or gain <= 0 or fref <= 0:
+        raise LoopError("split code from a trim line that is not finite or not rising")
+    return free + share * fref / gain
