@@ -29,9 +29,10 @@ RETRY_STEPS = (2e-12, 1.5e-12)
 PARALLEL = 3
 
 # Ring-only fits from an operating point. The window is sized for FIT_CYCLES + 2 cycles of a ring
-# FIT_SLOW slower than fref, so a ring near fref is read over 6 or 7 cycles. Over 5 ns a crossing
-# read to 0.05 ps gives the frequency to 0.001%, a twentieth of a code.
-FIT_CYCLES = 4
+# FIT_SLOW slower than fref, so a ring near fref is read over 8 or 9 cycles. A window of 4 cycles
+# gave end states from which three of the four ring-only edge runs at ff (0.8 and 0.9 GHz) found no
+# operating point, so the fits keep the window that the edge runs are known to start from.
+FIT_CYCLES = 6
 # The taps charging at the start pull vring down by about 85 mV, and vring recovers with a time
 # constant near 1.3 ns whatever its own starting value, so windows open 8 ns in. At ss it recovers
 # more slowly: at 0.8 GHz vring still rose 1.7 mV from 8 to 12 ns and 0.2 mV after, so every fit
@@ -117,9 +118,6 @@ HELD_CODES = 1
 # The ring moves about 0.3% a mV of vring at tt, so half a mV of drift over a window already
 # costs a tenth of a 2% lock range.
 DRIFT_LIMIT = 0.5e-3
-# A fit's window was sized for 6 + 2 cycles when its drift limit was set, so the limit of the shorter
-# window shrinks with it and holds vring to the same rate.
-FIT_DRIFT_LIMIT = DRIFT_LIMIT * (FIT_CYCLES + 2) / (6 + 2)
 
 BIAS_SINK = 10e-6
 
@@ -371,14 +369,14 @@ def fit_run(corner, fref, netlist, band, code, vbp, folder, costs, vring=None, j
                 raise
             log(f"{name}: no operating point from vring {start:.4f} V, repeated from {starts[index + 1]:.4f} V")
     for attempt in range(1, FIT_CONTINUATIONS + 1):
-        if not judged or abs(run["drift"]) <= FIT_DRIFT_LIMIT:
+        if not judged or abs(run["drift"]) <= DRIFT_LIMIT:
             return run
         run = fit_window(corner, fref, netlist, band, code, vbp, run["vring"], run["state"], attempt, folder, costs,
                          judged)
-    if not judged or abs(run["drift"]) <= FIT_DRIFT_LIMIT:
+    if not judged or abs(run["drift"]) <= DRIFT_LIMIT:
         return run
     raise LoopError(f"fit_b{band}_t{code}: vring drifts {run['drift'] * 1e3:.2f} mV over the window after "
-                    f"{FIT_CONTINUATIONS} continuations, over {FIT_DRIFT_LIMIT * 1e3:.1f} mV")
+                    f"{FIT_CONTINUATIONS} continuations, over {DRIFT_LIMIT * 1e3:.1f} mV")
 
 
 class FitBook:
