@@ -79,6 +79,7 @@ FIT_CONTINUATIONS = 2
 # as a continuation's does. vring moves by less than 0.1 mV a code, so it starts within about a mV of its
 # own level and recovers with the same 1.3 ns, where a start from an operating point is 85 mV off.
 NEAR_CODES = 12
+TRIM_DAC_NODES = "xcore.xtrimdac."
 # ten-cycle pairs, the first at the presets and the next placed from its settled phases
 PRESET_ROUNDS = 2
 
@@ -354,9 +355,13 @@ def fit_run(corner, fref, netlist, band, code, vbp, folder, costs, vring=None, j
     name = f"fit_b{band}_t{code}" + ("" if judged else "_span")
     run = None
     if near is not None:
+        # The trim DAC's own nodes are left to the operating point at the new code. Held at another code's
+        # values they kicked vbp at the release, and the fit 308 of 307's state at ff and 0.8 GHz read
+        # 0.1% slow with vring drifting 0.28 mV, against 0.01 mV without them.
+        state = {node: value for node, value in near["state"].items()
+                 if near["trim"] == code or not node.startswith(TRIM_DAC_NODES)}
         try:
-            run = fit_window(corner, fref, netlist, band, code, vbp, near["vring"], near["state"], 0, folder, costs,
-                             judged)
+            run = fit_window(corner, fref, netlist, band, code, vbp, near["vring"], state, 0, folder, costs, judged)
             log(f"{name}: continued from the end state of the fit at trim {near['trim']}")
         except (spice.SimulationError, LoopError) as error:
             log(f"{name}: the continuation from trim {near['trim']} failed ({error}), started from an operating point")

@@ -454,7 +454,7 @@ def test_fit_continues_a_nearby_fit_and_falls_back_to_an_operating_point(tmp_pat
         process = "tt"
 
     calls = []
-    near = {"band": 3, "trim": 460, "vring": 0.41, "state": {"xcore.vring": 0.41}}
+    near = {"band": 3, "trim": 460, "vring": 0.41, "state": {"xcore.vring": 0.41, "xcore.xtrimdac.n1": 0.2}}
 
     def window(corner, fref, netlist, band, code, vbp, vring, state, attempt, folder, costs, judged=True):
         calls.append((vring, state))
@@ -462,7 +462,11 @@ def test_fit_continues_a_nearby_fit_and_falls_back_to_an_operating_point(tmp_pat
 
     monkeypatch.setattr(loop, "fit_window", window)
     run = loop.fit_run(Corner, 1e9, "", 3, 466, 0.3, tmp_path, [], vring=0.4046, near=near)
-    assert calls == [(0.41, near["state"])] and run["trim"] == 466
+    # the trim DAC's nodes of another code are left to the operating point, and kept at the same code
+    assert calls == [(0.41, {"xcore.vring": 0.41})] and run["trim"] == 466
+    calls.clear()
+    loop.fit_run(Corner, 1e9, "", 3, 460, 0.3, tmp_path, [], vring=0.4046, near=near)
+    assert calls == [(0.41, near["state"])]
 
     # a continuation that fails is run again from the operating point
     def refused(corner, fref, netlist, band, code, vbp, vring, state, attempt, folder, costs, judged=True):
@@ -474,7 +478,7 @@ def test_fit_continues_a_nearby_fit_and_falls_back_to_an_operating_point(tmp_pat
     monkeypatch.setattr(loop, "fit_window", refused)
     calls.clear()
     loop.fit_run(Corner, 1e9, "", 3, 466, 0.3, tmp_path, [], vring=0.4046, near=near)
-    assert calls == [(0.41, near["state"]), (0.4046, None)]
+    assert calls == [(0.41, {"xcore.vring": 0.41}), (0.4046, None)]
 
 
 def test_fit_book_serves_a_code_once_and_the_nearest_fit_within_reach():
