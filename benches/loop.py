@@ -52,9 +52,11 @@ BAND_TRIES = 3
 # the band search starts mid-range and moves by the measured band ratio, by this one until a second
 # band is fitted (bands 3 and 4 at tt part by 1.09)
 START_BAND = 4
-# Development runs of the injection bench held the ring at bands 3, 1 and 4 at 1.0 GHz at tt, ss and
-# ff, and a search that starts there spends no span pair on a wrong band.
-BAND_AT_1GHZ = {"tt": 3, "ss": 1, "ff": 4}
+# Development runs of the injection bench held the ring at bands 3 and 1 at 1.0 GHz at tt and ss, and a
+# search that starts there spends no span pair on a wrong band. At ff band 5 runs 0.987 GHz at mid trim
+# and band 6 0.915 GHz (loop bench at 0.9 GHz), so 1.0 GHz lies in band 5 and a start at band 4 spent
+# a span pair.
+BAND_AT_1GHZ = {"tt": 3, "ss": 1, "ff": 5}
 BAND_GUESS_RATIO = 1.09
 # The presets sit PRESET_DISTANCE codes below and above the code at which the core's own decisions
 # split, or nearer where a quarter of the lock range allows, and never nearer than PRESET_MARGIN: the

@@ -260,7 +260,8 @@ def test_start_band_follows_the_corner_and_the_reference():
 
     assert loop.start_band(Corner, 1e9) == 1
     Corner.process = "ff"
-    # 0.8 GHz lies 2.59 band ratios of 1.09 below 1.0 GHz
+    # 0.9 and 0.8 GHz lie 1.22 and 2.59 band ratios of 1.09 below 1.0 GHz, and band 7 is the slowest
+    assert loop.start_band(Corner, 1e9) == 5 and loop.start_band(Corner, 0.9e9) == 6
     assert loop.start_band(Corner, 0.8e9) == 7
     Corner.process = "tt"
     assert loop.start_band(Corner, 0.8e9) == 6 and loop.start_band(Corner, 1.09e9) == 2
