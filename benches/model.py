@@ -463,12 +463,13 @@ def delay_deck(corner, fref, high, step):
     for tap in EVEN_TAPS:
         lines += [f"Vt{tap} src{tap} 0 PWL({tap_source(tap, period, high, start, stop)})",
                   f"Rt{tap} src{tap} t{tap} {detector.TAP_OHMS}", f"Ct{tap} t{tap} vss {detector.TAP_FARADS}",
-                  f"Cwt{tap} t{tap} vss {{0.5f*cscale*wscale}}", f"Xtapbuf{tap} t{tap} b{tap} vdd vss tapbuf",
-                  f"Cb{tap} b{tap} vss {{0.5f*cscale*wscale}}"]
+                  f"Cwt{tap} t{tap} vss {{0.5f*cscale*wscale}}", f"Cb{tap} b{tap} vss {{0.5f*cscale*wscale}}"]
         if tap:
             lines += [f"Nddp{tap} dd{tap} b{tap} vdd vdd pmos_rvt l=20n nfin=2",
                       f"Nddn{tap} dd{tap} b{tap} vss vss nmos_rvt l=20n nfin=2",
                       f"Cdd{tap} dd{tap} vss {{0.15f*cscale*wscale}}"]
+
+    lines += [f"Xtapbuf{tap} t{tap} t{tap + 8} b{tap} b{tap + 8} vdd vss tapbuf" for tap in EVEN_TAPS if tap < 8]
 
     # ring divider and retime flop, combiners 0 and 2 with their drivers and lane loads
     lines += ["Xdivring b0 clk4 vdd vss tspc_div4", "Vbbq bbq 0 0", "Xretime bbq clk4 bb vdd vss retime",

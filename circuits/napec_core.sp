@@ -90,23 +90,15 @@ Nbboff15 bbh15 vss t15 vss nmos_lvt l=20n nfin=2 $ as a holding sampling switch
 Nbbi15 vss bbh15 vss vdd pmos_slvt l=20n nfin=4 $ as the four one-fin comparator inputs in reset, channel at vss
 Cbbh15 bbh15 vss {0.15f*cscale*wscale}
 
-* tap buffers
-Xtapbuf0 t0 b0 vdd vss tapbuf
-Xtapbuf1 t1 b1 vdd vss tapbuf
-Xtapbuf2 t2 b2 vdd vss tapbuf
-Xtapbuf3 t3 b3 vdd vss tapbuf
-Xtapbuf4 t4 b4 vdd vss tapbuf
-Xtapbuf5 t5 b5 vdd vss tapbuf
-Xtapbuf6 t6 b6 vdd vss tapbuf
-Xtapbuf7 t7 b7 vdd vss tapbuf
-Xtapbuf8 t8 b8 vdd vss tapbuf
-Xtapbuf9 t9 b9 vdd vss tapbuf
-Xtapbuf10 t10 b10 vdd vss tapbuf
-Xtapbuf11 t11 b11 vdd vss tapbuf
-Xtapbuf12 t12 b12 vdd vss tapbuf
-Xtapbuf13 t13 b13 vdd vss tapbuf
-Xtapbuf14 t14 b14 vdd vss tapbuf
-Xtapbuf15 t15 b15 vdd vss tapbuf
+* tap buffers, one on each tap and its complement
+Xtapbuf0 t0 t8 b0 b8 vdd vss tapbuf
+Xtapbuf1 t1 t9 b1 b9 vdd vss tapbuf
+Xtapbuf2 t2 t10 b2 b10 vdd vss tapbuf
+Xtapbuf3 t3 t11 b3 b11 vdd vss tapbuf
+Xtapbuf4 t4 t12 b4 b12 vdd vss tapbuf
+Xtapbuf5 t5 t13 b5 b13 vdd vss tapbuf
+Xtapbuf6 t6 t14 b6 b14 vdd vss tapbuf
+Xtapbuf7 t7 t15 b7 b15 vdd vss tapbuf
 
 * ring divider input on b0, its clock inverter as dummy on the other fifteen
 Nddp1 dd1 b1 vdd vdd pmos_rvt l=20n nfin=2 $ as the divider's clock inverter

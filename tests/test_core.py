@@ -339,6 +339,19 @@ def test_tap_only_core_drops_the_output_path_and_keeps_the_dividers():
     assert core.tap_only_instance().split()[1:-1] == core.TAP_PORTS
 
 
+def test_each_tap_pair_has_one_buffer_in_phase_order():
+    calls = [line.split() for line in (spice.CIRCUITS / "napec_core.sp").read_text().splitlines()
+             if line.startswith("Xtapbuf")]
+    assert [words[1:5] for words in calls] == [[f"t{j}", f"t{j + 8}", f"b{j}", f"b{j + 8}"] for j in range(8)]
+    assert all(words[5:] == ["vdd", "vss", "tapbuf"] for words in calls)
+
+
+def test_tap_buffer_loads_both_taps_of_its_pair_alike():
+    loads = core.gate_fins((spice.CIRCUITS / "tapbuf.sp").read_text(), ["in", "inb"])
+    assert loads["in"] == loads["inb"]
+    assert loads["in"]["n"] == ("nmos_rvt", "20n", 8) and loads["in"]["p"] == ("pmos_rvt", "20n", 4)
+
+
 def test_combiner_load_carries_each_input_fins_on_its_buffered_tap():
     lines = core.combiner_loads()
     gates = {}
