@@ -162,3 +162,64 @@ def absorbed_phase(free_running, fref):
     if not (math.isfinite(free_running) and math.isfinite(fref)) or free_running <= 0 or fref <= 0:
         raise MeasurementError("absorbed phase from a frequency that is not positive")
     return (free_running / fref - 1) / fref
+
+
+def high_pulses(t, lanes, level, start, stop):
+    """Every high pulse of the lane loads whose rising crossing lies in the window, from that crossing to
+    the next fall, as a share of the mean output period. Returns the narrowest and the widest, each with
+    its lane and rising crossing, and the period."""
+    rises = lane_rises(t, lanes, level, start, stop)
+    period = output_period(rises)
+    narrowest = widest = None
+    for k, lane in enumerate(lanes):
+        falls = waves.crossings(t, lane, level, "fall")
+        sources = rises[k][rises[k] <= stop - period]
+        if sources.size == 0:
+            raise MeasurementError(f"lane {k} has no rise a period before the window's end")
+        shares = _following(sources, falls, period) / period
+        low, high = int(np.argmin(shares)), int(np.argmax(shares))
+        if narrowest is None or shares[low] < narrowest[0]:
+            narrowest = (float(shares[low]), k, float(sources[low]))
+        if widest is None or shares[high] > widest[0]:
+            widest = (float(shares[high]), k, float(sources[high]))
+    return narrowest, widest, period
+
+
+def whole_periods(start, stop, fref, tolerance=1e-6):
+    """Reference periods in a window, which must hold a whole number of them."""
+    _window(start, stop)
+    if not (math.isfinite(fref) and fref > 0):
+        raise MeasurementError("reference frequency must be positive")
+    count = (stop - start) * fref
+    whole = round(count)
+    if whole < 1 or abs(count - whole) > tolerance:
+        raise MeasurementError(f"the window holds {count:.6f} reference periods, not a whole number")
+    return whole
+
+
+def window_lines(t, lane, fref, start, stop):
+    """Lines at k·fref against the line at 4·fref, in dBc, from an FFT of one lane over the whole
+    reference periods from start to stop."""
+    count = whole_periods(start, stop, fref)
+    t, lane = waves._check(t, lane)
+    if not (t[0] <= start and stop <= t[-1]):
+        raise MeasurementError(f"window {start:.4g} to {stop:.4g} s lies outside the run")
+    samples = count * LINE_SAMPLES
+    grid = start + np.arange(samples) * ((stop - start) / samples)
+    spectrum = np.abs(np.fft.rfft(np.interp(grid, t, lane)))
+    carrier = spectrum[4 * count]
+    if not carrier > 0:
+        raise MeasurementError("no line at 4·fref")
+    return {k: float(20 * np.log10(max(spectrum[k * count], 1e-300) / carrier)) for k in LINE_HARMONICS}
+
+
+def worst_window_line(t, lanes, fref, start, stop):
+    """Largest line at k·fref against 4·fref over the lanes and the window, in dBc, with its lane and k."""
+    if len(lanes) != LANES:
+        raise MeasurementError(f"{len(lanes)} lanes, {LANES} needed")
+    worst = None
+    for index, lane in enumerate(lanes):
+        for k, level in window_lines(t, lane, fref, start, stop).items():
+            if worst is None or level > worst[0]:
+                worst = (level, index, k)
+    return worst
