@@ -1,5 +1,6 @@
 """Reference spur, lane spacing and duty of napec_core at one reference and one mismatch seed."""
 
+import math
 import re
 import sys
 import time
@@ -26,10 +27,18 @@ FIT_CYCLES = loop.SPAN_CYCLES
 # hold lock and their phase line spans the split.
 PAIR_CODES = 6
 PULL_IN_CYCLES = 8
+# The seed's split lay 7 ps or more above the tap-only cut's settled phase at the ring-only fits' zero
+# detuning (ss, 1.0 GHz, seed 1), past the loop bench's 5 ps displacements, so single edges are
+# displaced every 2 ps out to 15 ps, in alternating sign.
+DISPLACEMENTS = tuple(sign * value * 1e-12 for value in range(15, 0, -2) for sign in (1, -1))
 JUDGED_CYCLES = 4
-# The whole core continues a tap-only state whose output path starts at zero and settles within a
-# cycle, and a few codes off it, which the injection pulls in within about five cycles.
-SETTLE_CYCLES = 5
+# The slope run moves from the split run's code towards the split on this slope (ss, 1.0 GHz, seed 1),
+# by at least and at most these codes, and the whole core continues its state.
+PLANNED_SLOPE = -0.45e-12
+SLOPE_CODES = (4, 40)
+# The whole core continues the slope run's state within a code of its trim. The output path starts at
+# zero and settles within a cycle, and the injection pulls in a code's move within about three.
+SETTLE_CYCLES = 3
 FFT_PERIODS = lanes.LINE_PERIODS
 # taps read beside the lanes for their waveforms
 SHOWN_TAPS = (0, 4, 8, 12)
@@ -177,13 +186,18 @@ def solved_nodes(state_code, code):
     return ("xcore.xtrimdac.",) if state_code != code else ()
 
 
-def pair_run(corner, seed, band, code, fit, buffer, nodes, folder, costs, split):
-    """The seeded tap-only cut injected at one code from the fit's state: pull-in, judged cycles and, for
-    the split, single displaced edges, then one edge on the grid to end on."""
+def tap_run(corner, seed, band, code, start, buffer, nodes, folder, costs, split):
+    """The seeded tap-only cut injected at one code: pull-in, judged cycles and, for the split, single
+    displaced edges, then one edge on the grid to end on. It starts from a fit's state with the first
+    reference crossing on the ring's tap 0 edge, or continues an injected run's state and grid."""
     period = 1 / corner.fref
-    first = loop.first_fall(fit, period)
+    if "next" in start:
+        first, enable = start["next"], None
+    else:
+        first = loop.first_fall(start, period)
+        enable = first - buffer - period / 2
     count = PULL_IN_CYCLES + JUDGED_CYCLES
-    displacements = injection.DISPLACEMENTS if split else ()
+    displacements = DISPLACEMENTS if split else ()
     crossings = injection.displaced_rises(first, period, count, displacements)
     crossings.append(first + (count + len(displacements)) * period)
     stop = spice.deck_stop(crossings[-1] + 0.75 * period, 10)
@@ -191,8 +205,8 @@ def pair_run(corner, seed, band, code, fit, buffer, nodes, folder, costs, split)
     began = time.time()
 
     def make(step):
-        return injected_deck(corner, seed, "taps", band, code, crossings, buffer, stop, fit["state"], nodes,
-                             solved_nodes(fit["trim"], code), TAP_PROBES, step, enable=crossings[0] - buffer - period / 2), stop
+        return injected_deck(corner, seed, "taps", band, code, crossings, buffer, stop, start["state"], nodes,
+                             solved_nodes(start["trim"], code), TAP_PROBES, step, enable=enable), stop
 
     text, _ = core.run_stepped(folder / name, "loop", make, loop.steps_from(STEP), log)
     loop.note_cost(costs, name, text, began)
@@ -271,46 +285,54 @@ def bench(costs):
     seed = int(corner.condition("mcseed"))
     fref = corner.fref
     folder = corner.folder
+
+    # seeded bias, node list and reference buffer delay
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
-        bias = loop.bias_point(corner, folder, costs)
-        vbp = seeded_bias(corner, seed, folder, costs)
-        log(f"seed {seed}: vbp {vbp:.4f} V against the nominal bias block's {bias['vbp']:.4f} V")
         nodes_job = pool.submit(loop.core_nodes, corner, folder, costs)
         buffer_job = pool.submit(loop.buffer_delay, corner, fref, folder, costs)
-        band, estimate, gain = placement(corner, fref)
-        start = int(round(estimate))
-        log(f"seed {seed}: band {band}, the ring bench's expected trim line meets fref at trim {estimate:.1f}, "
-            f"{gain / 1e6:.4f} MHz a code")
+        nominal = loop.bias_point(corner, folder, costs)
+        vbp = seeded_bias(corner, seed, folder, costs)
         nodes, buffer = nodes_job.result(), buffer_job.result()
-        first = fit_run(corner, seed, fref, band, start, vbp, folder, costs)
-        moved = int(round(first["trim"] + (fref - first["frequency"]) / gain))
-        if not 0 <= moved <= ringdeck.TOP:
-            raise LoopError(f"the expected gain puts fref at trim {moved}, outside the trim range")
-        fit = fit_run(corner, seed, fref, band, moved, vbp, folder, costs, previous=first)
-        free, fitted = closed_loop.trim_fit([first["trim"], fit["trim"]], [first["frequency"], fit["frequency"]],
-                                            fref, True)
-        # the split run sits at the code nearest zero detuning, where the core's split lies within a few ps
-        codes = [int(round(free)), int(round(free)) + PAIR_CODES]
-        if codes[0] < 0 or codes[1] > ringdeck.TOP:
-            raise LoopError(f"the trim pair {codes[0]} and {codes[1]} lies outside the trim range")
-        log(f"free-running at fref at trim {free:.1f} on the fits' line, {fitted / 1e6:.4f} MHz a code; split run at "
-            f"{codes[0]}, slope run at {codes[1]}")
-        jobs = [pool.submit(pair_run, corner, seed, band, code, fit, buffer, nodes, folder, costs, index == 0)
-                for index, code in enumerate(codes)]
-        low, high = (job.result() for job in jobs)
-        split = low["split"]
-        tracked = closed_loop.line_code([low["trim"], high["trim"]], [low["phase"], high["phase"]], split)
-        slope = (high["phase"] - low["phase"]) / (high["trim"] - low["trim"])
-        distance, boundary, held = cuts.dither(tracked)
-        log(f"split code {tracked:.2f}: the pair's phases {low['phase'] * 1e12:.2f} and {high['phase'] * 1e12:.2f} ps "
-            f"({slope * 1e12:.3f} ps a code) meet the split {split * 1e12:.2f} ps there; {distance:.2f} codes from the "
-            f"trim DAC's cell boundary at {boundary}, run at " + " and ".join(str(code) for code in held))
+    log(f"seed {seed}: vbp {vbp:.4f} V against the nominal bias block's {nominal['vbp']:.4f} V")
 
-        def nearest(code):
-            return min((low, high), key=lambda run: abs(run["trim"] - code))
+    # band and trim line
+    band, estimate, gain = placement(corner, fref)
+    log(f"seed {seed}: band {band}, the ring bench's expected trim line meets fref at trim {estimate:.1f}, "
+        f"{gain / 1e6:.4f} MHz a code")
+    coarse = fit_run(corner, seed, fref, band, int(round(estimate)), vbp, folder, costs)
+    moved = int(round(coarse["trim"] + (fref - coarse["frequency"]) / gain))
+    if not 0 <= moved <= ringdeck.TOP:
+        raise LoopError(f"the expected gain puts fref at trim {moved}, outside the trim range")
+    fit = fit_run(corner, seed, fref, band, moved, vbp, folder, costs, previous=coarse)
+    free, fitted = closed_loop.trim_fit([coarse["trim"], fit["trim"]], [coarse["frequency"], fit["frequency"]],
+                                        fref, True)
+    code = int(round(free))
+    if not 0 <= code <= ringdeck.TOP:
+        raise LoopError(f"the fits put fref at trim {code}, outside the trim range")
+    log(f"free-running at fref at trim {free:.1f} on the fits' line, {fitted / 1e6:.4f} MHz a code")
 
-        runs = [job.result() for job in [pool.submit(whole_run, corner, seed, band, code, nearest(code), buffer, nodes,
-                                                     folder, costs) for code in held]]
+    # split run at zero detuning, then the slope run towards the split on the planning slope
+    first = tap_run(corner, seed, band, code, fit, buffer, nodes, folder, costs, True)
+    split = first["split"]
+    move = int(round((split - first["phase"]) / PLANNED_SLOPE))
+    move = int(math.copysign(min(max(abs(move), SLOPE_CODES[0]), SLOPE_CODES[1]), move or 1))
+    if not 0 <= code + move <= ringdeck.TOP:
+        raise LoopError(f"the slope run's trim {code + move} lies outside the trim range")
+    second = tap_run(corner, seed, band, code + move, first, buffer, nodes, folder, costs, False)
+    low, high = sorted((first, second), key=lambda run: run["trim"])
+    tracked = closed_loop.line_code([low["trim"], high["trim"]], [low["phase"], high["phase"]], split)
+    slope = (high["phase"] - low["phase"]) / (high["trim"] - low["trim"])
+    distance, boundary, held = cuts.dither(tracked)
+    log(f"split code {tracked:.2f}: the phases {low['phase'] * 1e12:.2f} ps at trim {low['trim']} and "
+        f"{high['phase'] * 1e12:.2f} ps at trim {high['trim']} ({slope * 1e12:.3f} ps a code) meet the split "
+        f"{split * 1e12:.2f} ps there; {distance:.2f} codes from the trim DAC's cell boundary at {boundary}, "
+        "run at trim " + " and ".join(str(value) for value in held))
+
+    # whole core at the held code, and across a near cell boundary
+    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        jobs = [pool.submit(whole_run, corner, seed, band, value, second, buffer, nodes, folder, costs)
+                for value in held]
+        runs = [job.result() for job in jobs]
     for run in runs:
         log(f"whole core at trim {run['trim']}: settled at {run['phase'] * 1e12:.2f} ps against the split "
             f"{split * 1e12:.2f} ps, spread {run['spread'] * 1e12:.2f} ps")
