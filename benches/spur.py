@@ -17,17 +17,22 @@ from napec import closed_loop, core, detector, injection, lanes, ringdeck, spice
 from napec import spur as cuts  # noqa: E402
 from napec.closed_loop import LoopError  # noqa: E402
 
-PARALLEL = 2
+# sign-off runs the sixteen cases of this bench at once, so each case runs its decks one at a time
+PARALLEL = 1
+# A seed moved vring 15 mV above its planning guess (ss, 0.8 GHz, seed 2), and the operating point
+# with the taps held failed from the guess and 8 mV below it, so starts go up to 16 mV above it.
+START_OFFSETS = (0.0, 0.008, -0.008, 0.016)
+BAND_TRIES = 3
+# The scaled line is drawn through one fit, and at ss, 0.8 GHz and seed 2 it put fref at trim 32 of a
+# band whose trim 0 ran 1.2% above fref, so a fit must place fref this far inside its band's ends.
+BAND_MARGIN = 96
 STEP = loop.STEP
-# The fit only places the trim pair, so it is read after the loop bench's span settling: vring lies
+# The fits only place the split run, so they are read after the loop bench's span settling: vring lies
 # within about 2 mV of its level there, about 0.5% in frequency and well inside the lock range.
 FIT_SETTLE = loop.SPAN_SETTLE
 FIT_CYCLES = loop.SPAN_CYCLES
-# The pair sits this many codes either side of the fitted code, about 0.15% of fref at ss, so both
-# hold lock and their phase line spans the split.
-PAIR_CODES = 6
 PULL_IN_CYCLES = 8
-# The seed's split lay 7 ps or more above the tap-only cut's settled phase at the ring-only fits' zero
+# The seed's split lay 9.3 ps above the tap-only cut's settled phase at the ring-only fits' zero
 # detuning (ss, 1.0 GHz, seed 1), past the loop bench's 5 ps displacements, so single edges are
 # displaced every 2 ps out to 15 ps, in alternating sign.
 DISPLACEMENTS = tuple(sign * value * 1e-12 for value in range(15, 0, -2) for sign in (1, -1))
@@ -40,8 +45,6 @@ SLOPE_CODES = (4, 40)
 # zero and settles within a cycle, and the injection pulls in a code's move within about three.
 SETTLE_CYCLES = 3
 FFT_PERIODS = lanes.LINE_PERIODS
-# taps read beside the lanes for their waveforms
-SHOWN_TAPS = (0, 4, 8, 12)
 
 TAP_PROBES = [("refp", "v(xcore.refp)"), ("refn", "v(xcore.refn)"), ("t0", "v(xcore.t0)"), ("t8", "v(xcore.t8)"),
               ("bbq", "v(xcore.bbq)"), ("vring", "v(xcore.vring)")]
@@ -94,28 +97,83 @@ def seeded_bias(corner, seed, folder, costs):
     return vbp
 
 
-def placement(corner, fref):
-    """The band whose expected trim line meets fref nearest mid trim, and the code it meets fref at."""
+def expected_line(corner, band, scale=1.0):
+    """Frequency at trim 0 and the gain a code of the ring bench's expected trim line, scaled."""
+    low, high = (scale * ring.expected_frequency(corner, band, code) for code in (0, ringdeck.TOP))
+    return low, (high - low) / ringdeck.TOP
+
+
+def placement(corner, fref, scale=1.0):
+    """The band whose expected trim line, scaled, meets fref nearest mid trim, the code it meets fref at
+    and the gain a code there."""
     best = None
     for band in range(ring.BANDS):
-        low, high = (ring.expected_frequency(corner, band, code) for code in (0, ringdeck.TOP))
-        code = (fref - low) / (high - low) * ringdeck.TOP
+        low, gain = expected_line(corner, band, scale)
+        code = (fref - low) / gain
         if 0 <= code <= ringdeck.TOP and (best is None or abs(code - core.TRIM_MID) < abs(best[1] - core.TRIM_MID)):
-            best = (band, code, (high - low) / ringdeck.TOP)
+            best = (band, code, gain)
     if best is None:
         raise LoopError(f"no band is expected to hold {fref / 1e9:.4f} GHz")
     return best
 
 
-def fit_run(corner, seed, fref, band, code, vbp, folder, costs, previous=None):
+def placed_fit(corner, seed, fref, vbp, folder, costs):
+    """A ring-only fit in the band that holds fref, its band and the expected gain scaled to it.
+
+    A seed can move the ring by about a band (10.7% fast at ss, 0.8 GHz, seed 2), so a fit whose
+    scaled line puts fref outside its band's trim range is repeated in the band that the scaled
+    lines choose.
+    """
+    scale, tried, vring = 1.0, [], None
+    for _ in range(BAND_TRIES):
+        band, estimate, gain = placement(corner, fref, scale)
+        if band in tried:
+            break
+        tried.append(band)
+        log(f"seed {seed}: band {band}, the ring bench's expected trim line" + (f" scaled by {scale:.4f}" if tried[1:] else "")
+            + f" meets fref at trim {estimate:.1f}, {gain / 1e6:.4f} MHz a code")
+        fit = fit_run(corner, seed, fref, band, int(round(estimate)), vbp, folder, costs, vring=vring)
+        vring = fit["vring"]
+        low, unscaled = expected_line(corner, band)
+        scale = fit["frequency"] / (low + unscaled * fit["trim"])
+        gain = unscaled * scale
+        moved = int(round(fit["trim"] + (fref - fit["frequency"]) / gain))
+        if BAND_MARGIN <= moved <= ringdeck.TOP - BAND_MARGIN:
+            return fit, band, gain, moved
+        log(f"{100 * (scale - 1):+.2f}% against the expected line puts fref at trim {moved}, too near an end of "
+            f"band {band}")
+    raise LoopError(f"no band holds {fref / 1e9:.4f} GHz inside its trim range after fits in bands "
+                    + ", ".join(str(band) for band in tried))
+
+
+def stepped_fit(folder, make, steps):
+    """A fit at its first step, and at the next when ngspice stops short in the transient.
+
+    A failed operating point stops the run whatever the step, after about 50 s of source stepping
+    (ss, band 4), so it is not repeated at another step.
+    """
+    for index, step in enumerate(steps):
+        deck, stop = make(step)
+        try:
+            return spice.run(folder, "ring", deck, stop)
+        except spice.SimulationError:
+            text = (folder / "ring.log").read_text().lower() if (folder / "ring.log").exists() else ""
+            if loop.no_operating_point(folder) or "timestep too small" not in text or index == len(steps) - 1:
+                raise
+            log(f"{folder.name}: timestep too small at a {step * 1e12:.3g} ps step, repeated at {steps[index + 1] * 1e12:.3g} ps")
+    raise spice.SimulationError(f"{folder.name}: no step given")
+
+
+def fit_run(corner, seed, fref, band, code, vbp, folder, costs, previous=None, vring=None):
     """Free-running frequency of the seed's ring-only cut at one band and code, from an operating point
     with vbp, vring and the taps held and read after the span settling, or continuing a previous fit's
-    state with the trim DAC's inner nodes left to the operating point."""
+    state with the trim DAC's inner nodes left to the operating point. vring, when given, is the first
+    start, ahead of the planning guess and the starts about it."""
     name = f"fit_b{band}_t{code}"
     settle = FIT_SETTLE if previous is None else FIT_SETTLE / 4
     stop = spice.deck_stop(settle + (FIT_CYCLES + 2) * loop.FIT_SLOW / fref)
     probes = [("t0", "v(xcore.t0)"), ("t8", "v(xcore.t8)"), ("vring", "v(xcore.vring)")]
-    starts = [loop.vring_guess(corner, code) + offset for offset in loop.START_OFFSETS]
+    starts = ([] if vring is None else [vring]) + [loop.vring_guess(corner, code) + offset for offset in START_OFFSETS]
     if previous is not None:
         starts = starts[:1]
         held = {node: value for node, value in previous["state"].items()
@@ -136,9 +194,10 @@ def fit_run(corner, seed, fref, band, code, vbp, folder, costs, previous=None):
 
         began = time.time()
         try:
-            text, _ = core.run_stepped(folder / name, "ring", make, loop.FIT_STEPS[corner.process], log)
+            text = stepped_fit(folder / name, make, loop.FIT_STEPS[corner.process])
             break
         except spice.SimulationError:
+            loop.note_cost(costs, f"{name}, failed", (folder / name / "ring.log").read_text(), began)
             if index == len(starts) - 1 or not loop.no_operating_point(folder / name):
                 raise
             log(f"{name}: no operating point from vring {vring:.4f} V, repeated from {starts[index + 1]:.4f} V")
@@ -296,13 +355,7 @@ def bench(costs):
     log(f"seed {seed}: vbp {vbp:.4f} V against the nominal bias block's {nominal['vbp']:.4f} V")
 
     # band and trim line
-    band, estimate, gain = placement(corner, fref)
-    log(f"seed {seed}: band {band}, the ring bench's expected trim line meets fref at trim {estimate:.1f}, "
-        f"{gain / 1e6:.4f} MHz a code")
-    coarse = fit_run(corner, seed, fref, band, int(round(estimate)), vbp, folder, costs)
-    moved = int(round(coarse["trim"] + (fref - coarse["frequency"]) / gain))
-    if not 0 <= moved <= ringdeck.TOP:
-        raise LoopError(f"the expected gain puts fref at trim {moved}, outside the trim range")
+    coarse, band, gain, moved = placed_fit(corner, seed, fref, vbp, folder, costs)
     fit = fit_run(corner, seed, fref, band, moved, vbp, folder, costs, previous=coarse)
     free, fitted = closed_loop.trim_fit([coarse["trim"], fit["trim"]], [coarse["frequency"], fit["frequency"]],
                                         fref, True)
