@@ -22,6 +22,8 @@ PARALLEL = 1
 # A seed moved vring 15 mV above its planning guess (ss, 0.8 GHz, seed 2), and the operating point
 # with the taps held failed from the guess and 8 mV below it, so starts go up to 16 mV above it.
 START_OFFSETS = (0.0, 0.008, -0.008, 0.016)
+# At ss, 0.8 GHz and seed 2 no running start found an operating point in band 5, so the ring bench's
+# quiet start follows the guess, and its alternating start comes last.
 BAND_TRIES = 3
 # The scaled line is drawn through one fit, and at ss, 0.8 GHz and seed 2 it put fref at trim 32 of a
 # band whose trim 0 ran 1.2% above fref, so a fit must place fref this far inside its band's ends.
@@ -170,15 +172,19 @@ def fit_run(corner, seed, fref, band, code, vbp, folder, costs, previous=None, v
     state with the trim DAC's inner nodes left to the operating point. vring, when given, is the first
     start, ahead of the planning guess and the starts about it."""
     name = f"fit_b{band}_t{code}"
-    settle = FIT_SETTLE if previous is None else FIT_SETTLE / 4
-    stop = spice.deck_stop(settle + (FIT_CYCLES + 2) * loop.FIT_SLOW / fref)
     probes = [("t0", "v(xcore.t0)"), ("t8", "v(xcore.t8)"), ("vring", "v(xcore.vring)")]
-    starts = ([] if vring is None else [vring]) + [loop.vring_guess(corner, code) + offset for offset in START_OFFSETS]
+    guess = loop.vring_guess(corner, code)
+    starts = ([] if vring is None else [("running", vring)]) + [("running", guess), ("quiet", guess)]
+    starts += [("running", guess + offset) for offset in START_OFFSETS[1:]] + [("latched", guess)]
     if previous is not None:
         starts = starts[:1]
         held = {node: value for node, value in previous["state"].items()
                 if not loop.DRIVEN.match(node) and not node.startswith(solved_nodes(previous["trim"], code))}
-    for index, vring in enumerate(starts):
+    for index, (taps, vring) in enumerate(starts):
+        # a ring that starts from still taps settles about as much longer as the ring bench's first runs do
+        settle = FIT_SETTLE / 4 if previous is not None else FIT_SETTLE if taps == "running" else 2 * FIT_SETTLE
+        stop = spice.deck_stop(settle + (FIT_CYCLES + 2) * loop.FIT_SLOW / fref)
+
         def make(step):
             lines = seeded_head(corner, seed, f"seeded ring-only napec_core, seed {seed}, band {band} trim {code}", "ring")
             lines += [f"Vvdd vdd 0 {corner.vdd}", "Vvss vss 0 0", f"Ibias ibias 0 {loop.BIAS_SINK}",
@@ -186,7 +192,7 @@ def fit_run(corner, seed, fref, band, code, vbp, folder, costs, previous=None, v
             lines += core.constant_codes(band, code, 0, 0, corner.vdd) + ringdeck.tie_unused()
             lines += [cuts.instance("ring")]
             if previous is None:
-                lines += ringdeck.initial_state("running", vbp, vring, vdd=corner.vdd)
+                lines += ringdeck.initial_state(taps, vbp, vring, vdd=corner.vdd)
             else:
                 lines += ringdeck.continued_state(held)
             lines += [".option method=trap", f".tran {step:.4g} {spice.time_text(stop)} 0 {step:.4g}"]
@@ -200,7 +206,8 @@ def fit_run(corner, seed, fref, band, code, vbp, folder, costs, previous=None, v
             loop.note_cost(costs, f"{name}, failed", (folder / name / "ring.log").read_text(), began)
             if index == len(starts) - 1 or not loop.no_operating_point(folder / name):
                 raise
-            log(f"{name}: no operating point from vring {vring:.4f} V, repeated from {starts[index + 1]:.4f} V")
+            log(f"{name}: no operating point from the {taps} taps and vring {vring:.4f} V, repeated from the "
+                f"{starts[index + 1][0]} taps and {starts[index + 1][1]:.4f} V")
     loop.note_cost(costs, name, text, began)
     data, state, end = read_run(folder / name, "ring", probes, stop)
     falls = waves.diff_crossings(data["time"], data["t0"], data["t8"], "fall")
