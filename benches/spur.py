@@ -29,6 +29,8 @@ BAND_TRIES = 3
 # band whose trim 0 ran 1.2% above fref, so a fit must place fref this far inside its band's ends.
 BAND_MARGIN = 96
 STEP = loop.STEP
+# least codes between the two fits of the trim line, about 0.5% of fref
+LINE_CODES = 24
 # The fits only place the split run, so they are read after the loop bench's span settling: vring lies
 # within about 2 mV of its level there, about 0.5% in frequency and well inside the lock range.
 FIT_SETTLE = loop.SPAN_SETTLE
@@ -363,6 +365,9 @@ def bench(costs):
 
     # band and trim line
     coarse, band, gain, moved = placed_fit(corner, seed, fref, vbp, folder, costs)
+    if abs(moved - coarse["trim"]) < LINE_CODES:
+        # a coarse fit at fref gives no line, so the second fit goes this far towards mid trim
+        moved = coarse["trim"] + (LINE_CODES if coarse["trim"] < core.TRIM_MID else -LINE_CODES)
     fit = fit_run(corner, seed, fref, band, moved, vbp, folder, costs, previous=coarse)
     free, fitted = closed_loop.trim_fit([coarse["trim"], fit["trim"]], [coarse["frequency"], fit["frequency"]],
                                         fref, True)
