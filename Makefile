@@ -3,7 +3,7 @@ TOP := napec_ctrl
 
 export TMPDIR := /tmp
 
-.PHONY: all rtl cosim test signoff drift injection
+.PHONY: all rtl cosim test signoff drift injection spur wires2x
 
 all: rtl cosim
 
@@ -46,3 +46,12 @@ INJ_TRIM ?= 393
 
 injection: $(VENV)/.done
 	$(RUN) python3 benches/injection.py build/injection/$(INJ_CORNER)_$(INJ_FREF) $(INJ_CORNER) $(INJ_FREF) $(INJ_BAND) $(INJ_TRIM)
+
+# the spur bench's sixteen runs, too long for every landing
+spur: all $(VENV)/.done
+	$(RUN) signoff sim -j 16 benches/spur.toml spur --corner ss --out build/spur
+
+# the slow corner with every wire load doubled, against the single-load runs of the sign-off and of
+# make spur
+wires2x: all $(VENV)/.done
+	$(RUN) signoff sim -j 18 benches/spur.toml loop spur --corner ss --at wscale=2 --out build/wires2x
