@@ -148,7 +148,7 @@ The landed first loop was read as a designer reads it at review: the netlists, t
      - The tapbuf senses both tap edges at one fixed threshold, so duty moves 0.07% a millivolt of vring and reached 46.6% at a 100 mV drop.
      - serious
      - Sense the crossing of tap j and tap j+8, or track vring in the buffer.
-     - None yet. The tapbuf is redesigned with the output path, and rows duty_min and duty_max stand in ``signoff/pending``.
+     - One tapbuf on each tap pair, whose latch flips both outputs at the pair's crossing. The loop bench's phase-step run prints the lanes' duty nominal at every corner; duty_min and duty_max stand in ``signoff/pending`` until the spur bench runs in the sign-off.
 
 Review of the revised plan against the landed netlists
 ------------------------------------------------------
@@ -228,7 +228,7 @@ Five cases were found by reading the plan and the specification, without simulat
      - The spur bench left out the clocked detector and the ring divider, which disturb tap 0 alone, and a 0.5 ps shift from them can take spacing past 4 ps unseen.
      - serious
      - Include the clocked detector and the ring divider in every spur run, with matching divider loads on the other fifteen tapbufs.
-     - Not built yet. The spur bench comes with the output path. The core already carries a divider clock-inverter dummy on each other tapbuf output, and the open item ``tap-load-balance`` stays listed.
+     - The spur bench runs the whole napec_core with the detector, its latch and both dividers, and the core carries a divider clock-inverter dummy on each other tapbuf output. The bench runs outside the sign-off as ``make spur`` (open item ``spur-bench``).
 
 Review of this revision's changes
 ---------------------------------
@@ -484,3 +484,113 @@ The plan was changed for the pulsed switch, the reference tree and the sampled d
      - quality
      - Not in this revision, with the half-period state (R28, R47).
      - Nothing yet.
+
+Review of the logic-and-model landing
+-------------------------------------
+
+The landing of the logic and the model was read against the specification by reading and hand calculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 24 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R31
+     - The model locks where the transistor core cannot: it applies one lock range on both sides through Adler's symmetric solution, while the core holds lock only near its free-running frequency, so trim acquisition's hand-over within about 0.4% of fref is not shown to lock on transistors.
+     - blocker for lock_time
+     - The model's measured correction against phase with its no-lock regions, and a transistor run from the state that trim acquisition leaves, at every corner.
+     - Not in this revision. The open item ``model-capture`` stays listed.
+   * - R32
+     - track_bw reads the detector model's dead band, a coin within a fixed aperture that no bench measured.
+     - serious
+     - A detector model that decides by the measured input-referred noise, and the bandwidth from a fit of a step that leaves the dead band.
+     - Not in this revision. track_bw is met in every CI run as the model defines it.
+   * - R33
+     - Warm start stays warm after lock, so a slip long after a warm lock turns injection off and stops the outputs for a whole band search.
+     - serious
+     - The warm flag cleared on entry to LOCK, and a slip after a warm lock that must not restart band search (R57).
+     - ``logic`` bench cases warm_slip_normal, warm_slip_kept and warm_slip_hold in Icarus and Verilator, and ``tests/napec_ctrl_tb.sv`` cases warm_normal_slip and warm_hold_slip. The warm walk sized from the measured temperature coefficient and a warm case 30 codes off are not in this revision.
+   * - R34
+     - The settling agreement barely depends on injection strength where the lock range is near fref, since a T/16 step settles within a reference edge or two in model and transistors alike.
+     - quality
+     - The few-per-cent lock range of the pulsed switch, on which the T/16 step takes several cycles.
+     - ``loop`` row model_match at every corner and both reference ends. The phase after each of the first edges is not printed yet.
+   * - R35
+     - The noise budget shapes the ring's noise with a continuous high-pass, while injection corrects once a reference period.
+     - serious
+     - The sampled transfer with the model's own discrete gain.
+     - Not in this revision. rj_ps is met with the continuous form.
+
+Review of the sign-off-cost landing, the model's lanes
+------------------------------------------------------
+
+One finding of the review of the sign-off-cost landing is kept here, since the table of that review above gives its others.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 24 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R39
+     - The model's lanes are ideal where the core's are not: every tap exactly T/16 after the last and every pulse 50%, while the transistor lanes were 16 to 24 ps off with 18 to 37% duty.
+     - serious
+     - The combiner model takes the tap intervals and lane duty that the loop bench's phase-step run measures, and the model bench prints the model's lane spacing and duty beside the transistors'.
+     - Not in this revision. The pair-crossing tapbuf brings the transistor lanes to 49.5% duty nominal at tt (loop bench, phase-step run), but the model's lanes are still ideal.
+
+Review of the pulsed-injection landing
+--------------------------------------
+
+The landing that replaced the injection was read at commit e139746 against the specification by reading and hand calculation, with no simulation, and each finding was checked against the code and the tables of the clean-clone CI run of f6aadc7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 24 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R56
+     - No row sees the trim code move, and the DAC's coarse boundaries (one cell of eight units replacing 63 LSB every 64th code) reach the static error and the lanes: the worst step over the eight seeds is 20.8 to 26.8 LSB, and static_err_ps comes from one nominal code.
+     - serious
+     - A DAC monotonic by construction; until then the spur bench prints each seed's distance from its split code to the nearest coarse boundary and runs the code on the other side of a boundary under four codes away.
+     - The spur bench's trim dither (``tests/test_spur.py``; at 0.8 GHz and seed 2 the split code lay 1.89 codes from a boundary and the bench ran codes 450 and 447). The DAC and the loop bench's reading either side of the split are not in this revision, and trim_step stays listed.
+   * - R57
+     - R33's fix is not in the logic, and hold restarts band search too: TRACK and LOCK take ``slip && warm`` to band search without ``restart_allowed``.
+     - serious
+     - The warm flag cleared on entry to LOCK, and the slip branch taken only where a restart is allowed.
+     - ``logic`` bench cases warm_slip_normal, warm_slip_kept and warm_slip_hold in both simulators, which count band-search entries after the slip; each fails on the earlier sequencer.
+   * - R58
+     - The fourth fault is no longer caught: the model bench's faulted band at ff does not settle, and the bench stops before any row is judged.
+     - serious
+     - The model bench judges whatever band the faulted ring gives: injected runs that give no lock range mark the bands as not shown to lock, each start that ends there counts as the testbench's whole wait, and a fit with no operating point leaves the rows unprinted.
+     - The fault band_cap_decimal in the fault check of CI; on patched copies at ff the model bench read lock_time_us 15 against 10 (``tests/test_model_fits.py``, ``tests/test_model_bench.py``).
+   * - R59
+     - The reference's duty reaches the taps through the samplers' held nodes, which rejoin the pair at the falling reference edge.
+     - serious
+     - Not in this revision.
+     - Nothing yet. The reference-duty run of the datasheet has not been made.
+   * - R60
+     - A supply step in lock takes the tap towards the lock edge, since the ring moves 0.22 a volt at ss against a lock range of 0.4 to 0.8% a side.
+     - serious
+     - Not in this revision.
+     - Nothing yet.
+   * - R61
+     - The sign-off's verdict depends on the machine: on a machine half as fast a core the flow bench, at the loop runs' niceness beside sixteen ngspice runs, was stopped at its 30-minute limit and the spec check erred.
+     - blocker for landing
+     - Every ngspice run at niceness 5 or 10 and the flow's tools at 0 with a 60-minute limit; ring-only fits that continue nearby fits; the spur bench outside the sign-off until it is cheaper.
+     - The clean-clone CI run of this revision (datasheet, Simulation cost). The loop runs' CPU is still over its budget (open item ``loop-cost``), and no run on a machine half as fast has been made.
+   * - R62
+     - The preset rule cannot place its presets at some references inside the range: at ff and 0.9 GHz the split code and the window came from two lines 0.32 codes apart and the bench stopped.
+     - serious
+     - The split carried as a detuning and put on the presets' own line, and a preset too near the split moved to the outermost code inside a quarter of the established range.
+     - ``tests/test_closed_loop.py`` on the logged ff 0.9 GHz case, and a loop run at ff and 0.9 GHz outside CI, which locked (datasheet, Closed loop at ff and 0.9 GHz).

@@ -36,11 +36,11 @@ The ring covers the reference range at every corner, and the closed loop locks a
 | bbfront | the detector's sampler and comparator input stage without the latch, on the same pair, clocked in antiphase by sb and clkb, so the pair carries one tracking and one holding sampler at every instant |
 | retime | master-slave transistor flop with pass gates, capturing on the falling edge of clk4 |
 | tspc_div4 | two TSPC flops with an inverter between them, a two-bit Johnson counter that has no dead state, behind a two-inverter clock buffer and with a two-inverter output buffer |
-| tapbuf | input inverter of four 2-fin NMOS and four 1-fin PMOS instances, sized for a threshold near vring/2, then a 4-fin output inverter on vdd |
+| tapbuf | one on each tap pair (tap j and tap j+8): an inverter on each tap of eight 1-fin NMOS and four 1-fin PMOS instances, a latch of three 1-fin devices a side across the two inverter outputs, so that both flip together at the pair's crossing, and output inverters of three NMOS and five PMOS fins with a 1-fin latch across out and outb |
 | combiner | four NMOS and four PMOS series branches into one node, three one-fin lines a device in the NMOS branches and four in the PMOS branches |
 | driver | five-inversion taper to a 36-fin output stage a side, enable latched while the phase is low |
 
-Every tap net carries one tapbuf, one injection switch (real on the tap 0 pair) and one detector input. The tap 0 pair carries the detector and its twin, and each other tap a tracking and a holding sampling switch into a copy of the held node and the comparator's input devices, as the real inputs sit in reset while their switches track. Buffered tap 0 also drives the ring divider, and each other buffered tap carries an equal dummy inverter. The top, napec_core, holds these dummies and the local wire loads besides the blocks.
+Every tap net carries one tapbuf input, one injection switch (real on the tap 0 pair) and one detector input. The tap 0 pair carries the detector and its twin, and each other tap a tracking and a holding sampling switch into a copy of the held node and the comparator's input devices, as the real inputs sit in reset while their switches track. Buffered tap 0 also drives the ring divider, and each other buffered tap carries an equal dummy inverter. The top, napec_core, holds these dummies and the local wire loads besides the blocks.
 
 ## Logic
 
@@ -361,6 +361,10 @@ The core's split lies 0.57 to 1.35 ps after the zero-work instant, so the split 
 
 A loop run outside CI at a reference inside the range (development run of 2ff659a, `signoff sim signoff/napec.toml loop --corner ss --at fref_ghz=0.93`, schematic, on a machine shared with other runs) chose band 3, held lock 0.46% below and 0.71% above fref in the edge runs, split at -2.73 ps with the zero-work instant at -2.66 ps, placed the presets at 636 and 642 about a split code of 638.38 and read locked 1, static_err_ps 4.67, settle_err_pct 8.16 (7.51 ns against 8.17 ns), zero_work_ps 2.66, tap_interval_ps 0.95, lane spacing 1.39 ps, duty 32.9 to 33.1%, the worst line -44.4 dBc and power 0.418 mW, for 1,888 s of ngspice CPU. Its static error is the phase-step run's 2.61 ps plus 2.06 ps, the offset bench's worst drawn copy (0.60 ps) against its nominal copy (2.66 ps).
 
+### Closed loop at ff and 0.9 GHz
+
+At ff and 0.9 GHz the preset rule used to stop, because the split code and the window came from two trim lines 0.32 codes apart. The rule now carries the split as a detuning onto the presets' own line and moves a preset that lies too near the split to the outermost code inside a quarter of the established range. A loop run there (development run of f91d14d, `signoff sim signoff/napec.toml loop --corner ff --at fref_ghz=0.9`, schematic, on the inverter tapbuf, on a machine shared with other runs) held lock 0.46% below and 0.62% above fref in the edge runs, split at -0.01 ps, placed the low preset at 445, 0.84 codes below the split code of 445.88, and read locked 1, static_err_ps 1.39, settle_err_pct 4.88 (6.915 ns against 7.270 ns), zero_work_ps 2.05, tap_interval_ps 1.04, lane spacing 0.51 ps, the worst line -47.2 dBc, power 0.447 mW and ref_to_p0_ps 146.4, for 2,845 s of ngspice CPU.
+
 ### Lanes and injected phase
 
 The phase-step run also saves all sixteen taps and the four lane loads and prints, over its 32 settled cycles and nominal, the figures below. They carry no row, because the spur bench will hold spacing, duty and spur over the mismatch seeds.
@@ -380,6 +384,26 @@ The phase-step run also saves all sixteen taps and the four lane loads and print
 | absorbed_ps | -0.49 | -0.19 | -0.34 | -0.15 | -0.57 | -0.31 |
 
 The duty at the lane loads, 22 to 32%, misses 50%. Design review R22 traces it to the tapbuf, an inverter on vdd whose threshold lies above the mid-swing of a tap that swings to vring only, so each combiner window narrows from T/8. It is not fixed in this revision.
+
+### Spur bench
+
+The spur bench (`benches/spur.py`) holds the rows spur, spacing, duty_min and duty_max at ss for each of the eight mismatch seeds at both ends of the reference range. Every transistor instance carries its seed's 15 mV sigma threshold draw, and every cut of the core keeps the whole core's device order, so that each device draws the same offset in every deck. A ring-only fit in the band that the ring bench's lines put nearest fref, and a second fit that continues its state, give the trim line. The split run, on the tap-only cut at the code nearest zero detuning, pulls in for eight cycles and then displaces sixteen single reference edges by ±1 to ±15 ps, reading each bbq decision against that cycle's tap phase, and a slope run towards the split gives the code at which the seed's own decisions split. Where that code lies under four codes from a coarse cell boundary of the trim DAC, the code on the other side of the boundary runs too and the worse figures are printed. The whole core, with the detector, both dividers and all four lane loads, then continues the slope run's state at the split code for three cycles and is read over four whole reference periods.
+
+| Figure | Definition |
+|---|---|
+| spur_dbc | largest line at k·fref (k from 1 to 7, not 4) against the line at 4·fref, over the four lanes, from an FFT of each lane load over the four periods |
+| spacing_err_ps | worst deviation from a quarter output period of the time between adjacent lanes' rising crossings at vdd/2 over the four periods |
+| duty_min_pct, duty_max_pct | narrowest and widest single high pulse of any lane at vdd/2 over the four periods, as a share of the output period |
+
+Its sixteen runs cost about 12 to 20 ngspice CPU minutes each, three to five times the 60 minutes that the plan allows for all sixteen, so the bench runs outside the sign-off as `make spur` and the four rows stand on the list of open items. Only the runs below have been made (schematic, ss, `signoff sim signoff/napec.toml spur --corner ss --at fref_ghz=F --at mcseed=S` before the bench left the sign-off's configuration).
+
+| Run | Tapbuf | spur_dbc | spacing_err_ps | duty_min_pct, max | Split code, distance to a boundary | ngspice CPU |
+|---|---|---|---|---|---|---|
+| 1.0 GHz, seed 1, development run of ca66319 | inverter | -20.81 (3·fref, lane 2) | 9.61 | 26.48, 35.76 | 744.53, 23.47 codes | 695 s |
+| 0.8 GHz, seed 2, development run of dd861b6 | inverter | -25.42 (5·fref, lane 2) | 12.86 | 31.24, 36.02 | 449.89, 1.89 codes (450 and 447 run) | 1,205 s |
+| 1.0 GHz, seed 1, development run of 74be9b9 | pair crossing | -24.04 | 9.59 | 46.12, 54.84 | 736.78, 31.22 codes | 787 s |
+
+The nominal lanes of the loop bench's phase-step run sit within 0.5 to 1.6 ps of a quarter period, so nearly all of the spacing error is the seed's. The lines are largest at 3 and 5 times fref, from lane edges that repeat a pattern once a reference period. The ring stages, combiners and drivers that sense slow edges are not yet averaged to the 20 instances that the spacing budget assumes, and at 0.8 GHz and seed 2 the code across the boundary (447) had not settled after three cycles (spread 1.30 ps), although its figures were not the worse.
 
 ### Delay from the reference to phase 0
 
@@ -472,13 +496,13 @@ Area is reported, not bounded. The routed logic's core is 869.3 um2 (flow bench,
 | capbank | 16 | 112 | 112 |
 | trimdac | 1 | 281 | 553 |
 | bias | 1 | 12 | 136 |
-| tapbuf | 16 | 160 | 320 |
+| tapbuf | 8 | 448 | 448 |
 | combiner | 4 | 224 | 224 |
 | driver | 4 | 288 | 720 |
 | tspc_div4 | 2 | 56 | 124 |
 | retime | 1 | 20 | 30 |
 | detector and divider dummies in napec_core | | 72 | 172 |
-| napec_core | | 1,661 | 3,263 |
+| napec_core | | 1,949 | 3,391 |
 
 ### Simulation cost
 

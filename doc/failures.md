@@ -63,11 +63,11 @@ The first driver, with a 12-fin output stage, and the first combiner gave 50/40 
 ### Duty off centre
 Duty was 52.5% at tt because the 3-fin PMOS pull-up of the combiner rose in 30 ps against a 21 ps fall. Four PMOS fins overshot to 49.4% at tt and 48.9% at ss, because the driver's odd chain leaves one PMOS-limited stage on the rising edge. Five PMOS fins against four NMOS in the driver's first stage gives 50.1 to 50.45% at every corner, nominal.
 
-### Duty follows vring (open)
-The tapbuf senses both tap edges at one fixed threshold, so duty moves about 0.07% a millivolt of vring and reaches 46.6% at a 100 mV drop. A tapbuf that switches at the crossing of tap j and tap j+8, or one with both polarities, would remove it. Both change ports and are not built.
+### Duty follows vring
+The tapbuf sensed both tap edges at one fixed threshold, so duty moved about 0.07% a millivolt of vring and reached 46.6% at a 100 mV drop, and on the pulsed switch the lanes ran at 22 to 32%. One tapbuf now serves each tap pair: an inverter on each tap and a latch across their outputs flip both together at the pair's crossing (see Tapbuf on the tap pair).
 
 ### Mismatch spacing (open)
-With 15 mV drawn for every instance whatever its fins, single multi-fin devices in the combiner and the driver's first stages dominated the spacing error (6.1 of 9.0 ps on one seed at ss and 0.8 GHz). Splitting them into one-fin instances brought that seed to 6.6 ps. The tapbuf input still needs 20 or more instances and the driver's later stages the same split.
+With 15 mV drawn for every instance whatever its fins, single multi-fin devices in the combiner and the driver's first stages dominated the spacing error (6.1 of 9.0 ps on one seed at ss and 0.8 GHz). Splitting them into one-fin instances brought that seed to 6.6 ps. The tapbuf input still needed 20 or more instances and the driver's later stages the same split. The pair-crossing tapbuf senses each crossing with 24 one-fin instances, 12 on each tap, and the spur bench on that core still read 9.59 ps at ss, 1.0 GHz and seed 1 (development run of 74be9b9), so the ring stage, combiner and driver are the groups left to average.
 
 ### Ring too fast and trim span too short
 Band 0 topped out near 2.6 GHz at tt where about 1.7 GHz would do, and the 100 mV limit on vring capped the trim span at about 1.22:1, so overlap was short at ss and the slowest band too fast at ff. The bank was refitted twice at tt before the cause was clear. The ring is now starved by the trim current, which leaves the ideal capacitors' spread and vring as the main corner spread, and the bank was refitted from ring runs at ss and ff.
@@ -435,10 +435,45 @@ The fault check of the clean-clone CI run of f6aadc7 could not apply detector_sw
 ### band_cap_decimal stopped the model bench at ff
 In the same run the band_cap_decimal copy's model bench at ff stopped before any model run. Its first band at ff is band 6, which the fault slows to about 0.52 GHz, and the first fit's stepped start ran short of its window; the continuation from that short run's end state and from its half turn found no operating point, so the bench stopped with no lock_time_us, which does not count as the fault caught. A ring-only fit whose continuation finds no operating point now starts again from the state that gave one, with its window sized at the pace of the short run's falls (tests/test_model_fits.py). On a patched copy of 2ff659a at ff that fit read band 6 at 0.54 GHz, but the two injected runs 0.15% either side of that ring still moved 0.34 ps and more half against half after ten cycles of pull-in, and the supply fit at 0.7718 V found no operating point from the first fit's state or its half turn, so the bench still stopped. The supply fit now falls back to stepped taps at the first fit's vring (tests/test_model_fits.py), and an injected run that had neither slipped nor drifted but still moved was run again with twenty cycles of pull-in. On a patched copy of 91ff488 at ff the supply fit then served from stepped taps (0.52045 GHz at 0.7718 V), but the injected run below the ring still moved 0.105 ps half against half after twenty cycles, its phase reaching -10.88 ps and turning back by 0.05 ps a cycle, and the one above still rose 0.05 ps a cycle, so the bench still stopped, and the longer run was taken out again since it served no case. The fault is on the pending list until the model bench reads lock_time_us on that copy.
 
+### band_cap_decimal caught again
+Injected runs that give no lock range (a slip, a phase still moving, vring drift, no operating point, phases that fit no range) now mark every band as not shown to lock, because the lock range is read on one band and carried to the others. The model's cold starts then still run, and each start that ends in a marked band counts as the testbench's whole 15 us wait. On a patched copy of d184497 at ff the model bench read lock_time_us 15 against 10, with the injected runs on the faulted band 6 (0.5185 GHz) still moving 0.34 and 0.16 ps half against half after ten cycles, and a patched copy of 74be9b9 read the same at ff. At tt and ss the faulted copy's first bands hold no faulted capacitor and its rows pass. A fit with no operating point now leaves the model's three figures unprinted, so their rows fail as not measured, instead of stopping the bench; no run has reached that path.
+
 ## Zero-work instant
 
 ### Pulse delayed by gate loads
 The clean-clone CI run of f6aadc7 read the zero-work instant 1.20 to 2.95 ps before the refp and refn crossing, over 2 ps at tt 1.0, ss 1.0, ss 0.8 and ff 1.0 GHz, with the core's split 0.57 to 1.35 ps after it. A one-fin inverter load on the first node of each pulse branch (e1 and y1) delays both pulse edges alike; the injection bench's reference-tree deck read the pulse's midpoint 1.09, 1.45 and 0.86 ps later at tt, ss and ff and 1.0 GHz, the same width, and the sampling gate and detector clock unmoved. In a clean-clone `.ci/run` of fc0da55 the loop bench then read the zero-work instant at -1.63, -0.92, -1.96, -1.32 and -0.77 ps (tt 1.0, tt 0.8, ss 1.0, ss 0.8, ff 0.8 GHz; the run was stopped before ff 1.0 GHz), all within 2 ps, though it moved by only 0.43 to 1.00 ps. But at tt and 1.0 GHz the behavioural settling run from trim 382 held the trim between 385 and 387 about a mean of 386.01, one code and 0.01 over the one-code bound, so loop_lock read 0 there, and the drawn copies of the offset bench, whose draws follow the device list, spread further (static_err_ps 4.91 against 3.75 ps at ss and 1.0 GHz). The gate loads were taken out again, so that this revision lands on the pulse of f6aadc7. A settling run whose dither spans three codes needs its bound read against the bang-bang loop's own dither before the gate loads come back.
+
+## Lanes, spur and sign-off cost
+
+### Tapbuf on the tap pair
+A first pair-sensing tapbuf, with one-fin latch devices and outputs of four nmos and four pmos fins, let each inverter still switch at its own threshold, so duty read 40.4 to 44.8% on a harness of sixteen PWL taps at ss and still moved with vring. Three-fin latches, outputs of three nmos and five pmos fins (mid falls through an nmos whose gate reaches vring only) and a one-fin output latch across out and outb fixed it: the free-running ring with its output path read 49.89 to 50.46% at ss over the trim range of bands 2 and 4 (development deck on f3e05f9), against 32.1 to 32.6% for the inverter tapbuf on the same deck, and the loop bench's phase-step run read 49.46 to 49.60% at tt and 1.0 GHz (development run of 74be9b9). A deck of the free-running ring with its whole output path, drivers included, finds no operating point at ff under a latched start with either tapbuf; the ring bench's own decks, which have no drivers, are not affected.
+
+### A continued fit at another code read slow
+Loop-bench fits that continue the end state of a nearby fit of the same band pay no 8 ns settle. Continuing with the trim DAC's internal nodes held at the other code's values kicked vbp at their release: at ff and 0.8 GHz the fit at 308, continued from 307, read 0.79966 GHz, below 307's own fit, with vring drifting 0.28 mV, both ten-cycle runs then decided up and the bench stopped. The DAC's nodes are now left to the operating point, and the same deck read 0.80048 GHz with 0.009 mV of drift.
+
+### A shorter fit window broke the edge runs
+Fits read over four cycles instead of six plus two left end states from which three of the four ring-only edge runs at ff and 0.8 and 0.9 GHz found no operating point. The six-plus-two window was restored.
+
+### Presets with no room beside the split
+At ff and 0.9 GHz the bench stopped with presets that could not be placed: the split code 446.32 came from the edge runs' line and the window from the preset fits' line, 0.32 codes apart, inside a margin of one code and a window of 1.19. The split is now carried as a detuning and put on the presets' own line, and a preset too near the split goes to the outermost code inside a quarter of the established range. The same case then locked (static_err_ps 1.39, settle_err_pct 4.88, development run of f91d14d).
+
+### The loop runs' cost
+Continued and shared fits took 30 to 35% of the time points from the preset fits, but the loop runs still cost 1,910 to 2,852 ngspice CPU s on a loaded machine (development runs of f91d14d and 9cf11cf), against 1,500. At ff and 0.8 GHz the phase-step run took 755 s and the detector deck about 409 s. The phase-step run's six lead cycles and the split run's eight cycles of pull-in cannot be cut: at ff and 0.9 GHz the phase still moved 0.2 ps in the sixth cycle, and at ff and 0.8 GHz judged cycles 6 to 9 differed by 0.16 ps half against half.
+
+### Flow starved beside the ngspice runs
+On a machine half as fast a core, the flow bench's two threads at the loop runs' niceness beside sixteen ngspice runs did not finish detailed routing within its 30-minute limit, so the spec check erred. Every bench's ngspice now runs at niceness 5 or 10 and the flow's tools at 0, with a 60-minute limit.
+
+### Spur bench cost
+The spur bench places each seed's codes from two ring-only fits, a split run with displaced reference edges on the tap-only cut and a slope run, and reads the lanes on the whole core at the split code. One run costs 695 to 1,205 ngspice CPU s (ss, 1.0 GHz seed 1 and 0.8 GHz seed 2, development runs of dd861b6), 46% of it in the split run, and a fit whose operating point fails costs 40 to 57 s more a start, against 225 s a run. The bench runs outside the sign-off as `make spur` until it is cheaper.
+
+### Mismatch draws follow the deck's order
+ngspice draws each instance's threshold offset once a flattened instance in deck order, so leaving an instance out of a cut moves the draws of every instance after it. The spur bench's cuts keep the whole core's order, with the ring divider and retime flop placed ahead of the combiners, so that every cut keeps the whole core's draws on the devices it holds. Each seed is run on its own bias point, because the nominal vbp (3.5 mV and -5.4 mV off seeds 1 and 2) made vring fall 0.04 mV a ns.
+
+### Spur and spacing under mismatch
+At ss, 1.0 GHz and seed 1 the spur bench read -20.81 dBc and 9.61 ps on the inverter tapbuf, and seed 2 at 0.8 GHz -25.42 dBc and 12.86 ps, the lines largest at 3 and 5 times fref, from lane edges that repeat once a reference period. On the pair-crossing tapbuf seed 1 read -24.04 dBc and 9.59 ps with duty 46.12 to 54.84% (development run of 74be9b9). The averaging that the spacing budget needs is not yet built.
+
+### Slip after a warm lock
+Clearing the warm flag on entry to LOCK and taking the slip branch only where a restart is allowed added a term on the path to the retry count through state_next, which then missed setup by 16.4 ps at the slow Liberty (count.difference[10] to seq.retries[0]). Tracking's own exits are now decoded apart from state_next and drive the retry count and the warm clear; the flow then read 58.2 ps of setup slack (development run of 08df23e).
 
 ## Earlier cores
 
