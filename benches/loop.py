@@ -84,6 +84,8 @@ NEAR_CODES = 12
 TRIM_DAC_NODES = "xcore.xtrimdac."
 # ten-cycle pairs, the first at the presets and the next placed from its settled phases
 PRESET_ROUNDS = 2
+# presets whose own fits run over a quarter of the lock range are placed again at most this often
+PLACE_ROUNDS = 3
 
 # the whole core must run within this share of the ring-only fit at the same code
 FIT_AGREEMENT = 0.005
@@ -690,15 +692,30 @@ def block_fits(corner, fref, folder, bias, buffer, costs, pool, nodes_job):
     fits = preset_fits(band, fitted_low, fitted_high, fref, ratio, fitted)
     fits.update(origin=origin, middle=middle, estimate=estimate, split=split, reach=(low_reach, high_reach),
                 edges=(low_run, high_run), line=line, nodes=nodes, share=share)
-    outside = [side for side in ("low", "high") if outside_quarter(fits[side], fref, fits["reach"])]
-    if outside:
-        # the lock fits' line spans tens of codes, so a preset near the quarter can land past it
+
+    def again(fits, outside):
         moved = closed_loop.line_split(share, fits["free"], fits["gain"], fref)
         presets = place(moved, fits["free"], fits["gain"], fref, fits["reach"])
         log(f"preset {' and '.join(outside)} runs over a quarter of the established lock range from fref, presets "
             f"placed again on their own line, which puts the split at trim {moved:.2f}, at {presets[0]} and "
             f"{presets[1]}")
-        fits = replaced_fits(corner, fref, folder, bias, costs, pool, fits, presets)
+        return replaced_fits(corner, fref, folder, bias, costs, pool, fits, presets)
+
+    return inside_quarter(fits, fref, again)
+
+
+def inside_quarter(fits, fref, again, rounds=PLACE_ROUNDS):
+    """Fits whose presets lie within a quarter of the established range, placed again at most rounds times.
+
+    The lock fits' line spans tens of codes, so a preset near the quarter can land past it, and the
+    presets' own fits move the line again by a few hundredths of a per cent, so a preset placed at the
+    window's edge on one line can lie past it on the next.
+    """
+    for _ in range(rounds):
+        outside = [side for side in ("low", "high") if outside_quarter(fits[side], fref, fits["reach"])]
+        if not outside:
+            break
+        fits = again(fits, outside)
     return fits
 
 

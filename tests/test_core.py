@@ -507,3 +507,46 @@ def test_fit_book_serves_a_code_once_and_the_nearest_fit_within_reach():
     assert book.nearest(4, 446)["trim"] == 440
     assert book.nearest(4, 470 + loop.NEAR_CODES + 1) is None
     assert book.nearest(6, 447) is None
+
+
+def quarter_fits(low_mhz, high_mhz, reach=(0.0043, 0.0063)):
+    fref = 0.8e9
+    return {"low": {"frequency": fref + low_mhz * 1e6}, "high": {"frequency": fref + high_mhz * 1e6}, "reach": reach}
+
+
+def test_inside_quarter_places_again_until_both_presets_lie_inside():
+    # the logged tt 0.8 GHz case: the low preset's refit lay 0.86 MHz below fref, past a quarter of 0.43%
+    calls = []
+    steps = iter([quarter_fits(-0.86, 0.43), quarter_fits(-0.64, 0.43)])
+
+    def again(fits, outside):
+        calls.append(outside)
+        return next(steps)
+
+    fits = loop.inside_quarter(quarter_fits(-0.95, 0.38), 0.8e9, again)
+    assert calls == [["low"], ["low"]]
+    assert fits["low"]["frequency"] == 0.8e9 - 0.64e6
+
+
+def test_inside_quarter_leaves_presets_inside_alone_and_sees_either_side():
+    def again(fits, outside):
+        raise AssertionError("placed again with both presets inside")
+
+    fits = quarter_fits(-0.80, 1.20)
+    assert loop.inside_quarter(fits, 0.8e9, again) is fits
+
+    seen = []
+    loop.inside_quarter(quarter_fits(-0.80, 1.30), 0.8e9, lambda fits, outside: seen.append(outside) or quarter_fits(-0.8, 1.2))
+    assert seen == [["high"]]
+
+
+def test_inside_quarter_stops_after_its_rounds():
+    seen = []
+
+    def again(fits, outside):
+        seen.append(outside)
+        return quarter_fits(-0.90, 0.43)
+
+    fits = loop.inside_quarter(quarter_fits(-0.95, 0.43), 0.8e9, again, rounds=3)
+    assert len(seen) == 3
+    assert loop.outside_quarter(fits["low"], 0.8e9, fits["reach"])

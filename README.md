@@ -55,7 +55,7 @@ After the CI run, detector_swap swaps the sampled detector's inputs (the polarit
 | `flow/` | the OpenROAD flow's configuration and constraints for the logic, and `run.sh`, which runs the kit's stock flow on them |
 | `rtl/` | the logic in SystemVerilog (`napec_ctrl`, the top, with `napec_seq`, `napec_count`, `napec_lock`, `napec_track` and `napec_regs`) |
 | `model/` | the real-number SystemVerilog model of napec_core (one module a block), its testbench around the real logic, `run.py`, which builds and runs it in Icarus or Verilator, and `noise_budget.py`, the phase noise and jitter estimate |
-| `benches/` | the sign-off benches (`ring.py`, `loop.py`, `polarity.py`, `model.py`, `logic.py`, `flow.py` with its OpenROAD and OpenSTA sessions), their library `napec/`, the d_cosim wrapper of the logic and the behavioural blocks |
+| `benches/` | the sign-off benches (`ring.py`, `loop.py`, `polarity.py`, `model.py`, `logic.py`, `flow.py` with its OpenROAD and OpenSTA sessions), the spur bench `spur.py` with `spur.toml`, the configuration on which `make spur` runs it outside the sign-off, their library `napec/`, the d_cosim wrapper of the logic and the behavioural blocks |
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items |
 | `tests/` | unit tests of the measurement code, the RTL testbenches, the model runner, the co-simulation and the circuit check, the model's parameter files for the logic bench in `tests/cases/model/`, and the fault patches in `tests/faults/` |
 | `tools/` | `check_circuits.py`, which fails any element in `circuits/` other than a transistor, capacitor, resistor or subcircuit call, `plot_tuning.py`, which draws the tuning curves from a sign-off run's ring tables, `plot_lock.py`, which draws the model's lock transient from the model bench's Verilator cold starts, `plot_phase_step.py`, which draws the tap phase of the loop bench's phase-step run at the tracked code from the bench's log, `labelled_runs.py`, the command line and size guard that the two plotting scripts share, and `plot_layout.py`, which draws the routed logic from the flow's GDS |
@@ -79,6 +79,6 @@ and the tests are
 make test
 ```
 
-The supply and temperature drift of one band and code, too long for every landing, is `make drift`.
+The supply and temperature drift of one band and code, too long for every landing, is `make drift`. The spur bench's sixteen runs at ss (both reference ends, mcseed 1 to 8), which cost three to five times their budget, are `make spur`, and `make wires2x` runs the loop and spur benches at ss with every wire load doubled (`wscale = 2`).
 
-CI runs `.ci/run`, which installs what it needs, builds, starts `make test` beside the sign-off run and fails if it fails, prints `signoff/pending`, runs `signoff run -j 17 signoff/napec.toml` whole (all seventeen bench runs at once on the 8 cores, the ring and model runs' ngspice at a higher niceness, the flow on two threads), prints the wall time of every part and fails on anything but `SIGNOFF PASS` or `SIGNOFF OPEN`. While designing, one bench at one corner is run with `signoff sim signoff/napec.toml BENCH --corner tt`.
+CI runs `.ci/run`, which installs what it needs, builds, starts `make test` beside the sign-off run and fails if it fails, prints `signoff/pending`, runs `signoff run -j 17 signoff/napec.toml` whole (all seventeen bench runs at once on the 8 cores, every ngspice run at niceness 5 and the ring and model runs' at 10, the flow's two threads at 0), prints the wall time of every part and fails on anything but `SIGNOFF PASS` or `SIGNOFF OPEN`. While designing, one bench at one corner is run with `signoff sim signoff/napec.toml BENCH --corner tt`.
