@@ -373,7 +373,7 @@ The landing that cut the sign-off's cost was read at commit c55874e, and the loo
      - The lane duty is 16 to 38% at every corner and both reference ends, because the tapbuf, an inverter on vdd, switches above the mid-swing of a tap that swings to vring only, so each combiner window narrows from T/8.
      - blocker
      - Not in this revision. The phase-step run prints, nominal, the worst spacing between adjacent lanes' rising crossings against a quarter output period, each lane's duty at vdd/2, and the worst line at k·fref (k from 1 to 7, not 4) against 4·fref from an FFT of each lane load over four reference periods, with the sixteen tap intervals against T/16.
-     - ``loop`` bench figures lane_spacing_err_ps, lane_duty_min_pct, lane_duty_max_pct, lane_line_dbc and tap_interval_ps, with ``tests/test_lanes.py``; the spur bench's rows once it is built.
+     - ``loop`` bench figures lane_spacing_err_ps, lane_duty_min_pct, lane_duty_max_pct, lane_line_dbc and tap_interval_ps, with ``tests/test_lanes.py``: on the pair-crossing tapbuf the lanes read 49.2 to 50.2% duty at every case of the clean-clone CI run of this revision. The spur bench's rows over the seeds run outside the sign-off (``make spur``).
    * - R36
      - At all six loop cases the low preset runs 1.76 to 1.88% above fref, the floor below which a ring lost lock, so the floor and not the rule places it, 4.7 to 8.0 ps past the target. Where the floor lands short of the core's split, both ten-cycle runs decide the same way and loop_lock reads 0 for where the floor fell.
      - serious
@@ -573,7 +573,7 @@ The landing that replaced the injection was read at commit e139746 against the s
      - The fourth fault is no longer caught: the model bench's faulted band at ff does not settle, and the bench stops before any row is judged.
      - serious
      - The model bench judges whatever band the faulted ring gives: injected runs that give no lock range mark the bands as not shown to lock, each start that ends there counts as the testbench's whole wait, and a fit with no operating point leaves the rows unprinted.
-     - The fault band_cap_decimal in the fault check of CI; on patched copies at ff the model bench read lock_time_us 15 against 10 (``tests/test_model_fits.py``, ``tests/test_model_bench.py``).
+     - The fault band_cap_decimal in the fault check of CI: at ff the faulted copy reads lock_time_us 15 against 10 (``tests/test_model_fits.py``, ``tests/test_model_bench.py``), but at tt its band table puts the Verilator cross-check's cold start at a band boundary where the two simulators choose neighbouring bands, and the bench stops there, so the fault is not yet counted caught and stays listed.
    * - R59
      - The reference's duty reaches the taps through the samplers' held nodes, which rejoin the pair at the falling reference edge.
      - serious

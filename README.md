@@ -15,37 +15,36 @@ ibias ─► bias ─► vbp (trimdac), vbn
 
 ## Results
 
-This revision replaces the injection. Tap 0 and tap 8 are shorted by one NMOS switch for a short pulse at the rising reference edge, launched from the root of the reference tree, and the detector samples the pair at the same instant through gates from the same tree (datasheet, Blocks). The loop bench reads the lock range on both sides of fref from ring-only edge runs, the core's own split from displaced reference edges, places its presets about that split and starts the phase-step run there, and prints the zero-work instant, the tap intervals, the absorbed phase and the lane figures. The model's injection now takes its small-signal pull from the edge runs and saturates at the largest correction of one reference edge that the phase-step run shows. The figures below are schematic simulations in ngspice 45, runs of the model and the logic, or the routed layout of the logic, from one `.ci/run` on a clean clone of commit f6aadc7, with nothing beside it, an empty HOME and CI set, run here on 2026-12-22 (the CI run). Its spec check ended OPEN; its fault check could not apply detector_swap to the new core and stopped on band_cap_decimal at ff, which the commits after it address (below). Rows that are not met, and every part not yet built, are listed in `signoff/pending`, which CI prints.
+This revision senses each tap pair's crossing in the tapbuf, so the lanes run at 50% duty, builds the spur bench, lets the loop bench place its presets at any reference in the range, keeps a warm-started part out of band search after a slip, and gives the flow its cores beside the ngspice runs. The figures below are schematic simulations in ngspice 45, runs of the model and the logic, or the routed layout of the logic, from one `.ci/run` on a clean clone of commit 5c18e42, with nothing beside it, an empty HOME and CI set, run here on 2026-12-22 (the CI run). Its spec check ended OPEN. Rows that are not met, and every part not yet built or not yet in the sign-off, are listed in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Free-running ring, lowest frequency of the slowest band | at most 0.8 GHz | 0.627 GHz | 0.531 GHz | 0.726 GHz | ring bench |
-| Free-running ring, highest frequency of the fastest band | at least 1.0 GHz | 1.475 GHz | 1.337 GHz | 1.553 GHz | ring bench |
-| Least overlap of adjacent bands | at least 20% | 62.7% | 54.0% | 69.6% | ring bench |
+| Free-running ring, lowest frequency of the slowest band | at most 0.8 GHz | 0.626 GHz | 0.532 GHz | 0.722 GHz | ring bench |
+| Free-running ring, highest frequency of the fastest band | at least 1.0 GHz | 1.475 GHz | 1.341 GHz | 1.546 GHz | ring bench |
+| Least overlap of adjacent bands | at least 20% | 62.8% | 54.0% | 69.9% | ring bench |
 | Ring starts in every band, from the quiet and the alternating latched state | 1 | 1 | 1 | 1 | ring bench |
-| Trim step in injected phase, worst of eight draws (project row, open) | at most 4 ps | 14.68 ps | 9.97 ps | 18.59 ps | ring bench |
+| Trim step in injected phase, worst of eight draws (project row, open) | at most 4 ps | 14.31 ps | 9.65 ps | 18.85 ps | ring bench |
 | Detector decisions in the core against the measured sign (project row) | 1 | 1 | 1 | 1 | polarity bench |
+| Reference spur, spacing and duty over the eight seeds at ss | -32 dBc, 4 ps, 47 to 53% | | not in the sign-off | | spur bench, `make spur` (below) |
 | Closed loop locked, 1.0 and 0.8 GHz | 1 | 1 and 1 | 1 and 1 | 1 and 1 | loop bench, two-run form |
-| Power in lock, all four outputs loaded, 1.0 and 0.8 GHz | at most 10 mW (tt) | 0.457 and 0.380 mW | 0.440 and 0.369 mW | 0.486 and 0.409 mW | loop bench, phase-step run |
-| Static phase error, tracking plus the worst seed, 1.0 and 0.8 GHz | at most 10 ps | 2.46 and 2.31 ps | 3.75 and 3.65 ps | 1.84 and 2.05 ps | loop bench, phase-step run and detector offsets |
-| Settling after a T/16 reference step, model against transistors, 1.0 and 0.8 GHz | at most 20% | 7.69 and 8.25% | 7.26 and 9.10% | 8.78 and 7.01% | loop bench, phase-step run and the model |
-| Zero-work instant from the refp and refn crossing, 1.0 and 0.8 GHz (project row, open) | at most 2 ps | -2.51 and -1.83 ps | -2.95 and -2.32 ps | -2.03 and -1.20 ps | loop bench, split run and ten-cycle runs |
-| Largest tap interval off T/16, 1.0 and 0.8 GHz (project row, open) | at most 0.5 ps | 0.85 and 0.86 ps | 0.89 and 0.92 ps | 0.93 and 1.20 ps | loop bench, phase-step run |
+| Power in lock, all four outputs loaded, 1.0 and 0.8 GHz | at most 10 mW (tt) | 0.501 and 0.420 mW | 0.475 and 0.396 mW | 0.554 and 0.474 mW | loop bench, phase-step run |
+| Static phase error, tracking plus the worst seed, 1.0 and 0.8 GHz | at most 10 ps | 2.45 and 2.93 ps | 4.45 and 3.53 ps | 2.43 and 1.55 ps | loop bench, phase-step run and detector offsets |
+| Settling after a T/16 reference step, model against transistors, 1.0 and 0.8 GHz | at most 20% | 10.70 and 10.60% | 9.59 and 8.25% | 13.02 and 9.37% | loop bench, phase-step run and the model |
+| Zero-work instant from the refp and refn crossing, 1.0 and 0.8 GHz (project row, open) | at most 2 ps | -2.90 and -2.31 ps | -2.97 and -2.64 ps | -2.19 and -2.02 ps | loop bench, split run and ten-cycle runs |
+| Largest tap interval off T/16, 1.0 and 0.8 GHz (project row, open) | at most 0.5 ps | 0.87 and 0.71 ps | 1.05 and 0.93 ps | 0.81 and 1.01 ps | loop bench, phase-step run |
 | Failed checks of the logic bench, Icarus and Verilator | 0 | 0 | | | logic bench |
 | Outputs unknown after reset, Icarus | 0 | 0 | | | logic bench |
 | Routing violations and opens of the logic after the OpenROAD flow | 0 | 0 | | | flow bench, layout |
-| Worst setup slack, slow and fast Liberty with a 5% derate | at least 0 ns | 0.0477 ns | | | flow bench, layout |
-| Worst hold slack, slow and fast Liberty with a 5% derate | at least 0 ns | 0.0234 ns | | | flow bench, layout |
-| Core area of the routed logic (reported) | | 869.3 um2 | | | flow bench, layout |
-| Reset to lock, worst over the reference range | at most 10 us | 5.30 us | 5.32 us | 5.20 us | model bench, model around the logic |
-| Frequency-tracking bandwidth, widest of the steps | at most 1 MHz | 0.617 MHz | 0.503 MHz | 0.617 MHz | model bench, model around the logic |
-| Random jitter from 1 MHz to fref/2, an estimate | at most 4 ps | 1.70 ps | 1.77 ps | 1.96 ps | model bench, noise budget |
+| Worst setup slack, slow and fast Liberty with a 5% derate | at least 0 ns | 0.0582 ns | | | flow bench, layout |
+| Worst hold slack, slow and fast Liberty with a 5% derate | at least 0 ns | 0.0225 ns | | | flow bench, layout |
+| Core area of the routed logic (reported) | | 867.7 um2 | | | flow bench, layout |
+| Reset to lock, worst over the reference range | at most 10 us | 5.21 us | 5.36 us | 5.31 us | model bench, model around the logic |
+| Frequency-tracking bandwidth, widest of the steps | at most 1 MHz | 0.619 MHz | 0.592 MHz | 0.592 MHz | model bench, model around the logic |
+| Random jitter from 1 MHz to fref/2, an estimate | at most 4 ps | 1.75 ps | 1.69 ps | 1.95 ps | model bench, noise budget |
 
-The injection no longer works hard in lock. The ring-only edge runs hold lock 0.39 to 0.63% below and 0.40 to 0.77% above fref (lower bounds), the zero-work instant lies 1.20 to 2.95 ps before the refp and refn crossing and the core's split 0.57 to 1.35 ps after it, so the tracked code runs within 0.57 MHz of fref and the injected stage absorbs 0.15 to 0.57 ps a period, against 41 to 55 ps on the first injection. At the lane loads of the phase-step run, nominal, the worst adjacent spacing error is 0.58 to 1.55 ps and the worst line at k·fref -41.0 to -51.8 dBc, against 16 to 24 ps and about -19 dBc before; the duty, 22 to 32%, is still the tapbuf's (datasheet, Clean-clone CI run of the pulsed switch). These are figures, not rows: the spur bench will hold spur, spacing and duty over the mismatch seeds. static_phase is met at every corner and both reference ends. The zero-work instant is over its 2 ps at four of the six cases and every tap interval at the injected crossing is 0.85 to 1.20 ps off T/16, against 0.5, so both project rows stay open. The trim step reads 10 to 19 ps, because one LSB of today's DAC moves the tap much further when the lock range is this narrow; the DAC is the next part to change.
+The lanes now run at 49.2 to 50.2% duty at every corner and both reference ends in the loop bench's phase-step run, nominal, against 22 to 32% before, because one tapbuf on each tap pair flips both its outputs where tap j crosses tap j+8. The same runs read the worst adjacent spacing error at 0.26 to 0.87 ps and the worst line at k·fref at -51.5 to -58.7 dBc (datasheet, Lanes and injected phase). Those are nominal figures. The spur bench, which draws every device's threshold from a fixed seed and holds the core at the code where that seed's own decisions split, read -24.0 dBc, 9.59 ps and 46.1 to 54.8% at ss, 1.0 GHz and seed 1 on this core (development run), so mismatch, not the injection, now sets the lanes. Its sixteen runs cost three to five times their budget, so the bench runs outside the sign-off as `make spur` and the four rows stay open. static_phase, model_match, power and the ring's rows are met at every case; the zero-work instant (2.0 to 3.0 ps against 2) and the tap intervals (0.7 to 1.05 ps against 0.5) are not, nor is the trim step, which waits for the DAC.
 
-The model bench's rows held at every corner. Its noise estimate rose to 1.70 to 1.96 ps, because the injection's high-pass now has its corner near 60 to 70 MHz rather than near fref. The logic bench passed every case in both simulators, and the flow bench read the routed logic as before: 2,988 cells on a core of 869.3 um2 with no route violation, 47.7 ps of setup slack at the slow Liberty and 23.4 ps of hold slack at the fast one.
-
-After the CI run, detector_swap swaps the sampled detector's inputs (the polarity bench then read agree 0 at tt on a patched copy), the model bench restarts a ring-only fit from the state that gave an operating point where a faulted band's continuation finds none, and the benches share their log and CPU helpers. band_cap_decimal is on the pending list: on the new core the model bench's first band at ff is itself the faulted band, where its injected runs have not settled after ten cycles and its supply fit finds no operating point, so the bench stops before the model runs (doc/failures.md, Fault check on the pulsed switch). The CI run took 3,323 s (55 minutes) in all, with 3,099 ngspice CPU seconds in the costliest loop run against a target of 25 minutes (datasheet, Simulation cost). A later `.ci/run` on a clean clone of commit 5c208f9, which holds all of this revision's code, took 3,026 s (50 minutes) and ended SIGNOFF OPEN: every figure of its spec check equals the first run's to its printed digits, its fault check caught detector_swap, restart_dropped and slow_corner_fast_liberty with band_cap_decimal open, `make test` passed 912 tests with the one listed miss, and its loop runs cost 1,735 to 2,757 ngspice CPU seconds (29 to 46 minutes). Later commits change only the docs.
+The model bench's rows held at every corner. The logic bench passed every case in both simulators, among them three new cases in which a warm-started part slips after lock and must never visit band search, and the flow bench read the routed logic at 3,017 cells on a core of 867.7 um2 with no route violation, 58.2 ps of setup slack and 22.5 ps of hold slack. The fault check caught detector_swap, restart_dropped and slow_corner_fast_liberty. band_cap_decimal now fails lock_time at ff (15 us against 10) but stops the model bench's Verilator cross-check at tt, so it stays on the pending list. The CI run took 3,488 s (58 minutes) in all, and the loop runs cost 2,057 to 3,030 ngspice CPU seconds against a target of 1,500 (datasheet, Simulation cost).
 
 ## Repository
 

@@ -2,7 +2,7 @@
 
 NAPEC generates four 3.2 to 4.0 GHz clock phases, 90 degrees apart, from a 0.8 to 1.0 GHz reference. A short pulse at each rising reference edge closes one NMOS switch across tap 0 and tap 8 of an eight-stage pseudo-differential ring, so the ring runs at the reference frequency and its sixteen taps sit T/16 apart. Four edge-combiners each AND tap k+4m with the inverse of tap k+4m+2 (m = 0 to 3) into one node, which gives four pulses of T/8 a ring period and so an output at four times the ring with 50% duty. Output k starts at tap k. A sampled bang-bang detector holds the tap 0 pair at each rising reference edge on a gate from the same inverter tree as the pulse, a retime flop passes every fourth decision to the logic, and the logic steps a 10-bit current DAC that feeds the ring's supply node until the detector's decisions split. A 7-bit thermometer code selects one of eight bands of a geometric capacitor bank on every tap.
 
-The ring covers the reference range at every corner, and the closed loop locks at tt, ss and ff at both ends of the reference range with its static phase error inside the specification's limit. Three of the project's own rows are not met: the trim step, because one LSB of the present DAC moves the injected phase far when the lock range is this narrow, the zero-work instant at four of the six loop cases, and the tap intervals at the injected crossing. Spur, spacing and duty have no bench in this revision, and the rerun with doubled wire loads has not been made. Every figure is a schematic simulation in ngspice 45 unless its table says otherwise, and names the run that made it.
+The ring covers the reference range at every corner, and the closed loop locks at tt, ss and ff at both ends of the reference range with its static phase error inside the specification's limit. One tapbuf on each tap pair senses the pair's crossing, so the lanes run at 50% duty, nominal, at every corner. Three of the project's own rows are not met: the trim step, because one LSB of the present DAC moves the injected phase far when the lock range is this narrow, the zero-work instant, and the tap intervals at the injected crossing. The spur bench is built but runs outside the sign-off, because its sixteen runs cost three to five times their budget, and its first runs show spacing and spur set by mismatch. Every figure is a schematic simulation in ngspice 45 unless its table says otherwise, and names the run that made it.
 
 ## Ports of napec_core
 
@@ -187,28 +187,28 @@ The logic is placed and routed by the kit's stock OpenROAD flow (OpenROAD-flow-s
 
 The three clocks are asynchronous to one another. Every path between two of them passes the Gray count, a toggle handshake or a two-flop synchroniser, and is bounded by `set_max_delay -ignore_clock_latency` (OpenSTA's form of `-datapath_only`) at one period of the faster clock of the pair, with no hold check. Clock groups are not used, because they would remove the bound. rst_n, which reaches only the clear pins of the clk4 and ref4 reset synchronisers, is bounded the same way at one clk4 period. bb leaves the core's retime flop on the falling edge of clk4 and is allowed 235 ps (a tenth of the period) for its clock to output and wire. band_t, trim and inj_en drive circuits that settle within the sequencer's waits, oe is taken by each driver while its phase is low and lock is a status flag, so these outputs need only leave the logic within the clk4 cycle (an output delay of 0). The APB inputs arrive 1,500 ps after the rising edge of pclk and the APB outputs must be valid 1,500 ps before the next. Cell delays are derated by 5%, early (0.95) and late (1.05).
 
-The figures below are from the CI run of 8879479, a layout of the logic with parasitics extracted by the flow. The logic has not changed since, and the flow bench of the clean-clone CI run of f6aadc7 read the same cell count, core area, route violations and worst slacks.
+The figures below are from the flow bench of the CI run (Results), a layout of the logic with parasitics extracted by the flow.
 
 | Figure | Value |
 |---|---|
-| cells, fillers, decaps and well taps aside | 2,988 (373 of them tie cells on the registers' unused set pins) |
+| cells, fillers, decaps and well taps aside | 3,017 |
 | registers | 371 |
-| cell area and utilisation | 379.2 um2, 43.6% of the core (Area) |
+| cell area and utilisation | 378.6 um2, 43.6% of a 29.48 by 29.43 um core (Area) |
 
 | Liberty corner | Check | Slack | Start | End |
 |---|---|---|---|---|
-| slow (SS 0.63 V 100 C) | setup | 47.7 ps | bb (input, clk4 falling edge) | lock_detector.lock |
-| slow | hold | 52.0 ps | count.gray_meta[3] | count.gray_sync[3] |
-| fast (FF 0.77 V 0 C) | setup | 525.5 ps | bb (input, clk4 falling edge) | lock_detector.lock |
-| fast | hold | 23.4 ps | count.gray_meta[3] | count.gray_sync[3] |
+| slow (SS 0.63 V 100 C) | setup | 58.2 ps | bb (input, clk4 falling edge) | lock_detector.window_pass |
+| slow | hold | 50.4 ps | count.gray_meta[3] | count.gray_sync[3] |
+| fast (FF 0.77 V 0 C) | setup | 531.5 ps | bb (input, clk4 falling edge) | lock_detector.window_pass |
+| fast | hold | 22.5 ps | count.gray_meta[6] | count.gray_sync[6] |
 
-The worst setup path is the half cycle from bb through the lock detector's count of late decisions and its balance test to the lock flag. The worst hold path is the Gray count's synchroniser, from its first flop to its second with no logic between.
+The worst setup path is the half cycle from bb through the lock detector's count of late decisions to its window's pass flag. The worst hold path is the Gray count's synchroniser, from its first flop to its second with no logic between.
 
 The kit's Liberty corners stop at 100 C and 0 C, short of the IP's 105 C and -20 C. Their supplies, 0.63 and 0.77 V, lie 35 mV beyond the IP's 0.665 and 0.735 V, so the timing at the ends of the temperature range rests on that supply margin and has not been characterised.
 
 ![Routed logic](logic_layout.png)
 
-The picture is drawn by `tools/plot_layout.py` from the GDS of the CI run of 8879479.
+The picture is drawn by `tools/plot_layout.py` from the GDS of the CI run of 8879479 and has not been redrawn for this revision's sequencer.
 
 The fault slow_corner_fast_liberty gives the flow's slow corner the fast Liberty, a copy of the line below it in `flow/config.mk`. The flow still routes the logic, with repairs against the fast corner alone. In the fault check of the CI run of 8879479 the patched copy's flow bench read setup_slack_ns as -0.3287 at the slow Liberty (count.difference[11] to seq.total[2]) with no route violation, so the fault fails setup_slack and was caught, as it was again in the clean-clone CI runs of f6aadc7 and 5c208f9.
 
@@ -228,11 +228,11 @@ A sweep of 189 cold starts in the same testbench, from 0.80 to 1.00 GHz in 10 MH
 
 The reset-to-lock row is judged on the model bench's cold starts, the real logic around the model with the parameters that the bench measured at the corner (Model). Each reference of the cold starts (both ends and the middle of the range, and every band edge inside it) starts from eight ring phases.
 
-| Corner | Worst reset to lock, CI run of f6aadc7 (model) | Cold starts, development runs of 544a07f (model) | Widest hand-over to injection | Starts handed over more than 0.3% off |
+| Corner | Worst reset to lock, the CI run (model) | Cold starts, development runs of 544a07f (model) | Widest hand-over to injection | Starts handed over more than 0.3% off |
 |---|---|---|---|---|
-| tt | 5.30 us | 4.21 to 5.30 us | -0.58% | 30 of 72 |
-| ss | 5.32 us | 4.19 to 5.32 us | +0.52% | 29 of 56 |
-| ff | 5.20 us | 4.19 to 5.20 us | -0.66% | 23 of 56 |
+| tt | 5.21 us | 4.21 to 5.30 us | -0.58% | 30 of 72 |
+| ss | 5.36 us | 4.19 to 5.32 us | +0.52% | 29 of 56 |
+| ff | 5.31 us | 4.19 to 5.20 us | -0.66% | 23 of 56 |
 
 In those development runs every cold start locked and every drift ramp kept lock, and Verilator agreed with Icarus on the 0.9 GHz start within 0.04 us. The model's ring pulls in by Adler's relation with the lock range of the phase slope, 7.1 to 8.0% of fref, so it locks every hand-over in the table. The loop bench's edge runs show the core holding lock 0.39 to 0.77% either side of fref (lower bounds, Closed loop), and no transistor run has started injection at an arbitrary phase that far off, so these lock times describe starts that the core is not shown to make (design review R29, R41).
 
@@ -242,40 +242,40 @@ In those development runs every cold start locked and every drift ramp kept lock
 
 ## Results
 
-The figures of this section come from one `.ci/run` on a clean clone of commit f6aadc7, with nothing beside it, an empty HOME and CI set (the CI run), unless a table names another run. Its spec check ended OPEN with 18 of 25 items met. Two later clean-clone CI runs, of 806c711 and of 5c208f9, whose circuits, logic and measurements this revision keeps, printed the same figure for every item of the spec check. The CI run's fault check could not apply detector_swap and stopped on band_cap_decimal at ff. The run of 5c208f9 caught detector_swap, restart_dropped and slow_corner_fast_liberty, with band_cap_decimal still open (Design failures, Fault check on the pulsed switch). Every row that is not met, and every part not yet built, stands on the sign-off's list of open items, which CI prints.
+The figures of this section come from one `.ci/run` on a clean clone of commit 5c18e42, with nothing beside it, an empty HOME and CI set (the CI run), unless a table names another run. Its spec check ended OPEN, and its fault check caught detector_swap, restart_dropped and slow_corner_fast_liberty, with band_cap_decimal open (Design failures, band_cap_decimal caught again). Every row that is not met, and every part not yet built or not yet in the sign-off, stands on the sign-off's list of open items, which CI prints.
 
 ### Summary
 
-Every row of the specification and the project's own rows, from the CI run of f6aadc7. Rows at two references give 1.0 GHz first. The logic's rows run once.
+Every row of the specification and the project's own rows, from the CI run. Rows at two references give 1.0 GHz first. The logic's rows run once.
 
 | Row | Limit | tt | ss | ff | Bench and form |
 |---|---|---|---|---|---|
-| Free-running ring, lowest frequency of the slowest band | at most 0.8 GHz | 0.627 GHz | 0.531 GHz | 0.726 GHz | ring, schematic |
-| Free-running ring, highest frequency of the fastest band | at least 1.0 GHz | 1.475 GHz | 1.337 GHz | 1.553 GHz | ring, schematic |
-| Least overlap of adjacent bands | at least 20% | 62.7% | 54.0% | 69.6% | ring, schematic |
+| Free-running ring, lowest frequency of the slowest band | at most 0.8 GHz | 0.626 GHz | 0.532 GHz | 0.722 GHz | ring, schematic |
+| Free-running ring, highest frequency of the fastest band | at least 1.0 GHz | 1.475 GHz | 1.341 GHz | 1.546 GHz | ring, schematic |
+| Least overlap of adjacent bands | at least 20% | 62.8% | 54.0% | 69.9% | ring, schematic |
 | Ring starts in every band from the quiet and the alternating latched state | 1 | 1 | 1 | 1 | ring, schematic |
-| Trim step in injected phase, worst of eight draws (project row) | at most 4 ps | 14.68 ps | 9.97 ps | 18.59 ps | ring, schematic |
+| Trim step in injected phase, worst of eight draws (project row) | at most 4 ps | 14.31 ps | 9.65 ps | 18.85 ps | ring, schematic |
 | Detector decisions in the core against the measured sign (project row) | 1 | 1 | 1 | 1 | polarity, schematic |
-| Reference spur after tracking, worst seed | at most -32 dBc (stretch -35 dBc), at ss | | no bench in this revision | | spur, schematic |
-| Adjacent-phase spacing error, worst seed | at most 4 ps, at ss | | no bench in this revision | | spur, schematic |
-| Duty cycle of the narrowest pulse, worst seed | at least 47%, at ss | | no bench in this revision | | spur, schematic |
-| Duty cycle of the widest pulse, worst seed | at most 53%, at ss | | no bench in this revision | | spur, schematic |
-| Spacing, spur and static phase error with every wire load doubled | reported, at ss | | no bench in this revision, not run | | `make wires2x` (Doubled wire loads) |
+| Reference spur after tracking, worst seed | at most -32 dBc (stretch -35 dBc), at ss | | not in the sign-off; -24.04 dBc at 1.0 GHz, seed 1 (Spur bench) | | spur, schematic |
+| Adjacent-phase spacing error, worst seed | at most 4 ps, at ss | | not in the sign-off; 9.59 ps at 1.0 GHz, seed 1 (Spur bench) | | spur, schematic |
+| Duty cycle of the narrowest pulse, worst seed | at least 47%, at ss | | not in the sign-off; 46.12% at 1.0 GHz, seed 1 (Spur bench) | | spur, schematic |
+| Duty cycle of the widest pulse, worst seed | at most 53%, at ss | | not in the sign-off; 54.84% at 1.0 GHz, seed 1 (Spur bench) | | spur, schematic |
+| Spacing, spur and static phase error with every wire load doubled | reported, at ss | | not run | | `make wires2x` (Doubled wire loads) |
 | Closed loop locked, 1.0 and 0.8 GHz (rows at tt alone and at every corner) | 1 | 1 and 1 | 1 and 1 | 1 and 1 | loop, two-run form, schematic |
-| Static phase error, tracking plus the worst seed, 1.0 and 0.8 GHz | at most 10 ps | 2.46 and 2.31 ps | 3.75 and 3.65 ps | 1.84 and 2.05 ps | loop, phase-step run and detector offsets, schematic |
-| Settling after a T/16 reference step, model against transistors, 1.0 and 0.8 GHz | at most 20% | 7.69 and 8.25% | 7.26 and 9.10% | 8.78 and 7.01% | loop, phase-step run and the model |
-| Power in lock, all four outputs loaded, 1.0 and 0.8 GHz | at most 10 mW at tt | 0.457 and 0.380 mW | 0.440 and 0.369 mW | 0.486 and 0.409 mW | loop, phase-step run, schematic |
+| Static phase error, tracking plus the worst seed, 1.0 and 0.8 GHz | at most 10 ps | 2.45 and 2.93 ps | 4.45 and 3.53 ps | 2.43 and 1.55 ps | loop, phase-step run and detector offsets, schematic |
+| Settling after a T/16 reference step, model against transistors, 1.0 and 0.8 GHz | at most 20% | 10.70 and 10.60% | 9.59 and 8.25% | 13.02 and 9.37% | loop, phase-step run and the model |
+| Power in lock, all four outputs loaded, 1.0 and 0.8 GHz | at most 10 mW at tt | 0.501 and 0.420 mW | 0.475 and 0.396 mW | 0.554 and 0.474 mW | loop, phase-step run, schematic |
 | Delay from the reference to phase 0 | reported | | table under Delay from the reference to phase 0 | | loop, phase-step run, schematic |
-| Zero-work instant from the refp and refn crossing, magnitude, 1.0 and 0.8 GHz (project row) | at most 2 ps | 2.51 and 1.83 ps | 2.95 and 2.32 ps | 2.03 and 1.20 ps | loop, split run and ten-cycle runs, schematic |
-| Largest tap interval off T/16, 1.0 and 0.8 GHz (project row) | at most 0.5 ps | 0.85 and 0.86 ps | 0.89 and 0.92 ps | 0.93 and 1.20 ps | loop, phase-step run, schematic |
-| Reset to lock flag, worst over the reference range | at most 10 us | 5.30 us | 5.32 us | 5.20 us | model, around the logic |
-| Frequency-tracking bandwidth, widest of the steps | at most 1 MHz | 0.617 MHz | 0.503 MHz | 0.617 MHz | model, around the logic |
-| Random jitter from 1 MHz to fref/2, an estimate | at most 4 ps | 1.70 ps | 1.77 ps | 1.96 ps | model, noise budget |
+| Zero-work instant from the refp and refn crossing, magnitude, 1.0 and 0.8 GHz (project row) | at most 2 ps | 2.90 and 2.31 ps | 2.97 and 2.64 ps | 2.19 and 2.02 ps | loop, split run and ten-cycle runs, schematic |
+| Largest tap interval off T/16, 1.0 and 0.8 GHz (project row) | at most 0.5 ps | 0.87 and 0.71 ps | 1.05 and 0.93 ps | 0.81 and 1.01 ps | loop, phase-step run, schematic |
+| Reset to lock flag, worst over the reference range | at most 10 us | 5.21 us | 5.36 us | 5.31 us | model, around the logic |
+| Frequency-tracking bandwidth, widest of the steps | at most 1 MHz | 0.619 MHz | 0.592 MHz | 0.592 MHz | model, around the logic |
+| Random jitter from 1 MHz to fref/2, an estimate | at most 4 ps | 1.75 ps | 1.69 ps | 1.95 ps | model, noise budget |
 | Failed checks of the logic bench, Icarus and Verilator | 0 | 0 | | | logic, model around the logic |
 | Outputs unknown after reset, Icarus | 0 | 0 | | | logic, RTL |
 | Routing violations and opens of the logic | 0 | 0 | | | flow, layout |
-| Worst setup slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.0477 ns | | | flow, layout |
-| Worst hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.0234 ns | | | flow, layout |
+| Worst setup slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.0582 ns | | | flow, layout |
+| Worst hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.0225 ns | | | flow, layout |
 | Core area of the routed logic | reported | table under Area | | | flow, layout |
 
 The zero-work instant lies before the refp and refn crossing in every case.
@@ -295,7 +295,7 @@ The ring bench runs every band at the trim's two ends, trim 0 from the alternati
 
 The injected runs continue the free run of the band nearest 0.9 GHz at trim 0, with the reference placed so that its first refp and refn crossing meets the free-running tap 0 fall, and each is judged over six reference edges after twelve cycles. Both runs held lock at every corner, their phase still moving by 0.01 to 0.03 ps a cycle in the same direction on both sides, within the 0.1 ps that the drift test allows between the halves. The delay is the mean time from the refp and refn crossing to the tap 0 fall. The lock range from the slope is the detuning at which Adler's relation with the same slope at the centre would lose lock. The switch corrects only while the pair switches, so the core loses lock far inside that range (the injection bench did not hold the ring 1.25% off at tt), and these runs show only that lock holds 0.15% either side.
 
-The trim step is the worst draw's DAC step at its frequency through the trim gain, times the phase slope, at both ends of the reference range in every band that holds them. The DAC's current is solved in DC for eight mismatch draws, with vring held at the mean of the ring runs, and its worst steps lie at boundaries of the thermometer cells (codes 575 to 576 at tt, 511 to 512 at ff), whose one-fin units run near weak inversion. The trim step row therefore reads 2.5 to 4.6 times its 4 ps and stays open until the trim DAC is redrawn.
+The trim step is the worst draw's DAC step at its frequency through the trim gain, times the phase slope, at both ends of the reference range in every band that holds them. The DAC's current is solved in DC for eight mismatch draws, with vring held at the mean of the ring runs, and its worst steps lie at boundaries of the thermometer cells (codes 575 to 576 at tt, 511 to 512 at ff), whose one-fin units run near weak inversion. The trim step row therefore reads 2.4 to 4.7 times its 4 ps and stays open until the trim DAC is redrawn. On the pair-crossing tapbuf the CI run read the slope's lock range as 8.24, 8.14 and 9.11% of fref and the worst vring drift over a window as 0.07, 0.03 and 0.003 mV at tt, ss and ff, with the same worst DAC steps.
 
 ![Tuning curves](tuning.png)
 
@@ -333,7 +333,7 @@ With tap 0 and tap 8 swapped at the sampled detector (the fault detector_swap, a
 
 The loop bench runs the check's two-run form and places its presets about the code at which the core's own decisions split. Span pairs of ring-only fits choose the band, starting at band 3, 1 and 4 at tt, ss and ff for 1.0 GHz. Ring-only fits at the code nearest zero detuning and at codes 0.6% below and above fref give the trim line. A ring-only injected run from each outer fit, judged after twelve cycles of pull-in by its drift (at least four judged edges, halves within 0.1 ps), establishes a lower bound of the lock range on that side, and a run that loses lock is repeated at 0.4%. The split run holds the tap-only cut at the middle code with constant codes. It pulls in for eight cycles from the tap aligned to the refp and refn crossing, judges four, and then moves ten single reference edges by ±0.5 to ±5 ps in alternating sign. Each cycle's decision is read against that cycle's own tap phase, and the split is the phase where the decisions turn from early to late.
 
-The edge runs' phase line gives a first split code, and the presets sit 2.5 codes below and above it, held within a quarter of the established range of fref and of the split, and never nearer the split than one code. Where a preset's own fit runs over a quarter of its side's established range, both presets are placed again on the presets' own trim line and fitted again. Ten reference cycles with the real logic in d_cosim then run from each preset, continued from its fit's state, and must decide with opposite signs, each decision moving the accumulator towards the split code. A decision is judged only when the reference edge whose sample it carries lies within the judged cycles, because the logic takes bb at a rising clk4 edge after the retimer took it at the falling edge two cycles earlier, so the bench judges decisions from 3.5 cycles after the end of blanking (one or two a run). Beside them, a whole-core run with injection off at the middle fit's code must agree with that fit within 0.5%, and the tap-only cut run from the same state must keep its tap 0 and tap 8 crossings within 0.1 ps of the whole core's. The split code is read where the ten-cycle runs' phase line meets the split phase. Two behavioural settling runs start four codes below and above it and must hold it within a code and a half (the mean code over the last 64 decisions). The phase-step run, on the whole core, starts at the split code from its own fit, settles for 32 cycles from the sixth reference edge and then takes a T/16 reference step. locked is 1 when the settling runs hold, every judged ten-cycle decision moves towards the split code, no run slips, and the phase-step run settles within 10% of the step with eight cycles to spare, all four lanes toggling and vring within 0.5 mV over its settled cycles. The split was not confirmed within one code by runs at the codes either side of it.
+The edge runs' phase line gives a first split code, and the presets sit 2.5 codes below and above it, held within a quarter of the established range of fref and of the split, and never nearer the split than one code. The split is carried as a detuning, so that the split code and the presets' window come from one trim line, and a preset that the window leaves nearer the split than the margin goes to the outermost code inside it. Where a preset's own fit runs over a quarter of its side's established range, both presets are placed again on the presets' own trim line and fitted again, on each new line until both lie inside, at most three times. Ten reference cycles with the real logic in d_cosim then run from each preset, continued from its fit's state, and must decide with opposite signs, each decision moving the accumulator towards the split code. A decision is judged only when the reference edge whose sample it carries lies within the judged cycles, because the logic takes bb at a rising clk4 edge after the retimer took it at the falling edge two cycles earlier, so the bench judges decisions from 3.5 cycles after the end of blanking (one or two a run). Beside them, a whole-core run with injection off at the middle fit's code must agree with that fit within 0.5%, and the tap-only cut run from the same state must keep its tap 0 and tap 8 crossings within 0.1 ps of the whole core's. The split code is read where the ten-cycle runs' phase line meets the split phase. Two behavioural settling runs start four codes below and above it and must hold it within a code and a half (the mean code over the last 64 decisions). The phase-step run, on the whole core, starts at the split code from its own fit, settles for 32 cycles from the sixth reference edge and then takes a T/16 reference step. locked is 1 when the settling runs hold, every judged ten-cycle decision moves towards the split code, no run slips, and the phase-step run settles within 10% of the step with eight cycles to spare, all four lanes toggling and vring within 0.5 mV over its settled cycles. The split was not confirmed within one code by runs at the codes either side of it.
 
 | Figure | Definition |
 |---|---|
@@ -344,16 +344,16 @@ The edge runs' phase line gives a first split code, and the presets sit 2.5 code
 
 For the model's step the loop bench writes the model's parameters from its own runs: the band's trim line from the presets' fits, the zero-work instant, the core's split, and the injection's pull. The pull's lock range is Adler's exact map through each edge run's settled phase and detuning, the mean of the two sides. Its cap is the phase-step run's largest correction of one reference edge after the step, with the ring's own drift a period taken out. The cap is read from the run that the model's settling is compared with, so settle_err_pct judges the shape of the model's recovery from two measured figures, and the edge runs do not reach the saturation (design review R29).
 
-| Figure (CI run of f6aadc7, schematic and model) | tt 1.0 | tt 0.8 | ss 1.0 | ss 0.8 | ff 1.0 | ff 0.8 |
+| Figure (CI run, schematic and model) | tt 1.0 | tt 0.8 | ss 1.0 | ss 0.8 | ff 1.0 | ff 0.8 |
 |---|---|---|---|---|---|---|
-| core's split from the refp and refn crossing (ps) | -1.55 | -1.26 | -2.00 | -1.67 | -0.68 | -0.49 |
-| split code | 384.35 | 538.33 | 516.74 | 404.77 | 557.47 | 304.49 |
-| lock range held below, above (% of fref, lower bounds) | 0.58, 0.65 | 0.40, 0.63 | 0.41, 0.77 | 0.39, 0.40 | 0.48, 0.61 | 0.63, 0.60 |
-| lock range from the ten-cycle runs' slope (% of fref) | 8.65 | 6.70 | 8.06 | 6.74 | 6.41 | 7.75 |
-| settling after the step, model and transistors (ns) | 5.70, 6.17 | 9.05, 9.87 | 6.28, 6.77 | 8.98, 9.88 | 5.55, 6.09 | 8.12, 8.73 |
-| model's pull, lock range (MHz) and cap (ps) | 123.5, 11.55 | 65.2, 11.95 | 99.4, 10.91 | 67.8, 11.90 | 115.2, 11.85 | 80.7, 12.92 |
+| core's split from the refp and refn crossing (ps) | -1.30 | -1.54 | -2.93 | -1.99 | -0.65 | -0.33 |
+| split code | 390.90 | 545.06 | 511.91 | 401.17 | 579.53 | 323.46 |
+| lock range held below, above (% of fref, lower bounds) | 0.59, 0.64 | 0.43, 0.63 | 0.43, 0.76 | 0.46, 0.40 | 0.60, 0.61 | 0.52, 0.59 |
+| lock range from the ten-cycle runs' slope (% of fref) | 8.80 | 7.12 | 8.02 | 6.93 | 8.83 | 7.80 |
+| settling after the step, model and transistors (ns) | 5.593, 6.264 | 9.173, 10.260 | 6.331, 7.002 | 9.133, 9.954 | 5.539, 6.368 | 8.184, 9.030 |
+| model's pull, lock range (MHz) and cap (ps) | 126.22, 11.42 | 67.39, 11.45 | 103.48, 10.97 | 70.49, 11.60 | 128.56, 11.42 | 75.44, 12.06 |
 
-The core's split lies 0.57 to 1.35 ps after the zero-work instant, so the split code runs the ring within 0.57 MHz of fref. The phase-step run's largest correction of one reference edge, 10.9 to 12.9 ps, is 1.1 to 1.2% of the period, close to the 1.25% at which the ring lost lock in the injection bench. At ff and 0.8 GHz the presets were placed again, from 302 and 308 to 303 and 308, because the first line put the low preset at -0.159% against a quarter of 0.158%. The lock transient at the split code and the T/16 step of every case is drawn in `doc/phase_step.png` by `tools/plot_phase_step.py` from the CI run's loop logs.
+The core's split lies 0.04 to 1.69 ps after the zero-work instant, so the split code runs the ring within about 0.9 MHz of fref. The phase-step run's largest correction of one reference edge, 11.0 to 12.1 ps, is 1.1 to 1.2% of the period, close to the 1.25% at which the ring lost lock in the injection bench. Each refit moves the line by a few hundredths of a per cent, which is why the presets are placed again on each new line; in the CI run they were placed again once at tt and 1.0 GHz and at ff and 0.8 GHz, and twice at tt and 0.8 GHz. `doc/phase_step.png` is drawn by `tools/plot_phase_step.py` from the loop logs of the clean-clone CI run of f6aadc7, on the inverter tapbuf, and has not been redrawn.
 
 ![Phase-step runs](phase_step.png)
 
@@ -376,14 +376,14 @@ The phase-step run also saves all sixteen taps and the four lane loads and print
 | lane_line_dbc | largest line at k·fref (k from 1 to 7, not 4) against the line at 4·fref, over the lanes, from an FFT of each lane load over the last four reference periods before the step |
 | absorbed_ps | free-running detuning of the split code on the presets' trim line, as a share of fref, times the period, positive where the ring runs fast |
 
-| Figure (CI run of f6aadc7, schematic) | tt 1.0 | tt 0.8 | ss 1.0 | ss 0.8 | ff 1.0 | ff 0.8 |
+| Figure (CI run, schematic) | tt 1.0 | tt 0.8 | ss 1.0 | ss 0.8 | ff 1.0 | ff 0.8 |
 |---|---|---|---|---|---|---|
-| lane_spacing_err_ps | 1.16 | 0.67 | 1.55 | 0.58 | 0.72 | 0.80 |
-| lane_duty_min_pct, max | 27.7, 28.0 | 28.8, 29.0 | 31.9, 32.2 | 32.3, 32.3 | 23.2, 23.4 | 22.0, 22.1 |
-| lane_line_dbc | -41.0 | -49.6 | -42.0 | -51.8 | -44.5 | -46.2 |
-| absorbed_ps | -0.49 | -0.19 | -0.34 | -0.15 | -0.57 | -0.31 |
+| lane_spacing_err_ps | 0.49 | 0.26 | 0.54 | 0.27 | 0.53 | 0.87 |
+| lane_duty_min_pct, max | 49.46, 49.60 | 49.58, 49.64 | 50.18, 50.24 | 50.06, 50.11 | 49.16, 49.35 | 49.26, 49.33 |
+| lane_line_dbc | -51.52 | -58.75 | -51.67 | -58.09 | -52.46 | -54.65 |
+| absorbed_ps | -0.88 | -0.39 | 0.08 | -0.14 | -0.82 | -0.79 |
 
-The duty at the lane loads, 22 to 32%, misses 50%. Design review R22 traces it to the tapbuf, an inverter on vdd whose threshold lies above the mid-swing of a tap that swings to vring only, so each combiner window narrows from T/8. It is not fixed in this revision.
+The lanes' duty lies within 0.9 points of 50% at every case, against 22 to 32% on the inverter tapbuf of the CI run of f6aadc7, because the tapbuf's latch flips both its outputs at the pair's crossing, which does not move with vring. These are nominal figures; the spur bench holds spacing, duty and spur over the mismatch seeds.
 
 ### Spur bench
 
@@ -409,11 +409,11 @@ The nominal lanes of the loop bench's phase-step run sit within 0.5 to 1.6 ps of
 
 The delay is the mean time from a rising crossing of ref_in at vdd/2 to the next rising crossing of phase 0 at its lane load, over the phase-step run's settled cycles before the step. Phase 0 runs at four times the reference, so the figure is defined modulo one output period (250 ps at 1.0 GHz and 312.5 ps at 0.8 GHz).
 
-| ref_to_p0_ps (CI run of f6aadc7, schematic) | 1.0 GHz | 0.8 GHz |
+| ref_to_p0_ps (CI run, schematic) | 1.0 GHz | 0.8 GHz |
 |---|---|---|
-| tt | 163.5 ps | 171.4 ps |
-| ss | 203.5 ps | 214.5 ps |
-| ff | 139.6 ps | 155.3 ps |
+| tt | 154.2 ps | 160.4 ps |
+| ss | 202.1 ps | 211.7 ps |
+| ff | 119.6 ps | 126.2 ps |
 
 ### Reference duty
 
@@ -483,7 +483,7 @@ The fault restart_dropped, in which the sequencer restarts band search after los
 
 ### Area
 
-Area is reported, not bounded. The routed logic's core is 869.3 um2 (flow bench, layout, CI run of f6aadc7), 29.54 by 29.43 um in the CI run of 8879479. The analog blocks are not laid out, because nothing analog is drawn on ASAP7 here, so their area is not known. Their transistor and fin counts below are counted from the netlists in `circuits/` for one napec_core. Fins do not weigh length, and the current sources of the trim DAC and the bias are 800 nm to 6.4 um long. The ideal capacitors and resistors (the bias filter's 20 kOhm and 1 pF, 1 pF on vbn, 0.5 pF on vring, the band capacitors and every wire load) are not counted.
+Area is reported, not bounded. The routed logic's core is 867.7 um2, 29.48 by 29.43 um (flow bench, layout, the CI run). The analog blocks are not laid out, because nothing analog is drawn on ASAP7 here, so their area is not known. Their transistor and fin counts below are counted from the netlists in `circuits/` for one napec_core. Fins do not weigh length, and the current sources of the trim DAC and the bias are 800 nm to 6.4 um long. The ideal capacitors and resistors (the bias filter's 20 kOhm and 1 pF, 1 pF on vbn, 0.5 pF on vring, the band capacitors and every wire load) are not counted.
 
 | Block | Instances in napec_core | Transistors | Fins |
 |---|---|---|---|
@@ -506,22 +506,22 @@ Area is reported, not bounded. The routed logic's core is 869.3 um2 (flow bench,
 
 ### Simulation cost
 
-The CI run started every bench run at once on 8 cores, with `make test` beside them, and took 3,323 s (55 minutes) in all: packages 13 s, build 1 s, spec check 2,862 s, fault check 446 s and the tests 358 s beside the spec check (906 passed and the one listed miss). The ngspice CPU of the spec check was 20,543 s (342 minutes), 14,949 s of it in the six loop runs. CPU time is the bench's own count of its ngspice children, or for the flow of its tools, with every core busy.
+The CI run started every bench run at once on 8 cores, with `make test` beside them, and took 3,488 s (58 minutes) in all: spec check 3,036 s, fault check 432 s, and the tests 281 s (995 passed and the one listed miss) beside the spec check. The ngspice CPU of the spec check was 20,834 s (347 minutes), 14,902 s of it in the six loop runs. CPU time is the bench's own count of its ngspice children, or for the flow of its tools, with every core busy.
 
-| Bench run (CI run of f6aadc7) | What ran | Wall time | CPU time |
+| Bench run (the CI run) | What ran | Wall time | CPU time |
 |---|---|---|---|
-| ring, tt, ss, ff | 16 free runs, two injected runs and the trim step, eight DAC draws, three at a time | 2,784, 2,808 and 2,861 s | 1,121, 1,189 and 1,335 s |
-| polarity, tt, ss, ff | one ring-only search run and a 12-edge whole-core sweep | 331, 279 and 467 s | 108, 90 and 154 s |
-| model, tt, ss, ff | block fits, two injected runs, the delay deck, the detector split, the model cases in Icarus and Verilator and the noise budget | 2,414, 2,381 and 2,682 s | 421, 413 and 763 s |
-| logic | both simulators, 18 cases each (21 from this revision), and the reset test | 195 s | |
-| flow | the stock OpenROAD flow from synthesis to a routed GDS, the layout session and OpenSTA at the slow and fast Liberty | 1,250 s | 757 s of Yosys, OpenROAD, KLayout and OpenSTA |
-| loop, tt, 1.0 and 0.8 GHz | span pairs, ring-only fits, two edge runs, the split run, the offset deck, fits at the presets and the split code, two ten-cycle runs, the agreement run and its tap-only comparison, two settling runs, the phase-step run and the model's step | 2,027 and 2,337 s | 1,930 and 2,378 s |
-| loop, ss, 1.0 and 0.8 GHz | as tt | 2,032 and 2,460 s | 1,973 and 2,518 s |
-| loop, ff, 1.0 and 0.8 GHz | as tt at 2.5 ps, with a second round of presets at 1.0 GHz and presets placed again at 0.8 GHz | 2,762 and 2,807 s | 3,051 and 3,099 s |
+| ring, tt, ss, ff | 16 free runs, two injected runs and the trim step, eight DAC draws, three at a time | 2,650, 2,685 and 2,738 s | 1,133, 1,248 and 1,408 s |
+| polarity, tt, ss, ff | one ring-only search run and a 12-edge whole-core sweep | 445, 517 and 637 s | 117, 134 and 168 s |
+| model, tt, ss, ff | block fits, two injected runs, the delay deck, the detector split, the model cases in Icarus and Verilator and the noise budget | 1,634, 1,581 and 2,524 s | 455, 443 and 826 s |
+| logic | both simulators, 21 cases each, and the reset test | 82 s | |
+| flow | the stock OpenROAD flow from synthesis to a routed GDS, the layout session and OpenSTA at the slow and fast Liberty, at niceness 0 | 603 s | 645 s of Yosys, OpenROAD, KLayout and OpenSTA |
+| loop, tt, 1.0 and 0.8 GHz | span pairs, ring-only fits, two edge runs, the split run, the offset deck, fits at the presets and the split code, two ten-cycle runs, the agreement run and its tap-only comparison, two settling runs, the phase-step run and the model's step | 2,642 and 2,891 s | 2,170 and 2,619 s |
+| loop, ss, 1.0 and 0.8 GHz | as tt | 2,519 and 2,919 s | 2,057 and 2,548 s |
+| loop, ff, 1.0 and 0.8 GHz | as tt at 2.5 ps | 2,766 and 3,035 s | 2,478 and 3,030 s |
 
-A loop run costs 32 to 52 ngspice CPU minutes against a target of 25. Its chain is serial (the span pairs, the fits, the edge runs and the split run, the fits at the presets, the ten-cycle pair and the phase-step run), with the offset deck beside it. In the fault check restart_dropped's logic bench took 54 s and slow_corner_fast_liberty's flow bench 443 s of wall time and 684 s of CPU, and the band_cap_decimal copy's model bench ran 241 to 252 s at each corner before ff stopped. The clean-clone CI runs of 806c711 and 5c208f9 took 3,133 s and 3,026 s (52 and 50 minutes), their loop runs 1,644 to 2,648 s and 1,735 to 2,757 s of ngspice CPU.
+A loop run costs 34 to 51 ngspice CPU minutes against a target of 25, and the spec check's total lies 5 minutes over the 342 of the CI run of f6aadc7, without the spur bench. Fits that continue a nearby fit's state take 30 to 35% fewer time points than fits from an operating point, but the pair-crossing tapbufs (448 instances against 160) add to every deck with the output path, and the phase-step run (about 755 s at ff and 0.8 GHz) and the detector deck (about 409 s) are most of what remains. The chain is serial (the span pairs, the fits, the edge runs and the split run, the fits at the presets, the ten-cycle pair and the phase-step run), with the offset deck beside it, and its wall time is close to its CPU time, so the spec check's 3,036 s lie near the 2,700 s that its CPU over eight cores allows.
 
-A clean-clone CI run of e139746, which changes only the docs after 5c208f9, took 118 minutes on a machine of the same kind about half as fast a core (loop runs 2.0 to 2.1 times the CPU). Its flow bench, on two threads at the loop runs' niceness beside sixteen ngspice runs, did not finish detailed routing within its 30-minute limit, so the spec check erred. Every bench's ngspice now runs at a niceness of 5 or more with the flow's tools at 0, and the flow's limit is 60 minutes. The figures of this datasheet come from runs before that change.
+A clean-clone CI run of e139746 took 118 minutes on a machine of the same kind about half as fast a core (loop runs 2.0 to 2.1 times the CPU), and its flow bench, on two threads at the loop runs' niceness beside sixteen ngspice runs, did not finish detailed routing within its 30-minute limit. Every bench's ngspice now runs at niceness 5 or 10 with the flow's tools at 0, and the flow bench took 603 s in the CI run against 1,250 s in that of f6aadc7. This revision has not been run on the slower machine. At twice the time its spec and fault checks would take about 116 minutes, inside CI's 120 by only a few minutes, so the loop runs' CPU must still come down (open item loop-cost).
 
 ## Simulation method
 

@@ -438,6 +438,9 @@ In the same run the band_cap_decimal copy's model bench at ff stopped before any
 ### band_cap_decimal caught again
 Injected runs that give no lock range (a slip, a phase still moving, vring drift, no operating point, phases that fit no range) now mark every band as not shown to lock, because the lock range is read on one band and carried to the others. The model's cold starts then still run, and each start that ends in a marked band counts as the testbench's whole 15 us wait. On a patched copy of d184497 at ff the model bench read lock_time_us 15 against 10, with the injected runs on the faulted band 6 (0.5185 GHz) still moving 0.34 and 0.16 ps half against half after ten cycles, and a patched copy of 74be9b9 read the same at ff. At tt and ss the faulted copy's first bands hold no faulted capacitor and its rows pass. A fit with no operating point now leaves the model's three figures unprinted, so their rows fail as not measured, instead of stopping the bench; no run has reached that path.
 
+### band_cap_decimal stops the cross-check at tt
+In the fault check of the clean-clone CI run of 509ef12 the faulted copy read lock_time_us 15 at ff, but at tt its band table put the Verilator cross-check's cold start (0.899 GHz, ring phase 0) at a band boundary, where Verilator's band search took band 4 and trim 317 and Icarus's band 5 and trim 663. The bench stopped on the cross-check after printing lock_time_us 5.33, so that run gave no value and the fault check counted no catch. The fault stays on the pending list. A cross-check that compares the two simulators on a start whose band is not a tie, or one that counts a disagreement as a failed figure, is still to be built.
+
 ## Zero-work instant
 
 ### Pulse delayed by gate loads
@@ -456,6 +459,9 @@ Fits read over four cycles instead of six plus two left end states from which th
 
 ### Presets with no room beside the split
 At ff and 0.9 GHz the bench stopped with presets that could not be placed: the split code 446.32 came from the edge runs' line and the window from the preset fits' line, 0.32 codes apart, inside a margin of one code and a window of 1.19. The split is now carried as a detuning and put on the presets' own line, and a preset too near the split goes to the outermost code inside a quarter of the established range. The same case then locked (static_err_ps 1.39, settle_err_pct 4.88, development run of f91d14d).
+
+### Presets placed at the window's edge on a line that moved
+In the clean-clone CI run of 509ef12 the loop bench at tt and 0.8 GHz read locked 0. The low preset's first fit ran over a quarter of the established range, so the presets were placed again on their own line (fref free-running at trim 545.29, 0.2213 MHz a code), the low one at 542 at the window's edge. Its own fit then moved the line to fref at 546.00 and 0.2141 MHz a code, so 542 ran -0.107% from fref against a quarter of 0.106%, and the ten-cycle check failed by a thousandth of a per cent. The presets are now placed again on each new line until both fits lie inside, at most three times (tests/test_core.py, the logged case).
 
 ### The loop runs' cost
 Continued and shared fits took 30 to 35% of the time points from the preset fits, but the loop runs still cost 1,910 to 2,852 ngspice CPU s on a loaded machine (development runs of f91d14d and 9cf11cf), against 1,500. At ff and 0.8 GHz the phase-step run took 755 s and the detector deck about 409 s. The phase-step run's six lead cycles and the split run's eight cycles of pull-in cannot be cut: at ff and 0.9 GHz the phase still moved 0.2 ps in the sixth cycle, and at ff and 0.8 GHz judged cycles 6 to 9 differed by 0.16 ps half against half.
