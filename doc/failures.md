@@ -472,6 +472,9 @@ On a machine half as fast a core, the flow bench's two threads at the loop runs'
 ### Spur bench cost
 The spur bench places each seed's codes from two ring-only fits, a split run with displaced reference edges on the tap-only cut and a slope run, and reads the lanes on the whole core at the split code. One run costs 695 to 1,205 ngspice CPU s (ss, 1.0 GHz seed 1 and 0.8 GHz seed 2, development runs of dd861b6), 46% of it in the split run, and a fit whose operating point fails costs 40 to 57 s more a start, against 225 s a run. The bench runs outside the sign-off as `make spur` until it is cheaper.
 
+### Split not bracketed on some seeds
+In `make spur` on the CI clone of 5c18e42, five of the sixteen runs (0.8 GHz seeds 5 and 6, 1.0 GHz seeds 2, 5 and 6, whose zero-detuning codes lay at trims 61 to 279) stopped in the split run with the flip of the decisions not bracketed by the displaced edges' crossing times, so they printed no figure; 1.0 GHz seed 3 read -19.36 dBc, 10.47 ps and 46.18 to 55.70%. Not fixed.
+
 ### Mismatch draws follow the deck's order
 ngspice draws each instance's threshold offset once a flattened instance in deck order, so leaving an instance out of a cut moves the draws of every instance after it. The spur bench's cuts keep the whole core's order, with the ring divider and retime flop placed ahead of the combiners, so that every cut keeps the whole core's draws on the devices it holds. Each seed is run on its own bias point, because the nominal vbp (3.5 mV and -5.4 mV off seeds 1 and 2) made vring fall 0.04 mV a ns.
 
