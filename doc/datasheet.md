@@ -395,15 +395,16 @@ The spur bench (`benches/spur.py`) holds the rows spur, spacing, duty_min and du
 | spacing_err_ps | worst deviation from a quarter output period of the time between adjacent lanes' rising crossings at vdd/2 over the four periods |
 | duty_min_pct, duty_max_pct | narrowest and widest single high pulse of any lane at vdd/2 over the four periods, as a share of the output period |
 
-Its sixteen runs cost about 12 to 20 ngspice CPU minutes each, three to five times the 60 minutes that the plan allows for all sixteen, so the bench runs outside the sign-off as `make spur` and the four rows stand on the list of open items. Only the runs below have been made (schematic, ss, `signoff sim signoff/napec.toml spur --corner ss --at fref_ghz=F --at mcseed=S` before the bench left the sign-off's configuration).
+Its sixteen runs cost about 12 to 20 ngspice CPU minutes each, three to five times the 60 minutes that the plan allows for all sixteen, so the bench runs outside the sign-off as `make spur` and the four rows stand on the list of open items. The runs below are schematic ( ss, `signoff sim signoff/napec.toml spur --corner ss --at fref_ghz=F --at mcseed=S` before the bench left the sign-off's configuration).
 
 | Run | Tapbuf | spur_dbc | spacing_err_ps | duty_min_pct, max | Split code, distance to a boundary | ngspice CPU |
 |---|---|---|---|---|---|---|
 | 1.0 GHz, seed 1, development run of ca66319 | inverter | -20.81 (3·fref, lane 2) | 9.61 | 26.48, 35.76 | 744.53, 23.47 codes | 695 s |
 | 0.8 GHz, seed 2, development run of dd861b6 | inverter | -25.42 (5·fref, lane 2) | 12.86 | 31.24, 36.02 | 449.89, 1.89 codes (450 and 447 run) | 1,205 s |
 | 1.0 GHz, seed 1, development run of 74be9b9 | pair crossing | -24.04 | 9.59 | 46.12, 54.84 | 736.78, 31.22 codes | 787 s |
+| 1.0 GHz, seed 3, `make spur` on 5c18e42 | pair crossing | -19.36 | 10.47 | 46.18, 55.70 | | 880 s |
 
-The nominal lanes of the loop bench's phase-step run sit within 0.5 to 1.6 ps of a quarter period, so nearly all of the spacing error is the seed's. The lines are largest at 3 and 5 times fref, from lane edges that repeat a pattern once a reference period. The ring stages, combiners and drivers that sense slow edges are not yet averaged to the 20 instances that the spacing budget assumes, and at 0.8 GHz and seed 2 the code across the boundary (447) had not settled after three cycles (spread 1.30 ps), although its figures were not the worse.
+In the first `make spur` (on the CI clone of 5c18e42, not finished when this section was written) five of the sixteen runs, 0.8 GHz seeds 5 and 6 and 1.0 GHz seeds 2, 5 and 6, stopped in the split run because the decisions' flip was not bracketed by the displaced edges, so the bench does not yet serve every seed (Design failures, Split not bracketed on some seeds). The nominal lanes of the loop bench's phase-step run sit within 0.5 to 1.6 ps of a quarter period, so nearly all of the spacing error is the seed's. The lines are largest at 3 and 5 times fref, from lane edges that repeat a pattern once a reference period. The ring stages, combiners and drivers that sense slow edges are not yet averaged to the 20 instances that the spacing budget assumes, and at 0.8 GHz and seed 2 the code across the boundary (447) had not settled after three cycles (spread 1.30 ps), although its figures were not the worse.
 
 ### Delay from the reference to phase 0
 
