@@ -395,7 +395,7 @@ The spur bench (`benches/spur.py`) holds the rows spur, spacing, duty_min and du
 | spacing_err_ps | worst deviation from a quarter output period of the time between adjacent lanes' rising crossings at vdd/2 over the four periods |
 | duty_min_pct, duty_max_pct | narrowest and widest single high pulse of any lane at vdd/2 over the four periods, as a share of the output period |
 
-Its sixteen runs cost about 12 to 20 ngspice CPU minutes each, three to five times the 60 minutes that the plan allows for all sixteen, so the bench runs outside the sign-off as `make spur` and the four rows stand on the list of open items. The runs below are schematic ( ss, `signoff sim signoff/napec.toml spur --corner ss --at fref_ghz=F --at mcseed=S` before the bench left the sign-off's configuration).
+Its sixteen runs cost about 12 to 20 ngspice CPU minutes each, three to five times the 60 minutes that the plan allows for all sixteen, so the bench runs outside the sign-off as `make spur` and the four rows stand on the list of open items. The runs below are schematic, at ss, the development runs by `signoff sim signoff/napec.toml spur --corner ss --at fref_ghz=F --at mcseed=S` before the bench left the sign-off's configuration.
 
 | Run | Tapbuf | spur_dbc | spacing_err_ps | duty_min_pct, max | Split code, distance to a boundary | ngspice CPU |
 |---|---|---|---|---|---|---|
