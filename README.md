@@ -28,7 +28,7 @@ This revision senses each tap pair's crossing in the tapbuf, so the lanes run at
 | Reference spur, spacing and duty over the eight seeds at ss | -32 dBc, 4 ps, 47 to 53% | | not in the sign-off | | spur bench, `make spur` (below) |
 | Closed loop locked, 1.0 and 0.8 GHz | 1 | 1 and 1 | 1 and 1 | 1 and 1 | loop bench, two-run form |
 | Power in lock, all four outputs loaded, 1.0 and 0.8 GHz | at most 10 mW (tt) | 0.501 and 0.420 mW | 0.475 and 0.396 mW | 0.554 and 0.474 mW | loop bench, phase-step run |
-| Static phase error, tracking plus the worst seed, 1.0 and 0.8 GHz | at most 10 ps | 2.45 and 2.93 ps | 4.45 and 3.53 ps | 2.43 and 1.55 ps | loop bench, phase-step run and detector offsets |
+| Static phase error, tracking plus the worst seed, whose offset is read against the refp and refn crossing and leaves out the pulse branch's own mismatch (open item detector-aperture), 1.0 and 0.8 GHz | at most 10 ps | 2.45 and 2.93 ps | 4.45 and 3.53 ps | 2.43 and 1.55 ps | loop bench, phase-step run and detector offsets |
 | Settling after a T/16 reference step, model against transistors, 1.0 and 0.8 GHz | at most 20% | 10.70 and 10.60% | 9.59 and 8.25% | 13.02 and 9.37% | loop bench, phase-step run and the model |
 | Zero-work instant from the refp and refn crossing, 1.0 and 0.8 GHz (project row, open) | at most 2 ps | -2.90 and -2.31 ps | -2.97 and -2.64 ps | -2.19 and -2.02 ps | loop bench, split run and ten-cycle runs |
 | Largest tap interval off T/16, 1.0 and 0.8 GHz (project row, open) | at most 0.5 ps | 0.87 and 0.71 ps | 1.05 and 0.93 ps | 0.81 and 1.01 ps | loop bench, phase-step run |
@@ -38,7 +38,7 @@ This revision senses each tap pair's crossing in the tapbuf, so the lanes run at
 | Worst setup slack, slow and fast Liberty with a 5% derate | at least 0 ns | 0.0582 ns | | | flow bench, layout |
 | Worst hold slack, slow and fast Liberty with a 5% derate | at least 0 ns | 0.0225 ns | | | flow bench, layout |
 | Core area of the routed logic (reported) | | 867.7 um2 | | | flow bench, layout |
-| Reset to lock, worst over the reference range | at most 10 us | 5.21 us | 5.36 us | 5.31 us | model bench, model around the logic |
+| Reset to lock, worst over the reference range, starts in the intended state only; a start half a ring period off fails | at most 10 us | 5.21 us | 5.36 us | 5.31 us | model bench, model around the logic |
 | Frequency-tracking bandwidth, widest of the steps | at most 1 MHz | 0.619 MHz | 0.592 MHz | 0.592 MHz | model bench, model around the logic |
 | Random jitter from 1 MHz to fref/2, an estimate | at most 4 ps | 1.75 ps | 1.69 ps | 1.95 ps | model bench, noise budget |
 

@@ -2,7 +2,7 @@
 
 NAPEC generates four 3.2 to 4.0 GHz clock phases, 90 degrees apart, from a 0.8 to 1.0 GHz reference. A short pulse at each rising reference edge closes one NMOS switch across tap 0 and tap 8 of an eight-stage pseudo-differential ring, so the ring runs at the reference frequency and its sixteen taps sit T/16 apart. Four edge-combiners each AND tap k+4m with the inverse of tap k+4m+2 (m = 0 to 3) into one node, which gives four pulses of T/8 a ring period and so an output at four times the ring with 50% duty. Output k starts at tap k. A sampled bang-bang detector holds the tap 0 pair at each rising reference edge on a gate from the same inverter tree as the pulse, a retime flop passes every fourth decision to the logic, and the logic steps a 10-bit current DAC that feeds the ring's supply node until the detector's decisions split. A 7-bit thermometer code selects one of eight bands of a geometric capacitor bank on every tap.
 
-The ring covers the reference range at every corner, and the closed loop locks at tt, ss and ff at both ends of the reference range with its static phase error inside the specification's limit. One tapbuf on each tap pair senses the pair's crossing, so the lanes run at 50% duty, nominal, at every corner. Three of the project's own rows are not met: the trim step, because one LSB of the present DAC moves the injected phase far when the lock range is this narrow, the zero-work instant, and the tap intervals at the injected crossing. The spur bench is built but runs outside the sign-off, because its sixteen runs cost three to five times their budget, and its first runs show spacing and spur set by mismatch. Every figure is a schematic simulation in ngspice 45 unless its table says otherwise, and names the run that made it.
+The ring covers the reference range at every corner, and the closed loop locks at tt, ss and ff at both ends of the reference range with its static phase error inside the specification's limit. A start that the injection takes half a ring period off does not lock (Start-up timing). One tapbuf on each tap pair senses the pair's crossing, so the lanes run at 50% duty, nominal, at every corner. Three of the project's own rows are not met: the trim step, because one LSB of the present DAC moves the injected phase far when the lock range is this narrow, the zero-work instant, and the tap intervals at the injected crossing. The spur bench is built but runs outside the sign-off, because its sixteen runs cost three to five times their budget, and its first runs show spacing and spur set by mismatch. Every figure is a schematic simulation in ngspice 45 unless its table says otherwise, and names the run that made it.
 
 ## Ports of napec_core
 
@@ -234,7 +234,9 @@ The reset-to-lock row is judged on the model bench's cold starts, the real logic
 | ss | 5.36 us | 4.19 to 5.32 us | +0.52% | 29 of 56 |
 | ff | 5.31 us | 4.19 to 5.20 us | -0.66% | 23 of 56 |
 
-In those development runs every cold start locked and every drift ramp kept lock, and Verilator agreed with Icarus on the 0.9 GHz start within 0.04 us. The model's ring pulls in by Adler's relation with the lock range of the phase slope, 7.1 to 8.0% of fref, so it locks every hand-over in the table. The loop bench's edge runs show the core holding lock 0.39 to 0.77% either side of fref (lower bounds, Closed loop), and no transistor run has started injection at an arbitrary phase that far off, so these lock times describe starts that the core is not shown to make (design review R29, R41).
+These times count starts that the injection takes to the intended state, with tap 0 falling at the pulse. A start that it takes half a ring period off does not lock, because every detector decision inverts there: tracking walks the trim out of lock and band search starts again, so reset to lock then exceeds 10 us, and a part that lands there at every restart ends in the failure state. The same holds when the reference returns after a loss. The model's ring has one stable point and does not show this state.
+
+In the development runs of 544a07f every cold start locked and every drift ramp kept lock, and Verilator agreed with Icarus on the 0.9 GHz start within 0.04 us. The model's ring pulls in by Adler's relation with the lock range of the phase slope, 7.1 to 8.0% of fref, so it locks every hand-over in the table. The loop bench's edge runs show the core holding lock 0.39 to 0.77% either side of fref (lower bounds, Closed loop), and no transistor run has started injection at an arbitrary phase that far off, so these lock times describe starts that the core is not shown to make (design review R29, R41).
 
 ![Lock transient](lock_transient.png)
 
@@ -262,13 +264,13 @@ Every row of the specification and the project's own rows, from the CI run. Rows
 | Duty cycle of the widest pulse, worst seed | at most 53%, at ss | | not in the sign-off; 54.84% at 1.0 GHz, seed 1 (Spur bench) | | spur, schematic |
 | Spacing, spur and static phase error with every wire load doubled | reported, at ss | | not run | | `make wires2x` (Doubled wire loads) |
 | Closed loop locked, 1.0 and 0.8 GHz (rows at tt alone and at every corner) | 1 | 1 and 1 | 1 and 1 | 1 and 1 | loop, two-run form, schematic |
-| Static phase error, tracking plus the worst seed, 1.0 and 0.8 GHz | at most 10 ps | 2.45 and 2.93 ps | 4.45 and 3.53 ps | 2.43 and 1.55 ps | loop, phase-step run and detector offsets, schematic |
+| Static phase error, tracking plus the worst seed, whose offset is read against the refp and refn crossing and leaves out the pulse branch's own mismatch (open item detector-aperture), 1.0 and 0.8 GHz | at most 10 ps | 2.45 and 2.93 ps | 4.45 and 3.53 ps | 2.43 and 1.55 ps | loop, phase-step run and detector offsets, schematic |
 | Settling after a T/16 reference step, model against transistors, 1.0 and 0.8 GHz | at most 20% | 10.70 and 10.60% | 9.59 and 8.25% | 13.02 and 9.37% | loop, phase-step run and the model |
 | Power in lock, all four outputs loaded, 1.0 and 0.8 GHz | at most 10 mW at tt | 0.501 and 0.420 mW | 0.475 and 0.396 mW | 0.554 and 0.474 mW | loop, phase-step run, schematic |
 | Delay from the reference to phase 0 | reported | | table under Delay from the reference to phase 0 | | loop, phase-step run, schematic |
 | Zero-work instant from the refp and refn crossing, magnitude, 1.0 and 0.8 GHz (project row) | at most 2 ps | 2.90 and 2.31 ps | 2.97 and 2.64 ps | 2.19 and 2.02 ps | loop, split run and ten-cycle runs, schematic |
 | Largest tap interval off T/16, 1.0 and 0.8 GHz (project row) | at most 0.5 ps | 0.87 and 0.71 ps | 1.05 and 0.93 ps | 0.81 and 1.01 ps | loop, phase-step run, schematic |
-| Reset to lock flag, worst over the reference range | at most 10 us | 5.21 us | 5.36 us | 5.31 us | model, around the logic |
+| Reset to lock flag, worst over the reference range, starts in the intended state only; a start half a ring period off fails | at most 10 us | 5.21 us | 5.36 us | 5.31 us | model, around the logic |
 | Frequency-tracking bandwidth, widest of the steps | at most 1 MHz | 0.619 MHz | 0.592 MHz | 0.592 MHz | model, around the logic |
 | Random jitter from 1 MHz to fref/2, an estimate | at most 4 ps | 1.75 ps | 1.69 ps | 1.95 ps | model, noise budget |
 | Failed checks of the logic bench, Icarus and Verilator | 0 | 0 | | | logic, model around the logic |
@@ -338,7 +340,7 @@ The edge runs' phase line gives a first split code, and the presets sit 2.5 code
 | Figure | Definition |
 |---|---|
 | zero_work_ps | magnitude of the split run's settled phase from the refp and refn crossing, moved to zero detuning on the ten-cycle runs' slope (the log gives the sign) |
-| static_err_ps | magnitude of the phase-step run's settled phase, plus the offset bench's worst seed less its nominal |
+| static_err_ps | magnitude of the phase-step run's settled phase, plus the offset bench's worst seed less its nominal. The seeds' offsets are read against the refp and refn crossing and leave out the pulse branch's own mismatch, which moves the pulse against that crossing (open item detector-aperture) |
 | tap_interval_ps | worst deviation of the sixteen tap intervals from T/16 over the phase-step run's 32 settled cycles |
 | settle_err_pct | the model's settling after the same T/16 step against the phase-step run's, settling being the time until the phase stays within 10% of the step |
 
@@ -466,7 +468,7 @@ The logic bench runs the model's testbench around the real logic in Verilator an
 
 | Case | What must hold |
 |---|---|
-| cold starts at 0.8, 0.9 and 1.0 GHz, and at 1.0 GHz from the ring's other half phase | lock flag within 10 us, outputs only after lock |
+| cold starts at 0.8, 0.9 and 1.0 GHz, and at 1.0 GHz from the ring's other half phase (the model's ring has one stable point, so this start does not exercise the half-period state) | lock flag within 10 us, outputs only after lock |
 | references at 0.6 and 1.6 GHz | failure state, cal_fail set, outputs and injection low |
 | reference lost and returned | ref_lost set, trim frozen, relock after the return |
 | clk4 stopped | ring_fail reads without clk4 |
