@@ -610,12 +610,12 @@ The datasheet and the README were read against the specification's rows for rese
      - Fix
      - Covered by
    * - R63
-     - Reset to lock was given as met at every corner, but the switch shorts tap 0 to tap 8 and holds the ring as firmly half a ring period off, where every detector decision inverts, so a late ring reads early. Tracking then walks the trim out of lock at the acquisition gain, the lock windows fail on the count, and band search starts again. Outside the lock range the decisions balance, because the beating ring passes through both states alike. A new start lands in either state by the ring's phase when injection is enabled, which nothing sets, and a part that lands in the second state at every restart ends in the failure state. The real ``napec_ctrl`` in Icarus, closed around a behavioural ring with both stable points, the detector's sign as measured on transistors, and band ends and a trim shape fitted to transistor runs, was started at 0.8, 0.9 and 1.0 GHz at tt, ss and ff from six ring phases at reset. More than half of those cold starts missed 10 us, and many raised no flag within four times that. After a short loss of the reference at tt and 1.0 GHz the flag did not rise again. A whole-core transistor run at ss and 1.0 GHz locked in the second state, with most of its decisions reading early while the tap sat late. The model's ring has one stable point, and every transistor bench starts in the intended state, so no project bench shows the failure.
+     - Reset to lock was given as met at every corner, but in the half-period state of R28 a late ring reads early. Tracking then walks the trim out of lock at the acquisition gain, the lock windows fail on the count, and band search starts again. Outside the lock range the decisions balance, because the beating ring passes through both states alike. A new start lands in either state by the ring's phase when injection is enabled, which nothing sets, and a part that lands in the second state at every restart ends in the failure state. The real ``napec_ctrl`` in Icarus, closed around a behavioural ring with both stable points, the detector's sign as measured on transistors, and band ends and a trim shape fitted to transistor runs, was started at 0.8, 0.9 and 1.0 GHz at tt, ss and ff from six ring phases at reset. More than half of those cold starts missed 10 us, and many raised no flag within four times that. After a short loss of the reference at tt and 1.0 GHz the flag did not rise again. A whole-core transistor run at ss and 1.0 GHz locked in the second state, with most of its decisions reading early while the tap sat late. The model's ring has one stable point, and every transistor bench starts in the intended state, so no project bench shows the failure.
      - blocker for lock_time
      - In the documents only: the datasheet's opening, Summary, Start-up timing and logic bench table, the README's results and the open item ``half-period-state`` say that reset to lock holds only for starts in the intended state. Sensing the state (R28) is not in this revision.
      - Nothing yet. The open item ``half-period-state`` stays listed, and the row lock_time is judged on the model's one stable point.
    * - R64
-     - static_err_ps was given as tracking plus the worst seed, but the offset bench reads each drawn copy's split against the refp and refn crossing, while the specification measures from the reference at the injection pair, which is the pulse. The pulse moves against that crossing with its own branch's draws. With draws on refbuf, bbclk, bbpd, bbfront and the switch at ss and 0.8 GHz, the pulse centre moved against the crossing by about as much as the split did, and the split read against the pulse centre spread wider than against the crossing. The row still holds its limit, but its figure covers less than its name.
+     - static_err_ps was given as tracking plus the worst seed, but the offset bench reads each drawn copy's split against the refp and refn crossing, not against the pulse, which is the specification's reference at the injection pair (R51), and the pulse moves against that crossing with its own branch's draws (R45). With draws on refbuf, bbclk, bbpd, bbfront and the switch at ss and 0.8 GHz, the pulse centre moved against the crossing by about as much as the split did, and the split read against the pulse centre spread wider than against the crossing. The row still holds its limit, but its figure covers less than its name.
      - quality
      - In the documents only: the Summary's and the README's static phase rows and the definition of static_err_ps say that the offset is read against the refp and refn crossing and leaves out the pulse branch's own mismatch (R45).
      - Nothing yet. The open item ``detector-aperture`` stays listed.
